@@ -13,7 +13,7 @@ PIFAN := $(CMAKE_DIR)/bin/pifan
 export CCACHE_DIR := $(CURDIR)/$(BUILD)/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_NOHASHDIR := 1
-TESTS := common kit netlist spice device solver measure characterize liberty fit prove
+TESTS := common kit netlist spice device solver measure characterize liberty fit prove sizer example report
 
 .PHONY: all setup configure build pifan tables functions liberty grids prove sta unit integration test pending signoff \
         release fault-lib prove-devices bench first-order effort clean
@@ -48,8 +48,12 @@ tables: build
 functions: tables
 	$(PIFAN) check-functions --config $(CONFIG) --jobs $(JOBS)
 
+# SUPPLIES, when set, takes the place of the configuration's supplies (for example 0.70)
+SUPPLIES ?=
+SUPPLY_OPTION := $(if $(SUPPLIES),--supplies $(SUPPLIES))
+
 liberty: functions
-	$(PIFAN) characterize --config $(CONFIG) --jobs $(JOBS)
+	$(PIFAN) characterize --config $(CONFIG) --jobs $(JOBS) $(SUPPLY_OPTION)
 
 # Refine the grids of configs/grids (outside CI; commit the result)
 grids: functions
@@ -57,18 +61,23 @@ grids: functions
 
 prove: liberty
 	$(PIFAN) prove devices --config $(TABLES_CONFIG) --jobs $(JOBS)
-	$(PIFAN) prove power --config $(CONFIG) --jobs $(JOBS)
-	$(PIFAN) prove paths --config $(CONFIG) --jobs $(JOBS)
+	$(PIFAN) prove power --config $(CONFIG) --jobs $(JOBS) $(SUPPLY_OPTION)
+	$(PIFAN) prove paths --config $(CONFIG) --jobs $(JOBS) $(SUPPLY_OPTION)
 
-# First-order model of the reference inverter, its proofs and its report
-first-order: effort
+# First-order model and chain model of the reference inverter, the sized chains and the
+# sized design on kit cells, their proofs and their reports
+first-order: effort liberty
 	$(PIFAN) fit --jobs $(JOBS)
+	$(PIFAN) size
 	$(PIFAN) prove solver --jobs $(JOBS)
 	$(PIFAN) prove fit --jobs $(JOBS)
+	$(PIFAN) prove chain --jobs $(JOBS)
+	$(PIFAN) prove snapped --config $(CONFIG)
 	$(PIFAN) report first-order
+	$(PIFAN) report sizer
 
-# Logical effort of the brief's cells, its proof and its report
-effort: tables
+# Logical effort of the cells of configs/logical_effort.toml, its proof and its report
+effort: functions
 	$(PIFAN) effort --jobs $(JOBS)
 	$(PIFAN) prove effort --jobs $(JOBS)
 	$(PIFAN) report effort
@@ -103,9 +112,14 @@ test: unit integration liberty prove first-order effort sta pending
 signoff: liberty
 	signoff run signoff/pifan_ci.toml
 
+# The whole first release: every cell and flavour of configs/release.toml, signed off, with
+# the run's error histograms in build/reports/histograms. `make release SUPPLIES=0.70`
+# builds the 0.70 V libraries alone. A release is cut by `signoff run signoff/pifan.toml
+# --release` once signoff/pending is empty.
 release:
 	$(MAKE) liberty prove sta CONFIG=configs/release.toml
-	signoff run signoff/pifan.toml --release
+	status=0; signoff run signoff/pifan.toml || status=$$?; \
+	$(PIFAN) report histograms --config configs/release.toml --run $(BUILD)/signoff/pifan && exit $$status
 
 # Planted-fault builds: recompile, then INVx1 alone on its committed grid
 fault-lib: pifan

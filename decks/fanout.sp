@@ -1,6 +1,8 @@
-* Pifan fanout testbench: {{cell}} driving {{fanout}} copies of itself at {{vdd}} V
-* Two copies shape the input of the inverter under test (a to y), which drives the loads.
-* The input rises, settles, then falls, so one run gives both tpHL and tpLH.
+* Pifan fanout testbench: {{cell}} in a chain that fans out {{fanout}} at every stage, {{vdd}} V
+* Two shaping stages each drive {{fanout}} inputs, one of them the next stage, so the
+* inverter under test (a to y) sees the input slope of a stage with its own fanout. It
+* drives {{fanout}} copies of itself, each with a load of its own. The input rises,
+* settles, then falls, so one run gives both tpHL and tpLH.
 
 .include "{{model_card}}"
 .include "{{cell_netlist}}"
@@ -9,9 +11,8 @@
 
 vvdd vdd 0 {{vdd}}
 vvss vss 0 0
-vin in 0 pwl({{input_wave}})
-xshape1 vss vdd in s1 {{cell}}
-xshape2 vss vdd s1 a {{cell}}
+vin {{input_node}} 0 pwl({{input_wave}})
+{{shaping}}
 xdut vss vdd a y {{cell}}
 {{loads}}
 

@@ -50,16 +50,16 @@ Findings of the first review
      - high
      - 0.5% for the tables, 3% or 1.2 ps for the solver, 1.5% or 0.5 ps for
        interpolation, with grid points inserted at that bound.
-     - ``pifan prove devices``; the midpoint check of ``pifan characterize``; signoff arcs.
-       The solver share is held by ``plan:prove:solver`` until ``pifan prove solver`` is
-       built.
+     - ``pifan prove devices``; ``pifan prove solver``, which holds every point to the
+       specification's 5% or 2 ps and to the solver's share of 3% or 1.2 ps; the midpoint
+       check of ``pifan characterize``; signoff arcs.
    * - R5
      - Each planted fault rebuilt its libraries on the dense grid, so CI came to about 67
        minutes.
      - high
      - Grid refinement is ``make grids`` with its result committed, and each fault build
        characterises INVx1 alone (``make fault-lib``), on its committed grid rather than the
-       kit's 7 x 7 grid (C6, R2-11).
+       kit's 7 x 7 grid (P6, R2-11).
      - The timed CI run on two cores, reported in ``doc/results/ci.md``.
    * - R6
      - One signoff configuration cannot judge both the CI sample and the release, and a
@@ -87,22 +87,28 @@ Findings of the first review
      - The sizer counted each stage once in the energy, missing 72.5 of 246.7 units of gate
        capacitance for branching 5 and 3.
      - medium
-     - The energy counts the off-path branch inputs.
-     - ``plan:sizer:chain``.
+     - The energy counts the off-path branch inputs. The worked example keeps the
+       document's formula and is solved again with the branch inputs counted.
+     - ``pifan prove chain`` compares the simulated supply energy of every sized design
+       with the model's E (bound 20%); ``test_sizer`` checks E with and without the
+       branch term against the formula.
    * - R10
      - The continuous chain scaled nfin but not the parasitics (11.7 fF against 17.4 fF at
        x = 28).
      - medium
      - A size x is x parallel copies: nfin and capacitors times x, resistors over x.
-     - ``test_netlist`` checks the scale at x = 3; the input capacitance of a scaled cell is
-       held by ``plan:sizer:chain``.
+     - ``test_netlist`` checks the scale at x = 3; ``test_fit`` "An inverter at size 3
+       matches three parallel copies" compares the DC point, one delay and the input charge
+       (charge over swing) with three copies, on the solver and in ngspice.
    * - R11
      - The worked example's sizes cannot be timed on libraries of INVx1, INVx2 and BUFx8
        alone.
      - medium
      - The inverter family is characterised, and a stage above INVx13 is split.
-     - ``pifan:liberty:*/tt/present`` and ``plan:prove:paths``.
-   * - R12
+     - ``pifan prove snapped`` times the sizes-alone design of the R flavour, snapped to
+       the kit inverters, by OpenSTA on the Liberty against ngspice on the kit netlists;
+       ``pifan prove paths`` times a path through every written cell.
+   * - (open)
      - Whether a run at 0.45 V with the largest load settles (left out of the first review
        because it was not measured).
      - low
@@ -135,7 +141,7 @@ Cases of the second review
      - fixed
      - ``pifan prove power`` compares rise_power, fall_power, the pin capacitance range and
        the leakage of every state in the written Liberty with ngspice on the kit netlist
-       (5% or 0.005 fJ, 2%, 5%).
+       (5% or 0.001 fJ, 2%, 5%).
      - ``make prove`` in ``make test``; ``test_prove`` "[power]" catches a factor of 2 and a
        swapped edge.
    * - 3
@@ -146,6 +152,219 @@ Cases of the second review
        supply current, and the 1 pA floor is kept.
      - ``test_solver`` "A quiet node behind 1e-5 ohm keeps its leakage exact": the plain
        conductance does not converge, the current unknown gives 17.7 pA.
+
+Review of the chain model change
+--------------------------------
+
+The first-order model's testbench shaped the input with inverters that drive only the
+next stage, and its model missed real chains by 36%. The plan moved the fit onto chains
+and added ``pifan prove chain``, and the change was reviewed by one reviewer who had no
+part in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - What was done
+     - Covered by
+   * - C1
+     - A stage's delay depends on its driver's fanout as well as its own, so a fit on chains
+       of equal fanout predicts a rising chain 21% high and the document's chain driven by
+       an FO1 stage 15% high.
+     - high
+     - The chain model d = a + b f + c p + e sqrt(p f) is fitted over one-stage chains in
+       which the driver's fanout p (1 to 12), the stage's own fanout f (1 to 12) and its
+       load's fanout (1, 4, 8) vary independently. The load's fanout moves a stage by at
+       most 1.5% (R), 3.6% (L) and 6.4% (SL), so it is left out.
+     - ``pifan prove chain``: in run prove-chain-20261220T092633Z-5a4a8af2 the rising chain
+       (fanouts 2, 8, 4) lies within 0.9% of ngspice in every flavour, and every chain
+       within 5.2%, against 26% for the document's model.
+   * - C2
+     - The chain gate drove stage 1 at its own fanout only, where the driver term cancels.
+     - medium
+     - The driver's fanout is an input of the chain model and of every chain, and the
+       document's chain runs with drivers of fanout 1 and 4.54 at 0.70 V and 0.55 V.
+     - ``pifan prove chain``.
+   * - C3
+     - The FO4 comparison with the logical-effort set-up passes for a gamma eight times off,
+       so it does not guard gamma.
+     - medium
+     - The comparison is not used. Uniform chains at fanouts 2.5 and 7 are proved.
+     - ``pifan prove chain``.
+   * - C4
+     - The energy used the delay-fitted gamma (0.447) as the self-load ratio, where charge
+       over swing gives 0.767.
+     - low
+     - The sizer's energy takes the measured capacitance ratio, which the first-order
+       report gives beside gamma.
+     - ``pifan prove chain``: the simulated supply energy of each sized design against
+       the model's E.
+   * - C5
+     - Gamma was compared with unlike figures: 2.478 on the old bench, 1.333 with a 1 ps
+       ramp, 0.447 on the chain, against a capacitance ratio of 0.767.
+     - medium
+     - Gamma is reported beside C_out/C_in and not held to it, and the three gamma rows
+       have left ``signoff/pending``. On the uniform chain gamma is 0.447 (R), 0.439 (L)
+       and 0.442 (SL) against ratios of 0.767, 0.760 and 0.756.
+     - The first-order report, ``doc/results/first_order_model.md``.
+
+Building the chain model turned up two more cases, kept here with their results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - What was done
+     - Covered by
+   * - C6
+     - Shaping stages whose side loads drive nothing make the driver slower than a chain
+       stage of the same fanout, because an unloaded inverter's output swings fast and
+       doubles its gate-drain charge. A chain model fitted on such a bench predicted every
+       chain of ``configs/chains.toml`` high, by up to 13% (R, uniform chain at fanout 7:
+       159.4 ps against 141.1 ps), in the prove chain run of that bench, whose record was
+       replaced by the runs of the fix.
+     - high
+     - In ``decks/chain.sp`` every side load and branch drives a load of its own with the
+       fanout of the stage it stands for. The document's bench, ``decks/fanout.sp``, keeps
+       the plan's form.
+     - ``pifan prove chain``.
+   * - C7
+     - The tp0 cross-check compared the intercept with the inverter driven by an FO1 stage
+       and driving nothing. On the chain bench the intercept is the limit of a chain
+       whose driver is also unloaded, that is a step input, and even against that run the
+       line through f = 1 to 8 lies 19% (R) to 26% (SL) below it.
+     - medium
+     - The run with no load takes a 1 ps ramp. The bound of 15% is kept and the three
+       misses stand in ``signoff/pending`` with their measured errors.
+     - ``plan:fit:first_order/*/tp0_check``.
+
+Review of the chain model, the sizer and the release work
+--------------------------------------------------------
+
+The chain model, the sizer with its worked example, the snapped design on kit cells, the
+error histograms and the CI sample were reviewed by one reviewer who had no part in them
+and saw only the requirements and the plan. The reviewer ran ngspice on the rendered
+chain decks and characterised AOI22xp5_R alone. Every result below that names no other
+run is from the runs of ``doc/results/first_order_model.md`` and
+``doc/results/chain_sizer.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 7 30 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - What was done
+     - Covered by
+   * - D1
+     - The driver of stage 1 fans out 4, and its three other inputs snapped to INVx3, which
+       the CI sample lacked, so ``prove snapped`` would have stopped in CI. The last stage
+       (7.05) sat 1.7% above the snap point between INVx6 and INVx8 by fins.
+     - high
+     - The driver's other inputs are INVx1 cells when they come to a whole number, and a
+       cell's size is its input capacitance over INVx1's by charge over swing on the
+       solver (INVx8 7.38, not 8). ``prove snapped`` stops, naming the cell, when the
+       library lacks one it uses, and the CI sample holds them.
+     - ``make first-order`` in CI; ``test_prove`` "[snap]".
+   * - D2
+     - The FO4 law alone scales a stage's delay over supply. In the review's own runs the
+       falling chain (driver 8, fanouts 8, 3, 2) was 11.4% below ngspice at 0.55 V and
+       13.6% at 0.45 V on R, and a chain at fanout 1 was 10.1% below at 0.45 V on SL.
+     - high
+     - The stage sweep also runs at 0.45, 0.55 and 0.90 V, and each coefficient over the
+       law's ratio is interpolated between the swept supplies. In two sweeps of R made for
+       this (runs fit-chain-20261220T103843Z-da675b37 at 0.70 V and
+       fit-chain-20261220T103654Z-df114945 at 0.45 V, fanouts 1 to 24), a stage's delay grew
+       by 2.4 to 4.7 times from 0.70 V to 0.45 V, where the law gives 2.95, which one factor
+       cannot follow.
+     - ``pifan prove chain``: the falling chain at 0.55 V and 0.45 V and the chain at
+       fanout 1 at 0.45 V in every flavour.
+   * - D3
+     - Over fanouts of 1 to 24 the unweighted fit left single stages up to 9.8% off (SL,
+       p = 1, f = 1, n = 8), and a chain whose fanouts swung between 1 and 24 missed
+       ngspice by 11% at 0.70 V.
+     - medium
+     - The fit weighs relative errors, and the range gained a neighbour ratio: a stage's
+       fanout lies within 5 times its driver's either way. At a ratio of 8 a chain swinging
+       between 3 and 24 still missed by 10.6% at 0.45 V, because a stage remembers the slope
+       of the stage before its driver, which the model does not carry. The sweep holds only
+       the pairs within the ratio, and the sizer keeps to it.
+     - ``pifan prove chain``: chains swinging between 1 and 5, 5 and 24, and 4 and 16, at
+       0.45, 0.70 and 0.90 V; ``test_sizer`` "The sizer keeps each stage within the
+       neighbour ratio of its driver".
+   * - D4
+     - The energy bound of 20% could not catch the off-path branch inputs, which are 10% to
+       22% of the sized designs' energy.
+     - medium
+     - The bound is 10%. The worst error of the model's energy was 6.1% (R, the supply-alone
+       design at 0.586 V).
+     - ``test_fit`` "The energy check is 10%, just past it both ways, and catches a dropped
+       branch term"; ``pifan prove chain``.
+   * - D5
+     - Eighteen cells in the CI sample, with AOI22xp5 in every flavour, would take about
+       12 minutes of the 15 that the plan gives characterisation on two cores.
+     - medium
+     - The sample is the four inverters of the snapped design with NAND2xp33 in R, INVx1
+       with NAND2xp33 in L and INVx1 with AOI22xp5 in SL, through a list of cells by
+       flavour. The time of CI is measured on two cores and given in ``doc/results/ci.md``.
+     - The timed CI run.
+   * - D6
+     - ``--designs`` defaulted to build/sizer whatever ``--build`` said, so a run in
+       another build folder read the designs of build/.
+     - medium
+     - The default follows ``--build``.
+     - ``make first-order BUILD=...`` on a clean clone.
+   * - D7
+     - The documents gave the older range and figures, and promised committed reports that
+       did not exist yet.
+     - medium
+     - Every report is made again from one run and committed with the run's identifiers.
+     - ``doc/results/``.
+   * - D8
+     - The prove-step histograms pooled the flavours, named no run, counted prove fit's
+       worst points twice and left out the chain energy checks.
+     - medium
+     - Each step's section names its run, a report with points is read by them alone, each
+       entry is labelled by its cell, library or chain, and the energy checks carry a
+       ratio. The flavours stay pooled within a step, and the section says so.
+     - ``test_report`` "Every ratio of a prove report is read, nested or not".
+   * - D9
+     - The arc histogram counts a table inside ngspice's span as no error, which could hide
+       a miss against the slowest side state of a ``when`` that allows several.
+     - low
+     - None needed: every ``when`` that Pifan writes names every other input, so it allows
+       one state, and the span is that state's own ways there.
+     - ``test_liberty`` "Every timing group's when allows exactly one side state".
+   * - D10
+     - A driver fanout of 1 made the snap fail on a size of 0; a size of 13.01 became two
+       INVx6; snapping went by fins; parallel copies were never timed by OpenSTA.
+     - low
+     - The first three are mended. A design that needs parallel copies is not among those
+       timed by OpenSTA, because the sizes-alone design of R needs none, and this stays
+       open.
+     - ``test_prove`` "A size above the largest cell is split into copies".
+   * - D11
+     - ``prove chain`` skipped designs marked infeasible, so a sizer that refused every mode
+       would still pass.
+     - low
+     - ``pifan size`` fails when a mode of a flavour has no design, which the configured
+       problem must have.
+     - ``make first-order``.
+   * - D12
+     - The tp0 check compares the intercept of a line fitted over f = 1 to 8 with INVx1
+       alone, which C5 found unlike for gamma, so its rows can never leave the pending list.
+     - low
+     - Still open: the check keeps its bound of 15% and the three misses stand in
+       ``signoff/pending``. Whether tp0 is reported without a bound, as gamma is, is a
+       change to the plan.
+     - ``plan:fit:first_order/*/tp0_check``.
 
 Changes to the plan
 -------------------
@@ -159,7 +378,7 @@ These changes were made while building the first cells, and each is reviewed bel
    * - ID
      - Change
      - Reason
-   * - C1
+   * - P1
      - The sweep runs 1000 fins and divides by 1000. ``pifan prove devices`` runs its
        reference with 100 fins and reltol 1e-12. A current below 1% of the on-current is held
        to 5% of itself but never to less than 1e-14 A, and a charge to 0.5% of the on-state
@@ -168,43 +387,43 @@ These changes were made while building the first cells, and each is reviewed bel
        resolves to about 1.1e-13 A, and ngspice's abstol is 1e-12 A, so a one-fin sweep
        missed its own reference by up to 1.2e-12 A at 1e-11 A. Where ngspice returns exactly
        zero (bulk current) no relative bound can be met.
-   * - C2
+   * - P2
      - vbs reaches 0.40 V instead of 0.10 V.
      - An internal node of MAJx2_R rises above VDD during an edge: 0.105 V was where the old
        limit stopped the run, and the peak is 0.248 V at 0.70 V and 0.259 V at 0.80 V (5 ps,
        1.44 fF, found by the review below).
-   * - C3
+   * - P3
      - The supply and input charges are integrated by the integrator's own rule.
      - A quadratic rule on the samples missed C V^2 of an RC load by 0.3%, which is 0.07 fJ
        at 22.5 fJ against an internal energy of 0.1 fJ.
-   * - C4
+   * - P4
      - Pin capacitance is written as the largest charge over swing of the grid, with the
        range from the smallest. The charge is counted from the start of the input ramp to
        the end of the run, when the output has settled.
      - The kit writes the largest, and signoff compares one point of its own choosing. The
        kit counts over the ramp alone, which gives a wider range (0.453 to 0.620 fF for
        INVx1_R against 0.6151 to 0.6152 fF settled).
-   * - C5
+   * - P5
      - A library of inverters alone is mapped by Yosys with ``techmap`` onto its inverter.
      - ABC stops with "Current library is not available" when no two-input cell exists.
-   * - C6
+   * - P6
      - The fault builds compile the ``pifan`` command alone and reuse a compiler cache kept in
        the build folder (``make pifan``), and characterise INVx1 on its committed grid.
      - A copied CMake tree names the old paths and must be configured again, which took
        85 s on two cores without the cache. The tests embed the project's folder, so they
        miss the cache in a copy.
-   * - C7
+   * - P7
      - The midpoint check simulates the centre of every cell of every delay and transition
        table.
      - The diagonal cells of a grid that doubles in both axes all have the same ratio of slew
        to load, and miss the worst cells (review finding R2-6).
-   * - C8
+   * - P8
      - A reference deck writes each resistor below 0.1 ohm as a 0 V source, and the solver
        reads such a source inside a subcircuit as a short with its own current.
      - ngspice has the rounding of case 3 of the second review: with the 1e-5 ohm resistors
        in place, MAJx2_R fails its operating point at reltol 1e-5, and NOR3xp33_R's
        leakage currents miss their own sum by 5.4 pA of 96.4 pA.
-   * - C9
+   * - P9
      - Every deck sets ``.temp``, and the ngspice runner fails a run whose log reports
        another analysis temperature.
      - ngspice runs at 27 C by default, which moves a fin's off-state drain current by 6.6%
@@ -213,7 +432,7 @@ These changes were made while building the first cells, and each is reviewed bel
 Review of the changes
 ---------------------
 
-The changes C1 to C6 and the grid and midpoint rules were reviewed by one reviewer who
+The changes P1 to P6 and the grid and midpoint rules were reviewed by one reviewer who
 had no part in them and saw only the requirements and the plan. Each finding was worked
 with the reviewer's own ngspice runs of the kit netlists.
 
@@ -231,14 +450,14 @@ with the reviewer's own ngspice runs of the kit netlists.
        with it shorted; its currents miss their sum by 5.4 pA. MAJx2_R fails its operating
        point in two to four of eight states.
      - high
-     - C8. ``pifan prove power`` also fails a reference whose source currents miss their sum
+     - P8. ``pifan prove power`` also fails a reference whose source currents miss their sum
        by more than 1% of the VDD current plus ngspice's abstol of 1 pA.
      - ``pifan prove power``; ``pifan prove solver`` and ``pifan prove effort`` run every
        state of MAJx2 and NOR3xp33 in ngspice.
    * - R2-2
      - ngspice defaults to 27 C; the plan's 17.7 pA and 6.0 pA are 27 C figures.
      - medium
-     - C9. The figures in the plan stay as they are, and this row records that they are
+     - P9. The figures in the plan stay as they are, and this row records that they are
        27 C figures.
      - ``test_spice`` "a deck must set its temperature" and "every deck template sets the
        temperature".
@@ -252,7 +471,7 @@ with the reviewer's own ngspice runs of the kit netlists.
    * - R2-4
      - The window of charge over swing was not defined.
      - medium
-     - C4 states it; ``pifan prove power`` and signoff use the same window.
+     - P4 states it; ``pifan prove power`` and signoff use the same window.
      - ``pifan prove power``.
    * - R2-5
      - fall_power of NAND2xp33 A is -0.0153 fJ, so a 0.005 fJ floor allowed 33%.
@@ -263,7 +482,7 @@ with the reviewer's own ngspice runs of the kit netlists.
      - On INVx1_R's kit grid the worst cell centre (160 to 320 ps, 2.88 to 5.76 fF) misses by
        1.97 times the bound, while the worst of the diagonal set misses by 1.74.
      - medium
-     - C7.
+     - P7.
      - The midpoint check of ``pifan characterize``; ``test_characterize`` "Midpoint cells of
        a grid".
    * - R2-7
@@ -274,9 +493,9 @@ with the reviewer's own ngspice runs of the kit netlists.
        tests, whose misses are the objects that embed the folder.
      - The fault build logs of the CI signoff run.
    * - R2-8
-     - C2's figure understated the overshoot.
+     - P2's figure understated the overshoot.
      - low
-     - C2 corrected. Every sensitising arc of the release cells at 0.80 V, 5 ps and the
+     - P2 corrected. Every sensitising arc of the release cells at 0.80 V, 5 ps and the
        smallest load stays inside the tables. Non-sensitising states of NOR3xp33 at 0.80 V
        reach vds -1.159 V, which no arc simulates.
      - ``test_characterize`` "Every arc of the release cells stays inside the tables at
@@ -297,7 +516,7 @@ with the reviewer's own ngspice runs of the kit netlists.
      - On the kit's 7 x 7 grid INVx1's interpolation alone reaches 3.0%, so a clean fault
        build could fail arcs.
      - low
-     - C6: the fault build characterises INVx1 on its committed grid.
+     - P6: the fault build characterises INVx1 on its committed grid.
      - signoff faults, whose clean run must pass.
    * - R2-12
      - A tighter abstol (1e-13) stops 247 of 625 INVx1 transients in ngspice.

@@ -3,6 +3,7 @@
 
 #include "common/error.hpp"
 #include "common/text.hpp"
+#include "common/toml_file.hpp"
 
 #include <toml++/toml.hpp>
 
@@ -14,22 +15,6 @@
 namespace pifan::characterize {
 
 namespace {
-
-toml::table parse(const std::string& path) {
-    if (!std::filesystem::exists(path)) throw Error("configuration " + path + " is missing");
-    try {
-        return toml::parse_file(path);
-    } catch (const toml::parse_error& error) {
-        std::ostringstream where;
-        where << error.source().begin.line;
-        throw Error(path + ":" + where.str() + ": " + std::string(error.description()));
-    }
-}
-
-void only_keys(const toml::table& table, const std::set<std::string>& allowed, const std::string& path) {
-    for (auto& [key, value] : table)
-        if (!allowed.count(std::string(key.str()))) throw Error(path + ": unknown key " + std::string(key.str()));
-}
 
 std::vector<std::string> strings(const toml::table& table, const std::string& key, const std::string& path) {
     auto array = table[key].as_array();
@@ -58,8 +43,8 @@ std::vector<double> numbers(const toml::table& table, const std::string& key, co
 }  // namespace
 
 FlowConfig read_config(const std::string& path) {
-    auto table = parse(path);
-    only_keys(table, {"kit", "corner", "flavours", "supplies", "cells"}, path);
+    auto table = read_toml(path);
+    only_keys(table, {"kit", "corner", "flavours", "supplies", "cells", "flavour_cells"}, path);
     FlowConfig config;
     config.path = path;
     if (auto kit = table["kit"].value<std::string>()) config.kit = *kit;
@@ -69,7 +54,26 @@ FlowConfig read_config(const std::string& path) {
     config.flavours = strings(table, "flavours", path);
     config.supplies = numbers(table, "supplies", path);
     config.cells = strings(table, "cells", path);
+    if (table.contains("flavour_cells")) {
+        auto* more = table["flavour_cells"].as_table();
+        if (!more) throw Error(path + ": flavour_cells must be a table of lists by flavour");
+        for (auto& [key, value] : *more) {
+            std::string flavour(key.str());
+            if (std::find(config.flavours.begin(), config.flavours.end(), flavour) == config.flavours.end())
+                throw Error(path + ": flavour_cells names " + flavour + ", which is not in flavours");
+            config.flavour_cells[flavour] = strings(*more, flavour, path);
+        }
+    }
     return config;
+}
+
+std::vector<std::string> FlowConfig::cells_of(const std::string& flavour) const {
+    std::vector<std::string> out = cells;
+    auto more = flavour_cells.find(flavour);
+    if (more != flavour_cells.end())
+        for (auto& cell : more->second)
+            if (std::find(out.begin(), out.end(), cell) == out.end()) out.push_back(cell);
+    return out;
 }
 
 std::string grid_path(const std::string& grid_folder, const std::string& corner, double vdd, const std::string& cell) {
@@ -78,7 +82,7 @@ std::string grid_path(const std::string& grid_folder, const std::string& corner,
 
 std::optional<Grid> read_grid(const std::string& path) {
     if (!std::filesystem::exists(path)) return std::nullopt;
-    auto table = parse(path);
+    auto table = read_toml(path);
     only_keys(table, {"slews_ps", "loads_ff"}, path);
     Grid grid{numbers(table, "slews_ps", path), numbers(table, "loads_ff", path)};
     for (auto* axis : {&grid.slews_ps, &grid.loads_ff}) {

@@ -4,6 +4,7 @@
 #include "characterize/model.hpp"
 
 #include <optional>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -15,7 +16,11 @@ struct FlowConfig {
     std::string corner = "tt";
     std::vector<std::string> flavours;      // R, L, SL
     std::vector<double> supplies;           // volts
-    std::vector<std::string> cells;         // base names, as INVx1
+    std::vector<std::string> cells;         // base names, as INVx1, in every flavour
+    std::map<std::string, std::vector<std::string>> flavour_cells;   // more cells in one flavour
+
+    // The cells of one flavour: the common ones, then that flavour's own
+    std::vector<std::string> cells_of(const std::string& flavour) const;
 };
 
 // Reads configs/*.toml; an unknown key, a missing list or a bad value stops

@@ -1,13 +1,22 @@
 // pifan command
 #include "characterize/config.hpp"
-#include "cli/effort_flow.hpp"
-#include "cli/fit_flow.hpp"
-#include "cli/flow.hpp"
+#include "characterize/function_steps.hpp"
+#include "fit/model_steps.hpp"
+#include "fit/chain_steps.hpp"
+#include "sizer/steps.hpp"
+#include "prove/snapped.hpp"
+#include "example/report.hpp"
+#include "liberty/writer.hpp"
+#include "report/prove_errors.hpp"
 #include "common/error.hpp"
+#include "device/sweep_steps.hpp"
+#include "fit/effort_steps.hpp"
 #include "common/pool.hpp"
 #include "kit/kit.hpp"
 #include "prove/devices.hpp"
+#include "liberty/library_steps.hpp"
 #include "prove/pending.hpp"
+#include "prove/proof_steps.hpp"
 #include "common/text.hpp"
 
 #include <CLI/CLI.hpp>
@@ -24,7 +33,8 @@ int main(int argc, char** argv) {
     std::string command_line;
     for (int k = 0; k < argc; ++k) command_line += (k ? " " : "") + std::string(argv[k]);
 
-    cli::Paths paths;
+    Paths paths;
+    std::string problem_path = "configs/sizer.toml";
     std::string config_path = "configs/ci.toml";
     int jobs = 0;
     auto common = [&](CLI::App* command) {
@@ -68,9 +78,15 @@ int main(int argc, char** argv) {
 
     // First-order model
     std::string model_path = "configs/first_order.toml";
-    auto* fit = app.add_subcommand("fit", "fit tp0 and gamma over fanout, Kd, Von and alpha_d over supply");
+    auto* fit = app.add_subcommand("fit", "fit tp0 and gamma, Kd, Von and alpha_d, and the chain model");
     common(fit);
     fit->add_option("--model", model_path, "first-order model configuration")->capture_default_str();
+    // Sizer
+    auto* size = app.add_subcommand("size", "size the chain of configs/sizer.toml in every mode and flavour");
+    common(size);
+    size->add_option("--model", model_path, "first-order model configuration")->capture_default_str();
+    size->add_option("--problem", problem_path, "chain to size")->capture_default_str();
+
     auto* report = app.add_subcommand("report", "write a generated report");
     report->require_subcommand(1);
     auto* report_first = report->add_subcommand("first-order", "the first-order model with its proofs");
@@ -82,6 +98,12 @@ int main(int argc, char** argv) {
     auto* effort = app.add_subcommand("effort", "logical effort and parasitic delay of every cell, pin and edge");
     common(effort);
     effort->add_option("--effort", effort_path, "logical-effort configuration")->capture_default_str();
+    auto* report_sizer = report->add_subcommand("sizer", "the chain sizer, the worked example and the sized designs");
+    common(report_sizer);
+    auto* report_histograms = report->add_subcommand("histograms", "error histograms of a signoff run and the prove steps");
+    common(report_histograms);
+    std::string signoff_run = "build/signoff/pifan";
+    report_histograms->add_option("--run", signoff_run, "the signoff run's folder")->capture_default_str();
     auto* report_effort = report->add_subcommand("effort", "the logical effort with its proof");
     common(report_effort);
     report_effort->add_option("--effort", effort_path, "logical-effort configuration")->capture_default_str();
@@ -104,6 +126,7 @@ int main(int argc, char** argv) {
     auto* prove_devices = prove->add_subcommand("devices", "device tables against ngspice DC");
     common(prove_devices);
     auto* prove_power = prove->add_subcommand("power", "energy, pin capacitance and leakage against ngspice");
+    prove_power->add_option("--supplies", only_supplies, "supplies in volts, instead of the configuration's");
     common(prove_power);
     auto* prove_solver = prove->add_subcommand("solver", "the solver against ngspice on the held-out fanout decks");
     common(prove_solver);
@@ -111,15 +134,32 @@ int main(int argc, char** argv) {
     prove_solver->add_option("--effort", effort_path, "logical-effort configuration, for the cells' unseen points")
         ->capture_default_str();
     auto* prove_paths = prove->add_subcommand("paths", "OpenSTA paths on the Liberty against ngspice");
+    prove_paths->add_option("--supplies", only_supplies, "supplies in volts, instead of the configuration's");
     common(prove_paths);
     auto* prove_effort = prove->add_subcommand("effort", "logical effort against ngspice at held-out efforts");
     common(prove_effort);
     prove_effort->add_option("--effort", effort_path, "logical-effort configuration")->capture_default_str();
+    auto* prove_snapped = prove->add_subcommand("snapped", "the sized design on kit inverters, OpenSTA against ngspice");
+    common(prove_snapped);
+    std::string designs_path, snapped_flavour = "R", snapped_mode = "sizes";
+    prove_snapped->add_option("--designs", designs_path, "the sizer's designs (default: BUILD/sizer/designs.json)");
+    prove_snapped->add_option("--flavour", snapped_flavour, "flavour of the design")->capture_default_str();
+    prove_snapped->add_option("--mode", snapped_mode, "sizer mode of the design")->capture_default_str();
+    prove_snapped->add_option("--problem", problem_path, "sizer configuration, for its inverter family")
+        ->capture_default_str();
+    auto* prove_chain = prove->add_subcommand("chain", "the chain model against ngspice on chains no fit saw");
+    common(prove_chain);
+    prove_chain->add_option("--model", model_path, "first-order model configuration")->capture_default_str();
+    std::string chains_path = "configs/chains.toml";
+    prove_chain->add_option("--chains", chains_path, "chains to prove")->capture_default_str();
+    prove_chain->add_option("--designs", designs_path,
+                            "the sizer's designs, each proved in its flavour (default: BUILD/sizer/designs.json)");
     auto* prove_fit = prove->add_subcommand("fit", "the fitted models against ngspice at held-out points");
     common(prove_fit);
     prove_fit->add_option("--model", model_path, "first-order model configuration")->capture_default_str();
 
     CLI11_PARSE(app, argc, argv);
+    if (designs_path.empty()) designs_path = paths.build + "/sizer/designs.json";
 
     try {
         if (pending->parsed()) {
@@ -136,62 +176,111 @@ int main(int argc, char** argv) {
             return unlisted.empty() ? 0 : 1;
         }
         if (effort->parsed() || prove_effort->parsed() || report_effort->parsed()) {
-            cli::EffortRequest request{cli::read_effort_config(effort_path), paths, jobs, command_line};
+            fit::EffortRequest request{fit::read_effort_config(effort_path), paths, jobs, command_line};
             if (effort->parsed()) {
-                cli::fit_logical_effort(request);
+                fit::fit_logical_effort(request);
             } else if (prove_effort->parsed()) {
-                int left_out = cli::prove_effort(request);
+                int left_out = fit::prove_effort(request);
                 std::printf("prove effort: %d arc(s) left out of the reported model\n", left_out);
             } else {
-                cli::report_logical_effort(request);
+                fit::report_logical_effort(request);
             }
             return 0;
         }
+        if (report_histograms->parsed()) {
+            auto config = characterize::read_config(config_path);
+        if (!only_supplies.empty()) config.supplies = only_supplies;
+            report::ErrorReportRequest request;
+            request.run_folder = signoff_run;
+            request.corner = config.corner;
+            for (auto& flavour : config.flavours) {
+                request.libraries.push_back(liberty::library_name(config.corner, 0.70, kit::corner(config.corner).temp_c,
+                                                                  flavour));
+                request.cell_suffixes.push_back("_75t_" + flavour);
+            }
+            for (auto [name, file] : std::vector<std::pair<std::string, std::string>>{
+                     {"prove devices", "prove_devices/devices.json"}, {"prove power", "prove_power/power.json"},
+                     {"prove paths", "prove_paths/paths.json"}, {"prove solver", "prove_solver/solver.json"},
+                     {"prove solver cells", "prove_solver/cells.json"}, {"prove fit", "prove_fit/fit.json"},
+                     {"prove chain", "prove_chain/chain.json"}, {"prove effort", "prove_effort/effort.json"},
+                     {"prove snapped", "prove_snapped/snapped.json"}})
+                request.steps.push_back({name, paths.reports() + "/" + file});
+            request.output_folder = paths.reports() + "/histograms";
+            std::printf("report: wrote %s\n", report::write_error_report(request).c_str());
+            return 0;
+        }
+        if (report_sizer->parsed()) {
+            example::report_chain_sizer(paths);
+            return 0;
+        }
+        if (prove_snapped->parsed()) {
+            prove::SnappedRequest request{characterize::read_config(config_path), paths, designs_path,
+                                          prove::read_family(problem_path), snapped_flavour, snapped_mode};
+            bool passed = prove::prove_snapped_design(request);
+            std::printf("prove snapped: %s\n", passed ? "within its bound" : "MISSED");
+            return passed ? 0 : 1;
+        }
+        if (size->parsed()) {
+            sizer::size_chains({fit::read_model_config(model_path), paths, jobs, command_line}, problem_path);
+            return 0;
+        }
+        if (prove_chain->parsed()) {
+            bool passed = fit::prove_chain({fit::read_model_config(model_path), paths, jobs, command_line}, chains_path,
+                                           designs_path);
+            std::printf("prove chain: %s\n", passed ? "every chain within its bound" : "MISSED");
+            return passed ? 0 : 1;
+        }
         if (fit->parsed() || prove_solver->parsed() || prove_fit->parsed() || report_first->parsed()) {
-            cli::FitRequest request{fit::read_model_config(model_path), paths, jobs, command_line};
+            fit::ModelRequest request{fit::read_model_config(model_path), paths, jobs, command_line};
             if (fit->parsed()) {
-                cli::fit_first_order(request);
+                fit::fit_first_order(request);
+                fit::fit_chain_model(request);
             } else if (prove_solver->parsed()) {
-                bool passed = cli::prove_solver_fanout(request);
-                cli::EffortRequest cells{cli::read_effort_config(effort_path), paths, jobs, command_line};
-                passed = cli::prove_solver_cells(cells) && passed;
+                bool passed = fit::prove_solver_fanout(request);
+                fit::EffortRequest cells{fit::read_effort_config(effort_path), paths, jobs, command_line};
+                passed = fit::prove_solver_cells(cells) && passed;
                 std::printf("prove solver: %s\n", passed ? "every point within its bound" : "MISSED");
                 return passed ? 0 : 1;
             } else if (prove_fit->parsed()) {
-                int left_out = cli::prove_fit(request);
+                int left_out = fit::prove_fit(request);
                 std::printf("prove fit: %d fit(s) left out of the reported model\n", left_out);
             } else {
-                cli::report_first_order(request);
+                fit::report_first_order(request);
             }
             return 0;
         }
         auto config = characterize::read_config(config_path);
+        if (!only_supplies.empty()) config.supplies = only_supplies;
         if (names->parsed()) {
             auto kit = kit::Kit::open(config.kit);
-            kit::check_cell_names(kit, config.cells, config.flavours, config.corner);
-            std::printf("check-names: %zu cells in %zu flavours found in the kit netlist and Liberty\n",
-                        config.cells.size(), config.flavours.size());
+            size_t count = 0;
+            for (auto& flavour : config.flavours) {
+                kit::check_cell_names(kit, config.cells_of(flavour), {flavour}, config.corner);
+                count += config.cells_of(flavour).size();
+            }
+            std::printf("check-names: %zu cells in %zu flavours found in the kit netlist and Liberty\n", count,
+                        config.flavours.size());
         } else if (sweep->parsed()) {
-            cli::sweep_tables(config, paths, jobs, tables_folder, coarse, force, command_line);
+            device::sweep_tables(config.kit, config.corner, config.flavours, paths, jobs, tables_folder, coarse, force,
+                                  command_line);
         } else if (functions->parsed()) {
-            cli::check_functions(config, paths, jobs);
+            characterize::check_functions(config, paths, jobs);
         } else if (characterize->parsed() || grids->parsed()) {
-            if (!only_supplies.empty()) config.supplies = only_supplies;
-            cli::CharacterizeRequest request{config, paths, jobs, kit_grid, only_cells, command_line};
+            liberty::CharacterizeRequest request{config, paths, jobs, kit_grid, only_cells, command_line};
             if (grids->parsed()) {
-                cli::refine_grids(request);
+                liberty::refine_grids(request);
             } else {
-                int left_out = cli::characterize_libraries(request);
+                int left_out = liberty::characterize_libraries(request);
                 std::printf("characterize: %d cell(s) left out\n", left_out);
             }
         } else if (bench->parsed()) {
-            cli::benchmark_inverter(config, paths);
+            prove::benchmark_inverter(config, paths);
         } else if (prove_paths->parsed()) {
-            bool passed = cli::prove_paths(config, paths, jobs);
+            bool passed = prove::prove_library_paths(config, paths, jobs);
             std::printf("prove paths: %s\n", passed ? "every path within its bound" : "MISSED");
             return passed ? 0 : 1;
         } else if (prove_power->parsed()) {
-            bool passed = cli::prove_power(config, paths, jobs);
+            bool passed = prove::prove_library_power(config, paths, jobs);
             std::printf("prove power: %s\n", passed ? "every figure within its bound" : "MISSED");
             return passed ? 0 : 1;
         } else if (prove_devices->parsed()) {

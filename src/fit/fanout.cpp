@@ -5,7 +5,7 @@
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "measure/measure.hpp"
-#include "prove/cells.hpp"
+#include "spice/ngspice.hpp"
 #include "spice/deck.hpp"
 #include "spice/ngspice.hpp"
 
@@ -18,11 +18,29 @@ namespace {
 // Input edges: rise at 10 ps, fall once the rise has settled
 constexpr double kInputStart = 10e-12;
 constexpr double kInputRamp = 25e-12;      // 20 ps between 10% and 90%
+constexpr double kFastRamp = 1.25e-12;     // 1 ps, for the inverter alone
 constexpr double kSettle = 2e-9;           // from the rising to the falling input
 
-double fall_start() { return kInputStart + kInputRamp + kSettle; }
+double fall_start(double ramp) { return kInputStart + ramp + kSettle; }
 
 }  // namespace
+
+ReferenceInverters::ReferenceInverters(const std::string& reference, const std::string& corner,
+                                       const std::vector<std::string>& flavours, const Paths& paths) {
+    for (auto& name : flavours) {
+        contexts.push_back(std::make_unique<characterize::FlavourContext>("asap7", corner, paths, name));
+        auto& context = *contexts.back();
+        FanoutSetup setup;
+        setup.kit = &context.kit;
+        setup.corner = context.corner;
+        setup.netlist = &context.netlist;
+        setup.cell = kit::cell_name(reference, context.flavour);
+        setup.models = context.models();
+        setup.thresholds = characterize::read_thresholds(context.liberty_of(setup.cell));
+        setup.decks = paths.decks;
+        setups.push_back(setup);
+    }
+}
 
 std::string render_fanout(const FanoutSetup& setup, int fanout, double vdd, double stop, double max_step,
                           const std::string& folder) {
@@ -36,13 +54,25 @@ std::string render_fanout(const FanoutSetup& setup, int fanout, double vdd, doub
     write_file(netlist_path, "* " + setup.cell + " from the kit netlist, written for ngspice\n" +
                                  netlist::ngspice_text(*setup.netlist, {lower(setup.cell)},
                                                        solver::Options{}.small_resistor));
-    std::string loads;
+    // Shaping stages and loads; with no fanout the inverter alone takes a fast ramp
+    std::string shaping, loads;
+    double ramp = fanout == 0 ? kFastRamp : kInputRamp;
+    auto inverter = [&](const std::string& name, const std::string& input, const std::string& output) {
+        return "x" + name + " vss vdd " + input + " " + output + " " + setup.cell + "\n";
+    };
+    if (fanout > 0) {
+        shaping += inverter("shape1", "in", "s1") + inverter("shape2", "s1", "a");
+        for (int k = 1; k < fanout; ++k)
+            shaping += inverter("side1_" + std::to_string(k), "s1", "t1_" + std::to_string(k)) +
+                       inverter("side2_" + std::to_string(k), "a", "t2_" + std::to_string(k));
+    }
     for (int k = 1; k <= fanout; ++k)
-        loads += "xload" + std::to_string(k) + " vss vdd y l" + std::to_string(k) + " " + setup.cell + "\n";
-    double fall = fall_start();
-    std::string wave = "0 0 " + format_number(kInputStart) + " 0 " + format_number(kInputStart + kInputRamp) + " " +
+        loads += inverter("load" + std::to_string(k), "y", "l" + std::to_string(k)) +
+                 inverter("far" + std::to_string(k), "l" + std::to_string(k), "m" + std::to_string(k));
+    double fall = fall_start(ramp);
+    std::string wave = "0 0 " + format_number(kInputStart) + " 0 " + format_number(kInputStart + ramp) + " " +
                        format_number(vdd) + " " + format_number(fall) + " " + format_number(vdd) + " " +
-                       format_number(fall + kInputRamp) + " 0";
+                       format_number(fall + ramp) + " 0";
     std::map<std::string, std::string> values{
         {"cell", setup.cell},
         {"fanout", std::to_string(fanout)},
@@ -51,7 +81,9 @@ std::string render_fanout(const FanoutSetup& setup, int fanout, double vdd, doub
         {"cell_netlist", netlist_path},
         {"temp", format_number(setup.corner.temp_c)},
         {"options", setup.options},
+        {"input_node", fanout > 0 ? "in" : "a"},
         {"input_wave", wave},
+        {"shaping", shaping},
         {"loads", loads},
         {"step", format_number(max_step)},
         {"tran_stop", format_number(stop)},
@@ -63,14 +95,15 @@ std::string render_fanout(const FanoutSetup& setup, int fanout, double vdd, doub
     return path;
 }
 
-FanoutDelay solve_fanout(const FanoutSetup& setup, const std::string& deck_path, double vdd) {
+FanoutDelay solve_fanout(const FanoutSetup& setup, const std::string& deck_path, double vdd, int fanout) {
+    double ramp = fanout == 0 ? kFastRamp : kInputRamp;
     auto deck = characterize::read_deck(deck_path);
     solver::Simulator simulator(deck.circuit, setup.models, deck.held);
     int a = deck.circuit.node("a"), y = deck.circuit.node("y");
     int vdd_index = simulator.held_index("vdd"), vss_index = simulator.held_index("vss");
 
     auto start = simulator.dc(0.0);
-    double end_of_input = fall_start() + kInputRamp;
+    double end_of_input = fall_start(ramp) + ramp;
     auto final_state = simulator.dc(end_of_input);
     auto leakage = simulator.held_static(final_state);
     if (std::abs(simulator.voltage(final_state, y) - vdd) > 0.1 * vdd)
@@ -99,7 +132,7 @@ FanoutDelay solve_fanout(const FanoutSetup& setup, const std::string& deck_path,
 
     // The rising edge must have settled before the input falls
     double before_fall = 0;
-    for (size_t step = 0; step < trace.points() && trace.time[step] <= fall_start(); ++step) before_fall = vy[step];
+    for (size_t step = 0; step < trace.points() && trace.time[step] <= fall_start(ramp); ++step) before_fall = vy[step];
     if (std::abs(before_fall) > 0.01 * vdd)
         throw Error(deck_path + ": y is still at " + format_number(before_fall) + " V when the input falls");
 
@@ -124,7 +157,7 @@ FanoutDelay spice_fanout(const FanoutSetup& setup, const std::string& deck_path)
     auto folder = std::filesystem::path(deck_path).parent_path().string();
     auto run = spice::run_ngspice(folder, std::filesystem::path(deck_path).filename().string(), read_file(deck_path),
                                   setup.kit->osdi());
-    auto printed = prove::read_printed(run.log_text, {"tphl", "tplh"});
+    auto printed = spice::read_printed(run.log_text, {"tphl", "tplh"});
     FanoutDelay delay;
     delay.tphl = printed["tphl"];
     delay.tplh = printed["tplh"];
@@ -133,9 +166,10 @@ FanoutDelay spice_fanout(const FanoutSetup& setup, const std::string& deck_path)
 
 FanoutPair run_fanout(const FanoutSetup& setup, int fanout, double vdd, const std::string& folder, bool with_ngspice) {
     // One deck for both: ngspice runs its fixed window, the solver ends by its own rule
-    std::string deck = render_fanout(setup, fanout, vdd, fall_start() + kSettle, kInputRamp / 25, folder);
+    double ramp = fanout == 0 ? kFastRamp : kInputRamp;
+    std::string deck = render_fanout(setup, fanout, vdd, fall_start(ramp) + ramp + kSettle, kInputRamp / 25, folder);
     FanoutPair pair;
-    pair.solver = solve_fanout(setup, deck, vdd);
+    pair.solver = solve_fanout(setup, deck, vdd, fanout);
     if (with_ngspice) pair.ngspice = spice_fanout(setup, deck);
     return pair;
 }

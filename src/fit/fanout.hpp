@@ -2,11 +2,14 @@
 #pragma once
 
 #include "characterize/bench.hpp"
+#include "characterize/context.hpp"
 #include "kit/kit.hpp"
 #include "netlist/netlist.hpp"
 #include "solver/solver.hpp"
 
+#include <memory>
 #include <string>
+#include <vector>
 
 namespace pifan::fit {
 
@@ -29,14 +32,24 @@ struct FanoutDelay {
     int steps = 0;                           // solver steps (0 for ngspice)
 };
 
+// The reference inverter of every flavour, with its kit files and tables loaded once
+struct ReferenceInverters {
+    std::vector<std::unique_ptr<characterize::FlavourContext>> contexts;
+    std::vector<FanoutSetup> setups;
+
+    ReferenceInverters(const std::string& reference, const std::string& corner, const std::vector<std::string>& flavours,
+                       const Paths& paths);
+};
+
 // Renders decks/fanout.sp for fanout f and supply into the folder; returns its path.
+// Fanout 0 is the inverter alone, driven by a 1 ps ramp and driving nothing.
 // `stop` and `max_step` set the ngspice window; the solver ends by its own rule.
 std::string render_fanout(const FanoutSetup& setup, int fanout, double vdd, double stop, double max_step,
                           const std::string& folder);
 
 // The rendered deck on the solver: DC, then both edges until the output and the
 // supply settle after the falling input
-FanoutDelay solve_fanout(const FanoutSetup& setup, const std::string& deck, double vdd);
+FanoutDelay solve_fanout(const FanoutSetup& setup, const std::string& deck, double vdd, int fanout);
 
 // The same deck in ngspice, one thread
 FanoutDelay spice_fanout(const FanoutSetup& setup, const std::string& deck);

@@ -8,6 +8,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <set>
 
 namespace pifan::fit {
@@ -127,6 +128,11 @@ SupplyFit fit_supply(const std::vector<double>& supplies, const std::vector<doub
 double HeldOut::bound() const { return std::max(0.05 * std::abs(simulated), 2e-12); }
 
 double HeldOut::ratio() const { return std::abs(predicted - simulated) / bound(); }
+
+double solver_share_ratio(double solver, double ngspice) {
+    if (!(ngspice > 0) || !std::isfinite(solver)) return std::numeric_limits<double>::infinity();
+    return std::abs(solver - ngspice) / std::max(0.03 * ngspice, 1.2e-12);
+}
 
 const HeldOut* worst(const std::vector<HeldOut>& points) {
     const HeldOut* found = nullptr;

@@ -42,4 +42,8 @@ struct HeldOut {
 // The point with the largest error over bound; null when empty
 const HeldOut* worst(const std::vector<HeldOut>& points);
 
+// The solver's share of the error budget against ngspice at the same point, 3% or
+// 1.2 ps, whichever is larger; returns the error over that share
+double solver_share_ratio(double solver, double ngspice);
+
 }  // namespace pifan::fit

@@ -3,6 +3,7 @@
 
 #include "common/error.hpp"
 #include "common/text.hpp"
+#include "common/toml_file.hpp"
 
 #include <toml++/toml.hpp>
 
@@ -31,19 +32,12 @@ std::vector<double> numbers(const toml::table& table, const std::string& key, co
 }  // namespace
 
 ModelConfig read_model_config(const std::string& path) {
-    if (!std::filesystem::exists(path)) throw Error("configuration " + path + " is missing");
-    toml::table table;
-    try {
-        table = toml::parse_file(path);
-    } catch (const toml::parse_error& error) {
-        std::ostringstream where;
-        where << error.source().begin.line;
-        throw Error(path + ":" + where.str() + ": " + std::string(error.description()));
-    }
-    const std::set<std::string> allowed{"reference", "corner", "flavours", "nominal_vdd", "fanouts", "held_out_fanouts",
-                                        "supply_fanout", "supplies", "held_out_supplies"};
-    for (auto& [key, value] : table)
-        if (!allowed.count(std::string(key.str()))) throw Error(path + ": unknown key " + std::string(key.str()));
+    auto table = read_toml(path);
+    only_keys(table,
+              {"reference", "corner", "flavours", "nominal_vdd", "fanouts", "held_out_fanouts", "supply_fanout",
+               "supplies", "held_out_supplies", "chain_driver_fanouts", "chain_fanouts", "chain_load_fanouts",
+               "chain_supplies", "chain_supply_fanouts", "chain_neighbour_ratio"},
+              path);
 
     ModelConfig config;
     config.path = path;
@@ -66,6 +60,21 @@ ModelConfig read_model_config(const std::string& path) {
     config.held_out_fanouts = numbers(table, "held_out_fanouts", path);
     config.supplies = numbers(table, "supplies", path);
     config.held_out_supplies = numbers(table, "held_out_supplies", path);
+    config.chain_driver_fanouts = numbers(table, "chain_driver_fanouts", path);
+    config.chain_fanouts = numbers(table, "chain_fanouts", path);
+    config.chain_load_fanouts = numbers(table, "chain_load_fanouts", path);
+    config.chain_supplies = numbers(table, "chain_supplies", path);
+    config.chain_supply_fanouts = numbers(table, "chain_supply_fanouts", path);
+    auto ratio = table["chain_neighbour_ratio"].value<double>();
+    if (!ratio || !(*ratio >= 1)) throw Error(path + ": chain_neighbour_ratio must be a number of at least 1");
+    config.chain_neighbour_ratio = *ratio;
+    for (double v : config.chain_supplies)
+        if (std::abs(v - config.nominal_vdd) < 1e-9)
+            throw Error(path + ": chain_supplies repeats the nominal supply, whose sweep is the full one");
+    for (auto* list : {&config.chain_driver_fanouts, &config.chain_fanouts, &config.chain_load_fanouts,
+                       &config.chain_supply_fanouts})
+        for (double f : *list)
+            if (!(f > 0)) throw Error(path + ": a chain fanout of " + format_number(f) + " is not positive");
 
     // Held-out points must be points that no fit uses
     for (double f : config.held_out_fanouts)
@@ -83,27 +92,26 @@ ModelConfig read_model_config(const std::string& path) {
 
 bool CrossCheck::passed() const {
     if (!(fitted > 0) || !(measured > 0)) return false;
-    if (name == "gamma") return fitted / measured <= bound && measured / fitted <= bound;
     return std::abs(fitted - measured) <= bound / 100 * measured;
 }
 
 std::string CrossCheck::text() const {
     std::ostringstream out;
     out.precision(4);
-    if (name == "gamma")
-        out << "gamma " << fitted << " against C_out/C_in " << measured << ", a factor of "
-            << std::max(fitted / measured, measured / fitted) << " (bound " << bound << ")";
-    else
-        out << "tp0 " << fitted * 1e12 << " ps against " << measured * 1e12 << " ps with no load, "
-            << 100 * std::abs(fitted - measured) / measured << "% (bound " << bound << "%)";
+    out << "tp0 " << fitted * 1e12 << " ps against " << measured * 1e12 << " ps with no load, "
+        << 100 * std::abs(fitted - measured) / measured << "% (bound " << bound << "%)";
     return out.str();
 }
 
-CrossCheck gamma_check(double gamma, const InverterCapacitance& capacitance) {
-    if (!(capacitance.input > 0)) throw Error("gamma check: no input capacitance");
-    return {"gamma", gamma, capacitance.output / capacitance.input, kGammaFactor};
-}
-
 CrossCheck tp0_check(double tp0, double tp_no_load) { return {"tp0", tp0, tp_no_load, kTp0Percent}; }
+
+std::string gamma_text(double gamma, const InverterCapacitance& capacitance) {
+    if (!(capacitance.input > 0)) throw Error("gamma: no input capacitance");
+    std::ostringstream out;
+    out.precision(4);
+    out << "gamma " << gamma << " beside C_out/C_in " << capacitance.output / capacitance.input << " ("
+        << capacitance.output * 1e15 << " fF over " << capacitance.input * 1e15 << " fF)";
+    return out.str();
+}
 
 }  // namespace pifan::fit

@@ -1,6 +1,7 @@
 // First-order model flow: training runs, fits, cross-checks and held-out proofs
 #pragma once
 
+#include "common/paths.hpp"
 #include "fit/fanout.hpp"
 #include "fit/first_order.hpp"
 
@@ -20,26 +21,39 @@ struct ModelConfig {
     std::vector<double> fanouts, held_out_fanouts;
     int supply_fanout = 4;
     std::vector<double> supplies, held_out_supplies;
+    // Chain model sweep: the driver's, the stage's own and its load's fanouts
+    std::vector<double> chain_driver_fanouts, chain_fanouts, chain_load_fanouts;
+    // The same sweep at other supplies, on one list for both fanouts and a load fanout of 1
+    std::vector<double> chain_supplies, chain_supply_fanouts;
+    double chain_neighbour_ratio = 8;    // largest ratio of a stage's fanout to its driver's, either way
+};
+
+struct ModelRequest {
+    ModelConfig config;
+    Paths paths;
+    int jobs = 0;
+    std::string generator;
 };
 
 // Reads configs/first_order.toml; an unknown key, a missing list or a held-out point
 // that is also a training point stops
 ModelConfig read_model_config(const std::string& path);
 
-// Cross-check bounds
-constexpr double kGammaFactor = 1.5;      // fitted gamma within this factor of C_out / C_in
-constexpr double kTp0Percent = 15;        // fitted tp0 within this share of the f = 0 run
+// tp0 within this share of the inverter alone, driven by a 1 ps ramp and driving nothing
+constexpr double kTp0Percent = 15;
 
 struct CrossCheck {
-    std::string name;                     // gamma, tp0
+    std::string name;                     // tp0
     double fitted = 0, measured = 0;
-    double bound = 0;                     // factor (gamma) or percent (tp0)
+    double bound = 0;                     // percent
     bool passed() const;
     std::string text() const;
 };
 
-// Gamma against the capacitance ratio, and tp0 against the run with no load
-CrossCheck gamma_check(double gamma, const InverterCapacitance& capacitance);
 CrossCheck tp0_check(double tp0, double tp_no_load);
+
+// Gamma beside C_out / C_in. Gamma is an effective figure that also holds the driver's
+// slope, so it is reported beside the capacitance ratio and not held to it.
+std::string gamma_text(double gamma, const InverterCapacitance& capacitance);
 
 }  // namespace pifan::fit

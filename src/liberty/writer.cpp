@@ -172,7 +172,6 @@ std::string write_library(const characterize::LibraryModel& library) {
                 if (arc.arc.output != output.name) continue;
                 std::string key = templates.key(arc.cell_rise);
                 const std::string& delay = templates.delay.at(key);
-                const std::string& power = templates.power.at(key);
                 out << "      timing () {\n        related_pin : \"" << arc.arc.input << "\";\n";
                 if (!arc.arc.side.empty())
                     out << "        sdf_cond : \"" << sdf_condition(arc.arc.side) << "\";\n";

@@ -595,7 +595,11 @@ Circuit flatten_deck(const Library& deck, const std::vector<const Library*>& ext
     return circuit;
 }
 
-std::string ngspice_text(const Library& library, const std::vector<std::string>& cells, double short_below) {
+std::string ngspice_text(const Library& library, const std::vector<std::string>& cells, double short_below,
+                         Scale scale, const std::string& suffix) {
+    check_copies(scale);
+    if (scale.copies != 1.0 && suffix.empty()) throw Error("a scaled subcircuit needs a name suffix");
+    double copies = scale.copies;
     // Order the subcircuits so that each follows the ones it places
     std::vector<const Subckt*> order;
     std::set<std::string> visited;
@@ -614,7 +618,7 @@ std::string ngspice_text(const Library& library, const std::vector<std::string>&
 
     std::ostringstream out;
     for (const auto* subckt : order) {
-        out << ".subckt " << subckt->name;
+        out << ".subckt " << subckt->name << suffix;
         for (const auto& pin : subckt->pins) out << ' ' << pin;
         out << '\n';
         for (const auto& element : subckt->elements) {
@@ -622,14 +626,14 @@ std::string ngspice_text(const Library& library, const std::vector<std::string>&
                 case 'x':
                     out << element.name;
                     for (const auto& node : element.nodes) out << ' ' << node;
-                    out << ' ' << element.reference << '\n';
+                    out << ' ' << element.reference << suffix << '\n';
                     break;
                 case 'm': {
                     out << (element.name[0] == 'n' ? element.name : "n" + element.name);
                     for (const auto& node : element.nodes) out << ' ' << node;
                     out << ' ' << element.reference;
                     for (const auto& [key, value] : element.parameters)
-                        if (key != "w") out << ' ' << key << '=' << format_number(value);
+                        if (key != "w") out << ' ' << key << '=' << format_number(key == "nfin" ? value * copies : value);
                     out << '\n';
                     break;
                 }
@@ -639,10 +643,12 @@ std::string ngspice_text(const Library& library, const std::vector<std::string>&
                         out << 'v' << element.name << ' ' << element.nodes[0] << ' ' << element.nodes[1] << " 0\n";
                         break;
                     }
-                    [[fallthrough]];
+                    out << element.name << ' ' << element.nodes[0] << ' ' << element.nodes[1] << ' '
+                        << format_number(element.value / copies) << '\n';
+                    break;
                 case 'c':
                     out << element.name << ' ' << element.nodes[0] << ' ' << element.nodes[1] << ' '
-                        << format_number(element.value) << '\n';
+                        << format_number(element.value * copies) << '\n';
                     break;
                 case 'v':
                     out << element.name << ' ' << element.nodes[0] << ' ' << element.nodes[1] << " dc "
@@ -660,7 +666,7 @@ std::string ngspice_text(const Library& library, const std::vector<std::string>&
                     throw ParseError(element.where.file, element.where.line, "unknown element " + element.name);
             }
         }
-        out << ".ends " << subckt->name << '\n';
+        out << ".ends " << subckt->name << suffix << '\n';
     }
     return out.str();
 }

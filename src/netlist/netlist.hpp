@@ -116,7 +116,10 @@ Circuit flatten_deck(const Library& deck, const std::vector<const Library*>& ext
 // instances (OSDI names start with N), W is dropped, values keep every digit. A
 // resistor below `short_below` ohms is written as a 0 V source, which gives it a
 // current unknown of its own in ngspice as in the solver; read back, such a source
-// inside a subcircuit is a resistor of no ohms.
-std::string ngspice_text(const Library& library, const std::vector<std::string>& cells, double short_below = 0);
+// inside a subcircuit is a resistor of no ohms. With a scale, every subcircuit is
+// written as x parallel copies under its name plus the suffix, and the short is
+// decided on the resistor's own value, before it is divided by x.
+std::string ngspice_text(const Library& library, const std::vector<std::string>& cells, double short_below = 0,
+                         Scale scale = {}, const std::string& suffix = "");
 
 }  // namespace pifan::netlist

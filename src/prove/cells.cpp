@@ -34,27 +34,6 @@ std::string write_cell_netlist(const SpiceSetup& setup, const std::string& folde
 
 }  // namespace
 
-std::map<std::string, double> read_printed(const std::string& log_text, const std::vector<std::string>& names) {
-    std::map<std::string, double> found;
-    std::istringstream lines(log_text);
-    std::string line;
-    while (std::getline(lines, line)) {
-        size_t equal = line.find('=');
-        if (equal == std::string::npos) continue;
-        std::string name = lower(trim(line.substr(0, equal)));
-        auto words = split_whitespace(line.substr(equal + 1));
-        if (words.empty()) continue;
-        if (auto value = parse_number(words[0])) found[name] = *value;
-    }
-    std::map<std::string, double> out;
-    for (auto& name : names) {
-        auto at = found.find(lower(name));
-        if (at == found.end()) throw Error("ngspice printed no value for " + name);
-        out[name] = at->second;
-    }
-    return out;
-}
-
 std::string render_cell_edge(const SpiceSetup& setup, const characterize::Arc& arc, measure::Edge input_edge,
                              double slew, double load, double stop, double max_step, const std::string& folder) {
     bool rising = input_edge == measure::Edge::rise;
@@ -110,7 +89,7 @@ SpiceEdge spice_edge(const SpiceSetup& setup, const characterize::Arc& arc, meas
                      double load, double stop, double max_step, const std::string& folder) {
     std::string path = render_cell_edge(setup, arc, input_edge, slew, load, stop, max_step, folder);
     auto run = spice::run_ngspice(folder, "cell_edge.sp", read_file(path), setup.kit->osdi());
-    auto printed = read_printed(run.log_text, {"t_in", "t_out", "t_lower", "t_upper", "q_vdd", "q_in", "v_start", "v_end"});
+    auto printed = spice::read_printed(run.log_text, {"t_in", "t_out", "t_lower", "t_upper", "q_vdd", "q_in", "v_start", "v_end"});
     const auto& t = setup.thresholds;
 
     SpiceEdge edge;
@@ -156,7 +135,7 @@ SpiceState spice_state(const SpiceSetup& setup, const characterize::State& state
     };
     std::string deck = spice::render_file(setup.decks + "/cell_state.sp", values);
     auto run = spice::run_ngspice(folder, "cell_state.sp", deck, setup.kit->osdi());
-    auto printed = read_printed(run.log_text, names);
+    auto printed = spice::read_printed(run.log_text, names);
     double sum = 0;
     for (auto& item : names)
         if (starts_with(item, "i(")) sum += printed[item];

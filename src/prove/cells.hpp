@@ -11,9 +11,6 @@
 
 namespace pifan::prove {
 
-// Values that an ngspice log prints as "name = number"; throws on a listed name that is missing
-std::map<std::string, double> read_printed(const std::string& log_text, const std::vector<std::string>& names);
-
 struct SpiceSetup {
     const kit::Kit* kit = nullptr;
     kit::Corner corner;

@@ -297,7 +297,8 @@ DeviceReport prove_devices(const kit::Kit& kit, const std::string& table_folder,
     }
     text += std::string("\nResult: ") + (report.passed() ? "pass" : "FAIL") + "\n";
 
-    nlohmann::json json = {{"corner", corner.name},
+    nlohmann::json json = {{"run_id", record.run_id()},
+                           {"corner", corner.name},
                            {"temp_c", corner.temp_c},
                            {"seed", seed},
                            {"drawn_points", points},

@@ -18,6 +18,10 @@ constexpr double kPathPercent = 10;
 struct PathStage {
     characterize::CellInfo info;
     characterize::Arc arc;       // the input and output it uses, its side inputs tied
+    int copies = 1;              // cells in parallel, inputs and outputs joined
+    // Single-input cells that the stage's output drives beside the next stage, each with
+    // its output left open
+    std::vector<characterize::CellInfo> side_loads;
 };
 
 struct Path {

@@ -56,14 +56,12 @@ bool PowerReport::passed() const {
     return true;
 }
 
-PowerReport prove_power(const SpiceSetup& setup, const characterize::CellBench& bench, const kit::LibGroup& written,
-                        const std::string& folder) {
-    const auto& info = setup.info;
+PowerReport compare_power(const characterize::CellInfo& info, const characterize::Thresholds& thresholds, double vdd,
+                          const kit::LibGroup& written, const PowerMeasurements& measured) {
     const kit::LibGroup* cell = written.child("cell", info.name);
     if (!cell) throw Error("written Liberty has no cell " + info.name);
-    if (info.slews_ps.size() < 3 || info.loads_ff.size() < 2) throw Error(info.name + ": kit grid too small");
-    double slew_ps = info.slews_ps[2], load_ff = info.loads_ff[1];
-    double vdd = setup.vdd;
+    if (measured.edges.size() != info.arcs.size()) throw Error(info.name + ": measurements do not cover every arc");
+    double slew_ps = measured.slew_ps, load_ff = measured.load_ff;
     PowerReport report;
 
     // Leakage per state
@@ -72,15 +70,13 @@ PowerReport prove_power(const SpiceSetup& setup, const characterize::CellBench& 
         auto when = group->attribute("when");
         if (when) leakage[*when] = number_attribute(*group, "value");
     }
-    std::map<std::string, SpiceState> states;
-    int run = 0;
     for (auto& state : characterize::all_states(info.inputs)) {
         std::string when = characterize::when_text(state);
         auto found = leakage.find(when);
         if (found == leakage.end()) throw Error("written Liberty: " + info.name + " has no leakage when " + when);
-        auto spice = spice_state(setup, state, folder + "/state" + std::to_string(run++));
-        states[when] = spice;
-        double ngspice_pw = spice.vdd_current * vdd * 1e12;
+        auto spice = measured.states.find(when);
+        if (spice == measured.states.end()) throw Error(info.name + ": no measured leakage when " + when);
+        double ngspice_pw = spice->second.vdd_current * vdd * 1e12;
         report.checks.push_back({info.name, "leakage " + when, "pW", found->second, ngspice_pw,
                                  kLeakagePercent / 100 * std::abs(ngspice_pw)});
     }
@@ -100,9 +96,9 @@ PowerReport prove_power(const SpiceSetup& setup, const characterize::CellBench& 
     }
 
     // Energy of every arc and edge at the point
-    const kit::LibGroup* output_pin = nullptr;
-    for (auto& arc : info.arcs) {
-        output_pin = cell->child("pin", arc.output);
+    for (size_t a = 0; a < info.arcs.size(); ++a) {
+        const auto& arc = info.arcs[a];
+        const kit::LibGroup* output_pin = cell->child("pin", arc.output);
         if (!output_pin) throw Error("written Liberty: " + info.name + " has no pin " + arc.output);
         const kit::LibGroup* power = nullptr;
         for (auto* group : output_pin->children("internal_power")) {
@@ -113,28 +109,29 @@ PowerReport prove_power(const SpiceSetup& setup, const characterize::CellBench& 
         if (!power) throw Error("written Liberty: no internal_power of " + arc.input + " when " + arc.when());
 
         for (auto input_edge : {measure::Edge::rise, measure::Edge::fall}) {
+            bool rising = input_edge == measure::Edge::rise;
             bool output_rising = arc.output_edge(input_edge) == measure::Edge::rise;
             auto tables = power->children(output_rising ? "rise_power" : "fall_power");
             if (tables.empty()) throw Error("written Liberty: internal_power without its tables");
             double liberty_fj = table_at(*tables[0], slew_ps, load_ff);
-
-            // ngspice over the solver's window, with steps fine enough for the edge
-            auto solver = bench.edge(arc, input_edge, slew_ps * 1e-12, load_ff * 1e-15);
-            double lower = input_edge == measure::Edge::rise ? setup.thresholds.slew_lower_rise : setup.thresholds.slew_lower_fall;
-            double upper = input_edge == measure::Edge::rise ? setup.thresholds.slew_upper_rise : setup.thresholds.slew_upper_fall;
-            double ramp = slew_ps * 1e-12 / (upper - lower);
-            double max_step = std::min(ramp, solver.transition) / 20;
-            auto spice = spice_edge(setup, arc, input_edge, slew_ps * 1e-12, load_ff * 1e-15, solver.end_time, max_step,
-                                    folder + "/edge" + std::to_string(run++));
+            const SpiceEdge& spice = measured.edges[a][rising ? 0 : 1];
 
             // Supply energy less leakage, less the energy left on a rising load
             characterize::State before = arc.side, after = arc.side;
-            before[arc.input] = input_edge == measure::Edge::fall;
-            after[arc.input] = input_edge == measure::Edge::rise;
-            double threshold = input_edge == measure::Edge::rise ? setup.thresholds.input_rise : 1 - setup.thresholds.input_fall;
+            before[arc.input] = !rising;
+            after[arc.input] = rising;
+            double lower = rising ? thresholds.slew_lower_rise : thresholds.slew_lower_fall;
+            double upper = rising ? thresholds.slew_upper_rise : thresholds.slew_upper_fall;
+            double ramp = slew_ps * 1e-12 / (upper - lower);
+            double threshold = rising ? thresholds.input_rise : 1 - thresholds.input_fall;
             double crossing = ramp * threshold;
-            double leak = vdd * (states.at(characterize::when_text(before)).vdd_current * crossing +
-                                 states.at(characterize::when_text(after)).vdd_current * (spice.stop - crossing));
+            auto state_before = measured.states.find(characterize::when_text(before));
+            auto state_after = measured.states.find(characterize::when_text(after));
+            if (state_before == measured.states.end() || state_after == measured.states.end())
+                throw Error(info.name + ": no measured leakage on either side of " + arc.input + " " +
+                            measure::edge_name(input_edge));
+            double leak = vdd * (state_before->second.vdd_current * crossing +
+                                 state_after->second.vdd_current * (spice.stop - crossing));
             double load_energy = output_rising ? load_ff * 1e-15 * vdd * (spice.output_end - spice.output_start) : 0;
             double ngspice_fj = (vdd * spice.supply_charge - leak - load_energy) * 1e15;
             std::string label = arc.input + "->" + arc.output + (arc.side.empty() ? "" : " [" + arc.when() + "]");
@@ -143,15 +140,47 @@ PowerReport prove_power(const SpiceSetup& setup, const characterize::CellBench& 
 
             // Input charge over swing against the written range
             double cap_ff = std::abs(spice.input_charge) / vdd * 1e15;
-            auto range = input_edge == measure::Edge::rise ? rise_range.at(arc.input) : fall_range.at(arc.input);
+            auto range = rising ? rise_range.at(arc.input) : fall_range.at(arc.input);
             double nearest = std::clamp(cap_ff, range.first, range.second);
             report.checks.push_back({info.name,
-                                     std::string(input_edge == measure::Edge::rise ? "rise_capacitance " : "fall_capacitance ") +
-                                         arc.input + (arc.side.empty() ? "" : " [" + arc.when() + "]"),
+                                     std::string(rising ? "rise_capacitance " : "fall_capacitance ") + arc.input +
+                                         (arc.side.empty() ? "" : " [" + arc.when() + "]"),
                                      "fF", nearest, cap_ff, kCapacitancePercent / 100 * cap_ff});
         }
     }
     return report;
+}
+
+PowerReport prove_power(const SpiceSetup& setup, const characterize::CellBench& bench, const kit::LibGroup& written,
+                        const std::string& folder) {
+    const auto& info = setup.info;
+    if (!written.child("cell", info.name)) throw Error("written Liberty has no cell " + info.name);
+    if (info.slews_ps.size() < 3 || info.loads_ff.size() < 2) throw Error(info.name + ": kit grid too small");
+    PowerMeasurements measured;
+    measured.slew_ps = info.slews_ps[2];
+    measured.load_ff = info.loads_ff[1];
+    double slew = measured.slew_ps * 1e-12, load = measured.load_ff * 1e-15;
+
+    // Leakage of every state
+    int run = 0;
+    for (auto& state : characterize::all_states(info.inputs))
+        measured.states[characterize::when_text(state)] = spice_state(setup, state, folder + "/state" + std::to_string(run++));
+
+    // ngspice over the solver's window, with steps fine enough for the edge
+    for (auto& arc : info.arcs) {
+        std::array<SpiceEdge, 2> edges;
+        for (auto input_edge : {measure::Edge::rise, measure::Edge::fall}) {
+            bool rising = input_edge == measure::Edge::rise;
+            auto solver = bench.edge(arc, input_edge, slew, load);
+            double lower = rising ? setup.thresholds.slew_lower_rise : setup.thresholds.slew_lower_fall;
+            double upper = rising ? setup.thresholds.slew_upper_rise : setup.thresholds.slew_upper_fall;
+            double max_step = std::min(slew / (upper - lower), solver.transition) / 20;
+            edges[rising ? 0 : 1] = spice_edge(setup, arc, input_edge, slew, load, solver.end_time, max_step,
+                                               folder + "/edge" + std::to_string(run++));
+        }
+        measured.edges.push_back(edges);
+    }
+    return compare_power(info, setup.thresholds, setup.vdd, written, measured);
 }
 
 std::string power_text(const PowerReport& report) {

@@ -3,6 +3,8 @@
 
 #include "prove/cells.hpp"
 
+#include <array>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -32,9 +34,21 @@ struct PowerReport {
 
 double energy_bound(double ngspice_fj);
 
-// Reads the cell from the written Liberty and compares, at the kit grid's third slew
-// and second load: rise_power and fall_power of every arc, rise and fall pin
-// capacitance (the Liberty's range must hold ngspice's value), and leakage per state.
+// What ngspice gave for one cell at the proof point
+struct PowerMeasurements {
+    double slew_ps = 0, load_ff = 0;
+    std::map<std::string, SpiceState> states;          // by `when` text
+    std::vector<std::array<SpiceEdge, 2>> edges;       // by arc, rising input first
+};
+
+// Compares the cell of the written Liberty with the measurements: rise_power and
+// fall_power of every arc, rise and fall pin capacitance (the Liberty's range must hold
+// ngspice's value), and leakage per state
+PowerReport compare_power(const characterize::CellInfo& info, const characterize::Thresholds& thresholds, double vdd,
+                          const kit::LibGroup& written, const PowerMeasurements& measured);
+
+// Runs ngspice at the kit grid's third slew and second load, over the solver's window
+// of each edge, and compares the cell of the written Liberty with it
 PowerReport prove_power(const SpiceSetup& setup, const characterize::CellBench& bench,
                         const kit::LibGroup& written, const std::string& folder);
 

@@ -421,6 +421,7 @@ Solution Simulator::dc(double time, const std::map<int, double>& guess) const {
     }
     if (stepped && newton(x, time, 0, zero, 0, 1, false, work, solution.newton_iterations, reason)) {
         solution.x = x;
+        solution.path = DcPath::gmin_stepping;
         return solution;
     }
 
@@ -445,6 +446,7 @@ Solution Simulator::dc(double time, const std::map<int, double>& guess) const {
         }
     }
     solution.x = x;
+    solution.path = DcPath::source_stepping;
     return solution;
 }
 

@@ -50,10 +50,14 @@ struct Held {
 // Device table of each kit model name used by the circuit
 using Models = std::map<std::string, const device::Table*>;
 
+// The way dc() reached its solution
+enum class DcPath { newton, gmin_stepping, source_stepping };
+
 struct Solution {
     double time = 0;
     Eigen::VectorXd x;                 // free node voltages, then small-resistor currents
     int newton_iterations = 0;
+    DcPath path = DcPath::newton;
 };
 
 // Accepted steps of a transient. Held-node figures are kept for every step so that

@@ -8,6 +8,7 @@
 #include <atomic>
 #include <cmath>
 #include <optional>
+#include <sstream>
 #include <cerrno>
 #include <cstdlib>
 #include <cstring>
@@ -147,6 +148,27 @@ void check_temperature(const std::string& deck_text, const std::string& log_text
         ++reported;
     }
     if (reported == 0) throw Error("ngspice reported no analysis temperature for " + deck);
+}
+
+std::map<std::string, double> read_printed(const std::string& log_text, const std::vector<std::string>& names) {
+    std::map<std::string, double> found;
+    std::istringstream lines(log_text);
+    std::string line;
+    while (std::getline(lines, line)) {
+        size_t equal = line.find('=');
+        if (equal == std::string::npos) continue;
+        std::string name = lower(trim(line.substr(0, equal)));
+        auto words = split_whitespace(line.substr(equal + 1));
+        if (words.empty()) continue;
+        if (auto value = parse_number(words[0])) found[name] = *value;
+    }
+    std::map<std::string, double> out;
+    for (auto& name : names) {
+        auto at = found.find(lower(name));
+        if (at == found.end()) throw Error("ngspice printed no value for " + name);
+        out[name] = at->second;
+    }
+    return out;
 }
 
 }  // namespace pifan::spice

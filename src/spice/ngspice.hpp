@@ -1,6 +1,7 @@
 // ngspice runs: one batch process with one thread, in its own run folder
 #pragma once
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -27,5 +28,8 @@ void check_temperature(const std::string& deck_text, const std::string& log_text
 
 // Lines of a log that mark a failed run (errors, failed measures, aborted analyses)
 std::vector<std::string> failure_lines(const std::string& log_text);
+
+// Values that an ngspice log prints as "name = number"; throws on a listed name that is missing
+std::map<std::string, double> read_printed(const std::string& log_text, const std::vector<std::string>& names);
 
 }  // namespace pifan::spice

@@ -120,6 +120,12 @@ TEST_CASE("Configuration and grid files", "[characterize]") {
     CHECK_THROWS(read_config(folder + "garbled.toml"));
     CHECK_THROWS(read_config(folder + "missing.toml"));
 
+    // Cells of one flavour come after the common ones, once each
+    auto sample = read_config(folder + "flavour_cells.toml");
+    CHECK(sample.cells_of("R") == std::vector<std::string>{"INVx1", "INVx2"});
+    CHECK(sample.cells_of("L") == std::vector<std::string>{"INVx1"});
+    CHECK_THROWS(read_config(folder + "flavour_cells_unknown.toml"));
+
     auto path = (std::filesystem::temp_directory_path() / "pifan_grid_test/g.toml").string();
     write_grid(path, {{5, 10, 20}, {0.72, 1.44}}, "test grid");
     auto grid = read_grid(path);

@@ -168,3 +168,34 @@ TEST_CASE("Every arc of the release cells stays inside the tables at 0.80 V", "[
         std::printf("%s: %d edges of the release cells at 0.80 V, 5 ps and the smallest load\n", flavour_name, edges);
     }
 }
+
+TEST_CASE("A made-up cell whose Liberty function disagrees with its netlist stops the check", "[characterize][tables]") {
+    // MADEUPx1 is a NAND on nmos_rvt and pmos_rvt that its Liberty calls a NOR. Its
+    // netlist and Liberty are read as the flow reads the kit's, and the check must stop
+    // at the first state where the two differ.
+    std::string cases = std::string(PIFAN_SOURCE_DIR) + "/tests/cases/characterize/";
+    const char* folder = std::getenv("PIFAN_TABLES");
+    const auto& flavour = kit::flavour("R");
+    auto set = device::load_flavour(folder ? folder : "build/tables", kit::corner("tt"), flavour);
+    auto netlist = netlist::read_spice_file(cases + "made_up.sp");
+    auto liberty = kit::read_liberty(cases + "made_up.lib");
+    solver::Models models{{flavour.nmos, &set.n}, {flavour.pmos, &set.p}};
+
+    auto info = describe_cell(liberty, "MADEUPx1");
+    CellBench bench(netlist, info, models, 0.7, read_thresholds(liberty));
+    std::printf("function: MADEUPx1 against \"%s\"\n", info.outputs[0].function.text().c_str());
+    try {
+        check_function(bench);
+        FAIL("check_function accepted a NAND described as a NOR");
+    } catch (const Error& error) {
+        std::printf("function: stopped with: %s\n", error.what());
+        std::string text = error.what();
+        CHECK(text.find("MADEUPx1") != std::string::npos);
+        CHECK(text.find("A=0 B=1") != std::string::npos);
+    }
+
+    // Read as the NAND it is, every state agrees, so the stop came from the function
+    info.outputs[0].function = kit::Function::parse("(!A) + (!B)");
+    CellBench nand(netlist, info, models, 0.7, read_thresholds(liberty));
+    CHECK(check_function(nand).size() == 4);
+}

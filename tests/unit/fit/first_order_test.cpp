@@ -63,3 +63,17 @@ TEST_CASE("held-out bound is 5% or 2 ps, just past each", "[fit]") {
     CHECK(worst({slow_miss, slow})->predicted == slow_miss.predicted);
     CHECK(worst({}) == nullptr);
 }
+
+TEST_CASE("the solver's share of the budget is 3% or 1.2 ps, just past each", "[fit]") {
+    // 3% of 100 ps, above and below
+    CHECK(solver_share_ratio(102.99e-12, 100e-12) <= 1.0);
+    CHECK(solver_share_ratio(103.01e-12, 100e-12) > 1.0);
+    CHECK(solver_share_ratio(97.01e-12, 100e-12) <= 1.0);
+    CHECK(solver_share_ratio(96.99e-12, 100e-12) > 1.0);
+    // 1.2 ps under 40 ps
+    CHECK(solver_share_ratio(11.19e-12, 10e-12) <= 1.0);
+    CHECK(solver_share_ratio(11.21e-12, 10e-12) > 1.0);
+    // A missing figure never passes
+    CHECK(solver_share_ratio(10e-12, 0) > 1.0);
+    CHECK(solver_share_ratio(std::nan(""), 10e-12) > 1.0);
+}

@@ -3,6 +3,7 @@
 #include "fit/model_flow.hpp"
 
 #include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <filesystem>
 
@@ -22,24 +23,29 @@ TEST_CASE("the project's model configuration reads", "[fit]") {
 }
 
 TEST_CASE("garbled model configurations stop", "[fit]") {
-    CHECK_THROWS_AS(read_model_config(case_path("unknown_key.toml")), Error);
-    CHECK_THROWS_AS(read_model_config(case_path("held_out_trained.toml")), Error);
+    CHECK_THROWS_WITH(read_model_config(case_path("unknown_key.toml")),
+                      Catch::Matchers::ContainsSubstring("unknown key tolerance_percent"));
+    CHECK_THROWS_WITH(read_model_config(case_path("held_out_trained.toml")),
+                      Catch::Matchers::ContainsSubstring("both trained on and held out"));
     CHECK_THROWS_AS(read_model_config(case_path("missing.toml")), Error);
 }
 
-TEST_CASE("cross-check bounds just past each limit, both ways", "[fit]") {
-    // Gamma within a factor of 1.5 of C_out / C_in, above or below
-    CHECK(CrossCheck{"gamma", 1.5 * 0.999, 1.0, kGammaFactor}.passed());
-    CHECK_FALSE(CrossCheck{"gamma", 1.5 * 1.001, 1.0, kGammaFactor}.passed());
-    CHECK(CrossCheck{"gamma", 1.0, 1.5 * 0.999, kGammaFactor}.passed());
-    CHECK_FALSE(CrossCheck{"gamma", 1.0, 1.5 * 1.001, kGammaFactor}.passed());
-    CHECK_FALSE(CrossCheck{"gamma", 2.0, 1.0, kGammaFactor}.passed());
-    // tp0 within 15% of the run with no load
+TEST_CASE("the tp0 cross-check just past its limit, both ways", "[fit]") {
+    // tp0 within 15% of the inverter alone, above or below
     CHECK(CrossCheck{"tp0", 4.0e-12 * 1.1499, 4.0e-12, kTp0Percent}.passed());
     CHECK_FALSE(CrossCheck{"tp0", 4.0e-12 * 1.1501, 4.0e-12, kTp0Percent}.passed());
+    CHECK(CrossCheck{"tp0", 4.0e-12 * 0.8501, 4.0e-12, kTp0Percent}.passed());
     CHECK_FALSE(CrossCheck{"tp0", 4.0e-12 * 0.8499, 4.0e-12, kTp0Percent}.passed());
     CHECK_FALSE(CrossCheck{"tp0", 8.0e-12, 4.0e-12, kTp0Percent}.passed());
+    CHECK_FALSE(CrossCheck{"tp0", 2.0e-12, 4.0e-12, kTp0Percent}.passed());
+
     // A missing figure never passes
-    CHECK_FALSE(CrossCheck{"gamma", 1.0, 0.0, kGammaFactor}.passed());
-    CHECK_THROWS_AS(gamma_check(2.0, InverterCapacitance{0.0, 0.5e-15}), Error);
+    CHECK_FALSE(CrossCheck{"tp0", 4.0e-12, 0.0, kTp0Percent}.passed());
+    CHECK_FALSE(CrossCheck{"tp0", 0.0, 4.0e-12, kTp0Percent}.passed());
+}
+
+TEST_CASE("gamma is written beside the capacitance ratio", "[fit]") {
+    auto text = gamma_text(0.45, InverterCapacitance{0.6e-15, 0.45e-15});
+    CHECK(text.find("gamma 0.45 beside C_out/C_in 0.75") != std::string::npos);
+    CHECK_THROWS_AS(gamma_text(0.45, InverterCapacitance{0.0, 0.45e-15}), Error);
 }

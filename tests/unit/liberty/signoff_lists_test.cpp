@@ -42,7 +42,7 @@ void check_equal(const std::string& flow_path, const std::string& signoff_path) 
     // Cells
     std::set<std::string> cells;
     for (auto& flavour : config.flavours)
-        for (auto& base : config.cells) cells.insert(kit::cell_name(base, kit::flavour(flavour)));
+        for (auto& base : config.cells_of(flavour)) cells.insert(kit::cell_name(base, kit::flavour(flavour)));
     CHECK(lists.cells == cells);
 
     // Every library the flow writes is read by a corner, and every pattern reads one

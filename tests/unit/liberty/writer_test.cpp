@@ -5,6 +5,9 @@
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
 
+#include <cstdio>
+#include <set>
+
 using namespace pifan;
 using namespace pifan::characterize;
 using Catch::Approx;
@@ -32,11 +35,11 @@ kit::LibGroup header() {
 })", "kitlike.lib");
 }
 
-CellModel xor_cell() {
+CellModel cell_model(const std::string& name, const std::vector<std::string>& inputs, const std::string& function) {
     CellModel cell;
-    cell.info.name = "XORTEST";
-    cell.info.inputs = {"A", "B"};
-    cell.info.outputs = {{"Y", kit::Function::parse("(A * !B) + (!A * B)")}};
+    cell.info.name = name;
+    cell.info.inputs = inputs;
+    cell.info.outputs = {{"Y", kit::Function::parse(function)}};
     cell.info.max_capacitance_ff = 23.04;
     cell.info.arcs = enumerate_arcs(cell.info.inputs, cell.info.outputs);
     cell.area = 0.08748;
@@ -51,16 +54,34 @@ CellModel xor_cell() {
         }
         cell.arcs.push_back(model);
     }
-    cell.capacitance["A"] = {0.62, 0.61, 0.45, 0.44};
-    cell.capacitance["B"] = {0.52, 0.51, 0.40, 0.39};
+    double capacitance = 0.62;
+    for (auto& pin : cell.info.inputs) {
+        cell.capacitance[pin] = {capacitance, capacitance - 0.01, capacitance - 0.17, capacitance - 0.18};
+        capacitance -= 0.1;
+    }
     for (auto& state : all_states(cell.info.inputs)) {
         StateResult result;
         result.inputs = state;
-        result.leakage_power = 50e-12 + (state.at("A") ? 1e-12 : 0);
+        result.leakage_power = 50e-12 + (state.at(cell.info.inputs.front()) ? 1e-12 : 0);
         cell.states.push_back(result);
     }
     cell.mean_leakage = 50.5;
     return cell;
+}
+
+CellModel xor_cell() { return cell_model("XORTEST", {"A", "B"}, "(A * !B) + (!A * B)"); }
+
+LibraryModel library_of(const kit::LibGroup& kit, const CellModel& cell) {
+    LibraryModel library;
+    library.name = liberty::library_name("tt", 0.7, 25, "R");
+    library.corner = "tt";
+    library.vdd = 0.7;
+    library.temperature = 25;
+    library.kit_header = &kit;
+    library.generator = "test";
+    library.run_id = "test-run";
+    library.cells.push_back(cell);
+    return library;
 }
 
 }  // namespace
@@ -128,4 +149,40 @@ TEST_CASE("Writer refuses a library it cannot write whole", "[liberty]") {
     LibraryModel headless;
     headless.cells.push_back(xor_cell());
     CHECK_THROWS(liberty::write_library(headless));
+}
+
+TEST_CASE("Every timing group's when allows exactly one side state, counted from the functions", "[liberty]") {
+    // AOI22: each input switches Y under 3 side states, so 3 groups a pin; XOR2 has one positive
+    // and one negative group a pin. A when that names every other input allows one state only,
+    // so each group's tables are those of the slowest (the only) state it allows.
+    auto kit = header();
+    struct Expected {
+        std::string name, function;
+        std::vector<std::string> inputs;
+        int groups_a_pin;
+    };
+    for (const auto& expected :
+         {Expected{"AOITEST", "(!A1 * !B1) + (!A1 * !B2) + (!A2 * !B1) + (!A2 * !B2)", {"A1", "A2", "B1", "B2"}, 3},
+          Expected{"XORTEST", "(A * !B) + (!A * B)", {"A", "B"}, 2}}) {
+        std::printf("when groups: %s\n", expected.name.c_str());
+        auto text = liberty::write_library(library_of(kit, cell_model(expected.name, expected.inputs, expected.function)));
+        auto read = kit::read_liberty_text(text, "written.lib");
+        auto* y = read.child("cell", expected.name)->child("pin", "Y");
+        REQUIRE(y);
+        for (auto& pin : expected.inputs) {
+            int groups = 0;
+            std::set<std::string> whens;
+            for (auto* timing : y->children("timing")) {
+                if (timing->attribute("related_pin") != std::optional<std::string>(pin)) continue;
+                ++groups;
+                auto when = timing->attribute("when");
+                REQUIRE(when);
+                whens.insert(*when);
+                for (auto& other : expected.inputs)
+                    if (other != pin) CHECK(when->find(other) != std::string::npos);
+            }
+            CHECK(groups == expected.groups_a_pin);
+            CHECK(static_cast<int>(whens.size()) == groups);
+        }
+    }
 }

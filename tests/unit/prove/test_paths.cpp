@@ -62,3 +62,25 @@ TEST_CASE("OpenSTA on a missing Liberty stops the path", "[prove][paths][kit]") 
                     Error);
     std::filesystem::remove_all(folder);
 }
+
+TEST_CASE("path Verilog places parallel copies and side loads", "[prove][paths]") {
+    auto inverter = cell("INV", {"A"}, "!A");
+    auto path = make_path("p", {inverter}, 2);
+    path.stages[0].copies = 2;
+    path.stages[0].side_loads = {inverter, inverter};
+    auto text = path_verilog(path);
+    CHECK_THAT(text, ContainsSubstring("INV u0 (.A(in), .Y(n1));"));
+    CHECK_THAT(text, ContainsSubstring("INV u0_1 (.A(in), .Y(n1));"));
+    CHECK_THAT(text, ContainsSubstring("INV s0_0_cell (.A(n1), .Y(s0_0));"));
+    CHECK_THAT(text, ContainsSubstring("INV s0_1_cell (.A(n1), .Y(s0_1));"));
+    CHECK_THAT(text, ContainsSubstring("wire s0_1;"));
+
+    // A side load with two inputs, or a stage of no cell, stops
+    auto nand = cell("NAND2", {"A", "B"}, "!(A * B)");
+    auto bad = make_path("p", {inverter}, 2);
+    bad.stages[1].side_loads = {nand};
+    CHECK_THROWS_WITH(path_verilog(bad), ContainsSubstring("one input"));
+    auto empty = make_path("p", {inverter}, 2);
+    empty.stages[0].copies = 0;
+    CHECK_THROWS_AS(path_verilog(empty), Error);
+}

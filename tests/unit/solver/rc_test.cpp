@@ -4,6 +4,7 @@
 
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <cmath>
 #include <cstdio>
@@ -144,6 +145,66 @@ TEST_CASE("Step and Newton limits just past the count", "[solver][limits]") {
     solver::Options one;
     one.max_newton = 1;
     CHECK_THROWS_AS(run(one), solver::SolverError);
+}
+
+TEST_CASE("Step cuts at a time point just past the count", "[solver][limits]") {
+    // in -1 ohm- out -1 fF- ground, the input ramping by 1 V in 1 ns and the first step
+    // set to the whole ramp. Out follows the input within 1 fs. With three Newton
+    // iterations a step converges only when out moves by at most one 0.1 V trial step,
+    // so the step from t = 0 is cut four times, to 1/16 of the ramp (1/8 V > 0.1 V >= 1/16 V).
+    auto circuit = rc_circuit(1.0, 1e-15);
+    auto run = [&](int halvings) {
+        solver::Options options;
+        options.first_step = 1e-9;
+        options.max_newton = 3;
+        options.max_halvings = halvings;
+        solver::Simulator simulator(circuit, {}, {{"in", solver::Waveform::ramp(0, 1, 0, 1e-9)}}, options);
+        return simulator.transient(simulator.dc(0), stop_after(2e-9));
+    };
+
+    auto trace = run(4);
+    std::printf("solver: with 4 step cuts allowed the first step is %.4g ps\n", trace.time[1] * 1e12);
+    CHECK(trace.time[1] == Approx(1e-9 / 16).epsilon(1e-12));
+    std::puts("solver: the same run with 3 step cuts allowed");
+    CHECK_THROWS_WITH(run(3), Catch::Matchers::ContainsSubstring("3 step cuts at t=0"));
+}
+
+TEST_CASE("DC point by gmin stepping and by source stepping", "[solver][limits]") {
+    // in (1 V) -R1- out -R2- ground, Newton starting at mid-rail, 0.5 V. Four Newton
+    // iterations move a node by at most two 0.1 V trial steps, so plain Newton fails
+    // wherever the answer lies more than 0.2 V from the start.
+    auto name = [](solver::DcPath path) {
+        return path == solver::DcPath::newton ? "plain Newton"
+               : path == solver::DcPath::gmin_stepping ? "gmin stepping" : "source stepping";
+    };
+    auto solve = [](double r1, double r2, int max_newton) {
+        netlist::Circuit circuit;
+        int in = circuit.add_node("in"), out = circuit.add_node("out");
+        circuit.resistors.push_back({"r1", in, out, r1});
+        circuit.resistors.push_back({"r2", out, 0, r2});
+        solver::Options options;
+        options.max_newton = max_newton;
+        solver::Simulator simulator(circuit, {}, {{"in", solver::Waveform::constant(1.0)}}, options);
+        auto solution = simulator.dc(0);
+        return std::make_pair(solution.path, simulator.voltage(solution, out));
+    };
+
+    // 300 ohm over 1 kohm: out = 0.769 V. The first gmin of 1 mS holds out at 0.625 V and
+    // 0.1 mS at 0.752 V, each within 0.2 V of the one before.
+    auto [gmin_path, gmin_volts] = solve(300, 1e3, 4);
+    std::printf("solver: 300 ohm over 1 kohm solved by %s at %.6f V\n", name(gmin_path), gmin_volts);
+    CHECK(gmin_path == solver::DcPath::gmin_stepping);
+    CHECK(gmin_volts == Approx(1e3 / 1.3e3).epsilon(1e-9));
+    CHECK(solve(300, 1e3, 40).first == solver::DcPath::newton);
+
+    // 10 kohm over 100 kohm: out = 0.909 V. The first gmin holds out at 0.090 V, 0.41 V from
+    // the start, so gmin stepping fails too; source steps of at most 0.2 of the supply move
+    // out by at most 0.18 V.
+    auto [source_path, source_volts] = solve(1e4, 1e5, 4);
+    std::printf("solver: 10 kohm over 100 kohm solved by %s at %.6f V\n", name(source_path), source_volts);
+    CHECK(source_path == solver::DcPath::source_stepping);
+    CHECK(source_volts == Approx(1e5 / 1.1e5).epsilon(1e-9));
+    CHECK(solve(1e4, 1e5, 40).first == solver::DcPath::newton);
 }
 
 TEST_CASE("Garbled circuits stop", "[solver]") {

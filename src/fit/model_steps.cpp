@@ -1,13 +1,14 @@
 // First-order model steps: fit, prove solver, prove fit and the report
-#include "cli/fit_flow.hpp"
+#include "fit/model_steps.hpp"
 
-#include "cli/context.hpp"
+#include "characterize/context.hpp"
 #include "common/error.hpp"
 #include "common/hash.hpp"
 #include "common/pool.hpp"
 #include "common/provenance.hpp"
 #include "common/text.hpp"
 #include "device/sweep.hpp"
+#include "fit/chain.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -16,7 +17,7 @@
 #include <memory>
 #include <mutex>
 
-namespace pifan::cli {
+namespace pifan::fit {
 
 namespace fs = std::filesystem;
 
@@ -25,26 +26,9 @@ namespace {
 std::string fit_path(const Paths& paths) { return paths.build + "/fit/first_order.json"; }
 
 // Every flavour of the model configuration, loaded once
-struct Flavours {
-    std::vector<std::unique_ptr<FlavourContext>> contexts;
-    std::vector<fit::FanoutSetup> setups;
-
-    Flavours(const fit::ModelConfig& config, const Paths& paths) {
-        for (auto& name : config.flavours) {
-            contexts.push_back(std::make_unique<FlavourContext>("asap7", config.corner, paths, name));
-            auto& context = *contexts.back();
-            std::string cell = kit::cell_name(config.reference, context.flavour);
-            fit::FanoutSetup setup;
-            setup.kit = &context.kit;
-            setup.corner = context.corner;
-            setup.netlist = &context.netlist;
-            setup.cell = cell;
-            setup.models = context.models();
-            setup.thresholds = characterize::read_thresholds(context.liberty_of(cell));
-            setup.decks = paths.decks;
-            setups.push_back(setup);
-        }
-    }
+struct Flavours : fit::ReferenceInverters {
+    Flavours(const fit::ModelConfig& config, const Paths& paths)
+        : fit::ReferenceInverters(config.reference, config.corner, config.flavours, paths) {}
 };
 
 // One run of the fanout deck
@@ -122,7 +106,7 @@ std::string ps(double seconds, int digits = 4) {
 
 }  // namespace
 
-void fit_first_order(const FitRequest& request) {
+void fit_first_order(const ModelRequest& request) {
     const auto& config = request.config;
     Flavours flavours(config, request.paths);
 
@@ -167,7 +151,6 @@ void fit_first_order(const FitRequest& request) {
         auto fanout = fit::fit_fanout(fanouts, fanout_tp);
         auto supply = fit::fit_supply(supplies, supply_tp);
         auto capacitance = fit::inverter_capacitance(flavours.setups[k], config.nominal_vdd);
-        auto gamma = fit::gamma_check(fanout.gamma, capacitance);
         auto tp0 = fit::tp0_check(fanout.tp0, no_load);
 
         std::vector<double> fanout_residual_ps, supply_residual_ps;
@@ -183,17 +166,16 @@ void fit_first_order(const FitRequest& request) {
                         {"von_v", supply.von}, {"alpha_d", supply.alpha}, {"iterations", supply.iterations},
                         {"residuals_ps", supply_residual_ps}, {"points", supply_points}}},
             {"cross_checks",
-             {{"gamma", {{"fitted", gamma.fitted}, {"c_out_ff", capacitance.output * 1e15},
-                         {"c_in_ff", capacitance.input * 1e15}, {"ratio", gamma.measured}, {"bound_factor", gamma.bound},
-                         {"passed", gamma.passed()}, {"text", gamma.text()}}},
+             {{"gamma", {{"fitted", fanout.gamma}, {"c_out_ff", capacitance.output * 1e15},
+                         {"c_in_ff", capacitance.input * 1e15}, {"ratio", capacitance.output / capacitance.input},
+                         {"text", fit::gamma_text(fanout.gamma, capacitance)}}},
               {"tp0", {{"fitted_ps", tp0.fitted * 1e12}, {"no_load_ps", tp0.measured * 1e12},
                        {"bound_percent", tp0.bound}, {"passed", tp0.passed()}, {"text", tp0.text()}}}}}};
         std::printf("fit %s: tp0 %s ps, gamma %.4g; Kd %.4g, Von %.4g V, alpha_d %.4g\n", flavour.c_str(),
                     ps(fanout.tp0).c_str(), fanout.gamma, supply.kd, supply.von, supply.alpha);
-        std::printf("fit %s: %s; %s\n", flavour.c_str(), gamma.text().c_str(), tp0.text().c_str());
-        for (auto* check : {&gamma, &tp0})
-            if (!check->passed())
-                misses += "plan:fit:first_order/" + flavour + "/" + check->name + "_check  " + check->text() + "\n";
+        std::printf("fit %s: %s; %s\n", flavour.c_str(), fit::gamma_text(fanout.gamma, capacitance).c_str(),
+                    tp0.text().c_str());
+        if (!tp0.passed()) misses += "plan:fit:first_order/" + flavour + "/tp0_check  " + tp0.text() + "\n";
     }
     write_file(request.paths.reports() + "/cross_check_misses.txt", misses);
 
@@ -205,7 +187,7 @@ void fit_first_order(const FitRequest& request) {
     std::printf("fit: wrote %s\n", path.c_str());
 }
 
-bool prove_solver_fanout(const FitRequest& request) {
+bool prove_solver_fanout(const ModelRequest& request) {
     const auto& config = request.config;
     Flavours flavours(config, request.paths);
     auto points = held_out_points(config);
@@ -217,21 +199,25 @@ bool prove_solver_fanout(const FitRequest& request) {
     Provenance record("prove-solver");
     record.add_input("deck_template", request.paths.decks + "/fanout.sp");
     record_tables(record, config, request.paths);
-    std::string text = "The solver against ngspice on the same fanout decks, at points no table or fit used.\n"
-                       "Bound: 5% or 2 ps, whichever is larger, on tpHL and tpLH.\n\n";
+    std::string text = "The solver against ngspice on the same fanout and chain decks, at points no table or fit used.\n"
+                       "Bound: 5% or 2 ps, whichever is larger, on tpHL and tpLH, and the solver's share of the\n"
+                       "error budget, 3% or 1.2 ps. The ratio is the error over the first.\n\n";
     char line[256];
     std::snprintf(line, sizeof line, "%-20s %-14s %10s %10s %10s %10s %7s  %s\n", "cell", "point", "tpHL", "ngspice",
                   "tpLH", "ngspice", "ratio", "result");
     text += line;
     nlohmann::json rows = nlohmann::json::array();
     bool passed = true;
-    double worst_ratio = 0;
+    double worst_ratio = 0, worst_share = 0;
     for (size_t p = 0; p < points.size(); ++p) {
         const auto& pair = results[p].pair;
         fit::HeldOut fall{0, pair.solver.tphl, pair.ngspice.tphl}, rise{0, pair.solver.tplh, pair.ngspice.tplh};
         double ratio = std::max(fall.ratio(), rise.ratio());
+        double share = std::max(fit::solver_share_ratio(pair.solver.tphl, pair.ngspice.tphl),
+                                fit::solver_share_ratio(pair.solver.tplh, pair.ngspice.tplh));
         worst_ratio = std::max(worst_ratio, ratio);
-        bool ok = ratio <= 1.0;
+        worst_share = std::max(worst_share, share);
+        bool ok = ratio <= 1.0 && share <= 1.0;
         passed = passed && ok;
         std::snprintf(line, sizeof line, "%-20s %-14s %7s ps %7s ps %7s ps %7s ps %7.3f  %s\n",
                       flavours.setups[points[p].flavour].cell.c_str(), points[p].label().c_str(),
@@ -241,10 +227,54 @@ bool prove_solver_fanout(const FitRequest& request) {
         auto json = point_json(points[p], results[p], true);
         json["cell"] = flavours.setups[points[p].flavour].cell;
         json["ratio"] = ratio;
+        json["share_ratio"] = share;
         rows.push_back(json);
     }
-    text += std::string("\nWorst ratio ") + format_number(std::round(worst_ratio * 1000) / 1000) + ". Result: " +
-            (passed ? "pass" : "FAIL") + "\n";
+
+    // One stage of the chain deck per flavour, at fanouts that the chain sweep does not use
+    record.add_input("chain_deck_template", request.paths.decks + "/chain.sp");
+    Chain stage{"stage_d3_f5_l2", 3, {1}, {}, 5, 2};
+    std::vector<ChainDelay> solver(config.flavours.size()), ngspice(config.flavours.size());
+    std::vector<std::string> decks(config.flavours.size());
+    run_pool(static_cast<int>(config.flavours.size()), worker_count(request.jobs), "prove_solver chain",
+             [&](int job, int worker) {
+                 const auto& setup = flavours.setups[job];
+                 std::string folder = request.paths.runs() + "/worker" + std::to_string(worker) + "/prove_solver/" +
+                                      setup.cell + "_" + stage.name;
+                 decks[job] = render_chain(setup, stage, config.nominal_vdd, folder);
+                 solver[job] = solve_chain(setup, stage, decks[job], config.nominal_vdd);
+                 ngspice[job] = spice_chain(setup, stage, decks[job]);
+             });
+    for (size_t k = 0; k < config.flavours.size(); ++k) {
+        // The stage's input rises with the chain input, so its first edge is tpHL
+        fit::HeldOut fall{0, solver[k].stage_rise[0], ngspice[k].stage_rise[0]};
+        fit::HeldOut rise{0, solver[k].stage_fall[0], ngspice[k].stage_fall[0]};
+        double ratio = std::max(fall.ratio(), rise.ratio());
+        double share = std::max(fit::solver_share_ratio(fall.predicted, fall.simulated),
+                                fit::solver_share_ratio(rise.predicted, rise.simulated));
+        worst_ratio = std::max(worst_ratio, ratio);
+        worst_share = std::max(worst_share, share);
+        bool ok = ratio <= 1.0 && share <= 1.0;
+        passed = passed && ok;
+        std::snprintf(line, sizeof line, "%-20s %-14s %7s ps %7s ps %7s ps %7s ps %7.3f  %s\n",
+                      flavours.setups[k].cell.c_str(), "chain p3 f5 l2", ps(fall.predicted).c_str(),
+                      ps(fall.simulated).c_str(), ps(rise.predicted).c_str(), ps(rise.simulated).c_str(), ratio,
+                      ok ? "pass" : "MISS");
+        text += line;
+        rows.push_back({{"cell", flavours.setups[k].cell},
+                        {"chain", stage.name},
+                        {"vdd", config.nominal_vdd},
+                        {"deck", portable_path(decks[k])},
+                        {"deck_sha256", sha256_file(decks[k])},
+                        {"solver", {{"tphl_ps", fall.predicted * 1e12}, {"tplh_ps", rise.predicted * 1e12}}},
+                        {"ngspice", {{"tphl_ps", fall.simulated * 1e12}, {"tplh_ps", rise.simulated * 1e12}}},
+                        {"ratio", ratio},
+                        {"share_ratio", share}});
+    }
+
+    text += std::string("\nWorst ratio ") + format_number(std::round(worst_ratio * 1000) / 1000) +
+            "; against the solver's share of the budget (3% or 1.2 ps) " +
+            format_number(std::round(worst_share * 1000) / 1000) + ". Result: " + (passed ? "pass" : "FAIL") + "\n";
     std::string folder = request.paths.reports() + "/prove_solver";
     write_file(folder + "/solver.txt", text);
     write_file(folder + "/solver.json",
@@ -255,7 +285,7 @@ bool prove_solver_fanout(const FitRequest& request) {
     return passed;
 }
 
-int prove_fit(const FitRequest& request) {
+int prove_fit(const ModelRequest& request) {
     const auto& config = request.config;
     std::string path = fit_path(request.paths);
     if (!fs::exists(path)) throw Error("prove fit: " + path + " is missing; run pifan fit first");
@@ -332,15 +362,19 @@ int prove_fit(const FitRequest& request) {
     return left_out;
 }
 
-void report_first_order(const FitRequest& request) {
+void report_first_order(const ModelRequest& request) {
     std::string fit_file = fit_path(request.paths);
+    std::string chain_file = request.paths.fits() + "/chain_model.json";
     std::string fit_proof = request.paths.reports() + "/prove_fit/fit.json";
     std::string solver_proof = request.paths.reports() + "/prove_solver/solver.json";
-    for (auto& file : {fit_file, fit_proof, solver_proof})
+    std::string chain_proof = request.paths.reports() + "/prove_chain/chain.json";
+    for (auto& file : {fit_file, chain_file, fit_proof, solver_proof, chain_proof})
         if (!fs::exists(file)) throw Error("report: " + file + " is missing");
     auto fitted = nlohmann::json::parse(read_file(fit_file));
+    auto chained = nlohmann::json::parse(read_file(chain_file));
     auto proof = nlohmann::json::parse(read_file(fit_proof));
     auto solver = nlohmann::json::parse(read_file(solver_proof));
+    auto chains = nlohmann::json::parse(read_file(chain_proof));
 
     auto fixed = [](double value, int decimals) {
         char buffer[32];
@@ -352,33 +386,96 @@ void report_first_order(const FitRequest& request) {
         for (auto& value : values) worst = std::max(worst, std::abs(value.get<double>()));
         return worst;
     };
+    auto list = [](const std::vector<double>& values, const std::string& unit) {
+        std::string text;
+        for (size_t k = 0; k < values.size(); ++k)
+            text += (k == 0 ? "" : k + 1 == values.size() ? " and " : ", ") + format_number(values[k]);
+        return text + unit;
+    };
+    const auto& config = request.config;
 
     std::string out = "# First-order delay model\n\nGenerated by `pifan report first-order` from fit run " +
-                      fitted["run_id"].get<std::string>() + ", prove fit run " + proof["run_id"].get<std::string>() +
-                      " and prove solver run " + solver["run_id"].get<std::string>() +
-                      ". Do not edit: rerun `make first-order`.\n\n";
-    out += "The reference is INVx1 of each flavour in the sizing document's test circuit, where two copies shape the "
-           "input of the inverter under test, which drives f copies. tp is the mean of tpHL and tpLH at the 50% "
-           "points, from the pifan solver. tp = tp0 (1 + f / gamma) is fitted over f = 1, 2, 3, 4, 6 and 8 at "
-           "0.70 V, and tp = Kd Vdd / (Vdd - Von)^alpha_d over FO4 from 0.45 V to 0.90 V in 50 mV steps.\n\n";
+                      fitted["run_id"].get<std::string>() + ", chain fit run " + chained["run_id"].get<std::string>() +
+                      ", prove fit run " + proof["run_id"].get<std::string>() + ", prove solver run " +
+                      solver["run_id"].get<std::string>() + " and prove chain run " +
+                      chains["run_id"].get<std::string>() + ". Do not edit: rerun `make first-order`.\n\n";
+    out += "The reference is INVx1 of each flavour, and every delay is the mean of tpHL and tpLH at the 50% points. "
+           "Two models are fitted on the pifan solver and proved against ngspice on the same rendered decks.\n\n"
+           "| Bench | Deck | Use |\n|---|---|---|\n"
+           "| Uniform chain: two shaping stages each drive f inputs (one of them the next stage), and the inverter "
+           "under test drives f copies, each with a load of its own | `decks/fanout.sp` | the document's model, "
+           "tp = tp0 (1 + f / gamma) over f = " + list(config.fanouts, "") + " at " + format_number(config.nominal_vdd) +
+           " V, and tp = Kd Vdd / (Vdd - Von)^alpha_d over FO" + std::to_string(config.supply_fanout) + " from " +
+           format_number(config.supplies.front()) + " V to " + format_number(config.supplies.back()) + " V |\n"
+           "| One stage of size 1 driven by two shaping stages that fan out p and driving a load of f inputs that "
+           "fans out n | `decks/chain.sp` | the chain model over p = " + list(config.chain_driver_fanouts, "") +
+           ", f = " + list(config.chain_fanouts, "") + " and n = " + list(config.chain_load_fanouts, "") + " |\n"
+           "| Chains of scaled INVx1 stages that no fit saw | `decks/chain.sp` | `pifan prove chain` |\n\n"
+           "A stage of size x is x parallel copies of INVx1: nfin and every capacitor times x, every resistor over "
+           "x. ngspice takes a non-integer nfin and scales the bsimcmg currents with it.\n\n";
 
-    out += "## Fitted parameters\n\n| Flavour | tp0 (ps) | gamma | Kd (ps V^(alpha_d-1)) | Von (V) | alpha_d | Fanout residual (ps) | "
-           "Supply residual (ps) |\n|---|---|---|---|---|---|---|---|\n";
+    // Document's model
+    out += "## The document's model, for chains of equal fanout\n\n| Flavour | tp0 (ps) | gamma | C_out/C_in | "
+           "Kd (ps V^(alpha_d-1)) | Von (V) | alpha_d | Fanout residual (ps) | Supply residual (ps) |\n"
+           "|---|---|---|---|---|---|---|---|---|\n";
     for (auto& [flavour, model] : fitted["model"].items()) {
         bool fanout_kept = proof["verdicts"][flavour]["fanout"]["passed"].get<bool>();
         bool supply_kept = proof["verdicts"][flavour]["supply"]["passed"].get<bool>();
         out += "| " + flavour + " | " + (fanout_kept ? fixed(model["fanout"]["tp0_ps"].get<double>(), 3) : "left out") +
                " | " + (fanout_kept ? fixed(model["fanout"]["gamma"].get<double>(), 3) : "left out") + " | " +
+               fixed(model["cross_checks"]["gamma"]["ratio"].get<double>(), 3) + " | " +
                (supply_kept ? fixed(model["supply"]["kd"].get<double>() * 1e12, 3) : "left out") + " | " +
                (supply_kept ? fixed(model["supply"]["von_v"].get<double>(), 4) : "left out") + " | " +
                (supply_kept ? fixed(model["supply"]["alpha_d"].get<double>(), 4) : "left out") + " | " +
                fixed(worst_abs(model["fanout"]["residuals_ps"]), 3) + " | " +
                fixed(worst_abs(model["supply"]["residuals_ps"]), 3) + " |\n";
     }
-    out += "\nThe residual columns give the largest difference between the fit and a training point.\n\n";
+    out += "\nThe residual columns give the largest difference between a fit and its training points. Gamma is an "
+           "effective figure, because the slope of the driver grows with f on this bench and is counted in it, so "
+           "it is given beside C_out/C_in (charge over swing with the input and output pins driven by opposite "
+           "20 ps ramps, less the conduction charge found from a second pair of 40 ps ramps) and not held to it. "
+           "The model holds for chains whose every stage has the same fanout.\n\n";
 
-    out += "## Held-out points\n\nEach fit predicts points it never saw, against ngspice on the same deck. The bound is "
-           "5% or 2 ps, whichever is larger.\n\n| Flavour | Fit | Worst error | At | Result |\n|---|---|---|---|---|\n";
+    // Chain model
+    out += "## The chain model\n\nA stage's delay is d = a + b f + c p + e sqrt(p f), where f is the stage's own "
+           "fanout and p its driver's. The input ramp's share of a stage's delay grows with the driver's transition "
+           "while that is short against the stage's own output transition, and toward their geometric mean once it "
+           "is longer, which the square-root term carries. The coefficients are fitted to the relative errors of the "
+           "stage sweep at " + format_number(config.nominal_vdd) + " V (p = " + list(config.chain_driver_fanouts, "") +
+           ", f = " + list(config.chain_fanouts, "") + ", load fanouts n = " + list(config.chain_load_fanouts, "") +
+           ") and again at " + list(config.chain_supplies, " V") + " (p and f = " +
+           list(config.chain_supply_fanouts, "") +
+           ", n = 1). Between those supplies the delay follows the FO4 law's ratio t(V) / t(" +
+           format_number(config.nominal_vdd) +
+           " V), with each coefficient over that ratio interpolated linearly. The law alone would miss stages whose "
+           "driver's fanout differs from their own, because the slope term grows faster than the law as the supply "
+           "falls. The load's own fanout n is left out, because over the nominal sweep it moves a stage by no more "
+           "than the spread given below.\n\n"
+           "| Flavour | Supply (V) | a (ps) | b (ps) | c (ps) | e (ps) | Worst residual |\n|---|---|---|---|---|---|---|\n";
+    for (auto& [flavour, model] : chained["model"].items())
+        for (auto& fit : model["fits"])
+            out += "| " + flavour + " | " + fixed(fit["vdd"].get<double>(), 2) + " | " +
+                   fixed(fit["a_ps"].get<double>(), 3) + " | " + fixed(fit["b_ps"].get<double>(), 3) + " | " +
+                   fixed(fit["c_ps"].get<double>(), 3) + " | " + fixed(fit["e_ps"].get<double>(), 3) + " | " +
+                   fixed(fit["worst_residual_pct"].get<double>(), 1) + "% |\n";
+    out += "\n| Flavour | Spread over n | Range of p and f | Neighbour ratio | Supply range |\n|---|---|---|---|---|\n";
+    for (auto& [flavour, model] : chained["model"].items())
+        out += "| " + flavour + " | " + fixed(model["load_fanout_spread_pct"].get<double>(), 1) + "% | " +
+               format_number(model["fanout_range"][0].get<double>()) + " to " +
+               format_number(model["fanout_range"][1].get<double>()) + " | up to " +
+               format_number(model["neighbour_ratio"].get<double>()) + " either way | " +
+               format_number(model["supply_range_v"][0].get<double>()) + " V to " +
+               format_number(model["supply_range_v"][1].get<double>()) + " V |\n";
+    out += "\nThe worst residual is the largest relative difference between the model and a stage of the sweep at "
+           "that supply. The sweep holds only the pairs of p and f within the neighbour ratio, because the model "
+           "misses single stages by more past it, most where a stage of fanout 24 is driven at fanout 1. A chain with a "
+           "fanout, a neighbour ratio or a supply outside the range is refused, and the sizer keeps its designs "
+           "inside it.\n\n";
+
+    // Held-out points
+    out += "## Held-out points\n\nEach fit of the document's model predicts points it never saw, against ngspice on "
+           "the same deck. The bound is 5% or 2 ps, whichever is larger.\n\n| Flavour | Fit | Worst error | At | "
+           "Result |\n|---|---|---|---|---|\n";
     for (auto& [flavour, verdict] : proof["verdicts"].items())
         for (auto name : {"fanout", "supply"}) {
             const auto& v = verdict[name];
@@ -386,26 +483,51 @@ void report_first_order(const FitRequest& request) {
             out += "| " + flavour + " | " + name + " | " + fixed(v["worst_error_pct"].get<double>(), 2) + "% | " +
                    at + " | " + (v["passed"].get<bool>() ? "kept" : "left out") + " |\n";
         }
-
     double worst_solver = 0;
     for (auto& point : solver["points"]) worst_solver = std::max(worst_solver, point["ratio"].get<double>());
-    out += "\nThe solver itself was compared with ngspice at the same held-out points and at FO4 at 0.45 V, on tpHL "
-           "and tpLH separately. Its worst error was " +
+    out += "\nThe solver itself was compared with ngspice at the same held-out points, at FO4 at 0.45 V and at one "
+           "stage of the chain deck (p = 3, f = 5, n = 2), on tpHL and tpLH separately. Its worst error was " +
            fixed(worst_solver, 3) + " of the bound.\n\n";
 
-    out += "## Cross-checks\n\n| Flavour | Check | Result |\n|---|---|---|\n";
-    for (auto& [flavour, model] : fitted["model"].items())
-        for (auto name : {"gamma", "tp0"}) {
-            const auto& check = model["cross_checks"][name];
-            out += "| " + flavour + " | " + check["text"].get<std::string>() + " | " +
-                   (check["passed"].get<bool>() ? "agrees" : "disagrees") + " |\n";
+    // Chains
+    out += "## Chains\n\nEach chain runs as scaled INVx1 stages on one rendered deck in ngspice and in the solver. The "
+           "chain model must lie within 10% of ngspice. The document's model is shown beside it without a bound. "
+           "Delays are in ps and errors are against ngspice.\n\n"
+           "| Cell | Chain | Fanouts (driver; stages) | Vdd | ngspice | Solver | Chain model | Error | Document's "
+           "model | Error |\n|---|---|---|---|---|---|---|---|---|---|\n";
+    double worst_chain = 0;
+    std::string worst_name;
+    for (auto& row : chains["chains"]) {
+        std::string fanouts = fixed(row["driver_fanout"].get<double>(), 2) + ";";
+        for (auto& f : row["fanouts"]) fanouts += " " + fixed(f.get<double>(), 2);
+        double error = row["chain_model_error_pct"].get<double>();
+        if (std::abs(error) >= std::abs(worst_chain)) {
+            worst_chain = error;
+            worst_name = row["cell"].get<std::string>() + " " + row["chain"].get<std::string>() + " at " +
+                         fixed(row["vdd"].get<double>(), 2) + " V";
         }
-    out += "\nGamma is compared with C_out / C_in, where both are charge over swing with the input and output pins "
-           "driven by opposite 20 ps ramps, less the conduction charge found from a second pair of 40 ps ramps. tp0 is "
-           "compared with the test circuit run with no load.\n";
+        out += "| " + row["cell"].get<std::string>() + " | " + row["chain"].get<std::string>() + " | " + fanouts +
+               " | " + fixed(row["vdd"].get<double>(), 2) + " | " + fixed(row["ngspice"]["mean_ps"].get<double>(), 2) +
+               " | " + fixed(row["solver"]["mean_ps"].get<double>(), 2) + " | " +
+               fixed(row["chain_model_ps"].get<double>(), 2) + " | " + fixed(error, 2) + "% | " +
+               fixed(row["document_model_ps"].get<double>(), 2) + " | " +
+               fixed(row["document_model_error_pct"].get<double>(), 2) + "% |\n";
+    }
+    out += "\nThe worst chain-model error is " + fixed(worst_chain, 2) + "% (" + worst_name + "). Result: " +
+           (chains["passed"].get<bool>() ? "pass" : "FAIL") + ".\n\n";
+
+    // Cross-check
+    out += "## Cross-check of tp0\n\n| Flavour | Check | Result |\n|---|---|---|\n";
+    for (auto& [flavour, model] : fitted["model"].items()) {
+        const auto& check = model["cross_checks"]["tp0"];
+        out += "| " + flavour + " | " + check["text"].get<std::string>() + " | " +
+               (check["passed"].get<bool>() ? "agrees" : "disagrees") + " |\n";
+    }
+    out += "\ntp0 is compared with the inverter alone, driven by a 1 ps ramp and driving nothing, which is the limit "
+           "of the uniform chain as f goes to 0. A check that disagrees stands in `signoff/pending`.\n";
     std::string path = request.paths.reports() + "/first_order_model.md";
     write_file(path, out);
     std::printf("report: wrote %s\n", path.c_str());
 }
 
-}  // namespace pifan::cli
+}  // namespace pifan::fit

@@ -1,8 +1,7 @@
-// Kit files, tables and netlist of one flavour, shared by the flow steps
+// Kit files, tables and netlist of one flavour
 #pragma once
 
-#include "characterize/config.hpp"
-#include "cli/flow.hpp"
+#include "common/paths.hpp"
 #include "device/library.hpp"
 #include "kit/kit.hpp"
 #include "kit/liberty_reader.hpp"
@@ -12,7 +11,7 @@
 #include <map>
 #include <string>
 
-namespace pifan::cli {
+namespace pifan::characterize {
 
 // What one flavour needs: kit files, device tables and the parsed netlist
 struct FlavourContext {
@@ -47,4 +46,4 @@ struct FlavourContext {
     }
 };
 
-}  // namespace pifan::cli
+}  // namespace pifan::characterize

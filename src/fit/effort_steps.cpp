@@ -1,13 +1,14 @@
 // Logical effort steps: fit, prove effort, prove solver on the cells, and the report
-#include "cli/effort_flow.hpp"
+#include "fit/effort_steps.hpp"
 
 #include "characterize/bench.hpp"
 #include "characterize/deck.hpp"
-#include "cli/context.hpp"
+#include "characterize/context.hpp"
 #include "common/error.hpp"
 #include "common/pool.hpp"
 #include "common/provenance.hpp"
 #include "common/text.hpp"
+#include "common/toml_file.hpp"
 #include "device/sweep.hpp"
 #include "fit/effort.hpp"
 #include "fit/fanout.hpp"
@@ -25,7 +26,9 @@
 #include <set>
 #include <sstream>
 
-namespace pifan::cli {
+namespace pifan::fit {
+
+using characterize::FlavourContext;
 
 namespace fs = std::filesystem;
 using measure::Edge;
@@ -74,7 +77,8 @@ struct EffortWorld {
     std::vector<double> fo4_rise, fo4_fall, reference_cap;
     std::vector<CellPlan> plans;       // reference first in each flavour, then the cells
 
-    explicit EffortWorld(const EffortRequest& request) : request(request) {
+    // Without `slews` the world stops after the function check
+    explicit EffortWorld(const EffortRequest& request, bool slews = true) : request(request) {
         const auto& config = request.config;
         auto kit = kit::Kit::open("asap7");
         std::vector<std::string> all{config.reference};
@@ -97,8 +101,18 @@ struct EffortWorld {
                               request.paths.decks, "reltol=1e-5"};
                 plans.push_back(std::move(plan));
             }
+        }
 
-            // FO4 slews of the reference inverter, from the fanout deck
+        // Check every truth table against the kit Liberty function before any run
+        for (auto& plan : plans) {
+            auto states = characterize::check_function(*plan.bench);
+            std::printf("effort: function of %s: %zu states agree with \"%s\"\n", plan.cell.c_str(), states.size(),
+                        plan.info.outputs[0].function.text().c_str());
+        }
+
+        // Take the FO4 slews of the reference inverter from the fanout deck
+        for (size_t k = 0; slews && k < config.flavours.size(); ++k) {
+            auto& context = *contexts[k];
             fit::FanoutSetup setup;
             setup.kit = &context.kit;
             setup.corner = context.corner;
@@ -109,7 +123,7 @@ struct EffortWorld {
             setup.decks = request.paths.decks;
             std::string deck = fit::render_fanout(setup, 4, config.vdd, 5e-9, 1e-12,
                                                   request.paths.runs() + "/effort/fo4_" + config.flavours[k]);
-            auto fo4 = fit::solve_fanout(setup, deck, config.vdd);
+            auto fo4 = fit::solve_fanout(setup, deck, config.vdd, 4);
             fo4_rise.push_back(fo4.rise_transition);
             fo4_fall.push_back(fo4.fall_transition);
         }
@@ -186,18 +200,8 @@ std::string fixed(double value, int decimals) {
 }  // namespace
 
 EffortConfig read_effort_config(const std::string& path) {
-    if (!fs::exists(path)) throw Error("configuration " + path + " is missing");
-    toml::table table;
-    try {
-        table = toml::parse_file(path);
-    } catch (const toml::parse_error& error) {
-        std::ostringstream where;
-        where << error.source().begin.line;
-        throw Error(path + ":" + where.str() + ": " + std::string(error.description()));
-    }
-    const std::set<std::string> allowed{"reference", "corner", "vdd", "flavours", "cells", "efforts", "held_out_efforts"};
-    for (auto& [key, value] : table)
-        if (!allowed.count(std::string(key.str()))) throw Error(path + ": unknown key " + std::string(key.str()));
+    auto table = read_toml(path);
+    only_keys(table, {"reference", "corner", "vdd", "flavours", "cells", "efforts", "held_out_efforts"}, path);
     EffortConfig config;
     config.path = path;
     auto reference = table["reference"].value<std::string>();
@@ -215,6 +219,44 @@ EffortConfig read_effort_config(const std::string& path) {
         if (std::find(config.efforts.begin(), config.efforts.end(), h) != config.efforts.end())
             throw Error(path + ": effort " + format_number(h) + " is both trained on and held out");
     return config;
+}
+
+int check_effort_functions(const EffortRequest& request) {
+    EffortWorld world(request, false);
+    return static_cast<int>(world.plans.size());
+}
+
+void mark_verdicts(nlohmann::json& fitted, const nlohmann::json& proof) {
+    if (!proof.contains("run_id") || !proof.contains("verdicts")) throw Error("prove effort result without its verdicts");
+    for (auto& verdict : proof["verdicts"]) {
+        std::vector<std::string> keys{"flavours", verdict.at("flavour").get<std::string>(), "cells",
+                                      verdict.at("cell").get<std::string>(), "pins", verdict.at("pin").get<std::string>(),
+                                      "edges", verdict.at("edge").get<std::string>()};
+        nlohmann::json* edge = &fitted;
+        for (auto& key : keys) {
+            if (!edge->is_object() || !edge->contains(key))
+                throw Error("logical effort fit has no " + keys[1] + " " + keys[3] + " " + keys[5] + " " + keys[7]);
+            edge = &(*edge)[key];
+        }
+        (*edge)["left_out"] = !verdict.at("passed").get<bool>();
+        (*edge)["worst_error_pct"] = verdict.at("worst_error_pct");
+        (*edge)["worst_effort"] = verdict.at("worst_effort");
+    }
+    fitted["prove_effort_run_id"] = proof["run_id"];
+}
+
+void require_g_agreement(const nlohmann::json& g_checks) {
+    if (!g_checks.is_array() || g_checks.empty()) throw Error("prove effort: no g check to judge");
+    std::string misses;
+    for (auto& check : g_checks) {
+        double g = check.at("g").get<double>(), g_ngspice = check.at("g_ngspice").get<double>();
+        if (fit::effort_agrees(g, g_ngspice)) continue;
+        misses += (misses.empty() ? "" : "; ") + check.at("cell").get<std::string>() + " " +
+                  check.at("pin").get<std::string>() + " " + check.at("edge").get<std::string>() + " g " + fixed(g, 3) +
+                  " against " + fixed(g_ngspice, 3);
+    }
+    if (!misses.empty())
+        throw Error("prove effort: g from the solver misses g from ngspice's own delays by more than 5%: " + misses);
 }
 
 void fit_logical_effort(const EffortRequest& request) {
@@ -501,10 +543,6 @@ int prove_effort(const EffortRequest& request) {
         std::snprintf(line, sizeof line, "%-22s %-4s %-5s g %7.4f, ngspice %7.4f  %s\n", plan.cell.c_str(),
                       check.pin.c_str(), edge_key(check.output_edge), g_solver, g_spice, agrees ? "pass" : "MISS");
         text += line;
-        if (!agrees)
-            misses += "plan:fit:logical_effort/" + config.flavours[plan.flavour] + "/" + plan.cell + "/" + check.pin +
-                      "/" + edge_key(check.output_edge) + "/g_check  g " + fixed(g_solver, 3) + " against " +
-                      fixed(g_spice, 3) + " from ngspice, over the bound of 5%\n";
         g_checks.push_back({{"cell", plan.cell}, {"pin", check.pin}, {"edge", edge_key(check.output_edge)},
                             {"g", g_solver}, {"g_ngspice", g_spice}, {"agrees", agrees}});
     }
@@ -516,7 +554,12 @@ int prove_effort(const EffortRequest& request) {
                                                 .dump(1) + "\n");
     record.write_beside(folder + "/effort.json");
     write_file(request.paths.reports() + "/effort_misses.txt", misses);
+
+    // Mark the verdicts in the fit, so that no reader takes a left-out arc as part of the model
+    mark_verdicts(fitted, {{"run_id", record.run_id()}, {"verdicts", verdicts}});
+    write_file(path, fitted.dump(1) + "\n");
     std::fputs(text.c_str(), stdout);
+    require_g_agreement(g_checks);
     return left_out;
 }
 
@@ -625,12 +668,9 @@ void report_logical_effort(const EffortRequest& request) {
         {"INVx1", {"1", "1"}},   {"NAND2xp33", {"4/3", "2"}}, {"NOR3xp33", {"7/3", "3"}},
         {"AOI22xp5", {"2", "not listed"}}, {"XOR2xp5", {"4", "4"}}, {"MAJx2", {"2", "not listed"}},
         {"BUFx8", {"two stages", "two stages"}}};
-    std::map<std::string, std::string> verdict;
-    for (auto& row : proof["verdicts"])
-        verdict[row["flavour"].get<std::string>() + "/" + row["cell"].get<std::string>() + "/" +
-                row["pin"].get<std::string>() + "/" + row["edge"].get<std::string>()] =
-            row["passed"].get<bool>() ? fixed(row["worst_error_pct"].get<double>(), 2) + "%"
-                                      : "left out, " + fixed(row["worst_error_pct"].get<double>(), 2) + "%";
+    if (fitted.value("prove_effort_run_id", "") != proof["run_id"].get<std::string>())
+        throw Error("report: " + path + " holds no verdicts of prove effort run " + proof["run_id"].get<std::string>() +
+                    "; run pifan prove effort after pifan effort");
 
     std::string out = "# Logical effort\n\nGenerated by `pifan report effort` from effort run " +
                       fitted["run_id"].get<std::string>() + " and prove effort run " + proof["run_id"].get<std::string>() +
@@ -644,7 +684,9 @@ void report_logical_effort(const EffortRequest& request) {
            "MAJx2 have two stages (MAJx2 is an inverting majority gate and an output inverter, 14 devices), so their g "
            "and p describe the whole cell and are not one gate's logical effort; the book's majority value is for a "
            "single inverting stage.\n\n";
-    out += "The held-out column is the worst error of the fit at h = 3, 5 and 10 against ngspice (bound 5% or 2 ps).\n";
+    out += "The held-out column is the worst error of the fit at h = 3, 5 and 10 against ngspice (bound 5% or 2 ps). "
+           "An edge that misses the bound is left out of the model, and its row gives the measured error in place of g "
+           "and p.\n";
     for (auto& [flavour, data] : fitted["flavours"].items()) {
         double p_inv = data["p_inv"].get<double>();
         out += "\n## " + flavour + "\n\ntau " + fixed(data["tau_ps"].get<double>(), 3) + " ps, p_inv " + fixed(p_inv, 3) +
@@ -657,11 +699,14 @@ void report_logical_effort(const EffortRequest& request) {
             for (auto& [pin, pin_data] : cell_data["pins"].items())
                 for (auto edge : {"rise", "fall", "mean"}) {
                     const auto& e = pin_data["edges"][edge];
-                    std::string held = verdict.count(flavour + "/" + cell + "/" + pin + "/" + edge)
-                                           ? verdict[flavour + "/" + cell + "/" + pin + "/" + edge]
-                                           : "reference";
-                    out += "| " + cell + " | " + pin + " | " + edge + " | " + fixed(e["g"].get<double>(), 3) + " | " +
-                           fixed(e["p"].get<double>(), 3) + " | " + fixed(e["p"].get<double>() / p_inv, 3) + " | " +
+                    if (!e.contains("left_out") || !e.contains("worst_error_pct"))
+                        throw Error("report: " + path + " has no verdict for " + cell + " " + pin + " " + edge);
+                    bool left_out = e["left_out"].get<bool>();
+                    std::string error = fixed(e["worst_error_pct"].get<double>(), 2) + "%";
+                    std::string held = left_out ? "left out, " + error : error;
+                    auto figure = [&](double value) { return left_out ? std::string("left out") : fixed(value, 3); };
+                    out += "| " + cell + " | " + pin + " | " + edge + " | " + figure(e["g"].get<double>()) + " | " +
+                           figure(e["p"].get<double>()) + " | " + figure(e["p"].get<double>() / p_inv) + " | " +
                            (std::string(edge) == "mean" && found != book.end() ? found->second.first : "") + " | " +
                            (std::string(edge) == "mean" && found != book.end() ? found->second.second : "") + " | " +
                            held + " |\n";
@@ -673,4 +718,4 @@ void report_logical_effort(const EffortRequest& request) {
     std::printf("report: wrote %s\n", report.c_str());
 }
 
-}  // namespace pifan::cli
+}  // namespace pifan::fit

@@ -1,0 +1,193 @@
+// Library proof steps and the benchmark
+#include "prove/proof_steps.hpp"
+
+#include "characterize/bench.hpp"
+#include "characterize/context.hpp"
+#include "common/error.hpp"
+#include "common/provenance.hpp"
+#include "common/text.hpp"
+#include "kit/kit.hpp"
+#include "kit/liberty_reader.hpp"
+#include "liberty/writer.hpp"
+#include "prove/paths.hpp"
+#include "prove/power.hpp"
+
+#include <nlohmann/json.hpp>
+
+#include <chrono>
+#include <cstdio>
+#include <filesystem>
+#include <tuple>
+
+namespace pifan::prove {
+
+using characterize::FlavourContext;
+
+namespace fs = std::filesystem;
+
+bool prove_library_power(const characterize::FlowConfig& config, const Paths& paths, int jobs) {
+    auto kit = kit::Kit::open(config.kit);
+    auto corner = kit::corner(config.corner);
+    for (auto& flavour : config.flavours) kit::check_cell_names(kit, config.cells_of(flavour), {flavour}, config.corner);
+    std::string folder = paths.reports() + "/prove_power";
+    fs::create_directories(folder);
+    Provenance record("prove-power");
+    nlohmann::json checks = nlohmann::json::array();
+    std::string text = "Energy, pin capacitance and leakage of the written Liberty against ngspice on the kit "
+                       "netlist,\nat the kit grid's third slew and second load. Bounds: energy 5% or 0.001 fJ, "
+                       "capacitance 2%,\nleakage 5%.\n\n";
+    bool passed = true;
+    int compared = 0;
+
+    for (auto& flavour_name : config.flavours) {
+        FlavourContext context(config.kit, config.corner, paths, flavour_name);
+        for (double vdd : config.supplies) {
+            std::string name = liberty::library_name(corner.name, vdd, corner.temp_c, context.flavour.name);
+            std::string lib_path = paths.liberty() + "/" + name + ".lib";
+            if (!fs::exists(lib_path)) throw Error("prove power: " + lib_path + " is missing");
+            record.add_input("liberty", lib_path);
+            auto written = kit::read_liberty(lib_path);
+            text += name + "\n";
+            for (auto& base : config.cells_of(flavour_name)) {
+                std::string cell = kit::cell_name(base, context.flavour);
+                if (!written.child("cell", cell)) {
+                    text += "  " + cell + " is left out of the library (see signoff/pending), so it is not compared\n";
+                    std::printf("prove power: %s is left out of %s\n", cell.c_str(), name.c_str());
+                    continue;
+                }
+                const kit::LibGroup& kit_library = context.liberty_of(cell);
+                auto info = characterize::describe_cell(kit_library, cell);
+                auto thresholds = characterize::read_thresholds(kit_library);
+                characterize::CellBench bench(context.netlist, info, context.models(), vdd, thresholds);
+                SpiceSetup setup{&kit, corner, &context.netlist, info, thresholds, vdd, paths.decks, "reltol=1e-5"};
+                std::printf("prove power: %s at %s V\n", cell.c_str(), format_number(vdd).c_str());
+                auto report = prove_power(setup, bench, written, paths.runs() + "/prove_power/" + name + "/" + cell);
+                text += power_text(report) + "\n";
+                passed = passed && report.passed();
+                ++compared;
+                for (auto& check : report.checks)
+                    checks.push_back({{"library", name}, {"cell", check.cell}, {"figure", check.figure},
+                                      {"unit", check.unit}, {"liberty", check.liberty}, {"ngspice", check.ngspice},
+                                      {"bound", check.bound}, {"ratio", check.ratio()},
+                                      {"passed", check.ratio() <= 1.0}});
+            }
+        }
+    }
+    (void)jobs;
+    if (compared == 0) throw Error("prove power: no cell of the configuration is in a written library");
+    text += std::string("Result: ") + (passed ? "pass" : "FAIL") + "\n";
+    write_file(folder + "/power.txt", text);
+    write_file(folder + "/power.json",
+               nlohmann::json({{"run_id", record.run_id()}, {"checks", checks}, {"passed", passed}}).dump(1) + "\n");
+    record.set("passed", passed);
+    record.write_beside(folder + "/power.json");
+    std::fputs(text.c_str(), stdout);
+    return passed;
+}
+
+bool prove_library_paths(const characterize::FlowConfig& config, const Paths& paths, int jobs) {
+    auto corner = kit::corner(config.corner);
+    std::string folder = paths.reports() + "/prove_paths";
+    Provenance record("prove-paths");
+    std::string text = "Paths through every written cell of each library: OpenSTA on the Liberty against ngspice on\n"
+                       "the kit netlists (bound 10%), with the solver on the same deck beside them. The input ramp has\n"
+                       "a 20 ps slew and the output drives 2.88 fF.\n\n";
+    char line[256];
+    std::snprintf(line, sizeof line, "%-24s %-5s %6s %10s %10s %10s %7s  %s\n", "library", "input", "stages", "OpenSTA",
+                  "ngspice", "solver", "ratio", "result");
+    text += line;
+    nlohmann::json rows = nlohmann::json::array();
+    bool passed = true;
+    int timed = 0;
+    (void)jobs;
+    for (auto& flavour_name : config.flavours) {
+        FlavourContext context(config.kit, config.corner, paths, flavour_name);
+        for (double vdd : config.supplies) {
+            std::string name = liberty::library_name(corner.name, vdd, corner.temp_c, context.flavour.name);
+            std::string lib_path = paths.liberty() + "/" + name + ".lib";
+            if (!fs::exists(lib_path)) throw Error("prove paths: " + lib_path + " is missing");
+            record.add_input("liberty", lib_path);
+            auto written = kit::read_liberty(lib_path);
+            std::vector<characterize::CellInfo> cells;
+            characterize::Thresholds thresholds;
+            for (auto& base : config.cells_of(flavour_name)) {
+                std::string cell = kit::cell_name(base, context.flavour);
+                if (!written.child("cell", cell)) continue;
+                cells.push_back(characterize::describe_cell(context.liberty_of(cell), cell));
+                thresholds = characterize::read_thresholds(context.liberty_of(cell));
+            }
+            if (cells.empty()) throw Error("prove paths: " + lib_path + " holds no cell of the configuration");
+            auto path = make_path(name, cells, 4);
+            std::string run = paths.runs() + "/prove_paths/" + name;
+            auto sta = sta_path(path, lib_path, "sta/time_path.tcl", run);
+            PathDeckSetup setup{&context.kit, context.corner, &context.netlist, vdd, thresholds, paths.decks};
+            std::string deck = render_path(setup, path, run);
+            auto spice = spice_path(setup, deck);
+            auto solver = solve_path(setup, context.models(), deck);
+            record.add_input("deck " + name, deck);
+            for (auto [edge, sta_delay, spice_delay, solver_delay] :
+                 {std::tuple<const char*, double, double, double>{"rise", sta.rise, spice.rise, solver.rise},
+                  {"fall", sta.fall, spice.fall, solver.fall}}) {
+                double ratio = path_ratio(sta_delay, spice_delay);
+                passed = passed && ratio <= 1.0;
+                ++timed;
+                std::snprintf(line, sizeof line, "%-24s %-5s %6zu %7.2f ps %7.2f ps %7.2f ps %7.3f  %s\n", name.c_str(),
+                              edge, path.stages.size(), sta_delay * 1e12, spice_delay * 1e12, solver_delay * 1e12,
+                              ratio, ratio <= 1.0 ? "pass" : "MISS");
+                text += line;
+                rows.push_back({{"library", name}, {"input_edge", edge}, {"stages", path.stages.size()},
+                                {"opensta_ps", sta_delay * 1e12}, {"ngspice_ps", spice_delay * 1e12},
+                                {"solver_ps", solver_delay * 1e12}, {"ratio", ratio}, {"deck", portable_path(deck)}});
+            }
+            text += "  stages:";
+            for (auto& stage : path.stages) text += " " + stage.info.name + "(" + stage.arc.input + ")";
+            text += "\n";
+        }
+    }
+    if (timed == 0) throw Error("prove paths: no path was timed");
+    text += std::string("\nResult: ") + (passed ? "pass" : "FAIL") + "\n";
+    write_file(folder + "/paths.txt", text);
+    write_file(folder + "/paths.json",
+               nlohmann::json({{"run_id", record.run_id()}, {"paths", rows}, {"passed", passed}}).dump(1) + "\n");
+    record.write_beside(folder + "/paths.json");
+    std::fputs(text.c_str(), stdout);
+    return passed;
+}
+
+void benchmark_inverter(const characterize::FlowConfig& config, const Paths& paths) {
+    using clock = std::chrono::steady_clock;
+    FlavourContext context(config.kit, config.corner, paths, config.flavours.at(0));
+    double vdd = config.supplies.at(0);
+    double slew = 20e-12, load = 2.88e-15;
+    std::printf("bench: first arc of each cell, input rising, %s ps, %s fF, %s V, one thread each\n",
+                format_number(slew * 1e12).c_str(), format_number(load * 1e15).c_str(), format_number(vdd).c_str());
+    std::printf("bench: %-22s %9s %9s %7s %7s %10s %10s\n", "cell", "pifan ms", "ngspice", "ratio", "steps",
+                "delay ps", "ngspice ps");
+    for (auto base : {"INVx1", "NAND2xp33", "AOI22xp5", "MAJx2"}) {
+        std::string cell = kit::cell_name(base, context.flavour);
+        const kit::LibGroup& kit_library = context.liberty_of(cell);
+        auto info = characterize::describe_cell(kit_library, cell);
+        auto thresholds = characterize::read_thresholds(kit_library);
+        characterize::CellBench bench(context.netlist, info, context.models(), vdd, thresholds);
+        const auto& arc = info.arcs.at(0);
+
+        // Solver: both DC points and the transient, in this thread
+        auto start = clock::now();
+        auto solver = bench.edge(arc, measure::Edge::rise, slew, load);
+        double solver_ms = std::chrono::duration<double, std::milli>(clock::now() - start).count();
+
+        // ngspice: the whole batch process on the same cell, ramp, load and window
+        SpiceSetup setup{&context.kit, context.corner, &context.netlist, info, thresholds, vdd, paths.decks,
+                         "reltol=1e-5"};
+        double ramp = slew / (thresholds.slew_upper_rise - thresholds.slew_lower_rise);
+        start = clock::now();
+        auto spice = spice_edge(setup, arc, measure::Edge::rise, slew, load, solver.end_time,
+                                std::min(ramp, solver.transition) / 20, paths.runs() + "/bench/" + cell);
+        double spice_ms = std::chrono::duration<double, std::milli>(clock::now() - start).count();
+        std::printf("bench: %-22s %9.2f %9.2f %7.1f %7d %10.3f %10.3f\n", cell.c_str(), solver_ms, spice_ms,
+                    spice_ms / solver_ms, solver.steps, solver.delay * 1e12, spice.delay * 1e12);
+    }
+    std::printf("bench: ratio is ngspice's batch process time over pifan's, from this one run\n");
+}
+
+}  // namespace pifan::prove

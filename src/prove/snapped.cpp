@@ -1,0 +1,237 @@
+// A sized chain on kit inverters, timed by OpenSTA and ngspice
+#include "prove/snapped.hpp"
+
+#include "characterize/bench.hpp"
+#include "characterize/context.hpp"
+#include "common/error.hpp"
+#include "common/provenance.hpp"
+#include "common/text.hpp"
+#include "common/toml_file.hpp"
+#include "kit/kit.hpp"
+#include "liberty/writer.hpp"
+#include "prove/paths.hpp"
+
+#include <nlohmann/json.hpp>
+#include <toml++/toml.hpp>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+
+namespace pifan::prove {
+
+namespace fs = std::filesystem;
+
+namespace {
+
+std::string fixed(double value, int decimals) {
+    char buffer[32];
+    std::snprintf(buffer, sizeof buffer, "%.*f", decimals, value);
+    return buffer;
+}
+
+}  // namespace
+
+SnappedStage snap_size(double size, const std::vector<FamilyCell>& family) {
+    if (family.empty()) throw Error("snap: the inverter family is empty");
+    if (!(size > 0) || !std::isfinite(size)) throw Error("snap: a size of " + format_number(size) + " is not positive");
+    const FamilyCell* largest = &family.front();
+    for (auto& cell : family) {
+        if (!(cell.size > 0)) throw Error("snap: " + cell.base + " has no size");
+        if (cell.size > largest->size) largest = &cell;
+    }
+
+    // Every cell at every count of copies up to what the largest cell needs
+    int most = std::max(1, static_cast<int>(std::ceil(size / largest->size)));
+    SnappedStage best;
+    double best_error = 0;
+    for (int copies = 1; copies <= most; ++copies)
+        for (auto& cell : family) {
+            double error = std::abs(std::log(copies * cell.size / size));
+            if (best.base.empty() || error < best_error) {
+                best = {cell.base, copies, copies * cell.size};
+                best_error = error;
+            }
+        }
+    return best;
+}
+
+std::vector<FamilyCell> family_sizes(characterize::FlavourContext& context, const std::vector<std::string>& bases,
+                                     const std::string& reference, double vdd) {
+    // Charge over swing of the input, both edges, into about four of the cell's own inputs
+    auto capacitance = [&](const std::string& base) {
+        std::string cell = kit::cell_name(base, context.flavour);
+        const auto& library = context.liberty_of(cell);
+        auto info = characterize::describe_cell(library, cell);
+        characterize::CellBench bench(context.netlist, info, context.models(), vdd, characterize::read_thresholds(library));
+        double fins = 0;
+        for (auto& mosfet : netlist::flatten_cell(context.netlist, lower(cell)).mosfets) fins += mosfet.nfin;
+        double load = 4 * fins / 6 * 0.6e-15;
+        const auto& arc = info.arcs.at(0);
+        double total = 0;
+        for (auto edge : {measure::Edge::rise, measure::Edge::fall})
+            total += bench.edge(arc, edge, 20e-12, load, true).input_capacitance;
+        if (!(total > 0)) throw Error("snap: " + cell + " draws no input charge");
+        return total / 2;
+    };
+    double unit = capacitance(reference);
+    std::vector<FamilyCell> family;
+    for (auto& base : bases) family.push_back({base, capacitance(base) / unit});
+    return family;
+}
+
+std::vector<std::string> read_family(const std::string& path) {
+    auto table = read_toml(path);
+    auto list = table["family"].as_array();
+    if (!list || list->empty()) throw Error(path + ": family must be a list of kit inverters");
+    std::vector<std::string> family;
+    for (auto& item : *list) {
+        auto name = item.value<std::string>();
+        if (!name || !starts_with(*name, "INV")) throw Error(path + ": family holds something that is not an inverter");
+        family.push_back(*name);
+    }
+    return family;
+}
+
+bool prove_snapped_design(const SnappedRequest& request) {
+    const auto& config = request.config;
+    if (!fs::exists(request.designs)) throw Error("prove snapped: " + request.designs + " is missing");
+    auto designs = nlohmann::json::parse(read_file(request.designs));
+    characterize::FlavourContext context(config.kit, config.corner, request.paths, request.flavour);
+    auto corner = kit::corner(config.corner);
+
+    // The design and its chain
+    std::vector<double> sizes, branching;
+    double driver_fanout = 0, load = 0, vdd = 0;
+    try {
+        const auto& problem = designs.at("problem");
+        const auto& design = designs.at("flavours").at(request.flavour).at(request.mode);
+        if (!design.at("feasible").get<bool>())
+            throw Error("prove snapped: the " + request.mode + " design of " + request.flavour + " is not feasible");
+        sizes = design.at("sizes").get<std::vector<double>>();
+        vdd = design.at("vdd").get<double>();
+        branching = problem.at("branching").get<std::vector<double>>();
+        driver_fanout = problem.at("driver_fanout").get<double>();
+        load = problem.at("load").get<double>();
+    } catch (const nlohmann::json::exception& error) {
+        throw Error("prove snapped: " + request.designs + " is not a sizer's file (" + error.what() + ")");
+    }
+    for (double b : branching)
+        if (b != std::floor(b)) throw Error("prove snapped: a branching of " + format_number(b) + " is not whole");
+
+    // The written Liberty at the design's supply
+    std::string name = liberty::library_name(corner.name, vdd, corner.temp_c, context.flavour.name);
+    std::string lib_path = request.paths.liberty() + "/" + name + ".lib";
+    if (!fs::exists(lib_path))
+        throw Error("prove snapped: " + lib_path + " is missing; the design's supply needs a library");
+    auto written = kit::read_liberty(lib_path);
+
+    // A snapped cell must be in the library
+    std::string reference = "INVx1";
+    auto family = family_sizes(context, request.family, reference, vdd);
+    auto info_of = [&](const std::string& base) {
+        std::string cell = kit::cell_name(base, context.flavour);
+        if (!written.child("cell", cell))
+            throw Error("prove snapped: " + lib_path + " has no " + cell + ", which the snapped design uses");
+        return characterize::describe_cell(context.liberty_of(cell), cell);
+    };
+
+    // Driver, stages and the off-path branches as side loads
+    Path path;
+    path.name = "snapped_" + request.flavour + "_" + request.mode;
+    auto reference_info = info_of(reference);
+    PathStage driver;
+    driver.info = reference_info;
+    driver.arc = reference_info.arcs.front();
+    // The driver's other inputs are reference inverters when they come to a whole number
+    double side = (driver_fanout - 1) * sizes.front();
+    if (side > 1e-9) {
+        SnappedStage driver_side{reference, static_cast<int>(std::lround(side)), std::round(side)};
+        if (std::abs(side - std::round(side)) > 1e-9) driver_side = snap_size(side, family);
+        for (int k = 0; k < driver_side.copies; ++k) driver.side_loads.push_back(info_of(driver_side.base));
+    }
+    path.stages.push_back(driver);
+    std::vector<SnappedStage> snapped;
+    for (double size : sizes) snapped.push_back(snap_size(size, family));
+    for (size_t k = 0; k < sizes.size(); ++k) {
+        auto info = info_of(snapped[k].base);
+        PathStage stage;
+        stage.info = info;
+        stage.arc = info.arcs.front();
+        stage.copies = snapped[k].copies;
+        if (k + 1 < sizes.size())
+            for (int copy = 0; copy < (static_cast<int>(branching[k]) - 1) * snapped[k + 1].copies; ++copy)
+                stage.side_loads.push_back(info_of(snapped[k + 1].base));
+        path.stages.push_back(stage);
+    }
+
+    // The load is C_L reference inputs at the written pin capacitance of the reference
+    const auto* reference_cell = written.child("cell", reference_info.name);
+    const auto* pin = reference_cell ? reference_cell->child("pin", reference_info.inputs.front()) : nullptr;
+    auto capacitance = pin ? pin->attribute("capacitance") : std::nullopt;
+    auto unit = capacitance ? parse_number(*capacitance) : std::nullopt;
+    if (!unit || !(*unit > 0)) throw Error("prove snapped: " + lib_path + " gives no input capacitance of " + reference);
+    path.load = load * *unit * 1e-15;
+
+    // OpenSTA, ngspice and the solver on the same path
+    std::string run = request.paths.runs() + "/prove_snapped/" + path.name;
+    auto sta = sta_path(path, lib_path, "sta/time_path.tcl", run);
+    auto thresholds = characterize::read_thresholds(context.liberty_of(reference_info.name));
+    PathDeckSetup setup{&context.kit, context.corner, &context.netlist, vdd, thresholds, request.paths.decks};
+    std::string deck = render_path(setup, path, run);
+    auto spice = spice_path(setup, deck);
+    auto solver = solve_path(setup, context.models(), deck);
+
+    Provenance record("prove-snapped");
+    record.add_input("designs", request.designs);
+    record.add_input("liberty", lib_path);
+    record.add_input("deck", deck);
+    std::string text = "The " + request.mode + " design of the " + request.flavour +
+                       " flavour snapped to kit inverters (size = input capacitance over INVx1's), with INVx1 as "
+                       "its driver at "
+                       "fanout " + format_number(driver_fanout) + ", the off-path branches as side loads and " +
+                       format_number(load) + " INVx1 inputs (" + fixed(path.load * 1e15, 2) +
+                       " fF) as its load, at " + format_number(vdd) + " V. OpenSTA on " + name +
+                       " against ngspice on the kit netlists, bound 10%.\n\n";
+    text += "stage  wanted  cell          size\n";
+    char line[256];
+    for (size_t k = 0; k < sizes.size(); ++k) {
+        std::snprintf(line, sizeof line, "%5zu %7.3f  %-12s %5.2f\n", k + 1, sizes[k],
+                      (std::to_string(snapped[k].copies) + " x " + snapped[k].base).c_str(), snapped[k].size);
+        text += line;
+    }
+    text += "\ninput  OpenSTA    ngspice    solver     error\n";
+    nlohmann::json rows = nlohmann::json::array();
+    bool passed = true;
+    for (auto [edge, sta_delay, spice_delay, solver_delay] :
+         {std::tuple<const char*, double, double, double>{"rise", sta.rise, spice.rise, solver.rise},
+          {"fall", sta.fall, spice.fall, solver.fall}}) {
+        double ratio = path_ratio(sta_delay, spice_delay);
+        passed = passed && ratio <= 1.0;
+        std::snprintf(line, sizeof line, "%-5s %7.2f ps %7.2f ps %7.2f ps %+6.2f%%  %s\n", edge, sta_delay * 1e12,
+                      spice_delay * 1e12, solver_delay * 1e12, 100 * (sta_delay - spice_delay) / spice_delay,
+                      ratio <= 1.0 ? "pass" : "MISS");
+        text += line;
+        rows.push_back({{"input_edge", edge}, {"opensta_ps", sta_delay * 1e12}, {"ngspice_ps", spice_delay * 1e12},
+                        {"solver_ps", solver_delay * 1e12}, {"ratio", ratio}});
+    }
+    text += std::string("\nResult: ") + (passed ? "pass" : "FAIL") + "\n";
+    nlohmann::json stages = nlohmann::json::array();
+    for (size_t k = 0; k < sizes.size(); ++k)
+        stages.push_back({{"wanted", sizes[k]}, {"cell", snapped[k].base}, {"copies", snapped[k].copies},
+                          {"size", snapped[k].size}});
+    std::string folder = request.paths.reports() + "/prove_snapped";
+    write_file(folder + "/snapped.txt", text);
+    write_file(folder + "/snapped.json",
+               nlohmann::json({{"run_id", record.run_id()}, {"flavour", request.flavour}, {"mode", request.mode},
+                               {"vdd", vdd}, {"load_ff", path.load * 1e15}, {"stages", stages}, {"edges", rows},
+                               {"deck", portable_path(deck)}, {"passed", passed}})
+                       .dump(1) + "\n");
+    record.set("passed", passed);
+    record.write_beside(folder + "/snapped.json");
+    std::fputs(text.c_str(), stdout);
+    return passed;
+}
+
+}  // namespace pifan::prove

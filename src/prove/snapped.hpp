@@ -1,0 +1,54 @@
+// A sized chain on kit inverters, timed by OpenSTA and ngspice
+#pragma once
+
+#include "characterize/config.hpp"
+#include "common/paths.hpp"
+#include "characterize/context.hpp"
+
+#include <string>
+#include <vector>
+
+namespace pifan::prove {
+
+// A kit inverter and its size: its input capacitance over the reference inverter's,
+// which is the number of reference inputs that it stands for
+struct FamilyCell {
+    std::string base;            // INVx2
+    double size = 0;
+};
+
+struct SnappedStage {
+    std::string base;
+    int copies = 1;
+    double size = 0;             // copies times the cell's size
+};
+
+// One cell, or parallel copies of one cell, whose total size is nearest to the wanted
+// one in ratio, with copies up to as many as the largest cell needs to reach it and the
+// fewer copies between equals
+SnappedStage snap_size(double size, const std::vector<FamilyCell>& family);
+
+// Sizes of the family by input capacitance, charge over swing on the solver at a 20 ps
+// ramp and an electrical effort of about 4, each over the reference's
+std::vector<FamilyCell> family_sizes(characterize::FlavourContext& context, const std::vector<std::string>& bases,
+                                     const std::string& reference, double vdd);
+
+// The inverter family of the sizer's configuration (its `family` list)
+std::vector<std::string> read_family(const std::string& path);
+
+struct SnappedRequest {
+    characterize::FlowConfig config;     // kit and corner
+    Paths paths;
+    std::string designs;                 // the sizer's file
+    std::vector<std::string> family;     // kit inverters, base names
+    std::string flavour = "R";
+    std::string mode = "sizes";
+};
+
+// The design snapped to the family in its flavour at its supply, with the reference
+// inverter as its driver and the off-path branches as side loads, timed from the
+// driver's input to the load by OpenSTA on the written Liberty and by ngspice and the
+// solver on the kit netlists. False when OpenSTA misses ngspice by more than 10%.
+bool prove_snapped_design(const SnappedRequest& request);
+
+}  // namespace pifan::prove

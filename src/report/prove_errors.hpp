@@ -1,0 +1,48 @@
+// Errors of the prove steps as shares of their bounds
+#pragma once
+
+#include "report/histogram.hpp"
+
+#include <string>
+#include <vector>
+
+namespace pifan::report {
+
+// Every error-over-bound figure of a prove step's JSON report, in percent of its bound:
+// each number under a key "ratio" (one point), or under "worst_ratio" (the worst of a
+// group) where the report keeps no point, labelled by the cell, library or chain beside
+// it and its place in the file. A missing or garbled file, or one with no such figure,
+// fails.
+Errors read_prove_ratios(const std::string& json_path);
+
+// The run identifier of a prove step's JSON report; throws when it names none
+std::string prove_run(const std::string& json_path);
+
+struct ProveStep {
+    std::string name;          // prove solver
+    std::string json_path;
+};
+
+// Markdown section with a histogram of each step's errors in percent of the bound (bins
+// of 10% from 0 to 100%, with everything at or past the bound in the overflow), and a
+// PNG of each in the folder
+std::string prove_section(const std::vector<ProveStep>& steps, const std::string& folder);
+
+}  // namespace pifan::report
+
+namespace pifan::report {
+
+struct ErrorReportRequest {
+    std::string run_folder;                   // a signoff run's folder, with report.json and models/
+    std::string corner = "tt";
+    std::vector<std::string> libraries;       // Liberty stems that the run read
+    std::vector<std::string> cell_suffixes;   // one a library, as "_75t_R"
+    std::vector<ProveStep> steps;
+    std::string output_folder;
+};
+
+// OUTPUT/errors.md: every library against ngspice and the kit, then the prove steps,
+// with their PNGs beside it; returns its path
+std::string write_error_report(const ErrorReportRequest& request);
+
+}  // namespace pifan::report

@@ -1,0 +1,4 @@
+# A list that is not closed
+[[chain]]
+name = "garbled"
+sizes = [1, 3

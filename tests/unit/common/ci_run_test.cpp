@@ -1,0 +1,58 @@
+// The CI script with make and signoff stubbed: its status and the pending list
+#include "common/process.hpp"
+#include "common/text.hpp"
+
+#include <catch2/catch_test_macros.hpp>
+
+#include <cstdio>
+#include <cstdlib>
+#include <filesystem>
+#include <sys/wait.h>
+#include <unistd.h>
+
+using namespace pifan;
+
+namespace {
+
+namespace fs = std::filesystem;
+
+// A copy of .ci/run in a folder of its own, with stubs that exit with the status they are given
+fs::path ci_copy() {
+    fs::path root = fs::temp_directory_path() / ("pifan-test-ci-" + std::to_string(getpid()));
+    fs::remove_all(root);
+    fs::create_directories(root / ".ci");
+    fs::copy_file(fs::path(PIFAN_SOURCE_DIR) / ".ci/run", root / ".ci/run");
+    write_file((root / "scripts/setup.sh").string(), "echo 'setup: stub'\n");
+    write_file((root / "signoff/pending").string(), "pifan_ci:liberty:INVx1/tt/present  stub row\n");
+    for (auto [name, variable] : {std::pair<std::string, std::string>{"make", "MAKE_STATUS"}, {"signoff", "SIGNOFF_STATUS"}}) {
+        fs::path stub = root / "bin" / name;
+        write_file(stub.string(), "#!/bin/sh\necho \"" + name + " $*: stub exits $" + variable + "\"\nexit $" + variable + "\n");
+        fs::permissions(stub, fs::perms::owner_all);
+    }
+    return root;
+}
+
+}  // namespace
+
+TEST_CASE("CI prints the pending list and keeps the status of make test and signoff", "[common][ci]") {
+    fs::path root = ci_copy();
+    struct Case {
+        int make, signoff, status;
+        bool signs_off;
+    };
+    for (auto [make, signoff, status, signs_off] :
+         {Case{0, 0, 0, true}, Case{0, 1, 1, true}, Case{2, 0, 2, false}, Case{2, 1, 2, false}}) {
+        std::printf("ci: make test exits %d, signoff exits %d\n", make, signoff);
+        std::string output = (root / "ci.log").string();
+        int wait_status = run_program({"/usr/bin/env", "PATH=" + (root / "bin").string() + ":" + std::getenv("PATH"),
+                                       "MAKE_STATUS=" + std::to_string(make), "SIGNOFF_STATUS=" + std::to_string(signoff),
+                                       "bash", (root / ".ci/run").string()},
+                                      root.string(), output);
+        std::string log = read_file(output);
+        REQUIRE(WIFEXITED(wait_status));
+        CHECK(WEXITSTATUS(wait_status) == status);
+        CHECK(log.find("ci: signoff/pending holds:\npifan_ci:liberty:INVx1/tt/present  stub row\n") != std::string::npos);
+        CHECK((log.find("signoff run signoff/pifan_ci.toml: stub") != std::string::npos) == signs_off);
+    }
+    fs::remove_all(root);
+}

@@ -1,0 +1,46 @@
+// Errors of the prove steps as shares of their bounds
+#include "common/error.hpp"
+#include "report/prove_errors.hpp"
+
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+
+#include <cstdio>
+
+using namespace pifan;
+using namespace pifan::report;
+using Catch::Approx;
+
+namespace {
+std::string case_path(const std::string& name) { return std::string(PIFAN_SOURCE_DIR) + "/tests/cases/report/" + name; }
+}  // namespace
+
+TEST_CASE("Every ratio of a prove report is read, nested or not", "[report]") {
+    // The points are read, and the worst of a group is left out where points are kept
+    auto errors = read_prove_ratios(case_path("prove_nested.json"));
+    REQUIRE(errors.samples.size() == 2);
+    std::printf("prove ratios: %s %g, %s %g\n", errors.samples[0].label.c_str(), errors.samples[0].error_pct,
+                errors.samples[1].label.c_str(), errors.samples[1].error_pct);
+    CHECK(errors.samples[0].error_pct == Approx(25));
+    CHECK(errors.samples[1].error_pct == Approx(120));
+    CHECK(errors.samples[1].label == "B (/points/1)");
+
+    // A point past its bound lands in the overflow of the 0% to 100% bins
+    auto histogram = make_histogram(errors.samples, Binning{0, 10, 10});
+    CHECK(histogram.overflow == 1);
+    CHECK(histogram.worst.label == "B (/points/1)");
+
+    // A report that keeps only the worst of each group is read by them
+    auto worst = read_prove_ratios(case_path("prove_worst_only.json"));
+    REQUIRE(worst.samples.size() == 2);
+    CHECK(worst.samples[1].error_pct == Approx(40));
+    CHECK(prove_run(case_path("prove_worst_only.json")) == "test");
+}
+
+TEST_CASE("A prove report with no ratio, a garbled ratio or no file fails", "[report]") {
+    CHECK_THROWS_AS(read_prove_ratios(case_path("prove_no_ratio.json")), Error);
+    CHECK_THROWS_AS(read_prove_ratios(case_path("prove_text_ratio.json")), Error);
+    CHECK_THROWS_AS(read_prove_ratios(case_path("missing.json")), Error);
+    CHECK_THROWS_AS(prove_run(case_path("prove_no_run.json")), Error);
+    CHECK_THROWS_AS(read_prove_ratios(std::string(PIFAN_SOURCE_DIR) + "/tests/fixtures/report/reference.tt.csv"), Error);
+}

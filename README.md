@@ -9,7 +9,7 @@ You need the ASAP7 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOM
 | Command | What it does |
 |---|---|
 | `make` | The main job: builds `pifan`, sweeps the device tables, checks the cell names and functions, characterises the CI sample of `configs/ci.toml`, and writes the Liberty to `build/liberty/` and its report to `build/reports/`. |
-| `make test` | Every test: unit tests, kit and table tests, the characterisation, `pifan prove devices`, `pifan prove power`, the first-order model and the logical effort with their proofs, the OpenSTA and Yosys readers, and the check that every cell or fit left out and every failed cross-check stands in `signoff/pending`. |
+| `make test` | Every test: unit tests, kit and table tests, the characterisation, `pifan prove devices`, `pifan prove power`, the first-order model, the chain model, the sizer and the logical effort with their proofs, the OpenSTA and Yosys readers, and the check that every cell or fit left out and every failed cross-check stands in `signoff/pending`. |
 
 The sign-off of a build is a separate tool that the project needs, `signoff`. You run it on what `make` has built:
 
@@ -30,9 +30,12 @@ Its last line is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` 
 | `build/reports/prove_power/` | `pifan prove power`: energy, pin capacitance and leakage against ngspice |
 | `build/reports/sta/` | OpenSTA and Yosys logs, and the mapped test design |
 | `build/fit/first_order.json` | tp0, gamma, Kd, Von and alpha_d of each flavour, with every training run's deck and its SHA-256 |
+| `build/fit/chain_model.json` | The chain model of each flavour, with every stage of its sweep |
 | `build/fit/logical_effort.json` | g and p of every cell, pin and edge, with every side state's delays |
-| `build/reports/prove_solver/`, `prove_fit/`, `prove_effort/` | The solver, the fits and the efforts against ngspice at held-out points |
-| `build/reports/first_order_model.md`, `logical_effort.md` | Generated reports, committed under `doc/results/` |
+| `build/reports/prove_solver/`, `prove_fit/`, `prove_chain/`, `prove_effort/` | The solver, the fits, the chain model and the efforts against ngspice at held-out points |
+| `build/sizer/designs.json` | The sized chains of each flavour and mode |
+| `build/reports/prove_snapped/` | `pifan prove snapped`: the sized design on kit cells, OpenSTA against ngspice |
+| `build/reports/first_order_model.md`, `chain_sizer.md`, `logical_effort.md` | Generated reports, committed under `doc/results/` |
 
 `doc/samples/` holds a small committed sample of a generated library, and `doc/results/` the figures of the last runs with the commands that made them.
 
@@ -46,7 +49,7 @@ Its last line is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` 
 | Characterise | `pifan characterize` | tables, kit netlist, kit Liberty, `configs/grids/` | `build/liberty/`, `build/reports/` |
 | Refine grids | `pifan grids` (`make grids`) | tables, kit Liberty grid | `configs/grids/`, committed |
 | Prove | `pifan prove devices`, `pifan prove power` | tables, Liberty, ngspice | `build/reports/` |
-| First-order model | `pifan fit`, `pifan prove solver`, `pifan prove fit`, `pifan report first-order` (`make first-order`) | tables, `configs/first_order.toml`, `decks/fanout.sp` | `build/fit/`, `build/reports/` |
+| First-order and chain model, sizer | `pifan fit`, `pifan size`, `pifan prove solver`, `pifan prove fit`, `pifan prove chain`, `pifan prove snapped`, `pifan report first-order`, `pifan report sizer` (`make first-order`) | tables, Liberty, `configs/first_order.toml`, `configs/chains.toml`, `configs/sizer.toml`, `decks/fanout.sp`, `decks/chain.sp`, `decks/path.sp` | `build/fit/`, `build/sizer/`, `build/reports/` |
 | Logical effort | `pifan effort`, `pifan prove effort`, `pifan report effort` (`make effort`) | tables, `configs/logical_effort.toml`, `decks/cell_edge.sp` | `build/fit/`, `build/reports/` |
 | Read | `sta/check_readers.sh` (`make sta`) | Liberty | OpenSTA and Yosys logs |
 | Sign off | `signoff run signoff/pifan_ci.toml` | Liberty, kit netlist | `build/signoff/pifan_ci/report.json` and the verdict |
@@ -87,13 +90,41 @@ The supply charge is integrated by the integrator's own rule, so it balances the
 
 ## First-order model
 
-The reference inverter (INVx1 of each flavour) runs in the sizing document's test circuit, `decks/fanout.sp`: two copies shape the input of the inverter under test, which drives f copies of itself. The same rendered deck runs on the solver and in ngspice. tp, the mean of tpHL and tpLH, is fitted to tp = tp0 (1 + f/gamma) over f = 1, 2, 3, 4, 6 and 8 at 0.70 V by linear least squares, and FO4 from 0.45 V to 0.90 V in 50 mV steps to tp = Kd Vdd / (Vdd - Von)^alpha_d by Levenberg-Marquardt. `pifan prove fit` compares each fit with ngspice at f = 5, 7 and 10 and at 0.475, 0.625, 0.775 and 0.875 V, and `pifan prove solver` compares the solver with ngspice at the same points and at FO4 at 0.45 V (bound 5% or 2 ps for both). A fit that misses is left out of the report and must stand in the pending list.
+The reference inverter (INVx1 of each flavour) runs in a uniform chain, `decks/fanout.sp`: two shaping stages each drive f inputs, one of them the next stage, and the inverter under test drives f copies, each with a load of its own. tp, the mean of tpHL and tpLH, is fitted to the sizing document's tp = tp0 (1 + f/gamma) over f = 1, 2, 3, 4, 6 and 8 at 0.70 V by linear least squares, and FO4 from 0.45 V to 0.90 V in 50 mV steps to tp = Kd Vdd / (Vdd - Von)^alpha_d by Levenberg-Marquardt. The document's model holds for chains whose every stage has the same fanout. Gamma is an effective figure, because the driver's slope grows with f and is counted in it, so it is reported beside C_out / C_in (charge over swing) and not held to it. tp0 must lie within 15% of INVx1 alone, driven by a 1 ps ramp and driving nothing, and a miss must stand in the pending list.
 
-Two cross-checks guard the fit. tp0 must lie within 15% of the test circuit run with no load, and gamma within a factor of 1.5 of C_out / C_in, where both capacitances are charge over swing with the input and output pins driven by opposite ramps (the conduction charge is removed with a second pair of ramps of twice the time). A cross-check that fails must stand in the pending list.
+A stage inside a chain also depends on its driver's fanout, so the sizer uses the chain model:
+
+    d = a + b f + c p + e sqrt(p f)
+
+where f is the stage's own fanout and p its driver's. It is fitted to the relative errors of one-stage chains of `decks/chain.sp` at 0.70 V (p and f of 1, 2, 5, 10, 16 and 24, load fanouts of 1 and 8) and again at 0.45, 0.55 and 0.90 V (load fanout 1), on the pairs whose ratio is at most 5 either way. Between those supplies the delay follows the FO4 law's ratio t(V) / t(0.70 V), with each coefficient over that ratio interpolated linearly, because the slope term grows faster than the FO4 law as the supply falls. The model refuses a fanout outside 1 to 24, a stage whose fanout is more than 5 times its driver's or less than a fifth of it, and a supply outside 0.45 V to 0.90 V. A stage of size x in a chain deck is x parallel copies of INVx1 (nfin and every capacitor times x, every resistor over x), and ngspice takes a non-integer nfin.
+
+| Command | Compares | Bound |
+|---|---|---|
+| `pifan prove solver` | the solver against ngspice on the same decks at f = 5, 7 and 10, at FO4 at 0.45, 0.475, 0.625, 0.775 and 0.875 V, at one unseen stage of the chain deck, and at one unseen point of each logical-effort cell | 5% or 2 ps, and the solver's share of the budget, 3% or 1.2 ps |
+| `pifan prove fit` | each fit of the document's model at the same held-out points against ngspice | 5% or 2 ps; a fit that misses is left out and listed |
+| `pifan prove chain` | the chain model against ngspice on the chains of `configs/chains.toml` in every flavour and on every design of the sizer in its own flavour, with the document's model beside it; a sized design's supply energy against the model's E | 10%, the bound of a timed path, and 10% on energy; a miss fails |
+
+## Chain sizer
+
+`pifan size` sizes the chain of `configs/sizer.toml` (the sizing document's shape: five stages, branching 5 after stage 2 and 3 after stage 4, stage 1 driven by INVx1 at fanout 4, a load of 128 INVx1 inputs) with the chain model of each flavour. It minimises the chain's delay subject to E <= (1 - r) E_ref with r = 0.3, where
+
+    E = V^2 ((1 + c) sum x_i + sum (b_i - 1) x_(i+1) + C_L)
+
+counts the self-load with the measured C_out / C_in (c) and the inputs of the off-path branch gates, and E_ref is the energy of the least-delay design at 0.70 V. It sizes the stages alone, the supply alone and both, by NLopt's SLSQP with analytic gradients and sizes in logs, and keeps every stage inside the chain model's fanout range and neighbour ratio and the supply inside 0.45 V to 0.90 V. An energy limit that no design inside those ranges meets is reported as such, with no sizes. Every design joins `pifan prove chain`.
+
+`pifan prove snapped` snaps the sizes-alone design of the R flavour to the kit inverters of the `family` list (a cell's size is its input capacitance over INVx1's, by charge over swing on the solver, and a stage above INVx13 is split into parallel cells), with INVx1 as its driver and three more INVx1 on the driver's output, the off-path branches as side loads and 128 INVx1 inputs as an ideal capacitor, and times it by OpenSTA on the written Liberty (`sta/time_path.tcl`) against ngspice on the kit netlists (bound 10%). The cells it uses must be in the CI sample.
+
+`pifan report sizer` writes `build/reports/chain_sizer.md`: the design project's worked example recomputed from its own equations, with every printed figure, whether it reproduces and the cause where it does not, the same problem solved by the sizer with the document's formula and with the branch inputs counted, and the ASAP7 designs with their simulated delays and energies. It is committed as `doc/results/chain_sizer.md`.
 
 ## Logical effort
 
 Every cell of `configs/logical_effort.toml` is fitted to d = tau (g h + p) for every input pin and output edge, and for the mean of the edges. The load is an ideal capacitor of h times the pin's input capacitance, which is charge over swing at the FO4 slew with four reference inputs as load, and the input ramp has the FO4 slew of INVx1. Tau and the inverter's parasitic delay come from INVx1 in the same set-up. Each pin and edge takes the slowest of its side states, and every side state's delays are kept. `pifan prove effort` compares each fit with ngspice at h = 3, 5 and 10 (bound 5% or 2 ps), and compares g of the first pin of the first cell with g fitted to ngspice's own delays at the training efforts (bound 5%). `pifan prove solver` also runs one unseen point of each cell (30 ps, 3 fF) as the same deck on the solver and in ngspice.
+
+## Libraries
+
+Each library holds one flavour at one supply, for example `build/liberty/pifan_tt_0p70v_25c_R.lib`. Every input pin to output, both edges and every side state that sensitises the arc is simulated, and each side state gets a timing group and an internal_power group of its own whose `when` names every other input. A `when` therefore allows exactly one state, so the group's tables are those of the slowest state it allows, which is what `signoff` asks of a delay. Senses follow from the function, so XOR2xp5 has a positive and a negative unate group for each input. BUFx8 and MAJx2 are characterised as whole cells. rise_power and fall_power are written for every group, the pin capacitance with its range for every input, and leakage for every input state with its mean.
+
+`make release SUPPLIES=0.70` builds the three 0.70 V libraries of `configs/release.toml`, proves them, has OpenSTA and Yosys read them and map a small design with ABC, signs them off with `signoff run signoff/pifan.toml` and writes the error histograms with `pifan report histograms` to `build/reports/histograms/` (text tables in `errors.md` and PNG files drawn by gnuplot). The histograms of the last release run are committed in `doc/results/histograms/`.
 
 ## Grids
 
@@ -105,4 +136,8 @@ The grid of each cell starts from the kit Liberty table of the same cell. `make 
 
 ## Tests
 
-`make test` runs the Catch2 suites in three passes: `[kit]`-free unit tests first, then the tests that read the kit or the swept tables, then the flow. Test inputs that the project writes are in `tests/cases/`, among them two small device tables made by `pifan sweep --coarse --tables tests/cases/device`. The planted faults in `tests/faults/` are applied by `signoff` to a copy of the project: `drain_current_x1000.patch` must be caught by the arcs check, and `swap_n_p_tables.patch` by `pifan prove devices`.
+`make test` runs the Catch2 suites in three passes: `[kit]`-free unit tests first, then the tests that read the kit or the swept tables, then the flow. Test inputs that the project writes are in `tests/cases/`, among them two small device tables made by `pifan sweep --coarse --tables tests/cases/device`. Files taken from elsewhere, such as the excerpts of a signoff run that the histogram tests read, are in `tests/fixtures/`. The planted faults in `tests/faults/` are applied by `signoff` to a copy of the project: `drain_current_x1000.patch` must be caught by the arcs check, and `swap_n_p_tables.patch` by `pifan prove devices`.
+
+## Benchmark
+
+`make bench` times the first arc of INVx1, NAND2xp33, AOI22xp5 and MAJx2 (input rising, 20 ps, 2.88 fF, 0.70 V) in the solver and as an ngspice batch process on the same cell, ramp, load and window, one thread each, and prints the ratio of the two times from that one run. It is a benchmark, not a test.

@@ -1,0 +1,18 @@
+# Garbled signoff excerpts for the report tests
+
+The excerpts `report.json` and `reference.tt.csv` in `tests/fixtures/report/` were cut from a signoff run of this project, `signoff run signoff/pifan_ci.toml --only arcs,reference -v` (signoff 1.6c, run `pifan_ci`, verdict PARTIAL), on `build/liberty/pifan_tt_0p70v_25c_R.lib` with sha256 ad59f5c7…2251e98. The JSON keeps six of the thirteen arcs items (four of them delay and slew items) and the whole reference check, whose figure kit_median_error_tt_plain_pct is 2.7924 over 480 entries. The CSV keeps its header, three rows of each delay and slew table and the row furthest from the kit (cell_fall at index 9 0, +23.3%). Its CRLF line ends are those that signoff writes.
+
+The files here are garbled copies of those two, one fault each, and three small prove reports written for the prove-step histograms.
+
+| File | Fault |
+|---|---|
+| `report_no_arcs.json` | the arcs check is removed |
+| `report_table_text.json` | table_ps of slew/A-Y/fall is the text "81.57 ps" |
+| `report_no_ngspice.json` | ngspice_ps of delay/A-Y/fall is an empty list |
+| `reference_no_kit_ps.csv` | the kit_ps column is removed |
+| `reference_constraint_row.csv` | the second row is relabelled setup_rising, rise_constraint |
+| `prove_nested.json` | a prove report with points and a worst of a group, one point past its bound |
+| `prove_no_ratio.json` | a prove report with no ratio |
+| `prove_text_ratio.json` | a ratio that is text |
+| `prove_worst_only.json` | a prove report that keeps only the worst of each group |
+| `prove_no_run.json` | a prove report that names no run |

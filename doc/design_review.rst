@@ -176,12 +176,14 @@ part in it.
        an FO1 stage 15% high.
      - high
      - The chain model d = a + b f + c p + e sqrt(p f) is fitted over one-stage chains in
-       which the driver's fanout p (1 to 12), the stage's own fanout f (1 to 12) and its
-       load's fanout (1, 4, 8) vary independently. The load's fanout moves a stage by at
-       most 1.5% (R), 3.6% (L) and 6.4% (SL), so it is left out.
-     - ``pifan prove chain``: in run prove-chain-20261220T092633Z-5a4a8af2 the rising chain
-       (fanouts 2, 8, 4) lies within 0.9% of ngspice in every flavour, and every chain
-       within 5.2%, against 26% for the document's model.
+       which the driver's fanout p and the stage's own fanout f (1 to 24, within a
+       neighbour ratio of 5) and its load's fanout (1, 8) vary independently, at four
+       supplies (D2, D3). The load's fanout moves a stage by at most 1.7% (R), 5.1% (L) and
+       7.7% (SL) in the chain fit of ``doc/results/first_order_model.md``, and no chain
+       misses on that account, so it is left out.
+     - ``pifan prove chain``: in run prove-chain-20261220T112056Z-62ab4a04 the rising chain
+       (fanouts 2, 8, 4) lies within 1.4% of ngspice in every flavour, and every chain
+       within 8.3%, against up to 45.5% for the document's model.
    * - C2
      - The chain gate drove stage 1 at its own fanout only, where the driver term cancels.
      - medium

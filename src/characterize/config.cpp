@@ -14,34 +14,6 @@
 
 namespace pifan::characterize {
 
-namespace {
-
-std::vector<std::string> strings(const toml::table& table, const std::string& key, const std::string& path) {
-    auto array = table[key].as_array();
-    if (!array || array->empty()) throw Error(path + ": " + key + " must be a list that is not empty");
-    std::vector<std::string> out;
-    for (auto& item : *array) {
-        auto text = item.value<std::string>();
-        if (!text || text->empty()) throw Error(path + ": " + key + " holds something that is not a name");
-        out.push_back(*text);
-    }
-    return out;
-}
-
-std::vector<double> numbers(const toml::table& table, const std::string& key, const std::string& path) {
-    auto array = table[key].as_array();
-    if (!array || array->empty()) throw Error(path + ": " + key + " must be a list that is not empty");
-    std::vector<double> out;
-    for (auto& item : *array) {
-        auto value = item.value<double>();
-        if (!value || !(*value > 0)) throw Error(path + ": " + key + " holds something that is not a positive number");
-        out.push_back(*value);
-    }
-    return out;
-}
-
-}  // namespace
-
 FlowConfig read_config(const std::string& path) {
     auto table = read_toml(path);
     only_keys(table, {"kit", "corner", "flavours", "supplies", "cells", "flavour_cells"}, path);
@@ -51,9 +23,9 @@ FlowConfig read_config(const std::string& path) {
     else throw Error(path + ": kit is missing");
     if (auto corner = table["corner"].value<std::string>()) config.corner = *corner;
     else throw Error(path + ": corner is missing");
-    config.flavours = strings(table, "flavours", path);
-    config.supplies = numbers(table, "supplies", path);
-    config.cells = strings(table, "cells", path);
+    config.flavours = names(table, "flavours", path);
+    config.supplies = positive_numbers(table, "supplies", path);
+    config.cells = names(table, "cells", path);
     if (table.contains("flavour_cells")) {
         auto* more = table["flavour_cells"].as_table();
         if (!more) throw Error(path + ": flavour_cells must be a table of lists by flavour");
@@ -61,7 +33,7 @@ FlowConfig read_config(const std::string& path) {
             std::string flavour(key.str());
             if (std::find(config.flavours.begin(), config.flavours.end(), flavour) == config.flavours.end())
                 throw Error(path + ": flavour_cells names " + flavour + ", which is not in flavours");
-            config.flavour_cells[flavour] = strings(*more, flavour, path);
+            config.flavour_cells[flavour] = names(*more, flavour, path);
         }
     }
     return config;
@@ -84,7 +56,7 @@ std::optional<Grid> read_grid(const std::string& path) {
     if (!std::filesystem::exists(path)) return std::nullopt;
     auto table = read_toml(path);
     only_keys(table, {"slews_ps", "loads_ff"}, path);
-    Grid grid{numbers(table, "slews_ps", path), numbers(table, "loads_ff", path)};
+    Grid grid{positive_numbers(table, "slews_ps", path), positive_numbers(table, "loads_ff", path)};
     for (auto* axis : {&grid.slews_ps, &grid.loads_ff}) {
         if (axis->size() < 2) throw Error(path + ": a grid axis needs two points or more");
         if (!std::is_sorted(axis->begin(), axis->end()) ||

@@ -37,29 +37,6 @@ namespace {
 
 std::string effort_path(const Paths& paths) { return paths.build + "/fit/logical_effort.json"; }
 
-std::vector<double> numbers(const toml::table& table, const std::string& key, const std::string& path) {
-    auto array = table[key].as_array();
-    if (!array || array->empty()) throw Error(path + ": " + key + " must be a list that is not empty");
-    std::vector<double> out;
-    for (auto& item : *array) {
-        auto value = item.value<double>();
-        if (!value || !(*value > 0)) throw Error(path + ": " + key + " holds something that is not a positive number");
-        out.push_back(*value);
-    }
-    return out;
-}
-
-std::vector<std::string> names(const toml::table& table, const std::string& key, const std::string& path) {
-    auto array = table[key].as_array();
-    if (!array || array->empty()) throw Error(path + ": " + key + " must be a list that is not empty");
-    std::vector<std::string> out;
-    for (auto& item : *array) {
-        auto value = item.value<std::string>();
-        if (!value || value->empty()) throw Error(path + ": " + key + " holds something that is not a name");
-        out.push_back(*value);
-    }
-    return out;
-}
 
 // One cell of one flavour, with its bench
 struct CellPlan {
@@ -213,8 +190,8 @@ EffortConfig read_effort_config(const std::string& path) {
     config.vdd = *vdd;
     config.flavours = names(table, "flavours", path);
     config.cells = names(table, "cells", path);
-    config.efforts = numbers(table, "efforts", path);
-    config.held_out_efforts = numbers(table, "held_out_efforts", path);
+    config.efforts = positive_numbers(table, "efforts", path);
+    config.held_out_efforts = positive_numbers(table, "held_out_efforts", path);
     for (double h : config.held_out_efforts)
         if (std::find(config.efforts.begin(), config.efforts.end(), h) != config.efforts.end())
             throw Error(path + ": effort " + format_number(h) + " is both trained on and held out");

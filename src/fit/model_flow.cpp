@@ -15,22 +15,6 @@
 
 namespace pifan::fit {
 
-namespace {
-
-std::vector<double> numbers(const toml::table& table, const std::string& key, const std::string& path) {
-    auto array = table[key].as_array();
-    if (!array || array->empty()) throw Error(path + ": " + key + " must be a list that is not empty");
-    std::vector<double> out;
-    for (auto& item : *array) {
-        auto value = item.value<double>();
-        if (!value || !(*value >= 0)) throw Error(path + ": " + key + " holds something that is not a number");
-        out.push_back(*value);
-    }
-    return out;
-}
-
-}  // namespace
-
 ModelConfig read_model_config(const std::string& path) {
     auto table = read_toml(path);
     only_keys(table,
@@ -56,15 +40,15 @@ ModelConfig read_model_config(const std::string& path) {
     if (!nominal || !fanout) throw Error(path + ": nominal_vdd and supply_fanout are needed");
     config.nominal_vdd = *nominal;
     config.supply_fanout = static_cast<int>(*fanout);
-    config.fanouts = numbers(table, "fanouts", path);
-    config.held_out_fanouts = numbers(table, "held_out_fanouts", path);
-    config.supplies = numbers(table, "supplies", path);
-    config.held_out_supplies = numbers(table, "held_out_supplies", path);
-    config.chain_driver_fanouts = numbers(table, "chain_driver_fanouts", path);
-    config.chain_fanouts = numbers(table, "chain_fanouts", path);
-    config.chain_load_fanouts = numbers(table, "chain_load_fanouts", path);
-    config.chain_supplies = numbers(table, "chain_supplies", path);
-    config.chain_supply_fanouts = numbers(table, "chain_supply_fanouts", path);
+    config.fanouts = positive_numbers(table, "fanouts", path);
+    config.held_out_fanouts = positive_numbers(table, "held_out_fanouts", path);
+    config.supplies = positive_numbers(table, "supplies", path);
+    config.held_out_supplies = positive_numbers(table, "held_out_supplies", path);
+    config.chain_driver_fanouts = positive_numbers(table, "chain_driver_fanouts", path);
+    config.chain_fanouts = positive_numbers(table, "chain_fanouts", path);
+    config.chain_load_fanouts = positive_numbers(table, "chain_load_fanouts", path);
+    config.chain_supplies = positive_numbers(table, "chain_supplies", path);
+    config.chain_supply_fanouts = positive_numbers(table, "chain_supply_fanouts", path);
     auto ratio = table["chain_neighbour_ratio"].value<double>();
     if (!ratio || !(*ratio >= 1)) throw Error(path + ": chain_neighbour_ratio must be a number of at least 1");
     config.chain_neighbour_ratio = *ratio;

@@ -467,10 +467,10 @@ void report_first_order(const ModelRequest& request) {
                format_number(model["supply_range_v"][0].get<double>()) + " V to " +
                format_number(model["supply_range_v"][1].get<double>()) + " V |\n";
     out += "\nThe worst residual is the largest relative difference between the model and a stage of the sweep at "
-           "that supply. The sweep holds only the pairs of p and f within the neighbour ratio, because the model "
-           "misses single stages by more past it, most where a stage of fanout 24 is driven at fanout 1. A chain with a "
-           "fanout, a neighbour ratio or a supply outside the range is refused, and the sizer keeps its designs "
-           "inside it.\n\n";
+           "that supply. The sweep holds only the pairs of p and f within the neighbour ratio, because past it a "
+           "stage also remembers the slope of the stage before its driver, which the model does not carry, and "
+           "chains that swing further miss ngspice by more than 10% (design review D3). A chain with a fanout, a "
+           "neighbour ratio or a supply outside the range is refused, and the sizer keeps its designs inside it.\n\n";
 
     // Held-out points
     out += "## Held-out points\n\nEach fit of the document's model predicts points it never saw, against ngspice on "

@@ -121,28 +121,45 @@ SpiceState spice_state(const SpiceSetup& setup, const characterize::State& state
         prints += (prints.empty() ? "" : " ") + std::string("v(") + lower(output.name) + ")";
         names.push_back("v(" + lower(output.name) + ")");
     }
-    std::map<std::string, std::string> values{
-        {"cell", setup.info.name},
-        {"state", name},
-        {"vdd", volts(setup.vdd)},
-        {"model_card", setup.kit->model_card(setup.corner)},
-        {"cell_netlist", write_cell_netlist(setup, folder)},
-        {"temp", format_number(setup.corner.temp_c)},
-        {"options", setup.options},
-        {"input_sources", sources},
-        {"connections", connections(setup)},
-        {"output_prints", prints},
-    };
-    std::string deck = spice::render_file(setup.decks + "/cell_state.sp", values);
-    auto run = spice::run_ngspice(folder, "cell_state.sp", deck, setup.kit->osdi());
-    auto printed = spice::read_printed(run.log_text, names);
-    double sum = 0;
-    for (auto& item : names)
-        if (starts_with(item, "i(")) sum += printed[item];
-    // ngspice's own abstol of 1 pA bounds how well its currents close
-    if (!(std::abs(sum) <= 0.01 * std::abs(printed["i(vvdd)"]) + 1e-12))
-        throw Error("ngspice leakage of " + setup.info.name + " at " + name + " does not resolve: its currents add up to " +
-                    format_number(sum) + " A against " + format_number(printed["i(vvdd)"]) + " A from VDD");
+    std::string netlist = write_cell_netlist(setup, folder);
+
+    // ngspice's default gmin of 1e-12 S from each node to ground draws tens of pA, more than
+    // the leakage itself in NOR3xp33 with its inputs high, so the state runs lower it to
+    // 1e-15 S. There MAJx2 with every input high needs more than 500 DC iterations (ngspice
+    // gives 100), and in some states of MAJx2_SL the gmin stepping stops short of the
+    // operating point, which the sum of the currents shows; such a state runs again at
+    // 1e-14 S, and is judged by the same sum.
+    std::string failure;
+    std::map<std::string, double> printed;
+    for (const char* gmin : {"1e-15", "1e-14"}) {
+        std::map<std::string, std::string> values{
+            {"cell", setup.info.name},
+            {"state", name},
+            {"vdd", volts(setup.vdd)},
+            {"model_card", setup.kit->model_card(setup.corner)},
+            {"cell_netlist", netlist},
+            {"temp", format_number(setup.corner.temp_c)},
+            {"options", setup.options + " gmin=" + gmin + " itl1=2000"},
+            {"input_sources", sources},
+            {"connections", connections(setup)},
+            {"output_prints", prints},
+        };
+        std::string deck = spice::render_file(setup.decks + "/cell_state.sp", values);
+        auto run = spice::run_ngspice(folder, "cell_state.sp", deck, setup.kit->osdi());
+        printed = spice::read_printed(run.log_text, names);
+        double sum = 0;
+        for (auto& item : names)
+            if (starts_with(item, "i(")) sum += printed[item];
+        // ngspice's own abstol of 1 pA bounds how well its currents close
+        if (std::abs(sum) <= 0.01 * std::abs(printed["i(vvdd)"]) + 1e-12) {
+            failure.clear();
+            break;
+        }
+        failure = "ngspice leakage of " + setup.info.name + " at " + name + " does not resolve at gmin " + gmin +
+                  ": its currents add up to " + format_number(sum) + " A against " +
+                  format_number(printed["i(vvdd)"]) + " A from VDD";
+    }
+    if (!failure.empty()) throw Error(failure);
     SpiceState result;
     result.vdd_current = -printed["i(vvdd)"];
     for (auto& output : setup.info.outputs) result.outputs[output.name] = printed["v(" + lower(output.name) + ")"];

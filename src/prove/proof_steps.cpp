@@ -4,6 +4,7 @@
 #include "characterize/bench.hpp"
 #include "characterize/context.hpp"
 #include "common/error.hpp"
+#include "common/pool.hpp"
 #include "common/provenance.hpp"
 #include "common/text.hpp"
 #include "kit/kit.hpp"
@@ -17,6 +18,8 @@
 #include <chrono>
 #include <cstdio>
 #include <filesystem>
+#include <map>
+#include <memory>
 #include <tuple>
 
 namespace pifan::prove {
@@ -36,45 +39,69 @@ bool prove_library_power(const characterize::FlowConfig& config, const Paths& pa
     std::string text = "Energy, pin capacitance and leakage of the written Liberty against ngspice on the kit "
                        "netlist,\nat the kit grid's third slew and second load. Bounds: energy 5% or 0.001 fJ, "
                        "capacitance 2%,\nleakage 5%.\n\n";
-    bool passed = true;
-    int compared = 0;
-
+    // Every cell of every library, planned first so that the workers share nothing that changes
+    struct Job {
+        const FlavourContext* context;
+        const kit::LibGroup* written;
+        std::string library;
+        characterize::CellInfo info;
+        characterize::Thresholds thresholds;
+        double vdd;
+        PowerReport report;
+    };
+    std::vector<std::unique_ptr<FlavourContext>> contexts;
+    std::vector<std::unique_ptr<kit::LibGroup>> libraries;
+    std::vector<Job> planned;
+    std::map<std::string, std::string> left_out;
     for (auto& flavour_name : config.flavours) {
-        FlavourContext context(config.kit, config.corner, paths, flavour_name);
+        contexts.push_back(std::make_unique<FlavourContext>(config.kit, config.corner, paths, flavour_name));
+        auto& context = *contexts.back();
         for (double vdd : config.supplies) {
             std::string name = liberty::library_name(corner.name, vdd, corner.temp_c, context.flavour.name);
             std::string lib_path = paths.liberty() + "/" + name + ".lib";
             if (!fs::exists(lib_path)) throw Error("prove power: " + lib_path + " is missing");
             record.add_input("liberty", lib_path);
-            auto written = kit::read_liberty(lib_path);
-            text += name + "\n";
+            libraries.push_back(std::make_unique<kit::LibGroup>(kit::read_liberty(lib_path)));
             for (auto& base : config.cells_of(flavour_name)) {
                 std::string cell = kit::cell_name(base, context.flavour);
-                if (!written.child("cell", cell)) {
-                    text += "  " + cell + " is left out of the library (see signoff/pending), so it is not compared\n";
+                if (!libraries.back()->child("cell", cell)) {
+                    left_out[name] += "  " + cell + " is left out of the library (see signoff/pending), so it is not compared\n";
                     std::printf("prove power: %s is left out of %s\n", cell.c_str(), name.c_str());
                     continue;
                 }
                 const kit::LibGroup& kit_library = context.liberty_of(cell);
-                auto info = characterize::describe_cell(kit_library, cell);
-                auto thresholds = characterize::read_thresholds(kit_library);
-                characterize::CellBench bench(context.netlist, info, context.models(), vdd, thresholds);
-                SpiceSetup setup{&kit, corner, &context.netlist, info, thresholds, vdd, paths.decks, "reltol=1e-5"};
-                std::printf("prove power: %s at %s V\n", cell.c_str(), format_number(vdd).c_str());
-                auto report = prove_power(setup, bench, written, paths.runs() + "/prove_power/" + name + "/" + cell);
-                text += power_text(report) + "\n";
-                passed = passed && report.passed();
-                ++compared;
-                for (auto& check : report.checks)
-                    checks.push_back({{"library", name}, {"cell", check.cell}, {"figure", check.figure},
-                                      {"unit", check.unit}, {"liberty", check.liberty}, {"ngspice", check.ngspice},
-                                      {"bound", check.bound}, {"ratio", check.ratio()},
-                                      {"passed", check.ratio() <= 1.0}});
+                planned.push_back({&context, libraries.back().get(), name, characterize::describe_cell(kit_library, cell),
+                                   characterize::read_thresholds(kit_library), vdd, {}});
             }
         }
     }
-    (void)jobs;
-    if (compared == 0) throw Error("prove power: no cell of the configuration is in a written library");
+    if (planned.empty()) throw Error("prove power: no cell of the configuration is in a written library");
+
+    // ngspice and the solver on each cell, one worker a cell
+    run_pool(static_cast<int>(planned.size()), worker_count(jobs), "prove power", [&](int index, int worker) {
+        auto& job = planned[index];
+        const auto& context = *job.context;
+        characterize::CellBench bench(context.netlist, job.info, context.models(), job.vdd, job.thresholds);
+        SpiceSetup setup{&kit, corner, &context.netlist, job.info, job.thresholds, job.vdd, paths.decks, "reltol=1e-5"};
+        job.report = prove_power(setup, bench, *job.written,
+                                 paths.runs() + "/worker" + std::to_string(worker) + "/prove_power/" + job.library + "/" +
+                                     job.info.name);
+    });
+
+    bool passed = true;
+    std::string library;
+    for (auto& job : planned) {
+        if (job.library != library) {
+            library = job.library;
+            text += library + "\n" + left_out[library];
+        }
+        text += power_text(job.report) + "\n";
+        passed = passed && job.report.passed();
+        for (auto& check : job.report.checks)
+            checks.push_back({{"library", job.library}, {"cell", check.cell}, {"figure", check.figure},
+                              {"unit", check.unit}, {"liberty", check.liberty}, {"ngspice", check.ngspice},
+                              {"bound", check.bound}, {"ratio", check.ratio()}, {"passed", check.ratio() <= 1.0}});
+    }
     text += std::string("Result: ") + (passed ? "pass" : "FAIL") + "\n";
     write_file(folder + "/power.txt", text);
     write_file(folder + "/power.json",

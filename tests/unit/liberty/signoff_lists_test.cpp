@@ -1,5 +1,6 @@
 // The signoff configurations list exactly the cells and libraries of the flow configurations
 #include "characterize/config.hpp"
+#include "common/text.hpp"
 #include "kit/kit.hpp"
 #include "liberty/writer.hpp"
 
@@ -9,6 +10,7 @@
 #include <fnmatch.h>
 
 #include <cstdio>
+#include <filesystem>
 #include <set>
 #include <string>
 
@@ -19,6 +21,7 @@ namespace {
 struct SignoffLists {
     std::set<std::string> cells;
     std::vector<std::string> libraries;    // patterns of every corner
+    std::vector<std::pair<std::string, double>> absent;   // corners with no lib, and their supplies
 };
 
 SignoffLists read_signoff(const std::string& path) {
@@ -26,10 +29,17 @@ SignoffLists read_signoff(const std::string& path) {
     SignoffLists lists;
     if (auto cells = table["library"]["cells"].as_array())
         for (auto& cell : *cells) lists.cells.insert(cell.value<std::string>().value());
-    if (auto corners = table["corner"].as_array())
-        for (auto& corner : *corners)
-            if (auto libs = corner.as_table()->get("lib"))
+    if (auto corners = table["corner"].as_array()) {
+        for (auto& corner : *corners) {
+            const auto* entry = corner.as_table();
+            if (auto libs = entry->get("lib")) {
                 for (auto& lib : *libs->as_array()) lists.libraries.push_back(lib.value<std::string>().value());
+            } else {
+                double vdd = entry->get("vdd") ? entry->get("vdd")->value<double>().value() : 0.0;
+                lists.absent.push_back({entry->get("name")->value<std::string>().value(), vdd});
+            }
+        }
+    }
     return lists;
 }
 
@@ -45,12 +55,24 @@ void check_equal(const std::string& flow_path, const std::string& signoff_path) 
         for (auto& base : config.cells_of(flavour)) cells.insert(kit::cell_name(base, kit::flavour(flavour)));
     CHECK(lists.cells == cells);
 
+    // A corner with no lib stands in signoff/pending as not built, and its supply is not written
+    std::string name = std::filesystem::path(signoff_path).stem().string();
+    std::string pending = read_file(root + "/signoff/pending");
+    std::set<double> skipped;
+    for (auto& [corner_name, vdd] : lists.absent) {
+        std::string row = name + ":liberty:" + corner_name + "/present  ";
+        INFO(corner_name << " of " << signoff_path << " has no lib and no row " << row << "in signoff/pending");
+        CHECK(pending.find(row) != std::string::npos);
+        skipped.insert(vdd);
+    }
+
     // Every library the flow writes is read by a corner, and every pattern reads one
     const auto& corner = kit::corner(config.corner);
     std::set<std::string> files;
     for (auto& flavour : config.flavours)
         for (double vdd : config.supplies)
-            files.insert("build/liberty/" + liberty::library_name(corner.name, vdd, corner.temp_c, flavour) + ".lib");
+            if (!skipped.count(vdd))
+                files.insert("build/liberty/" + liberty::library_name(corner.name, vdd, corner.temp_c, flavour) + ".lib");
     for (auto& file : files) {
         bool read = false;
         for (auto& pattern : lists.libraries) read = read || fnmatch(pattern.c_str(), file.c_str(), 0) == 0;

@@ -88,15 +88,7 @@ LibraryModel library_of(const kit::LibGroup& kit, const CellModel& cell) {
 
 TEST_CASE("Written library reads back with its arcs, whens and tables", "[liberty]") {
     auto kit = header();
-    LibraryModel library;
-    library.name = liberty::library_name("tt", 0.7, 25, "R");
-    library.corner = "tt";
-    library.vdd = 0.7;
-    library.temperature = 25;
-    library.kit_header = &kit;
-    library.generator = "test";
-    library.run_id = "test-run";
-    library.cells.push_back(xor_cell());
+    auto library = library_of(kit, xor_cell());
     CHECK(library.name == "pifan_tt_0p70v_25c_R");
 
     auto text = liberty::write_library(library);

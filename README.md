@@ -35,9 +35,10 @@ Its last line is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` 
 | `build/reports/prove_solver/`, `prove_fit/`, `prove_chain/`, `prove_effort/` | The solver, the fits, the chain model and the efforts against ngspice at held-out points |
 | `build/sizer/designs.json` | The sized chains of each flavour and mode |
 | `build/reports/prove_snapped/` | `pifan prove snapped`: the sized design on kit cells, OpenSTA against ngspice |
+| `build/reports/histograms/` | `pifan report histograms`: error histograms of a signoff run and the prove steps, as text (`errors.md`) and PNG |
 | `build/reports/first_order_model.md`, `chain_sizer.md`, `logical_effort.md` | Generated reports, committed under `doc/results/` |
 
-`doc/samples/` holds a small committed sample of a generated library, and `doc/results/` the figures of the last runs with the commands that made them.
+`doc/samples/` holds a small committed sample of a generated library, and `doc/results/` the figures of the last runs with the commands that made them: the first-order and chain model (`first_order_model.md`), the chain sizer and the worked example (`chain_sizer.md`), the logical effort (`logical_effort.md`), the 0.70 V release with its sign-off (`release.md`) and its error histograms (`histograms/`), and the time of CI (`ci.md`).
 
 ## The flow
 

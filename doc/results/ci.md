@@ -1,9 +1,10 @@
 # CI timing
 
-`.ci/run` was timed on a clean clone of main with an empty `HOME`. The times below are wall-clock seconds of the whole script, which installs nothing when every package is present, builds with a cold compiler cache, sweeps the six device tables, runs `make test` and then `signoff run signoff/pifan_ci.toml` with its two planted faults.
+`.ci/run` was timed on a clean clone of main with an empty `HOME`, pinned to two cores with `taskset -c 0,1`. It installs nothing when every package is present, builds with a cold compiler cache, sweeps the six device tables, runs `make test` and then `signoff run signoff/pifan_ci.toml` with its two planted faults, and prints `signoff/pending`.
 
 | Run | Cores | Time | Last line of signoff |
 |---|---|---|---|
+| clone of commit 540f6a6, `taskset -c 0,1 bash .ci/run`, while the release was characterised on the other six cores | 2 | 2318 s | SIGNOFF PASS pifan_ci: 6 passed; not applicable: lock, spec, goals |
 | clone of commit "Table grid test follows the vbs range", `taskset -c 0,1 bash .ci/run` | 2 | 790 s | SIGNOFF PASS pifan_ci: 6 passed; not applicable: lock, spec, goals |
 
-Of the 790 s on two cores, the signoff run took about 240 s, of which its two fault builds took 234 s. The six device sweeps take about 100 s each on one core.
+The CI sample of commit 540f6a6 is nine cells in three libraries (INVx1, INVx2, INVx5, INVx8 and NAND2xp33 in R, INVx1 and NAND2xp33 in L, INVx1 and AOI22xp5 in SL), and `make test` also fits the chain model over 390 one-stage sweeps, sizes the chain and proves 75 chains in ngspice. The earlier row is kept for comparison: it had INVx1_R alone and no chain model.

@@ -221,13 +221,7 @@ void fit_chain_model(const ModelRequest& request) {
     record.set("generator", request.generator);
     record.add_input("configuration", config.path);
     record.add_input("deck_template", request.paths.decks + "/chain.sp");
-    auto corner = kit::corner(config.corner);
-    for (auto& name : config.flavours) {
-        auto& flavour = kit::flavour(name);
-        for (auto& device : {flavour.nmos, flavour.pmos})
-            record.add_upstream("table " + device,
-                                Provenance::record_path(device::table_path(request.paths.tables(), corner, device)));
-    }
+    record_tables(record, config.corner, config.flavours, request.paths.tables());
 
     // Supply law of each flavour
     std::string first_order = request.paths.fits() + "/first_order.json";

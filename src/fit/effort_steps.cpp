@@ -11,6 +11,7 @@
 #include "common/toml_file.hpp"
 #include "device/sweep.hpp"
 #include "fit/effort.hpp"
+#include "fit/model_flow.hpp"
 #include "fit/fanout.hpp"
 #include "fit/first_order.hpp"
 #include "measure/measure.hpp"
@@ -271,13 +272,7 @@ void fit_logical_effort(const EffortRequest& request) {
     Provenance record("logical-effort");
     record.set("generator", request.generator);
     record.add_input("configuration", config.path);
-    auto corner = kit::corner(config.corner);
-    for (auto& name : config.flavours) {
-        auto& flavour = kit::flavour(name);
-        for (auto& device : {flavour.nmos, flavour.pmos})
-            record.add_upstream("table " + device,
-                                Provenance::record_path(device::table_path(request.paths.tables(), corner, device)));
-    }
+    record_tables(record, config.corner, config.flavours, request.paths.tables());
 
     nlohmann::json out = nlohmann::json::object();
     for (size_t k = 0; k < config.flavours.size(); ++k) {
@@ -468,15 +463,7 @@ int prove_effort(const EffortRequest& request) {
         }
     }
     // g by a second simulator: ngspice at the training efforts, for the first pin of the first cell
-    struct Check {
-        size_t plan;
-        std::string pin;
-        Edge output_edge;
-        size_t arc;
-        Edge input_edge;
-        size_t effort;
-    };
-    std::vector<Check> checks;
+    std::vector<Job> checks;
     for (size_t k = 0; k < config.flavours.size(); ++k) {
         size_t plan = 0;
         while (world.plans[plan].flavour != k || world.plans[plan].info.name.rfind(config.reference + "_", 0) == 0) ++plan;

@@ -4,6 +4,8 @@
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "common/toml_file.hpp"
+#include "device/sweep.hpp"
+#include "kit/kit.hpp"
 
 #include <toml++/toml.hpp>
 
@@ -96,6 +98,17 @@ std::string gamma_text(double gamma, const InverterCapacitance& capacitance) {
     out << "gamma " << gamma << " beside C_out/C_in " << capacitance.output / capacitance.input << " ("
         << capacitance.output * 1e15 << " fF over " << capacitance.input * 1e15 << " fF)";
     return out.str();
+}
+
+void record_tables(Provenance& record, const std::string& corner, const std::vector<std::string>& flavours,
+                   const std::string& tables_folder) {
+    auto kit_corner = kit::corner(corner);
+    for (auto& name : flavours) {
+        auto& flavour = kit::flavour(name);
+        for (auto& device : {flavour.nmos, flavour.pmos})
+            record.add_upstream("table " + device,
+                                Provenance::record_path(device::table_path(tables_folder, kit_corner, device)));
+    }
 }
 
 }  // namespace pifan::fit

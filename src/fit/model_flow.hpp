@@ -2,6 +2,7 @@
 #pragma once
 
 #include "common/paths.hpp"
+#include "common/provenance.hpp"
 #include "fit/fanout.hpp"
 #include "fit/first_order.hpp"
 
@@ -55,5 +56,9 @@ CrossCheck tp0_check(double tp0, double tp_no_load);
 // Gamma beside C_out / C_in. Gamma is an effective figure that also holds the driver's
 // slope, so it is reported beside the capacitance ratio and not held to it.
 std::string gamma_text(double gamma, const InverterCapacitance& capacitance);
+
+// Records the device table of every flavour's NMOS and PMOS at the corner as an upstream run
+void record_tables(Provenance& record, const std::string& corner, const std::vector<std::string>& flavours,
+                   const std::string& tables_folder);
 
 }  // namespace pifan::fit

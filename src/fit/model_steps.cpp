@@ -88,16 +88,6 @@ std::vector<Point> held_out_points(const fit::ModelConfig& config) {
     return points;
 }
 
-void record_tables(Provenance& record, const fit::ModelConfig& config, const Paths& paths) {
-    auto corner = kit::corner(config.corner);
-    for (auto& name : config.flavours) {
-        auto& flavour = kit::flavour(name);
-        for (auto& device : {flavour.nmos, flavour.pmos})
-            record.add_upstream("table " + device,
-                                Provenance::record_path(device::table_path(paths.tables(), corner, device)));
-    }
-}
-
 std::string ps(double seconds, int digits = 4) {
     char buffer[32];
     std::snprintf(buffer, sizeof buffer, "%.*g", digits, seconds * 1e12);
@@ -123,7 +113,7 @@ void fit_first_order(const ModelRequest& request) {
     record.set("generator", request.generator);
     record.add_input("configuration", config.path);
     record.add_input("deck_template", request.paths.decks + "/fanout.sp");
-    record_tables(record, config, request.paths);
+    record_tables(record, config.corner, config.flavours, request.paths.tables());
     record.set("solver", {{"reltol", solver::Options{}.reltol}, {"vntol", solver::Options{}.vntol},
                           {"abstol", solver::Options{}.abstol}, {"max_steps", solver::Options{}.max_steps}});
 
@@ -198,7 +188,7 @@ bool prove_solver_fanout(const ModelRequest& request) {
 
     Provenance record("prove-solver");
     record.add_input("deck_template", request.paths.decks + "/fanout.sp");
-    record_tables(record, config, request.paths);
+    record_tables(record, config.corner, config.flavours, request.paths.tables());
     std::string text = "The solver against ngspice on the same fanout and chain decks, at points no table or fit used.\n"
                        "Bound: 5% or 2 ps, whichever is larger, on tpHL and tpLH, and the solver's share of the\n"
                        "error budget, 3% or 1.2 ps. The ratio is the error over the first.\n\n";

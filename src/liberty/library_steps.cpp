@@ -47,16 +47,25 @@ characterize::Grid grid_of(const CharacterizeRequest& request, const characteriz
     return {info.slews_ps, info.loads_ff};
 }
 
+// The cells a run builds in a flavour: those named on the command line, or else the configuration's
+std::vector<std::string> cells_to_run(const CharacterizeRequest& request, const std::string& flavour) {
+    return request.only_cells.empty() ? request.config.cells_of(flavour) : request.only_cells;
+}
+
+// Every cell of the run must be in the kit, in each flavour, before any simulation
+void check_cells(const kit::Kit& kit, const CharacterizeRequest& request) {
+    for (auto& flavour : request.config.flavours)
+        kit::check_cell_names(kit, cells_to_run(request, flavour), {flavour}, request.config.corner);
+}
+
 }  // namespace
 
 int characterize_libraries(const CharacterizeRequest& request) {
     const auto& config = request.config;
     auto kit = kit::Kit::open(config.kit);
     auto corner = kit::corner(config.corner);
-    auto cells_of = [&](const std::string& flavour) {
-        return request.only_cells.empty() ? config.cells_of(flavour) : request.only_cells;
-    };
-    for (auto& flavour : config.flavours) kit::check_cell_names(kit, cells_of(flavour), {flavour}, config.corner);
+    auto cells_of = [&](const std::string& flavour) { return cells_to_run(request, flavour); };
+    check_cells(kit, request);
     int workers = worker_count(request.jobs);
     fs::create_directories(request.paths.liberty());
     fs::create_directories(request.paths.reports());
@@ -187,10 +196,8 @@ void refine_grids(const CharacterizeRequest& request) {
     const auto& config = request.config;
     auto kit = kit::Kit::open(config.kit);
     auto corner = kit::corner(config.corner);
-    auto cells_of = [&](const std::string& flavour) {
-        return request.only_cells.empty() ? config.cells_of(flavour) : request.only_cells;
-    };
-    for (auto& flavour : config.flavours) kit::check_cell_names(kit, cells_of(flavour), {flavour}, config.corner);
+    auto cells_of = [&](const std::string& flavour) { return cells_to_run(request, flavour); };
+    check_cells(kit, request);
     int workers = worker_count(request.jobs);
 
     for (auto& flavour_name : config.flavours) {

@@ -430,6 +430,23 @@ These changes were made while building the first cells, and each is reviewed bel
        another analysis temperature.
      - ngspice runs at 27 C by default, which moves a fin's off-state drain current by 6.6%
        (16.6 pA at 25 C, 17.7 pA at 27 C).
+   * - P10
+     - After refinement, ``make grids`` characterises the refined grid for timing, simulates
+       the centre of every grid cell as characterisation does, and splits each slew and load
+       interval whose centre misses at that centre, for up to three rounds of splits. The
+       grid after the last split is checked once more.
+     - A point that refinement adds splits an interval at a dense point, and the centres of
+       the two new intervals are not dense points. At 0.80 V NOR3xp33_R missed the midpoint
+       check by 0.53 ps over 0.5 ps (rise_transition, 65 ps, 0.54 fF, between the added
+       60 and 70 ps) and was left out. With the centre check its grid gains 65 ps and
+       0.54 fF and the cell is written.
+   * - P11
+     - Each flow configuration names its signoff configuration (``signoff``), and a cell left
+       out is keyed ``NAME:liberty:CELL/CORNER/present`` with the corner of its supply
+       (``tt`` at 0.70 V, ``tt_0p80v`` at 0.80 V). A configuration with no ``signoff`` key
+       stops characterisation before any run.
+     - The key named ``pifan_ci`` and ``tt`` for every configuration and supply, so a cell
+       left out of a release library at 0.80 V had a key that signoff never reads.
 
 Review of the changes
 ---------------------
@@ -525,3 +542,74 @@ with the reviewer's own ngspice runs of the kit netlists.
      - low
      - No reference deck tightens abstol.
      - The decks in ``decks/``.
+
+Review of the release supplies
+------------------------------
+
+The changes P10 and P11 were reviewed by one reviewer who had no part in them and saw only
+the requirements, the plan and the text of the two changes. The reviewer checked the
+NOR3xp33_R case with one ngspice run of the kit netlist at 0.80 V (a 5 x 5 sweep of 60 to
+70 ps and 0.36 to 0.72 fF), which gave a centre miss of 0.535 ps and, after one split, a
+largest miss of 0.25 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 7 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - What was done
+     - Covered by
+   * - R4-1
+     - An interval made by a split is judged at its centre only. In the split cell of 60 to
+       65 ps and 0.36 to 0.54 fF of NOR3xp33_R at 0.80 V, (60 ps, 0.45 fF) misses by
+       0.25 ps while the centre misses by 0.14 ps.
+     - medium
+     - No change. Both misses are inside the 0.5 ps that the interpolation share of the
+       error budget allows, and signoff judges every table between grid points against
+       ngspice with the whole 5% or 2 ps.
+     - ``signoff run signoff/pifan.toml`` (arcs, between points).
+   * - R4-2
+     - The change did not say what a row of a left-out cell carries, that a failed run
+       writes none, or that CI fails on a miss that signoff/pending lacks.
+     - medium
+     - Already so. Each miss carries its table, arc, side state, point, error and bound. A
+       run that fails stops its step with no row. ``make pending`` fails when
+       build/reports/misses.txt holds a key that signoff/pending does not.
+     - ``pifan check-pending`` in ``make test``; ``test_prove`` "a miss must stand in the
+       pending list".
+   * - R4-3
+     - The grid after the third round of splits could be written unjudged.
+     - low
+     - Already so. The loop checks the grid once more after the last split. A grid that
+       still misses is written as it stands, its cell is left out by characterisation, and
+       the grid step's log says so.
+     - ``test_characterize`` "A missed centre splits its slew and load interval at that
+       centre".
+   * - R4-4
+     - The corner-name test might cover the release configuration only.
+     - low
+     - Already so. Both flow configurations are held to the signoff file they name, and
+       every corner that gives a supply is held to the corner name of its pending keys.
+     - ``test_liberty`` "signoff/pifan_ci.toml lists exactly configs/ci.toml" and
+       "signoff/pifan.toml lists exactly configs/release.toml".
+   * - R4-5
+     - The number of grid points has no bound of its own.
+     - low
+     - No change. Each round at most doubles an axis's intervals and there are three
+       rounds. CI's time is measured on every landing.
+     - ``doc/results/ci.md``.
+   * - R4-6
+     - It was unclear at which supply a grid is checked.
+     - low
+     - Already so. Each supply has its own grids in ``configs/grids/tt_0pNNv/``, refined
+       and checked at that supply.
+     - The committed grids.
+   * - R4-7
+     - A centre run that fails in the grid step.
+     - low
+     - Already so. A failed run stops ``make grids`` with the cell, arc and point and is
+       never counted as a miss.
+     - ``test_solver`` "Step and Newton limits just past the count".
+

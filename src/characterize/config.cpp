@@ -16,7 +16,7 @@ namespace pifan::characterize {
 
 FlowConfig read_config(const std::string& path) {
     auto table = read_toml(path);
-    only_keys(table, {"kit", "corner", "flavours", "supplies", "cells", "flavour_cells"}, path);
+    only_keys(table, {"kit", "corner", "flavours", "supplies", "cells", "flavour_cells", "signoff"}, path);
     FlowConfig config;
     config.path = path;
     if (auto kit = table["kit"].value<std::string>()) config.kit = *kit;
@@ -26,6 +26,13 @@ FlowConfig read_config(const std::string& path) {
     config.flavours = names(table, "flavours", path);
     config.supplies = positive_numbers(table, "supplies", path);
     config.cells = names(table, "cells", path);
+    if (table.contains("signoff")) {
+        auto signoff = table["signoff"].value<std::string>();
+        if (!signoff || signoff->empty() ||
+            signoff->find_first_not_of("abcdefghijklmnopqrstuvwxyz0123456789_-") != std::string::npos)
+            throw Error(path + ": signoff must name a signoff configuration, as \"pifan_ci\"");
+        config.signoff = *signoff;
+    }
     if (table.contains("flavour_cells")) {
         auto* more = table["flavour_cells"].as_table();
         if (!more) throw Error(path + ": flavour_cells must be a table of lists by flavour");
@@ -46,6 +53,16 @@ std::vector<std::string> FlowConfig::cells_of(const std::string& flavour) const 
         for (auto& cell : more->second)
             if (std::find(out.begin(), out.end(), cell) == out.end()) out.push_back(cell);
     return out;
+}
+
+void FlowConfig::keep_flavours(const std::vector<std::string>& names) {
+    for (auto& name : names)
+        if (std::find(flavours.begin(), flavours.end(), name) == flavours.end())
+            throw Error(path + ": holds no flavour " + name);
+    std::vector<std::string> kept;
+    for (auto& flavour : flavours)
+        if (std::find(names.begin(), names.end(), flavour) != names.end()) kept.push_back(flavour);
+    flavours = kept;
 }
 
 std::string grid_path(const std::string& grid_folder, const std::string& corner, double vdd, const std::string& cell) {

@@ -18,9 +18,14 @@ struct FlowConfig {
     std::vector<double> supplies;           // volts
     std::vector<std::string> cells;         // base names, as INVx1, in every flavour
     std::map<std::string, std::vector<std::string>> flavour_cells;   // more cells in one flavour
+    std::string signoff;                    // the signoff configuration that judges these libraries, as pifan_ci
 
     // The cells of one flavour: the common ones, then that flavour's own
     std::vector<std::string> cells_of(const std::string& flavour) const;
+
+    // Keeps the named flavours alone, in the configuration's order; a flavour that the
+    // configuration does not hold fails
+    void keep_flavours(const std::vector<std::string>& names);
 };
 
 // Reads configs/*.toml; an unknown key, a missing list or a bad value stops

@@ -7,6 +7,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <set>
 
 namespace pifan::characterize {
@@ -125,6 +126,45 @@ Grid refine_grid(const std::vector<const Table2*>& dense, const Grid& start, std
     for (size_t k : rows) grid.slews_ps.push_back(slews[k]);
     for (size_t l : columns) grid.loads_ff.push_back(loads[l]);
     return grid;
+}
+
+Grid split_missed_centres(const Grid& grid, const std::vector<MidpointResult>& centres, std::vector<std::string>* log) {
+    auto three_digits = [](double value) {
+        char buffer[32];
+        std::snprintf(buffer, sizeof buffer, "%.3g", value);
+        return std::string(buffer);
+    };
+    // The interval of an axis that holds a value strictly inside it
+    auto interval = [](const std::vector<double>& axis, double value, const char* name) {
+        for (size_t i = 0; i + 1 < axis.size(); ++i)
+            if (axis[i] < value && value < axis[i + 1]) return i;
+        throw Error(std::string("centre check: ") + name + " " + format_number(value) +
+                    " lies inside no interval of the grid");
+    };
+    std::set<size_t> slew_splits, load_splits;
+    for (const auto& centre : centres) {
+        size_t i = interval(grid.slews_ps, centre.slew_ps, "slew");
+        size_t j = interval(grid.loads_ff, centre.load_ff, "load");
+        if (!(centre.ratio() > 1)) continue;
+        bool new_slew = slew_splits.insert(i).second;
+        bool new_load = load_splits.insert(j).second;
+        if (log && (new_slew || new_load))
+            log->push_back("centre " + centre.table + " " + centre.arc + " at " + format_number(centre.slew_ps) +
+                           " ps, " + format_number(centre.load_ff) + " fF misses by " +
+                           three_digits(std::abs(centre.table_ps - centre.simulated_ps)) + " ps over " +
+                           three_digits(centre.bound_ps) + " ps: split slew " + format_number(grid.slews_ps[i]) +
+                           ".." + format_number(grid.slews_ps[i + 1]) + " and load " +
+                           format_number(grid.loads_ff[j]) + ".." + format_number(grid.loads_ff[j + 1]));
+    }
+    auto split = [](const std::vector<double>& axis, const std::set<size_t>& at) {
+        std::vector<double> out;
+        for (size_t i = 0; i < axis.size(); ++i) {
+            out.push_back(axis[i]);
+            if (at.count(i)) out.push_back(0.5 * (axis[i] + axis[i + 1]));
+        }
+        return out;
+    };
+    return {split(grid.slews_ps, slew_splits), split(grid.loads_ff, load_splits)};
 }
 
 }  // namespace pifan::characterize

@@ -21,8 +21,11 @@
 
 #include <CLI/CLI.hpp>
 
+#include <algorithm>
 #include <cstdio>
+#include <filesystem>
 #include <string>
+#include <utility>
 #include <vector>
 
 using namespace pifan;
@@ -68,13 +71,16 @@ int main(int argc, char** argv) {
     characterize->add_flag("--kit-grid", kit_grid, "use the kit's own grid, not configs/grids");
     characterize->add_option("--cells", only_cells, "base cell names, instead of the configuration's");
     std::vector<double> only_supplies;
+    std::vector<std::string> only_flavours;
     characterize->add_option("--supplies", only_supplies, "supplies in volts, instead of the configuration's");
+    characterize->add_option("--flavours", only_flavours, "some of the configuration's flavours, instead of all");
 
     // Grids
     auto* grids = app.add_subcommand("grids", "refine the grid of every cell and write configs/grids");
     common(grids);
     grids->add_option("--cells", only_cells, "base cell names, instead of the configuration's");
     grids->add_option("--supplies", only_supplies, "supplies in volts, instead of the configuration's");
+    grids->add_option("--flavours", only_flavours, "some of the configuration's flavours, instead of all");
 
     // First-order model
     std::string model_path = "configs/first_order.toml";
@@ -104,6 +110,9 @@ int main(int argc, char** argv) {
     common(report_histograms);
     std::string signoff_run = "build/signoff/pifan";
     report_histograms->add_option("--run", signoff_run, "the signoff run's folder")->capture_default_str();
+    std::string signoff_config;
+    report_histograms->add_option("--signoff-config", signoff_config,
+                                  "the run's signoff configuration (default: signoff/ and the run folder's name)");
     auto* report_effort = report->add_subcommand("effort", "the logical effort with its proof");
     common(report_effort);
     report_effort->add_option("--effort", effort_path, "logical-effort configuration")->capture_default_str();
@@ -127,6 +136,7 @@ int main(int argc, char** argv) {
     common(prove_devices);
     auto* prove_power = prove->add_subcommand("power", "energy, pin capacitance and leakage against ngspice");
     prove_power->add_option("--supplies", only_supplies, "supplies in volts, instead of the configuration's");
+    prove_power->add_option("--flavours", only_flavours, "some of the configuration's flavours, instead of all");
     common(prove_power);
     auto* prove_solver = prove->add_subcommand("solver", "the solver against ngspice on the held-out fanout decks");
     common(prove_solver);
@@ -135,6 +145,7 @@ int main(int argc, char** argv) {
         ->capture_default_str();
     auto* prove_paths = prove->add_subcommand("paths", "OpenSTA paths on the Liberty against ngspice");
     prove_paths->add_option("--supplies", only_supplies, "supplies in volts, instead of the configuration's");
+    prove_paths->add_option("--flavours", only_flavours, "some of the configuration's flavours, instead of all");
     common(prove_paths);
     auto* prove_effort = prove->add_subcommand("effort", "logical effort against ngspice at held-out efforts");
     common(prove_effort);
@@ -188,16 +199,32 @@ int main(int argc, char** argv) {
             return 0;
         }
         if (report_histograms->parsed()) {
-            auto config = characterize::read_config(config_path);
-        if (!only_supplies.empty()) config.supplies = only_supplies;
             report::ErrorReportRequest request;
             request.run_folder = signoff_run;
-            request.corner = config.corner;
-            for (auto& flavour : config.flavours) {
-                request.libraries.push_back(liberty::library_name(config.corner, 0.70, kit::corner(config.corner).temp_c,
-                                                                  flavour));
-                request.cell_suffixes.push_back("_75t_" + flavour);
+            if (signoff_config.empty()) {
+                std::string run = signoff_run;
+                while (run.size() > 1 && run.back() == '/') run.pop_back();
+                signoff_config = "signoff/" + std::filesystem::path(run).filename().string() + ".toml";
             }
+            request.libraries = report::corners_of_run(signoff_run + "/report.json", signoff_config);
+            // Within a corner, the flavours in the order of the flow configuration
+            auto config = characterize::read_config(config_path);
+            auto flavour_rank = [&](const report::LibraryCorner& entry) {
+                std::string suffix = report::cell_suffix_of(entry.library);
+                for (std::size_t k = 0; k < config.flavours.size(); ++k)
+                    if (suffix == "_75t_" + config.flavours[k]) return k;
+                return config.flavours.size();
+            };
+            std::vector<std::string> corner_order;
+            for (auto& entry : request.libraries)
+                if (std::find(corner_order.begin(), corner_order.end(), entry.corner) == corner_order.end())
+                    corner_order.push_back(entry.corner);
+            auto corner_rank = [&](const report::LibraryCorner& entry) {
+                return std::find(corner_order.begin(), corner_order.end(), entry.corner) - corner_order.begin();
+            };
+            std::stable_sort(request.libraries.begin(), request.libraries.end(), [&](const auto& a, const auto& b) {
+                return std::make_pair(corner_rank(a), flavour_rank(a)) < std::make_pair(corner_rank(b), flavour_rank(b));
+            });
             for (auto [name, file] : std::vector<std::pair<std::string, std::string>>{
                      {"prove devices", "prove_devices/devices.json"}, {"prove power", "prove_power/power.json"},
                      {"prove paths", "prove_paths/paths.json"}, {"prove solver", "prove_solver/solver.json"},
@@ -251,6 +278,7 @@ int main(int argc, char** argv) {
         }
         auto config = characterize::read_config(config_path);
         if (!only_supplies.empty()) config.supplies = only_supplies;
+        if (!only_flavours.empty()) config.keep_flavours(only_flavours);
         if (names->parsed()) {
             auto kit = kit::Kit::open(config.kit);
             size_t count = 0;

@@ -6,6 +6,9 @@
 #include "common/text.hpp"
 
 #include <nlohmann/json.hpp>
+#include <toml++/toml.hpp>
+
+#include <fnmatch.h>
 
 #include <algorithm>
 #include <cmath>
@@ -396,16 +399,20 @@ std::string library_section(const SectionRequest& request) {
     std::string version = text_field(report, "version", request.report_path);
     std::string verdict = text_field(report, "verdict", request.report_path);
 
-    // Take the kit median that signoff judged
-    std::string figure = "kit_median_error_" + request.corner + "_plain_pct";
-    if (!report.contains("figures") || !report["figures"].is_object() || !report["figures"].contains(figure) ||
-        !report["figures"][figure].is_number())
-        throw Error(request.report_path + ": no figure " + figure + " (was the reference check run?)");
-    double kit_median = report["figures"][figure].get<double>();
+    // Take the kit median that signoff judged, where the kit has tables at this corner
+    const bool with_kit = request.unlike_kit.empty();
+    double kit_median = 0;
+    if (with_kit) {
+        std::string figure = "kit_median_error_" + request.corner + "_plain_pct";
+        if (!report.contains("figures") || !report["figures"].is_object() || !report["figures"].contains(figure) ||
+            !report["figures"][figure].is_number())
+            throw Error(request.report_path + ": no figure " + figure + " (was the reference check run?)");
+        kit_median = report["figures"][figure].get<double>();
+    }
 
     // Bin both comparisons
     Errors spice = arc_errors_of(report, request.report_path, request.corner);
-    Errors kit = read_kit_errors(request.reference_path);
+    Errors kit = with_kit ? read_kit_errors(request.reference_path) : Errors{};
 
     // Keep the library's own cells, whose names lead each label
     auto keep_own = [&](Errors& errors, char separator) {
@@ -420,16 +427,22 @@ std::string library_section(const SectionRequest& request) {
         errors.samples = own;
     };
     keep_own(spice, '/');
-    keep_own(kit, ' ');
+    if (spice.samples.empty())
+        throw Error(request.report_path + ": no delay or slew item of corner " + request.corner);
     Histogram against_spice = make_histogram(spice.samples, request.ngspice_bins);
-    Histogram against_kit = make_histogram(kit.samples, request.kit_bins);
+    Histogram against_kit;
+    if (with_kit) {
+        keep_own(kit, ' ');
+        against_kit = make_histogram(kit.samples, request.kit_bins);
+    }
 
     // Draw both charts
     std::string spice_stem = library + "_ngspice";
     std::string kit_stem = library + "_kit";
     draw_png(against_spice, library + " against ngspice, signoff run " + run, request.output_folder, spice_stem);
-    draw_png(against_kit, library + " against the kit's " + request.corner + " tables, signoff run " + run,
-             request.output_folder, kit_stem);
+    if (with_kit)
+        draw_png(against_kit, library + " against the kit's " + request.corner + " tables, signoff run " + run,
+                 request.output_folder, kit_stem);
 
     // Write the section
     std::ostringstream text;
@@ -438,15 +451,21 @@ std::string library_section(const SectionRequest& request) {
          << "), which read " << input_line(report, library) << ". Every error is signed, so a positive error means "
          << "that the library's value is larger than its reference. A value exactly on a bin edge is counted in "
          << "the bin above it.\n\n"
-         << "| Figure | Value | Bound |\n|---|---|---|\n"
-         << "| Kit median error, " << request.corner << " plain, every library of the run (signoff) | "
-         << plain_pct(kit_median) << " | " << format_number(request.plain_bound_pct) << "% |\n"
-         << "| Kit median error of this library, recomputed from the CSV | "
-         << plain_pct(against_kit.median_absolute_pct) << " | " << format_number(request.plain_bound_pct) << "% |\n"
-         << "| Worst against ngspice | " << signed_pct(against_spice.worst.error_pct) << " at `"
-         << against_spice.worst.label << "` | |\n"
-         << "| Worst against the kit | " << signed_pct(against_kit.worst.error_pct) << " at `"
-         << against_kit.worst.label << "` | |\n\n";
+         << "| Figure | Value | Bound |\n|---|---|---|\n";
+    if (with_kit)
+        text << "| Kit median error, " << request.corner << " plain, every library of the run (signoff) | "
+             << plain_pct(kit_median) << " | " << format_number(request.plain_bound_pct) << "% |\n"
+             << "| Kit median error of this library, recomputed from the CSV | "
+             << plain_pct(against_kit.median_absolute_pct) << " | " << format_number(request.plain_bound_pct)
+             << "% |\n";
+    else
+        text << "| Kit median error | not compared: " << request.unlike_kit << " | |\n";
+    text << "| Worst against ngspice | " << signed_pct(against_spice.worst.error_pct) << " at `"
+         << against_spice.worst.label << "` | |\n";
+    if (with_kit)
+        text << "| Worst against the kit | " << signed_pct(against_kit.worst.error_pct) << " at `"
+             << against_kit.worst.label << "` | |\n";
+    text << "\n";
 
     text << "### Against ngspice\n\n"
          << "Each delay and slew item of the arcs check in `" << request.report_path
@@ -455,6 +474,11 @@ std::string library_section(const SectionRequest& request) {
          << "```text\n" << format_summary(against_spice) << "\n\n" << format_table(against_spice) << "```\n\n"
          << "![" << library << " against ngspice](" << spice_stem << ".png)\n\n";
 
+    if (!with_kit) {
+        text << "### Against the kit\n\nNot compared: signoff corner " << request.corner << " has no kit table ("
+             << request.unlike_kit << ").\n";
+        return text.str();
+    }
     text << "### Against the kit\n\n"
          << "Each delay and slew row of `" << request.reference_path << "` compares own_ps with kit_ps.";
     if (kit.constraints > 0) text << " Its " << kit.constraints << " constraint rows are not binned.";
@@ -470,6 +494,68 @@ std::string write_library_report(const SectionRequest& request) {
     std::string path = (fs::path(request.output_folder) / (named.library + ".md")).string();
     write_file(path, library_section(named));
     return path;
+}
+
+
+std::vector<LibraryCorner> corners_of_run(const std::string& report_path, const std::string& signoff_config_path) {
+    // The corners of the configuration and their lib patterns
+    struct CornerEntry {
+        std::string name, unlike_kit;
+        std::vector<std::string> patterns;
+    };
+    std::vector<CornerEntry> corners;
+    toml::table config;
+    try {
+        config = toml::parse_file(signoff_config_path);
+    } catch (const toml::parse_error& error) {
+        throw Error(signoff_config_path + ": not a signoff configuration: " + std::string(error.description()));
+    }
+    auto* entries = config["corner"].as_array();
+    if (!entries) throw Error(signoff_config_path + ": no [[corner]]");
+    for (auto& node : *entries) {
+        auto* entry = node.as_table();
+        auto name = entry ? (*entry)["name"].value<std::string>() : std::nullopt;
+        if (!name) throw Error(signoff_config_path + ": a [[corner]] has no name");
+        CornerEntry corner{*name, (*entry)["unlike_kit"].value_or(std::string()), {}};
+        if (auto* libs = (*entry)["lib"].as_array())
+            for (auto& lib : *libs) {
+                auto pattern = lib.value<std::string>();
+                if (!pattern) throw Error(signoff_config_path + ": a lib of corner " + *name + " is not text");
+                corner.patterns.push_back(*pattern);
+            }
+        corners.push_back(corner);
+    }
+
+    // Each Liberty input of the run, named by exactly one corner
+    json report = load_report(report_path);
+    if (!report.contains("inputs") || !report["inputs"].is_object()) throw Error(report_path + ": no inputs object");
+    std::vector<LibraryCorner> found;
+    for (const auto& input : report["inputs"].items()) {
+        const std::string& file = input.key();
+        if (!ends_with(file, ".lib")) continue;
+        std::vector<const CornerEntry*> naming;
+        for (auto& corner : corners)
+            for (auto& pattern : corner.patterns)
+                if (fnmatch(pattern.c_str(), file.c_str(), 0) == 0) {
+                    naming.push_back(&corner);
+                    break;
+                }
+        if (naming.size() != 1)
+            throw Error(report_path + ": " + file + " is named by " + std::to_string(naming.size()) +
+                        " corners of " + signoff_config_path + ", not one");
+        found.push_back({fs::path(file).stem().string(), naming.front()->name, naming.front()->unlike_kit});
+    }
+    if (found.empty()) throw Error(report_path + ": the run read no Liberty file");
+
+    // In the order of the corners, and by name within a corner
+    auto rank = [&](const LibraryCorner& entry) {
+        for (std::size_t k = 0; k < corners.size(); ++k)
+            if (corners[k].name == entry.corner) return k;
+        return corners.size();
+    };
+    std::stable_sort(found.begin(), found.end(),
+                     [&](const LibraryCorner& a, const LibraryCorner& b) { return rank(a) < rank(b); });
+    return found;
 }
 
 }  // namespace pifan::report

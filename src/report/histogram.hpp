@@ -71,6 +71,8 @@ struct SectionRequest {
     std::string corner = "tt";
     std::string library;        // stem of a Liberty file that the run read; empty when it read one only
     std::string cell_suffix;    // keep only the entries of cells whose names end so ("_75t_R"); empty keeps all
+    std::string unlike_kit;     // the signoff corner's unlike_kit reason: when set, the kit has no table to
+                                // compare, so the section reads no kit figure or CSV and says why
     std::string output_folder;  // PNGs and their scripts, linked by file name
     double plain_bound_pct = 25;
     Binning ngspice_bins{-5, 0.5, 20};
@@ -82,5 +84,19 @@ std::string library_section(const SectionRequest& request);
 
 // Writes output_folder/LIBRARY.md beside its PNGs and returns its path
 std::string write_library_report(const SectionRequest& request);
+
+// A Liberty file that a signoff run read, with the corner of the signoff configuration whose lib
+// patterns match it
+struct LibraryCorner {
+    std::string library;      // stem, as pifan_tt_0p80v_25c_R
+    std::string corner;       // signoff corner name, as tt_0p80v
+    std::string unlike_kit;   // that corner's unlike_kit reason, empty where the kit has tables
+};
+
+// Every Liberty input of the run's report.json, in the order of the corners and by file name
+// within one, matched to the one
+// [[corner]] of the signoff configuration whose lib patterns name it. A run that read no Liberty
+// file, a file that no corner or two corners name, and an unreadable configuration fail.
+std::vector<LibraryCorner> corners_of_run(const std::string& report_path, const std::string& signoff_config_path);
 
 }  // namespace pifan::report

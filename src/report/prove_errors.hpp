@@ -34,14 +34,17 @@ namespace pifan::report {
 
 struct ErrorReportRequest {
     std::string run_folder;                   // a signoff run's folder, with report.json and models/
-    std::string corner = "tt";
-    std::vector<std::string> libraries;       // Liberty stems that the run read
-    std::vector<std::string> cell_suffixes;   // one a library, as "_75t_R"
+    std::vector<LibraryCorner> libraries;     // Liberty files that the run read, with their corners
     std::vector<ProveStep> steps;
     std::string output_folder;
 };
 
-// OUTPUT/errors.md: every library against ngspice and the kit, then the prove steps,
+// Cell-name suffix of a library's flavour, as "_75t_R" for pifan_tt_0p70v_25c_R; a name
+// with no flavour after its last underscore fails
+std::string cell_suffix_of(const std::string& library);
+
+// OUTPUT/errors.md: every library against ngspice and, where its corner has kit tables, the
+// kit, then the prove steps,
 // with their PNGs beside it; returns its path
 std::string write_error_report(const ErrorReportRequest& request);
 

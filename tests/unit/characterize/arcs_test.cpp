@@ -1,5 +1,6 @@
 // Arcs, side states and the midpoint bound
 #include "characterize/cell.hpp"
+#include "common/error.hpp"
 #include "characterize/config.hpp"
 #include "characterize/midpoints.hpp"
 #include "characterize/model.hpp"
@@ -119,12 +120,20 @@ TEST_CASE("Configuration and grid files", "[characterize]") {
     CHECK_THROWS(read_config(folder + "no_cells.toml"));
     CHECK_THROWS(read_config(folder + "garbled.toml"));
     CHECK_THROWS(read_config(folder + "missing.toml"));
+    CHECK_THROWS(read_config(folder + "signoff_garbled.toml"));
+    CHECK(read_config(folder + "signoff.toml").signoff == "pifan_ci");
 
     // Cells of one flavour come after the common ones, once each
     auto sample = read_config(folder + "flavour_cells.toml");
     CHECK(sample.cells_of("R") == std::vector<std::string>{"INVx1", "INVx2"});
     CHECK(sample.cells_of("L") == std::vector<std::string>{"INVx1"});
     CHECK_THROWS(read_config(folder + "flavour_cells_unknown.toml"));
+
+    // Some flavours alone, in the configuration's order; a flavour it does not hold fails
+    auto three = read_config(std::string(PIFAN_SOURCE_DIR) + "/configs/release.toml");
+    three.keep_flavours({"SL", "R"});
+    CHECK(three.flavours == std::vector<std::string>{"R", "SL"});
+    CHECK_THROWS_AS(three.keep_flavours({"L"}), Error);
 
     auto path = (std::filesystem::temp_directory_path() / "pifan_grid_test/g.toml").string();
     write_grid(path, {{5, 10, 20}, {0.72, 1.44}}, "test grid");
@@ -173,4 +182,40 @@ TEST_CASE("Grid refinement splits only the axis that bends", "[characterize]") {
 
     // A start grid off the dense grid stops
     CHECK_THROWS(refine_grid({&flat}, Grid{{5, 11, 40}, {1, 4}}));
+}
+
+TEST_CASE("A missed centre splits its slew and load interval at that centre", "[characterize]") {
+    Grid grid{{5, 10, 20}, {0.36, 0.72, 1.44}};
+    auto centre = [](double slew, double load, double table, double simulated) {
+        MidpointResult point;
+        point.table = "rise_transition";
+        point.arc = "A->Y";
+        point.slew_ps = slew;
+        point.load_ff = load;
+        point.table_ps = table;
+        point.simulated_ps = simulated;
+        point.bound_ps = interpolation_bound(simulated);
+        return point;
+    };
+    // Just past the bound (0.5 ps at 20 ps) splits; just inside it does not
+    auto missed = centre(15, 0.54, 20.51, 20.0);
+    auto within = centre(7.5, 1.08, 20.49, 20.0);
+    REQUIRE(missed.ratio() > 1);
+    REQUIRE(within.ratio() <= 1);
+    for (const auto& centres : {std::vector<MidpointResult>{missed, within}, std::vector<MidpointResult>{within, missed}}) {
+        std::vector<std::string> log;
+        auto split = split_missed_centres(grid, centres, &log);
+        CHECK(split.slews_ps == std::vector<double>{5, 10, 15, 20});
+        CHECK(split.loads_ff == std::vector<double>{0.36, 0.54, 0.72, 1.44});
+        REQUIRE(log.size() == 1);
+        CHECK(log[0].find("split slew 10..20 and load 0.36..0.72") != std::string::npos);
+    }
+    CHECK(split_missed_centres(grid, {within}).slews_ps == grid.slews_ps);
+
+    // Two misses in one interval split it once; a centre on a grid point or outside the grid fails
+    auto split = split_missed_centres(grid, {missed, centre(15, 1.08, 30, 20)});
+    CHECK(split.slews_ps == std::vector<double>{5, 10, 15, 20});
+    CHECK(split.loads_ff == std::vector<double>{0.36, 0.54, 0.72, 1.08, 1.44});
+    CHECK_THROWS_AS(split_missed_centres(grid, {centre(10, 0.54, 30, 20)}), Error);
+    CHECK_THROWS_AS(split_missed_centres(grid, {centre(15, 2.0, 30, 20)}), Error);
 }

@@ -206,3 +206,48 @@ TEST_CASE("Markdown section of the sample run", "[report]") {
     auto message = failure_of([&] { library_section(request); });
     CHECK_THAT(message, ContainsSubstring("pifan_ss_0p63v_100c_R"));
 }
+
+TEST_CASE("A section at a corner with no kit table reads no kit figure or CSV and says why", "[report]") {
+    Scratch scratch;
+    std::cout << "report: section with unlike_kit in " << scratch.path << "\n";
+    SectionRequest request;
+    request.report_path = case_path("report.json");
+    request.reference_path = case_path("no_such_reference.csv");
+    request.unlike_kit = "no kit table at this supply";
+    request.output_folder = scratch.path.string();
+    auto text = library_section(request);
+    CHECK_THAT(text, ContainsSubstring("| Kit median error | not compared: no kit table at this supply | |"));
+    CHECK_THAT(text, ContainsSubstring("Not compared: signoff corner tt has no kit table"));
+    CHECK_THAT(text, ContainsSubstring("(pifan_tt_0p70v_25c_R_ngspice.png)"));
+    CHECK_FALSE(fs::exists(scratch.path / "pifan_tt_0p70v_25c_R_kit.png"));
+
+    // The same section with kit tables needs the CSV, and a corner with no arcs item fails
+    request.unlike_kit.clear();
+    CHECK_THAT(failure_of([&] { library_section(request); }), ContainsSubstring("no_such_reference.csv"));
+    request.unlike_kit = "no kit table at this supply";
+    request.corner = "tt_0p80v";
+    CHECK_THAT(failure_of([&] { library_section(request); }), ContainsSubstring("corner tt_0p80v"));
+}
+
+TEST_CASE("Each Liberty file of a run is matched to the one corner that names it", "[report]") {
+    std::cout << "report: corners of the libraries of a run\n";
+    auto found = corners_of_run(case_path("report_two_supplies.json"), case_path("corners.toml"));
+    REQUIRE(found.size() == 2);
+    CHECK(found[0].library == "pifan_tt_0p70v_25c_R");
+    CHECK(found[0].corner == "tt");
+    CHECK(found[0].unlike_kit.empty());
+    CHECK(found[1].library == "pifan_tt_0p80v_25c_SL");
+    CHECK(found[1].corner == "tt_0p80v");
+    CHECK(found[1].unlike_kit == "the kit ships tt Liberty at 0.70 V only");
+
+    auto twice = failure_of([] { corners_of_run(case_path("report.json"), case_path("corners_twice.toml")); });
+    CHECK_THAT(twice, ContainsSubstring("pifan_tt_0p70v_25c_R.lib is named by 2 corners"));
+    auto none = failure_of([] { corners_of_run(case_path("report_two_supplies.json"), case_path("corners_kit_only.toml")); });
+    CHECK_THAT(none, ContainsSubstring("pifan_tt_0p80v_25c_SL.lib is named by 0 corners"));
+    auto garbled = failure_of([] { corners_of_run(case_path("report.json"), case_path("corners_garbled.toml")); });
+    CHECK_THAT(garbled, ContainsSubstring("corners_garbled.toml"));
+    auto missing = failure_of([] { corners_of_run(case_path("report.json"), case_path("no_such_corners.toml")); });
+    CHECK_THAT(missing, ContainsSubstring("no_such_corners.toml"));
+    auto no_lib = failure_of([] { corners_of_run(case_path("prove_no_run.json"), case_path("corners.toml")); });
+    CHECK_THAT(no_lib, ContainsSubstring("prove_no_run.json"));
+}

@@ -44,3 +44,13 @@ TEST_CASE("A prove report with no ratio, a garbled ratio or no file fails", "[re
     CHECK_THROWS_AS(prove_run(case_path("prove_no_run.json")), Error);
     CHECK_THROWS_AS(read_prove_ratios(std::string(PIFAN_SOURCE_DIR) + "/tests/fixtures/report/reference.tt.csv"), Error);
 }
+
+TEST_CASE("The cell suffix of a library follows its flavour", "[report]") {
+    CHECK(cell_suffix_of("pifan_tt_0p70v_25c_R") == "_75t_R");
+    CHECK(cell_suffix_of("pifan_tt_0p80v_25c_SL") == "_75t_SL");
+    CHECK(cell_suffix_of("pifan_tt_0p50v_25c_L") == "_75t_L");
+    for (auto name : {"pifan_tt_0p70v_25c", "pifan_tt_0p70v_25c_X", "pifan"}) {
+        INFO(name);
+        CHECK_THROWS_AS(cell_suffix_of(name), Error);
+    }
+}

@@ -1,0 +1,20 @@
+# Corners of a signoff configuration, cut to what the histogram report reads: the kit corner
+# and one supply with no kit table
+[[corner]]
+name = "tt"
+lib = ["build/liberty/pifan_tt_0p70v_25c_*.lib"]
+
+[[corner]]
+name = "tt_0p80v"
+process = "tt"
+vdd = 0.80
+temp = 25
+lib = ["build/liberty/pifan_tt_0p80v_25c_*.lib"]
+unlike_kit = "the kit ships tt Liberty at 0.70 V only"
+
+[[corner]]
+name = "tt_0p50v"
+process = "tt"
+vdd = 0.50
+temp = 25
+unlike_kit = "the kit ships tt Liberty at 0.70 V only"

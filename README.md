@@ -38,7 +38,7 @@ Its last line is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` 
 | `build/reports/histograms/` | `pifan report histograms`: error histograms of a signoff run and the prove steps, as text (`errors.md`) and PNG |
 | `build/reports/first_order_model.md`, `chain_sizer.md`, `logical_effort.md` | Generated reports, committed under `doc/results/` |
 
-`doc/samples/` holds a small committed sample of a generated library, and `doc/results/` the figures of the last runs with the commands that made them: the first-order and chain model (`first_order_model.md`), the chain sizer and the worked example (`chain_sizer.md`), the logical effort (`logical_effort.md`), the 0.70 V release with its sign-off (`release.md`) and its error histograms (`histograms/`), and the time of CI (`ci.md`).
+`doc/samples/` holds a small committed sample of a generated library, and `doc/results/` the figures of the last runs with the commands that made them: the first-order and chain model (`first_order_model.md`), the chain sizer and the worked example (`chain_sizer.md`), the logical effort (`logical_effort.md`), the release libraries with their sign-off (`release.md`) and its error histograms (`histograms/`), and the time of CI (`ci.md`).
 
 ## The flow
 
@@ -125,15 +125,15 @@ Every cell of `configs/logical_effort.toml` is fitted to d = tau (g h + p) for e
 
 Each library holds one flavour at one supply, for example `build/liberty/pifan_tt_0p70v_25c_R.lib`. Every input pin to output, both edges and every side state that sensitises the arc is simulated, and each side state gets a timing group and an internal_power group of its own whose `when` names every other input. A `when` therefore allows exactly one state, so the group's tables are those of the slowest state it allows, which is what `signoff` asks of a delay. Senses follow from the function, so XOR2xp5 has a positive and a negative unate group for each input. BUFx8 and MAJx2 are characterised as whole cells. rise_power and fall_power are written for every group, the pin capacitance with its range for every input, and leakage for every input state with its mean.
 
-`make release SUPPLIES=0.70` builds the three 0.70 V libraries of `configs/release.toml`, proves them, has OpenSTA and Yosys read them and map a small design with ABC, signs them off with `signoff run signoff/pifan.toml` and writes the error histograms with `pifan report histograms` to `build/reports/histograms/` (text tables in `errors.md` and PNG files drawn by gnuplot). The histograms of the last release run are committed in `doc/results/histograms/`.
+`make release` builds the libraries of `configs/release.toml` at every supply it lists (0.50, 0.60, 0.70 and 0.80 V, three flavours each; `SUPPLIES=0.70` builds one supply), proves them, has OpenSTA and Yosys read them and map a small design with ABC, signs them off with `signoff run signoff/pifan.toml` and writes the error histograms with `pifan report histograms` to `build/reports/histograms/` (text tables in `errors.md` and PNG files drawn by gnuplot). Only the 0.70 V libraries have kit tables to compare against; the report says so for the other supplies, whose signoff corners carry `unlike_kit`. The histograms of the last release run are committed in `doc/results/histograms/`.
 
 ## Grids
 
-The grid of each cell starts from the kit Liberty table of the same cell. `make grids` fills three points into each interval, and adds a point to any interval where bilinear interpolation misses the solver by more than 1.5% or 0.5 ps. The result goes to `configs/grids/CORNER_SUPPLY/CELL.toml` with a note naming its generator and run. CI characterises on the committed grids and simulates the centre of every grid cell in every delay and transition table. A cell whose table misses there by more than 1.5% or 0.5 ps is left out of the library and written to `build/reports/misses.txt`.
+The grid of each cell starts from the kit Liberty table of the same cell. `make grids` fills three points into each interval, and adds a point to any interval where bilinear interpolation misses the solver by more than 1.5% or 0.5 ps. Then it simulates the centre of every interval of that grid, as characterisation will, and splits each slew and load interval whose centre misses, for up to three rounds. The result goes to `configs/grids/CORNER_SUPPLY/CELL.toml` with a note naming its generator and run. CI characterises on the committed grids and simulates the centre of every grid cell in every delay and transition table. A cell whose table misses there by more than 1.5% or 0.5 ps is left out of the library and written to `build/reports/misses.txt`.
 
 ## Pending list
 
-`signoff/pending` holds a row for every figure not met and for every cell, flavour, supply, corner, fit and proof of the plan that is not built yet, each with its reason. A key such as `pifan_ci:liberty:CELL/tt/present` is signoff's. A key that starts with `plan:` is the project's own and names work not yet built. No release is cut while the list holds a row.
+`signoff/pending` holds a row for every figure not met and for every cell, flavour, supply, corner, fit and proof of the plan that is not built yet, each with its reason. A key such as `pifan_ci:liberty:CELL/tt/present` is signoff's: the flow configuration's `signoff` key names the signoff configuration, and a supply other than the kit's is the corner `tt_0p80v` and so on. A key that starts with `plan:` is the project's own and names work not yet built. No release is cut while the list holds a row.
 
 ## Tests
 

@@ -245,6 +245,390 @@ Each delay and slew row of `build/signoff/pifan/models/reference.tt.csv` compare
 
 ![pifan_tt_0p70v_25c_SL against the kit](pifan_tt_0p70v_25c_SL_kit.png)
 
+## pifan_tt_0p50v_25c_R
+
+These errors come from signoff run `pifan` (signoff 1.6c, verdict OPEN), which read `build/liberty/pifan_tt_0p50v_25c_R.lib` (sha256 73dcddfb643f). Every error is signed, so a positive error means that the library's value is larger than its reference. A value exactly on a bin edge is counted in the bin above it.
+
+| Figure | Value | Bound |
+|---|---|---|
+| Kit median error | not compared: the kit ships tt Liberty at 0.70 V only, so 0.50 V has no kit table to compare | |
+| Worst against ngspice | -1.89% at `AOI22xp5_ASAP7_75t_R/tt_0p50v/slew/A2-Y@A1&!B1&!B2/rise/between` | |
+
+### Against ngspice
+
+Each delay and slew item of the arcs check in `build/signoff/pifan/report.json` compares table_ps with the nearer end of the ngspice_ps span, and an entry inside the span has no error.
+
+```text
+280 entries: median -0.227%, median |error| 0.295%, mean |error| 0.45%, worst -1.89% at AOI22xp5_ASAP7_75t_R/tt_0p50v/slew/A2-Y@A1&!B1&!B2/rise/between, 0 below and 0 above the bins
+
+   from %      to %   count
+     -inf        -5       0
+       -5      -4.5       0
+     -4.5        -4       0
+       -4      -3.5       0
+     -3.5        -3       0
+       -3      -2.5       0
+     -2.5        -2       0
+       -2      -1.5       7 ##
+     -1.5        -1      27 ##########
+       -1      -0.5      52 ####################
+     -0.5         0     128 ##################################################
+        0       0.5      59 #######################
+      0.5         1       7 ##
+        1       1.5       0
+      1.5         2       0
+        2       2.5       0
+      2.5         3       0
+        3       3.5       0
+      3.5         4       0
+        4       4.5       0
+      4.5         5       0
+        5      +inf       0
+(one # is about 2.56 entries)
+```
+
+![pifan_tt_0p50v_25c_R against ngspice](pifan_tt_0p50v_25c_R_ngspice.png)
+
+### Against the kit
+
+Not compared: signoff corner tt_0p50v has no kit table (the kit ships tt Liberty at 0.70 V only, so 0.50 V has no kit table to compare).
+
+## pifan_tt_0p50v_25c_L
+
+These errors come from signoff run `pifan` (signoff 1.6c, verdict OPEN), which read `build/liberty/pifan_tt_0p50v_25c_L.lib` (sha256 50821892b607). Every error is signed, so a positive error means that the library's value is larger than its reference. A value exactly on a bin edge is counted in the bin above it.
+
+| Figure | Value | Bound |
+|---|---|---|
+| Kit median error | not compared: the kit ships tt Liberty at 0.70 V only, so 0.50 V has no kit table to compare | |
+| Worst against ngspice | -1.95% at `INVx11_ASAP7_75t_L/tt_0p50v/slew/A-Y/fall/between` | |
+
+### Against ngspice
+
+Each delay and slew item of the arcs check in `build/signoff/pifan/report.json` compares table_ps with the nearer end of the ngspice_ps span, and an entry inside the span has no error.
+
+```text
+312 entries: median -0.235%, median |error| 0.298%, mean |error| 0.425%, worst -1.95% at INVx11_ASAP7_75t_L/tt_0p50v/slew/A-Y/fall/between, 0 below and 0 above the bins
+
+   from %      to %   count
+     -inf        -5       0
+       -5      -4.5       0
+     -4.5        -4       0
+       -4      -3.5       0
+     -3.5        -3       0
+       -3      -2.5       0
+     -2.5        -2       0
+       -2      -1.5      11 ###
+     -1.5        -1      20 #####
+       -1      -0.5      57 #################
+     -0.5         0     167 ##################################################
+        0       0.5      54 ################
+      0.5         1       3 #
+        1       1.5       0
+      1.5         2       0
+        2       2.5       0
+      2.5         3       0
+        3       3.5       0
+      3.5         4       0
+        4       4.5       0
+      4.5         5       0
+        5      +inf       0
+(one # is about 3.34 entries)
+```
+
+![pifan_tt_0p50v_25c_L against ngspice](pifan_tt_0p50v_25c_L_ngspice.png)
+
+### Against the kit
+
+Not compared: signoff corner tt_0p50v has no kit table (the kit ships tt Liberty at 0.70 V only, so 0.50 V has no kit table to compare).
+
+## pifan_tt_0p50v_25c_SL
+
+These errors come from signoff run `pifan` (signoff 1.6c, verdict OPEN), which read `build/liberty/pifan_tt_0p50v_25c_SL.lib` (sha256 ecc03523afd0). Every error is signed, so a positive error means that the library's value is larger than its reference. A value exactly on a bin edge is counted in the bin above it.
+
+| Figure | Value | Bound |
+|---|---|---|
+| Kit median error | not compared: the kit ships tt Liberty at 0.70 V only, so 0.50 V has no kit table to compare | |
+| Worst against ngspice | -1.82% at `AOI22xp5_ASAP7_75t_SL/tt_0p50v/slew/B1-Y@!A1&A2&B2/rise/between` | |
+
+### Against ngspice
+
+Each delay and slew item of the arcs check in `build/signoff/pifan/report.json` compares table_ps with the nearer end of the ngspice_ps span, and an entry inside the span has no error.
+
+```text
+312 entries: median -0.241%, median |error| 0.281%, mean |error| 0.385%, worst -1.82% at AOI22xp5_ASAP7_75t_SL/tt_0p50v/slew/B1-Y@!A1&A2&B2/rise/between, 0 below and 0 above the bins
+
+   from %      to %   count
+     -inf        -5       0
+       -5      -4.5       0
+     -4.5        -4       0
+       -4      -3.5       0
+     -3.5        -3       0
+       -3      -2.5       0
+     -2.5        -2       0
+       -2      -1.5       3 #
+     -1.5        -1      23 ######
+       -1      -0.5      49 #############
+     -0.5         0     186 ##################################################
+        0       0.5      49 #############
+      0.5         1       2 #
+        1       1.5       0
+      1.5         2       0
+        2       2.5       0
+      2.5         3       0
+        3       3.5       0
+      3.5         4       0
+        4       4.5       0
+      4.5         5       0
+        5      +inf       0
+(one # is about 3.72 entries)
+```
+
+![pifan_tt_0p50v_25c_SL against ngspice](pifan_tt_0p50v_25c_SL_ngspice.png)
+
+### Against the kit
+
+Not compared: signoff corner tt_0p50v has no kit table (the kit ships tt Liberty at 0.70 V only, so 0.50 V has no kit table to compare).
+
+## pifan_tt_0p60v_25c_R
+
+These errors come from signoff run `pifan` (signoff 1.6c, verdict OPEN), which read `build/liberty/pifan_tt_0p60v_25c_R.lib` (sha256 3a949b2552e7). Every error is signed, so a positive error means that the library's value is larger than its reference. A value exactly on a bin edge is counted in the bin above it.
+
+| Figure | Value | Bound |
+|---|---|---|
+| Kit median error | not compared: the kit ships tt Liberty at 0.70 V only, so 0.60 V has no kit table to compare | |
+| Worst against ngspice | -1.7% at `INVx11_ASAP7_75t_R/tt_0p60v/slew/A-Y/fall/between` | |
+
+### Against ngspice
+
+Each delay and slew item of the arcs check in `build/signoff/pifan/report.json` compares table_ps with the nearer end of the ngspice_ps span, and an entry inside the span has no error.
+
+```text
+312 entries: median -0.221%, median |error| 0.296%, mean |error| 0.421%, worst -1.7% at INVx11_ASAP7_75t_R/tt_0p60v/slew/A-Y/fall/between, 0 below and 0 above the bins
+
+   from %      to %   count
+     -inf        -5       0
+       -5      -4.5       0
+     -4.5        -4       0
+       -4      -3.5       0
+     -3.5        -3       0
+       -3      -2.5       0
+     -2.5        -2       0
+       -2      -1.5       5 #
+     -1.5        -1      26 #######
+       -1      -0.5      64 ###################
+     -0.5         0     164 ##################################################
+        0       0.5      47 ##############
+      0.5         1       6 #
+        1       1.5       0
+      1.5         2       0
+        2       2.5       0
+      2.5         3       0
+        3       3.5       0
+      3.5         4       0
+        4       4.5       0
+      4.5         5       0
+        5      +inf       0
+(one # is about 3.28 entries)
+```
+
+![pifan_tt_0p60v_25c_R against ngspice](pifan_tt_0p60v_25c_R_ngspice.png)
+
+### Against the kit
+
+Not compared: signoff corner tt_0p60v has no kit table (the kit ships tt Liberty at 0.70 V only, so 0.60 V has no kit table to compare).
+
+## pifan_tt_0p60v_25c_L
+
+These errors come from signoff run `pifan` (signoff 1.6c, verdict OPEN), which read `build/liberty/pifan_tt_0p60v_25c_L.lib` (sha256 d04dd27f030a). Every error is signed, so a positive error means that the library's value is larger than its reference. A value exactly on a bin edge is counted in the bin above it.
+
+| Figure | Value | Bound |
+|---|---|---|
+| Kit median error | not compared: the kit ships tt Liberty at 0.70 V only, so 0.60 V has no kit table to compare | |
+| Worst against ngspice | -1.87% at `INVx11_ASAP7_75t_L/tt_0p60v/slew/A-Y/fall/between` | |
+
+### Against ngspice
+
+Each delay and slew item of the arcs check in `build/signoff/pifan/report.json` compares table_ps with the nearer end of the ngspice_ps span, and an entry inside the span has no error.
+
+```text
+312 entries: median -0.264%, median |error| 0.305%, mean |error| 0.425%, worst -1.87% at INVx11_ASAP7_75t_L/tt_0p60v/slew/A-Y/fall/between, 0 below and 0 above the bins
+
+   from %      to %   count
+     -inf        -5       0
+       -5      -4.5       0
+     -4.5        -4       0
+       -4      -3.5       0
+     -3.5        -3       0
+       -3      -2.5       0
+     -2.5        -2       0
+       -2      -1.5       8 ##
+     -1.5        -1      26 #######
+       -1      -0.5      59 #################
+     -0.5         0     166 ##################################################
+        0       0.5      52 ###############
+      0.5         1       1 #
+        1       1.5       0
+      1.5         2       0
+        2       2.5       0
+      2.5         3       0
+        3       3.5       0
+      3.5         4       0
+        4       4.5       0
+      4.5         5       0
+        5      +inf       0
+(one # is about 3.32 entries)
+```
+
+![pifan_tt_0p60v_25c_L against ngspice](pifan_tt_0p60v_25c_L_ngspice.png)
+
+### Against the kit
+
+Not compared: signoff corner tt_0p60v has no kit table (the kit ships tt Liberty at 0.70 V only, so 0.60 V has no kit table to compare).
+
+## pifan_tt_0p60v_25c_SL
+
+These errors come from signoff run `pifan` (signoff 1.6c, verdict OPEN), which read `build/liberty/pifan_tt_0p60v_25c_SL.lib` (sha256 bde3eff0174a). Every error is signed, so a positive error means that the library's value is larger than its reference. A value exactly on a bin edge is counted in the bin above it.
+
+| Figure | Value | Bound |
+|---|---|---|
+| Kit median error | not compared: the kit ships tt Liberty at 0.70 V only, so 0.60 V has no kit table to compare | |
+| Worst against ngspice | -1.79% at `XOR2xp5_ASAP7_75t_SL/tt_0p60v/slew/B-Y@A/fall/between` | |
+
+### Against ngspice
+
+Each delay and slew item of the arcs check in `build/signoff/pifan/report.json` compares table_ps with the nearer end of the ngspice_ps span, and an entry inside the span has no error.
+
+```text
+312 entries: median -0.263%, median |error| 0.299%, mean |error| 0.408%, worst -1.79% at XOR2xp5_ASAP7_75t_SL/tt_0p60v/slew/B-Y@A/fall/between, 0 below and 0 above the bins
+
+   from %      to %   count
+     -inf        -5       0
+       -5      -4.5       0
+     -4.5        -4       0
+       -4      -3.5       0
+     -3.5        -3       0
+       -3      -2.5       0
+     -2.5        -2       0
+       -2      -1.5       3 #
+     -1.5        -1      25 #######
+       -1      -0.5      52 ###############
+     -0.5         0     171 ##################################################
+        0       0.5      54 ###############
+      0.5         1       7 ##
+        1       1.5       0
+      1.5         2       0
+        2       2.5       0
+      2.5         3       0
+        3       3.5       0
+      3.5         4       0
+        4       4.5       0
+      4.5         5       0
+        5      +inf       0
+(one # is about 3.42 entries)
+```
+
+![pifan_tt_0p60v_25c_SL against ngspice](pifan_tt_0p60v_25c_SL_ngspice.png)
+
+### Against the kit
+
+Not compared: signoff corner tt_0p60v has no kit table (the kit ships tt Liberty at 0.70 V only, so 0.60 V has no kit table to compare).
+
+## pifan_tt_0p80v_25c_R
+
+These errors come from signoff run `pifan` (signoff 1.6c, verdict OPEN), which read `build/liberty/pifan_tt_0p80v_25c_R.lib` (sha256 290cac67b3f3). Every error is signed, so a positive error means that the library's value is larger than its reference. A value exactly on a bin edge is counted in the bin above it.
+
+| Figure | Value | Bound |
+|---|---|---|
+| Kit median error | not compared: the kit ships tt Liberty at 0.70 V only, so 0.80 V has no kit table to compare | |
+| Worst against ngspice | -1.89% at `NAND2xp33_ASAP7_75t_R/tt_0p80v/delay/B-Y@A/fall/between` | |
+
+### Against ngspice
+
+Each delay and slew item of the arcs check in `build/signoff/pifan/report.json` compares table_ps with the nearer end of the ngspice_ps span, and an entry inside the span has no error.
+
+```text
+312 entries: median -0.242%, median |error| 0.275%, mean |error| 0.395%, worst -1.89% at NAND2xp33_ASAP7_75t_R/tt_0p80v/delay/B-Y@A/fall/between, 0 below and 0 above the bins
+
+   from %      to %   count
+     -inf        -5       0
+       -5      -4.5       0
+     -4.5        -4       0
+       -4      -3.5       0
+     -3.5        -3       0
+       -3      -2.5       0
+     -2.5        -2       0
+       -2      -1.5       4 #
+     -1.5        -1      21 #####
+       -1      -0.5      55 ###############
+     -0.5         0     176 ##################################################
+        0       0.5      56 ###############
+      0.5         1       0
+        1       1.5       0
+      1.5         2       0
+        2       2.5       0
+      2.5         3       0
+        3       3.5       0
+      3.5         4       0
+        4       4.5       0
+      4.5         5       0
+        5      +inf       0
+(one # is about 3.52 entries)
+```
+
+![pifan_tt_0p80v_25c_R against ngspice](pifan_tt_0p80v_25c_R_ngspice.png)
+
+### Against the kit
+
+Not compared: signoff corner tt_0p80v has no kit table (the kit ships tt Liberty at 0.70 V only, so 0.80 V has no kit table to compare).
+
+## pifan_tt_0p80v_25c_L
+
+These errors come from signoff run `pifan` (signoff 1.6c, verdict OPEN), which read `build/liberty/pifan_tt_0p80v_25c_L.lib` (sha256 b145b2c201fa). Every error is signed, so a positive error means that the library's value is larger than its reference. A value exactly on a bin edge is counted in the bin above it.
+
+| Figure | Value | Bound |
+|---|---|---|
+| Kit median error | not compared: the kit ships tt Liberty at 0.70 V only, so 0.80 V has no kit table to compare | |
+| Worst against ngspice | -2.13% at `INVx1_ASAP7_75t_L/tt_0p80v/slew/A-Y/fall/between` | |
+
+### Against ngspice
+
+Each delay and slew item of the arcs check in `build/signoff/pifan/report.json` compares table_ps with the nearer end of the ngspice_ps span, and an entry inside the span has no error.
+
+```text
+312 entries: median -0.265%, median |error| 0.284%, mean |error| 0.394%, worst -2.13% at INVx1_ASAP7_75t_L/tt_0p80v/slew/A-Y/fall/between, 0 below and 0 above the bins
+
+   from %      to %   count
+     -inf        -5       0
+       -5      -4.5       0
+     -4.5        -4       0
+       -4      -3.5       0
+     -3.5        -3       0
+       -3      -2.5       0
+     -2.5        -2       1 #
+       -2      -1.5       2 #
+     -1.5        -1      15 ###
+       -1      -0.5      63 ################
+     -0.5         0     189 ##################################################
+        0       0.5      36 #########
+      0.5         1       5 #
+        1       1.5       0
+      1.5         2       1 #
+        2       2.5       0
+      2.5         3       0
+        3       3.5       0
+      3.5         4       0
+        4       4.5       0
+      4.5         5       0
+        5      +inf       0
+(one # is about 3.78 entries)
+```
+
+![pifan_tt_0p80v_25c_L against ngspice](pifan_tt_0p80v_25c_L_ngspice.png)
+
+### Against the kit
+
+Not compared: signoff corner tt_0p80v has no kit table (the kit ships tt Liberty at 0.70 V only, so 0.80 V has no kit table to compare).
+
 ## Prove steps
 
 Each figure is a point's error as a share of its own bound, from the step's JSON report (every value under `ratio`, or under `worst_ratio` where a step keeps only the worst of each group). Each step holds the flavours of the run together, and each entry is labelled by its cell, library or chain. A value exactly on a bin edge is counted in the bin above it, so the overflow holds every point at or past its bound.

@@ -17,7 +17,7 @@ Every cell of `configs/release.toml` (the inverter family INVxp33 to INVx13, NAN
 | pifan_tt_0p80v_25c_L | characterize-20261220T151832Z-a91d545e | 17 | |
 | pifan_tt_0p80v_25c_SL | the command of the 0.80 V L library, whose run wrote all three flavours (the SL record was not kept) | 17 | the whole library: `pifan prove power` misses the fall_power of eight inverters (below) |
 
-Each run is `pifan characterize --config configs/release.toml` with `--supplies` and, for the runs after the 0.70 V release, `--flavours`; its command line is in the `.prov.json` record beside the library. The 0.80 V R library was characterised again after the grid step gained its centre check (design review P10). Its first run left NOR3xp33 out by 0.53 ps over 0.5 ps, and the new grid of that cell adds 65 ps and 0.54 fF. XOR2xp5_R at 0.50 V misses by far more than interpolation can explain, and its grid predates the centre check, so it stands in `signoff/pending` until the grid step is run on it again and the cause is found.
+Each run is `pifan characterize --config configs/release.toml` with `--supplies` and, for the runs after the 0.70 V release, `--flavours`; its command line is in the `.prov.json` record beside the library. The 0.80 V R library was characterised again after the grid step gained its centre check (design review P10). Its first run left NOR3xp33 out by 0.53 ps over 0.5 ps, and the new grid of that cell adds 65 ps and 0.54 fF. XOR2xp5_R at 0.50 V misses by far more than interpolation can explain. The grid step with the centre check, run on that cell alone (grid run grids-20261220T171751Z-032c1fb8), split the intervals near 5 ps and 0.4 fF three more times and still missed by 7 to 14 ps at every new centre, so the fall transition of B to Y when !A steps between neighbouring points there and no grid closes it. That grid was not committed. The cause is in the waveform: with A low and B falling in 5 ps, the output first dips by coupling from B to 0.46 V, rises to 0.545 V and only then falls. At 0.3825 and 0.405 fF the dip crosses the 90% threshold and at 0.4275 fF it does not, so the first 90% crossing moves from 45.5 ps to 74.3 ps while the 50% crossing stays near 82 ps (ngspice on the kit netlist with a ramp of 5.15 ps from 10% to 90%). A transition measured from the upper crossing nearest the 50% crossing would not step. That measurement is not built, so the cell stands in `signoff/pending`.
 
 The grids at 0.50, 0.60 and 0.80 V were made by `pifan grids` in several runs, each named in its file. The grids of NOR3xp33 at 0.80 V and of NOR3xp33, XOR2xp5, MAJx2 and BUFx8 in SL at 0.50 and 0.60 V come from the grid step with the centre check, and the others from the step before it.
 

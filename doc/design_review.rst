@@ -371,7 +371,9 @@ run is from the runs of ``doc/results/first_order_model.md`` and
 Changes to the plan
 -------------------
 
-These changes were made while building the first cells, and each is reviewed below.
+These changes were made while building the first cells. P1 to P6 are reviewed in the next
+section, P7 to P9 are what was done on its findings R2-6, R2-1 and R2-2, and P10 and P11
+have a review of their own at the end.
 
 .. list-table::
    :header-rows: 1
@@ -548,7 +550,7 @@ Review of the release supplies
 
 The changes P10 and P11 were reviewed by one reviewer who had no part in them and saw only
 the requirements, the plan and the text of the two changes. The reviewer checked the
-NOR3xp33_R case with one ngspice run of the kit netlist at 0.80 V (a 5 x 5 sweep of 60 to
+NOR3xp33_R case with one ngspice run of the kit netlist at 0.80 V, in a folder of its own that was not kept (a 5 x 5 sweep of 60 to
 70 ps and 0.36 to 0.72 fF), which gave a centre miss of 0.535 ps and, after one split, a
 largest miss of 0.25 ps.
 

@@ -7,7 +7,6 @@
 
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
 #include <set>
 
 namespace pifan::characterize {
@@ -129,11 +128,6 @@ Grid refine_grid(const std::vector<const Table2*>& dense, const Grid& start, std
 }
 
 Grid split_missed_centres(const Grid& grid, const std::vector<MidpointResult>& centres, std::vector<std::string>* log) {
-    auto three_digits = [](double value) {
-        char buffer[32];
-        std::snprintf(buffer, sizeof buffer, "%.3g", value);
-        return std::string(buffer);
-    };
     // The interval of an axis that holds a value strictly inside it
     auto interval = [](const std::vector<double>& axis, double value, const char* name) {
         for (size_t i = 0; i + 1 < axis.size(); ++i)
@@ -151,8 +145,8 @@ Grid split_missed_centres(const Grid& grid, const std::vector<MidpointResult>& c
         if (log && (new_slew || new_load))
             log->push_back("centre " + centre.table + " " + centre.arc + " at " + format_number(centre.slew_ps) +
                            " ps, " + format_number(centre.load_ff) + " fF misses by " +
-                           three_digits(std::abs(centre.table_ps - centre.simulated_ps)) + " ps over " +
-                           three_digits(centre.bound_ps) + " ps: split slew " + format_number(grid.slews_ps[i]) +
+                           significant(std::abs(centre.table_ps - centre.simulated_ps), 3) + " ps over " +
+                           significant(centre.bound_ps, 3) + " ps: split slew " + format_number(grid.slews_ps[i]) +
                            ".." + format_number(grid.slews_ps[i + 1]) + " and load " +
                            format_number(grid.loads_ff[j]) + ".." + format_number(grid.loads_ff[j + 1]));
     }

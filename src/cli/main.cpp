@@ -21,11 +21,9 @@
 
 #include <CLI/CLI.hpp>
 
-#include <algorithm>
 #include <cstdio>
 #include <filesystem>
 #include <string>
-#include <utility>
 #include <vector>
 
 using namespace pifan;
@@ -206,25 +204,8 @@ int main(int argc, char** argv) {
                 while (run.size() > 1 && run.back() == '/') run.pop_back();
                 signoff_config = "signoff/" + std::filesystem::path(run).filename().string() + ".toml";
             }
-            request.libraries = report::corners_of_run(signoff_run + "/report.json", signoff_config);
-            // Within a corner, the flavours in the order of the flow configuration
-            auto config = characterize::read_config(config_path);
-            auto flavour_rank = [&](const report::LibraryCorner& entry) {
-                std::string suffix = report::cell_suffix_of(entry.library);
-                for (std::size_t k = 0; k < config.flavours.size(); ++k)
-                    if (suffix == "_75t_" + config.flavours[k]) return k;
-                return config.flavours.size();
-            };
-            std::vector<std::string> corner_order;
-            for (auto& entry : request.libraries)
-                if (std::find(corner_order.begin(), corner_order.end(), entry.corner) == corner_order.end())
-                    corner_order.push_back(entry.corner);
-            auto corner_rank = [&](const report::LibraryCorner& entry) {
-                return std::find(corner_order.begin(), corner_order.end(), entry.corner) - corner_order.begin();
-            };
-            std::stable_sort(request.libraries.begin(), request.libraries.end(), [&](const auto& a, const auto& b) {
-                return std::make_pair(corner_rank(a), flavour_rank(a)) < std::make_pair(corner_rank(b), flavour_rank(b));
-            });
+            request.libraries = report::corners_of_run(signoff_run + "/report.json", signoff_config,
+                                                       characterize::read_config(config_path).flavours);
             for (auto [name, file] : std::vector<std::pair<std::string, std::string>>{
                      {"prove devices", "prove_devices/devices.json"}, {"prove power", "prove_power/power.json"},
                      {"prove paths", "prove_paths/paths.json"}, {"prove solver", "prove_solver/solver.json"},

@@ -150,6 +150,12 @@ std::optional<double> parse_number(std::string_view text) {
     return value;
 }
 
+std::string significant(double value, int digits) {
+    char buffer[64];
+    std::snprintf(buffer, sizeof buffer, "%.*g", digits, value);
+    return buffer;
+}
+
 std::string format_number(double value) {
     char buffer[64];
     for (int precision = 6; precision <= 17; ++precision) {

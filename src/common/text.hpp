@@ -27,6 +27,9 @@ std::optional<double> parse_number(std::string_view text);
 // Shortest text that reads back as the same double
 std::string format_number(double value);
 
+// Value to a number of significant digits, as 0.53 for 0.530119 at 2 or 3 digits
+std::string significant(double value, int digits);
+
 // Fixed text for a supply, as 0p70v
 std::string supply_tag(double volts);
 

@@ -29,12 +29,6 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string number_text(double value, int digits = 4) {
-    char buffer[32];
-    std::snprintf(buffer, sizeof buffer, "%.*g", digits, value);
-    return buffer;
-}
-
 characterize::Grid grid_of(const CharacterizeRequest& request, const characterize::CellInfo& info,
                            double vdd, std::string& source) {
     if (!request.kit_grid) {
@@ -168,15 +162,15 @@ int characterize_libraries(const CharacterizeRequest& request) {
                                       {"simulated_ps", point.simulated_ps}, {"bound_ps", point.bound_ps}});
                 cell_records.push_back({{"cell", cell}, {"grid", grid_source}, {"figures", model.record},
                                         {"midpoints", points}, {"passed", passed}});
-                std::string worst_text = worst ? number_text(std::abs(worst->table_ps - worst->simulated_ps), 3) +
+                std::string worst_text = worst ? significant(std::abs(worst->table_ps - worst->simulated_ps), 3) +
                                                      " ps (" + worst->table + " " + worst->arc + " at " +
-                                                     number_text(worst->slew_ps) + " ps, " +
-                                                     number_text(worst->load_ff) + " fF)"
+                                                     significant(worst->slew_ps, 4) + " ps, " +
+                                                     significant(worst->load_ff, 4) + " fF)"
                                                : "none";
                 report << "| " << cell << " | " << info.arcs.size() << " | " << grid.slews_ps.size() << "x"
                        << grid.loads_ff.size() << " | " << model.record["transients"].get<int>() << " | "
                        << midpoints.points.size() << " | " << worst_text << " | "
-                       << (worst ? number_text(worst->bound_ps, 3) + " ps" : "") << " | "
+                       << (worst ? significant(worst->bound_ps, 3) + " ps" : "") << " | "
                        << (passed ? "written" : "left out") << " |\n";
                 if (passed) {
                     library.cells.push_back(std::move(model));
@@ -184,7 +178,7 @@ int characterize_libraries(const CharacterizeRequest& request) {
                     ++left_out;
                     misses += left_out_key(config.signoff, corner, vdd, cell) + "  left out of " + name +
                               ": midpoint error " + worst_text + " over the bound of " +
-                              (worst ? number_text(worst->bound_ps, 3) : "?") + " ps\n";
+                              (worst ? significant(worst->bound_ps, 3) : "?") + " ps\n";
                     std::printf("characterize: %s misses the midpoint bound and is left out: %s\n", cell.c_str(),
                                 worst_text.c_str());
                 }

@@ -16,6 +16,7 @@
 #include <filesystem>
 #include <map>
 #include <sstream>
+#include <utility>
 #include <sys/wait.h>
 
 namespace pifan::report {
@@ -497,7 +498,8 @@ std::string write_library_report(const SectionRequest& request) {
 }
 
 
-std::vector<LibraryCorner> corners_of_run(const std::string& report_path, const std::string& signoff_config_path) {
+std::vector<LibraryCorner> corners_of_run(const std::string& report_path, const std::string& signoff_config_path,
+                                          const std::vector<std::string>& flavours) {
     // The corners of the configuration and their lib patterns
     struct CornerEntry {
         std::string name, unlike_kit;
@@ -547,11 +549,13 @@ std::vector<LibraryCorner> corners_of_run(const std::string& report_path, const 
     }
     if (found.empty()) throw Error(report_path + ": the run read no Liberty file");
 
-    // In the order of the corners, and by name within a corner
+    // In the order of the corners, then of the flavours
     auto rank = [&](const LibraryCorner& entry) {
-        for (std::size_t k = 0; k < corners.size(); ++k)
-            if (corners[k].name == entry.corner) return k;
-        return corners.size();
+        std::size_t corner = 0, flavour = 0;
+        while (corner < corners.size() && corners[corner].name != entry.corner) ++corner;
+        std::string tag = entry.library.substr(entry.library.rfind('_') + 1);
+        while (flavour < flavours.size() && flavours[flavour] != tag) ++flavour;
+        return std::make_pair(corner, flavour);
     };
     std::stable_sort(found.begin(), found.end(),
                      [&](const LibraryCorner& a, const LibraryCorner& b) { return rank(a) < rank(b); });

@@ -208,7 +208,7 @@ TEST_CASE("A missed centre splits its slew and load interval at that centre", "[
         CHECK(split.slews_ps == std::vector<double>{5, 10, 15, 20});
         CHECK(split.loads_ff == std::vector<double>{0.36, 0.54, 0.72, 1.44});
         REQUIRE(log.size() == 1);
-        CHECK(log[0].find("split slew 10..20 and load 0.36..0.72") != std::string::npos);
+        CHECK(log[0].find("misses by 0.51 ps over 0.5 ps: split slew 10..20 and load 0.36..0.72") != std::string::npos);
     }
     CHECK(split_missed_centres(grid, {within}).slews_ps == grid.slews_ps);
 

@@ -35,6 +35,15 @@ struct Scratch {
     ~Scratch() { fs::remove_all(path); }
 };
 
+// Section of the sample run, written into the scratch folder
+SectionRequest sample_request(const Scratch& scratch, const std::string& reference) {
+    SectionRequest request;
+    request.report_path = case_path("report.json");
+    request.reference_path = case_path(reference);
+    request.output_folder = scratch.path.string();
+    return request;
+}
+
 // Message of the Error that a call throws, or a failed check when it throws none
 template <typename Call>
 std::string failure_of(Call call) {
@@ -187,10 +196,7 @@ TEST_CASE("gnuplot draws a PNG of a tiny histogram", "[report]") {
 TEST_CASE("Markdown section of the sample run", "[report]") {
     Scratch scratch;
     std::cout << "report: markdown section in " << scratch.path << "\n";
-    SectionRequest request;
-    request.report_path = case_path("report.json");
-    request.reference_path = case_path("reference.tt.csv");
-    request.output_folder = scratch.path.string();
+    auto request = sample_request(scratch, "reference.tt.csv");
     auto path = write_library_report(request);
     auto text = read_file(path);
     std::cout << text;
@@ -210,11 +216,8 @@ TEST_CASE("Markdown section of the sample run", "[report]") {
 TEST_CASE("A section at a corner with no kit table reads no kit figure or CSV and says why", "[report]") {
     Scratch scratch;
     std::cout << "report: section with unlike_kit in " << scratch.path << "\n";
-    SectionRequest request;
-    request.report_path = case_path("report.json");
-    request.reference_path = case_path("no_such_reference.csv");
+    auto request = sample_request(scratch, "no_such_reference.csv");
     request.unlike_kit = "no kit table at this supply";
-    request.output_folder = scratch.path.string();
     auto text = library_section(request);
     CHECK_THAT(text, ContainsSubstring("| Kit median error | not compared: no kit table at this supply | |"));
     CHECK_THAT(text, ContainsSubstring("Not compared: signoff corner tt has no kit table"));

@@ -17,7 +17,7 @@ Every cell of `configs/release.toml` (the inverter family INVxp33 to INVx13, NAN
 | pifan_tt_0p80v_25c_L | characterize-20261220T151832Z-a91d545e | 17 | |
 | pifan_tt_0p80v_25c_SL | the command of the 0.80 V L library, whose run wrote all three flavours (the SL record was not kept) | 17 | the whole library: `pifan prove power` misses the fall_power of eight inverters (below) |
 
-Each run is `pifan characterize --config configs/release.toml` with `--supplies` and, for the runs after the 0.70 V release, `--flavours`; its command line is in the `.prov.json` record beside the library. The 0.80 V R library was characterised again after the grid step gained its centre check (design review P10). Its first run left NOR3xp33 out by 0.53 ps over 0.5 ps, and the new grid of that cell adds 65 ps and 0.54 fF. XOR2xp5_R at 0.50 V misses by far more than interpolation can explain. The grid step with the centre check, run on that cell alone (grid run grids-20261220T171751Z-032c1fb8), split the intervals near 5 ps and 0.4 fF three more times and still missed by 7 to 14 ps at every new centre, so the fall transition of B to Y when !A steps between neighbouring points there and no grid closes it. That grid was not committed. The cause is in the waveform: with A low and B falling in 5 ps, the output first dips by coupling from B to 0.46 V, rises to 0.545 V and only then falls. At 0.3825 and 0.405 fF the dip crosses the 90% threshold and at 0.4275 fF it does not, so the first 90% crossing moves from 45.5 ps to 74.3 ps while the 50% crossing stays near 82 ps (ngspice on the kit netlist with a ramp of 5.15 ps from 10% to 90%). A transition measured from the upper crossing nearest the 50% crossing would not step. That measurement is not built, so the cell stands in `signoff/pending`.
+Each run is `pifan characterize --config configs/release.toml` with `--supplies` and, for the runs after the 0.70 V release, `--flavours`; its command line is in the `.prov.json` record beside the library. The 0.80 V R library was characterised again after the grid step gained its centre check (design review P10). Its first run left NOR3xp33 out by 0.53 ps over 0.5 ps, and the new grid of that cell adds 65 ps and 0.54 fF. XOR2xp5_R at 0.50 V misses by far more than interpolation can explain. The grid step with the centre check, run on that cell alone (grid run grids-20261220T171751Z-032c1fb8), split the intervals near 5 ps and 0.4 fF three more times and still missed by 7 to 14 ps at every new centre, so the fall transition of B to Y when !A steps between neighbouring points there and no grid closes it. That grid was not committed. An ngspice transient of the kit netlist, run outside the flow and not kept, shows the likely cause: with A low and B falling in about 5 ps, the output first dips by coupling from B, rises above the supply and only then falls. Where the dip reaches the 90% threshold the first 90% crossing comes early, and where it does not it comes late, while the 50% crossing hardly moves. A transition measured from the upper crossing nearest the 50% crossing would not step. That measurement is not built, so the cell stands in `signoff/pending`.
 
 The grids at 0.50, 0.60 and 0.80 V were made by `pifan grids` in several runs, each named in its file. The grids of NOR3xp33 at 0.80 V and of NOR3xp33, XOR2xp5, MAJx2 and BUFx8 in SL at 0.50 and 0.60 V come from the grid step with the centre check, and the others from the step before it.
 
@@ -75,7 +75,7 @@ The kit median of each library is recomputed from the run's `models/reference.tt
 
 OpenSTA reads each input pin as its full charge over swing, which holds the Miller charge of the gate-drain capacitance. A driver sees only part of that charge by its own 50% point, so in a path of lightly loaded stages each stage reads 11% to 17% slow in OpenSTA against ngspice (SL at 0.70 V, falling input: INVxp33 +10.9%, INVx8 +17.7%, NAND2xp33 +19.5%), while the characterised tables themselves meet signoff's 5% against ngspice. With every pin capacitance scaled by 0.85 the same path comes within 2.8%, so the pin model, not the tables, sets the path's error. The error grows with the supply and with the flavour's speed, and the two paths that miss (SL at 0.70 V and L at 0.80 V) stand in `signoff/pending`. The kit's own Liberty gives the same full charge as each pin's capacitance (0.62 fF for INVx1_R pin A, with a range down to 0.45 fF). The paths of the CI sample, of four stages, lie within 6%.
 
-At 0.80 V the fall_power of the SL inverters is the difference between the charge that the supply gives during the edge and the Miller charge that it takes back, about 0.01 fJ against a rise_power of 0.4 to 3 fJ. INVx4_SL at 20 ps and 5.76 fF gives -0.0104 fJ in the library and -0.0146 fJ in ngspice, about 5 aC of supply charge apart. The same ngspice deck with its step cut from 0.63 ps to 0.05 ps and reltol from 1e-5 to 1e-6 moves by 0.5 aC. The device-table bound on charge (0.5% of the on-state gate charge, about 10 aC for the 2 fC that INVx4's input takes) allows a gap of this size. The bound of `pifan prove power` (5% or 0.001 fJ) is not widened for this, so the SL library at 0.80 V is held back and listed.
+At 0.80 V the fall_power of the SL inverters is the difference between the charge that the supply gives during the edge and the Miller charge that it takes back, no more than 0.08 fJ in size against a rise_power of 0.42 to 4.0 fJ for INVx1 to INVx11 in the same run. INVx4_SL at 20 ps and 5.76 fF gives -0.0104 fJ in the library and -0.0146 fJ in ngspice, about 5 aC of supply charge apart (prove power run prove-power-20261220T154243Z-c218223a). The device-table bound on charge (0.5% of the on-state gate charge, about 10 aC for the 2 fC that INVx4's input takes) allows a gap of this size. The bound of `pifan prove power` (5% or 0.001 fJ) is not widened for this, so the SL library at 0.80 V is held back and listed.
 
 ## Time and speed
 

@@ -125,7 +125,18 @@ TEST_CASE("signoff configurations widen no bound", "[liberty]") {
         auto table = toml::parse_file(std::string(PIFAN_SOURCE_DIR) + "/" + path);
         INFO(path);
         CHECK_FALSE(table["models"]["wider"]);
-        CHECK_FALSE(table["models"]["differs"]);
+
+        // differs declares the written pin capacitance's own definition and nothing else
+        if (auto differs = table["models"]["differs"].as_table()) {
+            for (auto& [key, value] : *differs) {
+                INFO("differs." << key.str());
+                CHECK(key.str() == "capacitance");
+                auto reason = value.value<std::string>();
+                REQUIRE(reason);
+                CHECK(reason->find("50% crossing") != std::string::npos);
+                CHECK(reason->find("pifan prove power") != std::string::npos);
+            }
+        }
         if (auto limits = table["limits"].as_table()) {
             CHECK_FALSE(limits->contains("arc_error_pct"));
             CHECK_FALSE(limits->contains("arc_error_ps"));

@@ -15,7 +15,7 @@ export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_NOHASHDIR := 1
 TESTS := common kit netlist spice device solver measure characterize liberty fit prove sizer example report
 
-.PHONY: all setup configure build pifan tables functions liberty grids prove sta unit integration test pending signoff \
+.PHONY: all setup configure build pifan tables functions liberty grids prove sta unit script-tests integration test pending signoff \
         release fault-lib prove-devices bench first-order effort clean
 
 # Main job: sweep, characterise, write the Liberty and its report
@@ -106,7 +106,13 @@ pending: liberty first-order effort
 	    $(BUILD)/reports/cross_check_misses.txt $(BUILD)/reports/fit_misses.txt $(BUILD)/reports/effort_misses.txt
 	@echo "pending: signoff/pending holds:"; cat signoff/pending
 
-test: unit integration liberty prove first-order effort sta pending
+# Shell tests of the readers' pin capacitance check
+script-tests: build
+	@for test in tests/scripts/test_*.sh; do \
+	  echo "script-tests: $$test"; \
+	  PIFAN=$(abspath $(PIFAN)) bash $$test || exit 1; done
+
+test: unit script-tests integration liberty prove first-order effort sta pending
 	@echo "make test: every test and proof passed"
 
 signoff: liberty

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# OpenSTA and Yosys read every Pifan Liberty with no warning; Yosys maps a small
-# design onto each and OpenSTA times it
+# OpenSTA and Yosys read every Pifan Liberty with no warning; OpenSTA reports each input
+# pin's capacitance as written, Yosys maps a small design onto each and OpenSTA times it
 set -euo pipefail
 build=${1:-build}
 design=tests/cases/sta/inverter_chain.v
@@ -19,6 +19,11 @@ status=0
 for library in "${libraries[@]}"; do
     name=$(basename "$library" .lib)
     failed=0
+
+    # OpenSTA reports each input pin's capacitance as written, on a net of its own
+    if ! bash sta/check_pin_capacitance.sh "$library" "$out"; then
+        failed=1
+    fi
 
     # Yosys reads the library alone, with no warning
     if ! yosys -q -l "$out/$name.yosys_read.log" -p "read_liberty -lib $library" > /dev/null 2>&1; then

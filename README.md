@@ -9,7 +9,7 @@ You need the ASAP7 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOM
 | Command | What it does |
 |---|---|
 | `make` | The main job: builds `pifan`, sweeps the device tables, checks the cell names and functions, characterises the CI sample of `configs/ci.toml`, and writes the Liberty to `build/liberty/` and its report to `build/reports/`. |
-| `make test` | Every test: unit tests, kit and table tests, the characterisation, `pifan prove devices`, `pifan prove power`, the first-order model, the chain model, the sizer and the logical effort with their proofs, the OpenSTA and Yosys readers, and the check that every cell or fit left out and every failed cross-check stands in `signoff/pending`. |
+| `make test` | Every test: unit tests, the shell test of the readers' pin capacitance check, kit and table tests, the characterisation, `pifan prove devices`, `pifan prove power`, the first-order model, the chain model, the sizer and the logical effort with their proofs, the OpenSTA and Yosys readers, and the check that every cell or fit left out and every failed cross-check stands in `signoff/pending`. |
 
 The sign-off of a build is a separate tool that the project needs, `signoff`. You run it on what `make` has built:
 
@@ -28,7 +28,7 @@ Its last line is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` 
 | `build/reports/misses.txt` | Cells left out of a library, in the pending list's form |
 | `build/reports/prove_devices/` | `pifan prove devices`: device tables against ngspice DC |
 | `build/reports/prove_power/` | `pifan prove power`: energy, pin capacitance and leakage against ngspice |
-| `build/reports/sta/` | OpenSTA and Yosys logs, and the mapped test design |
+| `build/reports/sta/` | OpenSTA and Yosys logs, the mapped test design, and the netlist and log of each library's pin capacitance check |
 | `build/fit/first_order.json` | tp0, gamma, Kd, Von and alpha_d of each flavour, with every training run's deck and its SHA-256 |
 | `build/fit/chain_model.json` | The chain model of each flavour, with every stage of its sweep |
 | `build/fit/logical_effort.json` | g and p of every cell, pin and edge, with every side state's delays |
@@ -127,6 +127,10 @@ Each library holds one flavour at one supply, for example `build/liberty/pifan_t
 
 `make release` builds the libraries of `configs/release.toml` at every supply it lists (0.50, 0.60, 0.70 and 0.80 V, three flavours each; `SUPPLIES=0.70` builds one supply), proves them, has OpenSTA and Yosys read them and map a small design with ABC, signs them off with `signoff run signoff/pifan.toml` and writes the error histograms with `pifan report histograms` to `build/reports/histograms/` (text tables in `errors.md` and PNG files drawn by gnuplot). Only the 0.70 V libraries have kit tables to compare against; the report says so for the other supplies, whose signoff corners carry `unlike_kit`. The histograms of the last release run are committed in `doc/results/histograms/`.
 
+## Readers
+
+`make sta` runs `sta/check_readers.sh`, which has OpenSTA and Yosys read every library in `build/liberty/` with no warning and map a small design. It also checks that OpenSTA reads each input pin's capacitance as written. `sta/check_pin_capacitance.tcl` writes a netlist in which a port of its own drives each input pin of each cell, and runs `report_net` on every one of those nets. OpenSTA prints the net's pin capacitance as one figure when its least and greatest values are equal and as `LOW-HIGH` when they differ (`0.332394-0.332627`). LOW is the smaller of the rise and fall figures and HIGH the larger. A `rise_capacitance_range` or `fall_capacitance_range` takes the place of its edge's figure, and `capacitance` is not used when both edges are given. Both reported figures must equal the least and the greatest of the values written in `capacitance`, `rise_capacitance` and `fall_capacitance` of that pin, to six significant digits, which is what OpenSTA's 32-bit float holds. A written range or a second value therefore fails the check, and so does a net that is not found, a report line that does not parse or a missing figure.
+
 ## Grids
 
 The grid of each cell starts from the kit Liberty table of the same cell. `make grids` fills three points into each interval, and adds a point to any interval where bilinear interpolation misses the solver by more than 1.5% or 0.5 ps. Then it simulates the centre of every interval of that grid, as characterisation will, and splits each slew and load interval whose centre misses, for up to three rounds. The result goes to `configs/grids/CORNER_SUPPLY/CELL.toml` with a note naming its generator and run. CI characterises on the committed grids and simulates the centre of every grid cell in every delay and transition table. A cell whose table misses there by more than 1.5% or 0.5 ps is left out of the library and written to `build/reports/misses.txt`.
@@ -137,7 +141,7 @@ The grid of each cell starts from the kit Liberty table of the same cell. `make 
 
 ## Tests
 
-`make test` runs the Catch2 suites in three passes: `[kit]`-free unit tests first, then the tests that read the kit or the swept tables, then the flow. Test inputs that the project writes are in `tests/cases/`, among them two small device tables made by `pifan sweep --coarse --tables tests/cases/device`. Files taken from elsewhere, such as the excerpts of a signoff run that the histogram tests read, are in `tests/fixtures/`. The planted faults in `tests/faults/` are applied by `signoff` to a copy of the project: `drain_current_x1000.patch` must be caught by the arcs check, and `swap_n_p_tables.patch` by `pifan prove devices`.
+`make test` runs the Catch2 suites in three passes: `[kit]`-free unit tests first, then the tests that read the kit or the swept tables, then the flow. Test inputs that the project writes are in `tests/cases/`, among them two small device tables made by `pifan sweep --coarse --tables tests/cases/device`. Files taken from elsewhere, such as the excerpts of a signoff run that the histogram tests read, are in `tests/fixtures/`. The shell tests in `tests/scripts/` run after the unit tests. `test_pin_capacitance.sh` runs the readers' pin capacitance check on `tests/cases/sta/pin_capacitance.lib`, which must pass, and on `pin_capacitance_range.lib` and other faulty copies, which must fail. The planted faults in `tests/faults/` are applied by `signoff` to a copy of the project: `drain_current_x1000.patch` must be caught by the arcs check, and `swap_n_p_tables.patch` by `pifan prove devices`.
 
 ## Benchmark
 

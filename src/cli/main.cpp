@@ -120,7 +120,7 @@ int main(int argc, char** argv) {
     common(bench);
 
     // Pending list
-    auto* pending = app.add_subcommand("check-pending", "every cell left out must stand in the pending list");
+    auto* pending = app.add_subcommand("check-pending", "every cell left out must stand in the pending list, and no gate");
     std::vector<std::string> misses_paths{"build/reports/misses.txt"};
     std::string pending_path = "signoff/pending";
     pending->add_option("--misses", misses_paths, "lists of misses (cells and fits left out, failed cross-checks)")
@@ -172,17 +172,28 @@ int main(int argc, char** argv) {
 
     try {
         if (pending->parsed()) {
-            auto rows = prove::read_pending(pending_path);
             std::vector<prove::PendingRow> misses;
             for (auto& path : misses_paths) {
                 auto more = prove::parse_pending(read_file(path), path);
                 misses.insert(misses.end(), more.begin(), more.end());
             }
+            auto rows = prove::read_pending(pending_path);
+
+            // Refuse rows that hold a gate
+            int gates = 0;
+            for (auto& row : rows) {
+                std::string gate = prove::gate_of(row.key);
+                if (gate.empty()) continue;
+                ++gates;
+                std::fprintf(stderr, "check-pending: %s line %d: %s holds a gate (%s), which can't be pending\n",
+                             pending_path.c_str(), row.line, row.key.c_str(), gate.c_str());
+            }
+
             auto unlisted = prove::unlisted_misses(misses, rows);
             for (auto& key : unlisted) std::fprintf(stderr, "check-pending: %s is left out but not in %s\n", key.c_str(), pending_path.c_str());
-            std::printf("check-pending: %zu row(s) in %s, %zu miss(es), %zu not listed\n", rows.size(),
-                        pending_path.c_str(), misses.size(), unlisted.size());
-            return unlisted.empty() ? 0 : 1;
+            std::printf("check-pending: %zu row(s) in %s, %zu miss(es), %zu not listed, %d gate row(s)\n", rows.size(),
+                        pending_path.c_str(), misses.size(), unlisted.size(), gates);
+            return unlisted.empty() && gates == 0 ? 0 : 1;
         }
         if (effort->parsed() || prove_effort->parsed() || report_effort->parsed()) {
             fit::EffortRequest request{fit::read_effort_config(effort_path), paths, jobs, command_line};

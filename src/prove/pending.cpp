@@ -4,6 +4,7 @@
 #include "common/error.hpp"
 #include "common/text.hpp"
 
+#include <cctype>
 #include <filesystem>
 #include <set>
 #include <sstream>
@@ -46,6 +47,29 @@ std::vector<std::string> unlisted_misses(const std::vector<PendingRow>& misses, 
     for (auto& miss : misses)
         if (!keys.count(miss.key)) unlisted.push_back(miss.key);
     return unlisted;
+}
+
+std::string gate_of(const std::string& key) {
+    size_t colon = key.find(':');
+    if (colon == std::string::npos) return "";
+    std::string rest = lower(key.substr(colon + 1));
+    std::string check = rest.substr(0, rest.find(':'));
+    if (check == "reference") return "the kit median";
+
+    // Words of CHECK and ITEM
+    std::vector<std::string> words{""};
+    for (char letter : rest) {
+        if (std::isalnum(static_cast<unsigned char>(letter)))
+            words.back() += letter;
+        else if (!words.back().empty())
+            words.emplace_back();
+    }
+    for (auto& word : words) {
+        if (word == "prove") return "a prove step";
+        if (word == "median") return "the kit median";
+        if (word == "paths" || word == "path") return "a timed path";
+    }
+    return "";
 }
 
 }  // namespace pifan::prove

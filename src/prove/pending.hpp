@@ -21,4 +21,9 @@ std::vector<PendingRow> parse_pending(const std::string& text, const std::string
 // under the same key; returns the keys that do not
 std::vector<std::string> unlisted_misses(const std::vector<PendingRow>& misses, const std::vector<PendingRow>& pending);
 
+// What a key names when it holds a gate itself ("a prove step", "the kit median" or "a timed
+// path"), or "" for a key that may stand in the list. Words of CHECK and ITEM are compared
+// whole, so improved_grid or datapaths holds no gate.
+std::string gate_of(const std::string& key);
+
 }  // namespace pifan::prove

@@ -33,3 +33,35 @@ TEST_CASE("a miss must stand in the pending list", "[prove][pending]") {
     CHECK(unlisted_misses(unlisted, pending) == std::vector<std::string>{"pifan_ci:liberty:B_ASAP7_75t_R/tt/present"});
     CHECK(unlisted_misses({}, pending).empty());
 }
+
+TEST_CASE("a row that holds a gate can't be pending", "[prove][pending]") {
+    // Cells, libraries and fits left out, and work not built yet
+    for (auto key : {"pifan:liberty:*_ASAP7_75t_SL/tt/present", "pifan:liberty:XOR2xp5_ASAP7_75t_R/tt_0p50v/present",
+                     "pifan_ci:liberty:INVx1_ASAP7_75t_R/tt/present", "plan:fit:first_order/R/tp0_check",
+                     "plan:snapped:parallel_copies", "plan:corner:ss", "plan:fit:reference_inverter"}) {
+        INFO(key);
+        CHECK(gate_of(key).empty());
+    }
+
+    // The letters of a gate word inside another word
+    for (auto key : {"plan:grids:improved_steps", "plan:report:intermediate_tables", "plan:stacks:datapaths",
+                     "plan:references:kit", "plan:sizer:pathfinder"}) {
+        INFO(key);
+        CHECK(gate_of(key).empty());
+    }
+
+    // Prove steps, the kit median and timed paths
+    CHECK(gate_of("plan:prove:paths/pifan_tt_0p70v_25c_SL") == "a prove step");
+    CHECK(gate_of("plan:prove:snapped/parallel_copies") == "a prove step");
+    CHECK(gate_of("plan:fit:prove/first_order") == "a prove step");
+    CHECK(gate_of("plan:fit:first_order/prove_fit") == "a prove step");
+    CHECK(gate_of("plan:power:prove-power/R") == "a prove step");
+    CHECK(gate_of("plan:PROVE:devices") == "a prove step");
+    CHECK(gate_of("pifan:reference") == "the kit median");
+    CHECK(gate_of("pifan:reference:tt_0p80v") == "the kit median");
+    CHECK(gate_of("plan:corner:tt/median") == "the kit median");
+    CHECK(gate_of("plan:timing:paths") == "a timed path");
+    CHECK(gate_of("pifan:paths:SL") == "a timed path");
+    CHECK(gate_of("plan:timing:release_paths/SL") == "a timed path");
+    CHECK(gate_of("plan:timing:path/fanout4") == "a timed path");
+}

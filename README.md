@@ -9,7 +9,7 @@ You need the ASAP7 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOM
 | Command | What it does |
 |---|---|
 | `make` | The main job: builds `pifan`, sweeps the device tables, checks the cell names and functions, characterises the CI sample of `configs/ci.toml`, and writes the Liberty to `build/liberty/` and its report to `build/reports/`. |
-| `make test` | Every test: unit tests, the shell test of the readers' pin capacitance check, kit and table tests, the characterisation, `pifan prove devices`, `pifan prove power`, the first-order model, the chain model, the sizer and the logical effort with their proofs, the OpenSTA and Yosys readers, and the check that every cell or fit left out and every failed cross-check stands in `signoff/pending`. |
+| `make test` | Every test: unit tests, the shell test of the readers' pin capacitance check, kit and table tests, the characterisation, `pifan prove devices`, `pifan prove power`, the first-order model, the chain model, the sizer and the logical effort with their proofs, the OpenSTA and Yosys readers, and the check of `signoff/pending`. |
 
 The sign-off of a build is a separate tool that the project needs, `signoff`. You run it on what `make` has built:
 
@@ -137,7 +137,9 @@ The grid of each cell starts from the kit Liberty table of the same cell. `make 
 
 ## Pending list
 
-`signoff/pending` holds a row for every figure not met and for every cell, flavour, supply, corner, fit and proof of the plan that is not built yet, each with its reason. A key such as `pifan_ci:liberty:CELL/tt/present` is signoff's: the flow configuration's `signoff` key names the signoff configuration, and a supply other than the kit's is the corner `tt_0p80v` and so on. A key that starts with `plan:` is the project's own and names work not yet built. No release is cut while the list holds a row.
+`signoff/pending` holds a row for every cell, library or fit that is left out with its error, and for every part of the plan that is not built yet, each with its reason. A row is a key, two spaces and the reason. A key such as `pifan_ci:liberty:CELL/tt/present` is signoff's. It starts with the flow configuration's `signoff` key, which names the signoff configuration, and a supply other than the kit's is a corner of its own (`tt_0p80v`). A library whose timed path misses is dropped from its corner's `lib` list in `signoff/pifan.toml`, and its cells are listed as `pifan:liberty:*_ASAP7_75t_FLAVOUR/CORNER/present` with the path's error. A key that starts with `plan:` is the project's own and names work not yet built.
+
+A gate is never pending. `pifan check-pending` fails on a row whose key names a prove step (the check `prove` or the word `prove` in the item), the kit median (the check `reference` or the word `median`) or a timed path (the word `path` or `paths`), and gives the row's line. Words are compared whole, so an item such as `improved_grid` or `datapaths` is allowed. A gate that misses leaves out the part it judges, and that part's row carries the gate's figure. `pifan check-pending` also fails when a miss of this run has no row, and `make test` runs it on the misses of the CI sample. No release is cut while the list holds a row.
 
 ## Tests
 

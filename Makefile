@@ -106,7 +106,7 @@ pending: liberty first-order effort
 	    $(BUILD)/reports/cross_check_misses.txt $(BUILD)/reports/fit_misses.txt $(BUILD)/reports/effort_misses.txt
 	@echo "pending: signoff/pending holds:"; cat signoff/pending
 
-# Shell tests of the readers' pin capacitance check
+# Shell tests of the readers' pin capacitance check and of the release script
 script-tests: build
 	@for test in tests/scripts/test_*.sh; do \
 	  echo "script-tests: $$test"; \
@@ -120,12 +120,13 @@ signoff: liberty
 
 # The whole first release: every cell and flavour of configs/release.toml, signed off, with
 # the run's error histograms in build/reports/histograms. `make release SUPPLIES=0.70`
-# builds the 0.70 V libraries alone. A release is cut by `signoff run signoff/pifan.toml
-# --release` once signoff/pending is empty.
+# builds the 0.70 V libraries alone. scripts/release.sh runs every step even after one
+# fails, rewrites the reasons of the listed misses in signoff/pending, and fails at the end.
+# A release is cut by `signoff run signoff/pifan.toml --release` once signoff/pending is empty.
 release:
-	$(MAKE) liberty prove sta CONFIG=configs/release.toml
-	status=0; signoff run signoff/pifan.toml || status=$$?; \
-	$(PIFAN) report histograms --config configs/release.toml --run $(BUILD)/signoff/pifan && exit $$status
+	$(MAKE) functions CONFIG=configs/release.toml
+	PIFAN=$(PIFAN) BUILD=$(BUILD) JOBS=$(JOBS) SUPPLIES="$(SUPPLIES)" TABLES_CONFIG=$(TABLES_CONFIG) \
+	    CONFIG=configs/release.toml bash scripts/release.sh
 
 # Planted-fault builds: recompile, then INVx1 alone on its committed grid
 fault-lib: pifan

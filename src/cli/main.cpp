@@ -126,6 +126,8 @@ int main(int argc, char** argv) {
     pending->add_option("--misses", misses_paths, "lists of misses (cells and fits left out, failed cross-checks)")
         ->capture_default_str();
     pending->add_option("--pending", pending_path, "the pending list")->capture_default_str();
+    bool rewrite = false;
+    pending->add_flag("--rewrite", rewrite, "replace the reason of each listed miss with this run's, in place");
 
     // Proofs
     auto* prove = app.add_subcommand("prove", "compare with ngspice at points no table or fit used");
@@ -178,6 +180,14 @@ int main(int argc, char** argv) {
                 misses.insert(misses.end(), more.begin(), more.end());
             }
             auto rows = prove::read_pending(pending_path);
+
+            // Rewrite the reasons of listed misses
+            if (rewrite) {
+                int rewritten = 0;
+                write_file(pending_path, prove::rewrite_reasons(read_file(pending_path), pending_path, misses, rewritten));
+                std::printf("check-pending: rewrote the reason of %d row(s) in %s from this run\n", rewritten,
+                            pending_path.c_str());
+            }
 
             // Refuse rows that hold a gate
             int gates = 0;

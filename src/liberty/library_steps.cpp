@@ -178,7 +178,8 @@ int characterize_libraries(const CharacterizeRequest& request) {
                     ++left_out;
                     misses += left_out_key(config.signoff, corner, vdd, cell) + "  left out of " + name +
                               ": midpoint error " + worst_text + " over the bound of " +
-                              (worst ? significant(worst->bound_ps, 3) : "?") + " ps\n";
+                              (worst ? significant(worst->bound_ps, 3) : "?") + " ps (characterize run " +
+                              record.run_id() + ")\n";
                     std::printf("characterize: %s misses the midpoint bound and is left out: %s\n", cell.c_str(),
                                 worst_text.c_str());
                 }

@@ -6,6 +6,7 @@
 
 #include <cctype>
 #include <filesystem>
+#include <map>
 #include <set>
 #include <sstream>
 
@@ -70,6 +71,39 @@ std::string gate_of(const std::string& key) {
         if (word == "paths" || word == "path") return "a timed path";
     }
     return "";
+}
+
+std::string rewrite_reasons(const std::string& text, const std::string& name, const std::vector<PendingRow>& misses,
+                            int& rewritten) {
+    std::map<std::string, std::string> reasons;
+    for (auto& miss : misses) {
+        auto [found, added] = reasons.emplace(miss.key, miss.reason);
+        if (!added && found->second != miss.reason)
+            throw Error("the misses give " + miss.key + " two reasons: '" + found->second + "' and '" + miss.reason + "'");
+    }
+    std::map<int, std::string> replaced;
+    for (auto& row : parse_pending(text, name)) {
+        auto found = reasons.find(row.key);
+        if (found != reasons.end()) replaced[row.line] = row.key + "  " + found->second;
+    }
+    rewritten = static_cast<int>(replaced.size());
+
+    // Copy the text line by line, with its line ends
+    std::string out;
+    size_t start = 0;
+    for (int number = 1; start < text.size(); ++number) {
+        size_t end = text.find('\n', start);
+        size_t next = end == std::string::npos ? text.size() : end + 1;
+        auto found = replaced.find(number);
+        if (found == replaced.end()) {
+            out += text.substr(start, next - start);
+        } else {
+            bool carriage = end != std::string::npos && end > start && text[end - 1] == '\r';
+            out += found->second + (carriage ? "\r" : "") + (end == std::string::npos ? "" : "\n");
+        }
+        start = next;
+    }
+    return out;
 }
 
 }  // namespace pifan::prove

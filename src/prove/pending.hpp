@@ -26,4 +26,9 @@ std::vector<std::string> unlisted_misses(const std::vector<PendingRow>& misses, 
 // whole, so improved_grid or datapaths holds no gate.
 std::string gate_of(const std::string& key);
 
+// The text of a pending list with the reason of each row whose key stands in `misses` taken
+// from the miss; every other line is kept as it is. `rewritten` counts the rows replaced.
+std::string rewrite_reasons(const std::string& text, const std::string& name, const std::vector<PendingRow>& misses,
+                            int& rewritten);
+
 }  // namespace pifan::prove

@@ -65,3 +65,49 @@ TEST_CASE("a row that holds a gate can't be pending", "[prove][pending]") {
     CHECK(gate_of("plan:timing:release_paths/SL") == "a timed path");
     CHECK(gate_of("plan:timing:path/fanout4") == "a timed path");
 }
+
+TEST_CASE("a rewrite takes each listed miss's reason and keeps every other line", "[prove][pending]") {
+    std::string text = "# figures not met\n"
+                       "pifan:liberty:*_ASAP7_75t_SL/tt_0p80v/present  path misses by 10.06% (run a)\n"
+                       "\n"
+                       "# plan\n"
+                       "plan:corner:ss  not built yet\n"
+                       "pifan:liberty:XOR2xp5_ASAP7_75t_R/tt_0p50v/present  midpoint error 7.24 ps\n";
+    auto misses = parse_pending("pifan:liberty:*_ASAP7_75t_SL/tt_0p80v/present  path misses by 10.42% (run b)\n"
+                                "pifan:liberty:NOR3xp33_ASAP7_75t_R/tt/present  midpoint error 0.9 ps\n",
+                                "misses");
+    int rewritten = -1;
+    auto out = rewrite_reasons(text, "pending", misses, rewritten);
+    CHECK(rewritten == 1);
+    CHECK(out == "# figures not met\n"
+                 "pifan:liberty:*_ASAP7_75t_SL/tt_0p80v/present  path misses by 10.42% (run b)\n"
+                 "\n"
+                 "# plan\n"
+                 "plan:corner:ss  not built yet\n"
+                 "pifan:liberty:XOR2xp5_ASAP7_75t_R/tt_0p50v/present  midpoint error 7.24 ps\n");
+
+    // The last line without its line end, and one with a carriage return
+    out = rewrite_reasons("a:b  old\r\nc:d  old", "pending",
+                          parse_pending("c:d  new\na:b  newer\n", "misses"), rewritten);
+    CHECK(rewritten == 2);
+    CHECK(out == "a:b  newer\r\nc:d  new");
+
+    // No miss leaves the text as it is
+    out = rewrite_reasons(text, "pending", {}, rewritten);
+    CHECK(rewritten == 0);
+    CHECK(out == text);
+}
+
+TEST_CASE("a rewrite stops on a garbled list or a miss with two reasons", "[prove][pending]") {
+    int rewritten = 0;
+    CHECK_THROWS_AS(rewrite_reasons("a:b\n", "pending", {}, rewritten), ParseError);
+    auto twice = parse_pending("a:b  one\n", "misses");
+    auto other = parse_pending("a:b  two\n", "more misses");
+    twice.insert(twice.end(), other.begin(), other.end());
+    CHECK_THROWS_AS(rewrite_reasons("a:b  old\n", "pending", twice, rewritten), Error);
+
+    // The same reason from two files is one miss
+    auto same = parse_pending("a:b  one\n", "misses");
+    same.push_back(same.front());
+    CHECK(rewrite_reasons("a:b  old\n", "pending", same, rewritten) == "a:b  one\n");
+}

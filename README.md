@@ -9,7 +9,7 @@ You need the ASAP7 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOM
 | Command | What it does |
 |---|---|
 | `make` | The main job: builds `pifan`, sweeps the device tables, checks the cell names and functions, characterises the CI sample of `configs/ci.toml`, and writes the Liberty to `build/liberty/` and its report to `build/reports/`. |
-| `make test` | Every test: unit tests, the shell test of the readers' pin capacitance check, kit and table tests, the characterisation, `pifan prove devices`, `pifan prove power`, the first-order model, the chain model, the sizer and the logical effort with their proofs, the OpenSTA and Yosys readers, and the check of `signoff/pending`. |
+| `make test` | Every test: unit tests, the shell tests of the readers' pin capacitance check and of the release script, kit and table tests, the characterisation, `pifan prove devices`, `pifan prove power`, the first-order model, the chain model, the sizer and the logical effort with their proofs, the OpenSTA and Yosys readers, and the check of `signoff/pending`. |
 
 The sign-off of a build is a separate tool that the project needs, `signoff`. You run it on what `make` has built:
 
@@ -125,7 +125,11 @@ Every cell of `configs/logical_effort.toml` is fitted to d = tau (g h + p) for e
 
 Each library holds one flavour at one supply, for example `build/liberty/pifan_tt_0p70v_25c_R.lib`. Every input pin to output, both edges and every side state that sensitises the arc is simulated, and each side state gets a timing group and an internal_power group of its own whose `when` names every other input. A `when` therefore allows exactly one state, so the group's tables are those of the slowest state it allows, which is what `signoff` asks of a delay. Senses follow from the function, so XOR2xp5 has a positive and a negative unate group for each input. BUFx8 and MAJx2 are characterised as whole cells. rise_power and fall_power are written for every group, the pin capacitance with its range for every input, and leakage for every input state with its mean.
 
-`make release` builds the libraries of `configs/release.toml` at every supply it lists (0.50, 0.60, 0.70 and 0.80 V, three flavours each; `SUPPLIES=0.70` builds one supply), proves them, has OpenSTA and Yosys read them and map a small design with ABC, signs them off with `signoff run signoff/pifan.toml` and writes the error histograms with `pifan report histograms` to `build/reports/histograms/` (text tables in `errors.md` and PNG files drawn by gnuplot). Only the 0.70 V libraries have kit tables to compare against; the report says so for the other supplies, whose signoff corners carry `unlike_kit`. The histograms of the last release run are committed in `doc/results/histograms/`.
+`make release` builds the libraries of `configs/release.toml` at every supply it lists (0.50, 0.60, 0.70 and 0.80 V, three flavours each, or one supply with `SUPPLIES=0.70`), and its steps are in `scripts/release.sh`. It characterises every library, runs `pifan prove devices`, `pifan prove power` and `pifan prove paths`, has OpenSTA and Yosys read every library and map a small design with ABC, and signs off with `signoff run signoff/pifan.toml`. A library that is dropped from its corner's `lib` list is still characterised, proved, timed and read on every run. Signoff reads only the libraries of the `lib` lists, so a dropped library is judged by its row in `signoff/pending`. Then `pifan check-pending --rewrite` gives each row whose key is in `build/reports/misses.txt` or `build/reports/path_misses.txt` the reason from this run, and keeps every other line of `signoff/pending` as it is. You commit the rewritten list with the run's results. Last, `pifan report histograms` writes the error histograms to `build/reports/histograms/` (text tables in `errors.md` and PNG files drawn by gnuplot).
+
+A step that fails does not stop the steps after it, but `make release` exits non-zero at the end, so a release fails while a timed path misses, even when its library is dropped and listed. A failed characterisation is the exception and ends the run at once, because every later step reads its libraries.
+
+Only the 0.70 V libraries have kit tables to compare against; the report says so for the other supplies, whose signoff corners carry `unlike_kit`. The histograms of the last release run are committed in `doc/results/histograms/`.
 
 ## Readers
 
@@ -143,7 +147,7 @@ A gate is never pending. `pifan check-pending` fails on a row whose key names a 
 
 ## Tests
 
-`make test` runs the Catch2 suites in three passes: `[kit]`-free unit tests first, then the tests that read the kit or the swept tables, then the flow. Test inputs that the project writes are in `tests/cases/`, among them two small device tables made by `pifan sweep --coarse --tables tests/cases/device`. Files taken from elsewhere, such as the excerpts of a signoff run that the histogram tests read, are in `tests/fixtures/`. The shell tests in `tests/scripts/` run after the unit tests. `test_pin_capacitance.sh` runs the readers' pin capacitance check on `tests/cases/sta/pin_capacitance.lib`, which must pass, and on `pin_capacitance_range.lib` and other faulty copies, which must fail. The planted faults in `tests/faults/` are applied by `signoff` to a copy of the project: `drain_current_x1000.patch` must be caught by the arcs check, and `swap_n_p_tables.patch` by `pifan prove devices`.
+`make test` runs the Catch2 suites in three passes: `[kit]`-free unit tests first, then the tests that read the kit or the swept tables, then the flow. Test inputs that the project writes are in `tests/cases/`, among them two small device tables made by `pifan sweep --coarse --tables tests/cases/device`. Files taken from elsewhere, such as the excerpts of a signoff run that the histogram tests read, are in `tests/fixtures/`. The shell tests in `tests/scripts/` run after the unit tests. `test_pin_capacitance.sh` runs the readers' pin capacitance check on `tests/cases/sta/pin_capacitance.lib`, which must pass, and on `pin_capacitance_range.lib` and other faulty copies, which must fail. `test_release.sh` runs `scripts/release.sh` on a temporary copy of `tests/cases/release/pending`, with `tests/cases/release/stand_in.sh` in place of pifan's runs, the readers and signoff (the script takes them from `PIFAN`, `READERS` and `SIGNOFF`). The planted faults in `tests/faults/` are applied by `signoff` to a copy of the project: `drain_current_x1000.patch` must be caught by the arcs check, and `swap_n_p_tables.patch` by `pifan prove devices`.
 
 ## Benchmark
 

@@ -15,7 +15,7 @@ export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_NOHASHDIR := 1
 TESTS := common kit netlist spice device solver measure characterize liberty fit prove sizer example report
 
-.PHONY: all setup configure build pifan tables functions liberty grids prove sta unit integration test pending signoff \
+.PHONY: all setup configure build pifan tables functions liberty grids prove sta unit script-tests integration test pending signoff \
         release fault-lib prove-devices bench first-order effort clean
 
 # Main job: sweep, characterise, write the Liberty and its report
@@ -106,7 +106,13 @@ pending: liberty first-order effort
 	    $(BUILD)/reports/cross_check_misses.txt $(BUILD)/reports/fit_misses.txt $(BUILD)/reports/effort_misses.txt
 	@echo "pending: signoff/pending holds:"; cat signoff/pending
 
-test: unit integration liberty prove first-order effort sta pending
+# Shell tests of the readers' pin capacitance check and of the release script
+script-tests: build
+	@for test in tests/scripts/test_*.sh; do \
+	  echo "script-tests: $$test"; \
+	  PIFAN=$(abspath $(PIFAN)) bash $$test || exit 1; done
+
+test: unit script-tests integration liberty prove first-order effort sta pending
 	@echo "make test: every test and proof passed"
 
 signoff: liberty
@@ -114,12 +120,13 @@ signoff: liberty
 
 # The whole first release: every cell and flavour of configs/release.toml, signed off, with
 # the run's error histograms in build/reports/histograms. `make release SUPPLIES=0.70`
-# builds the 0.70 V libraries alone. A release is cut by `signoff run signoff/pifan.toml
-# --release` once signoff/pending is empty.
+# builds the 0.70 V libraries alone. scripts/release.sh runs every step even after one
+# fails, rewrites the reasons of the listed misses in signoff/pending, and fails at the end.
+# A release is cut by `signoff run signoff/pifan.toml --release` once signoff/pending is empty.
 release:
-	$(MAKE) liberty prove sta CONFIG=configs/release.toml
-	status=0; signoff run signoff/pifan.toml || status=$$?; \
-	$(PIFAN) report histograms --config configs/release.toml --run $(BUILD)/signoff/pifan && exit $$status
+	$(MAKE) functions CONFIG=configs/release.toml
+	PIFAN=$(PIFAN) BUILD=$(BUILD) JOBS=$(JOBS) SUPPLIES="$(SUPPLIES)" TABLES_CONFIG=$(TABLES_CONFIG) \
+	    CONFIG=configs/release.toml bash scripts/release.sh
 
 # Planted-fault builds: recompile, then INVx1 alone on its committed grid
 fault-lib: pifan

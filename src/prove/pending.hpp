@@ -21,4 +21,14 @@ std::vector<PendingRow> parse_pending(const std::string& text, const std::string
 // under the same key; returns the keys that do not
 std::vector<std::string> unlisted_misses(const std::vector<PendingRow>& misses, const std::vector<PendingRow>& pending);
 
+// What a key names when it holds a gate itself ("a prove step", "the kit median" or "a timed
+// path"), or "" for a key that may stand in the list. Words of CHECK and ITEM are compared
+// whole, so improved_grid or datapaths holds no gate.
+std::string gate_of(const std::string& key);
+
+// The text of a pending list with the reason of each row whose key stands in `misses` taken
+// from the miss; every other line is kept as it is. `rewritten` counts the rows replaced.
+std::string rewrite_reasons(const std::string& text, const std::string& name, const std::vector<PendingRow>& misses,
+                            int& rewritten);
+
 }  // namespace pifan::prove

@@ -9,7 +9,7 @@ You need the ASAP7 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOM
 | Command | What it does |
 |---|---|
 | `make` | The main job: builds `pifan`, sweeps the device tables, checks the cell names and functions, characterises the CI sample of `configs/ci.toml`, and writes the Liberty to `build/liberty/` and its report to `build/reports/`. |
-| `make test` | Every test: unit tests, kit and table tests, the characterisation, `pifan prove devices`, `pifan prove power`, the first-order model, the chain model, the sizer and the logical effort with their proofs, the OpenSTA and Yosys readers, and the check that every cell or fit left out and every failed cross-check stands in `signoff/pending`. |
+| `make test` | Every test: unit tests, the shell tests of the readers' pin capacitance check and of the release script, kit and table tests, the characterisation, `pifan prove devices`, `pifan prove power`, the first-order model, the chain model, the sizer and the logical effort with their proofs, the OpenSTA and Yosys readers, and the check of `signoff/pending`. |
 
 The sign-off of a build is a separate tool that the project needs, `signoff`. You run it on what `make` has built:
 
@@ -28,7 +28,7 @@ Its last line is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` 
 | `build/reports/misses.txt` | Cells left out of a library, in the pending list's form |
 | `build/reports/prove_devices/` | `pifan prove devices`: device tables against ngspice DC |
 | `build/reports/prove_power/` | `pifan prove power`: energy, pin capacitance and leakage against ngspice |
-| `build/reports/sta/` | OpenSTA and Yosys logs, and the mapped test design |
+| `build/reports/sta/` | OpenSTA and Yosys logs, the mapped test design, and the netlist and log of each library's pin capacitance check |
 | `build/fit/first_order.json` | tp0, gamma, Kd, Von and alpha_d of each flavour, with every training run's deck and its SHA-256 |
 | `build/fit/chain_model.json` | The chain model of each flavour, with every stage of its sweep |
 | `build/fit/logical_effort.json` | g and p of every cell, pin and edge, with every side state's delays |
@@ -125,7 +125,15 @@ Every cell of `configs/logical_effort.toml` is fitted to d = tau (g h + p) for e
 
 Each library holds one flavour at one supply, for example `build/liberty/pifan_tt_0p70v_25c_R.lib`. Every input pin to output, both edges and every side state that sensitises the arc is simulated, and each side state gets a timing group and an internal_power group of its own whose `when` names every other input. A `when` therefore allows exactly one state, so the group's tables are those of the slowest state it allows, which is what `signoff` asks of a delay. Senses follow from the function, so XOR2xp5 has a positive and a negative unate group for each input. BUFx8 and MAJx2 are characterised as whole cells. rise_power and fall_power are written for every group, the pin capacitance with its range for every input, and leakage for every input state with its mean.
 
-`make release` builds the libraries of `configs/release.toml` at every supply it lists (0.50, 0.60, 0.70 and 0.80 V, three flavours each; `SUPPLIES=0.70` builds one supply), proves them, has OpenSTA and Yosys read them and map a small design with ABC, signs them off with `signoff run signoff/pifan.toml` and writes the error histograms with `pifan report histograms` to `build/reports/histograms/` (text tables in `errors.md` and PNG files drawn by gnuplot). Only the 0.70 V libraries have kit tables to compare against; the report says so for the other supplies, whose signoff corners carry `unlike_kit`. The histograms of the last release run are committed in `doc/results/histograms/`.
+`make release` builds the libraries of `configs/release.toml` at every supply it lists (0.50, 0.60, 0.70 and 0.80 V, three flavours each, or one supply with `SUPPLIES=0.70`), and its steps are in `scripts/release.sh`. It characterises every library, runs `pifan prove devices`, `pifan prove power` and `pifan prove paths`, has OpenSTA and Yosys read every library and map a small design with ABC, and signs off with `signoff run signoff/pifan.toml`. A library that is dropped from its corner's `lib` list is still characterised, proved, timed and read on every run. Signoff reads only the libraries of the `lib` lists, so a dropped library is judged by its row in `signoff/pending`. Then `pifan check-pending --rewrite` gives each row whose key is in `build/reports/misses.txt` or `build/reports/path_misses.txt` the reason from this run, and keeps every other line of `signoff/pending` as it is. You commit the rewritten list with the run's results. Last, `pifan report histograms` writes the error histograms to `build/reports/histograms/` (text tables in `errors.md` and PNG files drawn by gnuplot).
+
+A step that fails does not stop the steps after it, but `make release` exits non-zero at the end, so a release fails while a timed path misses, even when its library is dropped and listed. A failed characterisation is the exception and ends the run at once, because every later step reads its libraries.
+
+Only the 0.70 V libraries have kit tables to compare against; the report says so for the other supplies, whose signoff corners carry `unlike_kit`. The histograms of the last release run are committed in `doc/results/histograms/`.
+
+## Readers
+
+`make sta` runs `sta/check_readers.sh`, which has OpenSTA and Yosys read every library in `build/liberty/` with no warning and map a small design. It also checks that OpenSTA reads each input pin's capacitance as written. `sta/check_pin_capacitance.tcl` writes a netlist in which a port of its own drives each input pin of each cell, and runs `report_net` on every one of those nets. OpenSTA prints the net's pin capacitance as one figure when its least and greatest values are equal and as `LOW-HIGH` when they differ (`0.332394-0.332627`). LOW is the smaller of the rise and fall figures and HIGH the larger. A `rise_capacitance_range` or `fall_capacitance_range` takes the place of its edge's figure, and `capacitance` is not used when both edges are given. Both reported figures must equal the least and the greatest of the values written in `capacitance`, `rise_capacitance` and `fall_capacitance` of that pin, to six significant digits, which is what OpenSTA's 32-bit float holds. A written range or a second value therefore fails the check, and so does a net that is not found, a report line that does not parse or a missing figure.
 
 ## Grids
 
@@ -133,11 +141,13 @@ The grid of each cell starts from the kit Liberty table of the same cell. `make 
 
 ## Pending list
 
-`signoff/pending` holds a row for every figure not met and for every cell, flavour, supply, corner, fit and proof of the plan that is not built yet, each with its reason. A key such as `pifan_ci:liberty:CELL/tt/present` is signoff's: the flow configuration's `signoff` key names the signoff configuration, and a supply other than the kit's is the corner `tt_0p80v` and so on. A key that starts with `plan:` is the project's own and names work not yet built. No release is cut while the list holds a row.
+`signoff/pending` holds a row for every cell, library or fit that is left out with its error, and for every part of the plan that is not built yet, each with its reason. A row is a key, two spaces and the reason. A key such as `pifan_ci:liberty:CELL/tt/present` is signoff's. It starts with the flow configuration's `signoff` key, which names the signoff configuration, and a supply other than the kit's is a corner of its own (`tt_0p80v`). A library whose timed path misses is dropped from its corner's `lib` list in `signoff/pifan.toml`, and its cells are listed as `pifan:liberty:*_ASAP7_75t_FLAVOUR/CORNER/present` with the path's error. A key that starts with `plan:` is the project's own and names work not yet built.
+
+A gate is never pending. `pifan check-pending` fails on a row whose key names a prove step (the check `prove` or the word `prove` in the item), the kit median (the check `reference` or the word `median`) or a timed path (the word `path` or `paths`), and gives the row's line. Words are compared whole, so an item such as `improved_grid` or `datapaths` is allowed. A gate that misses leaves out the part it judges, and that part's row carries the gate's figure. `pifan check-pending` also fails when a miss of this run has no row, and `make test` runs it on the misses of the CI sample. No release is cut while the list holds a row.
 
 ## Tests
 
-`make test` runs the Catch2 suites in three passes: `[kit]`-free unit tests first, then the tests that read the kit or the swept tables, then the flow. Test inputs that the project writes are in `tests/cases/`, among them two small device tables made by `pifan sweep --coarse --tables tests/cases/device`. Files taken from elsewhere, such as the excerpts of a signoff run that the histogram tests read, are in `tests/fixtures/`. The planted faults in `tests/faults/` are applied by `signoff` to a copy of the project: `drain_current_x1000.patch` must be caught by the arcs check, and `swap_n_p_tables.patch` by `pifan prove devices`.
+`make test` runs the Catch2 suites in three passes: `[kit]`-free unit tests first, then the tests that read the kit or the swept tables, then the flow. Test inputs that the project writes are in `tests/cases/`, among them two small device tables made by `pifan sweep --coarse --tables tests/cases/device`. Files taken from elsewhere, such as the excerpts of a signoff run that the histogram tests read, are in `tests/fixtures/`. The shell tests in `tests/scripts/` run after the unit tests. `test_pin_capacitance.sh` runs the readers' pin capacitance check on `tests/cases/sta/pin_capacitance.lib`, which must pass, and on `pin_capacitance_range.lib` and other faulty copies, which must fail. `test_release.sh` runs `scripts/release.sh` on a temporary copy of `tests/cases/release/pending`, with `tests/cases/release/stand_in.sh` in place of pifan's runs, the readers and signoff (the script takes them from `PIFAN`, `READERS` and `SIGNOFF`). The planted faults in `tests/faults/` are applied by `signoff` to a copy of the project: `drain_current_x1000.patch` must be caught by the arcs check, and `swap_n_p_tables.patch` by `pifan prove devices`.
 
 ## Benchmark
 

@@ -20,6 +20,8 @@ cload {{output_node}} 0 {{load}}
 .meas tran t_upper when v({{output_node}})={{slew_upper}} {{output_cross}}=1
 .meas tran q_vdd integ i(vvdd) from=0 to={{stop}}
 .meas tran q_in integ i(vin) from=0 to={{stop}}
+* A measure cannot end at another measure, so the threshold charge ends at the ramp's own crossing time
+.meas tran q_in_threshold integ i(vin) from=0 to={{input_cross_time}}
 .meas tran v_start find v({{output_node}}) at=0
 .meas tran v_end find v({{output_node}}) at={{stop}}
 

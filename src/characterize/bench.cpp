@@ -204,6 +204,10 @@ EdgeResult CellBench::edge(const Arc& arc, measure::Edge input_edge, double slew
     result.newton_iterations = trace.newton_iterations;
     result.rejected = trace.rejected;
 
+    // Input capacitance as its driver sees it by the input threshold
+    result.threshold_capacitance = measure::threshold_capacitance(trace.time, input, trace.delivered_charges(input_index),
+                                                                  input_level, input_edge);
+
     if (timing_only) {
         result.energy = result.supply_energy = result.leakage_energy = result.load_energy = std::nan("");
         result.input_charge = trace.delivered_charge(input_index);

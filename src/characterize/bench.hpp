@@ -39,6 +39,7 @@ struct EdgeResult {
     double load_energy = 0;          // joules, C_L VDD (v_end - v_start) on a rising output
     double input_charge = 0;         // coulombs delivered by the input source
     double input_capacitance = 0;    // farads, charge over swing
+    double threshold_capacitance = 0;  // farads, charge by the input threshold over that share of the swing
     double output_start = 0, output_end = 0;
     double end_time = 0;
     int steps = 0, newton_iterations = 0, rejected = 0;

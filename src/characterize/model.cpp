@@ -22,6 +22,23 @@ size_t lower_index(const std::vector<double>& axis, double value) {
 
 }  // namespace
 
+void Span::add(double value) {
+    if (!std::isfinite(value)) throw Error("span of a value that is not a number");
+    low = count == 0 ? value : std::min(low, value);
+    high = count == 0 ? value : std::max(high, value);
+    ++count;
+}
+
+StateCapacitance largest_state(const std::vector<StateCapacitance>& states) {
+    if (states.empty()) throw Error("no side state to take the largest capacitance of");
+    const StateCapacitance* largest = nullptr;
+    for (auto& state : states) {
+        if (!(state.capacitance_ff > 0)) throw Error("capacitance of state " + state.when + " is not a positive number");
+        if (!largest || state.capacitance_ff > largest->capacitance_ff) largest = &state;
+    }
+    return *largest;
+}
+
 double Table2::interpolate(double slew, double load) const {
     size_t i = lower_index(index_1, slew), j = lower_index(index_2, load);
     double u = (slew - index_1[i]) / (index_1[i + 1] - index_1[i]);
@@ -57,7 +74,6 @@ CellModel characterize_cell(const CellBench& bench, const Grid& grid, double are
     std::mutex lock;
     long total_steps = 0;
     int most_steps = 0;
-    std::vector<double> rise_caps, fall_caps;
     std::map<std::string, PinCapacitance> caps;
 
     run_pool(jobs, workers, info.name, [&](int job, int) {
@@ -73,15 +89,9 @@ CellModel characterize_cell(const CellBench& bench, const Grid& grid, double are
         (output_rising ? arc_model.cell_rise : arc_model.cell_fall).at(i, j) = result.delay * 1e12;
         (output_rising ? arc_model.rise_transition : arc_model.fall_transition).at(i, j) = result.transition * 1e12;
         (output_rising ? arc_model.rise_power : arc_model.fall_power).at(i, j) = result.energy * 1e15;
-        double cap = result.input_capacitance * 1e15;
-        auto& pin = caps[arc_model.arc.input];
-        if (input_edge == measure::Edge::rise) {
-            pin.rise = std::max(pin.rise, cap);
-            pin.rise_low = pin.rise_low == 0 ? cap : std::min(pin.rise_low, cap);
-        } else {
-            pin.fall = std::max(pin.fall, cap);
-            pin.fall_low = pin.fall_low == 0 ? cap : std::min(pin.fall_low, cap);
-        }
+        auto& pin = caps[arc_model.arc.input].edge(input_edge);
+        pin.grid.add(result.threshold_capacitance * 1e15);
+        pin.grid_full.add(result.input_capacitance * 1e15);
         total_steps += result.steps;
         most_steps = std::max(most_steps, result.steps);
     });

@@ -31,10 +31,40 @@ struct ArcModel {
     Table2 rise_power, fall_power;                                   // fJ
 };
 
-struct PinCapacitance {
-    double rise = 0, fall = 0;                   // fF, largest over the grid
-    double rise_low = 0, fall_low = 0;           // fF, smallest over the grid
+// Smallest and largest of a set of values
+struct Span {
+    double low = 0, high = 0;
+    int count = 0;
+    void add(double value);
 };
+
+// One side state of an input edge at the cell's FO4 point
+struct StateCapacitance {
+    std::string when;
+    double load_ff = 0;                          // four times its own full charge over swing
+    double capacitance_ff = 0;                   // charge by the input threshold over that share of the swing
+    double full_ff = 0;                          // charge over the whole swing
+    int rounds = 0;                              // of the load's fixed point
+};
+
+// One input edge of a pin. The written value is its largest side state at the FO4 point.
+struct EdgeCapacitance {
+    double slew_ps = 0;                          // the reference inverter's FO4 slew of this edge
+    std::vector<StateCapacitance> states;
+    StateCapacitance written;                    // the largest of the states
+    Span grid, grid_full;                        // fF, both figures over the characterisation grid
+};
+
+struct PinCapacitance {
+    EdgeCapacitance rise, fall;
+    EdgeCapacitance& edge(measure::Edge input_edge) { return input_edge == measure::Edge::rise ? rise : fall; }
+    const EdgeCapacitance& edge(measure::Edge input_edge) const {
+        return input_edge == measure::Edge::rise ? rise : fall;
+    }
+};
+
+// The state with the largest capacitance; throws on an empty list or one that is not a number
+StateCapacitance largest_state(const std::vector<StateCapacitance>& states);
 
 struct CellModel {
     CellInfo info;

@@ -150,14 +150,16 @@ std::string write_library(const characterize::LibraryModel& library) {
         for (auto& pin : info.inputs) {
             auto found = cell.capacitance.find(pin);
             if (found == cell.capacitance.end()) throw Error(info.name + ": no capacitance measured on " + pin);
-            const auto& cap = found->second;
+            double rise = found->second.rise.written.capacitance_ff, fall = found->second.fall.written.capacitance_ff;
+            if (!(rise > 0) || !(fall > 0) || !std::isfinite(rise) || !std::isfinite(fall))
+                throw Error(info.name + ": pin " + pin + " has no FO4 capacitance of both edges");
+
+            // No capacitance range, because OpenSTA would time a max path with its upper end
             out << "    pin (" << pin << ") {\n      direction : input;\n"
                 << "      related_ground_pin : VSS;\n      related_power_pin : VDD;\n"
-                << "      capacitance : " << number(std::max(cap.rise, cap.fall)) << ";\n"
-                << "      rise_capacitance : " << number(cap.rise) << ";\n"
-                << "      rise_capacitance_range (" << number(cap.rise_low) << ", " << number(cap.rise) << ");\n"
-                << "      fall_capacitance : " << number(cap.fall) << ";\n"
-                << "      fall_capacitance_range (" << number(cap.fall_low) << ", " << number(cap.fall) << ");\n"
+                << "      capacitance : " << number(std::max(rise, fall)) << ";\n"
+                << "      rise_capacitance : " << number(rise) << ";\n"
+                << "      fall_capacitance : " << number(fall) << ";\n"
                 << "    }\n";
         }
 

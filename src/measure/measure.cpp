@@ -3,6 +3,7 @@
 
 #include "common/error.hpp"
 
+#include <algorithm>
 #include <cmath>
 
 namespace pifan::measure {
@@ -88,6 +89,34 @@ double integral(const std::vector<double>& time, const std::vector<double>& valu
         sum += y1 * h + b * h * h / 2 + c * h * h * h / 3;
     }
     return sum;
+}
+
+double value_at(const std::vector<double>& time, const std::vector<double>& value, double at) {
+    check_series(time, value);
+    if (!(at >= time.front() && at <= time.back())) throw Error("reading outside the series");
+    size_t next = static_cast<size_t>(std::upper_bound(time.begin(), time.end(), at) - time.begin());
+    if (next >= time.size()) return value.back();
+    size_t n = next - 1;
+    double h = time[next] - time[n];
+    double slope = (value[next] - value[n]) / h;
+    double linear = value[n] + (at - time[n]) * slope;
+    if (n == 0) return linear;
+    double g = time[n] - time[n - 1];
+    double curvature = (slope - (value[n] - value[n - 1]) / g) / (h + g);
+    return linear + (at - time[n]) * (at - time[next]) * curvature;
+}
+
+double threshold_capacitance(const std::vector<double>& time, const std::vector<double>& input,
+                             const std::vector<double>& charge, double level, Edge edge) {
+    check_series(time, charge);
+    double swing = level - input.front();
+    if (edge == Edge::rise ? !(swing > 0) : !(swing < 0))
+        throw Error("input starts on the far side of its threshold");
+    auto at = crossing(time, input, level, edge);
+    if (!at) throw Error("input never crosses its threshold");
+    double capacitance = value_at(time, charge, *at) / swing;
+    if (!(capacitance > 0)) throw Error("charge to the input threshold is not positive");
+    return capacitance;
 }
 
 }  // namespace pifan::measure

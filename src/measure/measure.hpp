@@ -28,4 +28,15 @@ std::optional<double> transition(const std::vector<double>& time, const std::vec
 // the point before it (the first step by the trapezoid rule)
 double integral(const std::vector<double>& time, const std::vector<double>& value);
 
+// The series at `at`, which must lie within it, read from the quadratic through the
+// samples around it and the one before, as the crossings are (the first step linearly)
+double value_at(const std::vector<double>& time, const std::vector<double>& value, double at);
+
+// Charge that an input source has delivered by the input's first crossing of `level`, over
+// the input's swing from its first sample to that level. This is the capacitance that gives
+// an ideal driver the same charge at the same threshold. Throws when the input never crosses
+// the level or the result is not a positive number.
+double threshold_capacitance(const std::vector<double>& time, const std::vector<double>& input,
+                             const std::vector<double>& charge, double level, Edge edge);
+
 }  // namespace pifan::measure

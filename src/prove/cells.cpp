@@ -7,6 +7,7 @@
 #include "solver/solver.hpp"
 #include "spice/ngspice.hpp"
 
+#include <cmath>
 #include <filesystem>
 #include <sstream>
 
@@ -44,6 +45,7 @@ std::string render_cell_edge(const SpiceSetup& setup, const characterize::Arc& a
     double out_lower = output_rising ? t.slew_lower_rise : t.slew_lower_fall;
     double out_upper = output_rising ? t.slew_upper_rise : t.slew_upper_fall;
     double ramp = slew / (upper_fraction - lower_fraction);
+    double input_cross_time = ramp * (rising ? t.input_rise : 1 - t.input_fall);
 
     std::string sides;
     for (auto& [pin, level] : arc.side)
@@ -74,6 +76,7 @@ std::string render_cell_edge(const SpiceSetup& setup, const characterize::Arc& a
         {"tran_stop", format_number(stop * 1.001)},
         {"input_level", volts((rising ? t.input_rise : t.input_fall) * setup.vdd)},
         {"input_cross", rising ? "rise" : "fall"},
+        {"input_cross_time", format_number(input_cross_time)},
         {"output_level", volts((output_rising ? t.output_rise : t.output_fall) * setup.vdd)},
         {"output_cross", output_rising ? "rise" : "fall"},
         {"slew_lower", volts((output_rising ? out_lower : out_upper) * setup.vdd)},
@@ -89,14 +92,24 @@ SpiceEdge spice_edge(const SpiceSetup& setup, const characterize::Arc& arc, meas
                      double load, double stop, double max_step, const std::string& folder) {
     std::string path = render_cell_edge(setup, arc, input_edge, slew, load, stop, max_step, folder);
     auto run = spice::run_ngspice(folder, "cell_edge.sp", read_file(path), setup.kit->osdi());
-    auto printed = spice::read_printed(run.log_text, {"t_in", "t_out", "t_lower", "t_upper", "q_vdd", "q_in", "v_start", "v_end"});
+    auto printed = spice::read_printed(
+        run.log_text, {"t_in", "t_out", "t_lower", "t_upper", "q_vdd", "q_in", "q_in_threshold", "v_start", "v_end"});
     const auto& t = setup.thresholds;
+
+    // The threshold charge is integrated to the ramp's own crossing, which t_in must confirm
+    bool rising = input_edge == measure::Edge::rise;
+    double ramp = slew / (rising ? t.slew_upper_rise - t.slew_lower_rise : t.slew_upper_fall - t.slew_lower_fall);
+    double crossing = ramp * (rising ? t.input_rise : 1 - t.input_fall);
+    if (std::abs(printed["t_in"] - crossing) > 1e-4 * ramp)
+        throw Error(path + ": the input crosses its threshold at " + format_number(printed["t_in"]) + " s, not at " +
+                    format_number(crossing) + " s where the threshold charge is taken");
 
     SpiceEdge edge;
     edge.delay = printed["t_out"] - printed["t_in"];
     edge.transition = (printed["t_upper"] - printed["t_lower"]) * t.slew_derate;
     edge.supply_charge = -printed["q_vdd"];
     edge.input_charge = -printed["q_in"];
+    edge.threshold_charge = -printed["q_in_threshold"];
     edge.output_start = printed["v_start"];
     edge.output_end = printed["v_end"];
     edge.stop = stop;

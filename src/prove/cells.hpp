@@ -26,6 +26,7 @@ struct SpiceEdge {
     double delay = 0, transition = 0;         // seconds
     double supply_charge = 0;                 // coulombs out of VDD
     double input_charge = 0;                  // coulombs out of the input source
+    double threshold_charge = 0;              // coulombs out of the input source by the input threshold
     double output_start = 0, output_end = 0;  // volts
     double stop = 0;                          // seconds
 };

@@ -36,6 +36,22 @@ double table_at(const kit::LibGroup& table, double slew_ps, double load_ff) {
     return numbers[find(slews, slew_ps) * loads.size() + find(loads, load_ff)];
 }
 
+size_t slot(measure::Edge edge) { return edge == measure::Edge::rise ? 0 : 1; }
+
+double report_number(const nlohmann::json& object, const std::string& key, const std::string& where) {
+    if (!object.is_object() || !object.contains(key) || !object[key].is_number())
+        throw Error(where + " has no number " + key);
+    double value = object[key].get<double>();
+    if (!(value > 0) || !std::isfinite(value)) throw Error(where + ": " + key + " is not a positive number");
+    return value;
+}
+
+double ramp_of(const characterize::Thresholds& thresholds, measure::Edge edge, double slew) {
+    bool rising = edge == measure::Edge::rise;
+    return slew / (rising ? thresholds.slew_upper_rise - thresholds.slew_lower_rise
+                          : thresholds.slew_upper_fall - thresholds.slew_lower_fall);
+}
+
 }  // namespace
 
 double energy_bound(double ngspice_fj) { return std::max(kEnergyPercent / 100 * std::abs(ngspice_fj), kEnergyFloorFj); }
@@ -81,20 +97,6 @@ PowerReport compare_power(const characterize::CellInfo& info, const characterize
                                  kLeakagePercent / 100 * std::abs(ngspice_pw)});
     }
 
-    // Pin capacitance: the written range must hold ngspice's charge over swing
-    std::map<std::string, std::pair<double, double>> rise_range, fall_range;
-    for (auto& pin : info.inputs) {
-        const kit::LibGroup* group = cell->child("pin", pin);
-        if (!group) throw Error("written Liberty: " + info.name + " has no pin " + pin);
-        auto rise = group->complex_attribute("rise_capacitance_range");
-        auto fall = group->complex_attribute("fall_capacitance_range");
-        if (!rise || !fall) throw Error("written Liberty: pin " + pin + " has no capacitance ranges");
-        auto r = kit::parse_number_list(*rise), f = kit::parse_number_list(*fall);
-        if (r.size() != 2 || f.size() != 2) throw Error("written Liberty: pin " + pin + " has a garbled range");
-        rise_range[pin] = {r[0], r[1]};
-        fall_range[pin] = {f[0], f[1]};
-    }
-
     // Energy of every arc and edge at the point
     for (size_t a = 0; a < info.arcs.size(); ++a) {
         const auto& arc = info.arcs[a];
@@ -137,22 +139,124 @@ PowerReport compare_power(const characterize::CellInfo& info, const characterize
             std::string label = arc.input + "->" + arc.output + (arc.side.empty() ? "" : " [" + arc.when() + "]");
             report.checks.push_back({info.name, std::string(output_rising ? "rise_power " : "fall_power ") + label,
                                      "fJ", liberty_fj, ngspice_fj, energy_bound(ngspice_fj)});
-
-            // Input charge over swing against the written range
-            double cap_ff = std::abs(spice.input_charge) / vdd * 1e15;
-            auto range = rising ? rise_range.at(arc.input) : fall_range.at(arc.input);
-            double nearest = std::clamp(cap_ff, range.first, range.second);
-            report.checks.push_back({info.name,
-                                     std::string(rising ? "rise_capacitance " : "fall_capacitance ") + arc.input +
-                                         (arc.side.empty() ? "" : " [" + arc.when() + "]"),
-                                     "fF", nearest, cap_ff, kCapacitancePercent / 100 * cap_ff});
         }
+    }
+
+    auto capacitance = compare_capacitance(info, thresholds, vdd, written, measured.capacitance);
+    report.checks.insert(report.checks.end(), capacitance.checks.begin(), capacitance.checks.end());
+    return report;
+}
+
+CapacitancePoints read_capacitance_points(const characterize::CellInfo& info, const nlohmann::json& report) {
+    if (!report.is_object() || !report.contains("pins") || !report["pins"].is_object())
+        throw Error(info.name + ": the cell report has no pins");
+    const auto& pins = report["pins"];
+    CapacitancePoints points(info.arcs.size());
+    for (auto& pin : info.inputs)
+        for (auto edge : {measure::Edge::rise, measure::Edge::fall}) {
+            std::string where = info.name + " report, pin " + pin + " " + measure::edge_name(edge);
+            if (!pins.contains(pin) || !pins[pin].is_object() || !pins[pin].contains(measure::edge_name(edge)))
+                throw Error(where + ": missing");
+            const auto& entry = pins[pin][measure::edge_name(edge)];
+            double slew_ps = report_number(entry, "slew_ps", where);
+            if (!entry.contains("states") || !entry["states"].is_array()) throw Error(where + " has no side states");
+            const auto& states = entry["states"];
+
+            // Side states in the order of the pin's arcs
+            size_t next = 0;
+            for (size_t a = 0; a < info.arcs.size(); ++a) {
+                const auto& arc = info.arcs[a];
+                if (arc.input != pin) continue;
+                if (next >= states.size()) throw Error(where + " has fewer side states than arcs");
+                const auto& state = states[next++];
+                if (!state.contains("when") || !state["when"].is_string() || state["when"].get<std::string>() != arc.when())
+                    throw Error(where + ": side state " + std::to_string(next) + " is not [" + arc.when() + "]");
+                auto& point = points[a][slot(edge)];
+                point.slew_ps = slew_ps;
+                point.load_ff = report_number(state, "load_ff", where + " [" + arc.when() + "]");
+                point.full_ff = report_number(state, "full_charge_ff", where + " [" + arc.when() + "]");
+            }
+            if (next != states.size()) throw Error(where + " has more side states than arcs");
+        }
+    return points;
+}
+
+PowerReport compare_capacitance(const characterize::CellInfo& info, const characterize::Thresholds& thresholds,
+                                double vdd, const kit::LibGroup& written, const CapacitancePoints& points) {
+    const kit::LibGroup* cell = written.child("cell", info.name);
+    if (!cell) throw Error("written Liberty has no cell " + info.name);
+    if (points.size() != info.arcs.size()) throw Error(info.name + ": FO4 measurements do not cover every arc");
+    PowerReport report;
+
+    for (auto& pin : info.inputs) {
+        const kit::LibGroup* group = cell->child("pin", pin);
+        if (!group) throw Error("written Liberty: " + info.name + " has no pin " + pin);
+        for (const char* range : {"rise_capacitance_range", "fall_capacitance_range"})
+            if (group->complex_attribute(range) || group->attribute(range))
+                throw Error("written Liberty: pin " + pin + " of " + info.name + " carries " + range +
+                            ", and OpenSTA would time a max path with its upper end");
+
+        // ngspice by the written definition, the largest side state of each edge
+        std::array<double, 2> largest{std::nan(""), std::nan("")};
+        for (size_t a = 0; a < info.arcs.size(); ++a) {
+            const auto& arc = info.arcs[a];
+            if (arc.input != pin) continue;
+            for (auto edge : {measure::Edge::rise, measure::Edge::fall}) {
+                bool rising = edge == measure::Edge::rise;
+                const auto& point = points[a][slot(edge)];
+                double share = rising ? thresholds.input_rise * vdd : -(1 - thresholds.input_fall) * vdd;
+                double value_ff = point.spice.threshold_charge / share * 1e15;
+                double full_ff = point.spice.input_charge / (rising ? vdd : -vdd) * 1e15;
+                double& best = largest[slot(edge)];
+                if (std::isnan(best) || value_ff > best) best = value_ff;
+                report.checks.push_back({info.name,
+                                         "full_charge " + pin + " " + measure::edge_name(edge) +
+                                             (arc.side.empty() ? "" : " [" + arc.when() + "]"),
+                                         "fF", point.full_ff, full_ff, kCapacitancePercent / 100 * std::abs(full_ff)});
+            }
+        }
+        if (std::isnan(largest[0]) || std::isnan(largest[1])) throw Error(info.name + ": pin " + pin + " has no arc");
+
+        double rise = number_attribute(*group, "rise_capacitance");
+        double fall = number_attribute(*group, "fall_capacitance");
+        double both = number_attribute(*group, "capacitance");
+        double larger = std::max(largest[0], largest[1]);
+        report.checks.push_back({info.name, "rise_capacitance " + pin, "fF", rise, largest[0],
+                                 kCapacitancePercent / 100 * std::abs(largest[0])});
+        report.checks.push_back({info.name, "fall_capacitance " + pin, "fF", fall, largest[1],
+                                 kCapacitancePercent / 100 * std::abs(largest[1])});
+        report.checks.push_back({info.name, "capacitance " + pin, "fF", both, larger,
+                                 kCapacitancePercent / 100 * std::abs(larger)});
+    }
+    return report;
+}
+
+PowerReport compare_fo4_slew(const characterize::Arc& arc, const characterize::Fo4Point& claimed, double vdd,
+                             const std::array<SpiceEdge, 2>& measured) {
+    PowerReport report;
+    for (auto edge : {measure::Edge::rise, measure::Edge::fall}) {
+        const auto& spice = measured[slot(edge)];
+
+        // Each run's output slew is the claimed slew of an input of the output's edge
+        auto output = arc.output_edge(edge);
+        double claimed_ps = claimed.slew(output) * 1e12;
+        report.checks.push_back({claimed.reference,
+                                 std::string("FO4 slew of a ") + (output == measure::Edge::rise ? "rising" : "falling") +
+                                     " input",
+                                 "ps", claimed_ps, spice.transition * 1e12, kFo4SlewPercent / 100 * claimed_ps});
+
+        // Each run's load is four times its own full charge over swing
+        double load_ff = 4 * spice.input_charge / (edge == measure::Edge::rise ? vdd : -vdd) * 1e15;
+        report.checks.push_back({claimed.reference,
+                                 std::string("FO4 load of a ") + (edge == measure::Edge::rise ? "rising" : "falling") +
+                                     " input",
+                                 "fF", claimed.load(edge) * 1e15, load_ff, kCapacitancePercent / 100 * std::abs(load_ff)});
     }
     return report;
 }
 
 PowerReport prove_power(const SpiceSetup& setup, const characterize::CellBench& bench, const kit::LibGroup& written,
-                        const std::string& folder) {
+                        const nlohmann::json& cell_report, const std::string& folder) {
     const auto& info = setup.info;
     if (!written.child("cell", info.name)) throw Error("written Liberty has no cell " + info.name);
     if (info.slews_ps.size() < 3 || info.loads_ff.size() < 2) throw Error(info.name + ": kit grid too small");
@@ -180,7 +284,38 @@ PowerReport prove_power(const SpiceSetup& setup, const characterize::CellBench& 
         }
         measured.edges.push_back(edges);
     }
+
+    // ngspice at the FO4 point of every arc and edge that the cell report gives
+    measured.capacitance = read_capacitance_points(info, cell_report);
+    for (size_t a = 0; a < info.arcs.size(); ++a)
+        for (auto input_edge : {measure::Edge::rise, measure::Edge::fall}) {
+            auto& point = measured.capacitance[a][slot(input_edge)];
+            double fo4_slew = point.slew_ps * 1e-12, fo4_load = point.load_ff * 1e-15;
+            auto solver = bench.edge(info.arcs[a], input_edge, fo4_slew, fo4_load);
+            double max_step = std::min(ramp_of(setup.thresholds, input_edge, fo4_slew), solver.transition) / 20;
+            point.spice = spice_edge(setup, info.arcs[a], input_edge, fo4_slew, fo4_load, solver.end_time, max_step,
+                                     folder + "/fo4_edge" + std::to_string(run++));
+        }
     return compare_power(info, setup.thresholds, setup.vdd, written, measured);
+}
+
+PowerReport prove_fo4_slew(const SpiceSetup& setup, const characterize::CellBench& reference,
+                           const characterize::Fo4Point& claimed, const std::string& folder) {
+    const auto& info = reference.info();
+    if (info.name != claimed.reference)
+        throw Error("the FO4 point names " + claimed.reference + ", not the reference " + info.name);
+    if (info.arcs.size() != 1) throw Error(info.name + " has more than one arc and cannot set an FO4 point");
+    const auto& arc = info.arcs[0];
+    std::array<SpiceEdge, 2> measured;
+    int run = 0;
+    for (auto input_edge : {measure::Edge::rise, measure::Edge::fall}) {
+        double slew = claimed.slew(input_edge), load = claimed.load(input_edge);
+        auto solver = reference.edge(arc, input_edge, slew, load);
+        double max_step = std::min(ramp_of(setup.thresholds, input_edge, slew), solver.transition) / 20;
+        measured[slot(input_edge)] = spice_edge(setup, arc, input_edge, slew, load, solver.end_time, max_step,
+                                                folder + "/fo4_slew" + std::to_string(run++));
+    }
+    return compare_fo4_slew(arc, claimed, setup.vdd, measured);
 }
 
 std::string power_text(const PowerReport& report) {

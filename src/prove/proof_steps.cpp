@@ -3,6 +3,7 @@
 
 #include "characterize/bench.hpp"
 #include "characterize/context.hpp"
+#include "characterize/fo4.hpp"
 #include "common/error.hpp"
 #include "common/pool.hpp"
 #include "common/provenance.hpp"
@@ -15,11 +16,13 @@
 
 #include <nlohmann/json.hpp>
 
+#include <algorithm>
 #include <chrono>
 #include <cstdio>
 #include <filesystem>
 #include <map>
 #include <memory>
+#include <optional>
 #include <tuple>
 
 namespace pifan::prove {
@@ -36,10 +39,12 @@ bool prove_library_power(const characterize::FlowConfig& config, const Paths& pa
     fs::create_directories(folder);
     Provenance record("prove-power");
     nlohmann::json checks = nlohmann::json::array();
-    std::string text = "Energy, pin capacitance and leakage of the written Liberty against ngspice on the kit "
-                       "netlist,\nat the kit grid's third slew and second load. Bounds: energy 5% or 0.001 fJ, "
-                       "capacitance 2%,\nleakage 5%.\n\n";
-    // Every cell of every library, planned first so that the workers share nothing that changes
+    std::string text = "Energy and leakage of the written Liberty against ngspice on the kit netlist, at the kit "
+                       "grid's\nthird slew and second load, and pin capacitance at each cell's FO4 point, with the "
+                       "FO4 slews\nof the reference inverter. Bounds: energy 5% or 0.001 fJ, capacitance and full "
+                       "charge 2%,\nFO4 slew 2% of the claimed slew, leakage 5%.\n\n";
+    // Every cell of every library, and the FO4 point of each library, planned first so that
+    // the workers share nothing that changes
     struct Job {
         const FlavourContext* context;
         const kit::LibGroup* written;
@@ -47,6 +52,8 @@ bool prove_library_power(const characterize::FlowConfig& config, const Paths& pa
         characterize::CellInfo info;
         characterize::Thresholds thresholds;
         double vdd;
+        nlohmann::json cell_report;
+        std::optional<characterize::Fo4Point> fo4;
         PowerReport report;
     };
     std::vector<std::unique_ptr<FlavourContext>> contexts;
@@ -62,6 +69,22 @@ bool prove_library_power(const characterize::FlowConfig& config, const Paths& pa
             if (!fs::exists(lib_path)) throw Error("prove power: " + lib_path + " is missing");
             record.add_input("liberty", lib_path);
             libraries.push_back(std::make_unique<kit::LibGroup>(kit::read_liberty(lib_path)));
+
+            // The library's FO4 point, from its own record
+            std::string record_path = Provenance::record_path(lib_path);
+            if (!fs::exists(record_path)) throw Error("prove power: " + record_path + " is missing");
+            auto library_record = Provenance::read(record_path);
+            if (!library_record.contains("fo4")) throw Error("prove power: " + record_path + " gives no FO4 point");
+            auto fo4 = characterize::read_fo4_point(library_record["fo4"]);
+            std::string library_run = library_record.value("run_id", "");
+            std::string reference = kit::cell_name(characterize::kFo4Reference, context.flavour);
+            if (fo4.reference != reference)
+                throw Error("prove power: " + record_path + " takes its FO4 point from " + fo4.reference + ", not " +
+                            reference);
+            const kit::LibGroup& reference_liberty = context.liberty_of(reference);
+            planned.push_back({&context, libraries.back().get(), name, characterize::describe_cell(reference_liberty, reference),
+                               characterize::read_thresholds(reference_liberty), vdd, {}, fo4, {}});
+
             for (auto& base : config.cells_of(flavour_name)) {
                 std::string cell = kit::cell_name(base, context.flavour);
                 if (!libraries.back()->child("cell", cell)) {
@@ -70,12 +93,27 @@ bool prove_library_power(const characterize::FlowConfig& config, const Paths& pa
                     continue;
                 }
                 const kit::LibGroup& kit_library = context.liberty_of(cell);
+
+                // The cell's report gives its FO4 points, and must come from the run that wrote the library
+                std::string report_path = paths.reports() + "/" + name + "/" + cell + ".json";
+                if (!fs::exists(report_path)) throw Error("prove power: " + report_path + " is missing");
+                nlohmann::json cell_report;
+                try {
+                    cell_report = nlohmann::json::parse(read_file(report_path));
+                } catch (const nlohmann::json::exception& error) {
+                    throw Error("prove power: " + report_path + " is not JSON: " + error.what());
+                }
+                if (cell_report.value("run_id", "") != library_run)
+                    throw Error("prove power: " + report_path + " is not from run " + library_run +
+                                ", which wrote " + lib_path);
+                record.add_input("report " + name + " " + cell, report_path);
                 planned.push_back({&context, libraries.back().get(), name, characterize::describe_cell(kit_library, cell),
-                                   characterize::read_thresholds(kit_library), vdd, {}});
+                                   characterize::read_thresholds(kit_library), vdd, cell_report, std::nullopt, {}});
             }
         }
     }
-    if (planned.empty()) throw Error("prove power: no cell of the configuration is in a written library");
+    if (std::none_of(planned.begin(), planned.end(), [](const Job& job) { return !job.fo4; }))
+        throw Error("prove power: no cell of the configuration is in a written library");
 
     // ngspice and the solver on each cell, one worker a cell
     run_pool(static_cast<int>(planned.size()), worker_count(jobs), "prove power", [&](int index, int worker) {
@@ -83,9 +121,12 @@ bool prove_library_power(const characterize::FlowConfig& config, const Paths& pa
         const auto& context = *job.context;
         characterize::CellBench bench(context.netlist, job.info, context.models(), job.vdd, job.thresholds);
         SpiceSetup setup{&kit, corner, &context.netlist, job.info, job.thresholds, job.vdd, paths.decks, "reltol=1e-5"};
-        job.report = prove_power(setup, bench, *job.written,
-                                 paths.runs() + "/worker" + std::to_string(worker) + "/prove_power/" + job.library + "/" +
-                                     job.info.name);
+        std::string folder =
+            paths.runs() + "/worker" + std::to_string(worker) + "/prove_power/" + job.library + "/" + job.info.name;
+        if (job.fo4)
+            job.report = prove_fo4_slew(setup, bench, *job.fo4, folder + "_fo4");
+        else
+            job.report = prove_power(setup, bench, *job.written, job.cell_report, folder);
     });
 
     bool passed = true;

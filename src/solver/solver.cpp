@@ -38,6 +38,15 @@ double Trace::delivered_charge(int held_node) const {
     return held_integral[last * held + held_node] + held_charge[last * held + held_node] - held_charge[held_node];
 }
 
+std::vector<double> Trace::delivered_charges(int held_node) const {
+    if (time.empty() || held_node < 0 || held_node >= held) throw Error("trace has no such held node");
+    std::vector<double> charges(time.size());
+    for (size_t step = 0; step < time.size(); ++step)
+        charges[step] = held_integral[step * held + held_node] + held_charge[step * held + held_node] -
+                        held_charge[held_node];
+    return charges;
+}
+
 struct Simulator::Evaluation {
     Eigen::VectorXd f;                 // static residual of each row
     Eigen::VectorXd q;                 // charge of each node row

@@ -80,6 +80,8 @@ struct Trace {
     size_t points() const { return time.size(); }
     // Charge delivered by a held node from the start to the last step
     double delivered_charge(int held_node) const;
+    // Charge delivered by a held node from the start to each step
+    std::vector<double> delivered_charges(int held_node) const;
 };
 
 // What a stop rule sees after each accepted step past the last breakpoint

@@ -2,7 +2,7 @@
    INV_REFERENCE holds the energies that the measurements of test_power.cpp give,
    INV_HALVED holds every energy halved, as by a halved integral, and INV_SWAPPED holds
    the rise_power and fall_power tables swapped. Leakage and pin capacitance are right
-   in all three. */
+   in all three; the pin capacitance cases are written by test_power.cpp itself. */
 library (power_cases) {
   time_unit : "1ps";
   capacitive_load_unit (1,ff);
@@ -20,8 +20,9 @@ library (power_cases) {
     }
     pin (A) {
       direction : input;
-      rise_capacitance_range (0.595, 0.605);
-      fall_capacitance_range (0.575, 0.585);
+      capacitance : 0.46;
+      rise_capacitance : 0.46;
+      fall_capacitance : 0.38;
     }
     pin (Y) {
       direction : output;
@@ -55,8 +56,9 @@ library (power_cases) {
     }
     pin (A) {
       direction : input;
-      rise_capacitance_range (0.595, 0.605);
-      fall_capacitance_range (0.575, 0.585);
+      capacitance : 0.46;
+      rise_capacitance : 0.46;
+      fall_capacitance : 0.38;
     }
     pin (Y) {
       direction : output;
@@ -90,8 +92,9 @@ library (power_cases) {
     }
     pin (A) {
       direction : input;
-      rise_capacitance_range (0.595, 0.605);
-      fall_capacitance_range (0.575, 0.585);
+      capacitance : 0.46;
+      rise_capacitance : 0.46;
+      fall_capacitance : 0.38;
     }
     pin (Y) {
       direction : output;

@@ -53,6 +53,34 @@ TEST_CASE("Input capacitance by charge over swing on an ideal capacitor", "[char
         }
 }
 
+TEST_CASE("Input capacitance by its threshold on an ideal capacitor and behind a resistor", "[characterize][measure]") {
+    // Slew 20 ps is a 25 ps ramp, so the input crosses 50% at 12.5 ps. Without a load the
+    // source charges C1 = 1 fF alone, and the charge by that time over half the swing is C1.
+    // Through R1 = 1 kohm a 20 fF load (tau = 20 ps) has reached
+    // v = VDD (t - tau (1 - exp(-t / tau))) / T by then, so the driver sees
+    // C1 + C_L v / (VDD / 2) = 6.128 fF against 21 fF of full charge over swing.
+    auto bench = bench_of("RCBUF");
+    const auto& arc = bench.info().arcs.at(0);
+    double ramp = 25e-12, tau = 20e-12, t = 12.5e-12, load = 20e-15;
+    double behind = 1e-15 + load * 2 * (t - tau * (1 - std::exp(-t / tau))) / ramp;
+    for (auto edge : {Edge::rise, Edge::fall}) {
+        auto alone = bench.edge(arc, edge, 20e-12, 0.0);
+        auto loaded = bench.edge(arc, edge, 20e-12, load);
+        std::printf("measure: input %s: %.6g fF alone, %.6g fF behind R1 against %.6g fF by hand, full %.6g fF\n",
+                    measure::edge_name(edge), alone.threshold_capacitance * 1e15, loaded.threshold_capacitance * 1e15,
+                    behind * 1e15, loaded.input_capacitance * 1e15);
+        CHECK(alone.threshold_capacitance == Approx(1e-15).epsilon(1e-9));
+        // The solver holds a node to within about 1 mV at reltol 1e-4 (test_solver), and 1 mV on
+        // the load by the threshold is 0.057 fF here
+        CHECK(loaded.threshold_capacitance == Approx(behind).margin(load * 1e-3 / (kVdd / 2)));
+        CHECK(loaded.input_capacitance == Approx(21e-15).epsilon(2e-3));
+
+        // The timing-only run measures the same
+        CHECK(bench.edge(arc, edge, 20e-12, load, true).threshold_capacitance ==
+              Approx(loaded.threshold_capacitance).epsilon(1e-9));
+    }
+}
+
 TEST_CASE("Leakage per input state of a resistor cell against Ohm's law", "[characterize][measure]") {
     // A = 0: VDD feeds R2 + R1 into the input source and R3 into VSS.
     // A = 1: Y sits at VDD, so only R3 draws current.

@@ -54,10 +54,20 @@ CellModel cell_model(const std::string& name, const std::vector<std::string>& in
         }
         cell.arcs.push_back(model);
     }
-    double capacitance = 0.62;
+    // Unequal edges, the larger one rising on A and falling on B
+    double capacitance = 0.46;
+    bool rise_larger = true;
     for (auto& pin : cell.info.inputs) {
-        cell.capacitance[pin] = {capacitance, capacitance - 0.01, capacitance - 0.17, capacitance - 0.18};
+        auto& figures = cell.capacitance[pin];
+        figures.rise.written.capacitance_ff = rise_larger ? capacitance : capacitance - 0.03;
+        figures.fall.written.capacitance_ff = rise_larger ? capacitance - 0.03 : capacitance;
+        for (auto* edge : {&figures.rise, &figures.fall}) {
+            edge->written.full_ff = 0.62;
+            edge->grid.add(edge->written.capacitance_ff - 0.05);
+            edge->grid.add(edge->written.capacitance_ff + 0.1);
+        }
         capacitance -= 0.1;
+        rise_larger = !rise_larger;
     }
     for (auto& state : all_states(cell.info.inputs)) {
         StateResult result;
@@ -119,8 +129,21 @@ TEST_CASE("Written library reads back with its arcs, whens and tables", "[libert
     CHECK(values == std::vector<double>{1, 2, 3, 4, 5, 6});
     auto* a = cell->child("pin", "A");
     REQUIRE(a);
-    CHECK(a->attribute("rise_capacitance") == std::optional<std::string>("0.62"));
-    CHECK(a->attribute("fall_capacitance") == std::optional<std::string>("0.61"));
+    CHECK(a->attribute("rise_capacitance") == std::optional<std::string>("0.46"));
+    CHECK(a->attribute("fall_capacitance") == std::optional<std::string>("0.43"));
+    CHECK(a->attribute("capacitance") == std::optional<std::string>("0.46"));
+    auto* b = cell->child("pin", "B");
+    REQUIRE(b);
+    CHECK(b->attribute("rise_capacitance") == std::optional<std::string>("0.33"));
+    CHECK(b->attribute("fall_capacitance") == std::optional<std::string>("0.36"));
+    CHECK(b->attribute("capacitance") == std::optional<std::string>("0.36"));
+
+    // OpenSTA would time a max path with the upper end of a range, so none is written
+    for (auto* pin : {a, b}) {
+        CHECK_FALSE(pin->complex_attribute("rise_capacitance_range"));
+        CHECK_FALSE(pin->complex_attribute("fall_capacitance_range"));
+    }
+    CHECK(text.find("capacitance_range") == std::string::npos);
 }
 
 TEST_CASE("Writer refuses a library it cannot write whole", "[liberty]") {
@@ -137,6 +160,15 @@ TEST_CASE("Writer refuses a library it cannot write whole", "[liberty]") {
     library.cells[0] = xor_cell();
     library.cells[0].arcs[0].cell_rise.values[2] = std::nan("");
     CHECK_THROWS(liberty::write_library(library));
+
+    // A pin edge with no FO4 capacitance, in either edge
+    for (auto edge : {measure::Edge::rise, measure::Edge::fall}) {
+        library.cells[0] = xor_cell();
+        library.cells[0].capacitance["A"].edge(edge).written.capacitance_ff = 0;
+        CHECK_THROWS(liberty::write_library(library));
+        library.cells[0].capacitance["A"].edge(edge).written.capacitance_ff = std::nan("");
+        CHECK_THROWS(liberty::write_library(library));
+    }
 
     LibraryModel headless;
     headless.cells.push_back(xor_cell());

@@ -1,4 +1,5 @@
 // Crossings, slews and integrals against hand calculations
+#include "common/error.hpp"
 #include "measure/measure.hpp"
 
 #include <catch2/catch_approx.hpp>
@@ -75,4 +76,90 @@ TEST_CASE("Garbled series fail", "[measure]") {
     CHECK_THROWS(crossing(time, with_nan, 0.5, Edge::rise));
     std::vector<double> one{0}, single{1};
     CHECK_THROWS(integral(one, single));
+}
+
+namespace {
+
+// A 0.7 V ramp over 100 ps on 3 ps steps, and the charge of a 1 fF capacitor on it
+struct RampSeries {
+    std::vector<double> time, input, charge;
+    RampSeries(Edge edge, double top = 0.7) {
+        for (int k = 0; k <= 40; ++k) {
+            double t = k * 3e-12;
+            double v = std::min(t / 100e-12, 1.0) * top;
+            time.push_back(t);
+            input.push_back(edge == Edge::rise ? v : 0.7 - v);
+            charge.push_back(1e-15 * (input.back() - input.front()));
+        }
+    }
+};
+
+}  // namespace
+
+TEST_CASE("Charge to the threshold of a pure capacitor over its share of the swing is C", "[measure][capacitance]") {
+    // The 30% crossing falls on a sample (30 ps), the 50% and 70% crossings between two
+    for (auto edge : {Edge::rise, Edge::fall})
+        for (double level : {0.35, 0.21, 0.49}) {
+            RampSeries ramp(edge);
+            double at = edge == Edge::rise ? level : 0.7 - level;
+            CHECK(threshold_capacitance(ramp.time, ramp.input, ramp.charge, at, edge) == Approx(1e-15).epsilon(1e-12));
+        }
+}
+
+TEST_CASE("Charge that arrives after the threshold is left out", "[measure][capacitance]") {
+    // 1 fF on the input, and 0.5 fF more whose 0.35 fC arrives from 60 ps on, after the
+    // 50% crossing at 50 ps: the driver sees 1 fF by its threshold, against 1.5 fF of
+    // full charge over swing
+    for (auto edge : {Edge::rise, Edge::fall}) {
+        RampSeries ramp(edge);
+        double sign = edge == Edge::rise ? 1 : -1;
+        for (size_t k = 0; k < ramp.time.size(); ++k)
+            ramp.charge[k] += sign * 0.5e-15 * 0.7 * std::clamp((ramp.time[k] - 60e-12) / 40e-12, 0.0, 1.0);
+        double threshold = threshold_capacitance(ramp.time, ramp.input, ramp.charge, 0.35, edge);
+        double full = std::abs(ramp.charge.back()) / 0.7;
+        CHECK(threshold == Approx(1e-15).epsilon(1e-12));
+        CHECK(full == Approx(1.5e-15).epsilon(1e-12));
+
+        // Moved to before the threshold, the same charge counts twice over the half swing
+        RampSeries early(edge);
+        for (size_t k = 0; k < early.time.size(); ++k)
+            early.charge[k] += sign * 0.5e-15 * 0.7 * std::clamp((early.time[k] - 10e-12) / 20e-12, 0.0, 1.0);
+        CHECK(threshold_capacitance(early.time, early.input, early.charge, 0.35, edge) == Approx(2e-15).epsilon(1e-12));
+    }
+}
+
+TEST_CASE("An input that never reaches its threshold, or a garbled series, fails", "[measure][capacitance]") {
+    // The ramp stops at 0.34 V, short of 0.35 V
+    RampSeries short_ramp(Edge::rise, 0.34);
+    CHECK_THROWS_AS(threshold_capacitance(short_ramp.time, short_ramp.input, short_ramp.charge, 0.35, Edge::rise),
+                    pifan::Error);
+
+    // The wrong edge, and an input that starts beyond the threshold
+    RampSeries ramp(Edge::rise);
+    CHECK_THROWS_AS(threshold_capacitance(ramp.time, ramp.input, ramp.charge, 0.35, Edge::fall), pifan::Error);
+    CHECK_THROWS_AS(threshold_capacitance(ramp.time, ramp.input, ramp.charge, -0.1, Edge::rise), pifan::Error);
+
+    // A charge of the wrong sign, a short charge series and one that is not a number
+    auto negative = ramp.charge;
+    for (auto& q : negative) q = -q;
+    CHECK_THROWS_AS(threshold_capacitance(ramp.time, ramp.input, negative, 0.35, Edge::rise), pifan::Error);
+    std::vector<double> short_charge(ramp.charge.begin(), ramp.charge.end() - 1);
+    CHECK_THROWS_AS(threshold_capacitance(ramp.time, ramp.input, short_charge, 0.35, Edge::rise), pifan::Error);
+    auto garbled = ramp.charge;
+    garbled[10] = std::numeric_limits<double>::quiet_NaN();
+    CHECK_THROWS_AS(threshold_capacitance(ramp.time, ramp.input, garbled, 0.35, Edge::rise), pifan::Error);
+}
+
+TEST_CASE("A series is read from the quadratic through its samples, and not outside it", "[measure]") {
+    // The first step is read linearly, later steps exactly for a quadratic
+    std::vector<double> time{0, 1, 3}, value{0, 2, 3};
+    CHECK(value_at(time, value, 0.5) == Approx(1));
+    CHECK(value_at(time, value, 0) == Approx(0));
+    CHECK(value_at(time, value, 2) == Approx(3));
+    CHECK(value_at(time, value, 3) == Approx(3));
+    std::vector<double> uneven{0, 0.3, 0.5, 0.65, 0.9, 1.0}, square;
+    for (double t : uneven) square.push_back(t * t);
+    CHECK(value_at(uneven, square, 0.8) == Approx(0.64).epsilon(1e-12));
+    CHECK_THROWS_AS(value_at(time, value, 3.001), pifan::Error);
+    CHECK_THROWS_AS(value_at(time, value, -0.001), pifan::Error);
 }

@@ -86,6 +86,28 @@ TEST_CASE("Supply energy of an ideal capacitor load by hand calculation", "[solv
     CHECK(std::abs(internal) < 1e-6 * farads * volts * volts);
 }
 
+TEST_CASE("Delivered charge at every step follows C times the load's voltage", "[solver][energy]") {
+    std::puts("solver: delivered charge step by step");
+    // The ramp's source charges 1 pF through 1 kohm, so at each step it has delivered
+    // C v_out, and its last entry is the whole-run figure
+    double ohms = 1e3, farads = 1e-12;
+    auto circuit = rc_circuit(ohms, farads);
+    solver::Simulator simulator(circuit, {}, {{"in", solver::Waveform::ramp(0, 1, 0, 1e-9)}});
+    auto trace = simulator.transient(simulator.dc(0), stop_after(4e-9));
+    int in = simulator.held_index("in");
+    auto charges = trace.delivered_charges(in);
+    REQUIRE(charges.size() == trace.points());
+    CHECK(charges.front() == 0.0);
+    CHECK(charges.back() == trace.delivered_charge(in));
+    double worst = 0;
+    for (size_t step = 0; step < trace.points(); ++step)
+        worst = std::max(worst, std::abs(charges[step] - farads * simulator.voltage(trace, step, circuit.node("out"))));
+    std::printf("solver: worst charge error %.3g C over %zu points\n", worst, trace.points());
+    CHECK(worst < 1e-9 * farads);
+    CHECK_THROWS_AS(trace.delivered_charges(trace.held), Error);
+    CHECK_THROWS_AS(trace.delivered_charges(-1), Error);
+}
+
 TEST_CASE("A 1e-5 ohm resistor gets its own current", "[solver]") {
     std::puts("solver: small resistor in series");
     // in -10k- mid -1e-5- out -1f- ground, and a 1 Mohm leak from out to ground

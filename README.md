@@ -84,10 +84,15 @@ The solver writes the flattened netlist in charge-oriented modified nodal form a
 | Delay | kit Liberty input and output thresholds (50%) |
 | Transition | kit Liberty slew thresholds (10% and 90%) |
 | Energy (`rise_power`, `fall_power`) | VDD's delivered charge times VDD, less leakage, less C_L VDD (v_end - v_start) on an edge that charges the load |
-| Pin capacitance | charge delivered by the input source over the swing, largest and smallest over the grid |
+| Pin capacitance (`rise_capacitance`, `fall_capacitance`) | charge delivered by the input source up to the input's own delay threshold, over that share of the swing, at the cell's FO4 point, and the largest side state of each pin |
+| Pin capacitance (`capacitance`) | the larger of the two edges |
 | Leakage | VDD times its current at each input state, and the mean |
 
 The supply charge is integrated by the integrator's own rule, so it balances the charge that the discrete circuit stores. A transient runs until the output lies within 0.1% of its rail and both supply currents are back within 1% of leakage.
+
+A pin's capacitance is the one that its driver sees. The Miller charge of an input's gate-drain capacitance arrives mostly as the output moves, after the input has crossed its delay threshold, so the full charge over swing would make OpenSTA time a lightly loaded stage slow. The charge that the input source has delivered is read at the interpolated crossing of the input's threshold t (input_threshold_pct_rise or _fall of the kit Liberty, 50%) and divided by t VDD on a rising input and (1 - t) VDD on a falling one. That is the capacitance that gives an ideal driver the same charge at the same threshold, and on an ideal capacitor it is exactly C. On INVx1_R at 0.70 V it is 0.456 fF for a rising input against 0.615 fF of full charge over swing (run characterize-20261220T210547Z-9b1daf17).
+
+The value is taken at the cell's FO4 point. The input slew is that of INVx1 of the same flavour at FO4 at the library's supply, and the load is four times the pin's own full charge over swing in the same run. INVx1's FO4 slews are a fixed point in which each input edge drives four times INVx1's own full charge over swing, a rising input takes INVx1's rising output slew and a falling input its falling one. The slews and loads start from 20 ps and no load and are iterated together, and each pin's load starts from no load, until every figure moves by 1% or less. A point that has not settled after 20 rounds stops the run. INVx1's point is computed for every flavour and supply, whether or not INVx1 is among the cells of the run.
 
 ## First-order model
 
@@ -123,7 +128,18 @@ Every cell of `configs/logical_effort.toml` is fitted to d = tau (g h + p) for e
 
 ## Libraries
 
-Each library holds one flavour at one supply, for example `build/liberty/pifan_tt_0p70v_25c_R.lib`. Every input pin to output, both edges and every side state that sensitises the arc is simulated, and each side state gets a timing group and an internal_power group of its own whose `when` names every other input. A `when` therefore allows exactly one state, so the group's tables are those of the slowest state it allows, which is what `signoff` asks of a delay. Senses follow from the function, so XOR2xp5 has a positive and a negative unate group for each input. BUFx8 and MAJx2 are characterised as whole cells. rise_power and fall_power are written for every group, the pin capacitance with its range for every input, and leakage for every input state with its mean.
+Each library holds one flavour at one supply, for example `build/liberty/pifan_tt_0p70v_25c_R.lib`. Every input pin to output, both edges and every side state that sensitises the arc is simulated, and each side state gets a timing group and an internal_power group of its own whose `when` names every other input. A `when` therefore allows exactly one state, so the group's tables are those of the slowest state it allows, which is what `signoff` asks of a delay. Senses follow from the function, so XOR2xp5 has a positive and a negative unate group for each input. BUFx8 and MAJx2 are characterised as whole cells. rise_power and fall_power are written for every group, `rise_capacitance`, `fall_capacitance` and `capacitance` for every input, and leakage for every input state with its mean. No `rise_capacitance_range` or `fall_capacitance_range` is written, because OpenSTA times a max path with the upper end of a range. The cell's report (`build/reports/LIBRARY/CELL.json`) gives for each pin and edge the written value, the FO4 slew and load it was taken at, the full charge over swing there, every side state, and the smallest and largest values of both figures over the grid. The library's provenance record and its `.md` report give INVx1's FO4 slews and loads at that supply, and the `.md` report has a table of every pin.
+
+`pifan prove power` runs ngspice on the kit netlist at the kit grid's third slew and second load for energy and leakage, and at every cell's FO4 points from its report for pin capacitance, over the solver's window of each edge.
+
+| Figure | Compared with ngspice | Bound |
+|---|---|---|
+| `rise_power`, `fall_power` | supply energy less leakage and the energy left on a rising load | 5% or 0.001 fJ |
+| `rise_capacitance`, `fall_capacitance`, `capacitance` | the same definition, `integ i(vin)` up to the ramp's threshold crossing, largest side state | 2% |
+| Full charge over swing of each side state in the cell report | `integ i(vin)` over the window | 2% |
+| INVx1's FO4 slews in the library's record | the output slew of INVx1 at that slew and load | 2% of the claimed slew |
+| INVx1's FO4 loads in the library's record | four times ngspice's full charge over swing of the same run | 2% |
+| Leakage | VDD times its current at each input state | 5% |
 
 `make release` builds the libraries of `configs/release.toml` at every supply it lists (0.50, 0.60, 0.70 and 0.80 V, three flavours each; `SUPPLIES=0.70` builds one supply), proves them, has OpenSTA and Yosys read them and map a small design with ABC, signs them off with `signoff run signoff/pifan.toml` and writes the error histograms with `pifan report histograms` to `build/reports/histograms/` (text tables in `errors.md` and PNG files drawn by gnuplot). Only the 0.70 V libraries have kit tables to compare against; the report says so for the other supplies, whose signoff corners carry `unlike_kit`. The histograms of the last release run are committed in `doc/results/histograms/`.
 

@@ -474,6 +474,7 @@ Trace Simulator::transient(const Solution& start, const StopRule& stop) const {
         double time;
         Eigen::VectorXd x, q;
         std::vector<double> held_charge;
+        std::vector<double> delivered;     // charge out of each held node since the start
     };
     std::vector<Point> segment;
 
@@ -491,9 +492,13 @@ Trace Simulator::transient(const Solution& start, const StopRule& stop) const {
     {
         Evaluation& eval = work.eval;
         evaluate(start.x, start.time, 1.0, eval, false);
-        segment.push_back({start.time, start.x, eval.q, eval.held_charge});
+        segment.push_back({start.time, start.x, eval.q, eval.held_charge,
+                           std::vector<double>(held_nodes_.size(), 0.0)});
         record(segment.back(), eval, eval.held_static);
     }
+    const std::vector<double> start_charge = segment.back().held_charge;
+    std::vector<double> charge_scale(held_nodes_.size(), 0.0);
+    for (size_t k = 0; k < held_nodes_.size(); ++k) charge_scale[k] = std::abs(start_charge[k]);
 
     double time = start.time;
     double step = options_.first_step;
@@ -549,6 +554,23 @@ Trace Simulator::transient(const Solution& start, const StopRule& stop) const {
             continue;
         }
 
+        // Charge out of each held node at the new point, by the integrator's own rule
+        std::vector<double> candidate_increment(held_nodes_.size()), delivered(held_nodes_.size());
+        {
+            const Evaluation& eval = work.eval;
+            for (size_t k = 0; k < held_nodes_.size(); ++k) {
+                double source = step * eval.held_static[k];
+                if (order == 1) {
+                    candidate_increment[k] = source;
+                } else {
+                    double h1 = step, h2 = last.time - segment[segment.size() - 2].time;
+                    double b = h1 / (h1 + h2);
+                    candidate_increment[k] = (source + b * (h1 / h2) * increment[k]) / (1 + b);
+                }
+                delivered[k] = integral[k] + candidate_increment[k] + eval.held_charge[k] - start_charge[k];
+            }
+        }
+
         // Truncation error from divided differences over the segment
         double error = 0;
         if (after >= 1) {
@@ -557,21 +579,28 @@ Trace Simulator::transient(const Solution& start, const StopRule& stop) const {
             };
             const Point& p1 = segment[segment.size() - 1];
             const Point& p0 = segment[segment.size() - 2];
+            const Point* pm = order == 2 ? &segment[segment.size() - 3] : nullptr;
+            auto estimate = [&](double older_value, double before_value, double last_value, double value) {
+                double newest = divided2(p0.time, before_value, p1.time, last_value, next_time, value);
+                if (order == 1) return step * step * std::abs(newest);
+                double older = divided2(pm->time, older_value, p0.time, before_value, p1.time, last_value);
+                double third = (newest - older) / (next_time - pm->time);
+                double h1 = step, h2 = p1.time - p0.time;
+                return h1 * h1 * (h1 + h2) * (h1 + h2) / (2 * h1 + h2) * std::abs(third);
+            };
             for (int row = 0; row < free_nodes_; ++row) {
-                double estimate;
-                double newest = divided2(p0.time, p0.x[row], p1.time, p1.x[row], next_time, x[row]);
-                if (order == 1) {
-                    estimate = step * step * std::abs(newest);
-                } else {
-                    const Point& pm = segment[segment.size() - 3];
-                    double older = divided2(pm.time, pm.x[row], p0.time, p0.x[row], p1.time, p1.x[row]);
-                    double third = (newest - older) / (next_time - pm.time);
-                    double h1 = step, h2 = p1.time - p0.time;
-                    estimate = h1 * h1 * (h1 + h2) * (h1 + h2) / (2 * h1 + h2) * std::abs(third);
-                }
                 double tolerance =
                     options_.reltol * std::max(std::abs(x[row]), std::abs(p1.x[row])) + options_.vntol;
-                error = std::max(error, estimate / tolerance);
+                error = std::max(error, estimate(pm ? pm->x[row] : 0.0, p0.x[row], p1.x[row], x[row]) / tolerance);
+            }
+
+            // Judge the charge out of each held node too, against the largest charge it has held.
+            // A rail's charge swings far more than it finally delivers (321 aC against 15 aC for
+            // INVx5_SL falling at 0.80 V), so node voltages alone let the supply charge drift by 5 aC.
+            for (size_t k = 0; k < held_nodes_.size(); ++k) {
+                double tolerance = options_.reltol * charge_scale[k] + options_.chgtol;
+                double older = pm ? pm->delivered[k] : 0.0;
+                error = std::max(error, estimate(older, p0.delivered[k], p1.delivered[k], delivered[k]) / tolerance);
             }
             if (error > 1.0) {
                 ++trace.rejected;
@@ -594,19 +623,13 @@ Trace Simulator::transient(const Solution& start, const StopRule& stop) const {
         // Integrate each held node's static current by the same rule as the charges:
         // h S(n+1) = (1 + b) D(n) - b (h1 / h2) D(n-1) with b = h1 / (h1 + h2)
         for (size_t k = 0; k < held_nodes_.size(); ++k) {
-            double source = step * eval.held_static[k];
-            if (order == 1) {
-                increment[k] = source;
-            } else {
-                double h1 = step, h2 = last.time - segment[segment.size() - 2].time;
-                double b = h1 / (h1 + h2);
-                increment[k] = (source + b * (h1 / h2) * increment[k]) / (1 + b);
-            }
+            increment[k] = candidate_increment[k];
             integral[k] += increment[k];
+            charge_scale[k] = std::max({charge_scale[k], std::abs(eval.held_charge[k]), std::abs(delivered[k])});
         }
 
         time = next_time;
-        segment.push_back({time, x, eval.q, eval.held_charge});
+        segment.push_back({time, x, eval.q, eval.held_charge, delivered});
         if (segment.size() > 4) segment.erase(segment.begin());
         ++trace.steps;
         cuts = 0;

@@ -21,6 +21,7 @@ struct Options {
     double reltol = 1e-4;              // truncation error and Newton, relative
     double vntol = 1e-6;               // volts, absolute
     double abstol = 1e-12;             // amps, absolute
+    double chgtol = 1e-21;             // coulombs, absolute, on a held node's delivered charge
     double step_limit = 0.1;           // volts a node a Newton trial step
     double small_resistor = 0.1;       // ohms; below this a resistor gets its own current unknown
     double first_step = 1e-14;         // seconds, after each breakpoint

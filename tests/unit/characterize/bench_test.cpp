@@ -199,3 +199,31 @@ TEST_CASE("A made-up cell whose Liberty function disagrees with its netlist stop
     CellBench nand(netlist, info, models, 0.7, read_thresholds(liberty));
     CHECK(check_function(nand).size() == 4);
 }
+
+TEST_CASE("Fall energy of a Miller edge converges at the solver's own tolerance", "[characterize][tables]") {
+    // INVx5_SL at 0.80 V, A rising in 20 ps into 5.76 fF: the supply gives back 321 aC of
+    // gate charge and finally delivers about 15 aC, so a small error in the output's overshoot
+    // moves the fall energy by several times the proof's floor of 0.001 fJ
+    auto kit = kit::Kit::open("asap7");
+    const auto& flavour = kit::flavour("SL");
+    const auto& corner = kit::corner("tt");
+    auto netlist = netlist::read_spice_file(kit.netlist(flavour));
+    const char* folder = std::getenv("PIFAN_TABLES");
+    auto set = device::load_flavour(folder ? folder : "build/tables", corner, flavour);
+    std::string cell = kit::cell_name("INVx5", flavour);
+    auto liberty = kit::read_liberty(kit::liberty_file_of(kit, cell, flavour, corner));
+    auto info = describe_cell(liberty, cell);
+    solver::Models models{{flavour.nmos, &set.n}, {flavour.pmos, &set.p}};
+    solver::Options tight;
+    tight.reltol = 1e-7;
+
+    CellBench bench(netlist, info, models, 0.80, read_thresholds(liberty));
+    CellBench reference(netlist, info, models, 0.80, read_thresholds(liberty), tight);
+    auto edge = bench.edge(info.arcs.at(0), measure::Edge::rise, 20e-12, 5.76e-15);
+    auto converged = reference.edge(info.arcs.at(0), measure::Edge::rise, 20e-12, 5.76e-15);
+    std::printf("INVx5_SL fall energy at 0.80 V: %.4f aJ in %d steps, %.4f aJ in %d steps at reltol 1e-7\n",
+                edge.energy * 1e18, edge.steps, converged.energy * 1e18, converged.steps);
+    // Within the floor of pifan prove power's energy bound, 0.001 fJ
+    CHECK(std::abs(edge.energy - converged.energy) < 1e-18);
+    CHECK(std::abs(edge.delay - converged.delay) < 0.01e-12);
+}

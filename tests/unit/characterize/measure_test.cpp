@@ -70,9 +70,7 @@ TEST_CASE("Input capacitance by its threshold on an ideal capacitor and behind a
                     measure::edge_name(edge), alone.threshold_capacitance * 1e15, loaded.threshold_capacitance * 1e15,
                     behind * 1e15, loaded.input_capacitance * 1e15);
         CHECK(alone.threshold_capacitance == Approx(1e-15).epsilon(1e-9));
-        // The solver holds a node to within about 1 mV at reltol 1e-4 (test_solver), and 1 mV on
-        // the load by the threshold is 0.057 fF here
-        CHECK(loaded.threshold_capacitance == Approx(behind).margin(load * 1e-3 / (kVdd / 2)));
+        CHECK(loaded.threshold_capacitance == Approx(behind).epsilon(2e-3));
         CHECK(loaded.input_capacitance == Approx(21e-15).epsilon(2e-3));
 
         // The timing-only run measures the same

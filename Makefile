@@ -14,6 +14,8 @@ export CCACHE_DIR := $(CURDIR)/$(BUILD)/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_NOHASHDIR := 1
 TESTS := common kit netlist spice device solver measure characterize liberty fit prove sizer example report
+# Catch2 draws a new seed on every run unless it is given one
+TEST_SEED := 20261220
 
 .PHONY: all setup configure build pifan tables functions liberty grids prove sta unit script-tests integration test pending signoff \
         release fault-lib prove-devices bench first-order effort clean
@@ -91,13 +93,13 @@ unit: build
 	@for test in $(TESTS); do \
 	  if [ -x $(CMAKE_DIR)/bin/test_$$test ]; then \
 	    echo "unit: test_$$test"; \
-	    $(CMAKE_DIR)/bin/test_$$test "~[kit]~[tables]" --allow-running-no-tests || exit 1; fi; done
+	    $(CMAKE_DIR)/bin/test_$$test "~[kit]~[tables]" --allow-running-no-tests --rng-seed $(TEST_SEED) || exit 1; fi; done
 
 integration: tables
 	@for test in $(TESTS); do \
 	  if [ -x $(CMAKE_DIR)/bin/test_$$test ]; then \
 	    echo "integration: test_$$test"; \
-	    PIFAN_TABLES=$(BUILD)/tables $(CMAKE_DIR)/bin/test_$$test "[kit],[tables]" --allow-running-no-tests || exit 1; \
+	    PIFAN_TABLES=$(BUILD)/tables $(CMAKE_DIR)/bin/test_$$test "[kit],[tables]" --allow-running-no-tests --rng-seed $(TEST_SEED) || exit 1; \
 	  fi; done
 
 # Every cell or fit left out and every failed cross-check must stand in signoff/pending

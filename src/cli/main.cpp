@@ -17,6 +17,7 @@
 #include "liberty/library_steps.hpp"
 #include "prove/pending.hpp"
 #include "prove/proof_steps.hpp"
+#include "prove/benchmark.hpp"
 #include "common/text.hpp"
 
 #include <CLI/CLI.hpp>
@@ -116,7 +117,7 @@ int main(int argc, char** argv) {
     report_effort->add_option("--effort", effort_path, "logical-effort configuration")->capture_default_str();
 
     // Benchmark
-    auto* bench = app.add_subcommand("bench", "one INVx1 transient in pifan and in ngspice, one thread each");
+    auto* bench = app.add_subcommand("bench", "the same edges and one whole delay table in pifan and in ngspice, one thread each");
     common(bench);
 
     // Pending list
@@ -304,7 +305,7 @@ int main(int argc, char** argv) {
                 std::printf("characterize: %d cell(s) left out\n", left_out);
             }
         } else if (bench->parsed()) {
-            prove::benchmark_inverter(config, paths);
+            prove::benchmark_cells(config, paths);
         } else if (prove_paths->parsed()) {
             bool passed = prove::prove_library_paths(config, paths, jobs);
             std::printf("prove paths: %s\n", passed ? "every path within its bound" : "MISSED");

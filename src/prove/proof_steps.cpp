@@ -1,4 +1,4 @@
-// Library proof steps and the benchmark
+// Library proof steps
 #include "prove/proof_steps.hpp"
 
 #include "characterize/bench.hpp"
@@ -17,7 +17,6 @@
 #include <nlohmann/json.hpp>
 
 #include <algorithm>
-#include <chrono>
 #include <cstdio>
 #include <filesystem>
 #include <map>
@@ -220,42 +219,6 @@ bool prove_library_paths(const characterize::FlowConfig& config, const Paths& pa
     record.write_beside(folder + "/paths.json");
     std::fputs(text.c_str(), stdout);
     return passed;
-}
-
-void benchmark_inverter(const characterize::FlowConfig& config, const Paths& paths) {
-    using clock = std::chrono::steady_clock;
-    FlavourContext context(config.kit, config.corner, paths, config.flavours.at(0));
-    double vdd = config.supplies.at(0);
-    double slew = 20e-12, load = 2.88e-15;
-    std::printf("bench: first arc of each cell, input rising, %s ps, %s fF, %s V, one thread each\n",
-                format_number(slew * 1e12).c_str(), format_number(load * 1e15).c_str(), format_number(vdd).c_str());
-    std::printf("bench: %-22s %9s %9s %7s %7s %10s %10s\n", "cell", "pifan ms", "ngspice", "ratio", "steps",
-                "delay ps", "ngspice ps");
-    for (auto base : {"INVx1", "NAND2xp33", "AOI22xp5", "MAJx2"}) {
-        std::string cell = kit::cell_name(base, context.flavour);
-        const kit::LibGroup& kit_library = context.liberty_of(cell);
-        auto info = characterize::describe_cell(kit_library, cell);
-        auto thresholds = characterize::read_thresholds(kit_library);
-        characterize::CellBench bench(context.netlist, info, context.models(), vdd, thresholds);
-        const auto& arc = info.arcs.at(0);
-
-        // Solver: both DC points and the transient, in this thread
-        auto start = clock::now();
-        auto solver = bench.edge(arc, measure::Edge::rise, slew, load);
-        double solver_ms = std::chrono::duration<double, std::milli>(clock::now() - start).count();
-
-        // ngspice: the whole batch process on the same cell, ramp, load and window
-        SpiceSetup setup{&context.kit, context.corner, &context.netlist, info, thresholds, vdd, paths.decks,
-                         "reltol=1e-5"};
-        double ramp = slew / (thresholds.slew_upper_rise - thresholds.slew_lower_rise);
-        start = clock::now();
-        auto spice = spice_edge(setup, arc, measure::Edge::rise, slew, load, solver.end_time,
-                                std::min(ramp, solver.transition) / 20, paths.runs() + "/bench/" + cell);
-        double spice_ms = std::chrono::duration<double, std::milli>(clock::now() - start).count();
-        std::printf("bench: %-22s %9.2f %9.2f %7.1f %7d %10.3f %10.3f\n", cell.c_str(), solver_ms, spice_ms,
-                    spice_ms / solver_ms, solver.steps, solver.delay * 1e12, spice.delay * 1e12);
-    }
-    std::printf("bench: ratio is ngspice's batch process time over pifan's, from this one run\n");
 }
 
 }  // namespace pifan::prove

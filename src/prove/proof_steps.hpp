@@ -1,4 +1,4 @@
-// Library proof steps and the benchmark
+// Library proof steps
 #pragma once
 
 #include "characterize/config.hpp"
@@ -14,8 +14,5 @@ bool prove_library_power(const characterize::FlowConfig& config, const Paths& pa
 // and by ngspice and the solver on the kit netlists; false when OpenSTA misses ngspice by
 // more than 10%
 bool prove_library_paths(const characterize::FlowConfig& config, const Paths& paths, int jobs);
-
-// One INVx1 edge of the first flavour timed in the solver and in ngspice, one thread each
-void benchmark_inverter(const characterize::FlowConfig& config, const Paths& paths);
 
 }  // namespace pifan::prove

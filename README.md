@@ -167,4 +167,4 @@ A gate is never pending. `pifan check-pending` fails on a row whose key names a 
 
 ## Benchmark
 
-`make bench` times the first arc of INVx1, NAND2xp33, AOI22xp5 and MAJx2 (input rising, 20 ps, 2.88 fF, 0.70 V) in the solver and as an ngspice batch process on the same cell, ramp, load and window, one thread each, and prints the ratio of the two times from that one run. It is a benchmark, not a test.
+`make bench` times the first arc of INVx1, NAND2xp33, AOI22xp5 and MAJx2 (input rising, 20 ps, 2.88 fF, 0.70 V) in the solver and as an ngspice batch process on the same cell, ramp and load, one thread each. Both run the same window, which ends once the output is within 0.1% of its rail, so the delay and transition are complete. Each uses the step control of the proofs: the solver its own defaults, and ngspice reltol 1e-5 with its step held to a twentieth of the ramp or of the output transition, whichever is shorter. It then times every point of both delay tables of INVx1's first arc on its committed grid the same way, which is the comparison a library user makes. It prints the ratio of the two times from that one run, for each cell and for the whole table. It is a benchmark, not a test.

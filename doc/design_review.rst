@@ -615,3 +615,70 @@ largest miss of 0.25 ps.
        never counted as a miss.
      - ``test_solver`` "Step and Newton limits just past the count".
 
+
+Review of the pin capacitance, corners and multiple-input switching changes
+---------------------------------------------------------------------------
+
+After the first release the plan changed the written pin capacitance to the charge that a
+driver sees by its own 50% point, made the timed paths a gate of every library, and planned
+the SS and FF corners and multiple-input switching. One reviewer who had no part in the
+change read the requirements and the plan, and ran ngspice and OpenSTA on the cases of T1
+and T4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 7 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - What was done
+     - Covered by
+   * - T1
+     - OpenSTA times a max path with the upper end of ``rise_capacitance_range``. On
+       INVx1_SL at 0.70 V the written FO4 value is about 0.50 fF, the grid's upper end
+       0.626 fF and the full charge 0.661 fF, so a range would bring back 79% of the Miller
+       excess.
+     - high
+     - Each input pin carries one value for each edge (``rise_capacitance``, ``fall_capacitance``,
+       and ``capacitance`` as the larger), taken at the cell's FO4 point, and no range. The
+       smallest and largest values over the grid go to the cell's report.
+     - ``make sta``: ``sta/check_pin_capacitance.tcl`` requires ``report_net`` to give each
+       net loaded by one pin the written value as both its least and greatest, and
+       ``tests/scripts/test_pin_capacitance.sh`` requires a Liberty with a range to fail it;
+       ``pifan prove paths`` times the fanout-of-4 path of every library.
+   * - T2
+     - A refit of tp0 and gamma to ngspice's delays, held to 3% a parameter, fails a solver
+       1% fast at f = 1 and 1% slow at f = 8, and a fault in the shared fitter passes twice.
+     - medium
+     - Open. The First-order model section of the plan has ``pifan prove fit`` evaluate the
+       model from the figures as written in ``build/fit/first_order.json``.
+     - Not built yet.
+   * - T3
+     - A corner dropped for a path miss was never built or timed again, so its error went
+       stale and the next release passed with the figure on the list.
+     - medium
+     - A library is dropped by its flavour's cell rows. ``make release`` (scripts/release.sh)
+       still characterises, proves and times it, rewrites the row's reason from that run
+       with ``pifan check-pending --rewrite``, and ends non-zero while any step fails. A row
+       that holds a gate itself stops ``pifan check-pending``.
+     - ``tests/scripts/test_release.sh``: a stand-in whose path still misses for a dropped
+       library ends the release non-zero with the row rewritten; ``test_prove`` "a row that
+       holds a gate can't be pending".
+   * - T4
+     - NAND2xp33_R, A and B falling, 5 ps, 23.04 fF: the delay is 49.5% under the arc at
+       zero skew and 38.9% at 60 ps, so a model fitted within three slews has no data where
+       the effect ends.
+     - high
+     - Open. The Multiple-input switching section of the plan sets each skew range from the
+       ramp plus twice the arc's delay or transition, widened until both ends lie within 1%
+       of the arc.
+     - Not built yet; ``plan:stacks:multiple_input_switching`` in ``signoff/pending``.
+   * - T5
+     - The CI budget added to 50 minutes against the plan's own 45, and left out the second
+       simulations, so at the measured spread of 1.27 a run would reach 63 minutes.
+     - medium
+     - Open. The Job control section of the plan gives one figure a step and a total of 45
+       minutes, with the corner models in CI for the R flavour alone.
+     - Not built yet; ``plan:corner:ss`` and ``plan:corner:ff`` in ``signoff/pending``; the
+       first CI run that holds the corners is compared with the table.

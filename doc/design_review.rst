@@ -242,9 +242,9 @@ Building the chain model turned up two more cases, kept here with their results.
        whose driver is also unloaded, that is a step input, and even against that run the
        line through f = 1 to 8 lies 19% (R) to 26% (SL) below it.
      - medium
-     - The run with no load takes a 1 ps ramp. The bound of 15% is kept and the three
-       misses stand in ``signoff/pending`` with their measured errors.
-     - ``plan:fit:first_order/*/tp0_check``.
+     - The run with no load takes a 1 ps ramp. Its delay is reported beside tp0 and not
+       held to it (D12).
+     - ``test_fit`` "The report prints the figures of the fit file at its digits".
 
 Review of the chain model, the sizer and the release work
 --------------------------------------------------------
@@ -363,10 +363,14 @@ run is from the runs of ``doc/results/first_order_model.md`` and
      - The tp0 check compares the intercept of a line fitted over f = 1 to 8 with INVx1
        alone, which C5 found unlike for gamma, so its rows can never leave the pending list.
      - low
-     - Still open: the check keeps its bound of 15% and the three misses stand in
-       ``signoff/pending``. Whether tp0 is reported without a bound, as gamma is, is a
-       change to the plan.
-     - ``plan:fit:first_order/*/tp0_check``.
+     - The plan changed on this case (T2 of its review). The check and its three rows of
+       ``signoff/pending`` are gone, and the unloaded delay is reported beside tp0 without
+       a bound, as gamma is beside C_out/C_in. ``pifan prove fit`` evaluates tp0, gamma,
+       Kd, Von and alpha_d as written in ``build/fit/first_order.json``, the file that the
+       report prints, at the held-out points against ngspice.
+     - ``pifan prove fit``; ``test_fit`` "The file's figures pass prove fit, and a doubled
+       tp0, gamma or Kd misses" and "The report prints the figures of the fit file at its
+       digits".
 
 Changes to the plan
 -------------------

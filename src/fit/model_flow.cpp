@@ -1,4 +1,4 @@
-// First-order model flow: configuration and cross-checks
+// First-order model flow: configuration and figures
 #include "fit/model_flow.hpp"
 
 #include "common/error.hpp"
@@ -75,21 +75,6 @@ ModelConfig read_model_config(const std::string& path) {
         if (f != std::floor(f)) throw Error(path + ": fanout " + format_number(f) + " is not a whole number");
     return config;
 }
-
-bool CrossCheck::passed() const {
-    if (!(fitted > 0) || !(measured > 0)) return false;
-    return std::abs(fitted - measured) <= bound / 100 * measured;
-}
-
-std::string CrossCheck::text() const {
-    std::ostringstream out;
-    out.precision(4);
-    out << "tp0 " << fitted * 1e12 << " ps against " << measured * 1e12 << " ps with no load, "
-        << 100 * std::abs(fitted - measured) / measured << "% (bound " << bound << "%)";
-    return out.str();
-}
-
-CrossCheck tp0_check(double tp0, double tp_no_load) { return {"tp0", tp0, tp_no_load, kTp0Percent}; }
 
 std::string gamma_text(double gamma, const InverterCapacitance& capacitance) {
     if (!(capacitance.input > 0)) throw Error("gamma: no input capacitance");

@@ -1,4 +1,4 @@
-// First-order model flow: training runs, fits, cross-checks and held-out proofs
+// First-order model flow: configuration and figures
 #pragma once
 
 #include "common/paths.hpp"
@@ -39,19 +39,6 @@ struct ModelRequest {
 // Reads configs/first_order.toml; an unknown key, a missing list or a held-out point
 // that is also a training point stops
 ModelConfig read_model_config(const std::string& path);
-
-// tp0 within this share of the inverter alone, driven by a 1 ps ramp and driving nothing
-constexpr double kTp0Percent = 15;
-
-struct CrossCheck {
-    std::string name;                     // tp0
-    double fitted = 0, measured = 0;
-    double bound = 0;                     // percent
-    bool passed() const;
-    std::string text() const;
-};
-
-CrossCheck tp0_check(double tp0, double tp_no_load);
 
 // Gamma beside C_out / C_in. Gamma is an effective figure that also holds the driver's
 // slope, so it is reported beside the capacitance ratio and not held to it.

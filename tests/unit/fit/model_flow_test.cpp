@@ -1,4 +1,4 @@
-// Model configuration and cross-check bounds
+// Model configuration and the gamma text
 #include "common/error.hpp"
 #include "fit/model_flow.hpp"
 
@@ -28,20 +28,6 @@ TEST_CASE("garbled model configurations stop", "[fit]") {
     CHECK_THROWS_WITH(read_model_config(case_path("held_out_trained.toml")),
                       Catch::Matchers::ContainsSubstring("both trained on and held out"));
     CHECK_THROWS_AS(read_model_config(case_path("missing.toml")), Error);
-}
-
-TEST_CASE("the tp0 cross-check just past its limit, both ways", "[fit]") {
-    // tp0 within 15% of the inverter alone, above or below
-    CHECK(CrossCheck{"tp0", 4.0e-12 * 1.1499, 4.0e-12, kTp0Percent}.passed());
-    CHECK_FALSE(CrossCheck{"tp0", 4.0e-12 * 1.1501, 4.0e-12, kTp0Percent}.passed());
-    CHECK(CrossCheck{"tp0", 4.0e-12 * 0.8501, 4.0e-12, kTp0Percent}.passed());
-    CHECK_FALSE(CrossCheck{"tp0", 4.0e-12 * 0.8499, 4.0e-12, kTp0Percent}.passed());
-    CHECK_FALSE(CrossCheck{"tp0", 8.0e-12, 4.0e-12, kTp0Percent}.passed());
-    CHECK_FALSE(CrossCheck{"tp0", 2.0e-12, 4.0e-12, kTp0Percent}.passed());
-
-    // A missing figure never passes
-    CHECK_FALSE(CrossCheck{"tp0", 4.0e-12, 0.0, kTp0Percent}.passed());
-    CHECK_FALSE(CrossCheck{"tp0", 0.0, 4.0e-12, kTp0Percent}.passed());
 }
 
 TEST_CASE("gamma is written beside the capacitance ratio", "[fit]") {

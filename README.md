@@ -29,7 +29,7 @@ Its last line is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` 
 | `build/reports/prove_devices/` | `pifan prove devices`: device tables against ngspice DC |
 | `build/reports/prove_power/` | `pifan prove power`: energy, pin capacitance and leakage against ngspice |
 | `build/reports/sta/` | OpenSTA and Yosys logs, the mapped test design, and the netlist and log of each library's pin capacitance check |
-| `build/fit/first_order.json` | tp0, gamma, Kd, Von and alpha_d of each flavour, with every training run's deck and its SHA-256 |
+| `build/fit/first_order.json` | tp0, gamma, Kd, Von and alpha_d of each flavour, with every training run's deck and its SHA-256, and the delay of INVx1 alone |
 | `build/fit/chain_model.json` | The chain model of each flavour, with every stage of its sweep |
 | `build/fit/logical_effort.json` | g and p of every cell, pin and edge, with every side state's delays |
 | `build/reports/prove_solver/`, `prove_fit/`, `prove_chain/`, `prove_effort/` | The solver, the fits, the chain model and the efforts against ngspice at held-out points |
@@ -96,7 +96,9 @@ The value is taken at the cell's FO4 point. The input slew is that of INVx1 of t
 
 ## First-order model
 
-The reference inverter (INVx1 of each flavour) runs in a uniform chain, `decks/fanout.sp`: two shaping stages each drive f inputs, one of them the next stage, and the inverter under test drives f copies, each with a load of its own. tp, the mean of tpHL and tpLH, is fitted to the sizing document's tp = tp0 (1 + f/gamma) over f = 1, 2, 3, 4, 6 and 8 at 0.70 V by linear least squares, and FO4 from 0.45 V to 0.90 V in 50 mV steps to tp = Kd Vdd / (Vdd - Von)^alpha_d by Levenberg-Marquardt. The document's model holds for chains whose every stage has the same fanout. Gamma is an effective figure, because the driver's slope grows with f and is counted in it, so it is reported beside C_out / C_in (charge over swing) and not held to it. tp0 must lie within 15% of INVx1 alone, driven by a 1 ps ramp and driving nothing, and a miss must stand in the pending list.
+The reference inverter (INVx1 of each flavour) runs in a uniform chain, `decks/fanout.sp`: two shaping stages each drive f inputs, one of them the next stage, and the inverter under test drives f copies, each with a load of its own. tp, the mean of tpHL and tpLH, is fitted to the sizing document's tp = tp0 (1 + f/gamma) over f = 1, 2, 3, 4, 6 and 8 at 0.70 V by linear least squares, and FO4 from 0.45 V to 0.90 V in 50 mV steps to tp = Kd Vdd / (Vdd - Von)^alpha_d by Levenberg-Marquardt. The document's model holds for chains whose every stage has the same fanout. Gamma is an effective figure, because the driver's slope grows with f and is counted in it, so it is reported beside C_out / C_in (charge over swing) and not held to it. tp0 is an effective figure too. It is the intercept of a line through f = 1 to 8, and the delay bends away from that line toward f = 0, so the report gives the delay of INVx1 alone (driven by a 1 ps ramp and driving nothing) beside tp0 and does not hold tp0 to it.
+
+What holds the five figures is `pifan prove fit`. It reads tp0, gamma, Kd, Von and alpha_d from `build/fit/first_order.json` as written, which is the file that the report prints, and evaluates the document's model at the held-out points against ngspice. A missing or garbled file, or a figure that is missing or not a number, stops it before the first run. `pifan report first-order` refuses a proof of another fit run. `test_fit` checks, with fixed delays in place of ngspice's, that a doubled tp0, gamma or Kd in the file misses its held-out points by more than 30% while the figures as written pass, and that every tp0, gamma, Kd, Von and alpha_d that the report prints equals the file's figure at the printed digits.
 
 A stage inside a chain also depends on its driver's fanout, so the sizer uses the chain model:
 
@@ -107,7 +109,7 @@ where f is the stage's own fanout and p its driver's. It is fitted to the relati
 | Command | Compares | Bound |
 |---|---|---|
 | `pifan prove solver` | the solver against ngspice on the same decks at f = 5, 7 and 10, at FO4 at 0.45, 0.475, 0.625, 0.775 and 0.875 V, at one unseen stage of the chain deck, and at one unseen point of each logical-effort cell | 5% or 2 ps, and the solver's share of the budget, 3% or 1.2 ps |
-| `pifan prove fit` | each fit of the document's model at the same held-out points against ngspice | 5% or 2 ps; a fit that misses is left out and listed |
+| `pifan prove fit` | each fit of the document's model, from the figures of `build/fit/first_order.json`, at the same held-out points against ngspice | 5% or 2 ps; a fit that misses is left out and listed |
 | `pifan prove chain` | the chain model against ngspice on the chains of `configs/chains.toml` in every flavour and on every design of the sizer in its own flavour, with the document's model beside it; a sized design's supply energy against the model's E | 10%, the bound of a timed path, and 10% on energy; a miss fails |
 
 ## Chain sizer

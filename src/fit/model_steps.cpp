@@ -409,7 +409,7 @@ int prove_fit(const ModelRequest& request) {
             rows.push_back(json);
         }
 
-        // Figures as read, so the report can hold itself to this run
+        // Record the figures as read beside the verdict
         auto model = std::find_if(models.begin(), models.end(),
                                   [&](const DocumentModel& entry) { return entry.flavour == verdict.flavour; });
         nlohmann::json figures = verdict.fit == "fanout"

@@ -43,8 +43,8 @@ struct Scratch {
     }
 };
 
-// ngspice's delays at the held-out points of configs/first_order.toml, standing in for
-// the runs: within 1% of the case's figures
+// ngspice's delays at the held-out points of configs/first_order.toml in place of the
+// runs, each within 1% of the case's model
 std::vector<HeldOutRun> ngspice_runs() {
     return {{"R", "fanout", 5, 23.330e-12},    {"R", "fanout", 7, 31.546e-12},    {"R", "fanout", 10, 44.968e-12},
             {"R", "supply", 0.475, 45.748e-12}, {"R", "supply", 0.625, 23.214e-12}, {"R", "supply", 0.775, 16.378e-12},

@@ -18,4 +18,6 @@ cload out 0 {{load}}
 .meas tran t_rise trig v(in) val={{half}} rise=1 targ v(out) val={{half}} {{rise_cross}}=1
 .meas tran t_fall trig v(in) val={{half}} fall=1 targ v(out) val={{half}} {{fall_cross}}=1
 
+* Stage nets at 50%, in to out
+{{crossings}}
 .end

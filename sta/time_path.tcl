@@ -7,9 +7,13 @@ link_design $::env(PIFAN_TOP)
 set_input_transition $::env(PIFAN_SLEW) [get_ports in]
 set_load $::env(PIFAN_LOAD) [get_ports out]
 
-# Report each input edge apart; the arrival at out is the path delay
+# Each input edge apart: the JSON path gives every pin's arrival to four significant
+# digits, and the full report gives the arrival at out to 0.1 fs
 foreach edge {rise fall} {
   puts "path: input $edge"
-  report_checks -unconstrained -${edge}_from [get_ports in] -to [get_ports out] -fields {slew cap} -digits 4
+  report_checks -unconstrained -${edge}_from [get_ports in] -to [get_ports out] -format json
+  puts "path: report $edge"
+  report_checks -unconstrained -${edge}_from [get_ports in] -to [get_ports out] -fields {input_pins slew cap} -digits 4
+  puts "path: end $edge"
 }
 puts "path: done"

@@ -5,14 +5,21 @@
 #include "common/error.hpp"
 #include "common/process.hpp"
 #include "common/text.hpp"
+#include "liberty/library_steps.hpp"
 #include "measure/measure.hpp"
 #include "prove/cells.hpp"
 #include "spice/deck.hpp"
 #include "spice/ngspice.hpp"
 
+#include <nlohmann/json.hpp>
+
+#include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <filesystem>
+#include <limits>
+#include <map>
 #include <set>
 #include <sstream>
 #include <sys/wait.h>
@@ -33,36 +40,201 @@ std::string instance(size_t stage, int copy) {
     return "u" + std::to_string(stage) + (copy == 0 ? "" : "_" + std::to_string(copy));
 }
 
+// Net at the input of stage k, or at the output when k is the stage count
+std::string stage_net(const Path& path, size_t k) {
+    if (k == 0) return "in";
+    return k == path.stages.size() ? "out" : net(k);
+}
+
+// True when the net at the input of stage k rises for a rising path input
+bool rises_with_input(const Path& path, size_t k) {
+    bool inverts = false;
+    for (size_t j = 0; j < k; ++j) inverts = inverts != !path.stages[j].arc.positive;
+    return !inverts;
+}
+
+void check_arc(const characterize::CellInfo& info, const characterize::Arc& arc, const std::string& role) {
+    if (std::find(info.inputs.begin(), info.inputs.end(), arc.input) == info.inputs.end())
+        throw Error(role + " " + info.name + " has no input " + arc.input);
+    for (auto& pin : info.inputs)
+        if (pin != arc.input && !arc.side.count(pin))
+            throw Error(role + " " + info.name + " leaves input " + pin + " untied");
+}
+
 void check_stage(const PathStage& stage) {
     if (stage.copies < 1) throw Error("a path stage of " + stage.info.name + " has no cell");
-    for (auto& load : stage.side_loads)
-        if (load.inputs.size() != 1 || load.outputs.size() != 1)
-            throw Error("side load " + load.name + " of a path must have one input and one output");
+    check_arc(stage.info, stage.arc, "path stage");
+    for (auto& load : stage.side_loads) {
+        if (load.info.outputs.size() != 1) throw Error("side load " + load.info.name + " of a path must have one output");
+        check_arc(load.info, load.arc, "side load");
+    }
+}
+
+// Same inputs count and the same truth table, input by position
+bool same_function(const characterize::CellInfo& a, const characterize::CellInfo& b) {
+    if (a.inputs.size() != b.inputs.size() || a.outputs.size() != b.outputs.size()) return false;
+    auto states = characterize::all_states(a.inputs);
+    for (auto& state : states) {
+        characterize::State mapped;
+        for (size_t k = 0; k < a.inputs.size(); ++k) mapped[b.inputs[k]] = state.at(a.inputs[k]);
+        for (size_t k = 0; k < a.outputs.size(); ++k)
+            if (a.outputs[k].function.eval(state) != b.outputs[k].function.eval(mapped)) return false;
+    }
+    return true;
+}
+
+bool is_inverter(const characterize::CellInfo& info) {
+    return info.inputs.size() == 1 && info.outputs.size() == 1 && info.arcs.size() == 1 && !info.arcs.front().positive;
+}
+
+PathStage stage_of(const characterize::CellInfo& info) {
+    if (info.arcs.empty()) throw Error(info.name + " has no arc to time");
+    PathStage stage;
+    stage.info = info;
+    stage.arc = info.arcs.front();
+    return stage;
+}
+
+std::string tie_level(bool level) { return level ? "1'b1" : "1'b0"; }
+
+// Arrival at one pin of OpenSTA's JSON path, which must be a finite number
+double arrival_of(const nlohmann::json& point, const std::string& source) {
+    const auto& value = point.at("arrival");
+    if (!value.is_number() || !std::isfinite(value.get<double>()))
+        throw Error(source + ": OpenSTA gives no arrival as a number at " + point.value("pin", std::string("?")));
+    return value.get<double>();
+}
+
+// Delay and stage shares of one input edge from OpenSTA's JSON path
+void read_sta_edge(const nlohmann::json& report, const Path& path, const std::string& edge, const std::string& source,
+                   double& delay, std::vector<double>& stages) {
+    const auto& checks = report.at("checks");
+    if (!checks.is_array() || checks.size() != 1)
+        throw Error(source + ": OpenSTA reports " + std::to_string(checks.size()) + " paths for the input " + edge);
+    const auto& points = checks[0].at("source_path");
+    size_t wanted = 2 * path.stages.size() + 2;
+    if (!points.is_array() || points.size() != wanted)
+        throw Error(source + ": OpenSTA's path for the input " + edge + " has " + std::to_string(points.size()) +
+                    " pins where the path has " + std::to_string(wanted));
+    if (points.front().at("pin") != "in" || points.back().at("pin") != "out")
+        throw Error(source + ": OpenSTA's path for the input " + edge + " does not run from in to out");
+
+    // Each stage as its input pin and its output pin on one of its copies
+    std::vector<double> arrivals;
+    for (auto& point : points) arrivals.push_back(arrival_of(point, source));
+    stages.clear();
+    for (size_t k = 0; k < path.stages.size(); ++k) {
+        const auto& stage = path.stages[k];
+        const auto& from = points[1 + 2 * k];
+        const auto& to = points[2 + 2 * k];
+        std::string name = from.at("instance").get<std::string>();
+        bool known = false;
+        for (int copy = 0; copy < stage.copies; ++copy) known = known || name == instance(k, copy);
+        if (!known || to.at("instance") != name || from.at("cell") != stage.info.name ||
+            from.at("pin") != name + "/" + stage.arc.input || to.at("pin") != name + "/" + stage.arc.output)
+            throw Error(source + ": OpenSTA's pins " + from.at("pin").get<std::string>() + " and " +
+                        to.at("pin").get<std::string>() + " for the input " + edge + " are not stage " +
+                        std::to_string(k + 1) + " (" + stage.info.name + ")");
+        stages.push_back(arrivals[2 + 2 * k] - arrivals[1 + 2 * k]);
+    }
+    for (size_t k = 1; k < arrivals.size(); ++k)
+        if (arrivals[k] < arrivals[k - 1])
+            throw Error(source + ": OpenSTA's arrivals for the input " + edge + " fall back at " +
+                        points[k].at("pin").get<std::string>());
+    delay = arrivals.back() - arrivals.front();
+    if (!(delay > 0)) throw Error(source + ": OpenSTA gives no delay for the input " + edge);
 }
 
 }  // namespace
 
+SideLoad side_load(const characterize::CellInfo& info) {
+    if (info.arcs.empty()) throw Error(info.name + " has no arc to load a path with");
+    return {info, info.arcs.front()};
+}
+
 Path make_path(const std::string& name, const std::vector<characterize::CellInfo>& cells, size_t least) {
-    if (cells.empty()) throw Error("a path needs at least one cell");
+    if (cells.empty()) throw Error(name + ": a path needs at least one cell");
     Path path;
     path.name = name;
-    while (path.stages.size() < std::max(least, cells.size()))
+    size_t count = std::max(least, cells.size());
+    while (path.stages.size() < count)
         for (auto& info : cells) {
-            if (path.stages.size() >= std::max(least, cells.size())) break;
-            if (info.arcs.empty()) throw Error(info.name + " has no arc to time");
-            PathStage stage;
-            stage.info = info;
-            stage.arc = info.arcs.front();
-            path.stages.push_back(stage);
+            if (path.stages.size() >= count) break;
+            path.stages.push_back(stage_of(info));
         }
     return path;
 }
 
-bool path_inverts(const Path& path) {
-    bool inverts = false;
-    for (auto& stage : path.stages) inverts = inverts != !stage.arc.positive;
-    return inverts;
+Path fanout_path(const Path& path, const std::string& name) {
+    if (path.stages.empty()) throw Error(name + ": a path needs at least one stage");
+    Path loaded = path;
+    loaded.name = name;
+    for (size_t k = 0; k < path.stages.size(); ++k) {
+        const auto& next = k + 1 < path.stages.size() ? path.stages[k + 1] : path.stages[k];
+        for (int copy = 0; copy < 3; ++copy) loaded.stages[k].side_loads.push_back({next.info, next.arc});
+    }
+    return loaded;
 }
+
+Path branch_path(const Path& path, const std::vector<characterize::CellInfo>& cells, const std::string& name) {
+    if (path.stages.size() < 2) throw Error(name + ": a branch needs a path of at least two stages");
+    size_t middle = (path.stages.size() - 1) / 2;
+    const auto& next = path.stages[middle + 1].info;
+    const characterize::CellInfo* other = nullptr;
+    for (auto& info : cells)
+        if (!other && !same_function(info, next)) other = &info;
+    if (!other) throw Error(name + ": no cell of another kind than " + next.name + " to branch to");
+    Path branched = path;
+    branched.name = name;
+    branched.stages[middle].side_loads.push_back(side_load(*other));
+    return branched;
+}
+
+Path small_to_large_path(const std::string& name, const std::vector<SizedCell>& cells, const std::string& reference,
+                         size_t least) {
+    const SizedCell* small = nullptr;
+    for (auto& cell : cells)
+        if (cell.info.name == reference) small = &cell;
+    if (!small) throw Error(name + ": " + reference + " is not in the library, so no small-to-large path is built");
+    if (!(small->capacitance > 0)) throw Error(name + ": " + reference + " has no input capacitance");
+
+    // Larger inverters, else any larger cell, by input capacitance
+    std::vector<const SizedCell*> larger;
+    for (auto& cell : cells)
+        if (cell.info.name != reference && is_inverter(cell.info) && cell.capacitance > small->capacitance)
+            larger.push_back(&cell);
+    if (larger.empty())
+        for (auto& cell : cells)
+            if (cell.info.name != reference && cell.capacitance > small->capacitance) larger.push_back(&cell);
+    if (larger.empty())
+        throw Error(name + ": no inverter is larger than " + reference + " and no cell's input capacitance exceeds its " +
+                    significant(small->capacitance, 4) + " fF, so no small-to-large path can be built");
+    std::stable_sort(larger.begin(), larger.end(),
+                     [](const SizedCell* a, const SizedCell* b) { return a->capacitance < b->capacitance; });
+
+    Path path;
+    path.name = name;
+    while (path.stages.size() < std::max<size_t>(least, 2))
+        for (auto* cell : larger) {
+            path.stages.push_back(stage_of(small->info));
+            path.stages.push_back(stage_of(cell->info));
+        }
+    return path;
+}
+
+double written_capacitance(const kit::LibGroup& library, const characterize::CellInfo& info) {
+    if (info.arcs.empty()) throw Error(info.name + " has no arc");
+    const auto* cell = library.child("cell", info.name);
+    const auto* pin = cell ? cell->child("pin", info.arcs.front().input) : nullptr;
+    auto text = pin ? pin->attribute("capacitance") : std::nullopt;
+    auto value = text ? parse_number(*text) : std::nullopt;
+    if (!value || !(*value > 0))
+        throw Error("the written library gives no input capacitance of " + info.name + " pin " +
+                    info.arcs.front().input);
+    return *value;
+}
+
+bool path_inverts(const Path& path) { return !rises_with_input(path, path.stages.size()); }
 
 std::string path_verilog(const Path& path) {
     for (auto& stage : path.stages) check_stage(stage);
@@ -74,21 +246,94 @@ std::string path_verilog(const Path& path) {
         for (size_t j = 0; j < path.stages[k].side_loads.size(); ++j) out << "  wire " << side_net(k, j) << ";\n";
     for (size_t k = 0; k < path.stages.size(); ++k) {
         const auto& stage = path.stages[k];
-        std::string from = k == 0 ? "in" : net(k);
-        std::string to = k + 1 == path.stages.size() ? "out" : net(k + 1);
+        std::string from = stage_net(path, k);
+        std::string to = stage_net(path, k + 1);
         for (int copy = 0; copy < stage.copies; ++copy) {
             out << "  " << stage.info.name << " " << instance(k, copy) << " (." << stage.arc.input << "(" << from << "), ";
-            for (auto& [pin, level] : stage.arc.side) out << "." << pin << "(1'b" << (level ? "1" : "0") << "), ";
+            for (auto& [pin, level] : stage.arc.side) out << "." << pin << "(" << tie_level(level) << "), ";
             out << "." << stage.arc.output << "(" << to << "));\n";
         }
         for (size_t j = 0; j < stage.side_loads.size(); ++j) {
             const auto& load = stage.side_loads[j];
-            out << "  " << load.name << " " << side_net(k, j) << "_cell (." << load.inputs.front() << "(" << to
-                << "), ." << load.outputs.front().name << "(" << side_net(k, j) << "));\n";
+            out << "  " << load.info.name << " " << side_net(k, j) << "_cell (." << load.arc.input << "(" << to << "), ";
+            for (auto& [pin, level] : load.arc.side) out << "." << pin << "(" << tie_level(level) << "), ";
+            out << "." << load.arc.output << "(" << side_net(k, j) << "));\n";
         }
     }
     out << "endmodule\n";
     return out.str();
+}
+
+PathDelay parse_sta_log(const std::string& text, const Path& path, const std::string& source) {
+    // Each edge's JSON path and full report between its markers
+    struct Section {
+        std::string json, report;
+        bool ended = false;
+    };
+    std::map<std::string, Section> sections;
+    std::string edge, part;
+    bool done = false;
+    for (auto& line : split(text, '\n')) {
+        std::string lowered = lower(line);
+        if (lowered.find("warning") != std::string::npos || lowered.find("error") != std::string::npos)
+            throw Error(source + ": OpenSTA reports " + trim(line));
+        if (starts_with(line, "path: input ")) {
+            if (!edge.empty()) throw Error(source + ": OpenSTA's report for the input " + edge + " has no end");
+            edge = trim(line.substr(12));
+            if (edge != "rise" && edge != "fall") throw Error(source + ": no input edge " + edge);
+            if (sections.count(edge)) throw Error(source + ": OpenSTA reports the input " + edge + " twice");
+            sections[edge];
+            part = "json";
+        } else if (starts_with(line, "path: report ")) {
+            if (edge.empty() || part != "json" || trim(line.substr(13)) != edge)
+                throw Error(source + ": " + trim(line) + " is out of order");
+            part = "report";
+        } else if (starts_with(line, "path: end ")) {
+            if (edge.empty() || part != "report" || trim(line.substr(10)) != edge)
+                throw Error(source + ": " + trim(line) + " ends no report");
+            sections[edge].ended = true;
+            edge.clear();
+            part.clear();
+        } else if (trim(line) == "path: done") {
+            done = true;
+        } else if (part == "json") {
+            sections[edge].json += line + "\n";
+        } else if (part == "report") {
+            sections[edge].report += line + "\n";
+        }
+    }
+    if (!edge.empty() || !done || sections.size() != 2 || !sections["rise"].ended || !sections["fall"].ended)
+        throw Error(source + ": OpenSTA did not report both input edges to the end");
+
+    PathDelay delay;
+    for (auto& [name, section] : sections) {
+        double json_delay = 0;
+        std::vector<double> stages;
+        try {
+            read_sta_edge(nlohmann::json::parse(section.json), path, name, source, json_delay, stages);
+        } catch (const nlohmann::json::exception& error) {
+            throw Error(source + ": OpenSTA's report for the input " + name + " is not its JSON path (" +
+                        error.what() + ")");
+        }
+
+        // The arrival at out from the full report, which must agree with the JSON's to its rounding
+        std::optional<double> arrival;
+        for (auto& line : split(section.report, '\n')) {
+            if (line.find("data arrival time") == std::string::npos) continue;
+            auto words = split_whitespace(line);
+            auto value = words.empty() ? std::nullopt : parse_number(words[0]);
+            if (!value || arrival) throw Error(source + ": OpenSTA's arrival line is not one number: " + trim(line));
+            arrival = *value * 1e-12;
+        }
+        if (!arrival) throw Error(source + ": OpenSTA's full report for the input " + name + " has no arrival");
+        if (std::abs(*arrival - json_delay) > 1e-3 * *arrival)
+            throw Error(source + ": OpenSTA's arrival for the input " + name + " is " +
+                        format_number(*arrival * 1e12) + " ps in its full report and " +
+                        format_number(json_delay * 1e12) + " ps in its JSON path");
+        (name == "rise" ? delay.rise : delay.fall) = *arrival;
+        (name == "rise" ? delay.rise_stages : delay.fall_stages) = stages;
+    }
+    return delay;
 }
 
 PathDelay sta_path(const Path& path, const std::string& liberty, const std::string& script, const std::string& folder) {
@@ -102,30 +347,50 @@ PathDelay sta_path(const Path& path, const std::string& liberty, const std::stri
     setenv("PIFAN_SLEW", format_number(path.slew * 1e12).c_str(), 1);
     setenv("PIFAN_LOAD", format_number(path.load * 1e15).c_str(), 1);
     int status = run_program({find_program("sta"), "-no_init", "-exit", fs::absolute(script).string()}, folder, log);
-    std::string text = read_file(log);
     if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
         throw Error("OpenSTA failed on " + netlist + " (" + describe_status(status) + "), log " + log);
+    return parse_sta_log(read_file(log), path, log);
+}
 
-    // Arrival at out after each marker
-    PathDelay delay;
-    std::string edge;
-    int found = 0;
-    for (auto& line : split(text, '\n')) {
-        std::string lowered = lower(line);
-        if (lowered.find("warning") != std::string::npos || lowered.find("error") != std::string::npos)
-            throw Error("OpenSTA reports on " + netlist + ": " + trim(line));
-        if (starts_with(line, "path: input ")) edge = trim(line.substr(12));
-        if (line.find("data arrival time") == std::string::npos || edge.empty()) continue;
-        auto words = split_whitespace(line);
-        auto value = words.empty() ? std::nullopt : parse_number(words[0]);
-        if (!value) throw Error("OpenSTA printed an arrival that is not a number: " + line);
-        (edge == "rise" ? delay.rise : delay.fall) = *value * 1e-12;
-        ++found;
-        edge.clear();
+PathInstances path_instances(const netlist::Library& netlist, const Path& path, double vdd) {
+    PathInstances text;
+    auto place = [&](const std::string& name, const characterize::CellInfo& info, const characterize::Arc& arc,
+                     const std::string& from, const std::string& to) {
+        const auto& subckt = netlist.subckt(lower(info.name));
+        text.instances += "x" + name;
+        for (auto& pin : subckt.pins) {
+            if (pin == "vdd" || pin == "vss") {
+                text.instances += " " + pin;
+            } else if (pin == lower(arc.input)) {
+                text.instances += " " + from;
+            } else if (pin == lower(arc.output)) {
+                text.instances += " " + to;
+            } else {
+                bool tied = false;
+                for (auto& [side, level] : arc.side)
+                    if (lower(side) == pin) {
+                        std::string node = name + "_" + pin;
+                        text.instances += " " + node;
+                        text.ties += "vtie" + name + pin + " " + node + " 0 " + format_number(level ? vdd : 0.0) + "\n";
+                        tied = true;
+                    }
+                if (!tied) throw Error(info.name + ": pin " + pin + " of " + name + " in the path is not connected");
+            }
+        }
+        text.instances += " " + lower(info.name) + "\n";
+    };
+
+    // Side loads on each stage's output, then the stage's copies
+    for (size_t k = 0; k < path.stages.size(); ++k) {
+        const auto& stage = path.stages[k];
+        check_stage(stage);
+        std::string from = stage_net(path, k);
+        std::string to = stage_net(path, k + 1);
+        for (size_t j = 0; j < stage.side_loads.size(); ++j)
+            place(side_net(k, j), stage.side_loads[j].info, stage.side_loads[j].arc, to, side_net(k, j));
+        for (int copy = 0; copy < stage.copies; ++copy) place(instance(k, copy), stage.info, stage.arc, from, to);
     }
-    if (found != 2 || text.find("path: done") == std::string::npos)
-        throw Error("OpenSTA did not time both edges of " + netlist + ", log " + log);
-    return delay;
+    return text;
 }
 
 std::string render_path(const PathDeckSetup& setup, const Path& path, const std::string& folder) {
@@ -133,66 +398,14 @@ std::string render_path(const PathDeckSetup& setup, const Path& path, const std:
     std::vector<std::string> cells;
     std::set<std::string> seen;
     for (auto& stage : path.stages) {
-        check_stage(stage);
         if (seen.insert(lower(stage.info.name)).second) cells.push_back(lower(stage.info.name));
         for (auto& load : stage.side_loads)
-            if (seen.insert(lower(load.name)).second) cells.push_back(lower(load.name));
+            if (seen.insert(lower(load.info.name)).second) cells.push_back(lower(load.info.name));
     }
+    auto instances = path_instances(*setup.netlist, path, setup.vdd);
     std::string netlist_path = fs::absolute(folder + "/cells.sp").string();
     write_file(netlist_path, "* Cells of the path from the kit netlist, written for ngspice\n" +
                                  netlist::ngspice_text(*setup.netlist, cells, solver::Options{}.small_resistor));
-
-    // Stages with their side inputs tied through sources
-    std::string stages, ties;
-    for (size_t k = 0; k < path.stages.size(); ++k) {
-        const auto& stage = path.stages[k];
-        const auto& subckt = setup.netlist->subckt(lower(stage.info.name));
-        std::string from = k == 0 ? "in" : net(k);
-        std::string to = k + 1 == path.stages.size() ? "out" : net(k + 1);
-
-        // Side loads on the stage's output, each with its input on the net and its output open
-        for (size_t j = 0; j < stage.side_loads.size(); ++j) {
-            const auto& load = stage.side_loads[j];
-            const auto& load_subckt = setup.netlist->subckt(lower(load.name));
-            stages += "x" + side_net(k, j);
-            for (auto& pin : load_subckt.pins) {
-                if (pin == "vdd" || pin == "vss")
-                    stages += " " + pin;
-                else if (pin == lower(load.inputs.front()))
-                    stages += " " + to;
-                else if (pin == lower(load.outputs.front().name))
-                    stages += " " + side_net(k, j);
-                else
-                    throw Error(load.name + ": pin " + pin + " of a side load is not connected");
-            }
-            stages += " " + lower(load.name) + "\n";
-        }
-
-        for (int copy = 0; copy < stage.copies; ++copy) {
-            stages += "x" + instance(k, copy);
-            for (auto& pin : subckt.pins) {
-                if (pin == "vdd" || pin == "vss") {
-                    stages += " " + pin;
-                } else if (pin == lower(stage.arc.input)) {
-                    stages += " " + from;
-                } else if (pin == lower(stage.arc.output)) {
-                    stages += " " + to;
-                } else {
-                    bool tied = false;
-                    for (auto& [side, level] : stage.arc.side)
-                        if (lower(side) == pin) {
-                            std::string node = instance(k, copy) + "_" + pin;
-                            stages += " " + node;
-                            ties += "vtie" + instance(k, copy) + pin + " " + node + " 0 " +
-                                    format_number(level ? setup.vdd : 0.0) + "\n";
-                            tied = true;
-                        }
-                    if (!tied) throw Error(stage.info.name + ": pin " + pin + " of the path is not connected");
-                }
-            }
-            stages += " " + lower(stage.info.name) + "\n";
-        }
-    }
 
     double ramp = path.slew / (setup.thresholds.slew_upper_rise - setup.thresholds.slew_lower_rise);
     double fall = kStart + ramp + kSettle;
@@ -200,22 +413,34 @@ std::string render_path(const PathDeckSetup& setup, const Path& path, const std:
                        format_number(setup.vdd) + " " + format_number(fall) + " " + format_number(setup.vdd) + " " +
                        format_number(fall + ramp) + " 0";
     bool inverts = path_inverts(path);
+    std::string half = format_number(setup.thresholds.input_rise * setup.vdd);
+
+    // The 50% crossing of every stage net on each input edge, the falling one after its ramp starts
+    std::string crossings;
+    for (size_t k = 0; k <= path.stages.size(); ++k) {
+        bool rises = rises_with_input(path, k);
+        std::string node = "v(" + stage_net(path, k) + ")=" + half;
+        crossings += ".meas tran c_rise_" + std::to_string(k) + " when " + node + " " + (rises ? "rise" : "fall") + "=1\n";
+        crossings += ".meas tran c_fall_" + std::to_string(k) + " when " + node + " " + (rises ? "fall" : "rise") +
+                     "=1 td=" + format_number(fall) + "\n";
+    }
     std::map<std::string, std::string> values{
         {"name", path.name},
         {"vdd", format_number(setup.vdd)},
         {"model_card", setup.kit->model_card(setup.corner)},
         {"cell_netlist", netlist_path},
         {"temp", format_number(setup.corner.temp_c)},
-        {"options", "reltol=1e-5"},
+        {"options", "reltol=" + format_number(kPathReltol)},
         {"input_wave", wave},
-        {"ties", ties},
-        {"stages", stages},
+        {"ties", instances.ties},
+        {"stages", instances.instances},
         {"load", format_number(path.load)},
         {"step", format_number(ramp / 25)},
         {"tran_stop", format_number(fall + ramp + kSettle)},
-        {"half", format_number(setup.thresholds.input_rise * setup.vdd)},
+        {"half", half},
         {"rise_cross", inverts ? "fall" : "rise"},
         {"fall_cross", inverts ? "rise" : "fall"},
+        {"crossings", crossings},
     };
     std::string deck = spice::render_file(setup.decks + "/path.sp", values);
     std::string deck_path = folder + "/path.sp";
@@ -223,43 +448,107 @@ std::string render_path(const PathDeckSetup& setup, const Path& path, const std:
     return deck_path;
 }
 
-PathDelay spice_path(const PathDeckSetup& setup, const std::string& deck) {
+PathDelay spice_path(const PathDeckSetup& setup, const Path& path, const std::string& deck) {
     auto folder = fs::path(deck).parent_path().string();
-    auto run = spice::run_ngspice(folder, fs::path(deck).filename().string(), read_file(deck), setup.kit->osdi());
-    auto printed = spice::read_printed(run.log_text, {"t_rise", "t_fall"});
-    return {printed["t_rise"], printed["t_fall"]};
+    std::string text = read_file(deck);
+    spice::RunResult run;
+    double reltol = kPathReltol;
+    try {
+        run = spice::run_ngspice(folder, fs::path(deck).filename().string(), text, setup.kit->osdi());
+    } catch (const Error& error) {
+        // Run the deck again at reltol 1e-4 when ngspice finds no operating point at 1e-5. Some
+        // paths with many side loads never meet 1e-5 at DC, and on paths that converge at both
+        // the delays differ by about 1e-6 of themselves.
+        std::string tight = ".options reltol=" + format_number(kPathReltol) + "\n";
+        if (std::string(error.what()).find("operating point could not be simulated") == std::string::npos ||
+            text.find(tight) == std::string::npos)
+            throw;
+        reltol = kPathRetryReltol;
+        text.replace(text.find(tight), tight.size(), ".options reltol=" + format_number(reltol) + "\n");
+        std::printf("path: %s finds no operating point at reltol %s; running it at %s\n", deck.c_str(),
+                    format_number(kPathReltol).c_str(), format_number(reltol).c_str());
+        run = spice::run_ngspice(folder, "path_retry.sp", text, setup.kit->osdi());
+    }
+    std::vector<std::string> names{"t_rise", "t_fall"};
+    for (size_t k = 0; k <= path.stages.size(); ++k) {
+        names.push_back("c_rise_" + std::to_string(k));
+        names.push_back("c_fall_" + std::to_string(k));
+    }
+    auto printed = spice::read_printed(run.log_text, names);
+    PathDelay delay{printed["t_rise"], printed["t_fall"], {}, {}, reltol};
+    for (size_t k = 0; k < path.stages.size(); ++k) {
+        std::string at = std::to_string(k), next = std::to_string(k + 1);
+        delay.rise_stages.push_back(printed["c_rise_" + next] - printed["c_rise_" + at]);
+        delay.fall_stages.push_back(printed["c_fall_" + next] - printed["c_fall_" + at]);
+    }
+    return delay;
 }
 
-PathDelay solve_path(const PathDeckSetup& setup, const solver::Models& models, const std::string& deck_path) {
+PathDelay solve_path(const PathDeckSetup& setup, const solver::Models& models, const Path& path,
+                     const std::string& deck_path) {
     auto deck = characterize::read_deck(deck_path);
     solver::Simulator simulator(deck.circuit, models, deck.held);
-    int in = deck.circuit.node("in"), out = deck.circuit.node("out");
+    std::vector<int> nodes;
+    for (size_t k = 0; k <= path.stages.size(); ++k) nodes.push_back(deck.circuit.node(stage_net(path, k)));
+    int out = nodes.back();
+
     // The waveform ends low, so the output ends at its rail for a low input
     auto start = simulator.dc(0.0);
     double final_out = simulator.voltage(start, out);
     auto trace = simulator.transient(start, [&](const solver::StepView& view) {
         return std::abs(view.voltage(out) - final_out) <= 1e-3 * setup.vdd;
     });
-    std::vector<double> vin, vout;
-    for (size_t step = 0; step < trace.points(); ++step) {
-        vin.push_back(simulator.voltage(trace, step, in));
-        vout.push_back(simulator.voltage(trace, step, out));
-    }
     double half = setup.thresholds.input_rise * setup.vdd;
-    bool high_at_start = final_out > 0.5 * setup.vdd;
-    auto in_up = measure::crossing(trace.time, vin, half, measure::Edge::rise);
-    auto in_down = measure::crossing(trace.time, vin, half, measure::Edge::fall);
-    if (!in_up || !in_down) throw Error(deck_path + ": the input misses its threshold");
-    auto out_first = measure::crossing(trace.time, vout, half, high_at_start ? measure::Edge::fall : measure::Edge::rise, *in_up);
-    auto out_second =
-        measure::crossing(trace.time, vout, half, high_at_start ? measure::Edge::rise : measure::Edge::fall, *in_down);
-    if (!out_first || !out_second) throw Error(deck_path + ": the output misses its threshold");
-    return {*out_first - *in_up, *out_second - *in_down};
+
+    // Each net's crossing on the rising input, then on the falling input after the input's own
+    std::vector<double> up, down;
+    for (size_t k = 0; k < nodes.size(); ++k) {
+        std::vector<double> voltage;
+        for (size_t step = 0; step < trace.points(); ++step) voltage.push_back(simulator.voltage(trace, step, nodes[k]));
+        bool rises = rises_with_input(path, k);
+        auto first = measure::crossing(trace.time, voltage, half, rises ? measure::Edge::rise : measure::Edge::fall,
+                                       k == 0 ? -std::numeric_limits<double>::infinity() : up.front());
+        if (!first) throw Error(deck_path + ": " + stage_net(path, k) + " misses its threshold on the rising input");
+        auto second = measure::crossing(trace.time, voltage, half, rises ? measure::Edge::fall : measure::Edge::rise,
+                                        k == 0 ? *first : down.front());
+        if (!second) throw Error(deck_path + ": " + stage_net(path, k) + " misses its threshold on the falling input");
+        up.push_back(*first);
+        down.push_back(*second);
+    }
+
+    PathDelay delay{up.back() - up.front(), down.back() - down.front(), {}, {}, 0};
+    for (size_t k = 0; k + 1 < nodes.size(); ++k) {
+        delay.rise_stages.push_back(up[k + 1] - up[k]);
+        delay.fall_stages.push_back(down[k + 1] - down[k]);
+    }
+    return delay;
 }
 
 double path_ratio(double delay, double ngspice) {
     if (!(ngspice > 0) || !std::isfinite(delay)) return std::numeric_limits<double>::infinity();
     return std::abs(delay - ngspice) / (kPathPercent / 100 * ngspice);
+}
+
+std::string path_miss_line(const std::string& signoff, const kit::Corner& corner, double vdd,
+                           const kit::Flavour& flavour, const std::string& library, const std::vector<PathEdge>& edges,
+                           const std::string& run_id) {
+    if (signoff.empty()) throw Error("a path miss needs the name of a signoff configuration for its key");
+    if (edges.empty()) throw Error(library + ": no path edge to judge");
+    const PathEdge* worst = nullptr;
+    int missed = 0;
+    for (auto& edge : edges) {
+        if (!(edge.ratio <= 1.0)) ++missed;
+        if (!worst || edge.ratio > worst->ratio || std::isnan(edge.ratio)) worst = &edge;
+    }
+    if (missed == 0) return "";
+    char figures[160];
+    std::snprintf(figures, sizeof figures, "OpenSTA %.2f ps against ngspice %.2f ps, %+.2f%%", worst->opensta * 1e12,
+                  worst->ngspice * 1e12, 100 * (worst->opensta - worst->ngspice) / worst->ngspice);
+    return signoff + ":liberty:*" + flavour.suffix + "/" + liberty::signoff_corner_name(corner, vdd) + "/present  " +
+           library + " misses the path bound on " + std::to_string(missed) + " of " + std::to_string(edges.size()) +
+           " path edges; worst " + worst->path + " with the input " + (worst->edge == "rise" ? "rising" : "falling") +
+           ", " + figures + " against the bound of " + format_number(kPathPercent) + "% (prove paths run " + run_id +
+           ")\n";
 }
 
 }  // namespace pifan::prove

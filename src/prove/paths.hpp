@@ -4,6 +4,7 @@
 #include "characterize/bench.hpp"
 #include "characterize/cell.hpp"
 #include "kit/kit.hpp"
+#include "kit/liberty_reader.hpp"
 #include "netlist/netlist.hpp"
 #include "solver/solver.hpp"
 
@@ -15,13 +16,26 @@ namespace pifan::prove {
 // Bound of a timed path against ngspice
 constexpr double kPathPercent = 10;
 
+// ngspice's relative tolerance on a path, and the one a deck runs at again when ngspice
+// finds no operating point
+constexpr double kPathReltol = 1e-5;
+constexpr double kPathRetryReltol = 1e-4;
+
+// A cell on a stage's output beside the next stage, on one arc: its input on the net, its
+// side inputs tied as the arc's side state and its output left open
+struct SideLoad {
+    characterize::CellInfo info;
+    characterize::Arc arc;
+};
+
+// A side load on the cell's first arc
+SideLoad side_load(const characterize::CellInfo& info);
+
 struct PathStage {
     characterize::CellInfo info;
     characterize::Arc arc;       // the input and output it uses, its side inputs tied
     int copies = 1;              // cells in parallel, inputs and outputs joined
-    // Single-input cells that the stage's output drives beside the next stage, each with
-    // its output left open
-    std::vector<characterize::CellInfo> side_loads;
+    std::vector<SideLoad> side_loads;
 };
 
 struct Path {
@@ -31,14 +45,43 @@ struct Path {
     double load = 2.88e-15;      // farads, on the output
 };
 
-// Delay from in to out, for the input rising and for the input falling
+// Delay from in to out for the input rising and for the input falling, with each stage's
+// share (50% at its input to 50% at its output), in seconds
 struct PathDelay {
     double rise = 0, fall = 0;
+    std::vector<double> rise_stages, fall_stages;
+    double reltol = 0;           // ngspice's, on an ngspice run
 };
 
 // A path of the cells in order, each stage on its first arc, repeated until it has at
 // least `least` stages
 Path make_path(const std::string& name, const std::vector<characterize::CellInfo>& cells, size_t least);
+
+// The path with each stage at a fanout of 4: three more copies of the next stage's cell,
+// wired as that stage, on each stage's output, and three copies of the last stage's own
+// cell beside the output load
+Path fanout_path(const Path& path, const std::string& name);
+
+// The path with a side load on the stage nearest its middle that has a next stage, of the
+// first of `cells` whose function differs from that next stage's
+Path branch_path(const Path& path, const std::vector<characterize::CellInfo>& cells, const std::string& name);
+
+// A cell with its input capacitance (fF) on its first arc's input
+struct SizedCell {
+    characterize::CellInfo info;
+    double capacitance = 0;
+};
+
+// The reference cell driving each larger inverter in turn, in order of input capacitance,
+// and repeated until the path has at least `least` stages. Where no inverter is larger
+// than the reference, the cells whose input capacitance exceeds the reference's are used;
+// where there is none either, it fails naming the path.
+Path small_to_large_path(const std::string& name, const std::vector<SizedCell>& cells, const std::string& reference,
+                         size_t least);
+
+// Input capacitance (fF) of the cell's first arc input in a written library; a missing pin
+// or value fails
+double written_capacitance(const kit::LibGroup& library, const characterize::CellInfo& info);
 
 // True when the output falls for a rising input
 bool path_inverts(const Path& path);
@@ -46,7 +89,13 @@ bool path_inverts(const Path& path);
 // Structural Verilog of the path, module `path` with ports in and out
 std::string path_verilog(const Path& path);
 
-// OpenSTA on the Liberty, with sta/time_path.tcl
+// Both input edges of the path from the log of sta/time_path.tcl. A missing marker, JSON
+// that does not parse, a pin that is not the path's or an arrival that is not a number
+// fails.
+PathDelay parse_sta_log(const std::string& text, const Path& path, const std::string& source);
+
+// OpenSTA on the Liberty, with sta/time_path.tcl. It passes its settings through the
+// environment, so it must not run on two threads at once.
 PathDelay sta_path(const Path& path, const std::string& liberty, const std::string& script, const std::string& folder);
 
 struct PathDeckSetup {
@@ -58,14 +107,36 @@ struct PathDeckSetup {
     std::string decks = "decks";
 };
 
+// Instance lines of the stages and side loads for ngspice, and the sources that tie their
+// side inputs
+struct PathInstances {
+    std::string instances, ties;
+};
+PathInstances path_instances(const netlist::Library& netlist, const Path& path, double vdd);
+
 // decks/path.sp for the path into the folder; returns its path
 std::string render_path(const PathDeckSetup& setup, const Path& path, const std::string& folder);
 
 // The rendered deck in ngspice, and on the solver
-PathDelay spice_path(const PathDeckSetup& setup, const std::string& deck);
-PathDelay solve_path(const PathDeckSetup& setup, const solver::Models& models, const std::string& deck);
+PathDelay spice_path(const PathDeckSetup& setup, const Path& path, const std::string& deck);
+PathDelay solve_path(const PathDeckSetup& setup, const solver::Models& models, const Path& path,
+                     const std::string& deck);
 
 // Error of a path delay against ngspice over the 10% bound
 double path_ratio(double delay, double ngspice);
+
+// One path of a library at one input edge, in seconds
+struct PathEdge {
+    std::string path;            // fanout_4
+    std::string edge;            // rise or fall
+    double opensta = 0, ngspice = 0;
+    double ratio = 0;
+};
+
+// The line of the path misses for a library whose path misses, in the pending list's form
+// with the worst path edge and the run; empty when every edge lies within the bound
+std::string path_miss_line(const std::string& signoff, const kit::Corner& corner, double vdd,
+                           const kit::Flavour& flavour, const std::string& library, const std::vector<PathEdge>& edges,
+                           const std::string& run_id);
 
 }  // namespace pifan::prove

@@ -15,9 +15,11 @@
 
 #include <nlohmann/json.hpp>
 
+#include <algorithm>
 #include <chrono>
 #include <cstdio>
 #include <filesystem>
+#include <functional>
 #include <map>
 #include <memory>
 #include <tuple>
@@ -112,23 +114,73 @@ bool prove_library_power(const characterize::FlowConfig& config, const Paths& pa
     return passed;
 }
 
+namespace {
+
+// Seconds as picoseconds to two decimals
+std::string picoseconds(double seconds) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.2f", seconds * 1e12);
+    return text;
+}
+
+std::string percent(double value, double reference) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%+.2f%%", 100 * (value - reference) / reference);
+    return text;
+}
+
+// Side loads of a stage by cell, as "3 x INVx2_ASAP7_75t_R"
+std::string side_load_text(const PathStage& stage) {
+    std::vector<std::pair<std::string, int>> counts;
+    for (auto& load : stage.side_loads) {
+        auto found = std::find_if(counts.begin(), counts.end(), [&](auto& item) { return item.first == load.info.name; });
+        if (found == counts.end())
+            counts.push_back({load.info.name, 1});
+        else
+            ++found->second;
+    }
+    std::string text;
+    for (auto& [name, count] : counts) text += (text.empty() ? "" : ", ") + std::to_string(count) + " x " + name;
+    return text.empty() ? "none" : text;
+}
+
+}  // namespace
+
 bool prove_library_paths(const characterize::FlowConfig& config, const Paths& paths, int jobs) {
+    if (config.signoff.empty())
+        throw Error(config.path + ": no signoff key names the signoff configuration of these libraries, so a library "
+                                  "whose path misses would have no pending key");
     auto corner = kit::corner(config.corner);
     std::string folder = paths.reports() + "/prove_paths";
+    fs::create_directories(folder);
     Provenance record("prove-paths");
-    std::string text = "Paths through every written cell of each library: OpenSTA on the Liberty against ngspice on\n"
-                       "the kit netlists (bound 10%), with the solver on the same deck beside them. The input ramp has\n"
-                       "a 20 ps slew and the output drives 2.88 fF.\n\n";
-    char line[256];
-    std::snprintf(line, sizeof line, "%-24s %-5s %6s %10s %10s %10s %7s  %s\n", "library", "input", "stages", "OpenSTA",
-                  "ngspice", "solver", "ratio", "result");
-    text += line;
-    nlohmann::json rows = nlohmann::json::array();
-    bool passed = true;
-    int timed = 0;
-    (void)jobs;
+
+    struct Library {
+        std::string name;
+        double vdd;
+        FlavourContext* context;
+        characterize::Thresholds thresholds;
+    };
+    struct Job {
+        size_t library;
+        std::string shape;
+        Path path;
+        std::string deck;
+        PathDelay sta, spice, solver;
+    };
+    struct Unbuilt {
+        size_t library;
+        std::string path, reason;
+    };
+    std::vector<std::unique_ptr<FlavourContext>> contexts;
+    std::vector<Library> libraries;
+    std::vector<Job> planned;
+    std::vector<Unbuilt> unbuilt;
+
+    // Four paths in every library, each built from the written cells
     for (auto& flavour_name : config.flavours) {
-        FlavourContext context(config.kit, config.corner, paths, flavour_name);
+        contexts.push_back(std::make_unique<FlavourContext>(config.kit, config.corner, paths, flavour_name));
+        auto& context = *contexts.back();
         for (double vdd : config.supplies) {
             std::string name = liberty::library_name(corner.name, vdd, corner.temp_c, context.flavour.name);
             std::string lib_path = paths.liberty() + "/" + name + ".lib";
@@ -136,48 +188,155 @@ bool prove_library_paths(const characterize::FlowConfig& config, const Paths& pa
             record.add_input("liberty", lib_path);
             auto written = kit::read_liberty(lib_path);
             std::vector<characterize::CellInfo> cells;
+            std::vector<SizedCell> sized;
             characterize::Thresholds thresholds;
             for (auto& base : config.cells_of(flavour_name)) {
                 std::string cell = kit::cell_name(base, context.flavour);
                 if (!written.child("cell", cell)) continue;
                 cells.push_back(characterize::describe_cell(context.liberty_of(cell), cell));
+                sized.push_back({cells.back(), written_capacitance(written, cells.back())});
                 thresholds = characterize::read_thresholds(context.liberty_of(cell));
             }
             if (cells.empty()) throw Error("prove paths: " + lib_path + " holds no cell of the configuration");
-            auto path = make_path(name, cells, 4);
-            std::string run = paths.runs() + "/prove_paths/" + name;
-            auto sta = sta_path(path, lib_path, "sta/time_path.tcl", run);
-            PathDeckSetup setup{&context.kit, context.corner, &context.netlist, vdd, thresholds, paths.decks};
-            std::string deck = render_path(setup, path, run);
-            auto spice = spice_path(setup, deck);
-            auto solver = solve_path(setup, context.models(), deck);
-            record.add_input("deck " + name, deck);
-            for (auto [edge, sta_delay, spice_delay, solver_delay] :
-                 {std::tuple<const char*, double, double, double>{"rise", sta.rise, spice.rise, solver.rise},
-                  {"fall", sta.fall, spice.fall, solver.fall}}) {
-                double ratio = path_ratio(sta_delay, spice_delay);
-                passed = passed && ratio <= 1.0;
-                ++timed;
-                std::snprintf(line, sizeof line, "%-24s %-5s %6zu %7.2f ps %7.2f ps %7.2f ps %7.3f  %s\n", name.c_str(),
-                              edge, path.stages.size(), sta_delay * 1e12, spice_delay * 1e12, solver_delay * 1e12,
-                              ratio, ratio <= 1.0 ? "pass" : "MISS");
-                text += line;
-                rows.push_back({{"library", name}, {"input_edge", edge}, {"stages", path.stages.size()},
-                                {"opensta_ps", sta_delay * 1e12}, {"ngspice_ps", spice_delay * 1e12},
-                                {"solver_ps", solver_delay * 1e12}, {"ratio", ratio}, {"deck", portable_path(deck)}});
+            libraries.push_back({name, vdd, &context, thresholds});
+
+            std::string reference = kit::cell_name("INVx1", context.flavour);
+            std::vector<std::pair<std::string, std::function<Path()>>> shapes{
+                {"every_cell", [&] { return make_path(name + " every_cell", cells, 4); }},
+                {"fanout_4", [&] { return fanout_path(make_path(name, cells, 4), name + " fanout_4"); }},
+                {"branch", [&] { return branch_path(make_path(name, cells, 4), cells, name + " branch"); }},
+                {"small_to_large", [&] { return small_to_large_path(name + " small_to_large", sized, reference, 4); }},
+            };
+            for (auto& [shape, build] : shapes) {
+                try {
+                    planned.push_back({libraries.size() - 1, shape, build(), "", {}, {}, {}});
+                } catch (const Error& error) {
+                    unbuilt.push_back({libraries.size() - 1, shape, error.what()});
+                    std::printf("prove paths: ERROR %s\n", error.what());
+                }
             }
-            text += "  stages:";
-            for (auto& stage : path.stages) text += " " + stage.info.name + "(" + stage.arc.input + ")";
-            text += "\n";
         }
     }
-    if (timed == 0) throw Error("prove paths: no path was timed");
-    text += std::string("\nResult: ") + (passed ? "pass" : "FAIL") + "\n";
+
+    // OpenSTA and the decks on this thread, since OpenSTA takes its settings from the environment
+    for (auto& job : planned) {
+        const auto& library = libraries[job.library];
+        std::string run = paths.runs() + "/prove_paths/" + library.name + "/" + job.shape;
+        std::printf("prove paths: %s %s, %zu stages\n", library.name.c_str(), job.shape.c_str(),
+                    job.path.stages.size());
+        job.sta = sta_path(job.path, paths.liberty() + "/" + library.name + ".lib", "sta/time_path.tcl", run);
+        PathDeckSetup setup{&library.context->kit, library.context->corner, &library.context->netlist, library.vdd,
+                            library.thresholds, paths.decks};
+        job.deck = render_path(setup, job.path, run);
+        record.add_input("deck " + job.path.name, job.deck);
+    }
+
+    // ngspice and the solver on each deck, one worker a path
+    run_pool(static_cast<int>(planned.size()), worker_count(jobs), "prove paths", [&](int index, int) {
+        auto& job = planned[index];
+        const auto& library = libraries[job.library];
+        PathDeckSetup setup{&library.context->kit, library.context->corner, &library.context->netlist, library.vdd,
+                            library.thresholds, paths.decks};
+        job.spice = spice_path(setup, job.path, job.deck);
+        job.solver = solve_path(setup, library.context->models(), job.path, job.deck);
+    });
+
+    // Every path and edge with each stage's share
+    std::string text = "Four paths in each library, timed by OpenSTA on the written Liberty against ngspice on the\n"
+                       "kit netlists (bound 10%), with the solver on the same deck beside them. The input ramp has a\n"
+                       "20 ps slew and the output drives 2.88 fF. Each stage's delay runs from 50% at its input to\n"
+                       "50% at its output, and its error is OpenSTA's against ngspice.\n";
+    char line[512];
+    nlohmann::json rows = nlohmann::json::array();
+    nlohmann::json not_built = nlohmann::json::array();
+    std::string misses;
+    bool passed = unbuilt.empty();
+    int missed = 0;
+    for (size_t index = 0; index < libraries.size(); ++index) {
+        const auto& library = libraries[index];
+        text += "\n" + library.name + "\n";
+        std::snprintf(line, sizeof line, "%-16s %-5s %6s %10s %10s %10s %8s %7s  %s\n", "path", "input", "stages",
+                      "OpenSTA", "ngspice", "solver", "error", "ratio", "result");
+        text += line;
+        std::vector<PathEdge> edges;
+        for (auto& job : planned) {
+            if (job.library != index) continue;
+            for (bool rise : {true, false}) {
+                const char* edge = rise ? "rise" : "fall";
+                double sta = rise ? job.sta.rise : job.sta.fall;
+                double spice = rise ? job.spice.rise : job.spice.fall;
+                double solver = rise ? job.solver.rise : job.solver.fall;
+                const auto& sta_stages = rise ? job.sta.rise_stages : job.sta.fall_stages;
+                const auto& spice_stages = rise ? job.spice.rise_stages : job.spice.fall_stages;
+                const auto& solver_stages = rise ? job.solver.rise_stages : job.solver.fall_stages;
+                if (sta_stages.size() != job.path.stages.size() || spice_stages.size() != job.path.stages.size() ||
+                    solver_stages.size() != job.path.stages.size())
+                    throw Error("prove paths: " + job.path.name + " lacks a stage's delay");
+                double ratio = path_ratio(sta, spice);
+                bool within = ratio <= 1.0;
+                passed = passed && within;
+                missed += within ? 0 : 1;
+                edges.push_back({job.shape, edge, sta, spice, ratio});
+                std::string note =
+                    job.spice.reltol == kPathReltol ? "" : "  (ngspice at reltol " + format_number(job.spice.reltol) + ")";
+                std::snprintf(line, sizeof line, "%-16s %-5s %6zu %7s ps %7s ps %7s ps %8s %7.3f  %s%s\n",
+                              job.shape.c_str(), edge, job.path.stages.size(), picoseconds(sta).c_str(),
+                              picoseconds(spice).c_str(), picoseconds(solver).c_str(), percent(sta, spice).c_str(),
+                              ratio, within ? "pass" : "MISS", note.c_str());
+                text += line;
+
+                nlohmann::json stages = nlohmann::json::array();
+                for (size_t k = 0; k < job.path.stages.size(); ++k) {
+                    const auto& stage = job.path.stages[k];
+                    std::snprintf(line, sizeof line, "    %2zu %-24s %-3s %7s ps %7s ps %7s ps %8s  side loads: %s\n",
+                                  k + 1, stage.info.name.c_str(), stage.arc.input.c_str(),
+                                  picoseconds(sta_stages[k]).c_str(), picoseconds(spice_stages[k]).c_str(),
+                                  picoseconds(solver_stages[k]).c_str(),
+                                  percent(sta_stages[k], spice_stages[k]).c_str(), side_load_text(stage).c_str());
+                    text += line;
+                    nlohmann::json loads = nlohmann::json::array();
+                    for (auto& load : stage.side_loads) loads.push_back(load.info.name);
+                    stages.push_back({{"stage", k + 1}, {"cell", stage.info.name}, {"input", stage.arc.input},
+                                      {"when", stage.arc.when()}, {"side_loads", loads},
+                                      {"opensta_ps", sta_stages[k] * 1e12}, {"ngspice_ps", spice_stages[k] * 1e12},
+                                      {"solver_ps", solver_stages[k] * 1e12}});
+                }
+                rows.push_back({{"library", library.name}, {"path", job.shape}, {"input_edge", edge},
+                                {"stages", job.path.stages.size()}, {"opensta_ps", sta * 1e12},
+                                {"ngspice_ps", spice * 1e12}, {"solver_ps", solver * 1e12}, {"ratio", ratio},
+                                {"deck", portable_path(job.deck)}, {"ngspice_reltol", job.spice.reltol},
+                                {"stage_delays", stages}});
+            }
+        }
+        for (auto& item : unbuilt) {
+            if (item.library != index) continue;
+            text += item.path + ": NOT BUILT, " + item.reason + "\n";
+            not_built.push_back({{"library", library.name}, {"path", item.path}, {"reason", item.reason}});
+        }
+        if (!edges.empty())
+            misses += path_miss_line(config.signoff, corner, library.vdd, library.context->flavour, library.name, edges,
+                                     record.run_id());
+    }
+    if (planned.empty() && unbuilt.empty()) throw Error("prove paths: no path was timed");
+    text += "\nRun " + record.run_id() + ". " + std::to_string(missed) + " path edge(s) miss, " +
+            std::to_string(unbuilt.size()) + " path(s) not built.\n";
+    text += std::string("Result: ") + (passed ? "pass" : "FAIL") + "\n";
     write_file(folder + "/paths.txt", text);
-    write_file(folder + "/paths.json",
-               nlohmann::json({{"run_id", record.run_id()}, {"paths", rows}, {"passed", passed}}).dump(1) + "\n");
+    write_file(folder + "/paths.json", nlohmann::json({{"run_id", record.run_id()}, {"paths", rows},
+                                                       {"not_built", not_built}, {"passed", passed}})
+                                               .dump(1) + "\n");
+    record.set("passed", passed);
     record.write_beside(folder + "/paths.json");
+    write_file(paths.reports() + "/path_misses.txt", misses);
     std::fputs(text.c_str(), stdout);
+    std::fflush(stdout);
+
+    // A path that cannot be built is an error of its library, reported after every other path is timed
+    if (!unbuilt.empty()) {
+        std::string reasons;
+        for (auto& item : unbuilt) reasons += "\n  " + item.reason;
+        throw Error("prove paths: " + std::to_string(unbuilt.size()) + " path(s) could not be built:" + reasons);
+    }
     return passed;
 }
 

@@ -10,9 +10,10 @@ namespace pifan::prove {
 // Returns false on any miss; a cell left out of its library is reported as such.
 bool prove_library_power(const characterize::FlowConfig& config, const Paths& paths, int jobs);
 
-// One path through every written cell of each library, timed by OpenSTA on the Liberty
-// and by ngspice and the solver on the kit netlists; false when OpenSTA misses ngspice by
-// more than 10%
+// Four paths in each library (every cell, every cell at fanout 4, a branch, and INVx1 into
+// larger cells), timed by OpenSTA on the Liberty and by ngspice and the solver on the kit
+// netlists, with build/reports/path_misses.txt. False when OpenSTA misses ngspice by more
+// than 10% on any path; a path that cannot be built fails once every other path is timed.
 bool prove_library_paths(const characterize::FlowConfig& config, const Paths& paths, int jobs);
 
 // One INVx1 edge of the first flavour timed in the solver and in ngspice, one thread each

@@ -149,7 +149,7 @@ bool prove_snapped_design(const SnappedRequest& request) {
     if (side > 1e-9) {
         SnappedStage driver_side{reference, static_cast<int>(std::lround(side)), std::round(side)};
         if (std::abs(side - std::round(side)) > 1e-9) driver_side = snap_size(side, family);
-        for (int k = 0; k < driver_side.copies; ++k) driver.side_loads.push_back(info_of(driver_side.base));
+        for (int k = 0; k < driver_side.copies; ++k) driver.side_loads.push_back(side_load(info_of(driver_side.base)));
     }
     path.stages.push_back(driver);
     std::vector<SnappedStage> snapped;
@@ -162,7 +162,7 @@ bool prove_snapped_design(const SnappedRequest& request) {
         stage.copies = snapped[k].copies;
         if (k + 1 < sizes.size())
             for (int copy = 0; copy < (static_cast<int>(branching[k]) - 1) * snapped[k + 1].copies; ++copy)
-                stage.side_loads.push_back(info_of(snapped[k + 1].base));
+                stage.side_loads.push_back(side_load(info_of(snapped[k + 1].base)));
         path.stages.push_back(stage);
     }
 
@@ -180,8 +180,8 @@ bool prove_snapped_design(const SnappedRequest& request) {
     auto thresholds = characterize::read_thresholds(context.liberty_of(reference_info.name));
     PathDeckSetup setup{&context.kit, context.corner, &context.netlist, vdd, thresholds, request.paths.decks};
     std::string deck = render_path(setup, path, run);
-    auto spice = spice_path(setup, deck);
-    auto solver = solve_path(setup, context.models(), deck);
+    auto spice = spice_path(setup, path, deck);
+    auto solver = solve_path(setup, context.models(), path, deck);
 
     Provenance record("prove-snapped");
     record.add_input("designs", request.designs);

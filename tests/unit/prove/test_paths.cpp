@@ -1,11 +1,13 @@
-// Timed paths: construction, Verilog and the bound
+// Timed paths: construction, Verilog, deck text, OpenSTA's report and the bound
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "prove/paths.hpp"
 
+#include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <algorithm>
 #include <filesystem>
 #include <unistd.h>
 
@@ -24,18 +26,111 @@ characterize::CellInfo cell(const std::string& name, const std::vector<std::stri
     return info;
 }
 
+std::vector<std::string> names(const Path& path) {
+    std::vector<std::string> list;
+    for (auto& stage : path.stages) list.push_back(stage.info.name);
+    return list;
+}
+
+std::string fixture(const std::string& name) {
+    return read_file(std::string(PIFAN_SOURCE_DIR) + "/tests/fixtures/prove/" + name);
+}
+
+// The cells of the R library of the CI sample, as its paths name them
+const auto kInverter = cell("INVx1_ASAP7_75t_R", {"A"}, "!A");
+const auto kInverter2 = cell("INVx2_ASAP7_75t_R", {"A"}, "!A");
+const auto kInverter5 = cell("INVx5_ASAP7_75t_R", {"A"}, "!A");
+const auto kInverter8 = cell("INVx8_ASAP7_75t_R", {"A"}, "!A");
+const auto kNand = cell("NAND2xp33_ASAP7_75t_R", {"A", "B"}, "!(A * B)");
+const auto kAoi = cell("AOI22xp5_ASAP7_75t_R", {"A1", "A2", "B1", "B2"}, "!((A1 * A2) + (B1 * B2))");
+
 }  // namespace
 
 TEST_CASE("a path repeats its cells and follows their senses", "[prove][paths]") {
-    auto inverter = cell("INV", {"A"}, "!A");
-    auto path = make_path("p", {inverter}, 4);
+    auto path = make_path("p", {kInverter}, 4);
     CHECK(path.stages.size() == 4);
     CHECK_FALSE(path_inverts(path));
-    auto nand = cell("NAND2", {"A", "B"}, "!(A * B)");
-    auto mixed = make_path("q", {inverter, nand, inverter}, 2);
+    auto mixed = make_path("q", {kInverter, kNand, kInverter}, 2);
     CHECK(mixed.stages.size() == 3);
     CHECK(path_inverts(mixed));
     CHECK_THROWS_AS(make_path("none", {}, 4), Error);
+}
+
+TEST_CASE("every stage of the fanout path drives four cells", "[prove][paths]") {
+    auto base = make_path("lib", {kInverter, kNand}, 4);
+    auto path = fanout_path(base, "lib fanout_4");
+    REQUIRE(path.stages.size() == 4);
+    CHECK(names(path) == names(base));
+    for (size_t k = 0; k < path.stages.size(); ++k) {
+        const auto& stage = path.stages[k];
+        const auto& next = k + 1 < path.stages.size() ? path.stages[k + 1] : path.stages[k];
+        REQUIRE(stage.side_loads.size() == 3);
+        for (auto& load : stage.side_loads) {
+            CHECK(load.info.name == next.info.name);
+            CHECK(load.arc.input == next.arc.input);
+            CHECK(load.arc.side == next.arc.side);
+        }
+    }
+
+    // The last stage, a NAND2, drives three more NAND2 with B tied as its own
+    CHECK(path.stages[3].side_loads[0].arc.side.at("B"));
+    CHECK(base.stages[0].side_loads.empty());
+}
+
+TEST_CASE("the branch path drives another kind of cell from its middle", "[prove][paths]") {
+    auto base = make_path("lib", {kInverter, kInverter2, kInverter5, kInverter8, kNand}, 4);
+    auto path = branch_path(base, {kInverter, kInverter2, kInverter5, kInverter8, kNand}, "lib branch");
+    REQUIRE(path.stages.size() == 5);
+    CHECK(names(path) == names(base));
+    for (size_t k = 0; k < path.stages.size(); ++k) CHECK(path.stages[k].side_loads.size() == (k == 2 ? 1u : 0u));
+    CHECK(path.stages[3].info.name == "INVx8_ASAP7_75t_R");
+    CHECK(path.stages[2].side_loads[0].info.name == "NAND2xp33_ASAP7_75t_R");
+
+    // Four stages branch after the second, past an inverter of another size, into a NAND2 tied as its first arc
+    auto short_path = branch_path(make_path("lib", {kInverter, kNand}, 4), {kInverter2, kNand}, "lib branch");
+    REQUIRE(short_path.stages[1].side_loads.size() == 1);
+    CHECK(short_path.stages[2].info.name == "INVx1_ASAP7_75t_R");
+    CHECK(short_path.stages[1].side_loads[0].info.name == "NAND2xp33_ASAP7_75t_R");
+    CHECK(short_path.stages[1].side_loads[0].arc.side == characterize::State{{"B", true}});
+
+    // A library of one kind has nothing to branch to
+    CHECK_THROWS_WITH(branch_path(make_path("lib", {kInverter, kInverter2}, 4), {kInverter, kInverter2}, "lib branch"),
+                      ContainsSubstring("lib branch"));
+}
+
+TEST_CASE("small cells drive larger ones in order of input capacitance", "[prove][paths]") {
+    auto check = [](const std::vector<SizedCell>& cells) {
+        auto path = small_to_large_path("lib small_to_large", cells, "INVx1_ASAP7_75t_R", 4);
+        CHECK(names(path) == std::vector<std::string>{"INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R", "INVx1_ASAP7_75t_R",
+                                                      "INVx5_ASAP7_75t_R", "INVx1_ASAP7_75t_R", "INVx8_ASAP7_75t_R"});
+    };
+    check({{kInverter, 0.62}, {kInverter2, 1.1}, {kInverter5, 2.3}, {kInverter8, 3.4}, {kNand, 0.35}});
+    check({{kInverter8, 3.4}, {kNand, 0.35}, {kInverter5, 2.3}, {kInverter2, 1.1}, {kInverter, 0.62}});
+
+    // Sizes decide the order, not names
+    auto swapped = small_to_large_path("lib", {{kInverter, 0.62}, {kInverter2, 2.0}, {kInverter5, 1.5}},
+                                       "INVx1_ASAP7_75t_R", 4);
+    CHECK(names(swapped)[1] == "INVx5_ASAP7_75t_R");
+    CHECK(names(swapped)[3] == "INVx2_ASAP7_75t_R");
+
+    // With no larger inverter, larger cells of any kind, repeated to four stages
+    auto fallback = small_to_large_path("lib", {{kInverter, 0.62}, {kNand, 0.35}, {kAoi, 0.70}}, "INVx1_ASAP7_75t_R", 4);
+    CHECK(names(fallback) == std::vector<std::string>{"INVx1_ASAP7_75t_R", "AOI22xp5_ASAP7_75t_R", "INVx1_ASAP7_75t_R",
+                                                      "AOI22xp5_ASAP7_75t_R"});
+    auto unequal = small_to_large_path("lib", {{kInverter, 0.62}, {kAoi, 0.71}, {kNand, 0.70}}, "INVx1_ASAP7_75t_R", 4);
+    CHECK(names(unequal)[1] == "NAND2xp33_ASAP7_75t_R");
+    CHECK(names(unequal)[3] == "AOI22xp5_ASAP7_75t_R");
+
+    // Nothing larger, or no INVx1, stops naming the library
+    CHECK_THROWS_WITH(small_to_large_path("pifan_tt_0p70v_25c_L small_to_large", {{kInverter, 0.62}, {kNand, 0.35}},
+                                          "INVx1_ASAP7_75t_R", 4),
+                      ContainsSubstring("pifan_tt_0p70v_25c_L") && ContainsSubstring("no inverter is larger"));
+    CHECK_THROWS_WITH(small_to_large_path("pifan_tt_0p70v_25c_L small_to_large", {{kInverter, 0.62}, {kNand, 0.62}},
+                                          "INVx1_ASAP7_75t_R", 4),
+                      ContainsSubstring("pifan_tt_0p70v_25c_L"));
+    CHECK_THROWS_WITH(small_to_large_path("pifan_tt_0p70v_25c_L small_to_large", {{kInverter2, 1.1}},
+                                          "INVx1_ASAP7_75t_R", 4),
+                      ContainsSubstring("pifan_tt_0p70v_25c_L"));
 }
 
 TEST_CASE("path Verilog ties the side inputs", "[prove][paths]") {
@@ -46,28 +141,11 @@ TEST_CASE("path Verilog ties the side inputs", "[prove][paths]") {
     CHECK_THAT(text, ContainsSubstring("NAND2 u1 (.A(n1), .B(1'b1), .Y(out));"));
 }
 
-TEST_CASE("the path bound is 10%, just past it both ways", "[prove][paths]") {
-    CHECK(path_ratio(110e-12 * 0.9999, 100e-12) < 1.0);
-    CHECK(path_ratio(110e-12 * 1.0001, 100e-12) > 1.0);
-    CHECK(path_ratio(90e-12 * 0.9999, 100e-12) > 1.0);
-    CHECK(path_ratio(1e-12, 0.0) > 1.0);
-}
-
-TEST_CASE("OpenSTA on a missing Liberty stops the path", "[prove][paths][kit]") {
-    auto folder = std::filesystem::temp_directory_path() / ("pifan-test-paths-" + std::to_string(getpid()));
-    auto inverter = cell("INVx1_ASAP7_75t_R", {"A"}, "!A");
-    auto path = make_path("p", {inverter}, 2);
-    CHECK_THROWS_AS(sta_path(path, folder.string() + "/none.lib", std::string(PIFAN_SOURCE_DIR) + "/sta/time_path.tcl",
-                             folder.string()),
-                    Error);
-    std::filesystem::remove_all(folder);
-}
-
 TEST_CASE("path Verilog places parallel copies and side loads", "[prove][paths]") {
     auto inverter = cell("INV", {"A"}, "!A");
     auto path = make_path("p", {inverter}, 2);
     path.stages[0].copies = 2;
-    path.stages[0].side_loads = {inverter, inverter};
+    path.stages[0].side_loads = {side_load(inverter), side_load(inverter)};
     auto text = path_verilog(path);
     CHECK_THAT(text, ContainsSubstring("INV u0 (.A(in), .Y(n1));"));
     CHECK_THAT(text, ContainsSubstring("INV u0_1 (.A(in), .Y(n1));"));
@@ -75,12 +153,137 @@ TEST_CASE("path Verilog places parallel copies and side loads", "[prove][paths]"
     CHECK_THAT(text, ContainsSubstring("INV s0_1_cell (.A(n1), .Y(s0_1));"));
     CHECK_THAT(text, ContainsSubstring("wire s0_1;"));
 
-    // A side load with two inputs, or a stage of no cell, stops
-    auto nand = cell("NAND2", {"A", "B"}, "!(A * B)");
-    auto bad = make_path("p", {inverter}, 2);
-    bad.stages[1].side_loads = {nand};
-    CHECK_THROWS_WITH(path_verilog(bad), ContainsSubstring("one input"));
+    // A stage of no cell, or a side load with an input left untied, stops
     auto empty = make_path("p", {inverter}, 2);
     empty.stages[0].copies = 0;
     CHECK_THROWS_AS(path_verilog(empty), Error);
+    auto untied = make_path("p", {inverter}, 2);
+    auto load = side_load(cell("NAND2", {"A", "B"}, "!(A * B)"));
+    load.arc.side.clear();
+    untied.stages[0].side_loads = {load};
+    CHECK_THROWS_WITH(path_verilog(untied), ContainsSubstring("untied"));
+}
+
+TEST_CASE("a multi-input side load is tied as its first arc in Verilog and in the deck", "[prove][paths]") {
+    auto inverter = cell("INV", {"A"}, "!A");
+    auto aoi = cell("AOI22", {"A1", "A2", "B1", "B2"}, "!((A1 * A2) + (B1 * B2))");
+    auto path = make_path("p", {inverter}, 2);
+    path.stages[0].side_loads = {side_load(aoi)};
+    const auto& arc = path.stages[0].side_loads[0].arc;
+    REQUIRE(arc.input == "A1");
+    REQUIRE(arc.side == characterize::State{{"A2", true}, {"B1", false}, {"B2", false}});
+
+    CHECK_THAT(path_verilog(path),
+               ContainsSubstring("AOI22 s0_0_cell (.A1(n1), .A2(1'b1), .B1(1'b0), .B2(1'b0), .Y(s0_0));"));
+
+    auto netlist = netlist::read_spice_text(".subckt INV VSS VDD A Y\n"
+                                            "M0 Y A VSS VSS nmos_rvt nfin=1\n"
+                                            "M1 Y A VDD VDD pmos_rvt nfin=1\n"
+                                            ".ends\n"
+                                            ".subckt AOI22 VSS VDD A1 A2 B1 B2 Y\n"
+                                            "M0 Y A1 VSS VSS nmos_rvt nfin=1\n"
+                                            ".ends\n",
+                                            "cells.sp");
+    auto text = path_instances(netlist, path, 0.7);
+    CHECK_THAT(text.instances, ContainsSubstring("xs0_0 vss vdd n1 s0_0_a2 s0_0_b1 s0_0_b2 s0_0 aoi22\n"));
+    CHECK_THAT(text.instances, ContainsSubstring("xu0 vss vdd in n1 inv\n"));
+    CHECK_THAT(text.instances, ContainsSubstring("xu1 vss vdd n1 out inv\n"));
+    CHECK_THAT(text.ties, ContainsSubstring("vties0_0a2 s0_0_a2 0 0.7\n"));
+    CHECK_THAT(text.ties, ContainsSubstring("vties0_0b1 s0_0_b1 0 0\n"));
+    CHECK_THAT(text.ties, ContainsSubstring("vties0_0b2 s0_0_b2 0 0\n"));
+
+    // A pin that the arc does not name stops
+    auto missing = path;
+    missing.stages[0].side_loads[0].info.inputs.pop_back();
+    missing.stages[0].side_loads[0].arc.side.erase("B2");
+    CHECK_THROWS_WITH(path_instances(netlist, missing, 0.7), ContainsSubstring("not connected"));
+}
+
+TEST_CASE("OpenSTA's report of a real path gives each stage's share", "[prove][paths]") {
+    std::vector<characterize::CellInfo> cells{kInverter, kInverter2, kInverter5, kInverter8, kNand};
+    auto path = branch_path(make_path("lib", cells, 4), cells, "lib branch");
+    auto text = fixture("sta_branch_R.log");
+    auto delay = parse_sta_log(text, path, "sta_branch_R.log");
+    CHECK(delay.rise == Catch::Approx(69.1699e-12).epsilon(1e-9));
+    CHECK(delay.fall == Catch::Approx(81.2302e-12).epsilon(1e-9));
+    REQUIRE(delay.rise_stages.size() == 5);
+    REQUIRE(delay.fall_stages.size() == 5);
+    CHECK(delay.rise_stages[0] == Catch::Approx(12.15e-12).epsilon(1e-9));
+    CHECK(delay.rise_stages[2] == Catch::Approx(9.65e-12).epsilon(1e-9));
+    CHECK(delay.rise_stages[4] == Catch::Approx(30.67e-12).epsilon(1e-9));
+    double sum = 0;
+    for (double stage : delay.fall_stages) sum += stage;
+    CHECK(sum == Catch::Approx(delay.fall).epsilon(1e-3));
+
+    // A garbled arrival, a report cut short, or no report, fails
+    CHECK_THROWS_WITH(parse_sta_log(fixture("sta_branch_R_garbled.log"), path, "garbled"), ContainsSubstring("JSON"));
+    CHECK_THROWS_AS(parse_sta_log(fixture("sta_branch_R_truncated.log"), path, "truncated"), Error);
+    CHECK_THROWS_AS(parse_sta_log("", path, "empty"), Error);
+
+    // A path whose stages are not the report's fails
+    auto shorter = make_path("lib", {kInverter, kInverter2, kInverter5, kInverter8}, 4);
+    CHECK_THROWS_WITH(parse_sta_log(text, shorter, "shorter"), ContainsSubstring("pins"));
+    auto other = path;
+    other.stages[2].info.name = "INVx4_ASAP7_75t_R";
+    CHECK_THROWS_WITH(parse_sta_log(text, other, "other"), ContainsSubstring("stage 3"));
+
+    // The full report's arrival must agree with the JSON path's, and must be there
+    auto moved = text;
+    moved.replace(moved.find("69.1699   data arrival time"), 7, "69.4699");
+    CHECK_THROWS_WITH(parse_sta_log(moved, path, "moved"), ContainsSubstring("full report"));
+    auto missing = text;
+    missing.replace(missing.find("data arrival time"), 17, "data arrival");
+    CHECK_THROWS_WITH(parse_sta_log(missing, path, "missing"), ContainsSubstring("no arrival"));
+
+    // A warning anywhere fails
+    CHECK_THROWS_WITH(parse_sta_log("Warning: pin A has no arrival\n" + text, path, "warned"),
+                      ContainsSubstring("Warning"));
+}
+
+TEST_CASE("the path bound is 10%, just past it both ways", "[prove][paths]") {
+    CHECK(path_ratio(110e-12 * 0.9999, 100e-12) < 1.0);
+    CHECK(path_ratio(110e-12 * 1.0001, 100e-12) > 1.0);
+    CHECK(path_ratio(90e-12 * 0.9999, 100e-12) > 1.0);
+    CHECK(path_ratio(1e-12, 0.0) > 1.0);
+}
+
+TEST_CASE("a library whose path misses gets one line of the worst path edge", "[prove][paths]") {
+    const auto& corner = kit::corner("tt");
+    const auto& flavour = kit::flavour("SL");
+    auto edge = [](const std::string& path, const std::string& input, double opensta) {
+        return PathEdge{path, input, opensta, 100e-12, path_ratio(opensta, 100e-12)};
+    };
+
+    // Just inside the bound, no line
+    std::vector<PathEdge> inside{edge("every_cell", "rise", 109.99e-12), edge("branch", "fall", 90.01e-12)};
+    CHECK(path_miss_line("pifan_ci", corner, 0.7, flavour, "pifan_tt_0p70v_25c_SL", inside, "run-1").empty());
+
+    // Just past it, the library's key and the worst edge, whichever comes first
+    std::vector<PathEdge> past{edge("every_cell", "rise", 109.99e-12), edge("fanout_4", "fall", 110.02e-12),
+                               edge("branch", "rise", 110.01e-12)};
+    for (int order = 0; order < 2; ++order) {
+        auto line = path_miss_line("pifan_ci", corner, 0.7, flavour, "pifan_tt_0p70v_25c_SL", past, "run-1");
+        CHECK(starts_with(line, "pifan_ci:liberty:*_ASAP7_75t_SL/tt/present  pifan_tt_0p70v_25c_SL "));
+        CHECK_THAT(line, ContainsSubstring("2 of 3 path edges"));
+        CHECK_THAT(line, ContainsSubstring("fanout_4 with the input falling, OpenSTA 110.02 ps against ngspice "
+                                           "100.00 ps, +10.02%"));
+        CHECK_THAT(line, ContainsSubstring("run-1"));
+        CHECK(line.back() == '\n');
+        std::reverse(past.begin(), past.end());
+    }
+
+    // Another supply takes its corner's tag, and no signoff name or no edge stops
+    auto other = path_miss_line("pifan", corner, 0.8, flavour, "pifan_tt_0p80v_25c_SL", past, "run-1");
+    CHECK(starts_with(other, "pifan:liberty:*_ASAP7_75t_SL/tt_0p80v/present  "));
+    CHECK_THROWS_AS(path_miss_line("", corner, 0.7, flavour, "lib", past, "run-1"), Error);
+    CHECK_THROWS_AS(path_miss_line("pifan_ci", corner, 0.7, flavour, "lib", {}, "run-1"), Error);
+}
+
+TEST_CASE("OpenSTA on a missing Liberty stops the path", "[prove][paths][kit]") {
+    auto folder = std::filesystem::temp_directory_path() / ("pifan-test-paths-" + std::to_string(getpid()));
+    auto path = make_path("p", {kInverter}, 2);
+    CHECK_THROWS_AS(sta_path(path, folder.string() + "/none.lib", std::string(PIFAN_SOURCE_DIR) + "/sta/time_path.tcl",
+                             folder.string()),
+                    Error);
+    std::filesystem::remove_all(folder);
 }

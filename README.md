@@ -28,6 +28,8 @@ Its last line is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` 
 | `build/reports/misses.txt` | Cells left out of a library, in the pending list's form |
 | `build/reports/prove_devices/` | `pifan prove devices`: device tables against ngspice DC |
 | `build/reports/prove_power/` | `pifan prove power`: energy, pin capacitance and leakage against ngspice |
+| `build/reports/prove_paths/` | `pifan prove paths`: every path, input edge and stage, OpenSTA against ngspice (`paths.txt`, `paths.json`) |
+| `build/reports/path_misses.txt` | Libraries whose timed path misses, in the pending list's form |
 | `build/reports/sta/` | OpenSTA and Yosys logs, and the mapped test design |
 | `build/fit/first_order.json` | tp0, gamma, Kd, Von and alpha_d of each flavour, with every training run's deck and its SHA-256 |
 | `build/fit/chain_model.json` | The chain model of each flavour, with every stage of its sweep |
@@ -49,7 +51,7 @@ Its last line is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` 
 | Check functions | `pifan check-functions` | device tables, kit netlist, kit Liberty | each cell's DC truth table, or an error naming the cell and input state |
 | Characterise | `pifan characterize` | tables, kit netlist, kit Liberty, `configs/grids/` | `build/liberty/`, `build/reports/` |
 | Refine grids | `pifan grids` (`make grids`) | tables, kit Liberty grid | `configs/grids/`, committed |
-| Prove | `pifan prove devices`, `pifan prove power` | tables, Liberty, ngspice | `build/reports/` |
+| Prove | `pifan prove devices`, `pifan prove power`, `pifan prove paths` | tables, Liberty, ngspice, `sta/time_path.tcl`, `decks/path.sp` | `build/reports/` |
 | First-order and chain model, sizer | `pifan fit`, `pifan size`, `pifan prove solver`, `pifan prove fit`, `pifan prove chain`, `pifan prove snapped`, `pifan report first-order`, `pifan report sizer` (`make first-order`) | tables, Liberty, `configs/first_order.toml`, `configs/chains.toml`, `configs/sizer.toml`, `decks/fanout.sp`, `decks/chain.sp`, `decks/path.sp` | `build/fit/`, `build/sizer/`, `build/reports/` |
 | Logical effort | `pifan effort`, `pifan prove effort`, `pifan report effort` (`make effort`) | tables, `configs/logical_effort.toml`, `decks/cell_edge.sp` | `build/fit/`, `build/reports/` |
 | Read | `sta/check_readers.sh` (`make sta`) | Liberty | OpenSTA and Yosys logs |
@@ -127,6 +129,23 @@ Each library holds one flavour at one supply, for example `build/liberty/pifan_t
 
 `make release` builds the libraries of `configs/release.toml` at every supply it lists (0.50, 0.60, 0.70 and 0.80 V, three flavours each; `SUPPLIES=0.70` builds one supply), proves them, has OpenSTA and Yosys read them and map a small design with ABC, signs them off with `signoff run signoff/pifan.toml` and writes the error histograms with `pifan report histograms` to `build/reports/histograms/` (text tables in `errors.md` and PNG files drawn by gnuplot). Only the 0.70 V libraries have kit tables to compare against; the report says so for the other supplies, whose signoff corners carry `unlike_kit`. The histograms of the last release run are committed in `doc/results/histograms/`.
 
+## Timed paths
+
+`pifan prove paths` times four paths in every library of the configuration, once for a rising and once for a falling input. OpenSTA times each path on the written Liberty with `sta/time_path.tcl`, and ngspice runs the same stages on the kit netlists from `decks/path.sp`, with the solver on the same deck beside it. The input ramp has a 20 ps slew and the output drives 2.88 fF. Each stage runs on the first arc of its cell, with the other inputs tied to that arc's side state. OpenSTA must lie within 10% of ngspice on every path and edge.
+
+| Path | Stages |
+|---|---|
+| `every_cell` | The written cells of the library in the configuration's order, repeated to at least four stages |
+| `fanout_4` | The stages of `every_cell`, each loaded to a fanout of 4 by three more copies of the next stage's cell. These are wired and tied like that stage, with their outputs left open. The last stage drives three copies of its own cell beside the output load. |
+| `branch` | The stages of `every_cell`, where the stage nearest the middle also drives a side load. The side load is the first cell of the library whose function differs from the next stage's. |
+| `small_to_large` | INVx1 driving each larger inverter of the library in turn (INVx1, INVx2, INVx1, INVx5 and so on), in order of the input capacitance in the written Liberty, repeated to at least four stages |
+
+A side load may have several inputs, and its other inputs are tied as the side state of its first arc, both in the Verilog for OpenSTA and in the ngspice deck. A library with no inverter larger than INVx1 uses for `small_to_large` its cells whose written input capacitance exceeds INVx1's. Where it has none either, the path cannot be built. That is an error naming the library, and the step fails once every other path has been timed and the reports are written.
+
+Each stage's delay runs from 50% at its input to 50% at its output, so you can see which stage carries the error. OpenSTA's stage delays come from its JSON path (`report_checks -format json`), which gives each arrival to four significant digits. The path delay that is judged comes from the full report, to 0.1 fs, and must agree with the JSON path to 0.1%. ngspice measures the 50% crossing of every stage net with a `.meas`, and the solver reads the same crossings from its own trace. A report section, pin or figure that is missing or does not parse fails the step. ngspice runs each deck at reltol 1e-5. A deck whose operating point does not converge there (the `fanout_4` path of R in the CI sample) runs again at 1e-4, and the report names it. The nine other paths of the CI sample (run prove-paths-20261220T220228Z-2f2a55cd) were run again at 1e-4 outside the flow, and those runs were not kept. Their path delays lie within 3e-6 of those at 1e-5, and their stage delays within 0.1 fs.
+
+`build/reports/prove_paths/paths.txt` and `paths.json` hold every path, edge and stage with the run id. Each row of `paths.json` gives its stage count under `stages` and each stage's delays under `stage_delays`, and any path that could not be built is listed under `not_built`. `build/reports/path_misses.txt` holds one line for each library whose path misses, keyed as `pifan_ci:liberty:*_ASAP7_75t_R/tt/present` with the worst path and edge, the OpenSTA and ngspice delays, the error and the run. The step times every library and path after a miss, and exits non-zero at the end if any path missed.
+
 ## Grids
 
 The grid of each cell starts from the kit Liberty table of the same cell. `make grids` fills three points into each interval, and adds a point to any interval where bilinear interpolation misses the solver by more than 1.5% or 0.5 ps. Then it simulates the centre of every interval of that grid, as characterisation will, and splits each slew and load interval whose centre misses, for up to three rounds. The result goes to `configs/grids/CORNER_SUPPLY/CELL.toml` with a note naming its generator and run. CI characterises on the committed grids and simulates the centre of every grid cell in every delay and transition table. A cell whose table misses there by more than 1.5% or 0.5 ps is left out of the library and written to `build/reports/misses.txt`.
@@ -137,7 +156,7 @@ The grid of each cell starts from the kit Liberty table of the same cell. `make 
 
 ## Tests
 
-`make test` runs the Catch2 suites in three passes: `[kit]`-free unit tests first, then the tests that read the kit or the swept tables, then the flow. Test inputs that the project writes are in `tests/cases/`, among them two small device tables made by `pifan sweep --coarse --tables tests/cases/device`. Files taken from elsewhere, such as the excerpts of a signoff run that the histogram tests read, are in `tests/fixtures/`. The planted faults in `tests/faults/` are applied by `signoff` to a copy of the project: `drain_current_x1000.patch` must be caught by the arcs check, and `swap_n_p_tables.patch` by `pifan prove devices`.
+`make test` runs the Catch2 suites in three passes: `[kit]`-free unit tests first, then the tests that read the kit or the swept tables, then the flow. Test inputs that the project writes are in `tests/cases/`, among them two small device tables made by `pifan sweep --coarse --tables tests/cases/device`. Files taken from elsewhere, such as the excerpts of a signoff run that the histogram tests read and an OpenSTA path report that the path tests read, are in `tests/fixtures/`. The planted faults in `tests/faults/` are applied by `signoff` to a copy of the project: `drain_current_x1000.patch` must be caught by the arcs check, and `swap_n_p_tables.patch` by `pifan prove devices`.
 
 ## Benchmark
 

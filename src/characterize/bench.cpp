@@ -7,6 +7,7 @@
 #include <cmath>
 #include <functional>
 #include <numeric>
+#include <optional>
 
 namespace pifan::characterize {
 
@@ -166,13 +167,16 @@ EdgeResult CellBench::edge(const Arc& arc, measure::Edge input_edge, double slew
         }
         return true;
     };
+    auto where = [&] {
+        return info_.name + " " + arc.input + "->" + arc.output + " [" + arc.when() + "] " +
+               measure::edge_name(input_edge) + " at slew " + format_number(slew * 1e12) + " ps, load " +
+               format_number(load * 1e15) + " fF";
+    };
     solver::Trace trace;
     try {
         trace = simulator.transient(start, stop);
     } catch (const solver::SolverError& error) {
-        throw solver::SolverError(info_.name + " " + arc.input + "->" + arc.output + " [" + arc.when() + "] " +
-                                  measure::edge_name(input_edge) + " at slew " + format_number(slew * 1e12) +
-                                  " ps, load " + format_number(load * 1e15) + " fF: " + error.what());
+        throw solver::SolverError(where() + ": " + error.what());
     }
 
     // Waveforms
@@ -183,16 +187,25 @@ EdgeResult CellBench::edge(const Arc& arc, measure::Edge input_edge, double slew
         output[step] = simulator.voltage(trace, step, output_node);
     }
 
-    // Delay and transition
+    // Find the delay crossings. The output's first crossing of its threshold is kept, because
+    // that is where the next stage first sees the edge and what cross=1 gives in the proof
+    // decks, and a dip by coupling at the start of the edge stays near the starting rail.
     double input_level = (rising ? thresholds_.input_rise : thresholds_.input_fall) * vdd_;
     double output_level = (output_rising ? thresholds_.output_rise : thresholds_.output_fall) * vdd_;
     auto input_cross = measure::crossing(trace.time, input, input_level, input_edge);
     auto output_cross = measure::crossing(trace.time, output, output_level, output_edge);
-    if (!input_cross || !output_cross) throw Error(info_.name + ": output never crossed its delay threshold");
+    if (!input_cross || !output_cross) throw Error(where() + ": output never crossed its delay threshold");
+
+    // Transition on the final edge, anchored at the delay crossing
     double out_lower = output_rising ? thresholds_.slew_lower_rise : thresholds_.slew_lower_fall;
     double out_upper = output_rising ? thresholds_.slew_upper_rise : thresholds_.slew_upper_fall;
-    auto transition = measure::transition(trace.time, output, 0.0, vdd_, out_lower, out_upper, output_edge);
-    if (!transition) throw Error(info_.name + ": output never crossed its slew thresholds");
+    std::optional<double> transition;
+    try {
+        transition = measure::transition(trace.time, output, 0.0, vdd_, out_lower, out_upper, output_edge, *output_cross);
+    } catch (const Error& error) {
+        throw Error(where() + ": " + error.what());
+    }
+    if (!transition) throw Error(where() + ": output misses a slew threshold around its delay crossing");
 
     EdgeResult result;
     result.delay = *output_cross - *input_cross;

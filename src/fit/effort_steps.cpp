@@ -575,10 +575,12 @@ bool prove_solver_cells(const EffortRequest& request) {
         Edge out_edge = arc.output_edge(job.edge);
         auto out_cross = measure::crossing(trace.time, vout,
                                            (output_rises ? t.output_rise : t.output_fall) * config.vdd, out_edge);
+        if (!in_cross || !out_cross) throw Error(deck + ": the solver's output misses its delay threshold");
         auto transition = measure::transition(trace.time, vout, 0, config.vdd,
                                               output_rises ? t.slew_lower_rise : t.slew_lower_fall,
-                                              output_rises ? t.slew_upper_rise : t.slew_upper_fall, out_edge);
-        if (!in_cross || !out_cross || !transition) throw Error(deck + ": the solver's output misses a threshold");
+                                              output_rises ? t.slew_upper_rise : t.slew_upper_fall, out_edge,
+                                              *out_cross);
+        if (!transition) throw Error(deck + ": the solver's output misses a slew threshold");
         auto spice = prove::spice_edge(plan.spice, arc, job.edge, slew, load, window,
                                        std::min(slew / 0.8, first.transition) / 20, folder);
         results[j] = {*out_cross - *in_cross, *transition * t.slew_derate, spice.delay, spice.transition, deck};

@@ -138,9 +138,9 @@ FanoutDelay solve_fanout(const FanoutSetup& setup, const std::string& deck_path,
 
     const auto& t = setup.thresholds;
     auto fall_transition = measure::transition(trace.time, vy, 0, vdd, t.slew_lower_fall, t.slew_upper_fall,
-                                               measure::Edge::fall, *a_up);
+                                               measure::Edge::fall, *y_down);
     auto rise_transition = measure::transition(trace.time, vy, 0, vdd, t.slew_lower_rise, t.slew_upper_rise,
-                                               measure::Edge::rise, *a_down);
+                                               measure::Edge::rise, *y_up);
     if (!fall_transition || !rise_transition) throw Error(deck_path + ": y misses its slew thresholds");
 
     FanoutDelay delay;

@@ -2,6 +2,7 @@
 #include "measure/measure.hpp"
 
 #include "common/error.hpp"
+#include "common/text.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -38,6 +39,16 @@ double root_in_step(double t0, double y0, double t1, double y1, double t2, doubl
     return linear;
 }
 
+// Time at which step n crosses `level` in the edge's direction, if it does
+std::optional<double> step_crossing(const std::vector<double>& time, const std::vector<double>& value, double level,
+                                    Edge edge, size_t n) {
+    double y1 = value[n] - level, y2 = value[n + 1] - level;
+    bool crosses = edge == Edge::rise ? (y1 < 0 && y2 >= 0) : (y1 > 0 && y2 <= 0);
+    if (!crosses) return std::nullopt;
+    if (n == 0) return time[0] + (time[1] - time[0]) * y1 / (y1 - y2);
+    return root_in_step(time[n - 1], value[n - 1] - level, time[n], y1, time[n + 1], y2);
+}
+
 }  // namespace
 
 std::optional<double> crossing(const std::vector<double>& time, const std::vector<double>& value, double level,
@@ -45,35 +56,41 @@ std::optional<double> crossing(const std::vector<double>& time, const std::vecto
     check_series(time, value);
     for (size_t n = 0; n + 1 < time.size(); ++n) {
         if (time[n + 1] <= after) continue;
-        double y1 = value[n] - level, y2 = value[n + 1] - level;
-        bool crosses = edge == Edge::rise ? (y1 < 0 && y2 >= 0) : (y1 > 0 && y2 <= 0);
-        if (!crosses) continue;
-        double at;
-        if (n == 0)
-            at = time[0] + (time[1] - time[0]) * y1 / (y1 - y2);
-        else
-            at = root_in_step(time[n - 1], value[n - 1] - level, time[n], y1, time[n + 1], y2);
-        if (at > after) return at;
+        auto at = step_crossing(time, value, level, edge, n);
+        if (at && *at > after) return at;
+    }
+    return std::nullopt;
+}
+
+std::optional<double> last_crossing(const std::vector<double>& time, const std::vector<double>& value, double level,
+                                    Edge edge, double before) {
+    check_series(time, value);
+    for (size_t n = time.size() - 1; n-- > 0;) {
+        if (time[n] > before) continue;
+        auto at = step_crossing(time, value, level, edge, n);
+        if (at && *at <= before) return at;
     }
     return std::nullopt;
 }
 
 std::optional<double> transition(const std::vector<double>& time, const std::vector<double>& value, double low,
                                  double high, double lower_fraction, double upper_fraction, Edge edge,
-                                 double after) {
+                                 double delay_crossing) {
     if (!(lower_fraction < upper_fraction)) throw Error("slew thresholds out of order");
     double lower = low + lower_fraction * (high - low);
     double upper = low + upper_fraction * (high - low);
-    if (edge == Edge::rise) {
-        auto start = crossing(time, value, lower, Edge::rise, after);
-        if (!start) return std::nullopt;
-        auto end = crossing(time, value, upper, Edge::rise, *start);
-        if (!end) return std::nullopt;
-        return *end - *start;
-    }
-    auto start = crossing(time, value, upper, Edge::fall, after);
+    double starting = edge == Edge::rise ? lower : upper;
+    double far = edge == Edge::rise ? upper : lower;
+
+    // Check that the anchor lies between the thresholds
+    double at_delay = value_at(time, value, delay_crossing);
+    if (!(at_delay >= std::min(lower, upper) && at_delay <= std::max(lower, upper)))
+        throw Error("the delay crossing at " + format_number(delay_crossing) + " s lies outside the slew thresholds");
+
+    // Start on the final transition, end at its first far crossing
+    auto start = last_crossing(time, value, starting, edge, delay_crossing);
     if (!start) return std::nullopt;
-    auto end = crossing(time, value, lower, Edge::fall, *start);
+    auto end = crossing(time, value, far, edge, delay_crossing);
     if (!end) return std::nullopt;
     return *end - *start;
 }

@@ -18,11 +18,20 @@ inline const char* edge_name(Edge edge) { return edge == Edge::rise ? "rise" : "
 std::optional<double> crossing(const std::vector<double>& time, const std::vector<double>& value, double level,
                                Edge edge, double after = -std::numeric_limits<double>::infinity());
 
-// Time between the lower and upper slew thresholds (fractions of the swing) of an
-// edge that swings from `low` to `high` or back, first after `after`
+// Last time up to `before` at which the samples cross `level` in the given direction,
+// read within the step as `crossing` reads it
+std::optional<double> last_crossing(const std::vector<double>& time, const std::vector<double>& value, double level,
+                                    Edge edge, double before);
+
+// Time between the slew thresholds (fractions of the swing from `low` to `high`) on an
+// output's final transition. It runs from the last crossing of the starting-side threshold
+// up to `delay_crossing`, the output's own crossing of its delay threshold, to the first
+// crossing of the far threshold after it, so a dip at the start of the edge that reaches
+// the starting-side threshold does not move it. Empty when either crossing is missing;
+// throws when the output at `delay_crossing` lies outside the thresholds or the run.
 std::optional<double> transition(const std::vector<double>& time, const std::vector<double>& value, double low,
                                  double high, double lower_fraction, double upper_fraction, Edge edge,
-                                 double after = -std::numeric_limits<double>::infinity());
+                                 double delay_crossing);
 
 // Integral over the whole series, each step by the quadratic through the step and
 // the point before it (the first step by the trapezoid rule)

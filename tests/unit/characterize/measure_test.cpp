@@ -4,6 +4,7 @@
 
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <cmath>
 #include <cstdio>
@@ -23,14 +24,14 @@ const netlist::Library& rc_cells() {
     return library;
 }
 
-// A one-input cell with Y = A, its arc and thresholds at their defaults (50%, 10-90%)
-CellBench bench_of(const std::string& name) {
+// A one-input cell with Y = A, its arc and thresholds, by default 50% and 10-90%
+CellBench bench_of(const std::string& name, const Thresholds& thresholds = Thresholds{}) {
     CellInfo info;
     info.name = name;
     info.inputs = {"A"};
     info.outputs = {{"Y", kit::Function::parse("A")}};
     info.arcs = enumerate_arcs(info.inputs, info.outputs);
-    return CellBench(rc_cells(), info, {}, kVdd, Thresholds{});
+    return CellBench(rc_cells(), info, {}, kVdd, thresholds);
 }
 
 }  // namespace
@@ -125,5 +126,28 @@ TEST_CASE("Load energy is taken off the rising output edge only", "[characterize
     for (auto* result : {&rise, &fall}) {
         CHECK(result->supply_energy == Approx(kVdd * kVdd / 10e6 * result->end_time).epsilon(1e-6));
         CHECK(std::abs(result->supply_energy - result->leakage_energy) < 1e-6 * load * kVdd * kVdd);
+    }
+}
+
+TEST_CASE("An output that never reaches its far slew threshold fails, naming the cell and arc",
+          "[characterize][measure][transition]") {
+    // The run ends within 0.1% of the rail, so a far threshold at 99% of the swing is reached
+    // and one at 101% never is
+    using Catch::Matchers::ContainsSubstring;
+    for (auto edge : {Edge::rise, Edge::fall}) {
+        bool rising = edge == Edge::rise;
+        Thresholds reached, beyond;
+        (rising ? reached.slew_upper_rise : reached.slew_lower_fall) = rising ? 0.99 : 0.01;
+        (rising ? beyond.slew_upper_rise : beyond.slew_lower_fall) = rising ? 1.01 : -0.01;
+        auto good = bench_of("RCBUF", reached);
+        auto result = good.edge(good.info().arcs.at(0), edge, 20e-12, 2e-15, true);
+        std::printf("measure: output %s to %s of the swing: transition %.4f ps\n", measure::edge_name(edge),
+                    rising ? "99%" : "1%", result.transition * 1e12);
+        CHECK(result.transition > 0);
+
+        auto bad = bench_of("RCBUF", beyond);
+        CHECK_THROWS_WITH(bad.edge(bad.info().arcs.at(0), edge, 20e-12, 2e-15, true),
+                          ContainsSubstring(std::string("RCBUF A->Y [] ") + measure::edge_name(edge)) &&
+                              ContainsSubstring("misses a slew threshold"));
     }
 }

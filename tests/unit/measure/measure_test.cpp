@@ -7,7 +7,9 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <limits>
+#include <optional>
 
 using namespace pifan::measure;
 using Catch::Approx;
@@ -33,6 +35,14 @@ TEST_CASE("Falling crossing and the first one after a time", "[measure]") {
     CHECK(*rise == Approx(0.25));
     CHECK(*fall == Approx(1.75));
     CHECK_FALSE(crossing(time, value, 0.25, Edge::rise, 0.3));
+
+    // The last crossing up to a time, which may be the crossing itself
+    auto last_fall = last_crossing(time, value, 0.25, Edge::fall, 2);
+    REQUIRE(last_fall);
+    CHECK(*last_fall == Approx(1.75));
+    CHECK(*last_crossing(time, value, 0.25, Edge::rise, 0.25) == Approx(0.25));
+    CHECK_FALSE(last_crossing(time, value, 0.25, Edge::fall, 1.7));
+    CHECK_FALSE(last_crossing(time, value, 0.25, Edge::rise, 0.2));
 }
 
 TEST_CASE("Slew of a ramp by hand", "[measure]") {
@@ -45,15 +55,122 @@ TEST_CASE("Slew of a ramp by hand", "[measure]") {
         up.push_back(v);
         down.push_back(0.7 - v);
     }
-    auto rise = transition(time, up, 0, 0.7, 0.1, 0.9, Edge::rise);
-    auto fall = transition(time, down, 0, 0.7, 0.1, 0.9, Edge::fall);
+    // Both cross 50% at 100 ps
+    auto rise = transition(time, up, 0, 0.7, 0.1, 0.9, Edge::rise, 100e-12);
+    auto fall = transition(time, down, 0, 0.7, 0.1, 0.9, Edge::fall, 100e-12);
     REQUIRE(rise);
     REQUIRE(fall);
     CHECK(*rise == Approx(80e-12).epsilon(1e-9));
     CHECK(*fall == Approx(80e-12).epsilon(1e-9));
     // The wrong sense finds nothing
-    CHECK_FALSE(transition(time, up, 0, 0.7, 0.1, 0.9, Edge::fall));
-    CHECK_THROWS(transition(time, up, 0, 0.7, 0.9, 0.1, Edge::rise));
+    CHECK_FALSE(transition(time, up, 0, 0.7, 0.1, 0.9, Edge::fall, 100e-12));
+    CHECK_THROWS(transition(time, up, 0, 0.7, 0.9, 0.1, Edge::rise, 100e-12));
+}
+
+namespace {
+
+// A 0.7 V output edge on 1 ps steps, built falling and mirrored for the rising one. The
+// output first dips from 0.7 V at 10 ps to `dip` at 20 ps, overshoots to 0.75 V at 30 ps,
+// and from 40.25 ps falls at 10 mV/ps to `floor`. That final edge crosses 90% (0.63 V) at
+// 52.25 ps, 50% at 80.25 ps and 10% (0.07 V) at 108.25 ps, a transition of 56 ps. With a
+// `ring`, it stops at 0.03 V at 112.25 ps, rises to `ring` at 122.25 ps and falls to 0 V.
+struct DipEdge {
+    std::vector<double> time, falling, rising;
+    DipEdge(double dip, double floor = 0.0, double ring = 0.0) {
+        for (int k = 0; k <= 200; ++k) {
+            double t = k;
+            double v = 0.7;
+            if (t > 10 && t <= 20) v = 0.7 + (dip - 0.7) * (t - 10) / 10;
+            else if (t > 20 && t <= 30) v = dip + (0.75 - dip) * (t - 20) / 10;
+            else if (t > 30) v = std::max(0.75 - 0.01 * std::max(t - 40.25, 0.0), floor);
+            if (ring > 0 && t > 112.25) {
+                if (t <= 122.25) v = 0.03 + (ring - 0.03) * (t - 112.25) / 10;
+                else v = std::max(ring - 0.01 * (t - 122.25), 0.0);
+            }
+            time.push_back(t * 1e-12);
+            falling.push_back(v);
+            rising.push_back(0.7 - v);
+        }
+    }
+    const std::vector<double>& of(Edge edge) const { return edge == Edge::rise ? rising : falling; }
+};
+
+std::optional<double> final_transition(const DipEdge& wave, Edge edge) {
+    return transition(wave.time, wave.of(edge), 0, 0.7, 0.1, 0.9, edge, 80.25e-12);
+}
+
+}  // namespace
+
+TEST_CASE("A dip that crosses the starting-side threshold and one just short of it give the same transition",
+          "[measure][transition]") {
+    for (auto edge : {Edge::rise, Edge::fall}) {
+        INFO("output " << edge_name(edge));
+        DipEdge deep(0.60), shallow(0.64);
+        double starting = edge == Edge::rise ? 0.07 : 0.63;
+
+        // The deep dip crosses the starting-side threshold at 17 ps, the shallow one does not
+        auto first = crossing(deep.time, deep.of(edge), starting, edge);
+        REQUIRE(first);
+        CHECK(*first == Approx(17e-12).epsilon(1e-9));
+        CHECK(*crossing(shallow.time, shallow.of(edge), starting, edge) == Approx(52.25e-12).epsilon(1e-9));
+
+        auto through = final_transition(deep, edge);
+        auto short_of = final_transition(shallow, edge);
+        REQUIRE(through);
+        REQUIRE(short_of);
+        std::printf("measure: output %s, dip through the threshold %.4f ps, dip short of it %.4f ps\n",
+                    edge_name(edge), *through * 1e12, *short_of * 1e12);
+        CHECK(*through == Approx(56e-12).epsilon(1e-9));
+        CHECK(*short_of == Approx(56e-12).epsilon(1e-9));
+    }
+}
+
+TEST_CASE("The last starting-side crossing before the delay crossing and the first far one after it are taken",
+          "[measure][transition]") {
+    // Two candidates on each side: the dip's crossing at 17 ps and the final one at
+    // 52.25 ps, then 108.25 ps and the ring's crossing at 127.25 ps
+    for (auto edge : {Edge::rise, Edge::fall}) {
+        INFO("output " << edge_name(edge));
+        DipEdge ringing(0.60, 0.0, 0.12);
+        double far = edge == Edge::rise ? 0.63 : 0.07;
+        auto last_far = last_crossing(ringing.time, ringing.of(edge), far, edge, 200e-12);
+        REQUIRE(last_far);
+        CHECK(*last_far == Approx(127.25e-12).epsilon(1e-9));
+        auto measured = final_transition(ringing, edge);
+        REQUIRE(measured);
+        CHECK(*measured == Approx(56e-12).epsilon(1e-9));
+
+        // Anchored inside the dip at 18 ps, the dip's own crossing is the last one before it
+        auto from_dip = transition(ringing.time, ringing.of(edge), 0, 0.7, 0.1, 0.9, edge, 18e-12);
+        REQUIRE(from_dip);
+        CHECK(*from_dip == Approx(91.25e-12).epsilon(1e-9));
+    }
+}
+
+TEST_CASE("An output that stops short of its far threshold has no transition", "[measure][transition]") {
+    // The fall ends at 0.08 V, 10 mV short of 10%, or at 0.06 V, 10 mV past it
+    for (auto edge : {Edge::rise, Edge::fall}) {
+        INFO("output " << edge_name(edge));
+        DipEdge short_of(0.60, 0.08), past(0.60, 0.06);
+        CHECK_FALSE(final_transition(short_of, edge).has_value());
+        auto reached = final_transition(past, edge);
+        REQUIRE(reached);
+        CHECK(*reached == Approx(56e-12).epsilon(1e-9));
+    }
+}
+
+TEST_CASE("A delay crossing outside the slew thresholds or the series fails", "[measure][transition]") {
+    DipEdge wave(0.60);
+    for (auto edge : {Edge::rise, Edge::fall}) {
+        INFO("output " << edge_name(edge));
+        const auto& value = wave.of(edge);
+        // At 5 ps the output still sits at its starting rail, and at 150 ps at its far one
+        CHECK_THROWS_AS(transition(wave.time, value, 0, 0.7, 0.1, 0.9, edge, 5e-12), pifan::Error);
+        CHECK_THROWS_AS(transition(wave.time, value, 0, 0.7, 0.1, 0.9, edge, 150e-12), pifan::Error);
+        CHECK_THROWS_AS(transition(wave.time, value, 0, 0.7, 0.1, 0.9, edge, 201e-12), pifan::Error);
+        CHECK_THROWS_AS(transition(wave.time, value, 0, 0.7, 0.1, 0.9, edge, std::numeric_limits<double>::quiet_NaN()),
+                        pifan::Error);
+    }
 }
 
 TEST_CASE("Integral is exact for quadratics on uneven steps", "[measure]") {

@@ -6,14 +6,18 @@
 #include "spice/deck.hpp"
 #include "solver/solver.hpp"
 #include "spice/ngspice.hpp"
+#include "spice/raw.hpp"
 
 #include <cmath>
 #include <filesystem>
+#include <optional>
 #include <sstream>
 
 namespace pifan::prove {
 
 namespace {
+
+const char* const kRawFile = "cell_edge.raw";
 
 std::string volts(double value) { return format_number(value); }
 
@@ -42,8 +46,6 @@ std::string render_cell_edge(const SpiceSetup& setup, const characterize::Arc& a
     const auto& t = setup.thresholds;
     double lower_fraction = rising ? t.slew_lower_rise : t.slew_lower_fall;
     double upper_fraction = rising ? t.slew_upper_rise : t.slew_upper_fall;
-    double out_lower = output_rising ? t.slew_lower_rise : t.slew_lower_fall;
-    double out_upper = output_rising ? t.slew_upper_rise : t.slew_upper_fall;
     double ramp = slew / (upper_fraction - lower_fraction);
     double input_cross_time = ramp * (rising ? t.input_rise : 1 - t.input_fall);
 
@@ -79,8 +81,7 @@ std::string render_cell_edge(const SpiceSetup& setup, const characterize::Arc& a
         {"input_cross_time", format_number(input_cross_time)},
         {"output_level", volts((output_rising ? t.output_rise : t.output_fall) * setup.vdd)},
         {"output_cross", output_rising ? "rise" : "fall"},
-        {"slew_lower", volts((output_rising ? out_lower : out_upper) * setup.vdd)},
-        {"slew_upper", volts((output_rising ? out_upper : out_lower) * setup.vdd)},
+        {"raw_file", kRawFile},
     };
     std::string deck = spice::render_file(setup.decks + "/cell_edge.sp", values);
     std::string path = folder + "/cell_edge.sp";
@@ -91,9 +92,10 @@ std::string render_cell_edge(const SpiceSetup& setup, const characterize::Arc& a
 SpiceEdge spice_edge(const SpiceSetup& setup, const characterize::Arc& arc, measure::Edge input_edge, double slew,
                      double load, double stop, double max_step, const std::string& folder) {
     std::string path = render_cell_edge(setup, arc, input_edge, slew, load, stop, max_step, folder);
+    std::filesystem::remove(folder + "/" + kRawFile);
     auto run = spice::run_ngspice(folder, "cell_edge.sp", read_file(path), setup.kit->osdi());
-    auto printed = spice::read_printed(
-        run.log_text, {"t_in", "t_out", "t_lower", "t_upper", "q_vdd", "q_in", "q_in_threshold", "v_start", "v_end"});
+    auto printed = spice::read_printed(run.log_text,
+                                       {"t_in", "t_out", "q_vdd", "q_in", "q_in_threshold", "v_start", "v_end"});
     const auto& t = setup.thresholds;
 
     // The threshold charge is integrated to the ramp's own crossing, which t_in must confirm
@@ -104,9 +106,26 @@ SpiceEdge spice_edge(const SpiceSetup& setup, const characterize::Arc& arc, meas
         throw Error(path + ": the input crosses its threshold at " + format_number(printed["t_in"]) + " s, not at " +
                     format_number(crossing) + " s where the threshold charge is taken");
 
+    // Read the transition from the output waveform by the solver's rule, anchored at t_out.
+    // The file is removed once read, because a window of hundreds of ns takes megabytes.
+    auto plots = spice::read_raw(run.folder + "/" + kRawFile);
+    std::filesystem::remove(run.folder + "/" + kRawFile);
+    if (plots.size() != 1) throw Error(path + ": expected one transient in " + kRawFile);
+    bool output_rising = arc.output_edge(input_edge) == measure::Edge::rise;
+    std::optional<double> transition;
+    try {
+        transition = measure::transition(plots[0].column("time"), plots[0].column("v(" + lower(arc.output) + ")"), 0.0,
+                                         setup.vdd, output_rising ? t.slew_lower_rise : t.slew_lower_fall,
+                                         output_rising ? t.slew_upper_rise : t.slew_upper_fall,
+                                         arc.output_edge(input_edge), printed["t_out"]);
+    } catch (const Error& error) {
+        throw Error(path + ": " + error.what());
+    }
+    if (!transition) throw Error(path + ": the output misses a slew threshold around its delay crossing");
+
     SpiceEdge edge;
     edge.delay = printed["t_out"] - printed["t_in"];
-    edge.transition = (printed["t_upper"] - printed["t_lower"]) * t.slew_derate;
+    edge.transition = *transition * t.slew_derate;
     edge.supply_charge = -printed["q_vdd"];
     edge.input_charge = -printed["q_in"];
     edge.threshold_charge = -printed["q_in_threshold"];

@@ -101,9 +101,9 @@ TEST_CASE("INVx1_R pin A at its FO4 point: ngspice's measure and the solver agai
         std::string path = prove::render_cell_edge(setup, arc, edge, slew, load, window.end_time,
                                                    std::min(ramp, window.transition) / 20, run);
         std::string deck = read_file(path);
-        auto end = deck.rfind(".end");
-        REQUIRE(end != std::string::npos);
-        deck.insert(end, ".options nopage\n.print tran v(" + lower(arc.input) + ") i(vin)\n");
+        auto quit = deck.find("\nquit\n");
+        REQUIRE(quit != std::string::npos);
+        deck.insert(quit + 1, "print v(" + lower(arc.input) + ") i(vin)\n");
         auto result = spice::run_ngspice(run, "cell_edge_printed.sp", deck, context.kit.osdi());
         auto printed = spice::read_printed(result.log_text, {"q_in_threshold", "q_in"});
         auto series = read_print_table(result.log_text);

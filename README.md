@@ -82,7 +82,7 @@ The solver writes the flattened netlist in charge-oriented modified nodal form a
 | Figure | Measurement |
 |---|---|
 | Delay | kit Liberty input and output thresholds (50%) |
-| Transition | kit Liberty slew thresholds (10% and 90%) |
+| Transition | kit Liberty slew thresholds (10% and 90%) on the output's final edge, from the last crossing of the starting threshold before the output's delay crossing to the first crossing of the far threshold after it |
 | Energy (`rise_power`, `fall_power`) | VDD's delivered charge times VDD, less leakage, less C_L VDD (v_end - v_start) on an edge that charges the load |
 | Pin capacitance (`rise_capacitance`, `fall_capacitance`) | charge delivered by the input source up to the input's own delay threshold, over that share of the swing, at the cell's FO4 point, and the largest side state of each pin |
 | Pin capacitance (`capacitance`) | the larger of the two edges |

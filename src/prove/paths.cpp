@@ -66,6 +66,8 @@ void check_stage(const PathStage& stage) {
     check_arc(stage.info, stage.arc, "path stage");
     for (auto& load : stage.side_loads) {
         if (load.info.outputs.size() != 1) throw Error("side load " + load.info.name + " of a path must have one output");
+        if (!(load.load >= 0) || !std::isfinite(load.load))
+            throw Error("side load " + load.info.name + " of a path has a load of " + format_number(load.load) + " F");
         check_arc(load.info, load.arc, "side load");
     }
 }
@@ -149,7 +151,16 @@ void read_sta_edge(const nlohmann::json& report, const Path& path, const std::st
 
 SideLoad side_load(const characterize::CellInfo& info) {
     if (info.arcs.empty()) throw Error(info.name + " has no arc to load a path with");
-    return {info, info.arcs.front()};
+    return {info, info.arcs.front(), 0};
+}
+
+// A side load is given a load because with its output open it switches during its input's
+// ramp and draws its whole Miller charge before the driver's 50% point, which no single pin
+// capacitance stands for, while a gate in a design always drives something.
+SideLoad working_side_load(const kit::LibGroup& library, const characterize::CellInfo& info) {
+    auto load = side_load(info);
+    load.load = kSideLoadFanout * written_capacitance(library, info) * 1e-15;
+    return load;
 }
 
 Path make_path(const std::string& name, const std::vector<characterize::CellInfo>& cells, size_t least) {
@@ -171,7 +182,7 @@ Path fanout_path(const Path& path, const std::string& name) {
     loaded.name = name;
     for (size_t k = 0; k < path.stages.size(); ++k) {
         const auto& next = k + 1 < path.stages.size() ? path.stages[k + 1] : path.stages[k];
-        for (int copy = 0; copy < 3; ++copy) loaded.stages[k].side_loads.push_back({next.info, next.arc});
+        for (int copy = 0; copy < 3; ++copy) loaded.stages[k].side_loads.push_back({next.info, next.arc, 0});
     }
     return loaded;
 }
@@ -188,6 +199,14 @@ Path branch_path(const Path& path, const std::vector<characterize::CellInfo>& ce
     branched.name = name;
     branched.stages[middle].side_loads.push_back(side_load(*other));
     return branched;
+}
+
+Path working_side_loads(const Path& path, const kit::LibGroup& library, const std::string& name) {
+    Path working = path;
+    working.name = name;
+    for (auto& stage : working.stages)
+        for (auto& load : stage.side_loads) load.load = working_side_load(library, load.info).load;
+    return working;
 }
 
 Path small_to_large_path(const std::string& name, const std::vector<SizedCell>& cells, const std::string& reference,
@@ -336,16 +355,56 @@ PathDelay parse_sta_log(const std::string& text, const Path& path, const std::st
     return delay;
 }
 
+std::string side_load_text(const PathStage& stage) {
+    struct Group {
+        std::string name;
+        double load;
+        int count;
+    };
+    std::vector<Group> groups;
+    for (auto& load : stage.side_loads) {
+        auto found = std::find_if(groups.begin(), groups.end(),
+                                  [&](auto& group) { return group.name == load.info.name && group.load == load.load; });
+        if (found == groups.end())
+            groups.push_back({load.info.name, load.load, 1});
+        else
+            ++found->count;
+    }
+    std::string text;
+    char load[32];
+    for (auto& group : groups) {
+        std::snprintf(load, sizeof load, " (%.2f fF each)", group.load * 1e15);
+        text += (text.empty() ? "" : ", ") + std::to_string(group.count) + " x " + group.name +
+                (group.load > 0 ? load : " (open)");
+    }
+    return text.empty() ? "none" : text;
+}
+
+std::string side_load_file(const Path& path) {
+    std::string text;
+    for (size_t k = 0; k < path.stages.size(); ++k) {
+        check_stage(path.stages[k]);
+        for (size_t j = 0; j < path.stages[k].side_loads.size(); ++j) {
+            double load = path.stages[k].side_loads[j].load;
+            if (load > 0) text += side_net(k, j) + " " + significant(load * 1e15, 12) + "\n";
+        }
+    }
+    return text;
+}
+
 PathDelay sta_path(const Path& path, const std::string& liberty, const std::string& script, const std::string& folder) {
     fs::create_directories(folder);
     std::string netlist = fs::absolute(folder + "/path.v").string();
     write_file(netlist, path_verilog(path));
+    std::string side_loads = fs::absolute(folder + "/side_loads.txt").string();
+    write_file(side_loads, side_load_file(path));
     std::string log = fs::absolute(folder + "/sta.log").string();
     setenv("PIFAN_LIB", fs::absolute(liberty).c_str(), 1);
     setenv("PIFAN_NETLIST", netlist.c_str(), 1);
     setenv("PIFAN_TOP", "path", 1);
     setenv("PIFAN_SLEW", format_number(path.slew * 1e12).c_str(), 1);
     setenv("PIFAN_LOAD", format_number(path.load * 1e15).c_str(), 1);
+    setenv("PIFAN_SIDE_LOADS", side_loads.c_str(), 1);
     int status = run_program({find_program("sta"), "-no_init", "-exit", fs::absolute(script).string()}, folder, log);
     if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
         throw Error("OpenSTA failed on " + netlist + " (" + describe_status(status) + "), log " + log);
@@ -386,8 +445,12 @@ PathInstances path_instances(const netlist::Library& netlist, const Path& path, 
         check_stage(stage);
         std::string from = stage_net(path, k);
         std::string to = stage_net(path, k + 1);
-        for (size_t j = 0; j < stage.side_loads.size(); ++j)
-            place(side_net(k, j), stage.side_loads[j].info, stage.side_loads[j].arc, to, side_net(k, j));
+        for (size_t j = 0; j < stage.side_loads.size(); ++j) {
+            const auto& load = stage.side_loads[j];
+            place(side_net(k, j), load.info, load.arc, to, side_net(k, j));
+            if (load.load > 0)
+                text.instances += "c" + side_net(k, j) + " " + side_net(k, j) + " 0 " + significant(load.load, 12) + "\n";
+        }
         for (int copy = 0; copy < stage.copies; ++copy) place(instance(k, copy), stage.info, stage.arc, from, to);
     }
     return text;
@@ -529,26 +592,79 @@ double path_ratio(double delay, double ngspice) {
     return std::abs(delay - ngspice) / (kPathPercent / 100 * ngspice);
 }
 
+namespace {
+
+// Worst of the edges, a NaN first, and how many lie past the bound
+const PathEdge* worst_edge(const std::vector<const PathEdge*>& edges, int& missed) {
+    const PathEdge* worst = nullptr;
+    missed = 0;
+    for (auto* edge : edges) {
+        if (!(edge->ratio <= 1.0)) ++missed;
+        if (!worst || edge->ratio > worst->ratio || std::isnan(edge->ratio)) worst = edge;
+    }
+    return worst;
+}
+
+std::string edge_figures(const PathEdge& edge) {
+    char figures[160];
+    std::snprintf(figures, sizeof figures, "OpenSTA %.2f ps against ngspice %.2f ps, %+.2f%%", edge.opensta * 1e12,
+                  edge.ngspice * 1e12, 100 * (edge.opensta - edge.ngspice) / edge.ngspice);
+    return figures;
+}
+
+std::vector<const PathEdge*> edges_of(const std::vector<PathEdge>& edges, bool gate) {
+    std::vector<const PathEdge*> chosen;
+    for (auto& edge : edges)
+        if (edge.gate == gate) chosen.push_back(&edge);
+    return chosen;
+}
+
+}  // namespace
+
 std::string path_miss_line(const std::string& signoff, const kit::Corner& corner, double vdd,
                            const kit::Flavour& flavour, const std::string& library, const std::vector<PathEdge>& edges,
                            const std::string& run_id) {
     if (signoff.empty()) throw Error("a path miss needs the name of a signoff configuration for its key");
     if (edges.empty()) throw Error(library + ": no path edge to judge");
-    const PathEdge* worst = nullptr;
+    auto gates = edges_of(edges, true);
     int missed = 0;
-    for (auto& edge : edges) {
-        if (!(edge.ratio <= 1.0)) ++missed;
-        if (!worst || edge.ratio > worst->ratio || std::isnan(edge.ratio)) worst = &edge;
-    }
+    const PathEdge* worst = worst_edge(gates, missed);
     if (missed == 0) return "";
-    char figures[160];
-    std::snprintf(figures, sizeof figures, "OpenSTA %.2f ps against ngspice %.2f ps, %+.2f%%", worst->opensta * 1e12,
-                  worst->ngspice * 1e12, 100 * (worst->opensta - worst->ngspice) / worst->ngspice);
     return signoff + ":liberty:*" + flavour.suffix + "/" + liberty::signoff_corner_name(corner, vdd) + "/present  " +
-           library + " misses the path bound on " + std::to_string(missed) + " of " + std::to_string(edges.size()) +
+           library + " misses the path bound on " + std::to_string(missed) + " of " + std::to_string(gates.size()) +
            " path edges; worst " + worst->path + " with the input " + (worst->edge == "rise" ? "rising" : "falling") +
-           ", " + figures + " against the bound of " + format_number(kPathPercent) + "% (prove paths run " + run_id +
-           ")\n";
+           ", " + edge_figures(*worst) + " against the bound of " + format_number(kPathPercent) + "% (prove paths run " +
+           run_id + ")\n";
+}
+
+std::string open_side_load_line(const std::string& library, const std::vector<PathEdge>& edges,
+                                const std::string& run_id) {
+    int missed = 0;
+    const PathEdge* worst = worst_edge(edges_of(edges, false), missed);
+    if (missed == 0) return "";
+    return "plan:pin_model:open_side_loads/" + library + "  " + worst->path + " of " + library +
+           " misses the path bound with the input " + (worst->edge == "rise" ? "rising" : "falling") + ", " +
+           edge_figures(*worst) + " against the bound of " + format_number(kPathPercent) + "% (prove paths run " +
+           run_id + "). A single NLDM pin capacitance cannot stand for a gate whose output is open, because such a "
+           "gate draws its whole Miller charge before its driver's 50% point. CCS receiver capacitance would model "
+           "it.\n";
+}
+
+PathVerdict judge_paths(const std::string& signoff, const kit::Corner& corner, const std::vector<LibraryEdges>& libraries,
+                        const std::string& run_id) {
+    PathVerdict verdict;
+    for (auto& library : libraries) {
+        if (library.edges.empty()) continue;
+        for (auto& edge : library.edges) {
+            if (edge.ratio <= 1.0) continue;
+            (edge.gate ? verdict.missed : verdict.open_missed) += 1;
+        }
+        verdict.misses += path_miss_line(signoff, corner, library.vdd, library.flavour, library.library, library.edges,
+                                         run_id);
+        verdict.open_side_loads += open_side_load_line(library.library, library.edges, run_id);
+    }
+    verdict.passed = verdict.missed == 0;
+    return verdict;
 }
 
 }  // namespace pifan::prove

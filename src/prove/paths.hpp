@@ -22,14 +22,22 @@ constexpr double kPathReltol = 1e-5;
 constexpr double kPathRetryReltol = 1e-4;
 
 // A cell on a stage's output beside the next stage, on one arc: its input on the net, its
-// side inputs tied as the arc's side state and its output left open
+// side inputs tied as the arc's side state and its output on an ideal capacitor
 struct SideLoad {
     characterize::CellInfo info;
     characterize::Arc arc;
+    double load = 0;             // farads on its output, 0 when the output is left open
 };
 
-// A side load on the cell's first arc
+// Fanout of a working side load, in its own written input capacitances
+constexpr double kSideLoadFanout = 4;
+
+// A side load on the cell's first arc, its output left open
 SideLoad side_load(const characterize::CellInfo& info);
+
+// A side load on the cell's first arc driving kSideLoadFanout times its own input
+// capacitance in the written library; a cell with no written capacitance fails
+SideLoad working_side_load(const kit::LibGroup& library, const characterize::CellInfo& info);
 
 struct PathStage {
     characterize::CellInfo info;
@@ -66,6 +74,9 @@ Path fanout_path(const Path& path, const std::string& name);
 // first of `cells` whose function differs from that next stage's
 Path branch_path(const Path& path, const std::vector<characterize::CellInfo>& cells, const std::string& name);
 
+// The path with every side load driving kSideLoadFanout times its own written input capacitance
+Path working_side_loads(const Path& path, const kit::LibGroup& library, const std::string& name);
+
 // A cell with its input capacitance (fF) on its first arc's input
 struct SizedCell {
     characterize::CellInfo info;
@@ -93,6 +104,14 @@ std::string path_verilog(const Path& path);
 // that does not parse, a pin that is not the path's or an arrival that is not a number
 // fails.
 PathDelay parse_sta_log(const std::string& text, const Path& path, const std::string& source);
+
+// Side loads of a stage by cell and load, as "3 x INVx2_ASAP7_75t_R (2.46 fF each)" or
+// "3 x INVx2_ASAP7_75t_R (open)", or "none"
+std::string side_load_text(const PathStage& stage);
+
+// The side load nets of the path with their loads for sta/time_path.tcl, a line each as
+// "s0_0 2.46" (fF). A side load with an open output is not listed.
+std::string side_load_file(const Path& path);
 
 // OpenSTA on the Liberty, with sta/time_path.tcl. It passes its settings through the
 // environment, so it must not run on two threads at once.
@@ -131,12 +150,38 @@ struct PathEdge {
     std::string edge;            // rise or fall
     double opensta = 0, ngspice = 0;
     double ratio = 0;
+    bool gate = true;            // false on fanout_4_open, whose miss decides nothing
 };
 
-// The line of the path misses for a library whose path misses, in the pending list's form
-// with the worst path edge and the run; empty when every edge lies within the bound
+// The line of the path misses for a library whose gate path misses, in the pending list's
+// form with the worst gate path edge and the run; empty when every gate edge lies within the
+// bound. Edges that are not gates are left out.
 std::string path_miss_line(const std::string& signoff, const kit::Corner& corner, double vdd,
                            const kit::Flavour& flavour, const std::string& library, const std::vector<PathEdge>& edges,
                            const std::string& run_id);
+
+// The line of a library whose path with open side loads misses, under the key
+// plan:pin_model:open_side_loads/LIBRARY with its worst edge and the run; empty when it
+// lies within the bound. Only the edges that are not gates are read.
+std::string open_side_load_line(const std::string& library, const std::vector<PathEdge>& edges,
+                                const std::string& run_id);
+
+// Every edge of one library
+struct LibraryEdges {
+    std::string library;
+    double vdd = 0;
+    kit::Flavour flavour;
+    std::vector<PathEdge> edges;
+};
+
+// The step's verdict: the lines of build/reports/path_misses.txt and of
+// build/reports/open_side_load_misses.txt, and whether every gate edge lies within the bound
+struct PathVerdict {
+    std::string misses, open_side_loads;
+    int missed = 0, open_missed = 0;   // edges past the bound, gates and not
+    bool passed = true;
+};
+PathVerdict judge_paths(const std::string& signoff, const kit::Corner& corner, const std::vector<LibraryEdges>& libraries,
+                        const std::string& run_id);
 
 }  // namespace pifan::prove

@@ -168,21 +168,6 @@ std::string percent(double value, double reference) {
     return text;
 }
 
-// Side loads of a stage by cell, as "3 x INVx2_ASAP7_75t_R"
-std::string side_load_text(const PathStage& stage) {
-    std::vector<std::pair<std::string, int>> counts;
-    for (auto& load : stage.side_loads) {
-        auto found = std::find_if(counts.begin(), counts.end(), [&](auto& item) { return item.first == load.info.name; });
-        if (found == counts.end())
-            counts.push_back({load.info.name, 1});
-        else
-            ++found->second;
-    }
-    std::string text;
-    for (auto& [name, count] : counts) text += (text.empty() ? "" : ", ") + std::to_string(count) + " x " + name;
-    return text.empty() ? "none" : text;
-}
-
 }  // namespace
 
 bool prove_library_paths(const characterize::FlowConfig& config, const Paths& paths, int jobs) {
@@ -203,6 +188,7 @@ bool prove_library_paths(const characterize::FlowConfig& config, const Paths& pa
     struct Job {
         size_t library;
         std::string shape;
+        bool gate;
         Path path;
         std::string deck;
         PathDelay sta, spice, solver;
@@ -216,7 +202,7 @@ bool prove_library_paths(const characterize::FlowConfig& config, const Paths& pa
     std::vector<Job> planned;
     std::vector<Unbuilt> unbuilt;
 
-    // Four paths in every library, each built from the written cells
+    // Five paths in every library, each built from the written cells
     for (auto& flavour_name : config.flavours) {
         contexts.push_back(std::make_unique<FlavourContext>(config.kit, config.corner, paths, flavour_name));
         auto& context = *contexts.back();
@@ -239,16 +225,23 @@ bool prove_library_paths(const characterize::FlowConfig& config, const Paths& pa
             if (cells.empty()) throw Error("prove paths: " + lib_path + " holds no cell of the configuration");
             libraries.push_back({name, vdd, &context, thresholds});
 
+            // Keep fanout_4 with open side loads as a path that is timed but decides nothing
             std::string reference = kit::cell_name("INVx1", context.flavour);
-            std::vector<std::pair<std::string, std::function<Path()>>> shapes{
-                {"every_cell", [&] { return make_path(name + " every_cell", cells, 4); }},
-                {"fanout_4", [&] { return fanout_path(make_path(name, cells, 4), name + " fanout_4"); }},
-                {"branch", [&] { return branch_path(make_path(name, cells, 4), cells, name + " branch"); }},
-                {"small_to_large", [&] { return small_to_large_path(name + " small_to_large", sized, reference, 4); }},
+            auto fanout = [&] { return fanout_path(make_path(name, cells, 4), name + " fanout_4_open"); };
+            std::vector<std::tuple<std::string, bool, std::function<Path()>>> shapes{
+                {"every_cell", true, [&] { return make_path(name + " every_cell", cells, 4); }},
+                {"fanout_4", true, [&] { return working_side_loads(fanout(), written, name + " fanout_4"); }},
+                {"branch", true,
+                 [&] {
+                     return working_side_loads(branch_path(make_path(name, cells, 4), cells, name), written,
+                                               name + " branch");
+                 }},
+                {"small_to_large", true, [&] { return small_to_large_path(name + " small_to_large", sized, reference, 4); }},
+                {"fanout_4_open", false, fanout},
             };
-            for (auto& [shape, build] : shapes) {
+            for (auto& [shape, gate, build] : shapes) {
                 try {
-                    planned.push_back({libraries.size() - 1, shape, build(), "", {}, {}, {}});
+                    planned.push_back({libraries.size() - 1, shape, gate, build(), "", {}, {}, {}});
                 } catch (const Error& error) {
                     unbuilt.push_back({libraries.size() - 1, shape, error.what()});
                     std::printf("prove paths: ERROR %s\n", error.what());
@@ -281,16 +274,16 @@ bool prove_library_paths(const characterize::FlowConfig& config, const Paths& pa
     });
 
     // Every path and edge with each stage's share
-    std::string text = "Four paths in each library, timed by OpenSTA on the written Liberty against ngspice on the\n"
+    std::string text = "Five paths in each library, timed by OpenSTA on the written Liberty against ngspice on the\n"
                        "kit netlists (bound 10%), with the solver on the same deck beside them. The input ramp has a\n"
-                       "20 ps slew and the output drives 2.88 fF. Each stage's delay runs from 50% at its input to\n"
-                       "50% at its output, and its error is OpenSTA's against ngspice.\n";
+                       "20 ps slew and the output drives 2.88 fF. Each side load drives four times its own written\n"
+                       "input capacitance, except on fanout_4_open, whose side loads are left open. That path is no\n"
+                       "gate, and its misses go to open_side_load_misses.txt. Each stage's delay runs from 50% at\n"
+                       "its input to 50% at its output, and its error is OpenSTA's against ngspice.\n";
     char line[512];
     nlohmann::json rows = nlohmann::json::array();
     nlohmann::json not_built = nlohmann::json::array();
-    std::string misses;
-    bool passed = unbuilt.empty();
-    int missed = 0;
+    std::vector<LibraryEdges> judged;
     for (size_t index = 0; index < libraries.size(); ++index) {
         const auto& library = libraries[index];
         text += "\n" + library.name + "\n";
@@ -313,15 +306,13 @@ bool prove_library_paths(const characterize::FlowConfig& config, const Paths& pa
                     throw Error("prove paths: " + job.path.name + " lacks a stage's delay");
                 double ratio = path_ratio(sta, spice);
                 bool within = ratio <= 1.0;
-                passed = passed && within;
-                missed += within ? 0 : 1;
-                edges.push_back({job.shape, edge, sta, spice, ratio});
+                edges.push_back({job.shape, edge, sta, spice, ratio, job.gate});
                 std::string note =
                     job.spice.reltol == kPathReltol ? "" : "  (ngspice at reltol " + format_number(job.spice.reltol) + ")";
                 std::snprintf(line, sizeof line, "%-16s %-5s %6zu %7s ps %7s ps %7s ps %8s %7.3f  %s%s\n",
                               job.shape.c_str(), edge, job.path.stages.size(), picoseconds(sta).c_str(),
                               picoseconds(spice).c_str(), picoseconds(solver).c_str(), percent(sta, spice).c_str(),
-                              ratio, within ? "pass" : "MISS", note.c_str());
+                              ratio, within ? "pass" : job.gate ? "MISS" : "miss, no gate", note.c_str());
                 text += line;
 
                 nlohmann::json stages = nlohmann::json::array();
@@ -334,13 +325,14 @@ bool prove_library_paths(const characterize::FlowConfig& config, const Paths& pa
                                   percent(sta_stages[k], spice_stages[k]).c_str(), side_load_text(stage).c_str());
                     text += line;
                     nlohmann::json loads = nlohmann::json::array();
-                    for (auto& load : stage.side_loads) loads.push_back(load.info.name);
+                    for (auto& load : stage.side_loads)
+                        loads.push_back({{"cell", load.info.name}, {"load_ff", load.load * 1e15}});
                     stages.push_back({{"stage", k + 1}, {"cell", stage.info.name}, {"input", stage.arc.input},
                                       {"when", stage.arc.when()}, {"side_loads", loads},
                                       {"opensta_ps", sta_stages[k] * 1e12}, {"ngspice_ps", spice_stages[k] * 1e12},
                                       {"solver_ps", solver_stages[k] * 1e12}});
                 }
-                rows.push_back({{"library", library.name}, {"path", job.shape}, {"input_edge", edge},
+                rows.push_back({{"library", library.name}, {"path", job.shape}, {"gate", job.gate}, {"input_edge", edge},
                                 {"stages", job.path.stages.size()}, {"opensta_ps", sta * 1e12},
                                 {"ngspice_ps", spice * 1e12}, {"solver_ps", solver * 1e12}, {"ratio", ratio},
                                 {"deck", portable_path(job.deck)}, {"ngspice_reltol", job.spice.reltol},
@@ -352,12 +344,13 @@ bool prove_library_paths(const characterize::FlowConfig& config, const Paths& pa
             text += item.path + ": NOT BUILT, " + item.reason + "\n";
             not_built.push_back({{"library", library.name}, {"path", item.path}, {"reason", item.reason}});
         }
-        if (!edges.empty())
-            misses += path_miss_line(config.signoff, corner, library.vdd, library.context->flavour, library.name, edges,
-                                     record.run_id());
+        judged.push_back({library.name, library.vdd, library.context->flavour, edges});
     }
     if (planned.empty() && unbuilt.empty()) throw Error("prove paths: no path was timed");
-    text += "\nRun " + record.run_id() + ". " + std::to_string(missed) + " path edge(s) miss, " +
+    auto verdict = judge_paths(config.signoff, corner, judged, record.run_id());
+    bool passed = verdict.passed && unbuilt.empty();
+    text += "\nRun " + record.run_id() + ". " + std::to_string(verdict.missed) + " path edge(s) miss, " +
+            std::to_string(verdict.open_missed) + " edge(s) of fanout_4_open miss outside the gate, " +
             std::to_string(unbuilt.size()) + " path(s) not built.\n";
     text += std::string("Result: ") + (passed ? "pass" : "FAIL") + "\n";
     write_file(folder + "/paths.txt", text);
@@ -366,7 +359,8 @@ bool prove_library_paths(const characterize::FlowConfig& config, const Paths& pa
                                                .dump(1) + "\n");
     record.set("passed", passed);
     record.write_beside(folder + "/paths.json");
-    write_file(paths.reports() + "/path_misses.txt", misses);
+    write_file(paths.reports() + "/path_misses.txt", verdict.misses);
+    write_file(paths.reports() + "/open_side_load_misses.txt", verdict.open_side_loads);
     std::fputs(text.c_str(), stdout);
     std::fflush(stdout);
 

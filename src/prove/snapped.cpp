@@ -137,7 +137,7 @@ bool prove_snapped_design(const SnappedRequest& request) {
         return characterize::describe_cell(context.liberty_of(cell), cell);
     };
 
-    // Driver, stages and the off-path branches as side loads
+    // Driver, stages and the off-path branches as side loads, each driving four of its own inputs
     Path path;
     path.name = "snapped_" + request.flavour + "_" + request.mode;
     auto reference_info = info_of(reference);
@@ -149,7 +149,8 @@ bool prove_snapped_design(const SnappedRequest& request) {
     if (side > 1e-9) {
         SnappedStage driver_side{reference, static_cast<int>(std::lround(side)), std::round(side)};
         if (std::abs(side - std::round(side)) > 1e-9) driver_side = snap_size(side, family);
-        for (int k = 0; k < driver_side.copies; ++k) driver.side_loads.push_back(side_load(info_of(driver_side.base)));
+        for (int k = 0; k < driver_side.copies; ++k)
+            driver.side_loads.push_back(working_side_load(written, info_of(driver_side.base)));
     }
     path.stages.push_back(driver);
     std::vector<SnappedStage> snapped;
@@ -162,7 +163,7 @@ bool prove_snapped_design(const SnappedRequest& request) {
         stage.copies = snapped[k].copies;
         if (k + 1 < sizes.size())
             for (int copy = 0; copy < (static_cast<int>(branching[k]) - 1) * snapped[k + 1].copies; ++copy)
-                stage.side_loads.push_back(side_load(info_of(snapped[k + 1].base)));
+                stage.side_loads.push_back(working_side_load(written, info_of(snapped[k + 1].base)));
         path.stages.push_back(stage);
     }
 
@@ -190,15 +191,20 @@ bool prove_snapped_design(const SnappedRequest& request) {
     std::string text = "The " + request.mode + " design of the " + request.flavour +
                        " flavour snapped to kit inverters (size = input capacitance over INVx1's), with INVx1 as "
                        "its driver at "
-                       "fanout " + format_number(driver_fanout) + ", the off-path branches as side loads and " +
+                       "fanout " + format_number(driver_fanout) + ", the off-path branches as side loads that each "
+                       "drive four times their own written input capacitance, and " +
                        format_number(load) + " INVx1 inputs (" + fixed(path.load * 1e15, 2) +
                        " fF) as its load, at " + format_number(vdd) + " V. OpenSTA on " + name +
                        " against ngspice on the kit netlists, bound 10%.\n\n";
-    text += "stage  wanted  cell          size\n";
-    char line[256];
+    text += "stage  wanted  cell          size  side loads\n";
+    char line[512];
+    std::snprintf(line, sizeof line, "%-5s %7s  %-12s %5.2f  %s\n", "drive", "", ("1 x " + reference).c_str(), 1.0,
+                  side_load_text(path.stages[0]).c_str());
+    text += line;
     for (size_t k = 0; k < sizes.size(); ++k) {
-        std::snprintf(line, sizeof line, "%5zu %7.3f  %-12s %5.2f\n", k + 1, sizes[k],
-                      (std::to_string(snapped[k].copies) + " x " + snapped[k].base).c_str(), snapped[k].size);
+        std::snprintf(line, sizeof line, "%5zu %7.3f  %-12s %5.2f  %s\n", k + 1, sizes[k],
+                      (std::to_string(snapped[k].copies) + " x " + snapped[k].base).c_str(), snapped[k].size,
+                      side_load_text(path.stages[k + 1]).c_str());
         text += line;
     }
     text += "\ninput  OpenSTA    ngspice    solver     error\n";
@@ -217,15 +223,21 @@ bool prove_snapped_design(const SnappedRequest& request) {
                         {"solver_ps", solver_delay * 1e12}, {"ratio", ratio}});
     }
     text += std::string("\nResult: ") + (passed ? "pass" : "FAIL") + "\n";
+    auto loads_of = [](const PathStage& stage) {
+        nlohmann::json loads = nlohmann::json::array();
+        for (auto& load : stage.side_loads) loads.push_back({{"cell", load.info.name}, {"load_ff", load.load * 1e15}});
+        return loads;
+    };
     nlohmann::json stages = nlohmann::json::array();
     for (size_t k = 0; k < sizes.size(); ++k)
         stages.push_back({{"wanted", sizes[k]}, {"cell", snapped[k].base}, {"copies", snapped[k].copies},
-                          {"size", snapped[k].size}});
+                          {"size", snapped[k].size}, {"side_loads", loads_of(path.stages[k + 1])}});
     std::string folder = request.paths.reports() + "/prove_snapped";
     write_file(folder + "/snapped.txt", text);
     write_file(folder + "/snapped.json",
                nlohmann::json({{"run_id", record.run_id()}, {"flavour", request.flavour}, {"mode", request.mode},
-                               {"vdd", vdd}, {"load_ff", path.load * 1e15}, {"stages", stages}, {"edges", rows},
+                               {"vdd", vdd}, {"load_ff", path.load * 1e15},
+                               {"driver_side_loads", loads_of(path.stages[0])}, {"stages", stages}, {"edges", rows},
                                {"deck", portable_path(deck)}, {"passed", passed}})
                        .dump(1) + "\n");
     record.set("passed", passed);

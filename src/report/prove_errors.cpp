@@ -7,13 +7,14 @@
 #include <nlohmann/json.hpp>
 
 #include <cmath>
+#include <cstdio>
 #include <filesystem>
 #include <functional>
 #include <sstream>
 
 namespace pifan::report {
 
-Errors read_prove_ratios(const std::string& json_path) {
+Errors read_prove_ratios(const std::string& json_path, std::vector<Sample>* outside) {
     if (!std::filesystem::exists(json_path)) throw Error(json_path + " is missing");
     nlohmann::json report;
     try {
@@ -22,37 +23,48 @@ Errors read_prove_ratios(const std::string& json_path) {
         throw Error(json_path + " is not JSON: " + error.what());
     }
 
-    // Every figure under the key, labelled by the cell, library or chain beside it and its place
+    // Every figure under the key, labelled by the cell, library or chain beside it and its place.
+    // An object marked "gate": false and everything in it goes to the points outside the gate.
+    std::vector<Sample> apart;
     auto collect = [&](const std::string& wanted) {
         Errors errors;
         errors.source = json_path;
-        std::function<void(const nlohmann::json&, const std::string&)> walk = [&](const nlohmann::json& node,
-                                                                                   const std::string& where) {
-            if (node.is_object()) {
-                std::string name;
-                for (auto key : {"library", "cell", "chain", "device", "table"})
-                    if (node.contains(key) && node[key].is_string()) name += (name.empty() ? "" : " ") + node[key].get<std::string>();
-                for (auto& [key, value] : node.items()) {
-                    if (key == wanted) {
-                        if (!value.is_number() || !std::isfinite(value.get<double>()))
-                            throw Error(json_path + ": " + where + "/" + key + " is not a number");
-                        errors.samples.push_back({name.empty() ? where : name + " (" + where + ")", 100 * value.get<double>()});
-                        continue;
+        apart.clear();
+        std::function<void(const nlohmann::json&, const std::string&, bool)> walk =
+            [&](const nlohmann::json& node, const std::string& where, bool gate) {
+                if (node.is_object()) {
+                    if (node.contains("gate")) {
+                        if (!node["gate"].is_boolean())
+                            throw Error(json_path + ": " + where + "/gate is not true or false");
+                        gate = gate && node["gate"].get<bool>();
                     }
-                    walk(value, where + "/" + key);
+                    std::string name;
+                    for (auto key : {"library", "path", "cell", "chain", "device", "table"})
+                        if (node.contains(key) && node[key].is_string())
+                            name += (name.empty() ? "" : " ") + node[key].get<std::string>();
+                    for (auto& [key, value] : node.items()) {
+                        if (key == wanted) {
+                            if (!value.is_number() || !std::isfinite(value.get<double>()))
+                                throw Error(json_path + ": " + where + "/" + key + " is not a number");
+                            Sample sample{name.empty() ? where : name + " (" + where + ")", 100 * value.get<double>()};
+                            (gate ? errors.samples : apart).push_back(sample);
+                            continue;
+                        }
+                        walk(value, where + "/" + key, gate);
+                    }
+                } else if (node.is_array()) {
+                    for (size_t k = 0; k < node.size(); ++k) walk(node[k], where + "/" + std::to_string(k), gate);
                 }
-            } else if (node.is_array()) {
-                for (size_t k = 0; k < node.size(); ++k) walk(node[k], where + "/" + std::to_string(k));
-            }
-        };
-        walk(report, "");
+            };
+        walk(report, "", true);
         return errors;
     };
 
     // A step that keeps its points is read by them; the worst of a group stands only where no point is kept
     auto errors = collect("ratio");
-    if (errors.samples.empty()) errors = collect("worst_ratio");
-    if (errors.samples.empty()) throw Error(json_path + " holds no ratio of an error to its bound");
+    if (errors.samples.empty() && apart.empty()) errors = collect("worst_ratio");
+    if (errors.samples.empty()) throw Error(json_path + " holds no ratio of an error to its bound in a gate");
+    if (outside) *outside = apart;
     return errors;
 }
 
@@ -71,9 +83,11 @@ std::string prove_section(const std::vector<ProveStep>& steps, const std::string
             "group). Each step holds the flavours of the run together, and each entry is labelled by its cell, "
             "library or chain. A value "
             "exactly on a bin edge is counted in the bin above it, so the overflow holds every point at or past its "
-            "bound.\n\n";
+            "bound. Points of a row marked `\"gate\": false` decide nothing, so they are listed below their step's "
+            "histogram and not binned.\n\n";
     for (auto& step : steps) {
-        auto errors = read_prove_ratios(step.json_path);
+        std::vector<Sample> outside;
+        auto errors = read_prove_ratios(step.json_path, &outside);
         auto histogram = make_histogram(errors.samples, Binning{0, 10, 10});
         std::string stem = "prove_" + lower(step.name);
         for (auto& c : stem)
@@ -83,6 +97,15 @@ std::string prove_section(const std::vector<ProveStep>& steps, const std::string
              << ".\n\n```text\n"
              << format_summary(histogram) << "\n\n" << format_table(histogram) << "```\n\n![" << step.name << "]("
              << stem << ".png)\n\n";
+        if (!outside.empty()) {
+            text << "Outside the gate:\n\n| Point | Error in percent of its bound |\n|---|---|\n";
+            char figure[32];
+            for (auto& sample : outside) {
+                std::snprintf(figure, sizeof figure, "%.1f%%", sample.error_pct);
+                text << "| " << sample.label << " | " << figure << " |\n";
+            }
+            text << "\n";
+        }
     }
     return text.str();
 }

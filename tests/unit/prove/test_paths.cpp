@@ -8,6 +8,7 @@
 #include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <algorithm>
+#include <cmath>
 #include <filesystem>
 #include <unistd.h>
 
@@ -43,6 +44,33 @@ const auto kInverter5 = cell("INVx5_ASAP7_75t_R", {"A"}, "!A");
 const auto kInverter8 = cell("INVx8_ASAP7_75t_R", {"A"}, "!A");
 const auto kNand = cell("NAND2xp33_ASAP7_75t_R", {"A", "B"}, "!(A * B)");
 const auto kAoi = cell("AOI22xp5_ASAP7_75t_R", {"A1", "A2", "B1", "B2"}, "!((A1 * A2) + (B1 * B2))");
+
+// A written library with the input capacitance of INV and of NAND2's pin A, and none of NAND2's pin B
+kit::LibGroup written_library() {
+    return kit::read_liberty_text("library (written) {\n"
+                                  "  cell (INV) {\n"
+                                  "    pin (A) { direction : input; capacitance : 0.455; }\n"
+                                  "    pin (Y) { direction : output; }\n"
+                                  "  }\n"
+                                  "  cell (NAND2) {\n"
+                                  "    pin (A) { direction : input; capacitance : 0.61; }\n"
+                                  "    pin (B) { direction : input; }\n"
+                                  "    pin (Y) { direction : output; }\n"
+                                  "  }\n"
+                                  "}\n",
+                                  "written.lib");
+}
+
+netlist::Library small_netlist() {
+    return netlist::read_spice_text(".subckt INV VSS VDD A Y\n"
+                                    "M0 Y A VSS VSS nmos_rvt nfin=1\n"
+                                    "M1 Y A VDD VDD pmos_rvt nfin=1\n"
+                                    ".ends\n"
+                                    ".subckt NAND2 VSS VDD A B Y\n"
+                                    "M0 Y A VSS VSS nmos_rvt nfin=1\n"
+                                    ".ends\n",
+                                    "cells.sp");
+}
 
 }  // namespace
 
@@ -240,6 +268,75 @@ TEST_CASE("OpenSTA's report of a real path gives each stage's share", "[prove][p
                       ContainsSubstring("Warning"));
 }
 
+TEST_CASE("a working side load drives four of its own written inputs in the deck and in OpenSTA", "[prove][paths]") {
+    auto inverter = cell("INV", {"A"}, "!A");
+    auto nand = cell("NAND2", {"A", "B"}, "!(A * B)");
+    auto library = written_library();
+    auto load = working_side_load(library, inverter);
+    CHECK(load.load == Catch::Approx(4 * 0.455e-15).epsilon(1e-12));
+    CHECK(side_load(inverter).load == 0);
+
+    // One loaded and one open side load on the first stage, a NAND2 loaded on the second
+    auto path = make_path("p", {inverter}, 2);
+    path.stages[0].side_loads = {load, side_load(inverter)};
+    path.stages[1].side_loads = {working_side_load(library, nand)};
+    auto text = path_instances(small_netlist(), path, 0.7);
+    CHECK_THAT(text.instances, ContainsSubstring("xs0_0 vss vdd n1 s0_0 inv\ncs0_0 s0_0 0 1.82e-15\n"));
+    CHECK_THAT(text.instances, ContainsSubstring("xs0_1 vss vdd n1 s0_1 inv\n"));
+    CHECK_THAT(text.instances, !ContainsSubstring("cs0_1 "));
+    CHECK_THAT(text.instances, ContainsSubstring("xs1_0 vss vdd out s1_0_b s1_0 nand2\ncs1_0 s1_0 0 2.44e-15\n"));
+
+    // The Verilog names the loaded nets, and the load file lists them in fF, the open one left out
+    auto verilog = path_verilog(path);
+    CHECK_THAT(verilog, ContainsSubstring("INV s0_0_cell (.A(n1), .Y(s0_0));"));
+    CHECK_THAT(verilog, ContainsSubstring("wire s0_0;"));
+    CHECK_THAT(verilog, ContainsSubstring("NAND2 s1_0_cell (.A(out), .B(1'b1), .Y(s1_0));"));
+    CHECK(side_load_file(path) == "s0_0 1.82\ns1_0 2.44\n");
+    CHECK(side_load_file(make_path("p", {inverter}, 2)).empty());
+
+    // The report names each side load with its load
+    CHECK(side_load_text(path.stages[0]) == "1 x INV (1.82 fF each), 1 x INV (open)");
+    CHECK(side_load_text(path.stages[1]) == "1 x NAND2 (2.44 fF each)");
+    CHECK(side_load_text(make_path("p", {inverter}, 2).stages[0]) == "none");
+
+    // A load that is not a finite number of farads, zero or more, stops
+    auto negative = path;
+    negative.stages[0].side_loads[0].load = -1e-15;
+    CHECK_THROWS_WITH(path_verilog(negative), ContainsSubstring("load"));
+    CHECK_THROWS_AS(side_load_file(negative), Error);
+    negative.stages[0].side_loads[0].load = std::nan("");
+    CHECK_THROWS_AS(path_instances(small_netlist(), negative, 0.7), Error);
+}
+
+TEST_CASE("the working paths load every side load and keep the open path as it was", "[prove][paths]") {
+    auto inverter = cell("INV", {"A"}, "!A");
+    auto nand = cell("NAND2", {"A", "B"}, "!(A * B)");
+    auto open = fanout_path(make_path("lib", {inverter, nand}, 4), "lib fanout_4_open");
+    auto library = written_library();
+
+    // The NAND2's pin A has a written capacitance, so INV, NAND2, INV, NAND2 loads
+    auto inverters = fanout_path(make_path("lib", {inverter}, 4), "lib fanout_4_open");
+    auto working = working_side_loads(inverters, library, "lib fanout_4");
+    CHECK(working.name == "lib fanout_4");
+    for (auto& stage : working.stages)
+        for (auto& load : stage.side_loads) CHECK(load.load == Catch::Approx(1.82e-15).epsilon(1e-12));
+    for (auto& stage : inverters.stages)
+        for (auto& load : stage.side_loads) CHECK(load.load == 0);
+    auto mixed = working_side_loads(open, library, "lib fanout_4");
+    CHECK(mixed.stages[0].side_loads[0].load == Catch::Approx(2.44e-15).epsilon(1e-12));
+    CHECK(mixed.stages[1].side_loads[0].load == Catch::Approx(1.82e-15).epsilon(1e-12));
+
+    // A side load of a cell with no written capacitance on its first input, or of a cell not in the library, fails
+    auto without = kit::read_liberty_text("library (written) {\n"
+                                          "  cell (INV) { pin (A) { direction : input; } }\n"
+                                          "  cell (NAND2) { pin (A) { direction : input; capacitance : 0.61; } }\n"
+                                          "}\n",
+                                          "without.lib");
+    CHECK_THROWS_WITH(working_side_load(without, inverter), ContainsSubstring("INV pin A"));
+    CHECK_THROWS_WITH(working_side_loads(open, without, "lib fanout_4"), ContainsSubstring("INV pin A"));
+    CHECK_THROWS_AS(working_side_load(library, cell("NOR2", {"A", "B"}, "!(A + B)")), Error);
+}
+
 TEST_CASE("the path bound is 10%, just past it both ways", "[prove][paths]") {
     CHECK(path_ratio(110e-12 * 0.9999, 100e-12) < 1.0);
     CHECK(path_ratio(110e-12 * 1.0001, 100e-12) > 1.0);
@@ -277,6 +374,119 @@ TEST_CASE("a library whose path misses gets one line of the worst path edge", "[
     CHECK(starts_with(other, "pifan:liberty:*_ASAP7_75t_SL/tt_0p80v/present  "));
     CHECK_THROWS_AS(path_miss_line("", corner, 0.7, flavour, "lib", past, "run-1"), Error);
     CHECK_THROWS_AS(path_miss_line("pifan_ci", corner, 0.7, flavour, "lib", {}, "run-1"), Error);
+}
+
+TEST_CASE("the open side load path is timed but is no gate", "[prove][paths]") {
+    const auto& corner = kit::corner("tt");
+    auto edge = [](const std::string& path, const std::string& input, double opensta, bool gate) {
+        return PathEdge{path, input, opensta, 100e-12, path_ratio(opensta, 100e-12), gate};
+    };
+    auto library = [&](std::vector<PathEdge> edges) {
+        return LibraryEdges{"pifan_tt_0p70v_25c_R", 0.7, kit::flavour("R"), std::move(edges)};
+    };
+    std::vector<PathEdge> inside{edge("every_cell", "rise", 95e-12, true), edge("fanout_4", "fall", 90.01e-12, true)};
+
+    // A miss of fanout_4_open alone passes, writes no path miss and gives one line under its plan key
+    auto open = inside;
+    open.push_back(edge("fanout_4_open", "rise", 89.99e-12, false));
+    open.push_back(edge("fanout_4_open", "fall", 85.0e-12, false));
+    auto verdict = judge_paths("pifan_ci", corner, {library(open)}, "run-1");
+    CHECK(verdict.passed);
+    CHECK(verdict.misses.empty());
+    CHECK(verdict.missed == 0);
+    CHECK(verdict.open_missed == 2);
+    CHECK(starts_with(verdict.open_side_loads,
+                      "plan:pin_model:open_side_loads/pifan_tt_0p70v_25c_R  fanout_4_open of pifan_tt_0p70v_25c_R "
+                      "misses the path bound with the input falling, OpenSTA 85.00 ps against ngspice 100.00 ps, "
+                      "-15.00% against the bound of 10% (prove paths run run-1). "));
+    CHECK_THAT(verdict.open_side_loads, ContainsSubstring("CCS receiver capacitance"));
+    CHECK(std::count(verdict.open_side_loads.begin(), verdict.open_side_loads.end(), '\n') == 1);
+
+    // The worst open edge in either order, and none just inside the bound
+    std::reverse(open.begin(), open.end());
+    CHECK_THAT(open_side_load_line("lib", open, "run-1"), ContainsSubstring("OpenSTA 85.00 ps"));
+    CHECK(open_side_load_line("lib", {edge("fanout_4_open", "rise", 90.01e-12, false)}, "run-1").empty());
+    CHECK(open_side_load_line("lib", inside, "run-1").empty());
+
+    // A miss of fanout_4 alone fails and writes its line, with no open line
+    auto gate = inside;
+    gate[1] = edge("fanout_4", "fall", 89.99e-12, true);
+    gate.push_back(edge("fanout_4_open", "fall", 91.0e-12, false));
+    verdict = judge_paths("pifan_ci", corner, {library(gate)}, "run-1");
+    CHECK_FALSE(verdict.passed);
+    CHECK(verdict.missed == 1);
+    CHECK(verdict.open_side_loads.empty());
+    CHECK(starts_with(verdict.misses, "pifan_ci:liberty:*_ASAP7_75t_R/tt/present  pifan_tt_0p70v_25c_R misses the "
+                                      "path bound on 1 of 2 path edges; worst fanout_4 with the input falling"));
+
+    // An open edge worse than the gate's miss does not take the gate's line
+    gate.back() = edge("fanout_4_open", "fall", 70.0e-12, false);
+    verdict = judge_paths("pifan_ci", corner, {library(gate)}, "run-1");
+    CHECK_THAT(verdict.misses, ContainsSubstring("worst fanout_4 with the input falling, OpenSTA 89.99 ps"));
+    CHECK_THAT(verdict.open_side_loads, ContainsSubstring("OpenSTA 70.00 ps"));
+
+    // An open edge with no ngspice delay is a miss
+    auto broken = inside;
+    broken.push_back({"fanout_4_open", "rise", 95e-12, 0.0, path_ratio(95e-12, 0.0), false});
+    verdict = judge_paths("pifan_ci", corner, {library(broken)}, "run-1");
+    CHECK(verdict.passed);
+    CHECK(verdict.open_missed == 1);
+    CHECK_FALSE(verdict.open_side_loads.empty());
+}
+
+TEST_CASE("OpenSTA loads each side load's net from the load file, and a bad file stops it", "[prove][paths][kit]") {
+    auto folder = std::filesystem::temp_directory_path() / ("pifan-test-side-loads-" + std::to_string(getpid()));
+    std::filesystem::create_directories(folder);
+    std::string liberty = std::string(PIFAN_SOURCE_DIR) + "/tests/cases/sta/time_path.lib";
+    std::string script = std::string(PIFAN_SOURCE_DIR) + "/sta/time_path.tcl";
+    auto inverter = cell("INV", {"A"}, "!A");
+    auto path = make_path("p", {inverter}, 2);
+    path.stages[0].side_loads = {working_side_load(kit::read_liberty(liberty), inverter)};
+    auto open = path;
+    open.stages[0].side_loads[0].load = 0;
+
+    // Run the script as the step does, then report the side load's net
+    auto wrapper = [&](const std::string& name, const std::string& before, const std::string& after) {
+        std::string file = (folder / name).string();
+        write_file(file, before + "source " + script + "\n" + after);
+        return file;
+    };
+    auto loaded = sta_path(path, liberty, wrapper("report.tcl", "", "report_net s0_0\n"), (folder / "loaded").string());
+    auto log = read_file((folder / "loaded" / "sta.log").string());
+    std::printf("side loads: %s", read_file((folder / "loaded" / "side_loads.txt").string()).c_str());
+    CHECK_THAT(log, ContainsSubstring("Wire capacitance: 1.82"));
+    CHECK(read_file((folder / "loaded" / "side_loads.txt").string()) == "s0_0 1.82\n");
+
+    // NLDM sees the side load's input alone, so the open path times the same
+    auto unloaded = sta_path(open, liberty, wrapper("open.tcl", "", "report_net s0_0\n"), (folder / "open").string());
+    CHECK_THAT(read_file((folder / "open" / "sta.log").string()), ContainsSubstring("Wire capacitance: 0.00"));
+    CHECK(loaded.rise > 0);
+    CHECK(loaded.rise == unloaded.rise);
+    CHECK(loaded.fall == unloaded.fall);
+
+    // A missing, unnamed or garbled load file stops OpenSTA
+    write_file((folder / "garbled.txt").string(), "s0_0 1.82 fF\n");
+    write_file((folder / "twice.txt").string(), "s0_0 1.82\ns0_0 1.82\n");
+    write_file((folder / "other.txt").string(), "s9_0 1.82\n");
+    write_file((folder / "zero.txt").string(), "s0_0 0\n");
+    for (auto [name, before] : std::vector<std::pair<std::string, std::string>>{
+             {"missing", "set ::env(PIFAN_SIDE_LOADS) " + (folder / "none.txt").string() + "\n"},
+             {"unnamed", "unset ::env(PIFAN_SIDE_LOADS)\n"},
+             {"garbled", "set ::env(PIFAN_SIDE_LOADS) " + (folder / "garbled.txt").string() + "\n"},
+             {"twice", "set ::env(PIFAN_SIDE_LOADS) " + (folder / "twice.txt").string() + "\n"},
+             {"other", "set ::env(PIFAN_SIDE_LOADS) " + (folder / "other.txt").string() + "\n"},
+             {"zero", "set ::env(PIFAN_SIDE_LOADS) " + (folder / "zero.txt").string() + "\n"}}) {
+        INFO(name);
+        std::string message;
+        try {
+            sta_path(path, liberty, wrapper(name + ".tcl", before, ""), (folder / name).string());
+        } catch (const Error& error) {
+            message = error.what();
+        }
+        CHECK_THAT(message, ContainsSubstring("OpenSTA failed"));
+        CHECK_THAT(read_file((folder / name / "sta.log").string()), ContainsSubstring("path: error:"));
+    }
+    std::filesystem::remove_all(folder);
 }
 
 TEST_CASE("OpenSTA on a missing Liberty stops the path", "[prove][paths][kit]") {

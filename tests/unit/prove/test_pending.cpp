@@ -43,9 +43,10 @@ TEST_CASE("a row that holds a gate can't be pending", "[prove][pending]") {
         CHECK(gate_of(key).empty());
     }
 
-    // The letters of a gate word inside another word
+    // The letters of a gate word inside another word, and a library's path with open side loads, which is no gate
     for (auto key : {"plan:grids:improved_steps", "plan:report:intermediate_tables", "plan:stacks:datapaths",
-                     "plan:references:kit", "plan:sizer:pathfinder"}) {
+                     "plan:references:kit", "plan:sizer:pathfinder", "plan:pin_model:open_side_loads/pifan_tt_0p70v_25c_R",
+                     "plan:pin_model:open_side_loads/pifan_tt_0p70v_25c_SL"}) {
         INFO(key);
         CHECK(gate_of(key).empty());
     }
@@ -64,6 +65,7 @@ TEST_CASE("a row that holds a gate can't be pending", "[prove][pending]") {
     CHECK(gate_of("pifan:paths:SL") == "a timed path");
     CHECK(gate_of("plan:timing:release_paths/SL") == "a timed path");
     CHECK(gate_of("plan:timing:path/fanout4") == "a timed path");
+    CHECK(gate_of("plan:pin_model:open_side_loads/path") == "a timed path");
 }
 
 TEST_CASE("a rewrite takes each listed miss's reason and keeps every other line", "[prove][pending]") {

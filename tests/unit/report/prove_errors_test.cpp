@@ -4,12 +4,16 @@
 
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
+#include <catch2/matchers/catch_matchers_string.hpp>
 
 #include <cstdio>
+#include <filesystem>
+#include <unistd.h>
 
 using namespace pifan;
 using namespace pifan::report;
 using Catch::Approx;
+using Catch::Matchers::ContainsSubstring;
 
 namespace {
 std::string case_path(const std::string& name) { return std::string(PIFAN_SOURCE_DIR) + "/tests/cases/report/" + name; }
@@ -35,6 +39,41 @@ TEST_CASE("Every ratio of a prove report is read, nested or not", "[report]") {
     REQUIRE(worst.samples.size() == 2);
     CHECK(worst.samples[1].error_pct == Approx(40));
     CHECK(prove_run(case_path("prove_worst_only.json")) == "test");
+}
+
+TEST_CASE("A row that is no gate is kept out of the histogram", "[report]") {
+    // The gate row and the unmarked row are binned, the open-side-load row is listed apart
+    std::vector<Sample> outside;
+    auto errors = read_prove_ratios(case_path("prove_gates.json"), &outside);
+    REQUIRE(errors.samples.size() == 2);
+    CHECK(errors.samples[0].label == "lib_R fanout_4 (/paths/0)");
+    CHECK(errors.samples[0].error_pct == Approx(91));
+    CHECK(errors.samples[1].error_pct == Approx(10));
+    REQUIRE(outside.size() == 1);
+    CHECK(outside[0].label == "lib_R fanout_4_open (/paths/1)");
+    CHECK(outside[0].error_pct == Approx(152));
+    std::printf("prove ratios outside the gate: %s %g\n", outside[0].label.c_str(), outside[0].error_pct);
+    CHECK(make_histogram(errors.samples, Binning{0, 10, 10}).overflow == 0);
+    CHECK(read_prove_ratios(case_path("prove_gates.json")).samples.size() == 2);
+
+    // A gate mark that is not true or false, or a report whose only ratio is no gate, fails
+    CHECK_THROWS_WITH(read_prove_ratios(case_path("prove_gate_text.json"), &outside),
+                      ContainsSubstring("/paths/1/gate"));
+    CHECK_THROWS_WITH(read_prove_ratios(case_path("prove_gate_only_outside.json"), &outside),
+                      ContainsSubstring("in a gate"));
+}
+
+TEST_CASE("The prove section lists the points outside the gate below the histogram", "[report]") {
+    auto folder = std::filesystem::temp_directory_path() / ("pifan-test-prove-section-" + std::to_string(getpid()));
+    std::filesystem::create_directories(folder);
+    auto text = prove_section({{"prove paths", case_path("prove_gates.json")}}, folder.string());
+    auto plain = prove_section({{"prove fit", case_path("prove_nested.json")}}, folder.string());
+    std::filesystem::remove_all(folder);
+    CHECK_THAT(text, ContainsSubstring("2 entries"));
+    CHECK_THAT(text, ContainsSubstring("0 above the bins"));
+    CHECK_THAT(text, ContainsSubstring("Outside the gate:"));
+    CHECK_THAT(text, ContainsSubstring("| lib_R fanout_4_open (/paths/1) | 152.0% |"));
+    CHECK_THAT(plain, !ContainsSubstring("Outside the gate"));
 }
 
 TEST_CASE("A prove report with no ratio, a garbled ratio or no file fails", "[report]") {

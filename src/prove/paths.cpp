@@ -154,9 +154,9 @@ SideLoad side_load(const characterize::CellInfo& info) {
     return {info, info.arcs.front(), 0};
 }
 
-// A side load is given a load because with its output open it switches during its input's
-// ramp and draws its whole Miller charge before the driver's 50% point, which no single pin
-// capacitance stands for, while a gate in a design always drives something.
+// Load each side load's output, because a gate with its output open switches during its
+// input's ramp and draws its whole Miller charge before the driver's 50% point, which no
+// single pin capacitance stands for. A gate in a design always drives something.
 SideLoad working_side_load(const kit::LibGroup& library, const characterize::CellInfo& info) {
     auto load = side_load(info);
     load.load = kSideLoadFanout * written_capacitance(library, info) * 1e-15;

@@ -46,9 +46,10 @@ struct SnappedRequest {
 };
 
 // The design snapped to the family in its flavour at its supply, with the reference
-// inverter as its driver and the off-path branches as side loads, timed from the
-// driver's input to the load by OpenSTA on the written Liberty and by ngspice and the
-// solver on the kit netlists. False when OpenSTA misses ngspice by more than 10%.
+// inverter as its driver and the off-path branches as side loads that each drive four
+// times their own written input capacitance, timed from the driver's input to the load by
+// OpenSTA on the written Liberty and by ngspice and the solver on the kit netlists. False
+// when OpenSTA misses ngspice by more than 10%.
 bool prove_snapped_design(const SnappedRequest& request);
 
 }  // namespace pifan::prove

@@ -23,7 +23,7 @@ Errors read_prove_ratios(const std::string& json_path, std::vector<Sample>* outs
         throw Error(json_path + " is not JSON: " + error.what());
     }
 
-    // Every figure under the key, labelled by the cell, library or chain beside it and its place.
+    // Every figure under the key, labelled by the library, path, cell or chain beside it and its place.
     // An object marked "gate": false and everything in it goes to the points outside the gate.
     std::vector<Sample> apart;
     auto collect = [&](const std::string& wanted) {
@@ -39,7 +39,7 @@ Errors read_prove_ratios(const std::string& json_path, std::vector<Sample>* outs
                         gate = gate && node["gate"].get<bool>();
                     }
                     std::string name;
-                    for (auto key : {"library", "path", "cell", "chain", "device", "table"})
+                    for (auto key : {"library", "path", "cell", "chain", "device", "table", "input_edge"})
                         if (node.contains(key) && node[key].is_string())
                             name += (name.empty() ? "" : " ") + node[key].get<std::string>();
                     for (auto& [key, value] : node.items()) {
@@ -80,8 +80,8 @@ std::string prove_section(const std::vector<ProveStep>& steps, const std::string
     std::ostringstream text;
     text << "## Prove steps\n\nEach figure is a point's error as a share of its own bound, from the step's JSON "
             "report (every value under `ratio`, or under `worst_ratio` where a step keeps only the worst of each "
-            "group). Each step holds the flavours of the run together, and each entry is labelled by its cell, "
-            "library or chain. A value "
+            "group). Each step holds the flavours of the run together, and each entry is labelled by its library, "
+            "path, cell or chain and its input edge where the report gives them. A value "
             "exactly on a bin edge is counted in the bin above it, so the overflow holds every point at or past its "
             "bound. Points of a row marked `\"gate\": false` decide nothing, so they are listed below their step's "
             "histogram and not binned.\n\n";

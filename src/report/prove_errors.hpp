@@ -10,8 +10,8 @@ namespace pifan::report {
 
 // Every error-over-bound figure of a prove step's JSON report, in percent of its bound:
 // each number under a key "ratio" (one point), or under "worst_ratio" (the worst of a
-// group) where the report keeps no point, labelled by the cell, library or chain beside
-// it and its place in the file. The points of an object marked "gate": false go to
+// group) where the report keeps no point, labelled by the library, path, cell, chain and
+// input edge beside it and its place in the file. The points of an object marked "gate": false go to
 // `outside` instead, where it is given. A missing or garbled file, a gate that is not true
 // or false, or a file with no such figure in a gate, fails.
 Errors read_prove_ratios(const std::string& json_path, std::vector<Sample>* outside = nullptr);

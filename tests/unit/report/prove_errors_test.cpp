@@ -46,11 +46,11 @@ TEST_CASE("A row that is no gate is kept out of the histogram", "[report]") {
     std::vector<Sample> outside;
     auto errors = read_prove_ratios(case_path("prove_gates.json"), &outside);
     REQUIRE(errors.samples.size() == 2);
-    CHECK(errors.samples[0].label == "lib_R fanout_4 (/paths/0)");
+    CHECK(errors.samples[0].label == "lib_R fanout_4 fall (/paths/0)");
     CHECK(errors.samples[0].error_pct == Approx(91));
     CHECK(errors.samples[1].error_pct == Approx(10));
     REQUIRE(outside.size() == 1);
-    CHECK(outside[0].label == "lib_R fanout_4_open (/paths/1)");
+    CHECK(outside[0].label == "lib_R fanout_4_open fall (/paths/1)");
     CHECK(outside[0].error_pct == Approx(152));
     std::printf("prove ratios outside the gate: %s %g\n", outside[0].label.c_str(), outside[0].error_pct);
     CHECK(make_histogram(errors.samples, Binning{0, 10, 10}).overflow == 0);
@@ -72,7 +72,7 @@ TEST_CASE("The prove section lists the points outside the gate below the histogr
     CHECK_THAT(text, ContainsSubstring("2 entries"));
     CHECK_THAT(text, ContainsSubstring("0 above the bins"));
     CHECK_THAT(text, ContainsSubstring("Outside the gate:"));
-    CHECK_THAT(text, ContainsSubstring("| lib_R fanout_4_open (/paths/1) | 152.0% |"));
+    CHECK_THAT(text, ContainsSubstring("| lib_R fanout_4_open fall (/paths/1) | 152.0% |"));
     CHECK_THAT(plain, !ContainsSubstring("Outside the gate"));
 }
 

@@ -123,7 +123,7 @@ where f is the stage's own fanout and p its driver's. It is fitted to the relati
 
 counts the self-load with the measured C_out / C_in (c) and the inputs of the off-path branch gates, and E_ref is the energy of the least-delay design at 0.70 V. It sizes the stages alone, the supply alone and both, by NLopt's SLSQP with analytic gradients and sizes in logs, and keeps every stage inside the chain model's fanout range and neighbour ratio and the supply inside 0.45 V to 0.90 V. An energy limit that no design inside those ranges meets is reported as such, with no sizes. Every design joins `pifan prove chain`.
 
-`pifan prove snapped` snaps the sizes-alone design of the R flavour to the kit inverters of the `family` list (a cell's size is its input capacitance over INVx1's, by charge over swing on the solver, and a stage above INVx13 is split into parallel cells), with INVx1 as its driver and three more INVx1 on the driver's output, the off-path branches as side loads and 128 INVx1 inputs as an ideal capacitor, and times it by OpenSTA on the written Liberty (`sta/time_path.tcl`) against ngspice on the kit netlists (bound 10%). The cells it uses must be in the CI sample.
+`pifan prove snapped` snaps the sizes-alone design of the R flavour to the kit inverters of the `family` list (a cell's size is its input capacitance over INVx1's, by charge over swing on the solver, and a stage above INVx13 is split into parallel cells), with INVx1 as its driver and three more INVx1 on the driver's output, the off-path branches as side loads (each driving four times its own written input capacitance, as in the timed paths) and 128 INVx1 inputs as an ideal capacitor, and times it by OpenSTA on the written Liberty (`sta/time_path.tcl`) against ngspice on the kit netlists (bound 10%). The cells it uses must be in the CI sample.
 
 `pifan report sizer` writes `build/reports/chain_sizer.md`: the design project's worked example recomputed from its own equations, with every printed figure, whether it reproduces and the cause where it does not, the same problem solved by the sizer with the document's formula and with the branch inputs counted, and the ASAP7 designs with their simulated delays and energies. It is committed as `doc/results/chain_sizer.md`.
 

@@ -10,6 +10,7 @@
 #include <nlohmann/json.hpp>
 #include <toml++/toml.hpp>
 
+#include <cctype>
 #include <cstdio>
 #include <filesystem>
 #include <set>
@@ -19,7 +20,9 @@ namespace pifan::sizer {
 
 Problem read_problem(const std::string& path) {
     auto table = read_toml(path);
-    only_keys(table, {"name", "stages", "branching", "driver_fanout", "load", "reference_vdd", "energy_cut", "family"},
+    only_keys(table,
+              {"name", "designs", "stages", "branching", "driver_fanout", "load", "reference_vdd", "energy_cut",
+               "family", "needs_copies"},
               path);
     Problem problem;
     auto name = table["name"].value<std::string>();
@@ -44,6 +47,23 @@ Problem read_problem(const std::string& path) {
         }
     check_problem(problem);
     return problem;
+}
+
+std::string designs_file(const std::string& build, const std::string& problem_path) {
+    auto problem = read_problem(problem_path);
+    auto table = read_toml(problem_path);
+    std::string stem = problem.name;
+    if (table.contains("designs")) {
+        auto designs = table["designs"].value<std::string>();
+        if (!designs) throw Error(problem_path + ": designs must be a file name");
+        stem = *designs;
+    }
+
+    // Keep the file inside build/sizer
+    bool plain = !stem.empty();
+    for (char c : stem) plain = plain && (std::isalnum(static_cast<unsigned char>(c)) || c == '_' || c == '-');
+    if (!plain) throw Error(problem_path + ": '" + stem + "' can't name a designs file");
+    return build + "/sizer/" + stem + ".json";
 }
 
 void size_chains(const fit::ModelRequest& request, const std::string& problem_path) {
@@ -99,7 +119,7 @@ void size_chains(const fit::ModelRequest& request, const std::string& problem_pa
                                    {"branching", base.branching}, {"driver_fanout", base.driver_fanout},
                                    {"load", base.load},           {"reference_vdd", base.reference_vdd},
                                    {"energy_cut", base.energy_cut}};
-    std::string path = request.paths.build + "/sizer/designs.json";
+    std::string path = designs_file(request.paths.build, problem_path);
     write_file(path, nlohmann::json({{"run_id", record.run_id()}, {"problem", problem_json}, {"flavours", flavours}})
                              .dump(1) + "\n");
     record.write_beside(path);

@@ -154,10 +154,11 @@ int main(int argc, char** argv) {
     auto* prove_snapped = prove->add_subcommand("snapped", "the sized design on kit inverters, OpenSTA against ngspice");
     common(prove_snapped);
     std::string designs_path, snapped_flavour = "R", snapped_mode = "sizes";
-    prove_snapped->add_option("--designs", designs_path, "the sizer's designs (default: BUILD/sizer/designs.json)");
+    prove_snapped->add_option("--designs", designs_path,
+                              "the sizer's designs (default: the problem's file in BUILD/sizer)");
     prove_snapped->add_option("--flavour", snapped_flavour, "flavour of the design")->capture_default_str();
     prove_snapped->add_option("--mode", snapped_mode, "sizer mode of the design")->capture_default_str();
-    prove_snapped->add_option("--problem", problem_path, "sizer configuration, for its inverter family")
+    prove_snapped->add_option("--problem", problem_path, "sizer configuration, for its inverter family and copies")
         ->capture_default_str();
     auto* prove_chain = prove->add_subcommand("chain", "the chain model against ngspice on chains no fit saw");
     common(prove_chain);
@@ -171,6 +172,7 @@ int main(int argc, char** argv) {
     prove_fit->add_option("--model", model_path, "first-order model configuration")->capture_default_str();
 
     CLI11_PARSE(app, argc, argv);
+    bool designs_given = !designs_path.empty();
     if (designs_path.empty()) designs_path = paths.build + "/sizer/designs.json";
 
     try {
@@ -244,8 +246,18 @@ int main(int argc, char** argv) {
             return 0;
         }
         if (prove_snapped->parsed()) {
-            prove::SnappedRequest request{characterize::read_config(config_path), paths, designs_path,
-                                          prove::read_family(problem_path), snapped_flavour, snapped_mode};
+            // Name the report after the designs file, keeping snapped.txt for designs.json
+            if (!designs_given) designs_path = sizer::designs_file(paths.build, problem_path);
+            std::string stem = std::filesystem::path(designs_path).stem().string();
+            prove::SnappedRequest request{characterize::read_config(config_path),
+                                          paths,
+                                          designs_path,
+                                          prove::read_family(problem_path),
+                                          snapped_flavour,
+                                          snapped_mode,
+                                          sizer::read_problem(problem_path).name,
+                                          prove::read_needs_copies(problem_path),
+                                          stem == "designs" ? "snapped" : "snapped_" + stem};
             bool passed = prove::prove_snapped_design(request);
             std::printf("prove snapped: %s\n", passed ? "within its bound" : "MISSED");
             return passed ? 0 : 1;

@@ -31,6 +31,13 @@ std::string fixed(double value, int decimals) {
     return buffer;
 }
 
+std::string listed(const std::vector<std::string>& names) {
+    std::string text;
+    for (size_t k = 0; k < names.size(); ++k)
+        text += (k == 0 ? "" : k + 1 == names.size() ? " and " : ", ") + names[k];
+    return text;
+}
+
 }  // namespace
 
 SnappedStage snap_size(double size, const std::vector<FamilyCell>& family) {
@@ -94,6 +101,43 @@ std::vector<std::string> read_family(const std::string& path) {
     return family;
 }
 
+bool read_needs_copies(const std::string& path) {
+    auto table = read_toml(path);
+    if (!table.contains("needs_copies")) return false;
+    auto value = table["needs_copies"].value<bool>();
+    if (!value) throw Error(path + ": needs_copies must be true or false");
+    return *value;
+}
+
+LibraryFamily family_in_library(const std::vector<std::string>& family, const kit::LibGroup& library,
+                                const kit::Flavour& flavour) {
+    LibraryFamily split;
+    for (auto& base : family)
+        (library.child("cell", kit::cell_name(base, flavour)) ? split.kept : split.left_out).push_back(base);
+    if (split.kept.empty())
+        throw Error("snap: the library " + (library.args.empty() ? std::string("?") : library.args.front()) +
+                    " holds no cell of the inverter family");
+    return split;
+}
+
+void check_parallel_copies(const std::vector<SnappedStage>& stages, const std::string& design) {
+    for (auto& stage : stages)
+        if (stage.copies > 1) return;
+    throw Error("prove snapped: " + design +
+                " splits no stage into parallel copies, and this problem exists to time them");
+}
+
+std::string copies_sentence(const std::vector<SnappedStage>& stages) {
+    std::vector<std::string> split;
+    for (size_t k = 0; k < stages.size(); ++k)
+        if (stages[k].copies > 1)
+            split.push_back("stage " + std::to_string(k + 1) + " into " + std::to_string(stages[k].copies) + " " +
+                            stages[k].base);
+    if (split.empty()) return "No stage is split into parallel copies.";
+    return "A stage above the largest cell is split into parallel copies with their inputs and outputs joined: " +
+           listed(split) + ".";
+}
+
 bool prove_snapped_design(const SnappedRequest& request) {
     const auto& config = request.config;
     if (!fs::exists(request.designs)) throw Error("prove snapped: " + request.designs + " is missing");
@@ -106,9 +150,16 @@ bool prove_snapped_design(const SnappedRequest& request) {
     double driver_fanout = 0, load = 0, vdd = 0;
     try {
         const auto& problem = designs.at("problem");
-        const auto& design = designs.at("flavours").at(request.flavour).at(request.mode);
+        const auto& modes = designs.at("flavours").at(request.flavour);
+        if (!modes.contains(request.mode))
+            throw Error("prove snapped: " + request.designs + " has no " + request.mode + " design of " +
+                        request.flavour);
+        const auto& design = modes.at(request.mode);
         if (!design.at("feasible").get<bool>())
             throw Error("prove snapped: the " + request.mode + " design of " + request.flavour + " is not feasible");
+        if (!request.problem.empty() && problem.at("name").get<std::string>() != request.problem)
+            throw Error("prove snapped: " + request.designs + " holds the designs of " +
+                        problem.at("name").get<std::string>() + ", not of " + request.problem);
         sizes = design.at("sizes").get<std::vector<double>>();
         vdd = design.at("vdd").get<double>();
         branching = problem.at("branching").get<std::vector<double>>();
@@ -127,9 +178,10 @@ bool prove_snapped_design(const SnappedRequest& request) {
         throw Error("prove snapped: " + lib_path + " is missing; the design's supply needs a library");
     auto written = kit::read_liberty(lib_path);
 
-    // A snapped cell must be in the library
+    // Snap only to cells that the written library holds
     std::string reference = "INVx1";
-    auto family = family_sizes(context, request.family, reference, vdd);
+    auto in_library = family_in_library(request.family, written, context.flavour);
+    auto family = family_sizes(context, in_library.kept, reference, vdd);
     auto info_of = [&](const std::string& base) {
         std::string cell = kit::cell_name(base, context.flavour);
         if (!written.child("cell", cell))
@@ -139,7 +191,7 @@ bool prove_snapped_design(const SnappedRequest& request) {
 
     // Driver, stages and the off-path branches as side loads
     Path path;
-    path.name = "snapped_" + request.flavour + "_" + request.mode;
+    path.name = request.report + "_" + request.flavour + "_" + request.mode;
     auto reference_info = info_of(reference);
     PathStage driver;
     driver.info = reference_info;
@@ -165,6 +217,9 @@ bool prove_snapped_design(const SnappedRequest& request) {
                 stage.side_loads.push_back(side_load(info_of(snapped[k + 1].base)));
         path.stages.push_back(stage);
     }
+
+    // Stop before the timing runs when a problem that needs copies has none
+    if (request.needs_copies) check_parallel_copies(snapped, path.name);
 
     // The load is C_L reference inputs at the written pin capacitance of the reference
     const auto* reference_cell = written.child("cell", reference_info.name);
@@ -194,11 +249,16 @@ bool prove_snapped_design(const SnappedRequest& request) {
                        format_number(load) + " INVx1 inputs (" + fixed(path.load * 1e15, 2) +
                        " fF) as its load, at " + format_number(vdd) + " V. OpenSTA on " + name +
                        " against ngspice on the kit netlists, bound 10%.\n\n";
-    text += "stage  wanted  cell          size\n";
+    text += "Snapped to " + listed(in_library.kept) + ", the cells of the family that " + name + " holds.";
+    if (!in_library.left_out.empty())
+        text += " Left out because the library lacks them: " + listed(in_library.left_out) + ".";
+    text += "\n";
+    text += copies_sentence(snapped) + "\n\n";
+    text += "stage  wanted  copies  cell      size\n";
     char line[256];
     for (size_t k = 0; k < sizes.size(); ++k) {
-        std::snprintf(line, sizeof line, "%5zu %7.3f  %-12s %5.2f\n", k + 1, sizes[k],
-                      (std::to_string(snapped[k].copies) + " x " + snapped[k].base).c_str(), snapped[k].size);
+        std::snprintf(line, sizeof line, "%5zu %7.3f  %6d  %-8s %6.2f\n", k + 1, sizes[k], snapped[k].copies,
+                      snapped[k].base.c_str(), snapped[k].size);
         text += line;
     }
     text += "\ninput  OpenSTA    ngspice    solver     error\n";
@@ -216,20 +276,39 @@ bool prove_snapped_design(const SnappedRequest& request) {
         rows.push_back({{"input_edge", edge}, {"opensta_ps", sta_delay * 1e12}, {"ngspice_ps", spice_delay * 1e12},
                         {"solver_ps", solver_delay * 1e12}, {"ratio", ratio}});
     }
+
+    // Each stage's share, the driver first
+    text += "\nstage  input  OpenSTA    ngspice    solver\n";
+    for (auto [edge, sta_stages, spice_stages, solver_stages] :
+         {std::tuple<const char*, const std::vector<double>*, const std::vector<double>*, const std::vector<double>*>{
+              "rise", &sta.rise_stages, &spice.rise_stages, &solver.rise_stages},
+          {"fall", &sta.fall_stages, &spice.fall_stages, &solver.fall_stages}}) {
+        if (sta_stages->size() != path.stages.size() || spice_stages->size() != path.stages.size() ||
+            solver_stages->size() != path.stages.size())
+            throw Error("prove snapped: " + path.name + " lacks a stage delay for the input " + edge);
+        for (size_t k = 0; k < path.stages.size(); ++k) {
+            std::snprintf(line, sizeof line, "%5s  %-5s %7.2f ps %7.2f ps %7.2f ps\n",
+                          k == 0 ? "drive" : std::to_string(k).c_str(), edge, (*sta_stages)[k] * 1e12,
+                          (*spice_stages)[k] * 1e12, (*solver_stages)[k] * 1e12);
+            text += line;
+        }
+    }
     text += std::string("\nResult: ") + (passed ? "pass" : "FAIL") + "\n";
     nlohmann::json stages = nlohmann::json::array();
     for (size_t k = 0; k < sizes.size(); ++k)
         stages.push_back({{"wanted", sizes[k]}, {"cell", snapped[k].base}, {"copies", snapped[k].copies},
                           {"size", snapped[k].size}});
     std::string folder = request.paths.reports() + "/prove_snapped";
-    write_file(folder + "/snapped.txt", text);
-    write_file(folder + "/snapped.json",
+    std::string json_path = folder + "/" + request.report + ".json";
+    write_file(folder + "/" + request.report + ".txt", text);
+    write_file(json_path,
                nlohmann::json({{"run_id", record.run_id()}, {"flavour", request.flavour}, {"mode", request.mode},
-                               {"vdd", vdd}, {"load_ff", path.load * 1e15}, {"stages", stages}, {"edges", rows},
+                               {"vdd", vdd}, {"load_ff", path.load * 1e15}, {"family", in_library.kept},
+                               {"left_out_of_family", in_library.left_out}, {"stages", stages}, {"edges", rows},
                                {"deck", portable_path(deck)}, {"passed", passed}})
                        .dump(1) + "\n");
     record.set("passed", passed);
-    record.write_beside(folder + "/snapped.json");
+    record.write_beside(json_path);
     std::fputs(text.c_str(), stdout);
     return passed;
 }

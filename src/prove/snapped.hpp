@@ -4,6 +4,7 @@
 #include "characterize/config.hpp"
 #include "common/paths.hpp"
 #include "characterize/context.hpp"
+#include "kit/liberty_reader.hpp"
 
 #include <string>
 #include <vector>
@@ -36,6 +37,23 @@ std::vector<FamilyCell> family_sizes(characterize::FlavourContext& context, cons
 // The inverter family of the sizer's configuration (its `family` list)
 std::vector<std::string> read_family(const std::string& path);
 
+// The configuration's `needs_copies` key, false where it has none
+bool read_needs_copies(const std::string& path);
+
+// The family's cells that a written library holds, in the family's order, and the ones
+// it lacks. Throws when it holds none of them.
+struct LibraryFamily {
+    std::vector<std::string> kept, left_out;
+};
+LibraryFamily family_in_library(const std::vector<std::string>& family, const kit::LibGroup& library,
+                                const kit::Flavour& flavour);
+
+// Throws, naming the design, unless a stage is split into two or more parallel copies
+void check_parallel_copies(const std::vector<SnappedStage>& stages, const std::string& design);
+
+// Stages split into parallel copies, as one sentence for the report
+std::string copies_sentence(const std::vector<SnappedStage>& stages);
+
 struct SnappedRequest {
     characterize::FlowConfig config;     // kit and corner
     Paths paths;
@@ -43,12 +61,16 @@ struct SnappedRequest {
     std::vector<std::string> family;     // kit inverters, base names
     std::string flavour = "R";
     std::string mode = "sizes";
+    std::string problem;                 // name the designs file must carry; any when empty
+    bool needs_copies = false;           // fail unless a stage is split into parallel copies
+    std::string report = "snapped";      // build/reports/prove_snapped/REPORT.txt and .json
 };
 
 // The design snapped to the family in its flavour at its supply, with the reference
 // inverter as its driver and the off-path branches as side loads, timed from the
 // driver's input to the load by OpenSTA on the written Liberty and by ngspice and the
-// solver on the kit netlists. False when OpenSTA misses ngspice by more than 10%.
+// solver on the kit netlists. The family is cut to the cells of the written library.
+// False when OpenSTA misses ngspice by more than 10%.
 bool prove_snapped_design(const SnappedRequest& request);
 
 }  // namespace pifan::prove

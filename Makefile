@@ -67,7 +67,8 @@ prove: liberty
 	$(PIFAN) prove paths --config $(CONFIG) --jobs $(JOBS) $(SUPPLY_OPTION)
 
 # First-order model and chain model of the reference inverter, the sized chains and the
-# sized design on kit cells, their proofs and their reports
+# sized design on kit cells, their proofs and their reports. The chain into 1024 inputs
+# is snapped with stages split into parallel cells, and its proof fails without them.
 first-order: effort liberty
 	$(PIFAN) fit --jobs $(JOBS)
 	$(PIFAN) size
@@ -75,6 +76,9 @@ first-order: effort liberty
 	$(PIFAN) prove fit --jobs $(JOBS)
 	$(PIFAN) prove chain --jobs $(JOBS)
 	$(PIFAN) prove snapped --config $(CONFIG)
+	$(PIFAN) size --problem configs/sizer_1024.toml
+	$(PIFAN) prove snapped --config $(CONFIG) --problem configs/sizer_1024.toml \
+	    --designs $(BUILD)/sizer/chain_1024.json --mode least_delay
 	$(PIFAN) report first-order
 	$(PIFAN) report sizer
 

@@ -36,7 +36,8 @@ Its last line is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` 
 | `build/fit/logical_effort.json` | g and p of every cell, pin and edge, with every side state's delays |
 | `build/reports/prove_solver/`, `prove_fit/`, `prove_chain/`, `prove_effort/` | The solver, the fits, the chain model and the efforts against ngspice at held-out points |
 | `build/sizer/designs.json` | The sized chains of each flavour and mode |
-| `build/reports/prove_snapped/` | `pifan prove snapped`: the sized design on kit cells, OpenSTA against ngspice |
+| `build/sizer/chain_1024.json` | The same for the chain into 1024 INVx1 inputs (`configs/sizer_1024.toml`) |
+| `build/reports/prove_snapped/` | `pifan prove snapped`: the sized designs on kit cells, OpenSTA against ngspice (`snapped.txt` for the document's chain, `snapped_chain_1024.txt` for the chain into 1024 inputs) |
 | `build/reports/histograms/` | `pifan report histograms`: error histograms of a signoff run and the prove steps, as text (`errors.md`) and PNG |
 | `build/reports/first_order_model.md`, `chain_sizer.md`, `logical_effort.md` | Generated reports, committed under `doc/results/` |
 
@@ -52,7 +53,7 @@ Its last line is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` 
 | Characterise | `pifan characterize` | tables, kit netlist, kit Liberty, `configs/grids/` | `build/liberty/`, `build/reports/` |
 | Refine grids | `pifan grids` (`make grids`) | tables, kit Liberty grid | `configs/grids/`, committed |
 | Prove | `pifan prove devices`, `pifan prove power`, `pifan prove paths` | tables, Liberty, ngspice, `sta/time_path.tcl`, `decks/path.sp` | `build/reports/` |
-| First-order and chain model, sizer | `pifan fit`, `pifan size`, `pifan prove solver`, `pifan prove fit`, `pifan prove chain`, `pifan prove snapped`, `pifan report first-order`, `pifan report sizer` (`make first-order`) | tables, Liberty, `configs/first_order.toml`, `configs/chains.toml`, `configs/sizer.toml`, `decks/fanout.sp`, `decks/chain.sp`, `decks/path.sp` | `build/fit/`, `build/sizer/`, `build/reports/` |
+| First-order and chain model, sizer | `pifan fit`, `pifan size`, `pifan prove solver`, `pifan prove fit`, `pifan prove chain`, `pifan prove snapped`, `pifan report first-order`, `pifan report sizer` (`make first-order`) | tables, Liberty, `configs/first_order.toml`, `configs/chains.toml`, `configs/sizer.toml`, `configs/sizer_1024.toml`, `decks/fanout.sp`, `decks/chain.sp`, `decks/path.sp` | `build/fit/`, `build/sizer/`, `build/reports/` |
 | Logical effort | `pifan effort`, `pifan prove effort`, `pifan report effort` (`make effort`) | tables, `configs/logical_effort.toml`, `decks/cell_edge.sp` | `build/fit/`, `build/reports/` |
 | Read | `sta/check_readers.sh` (`make sta`) | Liberty | OpenSTA and Yosys logs |
 | Sign off | `signoff run signoff/pifan_ci.toml` | Liberty, kit netlist | `build/signoff/pifan_ci/report.json` and the verdict |
@@ -122,7 +123,16 @@ where f is the stage's own fanout and p its driver's. It is fitted to the relati
 
 counts the self-load with the measured C_out / C_in (c) and the inputs of the off-path branch gates, and E_ref is the energy of the least-delay design at 0.70 V. It sizes the stages alone, the supply alone and both, by NLopt's SLSQP with analytic gradients and sizes in logs, and keeps every stage inside the chain model's fanout range and neighbour ratio and the supply inside 0.45 V to 0.90 V. An energy limit that no design inside those ranges meets is reported as such, with no sizes. Every design joins `pifan prove chain`.
 
-`pifan prove snapped` snaps the sizes-alone design of the R flavour to the kit inverters of the `family` list (a cell's size is its input capacitance over INVx1's, by charge over swing on the solver, and a stage above INVx13 is split into parallel cells), with INVx1 as its driver and three more INVx1 on the driver's output, the off-path branches as side loads and 128 INVx1 inputs as an ideal capacitor, and times it by OpenSTA on the written Liberty (`sta/time_path.tcl`) against ngspice on the kit netlists (bound 10%). The cells it uses must be in the CI sample.
+`pifan size --problem FILE` sizes another chain. Its designs go to `build/sizer/NAME.json`, where NAME is the problem's `designs` key or, without one, its `name`. `configs/sizer.toml` sets `designs = "designs"`, so the document's chain keeps `build/sizer/designs.json`, which `pifan prove chain` and `pifan report sizer` read.
+
+`pifan prove snapped` snaps the sizes-alone design of the R flavour to the kit inverters of the `family` list (a cell's size is its input capacitance over INVx1's, by charge over swing on the solver), with INVx1 as its driver and three more INVx1 on the driver's output, the off-path branches as side loads and 128 INVx1 inputs as an ideal capacitor, and times it by OpenSTA on the written Liberty (`sta/time_path.tcl`) against ngspice on the kit netlists (bound 10%). Only the family's cells that the written library holds are used, and the report names the ones it leaves out. In the CI sample these are INVx1, INVx2, INVx5 and INVx8 of R, and `configs/release.toml` lists every one. A stage above the largest of them is split into parallel copies of one cell, with their inputs and outputs joined, in the Verilog that OpenSTA times and in the ngspice deck. The report gives each stage's cell and copies, says in words which stages are split, and gives each stage's delay from OpenSTA, ngspice and the solver.
+
+The document's chain needs no copies, so a second problem, `configs/sizer_1024.toml`, has the same shape into 1024 INVx1 inputs. Its energy cut is 15%, because into this load the sizes alone can't save 30% inside the chain model's range. `make first-order` sizes it and proves its least-delay design of R:
+
+    pifan size --problem configs/sizer_1024.toml
+    pifan prove snapped --problem configs/sizer_1024.toml --designs build/sizer/chain_1024.json --mode least_delay
+
+The report goes to `build/reports/prove_snapped/snapped_chain_1024.txt` and `.json`. The problem sets `needs_copies = true`, so the step fails before OpenSTA and ngspice run when no stage of the snapped design is split. The designs file must hold the designs of the problem given with `--problem`. On the CI sample's library, stages 4 and 5 become 7 and 13 parallel INVx8 (prove snapped run prove-snapped-20261220T231731Z-18639e2d). In that run OpenSTA lies 12.7% below ngspice for a rising input and 14.3% below for a falling one, outside the bound, so `signoff/pending` keeps the row `plan:snapped:parallel_copies`. A release library also holds INVx13, whose copies would then be used, but the design has not been timed on one.
 
 `pifan report sizer` writes `build/reports/chain_sizer.md`: the design project's worked example recomputed from its own equations, with every printed figure, whether it reproduces and the cause where it does not, the same problem solved by the sizer with the document's formula and with the branch inputs counted, and the ASAP7 designs with their simulated delays and energies. It is committed as `doc/results/chain_sizer.md`.
 

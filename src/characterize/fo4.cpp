@@ -105,7 +105,7 @@ StateCapacitance fo4_state(const CellBench& bench, const Arc& arc, Edge input_ed
         full = result.input_capacitance;
         if (done) {
             state.load_ff = load * 1e15;
-            state.capacitance_ff = result.threshold_capacitance * 1e15;
+            state.c50_ff = result.threshold_capacitance * 1e15;
             state.full_ff = full * 1e15;
             state.rounds = round;
             return state;
@@ -116,19 +116,43 @@ StateCapacitance fo4_state(const CellBench& bench, const Arc& arc, Edge input_ed
                 std::to_string(rounds) + " rounds");
 }
 
-void measure_fo4_capacitance(const CellBench& bench, const Fo4Point& fo4, int workers, CellModel& model) {
-    const auto& arcs = bench.info().arcs;
+void measure_fo4_capacitance(const CellBench& bench, const Fo4Point& fo4, const DriverSetup& driver, int workers,
+                             const std::string& folder, CellModel& model) {
+    const auto& info = bench.info();
+    const auto& arcs = info.arcs;
     std::vector<StateCapacitance> results(2 * arcs.size());
-    run_pool(static_cast<int>(results.size()), workers, bench.info().name + " FO4", [&](int job, int) {
+    run_pool(static_cast<int>(results.size()), workers, info.name + " pin capacitance", [&](int job, int) {
         Edge edge = job % 2 == 0 ? Edge::rise : Edge::fall;
-        results[job] = fo4_state(bench, arcs[job / 2], edge, fo4.slew(edge));
+        const Arc& arc = arcs[job / 2];
+        auto state = fo4_state(bench, arc, edge, fo4.slew(edge));
+
+        // The driver's input takes the FO4 slew of its own edge
+        PinDeckPoint point{&info, arc, edge, fo4.slew(driver_input_edge(driver.deck.driver, edge)), state.load_ff * 1e-15};
+        std::string run = folder + "/" + arc.input + "_" + measure::edge_name(edge) + "_" + std::to_string(job / 2);
+        auto solution = solve_pin(driver, bench, point, state.c50_ff * 1e-15, state.full_ff * 1e-15, run);
+        const auto& root = solution.root.root;
+        state.capacitance_ff = root.capacitance * 1e15;
+        state.true_delay_ps = solution.true_delay * 1e12;
+        state.true_driver_delay_ps = solution.driver_true_delay * 1e12;
+        state.driver_delay_ps = root.driver_delay * 1e12;
+        state.driver_slew_ps = root.driver_slew * 1e12;
+        state.cell_delay_ps = root.cell_delay * 1e12;
+        state.evaluations = solution.root.evaluations;
+        std::printf("pin capacitance: %s %s %s [%s]: %s fF between %s and %s fF, T_true %s ps, %d evaluations\n",
+                    info.name.c_str(), arc.input.c_str(), measure::edge_name(edge), arc.when().c_str(),
+                    significant(state.capacitance_ff, 5).c_str(), significant(state.c50_ff, 5).c_str(),
+                    significant(state.full_ff, 5).c_str(), significant(state.true_delay_ps, 6).c_str(),
+                    state.evaluations);
+        results[job] = state;
     });
 
     // Each pin and edge takes its largest side state
-    for (auto& pin : bench.info().inputs)
+    for (auto& pin : info.inputs)
         for (auto edge : {Edge::rise, Edge::fall}) {
             auto& capacitance = model.capacitance[pin].edge(edge);
             capacitance.slew_ps = fo4.slew(edge) * 1e12;
+            capacitance.driver = driver.deck.driver.name;
+            capacitance.driver_input_slew_ps = fo4.slew(driver_input_edge(driver.deck.driver, edge)) * 1e12;
             capacitance.states.clear();
             for (size_t a = 0; a < arcs.size(); ++a)
                 if (arcs[a].input == pin) capacitance.states.push_back(results[2 * a + slot(edge)]);

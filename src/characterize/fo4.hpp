@@ -3,6 +3,7 @@
 
 #include "characterize/bench.hpp"
 #include "characterize/model.hpp"
+#include "characterize/pin_capacitance.hpp"
 
 #include <nlohmann/json.hpp>
 
@@ -37,11 +38,15 @@ Fo4Point read_fo4_point(const nlohmann::json& json);
 Fo4Point fo4_point(const CellBench& reference, int rounds = kFo4Rounds);
 
 // One arc and input edge at a slew, with a load of four times its own full charge over
-// swing, iterated from no load until that charge moves by 1% or less
+// swing, iterated from no load until that charge moves by 1% or less. It gives the load,
+// the charge by the input threshold and the full charge, and no written capacitance yet.
 StateCapacitance fo4_state(const CellBench& bench, const Arc& arc, measure::Edge input_edge, double slew,
                            int rounds = kFo4Rounds);
 
-// Every pin and edge of the cell at its FO4 point. Each pin takes its largest side state.
-void measure_fo4_capacitance(const CellBench& bench, const Fo4Point& fo4, int workers, CellModel& model);
+// Every pin and edge of the cell at its FO4 point. The reference inverter drives each side
+// state, and its capacitance is solved between the charge by the threshold and the full
+// charge. Each pin takes its largest side state. The two-cell decks go to `folder`.
+void measure_fo4_capacitance(const CellBench& bench, const Fo4Point& fo4, const DriverSetup& driver, int workers,
+                             const std::string& folder, CellModel& model);
 
 }  // namespace pifan::characterize

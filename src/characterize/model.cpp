@@ -90,7 +90,7 @@ CellModel characterize_cell(const CellBench& bench, const Grid& grid, double are
         (output_rising ? arc_model.rise_transition : arc_model.fall_transition).at(i, j) = result.transition * 1e12;
         (output_rising ? arc_model.rise_power : arc_model.fall_power).at(i, j) = result.energy * 1e15;
         auto& pin = caps[arc_model.arc.input].edge(input_edge);
-        pin.grid.add(result.threshold_capacitance * 1e15);
+        pin.grid_c50.add(result.threshold_capacitance * 1e15);
         pin.grid_full.add(result.input_capacitance * 1e15);
         total_steps += result.steps;
         most_steps = std::max(most_steps, result.steps);

@@ -38,21 +38,30 @@ struct Span {
     void add(double value);
 };
 
-// One side state of an input edge at the cell's FO4 point
+// One side state of an input edge at the cell's FO4 point. The written capacitance is the
+// one at which the driver's delay and slew into it, composed with the cell's own delay,
+// give the delay of the two-cell run (T_true).
 struct StateCapacitance {
     std::string when;
     double load_ff = 0;                          // four times its own full charge over swing
-    double capacitance_ff = 0;                   // charge by the input threshold over that share of the swing
+    double capacitance_ff = 0;                   // the composition's root, written
+    double c50_ff = 0;                           // charge by the input threshold over that share of the swing
     double full_ff = 0;                          // charge over the whole swing
     int rounds = 0;                              // of the load's fixed point
+    double true_delay_ps = 0;                    // driver input to cell output in the two-cell run
+    double true_driver_delay_ps = 0;             // driver input to the pin in the same run
+    double driver_delay_ps = 0, driver_slew_ps = 0, cell_delay_ps = 0;   // the composition at the root
+    int evaluations = 0;                         // of the composed delay
 };
 
 // One input edge of a pin. The written value is its largest side state at the FO4 point.
 struct EdgeCapacitance {
     double slew_ps = 0;                          // the reference inverter's FO4 slew of this edge
+    std::string driver;                          // the reference inverter, as the pin's driver
+    double driver_input_slew_ps = 0;             // its FO4 slew of the edge that gives this one
     std::vector<StateCapacitance> states;
     StateCapacitance written;                    // the largest of the states
-    Span grid, grid_full;                        // fF, both figures over the characterisation grid
+    Span grid_c50, grid_full;                    // fF, both charges over the characterisation grid
 };
 
 struct PinCapacitance {

@@ -57,20 +57,35 @@ void check_cells(const kit::Kit& kit, const CharacterizeRequest& request, bool r
     }
 }
 
-// Report entry of one input edge: the written value, its FO4 point and the grid's extremes
+// Report entry of one side state: the written value, both charges and the composition at the root
+nlohmann::json state_record(const characterize::StateCapacitance& state) {
+    return {{"when", state.when},
+            {"capacitance_ff", state.capacitance_ff},
+            {"c50_ff", state.c50_ff},
+            {"full_charge_ff", state.full_ff},
+            {"load_ff", state.load_ff},
+            {"rounds", state.rounds},
+            {"true_delay_ps", state.true_delay_ps},
+            {"true_driver_delay_ps", state.true_driver_delay_ps},
+            {"driver_delay_ps", state.driver_delay_ps},
+            {"driver_slew_ps", state.driver_slew_ps},
+            {"cell_delay_ps", state.cell_delay_ps},
+            {"evaluations", state.evaluations}};
+}
+
+// Report entry of one input edge: the largest state's figures, its FO4 point, every state
+// and the grid's extremes
 nlohmann::json edge_record(const characterize::EdgeCapacitance& edge) {
     nlohmann::json states = nlohmann::json::array();
-    for (auto& state : edge.states)
-        states.push_back({{"when", state.when}, {"load_ff", state.load_ff}, {"capacitance_ff", state.capacitance_ff},
-                          {"full_charge_ff", state.full_ff}, {"rounds", state.rounds}});
-    return {{"capacitance_ff", edge.written.capacitance_ff},
-            {"when", edge.written.when},
-            {"slew_ps", edge.slew_ps},
-            {"load_ff", edge.written.load_ff},
-            {"full_charge_ff", edge.written.full_ff},
-            {"grid_capacitance_ff", {edge.grid.low, edge.grid.high}},
-            {"grid_full_charge_ff", {edge.grid_full.low, edge.grid_full.high}},
-            {"states", states}};
+    for (auto& state : edge.states) states.push_back(state_record(state));
+    auto record = state_record(edge.written);
+    record["slew_ps"] = edge.slew_ps;
+    record["driver"] = edge.driver;
+    record["driver_input_slew_ps"] = edge.driver_input_slew_ps;
+    record["grid_c50_ff"] = {edge.grid_c50.low, edge.grid_c50.high};
+    record["grid_full_charge_ff"] = {edge.grid_full.low, edge.grid_full.high};
+    record["states"] = states;
+    return record;
 }
 
 }  // namespace
@@ -137,6 +152,14 @@ int characterize_libraries(const CharacterizeRequest& request) {
                                                     context.models(), vdd, characterize::read_thresholds(reference_liberty));
             auto fo4 = characterize::fo4_point(reference_bench);
             record.set("fo4", fo4.json());
+
+            // The same inverter drives every pin for its capacitance
+            characterize::DriverSetup driver;
+            driver.driver = &reference_bench;
+            driver.deck = {&kit, corner, &context.netlist, reference_bench.info(),
+                           characterize::read_thresholds(reference_liberty), vdd, request.paths.decks};
+            driver.models = context.models();
+            record.add_input("deck", request.paths.decks + "/pin_capacitance.sp");
             std::printf("characterize: FO4 point of %s at %s V: input rise %s ps with %s fF, input fall %s ps with %s fF\n",
                         reference.c_str(), format_number(vdd).c_str(), significant(fo4.rise_slew * 1e12, 4).c_str(),
                         significant(fo4.rise_load * 1e15, 4).c_str(), significant(fo4.fall_slew * 1e12, 4).c_str(),
@@ -149,12 +172,16 @@ int characterize_libraries(const CharacterizeRequest& request) {
                    << " ps for a rising input and " << significant(fo4.fall_slew * 1e12, 4)
                    << " ps for a falling one, where " << reference << " drives four times its own full charge over swing ("
                    << significant(fo4.rise_load * 1e15, 4) << " fF and " << significant(fo4.fall_load * 1e15, 4)
-                   << " fF, settled in " << fo4.rounds << " rounds).\n\n"
+                   << " fF, settled in " << fo4.rounds << " rounds). " << reference
+                   << " drives each pin from a ramp of its FO4 slew, and the written value is the capacitance at which "
+                      "its delay and output slew into that capacitance, added to the cell's delay at that slew, give "
+                      "the delay of the two cells together (T_true). It is solved between C50, the charge by the "
+                      "input's 50% crossing over half the swing, and the full charge over swing.\n\n"
                    << "| Cell | Arcs | Grid | Transients | Midpoints | Worst midpoint error | Bound | Result |\n"
                    << "|---|---|---|---|---|---|---|---|\n";
-            pin_table << "\n| Cell | Pin | Edge | Written (fF) | Full charge (fF) | Written / full | FO4 load (fF) | "
-                         "Written over the grid (fF) | Full charge over the grid (fF) |\n"
-                      << "|---|---|---|---|---|---|---|---|---|\n";
+            pin_table << "\n| Cell | Pin | Edge | Written (fF) | C50 (fF) | Full charge (fF) | From C50 to full | "
+                         "FO4 load (fF) | T_true (ps) | C50 over the grid (fF) | Full charge over the grid (fF) |\n"
+                      << "|---|---|---|---|---|---|---|---|---|---|---|\n";
 
             for (auto& base : cells_of(flavour_name)) {
                 std::string cell = kit::cell_name(base, context.flavour);
@@ -172,7 +199,9 @@ int characterize_libraries(const CharacterizeRequest& request) {
                             format_number(vdd).c_str(), info.arcs.size(), grid.slews_ps.size(),
                             grid.loads_ff.size(), grid_source.c_str());
                 auto model = characterize::characterize_cell(bench, grid, area, workers);
-                characterize::measure_fo4_capacitance(bench, fo4, workers, model);
+                characterize::measure_fo4_capacitance(bench, fo4, driver, workers,
+                                                      request.paths.runs() + "/characterize/" + name + "/" + cell,
+                                                      model);
                 auto midpoints = characterize::check_midpoints(bench, model, workers);
                 const auto* worst = midpoints.worst();
                 bool passed = midpoints.passed();
@@ -194,10 +223,14 @@ int characterize_libraries(const CharacterizeRequest& request) {
                         const auto& figures = capacitance.edge(edge);
                         const auto& written = figures.written;
                         pin_table << "| " << cell << " | " << pin << " | " << measure::edge_name(edge) << " | "
-                                  << significant(written.capacitance_ff, 4) << " | " << significant(written.full_ff, 4)
-                                  << " | " << significant(written.capacitance_ff / written.full_ff, 3) << " | "
-                                  << significant(written.load_ff, 4) << " | " << significant(figures.grid.low, 4)
-                                  << " to " << significant(figures.grid.high, 4) << " | "
+                                  << significant(written.capacitance_ff, 4) << " | " << significant(written.c50_ff, 4)
+                                  << " | " << significant(written.full_ff, 4) << " | "
+                                  << significant((written.capacitance_ff - written.c50_ff) /
+                                                     (written.full_ff - written.c50_ff), 3)
+                                  << " | " << significant(written.load_ff, 4) << " | "
+                                  << significant(written.true_delay_ps, 5) << " | "
+                                  << significant(figures.grid_c50.low, 4) << " to "
+                                  << significant(figures.grid_c50.high, 4) << " | "
                                   << significant(figures.grid_full.low, 4) << " to "
                                   << significant(figures.grid_full.high, 4) << " |\n";
                     }

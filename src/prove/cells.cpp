@@ -135,6 +135,19 @@ SpiceEdge spice_edge(const SpiceSetup& setup, const characterize::Arc& arc, meas
     return edge;
 }
 
+SpicePinDeck spice_pin_deck(const kit::Kit& kit, const std::string& deck) {
+    auto folder = std::filesystem::path(deck).parent_path().string();
+    auto run = spice::run_ngspice(folder, std::filesystem::path(deck).filename().string(), read_file(deck), kit.osdi());
+    auto printed = spice::read_printed(run.log_text, {"t_in", "t_pin", "t_out"});
+    SpicePinDeck delay;
+    delay.driver = printed["t_pin"] - printed["t_in"];
+    delay.total = printed["t_out"] - printed["t_in"];
+    if (!(delay.driver > 0) || !(delay.total > delay.driver))
+        throw Error(deck + ": ngspice gives the pin at " + format_number(delay.driver) + " s and the output at " +
+                    format_number(delay.total) + " s after the driver's input");
+    return delay;
+}
+
 SpiceState spice_state(const SpiceSetup& setup, const characterize::State& state, const std::string& folder) {
     std::string sources, prints;
     std::string name;

@@ -40,6 +40,13 @@ std::string render_cell_edge(const SpiceSetup& setup, const characterize::Arc& a
 SpiceEdge spice_edge(const SpiceSetup& setup, const characterize::Arc& arc, measure::Edge input_edge, double slew,
                      double load, double stop, double max_step, const std::string& folder);
 
+// The two-cell deck of characterize::render_pin_deck in ngspice, from the driver's input
+struct SpicePinDeck {
+    double driver = 0;                        // seconds to the pin's crossing
+    double total = 0;                         // seconds to the cell output's crossing (T_true)
+};
+SpicePinDeck spice_pin_deck(const kit::Kit& kit, const std::string& deck);
+
 struct SpiceState {
     double vdd_current = 0;                   // amps out of VDD
     std::map<std::string, double> outputs;    // volts

@@ -142,8 +142,9 @@ PowerReport compare_power(const characterize::CellInfo& info, const characterize
         }
     }
 
-    auto capacitance = compare_capacitance(info, thresholds, vdd, written, measured.capacitance);
+    auto capacitance = compare_capacitance(info, thresholds, vdd, written, measured.capacitance, measured.compositions);
     report.checks.insert(report.checks.end(), capacitance.checks.begin(), capacitance.checks.end());
+    report.notes = capacitance.notes;
     return report;
 }
 
@@ -160,10 +161,15 @@ CapacitancePoints read_capacitance_points(const characterize::CellInfo& info, co
             const auto& entry = pins[pin][measure::edge_name(edge)];
             double slew_ps = report_number(entry, "slew_ps", where);
             if (!entry.contains("states") || !entry["states"].is_array()) throw Error(where + " has no side states");
+            if (!entry.contains("when") || !entry["when"].is_string()) throw Error(where + " names no side state");
+            std::string taken = entry["when"].get<std::string>();
+            double written_ff = report_number(entry, "capacitance_ff", where);
             const auto& states = entry["states"];
 
             // Side states in the order of the pin's arcs
             size_t next = 0;
+            double largest_ff = 0;
+            std::string largest;
             for (size_t a = 0; a < info.arcs.size(); ++a) {
                 const auto& arc = info.arcs[a];
                 if (arc.input != pin) continue;
@@ -171,18 +177,54 @@ CapacitancePoints read_capacitance_points(const characterize::CellInfo& info, co
                 const auto& state = states[next++];
                 if (!state.contains("when") || !state["when"].is_string() || state["when"].get<std::string>() != arc.when())
                     throw Error(where + ": side state " + std::to_string(next) + " is not [" + arc.when() + "]");
+                std::string at = where + " [" + arc.when() + "]";
                 auto& point = points[a][slot(edge)];
                 point.slew_ps = slew_ps;
-                point.load_ff = report_number(state, "load_ff", where + " [" + arc.when() + "]");
-                point.full_ff = report_number(state, "full_charge_ff", where + " [" + arc.when() + "]");
+                point.load_ff = report_number(state, "load_ff", at);
+                point.full_ff = report_number(state, "full_charge_ff", at);
+                point.largest = arc.when() == taken;
+                double value = report_number(state, "capacitance_ff", at);
+                if (largest.empty() || value > largest_ff) {
+                    largest_ff = value;
+                    largest = arc.when();
+                }
             }
             if (next != states.size()) throw Error(where + " has more side states than arcs");
+            if (largest != taken || largest_ff != written_ff)
+                throw Error(where + " takes state [" + taken + "] at " + format_number(written_ff) +
+                            " fF, but its largest state is [" + largest + "] at " + format_number(largest_ff) + " fF");
         }
     return points;
 }
 
+double CompositionRuns::root_ff() const {
+    return low_ff + (true_delay - low_delay) * (high_ff - low_ff) / (high_delay - low_delay);
+}
+
+double written_edge_capacitance(const kit::LibGroup& written, const std::string& cell, const std::string& pin,
+                                measure::Edge edge) {
+    const kit::LibGroup* group = written.child("cell", cell);
+    if (group) group = group->child("pin", pin);
+    if (!group) throw Error("written Liberty: " + cell + " has no pin " + pin);
+    for (const char* range : {"rise_capacitance_range", "fall_capacitance_range"})
+        if (group->complex_attribute(range) || group->attribute(range))
+            throw Error("written Liberty: pin " + pin + " of " + cell + " carries " + range +
+                        ", and OpenSTA would time a max path with its upper end");
+    std::string name = edge == measure::Edge::rise ? "rise_capacitance" : "fall_capacitance";
+    double value = number_attribute(*group, name);
+    if (!(value > 0) || !std::isfinite(value))
+        throw Error("written Liberty: " + name + " of " + cell + " pin " + pin + " is not a positive number");
+    return value;
+}
+
+std::array<double, 2> probe_capacitances(double written_ff) {
+    double share = kCapacitancePercent / 100;
+    return {written_ff * (1 - share), written_ff * (1 + share)};
+}
+
 PowerReport compare_capacitance(const characterize::CellInfo& info, const characterize::Thresholds& thresholds,
-                                double vdd, const kit::LibGroup& written, const CapacitancePoints& points) {
+                                double vdd, const kit::LibGroup& written, const CapacitancePoints& points,
+                                const PinCompositions& compositions) {
     const kit::LibGroup* cell = written.child("cell", info.name);
     if (!cell) throw Error("written Liberty has no cell " + info.name);
     if (points.size() != info.arcs.size()) throw Error(info.name + ": FO4 measurements do not cover every arc");
@@ -191,42 +233,58 @@ PowerReport compare_capacitance(const characterize::CellInfo& info, const charac
     for (auto& pin : info.inputs) {
         const kit::LibGroup* group = cell->child("pin", pin);
         if (!group) throw Error("written Liberty: " + info.name + " has no pin " + pin);
-        for (const char* range : {"rise_capacitance_range", "fall_capacitance_range"})
-            if (group->complex_attribute(range) || group->attribute(range))
-                throw Error("written Liberty: pin " + pin + " of " + info.name + " carries " + range +
-                            ", and OpenSTA would time a max path with its upper end");
 
-        // ngspice by the written definition, the largest side state of each edge
-        std::array<double, 2> largest{std::nan(""), std::nan("")};
+        // Full charge over swing of every side state, which set the FO4 load
+        bool any = false;
         for (size_t a = 0; a < info.arcs.size(); ++a) {
             const auto& arc = info.arcs[a];
             if (arc.input != pin) continue;
+            any = true;
             for (auto edge : {measure::Edge::rise, measure::Edge::fall}) {
-                bool rising = edge == measure::Edge::rise;
                 const auto& point = points[a][slot(edge)];
-                double share = rising ? thresholds.input_rise * vdd : -(1 - thresholds.input_fall) * vdd;
-                double value_ff = point.spice.threshold_charge / share * 1e15;
-                double full_ff = point.spice.input_charge / (rising ? vdd : -vdd) * 1e15;
-                double& best = largest[slot(edge)];
-                if (std::isnan(best) || value_ff > best) best = value_ff;
+                double full_ff = point.spice.input_charge / (edge == measure::Edge::rise ? vdd : -vdd) * 1e15;
                 report.checks.push_back({info.name,
                                          "full_charge " + pin + " " + measure::edge_name(edge) +
                                              (arc.side.empty() ? "" : " [" + arc.when() + "]"),
                                          "fF", point.full_ff, full_ff, kCapacitancePercent / 100 * std::abs(full_ff)});
             }
         }
-        if (std::isnan(largest[0]) || std::isnan(largest[1])) throw Error(info.name + ": pin " + pin + " has no arc");
+        if (!any) throw Error(info.name + ": pin " + pin + " has no arc");
 
-        double rise = number_attribute(*group, "rise_capacitance");
-        double fall = number_attribute(*group, "fall_capacitance");
+        // Each edge's ngspice root at its largest state, from runs at the written value
+        auto found = compositions.find(pin);
+        if (found == compositions.end()) throw Error(info.name + ": no composition runs of pin " + pin);
+        std::array<double, 2> roots{};
+        for (auto edge : {measure::Edge::rise, measure::Edge::fall}) {
+            double value = written_edge_capacitance(written, info.name, pin, edge);
+            const auto& runs = found->second[slot(edge)];
+            auto probes = probe_capacitances(value);
+            for (size_t k = 0; k < 2; ++k)
+                if (std::abs((k == 0 ? runs.low_ff : runs.high_ff) - probes[k]) > 1e-9 * value)
+                    throw Error(info.name + " pin " + pin + " " + measure::edge_name(edge) +
+                                ": the composition ran at " + format_number(runs.low_ff) + " and " +
+                                format_number(runs.high_ff) + " fF, not at 0.98 and 1.02 of the written " +
+                                format_number(value) + " fF");
+            roots[slot(edge)] = runs.root_ff();
+            std::string name = std::string(edge == measure::Edge::rise ? "rise_capacitance " : "fall_capacitance ") +
+                               pin + (runs.when.empty() ? "" : " [" + runs.when + "]");
+            report.checks.push_back({info.name, name, "fF", value, roots[slot(edge)],
+                                     kCapacitancePercent / 100 * value});
+            char note[256];
+            std::snprintf(note, sizeof note,
+                          "%s %s %s%s: T_true %.4f ps (driver %.4f ps), T(%.5g fF) %.4f ps, T(%.5g fF) %.4f ps",
+                          info.name.c_str(), pin.c_str(), measure::edge_name(edge),
+                          runs.when.empty() ? "" : (" [" + runs.when + "]").c_str(), runs.true_delay * 1e12,
+                          runs.true_driver_delay * 1e12, runs.low_ff, runs.low_delay * 1e12, runs.high_ff,
+                          runs.high_delay * 1e12);
+            report.notes.push_back(note);
+        }
+
         double both = number_attribute(*group, "capacitance");
-        double larger = std::max(largest[0], largest[1]);
-        report.checks.push_back({info.name, "rise_capacitance " + pin, "fF", rise, largest[0],
-                                 kCapacitancePercent / 100 * std::abs(largest[0])});
-        report.checks.push_back({info.name, "fall_capacitance " + pin, "fF", fall, largest[1],
-                                 kCapacitancePercent / 100 * std::abs(largest[1])});
+        double larger = std::max(roots[0], roots[1]);
+        if (std::isnan(roots[0]) || std::isnan(roots[1])) larger = std::nan("");
         report.checks.push_back({info.name, "capacitance " + pin, "fF", both, larger,
-                                 kCapacitancePercent / 100 * std::abs(larger)});
+                                 kCapacitancePercent / 100 * std::abs(both)});
     }
     return report;
 }
@@ -255,15 +313,63 @@ PowerReport compare_fo4_slew(const characterize::Arc& arc, const characterize::F
     return report;
 }
 
-PowerReport prove_power(const SpiceSetup& setup, const characterize::CellBench& bench, const kit::LibGroup& written,
-                        const nlohmann::json& cell_report, const std::string& folder) {
+CompositionRuns run_composition(const SpiceSetup& setup, const characterize::CellBench& bench,
+                                const DriverRuns& driver, const characterize::Arc& arc, measure::Edge input_edge,
+                                double load, double written_ff, const std::string& folder) {
+    const auto& driver_arc = driver.spice.info.arcs.at(0);
+    auto driver_edge = characterize::driver_input_edge(driver.spice.info, input_edge);
+    double driver_slew = driver.fo4.slew(driver_edge);
+    characterize::PinDeckPoint point{&setup.info, arc, input_edge, driver_slew, load};
+    CompositionRuns runs;
+    runs.when = arc.when();
+    auto probes = probe_capacitances(written_ff);
+    runs.low_ff = probes[0];
+    runs.high_ff = probes[1];
+
+    // T(C) = d1 + d2 in ngspice, each run over the solver's window of the same run
+    characterize::EdgeResult driver_window, cell_window;
+    auto composed = [&](double capacitance_ff, const std::string& name) {
+        double capacitance = capacitance_ff * 1e-15;
+        driver_window = driver.bench->edge(driver_arc, driver_edge, driver_slew, capacitance, true);
+        double step = std::min(ramp_of(driver.spice.thresholds, driver_edge, driver_slew), driver_window.transition) / 20;
+        auto first = spice_edge(driver.spice, driver_arc, driver_edge, driver_slew, capacitance, driver_window.end_time,
+                                step, folder + "/driver_" + name);
+        cell_window = bench.edge(arc, input_edge, first.transition, load, true);
+        step = std::min(ramp_of(setup.thresholds, input_edge, first.transition), cell_window.transition) / 20;
+        auto second = spice_edge(setup, arc, input_edge, first.transition, load, cell_window.end_time, step,
+                                 folder + "/cell_" + name);
+        return first.delay + second.delay;
+    };
+    runs.low_delay = composed(runs.low_ff, "low");
+    runs.high_delay = composed(runs.high_ff, "high");
+
+    // T_true on the two-cell deck that characterisation ran on the solver
+    auto window = characterize::pin_deck_window(driver.deck, point, driver_window, cell_window);
+    auto deck = characterize::render_pin_deck(driver.deck, point, window.stop, window.max_step, folder + "/pair");
+    auto truth = spice_pin_deck(*setup.kit, deck);
+    runs.true_delay = truth.total;
+    runs.true_driver_delay = truth.driver;
+    return runs;
+}
+
+PowerReport prove_power(const SpiceSetup& setup, const characterize::CellBench& bench, const DriverRuns& driver,
+                        const kit::LibGroup& written, const nlohmann::json& cell_report, const std::string& folder) {
     const auto& info = setup.info;
     if (!written.child("cell", info.name)) throw Error("written Liberty has no cell " + info.name);
     if (info.slews_ps.size() < 3 || info.loads_ff.size() < 2) throw Error(info.name + ": kit grid too small");
+    if (!driver.bench || driver.bench->info().name != driver.spice.info.name)
+        throw Error(info.name + ": the driver's runs name no driver");
     PowerMeasurements measured;
     measured.slew_ps = info.slews_ps[2];
     measured.load_ff = info.loads_ff[1];
     double slew = measured.slew_ps * 1e-12, load = measured.load_ff * 1e-15;
+
+    // The written values first, so that a missing or garbled one stops before any run
+    std::map<std::string, std::array<double, 2>> written_ff;
+    for (auto& pin : info.inputs)
+        for (auto edge : {measure::Edge::rise, measure::Edge::fall})
+            written_ff[pin][slot(edge)] = written_edge_capacitance(written, info.name, pin, edge);
+    measured.capacitance = read_capacitance_points(info, cell_report);
 
     // Leakage of every state
     int run = 0;
@@ -285,16 +391,22 @@ PowerReport prove_power(const SpiceSetup& setup, const characterize::CellBench& 
         measured.edges.push_back(edges);
     }
 
-    // ngspice at the FO4 point of every arc and edge that the cell report gives
-    measured.capacitance = read_capacitance_points(info, cell_report);
+    // ngspice at the FO4 point of every arc and edge that the cell report gives, and the
+    // composition at the state that each pin and edge takes
     for (size_t a = 0; a < info.arcs.size(); ++a)
         for (auto input_edge : {measure::Edge::rise, measure::Edge::fall}) {
+            const auto& arc = info.arcs[a];
             auto& point = measured.capacitance[a][slot(input_edge)];
             double fo4_slew = point.slew_ps * 1e-12, fo4_load = point.load_ff * 1e-15;
-            auto solver = bench.edge(info.arcs[a], input_edge, fo4_slew, fo4_load);
+            auto solver = bench.edge(arc, input_edge, fo4_slew, fo4_load);
             double max_step = std::min(ramp_of(setup.thresholds, input_edge, fo4_slew), solver.transition) / 20;
-            point.spice = spice_edge(setup, info.arcs[a], input_edge, fo4_slew, fo4_load, solver.end_time, max_step,
+            point.spice = spice_edge(setup, arc, input_edge, fo4_slew, fo4_load, solver.end_time, max_step,
                                      folder + "/fo4_edge" + std::to_string(run++));
+            if (point.largest)
+                measured.compositions[arc.input][slot(input_edge)] =
+                    run_composition(setup, bench, driver, arc, input_edge, fo4_load,
+                                    written_ff[arc.input][slot(input_edge)],
+                                    folder + "/composition" + std::to_string(run++));
         }
     return compare_power(info, setup.thresholds, setup.vdd, written, measured);
 }
@@ -330,6 +442,7 @@ std::string power_text(const PowerReport& report) {
                       check.bound, check.ratio(), check.ratio() <= 1.0 ? "pass" : "MISS");
         text += line;
     }
+    for (auto& note : report.notes) text += "  " + note + "\n";
     return text;
 }
 

@@ -40,9 +40,11 @@ bool prove_library_power(const characterize::FlowConfig& config, const Paths& pa
     Provenance record("prove-power");
     nlohmann::json checks = nlohmann::json::array();
     std::string text = "Energy and leakage of the written Liberty against ngspice on the kit netlist, at the kit "
-                       "grid's\nthird slew and second load, and pin capacitance at each cell's FO4 point, with the "
-                       "FO4 slews\nof the reference inverter. Bounds: energy 5% or 0.001 fJ, capacitance and full "
-                       "charge 2%,\nFO4 slew 2% of the claimed slew, leakage 5%.\n\n";
+                       "grid's\nthird slew and second load, and full charge at each cell's FO4 point. Pin capacitance "
+                       "passes when\nT_true of the reference inverter driving the pin lies between the composed "
+                       "delays T(C) at\n0.98 and 1.02 of the written value, so that ngspice's root (the ngspice "
+                       "column) lies within 2%.\nBounds: energy 5% or 0.001 fJ, capacitance and full charge 2%, FO4 "
+                       "slew 2% of the claimed\nslew, leakage 5%.\n\n";
     // Every cell of every library, and the FO4 point of each library, planned first so that
     // the workers share nothing that changes
     struct Job {
@@ -53,7 +55,10 @@ bool prove_library_power(const characterize::FlowConfig& config, const Paths& pa
         characterize::Thresholds thresholds;
         double vdd;
         nlohmann::json cell_report;
-        std::optional<characterize::Fo4Point> fo4;
+        characterize::Fo4Point fo4;                  // the library's
+        bool reference = false;                      // the FO4 slew check of the library's driver
+        characterize::CellInfo driver;
+        characterize::Thresholds driver_thresholds;
         PowerReport report;
     };
     std::vector<std::unique_ptr<FlavourContext>> contexts;
@@ -82,8 +87,10 @@ bool prove_library_power(const characterize::FlowConfig& config, const Paths& pa
                 throw Error("prove power: " + record_path + " takes its FO4 point from " + fo4.reference + ", not " +
                             reference);
             const kit::LibGroup& reference_liberty = context.liberty_of(reference);
-            planned.push_back({&context, libraries.back().get(), name, characterize::describe_cell(reference_liberty, reference),
-                               characterize::read_thresholds(reference_liberty), vdd, {}, fo4, {}});
+            auto driver = characterize::describe_cell(reference_liberty, reference);
+            auto driver_thresholds = characterize::read_thresholds(reference_liberty);
+            planned.push_back({&context, libraries.back().get(), name, driver, driver_thresholds, vdd, {}, fo4, true,
+                               driver, driver_thresholds, {}});
 
             for (auto& base : config.cells_of(flavour_name)) {
                 std::string cell = kit::cell_name(base, context.flavour);
@@ -108,11 +115,12 @@ bool prove_library_power(const characterize::FlowConfig& config, const Paths& pa
                                 ", which wrote " + lib_path);
                 record.add_input("report " + name + " " + cell, report_path);
                 planned.push_back({&context, libraries.back().get(), name, characterize::describe_cell(kit_library, cell),
-                                   characterize::read_thresholds(kit_library), vdd, cell_report, std::nullopt, {}});
+                                   characterize::read_thresholds(kit_library), vdd, cell_report, fo4, false, driver,
+                                   driver_thresholds, {}});
             }
         }
     }
-    if (std::none_of(planned.begin(), planned.end(), [](const Job& job) { return !job.fo4; }))
+    if (std::none_of(planned.begin(), planned.end(), [](const Job& job) { return !job.reference; }))
         throw Error("prove power: no cell of the configuration is in a written library");
 
     // ngspice and the solver on each cell, one worker a cell
@@ -123,10 +131,21 @@ bool prove_library_power(const characterize::FlowConfig& config, const Paths& pa
         SpiceSetup setup{&kit, corner, &context.netlist, job.info, job.thresholds, job.vdd, paths.decks, "reltol=1e-5"};
         std::string folder =
             paths.runs() + "/worker" + std::to_string(worker) + "/prove_power/" + job.library + "/" + job.info.name;
-        if (job.fo4)
-            job.report = prove_fo4_slew(setup, bench, *job.fo4, folder + "_fo4");
-        else
-            job.report = prove_power(setup, bench, *job.written, job.cell_report, folder);
+        if (job.reference) {
+            job.report = prove_fo4_slew(setup, bench, job.fo4, folder + "_fo4");
+            return;
+        }
+
+        // The library's reference inverter drives each pin for its capacitance
+        characterize::CellBench driver_bench(context.netlist, job.driver, context.models(), job.vdd,
+                                             job.driver_thresholds);
+        DriverRuns driver;
+        driver.bench = &driver_bench;
+        driver.spice = {&kit, corner, &context.netlist, job.driver, job.driver_thresholds, job.vdd, paths.decks,
+                        "reltol=1e-5"};
+        driver.deck = {&kit, corner, &context.netlist, job.driver, job.driver_thresholds, job.vdd, paths.decks};
+        driver.fo4 = job.fo4;
+        job.report = prove_power(setup, bench, driver, *job.written, job.cell_report, folder);
     });
 
     bool passed = true;

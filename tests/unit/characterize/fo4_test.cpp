@@ -131,8 +131,8 @@ TEST_CASE("INVx1_R's FO4 point settles, and one round fewer fails", "[characteri
         // Pin A at its own FO4 point is the same run
         auto own = fo4_state(bench, arc, edge, point.slew(edge));
         std::printf("fo4: %s A %s: %.4g fF by the threshold, %.4g fF full, load %.4g fF in %d rounds\n", cell.c_str(),
-                    measure::edge_name(edge), own.capacitance_ff, own.full_ff, own.load_ff, own.rounds);
+                    measure::edge_name(edge), own.c50_ff, own.full_ff, own.load_ff, own.rounds);
         CHECK(own.load_ff == Approx(point.load(edge) * 1e15).epsilon(0.01));
-        CHECK(own.capacitance_ff < own.full_ff);
+        CHECK(own.c50_ff < own.full_ff);
     }
 }

@@ -133,7 +133,7 @@ TEST_CASE("signoff configurations widen no bound", "[liberty]") {
                 CHECK(key.str() == "capacitance");
                 auto reason = value.value<std::string>();
                 REQUIRE(reason);
-                CHECK(reason->find("50% crossing") != std::string::npos);
+                CHECK(reason->find("driver and cell together") != std::string::npos);
                 CHECK(reason->find("pifan prove power") != std::string::npos);
             }
         }

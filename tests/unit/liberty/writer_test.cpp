@@ -63,8 +63,8 @@ CellModel cell_model(const std::string& name, const std::vector<std::string>& in
         figures.fall.written.capacitance_ff = rise_larger ? capacitance - 0.03 : capacitance;
         for (auto* edge : {&figures.rise, &figures.fall}) {
             edge->written.full_ff = 0.62;
-            edge->grid.add(edge->written.capacitance_ff - 0.05);
-            edge->grid.add(edge->written.capacitance_ff + 0.1);
+            edge->grid_c50.add(edge->written.capacitance_ff - 0.05);
+            edge->grid_c50.add(edge->written.capacitance_ff + 0.1);
         }
         capacitance -= 0.1;
         rise_larger = !rise_larger;

@@ -1,72 +1,25 @@
-// Pin capacitance of INVx1_R by hand from ngspice's own waveforms
+// Pin capacitance of INVx1_R by hand from ngspice's own runs
 #include "characterize/context.hpp"
 #include "characterize/fo4.hpp"
+#include "characterize/pin_capacitance.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "prove/cells.hpp"
-#include "spice/ngspice.hpp"
 
 #include <catch2/catch_approx.hpp>
 #include <catch2/catch_test_macros.hpp>
 
 #include <algorithm>
-#include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <filesystem>
-#include <sstream>
 #include <unistd.h>
 
 using namespace pifan;
 using Catch::Approx;
 using measure::Edge;
 
-namespace {
-
-struct Printed {
-    std::vector<double> time, input, current;
-};
-
-// The rows of a .print table: index, time, v(a), i(vin)
-Printed read_print_table(const std::string& log) {
-    Printed series;
-    std::istringstream lines(log);
-    std::string line;
-    while (std::getline(lines, line)) {
-        auto words = split_whitespace(line);
-        if (words.size() != 4 || !parse_number(words[0])) continue;
-        auto time = parse_number(words[1]), input = parse_number(words[2]), current = parse_number(words[3]);
-        if (!time || !input || !current) throw Error("garbled .print row: " + line);
-        series.time.push_back(*time);
-        series.input.push_back(*input);
-        series.current.push_back(*current);
-    }
-    if (series.time.size() < 10) throw Error("ngspice printed no waveform");
-    return series;
-}
-
-// Charge out of the source by the linearly interpolated crossing, by the trapezoid rule
-double charge_to_crossing(const Printed& series, double level, Edge edge, double& crossing) {
-    double charge = 0;
-    for (size_t k = 1; k < series.time.size(); ++k) {
-        double v0 = series.input[k - 1], v1 = series.input[k];
-        double t0 = series.time[k - 1], t1 = series.time[k];
-        double i0 = series.current[k - 1], i1 = series.current[k];
-        bool crosses = edge == Edge::rise ? (v0 < level && v1 >= level) : (v0 > level && v1 <= level);
-        if (crosses) {
-            double fraction = (level - v0) / (v1 - v0);
-            crossing = t0 + fraction * (t1 - t0);
-            double i_cross = i0 + fraction * (i1 - i0);
-            return -(charge + 0.5 * (i0 + i_cross) * (crossing - t0));
-        }
-        charge += 0.5 * (i0 + i1) * (t1 - t0);
-    }
-    throw Error("the input never crossed its threshold");
-}
-
-}  // namespace
-
-TEST_CASE("INVx1_R pin A at its FO4 point: ngspice's measure and the solver against the trapezoid rule",
+TEST_CASE("INVx1_R pin A: the solver's capacitance against a root interpolated by hand from ngspice",
           "[prove][power][capacitance][kit][tables]") {
     Paths paths;
     const char* tables = std::getenv("PIFAN_TABLES");
@@ -84,48 +37,63 @@ TEST_CASE("INVx1_R pin A at its FO4 point: ngspice's measure and the solver agai
     const auto& arc = info.arcs.at(0);
     auto folder = std::filesystem::temp_directory_path() / ("pifan-test-capacitance-" + std::to_string(getpid()));
 
+    // INVx1 drives its own pin, as characterisation has it
+    characterize::DriverSetup driver;
+    driver.driver = &bench;
+    driver.deck = {&context.kit, context.corner, &context.netlist, info, thresholds, vdd, paths.decks};
+    driver.models = context.models();
     auto fo4 = characterize::fo4_point(bench);
+
     for (auto edge : {Edge::rise, Edge::fall}) {
-        bool rising = edge == Edge::rise;
-        double slew = fo4.slew(edge);
-
-        // The solver at the pin's own FO4 point
-        auto solver = characterize::fo4_state(bench, arc, edge, slew);
-        double load = solver.load_ff * 1e-15;
-        auto window = bench.edge(arc, edge, slew, load);
-        double ramp = slew / (rising ? thresholds.slew_upper_rise - thresholds.slew_lower_rise
-                                     : thresholds.slew_upper_fall - thresholds.slew_lower_fall);
-
-        // ngspice on the rendered deck, with the input printed at every time point
         std::string run = (folder / measure::edge_name(edge)).string();
-        std::string path = prove::render_cell_edge(setup, arc, edge, slew, load, window.end_time,
-                                                   std::min(ramp, window.transition) / 20, run);
-        std::string deck = read_file(path);
-        auto quit = deck.find("\nquit\n");
-        REQUIRE(quit != std::string::npos);
-        deck.insert(quit + 1, "print v(" + lower(arc.input) + ") i(vin)\n");
-        auto result = spice::run_ngspice(run, "cell_edge_printed.sp", deck, context.kit.osdi());
-        auto printed = spice::read_printed(result.log_text, {"q_in_threshold", "q_in"});
-        auto series = read_print_table(result.log_text);
+        Edge driver_edge = characterize::driver_input_edge(info, edge);
+        double driver_slew = fo4.slew(driver_edge);
+        auto span = [&](Edge e) {
+            return e == Edge::rise ? thresholds.slew_upper_rise - thresholds.slew_lower_rise
+                                   : thresholds.slew_upper_fall - thresholds.slew_lower_fall;
+        };
 
-        // By hand: the trapezoid rule to the 50% crossing, over half the swing
-        double threshold = rising ? thresholds.input_rise : thresholds.input_fall;
-        double level = threshold * vdd;
-        double share = rising ? level : level - vdd;
-        double crossing = 0;
-        double hand_ff = charge_to_crossing(series, level, edge, crossing) / share * 1e15;
-        double measure_ff = -printed["q_in_threshold"] / share * 1e15;
-        double full_ff = -printed["q_in"] / (rising ? vdd : -vdd) * 1e15;
-        std::printf("capacitance: %s A %s at %.4g ps and %.4g fF: %zu points, crossing at %.4g ps, by hand %.4f fF, "
-                    "ngspice .meas %.4f fF, solver %.4f fF; full charge %.4f fF (solver %.4f fF)\n",
-                    cell.c_str(), measure::edge_name(edge), slew * 1e12, load * 1e15, series.time.size(),
-                    crossing * 1e12, hand_ff, measure_ff, solver.capacitance_ff, full_ff, solver.full_ff);
+        // The solver's written value at the pin's FO4 point
+        auto state = characterize::fo4_state(bench, arc, edge, fo4.slew(edge));
+        characterize::PinDeckPoint point{&info, arc, edge, driver_slew, state.load_ff * 1e-15};
+        auto solution = characterize::solve_pin(driver, bench, point, state.c50_ff * 1e-15, state.full_ff * 1e-15,
+                                                run + "/solver");
+        double written_ff = solution.root.root.capacitance * 1e15;
 
-        CHECK(crossing == Approx(ramp * (rising ? threshold : 1 - threshold)).epsilon(1e-3));
-        CHECK(measure_ff == Approx(hand_ff).epsilon(0.02));
-        CHECK(solver.capacitance_ff == Approx(hand_ff).epsilon(0.02));
-        CHECK(solver.full_ff == Approx(full_ff).epsilon(0.02));
-        CHECK(hand_ff < 0.85 * full_ff);
+        // ngspice: T_true on the two-cell deck
+        auto upper_driver = bench.edge(arc, driver_edge, driver_slew, state.full_ff * 1e-15, true);
+        auto upper_cell = bench.edge(arc, edge, upper_driver.transition, point.load, true);
+        auto window = characterize::pin_deck_window(driver.deck, point, upper_driver, upper_cell);
+        auto deck = characterize::render_pin_deck(driver.deck, point, window.stop, window.max_step, run + "/pair");
+        double true_delay = prove::spice_pin_deck(context.kit, deck).total;
+
+        // ngspice: the driver into an ideal capacitor, then the cell from a ramp of its slew
+        auto composed = [&](double capacitance_ff, const std::string& name) {
+            double capacitance = capacitance_ff * 1e-15;
+            auto solver_driver = bench.edge(arc, driver_edge, driver_slew, capacitance, true);
+            auto first = prove::spice_edge(setup, arc, driver_edge, driver_slew, capacitance, solver_driver.end_time,
+                                           std::min(driver_slew / span(driver_edge), solver_driver.transition) / 20,
+                                           run + "/driver_" + name);
+            auto solver_cell = bench.edge(arc, edge, first.transition, point.load, true);
+            auto second = prove::spice_edge(setup, arc, edge, first.transition, point.load, solver_cell.end_time,
+                                            std::min(first.transition / span(edge), solver_cell.transition) / 20,
+                                            run + "/cell_" + name);
+            return first.delay + second.delay;
+        };
+        double low_ff = 0.95 * written_ff, high_ff = 1.05 * written_ff;
+        double low_delay = composed(low_ff, "low"), high_delay = composed(high_ff, "high");
+
+        // By hand: the straight line through the two runs meets T_true
+        double hand_ff = low_ff + (true_delay - low_delay) * (high_ff - low_ff) / (high_delay - low_delay);
+        std::printf("capacitance: %s A %s: T_true %.4f ps, T(%.4f fF) %.4f ps, T(%.4f fF) %.4f ps; by hand %.4f fF, "
+                    "solver %.4f fF (T_true %.4f ps), C50 %.4f fF, full %.4f fF\n",
+                    cell.c_str(), measure::edge_name(edge), true_delay * 1e12, low_ff, low_delay * 1e12, high_ff,
+                    high_delay * 1e12, hand_ff, written_ff, solution.true_delay * 1e12, state.c50_ff, state.full_ff);
+
+        CHECK(high_delay > low_delay);
+        CHECK(written_ff == Approx(hand_ff).epsilon(0.02));
+        CHECK(written_ff > state.c50_ff);
+        CHECK(written_ff < state.full_ff);
     }
     std::filesystem::remove_all(folder);
 }

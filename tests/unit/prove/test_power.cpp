@@ -1,5 +1,6 @@
 // Bounds and comparisons of the energy, capacitance and leakage proof, and reading ngspice's prints
 #include "common/error.hpp"
+#include "common/text.hpp"
 #include "prove/cells.hpp"
 #include "prove/power.hpp"
 #include "spice/ngspice.hpp"
@@ -32,11 +33,11 @@ TEST_CASE("a figure just past its bound misses, and the worst is found in either
     FigureCheck outside{"C", "fall_power A->Y", "fJ", -0.015, -0.015 - 0.001 * 1.001, 0.001};
     CHECK(inside.ratio() < 1.0);
     CHECK(outside.ratio() > 1.0);
-    PowerReport first{{outside, inside}}, last{{inside, outside}};
+    PowerReport first{{outside, inside}, {}}, last{{inside, outside}, {}};
     CHECK(first.worst()->figure == "fall_power A->Y");
     CHECK(last.worst()->figure == "fall_power A->Y");
     CHECK_FALSE(first.passed());
-    CHECK(PowerReport{{inside}}.passed());
+    CHECK(PowerReport{{inside}, {}}.passed());
     CHECK_FALSE(PowerReport{}.passed());
 
     // A factor of 2 and a swapped edge are both far outside
@@ -72,17 +73,36 @@ characterize::CellInfo inverter(const std::string& name) {
     return info;
 }
 
-// ngspice at one FO4 point, as charges out of the input source: by the 50% crossing, the
-// threshold capacitance times half the swing, and over the run, the full charge times the swing
-CapacitancePoint fo4_point(measure::Edge edge, double threshold_ff, double full_ff, double load_ff = 2.4) {
+// ngspice at one FO4 point: the full charge out of the input source over the run
+CapacitancePoint fo4_point(measure::Edge edge, double full_ff, double load_ff = 2.4) {
     double sign = edge == measure::Edge::rise ? 1 : -1;
     CapacitancePoint point;
     point.slew_ps = edge == measure::Edge::rise ? 25.2 : 20.7;
     point.load_ff = load_ff;
     point.full_ff = full_ff;
-    point.spice.threshold_charge = sign * threshold_ff * 1e-15 * 0.35;
+    point.largest = true;
     point.spice.input_charge = sign * full_ff * 1e-15 * 0.7;
     return point;
+}
+
+// ngspice's composition at 0.98 and 1.02 of a written value, with a made-up T(C) that is
+// linear in C, 6 ps a fF, and reaches T_true (25 ps) at `root_ff`
+CompositionRuns linear_runs(double written_ff, double root_ff, const std::string& when = "") {
+    CompositionRuns runs;
+    runs.when = when;
+    auto probes = probe_capacitances(written_ff);
+    runs.low_ff = probes[0];
+    runs.high_ff = probes[1];
+    runs.true_delay = 25e-12;
+    runs.true_driver_delay = 11e-12;
+    runs.low_delay = 25e-12 + 6e-12 * (runs.low_ff - root_ff);
+    runs.high_delay = 25e-12 + 6e-12 * (runs.high_ff - root_ff);
+    return runs;
+}
+
+// Pin A of an inverter: runs at the written values, with ngspice's roots at rise and fall
+PinCompositions inverter_runs(double written_rise, double written_fall, double root_rise, double root_fall) {
+    return {{"A", {linear_runs(written_rise, root_rise), linear_runs(written_fall, root_fall)}}};
 }
 
 PowerMeasurements measured_inverter() {
@@ -103,7 +123,8 @@ PowerMeasurements measured_inverter() {
     falling_input.output_end = 0.7;
     falling_input.stop = 200e-12;
     measured.edges.push_back({rising_input, falling_input});
-    measured.capacitance.push_back({fo4_point(measure::Edge::rise, 0.46, 0.62), fo4_point(measure::Edge::fall, 0.38, 0.60)});
+    measured.capacitance.push_back({fo4_point(measure::Edge::rise, 0.62), fo4_point(measure::Edge::fall, 0.60)});
+    measured.compositions = inverter_runs(0.46, 0.38, 0.46, 0.38);
     return measured;
 }
 
@@ -183,33 +204,53 @@ std::string pin_text(const std::string& rise, const std::string& fall, const std
     return text;
 }
 
-// ngspice gives rise and fall on an inverter's pin A
-CapacitancePoints inverter_points(double rise, double fall) {
-    return {{fo4_point(measure::Edge::rise, rise, 0.62), fo4_point(measure::Edge::fall, fall, 0.60)}};
+CapacitancePoints inverter_points() {
+    return {{fo4_point(measure::Edge::rise, 0.62), fo4_point(measure::Edge::fall, 0.60)}};
 }
 
-PowerReport compare_pin(const kit::LibGroup& written, const CapacitancePoints& points) {
-    auto report = compare_capacitance(inverter("INV_PIN"), characterize::Thresholds{}, 0.7, written, points);
+PowerReport compare_pin(const kit::LibGroup& written, const PinCompositions& runs,
+                        const CapacitancePoints& points = inverter_points()) {
+    auto report = compare_capacitance(inverter("INV_PIN"), characterize::Thresholds{}, 0.7, written, points, runs);
     std::printf("prove power: pin capacitance\n%s", power_text(report).c_str());
     return report;
 }
 
+kit::LibGroup written_inverter(const std::string& rise, const std::string& fall, const std::string& both) {
+    return written_pins("INV_PIN", {{"A", pin_text(rise, fall, both)}});
+}
+
 }  // namespace
 
-TEST_CASE("the written pin capacitance passes, and just past its bound misses", "[prove][power][capacitance]") {
-    auto points = inverter_points(0.46, 0.38);
-    CHECK(compare_pin(written_pins("INV_PIN", {{"A", pin_text("0.46", "0.38", "0.46")}}), points).passed());
+TEST_CASE("the written pin capacitance passes, and a root just past 2% of it misses", "[prove][power][capacitance]") {
+    auto written = written_inverter("0.46", "0.38", "0.46");
+    auto report = compare_pin(written, inverter_runs(0.46, 0.38, 0.46, 0.38));
+    CHECK(report.passed());
+    CHECK(figure(report, "rise_capacitance A").ngspice == Approx(0.46).epsilon(1e-9));
+    CHECK(figure(report, "fall_capacitance A").ngspice == Approx(0.38).epsilon(1e-9));
+    CHECK(figure(report, "capacitance A").ngspice == Approx(0.46).epsilon(1e-9));
+    REQUIRE(report.notes.size() == 2);
 
-    // 2% of ngspice's 0.46 fF is 0.0092 fF
-    auto inside = compare_pin(written_pins("INV_PIN", {{"A", pin_text("0.4691", "0.38", "0.4691")}}), points);
-    auto outside = compare_pin(written_pins("INV_PIN", {{"A", pin_text("0.4693", "0.38", "0.46")}}), points);
-    CHECK(figure(inside, "rise_capacitance A").ratio() < 1);
-    CHECK(figure(outside, "rise_capacitance A").ratio() > 1);
-    CHECK_FALSE(outside.passed());
+    // A root just inside 2% of the written value puts T_true between the two runs, and one just outside does not
+    for (double side : {1.0, -1.0}) {
+        auto inside = compare_pin(written, inverter_runs(0.46, 0.38, 0.46 * (1 + side * 0.0199), 0.38));
+        auto outside = compare_pin(written, inverter_runs(0.46, 0.38, 0.46 * (1 + side * 0.0201), 0.38));
+        auto in_runs = inverter_runs(0.46, 0.38, 0.46 * (1 + side * 0.0199), 0.38).at("A")[0];
+        auto out_runs = inverter_runs(0.46, 0.38, 0.46 * (1 + side * 0.0201), 0.38).at("A")[0];
+        CHECK((in_runs.low_delay - in_runs.true_delay) * (in_runs.high_delay - in_runs.true_delay) < 0);
+        CHECK((out_runs.low_delay - out_runs.true_delay) * (out_runs.high_delay - out_runs.true_delay) > 0);
+        CHECK(figure(inside, "rise_capacitance A").ratio() < 1);
+        CHECK(inside.passed());
+        CHECK(figure(outside, "rise_capacitance A").ratio() > 1);
+        CHECK_FALSE(outside.passed());
+    }
+    auto fall_outside = compare_pin(written, inverter_runs(0.46, 0.38, 0.46, 0.38 * 0.9799));
+    CHECK(figure(fall_outside, "fall_capacitance A").ratio() > 1);
+    CHECK(figure(fall_outside, "rise_capacitance A").ratio() < 1);
+    CHECK_FALSE(fall_outside.passed());
 }
 
 TEST_CASE("a halved pin capacitance is caught", "[prove][power][capacitance]") {
-    auto report = compare_pin(written_pins("INV_PIN", {{"A", pin_text("0.23", "0.19", "0.23")}}), inverter_points(0.46, 0.38));
+    auto report = compare_pin(written_inverter("0.23", "0.19", "0.23"), inverter_runs(0.23, 0.19, 0.46, 0.38));
     CHECK(figure(report, "rise_capacitance A").ratio() > 5);
     CHECK(figure(report, "fall_capacitance A").ratio() > 5);
     CHECK(figure(report, "capacitance A").ratio() > 5);
@@ -217,82 +258,87 @@ TEST_CASE("a halved pin capacitance is caught", "[prove][power][capacitance]") {
 }
 
 TEST_CASE("swapped rise and fall capacitance is caught, in either order", "[prove][power][capacitance]") {
-    auto larger_rise = written_pins("INV_PIN", {{"A", pin_text("0.46", "0.38", "0.46")}});
-    auto larger_fall = written_pins("INV_PIN", {{"A", pin_text("0.38", "0.46", "0.46")}});
-    for (auto [written, points] : {std::pair{&larger_rise, inverter_points(0.38, 0.46)},
-                                   std::pair{&larger_fall, inverter_points(0.46, 0.38)}}) {
-        auto report = compare_pin(*written, points);
-        CHECK(figure(report, "rise_capacitance A").ratio() > 3);
-        CHECK(figure(report, "fall_capacitance A").ratio() > 3);
-        CHECK_FALSE(report.passed());
+    // Written with the larger value on the other edge from ngspice's, each way round
+    for (bool larger_rise : {true, false}) {
+        double rise = larger_rise ? 0.46 : 0.38, fall = larger_rise ? 0.38 : 0.46;
+        auto written = written_inverter(format_number(rise), format_number(fall), "0.46");
+        auto swapped = compare_pin(written, inverter_runs(rise, fall, fall, rise));
+        CHECK(figure(swapped, "rise_capacitance A").ratio() > 3);
+        CHECK(figure(swapped, "fall_capacitance A").ratio() > 3);
+        CHECK_FALSE(swapped.passed());
+        CHECK(compare_pin(written, inverter_runs(rise, fall, rise, fall)).passed());
     }
-    CHECK(compare_pin(larger_fall, inverter_points(0.38, 0.46)).passed());
 }
 
-TEST_CASE("a pin is held to its largest side state, in either order", "[prove][power][capacitance]") {
-    // XOR2: pin A switches Y at B low and at B high
-    characterize::CellInfo info;
-    info.name = "XOR_PIN";
-    info.inputs = {"A", "B"};
-    info.outputs = {{"Y", kit::Function::parse("(A * !B) + (!A * B)")}};
-    info.arcs = characterize::enumerate_arcs(info.inputs, info.outputs);
-    auto written = written_pins("XOR_PIN", {{"A", pin_text("0.44", "0.40", "0.44")}, {"B", pin_text("0.44", "0.40", "0.44")}});
-    auto smaller = written_pins("XOR_PIN", {{"A", pin_text("0.41", "0.40", "0.41")}, {"B", pin_text("0.41", "0.40", "0.41")}});
-    for (bool larger_first : {true, false}) {
-        CapacitancePoints points;
-        int seen = 0;
-        for (size_t a = 0; a < info.arcs.size(); ++a) {
-            bool larger = (seen++ % 2 == 0) == larger_first;
-            points.push_back({fo4_point(measure::Edge::rise, larger ? 0.44 : 0.41, 0.6),
-                              fo4_point(measure::Edge::fall, 0.40, 0.6)});
-        }
-        auto report = compare_capacitance(info, characterize::Thresholds{}, 0.7, written, points);
-        std::printf("prove power: XOR_PIN, larger state %s\n%s", larger_first ? "first" : "last", power_text(report).c_str());
-        CHECK(report.passed());
-        CHECK(figure(report, "rise_capacitance A").ngspice == Approx(0.44));
-        auto low = compare_capacitance(info, characterize::Thresholds{}, 0.7, smaller, points);
-        CHECK(figure(low, "rise_capacitance A").ratio() > 3);
-        CHECK_FALSE(low.passed());
-    }
+TEST_CASE("a composition that does not decide, or ran at another value, fails", "[prove][power][capacitance]") {
+    auto written = written_inverter("0.46", "0.38", "0.46");
+
+    // T(C) the same at both runs gives no root
+    auto flat = inverter_runs(0.46, 0.38, 0.46, 0.38);
+    flat["A"][0].high_delay = flat["A"][0].low_delay;
+    auto report = compare_pin(written, flat);
+    CHECK_FALSE(figure(report, "rise_capacitance A").ratio() <= 1);
+    CHECK_FALSE(figure(report, "capacitance A").ratio() <= 1);
+    CHECK_FALSE(report.passed());
+
+    // Runs planned on another written value, or none for the pin
+    CHECK_THROWS_WITH(compare_pin(written, inverter_runs(0.47, 0.38, 0.46, 0.38)),
+                      Catch::Matchers::ContainsSubstring("not at 0.98 and 1.02"));
+    CHECK_THROWS_AS(compare_pin(written, {}), Error);
 }
 
 TEST_CASE("a report whose full charge is not ngspice's misses", "[prove][power][capacitance]") {
-    auto points = inverter_points(0.46, 0.38);
+    auto points = inverter_points();
     points[0][0].full_ff = 0.31;
-    auto report = compare_pin(written_pins("INV_PIN", {{"A", pin_text("0.46", "0.38", "0.46")}}), points);
+    auto report = compare_pin(written_inverter("0.46", "0.38", "0.46"), inverter_runs(0.46, 0.38, 0.46, 0.38), points);
     CHECK(figure(report, "full_charge A rise").ratio() > 5);
     CHECK(figure(report, "full_charge A fall").ratio() < 1);
     CHECK_FALSE(report.passed());
 }
 
 TEST_CASE("a missing or garbled capacitance attribute, or a range, stops the comparison", "[prove][power][capacitance]") {
-    auto points = inverter_points(0.46, 0.38);
+    auto runs = inverter_runs(0.46, 0.38, 0.46, 0.38);
     for (auto attributes : {pin_text("", "0.38", "0.46"), pin_text("0.46", "", "0.46"), pin_text("0.46", "0.38", ""),
                             pin_text("0.4x6", "0.38", "0.46"), pin_text("0.46", "0.3.8", "0.46"),
-                            pin_text("0.46", "0.38", "none"),
+                            pin_text("0.46", "0.38", "none"), pin_text("0", "0.38", "0.46"),
+                            pin_text("0.46", "-0.38", "0.46"),
                             pin_text("0.46", "0.38", "0.46") + "      rise_capacitance_range (0.3, 0.6);\n",
                             pin_text("0.46", "0.38", "0.46") + "      fall_capacitance_range (0.3, 0.6);\n"}) {
         INFO(attributes);
-        CHECK_THROWS_AS(compare_pin(written_pins("INV_PIN", {{"A", attributes}}), points), Error);
+        CHECK_THROWS_AS(compare_pin(written_pins("INV_PIN", {{"A", attributes}}), runs), Error);
     }
-    CHECK_THROWS_AS(compare_pin(written_pins("INV_PIN", {{"B", pin_text("0.46", "0.38", "0.46")}}), points), Error);
-    CHECK_THROWS_AS(compare_pin(written_pins("INV_PIN", {{"A", pin_text("0.46", "0.38", "0.46")}}), {}), Error);
+    CHECK_THROWS_AS(compare_pin(written_pins("INV_PIN", {{"B", pin_text("0.46", "0.38", "0.46")}}), runs), Error);
+    CHECK_THROWS_AS(compare_pin(written_inverter("0.46", "0.38", "0.46"), runs, {}), Error);
+
+    // The proof reads the written values before it runs anything
+    auto garbled = written_pins("INV_PIN", {{"A", pin_text("0.46", "0.3.8", "0.46")}});
+    CHECK_THROWS_AS(written_edge_capacitance(garbled, "INV_PIN", "A", measure::Edge::fall), Error);
+    CHECK(written_edge_capacitance(garbled, "INV_PIN", "A", measure::Edge::rise) == Approx(0.46));
 }
+
+namespace {
+
+nlohmann::json report_state(const std::string& when, double capacitance, double load = 2.46, double full = 0.615) {
+    return {{"when", when}, {"load_ff", load}, {"capacitance_ff", capacitance}, {"c50_ff", 0.45},
+            {"full_charge_ff", full}};
+}
+
+}  // namespace
 
 TEST_CASE("FO4 points are read from a cell report, and a garbled one fails", "[prove][power][capacitance]") {
     auto info = inverter("INV_PIN");
-    auto state = [](double load, double full) {
-        return nlohmann::json{{"when", ""}, {"load_ff", load}, {"capacitance_ff", 0.45}, {"full_charge_ff", full}};
-    };
     nlohmann::json report = {
         {"pins",
          {{"A",
-           {{"rise", {{"slew_ps", 25.2}, {"states", nlohmann::json::array({state(2.46, 0.615)})}}},
-            {"fall", {{"slew_ps", 20.7}, {"states", nlohmann::json::array({state(2.44, 0.61)})}}}}}}}};
+           {{"rise", {{"slew_ps", 25.2}, {"when", ""}, {"capacitance_ff", 0.49},
+                      {"states", nlohmann::json::array({report_state("", 0.49)})}}},
+            {"fall", {{"slew_ps", 20.7}, {"when", ""}, {"capacitance_ff", 0.46},
+                      {"states", nlohmann::json::array({report_state("", 0.46, 2.44, 0.61)})}}}}}}}};
     auto points = read_capacitance_points(info, report);
     REQUIRE(points.size() == 1);
     CHECK(points[0][0].slew_ps == Approx(25.2));
     CHECK(points[0][0].load_ff == Approx(2.46));
+    CHECK(points[0][0].largest);
     CHECK(points[0][1].slew_ps == Approx(20.7));
     CHECK(points[0][1].full_ff == Approx(0.61));
 
@@ -309,12 +355,59 @@ TEST_CASE("FO4 points are read from a cell report, and a garbled one fails", "[p
     broken["pins"]["A"]["rise"]["states"][0]["when"] = "B";
     CHECK_THROWS_AS(read_capacitance_points(info, broken), Error);
     broken = report;
-    broken["pins"]["A"]["rise"]["states"].push_back(state(2.46, 0.615));
+    broken["pins"]["A"]["rise"]["states"].push_back(report_state("", 0.49));
     CHECK_THROWS_AS(read_capacitance_points(info, broken), Error);
     broken = report;
     broken["pins"]["A"]["fall"]["states"] = nlohmann::json::array();
     CHECK_THROWS_AS(read_capacitance_points(info, broken), Error);
+    broken = report;
+    broken["pins"]["A"]["fall"].erase("when");
+    CHECK_THROWS_AS(read_capacitance_points(info, broken), Error);
+    broken = report;
+    broken["pins"]["A"]["rise"]["capacitance_ff"] = 0.48;
+    CHECK_THROWS_AS(read_capacitance_points(info, broken), Error);
     CHECK_THROWS_AS(read_capacitance_points(info, nlohmann::json::object()), Error);
+}
+
+TEST_CASE("the report must name each pin's largest side state, in either order", "[prove][power][capacitance]") {
+    // XOR2: pin A switches Y at B low and at B high
+    characterize::CellInfo info;
+    info.name = "XOR_PIN";
+    info.inputs = {"A", "B"};
+    info.outputs = {{"Y", kit::Function::parse("(A * !B) + (!A * B)")}};
+    info.arcs = characterize::enumerate_arcs(info.inputs, info.outputs);
+    auto edge_of = [&](const std::string& pin, double first, double second, const std::string& taken, double written) {
+        nlohmann::json states = nlohmann::json::array();
+        std::vector<double> values{first, second};
+        size_t k = 0;
+        for (auto& arc : info.arcs)
+            if (arc.input == pin) states.push_back(report_state(arc.when(), values.at(k++)));
+        return nlohmann::json{{"slew_ps", 25.2}, {"when", taken}, {"capacitance_ff", written}, {"states", states}};
+    };
+    std::vector<std::string> a_states, b_states;
+    for (auto& arc : info.arcs) (arc.input == "A" ? a_states : b_states).push_back(arc.when());
+    REQUIRE(a_states.size() == 2);
+    for (bool larger_first : {true, false}) {
+        double first = larger_first ? 0.44 : 0.41, second = larger_first ? 0.41 : 0.44;
+        const std::string& larger = larger_first ? a_states[0] : a_states[1];
+        const std::string& smaller = larger_first ? a_states[1] : a_states[0];
+        auto pin_b = edge_of("B", 0.40, 0.40, b_states[0], 0.40);
+        nlohmann::json good = {{"pins", {{"A", {{"rise", edge_of("A", first, second, larger, 0.44)},
+                                                {"fall", edge_of("A", first, second, larger, 0.44)}}},
+                                         {"B", {{"rise", pin_b}, {"fall", pin_b}}}}}};
+        auto points = read_capacitance_points(info, good);
+        int taken = 0;
+        for (size_t a = 0; a < info.arcs.size(); ++a)
+            if (info.arcs[a].input == "A" && points[a][0].largest) {
+                ++taken;
+                CHECK(info.arcs[a].when() == larger);
+            }
+        CHECK(taken == 1);
+
+        auto wrong = good;
+        wrong["pins"]["A"]["rise"] = edge_of("A", first, second, smaller, 0.41);
+        CHECK_THROWS_WITH(read_capacitance_points(info, wrong), Catch::Matchers::ContainsSubstring("largest state"));
+    }
 }
 
 namespace {

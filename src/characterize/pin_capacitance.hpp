@@ -1,0 +1,115 @@
+// Pin capacitance from the composition of driver and cell
+#pragma once
+
+#include "characterize/bench.hpp"
+#include "kit/kit.hpp"
+#include "netlist/netlist.hpp"
+#include "solver/solver.hpp"
+
+#include <functional>
+#include <string>
+
+namespace pifan::characterize {
+
+// Root search limits, all counts
+constexpr double kBracketFactor = 1.5;       // a bracket end moves by this much a widening
+constexpr int kBracketWidenings = 3;
+constexpr int kRootSteps = 30;               // Illinois steps after the bracket
+constexpr double kRootDelay = 0.01e-12;      // seconds from T_true
+constexpr double kRootBracket = 1e-3;        // bracket width over C
+
+// What an NLDM timer adds up for one capacitance on the driver's output: the driver's
+// delay and output slew into an ideal capacitor, then the cell's delay with a ramp of
+// that slew
+struct Composition {
+    double capacitance = 0;                  // farads
+    double driver_delay = 0, driver_slew = 0, cell_delay = 0;   // seconds
+    double delay() const { return driver_delay + cell_delay; }
+};
+
+struct CapacitanceRoot {
+    Composition root;
+    int evaluations = 0, widenings = 0, steps = 0;
+};
+
+// The capacitance whose composed delay is `target`. The bracket starts at [low, high]
+// and an end that holds no root moves out by kBracketFactor, at most `widenings` times in
+// all. Illinois steps follow until the delay lies within kRootDelay of the target or the
+// bracket within kRootBracket of C. Throws naming `where` when no root is bracketed or
+// the steps run out.
+CapacitanceRoot solve_capacitance(const std::function<Composition(double)>& compose, double target, double low,
+                                  double high, const std::string& where, int widenings = kBracketWidenings,
+                                  int steps = kRootSteps);
+
+// The reference inverter driving one input of the cell, as decks/pin_capacitance.sp
+struct PinDeckSetup {
+    const kit::Kit* kit = nullptr;
+    kit::Corner corner;
+    const netlist::Library* netlist = nullptr;
+    CellInfo driver;                         // INVx1 of the cell's flavour
+    Thresholds thresholds;                   // the kit Liberty header's, which driver and cell share
+    double vdd = 0.7;
+    std::string decks = "decks";
+    std::string options = "reltol=1e-5";
+};
+
+// One pin, edge and side state of the cell in the two-cell deck
+struct PinDeckPoint {
+    const CellInfo* cell = nullptr;
+    Arc arc;
+    measure::Edge input_edge = measure::Edge::rise;   // of the cell's pin
+    double driver_slew = 0;                  // seconds, 10-90% of the driver's input ramp
+    double load = 0;                         // farads on the cell's output
+};
+
+// The driver's input edge that gives the pin its edge
+measure::Edge driver_input_edge(const CellInfo& driver, measure::Edge pin_edge);
+
+// Renders decks/pin_capacitance.sp with its cells' netlist into the folder, run to `stop`
+// with steps no longer than `max_step`; returns its path
+std::string render_pin_deck(const PinDeckSetup& setup, const PinDeckPoint& point, double stop, double max_step,
+                            const std::string& folder);
+
+// Window of the two-cell run: the driver's and the cell's own runs end to end, with steps
+// of a twentieth of the shortest ramp or transition among them
+struct DeckWindow {
+    double stop = 0, max_step = 0;
+};
+DeckWindow pin_deck_window(const PinDeckSetup& setup, const PinDeckPoint& point, const EdgeResult& driver,
+                           const EdgeResult& cell);
+
+// Delays of the two-cell run: driver input to the pin and to the cell's output (T_true)
+struct DeckDelay {
+    double driver = 0, total = 0;            // seconds
+    double end_time = 0;
+    int steps = 0;
+};
+
+// The rendered deck on the solver, run until the cell's output is within 0.1% of its rail
+DeckDelay solve_pin_deck(const PinDeckSetup& setup, const PinDeckPoint& point, const solver::Models& models,
+                         const std::string& deck);
+
+// The composed delay at capacitance C on the solver
+Composition compose(const CellBench& driver, const CellBench& cell, const PinDeckPoint& point, double capacitance);
+
+// Everything the composition needs besides the cell
+struct DriverSetup {
+    const CellBench* driver = nullptr;
+    PinDeckSetup deck;
+    solver::Models models;
+};
+
+// One side state and edge of a pin at its FO4 point, with the capacitance solved for
+struct PinSolution {
+    double c50 = 0, full = 0;                // farads, the bracket's start
+    double true_delay = 0;                   // seconds, T_true on the solver
+    double driver_true_delay = 0;            // seconds, driver input to the pin in the same run
+    std::string deck;
+    CapacitanceRoot root;
+};
+
+// T_true on the two-cell deck, then C between c50 and full
+PinSolution solve_pin(const DriverSetup& setup, const CellBench& cell, const PinDeckPoint& point, double c50,
+                      double full, const std::string& folder);
+
+}  // namespace pifan::characterize

@@ -88,15 +88,42 @@ The solver writes the flattened netlist in charge-oriented modified nodal form a
 | Delay | kit Liberty input and output thresholds (50%) |
 | Transition | kit Liberty slew thresholds (10% and 90%) on the output's final edge, from the last crossing of the starting threshold before the output's delay crossing to the first crossing of the far threshold after it |
 | Energy (`rise_power`, `fall_power`) | VDD's delivered charge times VDD, less leakage, less C_L VDD (v_end - v_start) on an edge that charges the load |
-| Pin capacitance (`rise_capacitance`, `fall_capacitance`) | charge delivered by the input source up to the input's own delay threshold, over that share of the swing, at the cell's FO4 point, and the largest side state of each pin |
+| Pin capacitance (`rise_capacitance`, `fall_capacitance`) | the capacitance at which INVx1's delay and output slew into it, followed by the cell's delay at that slew, give the delay of INVx1 and the cell together, at the cell's FO4 point and the largest side state of each pin |
 | Pin capacitance (`capacitance`) | the larger of the two edges |
 | Leakage | VDD times its current at each input state, and the mean |
 
 The supply charge is integrated by the integrator's own rule, so it balances the charge that the discrete circuit stores. A transient runs until the output lies within 0.1% of its rail and both supply currents are back within 1% of leakage.
 
-A pin's capacitance is the one that its driver sees. The Miller charge of an input's gate-drain capacitance arrives mostly as the output moves, after the input has crossed its delay threshold, so the full charge over swing would make OpenSTA time a lightly loaded stage slow. The charge that the input source has delivered is read at the interpolated crossing of the input's threshold t (input_threshold_pct_rise or _fall of the kit Liberty, 50%) and divided by t VDD on a rising input and (1 - t) VDD on a falling one. That is the capacitance that gives an ideal driver the same charge at the same threshold, and on an ideal capacitor it is exactly C. On INVx1_R at 0.70 V it is 0.456 fF for a rising input against 0.615 fF of full charge over swing (run characterize-20261220T210547Z-9b1daf17).
+A pin's capacitance is the one that a timer needs to time its driver and the cell together. OpenSTA takes the driver's delay and output slew into the pin's capacitance from the driver's tables, and then the cell's delay at that slew from the cell's tables. A cell draws most of its Miller charge after its input has crossed 50%, so the driver's real output has a long tail that no ideal capacitor reproduces. The written value is therefore the capacitance at which that composition gives the simulated delay through both cells.
 
-The value is taken at the cell's FO4 point. The input slew is that of INVx1 of the same flavour at FO4 at the library's supply, and the load is four times the pin's own full charge over swing in the same run. INVx1's FO4 slews are a fixed point in which each input edge drives four times INVx1's own full charge over swing, a rising input takes INVx1's rising output slew and a falling input its falling one. The slews and loads start from 20 ps and no load and are iterated together, and each pin's load starts from no load, until every figure moves by 1% or less. A point that has not settled after 20 rounds stops the run. INVx1's point is computed for every flavour and supply, whether or not INVx1 is among the cells of the run.
+For each input pin, input edge and side state, INVx1 of the same flavour (unscaled) drives the pin from an ideal ramp with INVx1's FO4 slew of the driver's own input edge, so a rising pin comes from a falling driver input. The cell's output drives the pin's FO4 load. `decks/pin_capacitance.sp` holds the two kit netlists with the side inputs tied, and the solver reads the rendered deck that ngspice runs unchanged. It gives T_true, the delay from the driver's input at 50% to the cell's output at 50%. The composition is
+
+    T(C) = d1(C) + d2(s1(C))
+
+where d1 and s1 are INVx1's delay and output slew (the transition rule above) into an ideal capacitor C, and d2 is the cell's delay from an ideal ramp of slew s1 into the same load. This is what an NLDM timer adds up, without table interpolation. The written value is the C with T(C) = T_true.
+
+The search starts from the bracket between C50 and the full charge over swing of the same FO4 point. C50 is the charge that the input source has delivered by the input's 50% crossing, divided by half the swing. An end that holds no root moves out by a factor of 1.5, at most three times in all. Illinois steps then run until T(C) lies within 0.01 ps of T_true or the bracket within 0.1% of C, at most 30 steps. A pin whose root is not bracketed, or not found within the steps, stops the run with the cell, pin, edge and side state named. No default value stands in for it.
+
+The FO4 point of a pin sets the load of both runs and the bracket. C50 and the full charge are taken with the input slew of INVx1 of the same flavour at FO4 at the library's supply, and the load is four times the pin's own full charge over swing in the same run. INVx1's FO4 slews are a fixed point in which each input edge drives four times INVx1's own full charge over swing, a rising input takes INVx1's rising output slew and a falling input its falling one. The slews and loads start from 20 ps and no load and are iterated together, and each pin's load starts from no load, until every figure moves by 1% or less. A point that has not settled after 20 rounds stops the run. INVx1's point is computed for every flavour and supply, whether or not INVx1 is among the cells of the run.
+
+C50 alone was written before, and it gives the driver the right 50% delay. In an ngspice run outside the flow, with a real INVx1 driving INVx5_R, the ideal capacitor that gives INVx1 the same delay is 2.085 fF against a C50 of 2.097 fF. The driver's slew into the real pin is much slower, and in runs outside the flow OpenSTA's slews came out 15% to 40% fast with C50, so every next stage read fast. `pifan prove snapped` missed by -12.8% and -14.9% (run prove-snapped-20261220T230914Z-54e2e04f), the chain into 1024 inputs on parallel INVx8 by -12.7% and -14.3% (run prove-snapped-20261220T231731Z-18639e2d), and `fanout_4_open` by up to -18%. The full charge over swing instead times `small_to_large` 16% slow. The composition's root was first tried in ngspice outside the flow on R at 0.70 V, where it put every path of the CI R library within 4%, the snapped design at -5.8% and -6.4%, and `fanout_4_open` at -10.5%.
+
+In the flow (characterize runs characterize-20261220T234620Z-aaf304dd, characterize-20261220T234705Z-04d07efc and characterize-20261220T234726Z-24cf8772) the root of an R inverter lies 0.04 to 0.39 of the way from C50 to the full charge. Other roots lie below C50, most of them on stacked inputs. The falling inputs of NAND2xp33 and AOI22xp5 lie up to 0.6 of that distance below it, and so do INVx1_SL's falling input and some rising inputs of NAND2xp33_L and AOI22xp5_SL. Why the composition asks for less than C50 there has not been examined. On the CI sample, `pifan prove paths` (run prove-paths-20261220T235134Z-9d4ac5cb) puts every gate path within -4.8% to +2.5% of ngspice, `pifan prove snapped` gives -5.6% and -6.1% on the document's chain (run prove-snapped-20261220T235823Z-1a807fa9) and -3.2% and -3.7% on the chain into 1024 inputs (run prove-snapped-20261221T000359Z-2fa7e16f), and `fanout_4_open` misses by -10.4% to -14.3%.
+
+| Pin of R at 0.70 V | Edge | Written (fF) | C50 (fF) | Full charge (fF) | T_true (ps) |
+|---|---|---|---|---|---|
+| INVx1 A | rise | 0.4943 | 0.4563 | 0.6151 | 23.79 |
+| INVx1 A | fall | 0.4631 | 0.4571 | 0.6151 | 25.18 |
+| INVx2 A | rise | 0.9629 | 0.8692 | 1.174 | 26.53 |
+| INVx2 A | fall | 0.9121 | 0.8705 | 1.174 | 27.52 |
+| INVx5 A | rise | 2.392 | 2.097 | 2.862 | 36.03 |
+| INVx5 A | fall | 2.338 | 2.098 | 2.862 | 35.70 |
+| INVx8 A | rise | 3.734 | 3.298 | 4.539 | 45.06 |
+| INVx8 A | fall | 3.713 | 3.292 | 4.539 | 43.38 |
+| NAND2xp33 A (B high) | rise | 0.2486 | 0.2423 | 0.3324 | 26.61 |
+| NAND2xp33 A (B high) | fall | 0.2696 | 0.2820 | 0.3326 | 32.82 |
+| NAND2xp33 B (A high) | rise | 0.2491 | 0.2378 | 0.3545 | 27.45 |
+| NAND2xp33 B (A high) | fall | 0.2672 | 0.2704 | 0.3545 | 33.19 |
 
 ## First-order model
 
@@ -133,7 +160,7 @@ The document's chain needs no copies, so a second problem, `configs/sizer_1024.t
     pifan size --problem configs/sizer_1024.toml
     pifan prove snapped --problem configs/sizer_1024.toml --designs build/sizer/chain_1024.json --mode least_delay
 
-The report goes to `build/reports/prove_snapped/snapped_chain_1024.txt` and `.json`. The problem sets `needs_copies = true`, so the step fails before OpenSTA and ngspice run when no stage of the snapped design is split. The designs file must hold the designs of the problem given with `--problem`. On the CI sample's library, stages 4 and 5 become 7 and 13 parallel INVx8 (prove snapped run prove-snapped-20261220T231731Z-18639e2d). In that run OpenSTA lies 12.7% below ngspice for a rising input and 14.3% below for a falling one, outside the bound, so `signoff/pending` keeps the row `plan:snapped:parallel_copies`. A release library also holds INVx13, whose copies would then be used, but the design has not been timed on one.
+The report goes to `build/reports/prove_snapped/snapped_chain_1024.txt` and `.json`. The problem sets `needs_copies = true`, so the step fails before OpenSTA and ngspice run when no stage of the snapped design is split. The designs file must hold the designs of the problem given with `--problem`. On the CI sample's library, stages 4 and 5 become 7 and 13 parallel INVx8 (prove snapped run prove-snapped-20261221T000359Z-2fa7e16f). In that run OpenSTA lies 3.2% below ngspice for a rising input and 3.7% below for a falling one. With C50 as the pin capacitance the same proof missed by -12.7% and -14.3% (run prove-snapped-20261220T231731Z-18639e2d), and `signoff/pending` still holds the row `plan:snapped:parallel_copies` from that miss. A release library also holds INVx13, whose copies would then be used, but the design has not been timed on one.
 
 `pifan report sizer` writes `build/reports/chain_sizer.md`: the design project's worked example recomputed from its own equations, with every printed figure, whether it reproduces and the cause where it does not, the same problem solved by the sizer with the document's formula and with the branch inputs counted, and the ASAP7 designs with their simulated delays and energies. It is committed as `doc/results/chain_sizer.md`.
 
@@ -143,14 +170,15 @@ Every cell of `configs/logical_effort.toml` is fitted to d = tau (g h + p) for e
 
 ## Libraries
 
-Each library holds one flavour at one supply, for example `build/liberty/pifan_tt_0p70v_25c_R.lib`. Every input pin to output, both edges and every side state that sensitises the arc is simulated, and each side state gets a timing group and an internal_power group of its own whose `when` names every other input. A `when` therefore allows exactly one state, so the group's tables are those of the slowest state it allows, which is what `signoff` asks of a delay. Senses follow from the function, so XOR2xp5 has a positive and a negative unate group for each input. BUFx8 and MAJx2 are characterised as whole cells. rise_power and fall_power are written for every group, `rise_capacitance`, `fall_capacitance` and `capacitance` for every input, and leakage for every input state with its mean. No `rise_capacitance_range` or `fall_capacitance_range` is written, because OpenSTA times a max path with the upper end of a range. The cell's report (`build/reports/LIBRARY/CELL.json`) gives for each pin and edge the written value, the FO4 slew and load it was taken at, the full charge over swing there, every side state, and the smallest and largest values of both figures over the grid. The library's provenance record and its `.md` report give INVx1's FO4 slews and loads at that supply, and the `.md` report has a table of every pin.
+Each library holds one flavour at one supply, for example `build/liberty/pifan_tt_0p70v_25c_R.lib`. Every input pin to output, both edges and every side state that sensitises the arc is simulated, and each side state gets a timing group and an internal_power group of its own whose `when` names every other input. A `when` therefore allows exactly one state, so the group's tables are those of the slowest state it allows, which is what `signoff` asks of a delay. Senses follow from the function, so XOR2xp5 has a positive and a negative unate group for each input. BUFx8 and MAJx2 are characterised as whole cells. rise_power and fall_power are written for every group, `rise_capacitance`, `fall_capacitance` and `capacitance` for every input, and leakage for every input state with its mean. No `rise_capacitance_range` or `fall_capacitance_range` is written, because OpenSTA times a max path with the upper end of a range. The cell's report (`build/reports/LIBRARY/CELL.json`) gives for each pin and edge the written value beside C50 and the full charge over swing, and T_true with d1, s1 and d2 at the root. It also gives the FO4 slew and load, the driver and its input slew, every side state with the same figures, and the smallest and largest C50 and full charge over the grid. The two-cell decks of the run stay in `build/runs/characterize/LIBRARY/CELL/`. The library's provenance record and its `.md` report give INVx1's FO4 slews and loads at that supply, and the `.md` report has a table of every pin.
 
-`pifan prove power` runs ngspice on the kit netlist at the kit grid's third slew and second load for energy and leakage, and at every cell's FO4 points from its report for pin capacitance, over the solver's window of each edge.
+`pifan prove power` runs ngspice on the kit netlist at the kit grid's third slew and second load for energy and leakage, and at every cell's FO4 points from its report for the full charge, over the solver's window of each edge. For pin capacitance it runs the decks of characterisation at the side state that the report names as each pin's largest. These are `decks/pin_capacitance.sp` for T_true, and `decks/cell_edge.sp` for INVx1 into 0.98 and 1.02 of the written value and for the cell from a ramp of each of INVx1's slews. A written value passes when T_true lies between T(0.98 C) and T(1.02 C), which puts ngspice's root within 2% of it. The report gives that root, interpolated linearly between the two runs, and lists T_true and both T(C) below each cell.
 
 | Figure | Compared with ngspice | Bound |
 |---|---|---|
 | `rise_power`, `fall_power` | supply energy less leakage and the energy left on a rising load | 5% or 0.001 fJ |
-| `rise_capacitance`, `fall_capacitance`, `capacitance` | the same definition, `integ i(vin)` up to the ramp's threshold crossing, largest side state | 2% |
+| `rise_capacitance`, `fall_capacitance` | ngspice's root of T(C) = T_true, from T_true and T(C) at 0.98 and 1.02 of the written value, largest side state | 2% of the written value |
+| `capacitance` | the larger of the two edges' roots | 2% of the written value |
 | Full charge over swing of each side state in the cell report | `integ i(vin)` over the window | 2% |
 | INVx1's FO4 slews in the library's record | the output slew of INVx1 at that slew and load | 2% of the claimed slew |
 | INVx1's FO4 loads in the library's record | four times ngspice's full charge over swing of the same run | 2% |
@@ -180,13 +208,13 @@ Only the 0.70 V libraries have kit tables to compare against; the report says so
 
 A side load is a cell on a stage's output beside the next stage. Its output drives an ideal capacitor of four times its own input capacitance in the written library (the `capacitance` of its first arc's input), because a gate in a design always drives something. With its output open, a side load switches during its input's ramp and draws its whole Miller charge before the driver's 50% point, and no single NLDM pin capacitance stands for that. The capacitor is placed in the ngspice deck, which the solver runs too, and OpenSTA gets it as a `set_load` on the side load's output net. The nets and their loads reach `sta/time_path.tcl` in a file named by `PIFAN_SIDE_LOADS`, a line each with the net and its load in fF (`s0_0 3.48`). A missing file, a line that does not parse, a load that is not positive, a net named twice and a net that is not in the path all stop OpenSTA. A side load whose cell has no written input capacitance stops the path from being built. A side load may have several inputs, and its other inputs are tied as the side state of its first arc, both in the Verilog for OpenSTA and in the ngspice deck. `pifan prove snapped` loads its side loads in the same way.
 
-`fanout_4_open` keeps the open side loads so that the cost of the NLDM pin model stays in view. It is timed and reported like the other paths, but it never decides the step's exit status and never writes `path_misses.txt`. When it misses, its worst edge in each library is written to `build/reports/open_side_load_misses.txt` as a line in the pending list's form, keyed as `plan:pin_model:open_side_loads/LIBRARY` with the OpenSTA and ngspice delays, the error and the run. `make pending` and `scripts/release.sh` pass that file to `pifan check-pending`, so every such miss must stand in `signoff/pending`. In the CI sample (run prove-paths-20261220T225937Z-e15b4510) `fanout_4` lies within -4.8% to -9.1% of ngspice in every library, and `fanout_4_open` misses by -14.2% to -18.3%.
+`fanout_4_open` keeps the open side loads so that the cost of the NLDM pin model stays in view. It is timed and reported like the other paths, but it never decides the step's exit status and never writes `path_misses.txt`. When it misses, its worst edge in each library is written to `build/reports/open_side_load_misses.txt` as a line in the pending list's form, keyed as `plan:pin_model:open_side_loads/LIBRARY` with the OpenSTA and ngspice delays, the error and the run. `make pending` and `scripts/release.sh` pass that file to `pifan check-pending`, so every such miss must stand in `signoff/pending`. In the CI sample (run prove-paths-20261220T235134Z-9d4ac5cb) `fanout_4` lies within -2.4% to -4.8% of ngspice in every library, and `fanout_4_open` misses by -10.4% to -14.3%.
 
 | Library | `fanout_4` rise | `fanout_4` fall | `fanout_4_open` rise | `fanout_4_open` fall |
 |---|---|---|---|---|
-| R | 119.30 / 130.56 ps, -8.63% | 133.28 / 146.65 ps, -9.12% | 119.30 / 140.38 ps, -15.02% | 133.28 / 157.23 ps, -15.23% |
-| L | 80.86 / 86.40 ps, -6.41% | 91.87 / 99.72 ps, -7.88% | 80.86 / 96.23 ps, -15.97% | 91.87 / 112.40 ps, -18.26% |
-| SL | 67.98 / 71.98 ps, -5.56% | 68.36 / 71.78 ps, -4.77% | 67.98 / 79.32 ps, -14.29% | 68.36 / 79.63 ps, -14.16% |
+| R | 125.63 / 129.83 ps, -3.23% | 140.86 / 145.99 ps, -3.51% | 125.63 / 140.38 ps, -10.50% | 140.86 / 157.23 ps, -10.41% |
+| L | 82.47 / 86.17 ps, -4.30% | 96.33 / 99.35 ps, -3.04% | 82.47 / 96.23 ps, -14.30% | 96.33 / 112.40 ps, -14.30% |
+| SL | 68.44 / 71.87 ps, -4.77% | 69.94 / 71.64 ps, -2.36% | 68.44 / 79.32 ps, -13.72% | 69.94 / 79.63 ps, -12.16% |
 
 Each entry gives OpenSTA / ngspice and OpenSTA's error. OpenSTA gives the same delays with and without the side loads' capacitors, because NLDM sees a side load's input pin alone.
 

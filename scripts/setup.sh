@@ -3,7 +3,7 @@
 set -euo pipefail
 
 packages=(cmake g++ ninja-build make ccache libeigen3-dev libtomlplusplus-dev libcli11-dev catch2
-          nlohmann-json3-dev zlib1g-dev libssl-dev libnlopt-dev gnuplot-nox)
+          nlohmann-json3-dev zlib1g-dev libssl-dev libnlopt-dev libsuitesparse-dev gnuplot-nox)
 
 missing=()
 for package in "${packages[@]}"; do

@@ -173,9 +173,15 @@ bool Table::inside(double vgs, double vds, double vbs) const {
 }
 
 Sample Table::eval(double vgs, double vds, double vbs) const {
-    Weights wg, wd, wb;
-    if (!locate(grid_.vgs, vgs, wg) || !locate(grid_.vds, vds, wd) || !locate(grid_.vbs, vbs, wb))
+    Sample sample;
+    if (!eval(vgs, vds, vbs, sample))
         throw OutsideTable("bias " + bias_text(vgs, vds, vbs) + " is outside the table of " + device_);
+    return sample;
+}
+
+bool Table::eval(double vgs, double vds, double vbs, Sample& sample) const {
+    Weights wg, wd, wb;
+    if (!locate(grid_.vgs, vgs, wg) || !locate(grid_.vds, vds, wd) || !locate(grid_.vbs, vbs, wb)) return false;
 
     constexpr int Q = kQuantities;
     constexpr int L = Q / 2;
@@ -217,14 +223,13 @@ Sample Table::eval(double vgs, double vds, double vbs) const {
         }
     }
 
-    Sample sample;
     for (int l = 0; l < L; ++l) {
         store_pair(sample.value.data() + 2 * l, value[l]);
         store_pair(sample.d_vgs.data() + 2 * l, d_vgs[l]);
         store_pair(sample.d_vds.data() + 2 * l, d_vds[l]);
         store_pair(sample.d_vbs.data() + 2 * l, d_vbs[l]);
     }
-    return sample;
+    return true;
 }
 
 Sample Table::eval_clamped(double vgs, double vds, double vbs) const {

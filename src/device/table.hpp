@@ -60,6 +60,8 @@ public:
     // Separable Catmull-Rom cubic in all three axes, with partial derivatives.
     // Throws OutsideTable outside the grid.
     Sample eval(double vgs, double vds, double vbs) const;
+    // The same, locating the bias once and returning false outside the grid
+    bool eval(double vgs, double vds, double vbs, Sample& sample) const;
     // The same with the bias first clamped onto the grid (a Newton trial point)
     Sample eval_clamped(double vgs, double vds, double vbs) const;
 

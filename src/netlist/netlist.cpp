@@ -580,6 +580,7 @@ void instantiate(const Library& library, const std::string& name, const std::vec
 
 Circuit flatten_cell(const Library& library, const std::string& cell, Scale scale) {
     Circuit circuit;
+    circuit.name = cell;
     const Subckt& subckt = library.subckt(cell);
     instantiate(library, cell, subckt.pins, "", circuit, scale);
     return circuit;
@@ -587,6 +588,7 @@ Circuit flatten_cell(const Library& library, const std::string& cell, Scale scal
 
 Circuit flatten_deck(const Library& deck, const std::vector<const Library*>& extra) {
     Circuit circuit;
+    circuit.name = deck.path;
     std::vector<const Library*> libraries{&deck};
     libraries.insert(libraries.end(), extra.begin(), extra.end());
     Flattener flattener(libraries, circuit);

@@ -80,6 +80,7 @@ struct VoltageSource {
 
 // Flat circuit. Node 0 is ground ("0", also reached as "gnd").
 struct Circuit {
+    std::string name;                            // the cell or deck, for messages
     std::vector<std::string> nodes{"0"};
     std::unordered_map<std::string, int> index{{"0", 0}, {"gnd", 0}};
     std::vector<Mosfet> mosfets;

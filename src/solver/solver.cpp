@@ -2,9 +2,11 @@
 #include "solver/solver.hpp"
 
 #include "common/text.hpp"
+#include "solver/sparse_lu.hpp"
 
 #include <algorithm>
 #include <cmath>
+#include <optional>
 #include <set>
 #include <sstream>
 
@@ -53,15 +55,21 @@ struct Simulator::Evaluation {
     Eigen::VectorXd scale;             // largest static current into each node row
     std::vector<double> g, c;          // Jacobian values by slot
     std::vector<double> held_static, held_charge;
+    std::vector<double> held_now;      // held node voltages at the evaluated time
     bool outside = false;
     std::string outside_what;
 };
 
+// Every buffer of a Newton iteration, sized once so that the iterations allocate nothing
 struct Simulator::Workspace {
+    explicit Workspace(const Simulator& simulator)
+        : jacobian(simulator.pattern_), residual(simulator.unknowns_), update(simulator.unknowns_) {
+        if (simulator.ordering_) lu.emplace(simulator.ordering_);
+    }
     Evaluation eval;
     Eigen::SparseMatrix<double> jacobian;
-    Eigen::SparseLU<Eigen::SparseMatrix<double>, Eigen::COLAMDOrdering<int>> lu;
-    bool analysed = false;
+    std::optional<SparseLu> lu;
+    Eigen::VectorXd residual, update;
 };
 
 Simulator::Simulator(const netlist::Circuit& circuit, const Models& models, const std::vector<Held>& held,
@@ -126,13 +134,15 @@ Simulator::Simulator(const netlist::Circuit& circuit, const Models& models, cons
         mosfets_.push_back(stamp);
     }
     int next_branch = free_nodes_;
-    for (auto& resistor : circuit.resistors) {
+    for (size_t index = 0; index < circuit.resistors.size(); ++index) {
+        auto& resistor = circuit.resistors[index];
         if (resistor.ohms < options_.small_resistor) {
             Branch branch{};
             branch.a = resistor.a;
             branch.b = resistor.b;
             branch.ohms = resistor.ohms;
             branch.row = next_branch++;
+            branch.resistor = static_cast<int>(index);
             branch.slot[0] = slot(unknown(branch.a), branch.row);
             branch.slot[1] = slot(unknown(branch.b), branch.row);
             branch.slot[2] = slot(branch.row, unknown(branch.a));
@@ -179,6 +189,28 @@ Simulator::Simulator(const netlist::Circuit& circuit, const Models& models, cons
         for (auto& value : capacitor.slot) remap(value);
     for (auto& value : diagonal_slot_) remap(value);
 
+    // Stamp the resistors and capacitors once, since their Jacobian entries never change
+    linear_g_.assign(static_cast<size_t>(pattern_.nonZeros()), 0.0);
+    linear_c_.assign(static_cast<size_t>(pattern_.nonZeros()), 0.0);
+    for (auto& conductor : conductors_) {
+        const double stamp[4] = {conductor.value, -conductor.value, -conductor.value, conductor.value};
+        for (int k = 0; k < 4; ++k)
+            if (conductor.slot[k] >= 0) linear_g_[conductor.slot[k]] += stamp[k];
+    }
+    for (auto& branch : branches_) {
+        const double stamp[5] = {1.0, -1.0, 1.0, -1.0, -branch.ohms};
+        for (int k = 0; k < 5; ++k)
+            if (branch.slot[k] >= 0) linear_g_[branch.slot[k]] += stamp[k];
+    }
+    for (auto& capacitor : capacitors_) {
+        const double stamp[4] = {capacitor.value, -capacitor.value, -capacitor.value, capacitor.value};
+        for (int k = 0; k < 4; ++k)
+            if (capacitor.slot[k] >= 0) linear_c_[capacitor.slot[k]] += stamp[k];
+    }
+
+    // Order the pattern once for every factorisation of this circuit
+    if (unknowns_ > 0) ordering_ = std::make_shared<LuOrdering>(pattern_);
+
     // Every free node needs a path to a held node, else the matrix is singular at DC
     std::vector<int> touched(nodes, 0);
     for (auto& mosfet : circuit.mosfets)
@@ -191,6 +223,16 @@ Simulator::Simulator(const netlist::Circuit& circuit, const Models& models, cons
 }
 
 Simulator::~Simulator() = default;
+
+std::string Simulator::circuit_name() const { return circuit_.name.empty() ? "the circuit" : circuit_.name; }
+
+std::string Simulator::unknown_name(int row) const {
+    for (size_t node = 0; node < unknown_of_node_.size(); ++node)
+        if (unknown_of_node_[node] == row) return "node " + circuit_.nodes[node];
+    for (auto& branch : branches_)
+        if (branch.row == row) return "the current of " + circuit_.resistors[branch.resistor].name;
+    return "unknown " + std::to_string(row);
+}
 
 int Simulator::held_index(const std::string& node) const {
     int index = circuit_.node(lower(node));
@@ -212,17 +254,17 @@ double Simulator::voltage(const Trace& trace, size_t step, int node) const {
 
 void Simulator::evaluate(const Eigen::VectorXd& x, double time, double source_scale, Evaluation& out,
                          bool clamp) const {
-    size_t slot_count = static_cast<size_t>(pattern_.nonZeros());
     out.f.setZero(unknowns_);
     out.q.setZero(unknowns_);
     out.scale.setZero(unknowns_);
-    out.g.assign(slot_count, 0.0);
-    out.c.assign(slot_count, 0.0);
+    out.g = linear_g_;
+    out.c = linear_c_;
     out.held_static.assign(held_nodes_.size(), 0.0);
     out.held_charge.assign(held_nodes_.size(), 0.0);
     out.outside = false;
 
-    std::vector<double> held_now(held_nodes_.size());
+    std::vector<double>& held_now = out.held_now;
+    held_now.resize(held_nodes_.size());
     for (size_t k = 0; k < held_nodes_.size(); ++k) held_now[k] = source_scale * held_waveforms_[k].at(time);
     auto volts = [&](int node) {
         int row = unknown_of_node_[node];
@@ -250,9 +292,6 @@ void Simulator::evaluate(const Eigen::VectorXd& x, double time, double source_sc
         double current = conductor.value * (volts(conductor.a) - volts(conductor.b));
         add_static(conductor.a, current);
         add_static(conductor.b, -current);
-        const double stamp[4] = {conductor.value, -conductor.value, -conductor.value, conductor.value};
-        for (int k = 0; k < 4; ++k)
-            if (conductor.slot[k] >= 0) out.g[conductor.slot[k]] += stamp[k];
     }
 
     // Resistors with their own current
@@ -261,9 +300,6 @@ void Simulator::evaluate(const Eigen::VectorXd& x, double time, double source_sc
         add_static(branch.a, current);
         add_static(branch.b, -current);
         out.f[branch.row] = volts(branch.a) - volts(branch.b) - branch.ohms * current;
-        const double stamp[5] = {1.0, -1.0, 1.0, -1.0, -branch.ohms};
-        for (int k = 0; k < 5; ++k)
-            if (branch.slot[k] >= 0) out.g[branch.slot[k]] += stamp[k];
     }
 
     // Capacitors
@@ -271,9 +307,6 @@ void Simulator::evaluate(const Eigen::VectorXd& x, double time, double source_sc
         double charge = capacitor.value * (volts(capacitor.a) - volts(capacitor.b));
         add_charge(capacitor.a, charge);
         add_charge(capacitor.b, -charge);
-        const double stamp[4] = {capacitor.value, -capacitor.value, -capacitor.value, capacitor.value};
-        for (int k = 0; k < 4; ++k)
-            if (capacitor.slot[k] >= 0) out.c[capacitor.slot[k]] += stamp[k];
     }
 
     // Devices
@@ -285,9 +318,7 @@ void Simulator::evaluate(const Eigen::VectorXd& x, double time, double source_sc
         double p = stamp.polarity;
         double vgs = p * (vg - vs), vds = p * (vd - vs), vbs = p * (vb - vs);
         device::Sample sample;
-        if (stamp.table->inside(vgs, vds, vbs)) {
-            sample = stamp.table->eval(vgs, vds, vbs);
-        } else {
+        if (!stamp.table->eval(vgs, vds, vbs, sample)) {
             if (!out.outside)
                 out.outside_what = stamp.source->name + " (" + stamp.source->model + ") at " +
                                    describe_bias(vgs, vds, vbs);
@@ -320,7 +351,8 @@ bool Simulator::newton(Eigen::VectorXd& x, double time, double a0, const Eigen::
                        double gmin, double source_scale, bool transient, Workspace& work, int& iterations,
                        std::string& reason) const {
     Evaluation& eval = work.eval;
-    Eigen::VectorXd residual(unknowns_), update(unknowns_);
+    Eigen::VectorXd& residual = work.residual;
+    Eigen::VectorXd& update = work.update;
     bool update_small = false;
 
     for (int iteration = 0; iteration < options_.max_newton; ++iteration) {
@@ -352,22 +384,22 @@ bool Simulator::newton(Eigen::VectorXd& x, double time, double a0, const Eigen::
         }
 
         // Jacobian: static conductance plus a0 times the charge derivatives
-        if (work.jacobian.size() == 0) work.jacobian = pattern_;
         double* values = work.jacobian.valuePtr();
         for (Eigen::Index k = 0; k < work.jacobian.nonZeros(); ++k)
             values[k] = eval.g[k] + (transient ? a0 * eval.c[k] : 0.0);
         if (gmin > 0)
             for (int row = 0; row < free_nodes_; ++row) values[diagonal_slot_[row]] += gmin;
-        if (!work.analysed) {
-            work.lu.analyzePattern(work.jacobian);
-            work.analysed = true;
+
+        // Factorise and solve for the update
+        if (work.lu) {
+            if (!work.lu->factorise(work.jacobian)) {
+                reason = work.lu->failure() + " of " + circuit_name() + " at t=" + format_number(time);
+                if (work.lu->singular_column() >= 0) reason += " in the column of " + unknown_name(work.lu->singular_column());
+                return false;
+            }
+            update = -residual;
+            work.lu->solve(update);
         }
-        work.lu.factorize(work.jacobian);
-        if (work.lu.info() != Eigen::Success) {
-            reason = "singular matrix";
-            return false;
-        }
-        update = work.lu.solve(-residual);
         if (!update.allFinite()) {
             reason = "update is not a number";
             return false;
@@ -391,7 +423,7 @@ bool Simulator::newton(Eigen::VectorXd& x, double time, double a0, const Eigen::
 }
 
 Solution Simulator::dc(double time, const std::map<int, double>& guess) const {
-    Workspace work;
+    Workspace work(*this);
     Eigen::VectorXd zero = Eigen::VectorXd::Zero(unknowns_);
 
     // Start from the guess, mid-rail elsewhere
@@ -466,7 +498,7 @@ std::vector<double> Simulator::held_static(const Solution& solution) const {
 }
 
 Trace Simulator::transient(const Solution& start, const StopRule& stop) const {
-    Workspace work;
+    Workspace work(*this);
     Trace trace;
     trace.unknowns = unknowns_;
     trace.held = static_cast<int>(held_nodes_.size());
@@ -485,7 +517,28 @@ Trace Simulator::transient(const Solution& start, const StopRule& stop) const {
         std::vector<double> held_charge;
         std::vector<double> delivered;     // charge out of each held node since the start
     };
-    std::vector<Point> segment;
+    std::vector<Point> segment, spare;
+    segment.reserve(4);
+    spare.reserve(4);
+
+    // Add a point to the segment, in the buffers of one that has left it
+    auto add_point = [&](double point_time, const Eigen::VectorXd& state, const Evaluation& eval,
+                         const std::vector<double>& charge_out) {
+        if (segment.size() == 4) {
+            std::rotate(segment.begin(), segment.begin() + 1, segment.end());
+        } else if (!spare.empty()) {
+            segment.push_back(std::move(spare.back()));
+            spare.pop_back();
+        } else {
+            segment.emplace_back();
+        }
+        Point& point = segment.back();
+        point.time = point_time;
+        point.x = state;
+        point.q = eval.q;
+        point.held_charge = eval.held_charge;
+        point.delivered = charge_out;
+    };
 
     std::vector<double> integral(held_nodes_.size(), 0.0), increment(held_nodes_.size(), 0.0);
     auto record = [&](const Point& point, const Evaluation& eval, const std::vector<double>& held_current) {
@@ -501,8 +554,7 @@ Trace Simulator::transient(const Solution& start, const StopRule& stop) const {
     {
         Evaluation& eval = work.eval;
         evaluate(start.x, start.time, 1.0, eval, false);
-        segment.push_back({start.time, start.x, eval.q, eval.held_charge,
-                           std::vector<double>(held_nodes_.size(), 0.0)});
+        add_point(start.time, start.x, eval, std::vector<double>(held_nodes_.size(), 0.0));
         record(segment.back(), eval, eval.held_static);
     }
     const std::vector<double> start_charge = segment.back().held_charge;
@@ -512,7 +564,9 @@ Trace Simulator::transient(const Solution& start, const StopRule& stop) const {
     double time = start.time;
     double step = options_.first_step;
     int cuts = 0;
-    Eigen::VectorXd history(unknowns_);
+    Eigen::VectorXd history(unknowns_), x(unknowns_);
+    std::vector<double> candidate_increment(held_nodes_.size()), delivered(held_nodes_.size()),
+        held_current(held_nodes_.size());
 
     while (true) {
         if (trace.steps >= options_.max_steps)
@@ -546,7 +600,7 @@ Trace Simulator::transient(const Solution& start, const StopRule& stop) const {
 
         // Predict, then correct
         double next_time = landing ? breakpoints[next_break] : time + step;
-        Eigen::VectorXd x = last.x;
+        x = last.x;
         if (after >= 1) {
             const Point& before = segment[segment.size() - 2];
             x = last.x + (last.x - before.x) * (step / (last.time - before.time));
@@ -564,7 +618,6 @@ Trace Simulator::transient(const Solution& start, const StopRule& stop) const {
         }
 
         // Charge out of each held node at the new point, by the integrator's own rule
-        std::vector<double> candidate_increment(held_nodes_.size()), delivered(held_nodes_.size());
         {
             const Evaluation& eval = work.eval;
             for (size_t k = 0; k < held_nodes_.size(); ++k) {
@@ -623,7 +676,6 @@ Trace Simulator::transient(const Solution& start, const StopRule& stop) const {
 
         // Accept
         Evaluation& eval = work.eval;
-        std::vector<double> held_current(held_nodes_.size());
         for (size_t k = 0; k < held_nodes_.size(); ++k) {
             double rate = a0 * eval.held_charge[k] + a1 * last.held_charge[k];
             if (order == 2) rate += a2 * segment[segment.size() - 2].held_charge[k];
@@ -638,13 +690,13 @@ Trace Simulator::transient(const Solution& start, const StopRule& stop) const {
         }
 
         time = next_time;
-        segment.push_back({time, x, eval.q, eval.held_charge, delivered});
-        if (segment.size() > 4) segment.erase(segment.begin());
+        add_point(time, x, eval, delivered);
         ++trace.steps;
         cuts = 0;
         record(segment.back(), eval, held_current);
 
         if (landing) {
+            for (auto point = segment.begin(); point + 1 != segment.end(); ++point) spare.push_back(std::move(*point));
             segment.erase(segment.begin(), segment.end() - 1);
             ++next_break;
             step = options_.first_step;

@@ -7,7 +7,6 @@
 #include "solver/waveform.hpp"
 
 #include <Eigen/Sparse>
-#include <Eigen/SparseLU>
 
 #include <functional>
 #include <map>
@@ -16,6 +15,8 @@
 #include <vector>
 
 namespace pifan::solver {
+
+class LuOrdering;
 
 struct Options {
     double reltol = 1e-4;              // truncation error and Newton, relative
@@ -128,6 +129,8 @@ private:
 
     void evaluate(const Eigen::VectorXd& x, double time, double source_scale, Evaluation& out,
                   bool clamp) const;
+    std::string unknown_name(int row) const;
+    std::string circuit_name() const;
     bool newton(Eigen::VectorXd& x, double time, double a0, const Eigen::VectorXd& history_rate,
                 double gmin, double source_scale, bool transient, Workspace& work, int& iterations,
                 std::string& reason) const;
@@ -158,6 +161,7 @@ private:
         int a, b;
         double ohms;
         int row;                           // unknown index of the current
+        int resistor;                      // index in the circuit
         int slot[5];                       // (a,k) (b,k) (k,a) (k,b) (k,k)
     };
     std::vector<MosfetStamp> mosfets_;
@@ -165,7 +169,9 @@ private:
     std::vector<TwoTerminal> capacitors_;
     std::vector<Branch> branches_;
     std::vector<int> diagonal_slot_;
+    std::vector<double> linear_g_, linear_c_;    // resistor and capacitor Jacobian values by slot
     Eigen::SparseMatrix<double> pattern_;
+    std::shared_ptr<const LuOrdering> ordering_;
 };
 
 }  // namespace pifan::solver

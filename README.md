@@ -77,7 +77,7 @@ Every deck sets `.temp`, and a run whose ngspice log reports another analysis te
 
 ## Solver and measurements
 
-The solver writes the flattened netlist in charge-oriented modified nodal form and integrates it by variable-step BDF2, with backward Euler for the first two steps after each corner of an input waveform. Newton judges each node residual against the largest current into that node (1e-4 of it plus 1 pA) and each update against the node voltage (1e-4 of it plus 1 uV), as SPICE does. A resistor below 0.1 ohm gets a current unknown of its own, because as a conductance its current could move only in steps of about 11 pA at 0.7 V. Limits are counts: 200,000 accepted steps, 40 Newton iterations a step and 20 step cuts a point.
+The solver writes the flattened netlist in charge-oriented modified nodal form and integrates it by variable-step BDF2, with backward Euler for the first two steps after each corner of an input waveform. Newton judges each node residual against the largest current into that node (1e-4 of it plus 1 pA) and each update against the node voltage (1e-4 of it plus 1 uV), as SPICE does. A resistor below 0.1 ohm gets a current unknown of its own, because as a conductance its current could move only in steps of about 11 pA at 0.7 V. The Jacobian is factorised by KLU of SuiteSparse, because KLU orders a circuit's matrix once and refactorises it with the kept pivots at every Newton iteration, where a general sparse LU redoes that symbolic work each time. Limits are counts: 200,000 accepted steps, 40 Newton iterations a step and 20 step cuts a point.
 
 | Figure | Measurement |
 |---|---|

@@ -6,6 +6,7 @@
 #include "sizer/steps.hpp"
 #include "prove/snapped.hpp"
 #include "example/report.hpp"
+#include "liberty/compare.hpp"
 #include "liberty/writer.hpp"
 #include "report/prove_errors.hpp"
 #include "common/error.hpp"
@@ -120,6 +121,15 @@ int main(int argc, char** argv) {
     auto* bench = app.add_subcommand("bench", "the same edges and one whole delay table in pifan and in ngspice, one thread each");
     common(bench);
 
+    // Library comparison
+    auto* compare = app.add_subcommand(
+        "compare-libraries", "every delay, transition and power table of two sets of libraries, point by point");
+    std::string compare_before, compare_after;
+    double compare_limit = 0.1;
+    compare->add_option("before", compare_before, "a .lib file or a folder of them")->required();
+    compare->add_option("after", compare_after, "the same libraries after a change")->required();
+    compare->add_option("--limit", compare_limit, "largest change of a point, in percent")->capture_default_str();
+
     // Pending list
     auto* pending = app.add_subcommand("check-pending", "every cell left out must stand in the pending list, and no gate");
     std::vector<std::string> misses_paths{"build/reports/misses.txt"};
@@ -174,6 +184,11 @@ int main(int argc, char** argv) {
     if (designs_path.empty()) designs_path = paths.build + "/sizer/designs.json";
 
     try {
+        if (compare->parsed()) {
+            auto comparison = liberty::compare_libraries(compare_before, compare_after, compare_limit / 100);
+            std::fputs(liberty::comparison_text(comparison).c_str(), stdout);
+            return comparison.passed() ? 0 : 1;
+        }
         if (pending->parsed()) {
             std::vector<prove::PendingRow> misses;
             for (auto& path : misses_paths) {

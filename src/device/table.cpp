@@ -232,6 +232,38 @@ bool Table::eval(double vgs, double vds, double vbs, Sample& sample) const {
     return true;
 }
 
+bool Table::eval_values(double vgs, double vds, double vbs, std::array<double, kQuantities>& values) const {
+    Weights wg, wd, wb;
+    if (!locate(grid_.vgs, vgs, wg) || !locate(grid_.vds, vds, wd) || !locate(grid_.vbs, vbs, wb)) return false;
+
+    // The value sums of eval() in the same order, so that both give the same bits
+    constexpr int Q = kQuantities;
+    constexpr int L = Q / 2;
+    const size_t row = size_t(grid_.vds.count) * Q;
+    const size_t plane = size_t(grid_.vgs.count) * row;
+    const double* origin = data_.data() + size_t(wb.base) * plane + size_t(wg.base) * row + size_t(wd.base) * Q;
+    Pair dv[4];
+    for (int c = 0; c < 4; ++c) dv[c] = Pair{wd.value[c], wd.value[c]};
+    Pair value[L] = {};
+    for (int b = 0; b < 4; ++b) {
+        Pair value_b[L] = {};
+        for (int g = 0; g < 4; ++g) {
+            const double* p = origin + b * plane + g * row;
+            Pair gv = Pair{wg.value[g], wg.value[g]};
+            for (int l = 0; l < L; ++l) {
+                Pair p0 = load_pair(p + 2 * l), p1 = load_pair(p + Q + 2 * l), p2 = load_pair(p + 2 * Q + 2 * l),
+                     p3 = load_pair(p + 3 * Q + 2 * l);
+                Pair v = dv[0] * p0 + dv[1] * p1 + dv[2] * p2 + dv[3] * p3;
+                value_b[l] += gv * v;
+            }
+        }
+        Pair bv = Pair{wb.value[b], wb.value[b]};
+        for (int l = 0; l < L; ++l) value[l] += bv * value_b[l];
+    }
+    for (int l = 0; l < L; ++l) store_pair(values.data() + 2 * l, value[l]);
+    return true;
+}
+
 Sample Table::eval_clamped(double vgs, double vds, double vbs) const {
     auto clamp = [](const Axis& axis, double x) {
         if (std::isnan(x)) throw OutsideTable("bias is not a number");

@@ -62,6 +62,8 @@ public:
     Sample eval(double vgs, double vds, double vbs) const;
     // The same, locating the bias once and returning false outside the grid
     bool eval(double vgs, double vds, double vbs, Sample& sample) const;
+    // The values alone, equal to those of eval(), at about a third of its work
+    bool eval_values(double vgs, double vds, double vbs, std::array<double, kQuantities>& values) const;
     // The same with the bias first clamped onto the grid (a Newton trial point)
     Sample eval_clamped(double vgs, double vds, double vbs) const;
 

@@ -56,6 +56,7 @@ struct Simulator::Evaluation {
     std::vector<double> g, c;          // Jacobian values by slot
     std::vector<double> held_static, held_charge;
     std::vector<double> held_now;      // held node voltages at the evaluated time
+    bool jacobian = false;             // g and c belong to this evaluation
     bool outside = false;
     std::string outside_what;
 };
@@ -252,13 +253,16 @@ double Simulator::voltage(const Trace& trace, size_t step, int node) const {
     return trace.states[step * trace.unknowns + unknown_of_node_[node]];
 }
 
-void Simulator::evaluate(const Eigen::VectorXd& x, double time, double source_scale, Evaluation& out,
-                         bool clamp) const {
+void Simulator::evaluate(const Eigen::VectorXd& x, double time, double source_scale, Evaluation& out, bool clamp,
+                         bool jacobian) const {
     out.f.setZero(unknowns_);
     out.q.setZero(unknowns_);
     out.scale.setZero(unknowns_);
-    out.g = linear_g_;
-    out.c = linear_c_;
+    out.jacobian = jacobian;
+    if (jacobian) {
+        out.g = linear_g_;
+        out.c = linear_c_;
+    }
     out.held_static.assign(held_nodes_.size(), 0.0);
     out.held_charge.assign(held_nodes_.size(), 0.0);
     out.outside = false;
@@ -318,7 +322,9 @@ void Simulator::evaluate(const Eigen::VectorXd& x, double time, double source_sc
         double p = stamp.polarity;
         double vgs = p * (vg - vs), vds = p * (vd - vs), vbs = p * (vb - vs);
         device::Sample sample;
-        if (!stamp.table->eval(vgs, vds, vbs, sample)) {
+        bool inside = jacobian ? stamp.table->eval(vgs, vds, vbs, sample)
+                               : stamp.table->eval_values(vgs, vds, vbs, sample.value);
+        if (!inside) {
             if (!out.outside)
                 out.outside_what = stamp.source->name + " (" + stamp.source->model + ") at " +
                                    describe_bias(vgs, vds, vbs);
@@ -331,6 +337,7 @@ void Simulator::evaluate(const Eigen::VectorXd& x, double time, double source_sc
             int iq = current_of[terminal], qq = charge_of[terminal];
             add_static(stamp.node[terminal], p * m * sample.value[iq]);
             add_charge(stamp.node[terminal], p * m * sample.value[qq]);
+            if (!jacobian) continue;
 
             // Derivatives by node: d/dvd, d/dvg, d/dvs, d/dvb (the polarity cancels)
             double di[4] = {m * sample.d_vds[iq], m * sample.d_vgs[iq], 0.0, m * sample.d_vbs[iq]};
@@ -356,7 +363,9 @@ bool Simulator::newton(Eigen::VectorXd& x, double time, double a0, const Eigen::
     bool update_small = false;
 
     for (int iteration = 0; iteration < options_.max_newton; ++iteration) {
-        evaluate(x, time, source_scale, eval, true);
+        // An iteration that can converge evaluates without the Jacobian, which it then needs only on a miss
+        bool can_converge = iteration > 0 && update_small;
+        evaluate(x, time, source_scale, eval, true, !can_converge);
         ++iterations;
 
         // Residual of each row: static plus charging current, or the branch equation
@@ -384,6 +393,7 @@ bool Simulator::newton(Eigen::VectorXd& x, double time, double a0, const Eigen::
         }
 
         // Jacobian: static conductance plus a0 times the charge derivatives
+        if (!eval.jacobian) evaluate(x, time, source_scale, eval, true, true);
         double* values = work.jacobian.valuePtr();
         for (Eigen::Index k = 0; k < work.jacobian.nonZeros(); ++k)
             values[k] = eval.g[k] + (transient ? a0 * eval.c[k] : 0.0);
@@ -493,7 +503,7 @@ Solution Simulator::dc(double time, const std::map<int, double>& guess) const {
 
 std::vector<double> Simulator::held_static(const Solution& solution) const {
     Evaluation eval;
-    evaluate(solution.x, solution.time, 1.0, eval, false);
+    evaluate(solution.x, solution.time, 1.0, eval, false, false);
     return eval.held_static;
 }
 
@@ -553,7 +563,7 @@ Trace Simulator::transient(const Solution& start, const StopRule& stop) const {
     // First point: the DC solution
     {
         Evaluation& eval = work.eval;
-        evaluate(start.x, start.time, 1.0, eval, false);
+        evaluate(start.x, start.time, 1.0, eval, false, false);
         add_point(start.time, start.x, eval, std::vector<double>(held_nodes_.size(), 0.0));
         record(segment.back(), eval, eval.held_static);
     }

@@ -127,8 +127,8 @@ private:
     struct Workspace;
     struct Evaluation;
 
-    void evaluate(const Eigen::VectorXd& x, double time, double source_scale, Evaluation& out,
-                  bool clamp) const;
+    void evaluate(const Eigen::VectorXd& x, double time, double source_scale, Evaluation& out, bool clamp,
+                  bool jacobian) const;
     std::string unknown_name(int row) const;
     std::string circuit_name() const;
     bool newton(Eigen::VectorXd& x, double time, double a0, const Eigen::VectorXd& history_rate,

@@ -165,6 +165,33 @@ TEST_CASE("a bias just outside the table throws, and the clamped form stays on i
     for (int q = 0; q < kQuantities; ++q) CHECK(clamped.value[q] == edge.value[q]);
 }
 
+TEST_CASE("values alone give the same bits as the full evaluation", "[device][table]") {
+    std::puts("table: eval_values against eval at 200 biases and just outside each axis");
+    Grid grid = small_grid();
+    Table table = make_table(grid, smooth);
+    std::mt19937_64 random(11);
+    std::uniform_real_distribution<double> ux(grid.vgs.start, grid.vgs.end());
+    std::uniform_real_distribution<double> uy(grid.vds.start, grid.vds.end());
+    std::uniform_real_distribution<double> uz(grid.vbs.start, grid.vbs.end());
+    for (int n = 0; n < 200; ++n) {
+        double x = ux(random), y = uy(random), z = uz(random);
+        Sample full;
+        std::array<double, kQuantities> values{};
+        REQUIRE(table.eval(x, y, z, full));
+        REQUIRE(table.eval_values(x, y, z, values));
+        for (int q = 0; q < kQuantities; ++q) CHECK(values[q] == full.value[q]);
+    }
+
+    const double past = 1e-6;
+    std::array<double, kQuantities> values{};
+    Sample sample;
+    CHECK_FALSE(table.eval_values(grid.vgs.end() + past, 0.1, -0.1, values));
+    CHECK_FALSE(table.eval_values(0.1, grid.vds.start - past, -0.1, values));
+    CHECK_FALSE(table.eval_values(0.1, 0.1, grid.vbs.end() + past, values));
+    CHECK_FALSE(table.eval_values(std::nan(""), 0.1, -0.1, values));
+    CHECK_FALSE(table.eval(0.1, 0.1, grid.vbs.start - past, sample));
+}
+
 TEST_CASE("a table needs four points an axis and a sign", "[device][table]") {
     Grid grid = small_grid();
     grid.vbs.count = 3;

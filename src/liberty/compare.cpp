@@ -94,17 +94,21 @@ std::map<std::string, std::map<std::string, Group>> read_groups(const std::strin
 
     std::map<std::string, std::map<std::string, Group>> cells;
     for (const kit::LibGroup* cell : library.children("cell")) {
-        if (cell->args.empty()) throw Error("compare: " + path + " line " + std::to_string(cell->line) + ": cell without a name");
+        if (cell->args.empty())
+            throw Error("compare: " + path + " line " + std::to_string(cell->line) + ": cell without a name");
         auto& groups = cells[cell->args[0]];
         for (const kit::LibGroup* pin : cell->children("pin")) {
             std::string pin_name = pin->args.empty() ? "?" : pin->args[0];
             auto add = [&](const kit::LibGroup& group, bool power) {
                 std::string name = "pin " + pin_name + (power ? " power" : " timing") + " from " +
-                                   attribute_or(group, "related_pin", "-") + " when " + attribute_or(group, "when", "-");
-                if (!power) name += " " + attribute_or(group, "timing_sense", "-") + " " + attribute_or(group, "timing_type", "-");
+                                   attribute_or(group, "related_pin", "-") + " when " +
+                                   attribute_or(group, "when", "-");
+                if (!power)
+                    name += " " + attribute_or(group, "timing_sense", "-") + " " +
+                            attribute_or(group, "timing_type", "-");
                 if (groups.count(name))
-                    throw Error("compare: " + path + " line " + std::to_string(group.line) + ": " + cell->args[0] + " " +
-                                name + " appears twice");
+                    throw Error("compare: " + path + " line " + std::to_string(group.line) + ": " + cell->args[0] +
+                                " " + name + " appears twice");
                 Group& entry = groups[name];
                 entry.power = power;
                 for (const kit::LibGroup& table : group.groups) {
@@ -163,7 +167,8 @@ Comparison compare_libraries(const std::string& before, const std::string& after
         auto before_cells = read_groups(before_path, result.name);
         auto after_cells = read_groups(after_path, after_name);
         if (after_name != result.name)
-            throw Error("compare: " + before_path + " holds " + result.name + " but " + after_path + " holds " + after_name);
+            throw Error("compare: " + before_path + " holds " + result.name + " but " + after_path + " holds " +
+                        after_name);
         result.before_run = run_of(before_path);
         result.after_run = run_of(after_path);
         same_keys(before_cells, after_cells, "cell", result.name);
@@ -185,9 +190,10 @@ Comparison compare_libraries(const std::string& before, const std::string& after
                     double largest = 0;
                     for (double value : table.values) largest = std::max(largest, std::abs(value));
                     ++result.tables;
+                    size_t loads = table.index_2.size();
                     for (size_t k = 0; k < table.values.size(); ++k) {
                         PointChange point{result.name, cell, group_name, kind,
-                                          table.index_1[k / table.index_2.size()], table.index_2[k % table.index_2.size()],
+                                          table.index_1[k / loads], table.index_2[k % loads],
                                           table.values[k], changed.values[k],
                                           group.power ? largest : std::abs(table.values[k])};
                         ++result.points;
@@ -223,7 +229,8 @@ std::string comparison_text(const Comparison& comparison) {
             out << "compare:   largest " << point.table << " change " << percent(point.change()) << ", "
                 << describe(point) << "\n";
         for (const auto& point : library.misses)
-            out << "compare:   MISS " << point.table << " " << percent(point.change()) << ", " << describe(point) << "\n";
+            out << "compare:   MISS " << point.table << " " << percent(point.change()) << ", " << describe(point)
+                << "\n";
         misses += static_cast<int>(library.misses.size());
     }
     out << "compare: delays and transitions are judged against their own values, energies against the largest "

@@ -4,6 +4,7 @@
 #include "characterize/bench.hpp"
 #include "characterize/context.hpp"
 #include "common/error.hpp"
+#include "common/provenance.hpp"
 #include "common/text.hpp"
 #include "kit/kit.hpp"
 #include "prove/cells.hpp"
@@ -56,6 +57,8 @@ void benchmark_cells(const characterize::FlowConfig& config, const Paths& paths)
     characterize::FlavourContext context(config.kit, config.corner, paths, config.flavours.at(0));
     double vdd = config.supplies.at(0);
     double slew = 20e-12, load = 2.88e-15;
+    Provenance record("bench");
+    std::printf("bench: run %s\n", record.run_id().c_str());
     std::printf("bench: first arc of each cell, input rising, %s ps, %s fF, %s V, one thread each\n",
                 format_number(slew * 1e12).c_str(), format_number(load * 1e15).c_str(), format_number(vdd).c_str());
     std::printf("bench: both simulators end where the output is within 0.1%% of its rail\n");

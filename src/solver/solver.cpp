@@ -404,7 +404,8 @@ bool Simulator::newton(Eigen::VectorXd& x, double time, double a0, const Eigen::
         if (work.lu) {
             if (!work.lu->factorise(work.jacobian)) {
                 reason = work.lu->failure() + " of " + circuit_name() + " at t=" + format_number(time);
-                if (work.lu->singular_column() >= 0) reason += " in the column of " + unknown_name(work.lu->singular_column());
+                int column = work.lu->singular_column();
+                if (column >= 0) reason += " in the column of " + unknown_name(column);
                 return false;
             }
             update = -residual;

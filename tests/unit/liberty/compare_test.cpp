@@ -154,12 +154,16 @@ TEST_CASE("A missing or garbled library fails", "[liberty][compare]") {
     CHECK_THROWS_AS(against(replaced("\"10, 20\"", "\"10, x\"")), Error);
     CHECK_THROWS_AS(against(replaced("\"10, 20\"", "\"10, nan\"")), Error);
     CHECK_THROWS_AS(against(replaced("\"10, 20\"", "\"10\"")), Error);
-    CHECK_THROWS_AS(against(replaced("index_1 (\"5, 10\"); index_2 (\"1, 2\"); values (\"10", "index_1 (\"5, 11\"); index_2 (\"1, 2\"); values (\"10")), Error);
+    CHECK_THROWS_AS(against(replaced("index_1 (\"5, 10\"); index_2 (\"1, 2\"); values (\"10",
+                                     "index_1 (\"5, 11\"); index_2 (\"1, 2\"); values (\"10")),
+                    Error);
     CHECK_THROWS_AS(against(replaced(", run run-after.", ".")), Error);
 
     // On one side only
     CHECK_THROWS_AS(against(replaced("cell_fall (t)", "cell_other (t)")), Error);
-    CHECK_THROWS_AS(against(replaced("related_pin : \"A\";\n        timing_sense", "related_pin : \"B\";\n        timing_sense")), Error);
+    CHECK_THROWS_AS(against(replaced("related_pin : \"A\";\n        timing_sense",
+                                     "related_pin : \"B\";\n        timing_sense")),
+                    Error);
     CHECK_THROWS_AS(against(replaced("INVx1_ASAP7_75t_R", "INVx2_ASAP7_75t_R")), Error);
 
     // Nothing to compare is no pass

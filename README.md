@@ -165,6 +165,10 @@ A gate is never pending. `pifan check-pending` fails on a row whose key names a 
 
 `make test` runs the Catch2 suites in three passes: `[kit]`-free unit tests first, then the tests that read the kit or the swept tables, then the flow. Test inputs that the project writes are in `tests/cases/`, among them two small device tables made by `pifan sweep --coarse --tables tests/cases/device`. Files taken from elsewhere, such as the excerpts of a signoff run that the histogram tests read, are in `tests/fixtures/`. The shell tests in `tests/scripts/` run after the unit tests. `test_pin_capacitance.sh` runs the readers' pin capacitance check on `tests/cases/sta/pin_capacitance.lib`, which must pass, and on `pin_capacitance_range.lib` and other faulty copies, which must fail. `test_release.sh` runs `scripts/release.sh` on a temporary copy of `tests/cases/release/pending`, with `tests/cases/release/stand_in.sh` in place of pifan's runs, the readers and signoff (the script takes them from `PIFAN`, `READERS` and `SIGNOFF`). The planted faults in `tests/faults/` are applied by `signoff` to a copy of the project: `drain_current_x1000.patch` must be caught by the arcs check, and `swap_n_p_tables.patch` by `pifan prove devices`.
 
+## Comparing libraries
+
+`pifan compare-libraries BEFORE AFTER` compares every cell_rise, cell_fall, rise_transition, fall_transition, rise_power and fall_power table of two sets of libraries point by point, where each side is a Liberty file or a folder of them. It prints the run that wrote each library and the largest change of each kind of table, and it fails when any point has moved by more than `--limit` percent (0.1 by default). A delay or transition is judged against its own value and an energy against the largest magnitude of its table, because an energy near zero can change sign. A library, cell, group or table on one side only, an index that differs, a value that is not a finite number or a file that does not parse also fails the comparison. You copy `build/liberty` aside before a change to the solver and compare it with the libraries that the changed solver writes.
+
 ## Benchmark
 
-`make bench` times the first arc of INVx1, NAND2xp33, AOI22xp5 and MAJx2 (input rising, 20 ps, 2.88 fF, 0.70 V) in the solver and as an ngspice batch process on the same cell, ramp and load, one thread each. Both run the same window, which ends once the output is within 0.1% of its rail, so the delay and transition are complete. Each uses the step control of the proofs: the solver its own defaults, and ngspice reltol 1e-5 with its step held to a twentieth of the ramp or of the output transition, whichever is shorter. It then times every point of both delay tables of INVx1's first arc on its committed grid the same way, which is the comparison a library user makes. It prints the ratio of the two times from that one run, for each cell and for the whole table. It is a benchmark, not a test.
+`make bench` times the first arc of INVx1, NAND2xp33, AOI22xp5 and MAJx2 (input rising, 20 ps, 2.88 fF, 0.70 V) in the solver and as an ngspice batch process on the same cell, ramp and load, one thread each. Both run the same window, which ends once the output is within 0.1% of its rail, so the delay and transition are complete. Each uses the step control of the proofs: the solver its own defaults, and ngspice reltol 1e-5 with its step held to a twentieth of the ramp or of the output transition, whichever is shorter. It then times every point of both delay tables of INVx1's first arc on its committed grid the same way, which is the comparison a library user makes. It names its run and prints the ratio of the two times from that run, for each cell and for the whole table. It is a benchmark, not a test.

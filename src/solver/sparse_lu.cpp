@@ -53,6 +53,10 @@ bool LuOrdering::same_pattern(const Eigen::SparseMatrix<double>& matrix) const {
 SparseLu::SparseLu(std::shared_ptr<const LuOrdering> ordering) : ordering_(std::move(ordering)) {
     if (!ordering_) throw Error("LU factors need an ordering");
     klu_defaults(&common_);
+
+    // Leave the rows unscaled. The scaling took a third of each refactorisation and moved no
+    // table of the CI sample by more than 1e-9 of itself; factorise() checks the pattern instead.
+    common_.scale = -1;
 }
 
 SparseLu::~SparseLu() { release(); }

@@ -34,7 +34,7 @@ private:
 // full factorisation. The factorisation is made in full again when a kept pivot is zero,
 // or when KLU's condition estimate (the least over the greatest pivot) falls below a
 // thousandth of its figure at the last full factorisation. The pivot growth is not asked
-// for, because it costs as much as the refactorisation's own scaling.
+// for, because it costs a pass over both the matrix and the factors at every iteration.
 class SparseLu {
 public:
     explicit SparseLu(std::shared_ptr<const LuOrdering> ordering);

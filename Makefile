@@ -2,11 +2,25 @@
 
 BUILD ?= build
 CONFIG ?= configs/ci.toml
-# Every flavour's device tables are swept and proved, whatever the sample characterises
+# The same sample at the other corners, each at its own kit supply
+CORNER_CONFIGS ?= configs/ci_ss.toml configs/ci_ff.toml
+# Every flavour's device tables at tt are swept and proved, whatever the sample characterises,
+# and at the other corners those of the flavours that their configurations name
 TABLES_CONFIG ?= configs/release.toml
 JOBS ?= $(shell nproc)
 CMAKE_DIR := $(BUILD)/cmake
 PIFAN := $(CMAKE_DIR)/bin/pifan
+
+# Each configuration's corner names the reports that its runs write (misses.ss.txt)
+corner_of = $(shell sed -n 's/^corner *= *"\([a-z]*\)".*/\1/p' $(1))
+CORNERS := $(foreach config,$(CONFIG) $(CORNER_CONFIGS),$(call corner_of,$(config)))
+
+# Run one pifan command on each configuration in turn; every one runs, and the step fails
+# at the end if any of them failed
+define each_config
+@status=0; for config in $(1); do \
+  echo "$(PIFAN) $(2) --config $$config"; $(PIFAN) $(2) --config $$config || status=1; done; exit $$status
+endef
 
 # The compiler cache lives in the build folder and keys on paths below this folder, so
 # a copy of the project (as signoff makes for each planted fault) rebuilds only what changed
@@ -44,27 +58,32 @@ pifan: configure
 	@ccache --show-stats | grep -E "^ +(Hits|Misses):" | head -2
 
 tables: build
-	$(PIFAN) check-names --config $(CONFIG)
-	$(PIFAN) sweep --config $(TABLES_CONFIG) --jobs $(JOBS)
+	$(call each_config,$(CONFIG) $(CORNER_CONFIGS),check-names)
+	$(call each_config,$(TABLES_CONFIG) $(CORNER_CONFIGS),sweep --jobs $(JOBS))
 
 functions: tables
-	$(PIFAN) check-functions --config $(CONFIG) --jobs $(JOBS)
+	$(call each_config,$(CONFIG) $(CORNER_CONFIGS),check-functions --jobs $(JOBS))
 
-# SUPPLIES, when set, takes the place of the configuration's supplies (for example 0.70)
+# SUPPLIES, when set, takes the place of the supplies of CONFIG (for example 0.70); the
+# other corners keep their own
 SUPPLIES ?=
 SUPPLY_OPTION := $(if $(SUPPLIES),--supplies $(SUPPLIES))
 
 liberty: functions
 	$(PIFAN) characterize --config $(CONFIG) --jobs $(JOBS) $(SUPPLY_OPTION)
+	$(call each_config,$(CORNER_CONFIGS),characterize --jobs $(JOBS))
 
 # Refine the grids of configs/grids (outside CI; commit the result)
 grids: functions
 	$(PIFAN) grids --config $(CONFIG) --jobs $(JOBS)
 
+# Each corner's device tables are proved at that corner's temperature
 prove: liberty
-	$(PIFAN) prove devices --config $(TABLES_CONFIG) --jobs $(JOBS)
+	$(call each_config,$(TABLES_CONFIG) $(CORNER_CONFIGS),prove devices --jobs $(JOBS))
 	$(PIFAN) prove power --config $(CONFIG) --jobs $(JOBS) $(SUPPLY_OPTION)
+	$(call each_config,$(CORNER_CONFIGS),prove power --jobs $(JOBS))
 	$(PIFAN) prove paths --config $(CONFIG) --jobs $(JOBS) $(SUPPLY_OPTION)
+	$(call each_config,$(CORNER_CONFIGS),prove paths --jobs $(JOBS))
 
 # First-order model and chain model of the reference inverter, the sized chains and the
 # sized design on kit cells, their proofs and their reports. The chain into 1024 inputs
@@ -106,12 +125,13 @@ integration: tables
 	    PIFAN_TABLES=$(BUILD)/tables $(CMAKE_DIR)/bin/test_$$test "[kit],[tables]" --allow-running-no-tests --rng-seed $(TEST_SEED) || exit 1; \
 	  fi; done
 
-# Every cell, fit or arc left out, and every miss of the path with open side loads, must
-# stand in signoff/pending
+# Every cell, fit or arc left out, and every miss of the path with open side loads, at
+# every corner, must stand in signoff/pending
 pending: liberty prove first-order effort
-	$(PIFAN) check-pending --pending signoff/pending --misses $(BUILD)/reports/misses.txt \
+	$(PIFAN) check-pending --pending signoff/pending \
+	    --misses $(foreach corner,$(CORNERS),$(BUILD)/reports/misses.$(corner).txt) \
 	    $(BUILD)/reports/fit_misses.txt $(BUILD)/reports/effort_misses.txt \
-	    $(BUILD)/reports/open_side_load_misses.txt
+	    $(foreach corner,$(CORNERS),$(BUILD)/reports/open_side_load_misses.$(corner).txt)
 	@echo "pending: signoff/pending holds:"; cat signoff/pending
 
 # Shell tests of the readers' pin capacitance check and of the release script
@@ -126,15 +146,17 @@ test: unit script-tests integration liberty prove first-order effort sta pending
 signoff: liberty
 	signoff run signoff/pifan_ci.toml
 
-# The whole first release: every cell and flavour of configs/release.toml, signed off, with
-# the run's error histograms in build/reports/histograms. `make release SUPPLIES=0.70`
-# builds the 0.70 V libraries alone. scripts/release.sh runs every step even after one
+# The whole release: every cell and flavour of configs/release.toml and of the ss and ff
+# release configurations, signed off, with the run's error histograms in
+# build/reports/histograms. `make release SUPPLIES=0.70` builds the tt libraries at 0.70 V
+# alone, beside those of ss and ff. scripts/release.sh runs every step even after one
 # fails, rewrites the reasons of the listed misses in signoff/pending, and fails at the end.
 # A release is cut by `signoff run signoff/pifan.toml --release` once signoff/pending is empty.
+RELEASE_CORNER_CONFIGS := configs/release_ss.toml configs/release_ff.toml
 release:
-	$(MAKE) functions CONFIG=configs/release.toml
+	$(MAKE) functions CONFIG=configs/release.toml CORNER_CONFIGS="$(RELEASE_CORNER_CONFIGS)"
 	PIFAN=$(PIFAN) BUILD=$(BUILD) JOBS=$(JOBS) SUPPLIES="$(SUPPLIES)" TABLES_CONFIG=$(TABLES_CONFIG) \
-	    CONFIG=configs/release.toml bash scripts/release.sh
+	    CONFIG=configs/release.toml CORNER_CONFIGS="$(RELEASE_CORNER_CONFIGS)" bash scripts/release.sh
 
 # Planted-fault builds: recompile, then INVx1 alone on its committed grid
 fault-lib: pifan

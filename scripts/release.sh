@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Release run of configs/release.toml
+# Release run of configs/release.toml and of the other corners' release configurations
 set -uo pipefail
 cd "$(dirname "$0")/.."
 PIFAN=${PIFAN:-build/cmake/bin/pifan}
@@ -7,17 +7,35 @@ READERS=${READERS:-bash sta/check_readers.sh}
 SIGNOFF=${SIGNOFF:-signoff}
 BUILD=${BUILD:-build}
 CONFIG=${CONFIG:-configs/release.toml}
+CORNER_CONFIGS=${CORNER_CONFIGS-configs/release_ss.toml configs/release_ff.toml}
 TABLES_CONFIG=${TABLES_CONFIG:-$CONFIG}
 PENDING=${PENDING:-signoff/pending}
 JOBS=${JOBS:-$(nproc)}
 SUPPLIES=${SUPPLIES:-}
 reports=$BUILD/reports
+read -r -a corner_configs <<< "$CORNER_CONFIGS"
+
+# SUPPLIES takes the place of the supplies of CONFIG alone; the other corners keep their own
 supply_option=()
 if [ -n "$SUPPLIES" ]; then
     read -r -a supplies <<< "$SUPPLIES"
     supply_option=(--supplies "${supplies[@]}")
 fi
 failed=()
+
+# The corner of each configuration names the reports of its runs
+declare -A corner_of
+misses=()
+for config in "$CONFIG" "${corner_configs[@]}"; do
+    name=$(sed -n 's/^corner *= *"\([a-z]*\)".*/\1/p' "$config")
+    if [ -z "$name" ]; then
+        echo "release: $config names no corner" >&2
+        exit 1
+    fi
+    corner_of[$config]=$name
+    misses+=("$reports/misses.$name.txt" "$reports/path_misses.$name.txt" "$reports/open_side_load_misses.$name.txt")
+done
+corner=${corner_of[$CONFIG]}
 
 # Run one step and keep going when it fails
 step() {
@@ -34,27 +52,40 @@ step() {
 
 # Remove the misses of an earlier run, so that a step that stops before writing its own
 # list leaves none behind for the rewrite to read
-rm -f "$reports/misses.txt" "$reports/path_misses.txt" "$reports/open_side_load_misses.txt"
+rm -f "${misses[@]}"
 
-# Characterise every library. A failure here ends the run, because every later step reads the libraries
-step "characterize" $PIFAN characterize --config "$CONFIG" --build "$BUILD" --jobs "$JOBS" "${supply_option[@]}"
+# Characterise every library at every corner. A failure here ends the run, because every
+# later step reads the libraries
+step "characterize at $corner" $PIFAN characterize --config "$CONFIG" --build "$BUILD" --jobs "$JOBS" "${supply_option[@]}"
+for config in "${corner_configs[@]}"; do
+    step "characterize at ${corner_of[$config]}" $PIFAN characterize --config "$config" --build "$BUILD" --jobs "$JOBS"
+done
 if [ ${#failed[@]} -ne 0 ]; then
     echo "release: FAILED, no library to prove"
     exit 1
 fi
 
-# Prove and time every library, those dropped from signoff/pifan.toml included
-step "prove devices" $PIFAN prove devices --config "$TABLES_CONFIG" --build "$BUILD" --jobs "$JOBS"
-step "prove power" $PIFAN prove power --config "$CONFIG" --build "$BUILD" --jobs "$JOBS" "${supply_option[@]}"
-step "prove paths" $PIFAN prove paths --config "$CONFIG" --build "$BUILD" --jobs "$JOBS" "${supply_option[@]}"
+# Prove and time every library, those dropped from signoff/pifan.toml included. Each corner's
+# device tables are proved at that corner's temperature.
+step "prove devices at $corner" $PIFAN prove devices --config "$TABLES_CONFIG" --build "$BUILD" --jobs "$JOBS"
+for config in "${corner_configs[@]}"; do
+    step "prove devices at ${corner_of[$config]}" $PIFAN prove devices --config "$config" --build "$BUILD" --jobs "$JOBS"
+done
+step "prove power at $corner" $PIFAN prove power --config "$CONFIG" --build "$BUILD" --jobs "$JOBS" "${supply_option[@]}"
+for config in "${corner_configs[@]}"; do
+    step "prove power at ${corner_of[$config]}" $PIFAN prove power --config "$config" --build "$BUILD" --jobs "$JOBS"
+done
+step "prove paths at $corner" $PIFAN prove paths --config "$CONFIG" --build "$BUILD" --jobs "$JOBS" "${supply_option[@]}"
+for config in "${corner_configs[@]}"; do
+    step "prove paths at ${corner_of[$config]}" $PIFAN prove paths --config "$config" --build "$BUILD" --jobs "$JOBS"
+done
 
 # Read and sign off the libraries
 step "readers" $READERS "$BUILD"
 step "signoff" $SIGNOFF run signoff/pifan.toml
 
 # Rewrite the reason of each listed miss from this run
-step "pending" $PIFAN check-pending --rewrite --pending "$PENDING" \
-    --misses "$reports/misses.txt" "$reports/path_misses.txt" "$reports/open_side_load_misses.txt"
+step "pending" $PIFAN check-pending --rewrite --pending "$PENDING" --misses "${misses[@]}"
 
 # Write the error histograms
 step "histograms" $PIFAN report histograms --config "$CONFIG" --build "$BUILD" --run "$BUILD/signoff/pifan"

@@ -132,7 +132,7 @@ int main(int argc, char** argv) {
 
     // Pending list
     auto* pending = app.add_subcommand("check-pending", "every cell left out must stand in the pending list, and no gate");
-    std::vector<std::string> misses_paths{"build/reports/misses.txt"};
+    std::vector<std::string> misses_paths{"build/reports/misses.tt.txt"};
     std::string pending_path = "signoff/pending";
     pending->add_option("--misses", misses_paths, "lists of misses (cells and fits left out, failed cross-checks)")
         ->capture_default_str();
@@ -245,9 +245,9 @@ int main(int argc, char** argv) {
             }
             request.libraries = report::corners_of_run(signoff_run + "/report.json", signoff_config,
                                                        characterize::read_config(config_path).flavours);
+            request.steps = report::corner_steps(request.libraries, paths.reports());
             for (auto [name, file] : std::vector<std::pair<std::string, std::string>>{
-                     {"prove devices", "prove_devices/devices.json"}, {"prove power", "prove_power/power.json"},
-                     {"prove paths", "prove_paths/paths.json"}, {"prove solver", "prove_solver/solver.json"},
+                     {"prove solver", "prove_solver/solver.json"},
                      {"prove solver cells", "prove_solver/cells.json"}, {"prove fit", "prove_fit/fit.json"},
                      {"prove chain", "prove_chain/chain.json"}, {"prove effort", "prove_effort/effort.json"},
                      {"prove snapped", "prove_snapped/snapped.json"}})

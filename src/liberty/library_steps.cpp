@@ -112,7 +112,7 @@ int characterize_libraries(const CharacterizeRequest& request) {
     int workers = worker_count(request.jobs);
     fs::create_directories(request.paths.liberty());
     fs::create_directories(request.paths.reports());
-    std::string misses_path = request.paths.reports() + "/misses.txt";
+    std::string misses_path = request.paths.reports() + "/misses." + corner.name + ".txt";
     std::string misses;
     int left_out = 0;
 

@@ -28,7 +28,7 @@ std::string signoff_corner_name(const kit::Corner& corner, double vdd);
 std::string left_out_key(const std::string& signoff, const kit::Corner& corner, double vdd, const std::string& cell);
 
 // Liberty of every flavour and supply of the configuration, with the midpoint check.
-// Cells that miss are left out and written to build/reports/misses.txt. Returns the
+// Cells that miss are left out and written to build/reports/misses.CORNER.txt. Returns the
 // number of cells left out. A configuration that names no signoff configuration fails
 // before any run, since a cell left out would have no pending key.
 int characterize_libraries(const CharacterizeRequest& request);

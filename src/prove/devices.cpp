@@ -308,8 +308,8 @@ DeviceReport prove_devices(const kit::Kit& kit, const std::string& table_folder,
                             "|qg| at that bias"},
                            {"tables", tables},
                            {"passed", report.passed()}};
-    std::string json_path = report_folder + "/devices.json";
-    write_file(report_folder + "/devices.txt", text);
+    std::string json_path = report_folder + "/devices." + corner.name + ".json";
+    write_file(report_folder + "/devices." + corner.name + ".txt", text);
     write_file(json_path, json.dump(2) + "\n");
     record.set("corner", corner.name);
     record.set("seed", seed);

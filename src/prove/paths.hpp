@@ -174,8 +174,8 @@ struct LibraryEdges {
     std::vector<PathEdge> edges;
 };
 
-// The step's verdict: the lines of build/reports/path_misses.txt and of
-// build/reports/open_side_load_misses.txt, and whether every gate edge lies within the bound
+// The step's verdict: the lines of build/reports/path_misses.CORNER.txt and of
+// build/reports/open_side_load_misses.CORNER.txt, and whether every gate edge lies within the bound
 struct PathVerdict {
     std::string misses, open_side_loads;
     int missed = 0, open_missed = 0;   // edges past the bound, gates and not

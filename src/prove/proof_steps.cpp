@@ -163,11 +163,14 @@ bool prove_library_power(const characterize::FlowConfig& config, const Paths& pa
                               {"bound", check.bound}, {"ratio", check.ratio()}, {"passed", check.ratio() <= 1.0}});
     }
     text += std::string("Result: ") + (passed ? "pass" : "FAIL") + "\n";
-    write_file(folder + "/power.txt", text);
-    write_file(folder + "/power.json",
-               nlohmann::json({{"run_id", record.run_id()}, {"checks", checks}, {"passed", passed}}).dump(1) + "\n");
+    std::string json_path = folder + "/power." + corner.name + ".json";
+    write_file(folder + "/power." + corner.name + ".txt", text);
+    write_file(json_path, nlohmann::json({{"run_id", record.run_id()}, {"corner", corner.name}, {"checks", checks},
+                                          {"passed", passed}})
+                              .dump(1) + "\n");
+    record.set("corner", corner.name);
     record.set("passed", passed);
-    record.write_beside(folder + "/power.json");
+    record.write_beside(json_path);
     std::fputs(text.c_str(), stdout);
     return passed;
 }
@@ -297,8 +300,8 @@ bool prove_library_paths(const characterize::FlowConfig& config, const Paths& pa
                        "kit netlists (bound 10%), with the solver on the same deck beside them. The input ramp has a\n"
                        "20 ps slew and the output drives 2.88 fF. Each side load drives four times its own written\n"
                        "input capacitance, except on fanout_4_open, whose side loads are left open. That path is no\n"
-                       "gate, and its misses go to open_side_load_misses.txt. Each stage's delay runs from 50% at\n"
-                       "its input to 50% at its output, and its error is OpenSTA's against ngspice.\n";
+                       "gate, and its misses go to open_side_load_misses." + corner.name + ".txt. Each stage's delay\n"
+                       "runs from 50% at its input to 50% at its output, and its error is OpenSTA's against ngspice.\n";
     char line[512];
     nlohmann::json rows = nlohmann::json::array();
     nlohmann::json not_built = nlohmann::json::array();
@@ -372,14 +375,16 @@ bool prove_library_paths(const characterize::FlowConfig& config, const Paths& pa
             std::to_string(verdict.open_missed) + " edge(s) of fanout_4_open miss outside the gate, " +
             std::to_string(unbuilt.size()) + " path(s) not built.\n";
     text += std::string("Result: ") + (passed ? "pass" : "FAIL") + "\n";
-    write_file(folder + "/paths.txt", text);
-    write_file(folder + "/paths.json", nlohmann::json({{"run_id", record.run_id()}, {"paths", rows},
-                                                       {"not_built", not_built}, {"passed", passed}})
-                                               .dump(1) + "\n");
+    std::string json_path = folder + "/paths." + corner.name + ".json";
+    write_file(folder + "/paths." + corner.name + ".txt", text);
+    write_file(json_path, nlohmann::json({{"run_id", record.run_id()}, {"corner", corner.name}, {"paths", rows},
+                                          {"not_built", not_built}, {"passed", passed}})
+                              .dump(1) + "\n");
+    record.set("corner", corner.name);
     record.set("passed", passed);
-    record.write_beside(folder + "/paths.json");
-    write_file(paths.reports() + "/path_misses.txt", verdict.misses);
-    write_file(paths.reports() + "/open_side_load_misses.txt", verdict.open_side_loads);
+    record.write_beside(json_path);
+    write_file(paths.reports() + "/path_misses." + corner.name + ".txt", verdict.misses);
+    write_file(paths.reports() + "/open_side_load_misses." + corner.name + ".txt", verdict.open_side_loads);
     std::fputs(text.c_str(), stdout);
     std::fflush(stdout);
 

@@ -13,7 +13,7 @@ bool prove_library_power(const characterize::FlowConfig& config, const Paths& pa
 // Five paths in each library (every cell, every cell at fanout 4, a branch, INVx1 into
 // larger cells, and fanout 4 with its side loads' outputs open), timed by OpenSTA on the
 // Liberty and by ngspice and the solver on the kit netlists, with
-// build/reports/path_misses.txt and build/reports/open_side_load_misses.txt. False when
+// build/reports/path_misses.CORNER.txt and build/reports/open_side_load_misses.CORNER.txt. False when
 // OpenSTA misses ngspice by more than 10% on any path but fanout_4_open; a path that cannot
 // be built fails once every other path is timed.
 bool prove_library_paths(const characterize::FlowConfig& config, const Paths& paths, int jobs);

@@ -6,6 +6,7 @@
 
 #include <nlohmann/json.hpp>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
@@ -120,6 +121,29 @@ std::string cell_suffix_of(const std::string& library) {
     if (flavour != "R" && flavour != "L" && flavour != "SL")
         throw Error("library " + library + " names no flavour R, L or SL after its last underscore");
     return "_75t_" + flavour;
+}
+
+std::string kit_corner_of(const std::string& library) {
+    const std::string prefix = "pifan_";
+    auto end = library.find('_', prefix.size());
+    if (library.compare(0, prefix.size(), prefix) != 0 || end == std::string::npos || end == prefix.size())
+        throw Error("library " + library + " names no corner after pifan_");
+    return library.substr(prefix.size(), end - prefix.size());
+}
+
+std::vector<ProveStep> corner_steps(const std::vector<LibraryCorner>& libraries, const std::string& reports_folder) {
+    std::vector<std::string> corners;
+    for (const auto& library : libraries) {
+        std::string corner = kit_corner_of(library.library);
+        if (std::find(corners.begin(), corners.end(), corner) == corners.end()) corners.push_back(corner);
+    }
+    std::vector<ProveStep> steps;
+    for (const auto& corner : corners)
+        for (auto [name, file] : {std::pair<std::string, std::string>{"prove devices", "prove_devices/devices"},
+                                  {"prove power", "prove_power/power"},
+                                  {"prove paths", "prove_paths/paths"}})
+            steps.push_back({name + " at " + corner, reports_folder + "/" + file + "." + corner + ".json"});
+    return steps;
 }
 
 std::string write_error_report(const ErrorReportRequest& request) {

@@ -44,6 +44,15 @@ struct ErrorReportRequest {
 // with no flavour after its last underscore fails
 std::string cell_suffix_of(const std::string& library);
 
+// Kit corner of a library, as ss for pifan_ss_0p63v_100c_R; a name that is not
+// pifan_CORNER_... fails
+std::string kit_corner_of(const std::string& library);
+
+// prove devices, prove power and prove paths at each kit corner of the libraries, in the
+// order in which the corners first appear, from their reports under reports_folder
+// (prove_devices/devices.ss.json)
+std::vector<ProveStep> corner_steps(const std::vector<LibraryCorner>& libraries, const std::string& reports_folder);
+
 // OUTPUT/errors.md: every library against ngspice and, where its corner has kit tables, the
 // kit, then the prove steps,
 // with their PNGs beside it; returns its path

@@ -15,7 +15,8 @@ failures=0
 dropped='pifan:liberty:*_ASAP7_75t_SL/tt_0p80v/present'
 cell='pifan:liberty:XOR2xp5_ASAP7_75t_R/tt_0p50v/present'
 open_loads='plan:pin_model:open_side_loads/pifan_tt_0p80v_25c_SL'
-steps='pifan characterize|pifan prove devices|pifan prove power|pifan prove paths|readers|signoff run signoff/pifan.toml|pifan check-pending|pifan report histograms'
+steps='pifan characterize|pifan characterize|pifan characterize|pifan prove devices|pifan prove devices|pifan prove devices|pifan prove power|pifan prove power|pifan prove power|pifan prove paths|pifan prove paths|pifan prove paths|readers|signoff run signoff/pifan.toml|pifan check-pending|pifan report histograms'
+corners='tt ss ff tt ss ff tt ss ff tt ss ff tt'
 
 fail() {
     echo "release test: FAILED: $*" >&2
@@ -47,12 +48,17 @@ others_kept() {
     fi
 }
 
-# Check that every step ran in order, whatever failed before it
+# Check that every step ran in order, at every corner, whatever failed before it
 all_steps_ran() {
-    local ran
+    local ran configs
     ran=$(sed -E 's/ (--|\/).*//' "$work/steps.log" | paste -sd'|')
     if [ "$ran" != "$steps" ]; then
         fail "prove paths $1: the steps ran as '$ran', not '$steps'"
+    fi
+    configs=$(grep -o -E -e '--config [^ ]+' "$work/steps.log" | sed -E 's/.*configs\/release(_([a-z]+))?\.toml/\2/; s/^$/tt/' |
+              paste -sd' ')
+    if [ "$configs" != "$corners" ]; then
+        fail "prove paths $1: the pifan steps ran at the corners '$configs', not '$corners'"
     fi
 }
 
@@ -68,7 +74,7 @@ release miss
 [ "$(reason "$open_loads" "$work/pending")" = \
   "fanout_4_open of pifan_tt_0p80v_25c_SL misses ngspice by 14.1% (stand-in run)" ] ||
     fail "the open side load row reads '$(reason "$open_loads" "$work/pending")'"
-grep -q "release: FAILED in 1 step(s): prove paths" "$work/release.log" ||
+grep -q "release: FAILED in 1 step(s): prove paths at tt" "$work/release.log" ||
     fail "the release does not name prove paths as its failed step"
 others_kept miss
 all_steps_ran miss
@@ -110,6 +116,15 @@ release crash
 [ $status -ne 0 ] || fail "a prove paths that stopped ended the release with status 0"
 cmp -s $cases/pending "$work/pending" || fail "a prove paths that stopped still changed the pending list"
 all_steps_ran crash
+
+# Run with a path miss at ff that has no row, while tt and ss meet every path
+release ff_unlisted
+[ $status -ne 0 ] || fail "a path miss at ff with no row ended the release with status 0"
+grep -q -F 'pifan:liberty:*_ASAP7_75t_L/ff/present is left out but not in' "$work/release.log" ||
+    fail "the release does not name the ff path miss with no row"
+grep -q "release: FAILED in 2 step(s): prove paths at ff, pending" "$work/release.log" ||
+    fail "the release does not name prove paths at ff and the pending step as its failed steps"
+all_steps_ran ff_unlisted
 
 if [ $failures -ne 0 ]; then
     echo "release test: $failures check(s) FAILED; the last release log:" >&2

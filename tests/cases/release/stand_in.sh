@@ -5,12 +5,16 @@ role=$1
 shift
 echo "$role $*" >> "${STAND_IN_LOG:?}"
 
-# Find the build folder of a pifan command
+# Find the build folder and the corner of a pifan command
 build=build
+corner=
 arguments=("$@")
 for ((index = 0; index + 1 < ${#arguments[@]}; index++)); do
     if [ "${arguments[index]}" = --build ]; then
         build=${arguments[index + 1]}
+    fi
+    if [ "${arguments[index]}" = --config ]; then
+        corner=$(sed -n 's/^corner *= *"\([a-z]*\)".*/\1/p' "${arguments[index + 1]}")
     fi
 done
 reports=$build/reports
@@ -18,44 +22,59 @@ reports=$build/reports
 case "$role $*" in
     "pifan characterize"*)
         mkdir -p "$reports"
-        echo "pifan:liberty:XOR2xp5_ASAP7_75t_R/tt_0p50v/present  left out of pifan_tt_0p50v_25c_R: midpoint error 7.31 ps (stand-in run)" \
-            > "$reports/misses.txt"
+        : > "$reports/misses.$corner.txt"
+        if [ "$corner" = tt ]; then
+            echo "pifan:liberty:XOR2xp5_ASAP7_75t_R/tt_0p50v/present  left out of pifan_tt_0p50v_25c_R: midpoint error 7.31 ps (stand-in run)" \
+                > "$reports/misses.tt.txt"
+        fi
         ;;
     "pifan prove devices"* | "pifan prove power"* | "pifan report histograms"*)
         ;;
     "pifan prove paths"*)
         # STAND_IN_PATHS: clean, miss (a dropped library), unlisted (a library with no row), open (the
-        # path with open side loads alone), open_unlisted (the same in a library with no row) or crash
-        : > "$reports/open_side_load_misses.txt"
-        case ${STAND_IN_PATHS:?} in
+        # path with open side loads alone), open_unlisted (the same in a library with no row), crash,
+        # or ff_unlisted (a library of the ff corner with no row). The other corners meet every path.
+        if [ "${STAND_IN_PATHS:?}" = crash ] && [ "$corner" = tt ]; then
+            echo "prove paths: stand-in stops before writing its misses" >&2
+            exit 2
+        fi
+        : > "$reports/path_misses.$corner.txt"
+        : > "$reports/open_side_load_misses.$corner.txt"
+        if [ "$STAND_IN_PATHS" = ff_unlisted ]; then
+            if [ "$corner" = ff ]; then
+                echo "pifan:liberty:*_ASAP7_75t_L/ff/present  path through all 17 cells of pifan_ff_0p77v_0c_L misses ngspice by 11.3% (stand-in run)" \
+                    > "$reports/path_misses.ff.txt"
+                exit 1
+            fi
+            exit 0
+        fi
+        if [ "$corner" != tt ]; then
+            exit 0
+        fi
+        case $STAND_IN_PATHS in
             clean)
-                : > "$reports/path_misses.txt"
                 ;;
             miss)
                 echo "pifan:liberty:*_ASAP7_75t_SL/tt_0p80v/present  path through all 17 cells of pifan_tt_0p80v_25c_SL misses ngspice by 10.42% (stand-in run)" \
-                    > "$reports/path_misses.txt"
+                    > "$reports/path_misses.tt.txt"
                 echo "plan:pin_model:open_side_loads/pifan_tt_0p80v_25c_SL  fanout_4_open of pifan_tt_0p80v_25c_SL misses ngspice by 14.1% (stand-in run)" \
-                    > "$reports/open_side_load_misses.txt"
+                    > "$reports/open_side_load_misses.tt.txt"
                 exit 1
                 ;;
             unlisted)
                 echo "pifan:liberty:*_ASAP7_75t_L/tt_0p60v/present  path through all 17 cells of pifan_tt_0p60v_25c_L misses ngspice by 10.2% (stand-in run)" \
-                    > "$reports/path_misses.txt"
+                    > "$reports/path_misses.tt.txt"
                 exit 1
                 ;;
             open)
-                : > "$reports/path_misses.txt"
                 echo "plan:pin_model:open_side_loads/pifan_tt_0p80v_25c_SL  fanout_4_open of pifan_tt_0p80v_25c_SL misses ngspice by 13.9% (stand-in run)" \
-                    > "$reports/open_side_load_misses.txt"
+                    > "$reports/open_side_load_misses.tt.txt"
                 ;;
             open_unlisted)
-                : > "$reports/path_misses.txt"
                 echo "plan:pin_model:open_side_loads/pifan_tt_0p60v_25c_L  fanout_4_open of pifan_tt_0p60v_25c_L misses ngspice by 16.0% (stand-in run)" \
-                    > "$reports/open_side_load_misses.txt"
+                    > "$reports/open_side_load_misses.tt.txt"
                 ;;
             crash)
-                echo "prove paths: stand-in stops before writing its misses" >&2
-                exit 2
                 ;;
         esac
         ;;

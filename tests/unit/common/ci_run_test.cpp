@@ -34,7 +34,7 @@ fs::path ci_copy() {
 
 }  // namespace
 
-TEST_CASE("CI prints the pending list and keeps the status of make test and signoff", "[common][ci]") {
+TEST_CASE("CI prints the pending list and each step's time, and keeps the status of make and signoff", "[common][ci]") {
     fs::path root = ci_copy();
     struct Case {
         int make, signoff, status;
@@ -53,6 +53,34 @@ TEST_CASE("CI prints the pending list and keeps the status of make test and sign
         CHECK(WEXITSTATUS(wait_status) == status);
         CHECK(log.find("ci: signoff/pending holds:\npifan_ci:liberty:INVx1/tt/present  stub row\n") != std::string::npos);
         CHECK((log.find("signoff run signoff/pifan_ci.toml: stub") != std::string::npos) == signs_off);
+
+        // Every step that ran has a line of its own with its time; a failed step is the last to run
+        CHECK(log.find("ci: step times\n") != std::string::npos);
+        CHECK(log.find("ci:   install and build ") != std::string::npos);
+        for (auto label : {"device sweeps", "unit tests", "characterisation", "logical effort",
+                           "first-order model, chain model and sizer", "prove devices, power and paths",
+                           "readers, pending list and signoff"}) {
+            INFO(label);
+            CHECK((log.find("ci:   " + std::string(label) + " ") != std::string::npos) == signs_off);
+        }
+    }
+
+    // The steps run in order, each without the steps before it, and signoff runs last
+    std::string output = (root / "ci.log").string();
+    run_program({"/usr/bin/env", "PATH=" + (root / "bin").string() + ":" + std::getenv("PATH"), "MAKE_STATUS=0",
+                 "SIGNOFF_STATUS=0", "bash", (root / ".ci/run").string()},
+                root.string(), output);
+    std::string log = read_file(output);
+    size_t place = 0;
+    for (auto line : {"make build: stub", "make tables -o build: stub", "make unit script-tests integration -o build -o tables: stub",
+                      "make functions liberty -o tables: stub", "make effort -o functions: stub",
+                      "make first-order -o effort -o liberty: stub", "make prove -o liberty: stub",
+                      "make sta pending -o liberty -o prove -o first-order -o effort: stub",
+                      "signoff run signoff/pifan_ci.toml: stub"}) {
+        INFO(line);
+        size_t found = log.find(line, place);
+        CHECK(found != std::string::npos);
+        if (found != std::string::npos) place = found;
     }
     fs::remove_all(root);
 }

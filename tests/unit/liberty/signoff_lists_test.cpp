@@ -11,118 +11,212 @@
 
 #include <fnmatch.h>
 
+#include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <map>
+#include <optional>
 #include <set>
 #include <string>
+#include <vector>
 
 using namespace pifan;
 
 namespace {
 
-struct SignoffLists {
-    std::set<std::string> cells;
-    std::vector<std::string> libraries;    // patterns of every corner
-    std::vector<std::pair<std::string, double>> absent;   // corners with no lib, and their supplies
-    std::vector<std::pair<std::string, double>> supplies; // corners that give a supply, and it
+const std::string root = PIFAN_SOURCE_DIR;
+
+struct SignoffCorner {
+    std::string name, process;
+    std::optional<double> vdd, temp;
+    std::optional<std::vector<std::string>> libs;   // none when the corner gives no lib
 };
 
+struct SignoffLists {
+    std::set<std::string> cells;
+    std::vector<SignoffCorner> corners;   // the included file's first, each merged by name
+};
+
+// Corners of one file, added to those already read; a key given twice fails
+void read_corners(const std::string& path, std::vector<SignoffCorner>& corners) {
+    auto table = toml::parse_file(root + "/" + path);
+    auto entries = table["corner"].as_array();
+    if (!entries) return;
+    for (auto& node : *entries) {
+        const auto* entry = node.as_table();
+        REQUIRE(entry);
+        auto name = (*entry)["name"].value<std::string>();
+        REQUIRE(name);
+        SignoffCorner* corner = nullptr;
+        for (auto& known : corners)
+            if (known.name == *name) corner = &known;
+        if (!corner) {
+            corners.push_back({*name, "", {}, {}, {}});
+            corner = &corners.back();
+        }
+        INFO("corner " << *name << " of " << path);
+        if (auto process = (*entry)["process"].value<std::string>()) {
+            CHECK(corner->process.empty());
+            corner->process = *process;
+        }
+        if (auto vdd = (*entry)["vdd"].value<double>()) {
+            CHECK_FALSE(corner->vdd);
+            corner->vdd = *vdd;
+        }
+        if (auto temp = (*entry)["temp"].value<double>()) {
+            CHECK_FALSE(corner->temp);
+            corner->temp = *temp;
+        }
+        if (auto libs = (*entry)["lib"].as_array()) {
+            CHECK_FALSE(corner->libs);
+            corner->libs.emplace();
+            for (auto& lib : *libs) corner->libs->push_back(lib.value<std::string>().value());
+        }
+    }
+}
+
 SignoffLists read_signoff(const std::string& path) {
-    auto table = toml::parse_file(path);
+    auto table = toml::parse_file(root + "/" + path);
     SignoffLists lists;
     if (auto cells = table["library"]["cells"].as_array())
         for (auto& cell : *cells) lists.cells.insert(cell.value<std::string>().value());
-    if (auto corners = table["corner"].as_array()) {
-        for (auto& corner : *corners) {
-            const auto* entry = corner.as_table();
-            if (entry->get("vdd"))
-                lists.supplies.push_back({entry->get("name")->value<std::string>().value(),
-                                          entry->get("vdd")->value<double>().value()});
-            if (auto libs = entry->get("lib")) {
-                for (auto& lib : *libs->as_array()) lists.libraries.push_back(lib.value<std::string>().value());
-            } else {
-                double vdd = entry->get("vdd") ? entry->get("vdd")->value<double>().value() : 0.0;
-                lists.absent.push_back({entry->get("name")->value<std::string>().value(), vdd});
-            }
-        }
-    }
+    if (auto include = table["include"].value<std::string>()) read_corners(*include, lists.corners);
+    read_corners(path, lists.corners);
     return lists;
 }
 
-void check_equal(const std::string& flow_path, const std::string& signoff_path) {
-    std::string root = PIFAN_SOURCE_DIR;
-    auto config = characterize::read_config(root + "/" + flow_path);
-    auto lists = read_signoff(root + "/" + signoff_path);
-    std::printf("signoff lists: %s against %s\n", signoff_path.c_str(), flow_path.c_str());
-
-    // Cells
-    std::set<std::string> cells;
-    for (auto& flavour : config.flavours)
-        for (auto& base : config.cells_of(flavour)) cells.insert(kit::cell_name(base, kit::flavour(flavour)));
-    CHECK(lists.cells == cells);
-
-    // The flow names this signoff configuration, whose corner names are those of its pending keys
+// Every way in which the signoff configuration differs from its flow configurations, as sentences
+std::vector<std::string> differences(const std::vector<std::string>& flow_paths, const std::string& signoff_path,
+                                     const std::string& pending_path) {
+    auto lists = read_signoff(signoff_path);
+    std::string pending = "\n" + read_file(root + "/" + pending_path);
     std::string name = std::filesystem::path(signoff_path).stem().string();
-    CHECK(config.signoff == name);
-    for (auto& [corner_name, vdd] : lists.supplies) {
-        INFO("corner " << corner_name << " at " << vdd << " V of " << signoff_path);
-        CHECK(corner_name == liberty::signoff_corner_name(kit::corner(config.corner), vdd));
+    std::vector<std::string> found;
+    auto has_row = [&](const std::string& key) { return pending.find("\n" + key + "  ") != std::string::npos; };
+
+    // Each corner that gives a process and supply is named as the pending keys name it, at the kit's temperature
+    for (auto& corner : lists.corners) {
+        if (corner.process.empty() || !corner.vdd) continue;
+        const auto& kit_corner = kit::corner(corner.process);
+        std::string expected = liberty::signoff_corner_name(kit_corner, *corner.vdd);
+        if (corner.name != expected)
+            found.push_back("corner " + corner.name + " at " + format_number(*corner.vdd) + " V is named as " + expected);
+        if (!corner.temp || std::abs(*corner.temp - kit_corner.temp_c) > 1e-9)
+            found.push_back("corner " + corner.name + " is not at the kit's " + format_number(kit_corner.temp_c) + " C");
     }
 
-    // A corner with no lib stands in signoff/pending as not built, and its supply is not written
-    std::string pending = read_file(root + "/signoff/pending");
-    std::set<double> skipped;
-    for (auto& [corner_name, vdd] : lists.absent) {
-        std::string row = name + ":liberty:" + corner_name + "/present  ";
-        INFO(corner_name << " of " << signoff_path << " has no lib and no row " << row << "in signoff/pending");
-        CHECK(pending.find(row) != std::string::npos);
-        skipped.insert(vdd);
+    // A corner with no lib stands in the pending list as not built
+    std::set<std::string> skipped;
+    for (auto& corner : lists.corners) {
+        if (corner.libs) continue;
+        skipped.insert(corner.name);
+        std::string key = name + ":liberty:" + corner.name + "/present";
+        if (!has_row(key)) found.push_back("corner " + corner.name + " has no lib and no row " + key);
     }
 
-    // Every library the flow writes is read by a corner, and every pattern reads one
-    const auto& corner = kit::corner(config.corner);
+    // Cells, and every library that the flow writes
+    std::set<std::string> cells;
     std::set<std::string> files;
-    std::map<std::string, std::string> unread_rows;
-    for (auto& flavour : config.flavours)
-        for (double vdd : config.supplies)
-            if (!skipped.count(vdd)) {
+    for (auto& flow_path : flow_paths) {
+        auto config = characterize::read_config(root + "/" + flow_path);
+        if (config.signoff != name) found.push_back(flow_path + " names signoff configuration '" + config.signoff + "'");
+        const auto& corner = kit::corner(config.corner);
+        for (auto& flavour : config.flavours) {
+            for (auto& base : config.cells_of(flavour)) cells.insert(kit::cell_name(base, kit::flavour(flavour)));
+            for (double vdd : config.supplies) {
+                std::string signoff_corner = liberty::signoff_corner_name(corner, vdd);
+                bool declared = false;
+                for (auto& entry : lists.corners) declared = declared || entry.name == signoff_corner;
+                if (!declared) found.push_back(flow_path + " writes at corner " + signoff_corner + ", which is not declared");
+                if (skipped.count(signoff_corner)) continue;
                 std::string file = "build/liberty/" + liberty::library_name(corner.name, vdd, corner.temp_c, flavour) + ".lib";
                 files.insert(file);
-                unread_rows[file] = name + ":liberty:*" + kit::flavour(flavour).suffix + "/" +
-                                    liberty::signoff_corner_name(corner, vdd) + "/present  ";
+
+                // A written library that no corner reads leaves its flavour's cells out of that corner
+                bool read = false;
+                for (auto& entry : lists.corners)
+                    if (entry.libs)
+                        for (auto& pattern : *entry.libs) read = read || fnmatch(pattern.c_str(), file.c_str(), 0) == 0;
+                std::string key = name + ":liberty:*" + kit::flavour(flavour).suffix + "/" + signoff_corner + "/present";
+                if (!read && !has_row(key)) found.push_back(file + " is read by no corner and has no row " + key);
             }
-    // A written library that no corner reads leaves its flavour's cells out of that corner, so
-    // signoff/pending holds a row for all of them
-    for (auto& [file, row] : unread_rows) {
-        bool read = false;
-        for (auto& pattern : lists.libraries) read = read || fnmatch(pattern.c_str(), file.c_str(), 0) == 0;
-        if (read) continue;
-        INFO(file << " is read by no corner of " << signoff_path << " and has no row " << row << "in signoff/pending");
-        CHECK(pending.find("\n" + row) != std::string::npos);
+        }
     }
-    for (auto& pattern : lists.libraries) {
-        bool used = false;
-        for (auto& file : files) used = used || fnmatch(pattern.c_str(), file.c_str(), 0) == 0;
-        INFO(pattern << " of " << signoff_path << " matches no library that " << flow_path << " writes");
-        CHECK(used);
+    for (auto& cell : cells)
+        if (!lists.cells.count(cell)) found.push_back(cell + " is characterised but not in [library] cells");
+    for (auto& cell : lists.cells)
+        if (!cells.count(cell)) found.push_back(cell + " is in [library] cells but characterised by no configuration");
+
+    // Every pattern reads a written library
+    for (auto& corner : lists.corners) {
+        if (!corner.libs) continue;
+        for (auto& pattern : *corner.libs) {
+            bool used = false;
+            for (auto& file : files) used = used || fnmatch(pattern.c_str(), file.c_str(), 0) == 0;
+            if (!used) found.push_back(pattern + " of corner " + corner.name + " matches no library that the flow writes");
+        }
     }
+    return found;
+}
+
+// Checks that a signoff configuration and its flow configurations agree, and prints how they differ
+void check_equal(const std::vector<std::string>& flow_paths, const std::string& signoff_path) {
+    std::string flows;
+    for (auto& path : flow_paths) flows += (flows.empty() ? "" : ", ") + path;
+    std::printf("signoff lists: %s against %s\n", signoff_path.c_str(), flows.c_str());
+    auto found = differences(flow_paths, signoff_path, "signoff/pending");
+    for (auto& text : found) std::printf("  %s\n", text.c_str());
+    CHECK(found.empty());
 }
 
 }  // namespace
 
-TEST_CASE("signoff/pifan_ci.toml lists exactly configs/ci.toml", "[liberty]") {
-    check_equal("configs/ci.toml", "signoff/pifan_ci.toml");
+TEST_CASE("signoff/pifan_ci.toml lists exactly the CI sample at every corner", "[liberty]") {
+    check_equal({"configs/ci.toml", "configs/ci_ss.toml", "configs/ci_ff.toml"}, "signoff/pifan_ci.toml");
 }
 
-TEST_CASE("signoff/pifan.toml lists exactly configs/release.toml", "[liberty]") {
-    check_equal("configs/release.toml", "signoff/pifan.toml");
+TEST_CASE("signoff/pifan.toml lists exactly the release at every corner", "[liberty]") {
+    check_equal({"configs/release.toml", "configs/release_ss.toml", "configs/release_ff.toml"}, "signoff/pifan.toml");
+}
+
+TEST_CASE("A library that no corner reads, a cell or corner left out of the lists, and a stray pattern are found",
+          "[liberty]") {
+    const std::vector<std::string> flows{"configs/ci.toml", "configs/ci_ss.toml", "configs/ci_ff.toml"};
+    // Each case folder holds a pifan_ci.toml, because signoff names a configuration by its file
+    const std::string cases = "tests/cases/signoff/";
+    auto holds = [](const std::vector<std::string>& found, const std::string& text) {
+        for (auto& entry : found)
+            if (entry.find(text) != std::string::npos) return true;
+        return false;
+    };
+
+    // The ss corner reads nothing, so its library needs its row
+    auto unread = differences(flows, cases + "ss_unread/pifan_ci.toml", cases + "pending_empty");
+    for (auto& text : unread) std::printf("  found as expected: %s\n", text.c_str());
+    CHECK(unread.size() == 1);
+    CHECK(holds(unread, "pifan_ss_0p63v_100c_R.lib is read by no corner and has no row "
+                        "pifan_ci:liberty:*_ASAP7_75t_R/ss/present"));
+    CHECK(differences(flows, cases + "ss_unread/pifan_ci.toml", cases + "pending_ss_unread").empty());
+
+    // Only the tt configuration is given, so the ss and ff libraries and INVx4_R are unknown
+    auto tt_only = differences({"configs/ci.toml"}, "signoff/pifan_ci.toml", cases + "pending_empty");
+    CHECK(holds(tt_only, "INVx4_ASAP7_75t_R is in [library] cells but characterised by no configuration"));
+    CHECK(holds(tt_only, "build/liberty/pifan_ss_0p63v_100c_R.lib of corner ss matches no library"));
+    CHECK(holds(tt_only, "build/liberty/pifan_ff_0p77v_0c_R.lib of corner ff matches no library"));
+
+    // A cell missing from [library], a corner with no lib and no row, and a misnamed supply
+    auto broken = differences(flows, cases + "broken/pifan_ci.toml", cases + "pending_empty");
+    for (auto& text : broken) std::printf("  found as expected: %s\n", text.c_str());
+    CHECK(holds(broken, "INVx4_ASAP7_75t_R is characterised but not in [library] cells"));
+    CHECK(holds(broken, "corner ff has no lib and no row pifan_ci:liberty:ff/present"));
+    CHECK(holds(broken, "corner ss_cold is not at the kit's 100 C"));
+    CHECK(holds(broken, "corner ss_cold at 0.63 V is named as ss"));
 }
 
 TEST_CASE("signoff configurations widen no bound", "[liberty]") {
     // Every arc is held to the specification's 5% or 2 ps; no class of arcs is given more
     for (auto path : {"signoff/pifan_ci.toml", "signoff/pifan.toml", "signoff/pifan.limits.toml"}) {
-        auto table = toml::parse_file(std::string(PIFAN_SOURCE_DIR) + "/" + path);
+        auto table = toml::parse_file(root + "/" + path);
         INFO(path);
         CHECK_FALSE(table["models"]["wider"]);
 
@@ -144,21 +238,38 @@ TEST_CASE("signoff configurations widen no bound", "[liberty]") {
     }
 }
 
+TEST_CASE("The ss and ff corners are held to the kit median", "[liberty]") {
+    // The kit ships Liberty at both corners' supplies and temperatures, so neither may carry unlike_kit
+    for (auto path : {"signoff/pifan_ci.toml", "signoff/pifan.toml", "signoff/pifan.limits.toml"}) {
+        auto table = toml::parse_file(root + "/" + path);
+        if (auto corners = table["corner"].as_array())
+            for (auto& node : *corners) {
+                auto name = (*node.as_table())["name"].value<std::string>().value();
+                INFO(path << " corner " << name);
+                if (name == "tt" || name == "ss" || name == "ff") CHECK_FALSE((*node.as_table())["unlike_kit"]);
+            }
+    }
+}
+
 TEST_CASE("Pending keys of a cell left out name the signoff configuration and the supply's corner", "[liberty]") {
     const auto& tt = kit::corner("tt");
     CHECK(liberty::signoff_corner_name(tt, 0.70) == "tt");
     CHECK(liberty::signoff_corner_name(tt, 0.80) == "tt_0p80v");
     CHECK(liberty::signoff_corner_name(tt, 0.50) == "tt_0p50v");
     CHECK(liberty::signoff_corner_name(kit::corner("ss"), 0.63) == "ss");
+    CHECK(liberty::signoff_corner_name(kit::corner("ff"), 0.77) == "ff");
+    CHECK(liberty::signoff_corner_name(kit::corner("ss"), 0.70) == "ss_0p70v");
     CHECK(liberty::left_out_key("pifan", tt, 0.80, "NOR3xp33_ASAP7_75t_R") ==
           "pifan:liberty:NOR3xp33_ASAP7_75t_R/tt_0p80v/present");
     CHECK(liberty::left_out_key("pifan_ci", tt, 0.70, "INVx1_ASAP7_75t_R") ==
           "pifan_ci:liberty:INVx1_ASAP7_75t_R/tt/present");
+    CHECK(liberty::left_out_key("pifan_ci", kit::corner("ff"), 0.77, "NAND2xp33_ASAP7_75t_R") ==
+          "pifan_ci:liberty:NAND2xp33_ASAP7_75t_R/ff/present");
     CHECK_THROWS_AS(liberty::left_out_key("", tt, 0.70, "INVx1_ASAP7_75t_R"), Error);
 
     // A flow configuration with no signoff key stops before any run
     liberty::CharacterizeRequest request;
-    request.config = characterize::read_config(std::string(PIFAN_SOURCE_DIR) + "/tests/cases/config/good.toml");
+    request.config = characterize::read_config(root + "/tests/cases/config/good.toml");
     REQUIRE(request.config.signoff.empty());
     try {
         liberty::characterize_libraries(request);

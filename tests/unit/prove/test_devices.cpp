@@ -126,7 +126,14 @@ TEST_CASE("a missing table file stops the proof", "[prove][devices][kit]") {
     std::string deck = std::string(PIFAN_SOURCE_DIR) + "/decks/device_points.sp";
     CHECK_THROWS_WITH(prove_devices(kit, folder + "/tables", {"R"}, "tt", deck, folder + "/run", folder + "/report"),
                       ContainsSubstring("tt_25c_nmos_rvt.tbl"));
-    CHECK_FALSE(fs::exists(folder + "/report/devices.json"));
+    CHECK_FALSE(fs::exists(folder + "/report/devices.tt.json"));
+
+    // Each corner reads its own tables, at its own temperature
+    CHECK_THROWS_WITH(prove_devices(kit, folder + "/tables", {"R"}, "ss", deck, folder + "/run", folder + "/report"),
+                      ContainsSubstring("ss_100c_nmos_rvt.tbl"));
+    CHECK_THROWS_WITH(prove_devices(kit, folder + "/tables", {"R"}, "ff", deck, folder + "/run", folder + "/report"),
+                      ContainsSubstring("ff_0c_nmos_rvt.tbl"));
+    CHECK_FALSE(fs::exists(folder + "/report/devices.ss.json"));
 }
 
 TEST_CASE("an unknown flavour or corner stops the proof", "[prove][devices][kit]") {
@@ -172,12 +179,13 @@ TEST_CASE("a proof on coarse tables runs every check and writes both reports", "
     CHECK(report.checks[8].device == "pmos_rvt");
     CHECK(report.checks[15].quantity == "qb");
 
-    auto json = nlohmann::json::parse(read_file(folder + "/report/devices.json"));
+    auto json = nlohmann::json::parse(read_file(folder + "/report/devices.tt.json"));
     CHECK(json["passed"] == report.passed());
     REQUIRE(json["tables"].size() == 2);
     // On-current of one fin at 0.7 V, as ngspice gives it (3.5865e-5 A for nmos_rvt)
     CHECK(std::abs(json["tables"][0]["on_current_a"].get<double>() - 3.5865e-5) < 1e-8);
     CHECK(json["tables"][0]["quantities"].size() == 8);
-    CHECK_THAT(read_file(folder + "/report/devices.txt"), ContainsSubstring("Result: "));
-    CHECK(fs::exists(folder + "/report/devices.json.prov.json"));
+    CHECK(json["corner"] == "tt");
+    CHECK_THAT(read_file(folder + "/report/devices.tt.txt"), ContainsSubstring("Result: "));
+    CHECK(fs::exists(folder + "/report/devices.tt.json.prov.json"));
 }

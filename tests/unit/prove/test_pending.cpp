@@ -43,6 +43,15 @@ TEST_CASE("a row that holds a gate can't be pending", "[prove][pending]") {
         CHECK(gate_of(key).empty());
     }
 
+    // The models still to be built at the ss and ff corners
+    for (auto key : {"plan:corner_models:ss/first_order", "plan:corner_models:ss/chain_model",
+                     "plan:corner_models:ss/logical_effort", "plan:corner_models:ss/sized_designs",
+                     "plan:corner_models:ff/first_order", "plan:corner_models:ff/chain_model",
+                     "plan:corner_models:ff/logical_effort", "plan:corner_models:ff/sized_designs"}) {
+        INFO(key);
+        CHECK(gate_of(key).empty());
+    }
+
     // The letters of a gate word inside another word, and a library's path with open side loads, which is no gate
     for (auto key : {"plan:grids:improved_steps", "plan:report:intermediate_tables", "plan:stacks:datapaths",
                      "plan:references:kit", "plan:sizer:pathfinder", "plan:pin_model:open_side_loads/pifan_tt_0p70v_25c_R",

@@ -243,6 +243,21 @@ TEST_CASE("Each Liberty file of a run is matched to the one corner that names it
     CHECK(found[1].corner == "tt_0p80v");
     CHECK(found[1].unlike_kit == "the kit ships tt Liberty at 0.70 V only");
 
+    // Libraries of ss and ff take those corners, with kit tables, in the order of the corners and flavours
+    auto corners = corners_of_run(case_path("report_three_corners.json"), case_path("corners.toml"));
+    REQUIRE(corners.size() == 4);
+    CHECK(corners[0].library == "pifan_tt_0p70v_25c_R");
+    CHECK(corners[0].corner == "tt");
+    CHECK(corners[1].library == "pifan_ss_0p63v_100c_R");
+    CHECK(corners[1].corner == "ss");
+    CHECK(corners[2].library == "pifan_ss_0p63v_100c_SL");
+    CHECK(corners[2].corner == "ss");
+    CHECK(corners[3].library == "pifan_ff_0p77v_0c_R");
+    CHECK(corners[3].corner == "ff");
+    for (auto& entry : corners) CHECK(entry.unlike_kit.empty());
+    auto kit_only = failure_of([] { corners_of_run(case_path("report_three_corners.json"), case_path("corners_kit_only.toml")); });
+    CHECK_THAT(kit_only, ContainsSubstring("named by 0 corners"));
+
     auto twice = failure_of([] { corners_of_run(case_path("report.json"), case_path("corners_twice.toml")); });
     CHECK_THAT(twice, ContainsSubstring("pifan_tt_0p70v_25c_R.lib is named by 2 corners"));
     auto none = failure_of([] { corners_of_run(case_path("report_two_supplies.json"), case_path("corners_kit_only.toml")); });

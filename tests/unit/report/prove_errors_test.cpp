@@ -93,3 +93,33 @@ TEST_CASE("The cell suffix of a library follows its flavour", "[report]") {
         CHECK_THROWS_AS(cell_suffix_of(name), Error);
     }
 }
+
+TEST_CASE("The kit corner of a library follows pifan_", "[report]") {
+    CHECK(kit_corner_of("pifan_tt_0p80v_25c_SL") == "tt");
+    CHECK(kit_corner_of("pifan_ss_0p63v_100c_R") == "ss");
+    CHECK(kit_corner_of("pifan_ff_0p77v_0c_L") == "ff");
+    for (auto name : {"pifan", "pifan_", "pifan__0p70v", "pifan_tt", "kit_tt_0p70v_25c_R"}) {
+        INFO(name);
+        CHECK_THROWS_AS(kit_corner_of(name), Error);
+    }
+}
+
+TEST_CASE("Each kit corner of a run has its own prove devices, power and paths reports", "[report]") {
+    std::printf("report: prove steps of the corners of a run\n");
+    std::vector<LibraryCorner> libraries{{"pifan_tt_0p70v_25c_R", "tt", ""},
+                                         {"pifan_tt_0p80v_25c_R", "tt_0p80v", "no kit table"},
+                                         {"pifan_ff_0p77v_0c_R", "ff", ""},
+                                         {"pifan_ss_0p63v_100c_R", "ss", ""},
+                                         {"pifan_ss_0p63v_100c_SL", "ss", ""}};
+    auto steps = corner_steps(libraries, "build/reports");
+    REQUIRE(steps.size() == 9);
+    CHECK(steps[0].name == "prove devices at tt");
+    CHECK(steps[0].json_path == "build/reports/prove_devices/devices.tt.json");
+    CHECK(steps[2].name == "prove paths at tt");
+    CHECK(steps[3].name == "prove devices at ff");
+    CHECK(steps[4].json_path == "build/reports/prove_power/power.ff.json");
+    CHECK(steps[8].name == "prove paths at ss");
+    CHECK(steps[8].json_path == "build/reports/prove_paths/paths.ss.json");
+    CHECK(corner_steps({}, "build/reports").empty());
+    CHECK_THROWS_AS(corner_steps({{"kit_tt_0p70v_25c_R", "tt", ""}}, "build/reports"), Error);
+}

@@ -19,8 +19,9 @@ The files here are garbled copies of those two, one fault each, small prove repo
 | `prove_gates.json` | a prove report with a gate row, a row marked `"gate": false` past its bound, and a row with no mark |
 | `prove_gate_text.json` | a gate mark that is the text "no" |
 | `prove_gate_only_outside.json` | a prove report whose only ratio is outside the gate |
-| `corners.toml` | the corners that the histogram report reads: tt, tt_0p80v with unlike_kit, and tt_0p50v with no lib |
+| `corners.toml` | the corners that the histogram report reads: tt, tt_0p80v with unlike_kit, tt_0p50v with no lib, ss and ff |
 | `corners_twice.toml` | two corners whose lib patterns both name the 0.70 V libraries |
 | `corners_kit_only.toml` | the tt corner alone, which names no 0.80 V library |
 | `corners_garbled.toml` | a `[[corner]` table that is not closed |
 | `report_two_supplies.json` | a report whose inputs are a 0.80 V SL library, a 0.70 V R library and a patch |
+| `report_three_corners.json` | a report whose inputs are libraries of ff, ss and tt, not in the order of the corners |

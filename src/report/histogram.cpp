@@ -528,6 +528,16 @@ std::vector<LibraryCorner> corners_of_run(const std::string& report_path, const 
         corners.push_back(corner);
     }
 
+    // Committed copies that the rebuilt check compares are inputs of the run, but no corner reads them
+    std::vector<std::string> committed;
+    if (auto* rebuilt = config["rebuilt"].as_array())
+        for (auto& node : *rebuilt) {
+            auto* entry = node.as_table();
+            auto pattern = entry ? (*entry)["committed"].value<std::string>() : std::nullopt;
+            if (!pattern) throw Error(signoff_config_path + ": a [[rebuilt]] names no committed file");
+            committed.push_back(*pattern);
+        }
+
     // Each Liberty input of the run, named by exactly one corner
     json report = load_report(report_path);
     if (!report.contains("inputs") || !report["inputs"].is_object()) throw Error(report_path + ": no inputs object");
@@ -535,6 +545,9 @@ std::vector<LibraryCorner> corners_of_run(const std::string& report_path, const 
     for (const auto& input : report["inputs"].items()) {
         const std::string& file = input.key();
         if (!ends_with(file, ".lib")) continue;
+        bool copy = false;
+        for (auto& pattern : committed) copy = copy || fnmatch(pattern.c_str(), file.c_str(), 0) == 0;
+        if (copy) continue;
         std::vector<const CornerEntry*> naming;
         for (auto& corner : corners)
             for (auto& pattern : corner.patterns)

@@ -95,8 +95,9 @@ struct LibraryCorner {
 
 // Every Liberty input of the run's report.json, matched to the one [[corner]] of the signoff
 // configuration whose lib patterns name it, in the order of the corners and, within one, of
-// `flavours` (the flavour follows the library's last underscore). A run that read no Liberty
-// file, a file that no corner or two corners name, and an unreadable configuration fail.
+// `flavours` (the flavour follows the library's last underscore). The committed copies of
+// [[rebuilt]] are left aside. A run that read no Liberty file, a file that no corner or two
+// corners name, and an unreadable configuration fail.
 std::vector<LibraryCorner> corners_of_run(const std::string& report_path, const std::string& signoff_config_path,
                                           const std::vector<std::string>& flavours = {"R", "L", "SL"});
 

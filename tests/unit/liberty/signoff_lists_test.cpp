@@ -114,9 +114,10 @@ std::vector<std::string> differences(const std::vector<std::string>& flow_paths,
         if (!has_row(key)) found.push_back("corner " + corner.name + " has no lib and no row " + key);
     }
 
-    // Cells, and every library that the flow writes
+    // Cells, every library that the flow writes, and the cells that each corner reads
     std::set<std::string> cells;
     std::set<std::string> files;
+    std::map<std::string, std::set<std::string>> present;
     for (auto& flow_path : flow_paths) {
         auto config = characterize::read_config(root + "/" + flow_path);
         if (config.signoff != name) found.push_back(flow_path + " names signoff configuration '" + config.signoff + "'");
@@ -136,7 +137,12 @@ std::vector<std::string> differences(const std::vector<std::string>& flow_paths,
                 bool read = false;
                 for (auto& entry : lists.corners)
                     if (entry.libs)
-                        for (auto& pattern : *entry.libs) read = read || fnmatch(pattern.c_str(), file.c_str(), 0) == 0;
+                        for (auto& pattern : *entry.libs)
+                            if (fnmatch(pattern.c_str(), file.c_str(), 0) == 0) {
+                                read = true;
+                                for (auto& base : config.cells_of(flavour))
+                                    present[entry.name].insert(kit::cell_name(base, kit::flavour(flavour)));
+                            }
                 std::string key = name + ":liberty:*" + kit::flavour(flavour).suffix + "/" + signoff_corner + "/present";
                 if (!read && !has_row(key)) found.push_back(file + " is read by no corner and has no row " + key);
             }
@@ -146,6 +152,23 @@ std::vector<std::string> differences(const std::vector<std::string>& flow_paths,
         if (!lists.cells.count(cell)) found.push_back(cell + " is characterised but not in [library] cells");
     for (auto& cell : lists.cells)
         if (!cells.count(cell)) found.push_back(cell + " is in [library] cells but characterised by no configuration");
+
+    // signoff judges every cell of [library] at every corner, so a cell that a corner's libraries
+    // do not hold stands in the pending list by name or by its flavour
+    for (auto& corner : lists.corners) {
+        if (!corner.libs) continue;
+        for (auto& cell : lists.cells) {
+            if (present[corner.name].count(cell)) continue;
+            std::string flavour_key;
+            for (auto& flavour : kit::flavours())
+                if (cell.size() > flavour.suffix.size() &&
+                    cell.compare(cell.size() - flavour.suffix.size(), flavour.suffix.size(), flavour.suffix) == 0)
+                    flavour_key = name + ":liberty:*" + flavour.suffix + "/" + corner.name + "/present";
+            std::string key = name + ":liberty:" + cell + "/" + corner.name + "/present";
+            if (!has_row(key) && (flavour_key.empty() || !has_row(flavour_key)))
+                found.push_back(cell + " is not in a library of corner " + corner.name + " and has no row " + key);
+        }
+    }
 
     // Every pattern reads a written library
     for (auto& corner : lists.corners) {
@@ -190,13 +213,23 @@ TEST_CASE("A library that no corner reads, a cell or corner left out of the list
         return false;
     };
 
-    // The ss corner reads nothing, so its library needs its row
+    // The ss corner reads nothing, so its library needs its row, and so do the cells it leaves out
     auto unread = differences(flows, cases + "ss_unread/pifan_ci.toml", cases + "pending_empty");
     for (auto& text : unread) std::printf("  found as expected: %s\n", text.c_str());
-    CHECK(unread.size() == 1);
     CHECK(holds(unread, "pifan_ss_0p63v_100c_R.lib is read by no corner and has no row "
                         "pifan_ci:liberty:*_ASAP7_75t_R/ss/present"));
+    CHECK(holds(unread, "NAND2xp33_ASAP7_75t_R is not in a library of corner ss and has no row "
+                        "pifan_ci:liberty:NAND2xp33_ASAP7_75t_R/ss/present"));
     CHECK(differences(flows, cases + "ss_unread/pifan_ci.toml", cases + "pending_ss_unread").empty());
+
+    // Every cell that a corner's libraries leave out needs its row, by name or by its flavour
+    auto absent = differences(flows, "signoff/pifan_ci.toml", cases + "pending_empty");
+    for (auto& text : absent) std::printf("  found as expected: %s\n", text.c_str());
+    CHECK(holds(absent, "INVx4_ASAP7_75t_R is not in a library of corner tt"));
+    CHECK(holds(absent, "INVx2_ASAP7_75t_R is not in a library of corner ss"));
+    CHECK(holds(absent, "INVx1_ASAP7_75t_SL is not in a library of corner ff"));
+    CHECK_FALSE(holds(absent, "INVx1_ASAP7_75t_R is not in a library"));
+    CHECK_FALSE(holds(absent, "is read by no corner"));
 
     // Only the tt configuration is given, so the ss and ff libraries and INVx4_R are unknown
     auto tt_only = differences({"configs/ci.toml"}, "signoff/pifan_ci.toml", cases + "pending_empty");

@@ -258,6 +258,15 @@ TEST_CASE("Each Liberty file of a run is matched to the one corner that names it
     auto kit_only = failure_of([] { corners_of_run(case_path("report_three_corners.json"), case_path("corners_kit_only.toml")); });
     CHECK_THAT(kit_only, ContainsSubstring("named by 0 corners"));
 
+    // A committed sample that the rebuilt check read is no library of a corner
+    auto sampled = corners_of_run(case_path("report_with_sample.json"), case_path("corners_rebuilt.toml"));
+    REQUIRE(sampled.size() == 2);
+    CHECK(sampled[0].library == "pifan_tt_0p70v_25c_R");
+    CHECK(sampled[1].library == "pifan_ss_0p63v_100c_R");
+    CHECK(sampled[1].corner == "ss");
+    auto unsampled = failure_of([] { corners_of_run(case_path("report_with_sample.json"), case_path("corners.toml")); });
+    CHECK_THAT(unsampled, ContainsSubstring("doc/samples/pifan_ss_0p63v_100c_R.lib is named by 0 corners"));
+
     auto twice = failure_of([] { corners_of_run(case_path("report.json"), case_path("corners_twice.toml")); });
     CHECK_THAT(twice, ContainsSubstring("pifan_tt_0p70v_25c_R.lib is named by 2 corners"));
     auto none = failure_of([] { corners_of_run(case_path("report_two_supplies.json"), case_path("corners_kit_only.toml")); });

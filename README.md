@@ -8,14 +8,14 @@ You need the ASAP7 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOM
 
 | Command | What it does |
 |---|---|
-| `make` | The main job: builds `pifan`, sweeps the device tables, checks the cell names and functions, characterises the CI sample of `configs/ci.toml`, and writes the Liberty to `build/liberty/` and its report to `build/reports/`. |
-| `make test` | Every test: unit tests, the shell tests of the readers' pin capacitance check and of the release script, kit and table tests, the characterisation, `pifan prove devices`, `pifan prove power`, the first-order model, the chain model, the sizer and the logical effort with their proofs, the OpenSTA and Yosys readers, and the check of `signoff/pending`. |
+| `make` | The main job: builds `pifan`, sweeps the device tables, checks the cell names and functions, characterises the CI sample at every corner (`configs/ci.toml`, `configs/ci_ss.toml` and `configs/ci_ff.toml`), and writes the Liberty to `build/liberty/` and its report to `build/reports/`. |
+| `make test` | Every test: unit tests, the shell tests of the readers' pin capacitance check and of the release script, kit and table tests, the characterisation, `pifan prove devices`, `pifan prove power` and `pifan prove paths` at every corner, the first-order model, the chain model, the sizer and the logical effort with their proofs, the OpenSTA and Yosys readers, and the check of `signoff/pending`. |
 
 The sign-off of a build is a separate tool that the project needs, `signoff`. You run it on what `make` has built:
 
     signoff run signoff/pifan_ci.toml
 
-Its last line is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what failed is on the pending list, and `SIGNOFF FAIL` means that something failed that is not. CI (`.ci/run`) runs `make test`, then this command, and prints `signoff/pending`.
+Its last line is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what failed is on the pending list, and `SIGNOFF FAIL` means that something failed that is not. CI (`.ci/run`) runs the steps of `make test` one at a time and then this command, prints `signoff/pending`, and ends with one line a step that gives its time, so that each step can be held to its line of the CI budget. It passes `make -o` the steps that have already run, so that no step runs twice.
 
 ## Outputs
 
@@ -25,12 +25,12 @@ Its last line is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` 
 | `build/liberty/pifan_tt_0p70v_25c_R.lib` | Liberty of one flavour and supply, with its provenance record |
 | `build/reports/pifan_tt_0p70v_25c_R.md` | Cells, arcs, grids, transients and the midpoint check of that library |
 | `build/reports/pifan_tt_0p70v_25c_R/CELL.json` | Every table of a cell, kept or left out |
-| `build/reports/misses.txt` | Cells left out of a library, in the pending list's form |
-| `build/reports/prove_devices/` | `pifan prove devices`: device tables against ngspice DC |
-| `build/reports/prove_power/` | `pifan prove power`: energy, pin capacitance and leakage against ngspice |
-| `build/reports/prove_paths/` | `pifan prove paths`: every path, input edge and stage, OpenSTA against ngspice (`paths.txt`, `paths.json`) |
-| `build/reports/path_misses.txt` | Libraries whose timed gate path misses, in the pending list's form |
-| `build/reports/open_side_load_misses.txt` | Libraries whose path with open side loads (`fanout_4_open`) misses, in the pending list's form |
+| `build/reports/misses.tt.txt` | Cells left out of a library of the tt corner, in the pending list's form |
+| `build/reports/prove_devices/` | `pifan prove devices`: device tables against ngspice DC (`devices.tt.txt`, `devices.tt.json`) |
+| `build/reports/prove_power/` | `pifan prove power`: energy, pin capacitance and leakage against ngspice (`power.tt.txt`, `power.tt.json`) |
+| `build/reports/prove_paths/` | `pifan prove paths`: every path, input edge and stage, OpenSTA against ngspice (`paths.tt.txt`, `paths.tt.json`) |
+| `build/reports/path_misses.tt.txt` | Libraries whose timed gate path misses, in the pending list's form |
+| `build/reports/open_side_load_misses.tt.txt` | Libraries whose path with open side loads (`fanout_4_open`) misses, in the pending list's form |
 | `build/reports/sta/` | OpenSTA and Yosys logs, the mapped test design, and the netlist and log of each library's pin capacitance check |
 | `build/fit/first_order.json` | tp0, gamma, Kd, Von and alpha_d of each flavour, with every training run's deck and its SHA-256, and the delay of INVx1 alone |
 | `build/fit/chain_model.json` | The chain model of each flavour, with every stage of its sweep |
@@ -42,7 +42,9 @@ Its last line is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` 
 | `build/reports/histograms/` | `pifan report histograms`: error histograms of a signoff run and the prove steps, as text (`errors.md`) and PNG |
 | `build/reports/first_order_model.md`, `chain_sizer.md`, `logical_effort.md` | Generated reports, committed under `doc/results/` |
 
-`doc/samples/` holds a small committed sample of a generated library, and `doc/results/` the figures of the last runs with the commands that made them: the first-order and chain model (`first_order_model.md`), the chain sizer and the worked example (`chain_sizer.md`), the logical effort (`logical_effort.md`), the release libraries with their sign-off (`release.md`) and its error histograms (`histograms/`), and the time of CI (`ci.md`).
+A step that runs once a flow configuration names its reports by the configuration's corner, so the runs at tt, ss and ff keep their own (`misses.ss.txt`, `prove_paths/paths.ff.json`).
+
+`doc/samples/` holds the committed samples of the CI sample's R library at each corner, and `doc/results/` the figures of the last runs with the commands that made them: the first-order and chain model (`first_order_model.md`), the chain sizer and the worked example (`chain_sizer.md`), the logical effort (`logical_effort.md`), the release libraries with their sign-off (`release.md`) and its error histograms (`histograms/`), and the time of CI (`ci.md`).
 
 ## The flow
 
@@ -67,17 +69,17 @@ Every `pifan` command takes `--config` (default `configs/ci.toml`), `--build` (d
     supplies = [0.70]
     cells = ["INVx1"]
 
-`configs/ci.toml` is the sample that CI characterises and signs off, and `configs/release.toml` is the whole first release. `signoff/pifan_ci.toml` and `signoff/pifan.toml` list exactly their cells and libraries, which a unit test keeps equal.
+A configuration holds one corner. `configs/ci.toml` is the sample that CI characterises and signs off at tt, and `configs/ci_ss.toml` and `configs/ci_ff.toml` the same at ss and ff. `configs/release.toml` is the release at tt, and `configs/release_ss.toml` and `configs/release_ff.toml` at ss and ff. `signoff/pifan_ci.toml` lists exactly the cells and libraries of the three CI configurations, and `signoff/pifan.toml` those of the three release configurations, which a unit test keeps equal.
 
 ## Device tables
 
-Each table holds one fin at L = 20 nm over vgs and vds from -1.15 V to 1.25 V in 10 mV steps and vbs from -1.15 V to 0.40 V in 50 mV steps, with the four terminal currents and the four terminal charges. A p device is stored with its voltages, currents and charges negated. Interpolation is separable Catmull-Rom in all three axes, with partial derivatives.
+Each table holds one fin at L = 20 nm over vgs and vds from -1.15 V to 1.25 V in 10 mV steps and vbs from -1.15 V to 0.40 V in 50 mV steps, with the four terminal currents and the four terminal charges. A p device is stored with its voltages, currents and charges negated. Interpolation is separable Catmull-Rom in all three axes, with partial derivatives. Each corner has its own model card and temperature, so its tables are named by both (`build/tables/ss_100c_nmos_rvt.tbl`). `make` sweeps the six tables of tt and the R tables of ss and ff, the flavours of the CI sample's corner configurations, and `make release` sweeps every flavour at every corner.
 
 The sweep runs each device with 1000 fins and divides by 1000. A single fin reads its drain and source currents through a 1 mohm internal resistor, so ngspice resolves them only to about 1.1e-13 A; with 1000 fins the step is far below 1e-15 A a fin. The same resistor's drop lowers the on-current of a fin by 1.2e-4 of itself, which `test_device` measures.
 
 Every deck sets `.temp`, and a run whose ngspice log reports another analysis temperature fails, because ngspice's default is 27 C. In the reference decks that ngspice runs for the proofs, each resistor below 0.1 ohm is written as a 0 V source, which gives it a current of its own in ngspice as in the solver.
 
-`pifan prove devices` compares every table with ngspice DC of its own device at 200 off-grid biases drawn with a fixed seed and at the stacked bias of NOR3xp33 M0 and NAND2xp33 M3 (all three voltages at minus the kit supply). A current must lie within 0.5% of the on-current where it exceeds 1% of the on-current, and within 5% of itself below that, but never within less than 1e-14 A, which is the reference's own resolution (ngspice's abstol of 1e-12 A over the 100 fins of each reference instance). A charge must lie within 0.5% of the on-state gate charge.
+`pifan prove devices` compares every table with ngspice DC of its own device at 200 off-grid biases drawn with a fixed seed and at the stacked bias of NOR3xp33 M0 and NAND2xp33 M3 (all three voltages at minus the kit supply). A current must lie within 0.5% of the on-current where it exceeds 1% of the on-current, and within 5% of itself below that, but never within less than 1e-14 A, which is the reference's own resolution (ngspice's abstol of 1e-12 A over the 100 fins of each reference instance). A charge must lie within 0.5% of the on-state gate charge. Each corner's tables are proved at that corner's temperature and kit supply, in a run of their own.
 
 ## Solver and measurements
 
@@ -184,11 +186,11 @@ Each library holds one flavour at one supply, for example `build/liberty/pifan_t
 | INVx1's FO4 loads in the library's record | four times ngspice's full charge over swing of the same run | 2% |
 | Leakage | VDD times its current at each input state | 5% |
 
-`make release` builds the libraries of `configs/release.toml` at every supply it lists (0.50, 0.60, 0.70 and 0.80 V, three flavours each, or one supply with `SUPPLIES=0.70`), and its steps are in `scripts/release.sh`. It characterises every library, runs `pifan prove devices`, `pifan prove power` and `pifan prove paths`, has OpenSTA and Yosys read every library and map a small design with ABC, and signs off with `signoff run signoff/pifan.toml`. A library that is dropped from its corner's `lib` list is still characterised, proved, timed and read on every run. Signoff reads only the libraries of the `lib` lists, so a dropped library is judged by its row in `signoff/pending`. Then `pifan check-pending --rewrite` gives each row whose key is in `build/reports/misses.txt`, `build/reports/path_misses.txt` or `build/reports/open_side_load_misses.txt` the reason from this run, and keeps every other line of `signoff/pending` as it is. You commit the rewritten list with the run's results. Last, `pifan report histograms` writes the error histograms to `build/reports/histograms/` (text tables in `errors.md` and PNG files drawn by gnuplot).
+`make release` builds the libraries of `configs/release.toml` at every supply it lists (0.50, 0.60, 0.70 and 0.80 V, three flavours each, or one supply with `SUPPLIES=0.70`) and those of `configs/release_ss.toml` and `configs/release_ff.toml` at their kit supplies, and its steps are in `scripts/release.sh`. `SUPPLIES` applies to the tt configuration alone. The script characterises every library at every corner, runs `pifan prove devices`, `pifan prove power` and `pifan prove paths` once a corner, has OpenSTA and Yosys read every library and map a small design with ABC, and signs off with `signoff run signoff/pifan.toml`. A library that is dropped from its corner's `lib` list is still characterised, proved, timed and read on every run. Signoff reads only the libraries of the `lib` lists, so a dropped library is judged by its row in `signoff/pending`. Then `pifan check-pending --rewrite` gives each row whose key is in the `misses`, `path_misses` or `open_side_load_misses` file of any corner the reason from this run, and keeps every other line of `signoff/pending` as it is. You commit the rewritten list with the run's results. Last, `pifan report histograms` writes the error histograms to `build/reports/histograms/` (text tables in `errors.md` and PNG files drawn by gnuplot).
 
 A step that fails does not stop the steps after it, but `make release` exits non-zero at the end, so a release fails while a timed path misses, even when its library is dropped and listed. A failed characterisation is the exception and ends the run at once, because every later step reads its libraries.
 
-Only the 0.70 V libraries have kit tables to compare against; the report says so for the other supplies, whose signoff corners carry `unlike_kit`. The histograms of the last release run are committed in `doc/results/histograms/`.
+Only the libraries at a corner's kit supply (tt at 0.70 V, ss at 0.63 V and ff at 0.77 V) have kit tables to compare against; the report says so for the other supplies, whose signoff corners carry `unlike_kit`. The histograms of the last release run are committed in `doc/results/histograms/`.
 
 ## Readers
 
@@ -208,7 +210,7 @@ Only the 0.70 V libraries have kit tables to compare against; the report says so
 
 A side load is a cell on a stage's output beside the next stage. Its output drives an ideal capacitor of four times its own input capacitance in the written library (the `capacitance` of its first arc's input), because a gate in a design always drives something. With its output open, a side load switches during its input's ramp and draws its whole Miller charge before the driver's 50% point, and no single NLDM pin capacitance stands for that. The capacitor is placed in the ngspice deck, which the solver runs too, and OpenSTA gets it as a `set_load` on the side load's output net. The nets and their loads reach `sta/time_path.tcl` in a file named by `PIFAN_SIDE_LOADS`, a line each with the net and its load in fF (`s0_0 3.48`). A missing file, a line that does not parse, a load that is not positive, a net named twice and a net that is not in the path all stop OpenSTA. A side load whose cell has no written input capacitance stops the path from being built. A side load may have several inputs, and its other inputs are tied as the side state of its first arc, both in the Verilog for OpenSTA and in the ngspice deck. `pifan prove snapped` loads its side loads in the same way.
 
-`fanout_4_open` keeps the open side loads so that the cost of the NLDM pin model stays in view. It is timed and reported like the other paths, but it never decides the step's exit status and never writes `path_misses.txt`. When it misses, its worst edge in each library is written to `build/reports/open_side_load_misses.txt` as a line in the pending list's form, keyed as `plan:pin_model:open_side_loads/LIBRARY` with the OpenSTA and ngspice delays, the error and the run. `make pending` and `scripts/release.sh` pass that file to `pifan check-pending`, so every such miss must stand in `signoff/pending`. In the CI sample (run prove-paths-20261220T235134Z-9d4ac5cb) `fanout_4` lies within -2.4% to -4.8% of ngspice in every library, and `fanout_4_open` misses by -10.4% to -14.3%.
+`fanout_4_open` keeps the open side loads so that the cost of the NLDM pin model stays in view. It is timed and reported like the other paths, but it never decides the step's exit status and never writes `path_misses.CORNER.txt`. When it misses, its worst edge in each library is written to `build/reports/open_side_load_misses.CORNER.txt` as a line in the pending list's form, keyed as `plan:pin_model:open_side_loads/LIBRARY` with the OpenSTA and ngspice delays, the error and the run. `make pending` and `scripts/release.sh` pass that file to `pifan check-pending`, so every such miss must stand in `signoff/pending`. In the CI sample (run prove-paths-20261220T235134Z-9d4ac5cb) `fanout_4` lies within -2.4% to -4.8% of ngspice in every library, and `fanout_4_open` misses by -10.4% to -14.3%.
 
 | Library | `fanout_4` rise | `fanout_4` fall | `fanout_4_open` rise | `fanout_4_open` fall |
 |---|---|---|---|---|
@@ -222,21 +224,21 @@ A library with no inverter larger than INVx1 uses for `small_to_large` its cells
 
 Each stage's delay runs from 50% at its input to 50% at its output, so you can see which stage carries the error. OpenSTA's stage delays come from its JSON path (`report_checks -format json`), which gives each arrival to four significant digits. The path delay that is judged comes from the full report, to 0.1 fs, and must agree with the JSON path to 0.1%. ngspice measures the 50% crossing of every stage net with a `.meas`, and the solver reads the same crossings from its own trace. A report section, pin or figure that is missing or does not parse fails the step. ngspice runs each deck at reltol 1e-5. A deck whose operating point does not converge there (`fanout_4` and `fanout_4_open` of R in the CI sample) runs again at 1e-4, and the report names it. In an earlier run (prove-paths-20261220T220228Z-2f2a55cd), the nine other paths of the CI sample, whose side loads were open then, were run again at 1e-4 outside the flow, and those runs were not kept. Their path delays lie within 3e-6 of those at 1e-5, and their stage delays within 0.1 fs.
 
-`build/reports/prove_paths/paths.txt` and `paths.json` hold every path, edge and stage with the run id. `paths.txt` names each stage's side loads with the capacitor on each one's output, or `(open)`. Each row of `paths.json` is marked `"gate": true` or `false`, and gives its stage count under `stages` and each stage's delays and side loads (cell and `load_ff`) under `stage_delays`. Any path that could not be built is listed under `not_built`. `build/reports/path_misses.txt` holds one line for each library whose gate path misses, keyed as `pifan_ci:liberty:*_ASAP7_75t_R/tt/present` with the worst gate path and edge, the OpenSTA and ngspice delays, the error and the run. The step times every library and path after a miss, and exits non-zero at the end if any gate path missed. `pifan report histograms` bins the gate rows of `paths.json` and lists the rows marked `"gate": false` below the histogram, so a miss of `fanout_4_open` is not counted in its overflow.
+`build/reports/prove_paths/paths.CORNER.txt` and `paths.CORNER.json` hold every path, edge and stage with the run id. `paths.CORNER.txt` names each stage's side loads with the capacitor on each one's output, or `(open)`. Each row of `paths.CORNER.json` is marked `"gate": true` or `false`, and gives its stage count under `stages` and each stage's delays and side loads (cell and `load_ff`) under `stage_delays`. Any path that could not be built is listed under `not_built`. `build/reports/path_misses.CORNER.txt` holds one line for each library whose gate path misses, keyed as `pifan_ci:liberty:*_ASAP7_75t_R/tt/present` with the worst gate path and edge, the OpenSTA and ngspice delays, the error and the run. The step times every library and path after a miss, and exits non-zero at the end if any gate path missed. `pifan report histograms` bins the gate rows of each corner's `paths.CORNER.json` and lists the rows marked `"gate": false` below the histogram, so a miss of `fanout_4_open` is not counted in its overflow.
 
 ## Grids
 
-The grid of each cell starts from the kit Liberty table of the same cell. `make grids` fills three points into each interval, and adds a point to any interval where bilinear interpolation misses the solver by more than 1.5% or 0.5 ps. Then it simulates the centre of every interval of that grid, as characterisation will, and splits each slew and load interval whose centre misses, for up to three rounds. The result goes to `configs/grids/CORNER_SUPPLY/CELL.toml` with a note naming its generator and run. CI characterises on the committed grids and simulates the centre of every grid cell in every delay and transition table. A cell whose table misses there by more than 1.5% or 0.5 ps is left out of the library and written to `build/reports/misses.txt`.
+The grid of each cell starts from the kit Liberty table of the same cell. `make grids` fills three points into each interval, and adds a point to any interval where bilinear interpolation misses the solver by more than 1.5% or 0.5 ps. Then it simulates the centre of every interval of that grid, as characterisation will, and splits each slew and load interval whose centre misses, for up to three rounds. The result goes to `configs/grids/CORNER_SUPPLY/CELL.toml` with a note naming its generator and run. CI characterises on the committed grids and simulates the centre of every grid cell in every delay and transition table. A cell whose table misses there by more than 1.5% or 0.5 ps is left out of the library and written to `build/reports/misses.CORNER.txt`. The grids of another corner are refined from that corner's kit tables, for example with `make grids CONFIG=configs/release_ss.toml`.
 
 ## Pending list
 
 `signoff/pending` holds a row for every cell, library or fit that is left out with its error, and for every part of the plan that is not built yet, each with its reason. A row is a key, two spaces and the reason. A key such as `pifan_ci:liberty:CELL/tt/present` is signoff's. It starts with the flow configuration's `signoff` key, which names the signoff configuration, and a supply other than the kit's is a corner of its own (`tt_0p80v`). A library whose timed path misses is dropped from its corner's `lib` list in `signoff/pifan.toml`, and its cells are listed as `pifan:liberty:*_ASAP7_75t_FLAVOUR/CORNER/present` with the path's error. A key that starts with `plan:` is the project's own and names work not yet built. Among those, `plan:pin_model:open_side_loads/LIBRARY` holds the miss of a library's `fanout_4_open` path, which waits for CCS receiver capacitance.
 
-A gate is never pending. `pifan check-pending` fails on a row whose key names a prove step (the check `prove` or the word `prove` in the item), the kit median (the check `reference` or the word `median`) or a timed path (the word `path` or `paths`), and gives the row's line. Words are compared whole, so an item such as `improved_grid` or `datapaths` is allowed. A gate that misses leaves out the part it judges, and that part's row carries the gate's figure. `pifan check-pending` also fails when a miss of this run has no row, and `make test` runs it on the misses of the CI sample. No release is cut while the list holds a row.
+A gate is never pending. `pifan check-pending` fails on a row whose key names a prove step (the check `prove` or the word `prove` in the item), the kit median (the check `reference` or the word `median`) or a timed path (the word `path` or `paths`), and gives the row's line. Words are compared whole, so an item such as `improved_grid` or `datapaths` is allowed. A gate that misses leaves out the part it judges, and that part's row carries the gate's figure. `pifan check-pending` also fails when a miss of this run has no row, and `make test` runs it on the misses of the CI sample at every corner. No release is cut while the list holds a row.
 
 ## Tests
 
-`make test` runs the Catch2 suites in three passes: `[kit]`-free unit tests first, then the tests that read the kit or the swept tables, then the flow. Test inputs that the project writes are in `tests/cases/`, among them two small device tables made by `pifan sweep --coarse --tables tests/cases/device`. Files taken from elsewhere, such as the excerpts of a signoff run that the histogram tests read and an OpenSTA path report that the path tests read, are in `tests/fixtures/`. The shell tests in `tests/scripts/` run after the unit tests. `test_pin_capacitance.sh` runs the readers' pin capacitance check on `tests/cases/sta/pin_capacitance.lib`, which must pass, and on `pin_capacitance_range.lib` and other faulty copies, which must fail. The path tests run `sta/time_path.tcl` on `tests/cases/sta/time_path.lib`, one inverter with made-up tables, with a good side load file and with missing and faulty ones, which must stop OpenSTA. `test_release.sh` runs `scripts/release.sh` on a temporary copy of `tests/cases/release/pending`, with `tests/cases/release/stand_in.sh` in place of pifan's runs, the readers and signoff (the script takes them from `PIFAN`, `READERS` and `SIGNOFF`). The planted faults in `tests/faults/` are applied by `signoff` to a copy of the project: `drain_current_x1000.patch` must be caught by the arcs check, and `swap_n_p_tables.patch` by `pifan prove devices`.
+`make test` runs the Catch2 suites in three passes: `[kit]`-free unit tests first, then the tests that read the kit or the swept tables, then the flow. Test inputs that the project writes are in `tests/cases/`, among them two small device tables made by `pifan sweep --coarse --tables tests/cases/device`. Files taken from elsewhere, such as the excerpts of a signoff run that the histogram tests read and an OpenSTA path report that the path tests read, are in `tests/fixtures/`. The shell tests in `tests/scripts/` run after the unit tests. `test_pin_capacitance.sh` runs the readers' pin capacitance check on `tests/cases/sta/pin_capacitance.lib`, which must pass, and on `pin_capacitance_range.lib` and other faulty copies, which must fail. The path tests run `sta/time_path.tcl` on `tests/cases/sta/time_path.lib`, one inverter with made-up tables, with a good side load file and with missing and faulty ones, which must stop OpenSTA. `test_release.sh` runs `scripts/release.sh` on a temporary copy of `tests/cases/release/pending`, with `tests/cases/release/stand_in.sh` in place of pifan's runs, the readers and signoff (the script takes them from `PIFAN`, `READERS` and `SIGNOFF`), and checks that every step runs at tt, ss and ff. The signoff list test reads each signoff configuration with the limits file that it includes, and finds on the faulty copies in `tests/cases/signoff/` a library that no corner reads and that has no pending row, a cell left out of `[library] cells`, a corner with no `lib` and no row, and a corner that is named or heated as no kit corner is. The planted faults in `tests/faults/` are applied by `signoff` to a copy of the project: `drain_current_x1000.patch` must be caught by the arcs check, and `swap_n_p_tables.patch` by `pifan prove devices`.
 
 ## Comparing libraries
 

@@ -25,3 +25,5 @@ The files here are garbled copies of those two, one fault each, small prove repo
 | `corners_garbled.toml` | a `[[corner]` table that is not closed |
 | `report_two_supplies.json` | a report whose inputs are a 0.80 V SL library, a 0.70 V R library and a patch |
 | `report_three_corners.json` | a report whose inputs are libraries of ff, ss and tt, not in the order of the corners |
+| `report_with_sample.json` | a report whose inputs hold the committed ss sample beside the built ss and tt libraries |
+| `corners_rebuilt.toml` | tt and ss corners with a `[[rebuilt]]` entry whose committed pattern names the ss sample |

@@ -39,7 +39,7 @@ Its last line is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` 
 | `build/sizer/designs.json` | The sized chains of each flavour and mode |
 | `build/sizer/chain_1024.json` | The same for the chain into 1024 INVx1 inputs (`configs/sizer_1024.toml`) |
 | `build/reports/prove_snapped/` | `pifan prove snapped`: the sized designs on kit cells, OpenSTA against ngspice (`snapped.txt` for the document's chain, `snapped_chain_1024.txt` for the chain into 1024 inputs) |
-| `build/reports/histograms/` | `pifan report histograms`: error histograms of a signoff run and the prove steps, as text (`errors.md`) and PNG |
+| `build/reports/histograms/` | `pifan report histograms`: error histograms of a signoff run and the prove steps (devices, power and paths at each corner of the run), as text (`errors.md`) and PNG |
 | `build/reports/first_order_model.md`, `chain_sizer.md`, `logical_effort.md` | Generated reports, committed under `doc/results/` |
 
 A step that runs once a flow configuration names its reports by the configuration's corner, so the runs at tt, ss and ff keep their own (`misses.ss.txt`, `prove_paths/paths.ff.json`).
@@ -191,6 +191,35 @@ Each library holds one flavour at one supply, for example `build/liberty/pifan_t
 A step that fails does not stop the steps after it, but `make release` exits non-zero at the end, so a release fails while a timed path misses, even when its library is dropped and listed. A failed characterisation is the exception and ends the run at once, because every later step reads its libraries.
 
 Only the libraries at a corner's kit supply (tt at 0.70 V, ss at 0.63 V and ff at 0.77 V) have kit tables to compare against; the report says so for the other supplies, whose signoff corners carry `unlike_kit`. The histograms of the last release run are committed in `doc/results/histograms/`.
+
+## Corners
+
+Every corner runs the same flow with the same solver and cell netlists. Each corner has its own model card, temperature and kit supply, so it has its own device tables, grids, libraries and flow configurations.
+
+| Corner | Model card | Temperature | Kit supply | CI configuration | Release configuration |
+|---|---|---|---|---|---|
+| tt | 7nm_TT.pm | 25 C | 0.70 V | `configs/ci.toml` | `configs/release.toml` (also 0.50, 0.60 and 0.80 V) |
+| ss | 7nm_SS.pm | 100 C | 0.63 V | `configs/ci_ss.toml` | `configs/release_ss.toml` |
+| ff | 7nm_FF.pm | 0 C | 0.77 V | `configs/ci_ff.toml` | `configs/release_ff.toml` |
+
+The grids of every release cell at ss and ff start from the kit's Liberty of the same corner and were refined by `pifan grids` (`configs/grids/ss_0p63v/` and `configs/grids/ff_0p77v/`, each file naming its run). The kit ships NLDM Liberty at both corners' supplies and temperatures, so neither signoff corner carries `unlike_kit`, and each library is held to the kit median and to every other gate as at tt. `signoff/pifan.limits.toml` declares the three corners with their process, supply and temperature, and `signoff/pifan.toml` and `signoff/pifan_ci.toml` give each corner its `lib` list.
+
+The CI sample at ss and ff is the R flavour alone: INVx1, NAND2xp33 as the multi-input cell, and INVx4 as the inverter larger than INVx1 that `small_to_large` needs. signoff judges every cell of `[library] cells` at every corner of its configuration, so each cell of the CI sample that a corner does not characterise has a row `pifan_ci:liberty:CELL/CORNER/present` in `signoff/pending` (a whole flavour as `*_ASAP7_75t_L`), and `signoff run signoff/pifan_ci.toml` reports those items as open. The signoff list test fails when such a row is missing.
+
+The first-order model, the chain model, the logical effort and the sizer's designs are built at tt alone so far. Their rows at ss and ff (`plan:corner_models:CORNER/...`) stand in `signoff/pending`.
+
+In the CI sample the corners' R libraries gave the figures below. The libraries come from characterize runs characterize-20261221T005448Z-e1451548 (ss) and characterize-20261221T005454Z-d9847ed1 (ff). The arc and kit figures come from one run of `signoff run signoff/pifan_ci.toml` (signoff 1.6c) on them. The release libraries at ss and ff have not been built yet.
+
+| Figure | ss, R | ff, R | Bound |
+|---|---|---|---|
+| `pifan prove devices`, worst error over bound (nmos_rvt and pmos_rvt) | 0.68, nmos_rvt qb (prove-devices-20261221T010630Z-1d5bb341) | 0.26, nmos_rvt qb (prove-devices-20261221T010632Z-dd0baa92) | 1 |
+| Kit median error, plain | 3.62% of 1680 entries | 2.35% of 1880 entries | 25% |
+| Worst arc against ngspice | -1.38%, INVx4 slew A-Y fall between points | -1.65%, NAND2xp33 slew B-Y fall between points | 5% or 2 ps |
+| Gate paths, OpenSTA against ngspice | -0.07% to +3.55% (prove-paths-20261221T011003Z-eb9a634e) | -1.86% to +3.05% (prove-paths-20261221T011032Z-c9ec8ebc) | 10% |
+| `fanout_4_open` (no gate) | -15.7% rise, -16.0% fall | -17.6% rise, -16.0% fall | none |
+| `pifan prove power`, worst error over bound | 0.14, INVx1 fall_capacitance (prove-power-20261221T010726Z-563b078e) | 0.64, NAND2xp33 leakage at A and B high (prove-power-20261221T010733Z-dbbc4593) | 1 |
+
+Note that a transient ends only when both supply currents are back within 1% of leakage, and leakage at 0 C is small. The window of NAND2xp33_R with A falling at ff therefore runs to 253 ns, and that one ngspice run of `pifan prove power` takes about 28 s.
 
 ## Readers
 

@@ -250,10 +250,10 @@ ChainDelay spice_chain(const FanoutSetup& setup, const Chain& chain, const std::
         names.push_back("s" + std::to_string(k) + "_rise");
         names.push_back("s" + std::to_string(k) + "_fall");
     }
-    auto run = spice::run_ngspice(fs::path(deck_path).parent_path().string(), fs::path(deck_path).filename().string(),
-                                  read_file(deck_path), setup.kit->osdi());
-    auto printed = spice::read_printed(run.log_text, names);
+    auto reference = run_reference(setup, deck_path);
+    auto printed = spice::read_printed(reference.run.log_text, names);
     ChainDelay delay;
+    delay.reltol = reference.reltol;
     delay.rise = printed["chain_rise"];
     delay.fall = printed["chain_fall"];
     for (size_t k = 1; k <= count; ++k) {

@@ -37,6 +37,7 @@ struct ChainDelay {
     std::vector<double> stage_rise, stage_fall;   // each stage, for the chain input's edge
     double chain_charge = 0;            // coulombs out of the chain stages' supply over both edges
     int steps = 0;                      // solver steps (0 for ngspice)
+    double reltol = 0;                  // ngspice's, as the deck ran (0 for the solver)
     double mean() const { return 0.5 * (rise + fall); }
 };
 

@@ -6,6 +6,7 @@
 #include "kit/kit.hpp"
 #include "netlist/netlist.hpp"
 #include "solver/solver.hpp"
+#include "spice/ngspice.hpp"
 
 #include <memory>
 #include <string>
@@ -30,6 +31,7 @@ struct FanoutDelay {
     double tp() const { return 0.5 * (tphl + tplh); }
     double stop = 0;                         // seconds, end of the run
     int steps = 0;                           // solver steps (0 for ngspice)
+    double reltol = 0;                       // ngspice's, as the deck ran (0 for the solver)
 };
 
 // The reference inverter of every flavour, with its kit files and tables loaded once
@@ -53,6 +55,14 @@ FanoutDelay solve_fanout(const FanoutSetup& setup, const std::string& deck, doub
 
 // The same deck in ngspice, one thread
 FanoutDelay spice_fanout(const FanoutSetup& setup, const std::string& deck);
+
+// ngspice on a rendered fanout or chain deck at reltol 1e-5, and again at 1e-4 when it finds
+// no operating point there, as prove paths does; the log with the reltol that ran
+struct ReferenceRun {
+    spice::RunResult run;
+    double reltol = 0;
+};
+ReferenceRun run_reference(const FanoutSetup& setup, const std::string& deck);
 
 // The same deck on the solver and, if asked, in ngspice
 struct FanoutPair {

@@ -98,6 +98,9 @@ int main(int argc, char** argv) {
     auto* report_first = report->add_subcommand("first-order", "the first-order model with its proofs");
     common(report_first);
     report_first->add_option("--model", model_path, "first-order model configuration")->capture_default_str();
+    std::vector<std::string> report_corners{"tt", "ss", "ff"};
+    report_first->add_option("--corners", report_corners, "corners to report, the first beside the others")
+        ->capture_default_str();
 
     // Logical effort
     std::string effort_path = "configs/logical_effort.toml";
@@ -106,6 +109,8 @@ int main(int argc, char** argv) {
     effort->add_option("--effort", effort_path, "logical-effort configuration")->capture_default_str();
     auto* report_sizer = report->add_subcommand("sizer", "the chain sizer, the worked example and the sized designs");
     common(report_sizer);
+    report_sizer->add_option("--corners", report_corners, "corners to report, the designs' own first")
+        ->capture_default_str();
     auto* report_histograms = report->add_subcommand("histograms", "error histograms of a signoff run and the prove steps");
     common(report_histograms);
     std::string signoff_run = "build/signoff/pifan";
@@ -116,6 +121,8 @@ int main(int argc, char** argv) {
     auto* report_effort = report->add_subcommand("effort", "the logical effort with its proof");
     common(report_effort);
     report_effort->add_option("--effort", effort_path, "logical-effort configuration")->capture_default_str();
+    report_effort->add_option("--corners", report_corners, "corners to report, the first beside the others")
+        ->capture_default_str();
 
     // Benchmark
     auto* bench = app.add_subcommand("bench", "the same edges and one whole delay table in pifan and in ngspice, one thread each");
@@ -182,6 +189,16 @@ int main(int argc, char** argv) {
     prove_fit->add_option("--model", model_path, "first-order model configuration")->capture_default_str();
 
     CLI11_PARSE(app, argc, argv);
+
+    // The model steps run at the corner and in the flavours of the flow configuration
+    auto model_config = [&] {
+        auto flow = characterize::read_config(config_path);
+        return fit::at_corner(fit::read_model_config(model_path), flow.corner, flow.flavours);
+    };
+    auto effort_config = [&] {
+        auto flow = characterize::read_config(config_path);
+        return fit::at_corner(fit::read_effort_config(effort_path), flow.corner, flow.flavours);
+    };
     bool designs_given = !designs_path.empty();
     if (designs_path.empty()) designs_path = paths.build + "/sizer/designs.json";
 
@@ -224,14 +241,18 @@ int main(int argc, char** argv) {
             return unlisted.empty() && gates == 0 ? 0 : 1;
         }
         if (effort->parsed() || prove_effort->parsed() || report_effort->parsed()) {
-            fit::EffortRequest request{fit::read_effort_config(effort_path), paths, jobs, command_line};
+            if (report_effort->parsed()) {
+                fit::report_logical_effort({fit::read_effort_config(effort_path), paths, jobs, command_line},
+                                           report_corners);
+                return 0;
+            }
+            fit::EffortRequest request{effort_config(), paths, jobs, command_line};
             if (effort->parsed()) {
                 fit::fit_logical_effort(request);
-            } else if (prove_effort->parsed()) {
-                int left_out = fit::prove_effort(request);
-                std::printf("prove effort: %d arc(s) left out of the reported model\n", left_out);
             } else {
-                fit::report_logical_effort(request);
+                int left_out = fit::prove_effort(request);
+                std::printf("prove effort: %d arc(s) left out of the reported model at %s\n", left_out,
+                            request.config.corner.c_str());
             }
             return 0;
         }
@@ -246,18 +267,15 @@ int main(int argc, char** argv) {
             request.libraries = report::corners_of_run(signoff_run + "/report.json", signoff_config,
                                                        characterize::read_config(config_path).flavours);
             request.steps = report::corner_steps(request.libraries, paths.reports());
-            for (auto [name, file] : std::vector<std::pair<std::string, std::string>>{
-                     {"prove solver", "prove_solver/solver.json"},
-                     {"prove solver cells", "prove_solver/cells.json"}, {"prove fit", "prove_fit/fit.json"},
-                     {"prove chain", "prove_chain/chain.json"}, {"prove effort", "prove_effort/effort.json"},
-                     {"prove snapped", "prove_snapped/snapped.json"}})
-                request.steps.push_back({name, paths.reports() + "/" + file});
+            auto models = report::model_steps(request.libraries, paths.reports());
+            request.steps.insert(request.steps.end(), models.begin(), models.end());
+            request.steps.push_back({"prove snapped", paths.reports() + "/prove_snapped/snapped.json"});
             request.output_folder = paths.reports() + "/histograms";
             std::printf("report: wrote %s\n", report::write_error_report(request).c_str());
             return 0;
         }
         if (report_sizer->parsed()) {
-            example::report_chain_sizer(paths);
+            example::report_chain_sizer(paths, report_corners);
             return 0;
         }
         if (prove_snapped->parsed()) {
@@ -278,31 +296,33 @@ int main(int argc, char** argv) {
             return passed ? 0 : 1;
         }
         if (size->parsed()) {
-            sizer::size_chains({fit::read_model_config(model_path), paths, jobs, command_line}, problem_path);
+            sizer::size_chains({model_config(), paths, jobs, command_line}, problem_path);
             return 0;
         }
         if (prove_chain->parsed()) {
-            bool passed = fit::prove_chain({fit::read_model_config(model_path), paths, jobs, command_line}, chains_path,
-                                           designs_path);
+            bool passed = fit::prove_chain({model_config(), paths, jobs, command_line}, chains_path, designs_path);
             std::printf("prove chain: %s\n", passed ? "every chain within its bound" : "MISSED");
             return passed ? 0 : 1;
         }
-        if (fit->parsed() || prove_solver->parsed() || prove_fit->parsed() || report_first->parsed()) {
-            fit::ModelRequest request{fit::read_model_config(model_path), paths, jobs, command_line};
+        if (report_first->parsed()) {
+            fit::report_first_order({fit::read_model_config(model_path), paths, jobs, command_line}, report_corners);
+            return 0;
+        }
+        if (fit->parsed() || prove_solver->parsed() || prove_fit->parsed()) {
+            fit::ModelRequest request{model_config(), paths, jobs, command_line};
             if (fit->parsed()) {
                 fit::fit_first_order(request);
                 fit::fit_chain_model(request);
             } else if (prove_solver->parsed()) {
                 bool passed = fit::prove_solver_fanout(request);
-                fit::EffortRequest cells{fit::read_effort_config(effort_path), paths, jobs, command_line};
+                fit::EffortRequest cells{effort_config(), paths, jobs, command_line};
                 passed = fit::prove_solver_cells(cells) && passed;
                 std::printf("prove solver: %s\n", passed ? "every point within its bound" : "MISSED");
                 return passed ? 0 : 1;
-            } else if (prove_fit->parsed()) {
-                int left_out = fit::prove_fit(request);
-                std::printf("prove fit: %d fit(s) left out of the reported model\n", left_out);
             } else {
-                fit::report_first_order(request);
+                int left_out = fit::prove_fit(request);
+                std::printf("prove fit: %d fit(s) left out of the reported model at %s\n", left_out,
+                            request.config.corner.c_str());
             }
             return 0;
         }

@@ -1,6 +1,7 @@
 // Chain model steps: the stage sweep and its fit, and the chain proof
 #include "fit/chain_steps.hpp"
 
+#include "common/corner_files.hpp"
 #include "common/error.hpp"
 #include "common/hash.hpp"
 #include "common/pool.hpp"
@@ -11,6 +12,7 @@
 #include "fit/chain.hpp"
 #include "fit/chain_model.hpp"
 #include "fit/fanout.hpp"
+#include "prove/paths.hpp"
 
 #include <nlohmann/json.hpp>
 #include <toml++/toml.hpp>
@@ -19,6 +21,7 @@
 #include <cmath>
 #include <cstdio>
 #include <filesystem>
+#include <optional>
 #include <set>
 #include <sstream>
 
@@ -131,11 +134,38 @@ std::string fixed(double value, int decimals) {
 
 }  // namespace
 
-FittedFlavour read_fitted(const Paths& paths, const std::string& flavour) {
-    std::string first_order = paths.fits() + "/first_order.json";
-    std::string chain_path = paths.fits() + "/chain_model.json";
+EnergyCheck design_energy(const FittedFlavour& fitted, const Chain& chain, double vdd, double chain_charge) {
+    return {chain_supply_capacitance(chain, fitted.self_load) * fitted.input_capacitance * vdd * vdd,
+            chain_charge * vdd};
+}
+
+std::string chain_miss_row(const std::string& corner, const std::string& flavour, const std::string& chain,
+                           bool design, double vdd, const ChainCheck& delay, const EnergyCheck* energy,
+                           const std::string& run) {
+    std::vector<std::string> reasons;
+    if (!(delay.ratio() <= 1.0))
+        reasons.push_back("the chain model's delay " + fixed(delay.predicted * 1e12, 2) + " ps against ngspice " +
+                          fixed(delay.simulated * 1e12, 2) + " ps, " + fixed(delay.error_percent(), 2) +
+                          "% over the bound of 10%");
+    if (energy && !energy->passed())
+        reasons.push_back("the model's energy " + fixed(energy->model * 1e15, 2) + " fJ against ngspice " +
+                          fixed(energy->simulated * 1e15, 2) + " fJ, " + fixed(energy->error_percent(), 2) +
+                          "% over the bound of 10%");
+    if (reasons.empty()) return "";
+    std::string key = design ? "plan:sizer:design/" + corner + "/" + flavour + "/" + chain
+                             : "plan:fit:chain_model/" + corner + "/" + flavour + "/" + chain + "/" + supply_tag(vdd);
+    std::string text = key + "  left out at " + corner + " " + format_number(vdd) + " V: " + reasons.front();
+    if (reasons.size() > 1) text += ", and " + reasons.back();
+    return text + " (prove chain run " + run + ")\n";
+}
+
+FittedFlavour read_fitted(const Paths& paths, const std::string& corner, const std::string& flavour) {
+    std::string first_order = corner_path(paths.fits() + "/first_order.json", corner);
+    std::string chain_path = corner_path(paths.fits() + "/chain_model.json", corner);
     auto fitted = read_json(first_order, "fitted models");
     auto chained = read_json(chain_path, "fitted models");
+    require_corner(fitted, corner, first_order);
+    require_corner(chained, corner, chain_path);
     FittedFlavour out;
     out.chain = chain_model_of(chained, flavour, chain_path);
     out.document = document_model_of(fitted, flavour, first_order);
@@ -211,8 +241,9 @@ void fit_chain_model(const ModelRequest& request) {
         const auto& point = points[job];
         const auto& setup = inverters.setups[point.flavour];
         Chain chain = stage_chain(point);
-        std::string folder = request.paths.runs() + "/worker" + std::to_string(worker) + "/chain_sweep/" + setup.cell +
-                             "_" + chain.name + "_" + supply_tag(point.vdd);
+        std::string folder = request.paths.runs() + "/worker" + std::to_string(worker) + "/" +
+                             corner_label("chain_sweep", config.corner) + "/" + setup.cell + "_" + chain.name + "_" +
+                             supply_tag(point.vdd);
         decks[job] = render_chain(setup, chain, point.vdd, folder);
         delays[job] = solve_chain(setup, chain, decks[job], point.vdd, true);
     });
@@ -224,8 +255,9 @@ void fit_chain_model(const ModelRequest& request) {
     record_tables(record, config.corner, config.flavours, request.paths.tables());
 
     // Supply law of each flavour
-    std::string first_order = request.paths.fits() + "/first_order.json";
+    std::string first_order = corner_path(request.paths.fits() + "/first_order.json", config.corner);
     auto fitted = read_json(first_order, "fit chain");
+    require_corner(fitted, config.corner, first_order);
     record.add_upstream("first_order", Provenance::record_path(first_order));
 
     std::vector<double> sweep_supplies{config.nominal_vdd};
@@ -302,8 +334,10 @@ void fit_chain_model(const ModelRequest& request) {
         std::printf("fit chain %s:%s load fanout moves a stage by up to %.3g%%\n", flavour.c_str(), summary.c_str(),
                     100 * load_spread);
     }
-    std::string path = request.paths.fits() + "/chain_model.json";
-    write_file(path, nlohmann::json({{"run_id", record.run_id()}, {"model", model}}).dump(1) + "\n");
+    std::string path = corner_path(request.paths.fits() + "/chain_model.json", config.corner);
+    record.set("corner", config.corner);
+    write_file(path, nlohmann::json({{"run_id", record.run_id()}, {"corner", config.corner}, {"model", model}}).dump(1) +
+                         "\n");
     record.write_beside(path);
     std::printf("fit chain: wrote %s\n", path.c_str());
 }
@@ -313,10 +347,13 @@ bool prove_chain(const ModelRequest& request, const std::string& chains_path, co
     auto cases = read_chain_cases(chains_path);
     size_t listed = cases.size();
 
-    // The sizer's designs, each in its own flavour
+    // The sizer's designs, each in its own flavour, at whatever corner they were sized
     auto designs = read_json(designs_path, "prove chain");
     std::vector<std::string> design_flavour(listed);
+    std::string designs_corner, designs_run;
     try {
+        designs_corner = designs.at("corner").get<std::string>();
+        designs_run = designs.at("run_id").get<std::string>();
         const auto& problem = designs.at("problem");
         for (auto& [flavour, entry] : designs.at("flavours").items())
             for (auto mode : {"least_delay", "sizes", "supply", "both"}) {
@@ -336,8 +373,9 @@ bool prove_chain(const ModelRequest& request, const std::string& chains_path, co
     } catch (const nlohmann::json::exception& error) {
         throw Error("prove chain: " + designs_path + " is not a sizer's file (" + error.what() + ")");
     }
-    std::string first_order = request.paths.fits() + "/first_order.json";
-    std::string chain_path = request.paths.fits() + "/chain_model.json";
+    std::string first_order = corner_path(request.paths.fits() + "/first_order.json", config.corner);
+    std::string chain_path = corner_path(request.paths.fits() + "/chain_model.json", config.corner);
+    std::string chain_run = read_json(chain_path, "prove chain").value("run_id", "");
     ReferenceInverters inverters(config.reference, config.corner, config.flavours, request.paths);
 
     // Models first, so that a chain outside the model's range stops before any run
@@ -352,7 +390,7 @@ bool prove_chain(const ModelRequest& request, const std::string& chains_path, co
     std::vector<Run> runs;
     std::vector<FittedFlavour> models;
     for (size_t k = 0; k < config.flavours.size(); ++k) {
-        models.push_back(read_fitted(request.paths, config.flavours[k]));
+        models.push_back(read_fitted(request.paths, config.corner, config.flavours[k]));
         const auto& model = models.back().chain;
         const auto& document = models.back().document;
         for (size_t c = 0; c < cases.size(); ++c)
@@ -374,8 +412,9 @@ bool prove_chain(const ModelRequest& request, const std::string& chains_path, co
         auto& run = runs[job];
         const auto& setup = inverters.setups[run.flavour];
         const auto& chain = cases[run.index].chain;
-        std::string folder = request.paths.runs() + "/worker" + std::to_string(worker) + "/prove_chain/" + setup.cell +
-                             "_" + chain.name + "_" + supply_tag(run.vdd);
+        std::string folder = request.paths.runs() + "/worker" + std::to_string(worker) + "/" +
+                             corner_label("prove_chain", config.corner) + "/" + setup.cell + "_" + chain.name + "_" +
+                             supply_tag(run.vdd);
         run.deck = render_chain(setup, chain, run.vdd, folder);
         run.solver = solve_chain(setup, chain, run.deck, run.vdd);
         run.ngspice = spice_chain(setup, chain, run.deck);
@@ -389,8 +428,9 @@ bool prove_chain(const ModelRequest& request, const std::string& chains_path, co
     record.add_upstream("designs", Provenance::record_path(designs_path));
 
     std::string text = "Chains that no fit saw, as scaled reference inverters, on one rendered deck in ngspice and\n"
-                       "in the solver. Delays are the mean of both input edges, in ps. The chain model must lie\n"
-                       "within 10% of ngspice; the document's model is shown beside it without a bound.\n\n";
+                       "in the solver at the " + config.corner + " corner, with the sizer's designs of " + designs_corner +
+                       " (size run " + designs_run + ").\nDelays are the mean of both input edges, in ps. The chain "
+                       "model must lie within 10% of ngspice;\nthe document's model is shown beside it without a bound.\n\n";
     char line[320];
     std::snprintf(line, sizeof line, "%-22s %-24s %6s %9s %9s %7s %9s %7s %9s %7s  %s\n", "cell", "chain", "vdd",
                   "ngspice", "solver", "error", "chain", "error", "document", "error", "result");
@@ -406,7 +446,7 @@ bool prove_chain(const ModelRequest& request, const std::string& chains_path, co
     };
     nlohmann::json rows = nlohmann::json::array();
     std::vector<ChainCheck> checks;
-    std::string energy_text;
+    std::string energy_text, misses;
     bool energy_passed = true;
     for (auto& run : runs) {
         const auto& chain = cases[run.index].chain;
@@ -419,11 +459,10 @@ bool prove_chain(const ModelRequest& request, const std::string& chains_path, co
 
         // A sized design's energy: the chain supply's charge over both edges times V
         nlohmann::json energy = nullptr;
+        std::optional<EnergyCheck> design_energy_check;
         if (run.index >= listed) {
-            const auto& fitted = models[run.flavour];
-            EnergyCheck spent{chain_supply_capacitance(chain, fitted.self_load) * fitted.input_capacitance * run.vdd *
-                                  run.vdd,
-                              run.ngspice.chain_charge * run.vdd};
+            EnergyCheck spent = design_energy(models[run.flavour], chain, run.vdd, run.ngspice.chain_charge);
+            design_energy_check = spent;
             energy = {{"model_fj", spent.model * 1e15}, {"ngspice_fj", spent.simulated * 1e15},
                       {"solver_fj", run.solver.chain_charge * run.vdd * 1e15},
                       {"error_pct", spent.error_percent()},
@@ -441,6 +480,10 @@ bool prove_chain(const ModelRequest& request, const std::string& chains_path, co
                       fixed(run.document * 1e12, 2).c_str(), fixed(document.error_percent(), 2).c_str(),
                       ok ? "pass" : "MISS");
         text += line;
+        if (run.ngspice.reltol == prove::kPathRetryReltol)
+            text.insert(text.size() - 1, ", ngspice at reltol " + format_number(run.ngspice.reltol));
+        misses += chain_miss_row(config.corner, config.flavours[run.flavour], chain.name, run.index >= listed, run.vdd,
+                                 check, design_energy_check ? &*design_energy_check : nullptr, record.run_id());
         rows.push_back({{"cell", cell},
                         {"flavour", config.flavours[run.flavour]},
                         {"chain", chain.name},
@@ -450,6 +493,7 @@ bool prove_chain(const ModelRequest& request, const std::string& chains_path, co
                         {"deck", portable_path(run.deck)},
                         {"deck_sha256", sha256_file(run.deck)},
                         {"ngspice", {{"rise_ps", run.ngspice.rise * 1e12}, {"fall_ps", run.ngspice.fall * 1e12},
+                                     {"reltol", run.ngspice.reltol},
                                      {"mean_ps", reference * 1e12}, {"chain_charge_fc", run.ngspice.chain_charge * 1e15}}},
                         {"solver", {{"rise_ps", run.solver.rise * 1e12}, {"fall_ps", run.solver.fall * 1e12},
                                     {"mean_ps", run.solver.mean() * 1e12}, {"steps", run.solver.steps},
@@ -473,11 +517,20 @@ bool prove_chain(const ModelRequest& request, const std::string& chains_path, co
     text += "\nWorst chain-model error " + fixed(worst_check->error_percent(), 2) + "% (" + worst_check->name +
             ") against the bound of 10%. Result: " + (passed ? "pass" : "FAIL") + "\n";
     std::string folder = request.paths.reports() + "/prove_chain";
-    write_file(folder + "/chain.txt", text);
-    write_file(folder + "/chain.json",
-               nlohmann::json({{"run_id", record.run_id()}, {"chains", rows}, {"passed", passed}}).dump(1) + "\n");
+    std::string json_path = corner_path(folder + "/chain.json", config.corner);
+    write_file(corner_path(folder + "/chain.txt", config.corner), text);
+    write_file(json_path, nlohmann::json({{"run_id", record.run_id()},
+                                          {"corner", config.corner},
+                                          {"chain_model_run_id", chain_run},
+                                          {"designs_run_id", designs_run},
+                                          {"designs_corner", designs_corner},
+                                          {"chains", rows},
+                                          {"passed", passed}})
+                              .dump(1) + "\n");
+    record.set("corner", config.corner);
     record.set("passed", passed);
-    record.write_beside(folder + "/chain.json");
+    record.write_beside(json_path);
+    write_file(corner_path(request.paths.reports() + "/chain_misses.txt", config.corner), misses);
     std::fputs(text.c_str(), stdout);
     return passed;
 }

@@ -4,6 +4,7 @@
 #include "characterize/bench.hpp"
 #include "characterize/deck.hpp"
 #include "characterize/context.hpp"
+#include "common/corner_files.hpp"
 #include "common/error.hpp"
 #include "common/pool.hpp"
 #include "common/provenance.hpp"
@@ -14,6 +15,7 @@
 #include "fit/model_flow.hpp"
 #include "fit/fanout.hpp"
 #include "fit/first_order.hpp"
+#include "kit/kit.hpp"
 #include "measure/measure.hpp"
 #include "prove/cells.hpp"
 
@@ -36,7 +38,14 @@ using measure::Edge;
 
 namespace {
 
-std::string effort_path(const Paths& paths) { return paths.build + "/fit/logical_effort.json"; }
+std::string effort_path(const Paths& paths, const std::string& corner) {
+    return corner_path(paths.build + "/fit/logical_effort.json", corner);
+}
+
+// A run folder of the configuration's corner
+std::string run_folder(const EffortRequest& request, int worker, const std::string& label) {
+    return request.paths.runs() + "/worker" + std::to_string(worker) + "/" + corner_label(label, request.config.corner);
+}
 
 
 // One cell of one flavour, with its bench
@@ -100,7 +109,8 @@ struct EffortWorld {
             setup.thresholds = characterize::read_thresholds(context.liberty_of(setup.cell));
             setup.decks = request.paths.decks;
             std::string deck = fit::render_fanout(setup, 4, config.vdd, 5e-9, 1e-12,
-                                                  request.paths.runs() + "/effort/fo4_" + config.flavours[k]);
+                                                  request.paths.runs() + "/" + corner_label("effort", config.corner) +
+                                                      "/fo4_" + config.flavours[k]);
             auto fo4 = fit::solve_fanout(setup, deck, config.vdd, 4);
             fo4_rise.push_back(fo4.rise_transition);
             fo4_fall.push_back(fo4.fall_transition);
@@ -179,15 +189,13 @@ std::string fixed(double value, int decimals) {
 
 EffortConfig read_effort_config(const std::string& path) {
     auto table = read_toml(path);
-    only_keys(table, {"reference", "corner", "vdd", "flavours", "cells", "efforts", "held_out_efforts"}, path);
+    only_keys(table, {"reference", "vdd", "flavours", "cells", "efforts", "held_out_efforts"}, path);
     EffortConfig config;
     config.path = path;
     auto reference = table["reference"].value<std::string>();
-    auto corner = table["corner"].value<std::string>();
     auto vdd = table["vdd"].value<double>();
-    if (!reference || !corner || !vdd) throw Error(path + ": reference, corner and vdd are needed");
+    if (!reference || !vdd) throw Error(path + ": reference and vdd are needed");
     config.reference = *reference;
-    config.corner = *corner;
     config.vdd = *vdd;
     config.flavours = names(table, "flavours", path);
     config.cells = names(table, "cells", path);
@@ -196,6 +204,12 @@ EffortConfig read_effort_config(const std::string& path) {
     for (double h : config.held_out_efforts)
         if (std::find(config.efforts.begin(), config.efforts.end(), h) != config.efforts.end())
             throw Error(path + ": effort " + format_number(h) + " is both trained on and held out");
+    return config;
+}
+
+EffortConfig at_corner(EffortConfig config, const std::string& corner, const std::vector<std::string>& flavours) {
+    config.flavours = flavours_at_corner(config.flavours, corner, flavours, config.path);
+    config.corner = corner;
     return config;
 }
 
@@ -348,8 +362,10 @@ void fit_logical_effort(const EffortRequest& request) {
                     ps(unit.tau).c_str(), unit.p_inv, ps(world.fo4_rise[k]).c_str(), ps(world.fo4_fall[k]).c_str());
     }
 
-    std::string path = effort_path(request.paths);
-    write_file(path, nlohmann::json({{"run_id", record.run_id()}, {"vdd", config.vdd}, {"efforts", config.efforts},
+    std::string path = effort_path(request.paths, config.corner);
+    record.set("corner", config.corner);
+    write_file(path, nlohmann::json({{"run_id", record.run_id()}, {"corner", config.corner}, {"vdd", config.vdd},
+                                     {"efforts", config.efforts},
                                      {"flavours", out}})
                              .dump(1) + "\n");
     record.write_beside(path);
@@ -358,9 +374,10 @@ void fit_logical_effort(const EffortRequest& request) {
 
 int prove_effort(const EffortRequest& request) {
     const auto& config = request.config;
-    std::string path = effort_path(request.paths);
+    std::string path = effort_path(request.paths, config.corner);
     if (!fs::exists(path)) throw Error("prove effort: " + path + " is missing; run pifan effort first");
     auto fitted = nlohmann::json::parse(read_file(path));
+    require_corner(fitted, config.corner, path);
     EffortWorld world(request);
 
     // ngspice at every held-out effort, for the slowest side state of every pin and edge
@@ -396,7 +413,7 @@ int prove_effort(const EffortRequest& request) {
         auto solver = plan.bench->edge(arc, job.input_edge, slew, load, true);
         double ramp = slew / 0.8;
         double window = ramp + solver.delay + 10 * solver.transition;
-        std::string folder = request.paths.runs() + "/worker" + std::to_string(worker) + "/prove_effort/" + plan.cell +
+        std::string folder = run_folder(request, worker, "prove_effort") + "/" + plan.cell +
                              "_" + job.pin + "_" + edge_key(job.output_edge) + "_h" +
                              format_number(config.held_out_efforts[job.effort]);
         spice_delay[j] = prove::spice_edge(plan.spice, arc, job.input_edge, slew, load, window,
@@ -448,7 +465,8 @@ int prove_effort(const EffortRequest& request) {
                               held ? "pass" : "MISS");
                 text += line;
                 double error_pct = 100 * std::abs(worst->predicted - worst->simulated) / worst->simulated;
-                std::string key_name = "plan:fit:logical_effort/" + config.flavours[plan.flavour] + "/" + plan.cell +
+                std::string key_name = "plan:fit:logical_effort/" + config.corner + "/" +
+                                       config.flavours[plan.flavour] + "/" + plan.cell +
                                        "/" + pin + "/" + key;
                 if (!held) {
                     ++left_out;
@@ -486,7 +504,7 @@ int prove_effort(const EffortRequest& request) {
         double slew = world.slew(plan.flavour, check.input_edge);
         auto solver = plan.bench->edge(arc, check.input_edge, slew, load, true);
         double window = slew / 0.8 + solver.delay + 10 * solver.transition;
-        std::string folder = request.paths.runs() + "/worker" + std::to_string(worker) + "/g_check/" + plan.cell + "_" +
+        std::string folder = run_folder(request, worker, "g_check") + "/" + plan.cell + "_" +
                              edge_key(check.output_edge) + "_h" + format_number(config.efforts[check.effort]);
         check_delay[j] = prove::spice_edge(plan.spice, arc, check.input_edge, slew, load, window,
                                            std::min(slew / 0.8, solver.transition) / 20, folder)
@@ -512,12 +530,15 @@ int prove_effort(const EffortRequest& request) {
     }
 
     std::string folder = request.paths.reports() + "/prove_effort";
-    write_file(folder + "/effort.txt", text + "\nArcs left out: " + std::to_string(left_out) + "\n");
-    write_file(folder + "/effort.json", nlohmann::json({{"run_id", record.run_id()}, {"verdicts", verdicts},
-                                                        {"g_checks", g_checks}, {"left_out", left_out}})
-                                                .dump(1) + "\n");
-    record.write_beside(folder + "/effort.json");
-    write_file(request.paths.reports() + "/effort_misses.txt", misses);
+    std::string json_path = corner_path(folder + "/effort.json", config.corner);
+    write_file(corner_path(folder + "/effort.txt", config.corner),
+               text + "\nArcs left out: " + std::to_string(left_out) + "\n");
+    write_file(json_path, nlohmann::json({{"run_id", record.run_id()}, {"corner", config.corner}, {"verdicts", verdicts},
+                                          {"g_checks", g_checks}, {"left_out", left_out}})
+                              .dump(1) + "\n");
+    record.set("corner", config.corner);
+    record.write_beside(json_path);
+    write_file(corner_path(request.paths.reports() + "/effort_misses.txt", config.corner), misses);
 
     // Mark the verdicts in the fit, so that no reader takes a left-out arc as part of the model
     mark_verdicts(fitted, {{"run_id", record.run_id()}, {"verdicts", verdicts}});
@@ -551,7 +572,7 @@ bool prove_solver_cells(const EffortRequest& request) {
         const auto& arc = plan.info.arcs.at(0);
         auto first = plan.bench->edge(arc, job.edge, slew, load, true);
         double window = slew / 0.8 + first.delay + 10 * first.transition;
-        std::string folder = request.paths.runs() + "/worker" + std::to_string(worker) + "/prove_solver/" + plan.cell +
+        std::string folder = run_folder(request, worker, "prove_solver") + "/" + plan.cell +
                              "_" + edge_key(job.edge);
         std::string deck = prove::render_cell_edge(plan.spice, arc, job.edge, slew, load, window,
                                                    std::min(slew / 0.8, first.transition) / 20, folder);
@@ -612,21 +633,42 @@ bool prove_solver_cells(const EffortRequest& request) {
     text += std::string("\nResult: ") + (passed ? "pass" : "FAIL") + "\n";
     Provenance record("prove-solver-cells");
     std::string folder = request.paths.reports() + "/prove_solver";
-    write_file(folder + "/cells.txt", text);
-    write_file(folder + "/cells.json",
-               nlohmann::json({{"run_id", record.run_id()}, {"points", rows}, {"passed", passed}}).dump(1) + "\n");
-    record.write_beside(folder + "/cells.json");
+    std::string json_path = corner_path(folder + "/cells.json", config.corner);
+    write_file(corner_path(folder + "/cells.txt", config.corner), text);
+    write_file(json_path, nlohmann::json({{"run_id", record.run_id()}, {"corner", config.corner}, {"points", rows},
+                                          {"passed", passed}})
+                              .dump(1) + "\n");
+    record.set("corner", config.corner);
+    record.write_beside(json_path);
     std::fputs(text.c_str(), stdout);
     return passed;
 }
 
-void report_logical_effort(const EffortRequest& request) {
-    std::string path = effort_path(request.paths);
-    std::string proof_path = request.paths.reports() + "/prove_effort/effort.json";
-    for (auto& file : {path, proof_path})
-        if (!fs::exists(file)) throw Error("report: " + file + " is missing");
-    auto fitted = nlohmann::json::parse(read_file(path));
-    auto proof = nlohmann::json::parse(read_file(proof_path));
+void report_logical_effort(const EffortRequest& request, const std::vector<std::string>& corners) {
+    if (corners.empty()) throw Error("report: no corner to report");
+
+    // Each corner's fit, marked by its own proof
+    struct CornerFit {
+        std::string corner;
+        nlohmann::json fitted, proof;
+    };
+    std::vector<CornerFit> fits;
+    for (auto& corner : corners) {
+        kit::corner(corner);
+        for (auto& done : fits)
+            if (done.corner == corner) throw Error("report: the corner " + corner + " is named twice");
+        std::string path = effort_path(request.paths, corner);
+        std::string proof_path = corner_path(request.paths.reports() + "/prove_effort/effort.json", corner);
+        for (auto& file : {path, proof_path})
+            if (!fs::exists(file)) throw Error("report: " + file + " is missing");
+        CornerFit fit{corner, nlohmann::json::parse(read_file(path)), nlohmann::json::parse(read_file(proof_path))};
+        require_corner(fit.fitted, corner, path);
+        require_corner(fit.proof, corner, proof_path);
+        if (fit.fitted.value("prove_effort_run_id", "") != fit.proof["run_id"].get<std::string>())
+            throw Error("report: " + path + " holds no verdicts of prove effort run " +
+                        fit.proof["run_id"].get<std::string>() + "; run pifan prove effort after pifan effort");
+        fits.push_back(std::move(fit));
+    }
 
     // Logical Effort (Sutherland, Sproull and Harris), the catalogues of logical effort and
     // parasitic delay of common gates; p in units of the inverter's parasitic delay
@@ -634,49 +676,77 @@ void report_logical_effort(const EffortRequest& request) {
         {"INVx1", {"1", "1"}},   {"NAND2xp33", {"4/3", "2"}}, {"NOR3xp33", {"7/3", "3"}},
         {"AOI22xp5", {"2", "not listed"}}, {"XOR2xp5", {"4", "4"}}, {"MAJx2", {"2", "not listed"}},
         {"BUFx8", {"two stages", "two stages"}}};
-    if (fitted.value("prove_effort_run_id", "") != proof["run_id"].get<std::string>())
-        throw Error("report: " + path + " holds no verdicts of prove effort run " + proof["run_id"].get<std::string>() +
-                    "; run pifan prove effort after pifan effort");
 
-    std::string out = "# Logical effort\n\nGenerated by `pifan report effort` from effort run " +
-                      fitted["run_id"].get<std::string>() + " and prove effort run " + proof["run_id"].get<std::string>() +
-                      ". Do not edit: rerun `make effort`.\n\n";
-    out += "Each delay is d = tau (g h + p) at " + format_number(fitted["vdd"].get<double>()) +
+    std::string out = "# Logical effort\n\nGenerated by `pifan report effort` from the runs below. Do not edit: rerun "
+                      "`make effort`.\n\n| Corner | Model card | Temperature | Effort run | Prove effort run |\n"
+                      "|---|---|---|---|---|\n";
+    for (auto& fit : fits) {
+        const auto& kit_corner = kit::corner(fit.corner);
+        out += "| " + fit.corner + " | 7nm_" + kit_corner.process + ".pm | " + format_number(kit_corner.temp_c) +
+               " C | " + fit.fitted["run_id"].get<std::string>() + " | " + fit.proof["run_id"].get<std::string>() +
+               " |\n";
+    }
+    out += "\nEach delay is d = tau (g h + p) at " + format_number(fits.front().fitted["vdd"].get<double>()) +
            " V, where the load is an ideal capacitor of h times the pin's input capacitance (charge over swing at the "
            "FO4 slew with four reference inputs as load) and the input ramp has the FO4 slew of INVx1. Tau and the "
            "inverter's parasitic delay come from INVx1 in the same set-up, so INVx1's g is 1 on the mean of its edges. "
-           "Each edge is the slowest side state of its pin; every side state is kept in build/fit/logical_effort.json. "
+           "Each edge is the slowest side state of its pin; every side state is kept in build/fit/logical_effort.json "
+           "(logical_effort.CORNER.json past tt). "
            "p is given in units of tau and, in the column p/p_inv, in units of the inverter's parasitic delay. BUFx8 and "
            "MAJx2 have two stages (MAJx2 is an inverting majority gate and an output inverter, 14 devices), so their g "
            "and p describe the whole cell and are not one gate's logical effort; the book's majority value is for a "
-           "single inverting stage.\n\n";
+           "single inverting stage.\n\n"
+           "Every corner runs at the same supply on its own device tables, at its own temperature, and ngspice runs "
+           "with that corner's model card, so each figure stands beside the same figure at the other corners.\n\n";
     out += "The held-out column is the worst error of the fit at h = 3, 5 and 10 against ngspice (bound 5% or 2 ps). "
            "An edge that misses the bound is left out of the model, and its row gives the measured error in place of g "
            "and p.\n";
-    for (auto& [flavour, data] : fitted["flavours"].items()) {
-        double p_inv = data["p_inv"].get<double>();
-        out += "\n## " + flavour + "\n\ntau " + fixed(data["tau_ps"].get<double>(), 3) + " ps, p_inv " + fixed(p_inv, 3) +
-               ", FO4 slews " + fixed(data["fo4_slew_rise_ps"].get<double>(), 2) + " ps rising and " +
-               fixed(data["fo4_slew_fall_ps"].get<double>(), 2) + " ps falling.\n\n";
-        out += "| Cell | Pin | Edge | g | p | p/p_inv | Book g | Book p/p_inv | Held-out |\n|---|---|---|---|---|---|---|---|---|\n";
-        for (auto& [cell, cell_data] : data["cells"].items()) {
+
+    // Flavours in the order that the corners first hold them
+    std::vector<std::string> flavours;
+    for (auto& fit : fits)
+        for (auto& [flavour, data] : fit.fitted["flavours"].items())
+            if (std::find(flavours.begin(), flavours.end(), flavour) == flavours.end()) flavours.push_back(flavour);
+
+    for (auto& flavour : flavours) {
+        std::vector<const CornerFit*> held;
+        for (auto& fit : fits)
+            if (fit.fitted["flavours"].contains(flavour)) held.push_back(&fit);
+        out += "\n## " + flavour + "\n\n| Corner | tau (ps) | p_inv | FO4 slew rising (ps) | FO4 slew falling (ps) |\n"
+               "|---|---|---|---|---|\n";
+        for (auto* fit : held) {
+            const auto& data = fit->fitted["flavours"][flavour];
+            out += "| " + fit->corner + " | " + fixed(data["tau_ps"].get<double>(), 3) + " | " +
+                   fixed(data["p_inv"].get<double>(), 3) + " | " + fixed(data["fo4_slew_rise_ps"].get<double>(), 2) +
+                   " | " + fixed(data["fo4_slew_fall_ps"].get<double>(), 2) + " |\n";
+        }
+        out += "\n| Cell | Pin | Edge | Corner | g | p | p/p_inv | Book g | Book p/p_inv | Held-out |\n"
+               "|---|---|---|---|---|---|---|---|---|---|\n";
+        const auto& first = held.front()->fitted["flavours"][flavour];
+        for (auto& [cell, cell_data] : first["cells"].items()) {
             std::string base = cell.substr(0, cell.find("_ASAP7"));
             auto found = book.find(base);
             for (auto& [pin, pin_data] : cell_data["pins"].items())
-                for (auto edge : {"rise", "fall", "mean"}) {
-                    const auto& e = pin_data["edges"][edge];
-                    if (!e.contains("left_out") || !e.contains("worst_error_pct"))
-                        throw Error("report: " + path + " has no verdict for " + cell + " " + pin + " " + edge);
-                    bool left_out = e["left_out"].get<bool>();
-                    std::string error = fixed(e["worst_error_pct"].get<double>(), 2) + "%";
-                    std::string held = left_out ? "left out, " + error : error;
-                    auto figure = [&](double value) { return left_out ? std::string("left out") : fixed(value, 3); };
-                    out += "| " + cell + " | " + pin + " | " + edge + " | " + figure(e["g"].get<double>()) + " | " +
-                           figure(e["p"].get<double>()) + " | " + figure(e["p"].get<double>() / p_inv) + " | " +
-                           (std::string(edge) == "mean" && found != book.end() ? found->second.first : "") + " | " +
-                           (std::string(edge) == "mean" && found != book.end() ? found->second.second : "") + " | " +
-                           held + " |\n";
-                }
+                for (auto edge : {"rise", "fall", "mean"})
+                    for (auto* fit : held) {
+                        std::string path = effort_path(request.paths, fit->corner);
+                        const auto& data = fit->fitted["flavours"][flavour];
+                        if (!data["cells"].contains(cell) || !data["cells"][cell]["pins"].contains(pin))
+                            throw Error("report: " + path + " has no " + cell + " pin " + pin);
+                        const auto& e = data["cells"][cell]["pins"][pin]["edges"][edge];
+                        if (!e.contains("left_out") || !e.contains("worst_error_pct"))
+                            throw Error("report: " + path + " has no verdict for " + cell + " " + pin + " " + edge);
+                        double p_inv = data["p_inv"].get<double>();
+                        bool left_out = e["left_out"].get<bool>();
+                        std::string error = fixed(e["worst_error_pct"].get<double>(), 2) + "%";
+                        std::string held_out = left_out ? "left out, " + error : error;
+                        auto figure = [&](double value) { return left_out ? std::string("left out") : fixed(value, 3); };
+                        bool book_row = std::string(edge) == "mean" && fit == held.front() && found != book.end();
+                        out += "| " + cell + " | " + pin + " | " + edge + " | " + fit->corner + " | " +
+                               figure(e["g"].get<double>()) + " | " + figure(e["p"].get<double>()) + " | " +
+                               figure(e["p"].get<double>() / p_inv) + " | " + (book_row ? found->second.first : "") +
+                               " | " + (book_row ? found->second.second : "") + " | " + held_out + " |\n";
+                    }
         }
     }
     std::string report = request.paths.reports() + "/logical_effort.md";

@@ -20,7 +20,7 @@ namespace pifan::fit {
 ModelConfig read_model_config(const std::string& path) {
     auto table = read_toml(path);
     only_keys(table,
-              {"reference", "corner", "flavours", "nominal_vdd", "fanouts", "held_out_fanouts", "supply_fanout",
+              {"reference", "flavours", "nominal_vdd", "fanouts", "held_out_fanouts", "supply_fanout",
                "supplies", "held_out_supplies", "chain_driver_fanouts", "chain_fanouts", "chain_load_fanouts",
                "chain_supplies", "chain_supply_fanouts", "chain_neighbour_ratio"},
               path);
@@ -33,7 +33,6 @@ ModelConfig read_model_config(const std::string& path) {
         return *value;
     };
     config.reference = text("reference");
-    config.corner = text("corner");
     auto flavours = table["flavours"].as_array();
     if (!flavours || flavours->empty()) throw Error(path + ": flavours must be a list that is not empty");
     for (auto& item : *flavours) config.flavours.push_back(item.value<std::string>().value_or(""));
@@ -73,6 +72,22 @@ ModelConfig read_model_config(const std::string& path) {
         if (f != std::floor(f)) throw Error(path + ": fanout " + format_number(f) + " is not a whole number");
     for (double f : config.held_out_fanouts)
         if (f != std::floor(f)) throw Error(path + ": fanout " + format_number(f) + " is not a whole number");
+    return config;
+}
+
+std::vector<std::string> flavours_at_corner(const std::vector<std::string>& held, const std::string& corner,
+                                            const std::vector<std::string>& wanted, const std::string& path) {
+    kit::corner(corner);
+    if (wanted.empty()) throw Error(path + ": no flavour to run at " + corner);
+    for (auto& flavour : wanted)
+        if (std::find(held.begin(), held.end(), flavour) == held.end())
+            throw Error(path + " holds no flavour " + flavour + " to run at " + corner);
+    return wanted;
+}
+
+ModelConfig at_corner(ModelConfig config, const std::string& corner, const std::vector<std::string>& flavours) {
+    config.flavours = flavours_at_corner(config.flavours, corner, flavours, config.path);
+    config.corner = corner;
     return config;
 }
 

@@ -16,7 +16,7 @@ namespace pifan::fit {
 struct ModelConfig {
     std::string path;
     std::string reference = "INVx1";
-    std::string corner = "tt";
+    std::string corner = "tt";          // set from the flow configuration by at_corner
     std::vector<std::string> flavours;
     double nominal_vdd = 0.7;
     std::vector<double> fanouts, held_out_fanouts;
@@ -39,6 +39,15 @@ struct ModelRequest {
 // Reads configs/first_order.toml; an unknown key, a missing list or a held-out point
 // that is also a training point stops
 ModelConfig read_model_config(const std::string& path);
+
+// The flavours that a run takes at a corner: those of the flow configuration, each of which
+// the model configuration must hold. A corner that the kit does not have, a flavour that
+// the model configuration does not hold and an empty list stop.
+std::vector<std::string> flavours_at_corner(const std::vector<std::string>& held, const std::string& corner,
+                                            const std::vector<std::string>& wanted, const std::string& path);
+
+// The configuration at the corner and with the flavours of a flow configuration
+ModelConfig at_corner(ModelConfig config, const std::string& corner, const std::vector<std::string>& flavours);
 
 // Gamma beside C_out / C_in. Gamma is an effective figure that also holds the driver's
 // slope, so it is reported beside the capacitance ratio and not held to it.

@@ -2,6 +2,7 @@
 #include "fit/model_steps.hpp"
 
 #include "characterize/context.hpp"
+#include "common/corner_files.hpp"
 #include "common/error.hpp"
 #include "common/hash.hpp"
 #include "common/pool.hpp"
@@ -9,6 +10,8 @@
 #include "common/text.hpp"
 #include "device/sweep.hpp"
 #include "fit/chain.hpp"
+#include "prove/paths.hpp"
+#include "kit/kit.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -23,7 +26,9 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string fit_path(const Paths& paths) { return paths.build + "/fit/first_order.json"; }
+std::string fit_path(const Paths& paths, const std::string& corner) {
+    return corner_path(paths.build + "/fit/first_order.json", corner);
+}
 
 // Every flavour of the model configuration, loaded once
 struct Flavours : fit::ReferenceInverters {
@@ -74,7 +79,8 @@ nlohmann::json point_json(const Point& point, const PointResult& result, bool wi
     if (with_ngspice)
         json["ngspice"] = {{"tphl_ps", result.pair.ngspice.tphl * 1e12},
                            {"tplh_ps", result.pair.ngspice.tplh * 1e12},
-                           {"tp_ps", result.pair.ngspice.tp() * 1e12}};
+                           {"tp_ps", result.pair.ngspice.tp() * 1e12},
+                           {"reltol", result.pair.ngspice.reltol}};
     return json;
 }
 
@@ -86,6 +92,12 @@ std::vector<Point> held_out_points(const fit::ModelConfig& config) {
         for (double v : config.held_out_supplies) points.push_back({k, "supply", config.supply_fanout, v});
     }
     return points;
+}
+
+// A report line, marked where ngspice ran the deck again at the looser reltol
+std::string retry_note(const std::string& line, double reltol) {
+    if (reltol != prove::kPathRetryReltol) return line;
+    return line.substr(0, line.size() - 1) + ", ngspice at reltol " + format_number(reltol) + "\n";
 }
 
 std::string ps(double seconds, int digits = 4) {
@@ -156,7 +168,7 @@ void fit_first_order(const ModelRequest& request) {
         for (double v : config.supplies) points.push_back({k, "supply", config.supply_fanout, v});
         points.push_back({k, "no_load", 0, config.nominal_vdd});
     }
-    auto results = run_points(points, flavours, request.paths, request.jobs, false, "fit");
+    auto results = run_points(points, flavours, request.paths, request.jobs, false, corner_label("fit", config.corner));
 
     Provenance record("fit");
     record.set("generator", request.generator);
@@ -214,9 +226,10 @@ void fit_first_order(const ModelRequest& request) {
                     flavours.setups[k].cell.c_str(), ps(results[unloaded].pair.solver.tp()).c_str());
     }
 
-    std::string path = fit_path(request.paths);
-    nlohmann::json out = {{"run_id", record.run_id()}, {"units", "tp0_ps and residuals in ps, Kd in s V^(alpha_d-1)"},
-                          {"model", model}};
+    std::string path = fit_path(request.paths, config.corner);
+    record.set("corner", config.corner);
+    nlohmann::json out = {{"run_id", record.run_id()}, {"corner", config.corner},
+                          {"units", "tp0_ps and residuals in ps, Kd in s V^(alpha_d-1)"}, {"model", model}};
     write_file(path, out.dump(1) + "\n");
     record.write_beside(path);
     std::printf("fit: wrote %s\n", path.c_str());
@@ -229,7 +242,8 @@ bool prove_solver_fanout(const ModelRequest& request) {
     // The lowest supply of the fits, where the runs are slowest, is proved too
     for (size_t k = 0; k < config.flavours.size(); ++k)
         points.push_back({k, "supply", config.supply_fanout, *std::min_element(config.supplies.begin(), config.supplies.end())});
-    auto results = run_points(points, flavours, request.paths, request.jobs, true, "prove_solver");
+    auto results =
+        run_points(points, flavours, request.paths, request.jobs, true, corner_label("prove_solver", config.corner));
 
     Provenance record("prove-solver");
     record.add_input("deck_template", request.paths.decks + "/fanout.sp");
@@ -258,7 +272,7 @@ bool prove_solver_fanout(const ModelRequest& request) {
                       flavours.setups[points[p].flavour].cell.c_str(), points[p].label().c_str(),
                       ps(pair.solver.tphl).c_str(), ps(pair.ngspice.tphl).c_str(), ps(pair.solver.tplh).c_str(),
                       ps(pair.ngspice.tplh).c_str(), ratio, ok ? "pass" : "MISS");
-        text += line;
+        text += retry_note(line, pair.ngspice.reltol);
         auto json = point_json(points[p], results[p], true);
         json["cell"] = flavours.setups[points[p].flavour].cell;
         json["ratio"] = ratio;
@@ -274,8 +288,8 @@ bool prove_solver_fanout(const ModelRequest& request) {
     run_pool(static_cast<int>(config.flavours.size()), worker_count(request.jobs), "prove_solver chain",
              [&](int job, int worker) {
                  const auto& setup = flavours.setups[job];
-                 std::string folder = request.paths.runs() + "/worker" + std::to_string(worker) + "/prove_solver/" +
-                                      setup.cell + "_" + stage.name;
+                 std::string folder = request.paths.runs() + "/worker" + std::to_string(worker) + "/" +
+                                      corner_label("prove_solver", config.corner) + "/" + setup.cell + "_" + stage.name;
                  decks[job] = render_chain(setup, stage, config.nominal_vdd, folder);
                  solver[job] = solve_chain(setup, stage, decks[job], config.nominal_vdd);
                  ngspice[job] = spice_chain(setup, stage, decks[job]);
@@ -295,14 +309,15 @@ bool prove_solver_fanout(const ModelRequest& request) {
                       flavours.setups[k].cell.c_str(), "chain p3 f5 l2", ps(fall.predicted).c_str(),
                       ps(fall.simulated).c_str(), ps(rise.predicted).c_str(), ps(rise.simulated).c_str(), ratio,
                       ok ? "pass" : "MISS");
-        text += line;
+        text += retry_note(line, ngspice[k].reltol);
         rows.push_back({{"cell", flavours.setups[k].cell},
                         {"chain", stage.name},
                         {"vdd", config.nominal_vdd},
                         {"deck", portable_path(decks[k])},
                         {"deck_sha256", sha256_file(decks[k])},
                         {"solver", {{"tphl_ps", fall.predicted * 1e12}, {"tplh_ps", rise.predicted * 1e12}}},
-                        {"ngspice", {{"tphl_ps", fall.simulated * 1e12}, {"tplh_ps", rise.simulated * 1e12}}},
+                        {"ngspice", {{"tphl_ps", fall.simulated * 1e12}, {"tplh_ps", rise.simulated * 1e12},
+                                     {"reltol", ngspice[k].reltol}}},
                         {"ratio", ratio},
                         {"share_ratio", share}});
     }
@@ -311,17 +326,22 @@ bool prove_solver_fanout(const ModelRequest& request) {
             "; against the solver's share of the budget (3% or 1.2 ps) " +
             format_number(std::round(worst_share * 1000) / 1000) + ". Result: " + (passed ? "pass" : "FAIL") + "\n";
     std::string folder = request.paths.reports() + "/prove_solver";
-    write_file(folder + "/solver.txt", text);
-    write_file(folder + "/solver.json",
-               nlohmann::json({{"run_id", record.run_id()}, {"points", rows}, {"passed", passed}}).dump(1) + "\n");
+    std::string json_path = corner_path(folder + "/solver.json", config.corner);
+    write_file(corner_path(folder + "/solver.txt", config.corner), text);
+    write_file(json_path, nlohmann::json({{"run_id", record.run_id()}, {"corner", config.corner}, {"points", rows},
+                                          {"passed", passed}})
+                              .dump(1) + "\n");
+    record.set("corner", config.corner);
     record.set("passed", passed);
-    record.write_beside(folder + "/solver.json");
+    record.write_beside(json_path);
     std::fputs(text.c_str(), stdout);
     return passed;
 }
 
-std::vector<DocumentModel> read_document_models(const std::string& path, const std::vector<std::string>& flavours) {
+std::vector<DocumentModel> read_document_models(const std::string& path, const std::string& corner,
+                                                const std::vector<std::string>& flavours) {
     auto fitted = read_json(path, "first-order model");
+    require_corner(fitted, corner, path);
     std::vector<DocumentModel> models;
     for (auto& flavour : flavours) models.push_back(document_model(fitted, flavour, path));
     return models;
@@ -362,15 +382,15 @@ std::vector<FitVerdict> judge_fits(const std::vector<DocumentModel>& models, con
 
 int prove_fit(const ModelRequest& request) {
     const auto& config = request.config;
-    std::string path = fit_path(request.paths);
+    std::string path = fit_path(request.paths, config.corner);
 
     // Read every figure before the first run
-    auto models = read_document_models(path, config.flavours);
+    auto models = read_document_models(path, config.corner, config.flavours);
     if (models.empty()) throw Error("prove fit: no flavour to prove");
     const std::string& fit_run = models.front().run;
     Flavours flavours(config, request.paths);
     auto points = held_out_points(config);
-    auto results = run_points(points, flavours, request.paths, request.jobs, true, "prove_fit");
+    auto results = run_points(points, flavours, request.paths, request.jobs, true, corner_label("prove_fit", config.corner));
 
     // Judge the file's figures against ngspice
     std::vector<HeldOutRun> runs;
@@ -384,7 +404,7 @@ int prove_fit(const ModelRequest& request) {
     Provenance record("prove-fit");
     record.add_upstream("fit", Provenance::record_path(path));
     std::string text = "The document's model from the figures of " + portable_path(path) +
-                       " predicting held-out points,\nagainst ngspice on the kit netlist (fit run " + fit_run +
+                       " predicting held-out points,\nagainst ngspice on the kit netlist at the " + config.corner + " corner (fit run " + fit_run +
                        ").\nBound: 5% or 2 ps, whichever is larger, on tp (the mean of tpHL and tpLH).\n\n";
     char line[256];
     std::snprintf(line, sizeof line, "%-20s %-14s %12s %12s %7s  %s\n", "cell", "point", "model", "ngspice", "ratio",
@@ -401,7 +421,7 @@ int prove_fit(const ModelRequest& request) {
             std::snprintf(line, sizeof line, "%-20s %-14s %9s ps %9s ps %7.3f  %s\n", cell.c_str(),
                           points[p].label().c_str(), ps(check.predicted).c_str(), ps(check.simulated).c_str(),
                           check.ratio(), check.ratio() <= 1.0 ? "pass" : "MISS");
-            text += line;
+            text += retry_note(line, results[p].pair.ngspice.reltol);
             auto json = point_json(points[p], results[p], true);
             json["cell"] = cell;
             json["model_tp_ps"] = check.predicted * 1e12;
@@ -423,7 +443,7 @@ int prove_fit(const ModelRequest& request) {
                                                       {"figures", figures}};
         if (!verdict.passed()) {
             ++left_out;
-            misses += "plan:fit:first_order/" + verdict.flavour + "/" + verdict.fit +
+            misses += "plan:fit:first_order/" + config.corner + "/" + verdict.flavour + "/" + verdict.fit +
                       "  left out of the reported model: " +
                       format_number(std::round(verdict.error_percent() * 100) / 100) + "% at " +
                       format_number(verdict.worst.point) + (verdict.fit == "fanout" ? "" : " V") +
@@ -431,35 +451,72 @@ int prove_fit(const ModelRequest& request) {
         }
     }
     std::string folder = request.paths.reports() + "/prove_fit";
-    write_file(folder + "/fit.txt", text + "\nFits left out: " + std::to_string(left_out) + "\n");
-    write_file(folder + "/fit.json", nlohmann::json({{"run_id", record.run_id()}, {"fit_run_id", fit_run},
-                                                     {"points", rows}, {"verdicts", verdict_json},
-                                                     {"left_out", left_out}})
-                                             .dump(1) + "\n");
-    record.write_beside(folder + "/fit.json");
-    write_file(request.paths.reports() + "/fit_misses.txt", misses);
+    std::string json_path = corner_path(folder + "/fit.json", config.corner);
+    write_file(corner_path(folder + "/fit.txt", config.corner), text + "\nFits left out: " + std::to_string(left_out) + "\n");
+    write_file(json_path, nlohmann::json({{"run_id", record.run_id()}, {"corner", config.corner}, {"fit_run_id", fit_run},
+                                          {"points", rows}, {"verdicts", verdict_json}, {"left_out", left_out}})
+                              .dump(1) + "\n");
+    record.set("corner", config.corner);
+    record.write_beside(json_path);
+    write_file(corner_path(request.paths.reports() + "/fit_misses.txt", config.corner), misses);
     std::fputs(text.c_str(), stdout);
     return left_out;
 }
 
-void report_first_order(const ModelRequest& request) {
-    std::string fit_file = fit_path(request.paths);
-    std::string chain_file = request.paths.fits() + "/chain_model.json";
-    std::string fit_proof = request.paths.reports() + "/prove_fit/fit.json";
-    std::string solver_proof = request.paths.reports() + "/prove_solver/solver.json";
-    std::string chain_proof = request.paths.reports() + "/prove_chain/chain.json";
-    const auto fitted = read_json(fit_file, "report");
-    auto chained = read_json(chain_file, "report");
-    const auto proof = read_json(fit_proof, "report");
-    auto solver = read_json(solver_proof, "report");
-    auto chains = read_json(chain_proof, "report");
+namespace {
 
-    // The proof must be of the figures printed here
-    std::string fit_run = fit_run_of(fitted, fit_file);
-    if (!fitted.contains("model") || !fitted.at("model").is_object() || fitted.at("model").empty())
-        throw Error("report: " + fit_file + " holds no model");
-    if (!proof.is_object() || !proof.contains("fit_run_id") || proof.at("fit_run_id") != fit_run)
-        throw Error("report: " + fit_proof + " is not a proof of fit run " + fit_run + "; rerun pifan prove fit");
+// The files of one corner that the report prints, each checked to be of that corner, and
+// each proof checked to be of the fit that it follows
+struct CornerFiles {
+    std::string corner;
+    std::string fit_file, fit_proof;
+    nlohmann::json fitted, chained, proof, solver, chains;
+    std::string fit_run;
+};
+
+CornerFiles read_corner_files(const Paths& paths, const std::string& corner) {
+    CornerFiles files;
+    files.corner = corner;
+    files.fit_file = fit_path(paths, corner);
+    files.fit_proof = corner_path(paths.reports() + "/prove_fit/fit.json", corner);
+    std::string chain_file = corner_path(paths.fits() + "/chain_model.json", corner);
+    std::string solver_proof = corner_path(paths.reports() + "/prove_solver/solver.json", corner);
+    std::string chain_proof = corner_path(paths.reports() + "/prove_chain/chain.json", corner);
+    files.fitted = read_json(files.fit_file, "report");
+    files.chained = read_json(chain_file, "report");
+    files.proof = read_json(files.fit_proof, "report");
+    files.solver = read_json(solver_proof, "report");
+    files.chains = read_json(chain_proof, "report");
+    require_corner(files.fitted, corner, files.fit_file);
+    require_corner(files.chained, corner, chain_file);
+    require_corner(files.proof, corner, files.fit_proof);
+    require_corner(files.solver, corner, solver_proof);
+    require_corner(files.chains, corner, chain_proof);
+
+    // The proofs must be of the figures printed here
+    files.fit_run = fit_run_of(files.fitted, files.fit_file);
+    if (!files.fitted.contains("model") || !files.fitted.at("model").is_object() || files.fitted.at("model").empty())
+        throw Error("report: " + files.fit_file + " holds no model");
+    if (!files.proof.is_object() || !files.proof.contains("fit_run_id") || files.proof.at("fit_run_id") != files.fit_run)
+        throw Error("report: " + files.fit_proof + " is not a proof of fit run " + files.fit_run + "; rerun pifan prove fit");
+    std::string chain_run = fit_run_of(files.chained, chain_file);
+    if (!files.chains.contains("chain_model_run_id") || files.chains.at("chain_model_run_id") != chain_run)
+        throw Error("report: " + chain_proof + " is not a proof of chain fit run " + chain_run +
+                    "; rerun pifan prove chain");
+    return files;
+}
+
+}  // namespace
+
+void report_first_order(const ModelRequest& request, const std::vector<std::string>& corners) {
+    if (corners.empty()) throw Error("report: no corner to report");
+    std::vector<CornerFiles> files;
+    for (auto& corner : corners) {
+        kit::corner(corner);
+        for (auto& done : files)
+            if (done.corner == corner) throw Error("report: the corner " + corner + " is named twice");
+        files.push_back(read_corner_files(request.paths, corner));
+    }
 
     auto fixed = [](double value, int decimals) {
         char buffer[32];
@@ -479,13 +536,21 @@ void report_first_order(const ModelRequest& request) {
     };
     const auto& config = request.config;
 
-    std::string out = "# First-order delay model\n\nGenerated by `pifan report first-order` from fit run " +
-                      fit_run + ", chain fit run " + chained["run_id"].get<std::string>() +
-                      ", prove fit run " + proof.at("run_id").get<std::string>() + ", prove solver run " +
-                      solver["run_id"].get<std::string>() + " and prove chain run " +
-                      chains["run_id"].get<std::string>() + ". Do not edit: rerun `make first-order`.\n\n";
-    out += "The reference is INVx1 of each flavour, and every delay is the mean of tpHL and tpLH at the 50% points. "
-           "Two models are fitted on the pifan solver and proved against ngspice on the same rendered decks.\n\n"
+    std::string out = "# First-order delay model\n\nGenerated by `pifan report first-order` from the runs below. Do not "
+                      "edit: rerun `make first-order`.\n\n"
+                      "| Corner | Model card | Temperature | Fit run | Chain fit run | Prove fit run | Prove solver run | "
+                      "Prove chain run |\n|---|---|---|---|---|---|---|---|\n";
+    for (auto& corner : files) {
+        const auto& kit_corner = kit::corner(corner.corner);
+        out += "| " + corner.corner + " | 7nm_" + kit_corner.process + ".pm | " + format_number(kit_corner.temp_c) +
+               " C | " + corner.fit_run + " | " + corner.chained["run_id"].get<std::string>() + " | " +
+               corner.proof.at("run_id").get<std::string>() + " | " + corner.solver["run_id"].get<std::string>() +
+               " | " + corner.chains["run_id"].get<std::string>() + " |\n";
+    }
+    out += "\nThe reference is INVx1 of each flavour, and every delay is the mean of tpHL and tpLH at the 50% points. "
+           "Two models are fitted on the pifan solver and proved against ngspice on the same rendered decks. Each "
+           "corner is fitted on its own device tables at its own temperature, with the same benches, training points "
+           "and held-out points, and ngspice runs with that corner's model card at the same temperature.\n\n"
            "| Bench | Deck | Use |\n|---|---|---|\n"
            "| Uniform chain: two shaping stages each drive f inputs (one of them the next stage), and the inverter "
            "under test drives f copies, each with a load of its own | `decks/fanout.sp` | the document's model, "
@@ -500,35 +565,39 @@ void report_first_order(const ModelRequest& request) {
            "x. ngspice takes a non-integer nfin and scales the bsimcmg currents with it.\n\n";
 
     // Document's model, with the unloaded inverter beside tp0
-    out += "## The document's model, for chains of equal fanout\n\n| Flavour | tp0 (ps) | Unloaded INVx1 (ps) | gamma | "
-           "C_out/C_in | Kd (ps V^(alpha_d-1)) | Von (V) | alpha_d | Fanout residual (ps) | Supply residual (ps) |\n"
-           "|---|---|---|---|---|---|---|---|---|---|\n";
+    out += "## The document's model, for chains of equal fanout\n\n| Corner | Flavour | tp0 (ps) | Unloaded INVx1 (ps) | "
+           "gamma | C_out/C_in | Kd (ps V^(alpha_d-1)) | Von (V) | alpha_d | Fanout residual (ps) | Supply residual "
+           "(ps) |\n|---|---|---|---|---|---|---|---|---|---|---|\n";
     const nlohmann::json none;
-    for (auto& [flavour, entry] : fitted.at("model").items()) {
-        auto model = document_model(fitted, flavour, fit_file);
-        bool fanout_kept = false, supply_kept = false;
-        try {
-            fanout_kept = proof.at("verdicts").at(flavour).at("fanout").at("passed").get<bool>();
-            supply_kept = proof.at("verdicts").at(flavour).at("supply").at("passed").get<bool>();
-        } catch (const nlohmann::json::exception& error) {
-            throw Error("report: " + fit_proof + " has no verdict of flavour " + flavour + " (" + error.what() + ")");
+    for (auto& corner : files)
+        for (auto& [flavour, entry] : corner.fitted.at("model").items()) {
+            auto model = document_model(corner.fitted, flavour, corner.fit_file);
+            bool fanout_kept = false, supply_kept = false;
+            try {
+                fanout_kept = corner.proof.at("verdicts").at(flavour).at("fanout").at("passed").get<bool>();
+                supply_kept = corner.proof.at("verdicts").at(flavour).at("supply").at("passed").get<bool>();
+            } catch (const nlohmann::json::exception& error) {
+                throw Error("report: " + corner.fit_proof + " has no verdict of flavour " + flavour + " (" +
+                            error.what() + ")");
+            }
+            const auto& unloaded = entry.contains("unloaded") && entry.at("unloaded").contains("solver")
+                                       ? entry.at("unloaded").at("solver")
+                                       : none;
+            double unloaded_ps = figure(unloaded, "tp_ps", false, corner.fit_file + ": unloaded inverter of " + flavour);
+            out += "| " + corner.corner + " | " + flavour + " | " +
+                   (fanout_kept ? fixed(model.fanout.tp0 * 1e12, 3) : "left out") + " | " + fixed(unloaded_ps, 3) +
+                   " | " + (fanout_kept ? fixed(model.fanout.gamma, 3) : "left out") + " | " +
+                   fixed(entry.at("cross_checks").at("gamma").at("ratio").get<double>(), 3) + " | " +
+                   (supply_kept ? fixed(model.supply.kd * 1e12, 3) : "left out") + " | " +
+                   (supply_kept ? fixed(model.supply.von, 4) : "left out") + " | " +
+                   (supply_kept ? fixed(model.supply.alpha, 4) : "left out") + " | " +
+                   fixed(worst_abs(entry.at("fanout").at("residuals_ps")), 3) + " | " +
+                   fixed(worst_abs(entry.at("supply").at("residuals_ps")), 3) + " |\n";
         }
-        const auto& unloaded = entry.contains("unloaded") && entry.at("unloaded").contains("solver")
-                                   ? entry.at("unloaded").at("solver")
-                                   : none;
-        double unloaded_ps = figure(unloaded, "tp_ps", false, fit_file + ": unloaded inverter of " + flavour);
-        out += "| " + flavour + " | " + (fanout_kept ? fixed(model.fanout.tp0 * 1e12, 3) : "left out") + " | " +
-               fixed(unloaded_ps, 3) + " | " + (fanout_kept ? fixed(model.fanout.gamma, 3) : "left out") + " | " +
-               fixed(entry.at("cross_checks").at("gamma").at("ratio").get<double>(), 3) + " | " +
-               (supply_kept ? fixed(model.supply.kd * 1e12, 3) : "left out") + " | " +
-               (supply_kept ? fixed(model.supply.von, 4) : "left out") + " | " +
-               (supply_kept ? fixed(model.supply.alpha, 4) : "left out") + " | " +
-               fixed(worst_abs(entry.at("fanout").at("residuals_ps")), 3) + " | " +
-               fixed(worst_abs(entry.at("supply").at("residuals_ps")), 3) + " |\n";
-    }
-    out += "\nThe figures are those of `build/fit/first_order.json` at the digits shown, and a fit that misses its "
-           "held-out points is left out. The residual columns give the largest difference between a fit and its "
-           "training points. The model holds for chains whose every stage has the same fanout.\n\n"
+    out += "\nThe figures are those of `build/fit/first_order.json` (tt) and `build/fit/first_order.CORNER.json` at "
+           "the digits shown, and a fit that misses its held-out points is left out. The residual columns give the "
+           "largest difference between a fit and its training points. The model holds for chains whose every stage "
+           "has the same fanout.\n\n"
            "tp0 and gamma are effective figures of this bench. The unloaded INVx1 is the inverter alone at " +
            format_number(config.nominal_vdd) +
            " V, driven by a 1 ps ramp and driving nothing. It is given beside tp0 and not held to it, because tp0 is "
@@ -555,21 +624,26 @@ void report_first_order(const ModelRequest& request) {
            "driver's fanout differs from their own, because the slope term grows faster than the law as the supply "
            "falls. The load's own fanout n is left out, because over the nominal sweep it moves a stage by no more "
            "than the spread given below.\n\n"
-           "| Flavour | Supply (V) | a (ps) | b (ps) | c (ps) | e (ps) | Worst residual |\n|---|---|---|---|---|---|---|\n";
-    for (auto& [flavour, model] : chained["model"].items())
-        for (auto& fit : model["fits"])
-            out += "| " + flavour + " | " + fixed(fit["vdd"].get<double>(), 2) + " | " +
-                   fixed(fit["a_ps"].get<double>(), 3) + " | " + fixed(fit["b_ps"].get<double>(), 3) + " | " +
-                   fixed(fit["c_ps"].get<double>(), 3) + " | " + fixed(fit["e_ps"].get<double>(), 3) + " | " +
-                   fixed(fit["worst_residual_pct"].get<double>(), 1) + "% |\n";
-    out += "\n| Flavour | Spread over n | Range of p and f | Neighbour ratio | Supply range |\n|---|---|---|---|---|\n";
-    for (auto& [flavour, model] : chained["model"].items())
-        out += "| " + flavour + " | " + fixed(model["load_fanout_spread_pct"].get<double>(), 1) + "% | " +
-               format_number(model["fanout_range"][0].get<double>()) + " to " +
-               format_number(model["fanout_range"][1].get<double>()) + " | up to " +
-               format_number(model["neighbour_ratio"].get<double>()) + " either way | " +
-               format_number(model["supply_range_v"][0].get<double>()) + " V to " +
-               format_number(model["supply_range_v"][1].get<double>()) + " V |\n";
+           "| Corner | Flavour | Supply (V) | a (ps) | b (ps) | c (ps) | e (ps) | Worst residual |\n"
+           "|---|---|---|---|---|---|---|---|\n";
+    for (auto& corner : files)
+        for (auto& [flavour, model] : corner.chained["model"].items())
+            for (auto& fit : model["fits"])
+                out += "| " + corner.corner + " | " + flavour + " | " + fixed(fit["vdd"].get<double>(), 2) + " | " +
+                       fixed(fit["a_ps"].get<double>(), 3) + " | " + fixed(fit["b_ps"].get<double>(), 3) + " | " +
+                       fixed(fit["c_ps"].get<double>(), 3) + " | " + fixed(fit["e_ps"].get<double>(), 3) + " | " +
+                       fixed(fit["worst_residual_pct"].get<double>(), 1) + "% |\n";
+    out += "\n| Corner | Flavour | Spread over n | Range of p and f | Neighbour ratio | Supply range |\n"
+           "|---|---|---|---|---|---|\n";
+    for (auto& corner : files)
+        for (auto& [flavour, model] : corner.chained["model"].items())
+            out += "| " + corner.corner + " | " + flavour + " | " +
+                   fixed(model["load_fanout_spread_pct"].get<double>(), 1) + "% | " +
+                   format_number(model["fanout_range"][0].get<double>()) + " to " +
+                   format_number(model["fanout_range"][1].get<double>()) + " | up to " +
+                   format_number(model["neighbour_ratio"].get<double>()) + " either way | " +
+                   format_number(model["supply_range_v"][0].get<double>()) + " V to " +
+                   format_number(model["supply_range_v"][1].get<double>()) + " V |\n";
     out += "\nThe worst residual is the largest relative difference between the model and a stage of the sweep at "
            "that supply. The sweep holds only the pairs of p and f within the neighbour ratio, because past it a "
            "stage also remembers the slope of the stage before its driver, which the model does not carry, and "
@@ -577,49 +651,65 @@ void report_first_order(const ModelRequest& request) {
            "neighbour ratio or a supply outside the range is refused, and the sizer keeps its designs inside it.\n\n";
 
     // Held-out points
-    out += "## Held-out points\n\n`pifan prove fit` evaluates the document's model from the figures of "
-           "`build/fit/first_order.json` as written, at points that no fit used, against ngspice on the same deck. "
-           "The bound is 5% or 2 ps, whichever is larger.\n\n| Flavour | Fit | Worst error | At | Result |\n"
-           "|---|---|---|---|---|\n";
-    for (auto& [flavour, verdict] : proof.at("verdicts").items())
-        for (auto name : {"fanout", "supply"}) {
-            const auto& v = verdict.at(name);
-            std::string at = format_number(v.at("worst_point").get<double>()) + (std::string(name) == "supply" ? " V" : "");
-            out += "| " + flavour + " | " + name + " | " + fixed(v.at("worst_error_pct").get<double>(), 2) + "% | " +
-                   at + " | " + (v.at("passed").get<bool>() ? "kept" : "left out") + " |\n";
-        }
-    double worst_solver = 0;
-    for (auto& point : solver["points"]) worst_solver = std::max(worst_solver, point["ratio"].get<double>());
+    out += "## Held-out points\n\n`pifan prove fit` evaluates the document's model from the figures of each corner's "
+           "fit file as written, at points that no fit used, against ngspice on the same deck at that corner. "
+           "The bound is 5% or 2 ps, whichever is larger.\n\n| Corner | Flavour | Fit | Worst error | At | Result |\n"
+           "|---|---|---|---|---|---|\n";
+    for (auto& corner : files)
+        for (auto& [flavour, verdict] : corner.proof.at("verdicts").items())
+            for (auto name : {"fanout", "supply"}) {
+                const auto& v = verdict.at(name);
+                std::string at =
+                    format_number(v.at("worst_point").get<double>()) + (std::string(name) == "supply" ? " V" : "");
+                out += "| " + corner.corner + " | " + flavour + " | " + name + " | " +
+                       fixed(v.at("worst_error_pct").get<double>(), 2) + "% | " + at + " | " +
+                       (v.at("passed").get<bool>() ? "kept" : "left out") + " |\n";
+            }
     out += "\nThe solver itself was compared with ngspice at the same held-out points, at FO4 at 0.45 V and at one "
-           "stage of the chain deck (p = 3, f = 5, n = 2), on tpHL and tpLH separately. Its worst error was " +
-           fixed(worst_solver, 3) + " of the bound.\n\n";
+           "stage of the chain deck (p = 3, f = 5, n = 2), on tpHL and tpLH separately. Its worst error over the "
+           "bound was ";
+    for (size_t k = 0; k < files.size(); ++k) {
+        double worst_solver = 0;
+        for (auto& point : files[k].solver["points"]) worst_solver = std::max(worst_solver, point["ratio"].get<double>());
+        out += std::string(k == 0 ? "" : k + 1 == files.size() ? " and " : ", ") + fixed(worst_solver, 3) + " at " +
+               files[k].corner;
+    }
+    out += ".\n\n";
 
     // Chains
-    out += "## Chains\n\nEach chain runs as scaled INVx1 stages on one rendered deck in ngspice and in the solver. The "
-           "chain model must lie within 10% of ngspice. The document's model is shown beside it without a bound. "
-           "Delays are in ps and errors are against ngspice.\n\n"
-           "| Cell | Chain | Fanouts (driver; stages) | Vdd | ngspice | Solver | Chain model | Error | Document's "
-           "model | Error |\n|---|---|---|---|---|---|---|---|---|---|\n";
-    double worst_chain = 0;
-    std::string worst_name;
-    for (auto& row : chains["chains"]) {
-        std::string fanouts = fixed(row["driver_fanout"].get<double>(), 2) + ";";
-        for (auto& f : row["fanouts"]) fanouts += " " + fixed(f.get<double>(), 2);
-        double error = row["chain_model_error_pct"].get<double>();
-        if (std::abs(error) >= std::abs(worst_chain)) {
-            worst_chain = error;
-            worst_name = row["cell"].get<std::string>() + " " + row["chain"].get<std::string>() + " at " +
-                         fixed(row["vdd"].get<double>(), 2) + " V";
+    out += "## Chains\n\nEach chain runs as scaled INVx1 stages on one rendered deck in ngspice and in the solver, at "
+           "each corner on that corner's tables and model card. The chain model of the same corner must lie within "
+           "10% of ngspice. The document's model is shown beside it without a bound. Delays are in ps and errors are "
+           "against ngspice.\n\n"
+           "| Corner | Cell | Chain | Fanouts (driver; stages) | Vdd | ngspice | Solver | Chain model | Error | "
+           "Document's model | Error |\n|---|---|---|---|---|---|---|---|---|---|---|\n";
+    std::string worst_text;
+    for (size_t k = 0; k < files.size(); ++k) {
+        double worst_chain = 0;
+        std::string worst_name;
+        for (auto& row : files[k].chains["chains"]) {
+            std::string fanouts = fixed(row["driver_fanout"].get<double>(), 2) + ";";
+            for (auto& f : row["fanouts"]) fanouts += " " + fixed(f.get<double>(), 2);
+            double error = row["chain_model_error_pct"].get<double>();
+            if (std::abs(error) >= std::abs(worst_chain)) {
+                worst_chain = error;
+                worst_name = row["cell"].get<std::string>() + " " + row["chain"].get<std::string>() + " at " +
+                             fixed(row["vdd"].get<double>(), 2) + " V";
+            }
+            out += "| " + files[k].corner + " | " + row["cell"].get<std::string>() + " | " +
+                   row["chain"].get<std::string>() + " | " + fanouts + " | " + fixed(row["vdd"].get<double>(), 2) +
+                   " | " + fixed(row["ngspice"]["mean_ps"].get<double>(), 2) + " | " +
+                   fixed(row["solver"]["mean_ps"].get<double>(), 2) + " | " +
+                   fixed(row["chain_model_ps"].get<double>(), 2) + " | " + fixed(error, 2) + "% | " +
+                   fixed(row["document_model_ps"].get<double>(), 2) + " | " +
+                   fixed(row["document_model_error_pct"].get<double>(), 2) + "% |\n";
         }
-        out += "| " + row["cell"].get<std::string>() + " | " + row["chain"].get<std::string>() + " | " + fanouts +
-               " | " + fixed(row["vdd"].get<double>(), 2) + " | " + fixed(row["ngspice"]["mean_ps"].get<double>(), 2) +
-               " | " + fixed(row["solver"]["mean_ps"].get<double>(), 2) + " | " +
-               fixed(row["chain_model_ps"].get<double>(), 2) + " | " + fixed(error, 2) + "% | " +
-               fixed(row["document_model_ps"].get<double>(), 2) + " | " +
-               fixed(row["document_model_error_pct"].get<double>(), 2) + "% |\n";
+        worst_text += "At " + files[k].corner + " the worst chain-model error is " + fixed(worst_chain, 2) + "% (" +
+                      worst_name + "), and the result is " + (files[k].chains["passed"].get<bool>() ? "pass" : "FAIL") +
+                      ". ";
     }
-    out += "\nThe worst chain-model error is " + fixed(worst_chain, 2) + "% (" + worst_name + "). Result: " +
-           (chains["passed"].get<bool>() ? "pass" : "FAIL") + ".\n";
+    worst_text.pop_back();
+    out += "\n" + worst_text + "\n";
 
     std::string path = request.paths.reports() + "/first_order_model.md";
     write_file(path, out);

@@ -8,14 +8,15 @@
 
 namespace pifan::fit {
 
-// Training runs on the solver, both fits and the unloaded inverter of every flavour,
-// written to build/fit/first_order.json
+// Training runs on the solver, both fits and the unloaded inverter of every flavour, at
+// the configuration's corner, written to build/fit/first_order.json (first_order.ss.json
+// at ss)
 void fit_first_order(const ModelRequest& request);
 
 // The solver against ngspice on the fanout decks at the held-out points; false on a miss
 bool prove_solver_fanout(const ModelRequest& request);
 
-// The document's model of one flavour, from the figures of build/fit/first_order.json
+// The document's model of one flavour, from the figures of the corner's fit file
 struct DocumentModel {
     std::string flavour;
     std::string run;           // the fit run that wrote the figures
@@ -24,9 +25,11 @@ struct DocumentModel {
 };
 
 // Reads tp0, gamma, Kd, Von and alpha_d of each flavour from the fit file, exactly as
-// written. A missing or garbled file, a missing flavour, and a figure that is missing, not
-// a number or out of range (every figure but Von must be positive) stop.
-std::vector<DocumentModel> read_document_models(const std::string& path, const std::vector<std::string>& flavours);
+// written. A missing or garbled file, a file of another corner, a missing flavour, and a
+// figure that is missing, not a number or out of range (every figure but Von must be
+// positive) stop.
+std::vector<DocumentModel> read_document_models(const std::string& path, const std::string& corner,
+                                                const std::vector<std::string>& flavours);
 
 // ngspice's delay at one held-out point
 struct HeldOutRun {
@@ -52,10 +55,13 @@ struct FitVerdict {
 std::vector<FitVerdict> judge_fits(const std::vector<DocumentModel>& models, const std::vector<HeldOutRun>& runs);
 
 // The fits against ngspice at the held-out points. A fit that misses is marked left out
-// and written to build/reports/fit_misses.txt; returns the number left out.
+// and written to build/reports/fit_misses.txt (fit_misses.ss.txt at ss); returns the
+// number left out.
 int prove_fit(const ModelRequest& request);
 
-// build/reports/first_order_model.md from the fit and the proofs
-void report_first_order(const ModelRequest& request);
+// build/reports/first_order_model.md from the fits and the proofs of every corner named,
+// in that order. A corner that the kit does not have or that is named twice, a missing
+// file, a file of another corner and a proof of another fit run stop.
+void report_first_order(const ModelRequest& request, const std::vector<std::string>& corners);
 
 }  // namespace pifan::fit

@@ -1,6 +1,7 @@
 // Errors of the prove steps as shares of their bounds
 #include "report/prove_errors.hpp"
 
+#include "common/corner_files.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
 
@@ -131,12 +132,34 @@ std::string kit_corner_of(const std::string& library) {
     return library.substr(prefix.size(), end - prefix.size());
 }
 
-std::vector<ProveStep> corner_steps(const std::vector<LibraryCorner>& libraries, const std::string& reports_folder) {
+namespace {
+
+// Kit corners of the libraries, in the order in which they first appear
+std::vector<std::string> corners_of(const std::vector<LibraryCorner>& libraries) {
     std::vector<std::string> corners;
     for (const auto& library : libraries) {
         std::string corner = kit_corner_of(library.library);
         if (std::find(corners.begin(), corners.end(), corner) == corners.end()) corners.push_back(corner);
     }
+    return corners;
+}
+
+}  // namespace
+
+std::vector<ProveStep> model_steps(const std::vector<LibraryCorner>& libraries, const std::string& reports_folder) {
+    std::vector<ProveStep> steps;
+    for (const auto& corner : corners_of(libraries))
+        for (auto [name, file] : {std::pair<std::string, std::string>{"prove solver", "prove_solver/solver.json"},
+                                  {"prove solver cells", "prove_solver/cells.json"},
+                                  {"prove fit", "prove_fit/fit.json"},
+                                  {"prove chain", "prove_chain/chain.json"},
+                                  {"prove effort", "prove_effort/effort.json"}})
+            steps.push_back({name + " at " + corner, corner_path(reports_folder + "/" + file, corner)});
+    return steps;
+}
+
+std::vector<ProveStep> corner_steps(const std::vector<LibraryCorner>& libraries, const std::string& reports_folder) {
+    auto corners = corners_of(libraries);
     std::vector<ProveStep> steps;
     for (const auto& corner : corners)
         for (auto [name, file] : {std::pair<std::string, std::string>{"prove devices", "prove_devices/devices"},

@@ -53,6 +53,11 @@ std::string kit_corner_of(const std::string& library);
 // (prove_devices/devices.ss.json)
 std::vector<ProveStep> corner_steps(const std::vector<LibraryCorner>& libraries, const std::string& reports_folder);
 
+// prove solver, its cells, prove fit, prove chain and prove effort at each kit corner of the
+// libraries, in the same order, from the reports that keep their tt names
+// (prove_fit/fit.json at tt, prove_fit/fit.ss.json at ss)
+std::vector<ProveStep> model_steps(const std::vector<LibraryCorner>& libraries, const std::string& reports_folder);
+
 // OUTPUT/errors.md: every library against ngspice and, where its corner has kit tables, the
 // kit, then the prove steps,
 // with their PNGs beside it; returns its path

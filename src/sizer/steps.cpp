@@ -1,6 +1,7 @@
 // Sizer step: the configured chain sized in every mode for every flavour
 #include "sizer/steps.hpp"
 
+#include "common/corner_files.hpp"
 #include "common/error.hpp"
 #include "common/provenance.hpp"
 #include "common/text.hpp"
@@ -71,13 +72,16 @@ void size_chains(const fit::ModelRequest& request, const std::string& problem_pa
     Provenance record("size");
     record.set("generator", request.generator);
     record.add_input("problem", problem_path);
-    record.add_upstream("chain_model", Provenance::record_path(request.paths.fits() + "/chain_model.json"));
-    record.add_upstream("first_order", Provenance::record_path(request.paths.fits() + "/first_order.json"));
+    const std::string& corner = request.config.corner;
+    record.add_upstream("chain_model",
+                        Provenance::record_path(corner_path(request.paths.fits() + "/chain_model.json", corner)));
+    record.add_upstream("first_order",
+                        Provenance::record_path(corner_path(request.paths.fits() + "/first_order.json", corner)));
 
     nlohmann::json flavours = nlohmann::json::object();
     std::string refused;
     for (auto& flavour : request.config.flavours) {
-        auto fitted = fit::read_fitted(request.paths, flavour);
+        auto fitted = fit::read_fitted(request.paths, corner, flavour);
         auto problem = base;
         problem.name = base.name + "_" + flavour;
         problem.self_load = fitted.self_load;
@@ -119,8 +123,10 @@ void size_chains(const fit::ModelRequest& request, const std::string& problem_pa
                                    {"branching", base.branching}, {"driver_fanout", base.driver_fanout},
                                    {"load", base.load},           {"reference_vdd", base.reference_vdd},
                                    {"energy_cut", base.energy_cut}};
-    std::string path = designs_file(request.paths.build, problem_path);
-    write_file(path, nlohmann::json({{"run_id", record.run_id()}, {"problem", problem_json}, {"flavours", flavours}})
+    std::string path = corner_path(designs_file(request.paths.build, problem_path), corner);
+    record.set("corner", corner);
+    write_file(path, nlohmann::json({{"run_id", record.run_id()}, {"corner", corner}, {"problem", problem_json},
+                                     {"flavours", flavours}})
                              .dump(1) + "\n");
     record.write_beside(path);
     std::printf("size: wrote %s\n", path.c_str());

@@ -18,9 +18,10 @@ Problem read_problem(const std::string& path);
 std::string designs_file(const std::string& build, const std::string& problem_path);
 
 // The least-delay design and the three energy-limited designs of every flavour, with
-// the chain model of build/fit/chain_model.json and the self-load ratio C_out / C_in of
-// build/fit/first_order.json, written to the problem's designs file. Throws after
-// writing when a mode of a flavour has no design, which the configured problem must have.
+// the chain model and the self-load ratio C_out / C_in of the configuration's corner,
+// written to the problem's designs file (named by corner past tt, as designs.ss.json).
+// Throws after writing when a mode of a flavour has no design, which the configured
+// problem must have.
 void size_chains(const fit::ModelRequest& request, const std::string& problem_path);
 
 }  // namespace pifan::sizer

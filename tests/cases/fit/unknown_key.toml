@@ -1,5 +1,4 @@
 reference = "INVx1"
-corner = "tt"
 flavours = ["R"]
 nominal_vdd = 0.70
 fanouts = [1, 2, 3]

@@ -77,7 +77,7 @@ std::vector<std::string> cells_of(const std::string& row) {
 }  // namespace
 
 TEST_CASE("prove fit reads the figures of the fit file as written", "[fit][prove_fit]") {
-    auto models = read_document_models(case_path("first_order.json"), {"R", "L"});
+    auto models = read_document_models(case_path("first_order.json"), "tt", {"R", "L"});
     REQUIRE(models.size() == 2);
     const auto& r = models[0];
     CHECK(r.flavour == "R");
@@ -96,7 +96,7 @@ TEST_CASE("The file's figures pass prove fit, and a doubled tp0, gamma or Kd mis
     auto runs = ngspice_runs();
 
     // The figures as written pass every fit
-    auto verdicts = judge_fits(read_document_models(case_path("first_order.json"), {"R", "L"}), runs);
+    auto verdicts = judge_fits(read_document_models(case_path("first_order.json"), "tt", {"R", "L"}), runs);
     print(verdicts, "as written");
     REQUIRE(verdicts.size() == 4);
     for (auto& verdict : verdicts) CHECK(verdict.passed());
@@ -112,7 +112,8 @@ TEST_CASE("The file's figures pass prove fit, and a doubled tp0, gamma or Kd mis
         auto fitted = case_fit();
         auto& value = fitted["model"]["R"][fault.group][fault.key];
         value = 2 * value.get<double>();
-        auto doubled = judge_fits(read_document_models(scratch.write(fault.key + ".json", fitted), {"R", "L"}), runs);
+        auto doubled =
+            judge_fits(read_document_models(scratch.write(fault.key + ".json", fitted), "tt", {"R", "L"}), runs);
         print(doubled, fault.key + " doubled");
         INFO(fault.key << " doubled");
         CHECK_FALSE(verdict_of(doubled, "R", fault.fit).passed());
@@ -125,9 +126,10 @@ TEST_CASE("The file's figures pass prove fit, and a doubled tp0, gamma or Kd mis
 
 TEST_CASE("A garbled or missing fit file stops prove fit", "[fit][prove_fit]") {
     Scratch scratch("prove-fit-garbled");
-    CHECK_THROWS_WITH(read_document_models(case_path("no_such_file.json"), {"R"}), ContainsSubstring("is missing"));
-    CHECK_THROWS_WITH(read_document_models(case_path("garbled.json"), {"R"}), ContainsSubstring("is not JSON"));
-    CHECK_THROWS_WITH(read_document_models(case_path("first_order.json"), {"R", "SL"}),
+    CHECK_THROWS_WITH(read_document_models(case_path("no_such_file.json"), "tt", {"R"}),
+                      ContainsSubstring("is missing"));
+    CHECK_THROWS_WITH(read_document_models(case_path("garbled.json"), "tt", {"R"}), ContainsSubstring("is not JSON"));
+    CHECK_THROWS_WITH(read_document_models(case_path("first_order.json"), "tt", {"R", "SL"}),
                       ContainsSubstring("no model of flavour SL"));
 
     // One figure removed, turned to text, or out of range
@@ -140,33 +142,34 @@ TEST_CASE("A garbled or missing fit file stops prove fit", "[fit][prove_fit]") {
         return scratch.write("garbled_" + key + ".json", fitted);
     };
     auto removed = nlohmann::json::value_t::discarded;
-    CHECK_THROWS_WITH(read_document_models(garble("fanout", "gamma", removed), {"R", "L"}),
+    CHECK_THROWS_WITH(read_document_models(garble("fanout", "gamma", removed), "tt", {"R", "L"}),
                       ContainsSubstring("gamma is missing"));
-    CHECK_THROWS_WITH(read_document_models(garble("supply", "alpha_d", removed), {"R", "L"}),
+    CHECK_THROWS_WITH(read_document_models(garble("supply", "alpha_d", removed), "tt", {"R", "L"}),
                       ContainsSubstring("alpha_d is missing"));
-    CHECK_THROWS_WITH(read_document_models(garble("fanout", "tp0_ps", "1.48437"), {"R", "L"}),
+    CHECK_THROWS_WITH(read_document_models(garble("fanout", "tp0_ps", "1.48437"), "tt", {"R", "L"}),
                       ContainsSubstring("tp0_ps is not a number"));
-    CHECK_THROWS_WITH(read_document_models(garble("supply", "kd", nullptr), {"R", "L"}),
+    CHECK_THROWS_WITH(read_document_models(garble("supply", "kd", nullptr), "tt", {"R", "L"}),
                       ContainsSubstring("kd is not a number"));
-    CHECK_THROWS_WITH(read_document_models(garble("supply", "von_v", true), {"R", "L"}),
+    CHECK_THROWS_WITH(read_document_models(garble("supply", "von_v", true), "tt", {"R", "L"}),
                       ContainsSubstring("von_v is not a number"));
-    CHECK_THROWS_WITH(read_document_models(garble("fanout", "tp0_ps", 0.0), {"R", "L"}),
+    CHECK_THROWS_WITH(read_document_models(garble("fanout", "tp0_ps", 0.0), "tt", {"R", "L"}),
                       ContainsSubstring("out of range"));
-    CHECK_THROWS_WITH(read_document_models(garble("fanout", "gamma", -0.43926), {"R", "L"}),
+    CHECK_THROWS_WITH(read_document_models(garble("fanout", "gamma", -0.43926), "tt", {"R", "L"}),
                       ContainsSubstring("out of range"));
 
     // No run id, and no groups at all
     auto fitted = case_fit();
     fitted.erase("run_id");
-    CHECK_THROWS_WITH(read_document_models(scratch.write("no_run.json", fitted), {"R"}), ContainsSubstring("no run id"));
+    CHECK_THROWS_WITH(read_document_models(scratch.write("no_run.json", fitted), "tt", {"R"}),
+                      ContainsSubstring("no run id"));
     fitted = case_fit();
     fitted["model"]["R"] = nlohmann::json::object();
-    CHECK_THROWS_WITH(read_document_models(scratch.write("empty.json", fitted), {"R"}),
+    CHECK_THROWS_WITH(read_document_models(scratch.write("empty.json", fitted), "tt", {"R"}),
                       ContainsSubstring("tp0_ps is missing"));
 }
 
 TEST_CASE("prove fit judges its worst point in either order, just past 5%", "[fit][prove_fit]") {
-    auto models = read_document_models(case_path("first_order.json"), {"R", "L"});
+    auto models = read_document_models(case_path("first_order.json"), "tt", {"R", "L"});
     auto runs = ngspice_runs();
     double predicted = models[0].fanout.predict(10);
 
@@ -186,7 +189,7 @@ TEST_CASE("prove fit judges its worst point in either order, just past 5%", "[fi
 }
 
 TEST_CASE("prove fit refuses runs it can't judge", "[fit][prove_fit]") {
-    auto models = read_document_models(case_path("first_order.json"), {"R", "L"});
+    auto models = read_document_models(case_path("first_order.json"), "tt", {"R", "L"});
     auto runs = ngspice_runs();
 
     auto stranger = runs;
@@ -225,7 +228,7 @@ TEST_CASE("The report prints the figures of the fit file at its digits", "[fit][
     place("prove_fit.json", "reports/prove_fit/fit.json");
     place("prove_solver.json", "reports/prove_solver/solver.json");
     place("prove_chain.json", "reports/prove_chain/chain.json");
-    report_first_order(request);
+    report_first_order(request, {"tt"});
     std::string report = read_file(scratch.folder.string() + "/reports/first_order_model.md");
 
     // Columns of the document's model and where the fit file keeps each figure
@@ -245,7 +248,7 @@ TEST_CASE("The report prints the figures of the fit file at its digits", "[fit][
     // Each printed figure against the file's at the printed digits
     auto fitted = case_fit();
     auto proof = nlohmann::json::parse(read_file(case_path("prove_fit.json")));
-    size_t header_at = report.find("| Flavour | tp0 (ps) |");
+    size_t header_at = report.find("| Corner | Flavour | tp0 (ps) |");
     REQUIRE(header_at != std::string::npos);
     auto lines = split(report.substr(header_at), '\n');
     auto header = cells_of(lines[0]);
@@ -253,16 +256,17 @@ TEST_CASE("The report prints the figures of the fit file at its digits", "[fit][
     for (size_t k = 2; k < lines.size() && starts_with(lines[k], "|"); ++k) {
         auto cells = cells_of(lines[k]);
         REQUIRE(cells.size() == header.size());
-        const auto& entry = fitted.at("model").at(cells[0]);
+        CHECK(cells[0] == "tt");
+        const auto& entry = fitted.at("model").at(cells[1]);
         ++rows;
-        for (size_t c = 1; c < cells.size(); ++c) {
+        for (size_t c = 2; c < cells.size(); ++c) {
             auto column = columns.find(header[c]);
             if (column == columns.end()) continue;
-            INFO(cells[0] << " " << header[c] << " printed " << cells[c]);
+            INFO(cells[1] << " " << header[c] << " printed " << cells[c]);
             const auto& [path, scale, fit] = column->second;
             if (cells[c] == "left out") {
                 REQUIRE_FALSE(fit.empty());
-                CHECK_FALSE(proof.at("verdicts").at(cells[0]).at(fit).at("passed").get<bool>());
+                CHECK_FALSE(proof.at("verdicts").at(cells[1]).at(fit).at("passed").get<bool>());
                 ++left_out;
                 continue;
             }
@@ -285,7 +289,7 @@ TEST_CASE("The report prints the figures of the fit file at its digits", "[fit][
     CHECK(left_out == 3);
 
     // R's tp0 rounds up at the printed digits, and the unloaded delay is no check
-    CHECK(report.find("| R | 1.908 | 2.346 | 0.447 |") != std::string::npos);
+    CHECK(report.find("| tt | R | 1.908 | 2.346 | 0.447 |") != std::string::npos);
     CHECK(report.find("not held to it") != std::string::npos);
     CHECK(report.find("Cross-check") == std::string::npos);
     CHECK(report.find("disagrees") == std::string::npos);
@@ -303,29 +307,92 @@ TEST_CASE("The report refuses a fit file it can't print and a proof of another f
     write_file(scratch.folder.string() + "/reports/prove_chain/chain.json", read_file(case_path("prove_chain.json")));
     write_file(proof_file, read_file(case_path("prove_fit.json")));
 
-    CHECK_THROWS_WITH(report_first_order(request), ContainsSubstring("first_order.json is missing"));
+    CHECK_THROWS_WITH(report_first_order(request, {"tt"}), ContainsSubstring("first_order.json is missing"));
     write_file(fit_file, read_file(case_path("garbled.json")));
-    CHECK_THROWS_WITH(report_first_order(request), ContainsSubstring("is not JSON"));
+    CHECK_THROWS_WITH(report_first_order(request, {"tt"}), ContainsSubstring("is not JSON"));
 
     auto fitted = case_fit();
     fitted["model"]["R"].erase("unloaded");
     write_file(fit_file, fitted.dump(1));
-    CHECK_THROWS_WITH(report_first_order(request), ContainsSubstring("tp_ps is missing"));
+    CHECK_THROWS_WITH(report_first_order(request, {"tt"}), ContainsSubstring("tp_ps is missing"));
 
     fitted = case_fit();
     fitted["model"]["R"]["fanout"]["gamma"] = "0.44718";
     write_file(fit_file, fitted.dump(1));
-    CHECK_THROWS_WITH(report_first_order(request), ContainsSubstring("gamma is not a number"));
+    CHECK_THROWS_WITH(report_first_order(request, {"tt"}), ContainsSubstring("gamma is not a number"));
 
     // A proof of another fit run, and one with no verdict of a flavour
     write_file(fit_file, read_file(case_path("first_order.json")));
     auto proof = nlohmann::json::parse(read_file(case_path("prove_fit.json")));
     proof["fit_run_id"] = "fit-other";
     write_file(proof_file, proof.dump(1));
-    CHECK_THROWS_WITH(report_first_order(request), ContainsSubstring("is not a proof of fit run fit-case"));
+    CHECK_THROWS_WITH(report_first_order(request, {"tt"}), ContainsSubstring("is not a proof of fit run fit-case"));
     proof = nlohmann::json::parse(read_file(case_path("prove_fit.json")));
     proof["verdicts"].erase("L");
     write_file(proof_file, proof.dump(1));
-    CHECK_THROWS_WITH(report_first_order(request), ContainsSubstring("no verdict of flavour L"));
+    CHECK_THROWS_WITH(report_first_order(request, {"tt"}), ContainsSubstring("no verdict of flavour L"));
     std::puts("report: a missing or garbled fit file and a proof of another fit stop the report");
+}
+
+TEST_CASE("The report gives each corner beside tt and refuses a file of another corner", "[fit][report][corner]") {
+    std::puts("report: tt and ss, then files of the wrong corner and of another chain fit");
+    Scratch scratch("first-order-report-corners");
+    ModelRequest request;
+    request.config = read_model_config(std::string(PIFAN_SOURCE_DIR) + "/configs/first_order.toml");
+    request.paths.build = scratch.folder.string();
+    const std::vector<std::pair<std::string, std::string>> files{{"first_order.json", "fit/first_order"},
+                                                                 {"chain_model.json", "fit/chain_model"},
+                                                                 {"prove_fit.json", "reports/prove_fit/fit"},
+                                                                 {"prove_solver.json", "reports/prove_solver/solver"},
+                                                                 {"prove_chain.json", "reports/prove_chain/chain"}};
+
+    // Each case file at tt, and again at ss with a slower tp0
+    for (auto& [name, stem] : files) {
+        auto json = nlohmann::json::parse(read_file(case_path(name)));
+        write_file(scratch.folder.string() + "/" + stem + ".json", json.dump(1));
+        json["corner"] = "ss";
+        if (name == "first_order.json") json["model"]["R"]["fanout"]["tp0_ps"] = 2.61234;
+        write_file(scratch.folder.string() + "/" + stem + ".ss.json", json.dump(1));
+    }
+    report_first_order(request, {"tt", "ss"});
+    std::string report = read_file(scratch.folder.string() + "/reports/first_order_model.md");
+    size_t tt_row = report.find("| tt | R | 1.908 |"), ss_row = report.find("| ss | R | 2.612 |");
+    CHECK(tt_row != std::string::npos);
+    CHECK(ss_row != std::string::npos);
+    CHECK(tt_row < ss_row);
+    CHECK(report.find("| ss | 7nm_SS.pm | 100 C | fit-case |") != std::string::npos);
+    CHECK(report.find("At ss the worst chain-model error") != std::string::npos);
+
+    // A file that holds another corner or none, and a chain proof of another chain fit
+    auto place = [&](const std::string& stem, const nlohmann::json& json) {
+        write_file(scratch.folder.string() + "/" + stem, json.dump(1));
+    };
+    for (auto& [name, stem] : files) {
+        INFO(stem);
+        auto json = nlohmann::json::parse(read_file(case_path(name)));
+        place(stem + ".ss.json", json);
+        CHECK_THROWS_WITH(report_first_order(request, {"tt", "ss"}), ContainsSubstring("holds the tt corner, not ss"));
+        json.erase("corner");
+        place(stem + ".ss.json", json);
+        CHECK_THROWS_WITH(report_first_order(request, {"tt", "ss"}), ContainsSubstring("names no corner"));
+        json["corner"] = "ss";
+        place(stem + ".ss.json", json);
+    }
+    report_first_order(request, {"tt", "ss"});
+    auto chains = nlohmann::json::parse(read_file(case_path("prove_chain.json")));
+    chains["chain_model_run_id"] = "fit-chain-earlier";
+    chains["corner"] = "ss";
+    place("reports/prove_chain/chain.ss.json", chains);
+    CHECK_THROWS_WITH(report_first_order(request, {"tt", "ss"}),
+                      ContainsSubstring("is not a proof of chain fit run fit-chain-case"));
+
+    // Corners that the kit does not have, named twice, not run, or none
+    CHECK_THROWS_WITH(report_first_order(request, {"tt", "nokit"}), ContainsSubstring("nokit"));
+    CHECK_THROWS_WITH(report_first_order(request, {"tt", "tt"}), ContainsSubstring("named twice"));
+    CHECK_THROWS_WITH(report_first_order(request, {"tt", "ff"}), ContainsSubstring("first_order.ff.json is missing"));
+    CHECK_THROWS_AS(report_first_order(request, {}), Error);
+
+    // prove fit reads no fit file of another corner
+    CHECK_THROWS_WITH(read_document_models(case_path("first_order.json"), "ss", {"R"}),
+                      ContainsSubstring("holds the tt corner, not ss"));
 }

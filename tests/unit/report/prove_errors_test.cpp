@@ -123,3 +123,22 @@ TEST_CASE("Each kit corner of a run has its own prove devices, power and paths r
     CHECK(corner_steps({}, "build/reports").empty());
     CHECK_THROWS_AS(corner_steps({{"kit_tt_0p70v_25c_R", "tt", ""}}, "build/reports"), Error);
 }
+
+TEST_CASE("Each kit corner of a run has its own model proofs, and tt's keep their names", "[report][corner]") {
+    std::printf("report: model proofs of the corners of a run\n");
+    std::vector<LibraryCorner> libraries{{"pifan_tt_0p70v_25c_R", "tt", ""},
+                                         {"pifan_ss_0p63v_100c_R", "ss", ""},
+                                         {"pifan_tt_0p80v_25c_R", "tt_0p80v", "no kit table"},
+                                         {"pifan_ff_0p77v_0c_R", "ff", ""}};
+    auto steps = model_steps(libraries, "build/reports");
+    REQUIRE(steps.size() == 15);
+    CHECK(steps[0].name == "prove solver at tt");
+    CHECK(steps[0].json_path == "build/reports/prove_solver/solver.json");
+    CHECK(steps[2].json_path == "build/reports/prove_fit/fit.json");
+    CHECK(steps[5].name == "prove solver at ss");
+    CHECK(steps[6].json_path == "build/reports/prove_solver/cells.ss.json");
+    CHECK(steps[13].name == "prove chain at ff");
+    CHECK(steps[14].json_path == "build/reports/prove_effort/effort.ff.json");
+    CHECK(model_steps({}, "build/reports").empty());
+    CHECK_THROWS_AS(model_steps({{"kit_ss_0p63v_100c_R", "ss", ""}}, "build/reports"), Error);
+}

@@ -14,6 +14,8 @@ PIFAN := $(CMAKE_DIR)/bin/pifan
 # Each configuration's corner names the reports that its runs write (misses.ss.txt)
 corner_of = $(shell sed -n 's/^corner *= *"\([a-z]*\)".*/\1/p' $(1))
 CORNERS := $(foreach config,$(CONFIG) $(CORNER_CONFIGS),$(call corner_of,$(config)))
+# The model steps' lists of misses keep their tt names (fit_misses.txt, fit_misses.ss.txt)
+model_misses = $(foreach corner,$(CORNERS),$(foreach list,$(1),$(BUILD)/reports/$(list)$(if $(filter tt,$(corner)),,.$(corner)).txt))
 
 # Run one pifan command on each configuration in turn; every one runs, and the step fails
 # at the end if any of them failed
@@ -87,25 +89,34 @@ prove: liberty
 
 # First-order model and chain model of the reference inverter, the sized chains and the
 # sized design on kit cells, their proofs and their reports. The chain into 1024 inputs
-# is snapped with stages split into parallel cells, and its proof fails without them.
+# is snapped with stages split into parallel cells, and its proof fails without them. The
+# other corners fit and prove their own models in the flavours of their configurations,
+# and time the chains sized at tt.
 first-order: effort liberty
 	$(PIFAN) fit --jobs $(JOBS)
 	$(PIFAN) size
 	$(PIFAN) prove solver --jobs $(JOBS)
 	$(PIFAN) prove fit --jobs $(JOBS)
 	$(PIFAN) prove chain --jobs $(JOBS)
+	$(call each_config,$(CORNER_CONFIGS),fit --jobs $(JOBS))
+	$(call each_config,$(CORNER_CONFIGS),prove solver --jobs $(JOBS))
+	$(call each_config,$(CORNER_CONFIGS),prove fit --jobs $(JOBS))
+	$(call each_config,$(CORNER_CONFIGS),prove chain --jobs $(JOBS))
 	$(PIFAN) prove snapped --config $(CONFIG)
 	$(PIFAN) size --problem configs/sizer_1024.toml
 	$(PIFAN) prove snapped --config $(CONFIG) --problem configs/sizer_1024.toml \
 	    --designs $(BUILD)/sizer/chain_1024.json --mode least_delay
-	$(PIFAN) report first-order
-	$(PIFAN) report sizer
+	$(PIFAN) report first-order --corners $(CORNERS)
+	$(PIFAN) report sizer --corners $(CORNERS)
 
-# Logical effort of the cells of configs/logical_effort.toml, its proof and its report
+# Logical effort of the cells of configs/logical_effort.toml at every corner, its proof and
+# its report
 effort: functions
 	$(PIFAN) effort --jobs $(JOBS)
 	$(PIFAN) prove effort --jobs $(JOBS)
-	$(PIFAN) report effort
+	$(call each_config,$(CORNER_CONFIGS),effort --jobs $(JOBS))
+	$(call each_config,$(CORNER_CONFIGS),prove effort --jobs $(JOBS))
+	$(PIFAN) report effort --corners $(CORNERS)
 
 # OpenSTA and Yosys read every Liberty; Yosys maps a small design
 sta: liberty
@@ -130,7 +141,7 @@ integration: tables
 pending: liberty prove first-order effort
 	$(PIFAN) check-pending --pending signoff/pending \
 	    --misses $(foreach corner,$(CORNERS),$(BUILD)/reports/misses.$(corner).txt) \
-	    $(BUILD)/reports/fit_misses.txt $(BUILD)/reports/effort_misses.txt \
+	    $(call model_misses,fit_misses effort_misses chain_misses) \
 	    $(foreach corner,$(CORNERS),$(BUILD)/reports/open_side_load_misses.$(corner).txt)
 	@echo "pending: signoff/pending holds:"; cat signoff/pending
 

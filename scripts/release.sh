@@ -34,8 +34,17 @@ for config in "$CONFIG" "${corner_configs[@]}"; do
     fi
     corner_of[$config]=$name
     misses+=("$reports/misses.$name.txt" "$reports/path_misses.$name.txt" "$reports/open_side_load_misses.$name.txt")
+
+    # The model steps' lists keep their tt names (fit_misses.txt, fit_misses.ss.txt)
+    suffix=.$name
+    [ "$name" = tt ] && suffix=
+    misses+=("$reports/fit_misses$suffix.txt" "$reports/effort_misses$suffix.txt" "$reports/chain_misses$suffix.txt")
 done
 corner=${corner_of[$CONFIG]}
+corners=()
+for config in "$CONFIG" "${corner_configs[@]}"; do
+    corners+=("${corner_of[$config]}")
+done
 
 # Run one step and keep going when it fails
 step() {
@@ -79,6 +88,25 @@ step "prove paths at $corner" $PIFAN prove paths --config "$CONFIG" --build "$BU
 for config in "${corner_configs[@]}"; do
     step "prove paths at ${corner_of[$config]}" $PIFAN prove paths --config "$config" --build "$BUILD" --jobs "$JOBS"
 done
+
+# Fit and prove the models of every flavour at every corner. The chains are sized at the
+# first corner, and every corner times those designs.
+for config in "$CONFIG" "${corner_configs[@]}"; do
+    at=${corner_of[$config]}
+    step "effort at $at" $PIFAN effort --config "$config" --build "$BUILD" --jobs "$JOBS"
+    step "prove effort at $at" $PIFAN prove effort --config "$config" --build "$BUILD" --jobs "$JOBS"
+    step "fit at $at" $PIFAN fit --config "$config" --build "$BUILD" --jobs "$JOBS"
+    if [ "$config" = "$CONFIG" ]; then
+        step "size at $at" $PIFAN size --config "$config" --build "$BUILD"
+    fi
+    step "prove solver at $at" $PIFAN prove solver --config "$config" --build "$BUILD" --jobs "$JOBS"
+    step "prove fit at $at" $PIFAN prove fit --config "$config" --build "$BUILD" --jobs "$JOBS"
+    step "prove chain at $at" $PIFAN prove chain --config "$config" --build "$BUILD" --jobs "$JOBS"
+done
+step "prove snapped" $PIFAN prove snapped --config "$CONFIG" --build "$BUILD"
+step "report first-order" $PIFAN report first-order --build "$BUILD" --corners "${corners[@]}"
+step "report sizer" $PIFAN report sizer --build "$BUILD" --corners "${corners[@]}"
+step "report effort" $PIFAN report effort --build "$BUILD" --corners "${corners[@]}"
 
 # Read and sign off the libraries
 step "readers" $READERS "$BUILD"

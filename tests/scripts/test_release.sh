@@ -15,8 +15,8 @@ failures=0
 dropped='pifan:liberty:*_ASAP7_75t_SL/tt_0p80v/present'
 cell='pifan:liberty:XOR2xp5_ASAP7_75t_R/tt_0p50v/present'
 open_loads='plan:pin_model:open_side_loads/pifan_tt_0p80v_25c_SL'
-steps='pifan characterize|pifan characterize|pifan characterize|pifan prove devices|pifan prove devices|pifan prove devices|pifan prove power|pifan prove power|pifan prove power|pifan prove paths|pifan prove paths|pifan prove paths|readers|signoff run signoff/pifan.toml|pifan check-pending|pifan report histograms'
-corners='tt ss ff tt ss ff tt ss ff tt ss ff tt'
+steps='pifan characterize|pifan characterize|pifan characterize|pifan prove devices|pifan prove devices|pifan prove devices|pifan prove power|pifan prove power|pifan prove power|pifan prove paths|pifan prove paths|pifan prove paths|pifan effort|pifan prove effort|pifan fit|pifan size|pifan prove solver|pifan prove fit|pifan prove chain|pifan effort|pifan prove effort|pifan fit|pifan prove solver|pifan prove fit|pifan prove chain|pifan effort|pifan prove effort|pifan fit|pifan prove solver|pifan prove fit|pifan prove chain|pifan prove snapped|pifan report first-order|pifan report sizer|pifan report effort|readers|signoff run signoff/pifan.toml|pifan check-pending|pifan report histograms'
+corners='tt ss ff tt ss ff tt ss ff tt ss ff tt tt tt tt tt tt tt ss ss ss ss ss ss ff ff ff ff ff ff tt tt'
 
 fail() {
     echo "release test: FAILED: $*" >&2
@@ -125,6 +125,15 @@ grep -q -F 'pifan:liberty:*_ASAP7_75t_L/ff/present is left out but not in' "$wor
 grep -q "release: FAILED in 2 step(s): prove paths at ff, pending" "$work/release.log" ||
     fail "the release does not name prove paths at ff and the pending step as its failed steps"
 all_steps_ran ff_unlisted
+
+# Run with a sized design that misses at ss and has no row
+release chain_unlisted
+[ $status -ne 0 ] || fail "a design miss at ss with no row ended the release with status 0"
+grep -q -F 'plan:sizer:design/ss/R/sized_sizes is left out but not in' "$work/release.log" ||
+    fail "the release does not name the design miss at ss with no row"
+grep -q "release: FAILED in 2 step(s): prove chain at ss, pending" "$work/release.log" ||
+    fail "the release does not name prove chain at ss and the pending step as its failed steps"
+all_steps_ran chain_unlisted
 
 if [ $failures -ne 0 ]; then
     echo "release test: $failures check(s) FAILED; the last release log:" >&2

@@ -30,6 +30,24 @@ case "$role $*" in
         ;;
     "pifan prove devices"* | "pifan prove power"* | "pifan report histograms"*)
         ;;
+    "pifan effort"* | "pifan fit"* | "pifan size"* | "pifan prove solver"* | "pifan prove snapped"* | "pifan report"*)
+        ;;
+    "pifan prove effort"* | "pifan prove fit"* | "pifan prove chain"*)
+        # The model steps' lists keep their tt names. With STAND_IN_PATHS=chain_unlisted the chain
+        # proof at ss misses a sized design that has no row.
+        suffix=.$corner
+        if [ "$corner" = tt ]; then
+            suffix=
+        fi
+        list=$(echo "$role $*" | sed -E 's/^pifan prove (effort|fit|chain).*/\1/')
+        mkdir -p "$reports"
+        : > "$reports/${list}_misses$suffix.txt"
+        if [ "$list" = chain ] && [ "$corner" = ss ] && [ "${STAND_IN_PATHS:?}" = chain_unlisted ]; then
+            echo "plan:sizer:design/ss/R/sized_sizes  left out at ss 0.7 V: the model's energy 7.93 fJ against ngspice 7.12 fJ, 11.38% over the bound of 10% (stand-in run)" \
+                > "$reports/chain_misses.ss.txt"
+            exit 1
+        fi
+        ;;
     "pifan prove paths"*)
         # STAND_IN_PATHS: clean, miss (a dropped library), unlisted (a library with no row), open (the
         # path with open side loads alone), open_unlisted (the same in a library with no row), crash,

@@ -18,6 +18,7 @@
 #include "kit/kit.hpp"
 #include "measure/measure.hpp"
 #include "prove/cells.hpp"
+#include "prove/paths.hpp"
 
 #include <toml++/toml.hpp>
 
@@ -403,6 +404,7 @@ int prove_effort(const EffortRequest& request) {
             }
     }
     std::vector<double> spice_delay(jobs.size());
+    std::vector<std::string> retried(jobs.size());
     run_pool(static_cast<int>(jobs.size()), worker_count(request.jobs), "prove effort", [&](int j, int worker) {
         const auto& job = jobs[j];
         const auto& plan = world.plans[job.plan];
@@ -416,12 +418,16 @@ int prove_effort(const EffortRequest& request) {
         std::string folder = run_folder(request, worker, "prove_effort") + "/" + plan.cell +
                              "_" + job.pin + "_" + edge_key(job.output_edge) + "_h" +
                              format_number(config.held_out_efforts[job.effort]);
-        spice_delay[j] = prove::spice_edge(plan.spice, arc, job.input_edge, slew, load, window,
-                                           std::min(ramp, solver.transition) / 20, folder)
-                             .delay;
+        auto edge = prove::spice_edge(plan.spice, arc, job.input_edge, slew, load, window,
+                                      std::min(ramp, solver.transition) / 20, folder);
+        spice_delay[j] = edge.delay;
+        if (edge.reltol == prove::kPathRetryReltol) retried[j] = portable_path(folder);
     });
 
     Provenance record("prove-effort");
+    std::vector<std::string> retried_decks;
+    for (auto& folder : retried)
+        if (!folder.empty()) retried_decks.push_back(folder);
     record.add_upstream("logical effort", Provenance::record_path(path));
     std::string text = "Logical effort predicting held-out electrical efforts, against ngspice on the kit netlist.\n"
                        "Bound: 5% or 2 ps, whichever is larger.\n\n";
@@ -510,6 +516,11 @@ int prove_effort(const EffortRequest& request) {
                                            std::min(slew / 0.8, solver.transition) / 20, folder)
                              .delay;
     });
+    if (!retried_decks.empty()) {
+        text += "\nngspice found no operating point at reltol 1e-5 for " + std::to_string(retried_decks.size()) +
+                " deck(s) and ran them at " + format_number(prove::kPathRetryReltol) + ":\n";
+        for (auto& folder : retried_decks) text += "  " + folder + "\n";
+    }
     text += "\ng of the first pin of the first cell from ngspice's delays at the training efforts, against the\n"
             "solver's (bound 5%):\n\n";
     nlohmann::json g_checks = nlohmann::json::array();
@@ -534,7 +545,8 @@ int prove_effort(const EffortRequest& request) {
     write_file(corner_path(folder + "/effort.txt", config.corner),
                text + "\nArcs left out: " + std::to_string(left_out) + "\n");
     write_file(json_path, nlohmann::json({{"run_id", record.run_id()}, {"corner", config.corner}, {"verdicts", verdicts},
-                                          {"g_checks", g_checks}, {"left_out", left_out}})
+                                          {"g_checks", g_checks}, {"left_out", left_out},
+                                          {"ngspice_retried", retried_decks}})
                               .dump(1) + "\n");
     record.set("corner", config.corner);
     record.write_beside(json_path);

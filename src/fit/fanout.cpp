@@ -5,6 +5,7 @@
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "measure/measure.hpp"
+#include "prove/cells.hpp"
 #include "prove/paths.hpp"
 #include "spice/ngspice.hpp"
 #include "spice/deck.hpp"
@@ -155,25 +156,11 @@ FanoutDelay solve_fanout(const FanoutSetup& setup, const std::string& deck_path,
 }
 
 ReferenceRun run_reference(const FanoutSetup& setup, const std::string& deck_path) {
-    auto folder = std::filesystem::path(deck_path).parent_path().string();
-    std::string name = std::filesystem::path(deck_path).filename().string();
-    std::string text = read_file(deck_path);
-    try {
-        return {spice::run_ngspice(folder, name, text, setup.kit->osdi()), prove::kPathReltol};
-    } catch (const Error& error) {
-        // Run the deck again at reltol 1e-4 when ngspice finds no operating point at 1e-5.
-        // At ff (0 C) some decks never meet 1e-5 at DC, and on decks that converge at both the
-        // delays differ by about 1e-6 of themselves.
-        std::string tight = ".options reltol=" + format_number(prove::kPathReltol) + "\n";
-        if (std::string(error.what()).find("operating point could not be simulated") == std::string::npos ||
-            text.find(tight) == std::string::npos)
-            throw;
-        text.replace(text.find(tight), tight.size(), ".options reltol=" + format_number(prove::kPathRetryReltol) + "\n");
-        std::printf("ngspice: %s finds no operating point at reltol %s; running it at %s\n", deck_path.c_str(),
-                    format_number(prove::kPathReltol).c_str(), format_number(prove::kPathRetryReltol).c_str());
-        std::string retry = std::filesystem::path(name).stem().string() + "_retry.sp";
-        return {spice::run_ngspice(folder, retry, text, setup.kit->osdi()), prove::kPathRetryReltol};
-    }
+    ReferenceRun reference;
+    reference.run = prove::run_reference(std::filesystem::path(deck_path).parent_path().string(),
+                                         std::filesystem::path(deck_path).filename().string(), read_file(deck_path),
+                                         setup.options, setup.kit->osdi(), reference.reltol);
+    return reference;
 }
 
 FanoutDelay spice_fanout(const FanoutSetup& setup, const std::string& deck_path) {

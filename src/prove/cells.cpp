@@ -3,12 +3,14 @@
 
 #include "common/error.hpp"
 #include "common/text.hpp"
+#include "prove/paths.hpp"
 #include "spice/deck.hpp"
 #include "solver/solver.hpp"
 #include "spice/ngspice.hpp"
 #include "spice/raw.hpp"
 
 #include <cmath>
+#include <cstdio>
 #include <filesystem>
 #include <optional>
 #include <sstream>
@@ -89,11 +91,36 @@ std::string render_cell_edge(const SpiceSetup& setup, const characterize::Arc& a
     return path;
 }
 
+spice::RunResult run_reference(const std::string& folder, const std::string& name, std::string text,
+                               const std::string& options, const std::string& osdi, double& reltol) {
+    size_t at = options.find("reltol=");
+    if (at == std::string::npos) throw Error(folder + "/" + name + ": the options '" + options + "' set no reltol");
+    reltol = std::stod(options.substr(at + 7));
+    try {
+        return spice::run_ngspice(folder, name, text, osdi);
+    } catch (const Error& error) {
+        // Run the deck again at reltol 1e-4 when ngspice finds no operating point. At ff (0 C)
+        // some decks never meet 1e-5 at DC, and on decks that converge at both the delays
+        // differ by about 1e-6 of themselves.
+        std::string tight = ".options " + options + "\n";
+        std::string loose = "reltol=" + format_number(kPathRetryReltol);
+        if (std::string(error.what()).find("operating point could not be simulated") == std::string::npos ||
+            text.find(tight) == std::string::npos || options == loose)
+            throw;
+        text.replace(text.find(tight), tight.size(), ".options " + loose + "\n");
+        std::printf("ngspice: %s/%s finds no operating point with %s; running it with %s\n", folder.c_str(),
+                    name.c_str(), options.c_str(), loose.c_str());
+        reltol = kPathRetryReltol;
+        return spice::run_ngspice(folder, std::filesystem::path(name).stem().string() + "_retry.sp", text, osdi);
+    }
+}
+
 SpiceEdge spice_edge(const SpiceSetup& setup, const characterize::Arc& arc, measure::Edge input_edge, double slew,
                      double load, double stop, double max_step, const std::string& folder) {
     std::string path = render_cell_edge(setup, arc, input_edge, slew, load, stop, max_step, folder);
     std::filesystem::remove(folder + "/" + kRawFile);
-    auto run = spice::run_ngspice(folder, "cell_edge.sp", read_file(path), setup.kit->osdi());
+    double reltol = 0;
+    auto run = run_reference(folder, "cell_edge.sp", read_file(path), setup.options, setup.kit->osdi(), reltol);
     auto printed = spice::read_printed(run.log_text,
                                        {"t_in", "t_out", "q_vdd", "q_in", "q_in_threshold", "v_start", "v_end"});
     const auto& t = setup.thresholds;
@@ -132,6 +159,7 @@ SpiceEdge spice_edge(const SpiceSetup& setup, const characterize::Arc& arc, meas
     edge.output_start = printed["v_start"];
     edge.output_end = printed["v_end"];
     edge.stop = stop;
+    edge.reltol = reltol;
     return edge;
 }
 

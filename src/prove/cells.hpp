@@ -5,6 +5,7 @@
 #include "characterize/cell.hpp"
 #include "kit/kit.hpp"
 #include "netlist/netlist.hpp"
+#include "spice/ngspice.hpp"
 
 #include <map>
 #include <string>
@@ -29,7 +30,13 @@ struct SpiceEdge {
     double threshold_charge = 0;              // coulombs out of the input source by the input threshold
     double output_start = 0, output_end = 0;  // volts
     double stop = 0;                          // seconds
+    double reltol = 0;                        // ngspice's, as the deck ran
 };
+
+// ngspice on a deck whose options line is `.options OPTIONS`, and once more with reltol 1e-4
+// when it finds no operating point, as prove paths does; `reltol` is set to the one that ran
+spice::RunResult run_reference(const std::string& folder, const std::string& name, std::string text,
+                               const std::string& options, const std::string& osdi, double& reltol);
 
 // Renders decks/cell_edge.sp for one edge of one arc into the folder; returns its path
 std::string render_cell_edge(const SpiceSetup& setup, const characterize::Arc& arc, measure::Edge input_edge,

@@ -61,3 +61,10 @@ TEST_CASE("INVx1_R in ngspice: the transition is read from its waveform by the b
     }
     std::filesystem::remove_all(folder);
 }
+
+TEST_CASE("A reference deck whose options set no reltol is not run", "[prove][corner]") {
+    double reltol = 0;
+    CHECK_THROWS_WITH(pifan::prove::run_reference("build/runs", "cell_edge.sp", ".options gmin=1e-12\n", "gmin=1e-12",
+                                                  "bsimcmg.osdi", reltol),
+                      Catch::Matchers::ContainsSubstring("set no reltol"));
+}

@@ -42,7 +42,7 @@ Its last line is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` 
 | `build/reports/histograms/` | `pifan report histograms`: error histograms of a signoff run and the prove steps (devices, power and paths at each corner of the run), as text (`errors.md`) and PNG |
 | `build/reports/first_order_model.md`, `chain_sizer.md`, `logical_effort.md` | Generated reports, committed under `doc/results/` |
 
-A step that runs once a flow configuration names its reports by the configuration's corner, so the runs at tt, ss and ff keep their own (`misses.ss.txt`, `prove_paths/paths.ff.json`).
+A step that runs once a flow configuration names its reports by the configuration's corner, so the runs at tt, ss and ff keep their own (`misses.ss.txt`, `prove_paths/paths.ff.json`). The model steps keep the names above at tt and add the corner past it (`build/fit/first_order.ss.json`, `prove_chain/chain.ff.json`, `fit_misses.ss.txt`).
 
 `doc/samples/` holds the committed samples of the CI sample's R library at each corner, and `doc/results/` the figures of the last runs with the commands that made them: the first-order and chain model (`first_order_model.md`), the chain sizer and the worked example (`chain_sizer.md`), the logical effort (`logical_effort.md`), the release libraries with their sign-off (`release.md`) and its error histograms (`histograms/`), and the time of CI (`ci.md`).
 
@@ -206,7 +206,20 @@ The grids of every release cell at ss and ff start from the kit's Liberty of the
 
 The CI sample at ss and ff is the R flavour alone: INVx1, NAND2xp33 as the multi-input cell, and INVx4 as the inverter larger than INVx1 that `small_to_large` needs. signoff judges every cell of `[library] cells` at every corner of its configuration, so each cell of the CI sample that a corner does not characterise has a row `pifan_ci:liberty:CELL/CORNER/present` in `signoff/pending` (a whole flavour as `*_ASAP7_75t_L`), and `signoff run signoff/pifan_ci.toml` reports those items as open. The signoff list test fails when such a row is missing.
 
-The first-order model, the chain model, the logical effort and the sizer's designs are built at tt alone so far. Their rows at ss and ff (`plan:corner_models:CORNER/...`) stand in `signoff/pending`.
+The first-order model, the chain model and the logical effort are fitted again at each corner on that corner's device tables and temperature, with the same benches, training points and held-out points, and each proof runs ngspice with that corner's model card. A model step (`pifan fit`, `effort`, `prove solver`, `prove fit`, `prove chain` and `prove effort`) runs at the corner and in the flavours of its `--config`, so `pifan fit --config configs/ci_ss.toml` fits INVx1_R at ss. Each file that it writes names its corner, and every reader refuses a file of another corner. The supply law still spans 0.45 V to 0.90 V, and the logical effort runs at 0.70 V at every corner so that tau, g and p compare across corners.
+
+The chains are sized at tt alone. At ss and ff, `pifan prove chain` times those designs with the same sizes and supply on the corner's tables and in ngspice at the corner's temperature, against the corner's own chain model. Their energy is held to 10% of E with the corner's C_out/C_in and INVx1 input capacitance. `pifan report first-order`, `report sizer` and `report effort` take `--corners` (`tt ss ff` by default) and give each corner beside the first, so `chain_sizer.md` gives each design's delay at ss and energy at ff beside its figures at tt.
+
+`make first-order` and `make effort` run the models at tt in every flavour and at the corners of `configs/ci_ss.toml` and `configs/ci_ff.toml` in R, and `make release` runs them at every corner in every flavour. A fit, logical-effort edge, chain or sized design that misses at a corner is left out and written to that corner's list in the pending list's form, and `make pending` reads every list.
+
+| Miss | Key | List |
+|---|---|---|
+| Fit of the document's model | `plan:fit:first_order/ss/R/supply` | `fit_misses.ss.txt` |
+| Logical-effort edge | `plan:fit:logical_effort/ff/R/NAND2xp33_ASAP7_75t_R/A/fall` | `effort_misses.ff.txt` |
+| Chain of `configs/chains.toml` | `plan:fit:chain_model/ss/R/swing_5_24/0p45v` | `chain_misses.ss.txt` |
+| Sized design | `plan:sizer:design/ff/R/sized_sizes` | `chain_misses.ff.txt` |
+
+At ff some fanout decks find no operating point in ngspice at reltol 1e-5 (FO4 at 0.625 V), so a fanout or chain deck that fails so runs again at 1e-4, as the timed paths do. The prove reports mark each such run.
 
 In the CI sample the corners' R libraries gave the figures below. The libraries come from characterize runs characterize-20261221T005448Z-e1451548 (ss) and characterize-20261221T005454Z-d9847ed1 (ff). The arc and kit figures come from one run of `signoff run signoff/pifan_ci.toml` (signoff 1.6c) on them. The release libraries at ss and ff have not been built yet.
 

@@ -376,6 +376,7 @@ bool prove_chain(const ModelRequest& request, const std::string& chains_path, co
     std::string first_order = corner_path(request.paths.fits() + "/first_order.json", config.corner);
     std::string chain_path = corner_path(request.paths.fits() + "/chain_model.json", config.corner);
     std::string chain_run = read_json(chain_path, "prove chain").value("run_id", "");
+    if (chain_run.empty()) throw Error("prove chain: " + chain_path + " names no run");
     ReferenceInverters inverters(config.reference, config.corner, config.flavours, request.paths);
 
     // Models first, so that a chain outside the model's range stops before any run

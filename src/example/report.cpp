@@ -176,16 +176,20 @@ void report_chain_sizer(const Paths& paths, const std::vector<std::string>& corn
                            corners[k] + " | " + fixed(delay, 2) + " | " +
                            against(delay, first->at("ngspice").at("mean_ps").get<double>()) + " | " +
                            fixed(row->at("chain_model_ps").get<double>(), 2) + " | " +
-                           fixed(row->at("chain_model_error_pct").get<double>(), 2) + "% | " + fixed(spent, 2) +
-                           " | " + against(spent, first->at("energy").at("ngspice_fj").get<double>()) + " | " +
+                           fixed(row->at("chain_model_error_pct").get<double>(), 2) + "%" +
+                           (row->at("passed").get<bool>() ? "" : ", left out") + " | " + fixed(spent, 2) + " | " +
+                           against(spent, first->at("energy").at("ngspice_fj").get<double>()) + " | " +
                            fixed(energy.at("model_fj").get<double>(), 2) + " | " +
-                           fixed(energy.at("error_pct").get<double>(), 2) + "% |\n";
+                           fixed(energy.at("error_pct").get<double>(), 2) + "%" +
+                           (energy.at("passed").get<bool>() ? "" : ", left out") + " |\n";
                 }
             }
-        out += "\nA corner's flavours are those that its run took. ";
-        for (size_t k = 1; k < corners.size(); ++k)
-            out += "At " + corners[k] + " the result is " + (proofs[k].at("passed").get<bool>() ? "pass" : "FAIL") +
-                   (k + 1 == corners.size() ? ".\n\n" : ", and ");
+        out += "\nA corner's flavours are those that its run took, and a design that misses a bound there is left "
+               "out at that corner and listed in `signoff/pending`. The result of `pifan prove chain` is ";
+        for (size_t k = 0; k < corners.size(); ++k)
+            out += std::string(k == 0 ? "" : k + 1 == corners.size() ? " and " : ", ") +
+                   (proofs[k].at("passed").get<bool>() ? "pass" : "FAIL") + " at " + corners[k];
+        out += ".\n\n";
     }
 
     // Snapped design

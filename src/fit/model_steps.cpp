@@ -700,7 +700,8 @@ void report_first_order(const ModelRequest& request, const std::vector<std::stri
                    row["chain"].get<std::string>() + " | " + fanouts + " | " + fixed(row["vdd"].get<double>(), 2) +
                    " | " + fixed(row["ngspice"]["mean_ps"].get<double>(), 2) + " | " +
                    fixed(row["solver"]["mean_ps"].get<double>(), 2) + " | " +
-                   fixed(row["chain_model_ps"].get<double>(), 2) + " | " + fixed(error, 2) + "% | " +
+                   fixed(row["chain_model_ps"].get<double>(), 2) + " | " + fixed(error, 2) + "%" +
+                   (row.at("passed").get<bool>() ? "" : ", left out") + " | " +
                    fixed(row["document_model_ps"].get<double>(), 2) + " | " +
                    fixed(row["document_model_error_pct"].get<double>(), 2) + "% |\n";
         }

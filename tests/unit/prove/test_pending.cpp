@@ -43,11 +43,10 @@ TEST_CASE("a row that holds a gate can't be pending", "[prove][pending]") {
         CHECK(gate_of(key).empty());
     }
 
-    // The models still to be built at the ss and ff corners
-    for (auto key : {"plan:corner_models:ss/first_order", "plan:corner_models:ss/chain_model",
-                     "plan:corner_models:ss/logical_effort", "plan:corner_models:ss/sized_designs",
-                     "plan:corner_models:ff/first_order", "plan:corner_models:ff/chain_model",
-                     "plan:corner_models:ff/logical_effort", "plan:corner_models:ff/sized_designs"}) {
+    // Fits, edges, chains and sized designs that miss at a corner
+    for (auto key : {"plan:fit:first_order/ss/R/supply", "plan:fit:first_order/tt/SL/fanout",
+                     "plan:fit:logical_effort/ff/R/NAND2xp33_ASAP7_75t_R/A/fall",
+                     "plan:fit:chain_model/ss/R/swing_5_24/0p45v", "plan:sizer:design/ff/R/sized_sizes"}) {
         INFO(key);
         CHECK(gate_of(key).empty());
     }

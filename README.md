@@ -219,7 +219,29 @@ The chains are sized at tt alone. At ss and ff, `pifan prove chain` times those 
 | Chain of `configs/chains.toml` | `plan:fit:chain_model/ss/R/swing_5_24/0p45v` | `chain_misses.ss.txt` |
 | Sized design | `plan:sizer:design/ff/R/sized_sizes` | `chain_misses.ff.txt` |
 
-At ff some fanout decks find no operating point in ngspice at reltol 1e-5 (FO4 at 0.625 V), so a fanout or chain deck that fails so runs again at 1e-4, as the timed paths do. The prove reports mark each such run.
+At ff some decks find no operating point in ngspice at reltol 1e-5 (FO4 at 0.625 V, two chains at 0.70 V, and the cell edges of MAJx2 in `pifan prove effort`), so a fanout, chain or cell deck that fails so runs again at 1e-4, as the timed paths do. The prove reports mark each such run.
+
+In the CI run of `doc/results/ci.md` the models of R gave the figures below at each corner. The error columns give each step's worst error and its share of the bound. `doc/results/first_order_model.md`, `chain_sizer.md` and `logical_effort.md` give every flavour at every corner.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| tp0, gamma | 1.907 ps, 0.447 | 2.514 ps, 0.460 | 1.525 ps, 0.436 |
+| Kd, Von, alpha_d | 7.170 ps, 0.3331 V, 1.3332 | 9.558 ps, 0.3012 V, 1.4101 | 5.968 ps, 0.3445 V, 1.2743 |
+| `pifan prove fit`, worst (over bound) | 0.89% at 0.475 V (0.18) | 0.54% at 0.475 V (0.11) | 1.04% at 0.475 V (0.20) |
+| `pifan prove solver` on the fanout and chain decks, worst error over bound | 0.010 | 0.009 | 0.009 |
+| `pifan prove chain`, worst chain | -8.22%, swing_5_24 at 0.45 V | -8.31%, swing_5_24 at 0.45 V | -8.07%, swing_5_24 at 0.45 V |
+| `pifan prove chain`, worst design energy | 6.08%, sized_supply | 4.85%, sized_supply | 7.32%, sized_supply |
+| `pifan prove effort`, worst (over bound) | 2.81% (0.47) | 3.24% (0.65) | 2.13% (0.43) |
+| Runs | fit-20261221T031419Z-427ee88c, prove-fit-20261221T031826Z-24a28eab, prove-chain-20261221T032217Z-900a7443, prove-effort-20261221T031326Z-cfb90831 | fit-20261221T032221Z-01c864ac, prove-fit-20261221T032514Z-ed0b7ee5, prove-chain-20261221T032747Z-2be12a3c, prove-effort-20261221T031352Z-421eea22 | fit-20261221T032239Z-0f6bc737, prove-fit-20261221T032620Z-c2252b09, prove-chain-20261221T032916Z-038b5543, prove-effort-20261221T031406Z-e8214187 |
+
+| Sized design of R | Supply (V) | Delay at tt, ngspice (ps) | Delay at ss, ngspice / chain model (ps) | Energy at tt, ngspice (fJ) | Energy at ff, ngspice / model (fJ) |
+|---|---|---|---|---|---|
+| least delay | 0.700 | 91.17 | 117.53 / 117.89 | 72.74 | 77.87 / 79.63 |
+| sizes alone | 0.700 | 101.87 | 132.35 / 133.15 | 51.46 | 55.17 / 55.70 |
+| supply alone | 0.586 | 127.29 | 160.10 / 160.03 | 49.05 | 51.94 / 55.74 |
+| both | 0.689 | 101.31 | 131.35 / 132.46 | 51.24 | 54.87 / 55.70 |
+
+The reports committed in `doc/results/` take tt from that CI run, and ss and ff from runs of the same model commands on `configs/release_ss.toml` and `configs/release_ff.toml`, which hold every flavour and which `make release` uses. Each report names its runs. There every fit, logical-effort edge and chain of L and SL passes too, with the worst chain at -7.68% (L, swing_5_24 at 0.45 V, ff). One sized design misses, the least-delay design of SL at ss, whose simulated energy lies 10.30% above the model's E. It is left out at ss and listed as `plan:sizer:design/ss/SL/sized_least_delay`. `make release` itself has not been run since the models joined it.
 
 In the CI sample the corners' R libraries gave the figures below. The libraries come from characterize runs characterize-20261221T005448Z-e1451548 (ss) and characterize-20261221T005454Z-d9847ed1 (ff). The arc and kit figures come from one run of `signoff run signoff/pifan_ci.toml` (signoff 1.6c) on them. The release libraries at ss and ff have not been built yet.
 

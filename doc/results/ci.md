@@ -29,3 +29,34 @@ The CI sample of commits afef3d1, 6c32c68, d09fa08 and 540f6a6 is nine cells in 
 | Total | 45 | 1461 |
 
 The first-order step exceeds its budget line on three cores with tt alone, before the corner models join it. Within the prove step, `pifan prove power` took about 60 s at ff against 8 s at ss, most of it one ngspice run of NAND2xp33_R over a 253 ns window. The run ended with `SIGNOFF FAIL pifan_ci (not signed off): 3 passed; failed: rebuilt, faults; open: liberty; not applicable: lock, spec, goals`. The rebuilt check failed on the tt sample, which predates the written pin capacitance, and the faults check failed because the build of the drain-current fault stops in the pin capacitance search of INVx1_SL (T_true is not bracketed). The open items are the cells of the CI sample that a corner does not characterise. A run on a clean clone on two cores, with the sweeps, has not been made.
+
+## Steps with the corner models
+
+`make effort` and `make first-order` now fit and prove the models at ss and ff as well, in the R flavour of `configs/ci_ss.toml` and `configs/ci_ff.toml`. The run below was made on a clean clone of branch cmodels at commit 6de37ee, with `JOBS=2 bash .ci/run` and no `taskset`, while other work kept the machine's load average near 8 on its eight cores. Its build folder held only a link to the shared device tables, so the compiler cache was cold and the sweep step swept none.
+
+| Step | Budget on 2 cores (min) | This run on 2 cores (s) |
+|---|---|---|
+| Install and build | 8 | 596 |
+| Device sweeps | 9 | 3, no table swept |
+| Unit tests | 1 | 69 |
+| Characterisation | 8 | 116 |
+| Logical effort | 3 | 104 |
+| First-order model, chain model and sizer | 8 | 1258 |
+| Prove devices, power and paths | 3 | 331 |
+| Readers, pending list and signoff | 5 | 75 |
+| Total | 45 | 2552 |
+
+Every step of `make test` passed, and `pifan check-pending` found each miss of the run listed. The run ended with `SIGNOFF FAIL pifan_ci (not signed off): 3 passed; failed: rebuilt, faults; open: liberty; not applicable: lock, spec, goals`, the same verdict as the run above it, for the same two causes.
+
+The corner models' own share was timed command by command in a work tree on the same machine, with `--jobs 2`. The first-order step gains about 430 s and the logical-effort step about 50 s, so the first-order step stays well over its line, as it was at tt alone.
+
+| Command | ss, R (s) | ff, R (s) |
+|---|---|---|
+| `pifan fit` (first-order fits and chain sweep, solver only) | 15 | 19 |
+| `pifan prove solver` | 48 | 84 |
+| `pifan prove fit` | 30 | 87 |
+| `pifan prove chain` (the chains of `configs/chains.toml` and the four tt designs) | 71 | 72 |
+| `pifan effort` | 7 | 7 |
+| `pifan prove effort` | 11 | 23 |
+
+No part of the corner sample was cut. The training runs are the solver's and take seconds, and what takes the time is ngspice on the held-out points and on the chains of `configs/chains.toml`, none of which may be dropped. At ff one deck dominates, FO4 at f = 10, which ngspice takes 67 s to 77 s to run (against 12 s at ss) because it holds its step near 0.07 ps through the first 10 ps. `pifan prove solver` and `pifan prove fit` each run that deck and the six other held-out decks of INVx1 in ngspice, so taking the second step's ngspice delays from the first would save about 80 s at ff and 30 s at ss with every check kept. That change has not been made.

@@ -241,7 +241,7 @@ In the CI run of `doc/results/ci.md` the models of R gave the figures below at e
 | supply alone | 0.586 | 127.29 | 160.10 / 160.03 | 49.05 | 51.94 / 55.74 |
 | both | 0.689 | 101.31 | 131.35 / 132.46 | 51.24 | 54.87 / 55.70 |
 
-The reports committed in `doc/results/` take tt from that CI run, and ss and ff from runs of the same model commands on `configs/release_ss.toml` and `configs/release_ff.toml`, which hold every flavour and which `make release` uses. Each report names its runs. There every fit, logical-effort edge and chain of L and SL passes too, with the worst chain at -7.68% (L, swing_5_24 at 0.45 V, ff). One sized design misses, the least-delay design of SL at ss, whose simulated energy lies 10.30% above the model's E. It is left out at ss and listed as `plan:sizer:design/ss/SL/sized_least_delay`. `make release` itself has not been run since the models joined it.
+The reports committed in `doc/results/` take tt from that CI run, and ss and ff from runs of the same model commands on `configs/release_ss.toml` and `configs/release_ff.toml`, which hold every flavour and which `make release` uses. Each report names its runs. There every fit, logical-effort edge and chain of L and SL passes too, with the worst chain at -7.68% (L, swing_5_24 at 0.45 V, ff). One sized design misses, the least-delay design of SL at ss, whose model energy lies 10.30% under the simulated energy. It is left out at ss and listed as `plan:sizer:design/ss/SL/sized_least_delay`. `make release` itself has not been run since the models joined it.
 
 In the CI sample the corners' R libraries gave the figures below. The libraries come from characterize runs characterize-20261221T005448Z-e1451548 (ss) and characterize-20261221T005454Z-d9847ed1 (ff). The arc and kit figures come from one run of `signoff run signoff/pifan_ci.toml` (signoff 1.6c) on them. The release libraries at ss and ff have not been built yet.
 

@@ -186,7 +186,7 @@ Each library holds one flavour at one supply, for example `build/liberty/pifan_t
 | INVx1's FO4 loads in the library's record | four times ngspice's full charge over swing of the same run | 2% |
 | Leakage | VDD times its current at each input state | 5% |
 
-`make release` builds the libraries of `configs/release.toml` at every supply it lists (0.50, 0.60, 0.70 and 0.80 V, three flavours each, or one supply with `SUPPLIES=0.70`) and those of `configs/release_ss.toml` and `configs/release_ff.toml` at their kit supplies, and its steps are in `scripts/release.sh`. `SUPPLIES` applies to the tt configuration alone. The script characterises every library at every corner, runs `pifan prove devices`, `pifan prove power` and `pifan prove paths` once a corner, has OpenSTA and Yosys read every library and map a small design with ABC, and signs off with `signoff run signoff/pifan.toml`. A library that is dropped from its corner's `lib` list is still characterised, proved, timed and read on every run. Signoff reads only the libraries of the `lib` lists, so a dropped library is judged by its row in `signoff/pending`. Then `pifan check-pending --rewrite` gives each row whose key is in the `misses`, `path_misses` or `open_side_load_misses` file of any corner the reason from this run, and keeps every other line of `signoff/pending` as it is. You commit the rewritten list with the run's results. Last, `pifan report histograms` writes the error histograms to `build/reports/histograms/` (text tables in `errors.md` and PNG files drawn by gnuplot).
+`make release` builds the libraries of `configs/release.toml` at every supply it lists (0.50, 0.60, 0.70 and 0.80 V, three flavours each, or one supply with `SUPPLIES=0.70`) and those of `configs/release_ss.toml` and `configs/release_ff.toml` at their kit supplies, and its steps are in `scripts/release.sh`. `SUPPLIES` applies to the tt configuration alone. The script characterises every library at every corner, runs `pifan prove devices`, `pifan prove power` and `pifan prove paths` once a corner, fits and proves the first-order model, the chain model and the logical effort of every flavour at every corner with the chains sized at tt, writes the three model reports, has OpenSTA and Yosys read every library and map a small design with ABC, and signs off with `signoff run signoff/pifan.toml`. A library that is dropped from its corner's `lib` list is still characterised, proved, timed and read on every run. Signoff reads only the libraries of the `lib` lists, so a dropped library is judged by its row in `signoff/pending`. Then `pifan check-pending --rewrite` gives each row whose key is in the `misses`, `path_misses` or `open_side_load_misses` file of any corner the reason from this run, and keeps every other line of `signoff/pending` as it is. You commit the rewritten list with the run's results. Last, `pifan report histograms` writes the error histograms to `build/reports/histograms/` (text tables in `errors.md` and PNG files drawn by gnuplot).
 
 A step that fails does not stop the steps after it, but `make release` exits non-zero at the end, so a release fails while a timed path misses, even when its library is dropped and listed. A failed characterisation is the exception and ends the run at once, because every later step reads its libraries.
 

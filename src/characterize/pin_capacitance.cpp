@@ -62,8 +62,12 @@ std::string connect(const netlist::Library& netlist, const std::string& cell,
 
 CapacitanceRoot solve_capacitance(const std::function<Composition(double)>& compose, double target, double low,
                                   double high, const std::string& where, int widenings, int steps) {
-    if (!(low > 0) || !(high > low) || !std::isfinite(high))
+    // C50 lies above the full charge where the output first moves the wrong way (XOR2xp5 B
+    // rising with A low), so the two ends come in either order
+    if (low > high) std::swap(low, high);
+    if (!(low > 0) || !std::isfinite(high))
         throw Error(where + ": no bracket from " + ff(low) + " to " + ff(high));
+    if (!(high > low)) high = low * kBracketFactor;
     if (!std::isfinite(target)) throw Error(where + ": T_true is not a number");
     CapacitanceRoot result;
     auto evaluate = [&](double capacitance) {

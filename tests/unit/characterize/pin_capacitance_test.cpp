@@ -98,7 +98,20 @@ TEST_CASE("A composition that is not a number, or a bracket that is not one, fai
     };
     CHECK_THROWS_WITH(solve_capacitance(broken, delay_at(0.49), 0.456e-15, 0.615e-15, kWhere),
                       ContainsSubstring("not a number"));
-    CHECK_THROWS_AS(solve_capacitance(made_up, delay_at(0.49), 0.615e-15, 0.456e-15, kWhere), Error);
     CHECK_THROWS_AS(solve_capacitance(made_up, delay_at(0.49), 0, 0.615e-15, kWhere), Error);
     CHECK_THROWS_AS(solve_capacitance(made_up, std::nan(""), 0.456e-15, 0.615e-15, kWhere), Error);
+}
+
+TEST_CASE("C50 above the full charge brackets the same root as below it", "[characterize][capacitance]") {
+    // XOR2xp5_R B rising with A low at 0.80 V: the output first moves the wrong way, and C50
+    // (0.8324 fF) lies above the full charge (0.8259 fF)
+    double target = delay_at(0.49);
+    auto ordered = solve_capacitance(made_up, target, 0.456e-15, 0.615e-15, kWhere);
+    auto swapped = solve_capacitance(made_up, target, 0.615e-15, 0.456e-15, kWhere);
+    CHECK(swapped.root.capacitance == ordered.root.capacitance);
+
+    // Ends that meet are moved apart by a widening
+    auto equal = solve_capacitance(made_up, target, 0.45e-15, 0.45e-15, kWhere);
+    std::printf("pin capacitance: from equal ends, root %.6g fF\n", equal.root.capacitance * 1e15);
+    CHECK(equal.root.capacitance * 1e15 == Approx(0.49).epsilon(3e-3));
 }

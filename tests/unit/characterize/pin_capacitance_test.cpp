@@ -110,6 +110,15 @@ TEST_CASE("C50 above the full charge brackets the same root as below it", "[char
     auto swapped = solve_capacitance(made_up, target, 0.615e-15, 0.456e-15, kWhere);
     CHECK(swapped.root.capacitance == ordered.root.capacitance);
 
+    // The case itself: ends 0.0022 fF apart and the root 10.6 of those widths above them, which
+    // widening by a factor of the value reaches in one step
+    double xor_root = 0.8553;
+    auto narrow = solve_capacitance(made_up, delay_at(xor_root), 0.8324e-15, 0.8302e-15, kWhere);
+    std::printf("pin capacitance: from 0.8302 and 0.8324 fF, root %.6g fF after %d widenings\n",
+                narrow.root.capacitance * 1e15, narrow.widenings);
+    CHECK(narrow.root.capacitance * 1e15 == Approx(xor_root).epsilon(3e-3));
+    CHECK(narrow.widenings == 1);
+
     // Ends that meet are moved apart by a widening
     auto equal = solve_capacitance(made_up, target, 0.45e-15, 0.45e-15, kWhere);
     std::printf("pin capacitance: from equal ends, root %.6g fF\n", equal.root.capacitance * 1e15);

@@ -13,6 +13,8 @@ vin {{input_node}} 0 pwl(0 {{v0}} {{ramp}} {{v1}})
 xdut {{connections}} {{cell}}
 cload {{output_node}} 0 {{load}}
 
+* Keep only what the measures read: a run in control mode otherwise stores every node
+.save v({{input_node}}) v({{output_node}}) i(vvdd) i(vin)
 .tran {{step}} {{tran_stop}} 0 {{step}}
 .meas tran t_in when v({{input_node}})={{input_level}} {{input_cross}}=1
 .meas tran t_out when v({{output_node}})={{output_level}} {{output_cross}}=1

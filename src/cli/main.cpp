@@ -12,6 +12,7 @@
 #include "common/error.hpp"
 #include "device/sweep_steps.hpp"
 #include "fit/effort_steps.hpp"
+#include "mis/steps.hpp"
 #include "common/pool.hpp"
 #include "kit/kit.hpp"
 #include "prove/devices.hpp"
@@ -117,6 +118,20 @@ int main(int argc, char** argv) {
     common(report_effort);
     report_effort->add_option("--effort", effort_path, "logical-effort configuration")->capture_default_str();
 
+    // Multiple-input switching
+    std::string mis_path = "configs/mis.toml";
+    std::vector<std::string> mis_cells, mis_flavours;
+    auto mis_options = [&](CLI::App* command) {
+        common(command);
+        command->add_option("--mis", mis_path, "multiple-input switching configuration")->capture_default_str();
+        command->add_option("--cells", mis_cells, "base cell names, instead of the configuration's");
+        command->add_option("--flavours", mis_flavours, "some of the configuration's flavours, instead of all");
+    };
+    auto* mis = app.add_subcommand("mis", "sweep the skew of input sets on the solver and fit their model");
+    mis_options(mis);
+    auto* report_mis = report->add_subcommand("mis", "multiple-input switching with its proof");
+    mis_options(report_mis);
+
     // Benchmark
     auto* bench = app.add_subcommand("bench", "the same edges and one whole delay table in pifan and in ngspice, one thread each");
     common(bench);
@@ -170,6 +185,8 @@ int main(int argc, char** argv) {
     prove_snapped->add_option("--mode", snapped_mode, "sizer mode of the design")->capture_default_str();
     prove_snapped->add_option("--problem", problem_path, "sizer configuration, for its inverter family and copies")
         ->capture_default_str();
+    auto* prove_mis = prove->add_subcommand("mis", "the multiple-input switching model against ngspice at held-out points");
+    mis_options(prove_mis);
     auto* prove_chain = prove->add_subcommand("chain", "the chain model against ngspice on chains no fit saw");
     common(prove_chain);
     prove_chain->add_option("--model", model_path, "first-order model configuration")->capture_default_str();
@@ -222,6 +239,21 @@ int main(int argc, char** argv) {
             std::printf("check-pending: %zu row(s) in %s, %zu miss(es), %zu not listed, %d gate row(s)\n", rows.size(),
                         pending_path.c_str(), misses.size(), unlisted.size(), gates);
             return unlisted.empty() && gates == 0 ? 0 : 1;
+        }
+        if (mis->parsed() || prove_mis->parsed() || report_mis->parsed()) {
+            auto mis_config = mis::read_mis_config(mis_path);
+            mis_config.keep(mis_cells, mis_flavours);
+            mis::MisRequest request{mis_config, paths, jobs, command_line};
+            if (mis->parsed()) {
+                mis::sweep_and_fit(request);
+            } else if (prove_mis->parsed()) {
+                bool passed = mis::prove_mis(request);
+                std::printf("prove mis: %s\n", passed ? "every set within its bound" : "MISSED");
+                return passed ? 0 : 1;
+            } else {
+                mis::report_mis(request);
+            }
+            return 0;
         }
         if (effort->parsed() || prove_effort->parsed() || report_effort->parsed()) {
             fit::EffortRequest request{fit::read_effort_config(effort_path), paths, jobs, command_line};

@@ -245,7 +245,9 @@ int main(int argc, char** argv) {
             mis_config.keep(mis_cells, mis_flavours);
             mis::MisRequest request{mis_config, paths, jobs, command_line};
             if (mis->parsed()) {
-                mis::sweep_and_fit(request);
+                bool fitted = mis::sweep_and_fit(request);
+                std::printf("mis: %s\n", fitted ? "every set fitted" : "a set is LEFT OUT");
+                return fitted ? 0 : 1;
             } else if (prove_mis->parsed()) {
                 bool passed = mis::prove_mis(request);
                 std::printf("prove mis: %s\n", passed ? "every set within its bound" : "MISSED");

@@ -4,6 +4,7 @@
 #include "common/error.hpp"
 #include "common/text.hpp"
 
+#include <cmath>
 #include <filesystem>
 #include <regex>
 
@@ -26,6 +27,14 @@ characterize::Table2 table_of(const kit::LibGroup& timing, const std::string& ki
                     std::to_string(out.values.size()));
     out.values = numbers;
     return out;
+}
+
+// A point given in seconds and farads lands on the table's own end when it is that end
+// within rounding, as 23.04e-15 F gives 23.040000000000003 fF
+double snapped(double value, const std::vector<double>& axis) {
+    for (double end : {axis.front(), axis.back()})
+        if (std::abs(value - end) <= 1e-9 * std::abs(end)) return end;
+    return value;
 }
 
 std::string unquoted(std::string text) {
@@ -80,8 +89,10 @@ LibraryArcs::Point LibraryArcs::arc(const std::string& cell, const std::string& 
     auto transition = table_of(*found, rising ? "rise_transition" : "fall_transition", where);
     Point point;
     try {
-        point.delay = delay.interpolate(slew * 1e12, load * 1e15) * 1e-12;
-        point.transition = transition.interpolate(slew * 1e12, load * 1e15) * 1e-12;
+        double slew_ps = snapped(slew * 1e12, delay.index_1), load_ff = snapped(load * 1e15, delay.index_2);
+        point.delay = delay.interpolate(slew_ps, load_ff) * 1e-12;
+        point.transition = transition.interpolate(snapped(slew * 1e12, transition.index_1),
+                                                  snapped(load * 1e15, transition.index_2)) * 1e-12;
     } catch (const Error& error) {
         throw Error(where + " at " + format_number(slew * 1e12) + " ps, " + format_number(load * 1e15) +
                     " fF: " + error.what());

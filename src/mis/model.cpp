@@ -97,31 +97,31 @@ ArcName arc_of(const nlohmann::json& json, const std::string& key, const std::st
 
 }  // namespace
 
-double RatioTable::at(size_t slew, size_t load, size_t skew) const {
+double ChangeTable::at(size_t slew, size_t load, size_t skew) const {
     return values.at((slew * loads.size() + load) * u.size() + skew);
 }
 
-double& RatioTable::at(size_t slew, size_t load, size_t skew) {
+double& ChangeTable::at(size_t slew, size_t load, size_t skew) {
     return values.at((slew * loads.size() + load) * u.size() + skew);
 }
 
-void RatioTable::check(const std::string& where) const {
+void ChangeTable::check(const std::string& where) const {
     check_axis(slews, where, "slew", true);
     check_axis(loads, where, "load", true);
     check_axis(u, where, "skew", false);
     if (u.front() != -1 || u.back() != 1) throw Error(where + ": the skew axis must run from -1 to 1");
     if (values.size() != slews.size() * loads.size() * u.size())
-        throw Error(where + ": the ratio table holds " + std::to_string(values.size()) + " values, not " +
+        throw Error(where + ": the change table holds " + std::to_string(values.size()) + " values, not " +
                     std::to_string(slews.size() * loads.size() * u.size()));
     for (double value : values)
-        if (!std::isfinite(value) || !(value > 0)) throw Error(where + ": a ratio is not a positive number");
+        if (!std::isfinite(value)) throw Error(where + ": a delay change is not a number");
 }
 
-double RatioTable::interpolate(double slew, double load, double skew_u) const {
+double ChangeTable::interpolate(double slew, double load, double skew_u) const {
     check("multiple-input switching model");
     size_t i = interval(slews, slew, "slew"), j = interval(loads, load, "load"), k = interval(u, skew_u, "skew");
-    double x = std::log(slew / slews[i]) / std::log(slews[i + 1] / slews[i]);
-    double y = std::log(load / loads[j]) / std::log(loads[j + 1] / loads[j]);
+    double x = (slew - slews[i]) / (slews[i + 1] - slews[i]);
+    double y = (load - loads[j]) / (loads[j + 1] - loads[j]);
     double z = (skew_u - u[k]) / (u[k + 1] - u[k]);
     double sum = 0;
     for (int a = 0; a < 2; ++a)
@@ -148,7 +148,7 @@ double SetModel::delay(double slew, double load, double skew, const EndArcs& arc
     if (u <= -1) return arcs.minus_delay;
     if (u >= 1) return arcs.plus_delay;
     double blend = 0.5 * ((1 - u) * arcs.minus_delay + (1 + u) * arcs.plus_delay);
-    return blend * ratio.interpolate(slew, load, u);
+    return blend + change.interpolate(slew, load, u);
 }
 
 SetModel model_of(const SwitchSet& set, double ramp_over_slew) {
@@ -166,6 +166,12 @@ SetModel model_of(const SwitchSet& set, double ramp_over_slew) {
     return model;
 }
 
+bool ModelFile::is_unfitted(const std::string& cell, const std::string& key) const {
+    for (auto& set : unfitted)
+        if (set.cell == cell && set.key == key) return true;
+    return false;
+}
+
 const SetModel& ModelFile::find(const std::string& cell, const std::string& key) const {
     for (auto& set : sets)
         if (set.cell == cell && set.key() == key) return set;
@@ -178,17 +184,17 @@ nlohmann::json to_json(const ModelFile& file) {
         nlohmann::json held = nlohmann::json::object();
         for (auto& [pin, level] : set.held) held[pin] = level ? 1 : 0;
         std::vector<double> slews_ps, loads_ff;
-        for (double slew : set.ratio.slews) slews_ps.push_back(slew * 1e12);
-        for (double load : set.ratio.loads) loads_ff.push_back(load * 1e15);
-        nlohmann::json ratio = nlohmann::json::array();
-        for (size_t i = 0; i < set.ratio.slews.size(); ++i) {
+        for (double slew : set.change.slews) slews_ps.push_back(slew * 1e12);
+        for (double load : set.change.loads) loads_ff.push_back(load * 1e15);
+        nlohmann::json change = nlohmann::json::array();
+        for (size_t i = 0; i < set.change.slews.size(); ++i) {
             nlohmann::json rows = nlohmann::json::array();
-            for (size_t j = 0; j < set.ratio.loads.size(); ++j) {
+            for (size_t j = 0; j < set.change.loads.size(); ++j) {
                 std::vector<double> row;
-                for (size_t k = 0; k < set.ratio.u.size(); ++k) row.push_back(set.ratio.at(i, j, k));
+                for (size_t k = 0; k < set.change.u.size(); ++k) row.push_back(set.change.at(i, j, k) * 1e12);
                 rows.push_back(row);
             }
-            ratio.push_back(rows);
+            change.push_back(rows);
         }
         sets.push_back({{"cell", set.cell},
                         {"output", set.output},
@@ -204,8 +210,8 @@ nlohmann::json to_json(const ModelFile& file) {
                         {"widenings", set.widenings},
                         {"slews_ps", slews_ps},
                         {"loads_ff", loads_ff},
-                        {"u", set.ratio.u},
-                        {"ratio", ratio}});
+                        {"u", set.change.u},
+                        {"change_ps", change}});
     }
     nlohmann::json json = {{"format", kModelFormat},
                            {"library", file.library},
@@ -217,10 +223,13 @@ nlohmann::json to_json(const ModelFile& file) {
                            {"library_run", file.library_run},
                            {"skew", "time from the first input's 50% crossing to the second's; a third input "
                                     "crosses twice the skew after the first"},
-                           {"delay", "ratio(slew, load, u) times ((1 - u) minus arc + (1 + u) plus arc) / 2, "
-                                     "with u = skew / S and S = widening (ramp + 2 max(delay, transition) of both "
-                                     "end arcs); beyond -S and S the end arc"},
+                           {"delay", "((1 - u) minus arc + (1 + u) plus arc) / 2 + change(slew, load, u), with "
+                                     "u = skew / S and S = widening (ramp + 2 max(delay, transition) of both end "
+                                     "arcs); beyond -S and S the end arc"},
                            {"sets", sets}};
+    nlohmann::json unfitted = nlohmann::json::array();
+    for (auto& set : file.unfitted) unfitted.push_back({{"cell", set.cell}, {"key", set.key}, {"reason", set.reason}});
+    json["unfitted"] = unfitted;
     if (!file.prove_run_id.empty()) {
         json["prove_mis_run_id"] = file.prove_run_id;
         json["left_out"] = file.left_out;
@@ -250,6 +259,11 @@ ModelFile model_from_json(const nlohmann::json& json, const std::string& name) {
             file.left_out.push_back(item.get<std::string>());
         }
     }
+    const auto& unfitted = field(json, "unfitted", name);
+    if (!unfitted.is_array()) throw Error(name + ": unfitted is not a list");
+    for (auto& item : unfitted)
+        file.unfitted.push_back({text_of(item, "cell", name + " unfitted"), text_of(item, "key", name + " unfitted"),
+                                 text_of(item, "reason", name + " unfitted")});
     const auto& sets = field(json, "sets", name);
     if (!sets.is_array()) throw Error(name + ": sets is not a list");
     for (size_t index = 0; index < sets.size(); ++index) {
@@ -282,27 +296,28 @@ ModelFile model_from_json(const nlohmann::json& json, const std::string& name) {
         if (!widenings.is_number_integer() || widenings.get<int>() < 0)
             throw Error(where + ": widenings is not a count");
         set.widenings = widenings.get<int>();
-        set.ratio.slews = numbers_of(item, "slews_ps", where, 1e-12);
-        set.ratio.loads = numbers_of(item, "loads_ff", where, 1e-15);
-        set.ratio.u = numbers_of(item, "u", where, 1);
-        const auto& ratio = field(item, "ratio", where);
-        if (!ratio.is_array() || ratio.size() != set.ratio.slews.size())
-            throw Error(where + ": the ratio table has not one block a slew");
-        for (auto& block : ratio) {
-            if (!block.is_array() || block.size() != set.ratio.loads.size())
-                throw Error(where + ": the ratio table has not one row a load");
+        set.change.slews = numbers_of(item, "slews_ps", where, 1e-12);
+        set.change.loads = numbers_of(item, "loads_ff", where, 1e-15);
+        set.change.u = numbers_of(item, "u", where, 1);
+        const auto& change = field(item, "change_ps", where);
+        if (!change.is_array() || change.size() != set.change.slews.size())
+            throw Error(where + ": the change table has not one block a slew");
+        for (auto& block : change) {
+            if (!block.is_array() || block.size() != set.change.loads.size())
+                throw Error(where + ": the change table has not one row a load");
             for (auto& row : block) {
-                if (!row.is_array() || row.size() != set.ratio.u.size())
-                    throw Error(where + ": the ratio table has not one value a skew");
+                if (!row.is_array() || row.size() != set.change.u.size())
+                    throw Error(where + ": the change table has not one value a skew");
                 for (auto& value : row) {
-                    if (!value.is_number()) throw Error(where + ": a ratio is not a number");
-                    set.ratio.values.push_back(value.get<double>());
+                    if (!value.is_number()) throw Error(where + ": a delay change is not a number");
+                    set.change.values.push_back(value.get<double>() * 1e-12);
                 }
             }
         }
-        set.ratio.check(where);
+        set.change.check(where);
         for (auto& other : file.sets)
             if (other.cell == set.cell && other.key() == set.key()) throw Error(where + " is given twice");
+        if (file.is_unfitted(set.cell, set.key())) throw Error(where + " is both fitted and unfitted");
         file.sets.push_back(std::move(set));
     }
     return file;

@@ -1,4 +1,4 @@
-// Multiple-input switching model: a ratio table over slew, load and normalised skew
+// Multiple-input switching model: a table of the delay change over slew, load and normalised skew
 #pragma once
 
 #include "mis/switching.hpp"
@@ -10,11 +10,12 @@
 
 namespace pifan::mis {
 
-// Ratio of the delay under multiple-input switching to the blend of the end arcs, at each
-// slew, load and u = skew / S. Slew and load are read in their logarithms, u linearly.
-struct RatioTable {
+// Delay under multiple-input switching less the blend of the end arcs, at each slew, load
+// and u = skew / S. It is read bilinearly in slew and load, as a timer reads NLDM, and
+// linearly in u.
+struct ChangeTable {
     std::vector<double> slews, loads, u;     // seconds, farads, -1 to 1
-    std::vector<double> values;              // slew-major, then load, then u
+    std::vector<double> values;              // seconds; slew-major, then load, then u
 
     double at(size_t slew, size_t load, size_t skew) const;
     double& at(size_t slew, size_t load, size_t skew);
@@ -45,7 +46,7 @@ struct SetModel {
     double ramp_over_slew = 1.25;            // full ramp over the 10-90% slew of the input edge
     double widening = 1;                     // on the base range
     int widenings = 0;
-    RatioTable ratio;
+    ChangeTable change;
 
     std::string key() const;                 // A_B/fall
     // S at a slew from the library's arcs, the base range times the widening
@@ -59,6 +60,11 @@ struct SetModel {
 // The set's figures that a model keeps
 SetModel model_of(const SwitchSet& set, double ramp_over_slew);
 
+// A set that the sweep could not fit, with the reason
+struct Unfitted {
+    std::string cell, key, reason;
+};
+
 struct ModelFile {
     std::string library, corner, flavour;
     double vdd = 0;
@@ -66,7 +72,9 @@ struct ModelFile {
     std::string prove_run_id;                // empty until pifan prove mis has judged it
     std::vector<std::string> left_out;       // set keys that the proof left out
     std::vector<SetModel> sets;
+    std::vector<Unfitted> unfitted;
 
+    bool is_unfitted(const std::string& cell, const std::string& key) const;
     const SetModel& find(const std::string& cell, const std::string& key) const;   // throws when absent
 };
 

@@ -25,6 +25,14 @@ double end_error(double delay, double arc) {
 
 double EndDelays::worst() const { return std::max(end_error(minus_delay, minus_arc), end_error(plus_delay, plus_arc)); }
 
+std::string EndDelays::text() const {
+    auto side = [](double delay, double arc) {
+        return significant(delay * 1e12, 5) + " ps against " + significant(arc * 1e12, 5) + " ps";
+    };
+    return (point.empty() ? "" : point + ": ") + "minus end " + side(minus_delay, minus_arc) + ", plus end " +
+           side(plus_delay, plus_arc);
+}
+
 Widening widen_range(const std::function<std::vector<EndDelays>(double factor)>& ends, const std::string& where,
                      int limit) {
     Widening widening;
@@ -32,13 +40,18 @@ Widening widen_range(const std::function<std::vector<EndDelays>(double factor)>&
         auto points = ends(widening.factor);
         if (points.empty()) throw Error(where + ": no point to judge the skew range on");
         widening.worst_error = 0;
-        for (auto& point : points) widening.worst_error = std::max(widening.worst_error, point.worst());
+        const EndDelays* worst = nullptr;
+        for (auto& point : points)
+            if (!worst || point.worst() > widening.worst_error) {
+                widening.worst_error = point.worst();
+                worst = &point;
+            }
         if (widening.worst_error <= kEndTolerance) return widening;
         if (widening.widenings >= limit)
-            throw Error(where + ": an end of the skew range lies " +
+            throw RangeError(where + ": an end of the skew range lies " +
                         format_number(std::round(widening.worst_error * 1e4) / 100) + "% from its arc after " +
                         std::to_string(widening.widenings) + " widenings by " + format_number(kWidenFactor) +
-                        ", over the bound of " + format_number(kEndTolerance * 100) + "%");
+                        ", over the bound of " + format_number(kEndTolerance * 100) + "% (" + worst->text() + ")");
         ++widening.widenings;
         widening.factor *= kWidenFactor;
     }

@@ -1,6 +1,8 @@
 // Skew range of a set: its base, its widening and where the effect ends
 #pragma once
 
+#include "common/error.hpp"
+
 #include <functional>
 #include <string>
 #include <vector>
@@ -24,7 +26,15 @@ double end_error(double delay, double arc);
 struct EndDelays {
     double minus_delay = 0, minus_arc = 0;
     double plus_delay = 0, plus_arc = 0;
+    std::string point;                       // slew and load, for messages
     double worst() const;                    // the larger end error
+    std::string text() const;                // both ends against their arcs
+};
+
+// A set whose range still misses after the last widening
+class RangeError : public Error {
+public:
+    using Error::Error;
 };
 
 struct Widening {
@@ -34,8 +44,8 @@ struct Widening {
 };
 
 // The factor, 1 widened by kWidenFactor up to `limit` times, at which every point's ends lie
-// within kEndTolerance; `ends(factor)` runs the ends of every point at that factor. Throws,
-// naming `where` and the worst end error, when the last factor still misses.
+// within kEndTolerance; `ends(factor)` runs the ends of every point at that factor. Throws a
+// RangeError, naming `where` and the worst end, when the last factor still misses.
 Widening widen_range(const std::function<std::vector<EndDelays>(double factor)>& ends, const std::string& where,
                      int limit = kWidenings);
 

@@ -178,7 +178,7 @@ bool library_agrees(double solver, double library) {
     return std::abs(library - solver) <= kLibraryTolerance * solver;
 }
 
-void sweep_and_fit(const MisRequest& request) {
+bool sweep_and_fit(const MisRequest& request) {
     const auto& config = request.config;
     World world(request);
     const auto u = skew_samples(config.skew_samples);
@@ -234,6 +234,10 @@ void sweep_and_fit(const MisRequest& request) {
     }
 
     // Widen each set's range until the ends of every point meet their arcs
+    std::vector<std::unique_ptr<Provenance>> records;
+    for (size_t k = 0; k < config.flavours.size(); ++k) records.push_back(std::make_unique<Provenance>("mis"));
+    std::vector<std::string> unfitted(world.sets.size());
+    std::string misses;
     std::vector<Widening> widenings(world.sets.size());
     std::vector<std::vector<std::pair<DeckResult, DeckResult>>> end_runs(world.sets.size());
     for (size_t s = 0; s < world.sets.size(); ++s) {
@@ -260,14 +264,30 @@ void sweep_and_fit(const MisRequest& request) {
             std::vector<EndDelays> delays;
             for (size_t p = 0; p < points[s].size(); ++p)
                 delays.push_back({runs[p].first.delay, points[s][p].arcs.minus_delay, runs[p].second.delay,
-                                  points[s][p].arcs.plus_delay});
+                                  points[s][p].arcs.plus_delay,
+                                  ps(points[s][p].slew) + " ps, " + significant(points[s][p].load * 1e15, 4) + " fF"});
             end_runs[s] = runs;
+            const EndDelays* worst = &delays.front();
+            for (auto& point : delays)
+                if (point.worst() > worst->worst()) worst = &point;
+            std::printf("mis: %s %s at %s times the base range: worst end %s%% (%s)\n", plan.set.cell.c_str(),
+                        plan.set.label().c_str(), format_number(factor).c_str(), fixed(worst->worst() * 100, 3).c_str(),
+                        worst->text().c_str());
             return delays;
         };
-        widenings[s] = widen_range(ends, where);
-        std::printf("mis: %s %s: skew range %s times the base after %d widening(s), ends within %s%%\n",
-                    plan.set.cell.c_str(), plan.set.label().c_str(), format_number(widenings[s].factor).c_str(),
-                    widenings[s].widenings, fixed(widenings[s].worst_error * 100, 3).c_str());
+
+        // A set whose range never meets its arcs is left out of the model and listed
+        try {
+            widenings[s] = widen_range(ends, where);
+        } catch (const RangeError& error) {
+            size_t flavour = world.cell_of(plan).flavour;
+            unfitted[s] = std::string(error.what()).substr(where.size() + 2);
+            misses += miss_key(plan.set, world.contexts[flavour]->corner, config.vdd) + "  left out of " +
+                      world.libraries[flavour] + ".mis.json: " + unfitted[s] + " (mis run " +
+                      records[flavour]->run_id() + ")\n";
+            std::printf("mis: %s %s is left out: %s\n", plan.set.cell.c_str(), plan.set.label().c_str(),
+                        unfitted[s].c_str());
+        }
     }
 
     // Every inner skew sample of every point
@@ -280,6 +300,7 @@ void sweep_and_fit(const MisRequest& request) {
     for (size_t s = 0; s < world.sets.size(); ++s) {
         const auto& plan = world.sets[s];
         results[s].assign(points[s].size(), std::vector<DeckResult>(samples));
+        if (!unfitted[s].empty()) continue;
         for (size_t p = 0; p < points[s].size(); ++p) {
             const auto& point = points[s][p];
             ranges[s].push_back(widenings[s].factor *
@@ -304,7 +325,7 @@ void sweep_and_fit(const MisRequest& request) {
     // Fit and write each library's model and sweep
     for (size_t k = 0; k < config.flavours.size(); ++k) {
         const auto& library = *libraries[k];
-        Provenance record("mis");
+        Provenance& record = *records[k];
         record.set("generator", request.generator);
         record.add_input("configuration", config.path);
         record.add_input("deck template", request.paths.decks + "/mis.sp");
@@ -327,14 +348,33 @@ void sweep_and_fit(const MisRequest& request) {
         for (size_t s = 0; s < world.sets.size(); ++s) {
             const auto& plan = world.sets[s];
             if (world.cell_of(plan).flavour != k) continue;
+            nlohmann::json minus_arc = {{"input", plan.set.minus_arc.input}, {"when", plan.set.minus_arc.when()}};
+            nlohmann::json plus_arc = {{"input", plan.set.plus_arc.input}, {"when", plan.set.plus_arc.when()}};
+            nlohmann::json summary = {{"cell", plan.set.cell},
+                                      {"key", plan.set.key()},
+                                      {"label", plan.set.label()},
+                                      {"inputs", plan.set.inputs},
+                                      {"input_edge", measure::edge_name(plan.set.input_edge)},
+                                      {"output_edge", measure::edge_name(plan.set.output_edge)},
+                                      {"reference", reference_name(plan.set.reference)},
+                                      {"held", held_json(plan.set.held)},
+                                      {"minus_arc", minus_arc},
+                                      {"plus_arc", plus_arc},
+                                      {"fitted", unfitted[s].empty()}};
+            if (!unfitted[s].empty()) {
+                file.unfitted.push_back({plan.set.cell, plan.set.key(), unfitted[s]});
+                summary["reason"] = unfitted[s];
+                sweep_sets.push_back(summary);
+                continue;
+            }
             const auto& thresholds = world.cell_of(plan).deck.thresholds;
             SetModel model = model_of(plan.set, ramp_of(thresholds, plan.set.input_edge, 1.0));
             model.widening = widenings[s].factor;
             model.widenings = widenings[s].widenings;
-            model.ratio.slews = plan.slews;
-            model.ratio.loads = plan.loads;
-            model.ratio.u = u;
-            model.ratio.values.assign(plan.slews.size() * plan.loads.size() * samples, 0);
+            model.change.slews = plan.slews;
+            model.change.loads = plan.loads;
+            model.change.u = u;
+            model.change.values.assign(plan.slews.size() * plan.loads.size() * samples, 0);
 
             nlohmann::json point_rows = nlohmann::json::array();
             nlohmann::json largest, effect;
@@ -348,7 +388,7 @@ void sweep_and_fit(const MisRequest& request) {
                 for (size_t q = 0; q < samples; ++q) {
                     const auto& run = results[s][p][q];
                     double blend = 0.5 * ((1 - u[q]) * arcs.minus_delay + (1 + u[q]) * arcs.plus_delay);
-                    model.ratio.at(i, j, q) = run.delay / blend;
+                    model.change.at(i, j, q) = run.delay - blend;
                     delays.push_back(run.delay);
                     delays_ps.push_back(run.delay * 1e12);
                     transitions_ps.push_back(run.transition * 1e12);
@@ -392,24 +432,13 @@ void sweep_and_fit(const MisRequest& request) {
                                   {"load_ff", point.load * 1e15}, {"range_ps", range * 1e12}};
                     }
             }
-            nlohmann::json minus_arc = {{"input", model.minus.input}, {"when", model.minus.when}};
-            nlohmann::json plus_arc = {{"input", model.plus.input}, {"when", model.plus.when}};
-            sweep_sets.push_back({{"cell", plan.set.cell},
-                                  {"key", plan.set.key()},
-                                  {"label", plan.set.label()},
-                                  {"inputs", plan.set.inputs},
-                                  {"input_edge", measure::edge_name(plan.set.input_edge)},
-                                  {"output_edge", measure::edge_name(plan.set.output_edge)},
-                                  {"reference", reference_name(plan.set.reference)},
-                                  {"held", held_json(plan.set.held)},
-                                  {"minus_arc", minus_arc},
-                                  {"plus_arc", plus_arc},
-                                  {"widening", widenings[s].factor},
-                                  {"widenings", widenings[s].widenings},
-                                  {"end_error_pct", widenings[s].worst_error * 100},
-                                  {"largest_difference", largest},
-                                  {"effect_end", effect},
-                                  {"points", point_rows}});
+            summary["widening"] = widenings[s].factor;
+            summary["widenings"] = widenings[s].widenings;
+            summary["end_error_pct"] = widenings[s].worst_error * 100;
+            summary["largest_difference"] = largest;
+            summary["effect_end"] = effect;
+            summary["points"] = point_rows;
+            sweep_sets.push_back(summary);
             std::printf("mis: %s %s: simultaneous delay %s%% from the arc a timer uses (%s ps), effect over by %s ps\n",
                         plan.set.cell.c_str(), plan.set.label().c_str(), fixed(largest["pct"].get<double>(), 2).c_str(),
                         fixed(largest["ps"].get<double>(), 2).c_str(), fixed(effect_ps, 1).c_str());
@@ -432,6 +461,8 @@ void sweep_and_fit(const MisRequest& request) {
                                   .dump(1) + "\n");
         std::printf("mis: wrote %s and %s (run %s)\n", path.c_str(), sweep.c_str(), record.run_id().c_str());
     }
+    write_file(request.paths.reports() + "/mis_misses.txt", misses);
+    return misses.empty();
 }
 
 void apply_verdicts(nlohmann::json& model, const nlohmann::json& verdicts, const std::string& run_id) {
@@ -484,6 +515,7 @@ bool prove_mis(const MisRequest& request) {
     for (size_t s = 0; s < world.sets.size(); ++s) {
         const auto& plan = world.sets[s];
         size_t flavour = world.cell_of(plan).flavour;
+        if (files[flavour].is_unfitted(plan.set.cell, plan.set.key())) continue;
         const auto& model = files[flavour].find(plan.set.cell, plan.set.key());
         if (model.held != plan.set.held || model.reference != plan.set.reference ||
             model.minus.input != plan.set.minus_arc.input || model.plus.input != plan.set.plus_arc.input ||
@@ -551,6 +583,20 @@ bool prove_mis(const MisRequest& request) {
     for (size_t s = 0; s < world.sets.size(); ++s) {
         const auto& plan = world.sets[s];
         size_t flavour = world.cell_of(plan).flavour;
+
+        // A set that the sweep left out stays a miss with the sweep's reason
+        if (files[flavour].is_unfitted(plan.set.cell, plan.set.key())) {
+            std::string reason;
+            for (auto& set : files[flavour].unfitted)
+                if (set.cell == plan.set.cell && set.key == plan.set.key()) reason = set.reason;
+            passed = false;
+            misses += miss_key(plan.set, world.contexts[flavour]->corner, config.vdd) + "  left out of " +
+                      world.libraries[flavour] + ".mis.json: " + reason + " (mis run " + files[flavour].run_id + ")\n";
+            verdicts.push_back({{"library", world.library_of(plan)}, {"cell", plan.set.cell}, {"key", plan.set.key()},
+                                {"passed", false}, {"fitted", false}, {"reason", reason}});
+            text += plan.set.cell + " " + plan.set.key() + ": not fitted, " + reason + "\n";
+            continue;
+        }
         fit::HeldOut worst_point;
         double worst_ratio = -1;
         size_t worst_job = 0;
@@ -599,6 +645,7 @@ bool prove_mis(const MisRequest& request) {
                                   {"cell", plan.set.cell},
                                   {"key", plan.set.key()},
                                   {"passed", held},
+                                  {"fitted", true},
                                   {"worst_ratio", worst_ratio},
                                   {"worst_error_pct", worst_pct},
                                   {"worst_error_ps", (worst_point.predicted - worst_point.simulated) * 1e12},
@@ -688,6 +735,12 @@ void report_mis(const MisRequest& request) {
             auto found = verdicts.find(library + " " + cell + " " + key);
             if (found == verdicts.end()) throw Error("report: prove mis run " + proof_run + " judged no " + cell + " " + key);
             const auto& verdict = found->second;
+            if (!set.at("fitted").get<bool>()) {
+                out += "| " + cell + " | " + set.at("label").get<std::string>() + " | " +
+                       set.at("reference").get<std::string>() + " | not fitted: " + set.at("reason").get<std::string>() +
+                       " | | | | left out | |\n";
+                continue;
+            }
             const auto& largest = set.at("largest_difference");
             const auto& effect = set.at("effect_end");
             bool held = verdict.at("passed").get<bool>();

@@ -23,9 +23,11 @@ constexpr double kLibraryTolerance = 0.005;
 bool library_agrees(double solver, double library);
 
 // pifan mis: every set and edge of every cell and flavour on the solver, the skew range
-// widened until its ends meet the arcs, and the ratio table fitted. Writes the model beside
+// widened until its ends meet the arcs, and the change table fitted. Writes the model beside
 // each library (build/liberty/LIBRARY.mis.json) and the sweep to build/reports/mis/LIBRARY.json.
-void sweep_and_fit(const MisRequest& request);
+// A set whose range misses after the last widening is left out of the model, named in its
+// `unfitted` list and written to build/reports/mis_misses.txt; returns false when any is.
+bool sweep_and_fit(const MisRequest& request);
 
 // pifan prove mis: the model against ngspice on the kit netlist at the held-out points and
 // the named cases. A set and edge that misses is left out of the model file and written to

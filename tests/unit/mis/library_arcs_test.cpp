@@ -7,6 +7,7 @@
 #include <catch2/catch_test_macros.hpp>
 #include <catch2/matchers/catch_matchers_string.hpp>
 
+#include <cmath>
 #include <cstdio>
 #include <filesystem>
 #include <unistd.h>
@@ -54,6 +55,10 @@ TEST_CASE("The end arcs are read from their own when groups and interpolated", "
 
     set.output_edge = measure::Edge::fall;
     CHECK(library.ends(set, 10e-12, 1e-15).plus_delay == Approx(11e-12));
+    // The far corner in seconds and farads, which rounds just past it in ps and fF
+    double far_slew = std::nextafter(30e-12, 1.0), far_load = std::nextafter(5e-15, 1.0);
+    REQUIRE(far_slew * 1e12 > 30);
+    CHECK(library.ends(set, far_slew, far_load).plus_delay == Approx(51e-12));
 
     set.plus.when = "!B";
     CHECK_THROWS_WITH(library.ends(set, 20e-12, 2e-15), ContainsSubstring("no timing group"));

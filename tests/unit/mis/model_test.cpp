@@ -1,4 +1,4 @@
-// Ratio table, model delay and the model file
+// Change table, model delay and the model file
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "mis/model.hpp"
@@ -22,15 +22,17 @@ namespace {
 
 namespace fs = std::filesystem;
 
-// Three points on each axis, every value different: 1 + i/10 + j*j/50 + k/7 + i*j*k/100
-RatioTable odd_table() {
-    RatioTable table;
+// Three points on each axis, every value different, in ps: -(1 + i/10 + j*j/50 + k/7 + i*j*k/100)
+double odd_value(int i, int j, int k) { return -(1 + i / 10.0 + j * j / 50.0 + k / 7.0 + i * j * k / 100.0); }
+
+ChangeTable odd_table() {
+    ChangeTable table;
     table.slews = {5e-12, 40e-12, 320e-12};
     table.loads = {0.36e-15, 2.88e-15, 23.04e-15};
     table.u = {-1, 0, 1};
     for (int i = 0; i < 3; ++i)
         for (int j = 0; j < 3; ++j)
-            for (int k = 0; k < 3; ++k) table.values.push_back(1 + i / 10.0 + j * j / 50.0 + k / 7.0 + i * j * k / 100.0);
+            for (int k = 0; k < 3; ++k) table.values.push_back(odd_value(i, j, k) * 1e-12);
     return table;
 }
 
@@ -47,7 +49,7 @@ SetModel nand_model() {
     model.ramp_over_slew = 1.25;
     model.widening = 1.5;
     model.widenings = 1;
-    model.ratio = odd_table();
+    model.change = odd_table();
     return model;
 }
 
@@ -72,20 +74,21 @@ fs::path scratch(const std::string& name) {
 
 }  // namespace
 
-TEST_CASE("The ratio table interpolates in the last interval of every axis", "[mis][model]") {
+TEST_CASE("The change table interpolates in the last interval of every axis", "[mis][model]") {
     auto table = odd_table();
     std::printf("mis model: a 3x3x3 table at an off-grid point in the last interval of each axis\n");
 
-    // Hand calculation: logarithms of slew and load, u linearly
+    // Hand calculation: linear in slew, load and u
     double slew = 100e-12, load = 10e-15, u = 0.3;
-    double x = std::log(100.0 / 40) / std::log(8.0), y = std::log(10 / 2.88) / std::log(8.0), z = 0.3;
-    auto value = [](int i, int j, int k) { return 1 + i / 10.0 + j * j / 50.0 + k / 7.0 + i * j * k / 100.0; };
+    double x = 60.0 / 280, y = (10 - 2.88) / (23.04 - 2.88), z = 0.3;
+    auto value = [](int i, int j, int k) { return odd_value(i, j, k) * 1e-12; };
     double hand = 0;
     for (int a = 0; a < 2; ++a)
         for (int b = 0; b < 2; ++b)
             for (int c = 0; c < 2; ++c)
                 hand += (a ? x : 1 - x) * (b ? y : 1 - y) * (c ? z : 1 - z) * value(1 + a, 1 + b, 1 + c);
     CHECK(table.interpolate(slew, load, u) == Approx(hand).epsilon(1e-12));
+    CHECK(hand == Approx(-1.369694e-12).epsilon(1e-6));
 
     // Off the grid in one axis at a time, and on the grid at the far corner
     double slew_only = (1 - x) * value(1, 2, 2) + x * value(2, 2, 2);
@@ -103,18 +106,18 @@ TEST_CASE("The ratio table interpolates in the last interval of every axis", "[m
     CHECK_THROWS(table.interpolate(slew, load, u));
 }
 
-TEST_CASE("The model blends the end arcs across the range and gives the arc beyond it", "[mis][model]") {
+TEST_CASE("The model adds the change to the blend of the end arcs, and gives the arc beyond the range", "[mis][model]") {
     auto model = nand_model();
     EndArcs arcs{100e-12, 150e-12, 120e-12, 160e-12};
     double slew = 5e-12, load = 0.36e-15;
     // S = 1.5 (6.25 ps + 2 * 160 ps)
     double range = 1.5 * (6.25e-12 + 320e-12);
     CHECK(model.range(slew, arcs) == Approx(range));
-    // At u = 0 on the grid: the mean of the arcs times the ratio there (1 + 1/7)
-    CHECK(model.delay(slew, load, 0, arcs) == Approx(110e-12 * (1 + 1 / 7.0)));
+    // At u = 0 on the grid: the mean of the arcs and the change there, -(1 + 1/7) ps
+    CHECK(model.delay(slew, load, 0, arcs) == Approx(110e-12 - (1 + 1 / 7.0) * 1e-12));
     // At u = -0.5: three quarters of the minus arc and a quarter of the plus arc
-    double ratio = 0.5 * 1 + 0.5 * (1 + 1 / 7.0);
-    CHECK(model.delay(slew, load, -0.5 * range, arcs) == Approx((0.75 * 100e-12 + 0.25 * 120e-12) * ratio));
+    double change = -(0.5 * 1 + 0.5 * (1 + 1 / 7.0)) * 1e-12;
+    CHECK(model.delay(slew, load, -0.5 * range, arcs) == Approx(0.75 * 100e-12 + 0.25 * 120e-12 + change));
     CHECK(model.delay(slew, load, -1.2 * range, arcs) == Approx(100e-12));
     CHECK(model.delay(slew, load, 1.2 * range, arcs) == Approx(120e-12));
     CHECK_THROWS(model.delay(400e-12, load, 0, arcs));
@@ -126,8 +129,9 @@ TEST_CASE("The model file reads back as written, and a missing or garbled one fa
     auto read = read_model_file(path);
     REQUIRE(read.sets.size() == 1);
     CHECK(read.sets[0].key() == "A_B/fall");
-    CHECK(read.sets[0].ratio.values == odd_table().values);
-    CHECK(read.sets[0].ratio.slews[2] == Approx(320e-12));
+    REQUIRE(read.sets[0].change.values.size() == 27);
+    for (size_t k = 0; k < 27; ++k) CHECK(read.sets[0].change.values[k] == Approx(odd_table().values[k]));
+    CHECK(read.sets[0].change.slews[2] == Approx(320e-12));
     CHECK(read.sets[0].minus.when == "A");
     CHECK(read.prove_run_id.empty());
 
@@ -144,9 +148,13 @@ TEST_CASE("The model file reads back as written, and a missing or garbled one fa
     };
     CHECK_THROWS_WITH(model_from_json(broken([](auto& j) { j.erase("library_run"); }), "m"), ContainsSubstring("library_run"));
     CHECK_THROWS_WITH(model_from_json(broken([](auto& j) { j["format"] = "pifan-mis-0"; }), "m"), ContainsSubstring("format"));
-    CHECK_THROWS(model_from_json(broken([](auto& j) { j["sets"][0]["ratio"][2][2].erase(0); }), "m"));
-    CHECK_THROWS(model_from_json(broken([](auto& j) { j["sets"][0]["ratio"][1][0][1] = -0.5; }), "m"));
-    CHECK_THROWS(model_from_json(broken([](auto& j) { j["sets"][0]["ratio"][1][0][1] = "1.0"; }), "m"));
+    CHECK_THROWS(model_from_json(broken([](auto& j) { j["sets"][0]["change_ps"][2][2].erase(0); }), "m"));
+    CHECK_THROWS(model_from_json(broken([](auto& j) { j["sets"][0]["change_ps"][1][0][1] = "1.0"; }), "m"));
+    CHECK_THROWS(model_from_json(broken([](auto& j) { j["sets"][0]["change_ps"][1].erase(2); }), "m"));
+    CHECK_THROWS(model_from_json(broken([](auto& j) { j.erase("unfitted"); }), "m"));
+    CHECK_THROWS(model_from_json(broken([](auto& j) {
+                     j["unfitted"] = {{{"cell", "NAND2xp33_ASAP7_75t_R"}, {"key", "A_B/fall"}, {"reason", "range"}}};
+                 }), "m"));
     CHECK_THROWS(model_from_json(broken([](auto& j) { j["sets"][0]["u"] = {-1, 0, 0.9}; }), "m"));
     CHECK_THROWS(model_from_json(broken([](auto& j) { j["sets"][0]["slews_ps"] = {5, 320, 40}; }), "m"));
     CHECK_THROWS(model_from_json(broken([](auto& j) { j["sets"][0]["input_edge"] = "up"; }), "m"));

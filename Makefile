@@ -13,12 +13,12 @@ PIFAN := $(CMAKE_DIR)/bin/pifan
 export CCACHE_DIR := $(CURDIR)/$(BUILD)/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_NOHASHDIR := 1
-TESTS := common kit netlist spice device solver measure characterize liberty fit prove sizer example report
+TESTS := common kit netlist spice device solver measure characterize liberty fit prove mis sizer example report
 # Catch2 draws a new seed on every run unless it is given one
 TEST_SEED := 20261220
 
 .PHONY: all setup configure build pifan tables functions liberty grids prove sta unit script-tests integration test pending signoff \
-        release fault-lib prove-devices bench first-order effort clean
+        release fault-lib prove-devices bench first-order effort mis clean
 
 # Main job: sweep, characterise, write the Liberty and its report
 all: liberty
@@ -88,6 +88,17 @@ effort: functions
 	$(PIFAN) prove effort --jobs $(JOBS)
 	$(PIFAN) report effort
 
+# Multiple-input switching of NAND2xp33_R on the CI sample's library: sweep and fit, its
+# proof and its report. A set that the sweep leaves out fails pifan mis, and the proof and
+# the report still run before the target fails. `make release` runs every cell and flavour.
+MIS_OPTIONS ?= --cells NAND2xp33 --flavours R
+mis: liberty
+	@status=0; \
+	$(PIFAN) mis $(MIS_OPTIONS) --jobs $(JOBS) || status=$$?; \
+	$(PIFAN) prove mis $(MIS_OPTIONS) --jobs $(JOBS) || status=$$?; \
+	$(PIFAN) report mis $(MIS_OPTIONS) || status=$$?; \
+	exit $$status
+
 # OpenSTA and Yosys read every Liberty; Yosys maps a small design
 sta: liberty
 	bash sta/check_readers.sh $(BUILD)
@@ -108,10 +119,10 @@ integration: tables
 
 # Every cell, fit or arc left out, and every miss of the path with open side loads, must
 # stand in signoff/pending
-pending: liberty prove first-order effort
+pending: liberty prove first-order effort mis
 	$(PIFAN) check-pending --pending signoff/pending --misses $(BUILD)/reports/misses.txt \
 	    $(BUILD)/reports/fit_misses.txt $(BUILD)/reports/effort_misses.txt \
-	    $(BUILD)/reports/open_side_load_misses.txt
+	    $(BUILD)/reports/open_side_load_misses.txt $(BUILD)/reports/mis_misses.txt
 	@echo "pending: signoff/pending holds:"; cat signoff/pending
 
 # Shell tests of the readers' pin capacitance check and of the release script
@@ -120,7 +131,7 @@ script-tests: build
 	  echo "script-tests: $$test"; \
 	  PIFAN=$(abspath $(PIFAN)) bash $$test || exit 1; done
 
-test: unit script-tests integration liberty prove first-order effort sta pending
+test: unit script-tests integration liberty prove first-order effort mis sta pending
 	@echo "make test: every test and proof passed"
 
 signoff: liberty

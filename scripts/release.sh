@@ -34,7 +34,7 @@ step() {
 
 # Remove the misses of an earlier run, so that a step that stops before writing its own
 # list leaves none behind for the rewrite to read
-rm -f "$reports/misses.txt" "$reports/path_misses.txt" "$reports/open_side_load_misses.txt"
+rm -f "$reports/misses.txt" "$reports/path_misses.txt" "$reports/open_side_load_misses.txt" "$reports/mis_misses.txt"
 
 # Characterise every library. A failure here ends the run, because every later step reads the libraries
 step "characterize" $PIFAN characterize --config "$CONFIG" --build "$BUILD" --jobs "$JOBS" "${supply_option[@]}"
@@ -48,13 +48,22 @@ step "prove devices" $PIFAN prove devices --config "$TABLES_CONFIG" --build "$BU
 step "prove power" $PIFAN prove power --config "$CONFIG" --build "$BUILD" --jobs "$JOBS" "${supply_option[@]}"
 step "prove paths" $PIFAN prove paths --config "$CONFIG" --build "$BUILD" --jobs "$JOBS" "${supply_option[@]}"
 
+# Multiple-input switching of every cell and flavour of configs/mis.toml, on the 0.70 V libraries
+mis_misses=()
+if [ -z "$SUPPLIES" ] || [[ " $SUPPLIES " == *" 0.70 "* || " $SUPPLIES " == *" 0.7 "* ]]; then
+    step "mis" $PIFAN mis --build "$BUILD" --jobs "$JOBS"
+    step "prove mis" $PIFAN prove mis --build "$BUILD" --jobs "$JOBS"
+    step "report mis" $PIFAN report mis --build "$BUILD"
+    mis_misses=("$reports/mis_misses.txt")
+fi
+
 # Read and sign off the libraries
 step "readers" $READERS "$BUILD"
 step "signoff" $SIGNOFF run signoff/pifan.toml
 
 # Rewrite the reason of each listed miss from this run
 step "pending" $PIFAN check-pending --rewrite --pending "$PENDING" \
-    --misses "$reports/misses.txt" "$reports/path_misses.txt" "$reports/open_side_load_misses.txt"
+    --misses "$reports/misses.txt" "$reports/path_misses.txt" "$reports/open_side_load_misses.txt" "${mis_misses[@]}"
 
 # Write the error histograms
 step "histograms" $PIFAN report histograms --config "$CONFIG" --build "$BUILD" --run "$BUILD/signoff/pifan"

@@ -15,7 +15,7 @@ failures=0
 dropped='pifan:liberty:*_ASAP7_75t_SL/tt_0p80v/present'
 cell='pifan:liberty:XOR2xp5_ASAP7_75t_R/tt_0p50v/present'
 open_loads='plan:pin_model:open_side_loads/pifan_tt_0p80v_25c_SL'
-steps='pifan characterize|pifan prove devices|pifan prove power|pifan prove paths|readers|signoff run signoff/pifan.toml|pifan check-pending|pifan report histograms'
+steps='pifan characterize|pifan prove devices|pifan prove power|pifan prove paths|pifan mis|pifan prove mis|pifan report mis|readers|signoff run signoff/pifan.toml|pifan check-pending|pifan report histograms'
 
 fail() {
     echo "release test: FAILED: $*" >&2

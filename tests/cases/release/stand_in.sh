@@ -21,7 +21,10 @@ case "$role $*" in
         echo "pifan:liberty:XOR2xp5_ASAP7_75t_R/tt_0p50v/present  left out of pifan_tt_0p50v_25c_R: midpoint error 7.31 ps (stand-in run)" \
             > "$reports/misses.txt"
         ;;
-    "pifan prove devices"* | "pifan prove power"* | "pifan report histograms"*)
+    "pifan prove devices"* | "pifan prove power"* | "pifan report histograms"* | "pifan mis"* | "pifan report mis"*)
+        ;;
+    "pifan prove mis"*)
+        : > "$reports/mis_misses.txt"
         ;;
     "pifan prove paths"*)
         # STAND_IN_PATHS: clean, miss (a dropped library), unlisted (a library with no row), open (the

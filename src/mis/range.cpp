@@ -19,8 +19,8 @@ double base_range(double ramp, double minus_delay, double minus_transition, doub
 }
 
 double end_error(double delay, double arc) {
-    if (!(arc > 0) || !std::isfinite(delay)) return std::numeric_limits<double>::infinity();
-    return std::abs(delay / arc - 1);
+    if (!(arc != 0) || !std::isfinite(arc) || !std::isfinite(delay)) return std::numeric_limits<double>::infinity();
+    return std::abs(delay - arc) / std::abs(arc);
 }
 
 double EndDelays::worst() const { return std::max(end_error(minus_delay, minus_arc), end_error(plus_delay, plus_arc)); }

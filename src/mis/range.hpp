@@ -19,7 +19,8 @@ constexpr int kWidenings = 4;
 double base_range(double ramp, double minus_delay, double minus_transition, double plus_delay,
                   double plus_transition);
 
-// Relative distance of a delay from its arc; infinite for an arc that is not positive
+// Distance of a delay from its arc over the arc's size, since a slow input on a fast cell
+// gives a negative delay; infinite for an arc of 0 or one that is not a number
 double end_error(double delay, double arc);
 
 // Delays at both ends of one point's range, with the arcs they must meet

@@ -174,8 +174,8 @@ std::string miss_key(const SwitchSet& set, const kit::Corner& corner, double vdd
 }  // namespace
 
 bool library_agrees(double solver, double library) {
-    if (!(solver > 0) || !std::isfinite(library)) return false;
-    return std::abs(library - solver) <= kLibraryTolerance * solver;
+    if (!std::isfinite(solver) || !std::isfinite(library)) return false;
+    return std::abs(library - solver) <= kLibraryTolerance * std::abs(solver);
 }
 
 bool sweep_and_fit(const MisRequest& request) {
@@ -377,8 +377,8 @@ bool sweep_and_fit(const MisRequest& request) {
             model.change.values.assign(plan.slews.size() * plan.loads.size() * samples, 0);
 
             nlohmann::json point_rows = nlohmann::json::array();
-            nlohmann::json largest, effect;
-            double largest_pct = -1, effect_ps = -1;
+            nlohmann::json largest_share, largest_ps, effect;
+            double effect_ps = -1;
             for (size_t p = 0; p < points[s].size(); ++p) {
                 const auto& point = points[s][p];
                 const auto& arcs = point.arcs;
@@ -399,7 +399,7 @@ bool sweep_and_fit(const MisRequest& request) {
                 const auto& simultaneous = results[s][p][samples / 2];
                 double timer = largest_delay(arcs);
                 double difference = simultaneous.delay - timer;
-                double pct = 100 * difference / timer;
+                double pct = 100 * difference / std::abs(timer);
                 double range = ranges[s][p];
                 point_rows.push_back({{"slew_ps", point.slew * 1e12},
                                       {"load_ff", point.load * 1e15},
@@ -419,11 +419,15 @@ bool sweep_and_fit(const MisRequest& request) {
                                       {"difference_pct", pct},
                                       {"effect_end_minus_ps", end.minus_u * range * 1e12},
                                       {"effect_end_plus_ps", end.plus_u * range * 1e12}});
-                if (std::abs(pct) > largest_pct) {
-                    largest_pct = std::abs(pct);
-                    largest = {{"pct", pct}, {"ps", difference * 1e12}, {"slew_ps", point.slew * 1e12},
-                               {"load_ff", point.load * 1e15}};
-                }
+                nlohmann::json difference_row = {{"pct", pct},
+                                                  {"ps", difference * 1e12},
+                                                  {"arc_ps", timer * 1e12},
+                                                  {"slew_ps", point.slew * 1e12},
+                                                  {"load_ff", point.load * 1e15}};
+                if (largest_share.is_null() || std::abs(pct) > std::abs(largest_share["pct"].get<double>()))
+                    largest_share = difference_row;
+                if (largest_ps.is_null() || std::abs(difference) * 1e12 > std::abs(largest_ps["ps"].get<double>()))
+                    largest_ps = difference_row;
                 const std::pair<const char*, double> sides[] = {{"minus", end.minus_u}, {"plus", end.plus_u}};
                 for (auto [side, fraction] : sides)
                     if (fraction * range * 1e12 > effect_ps) {
@@ -435,13 +439,16 @@ bool sweep_and_fit(const MisRequest& request) {
             summary["widening"] = widenings[s].factor;
             summary["widenings"] = widenings[s].widenings;
             summary["end_error_pct"] = widenings[s].worst_error * 100;
-            summary["largest_difference"] = largest;
+            summary["largest_share"] = largest_share;
+            summary["largest_difference"] = largest_ps;
             summary["effect_end"] = effect;
             summary["points"] = point_rows;
             sweep_sets.push_back(summary);
-            std::printf("mis: %s %s: simultaneous delay %s%% from the arc a timer uses (%s ps), effect over by %s ps\n",
-                        plan.set.cell.c_str(), plan.set.label().c_str(), fixed(largest["pct"].get<double>(), 2).c_str(),
-                        fixed(largest["ps"].get<double>(), 2).c_str(), fixed(effect_ps, 1).c_str());
+            std::printf("mis: %s %s: simultaneous delay at most %s%% and %s ps from the arc a timer uses, effect over by "
+                        "%s ps\n",
+                        plan.set.cell.c_str(), plan.set.label().c_str(),
+                        fixed(largest_share["pct"].get<double>(), 2).c_str(),
+                        fixed(largest_ps["ps"].get<double>(), 2).c_str(), fixed(effect_ps, 1).c_str());
             file.sets.push_back(std::move(model));
         }
 
@@ -604,7 +611,7 @@ bool prove_mis(const MisRequest& request) {
             if (jobs[j].set != s) continue;
             const auto& job = jobs[j];
             fit::HeldOut check{job.skew, job.predicted, runs[j].spice.delay};
-            double error_pct = 100 * (job.predicted - runs[j].spice.delay) / runs[j].spice.delay;
+            double error_pct = 100 * (job.predicted - runs[j].spice.delay) / std::abs(runs[j].spice.delay);
             std::snprintf(line, sizeof line, "%-24s %-12s %5s ps %5s fF %6s ps %7.3f %7s ps %7s ps %7s ps %7.2f%% %6.3f  %s%s\n",
                           plan.set.cell.c_str(), plan.set.key().c_str(), ps(job.point.slew).c_str(),
                           significant(job.point.load * 1e15, 4).c_str(), ps(job.skew).c_str(), job.fraction,
@@ -639,7 +646,7 @@ bool prove_mis(const MisRequest& request) {
         if (worst_ratio < 0) throw Error("prove mis: " + plan.set.cell + " " + plan.set.key() + " has no point to judge");
         bool held = worst_ratio <= 1;
         passed = passed && held;
-        double worst_pct = 100 * (worst_point.predicted - worst_point.simulated) / worst_point.simulated;
+        double worst_pct = 100 * (worst_point.predicted - worst_point.simulated) / std::abs(worst_point.simulated);
         const auto& job = jobs[worst_job];
         nlohmann::json verdict = {{"library", world.library_of(plan)},
                                   {"cell", plan.set.cell},
@@ -659,7 +666,8 @@ bool prove_mis(const MisRequest& request) {
                       world.libraries[flavour] + ".mis.json: the model gives " + ps(worst_point.predicted) +
                       " ps against ngspice " + ps(worst_point.simulated) + " ps, " + fixed(worst_pct, 2) + "% at " +
                       ps(job.point.slew) + " ps, " + significant(job.point.load * 1e15, 4) + " fF and a skew of " +
-                      ps(job.skew) + " ps, over the bound of 5% or 2 ps (prove mis run " + record.run_id() + ")\n";
+                      ps(job.skew) + " ps, " + fixed(worst_ratio, 3) + " times the bound of 5% or 2 ps (prove mis run " +
+                      record.run_id() + ")\n";
     }
     text += std::string("\nResult: ") + (passed ? "every set within its bound" : "a set MISSED") + "\n";
 
@@ -693,23 +701,25 @@ void report_mis(const MisRequest& request) {
     auto proof = nlohmann::json::parse(read_file(proof_file));
     std::string proof_run = proof.at("run_id").get<std::string>();
 
-    std::string out = "# Multiple-input switching\n\nGenerated by `pifan report mis` from prove mis run " + proof_run +
-                      " and the sweeps named below. Do not edit: rerun `pifan mis`, `pifan prove mis` and `pifan "
-                      "report mis`.\n\n";
+    std::string out = "# Multiple-input switching\n\nGenerated by `" + request.generator + "` from prove mis run " +
+                      proof_run + " and the sweeps named below. Do not edit: rerun `pifan mis`, `pifan prove mis` and "
+                      "`pifan report mis`.\n\n";
     out += "Each set's inputs ramp with the same slew, and the skew is the time from the first input's 50% crossing "
            "to the next one's (a third input crosses twice the skew after the first). The delay is taken from the later "
            "input's crossing where the output needs every input of the set, and from the earlier one's where any input "
            "moves it. The sweep runs on the solver at " + format_number(config.vdd) + " V, at three slews and three "
            "loads of each cell's grid and " + std::to_string(config.skew_samples) + " skews from -S to S.\n\n";
     out += "| Column | Meaning |\n|---|---|\n"
-           "| Simultaneous | The largest difference over the nine points between the delay at zero skew and the "
-           "larger of the two single-input arcs of the set's ends, which is the arc a max-delay timer takes for inputs "
-           "that arrive together, with its slew and load |\n"
+           "| Largest share, Largest in ps | The largest difference over the nine points between the delay at zero "
+           "skew and the larger of the two single-input arcs of the set's ends, which is the arc a max-delay timer takes "
+           "for inputs that arrive together. The first is the largest as a share of that arc and the second the largest "
+           "in ps, each with the arc, the slew and the load. A share is large where the arc lies near zero, as it does "
+           "for a slow input on a fast cell. |\n"
            "| Effect ends | The largest skew, over the nine points and both signs, beyond which every sampled delay lies "
-           "within 1% of its arc, with its fraction of S |\n"
+           "within 1% of its arc, with its fraction of S and its point |\n"
            "| S | The skew range's widening over the ramp plus twice the larger delay or transition of the end arcs |\n"
            "| Held out | The model's worst error against ngspice at the held-out slews, loads and skews and at the named "
-           "cases (bound 5% or 2 ps) |\n";
+           "cases (bound 5% or 2 ps), with its slew, load and skew |\n";
 
     std::map<std::string, nlohmann::json> verdicts;
     for (auto& verdict : proof.at("verdicts"))
@@ -728,8 +738,8 @@ void report_mis(const MisRequest& request) {
                         sweep.at("run_id").get<std::string>() + " judged by prove mis run " + proof_run);
         out += "\n## " + flavour + "\n\n" + library + ", sweep run " + sweep.at("run_id").get<std::string>() +
                " on library run " + sweep.at("library_run").get<std::string>() + ".\n\n";
-        out += "| Cell | Set | Reference | Simultaneous | At | Effect ends | S | Held out | At |\n"
-               "|---|---|---|---|---|---|---|---|---|\n";
+        out += "| Cell | Set | Reference | Largest share | Largest in ps | Effect ends | S | Held out |\n"
+               "|---|---|---|---|---|---|---|---|\n";
         for (auto& set : sweep.at("sets")) {
             std::string cell = set.at("cell").get<std::string>(), key = set.at("key").get<std::string>();
             auto found = verdicts.find(library + " " + cell + " " + key);
@@ -738,28 +748,61 @@ void report_mis(const MisRequest& request) {
             if (!set.at("fitted").get<bool>()) {
                 out += "| " + cell + " | " + set.at("label").get<std::string>() + " | " +
                        set.at("reference").get<std::string>() + " | not fitted: " + set.at("reason").get<std::string>() +
-                       " | | | | left out | |\n";
+                       " | | | | left out |\n";
                 continue;
             }
-            const auto& largest = set.at("largest_difference");
+            auto difference = [](const nlohmann::json& row, bool share) {
+                std::string head = share ? fixed(row.at("pct").get<double>(), 1) + "%"
+                                         : fixed(row.at("ps").get<double>(), 1) + " ps";
+                return head + " (arc " + fixed(row.at("arc_ps").get<double>(), 1) + " ps at " +
+                       significant(row.at("slew_ps").get<double>(), 4) + " ps, " +
+                       significant(row.at("load_ff").get<double>(), 4) + " fF)";
+            };
             const auto& effect = set.at("effect_end");
             bool held = verdict.at("passed").get<bool>();
             std::string held_text = fixed(verdict.at("worst_error_pct").get<double>(), 2) + "% (" +
-                                    fixed(verdict.at("worst_error_ps").get<double>(), 2) + " ps)" +
+                                    fixed(verdict.at("worst_error_ps").get<double>(), 2) + " ps) at " +
+                                    significant(verdict.at("worst_slew_ps").get<double>(), 4) + " ps, " +
+                                    significant(verdict.at("worst_load_ff").get<double>(), 4) + " fF, " +
+                                    fixed(verdict.at("worst_skew_ps").get<double>(), 1) + " ps" +
                                     (held ? "" : ", left out");
             out += "| " + cell + " | " + set.at("label").get<std::string>() + " | " +
-                   set.at("reference").get<std::string>() + " | " + fixed(largest.at("pct").get<double>(), 1) + "% (" +
-                   fixed(largest.at("ps").get<double>(), 1) + " ps) | " +
-                   significant(largest.at("slew_ps").get<double>(), 4) + " ps, " +
-                   significant(largest.at("load_ff").get<double>(), 4) + " fF | " +
+                   set.at("reference").get<std::string>() + " | " + difference(set.at("largest_share"), true) + " | " +
+                   difference(set.at("largest_difference"), false) + " | " +
                    fixed(effect.at("ps").get<double>(), 1) + " ps (" + fixed(effect.at("u").get<double>(), 2) +
                    " S at " + significant(effect.at("slew_ps").get<double>(), 4) + " ps, " +
                    significant(effect.at("load_ff").get<double>(), 4) + " fF) | " +
-                   format_number(set.at("widening").get<double>()) + " | " + held_text + " | " +
-                   significant(verdict.at("worst_slew_ps").get<double>(), 4) + " ps, " +
-                   significant(verdict.at("worst_load_ff").get<double>(), 4) + " fF, " +
-                   fixed(verdict.at("worst_skew_ps").get<double>(), 1) + " ps |\n";
+                   format_number(set.at("widening").get<double>()) + " | " + held_text + " |\n";
         }
+    }
+
+    // Worst held-out error of each cell and flavour over its fitted sets
+    out += "\n## Worst held-out error\n\nThe largest error over the fitted sets of each cell, with the number of sets "
+           "left out.\n\n| Cell |";
+    for (auto& flavour : config.flavours) out += " " + flavour + " |";
+    out += "\n|---|";
+    for (size_t k = 0; k < config.flavours.size(); ++k) out += "---|";
+    out += "\n";
+    for (auto& cell : config.cells) {
+        out += "| " + cell.cell + " |";
+        for (auto& flavour : config.flavours) {
+            std::string library =
+                liberty::library_name(config.corner, config.vdd, kit::corner(config.corner).temp_c, flavour);
+            std::string name = kit::cell_name(cell.cell, kit::flavour(flavour));
+            double worst = 0;
+            int judged = 0, left = 0;
+            for (auto& [key, verdict] : verdicts) {
+                if (verdict.at("library") != library || verdict.at("cell") != name) continue;
+                if (!verdict.at("passed").get<bool>()) ++left;
+                if (!verdict.at("fitted").get<bool>()) continue;
+                double error = verdict.at("worst_error_pct").get<double>();
+                if (judged == 0 || std::abs(error) > std::abs(worst)) worst = error;
+                ++judged;
+            }
+            out += " " + (judged ? fixed(worst, 2) + "%" : std::string("none fitted")) +
+                   (left ? ", " + std::to_string(left) + " left out" : "") + " |";
+        }
+        out += "\n";
     }
 
     // The named cases, each against ngspice

@@ -18,7 +18,8 @@ struct MisRequest {
 };
 
 // The library beside which a model is written must give the solver's end arcs at every fitted
-// point within 0.5%, so that a model is never written beside a library of another grid or run
+// point within 0.5% of their size, so that a model is never written beside a library of
+// another grid or run
 constexpr double kLibraryTolerance = 0.005;
 bool library_agrees(double solver, double library);
 

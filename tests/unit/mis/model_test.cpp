@@ -189,6 +189,10 @@ TEST_CASE("The library must hold the solver's arc within 0.5%", "[mis][library]"
     CHECK(library_agrees(100e-12, 99.51e-12));
     CHECK_FALSE(library_agrees(100e-12, 100.51e-12));
     CHECK_FALSE(library_agrees(100e-12, 99.49e-12));
-    CHECK_FALSE(library_agrees(0, 0));
+    // A slow input on a fast cell gives a negative delay
+    CHECK(library_agrees(-11.58e-12, -11.63e-12));
+    CHECK(library_agrees(-11.58e-12, -11.53e-12));
+    CHECK_FALSE(library_agrees(-11.58e-12, -11.64e-12));
+    CHECK_FALSE(library_agrees(-11.58e-12, -11.52e-12));
     CHECK_FALSE(library_agrees(100e-12, std::nan("")));
 }

@@ -71,6 +71,8 @@ TEST_CASE("Either end past 1% keeps the range widening", "[mis][range]") {
         CHECK(calls == 3);
     }
     CHECK(end_error(0.99, 1.0) == Approx(0.01));
+    CHECK(end_error(-10.2, -10.0) == Approx(0.02));
+    CHECK(end_error(-9.8, -10.0) == Approx(0.02));
     CHECK(std::isinf(end_error(1.0, 0.0)));
     CHECK(std::isinf(end_error(std::nan(""), 1.0)));
 }

@@ -674,10 +674,15 @@ and T4.
        zero skew and 38.9% at 60 ps, so a model fitted within three slews has no data where
        the effect ends.
      - high
-     - Open. The Multiple-input switching section of the plan sets each skew range from the
-       ramp plus twice the arc's delay or transition, widened until both ends lie within 1%
-       of the arc.
-     - Not built yet; ``plan:stacks:multiple_input_switching`` in ``signoff/pending``.
+     - Built. ``pifan mis`` sets each skew range from the ramp plus twice the larger delay or
+       transition of the end arcs, widens it by 1.5 at most four times until both ends lie
+       within 1% of the arc, and normalises the model's skew by it. Sixteen series-stack sets
+       never reach 1%, because the stack node keeps the first input's charge for
+       nanoseconds; they are left out and listed in ``signoff/pending``.
+     - ``pifan prove mis`` on NAND2xp33_R at 5 ps, 23.04 fF and 60 ps skew: model 175.33 ps,
+       ngspice 175.25 ps (prove mis run prove-mis-20261221T032201Z-ad02084c); ``test_mis``
+       runs the same deck on the solver and in ngspice; ``test_mis`` "a skew range just too
+       short to reach 1% of the arc fails".
    * - T5
      - The CI budget added to 50 minutes against the plan's own 45, and left out the second
        simulations, so at the measured spread of 1.27 a run would reach 63 minutes.

@@ -9,7 +9,7 @@ You need the ASAP7 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOM
 | Command | What it does |
 |---|---|
 | `make` | The main job: builds `pifan`, sweeps the device tables, checks the cell names and functions, characterises the CI sample of `configs/ci.toml`, and writes the Liberty to `build/liberty/` and its report to `build/reports/`. |
-| `make test` | Every test: unit tests, the shell tests of the readers' pin capacitance check and of the release script, kit and table tests, the characterisation, `pifan prove devices`, `pifan prove power`, the first-order model, the chain model, the sizer and the logical effort with their proofs, the OpenSTA and Yosys readers, and the check of `signoff/pending`. |
+| `make test` | Every test: unit tests, the shell tests of the readers' pin capacitance check and of the release script, kit and table tests, the characterisation, `pifan prove devices`, `pifan prove power`, the first-order model, the chain model, the sizer, the logical effort and the multiple-input switching of NAND2xp33_R with their proofs, the OpenSTA and Yosys readers, and the check of `signoff/pending`. |
 
 The sign-off of a build is a separate tool that the project needs, `signoff`. You run it on what `make` has built:
 
@@ -35,12 +35,15 @@ Its last line is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` 
 | `build/fit/first_order.json` | tp0, gamma, Kd, Von and alpha_d of each flavour, with every training run's deck and its SHA-256, and the delay of INVx1 alone |
 | `build/fit/chain_model.json` | The chain model of each flavour, with every stage of its sweep |
 | `build/fit/logical_effort.json` | g and p of every cell, pin and edge, with every side state's delays |
-| `build/reports/prove_solver/`, `prove_fit/`, `prove_chain/`, `prove_effort/` | The solver, the fits, the chain model and the efforts against ngspice at held-out points |
+| `build/liberty/pifan_tt_0p70v_25c_R.mis.json` | The multiple-input switching model of the library beside it, with its provenance record |
+| `build/reports/mis/pifan_tt_0p70v_25c_R.json` | Every set, point and skew of that model's sweep, the sets left out among them |
+| `build/reports/mis_misses.txt` | Sets left out of the multiple-input switching models, in the pending list's form |
+| `build/reports/prove_solver/`, `prove_fit/`, `prove_chain/`, `prove_effort/`, `prove_mis/` | The solver, the fits, the chain model and the efforts against ngspice at held-out points |
 | `build/sizer/designs.json` | The sized chains of each flavour and mode |
 | `build/sizer/chain_1024.json` | The same for the chain into 1024 INVx1 inputs (`configs/sizer_1024.toml`) |
 | `build/reports/prove_snapped/` | `pifan prove snapped`: the sized designs on kit cells, OpenSTA against ngspice (`snapped.txt` for the document's chain, `snapped_chain_1024.txt` for the chain into 1024 inputs) |
 | `build/reports/histograms/` | `pifan report histograms`: error histograms of a signoff run and the prove steps, as text (`errors.md`) and PNG |
-| `build/reports/first_order_model.md`, `chain_sizer.md`, `logical_effort.md` | Generated reports, committed under `doc/results/` |
+| `build/reports/first_order_model.md`, `chain_sizer.md`, `logical_effort.md`, `multiple_input_switching.md` | Generated reports, committed under `doc/results/` |
 
 `doc/samples/` holds a small committed sample of a generated library, and `doc/results/` the figures of the last runs with the commands that made them: the first-order and chain model (`first_order_model.md`), the chain sizer and the worked example (`chain_sizer.md`), the logical effort (`logical_effort.md`), the release libraries with their sign-off (`release.md`) and its error histograms (`histograms/`), and the time of CI (`ci.md`).
 
@@ -56,6 +59,7 @@ Its last line is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` 
 | Prove | `pifan prove devices`, `pifan prove power`, `pifan prove paths` | tables, Liberty, ngspice, `sta/time_path.tcl`, `decks/path.sp` | `build/reports/` |
 | First-order and chain model, sizer | `pifan fit`, `pifan size`, `pifan prove solver`, `pifan prove fit`, `pifan prove chain`, `pifan prove snapped`, `pifan report first-order`, `pifan report sizer` (`make first-order`) | tables, Liberty, `configs/first_order.toml`, `configs/chains.toml`, `configs/sizer.toml`, `configs/sizer_1024.toml`, `decks/fanout.sp`, `decks/chain.sp`, `decks/path.sp` | `build/fit/`, `build/sizer/`, `build/reports/` |
 | Logical effort | `pifan effort`, `pifan prove effort`, `pifan report effort` (`make effort`) | tables, `configs/logical_effort.toml`, `decks/cell_edge.sp` | `build/fit/`, `build/reports/` |
+| Multiple-input switching | `pifan mis`, `pifan prove mis`, `pifan report mis` (`make mis`) | tables, Liberty, `configs/mis.toml`, `configs/grids/`, `decks/mis.sp` | `build/liberty/*.mis.json`, `build/reports/` |
 | Read | `sta/check_readers.sh` (`make sta`) | Liberty | OpenSTA and Yosys logs |
 | Sign off | `signoff run signoff/pifan_ci.toml` | Liberty, kit netlist | `build/signoff/pifan_ci/report.json` and the verdict |
 
@@ -167,6 +171,28 @@ The report goes to `build/reports/prove_snapped/snapped_chain_1024.txt` and `.js
 ## Logical effort
 
 Every cell of `configs/logical_effort.toml` is fitted to d = tau (g h + p) for every input pin and output edge, and for the mean of the edges. The load is an ideal capacitor of h times the pin's input capacitance, which is charge over swing at the FO4 slew with four reference inputs as load, and the input ramp has the FO4 slew of INVx1. Tau and the inverter's parasitic delay come from INVx1 in the same set-up. Each pin and edge takes the slowest of its side states, and every side state's delays are kept. `pifan prove effort` compares each fit with ngspice at h = 3, 5 and 10 (bound 5% or 2 ps), and compares g of the first pin of the first cell with g fitted to ngspice's own delays at the training efforts (bound 5%). `pifan prove solver` also runs one unseen point of each cell (30 ps, 3 fF) as the same deck on the solver and in ngspice.
+
+## Multiple-input switching
+
+A Liberty arc assumes that one input switches while the others hold. When two inputs of a stack switch together, a series stack slows the output and parallel devices speed it up, and a timer that reads the library misses both. `pifan mis` measures this for the cells, input sets and edges of `configs/mis.toml` (NAND2xp33 A and B, NOR3xp33 each pair and all three, AOI22xp5 A1 and A2, B1 and B2, A1 and B1, A2 and B2, both input edges) at tt and 0.70 V. It writes a model beside each library (`build/liberty/pifan_tt_0p70v_25c_R.mis.json`), because Liberty has no group for it.
+
+`decks/mis.sp` holds the kit netlist, a ramp of one slew on each input of the set, the other inputs tied and the load. The skew is the time from the first input's 50% crossing to the second's. The three inputs of NOR3xp33 switch one skew apart in turn, so the third crosses twice the skew after the first. One skew keeps one table for every set, and at either end of the range one input then stands alone as it does in a pair. The other inputs take the first of their states, all low where that works, under which the output either needs every input of the set or follows any one of them. The delay is taken from the later input's crossing in the first case and from the earlier input's in the second. The solver reads the rendered deck that ngspice runs.
+
+At each of three slews and three loads of the cell's committed grid (both ends of each axis and the point nearest their geometric mean), the skew runs from -S to S. S starts as the input ramp plus twice the largest delay or transition of the two end arcs. These are the reference input's single-input arcs, with the other inputs of the set at their final levels for the later input and at their starting levels for the earlier one. S is multiplied by 1.5 until the delay at both ends of every point lies within 1% of its end arc, at most four times. The factor is common to the nine points, so that S at any slew and load follows from the library's arcs. The 21 skews are spaced as the square of an even spacing, because the effect mostly ends within the arc's delay while S holds twice the output transition. A set whose ends still miss after the fourth widening is left out of the model, listed under `unfitted` with its worst end, and written to `build/reports/mis_misses.txt` as `plan:mis:CELL/tt/SET/EDGE`, and `pifan mis` fails.
+
+The model adds a table of the delay change to the blend of the end arcs:
+
+    delay = ((1 - u) d_minus + (1 + u) d_plus) / 2 + change(slew, load, u),    u = skew / S
+
+The change is read bilinearly in slew and load, as a timer reads NLDM tables, and linearly in u. Beyond -S and S the delay is the end arc. You take d_minus, d_plus and S from the library's arcs at the same slew and load. The change is tabulated rather than a factor on the arc, because the depth of the effect peaks between the fitted slews, and the change in ps follows that peak far more closely than the ratio does. For NAND2xp33_R with A and B falling at 0.36 fF, the zero-skew delay is 0.61, 0.70 and 0.55 of the arc at 5, 40 and 320 ps. A ratio read in the logarithms of slew and load was built first and missed the proof by 5.05% at 150 ps, 1.1 fF and 0.03 S (prove mis run prove-mis-20261221T024420Z-8366d067). At eight other points between the fitted ones (seven of them grid points, at seven fractions of S), the worst error against ngspice was 7.4% with that ratio and 3.4% with the change, in proof runs outside the flow whose configuration was not kept. The change was chosen there, before the proof ran again. Before it writes a model, `pifan mis` checks that the library holds the solver's end arcs at every fitted point within 0.5%, so that a model is never written beside a library of another grid or run.
+
+`pifan prove mis` runs the deck in ngspice at 12 and 150 ps with 1.1 and 9.0 fF, which lie between the fitted points of every cell, at -0.95, -0.2, -0.06, 0.03, 0.12 and 0.95 of S, and at the cases of the configuration. The one case is design review T4, NAND2xp33_R with A and B falling at 5 ps, 23.04 fF and a skew of 60 ps, which lies at a fitted slew and load. The model must lie within 5% or 2 ps of ngspice at every point. A set that misses is removed from the model file and named under `left_out` with the proof's run, it is written to `build/reports/mis_misses.txt` with its error, and the step fails. A set that the sweep left out stays a miss of the proof. The keys of these misses start with `plan:` and not with a signoff configuration's name, because signoff stops on a row under its own name whose check it does not have. A model file that a proof has judged is not judged again, so you rerun `pifan mis` before the proof.
+
+The full run used the three 0.70 V libraries of `configs/release.toml` (characterize runs characterize-20261221T024904Z-d7dfe08b, characterize-20261221T025152Z-f25f9d3b and characterize-20261221T025430Z-926b1667 for R, L and SL), mis runs mis-20261221T031706Z-8dcc03bb, mis-20261221T031706Z-4bd6829b and mis-20261221T031706Z-a78d66c4, and prove mis run prove-mis-20261221T032201Z-ad02084c. Of the 54 sets and edges, 31 are modelled within the bound and 23 are left out. Two parallel devices make the output up to 49.5% faster than the arc at zero skew (NAND2xp33_R, A and B falling, 5 ps, 23.04 fF), and a series stack makes it up to 41.3 ps slower (NOR3xp33_SL, all three falling, 320 ps, 0.36 fF). The T4 case gives 175.33 ps against ngspice's 175.25 ps.
+
+Sixteen sets, all of them series stacks, are left out by the sweep, because one end of the skew range stays 1.06% to 3.46% from its arc at 0.36 fF however far it is widened. The device of the input that switches first keeps the stack node charged for nanoseconds. In NAND2xp33_R the device of B sits next to the output. With B rising 142 ps before A the output falls 8.19 ps after A in ngspice, with 2 ns between them 8.28 ps, and from the DC state that the library's arc starts from 8.37 ps (runs outside the flow that were not kept). The other seven sets miss the proof, each at 150 ps and 9 fF, between the fitted 40 and 320 ps and 2.88 and 23.04 fF, by 5.00% to 7.85%. Every one of the 23 stands in `signoff/pending`, and NAND2xp33_R with A and B rising fails `make mis` in CI.
+
+`pifan report mis` writes `build/reports/multiple_input_switching.md`, which is committed as `doc/results/multiple_input_switching.md`. `make mis` runs the three commands on NAND2xp33_R with the CI sample's library, and `make test` runs it. `make release` runs them on every cell and flavour when it builds the 0.70 V libraries. `doc/samples/pifan_tt_0p70v_25c_R.mis.json` is the model of the CI sample.
 
 ## Libraries
 

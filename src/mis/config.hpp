@@ -1,4 +1,4 @@
-// Multiple-input switching configuration, configs/mis.toml
+// Multiple-input switching configuration
 #pragma once
 
 #include "measure/measure.hpp"

@@ -1,4 +1,4 @@
-// decks/mis.sp on the solver and in ngspice
+// Multiple-input switching decks
 #include "mis/deck.hpp"
 
 #include "characterize/deck.hpp"

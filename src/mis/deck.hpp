@@ -1,4 +1,4 @@
-// decks/mis.sp: the set's inputs ramping with a skew, on the solver and in ngspice
+// Multiple-input switching decks
 #pragma once
 
 #include "characterize/bench.hpp"

@@ -1,4 +1,4 @@
-// Single-input arcs from a written Liberty, as a timer reads them
+// Single-input arcs from a written Liberty
 #pragma once
 
 #include "characterize/model.hpp"

@@ -1,4 +1,4 @@
-// Multiple-input switching model: a table of the delay change over slew, load and normalised skew
+// Multiple-input switching model
 #pragma once
 
 #include "mis/switching.hpp"

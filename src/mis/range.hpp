@@ -1,4 +1,4 @@
-// Skew range of a set: its base, its widening and where the effect ends
+// Skew range of a set
 #pragma once
 
 #include "common/error.hpp"

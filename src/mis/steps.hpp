@@ -1,4 +1,4 @@
-// Multiple-input switching steps: sweep and fit, proof and report
+// Multiple-input switching steps
 #pragma once
 
 #include "common/paths.hpp"

@@ -79,6 +79,16 @@ EffectEnd effect_end(const std::vector<double>& u, const std::vector<double>& de
     return end;
 }
 
+size_t largest_of(const std::vector<double>& values) {
+    if (values.empty()) throw Error("largest of an empty list");
+    size_t pick = 0;
+    for (size_t k = 0; k < values.size(); ++k) {
+        if (!std::isfinite(values[k])) throw Error("largest of a list that holds a value that is not a number");
+        if (std::abs(values[k]) > std::abs(values[pick])) pick = k;
+    }
+    return pick;
+}
+
 std::vector<double> skew_samples(int count) {
     if (count < 5 || count % 2 == 0) throw Error("skew samples: the count must be odd and at least 5");
     std::vector<double> u;

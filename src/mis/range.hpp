@@ -58,6 +58,10 @@ struct EffectEnd {
 EffectEnd effect_end(const std::vector<double>& u, const std::vector<double>& delays, double minus_arc,
                      double plus_arc);
 
+// Index of the value of largest magnitude, the first of equal ones; throws on an empty list or a
+// value that is not a number
+size_t largest_of(const std::vector<double>& values);
+
 // Samples of the normalised skew from -1 to 1, an odd count of five or more so that 0 is one.
 // They are spaced as the square of an even spacing, because S holds twice the output
 // transition and the effect mostly ends within the arc's delay, well inside the range.

@@ -377,8 +377,8 @@ bool sweep_and_fit(const MisRequest& request) {
             model.change.values.assign(plan.slews.size() * plan.loads.size() * samples, 0);
 
             nlohmann::json point_rows = nlohmann::json::array();
-            nlohmann::json largest_share, largest_ps, effect;
-            double effect_ps = -1;
+            std::vector<nlohmann::json> differences, effects;
+            std::vector<double> shares, differences_ps, effects_ps;
             for (size_t p = 0; p < points[s].size(); ++p) {
                 const auto& point = points[s][p];
                 const auto& arcs = point.arcs;
@@ -419,23 +419,25 @@ bool sweep_and_fit(const MisRequest& request) {
                                       {"difference_pct", pct},
                                       {"effect_end_minus_ps", end.minus_u * range * 1e12},
                                       {"effect_end_plus_ps", end.plus_u * range * 1e12}});
-                nlohmann::json difference_row = {{"pct", pct},
-                                                  {"ps", difference * 1e12},
-                                                  {"arc_ps", timer * 1e12},
-                                                  {"slew_ps", point.slew * 1e12},
-                                                  {"load_ff", point.load * 1e15}};
-                if (largest_share.is_null() || std::abs(pct) > std::abs(largest_share["pct"].get<double>()))
-                    largest_share = difference_row;
-                if (largest_ps.is_null() || std::abs(difference) * 1e12 > std::abs(largest_ps["ps"].get<double>()))
-                    largest_ps = difference_row;
+                differences.push_back({{"pct", pct},
+                                       {"ps", difference * 1e12},
+                                       {"arc_ps", timer * 1e12},
+                                       {"slew_ps", point.slew * 1e12},
+                                       {"load_ff", point.load * 1e15}});
+                shares.push_back(pct);
+                differences_ps.push_back(difference * 1e12);
                 const std::pair<const char*, double> sides[] = {{"minus", end.minus_u}, {"plus", end.plus_u}};
-                for (auto [side, fraction] : sides)
-                    if (fraction * range * 1e12 > effect_ps) {
-                        effect_ps = fraction * range * 1e12;
-                        effect = {{"ps", effect_ps}, {"u", fraction}, {"side", side}, {"slew_ps", point.slew * 1e12},
-                                  {"load_ff", point.load * 1e15}, {"range_ps", range * 1e12}};
-                    }
+                for (auto [side, fraction] : sides) {
+                    effects.push_back({{"ps", fraction * range * 1e12}, {"u", fraction}, {"side", side},
+                                       {"slew_ps", point.slew * 1e12}, {"load_ff", point.load * 1e15},
+                                       {"range_ps", range * 1e12}});
+                    effects_ps.push_back(fraction * range * 1e12);
+                }
             }
+            const auto& largest_share = differences[largest_of(shares)];
+            const auto& largest_ps = differences[largest_of(differences_ps)];
+            const auto& effect = effects[largest_of(effects_ps)];
+            double effect_ps = effect["ps"].get<double>();
             summary["widening"] = widenings[s].factor;
             summary["widenings"] = widenings[s].widenings;
             summary["end_error_pct"] = widenings[s].worst_error * 100;
@@ -604,9 +606,8 @@ bool prove_mis(const MisRequest& request) {
             text += plan.set.cell + " " + plan.set.key() + ": not fitted, " + reason + "\n";
             continue;
         }
-        fit::HeldOut worst_point;
-        double worst_ratio = -1;
-        size_t worst_job = 0;
+        std::vector<size_t> judged;
+        std::vector<double> ratios;
         for (size_t j = 0; j < jobs.size(); ++j) {
             if (jobs[j].set != s) continue;
             const auto& job = jobs[j];
@@ -637,13 +638,13 @@ bool prove_mis(const MisRequest& request) {
                             {"fitted_slew_and_load", job.fitted_point},
                             {"sampled_skew", job.sampled_skew},
                             {"deck", portable_path(runs[j].deck)}});
-            if (check.ratio() > worst_ratio) {
-                worst_ratio = check.ratio();
-                worst_point = check;
-                worst_job = j;
-            }
+            judged.push_back(j);
+            ratios.push_back(check.ratio());
         }
-        if (worst_ratio < 0) throw Error("prove mis: " + plan.set.cell + " " + plan.set.key() + " has no point to judge");
+        if (judged.empty()) throw Error("prove mis: " + plan.set.cell + " " + plan.set.key() + " has no point to judge");
+        size_t worst_job = judged[largest_of(ratios)];
+        fit::HeldOut worst_point{jobs[worst_job].skew, jobs[worst_job].predicted, runs[worst_job].spice.delay};
+        double worst_ratio = worst_point.ratio();
         bool held = worst_ratio <= 1;
         passed = passed && held;
         double worst_pct = 100 * (worst_point.predicted - worst_point.simulated) / std::abs(worst_point.simulated);

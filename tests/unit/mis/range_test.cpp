@@ -108,6 +108,16 @@ TEST_CASE("The effect ends where every later sample of a side lies within 1% of 
     CHECK_THROWS(effect_end(u, std::vector<double>(8, 1.0), 1, 1));
 }
 
+TEST_CASE("The largest of a list is picked by magnitude, whichever order it comes in", "[mis][range]") {
+    CHECK(largest_of({-3.0, 2.0}) == 0);
+    CHECK(largest_of({2.0, -3.0}) == 1);
+    CHECK(largest_of({0.9, 1.2, 0.4}) == 1);
+    CHECK(largest_of({0.4, 0.9, 1.2}) == 2);
+    CHECK(largest_of({1.0, -1.0}) == 0);
+    CHECK_THROWS(largest_of({}));
+    CHECK_THROWS(largest_of({1.0, std::nan("")}));
+}
+
 TEST_CASE("Skew samples crowd towards zero skew", "[mis][range]") {
     auto u = skew_samples(9);
     REQUIRE(u.size() == 9);

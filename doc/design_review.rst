@@ -680,7 +680,7 @@ and T4.
        never reach 1%, because the stack node keeps the first input's charge for
        nanoseconds; they are left out and listed in ``signoff/pending``.
      - ``pifan prove mis`` on NAND2xp33_R at 5 ps, 23.04 fF and 60 ps skew: model 175.33 ps,
-       ngspice 175.25 ps (prove mis run prove-mis-20261221T032201Z-ad02084c); ``test_mis``
+       ngspice 175.25 ps (prove mis run prove-mis-20261221T033101Z-7f361ba0); ``test_mis``
        runs the same deck on the solver and in ngspice; ``test_mis`` "a skew range just too
        short to reach 1% of the arc fails".
    * - T5

@@ -89,8 +89,9 @@ effort: functions
 	$(PIFAN) report effort
 
 # Multiple-input switching of NAND2xp33_R on the CI sample's library: sweep and fit, its
-# proof and its report. A set that the sweep leaves out fails pifan mis, and the proof and
-# the report still run before the target fails. `make release` runs every cell and flavour.
+# proof and its report. A set that the sweep leaves out is listed in mis_misses.txt for the
+# pending check, a proof that misses fails, and the report still runs before the target
+# fails. `make release` runs every cell and flavour.
 MIS_OPTIONS ?= --cells NAND2xp33 --flavours R
 mis: liberty
 	@status=0; \

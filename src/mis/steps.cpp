@@ -598,7 +598,6 @@ bool prove_mis(const MisRequest& request) {
             std::string reason;
             for (auto& set : files[flavour].unfitted)
                 if (set.cell == plan.set.cell && set.key == plan.set.key()) reason = set.reason;
-            passed = false;
             misses += miss_key(plan.set, world.contexts[flavour]->corner, config.vdd) + "  left out of " +
                       world.libraries[flavour] + ".mis.json: " + reason + " (mis run " + files[flavour].run_id + ")\n";
             verdicts.push_back({{"library", world.library_of(plan)}, {"cell", plan.set.cell}, {"key", plan.set.key()},

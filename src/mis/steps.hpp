@@ -27,12 +27,14 @@ bool library_agrees(double solver, double library);
 // widened until its ends meet the arcs, and the change table fitted. Writes the model beside
 // each library (build/liberty/LIBRARY.mis.json) and the sweep to build/reports/mis/LIBRARY.json.
 // A set whose range misses after the last widening is left out of the model, named in its
-// `unfitted` list and written to build/reports/mis_misses.txt; returns false when any is.
+// `unfitted` list and written to build/reports/mis_misses.txt, as a cell is left out of a
+// library; returns false when any is.
 bool sweep_and_fit(const MisRequest& request);
 
 // pifan prove mis: the model against ngspice on the kit netlist at the held-out points and
 // the named cases. A set and edge that misses is left out of the model file and written to
-// build/reports/mis_misses.txt; returns false when any did.
+// build/reports/mis_misses.txt; returns false when any did. A set that the sweep left out is
+// listed again with its reason and decides nothing here.
 bool prove_mis(const MisRequest& request);
 
 // Marks the verdicts of a proof in a model file: sets that missed are removed and listed as

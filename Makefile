@@ -106,12 +106,10 @@ integration: tables
 	    PIFAN_TABLES=$(BUILD)/tables $(CMAKE_DIR)/bin/test_$$test "[kit],[tables]" --allow-running-no-tests --rng-seed $(TEST_SEED) || exit 1; \
 	  fi; done
 
-# Every cell, fit or arc left out, and every miss of the path with open side loads, must
-# stand in signoff/pending
+# Every cell, fit or arc left out must stand in signoff/pending
 pending: liberty prove first-order effort
 	$(PIFAN) check-pending --pending signoff/pending --misses $(BUILD)/reports/misses.txt \
-	    $(BUILD)/reports/fit_misses.txt $(BUILD)/reports/effort_misses.txt \
-	    $(BUILD)/reports/open_side_load_misses.txt
+	    $(BUILD)/reports/fit_misses.txt $(BUILD)/reports/effort_misses.txt
 	@echo "pending: signoff/pending holds:"; cat signoff/pending
 
 # Shell tests of the readers' pin capacitance check and of the release script

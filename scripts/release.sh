@@ -34,7 +34,7 @@ step() {
 
 # Remove the misses of an earlier run, so that a step that stops before writing its own
 # list leaves none behind for the rewrite to read
-rm -f "$reports/misses.txt" "$reports/path_misses.txt" "$reports/open_side_load_misses.txt"
+rm -f "$reports/misses.txt" "$reports/path_misses.txt"
 
 # Characterise every library. A failure here ends the run, because every later step reads the libraries
 step "characterize" $PIFAN characterize --config "$CONFIG" --build "$BUILD" --jobs "$JOBS" "${supply_option[@]}"
@@ -54,7 +54,7 @@ step "signoff" $SIGNOFF run signoff/pifan.toml
 
 # Rewrite the reason of each listed miss from this run
 step "pending" $PIFAN check-pending --rewrite --pending "$PENDING" \
-    --misses "$reports/misses.txt" "$reports/path_misses.txt" "$reports/open_side_load_misses.txt"
+    --misses "$reports/misses.txt" "$reports/path_misses.txt"
 
 # Write the error histograms
 step "histograms" $PIFAN report histograms --config "$CONFIG" --build "$BUILD" --run "$BUILD/signoff/pifan"

@@ -157,9 +157,11 @@ SideLoad side_load(const characterize::CellInfo& info) {
 // Load each side load's output, because a gate with its output open switches during its
 // input's ramp and draws its whole Miller charge before the driver's 50% point, which no
 // single pin capacitance stands for. A gate in a design always drives something.
-SideLoad working_side_load(const kit::LibGroup& library, const characterize::CellInfo& info) {
+SideLoad working_side_load(const kit::LibGroup& library, const characterize::CellInfo& info, double fanout) {
+    if (!(fanout > 0) || !std::isfinite(fanout))
+        throw Error("a side load of " + info.name + " at a fanout of " + format_number(fanout) + " drives nothing");
     auto load = side_load(info);
-    load.load = kSideLoadFanout * written_capacitance(library, info) * 1e-15;
+    load.load = fanout * written_capacitance(library, info) * 1e-15;
     return load;
 }
 
@@ -201,12 +203,48 @@ Path branch_path(const Path& path, const std::vector<characterize::CellInfo>& ce
     return branched;
 }
 
-Path working_side_loads(const Path& path, const kit::LibGroup& library, const std::string& name) {
+Path working_side_loads(const Path& path, const kit::LibGroup& library, const std::string& name, double fanout) {
     Path working = path;
     working.name = name;
     for (auto& stage : working.stages)
-        for (auto& load : stage.side_loads) load.load = working_side_load(library, load.info).load;
+        for (auto& load : stage.side_loads) load.load = working_side_load(library, load.info, fanout).load;
     return working;
+}
+
+double driven_capacitance(const Path& path, size_t k, const kit::LibGroup& library) {
+    if (k >= path.stages.size())
+        throw Error(path.name + ": no stage " + std::to_string(k + 1) + " of " + std::to_string(path.stages.size()));
+    if (k + 1 == path.stages.size()) {
+        if (!(path.load > 0) || !std::isfinite(path.load)) throw Error(path.name + ": the path drives no load");
+        return path.load;
+    }
+    const auto& next = path.stages[k + 1];
+    double total = next.copies * written_capacitance(library, next.info);
+    for (auto& load : path.stages[k].side_loads) total += written_capacitance(library, load.info);
+    return total * 1e-15;
+}
+
+Path mirrored_side_loads(const Path& path, const kit::LibGroup& library, size_t first) {
+    Path mirrored = path;
+    for (size_t k = first; k < path.stages.size(); ++k) {
+        auto& loads = mirrored.stages[k].side_loads;
+        if (loads.empty()) continue;
+        if (k + 1 == path.stages.size())
+            throw Error(path.name + ": the last stage has side loads but no next stage for them to copy");
+        const auto& next = path.stages[k + 1];
+        if (next.copies < 1) throw Error(path.name + ": stage " + std::to_string(k + 2) + " has no cell");
+
+        // One cell of the next stage drives its share of that stage's load
+        double share = driven_capacitance(path, k + 1, library) / next.copies;
+        for (auto& load : loads) {
+            if (load.info.name != next.info.name || load.arc.input != next.arc.input ||
+                load.arc.output != next.arc.output)
+                throw Error(path.name + ": side load " + load.info.name + " of stage " + std::to_string(k + 1) +
+                            " is not a copy of the next stage's " + next.info.name);
+            load.load = share;
+        }
+    }
+    return mirrored;
 }
 
 Path small_to_large_path(const std::string& name, const std::vector<SizedCell>& cells, const std::string& reference,
@@ -637,19 +675,6 @@ std::string path_miss_line(const std::string& signoff, const kit::Corner& corner
            run_id + ")\n";
 }
 
-std::string open_side_load_line(const std::string& library, const std::vector<PathEdge>& edges,
-                                const std::string& run_id) {
-    int missed = 0;
-    const PathEdge* worst = worst_edge(edges_of(edges, false), missed);
-    if (missed == 0) return "";
-    return "plan:pin_model:open_side_loads/" + library + "  " + worst->path + " of " + library +
-           " misses the path bound with the input " + (worst->edge == "rise" ? "rising" : "falling") + ", " +
-           edge_figures(*worst) + " against the bound of " + format_number(kPathPercent) + "% (prove paths run " +
-           run_id + "). A single NLDM pin capacitance cannot stand for a gate whose output is open, because such a "
-           "gate draws its whole Miller charge before its driver's 50% point. CCS receiver capacitance would model "
-           "it.\n";
-}
-
 PathVerdict judge_paths(const std::string& signoff, const kit::Corner& corner, const std::vector<LibraryEdges>& libraries,
                         const std::string& run_id) {
     PathVerdict verdict;
@@ -657,14 +682,18 @@ PathVerdict judge_paths(const std::string& signoff, const kit::Corner& corner, c
         if (library.edges.empty()) continue;
         for (auto& edge : library.edges) {
             if (edge.ratio <= 1.0) continue;
-            (edge.gate ? verdict.missed : verdict.open_missed) += 1;
+            (edge.gate ? verdict.missed : verdict.probe_missed) += 1;
         }
         verdict.misses += path_miss_line(signoff, corner, library.vdd, library.flavour, library.library, library.edges,
                                          run_id);
-        verdict.open_side_loads += open_side_load_line(library.library, library.edges, run_id);
     }
     verdict.passed = verdict.missed == 0;
     return verdict;
+}
+
+void write_path_misses(const PathVerdict& verdict, const std::string& reports) {
+    fs::create_directories(reports);
+    write_file(reports + "/path_misses.txt", verdict.misses);
 }
 
 }  // namespace pifan::prove

@@ -29,15 +29,18 @@ struct SideLoad {
     double load = 0;             // farads on its output, 0 when the output is left open
 };
 
-// Fanout of a working side load, in its own written input capacitances
+// Fanout of a working side load, in its own written input capacitances, on fanout_4 and
+// branch and on fanout_4_light
 constexpr double kSideLoadFanout = 4;
+constexpr double kLightSideLoadFanout = 1;
 
 // A side load on the cell's first arc, its output left open
 SideLoad side_load(const characterize::CellInfo& info);
 
-// A side load on the cell's first arc driving kSideLoadFanout times its own input
-// capacitance in the written library; a cell with no written capacitance fails
-SideLoad working_side_load(const kit::LibGroup& library, const characterize::CellInfo& info);
+// A side load on the cell's first arc driving `fanout` times its own input capacitance in
+// the written library; a cell with no written capacitance fails
+SideLoad working_side_load(const kit::LibGroup& library, const characterize::CellInfo& info,
+                           double fanout = kSideLoadFanout);
 
 struct PathStage {
     characterize::CellInfo info;
@@ -74,8 +77,18 @@ Path fanout_path(const Path& path, const std::string& name);
 // first of `cells` whose function differs from that next stage's
 Path branch_path(const Path& path, const std::vector<characterize::CellInfo>& cells, const std::string& name);
 
-// The path with every side load driving kSideLoadFanout times its own written input capacitance
-Path working_side_loads(const Path& path, const kit::LibGroup& library, const std::string& name);
+// The path with every side load driving `fanout` times its own written input capacitance
+Path working_side_loads(const Path& path, const kit::LibGroup& library, const std::string& name,
+                        double fanout = kSideLoadFanout);
+
+// Written input capacitance on the output of stage k, in farads: the next stage's copies and
+// the side loads beside it, or the path's load after the last stage
+double driven_capacitance(const Path& path, size_t k, const kit::LibGroup& library);
+
+// The path with each side load of stage `first` and after loaded as one cell of the next
+// stage is, that stage's driven capacitance over its copies. Such a side load must be the
+// next stage's cell on the same arc.
+Path mirrored_side_loads(const Path& path, const kit::LibGroup& library, size_t first);
 
 // A cell with its input capacitance (fF) on its first arc's input
 struct SizedCell {
@@ -150,7 +163,7 @@ struct PathEdge {
     std::string edge;            // rise or fall
     double opensta = 0, ngspice = 0;
     double ratio = 0;
-    bool gate = true;            // false on fanout_4_open, whose miss decides nothing
+    bool gate = true;            // false on the fanout_4_open probe
 };
 
 // The line of the path misses for a library whose gate path misses, in the pending list's
@@ -160,12 +173,6 @@ std::string path_miss_line(const std::string& signoff, const kit::Corner& corner
                            const kit::Flavour& flavour, const std::string& library, const std::vector<PathEdge>& edges,
                            const std::string& run_id);
 
-// The line of a library whose path with open side loads misses, under the key
-// plan:pin_model:open_side_loads/LIBRARY with its worst edge and the run; empty when it
-// lies within the bound. Only the edges that are not gates are read.
-std::string open_side_load_line(const std::string& library, const std::vector<PathEdge>& edges,
-                                const std::string& run_id);
-
 // Every edge of one library
 struct LibraryEdges {
     std::string library;
@@ -174,14 +181,18 @@ struct LibraryEdges {
     std::vector<PathEdge> edges;
 };
 
-// The step's verdict: the lines of build/reports/path_misses.txt and of
-// build/reports/open_side_load_misses.txt, and whether every gate edge lies within the bound
+// The step's verdict: the lines of build/reports/path_misses.txt, and whether every gate
+// edge lies within the bound. Edges that are no gate are counted and nothing more.
 struct PathVerdict {
-    std::string misses, open_side_loads;
-    int missed = 0, open_missed = 0;   // edges past the bound, gates and not
+    std::string misses;
+    int missed = 0, probe_missed = 0;   // edges past the bound, gates and not
     bool passed = true;
 };
 PathVerdict judge_paths(const std::string& signoff, const kit::Corner& corner, const std::vector<LibraryEdges>& libraries,
                         const std::string& run_id);
+
+// build/reports/path_misses.txt from the verdict, in the reports folder; it is the step's only
+// list of misses
+void write_path_misses(const PathVerdict& verdict, const std::string& reports);
 
 }  // namespace pifan::prove

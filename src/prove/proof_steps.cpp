@@ -221,7 +221,7 @@ bool prove_library_paths(const characterize::FlowConfig& config, const Paths& pa
     std::vector<Job> planned;
     std::vector<Unbuilt> unbuilt;
 
-    // Five paths in every library, each built from the written cells
+    // Six paths in every library, each built from the written cells
     for (auto& flavour_name : config.flavours) {
         contexts.push_back(std::make_unique<FlavourContext>(config.kit, config.corner, paths, flavour_name));
         auto& context = *contexts.back();
@@ -244,19 +244,21 @@ bool prove_library_paths(const characterize::FlowConfig& config, const Paths& pa
             if (cells.empty()) throw Error("prove paths: " + lib_path + " holds no cell of the configuration");
             libraries.push_back({name, vdd, &context, thresholds});
 
-            // Keep fanout_4 with open side loads as a path that is timed but decides nothing
+            // Time fanout_4 with open side loads as a probe that decides nothing
             std::string reference = kit::cell_name("INVx1", context.flavour);
-            auto fanout = [&] { return fanout_path(make_path(name, cells, 4), name + " fanout_4_open"); };
+            auto open = [&] { return fanout_path(make_path(name, cells, 4), name + " fanout_4_open"); };
             std::vector<std::tuple<std::string, bool, std::function<Path()>>> shapes{
                 {"every_cell", true, [&] { return make_path(name + " every_cell", cells, 4); }},
-                {"fanout_4", true, [&] { return working_side_loads(fanout(), written, name + " fanout_4"); }},
+                {"fanout_4", true, [&] { return working_side_loads(open(), written, name + " fanout_4"); }},
+                {"fanout_4_light", true,
+                 [&] { return working_side_loads(open(), written, name + " fanout_4_light", kLightSideLoadFanout); }},
                 {"branch", true,
                  [&] {
                      return working_side_loads(branch_path(make_path(name, cells, 4), cells, name), written,
                                                name + " branch");
                  }},
                 {"small_to_large", true, [&] { return small_to_large_path(name + " small_to_large", sized, reference, 4); }},
-                {"fanout_4_open", false, fanout},
+                {"fanout_4_open", false, open},
             };
             for (auto& [shape, gate, build] : shapes) {
                 try {
@@ -293,12 +295,14 @@ bool prove_library_paths(const characterize::FlowConfig& config, const Paths& pa
     });
 
     // Every path and edge with each stage's share
-    std::string text = "Five paths in each library, timed by OpenSTA on the written Liberty against ngspice on the\n"
+    std::string text = "Six paths in each library, timed by OpenSTA on the written Liberty against ngspice on the\n"
                        "kit netlists (bound 10%), with the solver on the same deck beside them. The input ramp has a\n"
                        "20 ps slew and the output drives 2.88 fF. Each side load drives four times its own written\n"
-                       "input capacitance, except on fanout_4_open, whose side loads are left open. That path is no\n"
-                       "gate, and its misses go to open_side_load_misses.txt. Each stage's delay runs from 50% at\n"
-                       "its input to 50% at its output, and its error is OpenSTA's against ngspice.\n";
+                       "input capacitance, on fanout_4_light once its own input capacitance, and on fanout_4_open\n"
+                       "nothing. The fanout_4_open probe decides nothing, and shows that a gate whose output is open\n"
+                       "draws its whole Miller charge before its driver's 50% point, which a single pin capacitance\n"
+                       "written at the FO4 point does not stand for. Each stage's delay runs from 50% at its input\n"
+                       "to 50% at its output, and its error is OpenSTA's against ngspice.\n";
     char line[512];
     nlohmann::json rows = nlohmann::json::array();
     nlohmann::json not_built = nlohmann::json::array();
@@ -331,7 +335,7 @@ bool prove_library_paths(const characterize::FlowConfig& config, const Paths& pa
                 std::snprintf(line, sizeof line, "%-16s %-5s %6zu %7s ps %7s ps %7s ps %8s %7.3f  %s%s\n",
                               job.shape.c_str(), edge, job.path.stages.size(), picoseconds(sta).c_str(),
                               picoseconds(spice).c_str(), picoseconds(solver).c_str(), percent(sta, spice).c_str(),
-                              ratio, within ? "pass" : job.gate ? "MISS" : "miss, no gate", note.c_str());
+                              ratio, within ? "pass" : job.gate ? "MISS" : "past the bound, probe", note.c_str());
                 text += line;
 
                 nlohmann::json stages = nlohmann::json::array();
@@ -368,8 +372,8 @@ bool prove_library_paths(const characterize::FlowConfig& config, const Paths& pa
     if (planned.empty() && unbuilt.empty()) throw Error("prove paths: no path was timed");
     auto verdict = judge_paths(config.signoff, corner, judged, record.run_id());
     bool passed = verdict.passed && unbuilt.empty();
-    text += "\nRun " + record.run_id() + ". " + std::to_string(verdict.missed) + " path edge(s) miss, " +
-            std::to_string(verdict.open_missed) + " edge(s) of fanout_4_open miss outside the gate, " +
+    text += "\nRun " + record.run_id() + ". " + std::to_string(verdict.missed) + " gate path edge(s) miss, " +
+            std::to_string(verdict.probe_missed) + " edge(s) of the fanout_4_open probe lie past the bound, " +
             std::to_string(unbuilt.size()) + " path(s) not built.\n";
     text += std::string("Result: ") + (passed ? "pass" : "FAIL") + "\n";
     write_file(folder + "/paths.txt", text);
@@ -378,8 +382,7 @@ bool prove_library_paths(const characterize::FlowConfig& config, const Paths& pa
                                                .dump(1) + "\n");
     record.set("passed", passed);
     record.write_beside(folder + "/paths.json");
-    write_file(paths.reports() + "/path_misses.txt", verdict.misses);
-    write_file(paths.reports() + "/open_side_load_misses.txt", verdict.open_side_loads);
+    write_path_misses(verdict, paths.reports());
     std::fputs(text.c_str(), stdout);
     std::fflush(stdout);
 

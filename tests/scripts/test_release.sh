@@ -14,7 +14,6 @@ trap 'rm -rf "$work"' EXIT
 failures=0
 dropped='pifan:liberty:*_ASAP7_75t_SL/tt_0p80v/present'
 cell='pifan:liberty:XOR2xp5_ASAP7_75t_R/tt_0p50v/present'
-open_loads='plan:pin_model:open_side_loads/pifan_tt_0p80v_25c_SL'
 steps='pifan characterize|pifan prove devices|pifan prove power|pifan prove paths|readers|signoff run signoff/pifan.toml|pifan check-pending|pifan report histograms'
 
 fail() {
@@ -41,8 +40,8 @@ reason() {
 
 # Check every line but the rewritten rows
 others_kept() {
-    if ! diff <(grep -v -F -e "$dropped  " -e "$cell  " -e "$open_loads  " $cases/pending) \
-              <(grep -v -F -e "$dropped  " -e "$cell  " -e "$open_loads  " "$work/pending") > /dev/null; then
+    if ! diff <(grep -v -F -e "$dropped  " -e "$cell  " $cases/pending) \
+              <(grep -v -F -e "$dropped  " -e "$cell  " "$work/pending") > /dev/null; then
         fail "prove paths $1: a line other than the rewritten rows changed"
     fi
 }
@@ -65,9 +64,6 @@ release miss
 [ "$(reason "$cell" "$work/pending")" = \
   "left out of pifan_tt_0p50v_25c_R: midpoint error 7.31 ps (stand-in run)" ] ||
     fail "the left-out cell's row reads '$(reason "$cell" "$work/pending")'"
-[ "$(reason "$open_loads" "$work/pending")" = \
-  "fanout_4_open of pifan_tt_0p80v_25c_SL misses ngspice by 14.1% (stand-in run)" ] ||
-    fail "the open side load row reads '$(reason "$open_loads" "$work/pending")'"
 grep -q "release: FAILED in 1 step(s): prove paths" "$work/release.log" ||
     fail "the release does not name prove paths as its failed step"
 others_kept miss
@@ -79,26 +75,8 @@ release clean
 [ $status -eq 0 ] || fail "a clean run ended the release with status $status"
 [ "$(reason "$dropped" "$work/pending")" = "$(reason "$dropped" $cases/pending)" ] ||
     fail "a clean run rewrote the dropped library's row"
-[ "$(reason "$open_loads" "$work/pending")" = "$(reason "$open_loads" $cases/pending)" ] ||
-    fail "a clean run rewrote the open side load row"
 others_kept clean
 all_steps_ran clean
-
-# Run with the path with open side loads missing alone, listed and not
-release open
-[ $status -eq 0 ] || fail "a listed miss of the path with open side loads ended the release with status $status"
-[ "$(reason "$open_loads" "$work/pending")" = \
-  "fanout_4_open of pifan_tt_0p80v_25c_SL misses ngspice by 13.9% (stand-in run)" ] ||
-    fail "the open side load row reads '$(reason "$open_loads" "$work/pending")'"
-others_kept open
-all_steps_ran open
-release open_unlisted
-[ $status -ne 0 ] || fail "a miss of the path with open side loads with no row ended the release with status 0"
-grep -q -F 'plan:pin_model:open_side_loads/pifan_tt_0p60v_25c_L is left out but not in' "$work/release.log" ||
-    fail "the release does not name the open side load miss with no row"
-grep -q "release: FAILED in 1 step(s): pending" "$work/release.log" ||
-    fail "the release does not name the pending step as its failed step"
-all_steps_ran open_unlisted
 
 # Run with a path miss that has no row, and with a prove paths that stops early
 release unlisted

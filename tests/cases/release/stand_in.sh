@@ -24,9 +24,7 @@ case "$role $*" in
     "pifan prove devices"* | "pifan prove power"* | "pifan report histograms"*)
         ;;
     "pifan prove paths"*)
-        # STAND_IN_PATHS: clean, miss (a dropped library), unlisted (a library with no row), open (the
-        # path with open side loads alone), open_unlisted (the same in a library with no row) or crash
-        : > "$reports/open_side_load_misses.txt"
+        # STAND_IN_PATHS: clean, miss (a dropped library), unlisted (a library with no row) or crash
         case ${STAND_IN_PATHS:?} in
             clean)
                 : > "$reports/path_misses.txt"
@@ -34,24 +32,12 @@ case "$role $*" in
             miss)
                 echo "pifan:liberty:*_ASAP7_75t_SL/tt_0p80v/present  path through all 17 cells of pifan_tt_0p80v_25c_SL misses ngspice by 10.42% (stand-in run)" \
                     > "$reports/path_misses.txt"
-                echo "plan:pin_model:open_side_loads/pifan_tt_0p80v_25c_SL  fanout_4_open of pifan_tt_0p80v_25c_SL misses ngspice by 14.1% (stand-in run)" \
-                    > "$reports/open_side_load_misses.txt"
                 exit 1
                 ;;
             unlisted)
                 echo "pifan:liberty:*_ASAP7_75t_L/tt_0p60v/present  path through all 17 cells of pifan_tt_0p60v_25c_L misses ngspice by 10.2% (stand-in run)" \
                     > "$reports/path_misses.txt"
                 exit 1
-                ;;
-            open)
-                : > "$reports/path_misses.txt"
-                echo "plan:pin_model:open_side_loads/pifan_tt_0p80v_25c_SL  fanout_4_open of pifan_tt_0p80v_25c_SL misses ngspice by 13.9% (stand-in run)" \
-                    > "$reports/open_side_load_misses.txt"
-                ;;
-            open_unlisted)
-                : > "$reports/path_misses.txt"
-                echo "plan:pin_model:open_side_loads/pifan_tt_0p60v_25c_L  fanout_4_open of pifan_tt_0p60v_25c_L misses ngspice by 16.0% (stand-in run)" \
-                    > "$reports/open_side_load_misses.txt"
                 ;;
             crash)
                 echo "prove paths: stand-in stops before writing its misses" >&2

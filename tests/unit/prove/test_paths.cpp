@@ -337,6 +337,70 @@ TEST_CASE("the working paths load every side load and keep the open path as it w
     CHECK_THROWS_AS(working_side_load(library, cell("NOR2", {"A", "B"}, "!(A + B)")), Error);
 }
 
+TEST_CASE("the light path loads each side load with one of its own written inputs", "[prove][paths]") {
+    auto inverter = cell("INV", {"A"}, "!A");
+    auto nand = cell("NAND2", {"A", "B"}, "!(A * B)");
+    auto library = written_library();
+    auto open = fanout_path(make_path("lib", {inverter, nand}, 4), "lib fanout_4_open");
+    auto light = working_side_loads(open, library, "lib fanout_4_light", kLightSideLoadFanout);
+    auto heavy = working_side_loads(open, library, "lib fanout_4");
+    CHECK(light.name == "lib fanout_4_light");
+
+    // INV, NAND2, INV, NAND2: three side loads of the next stage's cell, the last of its own
+    std::vector<double> expected{0.61e-15, 0.455e-15, 0.61e-15, 0.61e-15};
+    REQUIRE(light.stages.size() == expected.size());
+    for (size_t k = 0; k < expected.size(); ++k) {
+        REQUIRE(light.stages[k].side_loads.size() == 3);
+        for (size_t j = 0; j < 3; ++j) {
+            CHECK(light.stages[k].side_loads[j].load == Catch::Approx(expected[k]).epsilon(1e-12));
+            CHECK(heavy.stages[k].side_loads[j].load == Catch::Approx(4 * expected[k]).epsilon(1e-12));
+        }
+    }
+    std::printf("light path: %s on stage 1, %s on stage 2\n", side_load_text(light.stages[0]).c_str(),
+                side_load_text(light.stages[1]).c_str());
+    CHECK(side_load_text(light.stages[0]) == "3 x NAND2 (0.61 fF each)");
+    CHECK(side_load_file(light) == "s0_0 0.61\ns0_1 0.61\ns0_2 0.61\ns1_0 0.455\ns1_1 0.455\ns1_2 0.455\n"
+                                   "s2_0 0.61\ns2_1 0.61\ns2_2 0.61\ns3_0 0.61\ns3_1 0.61\ns3_2 0.61\n");
+
+    // A fanout that is not a positive number stops
+    CHECK_THROWS_AS(working_side_load(library, inverter, 0), Error);
+    CHECK_THROWS_AS(working_side_load(library, inverter, -1), Error);
+    CHECK_THROWS_AS(working_side_loads(open, library, "lib", std::nan("")), Error);
+}
+
+TEST_CASE("mirrored side loads carry their next stage's load over its copies", "[prove][paths]") {
+    auto inverter = cell("INV", {"A"}, "!A");
+    auto nand = cell("NAND2", {"A", "B"}, "!(A * B)");
+    auto library = written_library();
+
+    // INV drives 2 INV and one side INV; the second stage is 2 INV into 5 fF
+    auto path = make_path("p", {inverter}, 2);
+    path.load = 5e-15;
+    path.stages[1].copies = 2;
+    path.stages[0].side_loads = {side_load(inverter)};
+    CHECK(driven_capacitance(path, 0, library) == Catch::Approx(3 * 0.455e-15).epsilon(1e-12));
+    CHECK(driven_capacitance(path, 1, library) == Catch::Approx(5e-15).epsilon(1e-12));
+    auto mirrored = mirrored_side_loads(path, library, 0);
+    CHECK(mirrored.stages[0].side_loads[0].load == Catch::Approx(2.5e-15).epsilon(1e-12));
+    CHECK(path.stages[0].side_loads[0].load == 0);
+
+    // Stages before `first` keep their loads
+    path.stages[0].side_loads[0].load = 1e-15;
+    CHECK(mirrored_side_loads(path, library, 1).stages[0].side_loads[0].load == 1e-15);
+
+    // A side load of another cell, one on the last stage, a stage past the end and no load stop
+    auto other = path;
+    other.stages[0].side_loads = {side_load(nand)};
+    CHECK_THROWS_WITH(mirrored_side_loads(other, library, 0), ContainsSubstring("not a copy"));
+    auto last = path;
+    last.stages[1].side_loads = {side_load(inverter)};
+    CHECK_THROWS_WITH(mirrored_side_loads(last, library, 0), ContainsSubstring("last stage"));
+    CHECK_THROWS_AS(driven_capacitance(path, 2, library), Error);
+    auto unloaded = path;
+    unloaded.load = 0;
+    CHECK_THROWS_AS(mirrored_side_loads(unloaded, library, 0), Error);
+}
+
 TEST_CASE("the path bound is 10%, just past it both ways", "[prove][paths]") {
     CHECK(path_ratio(110e-12 * 0.9999, 100e-12) < 1.0);
     CHECK(path_ratio(110e-12 * 1.0001, 100e-12) > 1.0);
@@ -376,7 +440,7 @@ TEST_CASE("a library whose path misses gets one line of the worst path edge", "[
     CHECK_THROWS_AS(path_miss_line("pifan_ci", corner, 0.7, flavour, "lib", {}, "run-1"), Error);
 }
 
-TEST_CASE("the open side load path is timed but is no gate", "[prove][paths]") {
+TEST_CASE("a light path miss fails and an open probe miss alone decides nothing", "[prove][paths]") {
     const auto& corner = kit::corner("tt");
     auto edge = [](const std::string& path, const std::string& input, double opensta, bool gate) {
         return PathEdge{path, input, opensta, 100e-12, path_ratio(opensta, 100e-12), gate};
@@ -384,9 +448,13 @@ TEST_CASE("the open side load path is timed but is no gate", "[prove][paths]") {
     auto library = [&](std::vector<PathEdge> edges) {
         return LibraryEdges{"pifan_tt_0p70v_25c_R", 0.7, kit::flavour("R"), std::move(edges)};
     };
-    std::vector<PathEdge> inside{edge("every_cell", "rise", 95e-12, true), edge("fanout_4", "fall", 90.01e-12, true)};
+    auto folder = std::filesystem::temp_directory_path() / ("pifan-test-path-verdict-" + std::to_string(getpid()));
+    std::filesystem::remove_all(folder);
+    std::vector<PathEdge> inside{edge("every_cell", "rise", 95e-12, true), edge("fanout_4", "fall", 90.01e-12, true),
+                                 edge("fanout_4_light", "rise", 109.99e-12, true),
+                                 edge("fanout_4_light", "fall", 90.01e-12, true)};
 
-    // A miss of fanout_4_open alone passes, writes no path miss and gives one line under its plan key
+    // Every gate just inside the bound and the open probe far past it passes with an empty list
     auto open = inside;
     open.push_back(edge("fanout_4_open", "rise", 89.99e-12, false));
     open.push_back(edge("fanout_4_open", "fall", 85.0e-12, false));
@@ -394,44 +462,49 @@ TEST_CASE("the open side load path is timed but is no gate", "[prove][paths]") {
     CHECK(verdict.passed);
     CHECK(verdict.misses.empty());
     CHECK(verdict.missed == 0);
-    CHECK(verdict.open_missed == 2);
-    CHECK(starts_with(verdict.open_side_loads,
-                      "plan:pin_model:open_side_loads/pifan_tt_0p70v_25c_R  fanout_4_open of pifan_tt_0p70v_25c_R "
-                      "misses the path bound with the input falling, OpenSTA 85.00 ps against ngspice 100.00 ps, "
-                      "-15.00% against the bound of 10% (prove paths run run-1). "));
-    CHECK_THAT(verdict.open_side_loads, ContainsSubstring("CCS receiver capacitance"));
-    CHECK(std::count(verdict.open_side_loads.begin(), verdict.open_side_loads.end(), '\n') == 1);
+    CHECK(verdict.probe_missed == 2);
+    write_path_misses(verdict, folder.string());
+    size_t files = 0;
+    for (auto& entry : std::filesystem::directory_iterator(folder)) {
+        std::printf("path verdict: the probe's miss alone leaves %s\n", entry.path().filename().c_str());
+        ++files;
+    }
+    CHECK(files == 1);
+    CHECK(read_file((folder / "path_misses.txt").string()).empty());
 
-    // The worst open edge in either order, and none just inside the bound
-    std::reverse(open.begin(), open.end());
-    CHECK_THAT(open_side_load_line("lib", open, "run-1"), ContainsSubstring("OpenSTA 85.00 ps"));
-    CHECK(open_side_load_line("lib", {edge("fanout_4_open", "rise", 90.01e-12, false)}, "run-1").empty());
-    CHECK(open_side_load_line("lib", inside, "run-1").empty());
-
-    // A miss of fanout_4 alone fails and writes its line, with no open line
-    auto gate = inside;
-    gate[1] = edge("fanout_4", "fall", 89.99e-12, true);
-    gate.push_back(edge("fanout_4_open", "fall", 91.0e-12, false));
-    verdict = judge_paths("pifan_ci", corner, {library(gate)}, "run-1");
-    CHECK_FALSE(verdict.passed);
-    CHECK(verdict.missed == 1);
-    CHECK(verdict.open_side_loads.empty());
-    CHECK(starts_with(verdict.misses, "pifan_ci:liberty:*_ASAP7_75t_R/tt/present  pifan_tt_0p70v_25c_R misses the "
-                                      "path bound on 1 of 2 path edges; worst fanout_4 with the input falling"));
-
-    // An open edge worse than the gate's miss does not take the gate's line
-    gate.back() = edge("fanout_4_open", "fall", 70.0e-12, false);
-    verdict = judge_paths("pifan_ci", corner, {library(gate)}, "run-1");
-    CHECK_THAT(verdict.misses, ContainsSubstring("worst fanout_4 with the input falling, OpenSTA 89.99 ps"));
-    CHECK_THAT(verdict.open_side_loads, ContainsSubstring("OpenSTA 70.00 ps"));
-
-    // An open edge with no ngspice delay is a miss
+    // An open edge with no ngspice delay decides nothing either
     auto broken = inside;
     broken.push_back({"fanout_4_open", "rise", 95e-12, 0.0, path_ratio(95e-12, 0.0), false});
     verdict = judge_paths("pifan_ci", corner, {library(broken)}, "run-1");
     CHECK(verdict.passed);
-    CHECK(verdict.open_missed == 1);
-    CHECK_FALSE(verdict.open_side_loads.empty());
+    CHECK(verdict.probe_missed == 1);
+    CHECK(verdict.misses.empty());
+
+    // A fanout_4_light edge just past the bound either way fails and names the light path
+    for (double opensta : {110.01e-12, 89.99e-12}) {
+        auto light = open;
+        light[2] = edge("fanout_4_light", "rise", opensta, true);
+        verdict = judge_paths("pifan_ci", corner, {library(light)}, "run-1");
+        CHECK_FALSE(verdict.passed);
+        CHECK(verdict.missed == 1);
+        CHECK(starts_with(verdict.misses, "pifan_ci:liberty:*_ASAP7_75t_R/tt/present  pifan_tt_0p70v_25c_R misses "
+                                          "the path bound on 1 of 4 path edges; worst fanout_4_light with the input "
+                                          "rising"));
+    }
+
+    // An open edge worse than the gate's miss does not take the gate's line, in either order
+    auto gate = inside;
+    gate[3] = edge("fanout_4_light", "fall", 89.0e-12, true);
+    gate.push_back(edge("fanout_4_open", "fall", 70.0e-12, false));
+    for (int order = 0; order < 2; ++order) {
+        verdict = judge_paths("pifan_ci", corner, {library(gate)}, "run-1");
+        CHECK_THAT(verdict.misses, ContainsSubstring("worst fanout_4_light with the input falling, OpenSTA 89.00 ps"));
+        CHECK(std::count(verdict.misses.begin(), verdict.misses.end(), '\n') == 1);
+        std::reverse(gate.begin(), gate.end());
+    }
+    write_path_misses(verdict, folder.string());
+    CHECK(read_file((folder / "path_misses.txt").string()) == verdict.misses);
+    std::filesystem::remove_all(folder);
 }
 
 TEST_CASE("OpenSTA loads each side load's net from the load file, and a bad file stops it", "[prove][paths][kit]") {

@@ -43,10 +43,9 @@ TEST_CASE("a row that holds a gate can't be pending", "[prove][pending]") {
         CHECK(gate_of(key).empty());
     }
 
-    // The letters of a gate word inside another word, and a library's path with open side loads, which is no gate
+    // The letters of a gate word inside another word
     for (auto key : {"plan:grids:improved_steps", "plan:report:intermediate_tables", "plan:stacks:datapaths",
-                     "plan:references:kit", "plan:sizer:pathfinder", "plan:pin_model:open_side_loads/pifan_tt_0p70v_25c_R",
-                     "plan:pin_model:open_side_loads/pifan_tt_0p70v_25c_SL"}) {
+                     "plan:references:kit", "plan:sizer:pathfinder"}) {
         INFO(key);
         CHECK(gate_of(key).empty());
     }

@@ -111,8 +111,8 @@ void report_chain_sizer(const Paths& paths) {
            snapped.at("flavour").get<std::string>() +
            " flavour, snapped to the kit inverter family (a cell's size is its input capacitance over INVx1's, by "
            "charge over swing on the solver, and a stage above INVx13 would be split into parallel cells), with INVx1 "
-           "as its driver, three more INVx1 on the driver and the off-path branches as side loads that each drive "
-           "four times their own written input capacitance, "
+           "as its driver, three more INVx1 on the driver that each drive four times their own written input "
+           "capacitance, the off-path branches as copies of the next stage that carry the same load as that stage, "
            "and " + fixed(snapped.at("load_ff").get<double>(), 2) + " fF as its load, at " +
            format_number(snapped.at("vdd").get<double>()) +
            " V. OpenSTA times it on Pifan's Liberty, and ngspice and the solver on the kit netlists, from the "

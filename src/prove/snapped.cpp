@@ -138,6 +138,52 @@ std::string copies_sentence(const std::vector<SnappedStage>& stages) {
            listed(split) + ".";
 }
 
+Path snapped_path(const std::string& name, const std::string& reference, const SnappedStage& driver_side,
+                  const std::vector<SnappedStage>& stages, const std::vector<double>& branching, double load,
+                  const kit::LibGroup& written,
+                  const std::function<characterize::CellInfo(const std::string&)>& info_of) {
+    if (stages.empty()) throw Error("prove snapped: " + name + " has no stage");
+    if (branching.size() + 1 != stages.size())
+        throw Error("prove snapped: " + name + " has " + std::to_string(branching.size()) + " branchings for " +
+                    std::to_string(stages.size()) + " stages");
+    if (!(load > 0) || !std::isfinite(load)) throw Error("prove snapped: " + name + " drives no load");
+    auto stage_of = [&](const std::string& base, int copies) {
+        PathStage stage;
+        stage.info = info_of(base);
+        if (stage.info.arcs.empty()) throw Error("prove snapped: " + stage.info.name + " has no arc");
+        stage.arc = stage.info.arcs.front();
+        stage.copies = copies;
+        return stage;
+    };
+
+    // Place the driver, its side cells at four of their own inputs
+    Path path;
+    path.name = name;
+    path.load = load;
+    auto driver = stage_of(reference, 1);
+    for (int k = 0; k < driver_side.copies; ++k)
+        driver.side_loads.push_back(working_side_load(written, info_of(driver_side.base)));
+    path.stages.push_back(driver);
+
+    // Place the stages, each branch as copies of the next stage's cell
+    for (size_t k = 0; k < stages.size(); ++k) {
+        auto stage = stage_of(stages[k].base, stages[k].copies);
+        if (k + 1 < stages.size()) {
+            double branches = branching[k];
+            if (!(branches >= 1) || branches != std::floor(branches))
+                throw Error("prove snapped: a branching of " + format_number(branches) +
+                            " is not a whole number from 1");
+            auto copy = side_load(info_of(stages[k + 1].base));
+            int count = (static_cast<int>(branches) - 1) * stages[k + 1].copies;
+            stage.side_loads.assign(count, copy);
+        }
+        path.stages.push_back(stage);
+    }
+
+    // Load each branch cell as a cell of the stage it copies
+    return mirrored_side_loads(path, written, 1);
+}
+
 bool prove_snapped_design(const SnappedRequest& request) {
     const auto& config = request.config;
     if (!fs::exists(request.designs)) throw Error("prove snapped: " + request.designs + " is missing");
@@ -189,46 +235,29 @@ bool prove_snapped_design(const SnappedRequest& request) {
         return characterize::describe_cell(context.liberty_of(cell), cell);
     };
 
-    // Driver, stages and the off-path branches as side loads, each driving four of its own inputs
-    Path path;
-    path.name = request.report + "_" + request.flavour + "_" + request.mode;
-    auto reference_info = info_of(reference);
-    PathStage driver;
-    driver.info = reference_info;
-    driver.arc = reference_info.arcs.front();
     // The driver's other inputs are reference inverters when they come to a whole number
+    SnappedStage driver_side{reference, 0, 0};
     double side = (driver_fanout - 1) * sizes.front();
     if (side > 1e-9) {
-        SnappedStage driver_side{reference, static_cast<int>(std::lround(side)), std::round(side)};
+        driver_side = {reference, static_cast<int>(std::lround(side)), std::round(side)};
         if (std::abs(side - std::round(side)) > 1e-9) driver_side = snap_size(side, family);
-        for (int k = 0; k < driver_side.copies; ++k)
-            driver.side_loads.push_back(working_side_load(written, info_of(driver_side.base)));
     }
-    path.stages.push_back(driver);
     std::vector<SnappedStage> snapped;
     for (double size : sizes) snapped.push_back(snap_size(size, family));
-    for (size_t k = 0; k < sizes.size(); ++k) {
-        auto info = info_of(snapped[k].base);
-        PathStage stage;
-        stage.info = info;
-        stage.arc = info.arcs.front();
-        stage.copies = snapped[k].copies;
-        if (k + 1 < sizes.size())
-            for (int copy = 0; copy < (static_cast<int>(branching[k]) - 1) * snapped[k + 1].copies; ++copy)
-                stage.side_loads.push_back(working_side_load(written, info_of(snapped[k + 1].base)));
-        path.stages.push_back(stage);
-    }
 
     // Stop before the timing runs when a problem that needs copies has none
-    if (request.needs_copies) check_parallel_copies(snapped, path.name);
+    std::string path_name = request.report + "_" + request.flavour + "_" + request.mode;
+    if (request.needs_copies) check_parallel_copies(snapped, path_name);
 
     // The load is C_L reference inputs at the written pin capacitance of the reference
+    auto reference_info = info_of(reference);
     const auto* reference_cell = written.child("cell", reference_info.name);
     const auto* pin = reference_cell ? reference_cell->child("pin", reference_info.inputs.front()) : nullptr;
     auto capacitance = pin ? pin->attribute("capacitance") : std::nullopt;
     auto unit = capacitance ? parse_number(*capacitance) : std::nullopt;
     if (!unit || !(*unit > 0)) throw Error("prove snapped: " + lib_path + " gives no input capacitance of " + reference);
-    path.load = load * *unit * 1e-15;
+    auto path = snapped_path(path_name, reference, driver_side, snapped, branching, load * *unit * 1e-15, written,
+                             info_of);
 
     // OpenSTA, ngspice and the solver on the same path
     std::string run = request.paths.runs() + "/prove_snapped/" + path.name;
@@ -246,8 +275,9 @@ bool prove_snapped_design(const SnappedRequest& request) {
     std::string text = "The " + request.mode + " design of the " + request.flavour +
                        " flavour snapped to kit inverters (size = input capacitance over INVx1's), with INVx1 as "
                        "its driver at "
-                       "fanout " + format_number(driver_fanout) + ", the off-path branches as side loads that each "
-                       "drive four times their own written input capacitance, and " +
+                       "fanout " + format_number(driver_fanout) + " and its side inverters each driving four times "
+                       "their own written input capacitance, the off-path branches as copies of the next stage that "
+                       "each carry what that stage drives (each cell its share over the stage's copies), and " +
                        format_number(load) + " INVx1 inputs (" + fixed(path.load * 1e15, 2) +
                        " fF) as its load, at " + format_number(vdd) + " V. OpenSTA on " + name +
                        " against ngspice on the kit netlists, bound 10%.\n\n";

@@ -5,7 +5,9 @@
 #include "common/paths.hpp"
 #include "characterize/context.hpp"
 #include "kit/liberty_reader.hpp"
+#include "prove/paths.hpp"
 
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -54,6 +56,17 @@ void check_parallel_copies(const std::vector<SnappedStage>& stages, const std::s
 // Stages split into parallel copies, as one sentence for the report
 std::string copies_sentence(const std::vector<SnappedStage>& stages);
 
+// The snapped design as a timed path, its load in farads. The reference inverter drives
+// stage 1 with the `driver_side` cells beside it, each at four times its own written input
+// capacitance. An off-path branch after stage k is a copy of stage k+1, so each of its cells
+// carries what one cell of stage k+1 drives: the written input capacitance of stage k+2 with
+// its copies and side loads, or the design's load after the last stage, over the copies of
+// stage k+1. `info_of` gives the cell of a base name.
+Path snapped_path(const std::string& name, const std::string& reference, const SnappedStage& driver_side,
+                  const std::vector<SnappedStage>& stages, const std::vector<double>& branching, double load,
+                  const kit::LibGroup& written,
+                  const std::function<characterize::CellInfo(const std::string&)>& info_of);
+
 struct SnappedRequest {
     characterize::FlowConfig config;     // kit and corner
     Paths paths;
@@ -66,12 +79,10 @@ struct SnappedRequest {
     std::string report = "snapped";      // build/reports/prove_snapped/REPORT.txt and .json
 };
 
-// The design snapped to the family in its flavour at its supply, with the reference
-// inverter as its driver and the off-path branches as side loads that each drive four
-// times their own written input capacitance, timed from the driver's input to the load by
-// OpenSTA on the written Liberty and by ngspice and the solver on the kit netlists. The
-// family is cut to the cells of the written library. False when OpenSTA misses ngspice by
-// more than 10%.
+// The design snapped to the family in its flavour at its supply, as snapped_path builds it,
+// timed from the driver's input to the load by OpenSTA on the written Liberty and by ngspice
+// and the solver on the kit netlists. The family is cut to the cells of the written library.
+// False when OpenSTA misses ngspice by more than 10%.
 bool prove_snapped_design(const SnappedRequest& request);
 
 }  // namespace pifan::prove

@@ -1,5 +1,7 @@
 // Sizes snapped to the kit inverter family
+#include "characterize/cell.hpp"
 #include "common/error.hpp"
+#include "kit/kit.hpp"
 #include "prove/snapped.hpp"
 
 #include <catch2/catch_approx.hpp>
@@ -21,6 +23,22 @@ namespace {
 
 std::vector<FamilyCell> family() {
     return {{"INVxp33", 1.0 / 3}, {"INVx1", 1}, {"INVx2", 2}, {"INVx5", 5}, {"INVx8", 8}, {"INVx13", 13}};
+}
+
+// An R inverter of the base name, as the written library's cells are described
+characterize::CellInfo inverter(const std::string& base) {
+    characterize::CellInfo info;
+    info.name = kit::cell_name(base, kit::flavour("R"));
+    info.inputs = {"A"};
+    info.outputs = {{"Y", kit::Function::parse("!A")}};
+    info.arcs = characterize::enumerate_arcs(info.inputs, info.outputs);
+    return info;
+}
+
+std::vector<double> side_loads_ff(const PathStage& stage) {
+    std::vector<double> loads;
+    for (auto& load : stage.side_loads) loads.push_back(load.load * 1e15);
+    return loads;
 }
 
 }  // namespace
@@ -159,4 +177,63 @@ TEST_CASE("needs_copies is read as true or false", "[prove][snap]") {
     CHECK_FALSE(read_needs_copies(root + "/configs/sizer.toml"));
     CHECK_THROWS_WITH(read_needs_copies(root + "/tests/cases/sizer/needs_copies_text.toml"),
                       ContainsSubstring("true or false"));
+}
+
+TEST_CASE("A branch of a snapped design carries the load of the stage it copies", "[prove][snap]") {
+    // Written input capacitance: INVx1 0.6 fF, INVx2 1.1 fF, INVx5 2.8 fF
+    auto library = kit::read_liberty(std::string(PIFAN_SOURCE_DIR) + "/tests/cases/prove/snap_library_R.lib");
+    SnappedStage driver_side{"INVx1", 3, 3};
+
+    // Two stages with branching 3: INVx2, then two INVx5 into 20 fF
+    auto path = snapped_path("two", "INVx1", driver_side, {{"INVx2", 1, 2}, {"INVx5", 2, 10}}, {3}, 20e-15, library,
+                             inverter);
+    REQUIRE(path.stages.size() == 3);
+    for (size_t k = 0; k < path.stages.size(); ++k)
+        std::printf("snapped side loads: stage %zu, %s\n", k, side_load_text(path.stages[k]).c_str());
+    CHECK(path.stages[1].copies == 1);
+    CHECK(path.stages[2].copies == 2);
+
+    // The driver's three INVx1 drive four of their own inputs, the four INVx5 of the branches half of 20 fF
+    REQUIRE(side_loads_ff(path.stages[0]).size() == 3);
+    for (double load : side_loads_ff(path.stages[0])) CHECK(load == Approx(2.4));
+    REQUIRE(path.stages[1].side_loads.size() == 4);
+    for (auto& load : path.stages[1].side_loads) {
+        CHECK(load.info.name == "INVx5_ASAP7_75t_R");
+        CHECK(load.load * 1e15 == Approx(10.0));
+    }
+    CHECK(path.stages[2].side_loads.empty());
+    CHECK(path.load == Approx(20e-15));
+
+    // Three stages: the first branch copies INVx2, which drives two INVx5 and their two branch INVx5
+    auto three = snapped_path("three", "INVx1", driver_side, {{"INVx1", 1, 1}, {"INVx2", 1, 2}, {"INVx5", 2, 10}},
+                              {3, 2}, 20e-15, library, inverter);
+    REQUIRE(three.stages.size() == 4);
+    REQUIRE(three.stages[1].side_loads.size() == 2);
+    CHECK(three.stages[1].side_loads.front().info.name == "INVx2_ASAP7_75t_R");
+    for (double load : side_loads_ff(three.stages[1])) CHECK(load == Approx(4 * 2.8));
+    REQUIRE(three.stages[2].side_loads.size() == 2);
+    for (double load : side_loads_ff(three.stages[2])) CHECK(load == Approx(10.0));
+
+    // No side inverter on the driver leaves it bare
+    auto bare = snapped_path("bare", "INVx1", {"INVx1", 0, 0}, {{"INVx2", 1, 2}, {"INVx5", 2, 10}}, {3}, 20e-15,
+                             library, inverter);
+    CHECK(bare.stages[0].side_loads.empty());
+}
+
+TEST_CASE("A snapped design with garbled branching, no load or an unwritten cell stops", "[prove][snap]") {
+    auto library = kit::read_liberty(std::string(PIFAN_SOURCE_DIR) + "/tests/cases/prove/snap_library_R.lib");
+    SnappedStage driver_side{"INVx1", 3, 3};
+    std::vector<SnappedStage> stages{{"INVx2", 1, 2}, {"INVx5", 2, 10}};
+    CHECK_THROWS_WITH(snapped_path("p", "INVx1", driver_side, stages, {3, 1}, 20e-15, library, inverter),
+                      ContainsSubstring("branchings"));
+    CHECK_THROWS_WITH(snapped_path("p", "INVx1", driver_side, stages, {2.5}, 20e-15, library, inverter),
+                      ContainsSubstring("whole"));
+    CHECK_THROWS_AS(snapped_path("p", "INVx1", driver_side, stages, {0}, 20e-15, library, inverter), Error);
+    CHECK_THROWS_AS(snapped_path("p", "INVx1", driver_side, stages, {3}, 0, library, inverter), Error);
+    CHECK_THROWS_AS(snapped_path("p", "INVx1", driver_side, {}, {}, 20e-15, library, inverter), Error);
+
+    // INVx3 has no written capacitance here, so the branch that copies its driver can't be loaded
+    CHECK_THROWS_WITH(snapped_path("p", "INVx1", driver_side, {{"INVx1", 1, 1}, {"INVx2", 1, 2}, {"INVx3", 1, 3}},
+                                   {3, 1}, 20e-15, library, inverter),
+                      ContainsSubstring("INVx3_ASAP7_75t_R"));
 }

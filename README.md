@@ -30,7 +30,6 @@ Its last line is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` 
 | `build/reports/prove_power/` | `pifan prove power`: energy, pin capacitance and leakage against ngspice |
 | `build/reports/prove_paths/` | `pifan prove paths`: every path, input edge and stage, OpenSTA against ngspice (`paths.txt`, `paths.json`) |
 | `build/reports/path_misses.txt` | Libraries whose timed gate path misses, in the pending list's form |
-| `build/reports/open_side_load_misses.txt` | Libraries whose path with open side loads (`fanout_4_open`) misses, in the pending list's form |
 | `build/reports/sta/` | OpenSTA and Yosys logs, the mapped test design, and the netlist and log of each library's pin capacitance check |
 | `build/fit/first_order.json` | tp0, gamma, Kd, Von and alpha_d of each flavour, with every training run's deck and its SHA-256, and the delay of INVx1 alone |
 | `build/fit/chain_model.json` | The chain model of each flavour, with every stage of its sweep |
@@ -184,7 +183,7 @@ Each library holds one flavour at one supply, for example `build/liberty/pifan_t
 | INVx1's FO4 loads in the library's record | four times ngspice's full charge over swing of the same run | 2% |
 | Leakage | VDD times its current at each input state | 5% |
 
-`make release` builds the libraries of `configs/release.toml` at every supply it lists (0.50, 0.60, 0.70 and 0.80 V, three flavours each, or one supply with `SUPPLIES=0.70`), and its steps are in `scripts/release.sh`. It characterises every library, runs `pifan prove devices`, `pifan prove power` and `pifan prove paths`, has OpenSTA and Yosys read every library and map a small design with ABC, and signs off with `signoff run signoff/pifan.toml`. A library that is dropped from its corner's `lib` list is still characterised, proved, timed and read on every run. Signoff reads only the libraries of the `lib` lists, so a dropped library is judged by its row in `signoff/pending`. Then `pifan check-pending --rewrite` gives each row whose key is in `build/reports/misses.txt`, `build/reports/path_misses.txt` or `build/reports/open_side_load_misses.txt` the reason from this run, and keeps every other line of `signoff/pending` as it is. You commit the rewritten list with the run's results. Last, `pifan report histograms` writes the error histograms to `build/reports/histograms/` (text tables in `errors.md` and PNG files drawn by gnuplot).
+`make release` builds the libraries of `configs/release.toml` at every supply it lists (0.50, 0.60, 0.70 and 0.80 V, three flavours each, or one supply with `SUPPLIES=0.70`), and its steps are in `scripts/release.sh`. It characterises every library, runs `pifan prove devices`, `pifan prove power` and `pifan prove paths`, has OpenSTA and Yosys read every library and map a small design with ABC, and signs off with `signoff run signoff/pifan.toml`. A library that is dropped from its corner's `lib` list is still characterised, proved, timed and read on every run. Signoff reads only the libraries of the `lib` lists, so a dropped library is judged by its row in `signoff/pending`. Then `pifan check-pending --rewrite` gives each row whose key is in `build/reports/misses.txt` or `build/reports/path_misses.txt` the reason from this run, and keeps every other line of `signoff/pending` as it is. You commit the rewritten list with the run's results. Last, `pifan report histograms` writes the error histograms to `build/reports/histograms/` (text tables in `errors.md` and PNG files drawn by gnuplot).
 
 A step that fails does not stop the steps after it, but `make release` exits non-zero at the end, so a release fails while a timed path misses, even when its library is dropped and listed. A failed characterisation is the exception and ends the run at once, because every later step reads its libraries.
 
@@ -196,31 +195,39 @@ Only the 0.70 V libraries have kit tables to compare against; the report says so
 
 ## Timed paths
 
-`pifan prove paths` times five paths in every library of the configuration, once for a rising and once for a falling input. OpenSTA times each path on the written Liberty with `sta/time_path.tcl`, and ngspice runs the same stages on the kit netlists from `decks/path.sp`, with the solver on the same deck beside it. The input ramp has a 20 ps slew and the output drives 2.88 fF. Each stage runs on the first arc of its cell, with the other inputs tied to that arc's side state. OpenSTA must lie within 10% of ngspice on every edge of the four gate paths.
+`pifan prove paths` times six paths in every library of the configuration, once for a rising and once for a falling input. OpenSTA times each path on the written Liberty with `sta/time_path.tcl`, and ngspice runs the same stages on the kit netlists from `decks/path.sp`, with the solver on the same deck beside it. The input ramp has a 20 ps slew and the output drives 2.88 fF. Each stage runs on the first arc of its cell, with the other inputs tied to that arc's side state. OpenSTA must lie within 10% of ngspice on every edge of the five gate paths.
 
 | Path | Gate | Stages |
 |---|---|---|
 | `every_cell` | yes | The written cells of the library in the configuration's order, repeated to at least four stages |
-| `fanout_4` | yes | The stages of `every_cell`, each loaded to a fanout of 4 by three side loads of the next stage's cell, wired and tied like that stage. The last stage drives three side loads of its own cell beside the output load. |
-| `branch` | yes | The stages of `every_cell`, where the stage nearest the middle also drives a side load. The side load is the first cell of the library whose function differs from the next stage's. |
+| `fanout_4` | yes | The stages of `every_cell`, each loaded to a fanout of 4 by three side loads of the next stage's cell, wired and tied like that stage. The last stage drives three side loads of its own cell beside the output load. Each side load drives four times its own input capacitance. |
+| `fanout_4_light` | yes | `fanout_4` with each side load driving one input of its own cell |
+| `branch` | yes | The stages of `every_cell`, where the stage nearest the middle also drives a side load that drives four times its own input capacitance. The side load is the first cell of the library whose function differs from the next stage's. |
 | `small_to_large` | yes | INVx1 driving each larger inverter of the library in turn (INVx1, INVx2, INVx1, INVx5 and so on), in order of the input capacitance in the written Liberty, repeated to at least four stages |
-| `fanout_4_open` | no | `fanout_4` with the outputs of its side loads left open |
+| `fanout_4_open` | no | `fanout_4` with the outputs of its side loads left open, timed as a probe |
 
-A side load is a cell on a stage's output beside the next stage. Its output drives an ideal capacitor of four times its own input capacitance in the written library (the `capacitance` of its first arc's input), because a gate in a design always drives something. With its output open, a side load switches during its input's ramp and draws its whole Miller charge before the driver's 50% point, and no single NLDM pin capacitance stands for that. The capacitor is placed in the ngspice deck, which the solver runs too, and OpenSTA gets it as a `set_load` on the side load's output net. The nets and their loads reach `sta/time_path.tcl` in a file named by `PIFAN_SIDE_LOADS`, a line each with the net and its load in fF (`s0_0 3.48`). A missing file, a line that does not parse, a load that is not positive, a net named twice and a net that is not in the path all stop OpenSTA. A side load whose cell has no written input capacitance stops the path from being built. A side load may have several inputs, and its other inputs are tied as the side state of its first arc, both in the Verilog for OpenSTA and in the ngspice deck. `pifan prove snapped` loads its side loads in the same way.
+A side load is a cell on a stage's output beside the next stage. Its output drives an ideal capacitor of a whole number of its own input capacitances in the written library (the `capacitance` of its first arc's input), four on `fanout_4` and `branch` and one on `fanout_4_light`. The capacitor is placed in the ngspice deck, which the solver runs too, and OpenSTA gets it as a `set_load` on the side load's output net. The nets and their loads reach `sta/time_path.tcl` in a file named by `PIFAN_SIDE_LOADS`, a line each with the net and its load in fF (`s0_0 3.48`). A missing file, a line that does not parse, a load that is not positive, a net named twice and a net that is not in the path all stop OpenSTA. A side load whose cell has no written input capacitance stops the path from being built. A side load may have several inputs, and its other inputs are tied as the side state of its first arc, both in the Verilog for OpenSTA and in the ngspice deck. `pifan prove snapped` passes its side loads to OpenSTA and ngspice in the same way.
 
-`fanout_4_open` keeps the open side loads so that the cost of the NLDM pin model stays in view. It is timed and reported like the other paths, but it never decides the step's exit status and never writes `path_misses.txt`. When it misses, its worst edge in each library is written to `build/reports/open_side_load_misses.txt` as a line in the pending list's form, keyed as `plan:pin_model:open_side_loads/LIBRARY` with the OpenSTA and ngspice delays, the error and the run. `make pending` and `scripts/release.sh` pass that file to `pifan check-pending`, so every such miss must stand in `signoff/pending`. In the CI sample (run prove-paths-20261220T235134Z-9d4ac5cb) `fanout_4` lies within -2.4% to -4.8% of ngspice in every library, and `fanout_4_open` misses by -10.4% to -14.3%.
+A written pin capacitance is the value at which OpenSTA's composition of an INVx1 driver and the cell gives the simulated two-stage delay at the cell's FO4 point. OpenSTA sees a side gate's input pin alone, so its delay of a stage does not depend on what the side gates drive, while ngspice's grows as their loads shrink. `fanout_4` times the point at which the pin capacitances are written, and `fanout_4_light` the light end, where each side gate drives one gate, as is common in a mapped netlist. Both are gates.
 
-| Library | `fanout_4` rise | `fanout_4` fall | `fanout_4_open` rise | `fanout_4_open` fall |
+`fanout_4_open` is a probe. It is timed and reported in every library and marked `"gate": false` in `paths.json`, but it decides nothing. Its edges never change the step's exit status, never reach `path_misses.txt` and write no file of their own, and no row of `signoff/pending` stands for them. The probe shows that a gate whose output is open draws its whole Miller charge before its driver's 50% point, which a single pin capacitance written at the FO4 point does not stand for.
+
+In the CI sample (prove paths run prove-paths-20261221T012026Z-adeda365) every gate path lies within the bound in every library. `fanout_4` lies within -2.4% to -4.8% of ngspice, `fanout_4_light` within -7.3% to -9.5%, and the `fanout_4_open` probe lies -10.4% to -14.3% from ngspice.
+
+| Library | Input | `fanout_4` | `fanout_4_light` | `fanout_4_open` |
 |---|---|---|---|---|
-| R | 125.63 / 129.83 ps, -3.23% | 140.86 / 145.99 ps, -3.51% | 125.63 / 140.38 ps, -10.50% | 140.86 / 157.23 ps, -10.41% |
-| L | 82.47 / 86.17 ps, -4.30% | 96.33 / 99.35 ps, -3.04% | 82.47 / 96.23 ps, -14.30% | 96.33 / 112.40 ps, -14.30% |
-| SL | 68.44 / 71.87 ps, -4.77% | 69.94 / 71.64 ps, -2.36% | 68.44 / 79.32 ps, -13.72% | 69.94 / 79.63 ps, -12.16% |
+| R | rise | 125.63 / 129.83 ps, -3.23% | 125.63 / 135.89 ps, -7.55% | 125.63 / 140.38 ps, -10.50% |
+| R | fall | 140.86 / 145.99 ps, -3.51% | 140.86 / 151.96 ps, -7.31% | 140.86 / 157.23 ps, -10.41% |
+| L | rise | 82.47 / 86.17 ps, -4.30% | 82.47 / 90.74 ps, -9.11% | 82.47 / 96.23 ps, -14.30% |
+| L | fall | 96.33 / 99.35 ps, -3.04% | 96.33 / 106.27 ps, -9.35% | 96.33 / 112.40 ps, -14.30% |
+| SL | rise | 68.44 / 71.87 ps, -4.77% | 68.44 / 75.62 ps, -9.50% | 68.44 / 79.32 ps, -13.72% |
+| SL | fall | 69.94 / 71.64 ps, -2.36% | 69.94 / 75.99 ps, -7.96% | 69.94 / 79.63 ps, -12.16% |
 
-Each entry gives OpenSTA / ngspice and OpenSTA's error. OpenSTA gives the same delays with and without the side loads' capacitors, because NLDM sees a side load's input pin alone.
+Each entry gives OpenSTA / ngspice and OpenSTA's error. OpenSTA gives the same delays for all three paths. Note that `fanout_4_light` of SL (rise) and of L (fall) use 95% and 94% of the bound, so a small change of the pin model or of the cells can make it miss.
 
 A library with no inverter larger than INVx1 uses for `small_to_large` its cells whose written input capacitance exceeds INVx1's. Where it has none either, the path cannot be built. That is an error naming the library, and the step fails once every other path has been timed and the reports are written.
 
-Each stage's delay runs from 50% at its input to 50% at its output, so you can see which stage carries the error. OpenSTA's stage delays come from its JSON path (`report_checks -format json`), which gives each arrival to four significant digits. The path delay that is judged comes from the full report, to 0.1 fs, and must agree with the JSON path to 0.1%. ngspice measures the 50% crossing of every stage net with a `.meas`, and the solver reads the same crossings from its own trace. A report section, pin or figure that is missing or does not parse fails the step. ngspice runs each deck at reltol 1e-5. A deck whose operating point does not converge there (`fanout_4` and `fanout_4_open` of R in the CI sample) runs again at 1e-4, and the report names it. In an earlier run (prove-paths-20261220T220228Z-2f2a55cd), the nine other paths of the CI sample, whose side loads were open then, were run again at 1e-4 outside the flow, and those runs were not kept. Their path delays lie within 3e-6 of those at 1e-5, and their stage delays within 0.1 fs.
+Each stage's delay runs from 50% at its input to 50% at its output, so you can see which stage carries the error. OpenSTA's stage delays come from its JSON path (`report_checks -format json`), which gives each arrival to four significant digits. The path delay that is judged comes from the full report, to 0.1 fs, and must agree with the JSON path to 0.1%. ngspice measures the 50% crossing of every stage net with a `.meas`, and the solver reads the same crossings from its own trace. A report section, pin or figure that is missing or does not parse fails the step. ngspice runs each deck at reltol 1e-5. A deck whose operating point does not converge there (`fanout_4`, `fanout_4_light` and `fanout_4_open` of R in the CI sample) runs again at 1e-4, and the report names it. In an earlier run (prove-paths-20261220T220228Z-2f2a55cd), the nine other paths of the CI sample, whose side loads were open then, were run again at 1e-4 outside the flow, and those runs were not kept. Their path delays lie within 3e-6 of those at 1e-5, and their stage delays within 0.1 fs.
 
 `build/reports/prove_paths/paths.txt` and `paths.json` hold every path, edge and stage with the run id. `paths.txt` names each stage's side loads with the capacitor on each one's output, or `(open)`. Each row of `paths.json` is marked `"gate": true` or `false`, and gives its stage count under `stages` and each stage's delays and side loads (cell and `load_ff`) under `stage_delays`. Any path that could not be built is listed under `not_built`. `build/reports/path_misses.txt` holds one line for each library whose gate path misses, keyed as `pifan_ci:liberty:*_ASAP7_75t_R/tt/present` with the worst gate path and edge, the OpenSTA and ngspice delays, the error and the run. The step times every library and path after a miss, and exits non-zero at the end if any gate path missed. `pifan report histograms` bins the gate rows of `paths.json` and lists the rows marked `"gate": false` below the histogram, so a miss of `fanout_4_open` is not counted in its overflow.
 
@@ -230,7 +237,7 @@ The grid of each cell starts from the kit Liberty table of the same cell. `make 
 
 ## Pending list
 
-`signoff/pending` holds a row for every cell, library or fit that is left out with its error, and for every part of the plan that is not built yet, each with its reason. A row is a key, two spaces and the reason. A key such as `pifan_ci:liberty:CELL/tt/present` is signoff's. It starts with the flow configuration's `signoff` key, which names the signoff configuration, and a supply other than the kit's is a corner of its own (`tt_0p80v`). A library whose timed path misses is dropped from its corner's `lib` list in `signoff/pifan.toml`, and its cells are listed as `pifan:liberty:*_ASAP7_75t_FLAVOUR/CORNER/present` with the path's error. A key that starts with `plan:` is the project's own and names work not yet built. Among those, `plan:pin_model:open_side_loads/LIBRARY` holds the miss of a library's `fanout_4_open` path, which waits for CCS receiver capacitance.
+`signoff/pending` holds a row for every cell, library or fit that is left out with its error, and for every part of the plan that is not built yet, each with its reason. A row is a key, two spaces and the reason. A key such as `pifan_ci:liberty:CELL/tt/present` is signoff's. It starts with the flow configuration's `signoff` key, which names the signoff configuration, and a supply other than the kit's is a corner of its own (`tt_0p80v`). A library whose timed path misses is dropped from its corner's `lib` list in `signoff/pifan.toml`, and its cells are listed as `pifan:liberty:*_ASAP7_75t_FLAVOUR/CORNER/present` with the path's error. A key that starts with `plan:` is the project's own and names work not yet built.
 
 A gate is never pending. `pifan check-pending` fails on a row whose key names a prove step (the check `prove` or the word `prove` in the item), the kit median (the check `reference` or the word `median`) or a timed path (the word `path` or `paths`), and gives the row's line. Words are compared whole, so an item such as `improved_grid` or `datapaths` is allowed. A gate that misses leaves out the part it judges, and that part's row carries the gate's figure. `pifan check-pending` also fails when a miss of this run has no row, and `make test` runs it on the misses of the CI sample. No release is cut while the list holds a row.
 

@@ -107,7 +107,7 @@ The FO4 point of a pin sets the load of both runs and the bracket. C50 and the f
 
 C50 alone was written before, and it gives the driver the right 50% delay. In an ngspice run outside the flow, with a real INVx1 driving INVx5_R, the ideal capacitor that gives INVx1 the same delay is 2.085 fF against a C50 of 2.097 fF. The driver's slew into the real pin is much slower, and in runs outside the flow OpenSTA's slews came out 15% to 40% fast with C50, so every next stage read fast. `pifan prove snapped` missed by -12.8% and -14.9% (run prove-snapped-20261220T230914Z-54e2e04f), the chain into 1024 inputs on parallel INVx8 by -12.7% and -14.3% (run prove-snapped-20261220T231731Z-18639e2d), and `fanout_4_open` by up to -18%. The full charge over swing instead times `small_to_large` 16% slow. The composition's root was first tried in ngspice outside the flow on R at 0.70 V, where it put every path of the CI R library within 4%, the snapped design at -5.8% and -6.4%, and `fanout_4_open` at -10.5%.
 
-In the flow (characterize runs characterize-20261220T234620Z-aaf304dd, characterize-20261220T234705Z-04d07efc and characterize-20261220T234726Z-24cf8772) the root of an R inverter lies 0.04 to 0.39 of the way from C50 to the full charge. Other roots lie below C50, most of them on stacked inputs. The falling inputs of NAND2xp33 and AOI22xp5 lie up to 0.6 of that distance below it, and so do INVx1_SL's falling input and some rising inputs of NAND2xp33_L and AOI22xp5_SL. Why the composition asks for less than C50 there has not been examined. On the CI sample, `pifan prove paths` (run prove-paths-20261220T235134Z-9d4ac5cb) puts every gate path within -4.8% to +2.5% of ngspice, `pifan prove snapped` gives -5.6% and -6.1% on the document's chain (run prove-snapped-20261220T235823Z-1a807fa9) and -3.2% and -3.7% on the chain into 1024 inputs (run prove-snapped-20261221T000359Z-2fa7e16f), and `fanout_4_open` misses by -10.4% to -14.3%.
+In the flow (characterize runs characterize-20261220T234620Z-aaf304dd, characterize-20261220T234705Z-04d07efc and characterize-20261220T234726Z-24cf8772) the root of an R inverter lies 0.04 to 0.39 of the way from C50 to the full charge. Other roots lie below C50, most of them on stacked inputs. The falling inputs of NAND2xp33 and AOI22xp5 lie up to 0.6 of that distance below it, and so do INVx1_SL's falling input and some rising inputs of NAND2xp33_L and AOI22xp5_SL. Why the composition asks for less than C50 there has not been examined. On the CI sample, `pifan prove paths` (run prove-paths-20261220T235134Z-9d4ac5cb) puts every gate path within -4.8% to +2.5% of ngspice, `pifan prove snapped` gives -5.6% and -6.1% on the document's chain (run prove-snapped-20261220T235823Z-1a807fa9) and -3.2% and -3.7% on the chain into 1024 inputs (run prove-snapped-20261221T000359Z-2fa7e16f), and `fanout_4_open` lies -10.4% to -14.3% from ngspice. Those snapped runs gave every side load four times its own input. With the side loads that mirror the next stage, the same proofs give -4.3% and -4.4% (run prove-snapped-20261221T022501Z-495c6ea3) and -1.6% and -1.8% (run prove-snapped-20261221T023051Z-7cb1365f).
 
 | Pin of R at 0.70 V | Edge | Written (fF) | C50 (fF) | Full charge (fF) | T_true (ps) |
 |---|---|---|---|---|---|
@@ -159,7 +159,7 @@ The document's chain needs no copies, so a second problem, `configs/sizer_1024.t
     pifan size --problem configs/sizer_1024.toml
     pifan prove snapped --problem configs/sizer_1024.toml --designs build/sizer/chain_1024.json --mode least_delay
 
-The report goes to `build/reports/prove_snapped/snapped_chain_1024.txt` and `.json`. The problem sets `needs_copies = true`, so the step fails before OpenSTA and ngspice run when no stage of the snapped design is split. The designs file must hold the designs of the problem given with `--problem`. On the CI sample's library, stages 4 and 5 become 7 and 13 parallel INVx8 (prove snapped run prove-snapped-20261221T000359Z-2fa7e16f). In that run OpenSTA lies 3.2% below ngspice for a rising input and 3.7% below for a falling one. With C50 as the pin capacitance the same proof missed by -12.7% and -14.3% (run prove-snapped-20261220T231731Z-18639e2d), and `signoff/pending` still holds the row `plan:snapped:parallel_copies` from that miss. A release library also holds INVx13, whose copies would then be used, but the design has not been timed on one.
+The report goes to `build/reports/prove_snapped/snapped_chain_1024.txt` and `.json`. The problem sets `needs_copies = true`, so the step fails before OpenSTA and ngspice run when no stage of the snapped design is split. The designs file must hold the designs of the problem given with `--problem`. On the CI sample's library, stages 4 and 5 become 7 and 13 parallel INVx8. With the side loads that mirror the next stage, OpenSTA lies 1.6% below ngspice for a rising input and 1.8% below for a falling one (prove snapped run prove-snapped-20261221T023051Z-7cb1365f). With C50 as the pin capacitance the same proof missed by -12.7% and -14.3% (run prove-snapped-20261220T231731Z-18639e2d). A release library also holds INVx13, whose copies would then be used, but the design has not been timed on one.
 
 `pifan report sizer` writes `build/reports/chain_sizer.md`: the design project's worked example recomputed from its own equations, with every printed figure, whether it reproduces and the cause where it does not, the same problem solved by the sizer with the document's formula and with the branch inputs counted, and the ASAP7 designs with their simulated delays and energies. It is committed as `doc/results/chain_sizer.md`.
 

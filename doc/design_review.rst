@@ -655,9 +655,14 @@ and T4.
      - A refit of tp0 and gamma to ngspice's delays, held to 3% a parameter, fails a solver
        1% fast at f = 1 and 1% slow at f = 8, and a fault in the shared fitter passes twice.
      - medium
-     - Open. The First-order model section of the plan has ``pifan prove fit`` evaluate the
-       model from the figures as written in ``build/fit/first_order.json``.
-     - Not built yet.
+     - ``pifan prove fit`` reads tp0, gamma, Kd, Von and alpha_d from
+       ``build/fit/first_order.json`` before any run, stops on a missing or garbled figure,
+       and evaluates the model as written at the held-out points against ngspice. The tp0
+       cross-check and its three pending rows are gone; the unloaded INVx1 delay is
+       reported beside tp0 with no bound.
+     - ``test_fit`` "The file's figures pass prove fit, and a doubled tp0, gamma or Kd
+       misses", "A garbled or missing fit file stops prove fit" and "The report prints the
+       figures of the fit file at its digits".
    * - T3
      - A corner dropped for a path miss was never built or timed again, so its error went
        stale and the next release passed with the figure on the list.
@@ -686,3 +691,56 @@ and T4.
        minutes, with the corner models in CI for the R flavour alone.
      - Not built yet; ``plan:corner:ss`` and ``plan:corner:ff`` in ``signoff/pending``; the
        first CI run that holds the corners is compared with the table.
+
+Changes to the plan while building issues 14 to 16
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - ID
+     - Change
+     - Reason
+   * - P12
+     - Each input pin carries the capacitance at which OpenSTA's composition of an INVx1
+       driver and the cell gives the simulated delay through both at the cell's FO4 point
+       (the driver's delay and slew into an ideal capacitor C, then the cell's delay for a
+       ramp of that slew). The charge to the input's 50% crossing (C50) and the full charge
+       over swing stay in the cell's report. ``pifan prove power`` runs the same decks in
+       ngspice and requires the delays at 0.98 and 1.02 of the written value to bracket the
+       delay through driver and cell.
+     - C50 gives the driver its right 50% delay, but the cell draws most of its Miller
+       charge after that point, so OpenSTA's slews came out 15% to 40% fast: the sized
+       design on kit cells missed by -12.8% and -14.9% (prove snapped run
+       prove-snapped-20261220T230914Z-54e2e04f). The full charge times the small-to-large
+       path 16% slow. With the composed value the CI libraries' gate paths lie within
+       -4.8% and +2.5% (prove paths run prove-paths-20261220T235134Z-9d4ac5cb).
+   * - P13
+     - In the timed paths a side load drives an ideal capacitor of four times its own
+       written input capacitance (``fanout_4``, ``branch``) or one of its own inputs
+       (``fanout_4_light``); the off-path branches of a sized design carry the load of the
+       path stage they copy, as in ``decks/chain.sp``. The path with open side loads is
+       timed as a probe that decides nothing.
+     - A gate with an open output switches during its input's ramp and draws its whole
+       Miller charge before its driver's 50% point, which no single value written at the
+       FO4 point stands for; no gate in a design has an open output.
+   * - P14
+     - A transition runs from the last crossing of the starting-side threshold before the
+       delay crossing to the first crossing of the far threshold after it, in the solver,
+       in the proof decks (from ngspice's written waveform, by the same function) and in
+       the grid step.
+     - XOR2xp5_R at 0.50 V stepped by 29 ps between neighbouring loads where a coupling dip
+       reached the 90% threshold at one load and not the next.
+   * - P15
+     - The truncation error also judges each held node's delivered charge, against reltol
+       of the largest charge that node has held plus 1e-21 C.
+     - The supply rail of INVx5_SL at 0.80 V holds 321 aC during its falling edge and
+       delivers 15 aC in all, so node voltages alone let the fall energy drift by 5 aC
+       (0.0150 against ngspice's 0.0108 fJ).
+   * - P16
+     - The drain-current fault is judged by the fault build's command: characterisation
+       stops at the first pin capacitance it cannot solve.
+     - With a thousandfold drain current the composed delay no longer depends on the
+       pin's load (0.232 to 0.234 ps over the bracket against 0.189 ps), so no Liberty is
+       written for signoff's arcs to judge.

@@ -691,9 +691,9 @@ PathVerdict judge_paths(const std::string& signoff, const kit::Corner& corner, c
     return verdict;
 }
 
-void write_path_misses(const PathVerdict& verdict, const std::string& reports) {
+void write_path_misses(const PathVerdict& verdict, const std::string& reports, const std::string& corner) {
     fs::create_directories(reports);
-    write_file(reports + "/path_misses.txt", verdict.misses);
+    write_file(reports + "/path_misses." + corner + ".txt", verdict.misses);
 }
 
 }  // namespace pifan::prove

@@ -181,7 +181,7 @@ struct LibraryEdges {
     std::vector<PathEdge> edges;
 };
 
-// The step's verdict: the lines of build/reports/path_misses.txt, and whether every gate
+// The step's verdict: the lines of build/reports/path_misses.CORNER.txt, and whether every gate
 // edge lies within the bound. Edges that are no gate are counted and nothing more.
 struct PathVerdict {
     std::string misses;
@@ -191,8 +191,8 @@ struct PathVerdict {
 PathVerdict judge_paths(const std::string& signoff, const kit::Corner& corner, const std::vector<LibraryEdges>& libraries,
                         const std::string& run_id);
 
-// build/reports/path_misses.txt from the verdict, in the reports folder; it is the step's only
-// list of misses
-void write_path_misses(const PathVerdict& verdict, const std::string& reports);
+// build/reports/path_misses.CORNER.txt from the verdict, in the reports folder; it is the
+// step's only list of misses
+void write_path_misses(const PathVerdict& verdict, const std::string& reports, const std::string& corner);
 
 }  // namespace pifan::prove

@@ -163,11 +163,14 @@ bool prove_library_power(const characterize::FlowConfig& config, const Paths& pa
                               {"bound", check.bound}, {"ratio", check.ratio()}, {"passed", check.ratio() <= 1.0}});
     }
     text += std::string("Result: ") + (passed ? "pass" : "FAIL") + "\n";
-    write_file(folder + "/power.txt", text);
-    write_file(folder + "/power.json",
-               nlohmann::json({{"run_id", record.run_id()}, {"checks", checks}, {"passed", passed}}).dump(1) + "\n");
+    std::string json_path = folder + "/power." + corner.name + ".json";
+    write_file(folder + "/power." + corner.name + ".txt", text);
+    write_file(json_path, nlohmann::json({{"run_id", record.run_id()}, {"corner", corner.name}, {"checks", checks},
+                                          {"passed", passed}})
+                              .dump(1) + "\n");
+    record.set("corner", corner.name);
     record.set("passed", passed);
-    record.write_beside(folder + "/power.json");
+    record.write_beside(json_path);
     std::fputs(text.c_str(), stdout);
     return passed;
 }
@@ -376,13 +379,15 @@ bool prove_library_paths(const characterize::FlowConfig& config, const Paths& pa
             std::to_string(verdict.probe_missed) + " edge(s) of the fanout_4_open probe lie past the bound, " +
             std::to_string(unbuilt.size()) + " path(s) not built.\n";
     text += std::string("Result: ") + (passed ? "pass" : "FAIL") + "\n";
-    write_file(folder + "/paths.txt", text);
-    write_file(folder + "/paths.json", nlohmann::json({{"run_id", record.run_id()}, {"paths", rows},
-                                                       {"not_built", not_built}, {"passed", passed}})
-                                               .dump(1) + "\n");
+    std::string json_path = folder + "/paths." + corner.name + ".json";
+    write_file(folder + "/paths." + corner.name + ".txt", text);
+    write_file(json_path, nlohmann::json({{"run_id", record.run_id()}, {"corner", corner.name}, {"paths", rows},
+                                          {"not_built", not_built}, {"passed", passed}})
+                              .dump(1) + "\n");
+    record.set("corner", corner.name);
     record.set("passed", passed);
-    record.write_beside(folder + "/paths.json");
-    write_path_misses(verdict, paths.reports());
+    record.write_beside(json_path);
+    write_path_misses(verdict, paths.reports(), corner.name);
     std::fputs(text.c_str(), stdout);
     std::fflush(stdout);
 

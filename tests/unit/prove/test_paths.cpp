@@ -463,14 +463,14 @@ TEST_CASE("a light path miss fails and an open probe miss alone decides nothing"
     CHECK(verdict.misses.empty());
     CHECK(verdict.missed == 0);
     CHECK(verdict.probe_missed == 2);
-    write_path_misses(verdict, folder.string());
+    write_path_misses(verdict, folder.string(), "tt");
     size_t files = 0;
     for (auto& entry : std::filesystem::directory_iterator(folder)) {
         std::printf("path verdict: the probe's miss alone leaves %s\n", entry.path().filename().c_str());
         ++files;
     }
     CHECK(files == 1);
-    CHECK(read_file((folder / "path_misses.txt").string()).empty());
+    CHECK(read_file((folder / "path_misses.tt.txt").string()).empty());
 
     // An open edge with no ngspice delay decides nothing either
     auto broken = inside;
@@ -502,8 +502,8 @@ TEST_CASE("a light path miss fails and an open probe miss alone decides nothing"
         CHECK(std::count(verdict.misses.begin(), verdict.misses.end(), '\n') == 1);
         std::reverse(gate.begin(), gate.end());
     }
-    write_path_misses(verdict, folder.string());
-    CHECK(read_file((folder / "path_misses.txt").string()) == verdict.misses);
+    write_path_misses(verdict, folder.string(), "tt");
+    CHECK(read_file((folder / "path_misses.tt.txt").string()) == verdict.misses);
     std::filesystem::remove_all(folder);
 }
 

@@ -141,8 +141,10 @@ script-tests: build
 test: unit script-tests integration liberty prove first-order effort sta pending
 	@echo "make test: every test and proof passed"
 
+# The CI sample's sign-off: tt in one configuration, ss and ff in the other, both run
 signoff: liberty
-	signoff run signoff/pifan_ci.toml
+	@status=0; for config in signoff/pifan_ci.toml signoff/pifan_ci_corners.toml; do \
+	  signoff run $$config || status=1; done; exit $$status
 
 # The whole release: every cell and flavour of configs/release.toml and of the ss and ff
 # release configurations, signed off, with the run's error histograms in

@@ -194,8 +194,12 @@ void check_equal(const std::vector<std::string>& flow_paths, const std::string& 
 
 }  // namespace
 
-TEST_CASE("signoff/pifan_ci.toml lists exactly the CI sample at every corner", "[liberty]") {
-    check_equal({"configs/ci.toml", "configs/ci_ss.toml", "configs/ci_ff.toml"}, "signoff/pifan_ci.toml");
+TEST_CASE("signoff/pifan_ci.toml lists exactly the CI sample at tt", "[liberty]") {
+    check_equal({"configs/ci.toml"}, "signoff/pifan_ci.toml");
+}
+
+TEST_CASE("signoff/pifan_ci_corners.toml lists exactly the CI sample at ss and ff", "[liberty]") {
+    check_equal({"configs/ci_ss.toml", "configs/ci_ff.toml"}, "signoff/pifan_ci_corners.toml");
 }
 
 TEST_CASE("signoff/pifan.toml lists exactly the release at every corner", "[liberty]") {
@@ -205,7 +209,8 @@ TEST_CASE("signoff/pifan.toml lists exactly the release at every corner", "[libe
 TEST_CASE("A library that no corner reads, a cell or corner left out of the lists, and a stray pattern are found",
           "[liberty]") {
     const std::vector<std::string> flows{"configs/ci.toml", "configs/ci_ss.toml", "configs/ci_ff.toml"};
-    // Each case folder holds a pifan_ci.toml, because signoff names a configuration by its file
+    const std::vector<std::string> corner_flows{"configs/ci_ss.toml", "configs/ci_ff.toml"};
+    // Each case is named as the configuration it stands for, because signoff names a configuration by its file
     const std::string cases = "tests/cases/signoff/";
     auto holds = [](const std::vector<std::string>& found, const std::string& text) {
         for (auto& entry : found)
@@ -214,41 +219,76 @@ TEST_CASE("A library that no corner reads, a cell or corner left out of the list
     };
 
     // The ss corner reads nothing, so its library needs its row, and so do the cells it leaves out
-    auto unread = differences(flows, cases + "ss_unread/pifan_ci.toml", cases + "pending_empty");
+    auto unread = differences(corner_flows, cases + "ss_unread/pifan_ci_corners.toml", cases + "pending_empty");
     for (auto& text : unread) std::printf("  found as expected: %s\n", text.c_str());
     CHECK(holds(unread, "pifan_ss_0p63v_100c_R.lib is read by no corner and has no row "
-                        "pifan_ci:liberty:*_ASAP7_75t_R/ss/present"));
+                        "pifan_ci_corners:liberty:*_ASAP7_75t_R/ss/present"));
     CHECK(holds(unread, "NAND2xp33_ASAP7_75t_R is not in a library of corner ss and has no row "
-                        "pifan_ci:liberty:NAND2xp33_ASAP7_75t_R/ss/present"));
-    CHECK(differences(flows, cases + "ss_unread/pifan_ci.toml", cases + "pending_ss_unread").empty());
+                        "pifan_ci_corners:liberty:NAND2xp33_ASAP7_75t_R/ss/present"));
+    CHECK(differences(corner_flows, cases + "ss_unread/pifan_ci_corners.toml", cases + "pending_ss_unread").empty());
 
-    // Every cell that a corner's libraries leave out needs its row, by name or by its flavour
-    auto absent = differences(flows, "signoff/pifan_ci.toml", cases + "pending_empty");
+    // One configuration for samples whose cells differ by corner leaves cells out of each corner
+    auto absent = differences(flows, cases + "mixed/pifan_ci.toml", cases + "pending_empty");
     for (auto& text : absent) std::printf("  found as expected: %s\n", text.c_str());
     CHECK(holds(absent, "INVx4_ASAP7_75t_R is not in a library of corner tt"));
     CHECK(holds(absent, "INVx2_ASAP7_75t_R is not in a library of corner ss"));
     CHECK(holds(absent, "INVx1_ASAP7_75t_SL is not in a library of corner ff"));
+    CHECK(holds(absent, "configs/ci_ss.toml names signoff configuration 'pifan_ci_corners'"));
     CHECK_FALSE(holds(absent, "INVx1_ASAP7_75t_R is not in a library"));
     CHECK_FALSE(holds(absent, "is read by no corner"));
 
     // Only the tt configuration is given, so the ss and ff libraries and INVx4_R are unknown
-    auto tt_only = differences({"configs/ci.toml"}, "signoff/pifan_ci.toml", cases + "pending_empty");
+    auto tt_only = differences({"configs/ci.toml"}, cases + "mixed/pifan_ci.toml", cases + "pending_empty");
     CHECK(holds(tt_only, "INVx4_ASAP7_75t_R is in [library] cells but characterised by no configuration"));
     CHECK(holds(tt_only, "build/liberty/pifan_ss_0p63v_100c_R.lib of corner ss matches no library"));
     CHECK(holds(tt_only, "build/liberty/pifan_ff_0p77v_0c_R.lib of corner ff matches no library"));
 
     // A cell missing from [library], a corner with no lib and no row, and a misnamed supply
-    auto broken = differences(flows, cases + "broken/pifan_ci.toml", cases + "pending_empty");
+    auto broken = differences(corner_flows, cases + "broken/pifan_ci_corners.toml", cases + "pending_empty");
     for (auto& text : broken) std::printf("  found as expected: %s\n", text.c_str());
     CHECK(holds(broken, "INVx4_ASAP7_75t_R is characterised but not in [library] cells"));
-    CHECK(holds(broken, "corner ff has no lib and no row pifan_ci:liberty:ff/present"));
+    CHECK(holds(broken, "corner ff has no lib and no row pifan_ci_corners:liberty:ff/present"));
     CHECK(holds(broken, "corner ss_cold is not at the kit's 100 C"));
     CHECK(holds(broken, "corner ss_cold at 0.63 V is named as ss"));
 }
 
+TEST_CASE("The CI configurations declare the specification's corners as they are", "[liberty]") {
+    // Each corner of a CI configuration, which does not include the limits file, equals its namesake there
+    auto spec = read_signoff("signoff/pifan.limits.toml");
+    auto differs_from_spec = [&](const std::string& path) {
+        std::vector<std::string> found;
+        for (auto& corner : read_signoff(path).corners) {
+            const SignoffCorner* known = nullptr;
+            for (auto& entry : spec.corners)
+                if (entry.name == corner.name) known = &entry;
+            if (!known) {
+                found.push_back("corner " + corner.name + " is no corner of the specification");
+                continue;
+            }
+            if (corner.process != known->process || corner.vdd != known->vdd || corner.temp != known->temp)
+                found.push_back("corner " + corner.name + " differs from the specification's");
+        }
+        return found;
+    };
+    for (auto path : {"signoff/pifan_ci.toml", "signoff/pifan_ci_corners.toml"}) {
+        INFO(path);
+        CHECK(differs_from_spec(path).empty());
+        CHECK_FALSE(toml::parse_file(root + "/" + path)["include"]);
+    }
+
+    // A supply 10 mV off, and a corner that the specification does not name
+    auto shifted = differs_from_spec("tests/cases/signoff/shifted/pifan_ci_corners.toml");
+    REQUIRE(shifted.size() == 1);
+    CHECK(shifted[0] == "corner ff differs from the specification's");
+    auto broken = differs_from_spec("tests/cases/signoff/broken/pifan_ci_corners.toml");
+    REQUIRE(broken.size() == 1);
+    CHECK(broken[0] == "corner ss_cold is no corner of the specification");
+}
+
 TEST_CASE("signoff configurations widen no bound", "[liberty]") {
     // Every arc is held to the specification's 5% or 2 ps; no class of arcs is given more
-    for (auto path : {"signoff/pifan_ci.toml", "signoff/pifan.toml", "signoff/pifan.limits.toml"}) {
+    for (auto path : {"signoff/pifan_ci.toml", "signoff/pifan_ci_corners.toml", "signoff/pifan.toml",
+                      "signoff/pifan.limits.toml"}) {
         auto table = toml::parse_file(root + "/" + path);
         INFO(path);
         CHECK_FALSE(table["models"]["wider"]);
@@ -273,7 +313,8 @@ TEST_CASE("signoff configurations widen no bound", "[liberty]") {
 
 TEST_CASE("The ss and ff corners are held to the kit median", "[liberty]") {
     // The kit ships Liberty at both corners' supplies and temperatures, so neither may carry unlike_kit
-    for (auto path : {"signoff/pifan_ci.toml", "signoff/pifan.toml", "signoff/pifan.limits.toml"}) {
+    for (auto path : {"signoff/pifan_ci.toml", "signoff/pifan_ci_corners.toml", "signoff/pifan.toml",
+                      "signoff/pifan.limits.toml"}) {
         auto table = toml::parse_file(root + "/" + path);
         if (auto corners = table["corner"].as_array())
             for (auto& node : *corners) {

@@ -11,11 +11,12 @@ You need the ASAP7 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOM
 | `make` | The main job: builds `pifan`, sweeps the device tables, checks the cell names and functions, characterises the CI sample at every corner (`configs/ci.toml`, `configs/ci_ss.toml` and `configs/ci_ff.toml`), and writes the Liberty to `build/liberty/` and its report to `build/reports/`. |
 | `make test` | Every test: unit tests, the shell tests of the readers' pin capacitance check and of the release script, kit and table tests, the characterisation, `pifan prove devices`, `pifan prove power` and `pifan prove paths` at every corner, the first-order model, the chain model, the sizer and the logical effort with their proofs, the OpenSTA and Yosys readers, and the check of `signoff/pending`. |
 
-The sign-off of a build is a separate tool that the project needs, `signoff`. You run it on what `make` has built:
+The sign-off of a build is a separate tool that the project needs, `signoff`. You run it on what `make` has built, once for the tt sample and once for the ss and ff sample (`make signoff` runs both):
 
     signoff run signoff/pifan_ci.toml
+    signoff run signoff/pifan_ci_corners.toml
 
-Its last line is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what failed is on the pending list, and `SIGNOFF FAIL` means that something failed that is not. CI (`.ci/run`) runs the steps of `make test` one at a time and then this command, prints `signoff/pending`, and ends with one line a step that gives its time, so that each step can be held to its line of the CI budget. It passes `make -o` the steps that have already run, so that no step runs twice.
+Its last line is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what failed is on the pending list, and `SIGNOFF FAIL` means that something failed that is not. CI (`.ci/run`) runs the steps of `make test` one at a time and then both commands, prints `signoff/pending`, and ends with one line a step that gives its time, so that each step can be held to its line of the CI budget. It passes `make -o` the steps that have already run, so that no step runs twice.
 
 ## Outputs
 
@@ -58,7 +59,7 @@ A step that runs once a flow configuration names its reports by the configuratio
 | First-order and chain model, sizer | `pifan fit`, `pifan size`, `pifan prove solver`, `pifan prove fit`, `pifan prove chain`, `pifan prove snapped`, `pifan report first-order`, `pifan report sizer` (`make first-order`) | tables, Liberty, `configs/first_order.toml`, `configs/chains.toml`, `configs/sizer.toml`, `configs/sizer_1024.toml`, `decks/fanout.sp`, `decks/chain.sp`, `decks/path.sp` | `build/fit/`, `build/sizer/`, `build/reports/` |
 | Logical effort | `pifan effort`, `pifan prove effort`, `pifan report effort` (`make effort`) | tables, `configs/logical_effort.toml`, `decks/cell_edge.sp` | `build/fit/`, `build/reports/` |
 | Read | `sta/check_readers.sh` (`make sta`) | Liberty | OpenSTA and Yosys logs |
-| Sign off | `signoff run signoff/pifan_ci.toml` | Liberty, kit netlist | `build/signoff/pifan_ci/report.json` and the verdict |
+| Sign off | `signoff run signoff/pifan_ci.toml` and `signoff/pifan_ci_corners.toml` (`make signoff`) | Liberty, kit netlist | `build/signoff/pifan_ci/report.json`, `build/signoff/pifan_ci_corners/report.json` and the verdicts |
 
 Every `pifan` command takes `--config` (default `configs/ci.toml`), `--build` (default `build`) and `--jobs` (default: the number of cores). A configuration names the kit, the corner, the flavours, the supplies and the base cell names:
 
@@ -68,7 +69,7 @@ Every `pifan` command takes `--config` (default `configs/ci.toml`), `--build` (d
     supplies = [0.70]
     cells = ["INVx1"]
 
-A configuration holds one corner. `configs/ci.toml` is the sample that CI characterises and signs off at tt, and `configs/ci_ss.toml` and `configs/ci_ff.toml` the same at ss and ff. `configs/release.toml` is the release at tt, and `configs/release_ss.toml` and `configs/release_ff.toml` at ss and ff. `signoff/pifan_ci.toml` lists exactly the cells and libraries of the three CI configurations, and `signoff/pifan.toml` those of the three release configurations, which a unit test keeps equal.
+A configuration holds one corner. `configs/ci.toml` is the sample that CI characterises and signs off at tt, and `configs/ci_ss.toml` and `configs/ci_ff.toml` the same at ss and ff. `configs/release.toml` is the release at tt, and `configs/release_ss.toml` and `configs/release_ff.toml` at ss and ff. `signoff/pifan_ci.toml` lists exactly the cells and libraries of `configs/ci.toml`, `signoff/pifan_ci_corners.toml` those of the two other CI configurations, and `signoff/pifan.toml` those of the three release configurations, which a unit test keeps equal.
 
 ## Device tables
 
@@ -201,13 +202,13 @@ Every corner runs the same flow with the same solver and cell netlists. Each cor
 | ss | 7nm_SS.pm | 100 C | 0.63 V | `configs/ci_ss.toml` | `configs/release_ss.toml` |
 | ff | 7nm_FF.pm | 0 C | 0.77 V | `configs/ci_ff.toml` | `configs/release_ff.toml` |
 
-The grids of every release cell at ss and ff start from the kit's Liberty of the same corner and were refined by `pifan grids` (`configs/grids/ss_0p63v/` and `configs/grids/ff_0p77v/`, each file naming its run). The kit ships NLDM Liberty at both corners' supplies and temperatures, so neither signoff corner carries `unlike_kit`, and each library is held to the kit median and to every other gate as at tt. `signoff/pifan.limits.toml` declares the three corners with their process, supply and temperature, and `signoff/pifan.toml` and `signoff/pifan_ci.toml` give each corner its `lib` list.
+The grids of every release cell at ss and ff start from the kit's Liberty of the same corner and were refined by `pifan grids` (`configs/grids/ss_0p63v/` and `configs/grids/ff_0p77v/`, each file naming its run). The kit ships NLDM Liberty at both corners' supplies and temperatures, so neither signoff corner carries `unlike_kit`, and each library is held to the kit median and to every other gate as at tt. `signoff/pifan.limits.toml` declares the three corners with their process, supply and temperature, and `signoff/pifan.toml` gives each corner its `lib` list.
 
-The CI sample at ss and ff is the R flavour alone: INVx1, NAND2xp33 as the multi-input cell, and INVx4 as the inverter larger than INVx1 that `small_to_large` needs. signoff judges every cell of `[library] cells` at every corner of its configuration, so each cell of the CI sample that a corner does not characterise has a row `pifan_ci:liberty:CELL/CORNER/present` in `signoff/pending` (a whole flavour as `*_ASAP7_75t_L`), and `signoff run signoff/pifan_ci.toml` reports those items as open. The signoff list test fails when such a row is missing.
+The CI sample at ss and ff is the R flavour alone: INVx1, NAND2xp33 as the multi-input cell, and INVx4 as the inverter larger than INVx1 that `small_to_large` needs. signoff judges every cell of `[library] cells` at every corner of its configuration, and these cells differ from the tt sample's, so the two corners are signed off by `signoff/pifan_ci_corners.toml` and tt by `signoff/pifan_ci.toml`. Neither includes the limits file, because signoff would then judge every corner of it. Each declares its own corners with the process, supply and temperature of `signoff/pifan.limits.toml`, and a unit test keeps them equal.
 
 The first-order model, the chain model, the logical effort and the sizer's designs are built at tt alone so far. Their rows at ss and ff (`plan:corner_models:CORNER/...`) stand in `signoff/pending`.
 
-In the CI sample the corners' R libraries gave the figures below. The libraries come from characterize runs characterize-20261221T005448Z-e1451548 (ss) and characterize-20261221T005454Z-d9847ed1 (ff). The arc and kit figures come from one run of `signoff run signoff/pifan_ci.toml` (signoff 1.6c) on them. The release libraries at ss and ff have not been built yet.
+In the CI sample the corners' R libraries gave the figures below. The libraries come from characterize runs characterize-20261221T005448Z-e1451548 (ss) and characterize-20261221T005454Z-d9847ed1 (ff). The arc and kit figures come from one run of `signoff run signoff/pifan_ci.toml` (signoff 1.6c) on them, when that configuration still held all three corners. The release libraries at ss and ff have not been built yet.
 
 | Figure | ss, R | ff, R | Bound |
 |---|---|---|---|

@@ -744,3 +744,104 @@ Changes to the plan while building issues 14 to 16
      - With a thousandfold drain current the composed delay no longer depends on the
        pin's load (0.232 to 0.234 ps over the bracket against 0.189 ps), so no Liberty is
        written for signoff's arcs to judge.
+
+Review of the changes made while building issues 14 to 16
+----------------------------------------------------------
+
+One reviewer who had no part in the work read the requirements, the plan, its review and a
+list of the changes P12 to P16, and ran short ngspice decks of the kit (7nm_TT, 25 C, one
+thread) on the cases below. The reviewer's decks were not kept in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - What was done
+     - Covered by
+   * - V1
+     - The composed pin capacitance is exact where each receiver drives about four times
+       its own input. One INVx1_R stage at 0.70 V whose three side INVx1 drive one gate
+       each is -6.9% and -5.9% against ngspice, and with open outputs -9.5% and -8.0%. The
+       open-output misses stood in the pending list, where no timed path may stand.
+     - high
+     - ``fanout_4_light`` (side loads driving one of their own inputs) is a gate path in
+       every library beside ``fanout_4``. ``fanout_4_open`` is timed as a probe that decides
+       nothing, and its rows left the pending list. The value is not re-centred over FO8
+       to open, which the reviewer proposed, because the gate paths pass at the written
+       point and the light end.
+     - ``pifan prove paths`` (CI run prove-paths-20261221T012026Z-adeda365: ``fanout_4``
+       -2.4% to -4.8%, ``fanout_4_light`` -7.3% to -9.5%, probe -10.4% to -14.3%);
+       ``test_prove`` path verdict tests.
+   * - V2
+     - The sized designs' off-path gates drove four times their input in ``pifan prove
+       snapped``, while the chain model's bench gives each branch copy the path stage's own
+       load.
+     - medium
+     - Each off-path copy of a stage carries that stage's load, the rule of
+       ``decks/chain.sp``. The driver's own side INVx1 keep four times their input.
+     - ``test_prove`` snapped side loads on a made-up design of unequal sizes; runs
+       prove-snapped-20261221T022501Z-495c6ea3 (-4.3%, -4.4%) and
+       prove-snapped-20261221T023051Z-7cb1365f (-1.6%, -1.8%).
+   * - V3
+     - XOR2xp5_R B rising with A low at 0.80 V: C50 lies above the full charge, the bracket
+       is 0.0022 fF wide and inverted, and the root lies ten widths out.
+     - medium
+     - The bracket takes the two ends in either order and widens until the sign changes,
+       and a search that finds none stops with the cell, pin and edge.
+     - ``test_characterize`` pin capacitance bracket cases, among them this narrow
+       inverted one; the 0.80 V release characterisation.
+   * - V4
+     - ``pifan prove power`` holds the composed delay to ngspice at 0.98 and 1.02 of the
+       written value, about 0.08 ps on INVx1_R, a tenth of the solver's budget.
+     - low
+     - No change. The bound is the check's own, and a swapped or doubled value is caught
+       by its unit tests.
+     - ``test_prove`` halved and swapped pin capacitance cases.
+   * - V5
+     - The composed value makes the two-stage sum right while the driver's delay to the
+       pin is 4% to 7% late and the pin's slew up to 25% fast (INVx1_R driving INVx4_R).
+     - medium
+     - Open. No arrival or slew at a pin is compared yet; a timer's max_transition check
+       and arrivals that end at a pin carry this bias.
+     - None yet.
+   * - V6
+     - The transition rule of P14 names the output's delay crossing without defining it.
+       XOR2xp5_R at 0.50 V into 0.36 fF gives 16.0 ps by P14 and 45.0 ps by a first
+       crossing rule.
+     - low
+     - Open. The delay crossing is the output's 50% crossing in its final direction as
+       the solver finds it; a waveform with three 50% crossings is not tested.
+     - None yet.
+   * - V7
+     - Nothing bounds the energy against a step-converged reference, and ngspice's supply
+       charge depends on its maximum step by up to 3.6%.
+     - medium
+     - The solver's delivered charge is the change of the held charge plus the integral of
+       the static current. The ngspice decks of ``pifan prove power`` keep their step of a
+       fortieth of the ramp, and its convergence is not shown.
+     - INVx5_SL fall at 0.80 V: 0.01103 fJ against ngspice's 0.01078 fJ (run
+       prove-power-20261220T214924Z-960cf6a3).
+   * - V8
+     - The refactorisation falls back to a full factorisation on a condition estimate
+       that moves with the step size, and never calls ``klu_rgrowth``.
+     - low
+     - Open. The libraries agree with those before KLU within 0.1% at every grid point of
+       the CI sample, so no wrong pivot has been seen.
+     - The comparison run of issue 16 (largest difference 6.7e-10).
+   * - V9
+     - The benchmark's window ends on the output, while production ends on the supply
+       currents' return to leakage.
+     - low
+     - No change. The benchmark times delay measurements, whose window ends with the
+       measures, and says so; energy runs are not benchmarked.
+     - ``pifan bench`` report text.
+   * - V10
+     - A path deck whose operating point fails at reltol 1e-5 runs again at 1e-4 for the
+       whole transient.
+     - low
+     - Open. The report names every retried deck; a deck with a floating node is not
+       tested.
+     - ``paths.CORNER.txt`` lists the retried decks.

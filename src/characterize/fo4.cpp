@@ -127,7 +127,8 @@ void measure_fo4_capacitance(const CellBench& bench, const Fo4Point& fo4, const 
         auto state = fo4_state(bench, arc, edge, fo4.slew(edge));
 
         // The driver's input takes the FO4 slew of its own edge
-        PinDeckPoint point{&info, arc, edge, fo4.slew(driver_input_edge(driver.deck.driver, edge)), state.load_ff * 1e-15};
+        auto point = fo4_pin_point(info, arc, edge, fo4.slew(driver_input_edge(driver.deck.driver, edge)),
+                                   state.load_ff * 1e-15);
         std::string run = folder + "/" + arc.input + "_" + measure::edge_name(edge) + "_" + std::to_string(job / 2);
         auto solution = solve_pin(driver, bench, point, state.c50_ff * 1e-15, state.full_ff * 1e-15, run);
         const auto& root = solution.root.root;

@@ -133,6 +133,13 @@ CapacitanceRoot solve_capacitance(const std::function<Composition(double)>& comp
                 std::to_string(steps) + " steps; the bracket is " + ff(a.capacitance) + " to " + ff(b.capacitance));
 }
 
+PinDeckPoint fo4_pin_point(const CellInfo& cell, const Arc& arc, Edge input_edge, double driver_slew, double load) {
+    PinDeckPoint point{&cell, arc, input_edge, driver_slew, load};
+    point.side_copies = kSideCopies;
+    point.side_load = kSideLoadShare * load;
+    return point;
+}
+
 Edge driver_input_edge(const CellInfo& driver, Edge pin_edge) {
     const Arc& arc = driver_arc(driver);
     return arc.output_edge(Edge::rise) == pin_edge ? Edge::rise : Edge::fall;
@@ -156,7 +163,8 @@ std::string render_pin_deck(const PinDeckSetup& setup, const PinDeckPoint& point
     cell_nodes[lower(point.arc.input)] = "pin";
     cell_nodes[lower(point.arc.output)] = "out";
     std::string sides;
-    const std::set<std::string> taken{"in", "pin", "out", "vdd", "vss", "0"};
+    std::set<std::string> taken{"in", "pin", "out", "vdd", "vss", "0"};
+    for (int copy = 1; copy <= point.side_copies; ++copy) taken.insert("side" + std::to_string(copy));
     for (auto& [pin, level] : point.arc.side) {
         if (taken.count(lower(pin))) throw Error(cell.name + ": side pin " + pin + " clashes with a deck node");
         cell_nodes[lower(pin)] = lower(pin);
@@ -168,6 +176,18 @@ std::string render_pin_deck(const PinDeckSetup& setup, const PinDeckPoint& point
                 throw Error(cell.name + ": output " + output.name + " clashes with a deck node");
             cell_nodes[lower(output.name)] = lower(output.name);
         }
+
+    // Side copies on the pin, tied as the cell, each output on its own capacitor
+    std::string copies;
+    for (int copy = 1; copy <= point.side_copies; ++copy) {
+        std::string suffix = std::to_string(copy);
+        auto copy_nodes = cell_nodes;
+        copy_nodes[lower(point.arc.output)] = "side" + suffix;
+        for (auto& output : cell.outputs)
+            if (output.name != point.arc.output) copy_nodes[lower(output.name)] = lower(output.name) + "_side" + suffix;
+        copies += "xside" + suffix + " " + connect(*setup.netlist, cell.name, copy_nodes) + " " + cell.name + "\n";
+        copies += "cside" + suffix + " side" + suffix + " 0 " + format_number(point.side_load) + "\n";
+    }
 
     // Both cells from the kit netlist
     fs::create_directories(folder);
@@ -197,6 +217,7 @@ std::string render_pin_deck(const PinDeckSetup& setup, const PinDeckPoint& point
         {"driver_connections", connect(*setup.netlist, setup.driver.name, driver_nodes)},
         {"connections", connect(*setup.netlist, cell.name, cell_nodes)},
         {"load", format_number(point.load)},
+        {"side_copies", copies},
         {"step", format_number(max_step)},
         {"tran_stop", format_number(stop)},
         {"input_level", format_number(input_level(t, driver_edge, setup.vdd))},
@@ -274,7 +295,8 @@ ComposedRuns compose_runs(const CellBench& driver, const CellBench& cell, const 
                           double capacitance) {
     ComposedRuns runs;
     Edge driver_edge = driver_input_edge(driver.info(), point.input_edge);
-    runs.driver = driver.edge(driver_arc(driver.info()), driver_edge, point.driver_slew, capacitance, true);
+    runs.driver = driver.edge(driver_arc(driver.info()), driver_edge, point.driver_slew,
+                              point.receivers() * capacitance, true);
     runs.cell = cell.edge(point.arc, point.input_edge, runs.driver.transition, point.load, true);
     runs.composition = {capacitance, runs.driver.delay, runs.driver.transition, runs.cell.delay};
     return runs;

@@ -18,9 +18,9 @@ constexpr int kRootSteps = 30;               // Illinois steps after the bracket
 constexpr double kRootDelay = 0.01e-12;      // seconds from T_true
 constexpr double kRootBracket = 1e-3;        // bracket width over C
 
-// What an NLDM timer adds up for one capacitance on the driver's output: the driver's
-// delay and output slew into an ideal capacitor, then the cell's delay with a ramp of
-// that slew
+// What an NLDM timer adds up for one capacitance on each of the driver's receivers: the
+// driver's delay and output slew into an ideal capacitor of all of them, then the cell's
+// delay with a ramp of that slew
 struct Composition {
     double capacitance = 0;                  // farads
     double driver_delay = 0, driver_slew = 0, cell_delay = 0;   // seconds
@@ -53,14 +53,26 @@ struct PinDeckSetup {
     std::string options = "reltol=1e-5";
 };
 
-// One pin, edge and side state of the cell in the two-cell deck
+// One pin, edge and side state of the cell in the two-cell deck. Side copies of the cell
+// share the pin, each with its output on a capacitor of its own.
 struct PinDeckPoint {
     const CellInfo* cell = nullptr;
     Arc arc;
     measure::Edge input_edge = measure::Edge::rise;   // of the cell's pin
     double driver_slew = 0;                  // seconds, 10-90% of the driver's input ramp
     double load = 0;                         // farads on the cell's output
+    int side_copies = 0;
+    double side_load = 0;                    // farads on each side copy's output
+    int receivers() const { return 1 + side_copies; }
 };
+
+// The written value's point: the cell at its FO4 load and three side copies that each drive
+// half of it, two of their own inputs by full charge. The driver then sees a stage of fanout
+// 4 whose side gates lie midway between the timed paths' lightest and heaviest side loads.
+constexpr int kSideCopies = 3;
+constexpr double kSideLoadShare = 0.5;
+PinDeckPoint fo4_pin_point(const CellInfo& cell, const Arc& arc, measure::Edge input_edge, double driver_slew,
+                           double load);
 
 // The driver's input edge that gives the pin its edge
 measure::Edge driver_input_edge(const CellInfo& driver, measure::Edge pin_edge);

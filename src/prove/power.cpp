@@ -319,17 +319,18 @@ CompositionRuns run_composition(const SpiceSetup& setup, const characterize::Cel
     const auto& driver_arc = driver.spice.info.arcs.at(0);
     auto driver_edge = characterize::driver_input_edge(driver.spice.info, input_edge);
     double driver_slew = driver.fo4.slew(driver_edge);
-    characterize::PinDeckPoint point{&setup.info, arc, input_edge, driver_slew, load};
+    auto point = characterize::fo4_pin_point(setup.info, arc, input_edge, driver_slew, load);
     CompositionRuns runs;
     runs.when = arc.when();
     auto probes = probe_capacitances(written_ff);
     runs.low_ff = probes[0];
     runs.high_ff = probes[1];
 
-    // T(C) = d1 + d2 in ngspice, each run over the solver's window of the same run
+    // T(C) = d1 + d2 in ngspice, each run over the solver's window of the same run, with the
+    // driver's capacitor holding every receiver of the pin
     characterize::EdgeResult driver_window, cell_window;
     auto composed = [&](double capacitance_ff, const std::string& name) {
-        double capacitance = capacitance_ff * 1e-15;
+        double capacitance = point.receivers() * capacitance_ff * 1e-15;
         driver_window = driver.bench->edge(driver_arc, driver_edge, driver_slew, capacitance, true);
         double step = std::min(ramp_of(driver.spice.thresholds, driver_edge, driver_slew), driver_window.transition) / 20;
         auto first = spice_edge(driver.spice, driver_arc, driver_edge, driver_slew, capacitance, driver_window.end_time,

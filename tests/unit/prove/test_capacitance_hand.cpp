@@ -55,21 +55,22 @@ TEST_CASE("INVx1_R pin A: the solver's capacitance against a root interpolated b
 
         // The solver's written value at the pin's FO4 point
         auto state = characterize::fo4_state(bench, arc, edge, fo4.slew(edge));
-        characterize::PinDeckPoint point{&info, arc, edge, driver_slew, state.load_ff * 1e-15};
+        auto point = characterize::fo4_pin_point(info, arc, edge, driver_slew, state.load_ff * 1e-15);
+        REQUIRE(point.receivers() == 4);
         auto solution = characterize::solve_pin(driver, bench, point, state.c50_ff * 1e-15, state.full_ff * 1e-15,
                                                 run + "/solver");
         double written_ff = solution.root.root.capacitance * 1e15;
 
         // ngspice: T_true on the two-cell deck
-        auto upper_driver = bench.edge(arc, driver_edge, driver_slew, state.full_ff * 1e-15, true);
+        auto upper_driver = bench.edge(arc, driver_edge, driver_slew, 4 * state.full_ff * 1e-15, true);
         auto upper_cell = bench.edge(arc, edge, upper_driver.transition, point.load, true);
         auto window = characterize::pin_deck_window(driver.deck, point, upper_driver, upper_cell);
         auto deck = characterize::render_pin_deck(driver.deck, point, window.stop, window.max_step, run + "/pair");
         double true_delay = prove::spice_pin_deck(context.kit, deck).total;
 
-        // ngspice: the driver into an ideal capacitor, then the cell from a ramp of its slew
+        // ngspice: the driver into an ideal capacitor of all four pins, then the cell from a ramp of its slew
         auto composed = [&](double capacitance_ff, const std::string& name) {
-            double capacitance = capacitance_ff * 1e-15;
+            double capacitance = 4 * capacitance_ff * 1e-15;
             auto solver_driver = bench.edge(arc, driver_edge, driver_slew, capacitance, true);
             auto first = prove::spice_edge(setup, arc, driver_edge, driver_slew, capacitance, solver_driver.end_time,
                                            std::min(driver_slew / span(driver_edge), solver_driver.transition) / 20,

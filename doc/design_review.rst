@@ -744,6 +744,16 @@ Changes to the plan while building issues 14 to 16
      - With a thousandfold drain current the composed delay no longer depends on the
        pin's load (0.232 to 0.234 ps over the bracket against 0.189 ps), so no Liberty is
        written for signoff's arcs to judge.
+   * - P17
+     - Three side copies of the cell share the pin in the pin capacitance deck, each
+       driving half the cell's FO4 load, and the composition loads INVx1 with all four
+       receivers, T(C) = d1(4C) + d2(s1(4C)). ``pifan prove power`` runs the same deck and
+       composition in ngspice.
+     - With one receiver the written value timed the stage whose side gates drive four
+       times their input, and ``fanout_4_light`` of pifan_ff_0p77v_0c_R missed by -11.65%
+       while ``fanout_4`` lay at -1.86% (prove paths run
+       prove-paths-20261221T024441Z-f8adbbda). The copies put the value midway between
+       the gate paths' lightest and heaviest side loads.
 
 Review of the changes made while building issues 14 to 16
 ----------------------------------------------------------

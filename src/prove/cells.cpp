@@ -137,9 +137,10 @@ SpiceEdge spice_edge(const SpiceSetup& setup, const characterize::Arc& arc, meas
 
 SpicePinDeck spice_pin_deck(const kit::Kit& kit, const std::string& deck) {
     auto folder = std::filesystem::path(deck).parent_path().string();
-    auto run = spice::run_ngspice(folder, std::filesystem::path(deck).filename().string(), read_file(deck), kit.osdi());
-    auto printed = spice::read_printed(run.log_text, {"t_in", "t_pin", "t_out"});
     SpicePinDeck delay;
+    auto run = spice::run_ngspice_retrying_op(folder, std::filesystem::path(deck).filename().string(), read_file(deck),
+                                              kit.osdi(), 1e-5, 1e-4, delay.reltol);
+    auto printed = spice::read_printed(run.log_text, {"t_in", "t_pin", "t_out"});
     delay.driver = printed["t_pin"] - printed["t_in"];
     delay.total = printed["t_out"] - printed["t_in"];
     if (!(delay.driver > 0) || !(delay.total > delay.driver))

@@ -44,7 +44,10 @@ SpiceEdge spice_edge(const SpiceSetup& setup, const characterize::Arc& arc, meas
 struct SpicePinDeck {
     double driver = 0;                        // seconds to the pin's crossing
     double total = 0;                         // seconds to the cell output's crossing (T_true)
+    double reltol = 0;                        // of the run that was kept
 };
+// The deck runs at its own reltol of 1e-5, and at 1e-4 when ngspice finds no operating point
+// there: four stacked cells on one pin do not always meet 1e-5 at DC
 SpicePinDeck spice_pin_deck(const kit::Kit& kit, const std::string& deck);
 
 struct SpiceState {

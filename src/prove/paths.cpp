@@ -552,24 +552,11 @@ std::string render_path(const PathDeckSetup& setup, const Path& path, const std:
 PathDelay spice_path(const PathDeckSetup& setup, const Path& path, const std::string& deck) {
     auto folder = fs::path(deck).parent_path().string();
     std::string text = read_file(deck);
-    spice::RunResult run;
-    double reltol = kPathReltol;
-    try {
-        run = spice::run_ngspice(folder, fs::path(deck).filename().string(), text, setup.kit->osdi());
-    } catch (const Error& error) {
-        // Run the deck again at reltol 1e-4 when ngspice finds no operating point at 1e-5. Some
-        // paths with many side loads never meet 1e-5 at DC, and on paths that converge at both
-        // the delays differ by about 1e-6 of themselves.
-        std::string tight = ".options reltol=" + format_number(kPathReltol) + "\n";
-        if (std::string(error.what()).find("operating point could not be simulated") == std::string::npos ||
-            text.find(tight) == std::string::npos)
-            throw;
-        reltol = kPathRetryReltol;
-        text.replace(text.find(tight), tight.size(), ".options reltol=" + format_number(reltol) + "\n");
-        std::printf("path: %s finds no operating point at reltol %s; running it at %s\n", deck.c_str(),
-                    format_number(kPathReltol).c_str(), format_number(reltol).c_str());
-        run = spice::run_ngspice(folder, "path_retry.sp", text, setup.kit->osdi());
-    }
+    // Some paths with many side loads never meet reltol 1e-5 at DC, and on paths that converge
+    // at both the delays differ by about 1e-6 of themselves
+    double reltol = 0;
+    auto run = spice::run_ngspice_retrying_op(folder, fs::path(deck).filename().string(), text, setup.kit->osdi(),
+                                              kPathReltol, kPathRetryReltol, reltol);
     std::vector<std::string> names{"t_rise", "t_fall"};
     for (size_t k = 0; k <= path.stages.size(); ++k) {
         names.push_back("c_rise_" + std::to_string(k));

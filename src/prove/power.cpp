@@ -272,10 +272,11 @@ PowerReport compare_capacitance(const characterize::CellInfo& info, const charac
                                      kCapacitancePercent / 100 * value});
             char note[256];
             std::snprintf(note, sizeof note,
-                          "%s %s %s%s: T_true %.4f ps (driver %.4f ps), T(%.5g fF) %.4f ps, T(%.5g fF) %.4f ps",
+                          "%s %s %s%s: T_true %.4f ps (driver %.4f ps, ngspice at reltol %.0e), T(%.5g fF) %.4f ps, "
+                          "T(%.5g fF) %.4f ps",
                           info.name.c_str(), pin.c_str(), measure::edge_name(edge),
                           runs.when.empty() ? "" : (" [" + runs.when + "]").c_str(), runs.true_delay * 1e12,
-                          runs.true_driver_delay * 1e12, runs.low_ff, runs.low_delay * 1e12, runs.high_ff,
+                          runs.true_driver_delay * 1e12, runs.true_reltol, runs.low_ff, runs.low_delay * 1e12, runs.high_ff,
                           runs.high_delay * 1e12);
             report.notes.push_back(note);
         }
@@ -350,6 +351,7 @@ CompositionRuns run_composition(const SpiceSetup& setup, const characterize::Cel
     auto truth = spice_pin_deck(*setup.kit, deck);
     runs.true_delay = truth.total;
     runs.true_driver_delay = truth.driver;
+    runs.true_reltol = truth.reltol;
     return runs;
 }
 

@@ -62,6 +62,7 @@ struct CompositionRuns {
     double true_delay = 0;                             // seconds
     double low_delay = 0, high_delay = 0;              // T(C) at low_ff and high_ff
     double true_driver_delay = 0;                      // driver input to the pin in the two-cell run
+    double true_reltol = 0;                            // ngspice's on the two-cell run
     double root_ff() const;                            // C at T_true, linear between the two runs
 };
 using PinCompositions = std::map<std::string, std::array<CompositionRuns, 2>>;   // by pin, rising input first

@@ -126,6 +126,24 @@ RunResult run_ngspice(const std::string& folder, const std::string& deck_name, c
     return result;
 }
 
+RunResult run_ngspice_retrying_op(const std::string& folder, const std::string& deck_name, std::string deck_text,
+                                  const std::string& osdi_path, double reltol, double retry_reltol, double& used) {
+    used = reltol;
+    try {
+        return run_ngspice(folder, deck_name, deck_text, osdi_path);
+    } catch (const Error& error) {
+        std::string tight = ".options reltol=" + format_number(reltol) + "\n";
+        if (std::string(error.what()).find("operating point could not be simulated") == std::string::npos ||
+            deck_text.find(tight) == std::string::npos)
+            throw;
+        used = retry_reltol;
+        deck_text.replace(deck_text.find(tight), tight.size(), ".options reltol=" + format_number(retry_reltol) + "\n");
+        std::printf("ngspice: %s/%s finds no operating point at reltol %s; running it at %s\n", folder.c_str(),
+                    deck_name.c_str(), format_number(reltol).c_str(), format_number(retry_reltol).c_str());
+        return run_ngspice(folder, fs::path(deck_name).stem().string() + "_retry.sp", deck_text, osdi_path);
+    }
+}
+
 void check_temperature(const std::string& deck_text, const std::string& log_text, const std::string& deck) {
     // The deck's own .temp, which every Pifan deck sets because ngspice's default is 27 C
     std::optional<double> wanted;

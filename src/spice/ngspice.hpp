@@ -23,6 +23,12 @@ std::string ngspice_version();
 RunResult run_ngspice(const std::string& folder, const std::string& deck_name,
                       const std::string& deck_text, const std::string& osdi_path);
 
+// run_ngspice, and once more at `retry_reltol` when ngspice finds no operating point at the
+// deck's own `.options reltol=` line. Any other failure, or a deck without that line, throws
+// as run_ngspice does. `used` takes the reltol of the run that was kept.
+RunResult run_ngspice_retrying_op(const std::string& folder, const std::string& deck_name, std::string deck_text,
+                                  const std::string& osdi_path, double reltol, double retry_reltol, double& used);
+
 // The deck must set .temp and every analysis in the log must report that temperature
 void check_temperature(const std::string& deck_text, const std::string& log_text, const std::string& deck);
 

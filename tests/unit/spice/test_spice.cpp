@@ -191,6 +191,20 @@ TEST_CASE("the runner passes a clean deck and fails a broken one", "[spice][runn
                            ".meas tran never trig v(a) val=5 rise=1 targ v(a) val=6 rise=1\n.end\n";
         CHECK_THROWS_WITH(spice::run_ngspice(folder, "measure.sp", deck, osdi), ContainsSubstring("failed!"));
     }
+    SECTION("a run that converges keeps its reltol, and an error other than the operating point is not retried") {
+        std::string folder = scratch("retry");
+        double used = 0;
+        auto run = spice::run_ngspice_retrying_op(folder, "clean.sp",
+                                                  "* Clean deck\n.temp 25\n.options reltol=1e-5\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n",
+                                                  osdi, 1e-5, 1e-4, used);
+        CHECK(used == 1e-5);
+        CHECK_FALSE(fs::exists(folder + "/clean_retry.sp"));
+        std::string deck = "* Broken deck\n.temp 25\n.options reltol=1e-5\nv1 a 0 1\nr1 a 0 1k\n.control\n"
+                           "alter vnokit dc=2\nop\n.endc\n.end\n";
+        CHECK_THROWS_WITH(spice::run_ngspice_retrying_op(folder, "broken.sp", deck, osdi, 1e-5, 1e-4, used),
+                          ContainsSubstring("vnokit"));
+        CHECK_FALSE(fs::exists(folder + "/broken_retry.sp"));
+    }
     SECTION("a missing OSDI file fails") {
         std::string folder = scratch("osdi");
         CHECK_THROWS_WITH(spice::run_ngspice(folder, "x.sp", "* X\n.end\n", folder + "/none.osdi"),

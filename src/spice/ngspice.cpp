@@ -132,12 +132,20 @@ RunResult run_ngspice_retrying_op(const std::string& folder, const std::string& 
     try {
         return run_ngspice(folder, deck_name, deck_text, osdi_path);
     } catch (const Error& error) {
-        std::string tight = ".options reltol=" + format_number(reltol) + "\n";
-        if (std::string(error.what()).find("operating point could not be simulated") == std::string::npos ||
-            deck_text.find(tight) == std::string::npos)
-            throw;
+        if (std::string(error.what()).find("operating point could not be simulated") == std::string::npos) throw;
+
+        // The deck's own reltol line, whatever digits it is written with
+        const std::string key = ".options reltol=";
+        size_t start = deck_text.find(key);
+        if (start == std::string::npos || (start > 0 && deck_text[start - 1] != '\n')) throw;
+        size_t end = deck_text.find('\n', start);
+        if (end == std::string::npos) throw;
+        std::string value = deck_text.substr(start + key.size(), end - start - key.size());
+        char* rest = nullptr;
+        double written = std::strtod(value.c_str(), &rest);
+        if (rest == value.c_str() || *rest != '\0' || std::abs(written - reltol) > 1e-9 * reltol) throw;
         used = retry_reltol;
-        deck_text.replace(deck_text.find(tight), tight.size(), ".options reltol=" + format_number(retry_reltol) + "\n");
+        deck_text.replace(start, end - start, key + format_number(retry_reltol));
         std::printf("ngspice: %s/%s finds no operating point at reltol %s; running it at %s\n", folder.c_str(),
                     deck_name.c_str(), format_number(reltol).c_str(), format_number(retry_reltol).c_str());
         return run_ngspice(folder, fs::path(deck_name).stem().string() + "_retry.sp", deck_text, osdi_path);

@@ -98,11 +98,13 @@ The supply charge is integrated by the integrator's own rule, so it balances the
 
 A pin's capacitance is the one that a timer needs to time its driver and the cell together. OpenSTA takes the driver's delay and output slew into the pin's capacitance from the driver's tables, and then the cell's delay at that slew from the cell's tables. A cell draws most of its Miller charge after its input has crossed 50%, so the driver's real output has a long tail that no ideal capacitor reproduces. The written value is therefore the capacitance at which that composition gives the simulated delay through both cells.
 
-For each input pin, input edge and side state, INVx1 of the same flavour (unscaled) drives the pin from an ideal ramp with INVx1's FO4 slew of the driver's own input edge, so a rising pin comes from a falling driver input. The cell's output drives the pin's FO4 load. `decks/pin_capacitance.sp` holds the two kit netlists with the side inputs tied, and the solver reads the rendered deck that ngspice runs unchanged. It gives T_true, the delay from the driver's input at 50% to the cell's output at 50%. The composition is
+For each input pin, input edge and side state, INVx1 of the same flavour (unscaled) drives the pin from an ideal ramp with INVx1's FO4 slew of the driver's own input edge, so a rising pin comes from a falling driver input. The cell's output drives the pin's FO4 load. Three side copies of the cell share the pin, tied like the cell, and each copy's output drives half of that load (two of its own inputs by full charge). `decks/pin_capacitance.sp` holds the kit netlists with the side inputs tied, and the solver reads the rendered deck that ngspice runs unchanged. It gives T_true, the delay from the driver's input at 50% to the cell's output at 50%. The composition is
 
-    T(C) = d1(C) + d2(s1(C))
+    T(C) = d1(4C) + d2(s1(4C))
 
-where d1 and s1 are INVx1's delay and output slew (the transition rule above) into an ideal capacitor C, and d2 is the cell's delay from an ideal ramp of slew s1 into the same load. This is what an NLDM timer adds up, without table interpolation. The written value is the C with T(C) = T_true.
+where d1 and s1 are INVx1's delay and output slew (the transition rule above) into an ideal capacitor of the four receivers, and d2 is the cell's delay from an ideal ramp of slew s1 into its FO4 load. This is what an NLDM timer adds up, without table interpolation. The written value is the C with T(C) = T_true.
+
+OpenSTA sees a side gate's pin alone, while in a simulation a side gate that drives little switches early and draws more of its Miller charge before the driver's 50% point. With one receiver in the deck the written value timed a stage whose side gates drive four times their input, and `fanout_4_light` of the ff CI library, whose side gates drive one input each, missed by -11.65% (prove paths run prove-paths-20261221T024441Z-f8adbbda) while `fanout_4` lay at -1.86%. The side copies put the value between the timed paths' lightest and heaviest side loads.
 
 The search starts from the bracket between C50 and the full charge over swing of the same FO4 point. C50 is the charge that the input source has delivered by the input's 50% crossing, divided by half the swing. An end that holds no root moves out by a factor of 1.5, at most three times in all. Illinois steps then run until T(C) lies within 0.01 ps of T_true or the bracket within 0.1% of C, at most 30 steps. A pin whose root is not bracketed, or not found within the steps, stops the run with the cell, pin, edge and side state named. No default value stands in for it.
 

@@ -655,9 +655,14 @@ and T4.
      - A refit of tp0 and gamma to ngspice's delays, held to 3% a parameter, fails a solver
        1% fast at f = 1 and 1% slow at f = 8, and a fault in the shared fitter passes twice.
      - medium
-     - Open. The First-order model section of the plan has ``pifan prove fit`` evaluate the
-       model from the figures as written in ``build/fit/first_order.json``.
-     - Not built yet.
+     - ``pifan prove fit`` reads tp0, gamma, Kd, Von and alpha_d from
+       ``build/fit/first_order.json`` before any run, stops on a missing or garbled figure,
+       and evaluates the model as written at the held-out points against ngspice. The tp0
+       cross-check and its three pending rows are gone; the unloaded INVx1 delay is
+       reported beside tp0 with no bound.
+     - ``test_fit`` "The file's figures pass prove fit, and a doubled tp0, gamma or Kd
+       misses", "A garbled or missing fit file stops prove fit" and "The report prints the
+       figures of the fit file at its digits".
    * - T3
      - A corner dropped for a path miss was never built or timed again, so its error went
        stale and the next release passed with the figure on the list.
@@ -691,3 +696,167 @@ and T4.
        minutes, with the corner models in CI for the R flavour alone.
      - Not built yet; ``plan:corner:ss`` and ``plan:corner:ff`` in ``signoff/pending``; the
        first CI run that holds the corners is compared with the table.
+
+Changes to the plan while building issues 14 to 16
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - ID
+     - Change
+     - Reason
+   * - P12
+     - Each input pin carries the capacitance at which OpenSTA's composition of an INVx1
+       driver and the cell gives the simulated delay through both at the cell's FO4 point
+       (the driver's delay and slew into an ideal capacitor C, then the cell's delay for a
+       ramp of that slew). The charge to the input's 50% crossing (C50) and the full charge
+       over swing stay in the cell's report. ``pifan prove power`` runs the same decks in
+       ngspice and requires the delays at 0.98 and 1.02 of the written value to bracket the
+       delay through driver and cell.
+     - C50 gives the driver its right 50% delay, but the cell draws most of its Miller
+       charge after that point, so OpenSTA's slews came out 15% to 40% fast: the sized
+       design on kit cells missed by -12.8% and -14.9% (prove snapped run
+       prove-snapped-20261220T230914Z-54e2e04f). The full charge times the small-to-large
+       path 16% slow. With the composed value the CI libraries' gate paths lie within
+       -4.8% and +2.5% (prove paths run prove-paths-20261220T235134Z-9d4ac5cb).
+   * - P13
+     - In the timed paths a side load drives an ideal capacitor of four times its own
+       written input capacitance (``fanout_4``, ``branch``) or one of its own inputs
+       (``fanout_4_light``); the off-path branches of a sized design carry the load of the
+       path stage they copy, as in ``decks/chain.sp``. The path with open side loads is
+       timed as a probe that decides nothing.
+     - A gate with an open output switches during its input's ramp and draws its whole
+       Miller charge before its driver's 50% point, which no single value written at the
+       FO4 point stands for; no gate in a design has an open output.
+   * - P14
+     - A transition runs from the last crossing of the starting-side threshold before the
+       delay crossing to the first crossing of the far threshold after it, in the solver,
+       in the proof decks (from ngspice's written waveform, by the same function) and in
+       the grid step.
+     - XOR2xp5_R at 0.50 V stepped by 29 ps between neighbouring loads where a coupling dip
+       reached the 90% threshold at one load and not the next.
+   * - P15
+     - The truncation error also judges each held node's delivered charge, against reltol
+       of the largest charge that node has held plus 1e-21 C.
+     - The supply rail of INVx5_SL at 0.80 V holds 321 aC during its falling edge and
+       delivers 15 aC in all, so node voltages alone let the fall energy drift by 5 aC
+       (0.0150 against ngspice's 0.0108 fJ).
+   * - P16
+     - The drain-current fault is judged by the fault build's command: characterisation
+       stops at the first pin capacitance it cannot solve.
+     - With a thousandfold drain current the composed delay no longer depends on the
+       pin's load (0.232 to 0.234 ps over the bracket against 0.189 ps), so no Liberty is
+       written for signoff's arcs to judge.
+   * - P17
+     - Three side copies of the cell share the pin in the pin capacitance deck, each
+       driving half the cell's FO4 load, and the composition loads INVx1 with all four
+       receivers, T(C) = d1(4C) + d2(s1(4C)). ``pifan prove power`` runs the same deck and
+       composition in ngspice.
+     - With one receiver the written value timed the stage whose side gates drive four
+       times their input, and ``fanout_4_light`` of pifan_ff_0p77v_0c_R missed by -11.65%
+       while ``fanout_4`` lay at -1.86% (prove paths run
+       prove-paths-20261221T024441Z-f8adbbda). The copies put the value midway between
+       the gate paths' lightest and heaviest side loads.
+
+Review of the changes made while building issues 14 to 16
+----------------------------------------------------------
+
+One reviewer who had no part in the work read the requirements, the plan, its review and a
+list of the changes P12 to P16, and ran short ngspice decks of the kit (7nm_TT, 25 C, one
+thread) on the cases below. The reviewer's decks were not kept in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - What was done
+     - Covered by
+   * - V1
+     - The composed pin capacitance is exact where each receiver drives about four times
+       its own input. One INVx1_R stage at 0.70 V whose three side INVx1 drive one gate
+       each is -6.9% and -5.9% against ngspice, and with open outputs -9.5% and -8.0%. The
+       open-output misses stood in the pending list, where no timed path may stand.
+     - high
+     - ``fanout_4_light`` (side loads driving one of their own inputs) is a gate path in
+       every library beside ``fanout_4``. ``fanout_4_open`` is timed as a probe that decides
+       nothing, and its rows left the pending list. The value is not re-centred over FO8
+       to open, which the reviewer proposed, because the gate paths pass at the written
+       point and the light end.
+     - ``pifan prove paths`` (CI run prove-paths-20261221T012026Z-adeda365: ``fanout_4``
+       -2.4% to -4.8%, ``fanout_4_light`` -7.3% to -9.5%, probe -10.4% to -14.3%);
+       ``test_prove`` path verdict tests.
+   * - V2
+     - The sized designs' off-path gates drove four times their input in ``pifan prove
+       snapped``, while the chain model's bench gives each branch copy the path stage's own
+       load.
+     - medium
+     - Each off-path copy of a stage carries that stage's load, the rule of
+       ``decks/chain.sp``. The driver's own side INVx1 keep four times their input.
+     - ``test_prove`` snapped side loads on a made-up design of unequal sizes; runs
+       prove-snapped-20261221T022501Z-495c6ea3 (-4.3%, -4.4%) and
+       prove-snapped-20261221T023051Z-7cb1365f (-1.6%, -1.8%).
+   * - V3
+     - XOR2xp5_R B rising with A low at 0.80 V: C50 lies above the full charge, the bracket
+       is 0.0022 fF wide and inverted, and the root lies ten widths out.
+     - medium
+     - The bracket takes the two ends in either order and widens until the sign changes,
+       and a search that finds none stops with the cell, pin and edge.
+     - ``test_characterize`` pin capacitance bracket cases, among them this narrow
+       inverted one; the 0.80 V release characterisation.
+   * - V4
+     - ``pifan prove power`` holds the composed delay to ngspice at 0.98 and 1.02 of the
+       written value, about 0.08 ps on INVx1_R, a tenth of the solver's budget.
+     - low
+     - No change. The bound is the check's own, and a swapped or doubled value is caught
+       by its unit tests.
+     - ``test_prove`` halved and swapped pin capacitance cases.
+   * - V5
+     - The composed value makes the two-stage sum right while the driver's delay to the
+       pin is 4% to 7% late and the pin's slew up to 25% fast (INVx1_R driving INVx4_R).
+     - medium
+     - Open. No arrival or slew at a pin is compared yet; a timer's max_transition check
+       and arrivals that end at a pin carry this bias.
+     - None yet.
+   * - V6
+     - The transition rule of P14 names the output's delay crossing without defining it.
+       XOR2xp5_R at 0.50 V into 0.36 fF gives 16.0 ps by P14 and 45.0 ps by a first
+       crossing rule.
+     - low
+     - Open. The delay crossing is the output's 50% crossing in its final direction as
+       the solver finds it; a waveform with three 50% crossings is not tested.
+     - None yet.
+   * - V7
+     - Nothing bounds the energy against a step-converged reference, and ngspice's supply
+       charge depends on its maximum step by up to 3.6%.
+     - medium
+     - The solver's delivered charge is the change of the held charge plus the integral of
+       the static current. The ngspice decks of ``pifan prove power`` keep their step of a
+       fortieth of the ramp, and its convergence is not shown.
+     - INVx5_SL fall at 0.80 V: 0.01103 fJ against ngspice's 0.01078 fJ (run
+       prove-power-20261220T214924Z-960cf6a3).
+   * - V8
+     - The refactorisation falls back to a full factorisation on a condition estimate
+       that moves with the step size, and never calls ``klu_rgrowth``.
+     - low
+     - Open. The libraries agree with those before KLU within 0.1% at every grid point of
+       the CI sample, so no wrong pivot has been seen.
+     - The comparison run of issue 16 (largest difference 6.7e-10).
+   * - V9
+     - The benchmark's window ends on the output, while production ends on the supply
+       currents' return to leakage.
+     - low
+     - No change. The benchmark times delay measurements, whose window ends with the
+       measures, and says so; energy runs are not benchmarked.
+     - ``pifan bench`` report text.
+   * - V10
+     - A path deck whose operating point fails at reltol 1e-5 runs again at 1e-4 for the
+       whole transient.
+     - low
+     - Open. The report names every retried deck; a deck with a floating node is not
+       tested.
+     - ``paths.CORNER.txt`` lists the retried decks.

@@ -748,7 +748,9 @@ Changes to the plan while building issues 14 to 16
      - Three side copies of the cell share the pin in the pin capacitance deck, each
        driving half the cell's FO4 load, and the composition loads INVx1 with all four
        receivers, T(C) = d1(4C) + d2(s1(4C)). ``pifan prove power`` runs the same deck and
-       composition in ngspice.
+       composition in ngspice. With the copies the drain-current fault build finds every
+       root again and writes its library, so that fault is judged by the arcs check once
+       more and P16 no longer holds.
      - With one receiver the written value timed the stage whose side gates drive four
        times their input, and ``fanout_4_light`` of pifan_ff_0p77v_0c_R missed by -11.65%
        while ``fanout_4`` lay at -1.86% (prove paths run
@@ -855,3 +857,73 @@ thread) on the cases below. The reviewer's decks were not kept in the project.
      - Open. The report names every retried deck; a deck with a floating node is not
        tested.
      - ``paths.CORNER.txt`` lists the retried decks.
+
+Review of the side copies in the pin capacitance deck
+-----------------------------------------------------
+
+Change P17 was reviewed by one reviewer who had no part in it and read only the plan, its
+review, the requirements and a description of the change. The reviewer composed OpenSTA's
+sum from ngspice arcs of the kit's R netlists, so the figures below hold the definition's
+own error on one stage of INVx1 and its receiver, with no table or solver error. The
+reviewer's decks were not kept in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - What was done
+     - Covered by
+   * - W1
+     - Four copies of a large cell load INVx1 far past the slew it sees in use: INVx13 is
+       written at a 26 to 27 fF net and a 182 to 244 ps slew, while INVx1 driving one
+       INVx13 makes 47 to 63 ps. INVx1 driving INVx13 alone reads +5.6% and +8.1% slow,
+       INVx8 +2.9% to +7.0%.
+     - high
+     - Open. The reviewer's fix, a driver scaled with the cell so that every pin is
+       written at its own FO4 point, is not built. ``small_to_large`` is the path that
+       carries this error.
+     - ``pifan prove paths``: ``small_to_large`` of the CI sample at +6.0% to +8.0% (runs
+       prove-paths-20261221T033200Z-d679ba60, prove-paths-20261221T033341Z-0b1a2e72 and
+       prove-paths-20261221T033409Z-fcb963fe) and of every release library.
+   * - W2
+     - A stage of fanout 1 now reads slow: INVx1 driving one INVx1 at 1x load is +4.3% and
+       +4.9% at tt, against +1.0% and +1.9% with one receiver in the deck.
+     - medium
+     - Open. ``every_cell`` and ``branch`` carry it (+2.1% to +6.5% in the CI sample).
+     - ``pifan prove paths``.
+   * - W3
+     - The per-stage spread from light to heavy side loads is no wider at ff than at tt on
+       inverters (3.6% to 4.9%), so the -11.65% of ``fanout_4_light`` at ff is not explained
+       by side loads alone.
+     - high
+     - Open, not examined further. In the paths the solver lies within 0.05 ps of ngspice
+       on every stage, so the solver is not the cause. On the open probe at ff, with one
+       receiver in the deck, the NAND2xp33 stage lay at -16.4% and the INVx4 stage at
+       -29.8% (run prove-paths-20261221T024441Z-f8adbbda), far from the reviewer's
+       inverter stages. The open probe stays a probe.
+     - ``paths.CORNER.txt``, which gives each stage's delay from OpenSTA, ngspice and the
+       solver.
+   * - W4
+     - At ss the four INVx13 pins would put INVx1's slew past INVx13's top slew index, so a
+       composition from tables would extrapolate.
+     - low
+     - No change. The composition runs the driver and the cell on the solver at the slew
+       it needs, and reads no table.
+     - ``test_characterize`` composition tests.
+   * - W5
+     - ``pifan prove power`` holds the value by T(C) at 0.98 and 1.02 of it, which fails on
+       delay errors that the Liberty budget allows if T(C) were composed from the Liberty.
+     - low
+     - Already so. ``pifan prove power`` composes T(C) from ngspice runs of the same two
+       cells, so it judges the capacitance alone.
+     - ``test_prove`` hand calculation of INVx1_R pin A against ngspice.
+   * - W6
+     - The plan's Characterisation section still defines the value as the charge to the
+       50% crossing over half the swing.
+     - medium
+     - The README and the changes P12 and P17 above give the definition that is written.
+       The plan itself is not edited by the project.
+     - None.

@@ -112,22 +112,22 @@ The FO4 point of a pin sets the load of both runs and the bracket. C50 and the f
 
 C50 alone was written before, and it gives the driver the right 50% delay. In an ngspice run outside the flow, with a real INVx1 driving INVx5_R, the ideal capacitor that gives INVx1 the same delay is 2.085 fF against a C50 of 2.097 fF. The driver's slew into the real pin is much slower, and in runs outside the flow OpenSTA's slews came out 15% to 40% fast with C50, so every next stage read fast. `pifan prove snapped` missed by -12.8% and -14.9% (run prove-snapped-20261220T230914Z-54e2e04f), the chain into 1024 inputs on parallel INVx8 by -12.7% and -14.3% (run prove-snapped-20261220T231731Z-18639e2d), and `fanout_4_open` by up to -18%. The full charge over swing instead times `small_to_large` 16% slow. The composition's root was first tried in ngspice outside the flow on R at 0.70 V, where it put every path of the CI R library within 4%, the snapped design at -5.8% and -6.4%, and `fanout_4_open` at -10.5%.
 
-In the flow (characterize runs characterize-20261220T234620Z-aaf304dd, characterize-20261220T234705Z-04d07efc and characterize-20261220T234726Z-24cf8772) the root of an R inverter lies 0.04 to 0.39 of the way from C50 to the full charge. Other roots lie below C50, most of them on stacked inputs. The falling inputs of NAND2xp33 and AOI22xp5 lie up to 0.6 of that distance below it, and so do INVx1_SL's falling input and some rising inputs of NAND2xp33_L and AOI22xp5_SL. Why the composition asks for less than C50 there has not been examined. On the CI sample, `pifan prove paths` (run prove-paths-20261220T235134Z-9d4ac5cb) puts every gate path within -4.8% to +2.5% of ngspice, `pifan prove snapped` gives -5.6% and -6.1% on the document's chain (run prove-snapped-20261220T235823Z-1a807fa9) and -3.2% and -3.7% on the chain into 1024 inputs (run prove-snapped-20261221T000359Z-2fa7e16f), and `fanout_4_open` lies -10.4% to -14.3% from ngspice. Those snapped runs gave every side load four times its own input. With the side loads that mirror the next stage, the same proofs give -4.3% and -4.4% (run prove-snapped-20261221T022501Z-495c6ea3) and -1.6% and -1.8% (run prove-snapped-20261221T023051Z-7cb1365f).
+With one receiver in the deck (characterize runs characterize-20261220T234620Z-aaf304dd, characterize-20261220T234705Z-04d07efc and characterize-20261220T234726Z-24cf8772), the root of an R inverter lay 0.04 to 0.39 of the way from C50 to the full charge, and the falling inputs of NAND2xp33 and AOI22xp5 lay up to 0.6 of that distance below C50. With the side copies (characterize run characterize-20261221T032759Z-b1a25816 for R at 0.70 V) the roots of R lie 0.5 to 0.8 of the way from C50 to the full charge, as the table shows. On the CI sample, `pifan prove paths` puts every gate path within -6.0% and +8.0% of ngspice (runs prove-paths-20261221T033200Z-d679ba60 at tt, prove-paths-20261221T033341Z-0b1a2e72 at ss and prove-paths-20261221T033409Z-fcb963fe at ff).
 
 | Pin of R at 0.70 V | Edge | Written (fF) | C50 (fF) | Full charge (fF) | T_true (ps) |
 |---|---|---|---|---|---|
-| INVx1 A | rise | 0.4943 | 0.4563 | 0.6151 | 23.79 |
-| INVx1 A | fall | 0.4631 | 0.4571 | 0.6151 | 25.18 |
-| INVx2 A | rise | 0.9629 | 0.8692 | 1.174 | 26.53 |
-| INVx2 A | fall | 0.9121 | 0.8705 | 1.174 | 27.52 |
-| INVx5 A | rise | 2.392 | 2.097 | 2.862 | 36.03 |
-| INVx5 A | fall | 2.338 | 2.098 | 2.862 | 35.70 |
-| INVx8 A | rise | 3.734 | 3.298 | 4.539 | 45.06 |
-| INVx8 A | fall | 3.713 | 3.292 | 4.539 | 43.38 |
-| NAND2xp33 A (B high) | rise | 0.2486 | 0.2423 | 0.3324 | 26.61 |
-| NAND2xp33 A (B high) | fall | 0.2696 | 0.2820 | 0.3326 | 32.82 |
-| NAND2xp33 B (A high) | rise | 0.2491 | 0.2378 | 0.3545 | 27.45 |
-| NAND2xp33 B (A high) | fall | 0.2672 | 0.2704 | 0.3545 | 33.19 |
+| INVx1 A | rise | 0.5530 | 0.4563 | 0.6151 | 35.53 |
+| INVx1 A | fall | 0.5310 | 0.4571 | 0.6151 | 35.38 |
+| INVx2 A | rise | 1.037 | 0.8692 | 1.174 | 47.63 |
+| INVx2 A | fall | 1.024 | 0.8705 | 1.174 | 45.35 |
+| INVx5 A | rise | 2.550 | 2.097 | 2.862 | 83.36 |
+| INVx5 A | fall | 2.470 | 2.098 | 2.862 | 75.62 |
+| INVx8 A | rise | 4.124 | 3.298 | 4.539 | 117.16 |
+| INVx8 A | fall | 3.956 | 3.292 | 4.539 | 104.02 |
+| NAND2xp33 A (B high) | rise | 0.2805 | 0.2423 | 0.3324 | 32.76 |
+| NAND2xp33 A (B high) | fall | 0.2912 | 0.2820 | 0.3326 | 39.32 |
+| NAND2xp33 B (A high) | rise | 0.2887 | 0.2378 | 0.3545 | 34.10 |
+| NAND2xp33 B (A high) | fall | 0.2979 | 0.2704 | 0.3545 | 39.80 |
 
 ## First-order model
 
@@ -164,7 +164,7 @@ The document's chain needs no copies, so a second problem, `configs/sizer_1024.t
     pifan size --problem configs/sizer_1024.toml
     pifan prove snapped --problem configs/sizer_1024.toml --designs build/sizer/chain_1024.json --mode least_delay
 
-The report goes to `build/reports/prove_snapped/snapped_chain_1024.txt` and `.json`. The problem sets `needs_copies = true`, so the step fails before OpenSTA and ngspice run when no stage of the snapped design is split. The designs file must hold the designs of the problem given with `--problem`. On the CI sample's library, stages 4 and 5 become 7 and 13 parallel INVx8. With the side loads that mirror the next stage, OpenSTA lies 1.6% below ngspice for a rising input and 1.8% below for a falling one (prove snapped run prove-snapped-20261221T023051Z-7cb1365f). With C50 as the pin capacitance the same proof missed by -12.7% and -14.3% (run prove-snapped-20261220T231731Z-18639e2d). A release library also holds INVx13, whose copies would then be used, but the design has not been timed on one.
+The report goes to `build/reports/prove_snapped/snapped_chain_1024.txt` and `.json`. The problem sets `needs_copies = true`, so the step fails before OpenSTA and ngspice run when no stage of the snapped design is split. The designs file must hold the designs of the problem given with `--problem`. On the CI sample's library, stages 4 and 5 become 7 and 13 parallel INVx8. OpenSTA lies 4.3% above ngspice for a rising input and 4.0% above for a falling one (prove snapped run prove-snapped-20261221T034722Z-88b924d7). With C50 as the pin capacitance the same proof missed by -12.7% and -14.3% (run prove-snapped-20261220T231731Z-18639e2d). A release library also holds INVx13, whose copies would then be used, but the design has not been timed on one.
 
 `pifan report sizer` writes `build/reports/chain_sizer.md`: the design project's worked example recomputed from its own equations, with every printed figure, whether it reproduces and the cause where it does not, the same problem solved by the sizer with the document's formula and with the branch inputs counted, and the ASAP7 designs with their simulated delays and energies. It is committed as `doc/results/chain_sizer.md`.
 
@@ -210,16 +210,16 @@ The CI sample at ss and ff is the R flavour alone: INVx1, NAND2xp33 as the multi
 
 The first-order model, the chain model, the logical effort and the sizer's designs are built at tt alone so far. Their rows at ss and ff (`plan:corner_models:CORNER/...`) stand in `signoff/pending`.
 
-In the CI sample the corners' R libraries gave the figures below. The libraries come from characterize runs characterize-20261221T005448Z-e1451548 (ss) and characterize-20261221T005454Z-d9847ed1 (ff). The arc and kit figures come from one run of `signoff run signoff/pifan_ci.toml` (signoff 1.6c) on them, when that configuration still held all three corners. The release libraries at ss and ff have not been built yet.
+In the CI sample the corners' R libraries gave the figures below. The libraries come from characterize runs characterize-20261221T032917Z-a30de9a3 (ss) and characterize-20261221T032923Z-b4fccf20 (ff). The arc and kit figures come from one run of `signoff run signoff/pifan_ci_corners.toml` (signoff 1.6c) on them, which ended with `SIGNOFF PASS pifan_ci_corners`. The release figures at ss and ff are in `doc/results/release.md`.
 
 | Figure | ss, R | ff, R | Bound |
 |---|---|---|---|
 | `pifan prove devices`, worst error over bound (nmos_rvt and pmos_rvt) | 0.68, nmos_rvt qb (prove-devices-20261221T010630Z-1d5bb341) | 0.26, nmos_rvt qb (prove-devices-20261221T010632Z-dd0baa92) | 1 |
 | Kit median error, plain | 3.62% of 1680 entries | 2.35% of 1880 entries | 25% |
 | Worst arc against ngspice | -1.38%, INVx4 slew A-Y fall between points | -1.65%, NAND2xp33 slew B-Y fall between points | 5% or 2 ps |
-| Gate paths, OpenSTA against ngspice | -0.07% to +3.55% (prove-paths-20261221T011003Z-eb9a634e) | -1.86% to +3.05% (prove-paths-20261221T011032Z-c9ec8ebc) | 10% |
-| `fanout_4_open` (no gate) | -15.7% rise, -16.0% fall | -17.6% rise, -16.0% fall | none |
-| `pifan prove power`, worst error over bound | 0.14, INVx1 fall_capacitance (prove-power-20261221T010726Z-563b078e) | 0.64, NAND2xp33 leakage at A and B high (prove-power-20261221T010733Z-dbbc4593) | 1 |
+| Gate paths, OpenSTA against ngspice | -4.71% to +6.97% (prove-paths-20261221T033341Z-0b1a2e72) | -5.98% to +6.75% (prove-paths-20261221T033409Z-fcb963fe) | 10% |
+| `fanout_4_open` (no gate) | -11.6% rise, -10.5% fall | -12.8% rise, -10.6% fall | none |
+| `pifan prove power`, worst error over bound | 0.13, NAND2xp33 fall_capacitance of B (prove-power-20261221T033039Z-df9b1e71) | 0.64, NAND2xp33 leakage at A and B high (prove-power-20261221T033049Z-4c6a4fe8) | 1 |
 
 Note that a transient ends only when both supply currents are back within 1% of leakage, and leakage at 0 C is small. The window of NAND2xp33_R with A falling at ff therefore runs to 253 ns, and that one ngspice run of `pifan prove power` takes about 28 s.
 
@@ -246,18 +246,22 @@ A written pin capacitance is the value at which OpenSTA's composition of an INVx
 
 `fanout_4_open` is a probe. It is timed and reported in every library and marked `"gate": false` in `paths.CORNER.json`, but it decides nothing. Its edges never change the step's exit status, never reach `path_misses.CORNER.txt` and write no file of their own, and no row of `signoff/pending` stands for them. The probe shows that a gate whose output is open draws its whole Miller charge before its driver's 50% point, which a single pin capacitance written at the FO4 point does not stand for.
 
-In the CI sample (prove paths run prove-paths-20261221T012026Z-adeda365) every gate path lies within the bound in every library. `fanout_4` lies within -2.4% to -4.8% of ngspice, `fanout_4_light` within -7.3% to -9.5%, and the `fanout_4_open` probe lies -10.4% to -14.3% from ngspice.
+In the CI sample every gate path lies within the bound in every library (prove paths runs prove-paths-20261221T033200Z-d679ba60 at tt, prove-paths-20261221T033341Z-0b1a2e72 at ss and prove-paths-20261221T033409Z-fcb963fe at ff). The largest error is `small_to_large` of R at tt with a falling input, +8.01%.
 
-| Library | Input | `fanout_4` | `fanout_4_light` | `fanout_4_open` |
-|---|---|---|---|---|
-| R | rise | 125.63 / 129.83 ps, -3.23% | 125.63 / 135.89 ps, -7.55% | 125.63 / 140.38 ps, -10.50% |
-| R | fall | 140.86 / 145.99 ps, -3.51% | 140.86 / 151.96 ps, -7.31% | 140.86 / 157.23 ps, -10.41% |
-| L | rise | 82.47 / 86.17 ps, -4.30% | 82.47 / 90.74 ps, -9.11% | 82.47 / 96.23 ps, -14.30% |
-| L | fall | 96.33 / 99.35 ps, -3.04% | 96.33 / 106.27 ps, -9.35% | 96.33 / 112.40 ps, -14.30% |
-| SL | rise | 68.44 / 71.87 ps, -4.77% | 68.44 / 75.62 ps, -9.50% | 68.44 / 79.32 ps, -13.72% |
-| SL | fall | 69.94 / 71.64 ps, -2.36% | 69.94 / 75.99 ps, -7.96% | 69.94 / 79.63 ps, -12.16% |
+| Library | Input | `fanout_4` | `fanout_4_light` | `small_to_large` | `fanout_4_open` |
+|---|---|---|---|---|---|
+| tt R | rise | 132.10 / 129.42 ps, +2.06% | 132.10 / 135.69 ps, -2.65% | 66.01 / 61.84 ps, +6.74% | 132.10 / 140.38 ps, -5.90% |
+| tt R | fall | 147.50 / 145.58 ps, +1.32% | 147.50 / 151.73 ps, -2.78% | 73.50 / 68.06 ps, +8.01% | 147.50 / 157.23 ps, -6.19% |
+| tt L | rise | 88.06 / 85.88 ps, +2.54% | 88.06 / 90.46 ps, -2.65% | 34.59 / 32.64 ps, +5.98% | 88.06 / 96.23 ps, -8.48% |
+| tt L | fall | 102.73 / 98.87 ps, +3.90% | 102.73 / 105.87 ps, -2.97% | 37.43 / 34.90 ps, +7.25% | 102.73 / 112.40 ps, -8.60% |
+| tt SL | rise | 73.27 / 71.62 ps, +2.30% | 73.27 / 75.33 ps, -2.73% | 29.93 / 28.21 ps, +6.10% | 73.27 / 79.32 ps, -7.63% |
+| tt SL | fall | 75.35 / 71.33 ps, +5.64% | 75.35 / 75.65 ps, -0.40% | 31.87 / 29.84 ps, +6.79% | 75.35 / 79.63 ps, -5.38% |
+| ss R | rise | 278.55 / 260.39 ps, +6.97% | 278.55 / 292.31 ps, -4.71% | 59.29 / 56.99 ps, +4.03% | 278.55 / 315.20 ps, -11.63% |
+| ss R | fall | 209.19 / 195.94 ps, +6.76% | 209.19 / 215.24 ps, -2.81% | 69.42 / 65.14 ps, +6.56% | 209.19 / 233.72 ps, -10.50% |
+| ff R | rise | 124.97 / 119.92 ps, +4.21% | 124.97 / 132.91 ps, -5.98% | 32.47 / 30.54 ps, +6.32% | 124.97 / 143.36 ps, -12.83% |
+| ff R | fall | 106.22 / 101.04 ps, +5.13% | 106.22 / 109.83 ps, -3.29% | 34.22 / 32.06 ps, +6.75% | 106.22 / 118.83 ps, -10.61% |
 
-Each entry gives OpenSTA / ngspice and OpenSTA's error. OpenSTA gives the same delays for all three paths. Note that `fanout_4_light` of SL (rise) and of L (fall) use 95% and 94% of the bound, so a small change of the pin model or of the cells can make it miss.
+Each entry gives OpenSTA / ngspice and OpenSTA's error. OpenSTA gives the same delays for `fanout_4`, `fanout_4_light` and `fanout_4_open`. Note that `small_to_large` of tt R uses 80% of the bound, because the side copies of the pin capacitance deck load INVx1 more heavily for a large cell than one INVx1 driving it alone does.
 
 A library with no inverter larger than INVx1 uses for `small_to_large` its cells whose written input capacitance exceeds INVx1's. Where it has none either, the path cannot be built. That is an error naming the library, and the step fails once every other path has been timed and the reports are written.
 
@@ -277,7 +281,7 @@ A gate is never pending. `pifan check-pending` fails on a row whose key names a 
 
 ## Tests
 
-`make test` runs the Catch2 suites in three passes: `[kit]`-free unit tests first, then the tests that read the kit or the swept tables, then the flow. Test inputs that the project writes are in `tests/cases/`, among them two small device tables made by `pifan sweep --coarse --tables tests/cases/device`. Files taken from elsewhere, such as the excerpts of a signoff run that the histogram tests read and an OpenSTA path report that the path tests read, are in `tests/fixtures/`. The shell tests in `tests/scripts/` run after the unit tests. `test_pin_capacitance.sh` runs the readers' pin capacitance check on `tests/cases/sta/pin_capacitance.lib`, which must pass, and on `pin_capacitance_range.lib` and other faulty copies, which must fail. The path tests run `sta/time_path.tcl` on `tests/cases/sta/time_path.lib`, one inverter with made-up tables, with a good side load file and with missing and faulty ones, which must stop OpenSTA. `test_release.sh` runs `scripts/release.sh` on a temporary copy of `tests/cases/release/pending`, with `tests/cases/release/stand_in.sh` in place of pifan's runs, the readers and signoff (the script takes them from `PIFAN`, `READERS` and `SIGNOFF`), and checks that every step runs at tt, ss and ff. The signoff list test reads each signoff configuration with the limits file that it includes, and finds on the faulty copies in `tests/cases/signoff/` a library that no corner reads and that has no pending row, a cell left out of `[library] cells`, a corner with no `lib` and no row, and a corner that is named or heated as no kit corner is. The planted faults in `tests/faults/` are applied by `signoff` to a copy of the project: `drain_current_x1000.patch` must stop the fault build's characterisation, whose pin capacitance search finds no root once the composed delay no longer depends on the load (`make fault-lib` prints "is not bracketed"), and `swap_n_p_tables.patch` by `pifan prove devices`.
+`make test` runs the Catch2 suites in three passes: `[kit]`-free unit tests first, then the tests that read the kit or the swept tables, then the flow. Test inputs that the project writes are in `tests/cases/`, among them two small device tables made by `pifan sweep --coarse --tables tests/cases/device`. Files taken from elsewhere, such as the excerpts of a signoff run that the histogram tests read and an OpenSTA path report that the path tests read, are in `tests/fixtures/`. The shell tests in `tests/scripts/` run after the unit tests. `test_pin_capacitance.sh` runs the readers' pin capacitance check on `tests/cases/sta/pin_capacitance.lib`, which must pass, and on `pin_capacitance_range.lib` and other faulty copies, which must fail. The path tests run `sta/time_path.tcl` on `tests/cases/sta/time_path.lib`, one inverter with made-up tables, with a good side load file and with missing and faulty ones, which must stop OpenSTA. `test_release.sh` runs `scripts/release.sh` on a temporary copy of `tests/cases/release/pending`, with `tests/cases/release/stand_in.sh` in place of pifan's runs, the readers and signoff (the script takes them from `PIFAN`, `READERS` and `SIGNOFF`), and checks that every step runs at tt, ss and ff. The signoff list test reads each signoff configuration with the limits file that it includes, and finds on the faulty copies in `tests/cases/signoff/` a library that no corner reads and that has no pending row, a cell left out of `[library] cells`, a corner with no `lib` and no row, and a corner that is named or heated as no kit corner is. The planted faults in `tests/faults/` are applied by `signoff` to a copy of the project: `drain_current_x1000.patch` must be caught by the arcs check on the library that the fault build writes (`make fault-lib`), and `swap_n_p_tables.patch` by `pifan prove devices`.
 
 ## Comparing libraries
 

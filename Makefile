@@ -29,12 +29,12 @@ endef
 export CCACHE_DIR := $(CURDIR)/$(BUILD)/ccache
 export CCACHE_BASEDIR := $(CURDIR)
 export CCACHE_NOHASHDIR := 1
-TESTS := common kit netlist spice device solver measure characterize liberty fit prove sizer example report
+TESTS := common kit netlist spice device solver measure characterize liberty fit prove mis sizer example report
 # Catch2 draws a new seed on every run unless it is given one
 TEST_SEED := 20261220
 
 .PHONY: all setup configure build pifan tables functions liberty grids prove sta unit script-tests integration test pending signoff \
-        release fault-lib prove-devices bench first-order effort clean
+        release fault-lib prove-devices bench first-order effort mis clean
 
 # Main job: sweep, characterise, write the Liberty and its report
 all: liberty
@@ -118,6 +118,18 @@ effort: functions
 	$(call each_config,$(CORNER_CONFIGS),prove effort --jobs $(JOBS))
 	$(PIFAN) report effort --corners $(CORNERS)
 
+# Multiple-input switching of NAND2xp33_R on the CI sample's library: sweep and fit, its
+# proof and its report. A set that the sweep leaves out is listed in mis_misses.txt for the
+# pending check, a proof that misses fails, and the report still runs before the target
+# fails. `make release` runs every cell and flavour.
+MIS_OPTIONS ?= --cells NAND2xp33 --flavours R
+mis: liberty
+	@status=0; \
+	$(PIFAN) mis $(MIS_OPTIONS) --jobs $(JOBS) || status=$$?; \
+	$(PIFAN) prove mis $(MIS_OPTIONS) --jobs $(JOBS) || status=$$?; \
+	$(PIFAN) report mis $(MIS_OPTIONS) || status=$$?; \
+	exit $$status
+
 # OpenSTA and Yosys read every Liberty; Yosys maps a small design
 sta: liberty
 	bash sta/check_readers.sh $(BUILD)
@@ -136,13 +148,11 @@ integration: tables
 	    PIFAN_TABLES=$(BUILD)/tables $(CMAKE_DIR)/bin/test_$$test "[kit],[tables]" --allow-running-no-tests --rng-seed $(TEST_SEED) || exit 1; \
 	  fi; done
 
-# Every cell, fit or arc left out, and every miss of the path with open side loads, at
-# every corner, must stand in signoff/pending
-pending: liberty prove first-order effort
+# Every cell, fit, arc or input set left out at every corner must stand in signoff/pending
+pending: liberty prove first-order effort mis
 	$(PIFAN) check-pending --pending signoff/pending \
 	    --misses $(foreach corner,$(CORNERS),$(BUILD)/reports/misses.$(corner).txt) \
-	    $(call model_misses,fit_misses effort_misses chain_misses) \
-	    $(foreach corner,$(CORNERS),$(BUILD)/reports/open_side_load_misses.$(corner).txt)
+	    $(call model_misses,fit_misses effort_misses chain_misses) $(BUILD)/reports/mis_misses.txt
 	@echo "pending: signoff/pending holds:"; cat signoff/pending
 
 # Shell tests of the readers' pin capacitance check and of the release script
@@ -151,11 +161,13 @@ script-tests: build
 	  echo "script-tests: $$test"; \
 	  PIFAN=$(abspath $(PIFAN)) bash $$test || exit 1; done
 
-test: unit script-tests integration liberty prove first-order effort sta pending
+test: unit script-tests integration liberty prove first-order effort mis sta pending
 	@echo "make test: every test and proof passed"
 
+# The CI sample's sign-off: tt in one configuration, ss and ff in the other, both run
 signoff: liberty
-	signoff run signoff/pifan_ci.toml
+	@status=0; for config in signoff/pifan_ci.toml signoff/pifan_ci_corners.toml; do \
+	  signoff run $$config || status=1; done; exit $$status
 
 # The whole release: every cell and flavour of configs/release.toml and of the ss and ff
 # release configurations, signed off, with the run's error histograms in

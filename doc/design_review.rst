@@ -655,9 +655,14 @@ and T4.
      - A refit of tp0 and gamma to ngspice's delays, held to 3% a parameter, fails a solver
        1% fast at f = 1 and 1% slow at f = 8, and a fault in the shared fitter passes twice.
      - medium
-     - Open. The First-order model section of the plan has ``pifan prove fit`` evaluate the
-       model from the figures as written in ``build/fit/first_order.json``.
-     - Not built yet.
+     - ``pifan prove fit`` reads tp0, gamma, Kd, Von and alpha_d from
+       ``build/fit/first_order.json`` before any run, stops on a missing or garbled figure,
+       and evaluates the model as written at the held-out points against ngspice. The tp0
+       cross-check and its three pending rows are gone; the unloaded INVx1 delay is
+       reported beside tp0 with no bound.
+     - ``test_fit`` "The file's figures pass prove fit, and a doubled tp0, gamma or Kd
+       misses", "A garbled or missing fit file stops prove fit" and "The report prints the
+       figures of the fit file at its digits".
    * - T3
      - A corner dropped for a path miss was never built or timed again, so its error went
        stale and the next release passed with the figure on the list.
@@ -674,10 +679,15 @@ and T4.
        zero skew and 38.9% at 60 ps, so a model fitted within three slews has no data where
        the effect ends.
      - high
-     - Open. The Multiple-input switching section of the plan sets each skew range from the
-       ramp plus twice the arc's delay or transition, widened until both ends lie within 1%
-       of the arc.
-     - Not built yet; ``plan:stacks:multiple_input_switching`` in ``signoff/pending``.
+     - Built. ``pifan mis`` sets each skew range from the ramp plus twice the larger delay or
+       transition of the end arcs, widens it by 1.5 at most four times until both ends lie
+       within 1% of the arc, and normalises the model's skew by it. Sixteen series-stack sets
+       never reach 1%, because the stack node keeps the first input's charge for
+       nanoseconds; they are left out and listed in ``signoff/pending``.
+     - ``pifan prove mis`` on NAND2xp33_R at 5 ps, 23.04 fF and 60 ps skew: model 175.33 ps,
+       ngspice 175.25 ps (prove mis run prove-mis-20261221T033101Z-7f361ba0); ``test_mis``
+       runs the same deck on the solver and in ngspice; ``test_mis`` "a skew range just too
+       short to reach 1% of the arc fails".
    * - T5
      - The CI budget added to 50 minutes against the plan's own 45, and left out the second
        simulations, so at the measured spread of 1.27 a run would reach 63 minutes.
@@ -686,3 +696,239 @@ and T4.
        minutes, with the corner models in CI for the R flavour alone.
      - Not built yet; ``plan:corner:ss`` and ``plan:corner:ff`` in ``signoff/pending``; the
        first CI run that holds the corners is compared with the table.
+
+Changes to the plan while building issues 14 to 16
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - ID
+     - Change
+     - Reason
+   * - P12
+     - Each input pin carries the capacitance at which OpenSTA's composition of an INVx1
+       driver and the cell gives the simulated delay through both at the cell's FO4 point
+       (the driver's delay and slew into an ideal capacitor C, then the cell's delay for a
+       ramp of that slew). The charge to the input's 50% crossing (C50) and the full charge
+       over swing stay in the cell's report. ``pifan prove power`` runs the same decks in
+       ngspice and requires the delays at 0.98 and 1.02 of the written value to bracket the
+       delay through driver and cell.
+     - C50 gives the driver its right 50% delay, but the cell draws most of its Miller
+       charge after that point, so OpenSTA's slews came out 15% to 40% fast: the sized
+       design on kit cells missed by -12.8% and -14.9% (prove snapped run
+       prove-snapped-20261220T230914Z-54e2e04f). The full charge times the small-to-large
+       path 16% slow. With the composed value the CI libraries' gate paths lie within
+       -4.8% and +2.5% (prove paths run prove-paths-20261220T235134Z-9d4ac5cb).
+   * - P13
+     - In the timed paths a side load drives an ideal capacitor of four times its own
+       written input capacitance (``fanout_4``, ``branch``) or one of its own inputs
+       (``fanout_4_light``); the off-path branches of a sized design carry the load of the
+       path stage they copy, as in ``decks/chain.sp``. The path with open side loads is
+       timed as a probe that decides nothing.
+     - A gate with an open output switches during its input's ramp and draws its whole
+       Miller charge before its driver's 50% point, which no single value written at the
+       FO4 point stands for; no gate in a design has an open output.
+   * - P14
+     - A transition runs from the last crossing of the starting-side threshold before the
+       delay crossing to the first crossing of the far threshold after it, in the solver,
+       in the proof decks (from ngspice's written waveform, by the same function) and in
+       the grid step.
+     - XOR2xp5_R at 0.50 V stepped by 29 ps between neighbouring loads where a coupling dip
+       reached the 90% threshold at one load and not the next.
+   * - P15
+     - The truncation error also judges each held node's delivered charge, against reltol
+       of the largest charge that node has held plus 1e-21 C.
+     - The supply rail of INVx5_SL at 0.80 V holds 321 aC during its falling edge and
+       delivers 15 aC in all, so node voltages alone let the fall energy drift by 5 aC
+       (0.0150 against ngspice's 0.0108 fJ).
+   * - P16
+     - The drain-current fault is judged by the fault build's command: characterisation
+       stops at the first pin capacitance it cannot solve.
+     - With a thousandfold drain current the composed delay no longer depends on the
+       pin's load (0.232 to 0.234 ps over the bracket against 0.189 ps), so no Liberty is
+       written for signoff's arcs to judge.
+   * - P17
+     - Three side copies of the cell share the pin in the pin capacitance deck, each
+       driving half the cell's FO4 load, and the composition loads INVx1 with all four
+       receivers, T(C) = d1(4C) + d2(s1(4C)). ``pifan prove power`` runs the same deck and
+       composition in ngspice. With the copies the drain-current fault build finds every
+       root again and writes its library, so that fault is judged by the arcs check once
+       more and P16 no longer holds.
+     - With one receiver the written value timed the stage whose side gates drive four
+       times their input, and ``fanout_4_light`` of pifan_ff_0p77v_0c_R missed by -11.65%
+       while ``fanout_4`` lay at -1.86% (prove paths run
+       prove-paths-20261221T024441Z-f8adbbda). The copies put the value midway between
+       the gate paths' lightest and heaviest side loads.
+
+Review of the changes made while building issues 14 to 16
+----------------------------------------------------------
+
+One reviewer who had no part in the work read the requirements, the plan, its review and a
+list of the changes P12 to P16, and ran short ngspice decks of the kit (7nm_TT, 25 C, one
+thread) on the cases below. The reviewer's decks were not kept in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - What was done
+     - Covered by
+   * - V1
+     - The composed pin capacitance is exact where each receiver drives about four times
+       its own input. One INVx1_R stage at 0.70 V whose three side INVx1 drive one gate
+       each is -6.9% and -5.9% against ngspice, and with open outputs -9.5% and -8.0%. The
+       open-output misses stood in the pending list, where no timed path may stand.
+     - high
+     - ``fanout_4_light`` (side loads driving one of their own inputs) is a gate path in
+       every library beside ``fanout_4``. ``fanout_4_open`` is timed as a probe that decides
+       nothing, and its rows left the pending list. The value is not re-centred over FO8
+       to open, which the reviewer proposed, because the gate paths pass at the written
+       point and the light end.
+     - ``pifan prove paths`` (CI run prove-paths-20261221T012026Z-adeda365: ``fanout_4``
+       -2.4% to -4.8%, ``fanout_4_light`` -7.3% to -9.5%, probe -10.4% to -14.3%);
+       ``test_prove`` path verdict tests.
+   * - V2
+     - The sized designs' off-path gates drove four times their input in ``pifan prove
+       snapped``, while the chain model's bench gives each branch copy the path stage's own
+       load.
+     - medium
+     - Each off-path copy of a stage carries that stage's load, the rule of
+       ``decks/chain.sp``. The driver's own side INVx1 keep four times their input.
+     - ``test_prove`` snapped side loads on a made-up design of unequal sizes; runs
+       prove-snapped-20261221T022501Z-495c6ea3 (-4.3%, -4.4%) and
+       prove-snapped-20261221T023051Z-7cb1365f (-1.6%, -1.8%).
+   * - V3
+     - XOR2xp5_R B rising with A low at 0.80 V: C50 lies above the full charge, the bracket
+       is 0.0022 fF wide and inverted, and the root lies ten widths out.
+     - medium
+     - The bracket takes the two ends in either order and widens until the sign changes,
+       and a search that finds none stops with the cell, pin and edge.
+     - ``test_characterize`` pin capacitance bracket cases, among them this narrow
+       inverted one; the 0.80 V release characterisation.
+   * - V4
+     - ``pifan prove power`` holds the composed delay to ngspice at 0.98 and 1.02 of the
+       written value, about 0.08 ps on INVx1_R, a tenth of the solver's budget.
+     - low
+     - No change. The bound is the check's own, and a swapped or doubled value is caught
+       by its unit tests.
+     - ``test_prove`` halved and swapped pin capacitance cases.
+   * - V5
+     - The composed value makes the two-stage sum right while the driver's delay to the
+       pin is 4% to 7% late and the pin's slew up to 25% fast (INVx1_R driving INVx4_R).
+     - medium
+     - Open. No arrival or slew at a pin is compared yet; a timer's max_transition check
+       and arrivals that end at a pin carry this bias.
+     - None yet.
+   * - V6
+     - The transition rule of P14 names the output's delay crossing without defining it.
+       XOR2xp5_R at 0.50 V into 0.36 fF gives 16.0 ps by P14 and 45.0 ps by a first
+       crossing rule.
+     - low
+     - Open. The delay crossing is the output's 50% crossing in its final direction as
+       the solver finds it; a waveform with three 50% crossings is not tested.
+     - None yet.
+   * - V7
+     - Nothing bounds the energy against a step-converged reference, and ngspice's supply
+       charge depends on its maximum step by up to 3.6%.
+     - medium
+     - The solver's delivered charge is the change of the held charge plus the integral of
+       the static current. The ngspice decks of ``pifan prove power`` keep their step of a
+       fortieth of the ramp, and its convergence is not shown.
+     - INVx5_SL fall at 0.80 V: 0.01103 fJ against ngspice's 0.01078 fJ (run
+       prove-power-20261220T214924Z-960cf6a3).
+   * - V8
+     - The refactorisation falls back to a full factorisation on a condition estimate
+       that moves with the step size, and never calls ``klu_rgrowth``.
+     - low
+     - Open. The libraries agree with those before KLU within 0.1% at every grid point of
+       the CI sample, so no wrong pivot has been seen.
+     - The comparison run of issue 16 (largest difference 6.7e-10).
+   * - V9
+     - The benchmark's window ends on the output, while production ends on the supply
+       currents' return to leakage.
+     - low
+     - No change. The benchmark times delay measurements, whose window ends with the
+       measures, and says so; energy runs are not benchmarked.
+     - ``pifan bench`` report text.
+   * - V10
+     - A path deck whose operating point fails at reltol 1e-5 runs again at 1e-4 for the
+       whole transient.
+     - low
+     - Open. The report names every retried deck; a deck with a floating node is not
+       tested.
+     - ``paths.CORNER.txt`` lists the retried decks.
+
+Review of the side copies in the pin capacitance deck
+-----------------------------------------------------
+
+Change P17 was reviewed by one reviewer who had no part in it and read only the plan, its
+review, the requirements and a description of the change. The reviewer composed OpenSTA's
+sum from ngspice arcs of the kit's R netlists, so the figures below hold the definition's
+own error on one stage of INVx1 and its receiver, with no table or solver error. The
+reviewer's decks were not kept in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - What was done
+     - Covered by
+   * - W1
+     - Four copies of a large cell load INVx1 far past the slew it sees in use: INVx13 is
+       written at a 26 to 27 fF net and a 182 to 244 ps slew, while INVx1 driving one
+       INVx13 makes 47 to 63 ps. INVx1 driving INVx13 alone reads +5.6% and +8.1% slow,
+       INVx8 +2.9% to +7.0%.
+     - high
+     - Open. The reviewer's fix, a driver scaled with the cell so that every pin is
+       written at its own FO4 point, is not built. ``small_to_large`` is the path that
+       carries this error.
+     - ``pifan prove paths``: ``small_to_large`` of the CI sample at +6.0% to +8.0% (runs
+       prove-paths-20261221T033200Z-d679ba60, prove-paths-20261221T033341Z-0b1a2e72 and
+       prove-paths-20261221T033409Z-fcb963fe) and of every release library.
+   * - W2
+     - A stage of fanout 1 now reads slow: INVx1 driving one INVx1 at 1x load is +4.3% and
+       +4.9% at tt, against +1.0% and +1.9% with one receiver in the deck.
+     - medium
+     - Open. ``every_cell`` and ``branch`` carry it (+2.1% to +6.5% in the CI sample).
+     - ``pifan prove paths``.
+   * - W3
+     - The per-stage spread from light to heavy side loads is no wider at ff than at tt on
+       inverters (3.6% to 4.9%), so the -11.65% of ``fanout_4_light`` at ff is not explained
+       by side loads alone.
+     - high
+     - Open, not examined further. In the paths the solver lies within 0.05 ps of ngspice
+       on every stage, so the solver is not the cause. On the open probe at ff, with one
+       receiver in the deck, the NAND2xp33 stage lay at -16.4% and the INVx4 stage at
+       -29.8% (run prove-paths-20261221T024441Z-f8adbbda), far from the reviewer's
+       inverter stages. The open probe stays a probe.
+     - ``paths.CORNER.txt``, which gives each stage's delay from OpenSTA, ngspice and the
+       solver.
+   * - W4
+     - At ss the four INVx13 pins would put INVx1's slew past INVx13's top slew index, so a
+       composition from tables would extrapolate.
+     - low
+     - No change. The composition runs the driver and the cell on the solver at the slew
+       it needs, and reads no table.
+     - ``test_characterize`` composition tests.
+   * - W5
+     - ``pifan prove power`` holds the value by T(C) at 0.98 and 1.02 of it, which fails on
+       delay errors that the Liberty budget allows if T(C) were composed from the Liberty.
+     - low
+     - Already so. ``pifan prove power`` composes T(C) from ngspice runs of the same two
+       cells, so it judges the capacitance alone.
+     - ``test_prove`` hand calculation of INVx1_R pin A against ngspice.
+   * - W6
+     - The plan's Characterisation section still defines the value as the charge to the
+       50% crossing over half the swing.
+     - medium
+     - The README and the changes P12 and P17 above give the definition that is written.
+       The plan itself is not edited by the project.
+     - None.

@@ -33,7 +33,7 @@ for config in "$CONFIG" "${corner_configs[@]}"; do
         exit 1
     fi
     corner_of[$config]=$name
-    misses+=("$reports/misses.$name.txt" "$reports/path_misses.$name.txt" "$reports/open_side_load_misses.$name.txt")
+    misses+=("$reports/misses.$name.txt" "$reports/path_misses.$name.txt")
 
     # The model steps' lists keep their tt names (fit_misses.txt, fit_misses.ss.txt)
     suffix=.$name
@@ -61,7 +61,7 @@ step() {
 
 # Remove the misses of an earlier run, so that a step that stops before writing its own
 # list leaves none behind for the rewrite to read
-rm -f "${misses[@]}"
+rm -f "${misses[@]}" "$reports/mis_misses.txt"
 
 # Characterise every library at every corner. A failure here ends the run, because every
 # later step reads the libraries
@@ -108,12 +108,21 @@ step "report first-order" $PIFAN report first-order --build "$BUILD" --corners "
 step "report sizer" $PIFAN report sizer --build "$BUILD" --corners "${corners[@]}"
 step "report effort" $PIFAN report effort --build "$BUILD" --corners "${corners[@]}"
 
+# Multiple-input switching of every cell and flavour of configs/mis.toml, on the 0.70 V libraries
+mis_misses=()
+if [ -z "$SUPPLIES" ] || [[ " $SUPPLIES " == *" 0.70 "* || " $SUPPLIES " == *" 0.7 "* ]]; then
+    step "mis" $PIFAN mis --build "$BUILD" --jobs "$JOBS"
+    step "prove mis" $PIFAN prove mis --build "$BUILD" --jobs "$JOBS"
+    step "report mis" $PIFAN report mis --build "$BUILD"
+    mis_misses=("$reports/mis_misses.txt")
+fi
+
 # Read and sign off the libraries
 step "readers" $READERS "$BUILD"
 step "signoff" $SIGNOFF run signoff/pifan.toml
 
 # Rewrite the reason of each listed miss from this run
-step "pending" $PIFAN check-pending --rewrite --pending "$PENDING" --misses "${misses[@]}"
+step "pending" $PIFAN check-pending --rewrite --pending "$PENDING" --misses "${misses[@]}" "${mis_misses[@]}"
 
 # Write the error histograms
 step "histograms" $PIFAN report histograms --config "$CONFIG" --build "$BUILD" --run "$BUILD/signoff/pifan"

@@ -272,10 +272,11 @@ PowerReport compare_capacitance(const characterize::CellInfo& info, const charac
                                      kCapacitancePercent / 100 * value});
             char note[256];
             std::snprintf(note, sizeof note,
-                          "%s %s %s%s: T_true %.4f ps (driver %.4f ps), T(%.5g fF) %.4f ps, T(%.5g fF) %.4f ps",
+                          "%s %s %s%s: T_true %.4f ps (driver %.4f ps, ngspice at reltol %.0e), T(%.5g fF) %.4f ps, "
+                          "T(%.5g fF) %.4f ps",
                           info.name.c_str(), pin.c_str(), measure::edge_name(edge),
                           runs.when.empty() ? "" : (" [" + runs.when + "]").c_str(), runs.true_delay * 1e12,
-                          runs.true_driver_delay * 1e12, runs.low_ff, runs.low_delay * 1e12, runs.high_ff,
+                          runs.true_driver_delay * 1e12, runs.true_reltol, runs.low_ff, runs.low_delay * 1e12, runs.high_ff,
                           runs.high_delay * 1e12);
             report.notes.push_back(note);
         }
@@ -319,17 +320,18 @@ CompositionRuns run_composition(const SpiceSetup& setup, const characterize::Cel
     const auto& driver_arc = driver.spice.info.arcs.at(0);
     auto driver_edge = characterize::driver_input_edge(driver.spice.info, input_edge);
     double driver_slew = driver.fo4.slew(driver_edge);
-    characterize::PinDeckPoint point{&setup.info, arc, input_edge, driver_slew, load};
+    auto point = characterize::fo4_pin_point(setup.info, arc, input_edge, driver_slew, load);
     CompositionRuns runs;
     runs.when = arc.when();
     auto probes = probe_capacitances(written_ff);
     runs.low_ff = probes[0];
     runs.high_ff = probes[1];
 
-    // T(C) = d1 + d2 in ngspice, each run over the solver's window of the same run
+    // T(C) = d1 + d2 in ngspice, each run over the solver's window of the same run, with the
+    // driver's capacitor holding every receiver of the pin
     characterize::EdgeResult driver_window, cell_window;
     auto composed = [&](double capacitance_ff, const std::string& name) {
-        double capacitance = capacitance_ff * 1e-15;
+        double capacitance = point.receivers() * capacitance_ff * 1e-15;
         driver_window = driver.bench->edge(driver_arc, driver_edge, driver_slew, capacitance, true);
         double step = std::min(ramp_of(driver.spice.thresholds, driver_edge, driver_slew), driver_window.transition) / 20;
         auto first = spice_edge(driver.spice, driver_arc, driver_edge, driver_slew, capacitance, driver_window.end_time,
@@ -349,6 +351,7 @@ CompositionRuns run_composition(const SpiceSetup& setup, const characterize::Cel
     auto truth = spice_pin_deck(*setup.kit, deck);
     runs.true_delay = truth.total;
     runs.true_driver_delay = truth.driver;
+    runs.true_reltol = truth.reltol;
     return runs;
 }
 

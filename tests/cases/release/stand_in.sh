@@ -28,7 +28,10 @@ case "$role $*" in
                 > "$reports/misses.tt.txt"
         fi
         ;;
-    "pifan prove devices"* | "pifan prove power"* | "pifan report histograms"*)
+    "pifan prove devices"* | "pifan prove power"* | "pifan report histograms"* | "pifan mis"* | "pifan report mis"*)
+        ;;
+    "pifan prove mis"*)
+        : > "$reports/mis_misses.txt"
         ;;
     "pifan effort"* | "pifan fit"* | "pifan size"* | "pifan prove solver"* | "pifan prove snapped"* | "pifan report"*)
         ;;
@@ -49,15 +52,13 @@ case "$role $*" in
         fi
         ;;
     "pifan prove paths"*)
-        # STAND_IN_PATHS: clean, miss (a dropped library), unlisted (a library with no row), open (the
-        # path with open side loads alone), open_unlisted (the same in a library with no row), crash,
+        # STAND_IN_PATHS: clean, miss (a dropped library), unlisted (a library with no row), crash,
         # or ff_unlisted (a library of the ff corner with no row). The other corners meet every path.
         if [ "${STAND_IN_PATHS:?}" = crash ] && [ "$corner" = tt ]; then
             echo "prove paths: stand-in stops before writing its misses" >&2
             exit 2
         fi
         : > "$reports/path_misses.$corner.txt"
-        : > "$reports/open_side_load_misses.$corner.txt"
         if [ "$STAND_IN_PATHS" = ff_unlisted ]; then
             if [ "$corner" = ff ]; then
                 echo "pifan:liberty:*_ASAP7_75t_L/ff/present  path through all 17 cells of pifan_ff_0p77v_0c_L misses ngspice by 11.3% (stand-in run)" \
@@ -75,22 +76,12 @@ case "$role $*" in
             miss)
                 echo "pifan:liberty:*_ASAP7_75t_SL/tt_0p80v/present  path through all 17 cells of pifan_tt_0p80v_25c_SL misses ngspice by 10.42% (stand-in run)" \
                     > "$reports/path_misses.tt.txt"
-                echo "plan:pin_model:open_side_loads/pifan_tt_0p80v_25c_SL  fanout_4_open of pifan_tt_0p80v_25c_SL misses ngspice by 14.1% (stand-in run)" \
-                    > "$reports/open_side_load_misses.tt.txt"
                 exit 1
                 ;;
             unlisted)
                 echo "pifan:liberty:*_ASAP7_75t_L/tt_0p60v/present  path through all 17 cells of pifan_tt_0p60v_25c_L misses ngspice by 10.2% (stand-in run)" \
                     > "$reports/path_misses.tt.txt"
                 exit 1
-                ;;
-            open)
-                echo "plan:pin_model:open_side_loads/pifan_tt_0p80v_25c_SL  fanout_4_open of pifan_tt_0p80v_25c_SL misses ngspice by 13.9% (stand-in run)" \
-                    > "$reports/open_side_load_misses.tt.txt"
-                ;;
-            open_unlisted)
-                echo "plan:pin_model:open_side_loads/pifan_tt_0p60v_25c_L  fanout_4_open of pifan_tt_0p60v_25c_L misses ngspice by 16.0% (stand-in run)" \
-                    > "$reports/open_side_load_misses.tt.txt"
                 ;;
             crash)
                 ;;

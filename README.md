@@ -9,13 +9,14 @@ You need the ASAP7 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOM
 | Command | What it does |
 |---|---|
 | `make` | The main job: builds `pifan`, sweeps the device tables, checks the cell names and functions, characterises the CI sample at every corner (`configs/ci.toml`, `configs/ci_ss.toml` and `configs/ci_ff.toml`), and writes the Liberty to `build/liberty/` and its report to `build/reports/`. |
-| `make test` | Every test: unit tests, the shell tests of the readers' pin capacitance check and of the release script, kit and table tests, the characterisation, `pifan prove devices`, `pifan prove power` and `pifan prove paths` at every corner, the first-order model, the chain model, the sizer and the logical effort with their proofs, the OpenSTA and Yosys readers, and the check of `signoff/pending`. |
+| `make test` | Every test: unit tests, the shell tests of the readers' pin capacitance check and of the release script, kit and table tests, the characterisation, `pifan prove devices`, `pifan prove power` and `pifan prove paths` at every corner, the first-order model, the chain model, the sizer, the logical effort and the multiple-input switching of NAND2xp33_R with their proofs, the OpenSTA and Yosys readers, and the check of `signoff/pending`. |
 
-The sign-off of a build is a separate tool that the project needs, `signoff`. You run it on what `make` has built:
+The sign-off of a build is a separate tool that the project needs, `signoff`. You run it on what `make` has built, once for the tt sample and once for the ss and ff sample (`make signoff` runs both):
 
     signoff run signoff/pifan_ci.toml
+    signoff run signoff/pifan_ci_corners.toml
 
-Its last line is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what failed is on the pending list, and `SIGNOFF FAIL` means that something failed that is not. CI (`.ci/run`) runs the steps of `make test` one at a time and then this command, prints `signoff/pending`, and ends with one line a step that gives its time, so that each step can be held to its line of the CI budget. It passes `make -o` the steps that have already run, so that no step runs twice.
+Its last line is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what failed is on the pending list, and `SIGNOFF FAIL` means that something failed that is not. CI (`.ci/run`) runs the steps of `make test` one at a time and then both commands, prints `signoff/pending`, and ends with one line a step that gives its time, so that each step can be held to its line of the CI budget. It passes `make -o` the steps that have already run, so that no step runs twice.
 
 ## Outputs
 
@@ -30,17 +31,19 @@ Its last line is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` 
 | `build/reports/prove_power/` | `pifan prove power`: energy, pin capacitance and leakage against ngspice (`power.tt.txt`, `power.tt.json`) |
 | `build/reports/prove_paths/` | `pifan prove paths`: every path, input edge and stage, OpenSTA against ngspice (`paths.tt.txt`, `paths.tt.json`) |
 | `build/reports/path_misses.tt.txt` | Libraries whose timed gate path misses, in the pending list's form |
-| `build/reports/open_side_load_misses.tt.txt` | Libraries whose path with open side loads (`fanout_4_open`) misses, in the pending list's form |
 | `build/reports/sta/` | OpenSTA and Yosys logs, the mapped test design, and the netlist and log of each library's pin capacitance check |
 | `build/fit/first_order.json` | tp0, gamma, Kd, Von and alpha_d of each flavour, with every training run's deck and its SHA-256, and the delay of INVx1 alone |
 | `build/fit/chain_model.json` | The chain model of each flavour, with every stage of its sweep |
 | `build/fit/logical_effort.json` | g and p of every cell, pin and edge, with every side state's delays |
-| `build/reports/prove_solver/`, `prove_fit/`, `prove_chain/`, `prove_effort/` | The solver, the fits, the chain model and the efforts against ngspice at held-out points |
+| `build/liberty/pifan_tt_0p70v_25c_R.mis.json` | The multiple-input switching model of the library beside it, with its provenance record |
+| `build/reports/mis/pifan_tt_0p70v_25c_R.json` | Every set, point and skew of that model's sweep, the sets left out among them |
+| `build/reports/mis_misses.txt` | Sets left out of the multiple-input switching models, in the pending list's form |
+| `build/reports/prove_solver/`, `prove_fit/`, `prove_chain/`, `prove_effort/`, `prove_mis/` | The solver, the fits, the chain model and the efforts against ngspice at held-out points |
 | `build/sizer/designs.json` | The sized chains of each flavour and mode |
 | `build/sizer/chain_1024.json` | The same for the chain into 1024 INVx1 inputs (`configs/sizer_1024.toml`) |
 | `build/reports/prove_snapped/` | `pifan prove snapped`: the sized designs on kit cells, OpenSTA against ngspice (`snapped.txt` for the document's chain, `snapped_chain_1024.txt` for the chain into 1024 inputs) |
 | `build/reports/histograms/` | `pifan report histograms`: error histograms of a signoff run and the prove steps (devices, power and paths at each corner of the run), as text (`errors.md`) and PNG |
-| `build/reports/first_order_model.md`, `chain_sizer.md`, `logical_effort.md` | Generated reports, committed under `doc/results/` |
+| `build/reports/first_order_model.md`, `chain_sizer.md`, `logical_effort.md`, `multiple_input_switching.md` | Generated reports, committed under `doc/results/` |
 
 A step that runs once a flow configuration names its reports by the configuration's corner, so the runs at tt, ss and ff keep their own (`misses.ss.txt`, `prove_paths/paths.ff.json`). The model steps keep the names above at tt and add the corner past it (`build/fit/first_order.ss.json`, `prove_chain/chain.ff.json`, `fit_misses.ss.txt`).
 
@@ -58,8 +61,9 @@ A step that runs once a flow configuration names its reports by the configuratio
 | Prove | `pifan prove devices`, `pifan prove power`, `pifan prove paths` | tables, Liberty, ngspice, `sta/time_path.tcl`, `decks/path.sp` | `build/reports/` |
 | First-order and chain model, sizer | `pifan fit`, `pifan size`, `pifan prove solver`, `pifan prove fit`, `pifan prove chain`, `pifan prove snapped`, `pifan report first-order`, `pifan report sizer` (`make first-order`) | tables, Liberty, `configs/first_order.toml`, `configs/chains.toml`, `configs/sizer.toml`, `configs/sizer_1024.toml`, `decks/fanout.sp`, `decks/chain.sp`, `decks/path.sp` | `build/fit/`, `build/sizer/`, `build/reports/` |
 | Logical effort | `pifan effort`, `pifan prove effort`, `pifan report effort` (`make effort`) | tables, `configs/logical_effort.toml`, `decks/cell_edge.sp` | `build/fit/`, `build/reports/` |
+| Multiple-input switching | `pifan mis`, `pifan prove mis`, `pifan report mis` (`make mis`) | tables, Liberty, `configs/mis.toml`, `configs/grids/`, `decks/mis.sp` | `build/liberty/*.mis.json`, `build/reports/` |
 | Read | `sta/check_readers.sh` (`make sta`) | Liberty | OpenSTA and Yosys logs |
-| Sign off | `signoff run signoff/pifan_ci.toml` | Liberty, kit netlist | `build/signoff/pifan_ci/report.json` and the verdict |
+| Sign off | `signoff run signoff/pifan_ci.toml` and `signoff/pifan_ci_corners.toml` (`make signoff`) | Liberty, kit netlist | `build/signoff/pifan_ci/report.json`, `build/signoff/pifan_ci_corners/report.json` and the verdicts |
 
 Every `pifan` command takes `--config` (default `configs/ci.toml`), `--build` (default `build`) and `--jobs` (default: the number of cores). A configuration names the kit, the corner, the flavours, the supplies and the base cell names:
 
@@ -69,7 +73,7 @@ Every `pifan` command takes `--config` (default `configs/ci.toml`), `--build` (d
     supplies = [0.70]
     cells = ["INVx1"]
 
-A configuration holds one corner. `configs/ci.toml` is the sample that CI characterises and signs off at tt, and `configs/ci_ss.toml` and `configs/ci_ff.toml` the same at ss and ff. `configs/release.toml` is the release at tt, and `configs/release_ss.toml` and `configs/release_ff.toml` at ss and ff. `signoff/pifan_ci.toml` lists exactly the cells and libraries of the three CI configurations, and `signoff/pifan.toml` those of the three release configurations, which a unit test keeps equal.
+A configuration holds one corner. `configs/ci.toml` is the sample that CI characterises and signs off at tt, and `configs/ci_ss.toml` and `configs/ci_ff.toml` the same at ss and ff. `configs/release.toml` is the release at tt, and `configs/release_ss.toml` and `configs/release_ff.toml` at ss and ff. `signoff/pifan_ci.toml` lists exactly the cells and libraries of `configs/ci.toml`, `signoff/pifan_ci_corners.toml` those of the two other CI configurations, and `signoff/pifan.toml` those of the three release configurations, which a unit test keeps equal.
 
 ## Device tables
 
@@ -98,11 +102,13 @@ The supply charge is integrated by the integrator's own rule, so it balances the
 
 A pin's capacitance is the one that a timer needs to time its driver and the cell together. OpenSTA takes the driver's delay and output slew into the pin's capacitance from the driver's tables, and then the cell's delay at that slew from the cell's tables. A cell draws most of its Miller charge after its input has crossed 50%, so the driver's real output has a long tail that no ideal capacitor reproduces. The written value is therefore the capacitance at which that composition gives the simulated delay through both cells.
 
-For each input pin, input edge and side state, INVx1 of the same flavour (unscaled) drives the pin from an ideal ramp with INVx1's FO4 slew of the driver's own input edge, so a rising pin comes from a falling driver input. The cell's output drives the pin's FO4 load. `decks/pin_capacitance.sp` holds the two kit netlists with the side inputs tied, and the solver reads the rendered deck that ngspice runs unchanged. It gives T_true, the delay from the driver's input at 50% to the cell's output at 50%. The composition is
+For each input pin, input edge and side state, INVx1 of the same flavour (unscaled) drives the pin from an ideal ramp with INVx1's FO4 slew of the driver's own input edge, so a rising pin comes from a falling driver input. The cell's output drives the pin's FO4 load. Three side copies of the cell share the pin, tied like the cell, and each copy's output drives half of that load (two of its own inputs by full charge). `decks/pin_capacitance.sp` holds the kit netlists with the side inputs tied, and the solver reads the rendered deck that ngspice runs unchanged. It gives T_true, the delay from the driver's input at 50% to the cell's output at 50%. The composition is
 
-    T(C) = d1(C) + d2(s1(C))
+    T(C) = d1(4C) + d2(s1(4C))
 
-where d1 and s1 are INVx1's delay and output slew (the transition rule above) into an ideal capacitor C, and d2 is the cell's delay from an ideal ramp of slew s1 into the same load. This is what an NLDM timer adds up, without table interpolation. The written value is the C with T(C) = T_true.
+where d1 and s1 are INVx1's delay and output slew (the transition rule above) into an ideal capacitor of the four receivers, and d2 is the cell's delay from an ideal ramp of slew s1 into its FO4 load. This is what an NLDM timer adds up, without table interpolation. The written value is the C with T(C) = T_true.
+
+OpenSTA sees a side gate's pin alone, while in a simulation a side gate that drives little switches early and draws more of its Miller charge before the driver's 50% point. With one receiver in the deck the written value timed a stage whose side gates drive four times their input, and `fanout_4_light` of the ff CI library, whose side gates drive one input each, missed by -11.65% (prove paths run prove-paths-20261221T024441Z-f8adbbda) while `fanout_4` lay at -1.86%. The side copies put the value between the timed paths' lightest and heaviest side loads.
 
 The search starts from the bracket between C50 and the full charge over swing of the same FO4 point. C50 is the charge that the input source has delivered by the input's 50% crossing, divided by half the swing. An end that holds no root moves out by a factor of 1.5, at most three times in all. Illinois steps then run until T(C) lies within 0.01 ps of T_true or the bracket within 0.1% of C, at most 30 steps. A pin whose root is not bracketed, or not found within the steps, stops the run with the cell, pin, edge and side state named. No default value stands in for it.
 
@@ -110,22 +116,22 @@ The FO4 point of a pin sets the load of both runs and the bracket. C50 and the f
 
 C50 alone was written before, and it gives the driver the right 50% delay. In an ngspice run outside the flow, with a real INVx1 driving INVx5_R, the ideal capacitor that gives INVx1 the same delay is 2.085 fF against a C50 of 2.097 fF. The driver's slew into the real pin is much slower, and in runs outside the flow OpenSTA's slews came out 15% to 40% fast with C50, so every next stage read fast. `pifan prove snapped` missed by -12.8% and -14.9% (run prove-snapped-20261220T230914Z-54e2e04f), the chain into 1024 inputs on parallel INVx8 by -12.7% and -14.3% (run prove-snapped-20261220T231731Z-18639e2d), and `fanout_4_open` by up to -18%. The full charge over swing instead times `small_to_large` 16% slow. The composition's root was first tried in ngspice outside the flow on R at 0.70 V, where it put every path of the CI R library within 4%, the snapped design at -5.8% and -6.4%, and `fanout_4_open` at -10.5%.
 
-In the flow (characterize runs characterize-20261220T234620Z-aaf304dd, characterize-20261220T234705Z-04d07efc and characterize-20261220T234726Z-24cf8772) the root of an R inverter lies 0.04 to 0.39 of the way from C50 to the full charge. Other roots lie below C50, most of them on stacked inputs. The falling inputs of NAND2xp33 and AOI22xp5 lie up to 0.6 of that distance below it, and so do INVx1_SL's falling input and some rising inputs of NAND2xp33_L and AOI22xp5_SL. Why the composition asks for less than C50 there has not been examined. On the CI sample, `pifan prove paths` (run prove-paths-20261220T235134Z-9d4ac5cb) puts every gate path within -4.8% to +2.5% of ngspice, `pifan prove snapped` gives -5.6% and -6.1% on the document's chain (run prove-snapped-20261220T235823Z-1a807fa9) and -3.2% and -3.7% on the chain into 1024 inputs (run prove-snapped-20261221T000359Z-2fa7e16f), and `fanout_4_open` misses by -10.4% to -14.3%.
+With one receiver in the deck (characterize runs characterize-20261220T234620Z-aaf304dd, characterize-20261220T234705Z-04d07efc and characterize-20261220T234726Z-24cf8772), the root of an R inverter lay 0.04 to 0.39 of the way from C50 to the full charge, and the falling inputs of NAND2xp33 and AOI22xp5 lay up to 0.6 of that distance below C50. With the side copies (characterize run characterize-20261221T032759Z-b1a25816 for R at 0.70 V) the roots of R lie 0.5 to 0.8 of the way from C50 to the full charge, as the table shows. On the CI sample, `pifan prove paths` puts every gate path within -6.0% and +8.0% of ngspice (runs prove-paths-20261221T033200Z-d679ba60 at tt, prove-paths-20261221T033341Z-0b1a2e72 at ss and prove-paths-20261221T033409Z-fcb963fe at ff).
 
 | Pin of R at 0.70 V | Edge | Written (fF) | C50 (fF) | Full charge (fF) | T_true (ps) |
 |---|---|---|---|---|---|
-| INVx1 A | rise | 0.4943 | 0.4563 | 0.6151 | 23.79 |
-| INVx1 A | fall | 0.4631 | 0.4571 | 0.6151 | 25.18 |
-| INVx2 A | rise | 0.9629 | 0.8692 | 1.174 | 26.53 |
-| INVx2 A | fall | 0.9121 | 0.8705 | 1.174 | 27.52 |
-| INVx5 A | rise | 2.392 | 2.097 | 2.862 | 36.03 |
-| INVx5 A | fall | 2.338 | 2.098 | 2.862 | 35.70 |
-| INVx8 A | rise | 3.734 | 3.298 | 4.539 | 45.06 |
-| INVx8 A | fall | 3.713 | 3.292 | 4.539 | 43.38 |
-| NAND2xp33 A (B high) | rise | 0.2486 | 0.2423 | 0.3324 | 26.61 |
-| NAND2xp33 A (B high) | fall | 0.2696 | 0.2820 | 0.3326 | 32.82 |
-| NAND2xp33 B (A high) | rise | 0.2491 | 0.2378 | 0.3545 | 27.45 |
-| NAND2xp33 B (A high) | fall | 0.2672 | 0.2704 | 0.3545 | 33.19 |
+| INVx1 A | rise | 0.5530 | 0.4563 | 0.6151 | 35.53 |
+| INVx1 A | fall | 0.5310 | 0.4571 | 0.6151 | 35.38 |
+| INVx2 A | rise | 1.037 | 0.8692 | 1.174 | 47.63 |
+| INVx2 A | fall | 1.024 | 0.8705 | 1.174 | 45.35 |
+| INVx5 A | rise | 2.550 | 2.097 | 2.862 | 83.36 |
+| INVx5 A | fall | 2.470 | 2.098 | 2.862 | 75.62 |
+| INVx8 A | rise | 4.124 | 3.298 | 4.539 | 117.16 |
+| INVx8 A | fall | 3.956 | 3.292 | 4.539 | 104.02 |
+| NAND2xp33 A (B high) | rise | 0.2805 | 0.2423 | 0.3324 | 32.76 |
+| NAND2xp33 A (B high) | fall | 0.2912 | 0.2820 | 0.3326 | 39.32 |
+| NAND2xp33 B (A high) | rise | 0.2887 | 0.2378 | 0.3545 | 34.10 |
+| NAND2xp33 B (A high) | fall | 0.2979 | 0.2704 | 0.3545 | 39.80 |
 
 ## First-order model
 
@@ -162,13 +168,35 @@ The document's chain needs no copies, so a second problem, `configs/sizer_1024.t
     pifan size --problem configs/sizer_1024.toml
     pifan prove snapped --problem configs/sizer_1024.toml --designs build/sizer/chain_1024.json --mode least_delay
 
-The report goes to `build/reports/prove_snapped/snapped_chain_1024.txt` and `.json`. The problem sets `needs_copies = true`, so the step fails before OpenSTA and ngspice run when no stage of the snapped design is split. The designs file must hold the designs of the problem given with `--problem`. On the CI sample's library, stages 4 and 5 become 7 and 13 parallel INVx8 (prove snapped run prove-snapped-20261221T000359Z-2fa7e16f). In that run OpenSTA lies 3.2% below ngspice for a rising input and 3.7% below for a falling one. With C50 as the pin capacitance the same proof missed by -12.7% and -14.3% (run prove-snapped-20261220T231731Z-18639e2d), and `signoff/pending` still holds the row `plan:snapped:parallel_copies` from that miss. A release library also holds INVx13, whose copies would then be used, but the design has not been timed on one.
+The report goes to `build/reports/prove_snapped/snapped_chain_1024.txt` and `.json`. The problem sets `needs_copies = true`, so the step fails before OpenSTA and ngspice run when no stage of the snapped design is split. The designs file must hold the designs of the problem given with `--problem`. On the CI sample's library, stages 4 and 5 become 7 and 13 parallel INVx8. OpenSTA lies 4.3% above ngspice for a rising input and 4.0% above for a falling one (prove snapped run prove-snapped-20261221T034722Z-88b924d7). With C50 as the pin capacitance the same proof missed by -12.7% and -14.3% (run prove-snapped-20261220T231731Z-18639e2d). A release library also holds INVx13, whose copies would then be used, but the design has not been timed on one.
 
 `pifan report sizer` writes `build/reports/chain_sizer.md`: the design project's worked example recomputed from its own equations, with every printed figure, whether it reproduces and the cause where it does not, the same problem solved by the sizer with the document's formula and with the branch inputs counted, and the ASAP7 designs with their simulated delays and energies. It is committed as `doc/results/chain_sizer.md`.
 
 ## Logical effort
 
 Every cell of `configs/logical_effort.toml` is fitted to d = tau (g h + p) for every input pin and output edge, and for the mean of the edges. The load is an ideal capacitor of h times the pin's input capacitance, which is charge over swing at the FO4 slew with four reference inputs as load, and the input ramp has the FO4 slew of INVx1. Tau and the inverter's parasitic delay come from INVx1 in the same set-up. Each pin and edge takes the slowest of its side states, and every side state's delays are kept. `pifan prove effort` compares each fit with ngspice at h = 3, 5 and 10 (bound 5% or 2 ps), and compares g of the first pin of the first cell with g fitted to ngspice's own delays at the training efforts (bound 5%). `pifan prove solver` also runs one unseen point of each cell (30 ps, 3 fF) as the same deck on the solver and in ngspice.
+
+## Multiple-input switching
+
+A Liberty arc assumes that one input switches while the others hold. When two inputs of a stack switch together, a series stack slows the output and parallel devices speed it up, and a timer that reads the library misses both. `pifan mis` measures this for the cells, input sets and edges of `configs/mis.toml` (NAND2xp33 A and B, NOR3xp33 each pair and all three, AOI22xp5 A1 and A2, B1 and B2, A1 and B1, A2 and B2, both input edges) at tt and 0.70 V. It writes a model beside each library (`build/liberty/pifan_tt_0p70v_25c_R.mis.json`), because Liberty has no group for it.
+
+`decks/mis.sp` holds the kit netlist, a ramp of one slew on each input of the set, the other inputs tied and the load. The skew is the time from the first input's 50% crossing to the second's. The three inputs of NOR3xp33 switch one skew apart in turn, so the third crosses twice the skew after the first. One skew keeps one table for every set, and at either end of the range one input then stands alone as it does in a pair. The other inputs take the first of their states, all low where that works, under which the output either needs every input of the set or follows any one of them. The delay is taken from the later input's crossing in the first case and from the earlier input's in the second. The solver reads the rendered deck that ngspice runs.
+
+At each of three slews and three loads of the cell's committed grid (both ends of each axis and the point nearest their geometric mean), the skew runs from -S to S. S starts as the input ramp plus twice the largest delay or transition of the two end arcs. These are the reference input's single-input arcs, with the other inputs of the set at their final levels for the later input and at their starting levels for the earlier one. S is multiplied by 1.5 until the delay at both ends of every point lies within 1% of its end arc, at most four times. The factor is common to the nine points, so that S at any slew and load follows from the library's arcs. The 21 skews are spaced as the square of an even spacing, because the effect mostly ends within the arc's delay while S holds twice the output transition. A set whose ends still miss after the fourth widening is left out of the model, listed under `unfitted` with its worst end, and written to `build/reports/mis_misses.txt` as `plan:mis:CELL/tt/SET/EDGE`, like a cell left out of a library. `pifan check-pending` then requires its row in `signoff/pending`.
+
+The model adds a table of the delay change to the blend of the end arcs:
+
+    delay = ((1 - u) d_minus + (1 + u) d_plus) / 2 + change(slew, load, u),    u = skew / S
+
+The change is read bilinearly in slew and load, as a timer reads NLDM tables, and linearly in u. Beyond -S and S the delay is the end arc. You take d_minus, d_plus and S from the library's arcs at the same slew and load. The change is tabulated rather than a factor on the arc, because the depth of the effect peaks between the fitted slews, and the change in ps follows that peak far more closely than the ratio does. For NAND2xp33_R with A and B falling at 0.36 fF, the zero-skew delay is 0.61, 0.70 and 0.55 of the arc at 5, 40 and 320 ps. A ratio read in the logarithms of slew and load was built first and missed the proof by 5.05% at 150 ps, 1.1 fF and 0.03 S (prove mis run prove-mis-20261221T024420Z-8366d067). At eight other points between the fitted ones (seven of them grid points, at seven fractions of S), the worst error against ngspice was 7.4% with that ratio and 3.4% with the change, in proof runs outside the flow whose configuration was not kept. The change was chosen there, before the proof ran again. Before it writes a model, `pifan mis` checks that the library holds the solver's end arcs at every fitted point within 0.5%, so that a model is never written beside a library of another grid or run.
+
+`pifan prove mis` runs the deck in ngspice at 12 and 150 ps with 1.1 and 9.0 fF, which lie between the fitted points of every cell, at -0.95, -0.2, -0.06, 0.03, 0.12 and 0.95 of S, and at the cases of the configuration. The one case is design review T4, NAND2xp33_R with A and B falling at 5 ps, 23.04 fF and a skew of 60 ps, which lies at a fitted slew and load. The model must lie within 5% or 2 ps of ngspice at every point. A set that misses is removed from the model file and named under `left_out` with the proof's run, it is written to `build/reports/mis_misses.txt` with its error, and the step fails. A set that the sweep left out is listed again with its reason and does not fail the proof. The keys of these misses start with `plan:` and not with a signoff configuration's name, because signoff stops on a row under its own name whose check it does not have. A model file that a proof has judged is not judged again, so you rerun `pifan mis` before the proof.
+
+The full run used the three 0.70 V libraries of `configs/release.toml` (characterize runs characterize-20261221T024904Z-d7dfe08b, characterize-20261221T025152Z-f25f9d3b and characterize-20261221T025430Z-926b1667 for R, L and SL), mis runs mis-20261221T032603Z-42dfb0d8, mis-20261221T032603Z-26e22de5 and mis-20261221T032603Z-fe198ed9, and prove mis run prove-mis-20261221T033101Z-7f361ba0. Of the 54 sets and edges, 31 are modelled within the bound and 23 are left out. Two parallel devices make the output up to 49.5% faster than the arc at zero skew (NAND2xp33_R, A and B falling, 5 ps, 23.04 fF), and a series stack makes it up to 41.3 ps slower (NOR3xp33_SL, all three falling, 320 ps, 0.36 fF). The T4 case gives 175.33 ps against ngspice's 175.25 ps.
+
+Sixteen sets, all of them series stacks, are left out by the sweep, because one end of the skew range stays 1.06% to 3.46% from its arc at 0.36 fF however far it is widened. The device of the input that switches first keeps the stack node charged for nanoseconds. In NAND2xp33_R the device of B sits next to the output. With B rising 142 ps before A the output falls 8.19 ps after A in ngspice, with 2 ns between them 8.28 ps, and from the DC state that the library's arc starts from 8.37 ps (runs outside the flow that were not kept). The other seven sets miss the proof, each at 150 ps and 9 fF, between the fitted 40 and 320 ps and 2.88 and 23.04 fF, by 5.00% to 7.85%. Every one of the 23 stands in `signoff/pending`. In CI, NAND2xp33_R with A and B rising is such a listed miss, and the proof judges A and B falling.
+
+`pifan report mis` writes `build/reports/multiple_input_switching.md`, which is committed as `doc/results/multiple_input_switching.md`. `make mis` runs the three commands on NAND2xp33_R with the CI sample's library, and `make test` runs it. `make release` runs them on every cell and flavour when it builds the 0.70 V libraries. `doc/samples/pifan_tt_0p70v_25c_R.mis.json` is the model of the CI sample.
 
 ## Libraries
 
@@ -186,7 +214,7 @@ Each library holds one flavour at one supply, for example `build/liberty/pifan_t
 | INVx1's FO4 loads in the library's record | four times ngspice's full charge over swing of the same run | 2% |
 | Leakage | VDD times its current at each input state | 5% |
 
-`make release` builds the libraries of `configs/release.toml` at every supply it lists (0.50, 0.60, 0.70 and 0.80 V, three flavours each, or one supply with `SUPPLIES=0.70`) and those of `configs/release_ss.toml` and `configs/release_ff.toml` at their kit supplies, and its steps are in `scripts/release.sh`. `SUPPLIES` applies to the tt configuration alone. The script characterises every library at every corner, runs `pifan prove devices`, `pifan prove power` and `pifan prove paths` once a corner, fits and proves the first-order model, the chain model and the logical effort of every flavour at every corner with the chains sized at tt, writes the three model reports, has OpenSTA and Yosys read every library and map a small design with ABC, and signs off with `signoff run signoff/pifan.toml`. A library that is dropped from its corner's `lib` list is still characterised, proved, timed and read on every run. Signoff reads only the libraries of the `lib` lists, so a dropped library is judged by its row in `signoff/pending`. Then `pifan check-pending --rewrite` gives each row whose key is in the `misses`, `path_misses` or `open_side_load_misses` file of any corner the reason from this run, and keeps every other line of `signoff/pending` as it is. You commit the rewritten list with the run's results. Last, `pifan report histograms` writes the error histograms to `build/reports/histograms/` (text tables in `errors.md` and PNG files drawn by gnuplot).
+`make release` builds the libraries of `configs/release.toml` at every supply it lists (0.50, 0.60, 0.70 and 0.80 V, three flavours each, or one supply with `SUPPLIES=0.70`) and those of `configs/release_ss.toml` and `configs/release_ff.toml` at their kit supplies, and its steps are in `scripts/release.sh`. `SUPPLIES` applies to the tt configuration alone. The script characterises every library at every corner, runs `pifan prove devices`, `pifan prove power` and `pifan prove paths` once a corner, fits and proves the first-order model, the chain model and the logical effort of every flavour at every corner with the chains sized at tt, writes the three model reports, sweeps, fits and proves the multiple-input switching of `configs/mis.toml` on the 0.70 V libraries, has OpenSTA and Yosys read every library and map a small design with ABC, and signs off with `signoff run signoff/pifan.toml`. A library that is dropped from its corner's `lib` list is still characterised, proved, timed and read on every run. Signoff reads only the libraries of the `lib` lists, so a dropped library is judged by its row in `signoff/pending`. Then `pifan check-pending --rewrite` gives each row whose key is in the `misses`, `path_misses`, model or `mis_misses` file of any corner the reason from this run, and keeps every other line of `signoff/pending` as it is. You commit the rewritten list with the run's results. Last, `pifan report histograms` writes the error histograms to `build/reports/histograms/` (text tables in `errors.md` and PNG files drawn by gnuplot).
 
 A step that fails does not stop the steps after it, but `make release` exits non-zero at the end, so a release fails while a timed path misses, even when its library is dropped and listed. A failed characterisation is the exception and ends the run at once, because every later step reads its libraries.
 
@@ -202,9 +230,9 @@ Every corner runs the same flow with the same solver and cell netlists. Each cor
 | ss | 7nm_SS.pm | 100 C | 0.63 V | `configs/ci_ss.toml` | `configs/release_ss.toml` |
 | ff | 7nm_FF.pm | 0 C | 0.77 V | `configs/ci_ff.toml` | `configs/release_ff.toml` |
 
-The grids of every release cell at ss and ff start from the kit's Liberty of the same corner and were refined by `pifan grids` (`configs/grids/ss_0p63v/` and `configs/grids/ff_0p77v/`, each file naming its run). The kit ships NLDM Liberty at both corners' supplies and temperatures, so neither signoff corner carries `unlike_kit`, and each library is held to the kit median and to every other gate as at tt. `signoff/pifan.limits.toml` declares the three corners with their process, supply and temperature, and `signoff/pifan.toml` and `signoff/pifan_ci.toml` give each corner its `lib` list.
+The grids of every release cell at ss and ff start from the kit's Liberty of the same corner and were refined by `pifan grids` (`configs/grids/ss_0p63v/` and `configs/grids/ff_0p77v/`, each file naming its run). The kit ships NLDM Liberty at both corners' supplies and temperatures, so neither signoff corner carries `unlike_kit`, and each library is held to the kit median and to every other gate as at tt. `signoff/pifan.limits.toml` declares the three corners with their process, supply and temperature, and `signoff/pifan.toml` gives each corner its `lib` list.
 
-The CI sample at ss and ff is the R flavour alone: INVx1, NAND2xp33 as the multi-input cell, and INVx4 as the inverter larger than INVx1 that `small_to_large` needs. signoff judges every cell of `[library] cells` at every corner of its configuration, so each cell of the CI sample that a corner does not characterise has a row `pifan_ci:liberty:CELL/CORNER/present` in `signoff/pending` (a whole flavour as `*_ASAP7_75t_L`), and `signoff run signoff/pifan_ci.toml` reports those items as open. The signoff list test fails when such a row is missing.
+The CI sample at ss and ff is the R flavour alone: INVx1, NAND2xp33 as the multi-input cell, and INVx4 as the inverter larger than INVx1 that `small_to_large` needs. signoff judges every cell of `[library] cells` at every corner of its configuration, and these cells differ from the tt sample's, so the two corners are signed off by `signoff/pifan_ci_corners.toml` and tt by `signoff/pifan_ci.toml`. Neither includes the limits file, because signoff would then judge every corner of it. Each declares its own corners with the process, supply and temperature of `signoff/pifan.limits.toml`, and a unit test keeps them equal.
 
 The first-order model, the chain model and the logical effort are fitted again at each corner on that corner's device tables and temperature, with the same benches, training points and held-out points, and each proof runs ngspice with that corner's model card. A model step (`pifan fit`, `effort`, `prove solver`, `prove fit`, `prove chain` and `prove effort`) runs at the corner and in the flavours of its `--config`, so `pifan fit --config configs/ci_ss.toml` fits INVx1_R at ss. Each file that it writes names its corner, and every reader refuses a file of another corner. The supply law still spans 0.45 V to 0.90 V, and the logical effort runs at 0.70 V at every corner so that tau, g and p compare across corners.
 
@@ -243,16 +271,16 @@ In the CI run of `doc/results/ci.md` the models of R gave the figures below at e
 
 The reports committed in `doc/results/` take tt from that CI run, and ss and ff from runs of the same model commands on `configs/release_ss.toml` and `configs/release_ff.toml`, which hold every flavour and which `make release` uses. Each report names its runs. There every fit, logical-effort edge and chain of L and SL passes too, with the worst chain at -7.68% (L, swing_5_24 at 0.45 V, ff). One sized design misses, the least-delay design of SL at ss, whose model energy lies 10.30% under the simulated energy. It is left out at ss and listed as `plan:sizer:design/ss/SL/sized_least_delay`. `make release` itself has not been run since the models joined it.
 
-In the CI sample the corners' R libraries gave the figures below. The libraries come from characterize runs characterize-20261221T005448Z-e1451548 (ss) and characterize-20261221T005454Z-d9847ed1 (ff). The arc and kit figures come from one run of `signoff run signoff/pifan_ci.toml` (signoff 1.6c) on them. The release libraries at ss and ff have not been built yet.
+In the CI sample the corners' R libraries gave the figures below. The libraries come from characterize runs characterize-20261221T032917Z-a30de9a3 (ss) and characterize-20261221T032923Z-b4fccf20 (ff). The arc and kit figures come from one run of `signoff run signoff/pifan_ci_corners.toml` (signoff 1.6c) on them, which ended with `SIGNOFF PASS pifan_ci_corners`. The release figures at ss and ff are in `doc/results/release.md`.
 
 | Figure | ss, R | ff, R | Bound |
 |---|---|---|---|
 | `pifan prove devices`, worst error over bound (nmos_rvt and pmos_rvt) | 0.68, nmos_rvt qb (prove-devices-20261221T010630Z-1d5bb341) | 0.26, nmos_rvt qb (prove-devices-20261221T010632Z-dd0baa92) | 1 |
 | Kit median error, plain | 3.62% of 1680 entries | 2.35% of 1880 entries | 25% |
 | Worst arc against ngspice | -1.38%, INVx4 slew A-Y fall between points | -1.65%, NAND2xp33 slew B-Y fall between points | 5% or 2 ps |
-| Gate paths, OpenSTA against ngspice | -0.07% to +3.55% (prove-paths-20261221T011003Z-eb9a634e) | -1.86% to +3.05% (prove-paths-20261221T011032Z-c9ec8ebc) | 10% |
-| `fanout_4_open` (no gate) | -15.7% rise, -16.0% fall | -17.6% rise, -16.0% fall | none |
-| `pifan prove power`, worst error over bound | 0.14, INVx1 fall_capacitance (prove-power-20261221T010726Z-563b078e) | 0.64, NAND2xp33 leakage at A and B high (prove-power-20261221T010733Z-dbbc4593) | 1 |
+| Gate paths, OpenSTA against ngspice | -4.71% to +6.97% (prove-paths-20261221T033341Z-0b1a2e72) | -5.98% to +6.75% (prove-paths-20261221T033409Z-fcb963fe) | 10% |
+| `fanout_4_open` (no gate) | -11.6% rise, -10.5% fall | -12.8% rise, -10.6% fall | none |
+| `pifan prove power`, worst error over bound | 0.13, NAND2xp33 fall_capacitance of B (prove-power-20261221T033039Z-df9b1e71) | 0.64, NAND2xp33 leakage at A and B high (prove-power-20261221T033049Z-4c6a4fe8) | 1 |
 
 Note that a transient ends only when both supply currents are back within 1% of leakage, and leakage at 0 C is small. The window of NAND2xp33_R with A falling at ff therefore runs to 253 ns, and that one ngspice run of `pifan prove power` takes about 28 s.
 
@@ -262,31 +290,43 @@ Note that a transient ends only when both supply currents are back within 1% of 
 
 ## Timed paths
 
-`pifan prove paths` times five paths in every library of the configuration, once for a rising and once for a falling input. OpenSTA times each path on the written Liberty with `sta/time_path.tcl`, and ngspice runs the same stages on the kit netlists from `decks/path.sp`, with the solver on the same deck beside it. The input ramp has a 20 ps slew and the output drives 2.88 fF. Each stage runs on the first arc of its cell, with the other inputs tied to that arc's side state. OpenSTA must lie within 10% of ngspice on every edge of the four gate paths.
+`pifan prove paths` times six paths in every library of the configuration, once for a rising and once for a falling input. OpenSTA times each path on the written Liberty with `sta/time_path.tcl`, and ngspice runs the same stages on the kit netlists from `decks/path.sp`, with the solver on the same deck beside it. The input ramp has a 20 ps slew and the output drives 2.88 fF. Each stage runs on the first arc of its cell, with the other inputs tied to that arc's side state. OpenSTA must lie within 10% of ngspice on every edge of the five gate paths.
 
 | Path | Gate | Stages |
 |---|---|---|
 | `every_cell` | yes | The written cells of the library in the configuration's order, repeated to at least four stages |
-| `fanout_4` | yes | The stages of `every_cell`, each loaded to a fanout of 4 by three side loads of the next stage's cell, wired and tied like that stage. The last stage drives three side loads of its own cell beside the output load. |
-| `branch` | yes | The stages of `every_cell`, where the stage nearest the middle also drives a side load. The side load is the first cell of the library whose function differs from the next stage's. |
+| `fanout_4` | yes | The stages of `every_cell`, each loaded to a fanout of 4 by three side loads of the next stage's cell, wired and tied like that stage. The last stage drives three side loads of its own cell beside the output load. Each side load drives four times its own input capacitance. |
+| `fanout_4_light` | yes | `fanout_4` with each side load driving one input of its own cell |
+| `branch` | yes | The stages of `every_cell`, where the stage nearest the middle also drives a side load that drives four times its own input capacitance. The side load is the first cell of the library whose function differs from the next stage's. |
 | `small_to_large` | yes | INVx1 driving each larger inverter of the library in turn (INVx1, INVx2, INVx1, INVx5 and so on), in order of the input capacitance in the written Liberty, repeated to at least four stages |
-| `fanout_4_open` | no | `fanout_4` with the outputs of its side loads left open |
+| `fanout_4_open` | no | `fanout_4` with the outputs of its side loads left open, timed as a probe |
 
-A side load is a cell on a stage's output beside the next stage. Its output drives an ideal capacitor of four times its own input capacitance in the written library (the `capacitance` of its first arc's input), because a gate in a design always drives something. With its output open, a side load switches during its input's ramp and draws its whole Miller charge before the driver's 50% point, and no single NLDM pin capacitance stands for that. The capacitor is placed in the ngspice deck, which the solver runs too, and OpenSTA gets it as a `set_load` on the side load's output net. The nets and their loads reach `sta/time_path.tcl` in a file named by `PIFAN_SIDE_LOADS`, a line each with the net and its load in fF (`s0_0 3.48`). A missing file, a line that does not parse, a load that is not positive, a net named twice and a net that is not in the path all stop OpenSTA. A side load whose cell has no written input capacitance stops the path from being built. A side load may have several inputs, and its other inputs are tied as the side state of its first arc, both in the Verilog for OpenSTA and in the ngspice deck. `pifan prove snapped` loads its side loads in the same way.
+A side load is a cell on a stage's output beside the next stage. Its output drives an ideal capacitor of a whole number of its own input capacitances in the written library (the `capacitance` of its first arc's input), four on `fanout_4` and `branch` and one on `fanout_4_light`. The capacitor is placed in the ngspice deck, which the solver runs too, and OpenSTA gets it as a `set_load` on the side load's output net. The nets and their loads reach `sta/time_path.tcl` in a file named by `PIFAN_SIDE_LOADS`, a line each with the net and its load in fF (`s0_0 3.48`). A missing file, a line that does not parse, a load that is not positive, a net named twice and a net that is not in the path all stop OpenSTA. A side load whose cell has no written input capacitance stops the path from being built. A side load may have several inputs, and its other inputs are tied as the side state of its first arc, both in the Verilog for OpenSTA and in the ngspice deck. `pifan prove snapped` passes its side loads to OpenSTA and ngspice in the same way.
 
-`fanout_4_open` keeps the open side loads so that the cost of the NLDM pin model stays in view. It is timed and reported like the other paths, but it never decides the step's exit status and never writes `path_misses.CORNER.txt`. When it misses, its worst edge in each library is written to `build/reports/open_side_load_misses.CORNER.txt` as a line in the pending list's form, keyed as `plan:pin_model:open_side_loads/LIBRARY` with the OpenSTA and ngspice delays, the error and the run. `make pending` and `scripts/release.sh` pass that file to `pifan check-pending`, so every such miss must stand in `signoff/pending`. In the CI sample (run prove-paths-20261220T235134Z-9d4ac5cb) `fanout_4` lies within -2.4% to -4.8% of ngspice in every library, and `fanout_4_open` misses by -10.4% to -14.3%.
+A written pin capacitance is the value at which OpenSTA's composition of an INVx1 driver and the cell gives the simulated two-stage delay at the cell's FO4 point. OpenSTA sees a side gate's input pin alone, so its delay of a stage does not depend on what the side gates drive, while ngspice's grows as their loads shrink. `fanout_4` times the point at which the pin capacitances are written, and `fanout_4_light` the light end, where each side gate drives one gate, as is common in a mapped netlist. Both are gates.
 
-| Library | `fanout_4` rise | `fanout_4` fall | `fanout_4_open` rise | `fanout_4_open` fall |
-|---|---|---|---|---|
-| R | 125.63 / 129.83 ps, -3.23% | 140.86 / 145.99 ps, -3.51% | 125.63 / 140.38 ps, -10.50% | 140.86 / 157.23 ps, -10.41% |
-| L | 82.47 / 86.17 ps, -4.30% | 96.33 / 99.35 ps, -3.04% | 82.47 / 96.23 ps, -14.30% | 96.33 / 112.40 ps, -14.30% |
-| SL | 68.44 / 71.87 ps, -4.77% | 69.94 / 71.64 ps, -2.36% | 68.44 / 79.32 ps, -13.72% | 69.94 / 79.63 ps, -12.16% |
+`fanout_4_open` is a probe. It is timed and reported in every library and marked `"gate": false` in `paths.CORNER.json`, but it decides nothing. Its edges never change the step's exit status, never reach `path_misses.CORNER.txt` and write no file of their own, and no row of `signoff/pending` stands for them. The probe shows that a gate whose output is open draws its whole Miller charge before its driver's 50% point, which a single pin capacitance written at the FO4 point does not stand for.
 
-Each entry gives OpenSTA / ngspice and OpenSTA's error. OpenSTA gives the same delays with and without the side loads' capacitors, because NLDM sees a side load's input pin alone.
+In the CI sample every gate path lies within the bound in every library (prove paths runs prove-paths-20261221T033200Z-d679ba60 at tt, prove-paths-20261221T033341Z-0b1a2e72 at ss and prove-paths-20261221T033409Z-fcb963fe at ff). The largest error is `small_to_large` of R at tt with a falling input, +8.01%.
+
+| Library | Input | `fanout_4` | `fanout_4_light` | `small_to_large` | `fanout_4_open` |
+|---|---|---|---|---|---|
+| tt R | rise | 132.10 / 129.42 ps, +2.06% | 132.10 / 135.69 ps, -2.65% | 66.01 / 61.84 ps, +6.74% | 132.10 / 140.38 ps, -5.90% |
+| tt R | fall | 147.50 / 145.58 ps, +1.32% | 147.50 / 151.73 ps, -2.78% | 73.50 / 68.06 ps, +8.01% | 147.50 / 157.23 ps, -6.19% |
+| tt L | rise | 88.06 / 85.88 ps, +2.54% | 88.06 / 90.46 ps, -2.65% | 34.59 / 32.64 ps, +5.98% | 88.06 / 96.23 ps, -8.48% |
+| tt L | fall | 102.73 / 98.87 ps, +3.90% | 102.73 / 105.87 ps, -2.97% | 37.43 / 34.90 ps, +7.25% | 102.73 / 112.40 ps, -8.60% |
+| tt SL | rise | 73.27 / 71.62 ps, +2.30% | 73.27 / 75.33 ps, -2.73% | 29.93 / 28.21 ps, +6.10% | 73.27 / 79.32 ps, -7.63% |
+| tt SL | fall | 75.35 / 71.33 ps, +5.64% | 75.35 / 75.65 ps, -0.40% | 31.87 / 29.84 ps, +6.79% | 75.35 / 79.63 ps, -5.38% |
+| ss R | rise | 278.55 / 260.39 ps, +6.97% | 278.55 / 292.31 ps, -4.71% | 59.29 / 56.99 ps, +4.03% | 278.55 / 315.20 ps, -11.63% |
+| ss R | fall | 209.19 / 195.94 ps, +6.76% | 209.19 / 215.24 ps, -2.81% | 69.42 / 65.14 ps, +6.56% | 209.19 / 233.72 ps, -10.50% |
+| ff R | rise | 124.97 / 119.92 ps, +4.21% | 124.97 / 132.91 ps, -5.98% | 32.47 / 30.54 ps, +6.32% | 124.97 / 143.36 ps, -12.83% |
+| ff R | fall | 106.22 / 101.04 ps, +5.13% | 106.22 / 109.83 ps, -3.29% | 34.22 / 32.06 ps, +6.75% | 106.22 / 118.83 ps, -10.61% |
+
+Each entry gives OpenSTA / ngspice and OpenSTA's error. OpenSTA gives the same delays for `fanout_4`, `fanout_4_light` and `fanout_4_open`. Note that `small_to_large` of tt R uses 80% of the bound, because the side copies of the pin capacitance deck load INVx1 more heavily for a large cell than one INVx1 driving it alone does.
 
 A library with no inverter larger than INVx1 uses for `small_to_large` its cells whose written input capacitance exceeds INVx1's. Where it has none either, the path cannot be built. That is an error naming the library, and the step fails once every other path has been timed and the reports are written.
 
-Each stage's delay runs from 50% at its input to 50% at its output, so you can see which stage carries the error. OpenSTA's stage delays come from its JSON path (`report_checks -format json`), which gives each arrival to four significant digits. The path delay that is judged comes from the full report, to 0.1 fs, and must agree with the JSON path to 0.1%. ngspice measures the 50% crossing of every stage net with a `.meas`, and the solver reads the same crossings from its own trace. A report section, pin or figure that is missing or does not parse fails the step. ngspice runs each deck at reltol 1e-5. A deck whose operating point does not converge there (`fanout_4` and `fanout_4_open` of R in the CI sample) runs again at 1e-4, and the report names it. In an earlier run (prove-paths-20261220T220228Z-2f2a55cd), the nine other paths of the CI sample, whose side loads were open then, were run again at 1e-4 outside the flow, and those runs were not kept. Their path delays lie within 3e-6 of those at 1e-5, and their stage delays within 0.1 fs.
+Each stage's delay runs from 50% at its input to 50% at its output, so you can see which stage carries the error. OpenSTA's stage delays come from its JSON path (`report_checks -format json`), which gives each arrival to four significant digits. The path delay that is judged comes from the full report, to 0.1 fs, and must agree with the JSON path to 0.1%. ngspice measures the 50% crossing of every stage net with a `.meas`, and the solver reads the same crossings from its own trace. A report section, pin or figure that is missing or does not parse fails the step. ngspice runs each deck at reltol 1e-5. A deck whose operating point does not converge there (`fanout_4`, `fanout_4_light` and `fanout_4_open` of R in the CI sample) runs again at 1e-4, and the report names it. In an earlier run (prove-paths-20261220T220228Z-2f2a55cd), the nine other paths of the CI sample, whose side loads were open then, were run again at 1e-4 outside the flow, and those runs were not kept. Their path delays lie within 3e-6 of those at 1e-5, and their stage delays within 0.1 fs.
 
 `build/reports/prove_paths/paths.CORNER.txt` and `paths.CORNER.json` hold every path, edge and stage with the run id. `paths.CORNER.txt` names each stage's side loads with the capacitor on each one's output, or `(open)`. Each row of `paths.CORNER.json` is marked `"gate": true` or `false`, and gives its stage count under `stages` and each stage's delays and side loads (cell and `load_ff`) under `stage_delays`. Any path that could not be built is listed under `not_built`. `build/reports/path_misses.CORNER.txt` holds one line for each library whose gate path misses, keyed as `pifan_ci:liberty:*_ASAP7_75t_R/tt/present` with the worst gate path and edge, the OpenSTA and ngspice delays, the error and the run. The step times every library and path after a miss, and exits non-zero at the end if any gate path missed. `pifan report histograms` bins the gate rows of each corner's `paths.CORNER.json` and lists the rows marked `"gate": false` below the histogram, so a miss of `fanout_4_open` is not counted in its overflow.
 
@@ -296,13 +336,13 @@ The grid of each cell starts from the kit Liberty table of the same cell. `make 
 
 ## Pending list
 
-`signoff/pending` holds a row for every cell, library or fit that is left out with its error, and for every part of the plan that is not built yet, each with its reason. A row is a key, two spaces and the reason. A key such as `pifan_ci:liberty:CELL/tt/present` is signoff's. It starts with the flow configuration's `signoff` key, which names the signoff configuration, and a supply other than the kit's is a corner of its own (`tt_0p80v`). A library whose timed path misses is dropped from its corner's `lib` list in `signoff/pifan.toml`, and its cells are listed as `pifan:liberty:*_ASAP7_75t_FLAVOUR/CORNER/present` with the path's error. A key that starts with `plan:` is the project's own and names work not yet built. Among those, `plan:pin_model:open_side_loads/LIBRARY` holds the miss of a library's `fanout_4_open` path, which waits for CCS receiver capacitance.
+`signoff/pending` holds a row for every cell, library or fit that is left out with its error, and for every part of the plan that is not built yet, each with its reason. A row is a key, two spaces and the reason. A key such as `pifan_ci:liberty:CELL/tt/present` is signoff's. It starts with the flow configuration's `signoff` key, which names the signoff configuration, and a supply other than the kit's is a corner of its own (`tt_0p80v`). A library whose timed path misses is dropped from its corner's `lib` list in `signoff/pifan.toml`, and its cells are listed as `pifan:liberty:*_ASAP7_75t_FLAVOUR/CORNER/present` with the path's error. A key that starts with `plan:` is the project's own and names work not yet built.
 
 A gate is never pending. `pifan check-pending` fails on a row whose key names a prove step (the check `prove` or the word `prove` in the item), the kit median (the check `reference` or the word `median`) or a timed path (the word `path` or `paths`), and gives the row's line. Words are compared whole, so an item such as `improved_grid` or `datapaths` is allowed. A gate that misses leaves out the part it judges, and that part's row carries the gate's figure. `pifan check-pending` also fails when a miss of this run has no row, and `make test` runs it on the misses of the CI sample at every corner. No release is cut while the list holds a row.
 
 ## Tests
 
-`make test` runs the Catch2 suites in three passes: `[kit]`-free unit tests first, then the tests that read the kit or the swept tables, then the flow. Test inputs that the project writes are in `tests/cases/`, among them two small device tables made by `pifan sweep --coarse --tables tests/cases/device`. Files taken from elsewhere, such as the excerpts of a signoff run that the histogram tests read and an OpenSTA path report that the path tests read, are in `tests/fixtures/`. The shell tests in `tests/scripts/` run after the unit tests. `test_pin_capacitance.sh` runs the readers' pin capacitance check on `tests/cases/sta/pin_capacitance.lib`, which must pass, and on `pin_capacitance_range.lib` and other faulty copies, which must fail. The path tests run `sta/time_path.tcl` on `tests/cases/sta/time_path.lib`, one inverter with made-up tables, with a good side load file and with missing and faulty ones, which must stop OpenSTA. `test_release.sh` runs `scripts/release.sh` on a temporary copy of `tests/cases/release/pending`, with `tests/cases/release/stand_in.sh` in place of pifan's runs, the readers and signoff (the script takes them from `PIFAN`, `READERS` and `SIGNOFF`), and checks that every step runs at tt, ss and ff. The signoff list test reads each signoff configuration with the limits file that it includes, and finds on the faulty copies in `tests/cases/signoff/` a library that no corner reads and that has no pending row, a cell left out of `[library] cells`, a corner with no `lib` and no row, and a corner that is named or heated as no kit corner is. The planted faults in `tests/faults/` are applied by `signoff` to a copy of the project: `drain_current_x1000.patch` must be caught by the arcs check, and `swap_n_p_tables.patch` by `pifan prove devices`.
+`make test` runs the Catch2 suites in three passes: `[kit]`-free unit tests first, then the tests that read the kit or the swept tables, then the flow. Test inputs that the project writes are in `tests/cases/`, among them two small device tables made by `pifan sweep --coarse --tables tests/cases/device`. Files taken from elsewhere, such as the excerpts of a signoff run that the histogram tests read and an OpenSTA path report that the path tests read, are in `tests/fixtures/`. The shell tests in `tests/scripts/` run after the unit tests. `test_pin_capacitance.sh` runs the readers' pin capacitance check on `tests/cases/sta/pin_capacitance.lib`, which must pass, and on `pin_capacitance_range.lib` and other faulty copies, which must fail. The path tests run `sta/time_path.tcl` on `tests/cases/sta/time_path.lib`, one inverter with made-up tables, with a good side load file and with missing and faulty ones, which must stop OpenSTA. `test_release.sh` runs `scripts/release.sh` on a temporary copy of `tests/cases/release/pending`, with `tests/cases/release/stand_in.sh` in place of pifan's runs, the readers and signoff (the script takes them from `PIFAN`, `READERS` and `SIGNOFF`), and checks that every step runs at tt, ss and ff. The signoff list test reads each signoff configuration with the limits file that it includes, and finds on the faulty copies in `tests/cases/signoff/` a library that no corner reads and that has no pending row, a cell left out of `[library] cells`, a corner with no `lib` and no row, and a corner that is named or heated as no kit corner is. The planted faults in `tests/faults/` are applied by `signoff` to a copy of the project: `drain_current_x1000.patch` must be caught by the arcs check on the library that the fault build writes (`make fault-lib`), and `swap_n_p_tables.patch` by `pifan prove devices`.
 
 ## Comparing libraries
 

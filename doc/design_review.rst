@@ -685,17 +685,19 @@ and T4.
        never reach 1%, because the stack node keeps the first input's charge for
        nanoseconds; they are left out and listed in ``signoff/pending``.
      - ``pifan prove mis`` on NAND2xp33_R at 5 ps, 23.04 fF and 60 ps skew: model 175.33 ps,
-       ngspice 175.25 ps (prove mis run prove-mis-20261221T033101Z-7f361ba0); ``test_mis``
+       ngspice 175.25 ps (prove mis run prove-mis-20261221T054022Z-e4e214a5 of the release); ``test_mis``
        runs the same deck on the solver and in ngspice; ``test_mis`` "a skew range just too
        short to reach 1% of the arc fails".
    * - T5
      - The CI budget added to 50 minutes against the plan's own 45, and left out the second
        simulations, so at the measured spread of 1.27 a run would reach 63 minutes.
      - medium
-     - Open. The Job control section of the plan gives one figure a step and a total of 45
-       minutes, with the corner models in CI for the R flavour alone.
-     - Not built yet; ``plan:corner:ss`` and ``plan:corner:ff`` in ``signoff/pending``; the
-       first CI run that holds the corners is compared with the table.
+     - ``.ci/run`` prints each step's time in the order of the plan's table, and the corner
+       models run in CI for the R flavour alone. The first clean-clone run with the corners
+       took 4378 s on two cores, past the 45 minutes of the plan and the limit of 60, and
+       stands in ``signoff/pending`` as ``plan:ci_budget:total``.
+     - ``doc/results/ci.md``: the clean clone of commit d0000cf, step by step against the
+       table; ``test_common`` "CI prints the pending list and each step's time".
 
 Changes to the plan while building issues 14 to 16
 --------------------------------------------------

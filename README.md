@@ -192,7 +192,7 @@ The change is read bilinearly in slew and load, as a timer reads NLDM tables, an
 
 `pifan prove mis` runs the deck in ngspice at 12 and 150 ps with 1.1 and 9.0 fF, which lie between the fitted points of every cell, at -0.95, -0.2, -0.06, 0.03, 0.12 and 0.95 of S, and at the cases of the configuration. The one case is design review T4, NAND2xp33_R with A and B falling at 5 ps, 23.04 fF and a skew of 60 ps, which lies at a fitted slew and load. The model must lie within 5% or 2 ps of ngspice at every point. A set that misses is removed from the model file and named under `left_out` with the proof's run, it is written to `build/reports/mis_misses.txt` with its error, and the step fails. A set that the sweep left out is listed again with its reason and does not fail the proof. The keys of these misses start with `plan:` and not with a signoff configuration's name, because signoff stops on a row under its own name whose check it does not have. A model file that a proof has judged is not judged again, so you rerun `pifan mis` before the proof.
 
-The full run used the three 0.70 V libraries of `configs/release.toml` (characterize runs characterize-20261221T024904Z-d7dfe08b, characterize-20261221T025152Z-f25f9d3b and characterize-20261221T025430Z-926b1667 for R, L and SL), mis runs mis-20261221T032603Z-42dfb0d8, mis-20261221T032603Z-26e22de5 and mis-20261221T032603Z-fe198ed9, and prove mis run prove-mis-20261221T033101Z-7f361ba0. Of the 54 sets and edges, 31 are modelled within the bound and 23 are left out. Two parallel devices make the output up to 49.5% faster than the arc at zero skew (NAND2xp33_R, A and B falling, 5 ps, 23.04 fF), and a series stack makes it up to 41.3 ps slower (NOR3xp33_SL, all three falling, 320 ps, 0.36 fF). The T4 case gives 175.33 ps against ngspice's 175.25 ps.
+The full run used the three 0.70 V libraries of the release (characterize runs characterize-20261221T030711Z-53b63f23, characterize-20261221T031458Z-3ec4b175 and characterize-20261221T032406Z-91c19b43 for R, L and SL), mis runs mis-20261221T053854Z-ab061e40, mis-20261221T053854Z-4da45579 and mis-20261221T053854Z-01c0ec1e, and prove mis run prove-mis-20261221T054022Z-e4e214a5. Of the 54 sets and edges, 31 are modelled within the bound and 23 are left out. Two parallel devices make the output up to 49.5% faster than the arc at zero skew (NAND2xp33_R, A and B falling, 5 ps, 23.04 fF), and a series stack makes it up to 41.3 ps slower (NOR3xp33_SL, all three falling, 320 ps, 0.36 fF). The T4 case gives 175.33 ps against ngspice's 175.25 ps.
 
 Sixteen sets, all of them series stacks, are left out by the sweep, because one end of the skew range stays 1.06% to 3.46% from its arc at 0.36 fF however far it is widened. The device of the input that switches first keeps the stack node charged for nanoseconds. In NAND2xp33_R the device of B sits next to the output. With B rising 142 ps before A the output falls 8.19 ps after A in ngspice, with 2 ns between them 8.28 ps, and from the DC state that the library's arc starts from 8.37 ps (runs outside the flow that were not kept). The other seven sets miss the proof, each at 150 ps and 9 fF, between the fitted 40 and 320 ps and 2.88 and 23.04 fF, by 5.00% to 7.85%. Every one of the 23 stands in `signoff/pending`. In CI, NAND2xp33_R with A and B rising is such a listed miss, and the proof judges A and B falling.
 

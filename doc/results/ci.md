@@ -60,3 +60,21 @@ The corner models' own share was timed command by command in a work tree on the 
 | `pifan prove effort` | 11 | 23 |
 
 No part of the corner sample was cut. The training runs are the solver's and take seconds, and what takes the time is ngspice on the held-out points and on the chains of `configs/chains.toml`, none of which may be dropped. At ff one deck dominates, FO4 at f = 10, which ngspice takes 67 s to 77 s to run (against 12 s at ss) because it holds its step near 0.07 ps through the first 10 ps. `pifan prove solver` and `pifan prove fit` each run that deck and the six other held-out decks of INVx1 in ngspice, so taking the second step's ngspice delays from the first would save about 80 s at ff and 30 s at ss with every check kept. That change has not been made.
+
+## Clean clone with the corners, their models and multiple-input switching
+
+The run below is `.ci/run` on a clean clone of main at commit d0000cf, with an empty `HOME`, pinned to two cores by `taskset -c 0,1`, while the release ran on the other six cores. It swept the ten device tables of the CI sample (six at tt, and nmos_rvt and pmos_rvt at ss and ff) with a cold compiler cache.
+
+| Step | Budget on 2 cores (min) | This run on 2 cores (s) |
+|---|---|---|
+| Install and build | 8 | 577 |
+| Device sweeps | 9 | 494 |
+| Unit tests | 1 | 61 |
+| Characterisation | 8 | 107 |
+| Logical effort and multiple-input switching | 3 | 98 |
+| First-order model, chain model and sizer | 8 | 1234 |
+| Prove devices, power and paths | 3 | 382 |
+| Readers, pending list and signoff | 5 | 1425 |
+| Total | 45 | 4378 |
+
+Every step passed, and both sign-offs ended in `SIGNOFF PASS` (`pifan_ci`: 6 passed, `pifan_ci_corners`: 5 passed). The run took 73 minutes, past both the plan's 45 and the limit of 60. Three steps carry the excess. The first-order step holds the corner models of R at ss and ff and the chain into 1024 inputs. The sign-off step took 1425 s because both planted-fault builds in signoff's copies of the project compiled every source at one job with no compiler cache hit, although the copies held the run's cache. The cause of those misses was not found. In the sign-off of commit 085fae3 in a work tree, the fault builds took 58 s, and the CI run of an earlier commit on record took 69 s for them.

@@ -934,3 +934,8 @@ reviewer's decks were not kept in the project.
      - The README and the changes P12 and P17 above give the definition that is written.
        The plan itself is not edited by the project.
      - None.
+
+The release run found one more cost of P17 that the review did not: with four AOI22xp5_R on
+one pin, ngspice finds no operating point for one pin capacitance deck at reltol 1e-5 or
+1e-4, so ``pifan prove power`` stops at 0.70 V before it judges that library. The solver
+runs the same deck. It stands in ``signoff/pending`` as ``plan:release:power_check/tt_0p70v``.

@@ -218,7 +218,7 @@ Each library holds one flavour at one supply, for example `build/liberty/pifan_t
 
 A step that fails does not stop the steps after it, but `make release` exits non-zero at the end, so a release fails while a timed path misses, even when its library is dropped and listed. A failed characterisation is the exception and ends the run at once, because every later step reads its libraries.
 
-Only the libraries at a corner's kit supply (tt at 0.70 V, ss at 0.63 V and ff at 0.77 V) have kit tables to compare against; the report says so for the other supplies, whose signoff corners carry `unlike_kit`. The histograms of the last release run are committed in `doc/results/histograms/`.
+Only the libraries at a corner's kit supply (tt at 0.70 V, ss at 0.63 V and ff at 0.77 V) have kit tables to compare against; the report says so for the other supplies, whose signoff corners carry `unlike_kit`. The histograms committed in `doc/results/histograms/` come from the release run of 20 December. The release of commit d0000cf did not write new ones, because `pifan report histograms` needs the power report of every corner and `pifan prove power` stopped at ff (see `doc/results/release.md`).
 
 ## Corners
 

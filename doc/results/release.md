@@ -1,98 +1,151 @@
-# The libraries of the first release
+# The release libraries
 
-Every cell of `configs/release.toml` (the inverter family INVxp33 to INVx13, NAND2xp33, NOR3xp33, AOI22xp5, XOR2xp5, MAJx2 and BUFx8) was characterised in the R, L and SL flavours at tt and 25 C, at 0.50, 0.60, 0.70 and 0.80 V, on the committed grids of `configs/grids/tt_0pNNv/`. Eleven of the twelve libraries are read by `signoff/pifan.toml`. The 0.80 V SL library is written but read by no corner, and one cell is left out of the 0.50 V R library (see below).
+Every cell of `configs/release.toml` (the inverter family INVxp33 to INVx13, NAND2xp33, NOR3xp33, AOI22xp5, XOR2xp5, MAJx2 and BUFx8) was characterised in the R, L and SL flavours at tt and 25 C at 0.50, 0.60, 0.70 and 0.80 V, and at the kit supplies of ss (0.63 V, 100 C) and ff (0.77 V, 0 C), on the committed grids. No cell was left out of any of the 18 libraries, XOR2xp5_R at 0.50 V included (worst midpoint error 0.496 ps against its bound of 0.608 ps, fall_transition B to Y when A at 60 ps and 1.08 fF). Each input pin carries the composed capacitance with three side copies of the cell on the pin (change P17 of `doc/design_review.rst`).
 
-| Library | Characterisation run | Cells written | Left out or held back |
-|---|---|---|---|
-| pifan_tt_0p50v_25c_R | characterize-20261220T161703Z-ab03b5b2 | 16 | XOR2xp5: midpoint error 7.24 ps (fall_transition B to Y when !A, 5.625 ps, 0.405 fF) over 0.5 ps |
-| pifan_tt_0p50v_25c_L | characterize-20261220T162640Z-a0d18510 | 17 | |
-| pifan_tt_0p50v_25c_SL | characterize-20261220T164712Z-a4f64f74 | 17 | |
-| pifan_tt_0p60v_25c_R | characterize-20261220T161703Z-19c42b7c | 17 | |
-| pifan_tt_0p60v_25c_L | characterize-20261220T162735Z-b5180d10 | 17 | |
-| pifan_tt_0p60v_25c_SL | characterize-20261220T164812Z-af40fa03 | 17 | |
-| pifan_tt_0p70v_25c_R | characterize-20261220T112832Z-d6db1cf6 | 17 | |
-| pifan_tt_0p70v_25c_L | characterize-20261220T113232Z-193ed718 | 17 | |
-| pifan_tt_0p70v_25c_SL | characterize-20261220T113621Z-c0c04795 | 17 | |
-| pifan_tt_0p80v_25c_R | characterize-20261220T160401Z-f7eec5af | 17 | |
-| pifan_tt_0p80v_25c_L | characterize-20261220T151832Z-a91d545e | 17 | |
-| pifan_tt_0p80v_25c_SL | the command of the 0.80 V L library, whose run wrote all three flavours (the SL record was not kept) | 17 | the whole library: `pifan prove power` misses the fall_power of eight inverters (below) |
+The libraries come from `make release JOBS=4` at commit 7d0c0fd. That run was stopped in `pifan prove power`, which would have taken hours at four jobs, and the steps after characterisation were run again one at a time from commit d0000cf, whose characterisation code is the same, with the commands of `scripts/release.sh` and `--jobs 6`. The model steps of the release (fits, proofs and reports of the first-order model, the chain model and the logical effort at every corner) were not run again here. Their reports in this folder name the runs that made them.
 
-Each run is `pifan characterize --config configs/release.toml` with `--supplies` and, for the runs after the 0.70 V release, `--flavours`; its command line is in the `.prov.json` record beside the library. The 0.80 V R library was characterised again after the grid step gained its centre check (design review P10). Its first run left NOR3xp33 out by 0.53 ps over 0.5 ps, and the new grid of that cell adds 65 ps and 0.54 fF. XOR2xp5_R at 0.50 V misses by far more than interpolation can explain. The grid step with the centre check, run on that cell alone (grid run grids-20261220T171751Z-032c1fb8), split the intervals near 5 ps and 0.4 fF three more times and still missed by 7 to 14 ps at every new centre, so the fall transition of B to Y when !A steps between neighbouring points there and no grid closes it. That grid was not committed. An ngspice transient of the kit netlist, run outside the flow and not kept, shows the likely cause: with A low and B falling in about 5 ps, the output first dips by coupling from B, rises above the supply and only then falls. Where the dip reaches the 90% threshold the first 90% crossing comes early, and where it does not it comes late, while the 50% crossing hardly moves. A transition measured from the upper crossing nearest the 50% crossing would not step. That measurement is not built, so the cell stands in `signoff/pending`.
+| Library | Characterisation run | Cells written |
+|---|---|---|
+| pifan_tt_0p50v_25c_R | characterize-20261221T030200Z-70cbebee | 17 |
+| pifan_tt_0p50v_25c_L | characterize-20261221T031030Z-eabdd014 | 17 |
+| pifan_tt_0p50v_25c_SL | characterize-20261221T032124Z-61ee91c8 | 17 |
+| pifan_tt_0p60v_25c_R | characterize-20261221T030454Z-77678da3 | 17 |
+| pifan_tt_0p60v_25c_L | characterize-20261221T031302Z-bcad007d | 17 |
+| pifan_tt_0p60v_25c_SL | characterize-20261221T032249Z-e054d0e6 | 17 |
+| pifan_tt_0p70v_25c_R | characterize-20261221T030711Z-53b63f23 | 17 |
+| pifan_tt_0p70v_25c_L | characterize-20261221T031458Z-3ec4b175 | 17 |
+| pifan_tt_0p70v_25c_SL | characterize-20261221T032406Z-91c19b43 | 17 |
+| pifan_tt_0p80v_25c_R | characterize-20261221T030841Z-8d84b355 | 17 |
+| pifan_tt_0p80v_25c_L | characterize-20261221T031910Z-57e34d22 | 17 |
+| pifan_tt_0p80v_25c_SL | characterize-20261221T032541Z-c8c612bc | 17 |
+| pifan_ss_0p63v_100c_R | characterize-20261221T032712Z-4a12d462 | 17 |
+| pifan_ss_0p63v_100c_L | characterize-20261221T032911Z-df0b71b2 | 17 |
+| pifan_ss_0p63v_100c_SL | characterize-20261221T033030Z-17147e6d | 17 |
+| pifan_ff_0p77v_0c_R | characterize-20261221T033149Z-c8828b55 | 17 |
+| pifan_ff_0p77v_0c_L | characterize-20261221T033330Z-281bc07a | 17 |
+| pifan_ff_0p77v_0c_SL | characterize-20261221T033513Z-6580575f | 17 |
 
-The grids at 0.50, 0.60 and 0.80 V were made by `pifan grids` in several runs, each named in its file. The grids of NOR3xp33 at 0.80 V and of NOR3xp33, XOR2xp5, MAJx2 and BUFx8 in SL at 0.50 and 0.60 V come from the grid step with the centre check, and the others from the step before it.
+## Device tables
+
+`pifan prove devices` compared every table with ngspice DC at 200 drawn biases and the stacked bias, each corner at its own temperature. Each entry is the worst error over its bound among the table's currents and charges, with the quantity.
+
+| Corner | Run | nmos_rvt | pmos_rvt | nmos_lvt | pmos_lvt | nmos_slvt | pmos_slvt |
+|---|---|---|---|---|---|---|---|
+| tt | prove-devices-20261221T033714Z-54dcf3ff | 0.38 (qb) | 0.25 (qb) | 0.20 (qb) | 0.13 (id) | 0.28 (ib) | 0.14 (id) |
+| ss | prove-devices-20261221T033721Z-e68b1536 | 0.68 (qb) | 0.21 (qb) | 0.20 (qg) | 0.10 (qb) | 0.34 (ib) | 0.15 (id) |
+| ff | prove-devices-20261221T033727Z-6dad0207 | 0.26 (qb) | 0.21 (qb) | 0.29 (ib) | 0.09 (id) | 0.48 (ib) | 0.18 (id) |
+
+## Timed paths
+
+`pifan prove paths` timed every path of every library, for a rising and a falling input, with OpenSTA on the written Liberty against ngspice on the kit netlists. Every gate path of every library lies within the bound of 10%, so no library is dropped (runs prove-paths-20261221T041745Z-16341e14 at tt, prove-paths-20261221T051003Z-b7670cc2 at ss and prove-paths-20261221T052335Z-ce79eed5 at ff). Each entry gives OpenSTA's error for a rising and a falling input. `fanout_4_open` is the probe, which decides nothing.
+
+| Library | `every_cell` | `fanout_4` | `fanout_4_light` | `branch` | `small_to_large` | `fanout_4_open` |
+|---|---|---|---|---|---|---|
+| pifan_tt_0p50v_25c_R | -1.06%, -0.40% | +0.41%, -0.15% | -4.06%, -4.55% | -1.06%, -0.40% | +4.98%, +6.99% | -5.64%, -6.00% |
+| pifan_tt_0p50v_25c_L | +0.59%, +0.78% | +1.23%, +1.11% | -3.65%, -3.78% | +0.58%, +0.78% | +7.92%, +9.08% | -5.68%, -5.73% |
+| pifan_tt_0p50v_25c_SL | +2.31%, +2.35% | +1.97%, +2.29% | -3.18%, -2.93% | +2.31%, +2.35% | +7.57%, +8.01% | -5.65%, -5.36% |
+| pifan_tt_0p60v_25c_R | +0.25%, +0.74% | +1.11%, +0.97% | -3.71%, -3.87% | +0.24%, +0.74% | +7.57%, +8.86% | -5.75%, -5.81% |
+| pifan_tt_0p60v_25c_L | +1.97%, +2.10% | +1.81%, +2.04% | -3.28%, -3.12% | +1.96%, +2.10% | +8.45%, +8.93% | -5.74%, -5.52% |
+| pifan_tt_0p60v_25c_SL | +2.97%, +3.28% | +2.32%, +2.83% | -2.94%, -2.50% | +2.96%, +3.28% | +6.86%, +7.57% | -5.68%, -5.23% |
+| pifan_tt_0p70v_25c_R | +1.60%, +2.01% | +1.69%, +1.92% | -3.35%, -3.19% | +1.59%, +2.01% | +8.89%, +9.45% | -5.81%, -5.59% |
+| pifan_tt_0p70v_25c_L | +2.81%, +3.16% | +2.26%, +2.61% | -2.96%, -2.70% | +2.80%, +3.16% | +7.63%, +8.21% | -5.76%, -5.46% |
+| pifan_tt_0p70v_25c_SL | +3.41%, +3.89% | +2.67%, +3.31% | -2.64%, -2.07% | +3.39%, +3.88% | +6.29%, +7.20% | -5.54%, -5.01% |
+| pifan_tt_0p80v_25c_R | +2.61%, +3.13% | +2.19%, +2.52% | -3.00%, -2.76% | +2.61%, +3.13% | +8.38%, +8.92% | -5.85%, -5.56% |
+| pifan_tt_0p80v_25c_L | +3.35%, +3.81% | +2.65%, +3.15% | -2.66%, -2.24% | +3.34%, +3.80% | +6.98%, +7.83% | -5.72%, -5.28% |
+| pifan_tt_0p80v_25c_SL | +3.84%, +4.34% | +2.92%, +3.66% | -2.42%, -1.75% | +3.83%, +4.34% | +5.85%, +6.74% | -5.38%, -4.78% |
+| pifan_ss_0p63v_100c_R | +0.97%, +1.02% | +1.75%, +1.29% | -3.25%, -3.73% | +0.96%, +1.02% | +8.24%, +9.29% | -5.53%, -5.90% |
+| pifan_ss_0p63v_100c_L | +2.36%, +2.36% | +2.23%, +2.30% | -3.00%, -2.99% | +2.35%, +2.35% | +7.46%, +8.06% | -5.61%, -5.53% |
+| pifan_ss_0p63v_100c_SL | +3.24%, +3.50% | +2.44%, +2.94% | -2.89%, -2.45% | +3.22%, +3.49% | +5.58%, +6.52% | -5.56%, -5.12% |
+| pifan_ff_0p77v_0c_R | +2.28%, +2.93% | +2.06%, +2.44% | -3.02%, -2.76% | +2.27%, +2.93% | +8.66%, +9.01% | -5.68%, -5.40% |
+| pifan_ff_0p77v_0c_L | +3.08%, +3.69% | +2.59%, +3.20% | -2.53%, -2.05% | +3.07%, +3.68% | +7.13%, +7.95% | -5.47%, -4.99% |
+| pifan_ff_0p77v_0c_SL | +3.65%, +4.34% | +2.96%, +3.74% | -2.15%, -1.47% | +3.65%, +4.33% | +5.74%, +6.67% | -5.06%, -4.48% |
+
+`small_to_large` carries the largest errors, up to +9.45% in pifan_tt_0p70v_25c_R with a falling input. The side copies load INVx1 with four pins of the larger inverter when its value is written, which puts INVx1's output slew far above the one it gives into a single large pin (finding W1 of the design review).
+
+Before this change every pin carried its full charge over swing, and the one timed path, through every written cell, read OpenSTA slow by up to 10.15%. The table gives that path's error in the earlier release beside this one's `every_cell`, rising and falling input.
+
+| Library | Full charge over swing (earlier release) | This release |
+|---|---|---|
+| R at 0.50 V | +1.73%, +2.58% (prove-paths-20261220T165724Z-efcc2553, 16 cells) | -1.06%, -0.40% |
+| L at 0.50 V | +5.25%, +5.62% | +0.59%, +0.78% |
+| SL at 0.50 V | +7.75%, +8.07% | +2.31%, +2.35% |
+| R at 0.60 V | +4.66%, +5.46% (prove-paths-20261220T165724Z-1525b519) | +0.25%, +0.74% |
+| L at 0.60 V | +7.39%, +7.78% | +1.97%, +2.10% |
+| SL at 0.60 V | +8.74%, +9.31% | +2.97%, +3.28% |
+| R at 0.70 V | +6.99%, +7.68% (prove-paths-20261220T124354Z-b16ef210) | +1.60%, +2.01% |
+| L at 0.70 V | +8.73%, +9.32% | +2.81%, +3.16% |
+| SL at 0.70 V | +9.28%, +10.06% (missed) | +3.41%, +3.89% |
+| R at 0.80 V | +8.69%, +9.42% (prove-paths-20261220T164733Z-399fe8b6) | +2.61%, +3.13% |
+| L at 0.80 V | +9.47%, +10.15% (missed) | +3.35%, +3.81% |
+| SL at 0.80 V | not timed (held back for its energy) | +3.84%, +4.34% |
 
 ## Sign-off
 
-`signoff run signoff/pifan.toml` on these libraries, run at 17:03 UTC on 20 December 2026 (report `build/signoff/pifan/report.json`), printed:
+`signoff run signoff/pifan.toml` (signoff 1.6c) on the 18 libraries printed:
 
 ```text
 N/A   lock         there is no ../shared/lock, so nothing was compared
 N/A   spec         the configuration has no [[spec]] row or [[bench]]
 N/A   rebuilt      no [[rebuilt]] view is listed
-OPEN  liberty      574 of 592 items passed, 36 s
-PASS  logic        186 of 186 items passed, 40 s
-PASS  reference    1 of 1 items passed, 62 s
-PASS  arcs         4464 of 4464 items passed, 83 s
+PASS  liberty      942 of 942 items passed, 34 s
+PASS  reference    3 of 3 items passed, 171 s
+PASS  logic        306 of 306 items passed, 231 s
+PASS  arcs         6900 of 6900 items passed, 432 s
 N/A   goals        no [[goal]] has a bound
-PASS  faults       2 of 2 items passed, 349 s
-SIGNOFF OPEN pifan (not signed off): 4 passed; open: liberty; not applicable: lock, spec, rebuilt, goals
+PASS  faults       2 of 2 items passed, 947 s
+SIGNOFF PASS pifan: 5 passed; not applicable: lock, spec, rebuilt, goals
 ```
 
-The 18 open liberty items are the cells that the libraries lack: XOR2xp5_R at 0.50 V and the 17 SL cells at 0.80 V, each under its row of `signoff/pending`. Only SIGNOFF PASS is signed off, so the release is not cut.
+`sta/check_readers.sh` had OpenSTA and Yosys read every library with no warning, map the small design with ABC on each, and read each input pin's capacitance as written. The kit median below is recomputed for each flavour from the run's `models/reference.CORNER.csv` (signoff's own figures over the three flavours are 2.19% at tt, 2.91% at ss and 1.76% at ff). The worst arc is the largest error of a delay or slew table against signoff's ngspice run, at a grid point or between points, and every one of them lies within 5% or 2 ps.
 
-| Library | Kit median error (plain, bound 25%) | Worst delay or slew against ngspice |
-|---|---|---|
-| pifan_tt_0p50v_25c_R | no kit table at 0.50 V | -1.89% (AOI22xp5 A2 to Y, rising slew, between grid points) |
-| pifan_tt_0p50v_25c_L | no kit table at 0.50 V | -1.95% (INVx11 A to Y, falling slew, between grid points) |
-| pifan_tt_0p50v_25c_SL | no kit table at 0.50 V | -1.82% (AOI22xp5 B1 to Y, rising slew, between grid points) |
-| pifan_tt_0p60v_25c_R | no kit table at 0.60 V | -1.70% (INVx11 A to Y, falling slew, between grid points) |
-| pifan_tt_0p60v_25c_L | no kit table at 0.60 V | -1.87% (INVx11 A to Y, falling slew, between grid points) |
-| pifan_tt_0p60v_25c_SL | no kit table at 0.60 V | -1.79% (XOR2xp5 B to Y when A, falling slew, between grid points) |
-| pifan_tt_0p70v_25c_R | 2.70% | -2.12% (AOI22xp5 B2 to Y, rising slew, between grid points) |
-| pifan_tt_0p70v_25c_L | 2.01% | -1.71% (INVx1 A to Y, falling slew, between grid points) |
-| pifan_tt_0p70v_25c_SL | 1.89% | +1.85% (XOR2xp5 A to Y when B, falling delay) |
-| pifan_tt_0p80v_25c_R | no kit table at 0.80 V | -1.89% (NAND2xp33 B to Y, falling delay, between grid points) |
-| pifan_tt_0p80v_25c_L | no kit table at 0.80 V | -2.13% (INVx1 A to Y, falling slew, between grid points) |
-
-The kit median of each library is recomputed from the run's `models/reference.tt.csv`; signoff's own figure over the three 0.70 V libraries is 2.19%. The histograms of both comparisons, with every entry binned, are in `doc/results/histograms/errors.md`. The largest relative errors against the kit sit at the slowest input and the smallest load, where the kit's own delay is close to zero.
-
-## Proofs of the release
-
-| Step | Supply | Run | Result |
+| Corner | Flavour | Kit median error (plain, bound 25%) | Worst delay or slew against ngspice |
 |---|---|---|---|
-| `pifan prove power` (energy, pin capacitance and leakage of every cell, arc and state at one grid point, against ngspice) | 0.50 V, R and L | prove-power-20261220T163629Z-3e354b99 | 420 figures within their bounds |
-| | 0.50 V, SL | prove-power-20261220T165421Z-4ed0f290 | 220 figures within their bounds |
-| | 0.60 V, R and L | prove-power-20261220T163809Z-df363fdb | 440 figures within their bounds |
-| | 0.60 V, SL | prove-power-20261220T165520Z-c582cfba | 220 figures within their bounds |
-| | 0.70 V | prove-power-20261220T124336Z-c66d2295 | 661 figures within their bounds |
-| | 0.80 V, R | prove-power-20261220T161649Z-c50b012f | 220 figures within their bounds |
-| | 0.80 V, L and SL | prove-power-20261220T154243Z-c218223a | L within its bounds; SL misses fall_power of INVx1 to INVx11 (below) |
-| `pifan prove paths` (OpenSTA on the Liberty against ngspice, one path through every written cell of each library, bound 10%) | 0.50 V | prove-paths-20261220T165724Z-efcc2553 | R +1.73% and +2.58% (16 cells), L +5.25% and +5.62%, SL +7.75% and +8.07% (rising and falling input) |
-| | 0.60 V | prove-paths-20261220T165724Z-1525b519 | R +4.66% and +5.46%, L +7.39% and +7.78%, SL +8.74% and +9.31% |
-| | 0.70 V | prove-paths-20261220T124354Z-b16ef210 | R +6.99% and +7.68%, L +8.73% and +9.32%, SL +9.28% and +10.06% (the SL fall misses) |
-| | 0.80 V, R and L | prove-paths-20261220T164733Z-399fe8b6 | R +8.69% and +9.42%, L +9.47% and +10.15% (the L fall misses) |
-| `sta/check_readers.sh` | every supply | the libraries above | Yosys maps the small design with ABC on each of the eleven libraries, and Yosys and OpenSTA read each with no warning |
+| tt 0.50 V | R, L, SL | no kit table at 0.50 V | -2.15% (XOR2xp5_R B to Y when A, falling slew), -2.13% (INVx11_L), -1.83% (AOI22xp5_SL) |
+| tt 0.60 V | R, L, SL | no kit table at 0.60 V | -1.93% (INVx11_R), -1.99% (INVx11_L), -1.79% (XOR2xp5_SL) |
+| tt 0.70 V | R | 2.71% | -2.21% (AOI22xp5 A2 to Y, falling slew, between points) |
+| tt 0.70 V | L | 2.01% | -1.84% (INVx1 A to Y, falling slew, between points) |
+| tt 0.70 V | SL | 1.89% | +1.94% (XOR2xp5 A to Y when B, falling delay) |
+| tt 0.80 V | R, L, SL | no kit table at 0.80 V | -1.89% (NAND2xp33_R), -2.24% (INVx1_L), +5.48% (XOR2xp5_SL A to Y when B, falling delay, within 2 ps) |
+| ss | R | 3.61% | -1.86% (BUFx8 A to Y, falling slew, between points) |
+| ss | L | 2.74% | -1.95% (MAJx2 C to Y when A and not B, falling slew, between points) |
+| ss | SL | 2.48% | +2.81% (NAND2xp33 A to Y when B, falling delay) |
+| ff | R | 2.04% | -1.89% (AOI22xp5 B2 to Y, falling slew, between points) |
+| ff | L | 1.58% | -1.91% (INVx11 A to Y, rising delay, between points) |
+| ff | SL | 1.64% | +3.19% (NAND2xp33 A to Y when B, falling delay) |
 
-OpenSTA reads each input pin as its full charge over swing, which holds the Miller charge of the gate-drain capacitance. A driver sees only part of that charge by its own 50% point, so in a path of lightly loaded stages each stage reads 11% to 17% slow in OpenSTA against ngspice (SL at 0.70 V, falling input: INVxp33 +10.9%, INVx8 +17.7%, NAND2xp33 +19.5%), while the characterised tables themselves meet signoff's 5% against ngspice. With every pin capacitance scaled by 0.85 the same path comes within 2.8%, so the pin model, not the tables, sets the path's error. The error grows with the supply and with the flavour's speed, and the two paths that miss (SL at 0.70 V and L at 0.80 V) stand in `signoff/pending`. The kit's own Liberty gives the same full charge as each pin's capacitance (0.62 fF for INVx1_R pin A, with a range down to 0.45 fF). The paths of the CI sample, of four stages, lie within 6%.
+Note that signoff does not compare the written pin capacitance, which the configuration declares under `differs`, and compares energy and leakage only roughly. `pifan prove power` holds those figures.
 
-At 0.80 V the fall_power of the SL inverters is the difference between the charge that the supply gives during the edge and the Miller charge that it takes back, no more than 0.08 fJ in size against a rise_power of 0.42 to 4.0 fJ for INVx1 to INVx11 in the same run. INVx4_SL at 20 ps and 5.76 fF gives -0.0104 fJ in the library and -0.0146 fJ in ngspice, about 5 aC of supply charge apart (prove power run prove-power-20261220T154243Z-c218223a). The device-table bound on charge (0.5% of the on-state gate charge, about 10 aC for the 2 fC that INVx4's input takes) allows a gap of this size. The bound of `pifan prove power` (5% or 0.001 fJ) is not widened for this, so the SL library at 0.80 V is held back and listed.
+## Energy, pin capacitance and leakage
+
+`pifan prove power` compares every cell's energy, pin capacitance, full charge and leakage at one grid point with ngspice. In this release it judged the libraries of ss alone. At tt 0.70 V and at ff it stopped on a deck that ngspice could not start, and at 0.50, 0.60 and 0.80 V it was not run.
+
+| Libraries | Run | Result |
+|---|---|---|
+| tt at 0.70 V | no report | stopped after 52 of 54 cells at AOI22xp5_R: ngspice finds no operating point for the pin capacitance deck of one pin and edge, with its three side copies on the pin, at reltol 1e-5 and again at 1e-4 (the driver's internal node) |
+| ss | prove-power-20261221T052951Z-7e27a0b2 | 906 figures within their bounds, the worst at 0.17 of its bound (full charge of AOI22xp5_L A1 rising) |
+| ff | no report | stopped at NOR3xp33_R with A, B and C high: ngspice finds no operating point for that leakage state at 0 C (reltol 1e-5, gmin 1e-15), and the state deck gets no retry at a looser reltol |
+| tt at 0.50, 0.60 and 0.80 V | not run | The energy windows run until both supply currents are back within 1% of leakage, up to 321 ns at a 1.1 ps step for MAJx2_R at 0.60 V, so the first pass at 0.50 V had proved 20 of 216 cells in 16 minutes on four jobs |
+
+The libraries that were not judged stand in `signoff/pending` as `plan:release:power_check/...`. `pifan report histograms` needs the power report of every corner, so it did not run, and `doc/results/histograms/` still holds the histograms of the release run of 20 December.
+
+## Multiple-input switching
+
+`pifan mis`, `pifan prove mis` and `pifan report mis` ran on the three 0.70 V libraries (mis runs mis-20261221T053854Z-ab061e40, mis-20261221T053854Z-4da45579 and mis-20261221T053854Z-01c0ec1e, prove mis run prove-mis-20261221T054022Z-e4e214a5). The report is `doc/results/multiple_input_switching.md`. Of the 54 sets and edges, 31 are modelled within 5% or 2 ps at the held-out points and 23 are left out of the model files and listed in `signoff/pending`: sixteen series stacks whose skew range never ends within 1% of the arc, and seven sets that miss at 150 ps and 9 fF. `pifan prove mis` therefore exits non-zero, as it must while a set misses.
 
 ## Time and speed
 
-| Figure | Value | How it was made |
-|---|---|---|
-| Characterisation of the three 0.70 V libraries (51 cells) | 8 min 49 s on 8 cores (66 min of one core) | `pifan characterize --config configs/release.toml --supplies 0.70 --jobs 8` into a fresh build folder |
-| `pifan prove power` of the release | 17 min 51 s on 8 cores | the run above; some arcs of XOR2xp5 and MAJx2 settle to within 1% of leakage only after hundreds of ns, and ngspice runs that whole window at the edge's step |
+| Figure | Before KLU | With KLU | How it was made |
+|---|---|---|---|
+| Characterisation of the three 0.70 V libraries of `configs/release.toml` (51 cells) on 8 cores | 11 min 24 s (83 min of one core) | 2 min 9 s (15 min of one core) | `pifan characterize --config configs/release.toml --supplies 0.70 --jobs 8` into a fresh build folder on an otherwise idle machine; before is commit 8e2a6de with the pin capacitance bracket of 68d762f, after is main at 68d762f |
 
-The grids and libraries at 0.50, 0.60 and 0.80 V and their proofs ran side by side on the same eight cores, so their times are not given as benchmarks.
+`pifan bench --config configs/ci.toml` times the first arc of each cell with a rising input, 20 ps and 2.88 fF at 0.70 V, in the solver and as an ngspice batch process over the same window, one thread each. Both simulators run until the measures are complete, each with the step control of the proofs. The last line times both delay tables of INVx1_R's first arc on its committed grid (10 slews by 12 loads, 240 edges). The two builds ran in turn on the same machine, twice each, while other work used the remaining cores, and each ratio comes from one run.
 
-`pifan bench --config configs/ci.toml`, pinned to one core with `taskset -c 3` on an otherwise idle machine, timed the first arc of each cell with a rising input, 20 ps and 2.88 fF at 0.70 V, in the solver and as an ngspice batch process on the same cell, ramp, load and window, one thread each:
+| Cell | Before KLU, ngspice over pifan (two runs) | With KLU (bench-20261220T233136Z-a0177a0a, bench-20261220T233215Z-8a7b8ef9) | Delay, pifan and ngspice (ps) |
+|---|---|---|---|
+| INVx1_ASAP7_75t_R | 3.3, 2.9 | 9.8, 8.5 | 18.151, 18.144 |
+| NAND2xp33_ASAP7_75t_R | 1.9, 1.9 | 6.3, 6.2 | 34.725, 34.711 |
+| AOI22xp5_ASAP7_75t_R | 1.7, 1.0 | 4.8, 5.0 | 28.035, 28.022 |
+| MAJx2_ASAP7_75t_R | 0.6, 0.6 | 3.7, 3.2 | 30.931, 30.925 |
+| INVx1_ASAP7_75t_R, whole delay table | 3.8, 3.7 | 12.2, 12.0 | largest difference 0.08% |
 
-| Cell | pifan (ms) | ngspice (ms) | ngspice over pifan | Solver steps | Delay, pifan and ngspice (ps) |
-|---|---|---|---|---|---|
-| INVx1_ASAP7_75t_R | 7.80 | 63.57 | 8.2 | 149 | 18.136, 18.144 |
-| NAND2xp33_ASAP7_75t_R | 39.64 | 145.53 | 3.7 | 224 | 34.724, 34.711 |
-| AOI22xp5_ASAP7_75t_R | 117.07 | 32854.20 | 280.6 | 332 | 28.037, 28.022 |
-| MAJx2_ASAP7_75t_R | 344.17 | 49732.00 | 144.5 | 344 | 30.931, 30.925 |
-
-The window is the solver's own: the run ends when the output is within 0.1% of its rail and both supplies are back within 1% of leakage, which for AOI22xp5 and MAJx2 takes hundreds of ns. ngspice runs that window with its step held to a twentieth of the ramp, so most of its time is the settling tail; these ratios are of the whole runs and are benchmarks, not tests.
+The goal of 20 times ngspice is not reached on any bench cell. The before build is commit 1f6c554, which printed no run id.

@@ -93,26 +93,11 @@ std::string render_cell_edge(const SpiceSetup& setup, const characterize::Arc& a
 
 spice::RunResult run_reference(const std::string& folder, const std::string& name, std::string text,
                                const std::string& options, const std::string& osdi, double& reltol) {
-    size_t at = options.find("reltol=");
-    if (at == std::string::npos) throw Error(folder + "/" + name + ": the options '" + options + "' set no reltol");
-    reltol = std::stod(options.substr(at + 7));
-    try {
-        return spice::run_ngspice(folder, name, text, osdi);
-    } catch (const Error& error) {
-        // Run the deck again at reltol 1e-4 when ngspice finds no operating point. At ff (0 C)
-        // some decks never meet 1e-5 at DC, and on decks that converge at both the delays
-        // differ by about 1e-6 of themselves.
-        std::string tight = ".options " + options + "\n";
-        std::string loose = "reltol=" + format_number(kPathRetryReltol);
-        if (std::string(error.what()).find("operating point could not be simulated") == std::string::npos ||
-            text.find(tight) == std::string::npos || options == loose)
-            throw;
-        text.replace(text.find(tight), tight.size(), ".options " + loose + "\n");
-        std::printf("ngspice: %s/%s finds no operating point with %s; running it with %s\n", folder.c_str(),
-                    name.c_str(), options.c_str(), loose.c_str());
-        reltol = kPathRetryReltol;
-        return spice::run_ngspice(folder, std::filesystem::path(name).stem().string() + "_retry.sp", text, osdi);
-    }
+    // At ff (0 C) some decks never meet reltol 1e-5 at DC, and on decks that converge at both
+    // the delays differ by about 1e-6 of themselves
+    if (options.find("reltol=") == std::string::npos)
+        throw Error(folder + "/" + name + ": the options '" + options + "' set no reltol");
+    return spice::run_ngspice_retrying_op(folder, name, text, osdi, kPathRetryReltol, reltol);
 }
 
 SpiceEdge spice_edge(const SpiceSetup& setup, const characterize::Arc& arc, measure::Edge input_edge, double slew,
@@ -167,7 +152,7 @@ SpicePinDeck spice_pin_deck(const kit::Kit& kit, const std::string& deck) {
     auto folder = std::filesystem::path(deck).parent_path().string();
     SpicePinDeck delay;
     auto run = spice::run_ngspice_retrying_op(folder, std::filesystem::path(deck).filename().string(), read_file(deck),
-                                              kit.osdi(), 1e-5, 1e-4, delay.reltol);
+                                              kit.osdi(), kPathRetryReltol, delay.reltol);
     auto printed = spice::read_printed(run.log_text, {"t_in", "t_pin", "t_out"});
     delay.driver = printed["t_pin"] - printed["t_in"];
     delay.total = printed["t_out"] - printed["t_in"];
@@ -219,7 +204,9 @@ SpiceState spice_state(const SpiceSetup& setup, const characterize::State& state
             {"output_prints", prints},
         };
         std::string deck = spice::render_file(setup.decks + "/cell_state.sp", values);
-        auto run = spice::run_ngspice(folder, "cell_state.sp", deck, setup.kit->osdi());
+        double reltol = 0;
+        auto run = spice::run_ngspice_retrying_op(folder, "cell_state.sp", deck, setup.kit->osdi(), kPathRetryReltol,
+                                                  reltol);
         printed = spice::read_printed(run.log_text, names);
         double sum = 0;
         for (auto& item : names)

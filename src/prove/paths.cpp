@@ -556,7 +556,7 @@ PathDelay spice_path(const PathDeckSetup& setup, const Path& path, const std::st
     // at both the delays differ by about 1e-6 of themselves
     double reltol = 0;
     auto run = spice::run_ngspice_retrying_op(folder, fs::path(deck).filename().string(), text, setup.kit->osdi(),
-                                              kPathReltol, kPathRetryReltol, reltol);
+                                              kPathRetryReltol, reltol);
     std::vector<std::string> names{"t_rise", "t_fall"};
     for (size_t k = 0; k <= path.stages.size(); ++k) {
         names.push_back("c_rise_" + std::to_string(k));

@@ -126,29 +126,62 @@ RunResult run_ngspice(const std::string& folder, const std::string& deck_name, c
     return result;
 }
 
-RunResult run_ngspice_retrying_op(const std::string& folder, const std::string& deck_name, std::string deck_text,
-                                  const std::string& osdi_path, double reltol, double retry_reltol, double& used) {
-    used = reltol;
+namespace {
+
+// The `.options` line that sets reltol, and the place of its value
+struct ReltolPlace {
+    size_t start = 0, length = 0;
+    double value = 0;
+};
+std::optional<ReltolPlace> find_reltol(const std::string& deck_text) {
+    std::istringstream lines(deck_text);
+    std::string line;
+    size_t offset = 0;
+    while (std::getline(lines, line)) {
+        size_t at = line.find("reltol=");
+        if (starts_with(lower(line), ".options") && at != std::string::npos) {
+            size_t begin = at + 7, end = line.find_first_of(" \t", begin);
+            if (end == std::string::npos) end = line.size();
+            std::string value = line.substr(begin, end - begin);
+            char* rest = nullptr;
+            double number = std::strtod(value.c_str(), &rest);
+            if (rest == value.c_str() || *rest != '\0' || !(number > 0)) return std::nullopt;
+            return ReltolPlace{offset + begin, end - begin, number};
+        }
+        offset += line.size() + 1;
+    }
+    return std::nullopt;
+}
+
+}  // namespace
+
+double deck_reltol(const std::string& deck_text, const std::string& where) {
+    auto place = find_reltol(deck_text);
+    if (!place) throw Error(where + ": the deck's options set no reltol");
+    return place->value;
+}
+
+std::string with_reltol(std::string deck_text, double reltol, const std::string& where) {
+    auto place = find_reltol(deck_text);
+    if (!place) throw Error(where + ": the deck's options set no reltol");
+    return deck_text.replace(place->start, place->length, format_number(reltol));
+}
+
+RunResult run_ngspice_retrying_op(const std::string& folder, const std::string& deck_name, const std::string& deck_text,
+                                  const std::string& osdi_path, double retry_reltol, double& used) {
+    std::string where = folder + "/" + deck_name;
+    used = deck_reltol(deck_text, where);
     try {
         return run_ngspice(folder, deck_name, deck_text, osdi_path);
     } catch (const Error& error) {
-        if (std::string(error.what()).find("operating point could not be simulated") == std::string::npos) throw;
-
-        // The deck's own reltol line, whatever digits it is written with
-        const std::string key = ".options reltol=";
-        size_t start = deck_text.find(key);
-        if (start == std::string::npos || (start > 0 && deck_text[start - 1] != '\n')) throw;
-        size_t end = deck_text.find('\n', start);
-        if (end == std::string::npos) throw;
-        std::string value = deck_text.substr(start + key.size(), end - start - key.size());
-        char* rest = nullptr;
-        double written = std::strtod(value.c_str(), &rest);
-        if (rest == value.c_str() || *rest != '\0' || std::abs(written - reltol) > 1e-9 * reltol) throw;
+        if (std::string(error.what()).find("operating point could not be simulated") == std::string::npos ||
+            used >= retry_reltol)
+            throw;
+        std::printf("ngspice: %s finds no operating point at reltol %s; running it at %s\n", where.c_str(),
+                    format_number(used).c_str(), format_number(retry_reltol).c_str());
         used = retry_reltol;
-        deck_text.replace(start, end - start, key + format_number(retry_reltol));
-        std::printf("ngspice: %s/%s finds no operating point at reltol %s; running it at %s\n", folder.c_str(),
-                    deck_name.c_str(), format_number(reltol).c_str(), format_number(retry_reltol).c_str());
-        return run_ngspice(folder, fs::path(deck_name).stem().string() + "_retry.sp", deck_text, osdi_path);
+        return run_ngspice(folder, fs::path(deck_name).stem().string() + "_retry.sp",
+                           with_reltol(deck_text, retry_reltol, where), osdi_path);
     }
 }
 

@@ -23,11 +23,16 @@ std::string ngspice_version();
 RunResult run_ngspice(const std::string& folder, const std::string& deck_name,
                       const std::string& deck_text, const std::string& osdi_path);
 
+// reltol of the deck's `.options` line, and the deck with that value replaced; both throw
+// naming `where` when no options line sets reltol
+double deck_reltol(const std::string& deck_text, const std::string& where);
+std::string with_reltol(std::string deck_text, double reltol, const std::string& where);
+
 // run_ngspice, and once more at `retry_reltol` when ngspice finds no operating point at the
-// deck's own `.options reltol=` line. Any other failure, or a deck without that line, throws
-// as run_ngspice does. `used` takes the reltol of the run that was kept.
-RunResult run_ngspice_retrying_op(const std::string& folder, const std::string& deck_name, std::string deck_text,
-                                  const std::string& osdi_path, double reltol, double retry_reltol, double& used);
+// deck's own reltol, which must be tighter. Any other failure throws as run_ngspice does, and
+// a deck whose options set no reltol is not run. `used` takes the reltol of the run kept.
+RunResult run_ngspice_retrying_op(const std::string& folder, const std::string& deck_name, const std::string& deck_text,
+                                  const std::string& osdi_path, double retry_reltol, double& used);
 
 // The deck must set .temp and every analysis in the log must report that temperature
 void check_temperature(const std::string& deck_text, const std::string& log_text, const std::string& deck);

@@ -145,6 +145,20 @@ TEST_CASE("failure lines pick errors and failed measures, not model warnings", "
     CHECK_THAT(lines[2], ContainsSubstring("Timestep too small"));
 }
 
+TEST_CASE("the reltol of a deck's options line is read and replaced alone, and a deck without one is refused",
+          "[spice][runner]") {
+    std::string deck = "* State\n.temp 0\n.options reltol=1e-5 gmin=1e-15 itl1=2000\nv1 a 0 1\n.end\n";
+    CHECK(spice::deck_reltol(deck, "state.sp") == 1e-5);
+    CHECK(spice::with_reltol(deck, 1e-4, "state.sp") ==
+          "* State\n.temp 0\n.options reltol=0.0001 gmin=1e-15 itl1=2000\nv1 a 0 1\n.end\n");
+    CHECK(spice::deck_reltol("* Path\n.OPTIONS reltol=1e-05\n.end\n", "path.sp") == 1e-5);
+
+    // No reltol, a garbled one, and reltol on a line that is not an options line
+    CHECK_THROWS_WITH(spice::deck_reltol("* X\n.options gmin=1e-12\n.end\n", "x.sp"), ContainsSubstring("set no reltol"));
+    CHECK_THROWS_WITH(spice::deck_reltol("* X\n.options reltol=tight\n.end\n", "x.sp"), ContainsSubstring("set no reltol"));
+    CHECK_THROWS_WITH(spice::with_reltol("* reltol=1e-5\n.end\n", 1e-4, "x.sp"), ContainsSubstring("set no reltol"));
+}
+
 TEST_CASE("the runner fails when ngspice is not on PATH", "[spice][runner]") {
     std::string folder = scratch("no-ngspice");
     std::string osdi = folder + "/stand-in.osdi";
@@ -196,12 +210,12 @@ TEST_CASE("the runner passes a clean deck and fails a broken one", "[spice][runn
         double used = 0;
         auto run = spice::run_ngspice_retrying_op(folder, "clean.sp",
                                                   "* Clean deck\n.temp 25\n.options reltol=1e-5\nv1 a 0 1\nr1 a 0 1k\n.op\n.end\n",
-                                                  osdi, 1e-5, 1e-4, used);
+                                                  osdi, 1e-4, used);
         CHECK(used == 1e-5);
         CHECK_FALSE(fs::exists(folder + "/clean_retry.sp"));
         std::string deck = "* Broken deck\n.temp 25\n.options reltol=1e-5\nv1 a 0 1\nr1 a 0 1k\n.control\n"
                            "alter vnokit dc=2\nop\n.endc\n.end\n";
-        CHECK_THROWS_WITH(spice::run_ngspice_retrying_op(folder, "broken.sp", deck, osdi, 1e-5, 1e-4, used),
+        CHECK_THROWS_WITH(spice::run_ngspice_retrying_op(folder, "broken.sp", deck, osdi, 1e-4, used),
                           ContainsSubstring("vnokit"));
         CHECK_FALSE(fs::exists(folder + "/broken_retry.sp"));
     }

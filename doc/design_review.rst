@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and each finding changed it. The table
+The plan was reviewed before any design work. The table
 below keeps every finding with the case that failed, its severity, what was done, and the
 test or run that covers it now. Where the part is not built yet, the row of
 ``signoff/pending`` that holds it is named instead.
@@ -367,7 +367,7 @@ run is from the runs of ``doc/results/first_order_model.md`` and
        ``signoff/pending`` are gone, and the unloaded delay is reported beside tp0 without
        a bound, as gamma is beside C_out/C_in. ``pifan prove fit`` evaluates tp0, gamma,
        Kd, Von and alpha_d as written in ``build/fit/first_order.json``, the file that the
-       report prints, at the held-out points against ngspice.
+       report prints, at the proof points against ngspice.
      - ``pifan prove fit``; ``test_fit`` "The file's figures pass prove fit, and a doubled
        tp0, gamma or Kd misses" and "The report prints the figures of the fit file at its
        digits".
@@ -657,7 +657,7 @@ and T4.
      - medium
      - ``pifan prove fit`` reads tp0, gamma, Kd, Von and alpha_d from
        ``build/fit/first_order.json`` before any run, stops on a missing or garbled figure,
-       and evaluates the model as written at the held-out points against ngspice. The tp0
+       and evaluates the model as written at the proof points against ngspice. The tp0
        cross-check and its three pending rows are gone; the unloaded INVx1 delay is
        reported beside tp0 with no bound.
      - ``test_fit`` "The file's figures pass prove fit, and a doubled tp0, gamma or Kd

@@ -5,6 +5,7 @@
 #include "kit/kit.hpp"
 #include "mis/switching.hpp"
 #include "netlist/netlist.hpp"
+#include "prove/cells.hpp"
 #include "solver/solver.hpp"
 
 #include <string>
@@ -12,15 +13,8 @@
 
 namespace pifan::mis {
 
-struct DeckSetup {
-    const kit::Kit* kit = nullptr;
-    kit::Corner corner;
-    const netlist::Library* netlist = nullptr;
-    characterize::CellInfo info;
-    characterize::Thresholds thresholds;
-    double vdd = 0.7;
-    std::string decks = "decks";
-    std::string options = "reltol=1e-5";
+// The cell's ngspice setup, and the cell written once for ngspice
+struct DeckSetup : prove::SpiceSetup {
     std::string cell_netlist;                // absolute path of the cell written for ngspice
 };
 

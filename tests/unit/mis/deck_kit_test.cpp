@@ -28,7 +28,7 @@ TEST_CASE("NAND2xp33_R with A and B falling 60 ps apart, on the solver and in ng
     const double vdd = 0.7, slew = 5e-12, load = 23.04e-15, skew = 60e-12;
     auto folder = std::filesystem::temp_directory_path() / ("pifan-test-mis-deck-" + std::to_string(getpid()));
 
-    DeckSetup setup{&context.kit, context.corner, &context.netlist, info, thresholds, vdd, paths.decks, "reltol=1e-5",
+    DeckSetup setup{{&context.kit, context.corner, &context.netlist, info, thresholds, vdd, paths.decks, "reltol=1e-5"},
                     ""};
     setup.cell_netlist = write_cell_netlist(setup, folder.string());
     auto set = describe_set(info, {"A", "B"}, Edge::fall);

@@ -38,7 +38,7 @@ Its last line is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` 
 | `build/liberty/pifan_tt_0p70v_25c_R.mis.json` | The multiple-input switching model of the library beside it, with its provenance record |
 | `build/reports/mis/pifan_tt_0p70v_25c_R.json` | Every set, point and skew of that model's sweep, the sets left out among them |
 | `build/reports/mis_misses.txt` | Sets left out of the multiple-input switching models, in the pending list's form |
-| `build/reports/prove_solver/`, `prove_fit/`, `prove_chain/`, `prove_effort/`, `prove_mis/` | The solver, the fits, the chain model and the efforts against ngspice at held-out points |
+| `build/reports/prove_solver/`, `prove_fit/`, `prove_chain/`, `prove_effort/`, `prove_mis/` | The solver, the fits, the chain model, the efforts and the switching model against ngspice at points that their fits do not use |
 | `build/sizer/designs.json` | The sized chains of each flavour and mode |
 | `build/sizer/chain_1024.json` | The same for the chain into 1024 INVx1 inputs (`configs/sizer_1024.toml`) |
 | `build/reports/prove_snapped/` | `pifan prove snapped`: the sized designs on kit cells, OpenSTA against ngspice (`snapped.txt` for the document's chain, `snapped_chain_1024.txt` for the chain into 1024 inputs) |
@@ -137,7 +137,7 @@ With one receiver in the deck (characterize runs characterize-20261220T234620Z-a
 
 The reference inverter (INVx1 of each flavour) runs in a uniform chain, `decks/fanout.sp`: two shaping stages each drive f inputs, one of them the next stage, and the inverter under test drives f copies, each with a load of its own. tp, the mean of tpHL and tpLH, is fitted to the sizing document's tp = tp0 (1 + f/gamma) over f = 1, 2, 3, 4, 6 and 8 at 0.70 V by linear least squares, and FO4 from 0.45 V to 0.90 V in 50 mV steps to tp = Kd Vdd / (Vdd - Von)^alpha_d by Levenberg-Marquardt. The document's model holds for chains whose every stage has the same fanout. Gamma is an effective figure, because the driver's slope grows with f and is counted in it, so it is reported beside C_out / C_in (charge over swing) and not held to it. tp0 is an effective figure too. It is the intercept of a line through f = 1 to 8, and the delay bends away from that line toward f = 0, so the report gives the delay of INVx1 alone (driven by a 1 ps ramp and driving nothing) beside tp0 and does not hold tp0 to it.
 
-What holds the five figures is `pifan prove fit`. It reads tp0, gamma, Kd, Von and alpha_d from `build/fit/first_order.json` as written, which is the file that the report prints, and evaluates the document's model at the held-out points against ngspice. A missing or garbled file, or a figure that is missing or not a number, stops it before the first run. `pifan report first-order` refuses a proof of another fit run. `test_fit` checks, with fixed delays in place of ngspice's, that a doubled tp0, gamma or Kd in the file misses its held-out points by more than 30% while the figures as written pass, and that every tp0, gamma, Kd, Von and alpha_d that the report prints equals the file's figure at the printed digits.
+What holds the five figures is `pifan prove fit`. It reads tp0, gamma, Kd, Von and alpha_d from `build/fit/first_order.json` as written, which is the file that the report prints, and evaluates the document's model against ngspice at the proof points of `configs/first_order.toml`, which the fit does not use. A missing or garbled file, or a figure that is missing or not a number, stops it before the first run. `pifan report first-order` refuses a proof of another fit run. `test_fit` checks, with fixed delays in place of ngspice's, that a doubled tp0, gamma or Kd in the file misses its proof points by more than 30% while the figures as written pass, and that every tp0, gamma, Kd, Von and alpha_d that the report prints equals the file's figure at the printed digits.
 
 A stage inside a chain also depends on its driver's fanout, so the sizer uses the chain model:
 
@@ -148,7 +148,7 @@ where f is the stage's own fanout and p its driver's. It is fitted to the relati
 | Command | Compares | Bound |
 |---|---|---|
 | `pifan prove solver` | the solver against ngspice on the same decks at f = 5, 7 and 10, at FO4 at 0.45, 0.475, 0.625, 0.775 and 0.875 V, at one unseen stage of the chain deck, and at one unseen point of each logical-effort cell | 5% or 2 ps, and the solver's share of the budget, 3% or 1.2 ps |
-| `pifan prove fit` | each fit of the document's model, from the figures of `build/fit/first_order.json`, at the same held-out points against ngspice | 5% or 2 ps; a fit that misses is left out and listed |
+| `pifan prove fit` | each fit of the document's model, from the figures of `build/fit/first_order.json`, at the same proof points against ngspice | 5% or 2 ps; a fit that misses is left out and listed |
 | `pifan prove chain` | the chain model against ngspice on the chains of `configs/chains.toml` in every flavour and on every design of the sizer in its own flavour, with the document's model beside it; a sized design's supply energy against the model's E | 10%, the bound of a timed path, and 10% on energy; a miss fails |
 
 ## Chain sizer
@@ -234,7 +234,7 @@ The grids of every release cell at ss and ff start from the kit's Liberty of the
 
 The CI sample at ss and ff is the R flavour alone: INVx1, NAND2xp33 as the multi-input cell, and INVx4 as the inverter larger than INVx1 that `small_to_large` needs. signoff judges every cell of `[library] cells` at every corner of its configuration, and these cells differ from the tt sample's, so the two corners are signed off by `signoff/pifan_ci_corners.toml` and tt by `signoff/pifan_ci.toml`. Neither includes the limits file, because signoff would then judge every corner of it. Each declares its own corners with the process, supply and temperature of `signoff/pifan.limits.toml`, and a unit test keeps them equal.
 
-The first-order model, the chain model and the logical effort are fitted again at each corner on that corner's device tables and temperature, with the same benches, training points and held-out points, and each proof runs ngspice with that corner's model card. A model step (`pifan fit`, `effort`, `prove solver`, `prove fit`, `prove chain` and `prove effort`) runs at the corner and in the flavours of its `--config`, so `pifan fit --config configs/ci_ss.toml` fits INVx1_R at ss. Each file that it writes names its corner, and every reader refuses a file of another corner. The supply law still spans 0.45 V to 0.90 V, and the logical effort runs at 0.70 V at every corner so that tau, g and p compare across corners.
+The first-order model, the chain model and the logical effort are fitted again at each corner on that corner's device tables and temperature, with the same benches, training points and proof points, and each proof runs ngspice with that corner's model card. A model step (`pifan fit`, `effort`, `prove solver`, `prove fit`, `prove chain` and `prove effort`) runs at the corner and in the flavours of its `--config`, so `pifan fit --config configs/ci_ss.toml` fits INVx1_R at ss. Each file that it writes names its corner, and every reader refuses a file of another corner. The supply law still spans 0.45 V to 0.90 V, and the logical effort runs at 0.70 V at every corner so that tau, g and p compare across corners.
 
 The chains are sized at tt alone. At ss and ff, `pifan prove chain` times those designs with the same sizes and supply on the corner's tables and in ngspice at the corner's temperature, against the corner's own chain model. Their energy is held to 10% of E with the corner's C_out/C_in and INVx1 input capacitance. `pifan report first-order`, `report sizer` and `report effort` take `--corners` (`tt ss ff` by default) and give each corner beside the first, so `chain_sizer.md` gives each design's delay at ss and energy at ff beside its figures at tt.
 

@@ -78,3 +78,5 @@ The run below is `.ci/run` on a clean clone of main at commit d0000cf, with an e
 | Total | 45 | 4378 |
 
 Every step passed, and both sign-offs ended in `SIGNOFF PASS` (`pifan_ci`: 6 passed, `pifan_ci_corners`: 5 passed). The run took 73 minutes, past both the plan's 45 and the limit of 60. Three steps carry the excess. The first-order step holds the corner models of R at ss and ff and the chain into 1024 inputs. The sign-off step took 1425 s because both planted-fault builds in signoff's copies of the project compiled every source at one job with no compiler cache hit, although the copies held the run's cache. The cause of those misses was not found. In the sign-off of commit 085fae3 in a work tree, the fault builds took 58 s, and the CI run of an earlier commit on record took 69 s for them.
+
+A second clean clone, of commit 4d928af, ran `.ci/run` with an empty `HOME` on all eight cores of the machine after the release had ended, to check the commits after d0000cf. Every step passed and both sign-offs ended in `SIGNOFF PASS`, in 3011 s. The planted-fault builds took 1379 s of it, again with no compiler cache hit. This is not a two-core figure.

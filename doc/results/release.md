@@ -136,7 +136,7 @@ The libraries that were not judged stand in `signoff/pending` as `plan:release:p
 
 | Figure | Before KLU | With KLU | How it was made |
 |---|---|---|---|
-| Characterisation of the three 0.70 V libraries of `configs/release.toml` (51 cells) on 8 cores | 11 min 24 s (83 min of one core) | 2 min 9 s (15 min of one core) | `pifan characterize --config configs/release.toml --supplies 0.70 --jobs 8` into a fresh build folder on an otherwise idle machine; before is commit 8e2a6de with the pin capacitance bracket of 68d762f, after is main at 68d762f |
+| Characterisation of the three 0.70 V libraries of `configs/release.toml` (51 cells) on 8 cores | 11 min 24 s (83 min of one core) | 2 min 9 s (15 min of one core) | `pifan characterize --config configs/release.toml --supplies 0.70 --jobs 8` into a fresh build folder on an otherwise idle machine; before is commit 8e2a6de with the pin capacitance bracket of 68d762f (characterize runs characterize-20261221T021116Z-4450bc9b, -021504Z-04dca36c and -021859Z-c24b259d), after is main at 68d762f (characterize-20261221T014129Z-ce66bc93, -014209Z-a9e2f518 and -014253Z-92fa91c1) |
 
 `pifan bench --config configs/ci.toml` times the first arc of each cell with a rising input, 20 ps and 2.88 fF at 0.70 V, in the solver and as an ngspice batch process over the same window, one thread each. Both simulators run until the measures are complete, each with the step control of the proofs. The last line times both delay tables of INVx1_R's first arc on its committed grid (10 slews by 12 loads, 240 edges). The two builds ran in turn on the same machine, twice each, while other work used the remaining cores, and each ratio comes from one run.
 

@@ -1,6 +1,7 @@
 * Pifan path: {{name}} at {{vdd}} V
 * The stages of a timed path on the kit netlists, driven by a straight ramp that rises,
-* settles and falls, into an ideal capacitor.
+* settles and falls, into an ideal capacitor or, on a path that ends on input pins, into
+* those pins alone.
 
 .include "{{model_card}}"
 .include "{{cell_netlist}}"
@@ -12,7 +13,7 @@ vvss vss 0 0
 vin in 0 pwl({{input_wave}})
 {{ties}}
 {{stages}}
-cload out 0 {{load}}
+{{load}}
 
 .tran {{step}} {{tran_stop}} 0 {{step}}
 .meas tran t_rise trig v(in) val={{half}} rise=1 targ v(out) val={{half}} {{rise_cross}}=1

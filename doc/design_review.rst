@@ -823,9 +823,9 @@ thread) on the cases below. The reviewer's decks were not kept in the project.
      - The composed value makes the two-stage sum right while the driver's delay to the
        pin is 4% to 7% late and the pin's slew up to 25% fast (INVx1_R driving INVx4_R).
      - medium
-     - Open. No arrival or slew at a pin is compared yet; a timer's max_transition check
-       and arrivals that end at a pin carry this bias.
-     - None yet.
+     - The written value balances the relative errors of the driver's arrival and the
+       two-stage delay (P12 changed). R misses ``fanout_4_light`` at ss and ff and is left out.
+     - ``end_`` gate paths of ``pifan prove paths``; ``test_characterize`` balance cases.
    * - V6
      - The transition rule of P14 names the output's delay crossing without defining it.
        XOR2xp5_R at 0.50 V into 0.36 fF gives 16.0 ps by P14 and 45.0 ps by a first

@@ -89,6 +89,21 @@ for config in "${corner_configs[@]}"; do
     step "prove paths at ${corner_of[$config]}" $PIFAN prove paths --config "$config" --build "$BUILD" --jobs "$JOBS"
 done
 
+# A library whose timed path misses is left out of signoff/pifan.toml, and prove paths then
+# passes; no release is cut while one misses
+paths_met() {
+    local corner_name
+    for corner_name in "${corners[@]}"; do
+        if [ -s "$reports/path_misses.$corner_name.txt" ]; then
+            echo "release: a library misses its timed path at $corner_name:"
+            cat "$reports/path_misses.$corner_name.txt"
+            return 1
+        fi
+        [ -f "$reports/path_misses.$corner_name.txt" ] || { echo "release: path_misses.$corner_name.txt is missing"; return 1; }
+    done
+}
+step "timed paths met" paths_met
+
 # Fit and prove the models of every flavour at every corner. The chains are sized at the
 # first corner, and every corner times those designs.
 for config in "$CONFIG" "${corner_configs[@]}"; do

@@ -133,12 +133,14 @@ void measure_fo4_capacitance(const CellBench& bench, const Fo4Point& fo4, const 
         auto solution = solve_pin(driver, bench, point, state.c50_ff * 1e-15, state.full_ff * 1e-15, run);
         const auto& root = solution.root.root;
         state.capacitance_ff = root.capacitance * 1e15;
-        state.true_delay_ps = solution.true_delay * 1e12;
-        state.true_driver_delay_ps = solution.driver_true_delay * 1e12;
+        state.through_ff = solution.through.root.capacitance * 1e15;
+        state.arrival_ff = solution.arrival.root.capacitance * 1e15;
+        state.true_delay_ps = solution.truth.through * 1e12;
+        state.true_driver_delay_ps = solution.truth.arrival * 1e12;
         state.driver_delay_ps = root.driver_delay * 1e12;
         state.driver_slew_ps = root.driver_slew * 1e12;
         state.cell_delay_ps = root.cell_delay * 1e12;
-        state.evaluations = solution.root.evaluations;
+        state.evaluations = solution.root.evaluations + solution.through.evaluations + solution.arrival.evaluations;
         std::printf("pin capacitance: %s %s %s [%s]: %s fF between %s and %s fF, T_true %s ps, %d evaluations\n",
                     info.name.c_str(), arc.input.c_str(), measure::edge_name(edge), arc.when().c_str(),
                     significant(state.capacitance_ff, 5).c_str(), significant(state.c50_ff, 5).c_str(),

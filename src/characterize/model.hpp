@@ -39,18 +39,21 @@ struct Span {
 };
 
 // One side state of an input edge at the cell's FO4 point. The written capacitance is the
-// one at which the driver's delay and slew into it, composed with the cell's own delay,
-// give the delay of the two-cell run (T_true).
+// one at which OpenSTA's arrival at the pin (the driver's delay into four such capacitances)
+// lies as far over or under the two-cell run's arrival, relatively, as OpenSTA's delay through
+// both (the driver's delay and slew composed with the cell's own delay) lies under or over T_true.
 struct StateCapacitance {
     std::string when;
     double load_ff = 0;                          // four times its own full charge over swing
-    double capacitance_ff = 0;                   // the composition's root, written
+    double capacitance_ff = 0;                   // the balance of the uses, written
+    double through_ff = 0;                       // where the composition alone meets T_true
+    double arrival_ff = 0;                       // where the driver's delay alone meets its arrival
     double c50_ff = 0;                           // charge by the input threshold over that share of the swing
     double full_ff = 0;                          // charge over the whole swing
     int rounds = 0;                              // of the load's fixed point
     double true_delay_ps = 0;                    // driver input to cell output in the two-cell run
     double true_driver_delay_ps = 0;             // driver input to the pin in the same run
-    double driver_delay_ps = 0, driver_slew_ps = 0, cell_delay_ps = 0;   // the composition at the root
+    double driver_delay_ps = 0, driver_slew_ps = 0, cell_delay_ps = 0;   // the composition at the written value
     int evaluations = 0;                         // of the composed delay
 };
 

@@ -60,31 +60,30 @@ std::string connect(const netlist::Library& netlist, const std::string& cell,
 
 }  // namespace
 
-CapacitanceRoot solve_capacitance(const std::function<Composition(double)>& compose, double target, double low,
-                                  double high, const std::string& where, int widenings, int steps) {
+CapacitanceRoot find_capacitance(const std::function<Composition(double)>& compose, const RootAim& aim, double low,
+                                 double high, const std::string& where, int widenings, int steps) {
     // C50 lies above the full charge where the output first moves the wrong way (XOR2xp5 B
     // rising with A low), so the two ends come in either order
     if (low > high) std::swap(low, high);
     if (!(low > 0) || !std::isfinite(high))
         throw Error(where + ": no bracket from " + ff(low) + " to " + ff(high));
     if (!(high > low)) high = low * kBracketFactor;
-    if (!std::isfinite(target)) throw Error(where + ": T_true is not a number");
     CapacitanceRoot result;
     auto evaluate = [&](double capacitance) {
         ++result.evaluations;
         auto composition = compose(capacitance);
-        if (!std::isfinite(composition.delay()))
+        if (!std::isfinite(composition.delay()) || !std::isfinite(aim.error(composition)))
             throw Error(where + ": the composed delay at " + ff(capacitance) + " is not a number");
         return composition;
     };
-    auto error = [&](const Composition& composition) { return composition.delay() - target; };
+    auto error = [&](const Composition& composition) { return aim.error(composition); };
 
     // Bracket, moving out the end that lies nearer the target
     Composition a = evaluate(low), b = evaluate(high);
     while (error(a) * error(b) > 0) {
         if (result.widenings >= widenings)
-            throw Error(where + ": T_true of " + ps(target) + " is not bracketed: T(C) is " + ps(a.delay()) + " at " +
-                        ff(a.capacitance) + " and " + ps(b.delay()) + " at " + ff(b.capacitance) + " after " +
+            throw Error(where + ": " + aim.target + " is not bracketed: " + aim.show(a) + " at " + ff(a.capacitance) +
+                        " and " + aim.show(b) + " at " + ff(b.capacitance) + " after " +
                         std::to_string(result.widenings) + " widenings by " + format_number(kBracketFactor));
         ++result.widenings;
         if (std::abs(error(a)) < std::abs(error(b))) {
@@ -96,7 +95,7 @@ CapacitanceRoot solve_capacitance(const std::function<Composition(double)>& comp
         }
     }
     for (auto* end : {&a, &b})
-        if (std::abs(error(*end)) <= kRootDelay) {
+        if (std::abs(error(*end)) <= aim.tolerance) {
             result.root = *end;
             return result;
         }
@@ -109,7 +108,7 @@ CapacitanceRoot solve_capacitance(const std::function<Composition(double)>& comp
         double capacitance = (a.capacitance * fb - b.capacitance * fa) / (fb - fa);
         Composition next = evaluate(capacitance);
         double fn = error(next);
-        if (std::abs(fn) <= kRootDelay) {
+        if (std::abs(fn) <= aim.tolerance) {
             result.root = next;
             return result;
         }
@@ -129,8 +128,28 @@ CapacitanceRoot solve_capacitance(const std::function<Composition(double)>& comp
             return result;
         }
     }
-    throw Error(where + ": no capacitance within " + ps(kRootDelay) + " of T_true " + ps(target) + " after " +
-                std::to_string(steps) + " steps; the bracket is " + ff(a.capacitance) + " to " + ff(b.capacitance));
+    throw Error(where + ": no capacitance meets " + aim.target + " after " + std::to_string(steps) +
+                " steps; the bracket is " + ff(a.capacitance) + " to " + ff(b.capacitance));
+}
+
+CapacitanceRoot solve_capacitance(const std::function<Composition(double)>& compose, double target, double low,
+                                  double high, const std::string& where, int widenings, int steps) {
+    if (!std::isfinite(target)) throw Error(where + ": T_true is not a number");
+    RootAim aim{[target](const Composition& composition) { return composition.delay() - target; }, kRootDelay,
+                "T_true of " + ps(target), [](const Composition& composition) { return "T(C) " + ps(composition.delay()); }};
+    return find_capacitance(compose, aim, low, high, where, widenings, steps);
+}
+
+std::array<double, 2> use_errors(const PinTruth& truth, double driver_delay, double composed_delay) {
+    for (double time : {truth.arrival, truth.through})
+        if (!(time > 0) || !std::isfinite(time))
+            throw Error("a use of the pin capacitance has a simulated delay of " + ps(time));
+    return {driver_delay / truth.arrival - 1, composed_delay / truth.through - 1};
+}
+
+double use_balance(const PinTruth& truth, double driver_delay, double composed_delay) {
+    auto errors = use_errors(truth, driver_delay, composed_delay);
+    return errors[0] + errors[1];
 }
 
 PinDeckPoint fo4_pin_point(const CellInfo& cell, const Arc& arc, Edge input_edge, double driver_slew, double load) {
@@ -315,25 +334,37 @@ PinSolution solve_pin(const DriverSetup& setup, const CellBench& cell, const Pin
     solution.c50 = c50;
     solution.full = full;
 
-    // The driver and the cell alone at the full charge set the two-cell run's window
+    // The driver and the cell alone at the full charge set the two-cell runs' window
     std::map<double, Composition> known;
     auto upper = compose_runs(*setup.driver, cell, point, full);
     known[full] = upper.composition;
     auto window = pin_deck_window(setup.deck, point, upper.driver, upper.cell);
 
-    // T_true on the two-cell deck
+    // The uses on the two-cell deck
     solution.deck = render_pin_deck(setup.deck, point, window.stop, window.max_step, folder);
     auto truth = solve_pin_deck(setup.deck, point, setup.models, solution.deck);
-    solution.true_delay = truth.total;
-    solution.driver_true_delay = truth.driver;
+    solution.truth = {truth.driver, truth.total};
 
-    // The capacitance whose composition gives T_true
+    // The written value balances the uses' errors; each use alone has a root of its own
     auto composed = [&](double capacitance) {
         auto found = known.find(capacitance);
         if (found != known.end()) return found->second;
         return known[capacitance] = compose(*setup.driver, cell, point, capacitance);
     };
-    solution.root = solve_capacitance(composed, truth.total, c50, full, where_of(point));
+    const auto& uses = solution.truth;
+    auto where = where_of(point);
+    RootAim balance{
+        [&](const Composition& c) { return use_balance(uses, c.driver_delay, c.delay()); }, kBalanceTolerance,
+        "the balance of the driver's arrival (" + ps(uses.arrival) + ") and T_true (" + ps(uses.through) + ")",
+        [&](const Composition& c) {
+            return "the balance " + significant(use_balance(uses, c.driver_delay, c.delay()), 4);
+        }};
+    solution.root = find_capacitance(composed, balance, c50, full, where);
+    solution.through = solve_capacitance(composed, uses.through, c50, full, where);
+    RootAim arrival{[&](const Composition& c) { return c.driver_delay - uses.arrival; }, kRootDelay,
+                    "the driver's arrival of " + ps(uses.arrival),
+                    [](const Composition& c) { return "the driver's delay " + ps(c.driver_delay); }};
+    solution.arrival = find_capacitance(composed, arrival, c50, full, where);
     return solution;
 }
 

@@ -6,6 +6,7 @@
 #include "netlist/netlist.hpp"
 #include "solver/solver.hpp"
 
+#include <array>
 #include <functional>
 #include <string>
 
@@ -31,6 +32,21 @@ struct CapacitanceRoot {
     Composition root;
     int evaluations = 0, widenings = 0, steps = 0;
 };
+
+// What a search seeks: a function of the composition that grows with C, whose zero is the
+// root, the largest size of it that counts as the root, and how messages name the aim and
+// the function's value at a capacitance
+struct RootAim {
+    std::function<double(const Composition&)> error;
+    double tolerance = 0;
+    std::string target;                                         // "T_true of 35.4 ps"
+    std::function<std::string(const Composition&)> show;       // "T(C) is 36.1 ps"
+};
+
+// The capacitance at which the aim's error is zero, searched as solve_capacitance below
+CapacitanceRoot find_capacitance(const std::function<Composition(double)>& compose, const RootAim& aim, double low,
+                                 double high, const std::string& where, int widenings = kBracketWidenings,
+                                 int steps = kRootSteps);
 
 // The capacitance whose composed delay is `target`. The bracket starts at [low, high]
 // and an end that holds no root moves out by kBracketFactor, at most `widenings` times in
@@ -65,6 +81,24 @@ struct PinDeckPoint {
     double side_load = 0;                    // farads on each side copy's output
     int receivers() const { return 1 + side_copies; }
 };
+
+// The two uses that the written value times, as simulated in the two-cell deck: the
+// driver's arrival at the pin and the delay through driver and cell (T_true)
+struct PinTruth {
+    double arrival = 0, through = 0;         // seconds
+};
+
+// Relative error of each use at one capacitance, from the driver's delay into four of it and
+// the composed delay through both cells, in the order of PinTruth
+std::array<double, 2> use_errors(const PinTruth& truth, double driver_delay, double composed_delay);
+
+// The two errors added: zero where the written value lies as far over one use as under the
+// other, which is where the larger error is least. It grows with C. A truth that is not a
+// positive number fails.
+double use_balance(const PinTruth& truth, double driver_delay, double composed_delay);
+
+// Share of the composed delay within which the balance counts as zero
+constexpr double kBalanceTolerance = 1e-4;
 
 // The written value's point: the cell at its FO4 load and three side copies that each drive
 // half of it, two of their own inputs by full charge. The driver then sees a stage of fanout
@@ -114,13 +148,14 @@ struct DriverSetup {
 // One side state and edge of a pin at its FO4 point, with the capacitance solved for
 struct PinSolution {
     double c50 = 0, full = 0;                // farads, the bracket's start
-    double true_delay = 0;                   // seconds, T_true on the solver
-    double driver_true_delay = 0;            // seconds, driver input to the pin in the same run
+    PinTruth truth;                          // the two-cell deck on the solver
     std::string deck;
-    CapacitanceRoot root;
+    CapacitanceRoot root;                    // the written value, where the uses' errors balance
+    CapacitanceRoot through, arrival;        // where each use alone is met
 };
 
-// T_true on the two-cell deck, then C between c50 and full
+// The uses on the two-cell deck, then the written C between c50 and full, and the root of
+// each use alone
 PinSolution solve_pin(const DriverSetup& setup, const CellBench& cell, const PinDeckPoint& point, double c50,
                       double full, const std::string& folder);
 

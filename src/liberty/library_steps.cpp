@@ -61,6 +61,8 @@ void check_cells(const kit::Kit& kit, const CharacterizeRequest& request, bool r
 nlohmann::json state_record(const characterize::StateCapacitance& state) {
     return {{"when", state.when},
             {"capacitance_ff", state.capacitance_ff},
+            {"through_ff", state.through_ff},
+            {"arrival_ff", state.arrival_ff},
             {"c50_ff", state.c50_ff},
             {"full_charge_ff", state.full_ff},
             {"load_ff", state.load_ff},

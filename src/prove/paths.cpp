@@ -5,6 +5,7 @@
 #include "common/error.hpp"
 #include "common/process.hpp"
 #include "common/text.hpp"
+#include "common/toml_file.hpp"
 #include "liberty/library_steps.hpp"
 #include "measure/measure.hpp"
 #include "prove/cells.hpp"
@@ -279,6 +280,39 @@ Path small_to_large_path(const std::string& name, const std::vector<SizedCell>& 
     return path;
 }
 
+PathStage stage_on(const characterize::CellInfo& info, const std::string& input) {
+    for (auto& arc : info.arcs)
+        if (arc.input == input) {
+            PathStage stage;
+            stage.info = info;
+            stage.arc = arc;
+            return stage;
+        }
+    throw Error(info.name + " has no arc from " + input + " to time");
+}
+
+const SizedCell& largest_inverter(const std::vector<SizedCell>& cells, const std::string& path) {
+    const SizedCell* largest = nullptr;
+    for (auto& cell : cells)
+        if (is_inverter(cell.info) && (!largest || cell.capacitance > largest->capacitance)) largest = &cell;
+    if (!largest) throw Error(path + ": the library has no inverter to drive the path");
+    return *largest;
+}
+
+Path end_net_path(const Path& path, const kit::LibGroup& library, const characterize::CellInfo& receiver, int count,
+                  double fanout, double slew, const std::string& name) {
+    if (path.stages.empty()) throw Error(name + ": a path needs at least one stage");
+    if (count < 1) throw Error(name + ": the end net needs at least one receiver");
+    if (!(slew > 0) || !std::isfinite(slew)) throw Error(name + ": the input slew must be positive");
+    Path ended = path;
+    ended.name = name;
+    ended.slew = slew;
+    ended.load = 0;
+    SideLoad load = fanout > 0 ? working_side_load(library, receiver, fanout) : side_load(receiver);
+    for (int copy = 0; copy < count; ++copy) ended.stages.back().side_loads.push_back(load);
+    return ended;
+}
+
 double written_capacitance(const kit::LibGroup& library, const characterize::CellInfo& info) {
     if (info.arcs.empty()) throw Error(info.name + " has no arc");
     const auto* cell = library.child("cell", info.name);
@@ -508,6 +542,8 @@ std::string render_path(const PathDeckSetup& setup, const Path& path, const std:
     write_file(netlist_path, "* Cells of the path from the kit netlist, written for ngspice\n" +
                                  netlist::ngspice_text(*setup.netlist, cells, solver::Options{}.small_resistor));
 
+    if (!(path.load >= 0) || !std::isfinite(path.load))
+        throw Error(path.name + ": the output load must not be negative");
     double ramp = path.slew / (setup.thresholds.slew_upper_rise - setup.thresholds.slew_lower_rise);
     double fall = kStart + ramp + kSettle;
     std::string wave = "0 0 " + format_number(kStart) + " 0 " + format_number(kStart + ramp) + " " +
@@ -535,7 +571,8 @@ std::string render_path(const PathDeckSetup& setup, const Path& path, const std:
         {"input_wave", wave},
         {"ties", instances.ties},
         {"stages", instances.instances},
-        {"load", format_number(path.load)},
+        {"load", path.load > 0 ? "cload out 0 " + format_number(path.load)
+                               : "* the output port carries no load: the path ends on input pins"},
         {"step", format_number(ramp / 25)},
         {"tran_stop", format_number(fall + ramp + kSettle)},
         {"half", half},
@@ -676,6 +713,38 @@ PathVerdict judge_paths(const std::string& signoff, const kit::Corner& corner, c
     }
     verdict.passed = verdict.missed == 0;
     return verdict;
+}
+
+std::set<std::string> judged_libraries(const std::string& signoff_config) {
+    auto table = read_toml(signoff_config);
+    std::set<std::string> judged;
+    auto* corners = table["corner"].as_array();
+    if (!corners) throw Error(signoff_config + ": no [[corner]] table");
+    for (auto& node : *corners) {
+        auto* corner = node.as_table();
+        if (!corner) throw Error(signoff_config + ": a corner is not a table");
+        auto* libs = (*corner)["lib"].node();
+        if (!libs) continue;
+        auto* list = libs->as_array();
+        if (!list) throw Error(signoff_config + ": a corner's lib is not a list");
+        for (auto& entry : *list) {
+            auto text = entry.value<std::string>();
+            if (!text) throw Error(signoff_config + ": a corner's lib holds something other than a path");
+            judged.insert(fs::path(*text).filename().string());
+        }
+    }
+    return judged;
+}
+
+std::vector<std::string> delivered_misses(const std::vector<LibraryEdges>& libraries,
+                                          const std::set<std::string>& judged) {
+    std::vector<std::string> delivered;
+    for (auto& library : libraries) {
+        bool missed = false;
+        for (auto& edge : library.edges) missed = missed || (edge.gate && !(edge.ratio <= 1.0));
+        if (missed && judged.count(library.library + ".lib")) delivered.push_back(library.library);
+    }
+    return delivered;
 }
 
 void write_path_misses(const PathVerdict& verdict, const std::string& reports, const std::string& corner) {

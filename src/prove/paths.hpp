@@ -8,6 +8,7 @@
 #include "netlist/netlist.hpp"
 #include "solver/solver.hpp"
 
+#include <set>
 #include <string>
 #include <vector>
 
@@ -53,7 +54,7 @@ struct Path {
     std::string name;
     std::vector<PathStage> stages;
     double slew = 20e-12;        // seconds, 10-90% of the input ramp
-    double load = 2.88e-15;      // farads, on the output
+    double load = 2.88e-15;      // farads, on the output; 0 on a path that ends on input pins
 };
 
 // Delay from in to out for the input rising and for the input falling, with each stage's
@@ -102,6 +103,18 @@ struct SizedCell {
 // where there is none either, it fails naming the path.
 Path small_to_large_path(const std::string& name, const std::vector<SizedCell>& cells, const std::string& reference,
                          size_t least);
+
+// The stage of a cell on its first arc from `input`; a cell with no arc from it fails
+PathStage stage_on(const characterize::CellInfo& info, const std::string& input);
+
+// The inverter of the largest input capacitance; fails where there is no inverter
+const SizedCell& largest_inverter(const std::vector<SizedCell>& cells, const std::string& path);
+
+// The path ending on a net of input pins alone: `count` receivers on the last stage's output,
+// each on its first arc and driving `fanout` times its own written input capacitance (0 leaves
+// its output open), and no load on the output port itself. The input ramp has `slew`.
+Path end_net_path(const Path& path, const kit::LibGroup& library, const characterize::CellInfo& receiver, int count,
+                  double fanout, double slew, const std::string& name);
 
 // Input capacitance (fF) of the cell's first arc input in a written library; a missing pin
 // or value fails
@@ -163,7 +176,7 @@ struct PathEdge {
     std::string edge;            // rise or fall
     double opensta = 0, ngspice = 0;
     double ratio = 0;
-    bool gate = true;            // false on the fanout_4_open probe
+    bool gate = true;            // false on the probes
 };
 
 // The line of the path misses for a library whose gate path misses, in the pending list's
@@ -190,6 +203,17 @@ struct PathVerdict {
 };
 PathVerdict judge_paths(const std::string& signoff, const kit::Corner& corner, const std::vector<LibraryEdges>& libraries,
                         const std::string& run_id);
+
+// Library files that a signoff configuration judges: the names of the files in every
+// corner's `lib` list. A missing or garbled file, a corner that is not a table or a `lib`
+// that is not a list of strings fails.
+std::set<std::string> judged_libraries(const std::string& signoff_config);
+
+// Libraries whose gate path misses and which the signoff configuration still judges. Such a
+// library fails the step; one that the configuration no longer judges is left out, and its
+// line in path_misses.CORNER.txt must stand in signoff/pending.
+std::vector<std::string> delivered_misses(const std::vector<LibraryEdges>& libraries,
+                                          const std::set<std::string>& judged);
 
 // build/reports/path_misses.CORNER.txt from the verdict, in the reports folder; it is the
 // step's only list of misses

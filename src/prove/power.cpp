@@ -198,7 +198,10 @@ CapacitancePoints read_capacitance_points(const characterize::CellInfo& info, co
 }
 
 double CompositionRuns::root_ff() const {
-    return low_ff + (true_delay - low_delay) * (high_ff - low_ff) / (high_delay - low_delay);
+    characterize::PinTruth truth{true_driver_delay, true_delay};
+    double low = characterize::use_balance(truth, low_driver_delay, low_delay);
+    double high = characterize::use_balance(truth, high_driver_delay, high_delay);
+    return low_ff + (0 - low) * (high_ff - low_ff) / (high - low);
 }
 
 double written_edge_capacitance(const kit::LibGroup& written, const std::string& cell, const std::string& pin,
@@ -272,12 +275,12 @@ PowerReport compare_capacitance(const characterize::CellInfo& info, const charac
                                      kCapacitancePercent / 100 * value});
             char note[256];
             std::snprintf(note, sizeof note,
-                          "%s %s %s%s: T_true %.4f ps (driver %.4f ps, ngspice at reltol %.0e), T(%.5g fF) %.4f ps, "
-                          "T(%.5g fF) %.4f ps",
+                          "%s %s %s%s: T_true %.4f ps (arrival %.4f ps, ngspice at reltol %.0e), d1 and T(C) at %.5g fF "
+                          "%.4f and %.4f ps, at %.5g fF %.4f and %.4f ps",
                           info.name.c_str(), pin.c_str(), measure::edge_name(edge),
                           runs.when.empty() ? "" : (" [" + runs.when + "]").c_str(), runs.true_delay * 1e12,
-                          runs.true_driver_delay * 1e12, runs.true_reltol, runs.low_ff, runs.low_delay * 1e12, runs.high_ff,
-                          runs.high_delay * 1e12);
+                          runs.true_driver_delay * 1e12, runs.true_reltol, runs.low_ff, runs.low_driver_delay * 1e12,
+                          runs.low_delay * 1e12, runs.high_ff, runs.high_driver_delay * 1e12, runs.high_delay * 1e12);
             report.notes.push_back(note);
         }
 
@@ -330,7 +333,7 @@ CompositionRuns run_composition(const SpiceSetup& setup, const characterize::Cel
     // T(C) = d1 + d2 in ngspice, each run over the solver's window of the same run, with the
     // driver's capacitor holding every receiver of the pin
     characterize::EdgeResult driver_window, cell_window;
-    auto composed = [&](double capacitance_ff, const std::string& name) {
+    auto composed = [&](double capacitance_ff, const std::string& name, double& driver_delay) {
         double capacitance = point.receivers() * capacitance_ff * 1e-15;
         driver_window = driver.bench->edge(driver_arc, driver_edge, driver_slew, capacitance, true);
         double step = std::min(ramp_of(driver.spice.thresholds, driver_edge, driver_slew), driver_window.transition) / 20;
@@ -340,10 +343,11 @@ CompositionRuns run_composition(const SpiceSetup& setup, const characterize::Cel
         step = std::min(ramp_of(setup.thresholds, input_edge, first.transition), cell_window.transition) / 20;
         auto second = spice_edge(setup, arc, input_edge, first.transition, load, cell_window.end_time, step,
                                  folder + "/cell_" + name);
+        driver_delay = first.delay;
         return first.delay + second.delay;
     };
-    runs.low_delay = composed(runs.low_ff, "low");
-    runs.high_delay = composed(runs.high_ff, "high");
+    runs.low_delay = composed(runs.low_ff, "low", runs.low_driver_delay);
+    runs.high_delay = composed(runs.high_ff, "high", runs.high_driver_delay);
 
     // T_true on the two-cell deck that characterisation ran on the solver
     auto window = characterize::pin_deck_window(driver.deck, point, driver_window, cell_window);

@@ -54,16 +54,18 @@ using CapacitancePoints = std::vector<std::array<CapacitancePoint, 2>>;   // by 
 // whose side states are not the arcs', or a named state that is not the largest.
 CapacitancePoints read_capacitance_points(const characterize::CellInfo& info, const nlohmann::json& report);
 
-// ngspice on the composition of one pin and edge at its largest side state: T_true on the
-// two-cell deck, and T(C) = d1 + d2 at 1 - 2% and 1 + 2% of the written value
+// ngspice on the composition of one pin and edge at its largest side state: the driver's
+// arrival at the pin and T_true on the two-cell deck, and the driver's delay d1 and
+// T(C) = d1 + d2 at 1 - 2% and 1 + 2% of the written value
 struct CompositionRuns {
     std::string when;
     double low_ff = 0, high_ff = 0;                    // where T(C) ran
     double true_delay = 0;                             // seconds
     double low_delay = 0, high_delay = 0;              // T(C) at low_ff and high_ff
+    double low_driver_delay = 0, high_driver_delay = 0;   // d1 at low_ff and high_ff
     double true_driver_delay = 0;                      // driver input to the pin in the two-cell run
     double true_reltol = 0;                            // ngspice's on the two-cell run
-    double root_ff() const;                            // C at T_true, linear between the two runs
+    double root_ff() const;                            // C where the uses' errors balance, linear between the runs
 };
 using PinCompositions = std::map<std::string, std::array<CompositionRuns, 2>>;   // by pin, rising input first
 

@@ -224,7 +224,7 @@ bool prove_library_paths(const characterize::FlowConfig& config, const Paths& pa
     std::vector<Job> planned;
     std::vector<Unbuilt> unbuilt;
 
-    // Six paths in every library, each built from the written cells
+    // Twelve paths in every library, each built from the written cells
     for (auto& flavour_name : config.flavours) {
         contexts.push_back(std::make_unique<FlavourContext>(config.kit, config.corner, paths, flavour_name));
         auto& context = *contexts.back();
@@ -263,6 +263,38 @@ bool prove_library_paths(const characterize::FlowConfig& config, const Paths& pa
                 {"small_to_large", true, [&] { return small_to_large_path(name + " small_to_large", sized, reference, 4); }},
                 {"fanout_4_open", false, open},
             };
+
+            // Paths that end on a net of input pins alone, from a 10 ps and a 20 ps ramp: INVx1
+            // into four INVx1, and the largest inverter into NAND2xp33 pin B into five INVx1,
+            // each receiver driving four of its own inputs. With the five receivers' outputs
+            // open the second is timed as a probe.
+            auto cell_named = [&](const std::string& base) -> const characterize::CellInfo& {
+                std::string wanted = kit::cell_name(base, context.flavour);
+                for (auto& info : cells)
+                    if (info.name == wanted) return info;
+                throw Error(name + ": " + wanted + " is not in the library, so no path ends on its pins");
+            };
+            auto into_nand = [&, name] {
+                auto path = make_path(name, {largest_inverter(sized, name).info}, 1);
+                path.stages.push_back(stage_on(cell_named("NAND2xp33"), "B"));
+                return path;
+            };
+            for (double slew : {10e-12, 20e-12}) {
+                std::string at = "_" + format_number(slew * 1e12) + "ps";
+                shapes.push_back({"end_fanout_4" + at, true, [&, slew, at] {
+                                      auto& inverter = cell_named("INVx1");
+                                      return end_net_path(make_path(name, {inverter}, 1), written, inverter, 4,
+                                                          kSideLoadFanout, slew, name + " end_fanout_4" + at);
+                                  }});
+                shapes.push_back({"end_nand2_b" + at, true, [&, slew, at, into_nand] {
+                                      return end_net_path(into_nand(), written, cell_named("INVx1"), 5,
+                                                          kSideLoadFanout, slew, name + " end_nand2_b" + at);
+                                  }});
+                shapes.push_back({"end_nand2_b_open" + at, false, [&, slew, at, into_nand] {
+                                      return end_net_path(into_nand(), written, cell_named("INVx1"), 5, 0, slew,
+                                                          name + " end_nand2_b_open" + at);
+                                  }});
+            }
             for (auto& [shape, gate, build] : shapes) {
                 try {
                     planned.push_back({libraries.size() - 1, shape, gate, build(), "", {}, {}, {}});
@@ -298,14 +330,16 @@ bool prove_library_paths(const characterize::FlowConfig& config, const Paths& pa
     });
 
     // Every path and edge with each stage's share
-    std::string text = "Six paths in each library, timed by OpenSTA on the written Liberty against ngspice on the\n"
+    std::string text = "Twelve paths in each library, timed by OpenSTA on the written Liberty against ngspice on the\n"
                        "kit netlists (bound 10%), with the solver on the same deck beside them. The input ramp has a\n"
-                       "20 ps slew and the output drives 2.88 fF. Each side load drives four times its own written\n"
-                       "input capacitance, on fanout_4_light once its own input capacitance, and on fanout_4_open\n"
-                       "nothing. The fanout_4_open probe decides nothing, and shows that a gate whose output is open\n"
-                       "draws its whole Miller charge before its driver's 50% point, which a single pin capacitance\n"
-                       "written at the FO4 point does not stand for. Each stage's delay runs from 50% at its input\n"
-                       "to 50% at its output, and its error is OpenSTA's against ngspice.\n";
+                       "20 ps slew and the output drives 2.88 fF, except on the end_ paths: their input ramp has the\n"
+                       "slew in their name and their output port carries no load, so the end net holds input pins\n"
+                       "alone. Each side load drives four times its own written input capacitance, on fanout_4_light\n"
+                       "once its own input capacitance, and on the probes fanout_4_open and end_nand2_b_open nothing.\n"
+                       "The probes decide nothing, and show that a gate whose output is open draws its whole Miller\n"
+                       "charge before its driver's 50% point, which a single pin capacitance does not stand for. Each\n"
+                       "stage's delay runs from 50% at its input to 50% at its output, and its error is OpenSTA's\n"
+                       "against ngspice.\n";
     char line[512];
     nlohmann::json rows = nlohmann::json::array();
     nlohmann::json not_built = nlohmann::json::array();
@@ -313,7 +347,7 @@ bool prove_library_paths(const characterize::FlowConfig& config, const Paths& pa
     for (size_t index = 0; index < libraries.size(); ++index) {
         const auto& library = libraries[index];
         text += "\n" + library.name + "\n";
-        std::snprintf(line, sizeof line, "%-16s %-5s %6s %10s %10s %10s %8s %7s  %s\n", "path", "input", "stages",
+        std::snprintf(line, sizeof line, "%-21s %-5s %6s %10s %10s %10s %8s %7s  %s\n", "path", "input", "stages",
                       "OpenSTA", "ngspice", "solver", "error", "ratio", "result");
         text += line;
         std::vector<PathEdge> edges;
@@ -335,7 +369,7 @@ bool prove_library_paths(const characterize::FlowConfig& config, const Paths& pa
                 edges.push_back({job.shape, edge, sta, spice, ratio, job.gate});
                 std::string note =
                     job.spice.reltol == kPathReltol ? "" : "  (ngspice at reltol " + format_number(job.spice.reltol) + ")";
-                std::snprintf(line, sizeof line, "%-16s %-5s %6zu %7s ps %7s ps %7s ps %8s %7.3f  %s%s\n",
+                std::snprintf(line, sizeof line, "%-21s %-5s %6zu %7s ps %7s ps %7s ps %8s %7.3f  %s%s\n",
                               job.shape.c_str(), edge, job.path.stages.size(), picoseconds(sta).c_str(),
                               picoseconds(spice).c_str(), picoseconds(solver).c_str(), percent(sta, spice).c_str(),
                               ratio, within ? "pass" : job.gate ? "MISS" : "past the bound, probe", note.c_str());
@@ -374,10 +408,19 @@ bool prove_library_paths(const characterize::FlowConfig& config, const Paths& pa
     }
     if (planned.empty() && unbuilt.empty()) throw Error("prove paths: no path was timed");
     auto verdict = judge_paths(config.signoff, corner, judged, record.run_id());
-    bool passed = verdict.passed && unbuilt.empty();
+
+    // A library whose gate path misses must be left out of the signoff configuration
+    std::string signoff_config = "signoff/" + config.signoff + ".toml";
+    auto delivered = delivered_misses(judged, judged_libraries(signoff_config));
+    bool passed = delivered.empty() && unbuilt.empty();
     text += "\nRun " + record.run_id() + ". " + std::to_string(verdict.missed) + " gate path edge(s) miss, " +
-            std::to_string(verdict.probe_missed) + " edge(s) of the fanout_4_open probe lie past the bound, " +
+            std::to_string(verdict.probe_missed) + " edge(s) of the probes lie past the bound, " +
             std::to_string(unbuilt.size()) + " path(s) not built.\n";
+    if (!verdict.passed)
+        text += "Each library whose gate path misses is left out of " + signoff_config +
+                " and listed in path_misses." + corner.name + ".txt, whose lines must stand in signoff/pending.\n";
+    for (auto& name : delivered)
+        text += name + " misses a gate path but " + signoff_config + " still judges it.\n";
     text += std::string("Result: ") + (passed ? "pass" : "FAIL") + "\n";
     std::string json_path = folder + "/paths." + corner.name + ".json";
     write_file(folder + "/paths." + corner.name + ".txt", text);

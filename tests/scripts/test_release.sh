@@ -70,8 +70,8 @@ release miss
 [ "$(reason "$cell" "$work/pending")" = \
   "left out of pifan_tt_0p50v_25c_R: midpoint error 7.31 ps (stand-in run)" ] ||
     fail "the left-out cell's row reads '$(reason "$cell" "$work/pending")'"
-grep -q "release: FAILED in 1 step(s): prove paths at tt" "$work/release.log" ||
-    fail "the release does not name prove paths as its failed step"
+grep -q "release: FAILED in 1 step(s): timed paths met" "$work/release.log" ||
+    fail "the release does not name the timed paths as its failed step"
 others_kept miss
 all_steps_ran miss
 echo "release test: the dropped library's row now reads: $(reason "$dropped" "$work/pending")"
@@ -100,8 +100,8 @@ release ff_unlisted
 [ $status -ne 0 ] || fail "a path miss at ff with no row ended the release with status 0"
 grep -q -F 'pifan:liberty:*_ASAP7_75t_L/ff/present is left out but not in' "$work/release.log" ||
     fail "the release does not name the ff path miss with no row"
-grep -q "release: FAILED in 2 step(s): prove paths at ff, pending" "$work/release.log" ||
-    fail "the release does not name prove paths at ff and the pending step as its failed steps"
+grep -q "release: FAILED in 3 step(s): prove paths at ff, timed paths met, pending" "$work/release.log" ||
+    fail "the release does not name prove paths at ff, the timed paths and the pending step as its failed steps"
 all_steps_ran ff_unlisted
 
 # Run with a sized design that misses at ss and has no row

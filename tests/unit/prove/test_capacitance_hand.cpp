@@ -19,7 +19,7 @@ using namespace pifan;
 using Catch::Approx;
 using measure::Edge;
 
-TEST_CASE("INVx1_R pin A: the solver's capacitance against a root interpolated by hand from ngspice",
+TEST_CASE("INVx1_R pin A: the solver's capacitance against a balance interpolated by hand from ngspice",
           "[prove][power][capacitance][kit][tables]") {
     Paths paths;
     const char* tables = std::getenv("PIFAN_TABLES");
@@ -66,10 +66,11 @@ TEST_CASE("INVx1_R pin A: the solver's capacitance against a root interpolated b
         auto upper_cell = bench.edge(arc, edge, upper_driver.transition, point.load, true);
         auto window = characterize::pin_deck_window(driver.deck, point, upper_driver, upper_cell);
         auto deck = characterize::render_pin_deck(driver.deck, point, window.stop, window.max_step, run + "/pair");
-        double true_delay = prove::spice_pin_deck(context.kit, deck).total;
+        auto truth = prove::spice_pin_deck(context.kit, deck);
+        double true_delay = truth.total, true_arrival = truth.driver;
 
         // ngspice: the driver into an ideal capacitor of all four pins, then the cell from a ramp of its slew
-        auto composed = [&](double capacitance_ff, const std::string& name) {
+        auto composed = [&](double capacitance_ff, const std::string& name, double& driver_delay) {
             double capacitance = 4 * capacitance_ff * 1e-15;
             auto solver_driver = bench.edge(arc, driver_edge, driver_slew, capacitance, true);
             auto first = prove::spice_edge(setup, arc, driver_edge, driver_slew, capacitance, solver_driver.end_time,
@@ -79,19 +80,27 @@ TEST_CASE("INVx1_R pin A: the solver's capacitance against a root interpolated b
             auto second = prove::spice_edge(setup, arc, edge, first.transition, point.load, solver_cell.end_time,
                                             std::min(first.transition / span(edge), solver_cell.transition) / 20,
                                             run + "/cell_" + name);
+            driver_delay = first.delay;
             return first.delay + second.delay;
         };
         double low_ff = 0.95 * written_ff, high_ff = 1.05 * written_ff;
-        double low_delay = composed(low_ff, "low"), high_delay = composed(high_ff, "high");
+        double low_driver = 0, high_driver = 0;
+        double low_delay = composed(low_ff, "low", low_driver), high_delay = composed(high_ff, "high", high_driver);
 
-        // By hand: the straight line through the two runs meets T_true
-        double hand_ff = low_ff + (true_delay - low_delay) * (high_ff - low_ff) / (high_delay - low_delay);
-        std::printf("capacitance: %s A %s: T_true %.4f ps, T(%.4f fF) %.4f ps, T(%.4f fF) %.4f ps; by hand %.4f fF, "
-                    "solver %.4f fF (T_true %.4f ps), C50 %.4f fF, full %.4f fF\n",
-                    cell.c_str(), measure::edge_name(edge), true_delay * 1e12, low_ff, low_delay * 1e12, high_ff,
-                    high_delay * 1e12, hand_ff, written_ff, solution.true_delay * 1e12, state.c50_ff, state.full_ff);
+        // By hand: the straight line through the two runs of the arrival's relative error plus the
+        // through delay's meets zero
+        double low_sum = (low_driver / true_arrival - 1) + (low_delay / true_delay - 1);
+        double high_sum = (high_driver / true_arrival - 1) + (high_delay / true_delay - 1);
+        double hand_ff = low_ff - low_sum * (high_ff - low_ff) / (high_sum - low_sum);
+        std::printf("capacitance: %s A %s: arrival %.4f ps, T_true %.4f ps; d1 and T(C) at %.4f fF %.4f and %.4f ps, "
+                    "at %.4f fF %.4f and %.4f ps; by hand %.4f fF, solver %.4f fF (T_true %.4f ps), C50 %.4f fF, "
+                    "full %.4f fF\n",
+                    cell.c_str(), measure::edge_name(edge), true_arrival * 1e12, true_delay * 1e12, low_ff,
+                    low_driver * 1e12, low_delay * 1e12, high_ff, high_driver * 1e12, high_delay * 1e12, hand_ff,
+                    written_ff, solution.truth.through * 1e12, state.c50_ff, state.full_ff);
 
         CHECK(high_delay > low_delay);
+        CHECK(high_sum > low_sum);
         CHECK(written_ff == Approx(hand_ff).epsilon(0.02));
         CHECK(written_ff > state.c50_ff);
         CHECK(written_ff < state.full_ff);

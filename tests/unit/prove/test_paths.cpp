@@ -337,6 +337,52 @@ TEST_CASE("the working paths load every side load and keep the open path as it w
     CHECK_THROWS_AS(working_side_load(library, cell("NOR2", {"A", "B"}, "!(A + B)")), Error);
 }
 
+TEST_CASE("a path that ends on input pins loads its end net with receivers alone", "[prove][paths]") {
+    auto inverter = cell("INV", {"A"}, "!A");
+    auto nand = cell("NAND2", {"A", "B"}, "!(A * B)");
+    auto library = written_library();
+
+    // INV into four INV that each drive four of their own written inputs, from a 10 ps ramp
+    auto fanout = end_net_path(make_path("lib", {inverter}, 1), library, inverter, 4, 4, 10e-12, "lib end_fanout_4_10ps");
+    CHECK(fanout.name == "lib end_fanout_4_10ps");
+    CHECK(fanout.slew == 10e-12);
+    CHECK(fanout.load == 0);
+    REQUIRE(fanout.stages.size() == 1);
+    REQUIRE(fanout.stages[0].side_loads.size() == 4);
+    for (auto& load : fanout.stages[0].side_loads) CHECK(load.load == Catch::Approx(4 * 0.455e-15).epsilon(1e-12));
+    CHECK(side_load_file(fanout) == "s0_0 1.82\ns0_1 1.82\ns0_2 1.82\ns0_3 1.82\n");
+    auto text = path_instances(small_netlist(), fanout, 0.7);
+    CHECK_THAT(text.instances, ContainsSubstring("xs0_3 vss vdd out s0_3 inv\ncs0_3 s0_3 0 1.82e-15\n"));
+
+    // An INV into NAND2 pin B with A high, into five INV with open outputs
+    auto driven = make_path("lib", {inverter}, 1);
+    driven.stages.push_back(stage_on(nand, "B"));
+    auto ended = end_net_path(driven, library, inverter, 5, 0, 20e-12, "lib end_nand2_b_20ps");
+    CHECK(ended.stages[1].arc.input == "B");
+    CHECK(ended.stages[1].arc.side.at("A") == true);
+    CHECK(ended.stages[0].side_loads.empty());
+    REQUIRE(ended.stages[1].side_loads.size() == 5);
+    for (auto& load : ended.stages[1].side_loads) CHECK(load.load == 0);
+    CHECK(side_load_file(ended).empty());
+    CHECK_THAT(path_verilog(ended), ContainsSubstring("NAND2 u1 (.B(n1), .A(1'b1), .Y(out));"));
+    CHECK_THAT(path_verilog(ended), ContainsSubstring("INV s1_4_cell (.A(out), .Y(s1_4));"));
+
+    // No receiver, no stage or a slew that is not positive stops it, and so does a cell with no arc from the pin
+    CHECK_THROWS_WITH(end_net_path(driven, library, inverter, 0, 4, 10e-12, "p"), ContainsSubstring("receiver"));
+    CHECK_THROWS_AS(end_net_path(Path{}, library, inverter, 4, 4, 10e-12, "p"), Error);
+    CHECK_THROWS_WITH(end_net_path(driven, library, inverter, 4, 4, 0, "p"), ContainsSubstring("slew"));
+    CHECK_THROWS_WITH(stage_on(nand, "C"), ContainsSubstring("no arc from C"));
+}
+
+TEST_CASE("the largest inverter is picked by written input capacitance in either order", "[prove][paths]") {
+    std::vector<SizedCell> cells{{kInverter, 0.6}, {kNand, 2.0}, {kInverter8, 4.8}, {kInverter2, 1.1}};
+    CHECK(largest_inverter(cells, "p").info.name == "INVx8_ASAP7_75t_R");
+    std::reverse(cells.begin(), cells.end());
+    CHECK(largest_inverter(cells, "p").info.name == "INVx8_ASAP7_75t_R");
+    CHECK_THROWS_WITH(largest_inverter({{kNand, 2.0}}, "lib end_nand2_b_10ps"),
+                      ContainsSubstring("lib end_nand2_b_10ps: the library has no inverter"));
+}
+
 TEST_CASE("the light path loads each side load with one of its own written inputs", "[prove][paths]") {
     auto inverter = cell("INV", {"A"}, "!A");
     auto nand = cell("NAND2", {"A", "B"}, "!(A * B)");
@@ -568,5 +614,42 @@ TEST_CASE("OpenSTA on a missing Liberty stops the path", "[prove][paths][kit]") 
     CHECK_THROWS_AS(sta_path(path, folder.string() + "/none.lib", std::string(PIFAN_SOURCE_DIR) + "/sta/time_path.tcl",
                              folder.string()),
                     Error);
+    std::filesystem::remove_all(folder);
+}
+
+TEST_CASE("a library that misses fails the step while its signoff configuration still judges it", "[prove][paths]") {
+    auto folder = std::filesystem::temp_directory_path() / ("pifan-test-judged-" + std::to_string(getpid()));
+    std::filesystem::create_directories(folder);
+    auto write = [&](const std::string& name, const std::string& text) {
+        std::string path = (folder / name).string();
+        write_file(path, text);
+        return path;
+    };
+
+    // One corner names the tt library and one names none
+    auto config = write("judged.toml", "[[corner]]\nname = \"tt\"\nlib = [\"build/liberty/pifan_tt_0p70v_25c_R.lib\"]\n"
+                                       "[[corner]]\nname = \"ss\"\n");
+    auto judged = judged_libraries(config);
+    CHECK(judged == std::set<std::string>{"pifan_tt_0p70v_25c_R.lib"});
+
+    // A miss of the judged library fails, a miss of the other does not, and a probe's miss never does
+    LibraryEdges tt{"pifan_tt_0p70v_25c_R", 0.7, {}, {{"fanout_4_light", "rise", 90e-12, 100e-12, 1.001, true}}};
+    LibraryEdges ss{"pifan_ss_0p63v_100c_R", 0.63, {}, {{"fanout_4_light", "rise", 87e-12, 100e-12, 1.3, true}}};
+    LibraryEdges probe{"pifan_tt_0p70v_25c_R", 0.7, {}, {{"fanout_4_open", "rise", 80e-12, 100e-12, 2.0, false}}};
+    CHECK(delivered_misses({tt, ss}, judged) == std::vector<std::string>{"pifan_tt_0p70v_25c_R"});
+    CHECK(delivered_misses({ss, tt}, judged) == std::vector<std::string>{"pifan_tt_0p70v_25c_R"});
+    CHECK(delivered_misses({ss, probe}, judged).empty());
+    tt.edges[0].ratio = 0.999;
+    CHECK(delivered_misses({tt}, judged).empty());
+    tt.edges[0].ratio = std::nan("");
+    CHECK(delivered_misses({tt}, judged).size() == 1);
+
+    // A missing file, a corner that is not a table and a lib that is not a list of paths fail
+    CHECK_THROWS_AS(judged_libraries((folder / "none.toml").string()), Error);
+    CHECK_THROWS_AS(judged_libraries(write("no_corner.toml", "kind = \"models\"\n")), Error);
+    CHECK_THROWS_AS(judged_libraries(write("flat.toml", "corner = [1]\n")), Error);
+    CHECK_THROWS_AS(judged_libraries(write("text.toml", "[[corner]]\nlib = \"a.lib\"\n")), Error);
+    CHECK_THROWS_AS(judged_libraries(write("number.toml", "[[corner]]\nlib = [1]\n")), Error);
+    CHECK_THROWS_AS(judged_libraries(write("garbled.toml", "[[corner]\nlib = [\n")), Error);
     std::filesystem::remove_all(folder);
 }

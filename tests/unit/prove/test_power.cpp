@@ -13,6 +13,7 @@
 
 #include <cstdio>
 #include <map>
+#include <tuple>
 #include <utility>
 
 using namespace pifan;
@@ -85,8 +86,8 @@ CapacitancePoint fo4_point(measure::Edge edge, double full_ff, double load_ff = 
     return point;
 }
 
-// ngspice's composition at 0.98 and 1.02 of a written value, with a made-up T(C) that is
-// linear in C, 6 ps a fF, and reaches T_true (25 ps) at `root_ff`
+// ngspice's composition at 0.98 and 1.02 of a written value, with a made-up d1 and T(C) that
+// are linear in C, 2 and 6 ps a fF, and reach the arrival (11 ps) and T_true (25 ps) at `root_ff`
 CompositionRuns linear_runs(double written_ff, double root_ff, const std::string& when = "") {
     CompositionRuns runs;
     runs.when = when;
@@ -97,6 +98,8 @@ CompositionRuns linear_runs(double written_ff, double root_ff, const std::string
     runs.true_driver_delay = 11e-12;
     runs.low_delay = 25e-12 + 6e-12 * (runs.low_ff - root_ff);
     runs.high_delay = 25e-12 + 6e-12 * (runs.high_ff - root_ff);
+    runs.low_driver_delay = 11e-12 + 2e-12 * (runs.low_ff - root_ff);
+    runs.high_driver_delay = 11e-12 + 2e-12 * (runs.high_ff - root_ff);
     return runs;
 }
 
@@ -220,6 +223,42 @@ kit::LibGroup written_inverter(const std::string& rise, const std::string& fall,
 }
 
 }  // namespace
+
+TEST_CASE("ngspice's root lies where the arrival is as far over as the delay through both is under",
+          "[prove][power][capacitance]") {
+    // By hand: d1 = 11 + 20 (C - 0.40) ps and T = 25 + 30 (C - 0.50) ps with C in fF. The
+    // arrival alone is met at 0.40 fF and T_true alone at 0.50 fF. The errors
+    // 20 (C - 0.40) / 11 and 30 (C - 0.50) / 25 add to zero at C = (0.8 / 1.1 + 0.6) / (20 / 11 + 1.2)
+    CompositionRuns runs;
+    runs.low_ff = 0.44;
+    runs.high_ff = 0.46;
+    runs.true_driver_delay = 11e-12;
+    runs.true_delay = 25e-12;
+    for (auto [ff, d1, t] : {std::tuple{0.44, &runs.low_driver_delay, &runs.low_delay},
+                             std::tuple{0.46, &runs.high_driver_delay, &runs.high_delay}}) {
+        *d1 = (11 + 20 * (ff - 0.40)) * 1e-12;
+        *t = (25 + 30 * (ff - 0.50)) * 1e-12;
+    }
+    double hand = (0.8 / 1.1 + 0.6) / (20.0 / 11 + 1.2);
+    std::printf("prove power: balance root %.6f fF, by hand %.6f fF\n", runs.root_ff(), hand);
+    CHECK(runs.root_ff() == Approx(hand).epsilon(1e-9));
+    CHECK(hand > 0.40);
+    CHECK(hand < 0.50);
+
+    // The arrival and T_true swapped in their roles move the root to the other side of the middle
+    CompositionRuns swapped = runs;
+    for (auto [ff, d1, t] : {std::tuple{0.44, &swapped.low_driver_delay, &swapped.low_delay},
+                             std::tuple{0.46, &swapped.high_driver_delay, &swapped.high_delay}}) {
+        *d1 = (11 + 20 * (ff - 0.50)) * 1e-12;
+        *t = (25 + 30 * (ff - 0.40)) * 1e-12;
+    }
+    CHECK(swapped.root_ff() == Approx((1.0 / 1.1 + 0.48) / (20.0 / 11 + 1.2)).epsilon(1e-9));
+    CHECK(swapped.root_ff() != Approx(runs.root_ff()).epsilon(1e-3));
+
+    // A run with no arrival fails
+    swapped.true_driver_delay = 0;
+    CHECK_THROWS_AS(swapped.root_ff(), Error);
+}
 
 TEST_CASE("the written pin capacitance passes, and a root just past 2% of it misses", "[prove][power][capacitance]") {
     auto written = written_inverter("0.46", "0.38", "0.46");

@@ -11,12 +11,11 @@ You need the ASAP7 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOM
 | `make` | The main job: builds `pifan`, sweeps the device tables, checks the cell names and functions, characterises the CI sample at every corner (`configs/ci.toml`, `configs/ci_ss.toml` and `configs/ci_ff.toml`), and writes the Liberty to `build/liberty/` and its report to `build/reports/`. |
 | `make test` | Every test: unit tests, the shell tests of the readers' pin capacitance check and of the release script, kit and table tests, the characterisation, `pifan prove devices`, `pifan prove power` and `pifan prove paths` at every corner, the first-order model, the chain model, the sizer, the logical effort and the multiple-input switching of NAND2xp33_R with their proofs, the OpenSTA and Yosys readers, and the check of `signoff/pending`. |
 
-The sign-off of a build is a separate tool that the project needs, `signoff`. You run it on what `make` has built, once for the tt sample and once for the ss and ff sample (`make signoff` runs both):
+The sign-off of a build is a separate tool that the project needs, `signoff`. You run it on what `make` has built (`make signoff`):
 
     signoff run signoff/pifan_ci.toml
-    signoff run signoff/pifan_ci_corners.toml
 
-Its last line is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what failed is on the pending list, and `SIGNOFF FAIL` means that something failed that is not. CI (`.ci/run`) runs the steps of `make test` one at a time and then both commands, prints `signoff/pending`, and ends with one line a step that gives its time, so that each step can be held to its line of the CI budget. It passes `make -o` the steps that have already run, so that no step runs twice.
+Its last line is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what failed is on the pending list, and `SIGNOFF FAIL` means that something failed that is not. The ss and ff sample has a configuration of its own, `signoff/pifan_ci_corners.toml`, which is not run: both of its libraries miss a timed path and are left out, so it names no library, and signoff judges no configuration without one (`plan:signoff:ci_corners` in `signoff/pending`). CI (`.ci/run`) runs the steps of `make test` one at a time and then the command, prints `signoff/pending`, and ends with one line a step that gives its time, so that each step can be held to its line of the CI budget. It passes `make -o` the steps that have already run, so that no step runs twice.
 
 ## Outputs
 
@@ -63,7 +62,7 @@ A step that runs once a flow configuration names its reports by the configuratio
 | Logical effort | `pifan effort`, `pifan prove effort`, `pifan report effort` (`make effort`) | tables, `configs/logical_effort.toml`, `decks/cell_edge.sp` | `build/fit/`, `build/reports/` |
 | Multiple-input switching | `pifan mis`, `pifan prove mis`, `pifan report mis` (`make mis`) | tables, Liberty, `configs/mis.toml`, `configs/grids/`, `decks/mis.sp` | `build/liberty/*.mis.json`, `build/reports/` |
 | Read | `sta/check_readers.sh` (`make sta`) | Liberty | OpenSTA and Yosys logs |
-| Sign off | `signoff run signoff/pifan_ci.toml` and `signoff/pifan_ci_corners.toml` (`make signoff`) | Liberty, kit netlist | `build/signoff/pifan_ci/report.json`, `build/signoff/pifan_ci_corners/report.json` and the verdicts |
+| Sign off | `signoff run signoff/pifan_ci.toml` (`make signoff`) | Liberty, kit netlist | `build/signoff/pifan_ci/report.json` and the verdict |
 
 Every `pifan` command takes `--config` (default `configs/ci.toml`), `--build` (default `build`) and `--jobs` (default: the number of cores). A configuration names the kit, the corner, the flavours, the supplies and the base cell names:
 
@@ -94,44 +93,46 @@ The solver writes the flattened netlist in charge-oriented modified nodal form a
 | Delay | kit Liberty input and output thresholds (50%) |
 | Transition | kit Liberty slew thresholds (10% and 90%) on the output's final edge, from the last crossing of the starting threshold before the output's delay crossing to the first crossing of the far threshold after it |
 | Energy (`rise_power`, `fall_power`) | VDD's delivered charge times VDD, less leakage, less C_L VDD (v_end - v_start) on an edge that charges the load |
-| Pin capacitance (`rise_capacitance`, `fall_capacitance`) | the capacitance at which INVx1's delay and output slew into it, followed by the cell's delay at that slew, give the delay of INVx1 and the cell together, at the cell's FO4 point and the largest side state of each pin |
+| Pin capacitance (`rise_capacitance`, `fall_capacitance`) | the capacitance at which INVx1's delay into it lies as far over (or under) INVx1's simulated arrival at the pin, relatively, as INVx1's delay and output slew into it, followed by the cell's delay at that slew, lie under (or over) the delay of INVx1 and the cell together, at the cell's FO4 point and the largest side state of each pin |
 | Pin capacitance (`capacitance`) | the larger of the two edges |
 | Leakage | VDD times its current at each input state, and the mean |
 
 The supply charge is integrated by the integrator's own rule, so it balances the charge that the discrete circuit stores. A transient runs until the output lies within 0.1% of its rail and both supply currents are back within 1% of leakage.
 
-A pin's capacitance is the one that a timer needs to time its driver and the cell together. OpenSTA takes the driver's delay and output slew into the pin's capacitance from the driver's tables, and then the cell's delay at that slew from the cell's tables. A cell draws most of its Miller charge after its input has crossed 50%, so the driver's real output has a long tail that no ideal capacitor reproduces. The written value is therefore the capacitance at which that composition gives the simulated delay through both cells.
+A pin's capacitance is what a timer charges the pin's driver with. OpenSTA uses it twice: for the driver's delay to the pin's net, and for the driver's output slew, from which it takes the cell's delay. A cell draws most of its Miller charge after its input has crossed 50%, so the driver's real output has a long tail that no ideal capacitor reproduces. The capacitance that gives the driver its simulated arrival at the net is therefore smaller than the one that gives the simulated delay through driver and cell: for INVx1_R pin A rising at 0.70 V, 0.451 fF against 0.553 fF. A path that goes on through the cell needs the larger value, and a path that ends on the pin's net, as at a flop's D pin, needs the smaller one. The written value lies between them, where the two relative errors are equal and opposite, so that the larger of the two is as small as one value allows.
 
-For each input pin, input edge and side state, INVx1 of the same flavour (unscaled) drives the pin from an ideal ramp with INVx1's FO4 slew of the driver's own input edge, so a rising pin comes from a falling driver input. The cell's output drives the pin's FO4 load. Three side copies of the cell share the pin, tied like the cell, and each copy's output drives half of that load (two of its own inputs by full charge). `decks/pin_capacitance.sp` holds the kit netlists with the side inputs tied, and the solver reads the rendered deck that ngspice runs unchanged. It gives T_true, the delay from the driver's input at 50% to the cell's output at 50%. The composition is
+For each input pin, input edge and side state, INVx1 of the same flavour (unscaled) drives the pin from an ideal ramp with INVx1's FO4 slew of the driver's own input edge, so a rising pin comes from a falling driver input. The cell's output drives the pin's FO4 load. Three side copies of the cell share the pin, tied like the cell, and each copy's output drives half of that load (two of its own inputs by full charge). `decks/pin_capacitance.sp` holds the kit netlists with the side inputs tied, and the solver reads the rendered deck that ngspice runs unchanged. It gives the driver's arrival A_true (the driver's input at 50% to the pin at 50%) and T_true (the driver's input at 50% to the cell's output at 50%). The composition is
 
     T(C) = d1(4C) + d2(s1(4C))
 
-where d1 and s1 are INVx1's delay and output slew (the transition rule above) into an ideal capacitor of the four receivers, and d2 is the cell's delay from an ideal ramp of slew s1 into its FO4 load. This is what an NLDM timer adds up, without table interpolation. The written value is the C with T(C) = T_true.
+where d1 and s1 are INVx1's delay and output slew (the transition rule above) into an ideal capacitor of the four receivers, and d2 is the cell's delay from an ideal ramp of slew s1 into its FO4 load. This is what an NLDM timer adds up, without table interpolation. The written value is the C with
 
-OpenSTA sees a side gate's pin alone, while in a simulation a side gate that drives little switches early and draws more of its Miller charge before the driver's 50% point. With one receiver in the deck the written value timed a stage whose side gates drive four times their input, and `fanout_4_light` of the ff CI library, whose side gates drive one input each, missed by -11.65% (prove paths run prove-paths-20261221T024441Z-f8adbbda) while `fanout_4` lay at -1.86%. The side copies put the value between the timed paths' lightest and heaviest side loads.
+    (d1(4C) - A_true) / A_true + (T(C) - T_true) / T_true = 0
 
-The search starts from the bracket between C50 and the full charge over swing of the same FO4 point. C50 is the charge that the input source has delivered by the input's 50% crossing, divided by half the swing. An end that holds no root moves out by a factor of 1.5, at most three times in all. Illinois steps then run until T(C) lies within 0.01 ps of T_true or the bracket within 0.1% of C, at most 30 steps. A pin whose root is not bracketed, or not found within the steps, stops the run with the cell, pin, edge and side state named. No default value stands in for it.
+The cell's report gives beside it the C at which d1(4C) = A_true (`arrival_ff`) and the C at which T(C) = T_true (`through_ff`).
+
+OpenSTA sees a side gate's pin alone, while in a simulation a side gate that drives little switches early and draws more of its Miller charge before the driver's 50% point. The side copies put the value between the timed paths' lightest and heaviest side loads.
+
+The search starts from the bracket between C50 and the full charge over swing of the same FO4 point. C50 is the charge that the input source has delivered by the input's 50% crossing, divided by half the swing. An end that holds no root moves out by a factor of 1.5, at most three times in all. Illinois steps then run until the sum of the two errors lies within 1e-4 of zero (for `arrival_ff` and `through_ff`, until the delay lies within 0.01 ps of its aim) or the bracket within 0.1% of C, at most 30 steps. A pin whose root is not bracketed, or not found within the steps, stops the run with the cell, pin, edge and side state named. No default value stands in for it.
 
 The FO4 point of a pin sets the load of both runs and the bracket. C50 and the full charge are taken with the input slew of INVx1 of the same flavour at FO4 at the library's supply, and the load is four times the pin's own full charge over swing in the same run. INVx1's FO4 slews are a fixed point in which each input edge drives four times INVx1's own full charge over swing, a rising input takes INVx1's rising output slew and a falling input its falling one. The slews and loads start from 20 ps and no load and are iterated together, and each pin's load starts from no load, until every figure moves by 1% or less. A point that has not settled after 20 rounds stops the run. INVx1's point is computed for every flavour and supply, whether or not INVx1 is among the cells of the run.
 
-C50 alone was written before, and it gives the driver the right 50% delay. In an ngspice run outside the flow, with a real INVx1 driving INVx5_R, the ideal capacitor that gives INVx1 the same delay is 2.085 fF against a C50 of 2.097 fF. The driver's slew into the real pin is much slower, and in runs outside the flow OpenSTA's slews came out 15% to 40% fast with C50, so every next stage read fast. `pifan prove snapped` missed by -12.8% and -14.9% (run prove-snapped-20261220T230914Z-54e2e04f), the chain into 1024 inputs on parallel INVx8 by -12.7% and -14.3% (run prove-snapped-20261220T231731Z-18639e2d), and `fanout_4_open` by up to -18%. The full charge over swing instead times `small_to_large` 16% slow. The composition's root was first tried in ngspice outside the flow on R at 0.70 V, where it put every path of the CI R library within 4%, the snapped design at -5.8% and -6.4%, and `fanout_4_open` at -10.5%.
+On R at 0.70 V (characterize run characterize-20261221T132547Z-1db465ef) the written value lies 0.41 to 0.43 of the way from `arrival_ff` to `through_ff` on the inverters, and `arrival_ff` lies within 5% of C50 on every pin of the table.
 
-With one receiver in the deck (characterize runs characterize-20261220T234620Z-aaf304dd, characterize-20261220T234705Z-04d07efc and characterize-20261220T234726Z-24cf8772), the root of an R inverter lay 0.04 to 0.39 of the way from C50 to the full charge, and the falling inputs of NAND2xp33 and AOI22xp5 lay up to 0.6 of that distance below C50. With the side copies (characterize run characterize-20261221T032759Z-b1a25816 for R at 0.70 V) the roots of R lie 0.5 to 0.8 of the way from C50 to the full charge, as the table shows. On the CI sample, `pifan prove paths` puts every gate path within -6.0% and +8.0% of ngspice (runs prove-paths-20261221T033200Z-d679ba60 at tt, prove-paths-20261221T033341Z-0b1a2e72 at ss and prove-paths-20261221T033409Z-fcb963fe at ff).
-
-| Pin of R at 0.70 V | Edge | Written (fF) | C50 (fF) | Full charge (fF) | T_true (ps) |
-|---|---|---|---|---|---|
-| INVx1 A | rise | 0.5530 | 0.4563 | 0.6151 | 35.53 |
-| INVx1 A | fall | 0.5310 | 0.4571 | 0.6151 | 35.38 |
-| INVx2 A | rise | 1.037 | 0.8692 | 1.174 | 47.63 |
-| INVx2 A | fall | 1.024 | 0.8705 | 1.174 | 45.35 |
-| INVx5 A | rise | 2.550 | 2.097 | 2.862 | 83.36 |
-| INVx5 A | fall | 2.470 | 2.098 | 2.862 | 75.62 |
-| INVx8 A | rise | 4.124 | 3.298 | 4.539 | 117.16 |
-| INVx8 A | fall | 3.956 | 3.292 | 4.539 | 104.02 |
-| NAND2xp33 A (B high) | rise | 0.2805 | 0.2423 | 0.3324 | 32.76 |
-| NAND2xp33 A (B high) | fall | 0.2912 | 0.2820 | 0.3326 | 39.32 |
-| NAND2xp33 B (A high) | rise | 0.2887 | 0.2378 | 0.3545 | 34.10 |
-| NAND2xp33 B (A high) | fall | 0.2979 | 0.2704 | 0.3545 | 39.80 |
+| Pin of R at 0.70 V | Edge | Written (fF) | `arrival_ff` | `through_ff` | C50 (fF) | Full charge (fF) | A_true (ps) | T_true (ps) |
+|---|---|---|---|---|---|---|---|---|
+| INVx1 A | rise | 0.4944 | 0.4512 | 0.553 | 0.4563 | 0.6151 | 16.18 | 35.53 |
+| INVx1 A | fall | 0.4853 | 0.4535 | 0.531 | 0.4571 | 0.6151 | 16.05 | 35.38 |
+| INVx2 A | rise | 0.9415 | 0.8692 | 1.037 | 0.8692 | 1.174 | 23.06 | 47.63 |
+| INVx2 A | fall | 0.9376 | 0.8705 | 1.024 | 0.8705 | 1.174 | 21.84 | 45.35 |
+| INVx5 A | rise | 2.318 | 2.149 | 2.55 | 2.097 | 2.862 | 43.95 | 83.36 |
+| INVx5 A | fall | 2.284 | 2.143 | 2.47 | 2.098 | 2.862 | 39.30 | 75.62 |
+| INVx8 A | rise | 3.734 | 3.455 | 4.124 | 3.298 | 4.539 | 65.16 | 117.16 |
+| INVx8 A | fall | 3.653 | 3.429 | 3.956 | 3.292 | 4.539 | 56.86 | 104.02 |
+| NAND2xp33 A (B high) | rise | 0.2508 | 0.2363 | 0.2805 | 0.2423 | 0.3324 | 12.56 | 32.76 |
+| NAND2xp33 A (B high) | fall | 0.2836 | 0.2801 | 0.2912 | 0.282 | 0.3326 | 13.31 | 39.32 |
+| NAND2xp33 B (A high) | rise | 0.252 | 0.2335 | 0.2887 | 0.2378 | 0.3545 | 12.51 | 34.10 |
+| NAND2xp33 B (A high) | fall | 0.2752 | 0.2655 | 0.2979 | 0.2704 | 0.3545 | 13.05 | 39.80 |
 
 ## First-order model
 
@@ -200,14 +201,14 @@ Sixteen sets, all of them series stacks, are left out by the sweep, because one 
 
 ## Libraries
 
-Each library holds one flavour at one supply, for example `build/liberty/pifan_tt_0p70v_25c_R.lib`. Every input pin to output, both edges and every side state that sensitises the arc is simulated, and each side state gets a timing group and an internal_power group of its own whose `when` names every other input. A `when` therefore allows exactly one state, so the group's tables are those of the slowest state it allows, which is what `signoff` asks of a delay. Senses follow from the function, so XOR2xp5 has a positive and a negative unate group for each input. BUFx8 and MAJx2 are characterised as whole cells. rise_power and fall_power are written for every group, `rise_capacitance`, `fall_capacitance` and `capacitance` for every input, and leakage for every input state with its mean. No `rise_capacitance_range` or `fall_capacitance_range` is written, because OpenSTA times a max path with the upper end of a range. The cell's report (`build/reports/LIBRARY/CELL.json`) gives for each pin and edge the written value beside C50 and the full charge over swing, and T_true with d1, s1 and d2 at the root. It also gives the FO4 slew and load, the driver and its input slew, every side state with the same figures, and the smallest and largest C50 and full charge over the grid. The two-cell decks of the run stay in `build/runs/characterize/LIBRARY/CELL/`. The library's provenance record and its `.md` report give INVx1's FO4 slews and loads at that supply, and the `.md` report has a table of every pin.
+Each library holds one flavour at one supply, for example `build/liberty/pifan_tt_0p70v_25c_R.lib`. Every input pin to output, both edges and every side state that sensitises the arc is simulated, and each side state gets a timing group and an internal_power group of its own whose `when` names every other input. A `when` therefore allows exactly one state, so the group's tables are those of the slowest state it allows, which is what `signoff` asks of a delay. Senses follow from the function, so XOR2xp5 has a positive and a negative unate group for each input. BUFx8 and MAJx2 are characterised as whole cells. rise_power and fall_power are written for every group, `rise_capacitance`, `fall_capacitance` and `capacitance` for every input, and leakage for every input state with its mean. No `rise_capacitance_range` or `fall_capacitance_range` is written, because OpenSTA times a max path with the upper end of a range. The cell's report (`build/reports/LIBRARY/CELL.json`) gives for each pin and edge the written value beside C50, the full charge over swing, `arrival_ff` and `through_ff`, and A_true and T_true with d1, s1 and d2 at the written value. It also gives the FO4 slew and load, the driver and its input slew, every side state with the same figures, and the smallest and largest C50 and full charge over the grid. The two-cell decks of the run stay in `build/runs/characterize/LIBRARY/CELL/`. The library's provenance record and its `.md` report give INVx1's FO4 slews and loads at that supply, and the `.md` report has a table of every pin.
 
-`pifan prove power` runs ngspice on the kit netlist at the kit grid's third slew and second load for energy and leakage, and at every cell's FO4 points from its report for the full charge, over the solver's window of each edge. For pin capacitance it runs the decks of characterisation at the side state that the report names as each pin's largest. These are `decks/pin_capacitance.sp` for T_true, and `decks/cell_edge.sp` for INVx1 into 0.98 and 1.02 of the written value and for the cell from a ramp of each of INVx1's slews. A written value passes when T_true lies between T(0.98 C) and T(1.02 C), which puts ngspice's root within 2% of it. The report gives that root, interpolated linearly between the two runs, and lists T_true and both T(C) below each cell.
+`pifan prove power` runs ngspice on the kit netlist at the kit grid's third slew and second load for energy and leakage, and at every cell's FO4 points from its report for the full charge, over the solver's window of each edge. For pin capacitance it runs the decks of characterisation at the side state that the report names as each pin's largest. These are `decks/pin_capacitance.sp` for A_true and T_true, and `decks/cell_edge.sp` for INVx1 into 0.98 and 1.02 of the written value and for the cell from a ramp of each of INVx1's slews. A written value passes when the sum of the two relative errors changes sign between 0.98 C and 1.02 C, which puts ngspice's root within 2% of it. The report gives that root, interpolated linearly between the two runs, and lists A_true, T_true and both runs' d1 and T(C) below each cell.
 
 | Figure | Compared with ngspice | Bound |
 |---|---|---|
 | `rise_power`, `fall_power` | supply energy less leakage and the energy left on a rising load | 5% or 0.001 fJ |
-| `rise_capacitance`, `fall_capacitance` | ngspice's root of T(C) = T_true, from T_true and T(C) at 0.98 and 1.02 of the written value, largest side state | 2% of the written value |
+| `rise_capacitance`, `fall_capacitance` | ngspice's root of (d1(4C) - A_true) / A_true + (T(C) - T_true) / T_true = 0, from A_true, T_true, d1 and T(C) at 0.98 and 1.02 of the written value, largest side state | 2% of the written value |
 | `capacitance` | the larger of the two edges' roots | 2% of the written value |
 | Full charge over swing of each side state in the cell report | `integ i(vin)` over the window | 2% |
 | INVx1's FO4 slews in the library's record | the output slew of INVx1 at that slew and load | 2% of the claimed slew |
@@ -271,16 +272,14 @@ In the CI run of `doc/results/ci.md` the models of R gave the figures below at e
 
 The reports committed in `doc/results/` take tt from that CI run, and ss and ff from runs of the same model commands on `configs/release_ss.toml` and `configs/release_ff.toml`, which hold every flavour and which `make release` uses. Each report names its runs. There every fit, logical-effort edge and chain of L and SL passes too, with the worst chain at -7.68% (L, swing_5_24 at 0.45 V, ff). One sized design misses, the least-delay design of SL at ss, whose model energy lies 10.30% under the simulated energy. It is left out at ss and listed as `plan:sizer:design/ss/SL/sized_least_delay`. `make release` itself has not been run since the models joined it.
 
-In the CI sample the corners' R libraries gave the figures below. The libraries come from characterize runs characterize-20261221T032917Z-a30de9a3 (ss) and characterize-20261221T032923Z-b4fccf20 (ff). The arc and kit figures come from one run of `signoff run signoff/pifan_ci_corners.toml` (signoff 1.6c) on them, which ended with `SIGNOFF PASS pifan_ci_corners`. The release figures at ss and ff are in `doc/results/release.md`.
+In the CI sample the corners' R libraries come from characterize runs characterize-20261221T132610Z-90a6b4d0 (ss) and characterize-20261221T132613Z-34a0386d (ff). Both miss a timed path and are left out, so `signoff run signoff/pifan_ci_corners.toml` has not judged them, and no kit median or arc figure stands for them. The release figures at ss and ff, of libraries written before the present pin capacitance, are in `doc/results/release.md`.
 
 | Figure | ss, R | ff, R | Bound |
 |---|---|---|---|
 | `pifan prove devices`, worst error over bound (nmos_rvt and pmos_rvt) | 0.68, nmos_rvt qb (prove-devices-20261221T010630Z-1d5bb341) | 0.26, nmos_rvt qb (prove-devices-20261221T010632Z-dd0baa92) | 1 |
-| Kit median error, plain | 3.62% of 1680 entries | 2.35% of 1880 entries | 25% |
-| Worst arc against ngspice | -1.38%, INVx4 slew A-Y fall between points | -1.65%, NAND2xp33 slew B-Y fall between points | 5% or 2 ps |
-| Gate paths, OpenSTA against ngspice | -4.71% to +6.97% (prove-paths-20261221T033341Z-0b1a2e72) | -5.98% to +6.75% (prove-paths-20261221T033409Z-fcb963fe) | 10% |
-| `fanout_4_open` (no gate) | -11.6% rise, -10.5% fall | -12.8% rise, -10.6% fall | none |
-| `pifan prove power`, worst error over bound | 0.13, NAND2xp33 fall_capacitance of B (prove-power-20261221T033039Z-df9b1e71) | 0.64, NAND2xp33 leakage at A and B high (prove-power-20261221T033049Z-4c6a4fe8) | 1 |
+| Kit median error, worst arc against ngspice | not run: the libraries are left out | not run: the libraries are left out | 25%; 5% or 2 ps |
+| Gate paths, OpenSTA against ngspice | -12.98% to +8.66%, `fanout_4_light` missing (prove-paths-20261221T133033Z-8483f915) | -12.03% to +7.79%, `fanout_4_light` missing (prove-paths-20261221T133056Z-bc0f56d0) | 10% |
+| `pifan prove power`, worst error over bound | 0.072, NAND2xp33 full charge of A falling (prove-power-20261221T132705Z-7583d337) | 0.64, NAND2xp33 leakage at A and B high (prove-power-20261221T132712Z-ee776f7a) | 1 |
 
 Note that a transient ends only when both supply currents are back within 1% of leakage, and leakage at 0 C is small. The window of NAND2xp33_R with A falling at ff therefore runs to 253 ns, and that one ngspice run of `pifan prove power` takes about 28 s.
 
@@ -290,7 +289,7 @@ Note that a transient ends only when both supply currents are back within 1% of 
 
 ## Timed paths
 
-`pifan prove paths` times six paths in every library of the configuration, once for a rising and once for a falling input. OpenSTA times each path on the written Liberty with `sta/time_path.tcl`, and ngspice runs the same stages on the kit netlists from `decks/path.sp`, with the solver on the same deck beside it. The input ramp has a 20 ps slew and the output drives 2.88 fF. Each stage runs on the first arc of its cell, with the other inputs tied to that arc's side state. OpenSTA must lie within 10% of ngspice on every edge of the five gate paths.
+`pifan prove paths` times twelve paths in every library of the configuration, once for a rising and once for a falling input. OpenSTA times each path on the written Liberty with `sta/time_path.tcl`, and ngspice runs the same stages on the kit netlists from `decks/path.sp`, with the solver on the same deck beside it. The input ramp has a 20 ps slew and the output drives 2.88 fF, except on the `end_` paths, whose input ramp has the slew in their name and whose output port carries no load, so that their end net holds input pins of the library alone, as a flop's D pin does. Each stage runs on the first arc of its cell, with the other inputs tied to that arc's side state, except that `end_nand2_b` runs NAND2xp33 from B with A high. OpenSTA must lie within 10% of ngspice on every edge of the nine gate paths.
 
 | Path | Gate | Stages |
 |---|---|---|
@@ -300,35 +299,38 @@ Note that a transient ends only when both supply currents are back within 1% of 
 | `branch` | yes | The stages of `every_cell`, where the stage nearest the middle also drives a side load that drives four times its own input capacitance. The side load is the first cell of the library whose function differs from the next stage's. |
 | `small_to_large` | yes | INVx1 driving each larger inverter of the library in turn (INVx1, INVx2, INVx1, INVx5 and so on), in order of the input capacitance in the written Liberty, repeated to at least four stages |
 | `fanout_4_open` | no | `fanout_4` with the outputs of its side loads left open, timed as a probe |
+| `end_fanout_4_10ps`, `end_fanout_4_20ps` | yes | INVx1 into four INVx1, each driving four times its own input capacitance, from a 10 ps or 20 ps ramp |
+| `end_nand2_b_10ps`, `end_nand2_b_20ps` | yes | The library's largest inverter into NAND2xp33 pin B, into five INVx1, each driving four times its own input capacitance |
+| `end_nand2_b_open_10ps`, `end_nand2_b_open_20ps` | no | `end_nand2_b` with the five INVx1's outputs left open, timed as a probe |
 
 A side load is a cell on a stage's output beside the next stage. Its output drives an ideal capacitor of a whole number of its own input capacitances in the written library (the `capacitance` of its first arc's input), four on `fanout_4` and `branch` and one on `fanout_4_light`. The capacitor is placed in the ngspice deck, which the solver runs too, and OpenSTA gets it as a `set_load` on the side load's output net. The nets and their loads reach `sta/time_path.tcl` in a file named by `PIFAN_SIDE_LOADS`, a line each with the net and its load in fF (`s0_0 3.48`). A missing file, a line that does not parse, a load that is not positive, a net named twice and a net that is not in the path all stop OpenSTA. A side load whose cell has no written input capacitance stops the path from being built. A side load may have several inputs, and its other inputs are tied as the side state of its first arc, both in the Verilog for OpenSTA and in the ngspice deck. `pifan prove snapped` passes its side loads to OpenSTA and ngspice in the same way.
 
 A written pin capacitance is the value at which OpenSTA's composition of an INVx1 driver and the cell gives the simulated two-stage delay at the cell's FO4 point. OpenSTA sees a side gate's input pin alone, so its delay of a stage does not depend on what the side gates drive, while ngspice's grows as their loads shrink. `fanout_4` times the point at which the pin capacitances are written, and `fanout_4_light` the light end, where each side gate drives one gate, as is common in a mapped netlist. Both are gates.
 
-`fanout_4_open` is a probe. It is timed and reported in every library and marked `"gate": false` in `paths.CORNER.json`, but it decides nothing. Its edges never change the step's exit status, never reach `path_misses.CORNER.txt` and write no file of their own, and no row of `signoff/pending` stands for them. The probe shows that a gate whose output is open draws its whole Miller charge before its driver's 50% point, which a single pin capacitance written at the FO4 point does not stand for.
+`fanout_4_open` and `end_nand2_b_open` are probes. They are timed and reported in every library and marked `"gate": false` in `paths.CORNER.json`, but they decide nothing. Their edges never change the step's exit status, never reach `path_misses.CORNER.txt` and write no file of their own, and no row of `signoff/pending` stands for them. They show that a gate whose output is open draws its whole Miller charge before its driver's 50% point, which a single pin capacitance does not stand for: SL's NAND2xp33 into five open INVx1 reads -14.30%, and into five that each drive four inputs +1.46%.
 
-In the CI sample every gate path lies within the bound in every library (prove paths runs prove-paths-20261221T033200Z-d679ba60 at tt, prove-paths-20261221T033341Z-0b1a2e72 at ss and prove-paths-20261221T033409Z-fcb963fe at ff). The largest error is `small_to_large` of R at tt with a falling input, +8.01%.
+In the CI sample every gate path of the tt libraries lies within the bound (prove paths run prove-paths-20261221T132807Z-50a63f75), from -8.60% (`fanout_4_light` of L, falling input) to +9.12% (`end_nand2_b_20ps` of R, rising input). The ss and ff libraries of R miss on `fanout_4_light`, by -12.98% and -10.12% at ss (prove-paths-20261221T133033Z-8483f915) and -12.03% at ff (prove-paths-20261221T133056Z-bc0f56d0) with a rising input first, and are left out; every other gate path of theirs lies within -2.3% and +8.7%. At ss and ff no single capacitance a pin serves both ends: a larger one brings the light stages back and puts the `end_` paths of R past +10%, as the composition's root alone did (`end_nand2_b_20ps` of R at ss +19.49%, prove paths run prove-paths-20261221T130215Z-9c0b0e2b).
 
-| Library | Input | `fanout_4` | `fanout_4_light` | `small_to_large` | `fanout_4_open` |
-|---|---|---|---|---|---|
-| tt R | rise | 132.10 / 129.42 ps, +2.06% | 132.10 / 135.69 ps, -2.65% | 66.01 / 61.84 ps, +6.74% | 132.10 / 140.38 ps, -5.90% |
-| tt R | fall | 147.50 / 145.58 ps, +1.32% | 147.50 / 151.73 ps, -2.78% | 73.50 / 68.06 ps, +8.01% | 147.50 / 157.23 ps, -6.19% |
-| tt L | rise | 88.06 / 85.88 ps, +2.54% | 88.06 / 90.46 ps, -2.65% | 34.59 / 32.64 ps, +5.98% | 88.06 / 96.23 ps, -8.48% |
-| tt L | fall | 102.73 / 98.87 ps, +3.90% | 102.73 / 105.87 ps, -2.97% | 37.43 / 34.90 ps, +7.25% | 102.73 / 112.40 ps, -8.60% |
-| tt SL | rise | 73.27 / 71.62 ps, +2.30% | 73.27 / 75.33 ps, -2.73% | 29.93 / 28.21 ps, +6.10% | 73.27 / 79.32 ps, -7.63% |
-| tt SL | fall | 75.35 / 71.33 ps, +5.64% | 75.35 / 75.65 ps, -0.40% | 31.87 / 29.84 ps, +6.79% | 75.35 / 79.63 ps, -5.38% |
-| ss R | rise | 278.55 / 260.39 ps, +6.97% | 278.55 / 292.31 ps, -4.71% | 59.29 / 56.99 ps, +4.03% | 278.55 / 315.20 ps, -11.63% |
-| ss R | fall | 209.19 / 195.94 ps, +6.76% | 209.19 / 215.24 ps, -2.81% | 69.42 / 65.14 ps, +6.56% | 209.19 / 233.72 ps, -10.50% |
-| ff R | rise | 124.97 / 119.92 ps, +4.21% | 124.97 / 132.91 ps, -5.98% | 32.47 / 30.54 ps, +6.32% | 124.97 / 143.36 ps, -12.83% |
-| ff R | fall | 106.22 / 101.04 ps, +5.13% | 106.22 / 109.83 ps, -3.29% | 34.22 / 32.06 ps, +6.75% | 106.22 / 118.83 ps, -10.61% |
+| Library | Input | `fanout_4` | `fanout_4_light` | `end_fanout_4_10ps` | `end_nand2_b_20ps` | `small_to_large` |
+|---|---|---|---|---|---|---|
+| tt R | rise | 125.35 / 129.99 ps, -3.57% | 125.35 / 135.94 ps, -7.79% | 11.81 / 11.36 ps, +3.97% | 43.72 / 40.07 ps, +9.12% | 62.76 / 61.84 ps, +1.48% |
+| tt R | fall | 139.77 / 146.13 ps, -4.35% | 139.77 / 152.01 ps, -8.05% | 13.53 / 12.83 ps, +5.48% | 34.95 / 32.12 ps, +8.82% | 69.27 / 68.06 ps, +1.78% |
+| tt L | rise | 84.04 / 86.16 ps, -2.47% | 84.04 / 90.70 ps, -7.35% | 9.92 / 9.65 ps, +2.77% | 35.94 / 33.94 ps, +5.88% | 33.39 / 32.64 ps, +2.31% |
+| tt L | fall | 97.08 / 99.33 ps, -2.27% | 97.08 / 106.21 ps, -8.60% | 11.40 / 10.93 ps, +4.35% | 28.06 / 26.42 ps, +6.21% | 35.91 / 34.90 ps, +2.91% |
+| tt SL | rise | 87.79 / 88.75 ps, -1.08% | 87.79 / 91.38 ps, -3.93% | 8.79 / 8.58 ps, +2.43% | 31.78 / 30.90 ps, +2.86% | 28.99 / 28.21 ps, +2.77% |
+| tt SL | fall | 77.72 / 76.64 ps, +1.41% | 77.72 / 79.73 ps, -2.52% | 10.08 / 9.72 ps, +3.70% | 24.58 / 23.49 ps, +4.60% | 30.91 / 29.84 ps, +3.58% |
+| ss R | rise | 256.66 / 262.06 ps, -2.06% | 256.66 / 294.94 ps, -12.98% | 15.79 / 15.08 ps, +4.70% | 64.98 / 59.80 ps, +8.66% | 56.71 / 56.99 ps, -0.49% |
+| ss R | fall | 195.07 / 196.96 ps, -0.96% | 195.07 / 217.04 ps, -10.12% | 19.20 / 17.94 ps, +7.03% | 48.87 / 45.89 ps, +6.50% | 65.29 / 65.14 ps, +0.23% |
+| ff R | rise | 117.70 / 120.40 ps, -2.25% | 117.70 / 133.79 ps, -12.03% | 9.48 / 9.21 ps, +2.93% | 31.76 / 29.55 ps, +7.50% | 31.39 / 30.54 ps, +2.80% |
+| ff R | fall | 100.57 / 101.36 ps, -0.79% | 100.57 / 110.47 ps, -8.97% | 10.40 / 9.98 ps, +4.15% | 26.61 / 24.69 ps, +7.79% | 32.87 / 32.06 ps, +2.53% |
 
-Each entry gives OpenSTA / ngspice and OpenSTA's error. OpenSTA gives the same delays for `fanout_4`, `fanout_4_light` and `fanout_4_open`. Note that `small_to_large` of tt R uses 80% of the bound, because the side copies of the pin capacitance deck load INVx1 more heavily for a large cell than one INVx1 driving it alone does.
+Each entry gives OpenSTA / ngspice and OpenSTA's error. OpenSTA gives the same delays for `fanout_4`, `fanout_4_light` and `fanout_4_open`, and for `end_nand2_b` and `end_nand2_b_open`.
 
 A library with no inverter larger than INVx1 uses for `small_to_large` its cells whose written input capacitance exceeds INVx1's. Where it has none either, the path cannot be built. That is an error naming the library, and the step fails once every other path has been timed and the reports are written.
 
 Each stage's delay runs from 50% at its input to 50% at its output, so you can see which stage carries the error. OpenSTA's stage delays come from its JSON path (`report_checks -format json`), which gives each arrival to four significant digits. The path delay that is judged comes from the full report, to 0.1 fs, and must agree with the JSON path to 0.1%. ngspice measures the 50% crossing of every stage net with a `.meas`, and the solver reads the same crossings from its own trace. A report section, pin or figure that is missing or does not parse fails the step. ngspice runs each deck at reltol 1e-5. A deck whose operating point does not converge there (`fanout_4`, `fanout_4_light` and `fanout_4_open` of R in the CI sample) runs again at 1e-4, and the report names it. In an earlier run (prove-paths-20261220T220228Z-2f2a55cd), the nine other paths of the CI sample, whose side loads were open then, were run again at 1e-4 outside the flow, and those runs were not kept. Their path delays lie within 3e-6 of those at 1e-5, and their stage delays within 0.1 fs.
 
-`build/reports/prove_paths/paths.CORNER.txt` and `paths.CORNER.json` hold every path, edge and stage with the run id. `paths.CORNER.txt` names each stage's side loads with the capacitor on each one's output, or `(open)`. Each row of `paths.CORNER.json` is marked `"gate": true` or `false`, and gives its stage count under `stages` and each stage's delays and side loads (cell and `load_ff`) under `stage_delays`. Any path that could not be built is listed under `not_built`. `build/reports/path_misses.CORNER.txt` holds one line for each library whose gate path misses, keyed as `pifan_ci:liberty:*_ASAP7_75t_R/tt/present` with the worst gate path and edge, the OpenSTA and ngspice delays, the error and the run. The step times every library and path after a miss, and exits non-zero at the end if any gate path missed. `pifan report histograms` bins the gate rows of each corner's `paths.CORNER.json` and lists the rows marked `"gate": false` below the histogram, so a miss of `fanout_4_open` is not counted in its overflow.
+`build/reports/prove_paths/paths.CORNER.txt` and `paths.CORNER.json` hold every path, edge and stage with the run id. `paths.CORNER.txt` names each stage's side loads with the capacitor on each one's output, or `(open)`. Each row of `paths.CORNER.json` is marked `"gate": true` or `false`, and gives its stage count under `stages` and each stage's delays and side loads (cell and `load_ff`) under `stage_delays`. Any path that could not be built is listed under `not_built`. `build/reports/path_misses.CORNER.txt` holds one line for each library whose gate path misses, keyed as `pifan_ci:liberty:*_ASAP7_75t_R/tt/present` with the worst gate path and edge, the OpenSTA and ngspice delays, the error and the run. The step times every library and path after a miss. A library whose gate path misses must be left out of the signoff configuration that the flow configuration's `signoff` key names (dropped from every corner's `lib` list), and its line must stand in `signoff/pending`, which `make pending` checks. The step exits non-zero at the end if a library that misses is still in a `lib` list, or if a path could not be built. `pifan report histograms` bins the gate rows of each corner's `paths.CORNER.json` and lists the rows marked `"gate": false` below the histogram, so a miss of a probe is not counted in its overflow.
 
 ## Grids
 

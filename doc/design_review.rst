@@ -763,6 +763,11 @@ Changes to the plan while building issues 14 to 16
        while ``fanout_4`` lay at -1.86% (prove paths run
        prove-paths-20261221T024441Z-f8adbbda). The copies put the value midway between
        the gate paths' lightest and heaviest side loads.
+   * - P18
+     - The switching model's fit adds grid slews and loads where its zero-skew delay misses
+       the solver by 1.5% or 0.5 ps.
+     - NAND2xp33_R, A and B falling, missed by -6.54% at 250 ps and 9 fF, between the
+       fitted 40 and 320 ps.
 
 Review of the changes made while building issues 14 to 16
 ----------------------------------------------------------

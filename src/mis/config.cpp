@@ -107,7 +107,7 @@ MisConfig read_mis_config(const std::string& path) {
         config.cells.push_back(cell);
     }
 
-    // Held-out points of the proof
+    // Proof points, which no fit takes
     auto points = table["held_out_points"].as_array();
     if (!points || points->empty()) throw Error(path + ": held_out_points must be a list of [slew_ps, load_ff]");
     for (auto& node : *points) {
@@ -135,13 +135,19 @@ MisConfig read_mis_config(const std::string& path) {
         for (auto& node : *cases) {
             auto entry = node.as_table();
             if (!entry) throw Error(path + ": [[case]] is not a table");
-            only_keys(*entry, {"cell", "flavour", "inputs", "edge", "slew_ps", "load_ff", "skew_ps"}, path + " [[case]]");
+            only_keys(*entry, {"cell", "flavour", "inputs", "edge", "slew_ps", "load_ff", "skew_ps", "skew_fraction"},
+                      path + " [[case]]");
             ProofCase proof;
             auto cell = (*entry)["cell"].value<std::string>();
             auto flavour = (*entry)["flavour"].value<std::string>();
             auto edge = (*entry)["edge"].value<std::string>();
             auto skew = (*entry)["skew_ps"].value<double>();
-            if (!cell || !flavour || !edge || !skew) throw Error(path + ": a [[case]] needs cell, flavour, edge and skew_ps");
+            auto fraction = (*entry)["skew_fraction"].value<double>();
+            if (!cell || !flavour || !edge || (!skew && !fraction))
+                throw Error(path + ": a [[case]] needs cell, flavour, edge and skew_ps or skew_fraction");
+            if (skew && fraction) throw Error(path + ": a [[case]] gives skew_ps and skew_fraction both");
+            if (fraction && !(*fraction >= -1 && *fraction <= 1))
+                throw Error(path + ": a [[case]]'s skew_fraction lies outside -1 to 1");
             proof.cell = *cell;
             proof.flavour = *flavour;
             std::string where = path + " case " + proof.cell;
@@ -149,7 +155,8 @@ MisConfig read_mis_config(const std::string& path) {
             proof.edge = edge_of(*edge, where);
             proof.slew = positive((*entry)["slew_ps"].node(), where + " slew_ps") * 1e-12;
             proof.load = positive((*entry)["load_ff"].node(), where + " load_ff") * 1e-15;
-            proof.skew = *skew * 1e-12;
+            proof.skew_in_range = fraction.has_value();
+            proof.skew = fraction ? *fraction : *skew * 1e-12;
             auto owner = std::find_if(config.cells.begin(), config.cells.end(),
                                       [&](const CellSets& c) { return c.cell == proof.cell; });
             if (owner == config.cells.end() ||

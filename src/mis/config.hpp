@@ -20,6 +20,7 @@ struct ProofCase {
     std::vector<std::string> inputs;
     measure::Edge edge = measure::Edge::rise;
     double slew = 0, load = 0, skew = 0;               // seconds, farads, seconds
+    bool skew_in_range = false;                        // skew is a share of the set's S there, not seconds
 };
 
 struct MisConfig {
@@ -39,7 +40,8 @@ struct MisConfig {
 
 // Reads the configuration; an unknown key, a missing list, an edge other than rise or fall,
 // a held-out fraction that the skew samples hold or a case of a cell, flavour or set that
-// the configuration lacks stops
+// the configuration lacks stops. A case gives its skew in ps (skew_ps) or as a share of S at its
+// slew and load (skew_fraction, within -1 to 1), and not both.
 MisConfig read_mis_config(const std::string& path);
 
 // Three points of a grid axis for the fit: both ends and the point nearest their geometric mean

@@ -13,6 +13,7 @@
 #include "liberty/library_steps.hpp"
 #include "liberty/writer.hpp"
 #include "mis/deck.hpp"
+#include "mis/fit_axes.hpp"
 #include "mis/library_arcs.hpp"
 #include "mis/model.hpp"
 #include "mis/range.hpp"
@@ -160,6 +161,13 @@ std::string json_path(const Paths& paths, const std::string& library) {
 
 std::string proof_path(const Paths& paths) { return paths.reports() + "/prove_mis/mis.json"; }
 
+// Fitted slews and loads of a set in the sweep report, as "8 x 9"; a sweep without them fails
+std::string axes_text(const nlohmann::json& set) {
+    if (!set.contains("fit_axes")) throw Error("report: the sweep gives no fitted axes of " + set.value("cell", std::string("?")));
+    const auto& axes = set.at("fit_axes");
+    return std::to_string(axes.at("slews_ps").size()) + " x " + std::to_string(axes.at("loads_ff").size());
+}
+
 nlohmann::json held_json(const characterize::State& held) {
     nlohmann::json out = nlohmann::json::object();
     for (auto& [pin, level] : held) out[pin] = level ? 1 : 0;
@@ -188,6 +196,55 @@ bool sweep_and_fit(const MisRequest& request) {
     std::vector<std::unique_ptr<LibraryArcs>> libraries;
     for (size_t k = 0; k < config.flavours.size(); ++k)
         libraries.push_back(std::make_unique<LibraryArcs>(world.liberty_file(k)));
+
+    // Fitted slews and loads where the depth of the effect needs them: the zero-skew delay at
+    // the middle of each interval, read from the table, against the solver. No proof point is
+    // ever fitted.
+    std::vector<double> avoid_slews, avoid_loads;
+    for (auto [slew, load] : config.held_out_points) {
+        avoid_slews.push_back(slew);
+        avoid_loads.push_back(load);
+    }
+    for (auto& proof : config.cases) {
+        avoid_slews.push_back(proof.slew);
+        avoid_loads.push_back(proof.load);
+    }
+    std::vector<FitAxes> fit_axes(world.sets.size());
+    for (size_t s = 0; s < world.sets.size(); ++s) {
+        auto& plan = world.sets[s];
+        const auto& cell = world.cell_of(plan);
+        auto grid = characterize::read_grid(cell.grid_file);
+        if (!grid) throw Error("mis: " + cell.info.name + " has no committed grid " + cell.grid_file);
+        std::vector<double> grid_slews, grid_loads;
+        for (double slew : grid->slews_ps) grid_slews.push_back(slew * 1e-12);
+        for (double load : grid->loads_ff) grid_loads.push_back(load * 1e-15);
+        int batch = 0;
+        auto zero_skew = [&](const std::vector<std::pair<double, double>>& wanted) {
+            std::vector<ZeroSkew> results(wanted.size());
+            run_pool(static_cast<int>(wanted.size()), worker_count(request.jobs),
+                     "mis axes " + plan.set.cell + " " + plan.set.key(), [&](int j, int) {
+                         PointArcs point{wanted[j].first, wanted[j].second, {}};
+                         for (bool plus : {false, true}) {
+                             const auto& arc = plus ? plan.set.plus_arc : plan.set.minus_arc;
+                             auto edge = cell.bench->edge(arc, plan.set.input_edge, point.slew, point.load, true);
+                             (plus ? point.arcs.plus_delay : point.arcs.minus_delay) = edge.delay;
+                             (plus ? point.arcs.plus_transition : point.arcs.minus_transition) = edge.transition;
+                         }
+                         std::string path = world.folder_of(plan) + "/axes" + std::to_string(batch) + "_" +
+                                            std::to_string(j) + "/zero.sp";
+                         results[j] = {run_deck(world, plan, point, 0, path, false).solver.delay,
+                                       point.arcs.minus_delay, point.arcs.plus_delay};
+                     });
+            ++batch;
+            return results;
+        };
+        fit_axes[s] = refine_axes(plan.slews, plan.loads, grid_slews, grid_loads, avoid_slews, avoid_loads, zero_skew);
+        plan.slews = fit_axes[s].slews;
+        plan.loads = fit_axes[s].loads;
+        std::printf("mis: %s %s fits %zu slews and %zu loads after %d round(s) that added points\n",
+                    plan.set.cell.c_str(), plan.set.label().c_str(), plan.slews.size(), plan.loads.size(),
+                    fit_axes[s].rounds);
+    }
 
     // Single-input arcs at every point of every set, on the solver
     std::vector<std::vector<PointArcs>> points(world.sets.size());
@@ -361,6 +418,16 @@ bool sweep_and_fit(const MisRequest& request) {
                                       {"minus_arc", minus_arc},
                                       {"plus_arc", plus_arc},
                                       {"fitted", unfitted[s].empty()}};
+            nlohmann::json checks = nlohmann::json::array();
+            for (auto& check : fit_axes[s].checks)
+                checks.push_back({{"slew_ps", check.slew * 1e12}, {"load_ff", check.load * 1e15},
+                                  {"model_ps", check.model * 1e12}, {"solver_ps", check.solver * 1e12},
+                                  {"missed", check.missed}});
+            std::vector<double> axis_slews, axis_loads;
+            for (double slew : plan.slews) axis_slews.push_back(slew * 1e12);
+            for (double load : plan.loads) axis_loads.push_back(load * 1e15);
+            summary["fit_axes"] = {{"slews_ps", axis_slews}, {"loads_ff", axis_loads},
+                                   {"rounds", fit_axes[s].rounds}, {"zero_skew_checks", checks}};
             if (!unfitted[s].empty()) {
                 file.unfitted.push_back({plan.set.cell, plan.set.key(), unfitted[s]});
                 summary["reason"] = unfitted[s];
@@ -537,21 +604,24 @@ bool prove_mis(const MisRequest& request) {
             job.set = s;
             job.point = {slew, load, library.ends(model, slew, load)};
             job.range = model.range(slew, job.point.arcs);
-            job.skew = named_case ? skew : fraction * job.range;
+            job.skew = named_case && !std::isnan(skew) ? skew : fraction * job.range;
             job.fraction = job.skew / job.range;
             job.predicted = model.delay(slew, load, job.skew, job.point.arcs);
             job.named_case = named_case;
-            job.fitted_point = std::find(plan.slews.begin(), plan.slews.end(), slew) != plan.slews.end() &&
-                               std::find(plan.loads.begin(), plan.loads.end(), load) != plan.loads.end();
+            auto on_axis = [](const std::vector<double>& axis, double value) {
+                return std::any_of(axis.begin(), axis.end(),
+                                   [value](double point) { return std::abs(value / point - 1) < 1e-9; });
+            };
+            job.fitted_point = on_axis(model.change.slews, slew) && on_axis(model.change.loads, load);
             for (double sample : skew_samples(config.skew_samples))
                 job.sampled_skew = job.sampled_skew || std::abs(sample - job.fraction) < 1e-6;
             jobs.push_back(job);
         };
         for (auto [slew, load] : config.held_out_points) {
-            for (double trained : plan.slews)
+            for (double trained : model.change.slews)
                 if (std::abs(slew / trained - 1) < 1e-9)
                     throw Error("prove mis: held-out slew " + ps(slew) + " ps is a fitted slew of " + plan.set.cell);
-            for (double trained : plan.loads)
+            for (double trained : model.change.loads)
                 if (std::abs(load / trained - 1) < 1e-9)
                     throw Error("prove mis: held-out load " + significant(load * 1e15, 4) + " fF is a fitted load of " +
                                 plan.set.cell);
@@ -560,7 +630,8 @@ bool prove_mis(const MisRequest& request) {
         for (auto& proof : config.cases)
             if (kit::cell_name(proof.cell, kit::flavour(proof.flavour)) == plan.set.cell &&
                 proof.inputs == plan.set.inputs && proof.edge == plan.set.input_edge)
-                add(proof.slew, proof.load, proof.skew, 0, true);
+                add(proof.slew, proof.load, proof.skew_in_range ? std::nan("") : proof.skew,
+                    proof.skew_in_range ? proof.skew : 0, true);
     }
 
     std::vector<DeckRuns> runs(jobs.size());
@@ -579,7 +650,7 @@ bool prove_mis(const MisRequest& request) {
     for (size_t k = 0; k < config.flavours.size(); ++k)
         record.add_upstream("model " + world.libraries[k],
                             Provenance::record_path(model_path(request.paths.liberty(), world.libraries[k])));
-    std::string text = "Multiple-input switching model against ngspice on the kit netlist, at held-out slews, loads\n"
+    std::string text = "Multiple-input switching model against ngspice on the kit netlist, at the proof's slews, loads\n"
                        "and skews and at the named cases. Bound: 5% or 2 ps, whichever is larger.\n\n";
     char line[320];
     std::snprintf(line, sizeof line, "%-24s %-12s %8s %8s %9s %7s %10s %10s %10s %8s %6s  %s\n", "cell", "set", "slew",
@@ -707,19 +778,21 @@ void report_mis(const MisRequest& request) {
     out += "Each set's inputs ramp with the same slew, and the skew is the time from the first input's 50% crossing "
            "to the next one's (a third input crosses twice the skew after the first). The delay is taken from the later "
            "input's crossing where the output needs every input of the set, and from the earlier one's where any input "
-           "moves it. The sweep runs on the solver at " + format_number(config.vdd) + " V, at three slews and three "
-           "loads of each cell's grid and " + std::to_string(config.skew_samples) + " skews from -S to S.\n\n";
+           "moves it. The sweep runs on the solver at " + format_number(config.vdd) + " V, at the slews and loads that "
+           "each set's fit takes from its cell's grid (three of each, and more where the zero-skew delay needs them) and " +
+           std::to_string(config.skew_samples) + " skews from -S to S.\n\n";
     out += "| Column | Meaning |\n|---|---|\n"
-           "| Largest share, Largest in ps | The largest difference over the nine points between the delay at zero "
+           "| Fitted | The slews and loads of the fit, as their counts |\n"
+           "| Largest share, Largest in ps | The largest difference over the fitted points between the delay at zero "
            "skew and the larger of the two single-input arcs of the set's ends, which is the arc a max-delay timer takes "
            "for inputs that arrive together. The first is the largest as a share of that arc and the second the largest "
            "in ps, each with the arc, the slew and the load. A share is large where the arc lies near zero, as it does "
            "for a slow input on a fast cell. |\n"
-           "| Effect ends | The largest skew, over the nine points and both signs, beyond which every sampled delay lies "
+           "| Effect ends | The largest skew, over the fitted points and both signs, beyond which every sampled delay lies "
            "within 1% of its arc, with its fraction of S and its point |\n"
            "| S | The skew range's widening over the ramp plus twice the larger delay or transition of the end arcs |\n"
-           "| Held out | The model's worst error against ngspice at the held-out slews, loads and skews and at the named "
-           "cases (bound 5% or 2 ps), with its slew, load and skew |\n";
+           "| Proof | The model's worst error against ngspice at the proof's slews, loads and skews, which the fit "
+           "does not take, and at the named cases (bound 5% or 2 ps), with its slew, load and skew |\n";
 
     std::map<std::string, nlohmann::json> verdicts;
     for (auto& verdict : proof.at("verdicts"))
@@ -738,8 +811,8 @@ void report_mis(const MisRequest& request) {
                         sweep.at("run_id").get<std::string>() + " judged by prove mis run " + proof_run);
         out += "\n## " + flavour + "\n\n" + library + ", sweep run " + sweep.at("run_id").get<std::string>() +
                " on library run " + sweep.at("library_run").get<std::string>() + ".\n\n";
-        out += "| Cell | Set | Reference | Largest share | Largest in ps | Effect ends | S | Held out |\n"
-               "|---|---|---|---|---|---|---|---|\n";
+        out += "| Cell | Set | Reference | Fitted | Largest share | Largest in ps | Effect ends | S | Proof |\n"
+               "|---|---|---|---|---|---|---|---|---|\n";
         for (auto& set : sweep.at("sets")) {
             std::string cell = set.at("cell").get<std::string>(), key = set.at("key").get<std::string>();
             auto found = verdicts.find(library + " " + cell + " " + key);
@@ -747,8 +820,8 @@ void report_mis(const MisRequest& request) {
             const auto& verdict = found->second;
             if (!set.at("fitted").get<bool>()) {
                 out += "| " + cell + " | " + set.at("label").get<std::string>() + " | " +
-                       set.at("reference").get<std::string>() + " | not fitted: " + set.at("reason").get<std::string>() +
-                       " | | | | left out |\n";
+                       set.at("reference").get<std::string>() + " | " + axes_text(set) + " | not fitted: " +
+                       set.at("reason").get<std::string>() + " | | | | left out |\n";
                 continue;
             }
             auto difference = [](const nlohmann::json& row, bool share) {
@@ -767,7 +840,8 @@ void report_mis(const MisRequest& request) {
                                     fixed(verdict.at("worst_skew_ps").get<double>(), 1) + " ps" +
                                     (held ? "" : ", left out");
             out += "| " + cell + " | " + set.at("label").get<std::string>() + " | " +
-                   set.at("reference").get<std::string>() + " | " + difference(set.at("largest_share"), true) + " | " +
+                   set.at("reference").get<std::string>() + " | " + axes_text(set) + " | " +
+                   difference(set.at("largest_share"), true) + " | " +
                    difference(set.at("largest_difference"), false) + " | " +
                    fixed(effect.at("ps").get<double>(), 1) + " ps (" + fixed(effect.at("u").get<double>(), 2) +
                    " S at " + significant(effect.at("slew_ps").get<double>(), 4) + " ps, " +
@@ -776,8 +850,8 @@ void report_mis(const MisRequest& request) {
         }
     }
 
-    // Worst held-out error of each cell and flavour over its fitted sets
-    out += "\n## Worst held-out error\n\nThe largest error over the fitted sets of each cell, with the number of sets "
+    // Worst proof error of each cell and flavour over its fitted sets
+    out += "\n## Worst proof error\n\nThe largest error over the fitted sets of each cell, with the number of sets "
            "left out.\n\n| Cell |";
     for (auto& flavour : config.flavours) out += " " + flavour + " |";
     out += "\n|---|";

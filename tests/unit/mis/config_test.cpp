@@ -13,11 +13,16 @@ using namespace pifan::mis;
 TEST_CASE("The committed configuration reads, and a held-out fraction on a sample fails", "[mis][config]") {
     auto config = read_mis_config(std::string(PIFAN_SOURCE_DIR) + "/configs/mis.toml");
     CHECK(config.cells.size() == 3);
-    CHECK(config.cases.size() == 1);
+    REQUIRE(config.cases.size() == 4);
+    CHECK_FALSE(config.cases[0].skew_in_range);
+    CHECK(config.cases[0].skew == 60e-12);
+    CHECK(config.cases[2].skew_in_range);
+    CHECK(config.cases[2].skew == -0.03);
+    CHECK(config.cases[2].slew == 250e-12);
     config.keep({"NAND2xp33"}, {"R"});
     CHECK(config.cells.size() == 1);
     CHECK(config.flavours == std::vector<std::string>{"R"});
-    CHECK(config.cases.size() == 1);
+    CHECK(config.cases.size() == 4);
     CHECK_THROWS(config.keep({"INVx1"}, {}));
 
     auto folder = std::filesystem::temp_directory_path() / ("pifan-test-mis-config-" + std::to_string(getpid()));
@@ -37,6 +42,25 @@ TEST_CASE("The committed configuration reads, and a held-out fraction on a sampl
     write("[0.04]");
     CHECK_THROWS(read_mis_config(path));
     write("[1.0]");
+    CHECK_THROWS(read_mis_config(path));
+
+    // A case gives its skew in ps or as a share of S, not both, and a share within -1 to 1
+    auto with_case = [&](const std::string& skew) {
+        write("[0.03]");
+        FILE* file = std::fopen(path.c_str(), "a");
+        std::fprintf(file, "[[case]]\ncell = \"NAND2xp33\"\nflavour = \"R\"\ninputs = [\"A\", \"B\"]\nedge = \"fall\"\n"
+                           "slew_ps = 250\nload_ff = 9.0\n%s\n", skew.c_str());
+        std::fclose(file);
+    };
+    with_case("skew_fraction = -1.0");
+    CHECK(read_mis_config(path).cases.at(0).skew == -1.0);
+    with_case("skew_fraction = 1.01");
+    CHECK_THROWS(read_mis_config(path));
+    with_case("skew_fraction = 0.1\nskew_ps = 5");
+    CHECK_THROWS(read_mis_config(path));
+    with_case("");
+    CHECK_THROWS(read_mis_config(path));
+    with_case("skew_fraction = \"zero\"");
     CHECK_THROWS(read_mis_config(path));
     std::filesystem::remove_all(folder);
 

@@ -183,19 +183,19 @@ A Liberty arc assumes that one input switches while the others hold. When two in
 
 `decks/mis.sp` holds the kit netlist, a ramp of one slew on each input of the set, the other inputs tied and the load. The skew is the time from the first input's 50% crossing to the second's. The three inputs of NOR3xp33 switch one skew apart in turn, so the third crosses twice the skew after the first. One skew keeps one table for every set, and at either end of the range one input then stands alone as it does in a pair. The other inputs take the first of their states, all low where that works, under which the output either needs every input of the set or follows any one of them. The delay is taken from the later input's crossing in the first case and from the earlier input's in the second. The solver reads the rendered deck that ngspice runs.
 
-At each of three slews and three loads of the cell's committed grid (both ends of each axis and the point nearest their geometric mean), the skew runs from -S to S. S starts as the input ramp plus twice the largest delay or transition of the two end arcs. These are the reference input's single-input arcs, with the other inputs of the set at their final levels for the later input and at their starting levels for the earlier one. S is multiplied by 1.5 until the delay at both ends of every point lies within 1% of its end arc, at most four times. The factor is common to the nine points, so that S at any slew and load follows from the library's arcs. The 21 skews are spaced as the square of an even spacing, because the effect mostly ends within the arc's delay while S holds twice the output transition. A set whose ends still miss after the fourth widening is left out of the model, listed under `unfitted` with its worst end, and written to `build/reports/mis_misses.txt` as `plan:mis:CELL/tt/SET/EDGE`, like a cell left out of a library. `pifan check-pending` then requires its row in `signoff/pending`.
+The fit starts from three slews and three loads of the cell's committed grid (both ends of each axis and the grid point nearest their geometric mean) and adds grid points where the depth of the effect needs them. Each round runs the solver at zero skew at the middle of every slew interval at every fitted load, of every load interval at every fitted slew, and of every cell of the table (the grid point nearest the interval's geometric mean, never a slew or load of the proof). Where the blend of the end arcs plus the change read from the fitted points misses the solver by more than 1.5% or 0.5 ps, as in the grid step, that slew or load joins the fit, and a cell's middle adds both unless an edge adds one of them. At most three rounds run; the sweep report gives the axes and every check under `fit_axes`. At each fitted slew and load the skew runs from -S to S. S starts as the input ramp plus twice the largest delay or transition of the two end arcs. These are the reference input's single-input arcs, with the other inputs of the set at their final levels for the later input and at their starting levels for the earlier one. S is multiplied by 1.5 until the delay at both ends of every point lies within 1% of its end arc, at most four times. The factor is common to the fitted points, so that S at any slew and load follows from the library's arcs. The 21 skews are spaced as the square of an even spacing, because the effect mostly ends within the arc's delay while S holds twice the output transition. A set whose ends still miss after the fourth widening is left out of the model, listed under `unfitted` with its worst end, and written to `build/reports/mis_misses.txt` as `plan:mis:CELL/tt/SET/EDGE`, like a cell left out of a library. `pifan check-pending` then requires its row in `signoff/pending`.
 
 The model adds a table of the delay change to the blend of the end arcs:
 
     delay = ((1 - u) d_minus + (1 + u) d_plus) / 2 + change(slew, load, u),    u = skew / S
 
-The change is read bilinearly in slew and load, as a timer reads NLDM tables, and linearly in u. Beyond -S and S the delay is the end arc. You take d_minus, d_plus and S from the library's arcs at the same slew and load. The change is tabulated rather than a factor on the arc, because the depth of the effect peaks between the fitted slews, and the change in ps follows that peak far more closely than the ratio does. For NAND2xp33_R with A and B falling at 0.36 fF, the zero-skew delay is 0.61, 0.70 and 0.55 of the arc at 5, 40 and 320 ps. A ratio read in the logarithms of slew and load was built first and missed the proof by 5.05% at 150 ps, 1.1 fF and 0.03 S (prove mis run prove-mis-20261221T024420Z-8366d067). At eight other points between the fitted ones (seven of them grid points, at seven fractions of S), the worst error against ngspice was 7.4% with that ratio and 3.4% with the change, in proof runs outside the flow whose configuration was not kept. The change was chosen there, before the proof ran again. Before it writes a model, `pifan mis` checks that the library holds the solver's end arcs at every fitted point within 0.5%, so that a model is never written beside a library of another grid or run.
+The change is read bilinearly in slew and load, as a timer reads NLDM tables, and linearly in u. Beyond -S and S the delay is the end arc. You take d_minus, d_plus and S from the library's arcs at the same slew and load. The change is tabulated rather than a factor on the arc, because the depth of the effect peaks between the ends of the grid, and the change in ps follows that peak far more closely than the ratio does. For NAND2xp33_R with A and B falling at 0.36 fF, the zero-skew delay is 0.61, 0.70 and 0.55 of the arc at 5, 40 and 320 ps. Before it writes a model, `pifan mis` checks that the library holds the solver's end arcs at every fitted point within 0.5%, so that a model is never written beside a library of another grid or run.
 
-`pifan prove mis` runs the deck in ngspice at 12 and 150 ps with 1.1 and 9.0 fF, which lie between the fitted points of every cell, at -0.95, -0.2, -0.06, 0.03, 0.12 and 0.95 of S, and at the cases of the configuration. The one case is design review T4, NAND2xp33_R with A and B falling at 5 ps, 23.04 fF and a skew of 60 ps, which lies at a fitted slew and load. The model must lie within 5% or 2 ps of ngspice at every point. A set that misses is removed from the model file and named under `left_out` with the proof's run, it is written to `build/reports/mis_misses.txt` with its error, and the step fails. A set that the sweep left out is listed again with its reason and does not fail the proof. The keys of these misses start with `plan:` and not with a signoff configuration's name, because signoff stops on a row under its own name whose check it does not have. A model file that a proof has judged is not judged again, so you rerun `pifan mis` before the proof.
+`pifan prove mis` runs the deck in ngspice at 12 and 150 ps with 1.1 and 9.0 fF, which lie between the fitted points of every cell, at -0.95, -0.2, -0.06, 0.03, 0.12 and 0.95 of S, and at the cases of the configuration, each given by its skew in ps or as a share of S. The cases are NAND2xp33_R with A and B falling: design review T4 at 5 ps, 23.04 fF and a skew of 60 ps, which lies at a fitted slew and load, and three points between the slews and loads that the fit starts from, 250 ps and 9 fF at zero skew and at -0.03 S, and 150 ps and 9 fF at zero skew. The model must lie within 5% or 2 ps of ngspice at every point. A set that misses is removed from the model file and named under `left_out` with the proof's run, it is written to `build/reports/mis_misses.txt` with its error, and the step fails. A set that the sweep left out is listed again with its reason and does not fail the proof. The keys of these misses start with `plan:` and not with a signoff configuration's name, because signoff stops on a row under its own name whose check it does not have. A model file that a proof has judged is not judged again, so you rerun `pifan mis` before the proof.
 
-The full run used the three 0.70 V libraries of the release (characterize runs characterize-20261221T030711Z-53b63f23, characterize-20261221T031458Z-3ec4b175 and characterize-20261221T032406Z-91c19b43 for R, L and SL), mis runs mis-20261221T053854Z-ab061e40, mis-20261221T053854Z-4da45579 and mis-20261221T053854Z-01c0ec1e, and prove mis run prove-mis-20261221T054022Z-e4e214a5. Of the 54 sets and edges, 31 are modelled within the bound and 23 are left out. Two parallel devices make the output up to 49.5% faster than the arc at zero skew (NAND2xp33_R, A and B falling, 5 ps, 23.04 fF), and a series stack makes it up to 41.3 ps slower (NOR3xp33_SL, all three falling, 320 ps, 0.36 fF). The T4 case gives 175.33 ps against ngspice's 175.25 ps.
+The full run used 0.70 V libraries of NAND2xp33, NOR3xp33 and AOI22xp5 characterised for it on the committed grids of `configs/release.toml` (characterize runs characterize-20261221T134246Z-84740c62, characterize-20261221T134314Z-114e0978 and characterize-20261221T134349Z-ea1967c0 for R, L and SL), mis runs mis-20261221T135433Z-059a9fe5, mis-20261221T135433Z-cd48890f and mis-20261221T135433Z-d07b12c9, and prove mis run prove-mis-20261221T135815Z-5528c99d. Of the 54 sets and edges, 36 are modelled within the bound and 18 are left out. Two parallel devices make the output up to 49.5% faster than the arc at zero skew (NAND2xp33_R, A and B falling, 5 ps, 23.04 fF), and a series stack makes it up to 41.3 ps slower (NOR3xp33_SL, all three falling, 320 ps, 0.36 fF). NAND2xp33_R with A and B falling fits 8 slews and 9 loads after three rounds; its worst proof error is -2.54%, and its cases give 175.33 ps against ngspice's 175.25 ps (T4), 136.71 against 136.99 ps (-0.21%) and 148.42 against 148.82 ps (-0.27%) at 250 ps, and 106.33 against 106.33 ps at 150 ps. With the three slews and loads alone the three cases read -6.54%, -5.67% and -5.25% (prove mis run prove-mis-20261221T134016Z-e56a647c on the CI sample).
 
-Sixteen sets, all of them series stacks, are left out by the sweep, because one end of the skew range stays 1.06% to 3.46% from its arc at 0.36 fF however far it is widened. The device of the input that switches first keeps the stack node charged for nanoseconds. In NAND2xp33_R the device of B sits next to the output. With B rising 142 ps before A the output falls 8.19 ps after A in ngspice, with 2 ns between them 8.28 ps, and from the DC state that the library's arc starts from 8.37 ps (runs outside the flow that were not kept). The other seven sets miss the proof, each at 150 ps and 9 fF, between the fitted 40 and 320 ps and 2.88 and 23.04 fF, by 5.00% to 7.85%. Every one of the 23 stands in `signoff/pending`. In CI, NAND2xp33_R with A and B rising is such a listed miss, and the proof judges A and B falling.
+Sixteen sets, all of them series stacks, are left out by the sweep, because one end of the skew range stays 1.06% to 3.49% from its arc at 0.36 fF however far it is widened. The device of the input that switches first keeps the stack node charged for nanoseconds. In NAND2xp33_R the device of B sits next to the output. With B rising 142 ps before A the output falls 8.19 ps after A in ngspice, with 2 ns between them 8.28 ps, and from the DC state that the library's arc starts from 8.37 ps (runs outside the flow that were not kept). Two more sets miss the proof at 150 ps and 9 fF with a skew away from zero, where the fit checks nothing: NOR3xp33_SL with all three inputs falling by 5.00% and AOI22xp5_SL with A2 and B2 falling by 5.56%. Every one of the 18 stands in `signoff/pending`. In CI, NAND2xp33_R with A and B rising is such a listed miss, and the proof judges A and B falling.
 
 `pifan report mis` writes `build/reports/multiple_input_switching.md`, which is committed as `doc/results/multiple_input_switching.md`. `make mis` runs the three commands on NAND2xp33_R with the CI sample's library, and `make test` runs it. `make release` runs them on every cell and flavour when it builds the 0.70 V libraries. `doc/samples/pifan_tt_0p70v_25c_R.mis.json` is the model of the CI sample.
 

@@ -130,7 +130,7 @@ The libraries that were not judged stand in `signoff/pending` as `plan:release:p
 
 ## Multiple-input switching
 
-`pifan mis`, `pifan prove mis` and `pifan report mis` ran on the three 0.70 V libraries (mis runs mis-20261221T053854Z-ab061e40, mis-20261221T053854Z-4da45579 and mis-20261221T053854Z-01c0ec1e, prove mis run prove-mis-20261221T054022Z-e4e214a5). The report is `doc/results/multiple_input_switching.md`. Of the 54 sets and edges, 31 are modelled within 5% or 2 ps at the held-out points and 23 are left out of the model files and listed in `signoff/pending`: sixteen series stacks whose skew range never ends within 1% of the arc, and seven sets that miss at 150 ps and 9 fF. `pifan prove mis` therefore exits non-zero, as it must while a set misses.
+`pifan mis`, `pifan prove mis` and `pifan report mis` ran again, with the fit that adds slews and loads where the depth of the effect needs them, on 0.70 V libraries of NAND2xp33, NOR3xp33 and AOI22xp5 characterised for it on the release's committed grids (mis runs mis-20261221T135433Z-059a9fe5, mis-20261221T135433Z-cd48890f and mis-20261221T135433Z-d07b12c9, prove mis run prove-mis-20261221T135815Z-5528c99d). Those libraries are not the release libraries above. The report is `doc/results/multiple_input_switching.md`. Of the 54 sets and edges, 36 are modelled within 5% or 2 ps at the proof points and 18 are left out of the model files and listed in `signoff/pending`: sixteen series stacks whose skew range never ends within 1% of the arc, and two sets that miss at 150 ps and 9 fF. `pifan prove mis` therefore exits non-zero, as it must while a set misses.
 
 ## Time and speed
 

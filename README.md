@@ -338,7 +338,7 @@ The grid of each cell starts from the kit Liberty table of the same cell. `make 
 
 ## Pending list
 
-`signoff/pending` holds a row for every cell, library or fit that is left out with its error, and for every part of the plan that is not built yet, each with its reason. A row is a key, two spaces and the reason. A key such as `pifan_ci:liberty:CELL/tt/present` is signoff's. It starts with the flow configuration's `signoff` key, which names the signoff configuration, and a supply other than the kit's is a corner of its own (`tt_0p80v`). A library whose timed path misses is dropped from its corner's `lib` list in `signoff/pifan.toml`, and its cells are listed as `pifan:liberty:*_ASAP7_75t_FLAVOUR/CORNER/present` with the path's error. A key that starts with `plan:` is the project's own and names work not yet built.
+`signoff/pending` holds a row for every cell, library or fit that is left out with its error, and for every part of the plan that is not built yet, each with its reason. A row is a key, two spaces and the reason. A key such as `pifan_ci:liberty:CELL/tt/present` is signoff's. It starts with the flow configuration's `signoff` key, which names the signoff configuration, and a supply other than the kit's is a corner of its own (`tt_0p80v`). A library whose timed path misses is dropped from its corner's `lib` list in that signoff configuration, and its cells are listed as `pifan_ci_corners:liberty:*_ASAP7_75t_FLAVOUR/CORNER/present` (for the release `pifan:...`) with the path's error. A corner that is left with no library stands as `pifan_ci_corners:liberty:CORNER/present` as well. A key that starts with `plan:` is the project's own and names work not yet built.
 
 A gate is never pending. `pifan check-pending` fails on a row whose key names a prove step (the check `prove` or the word `prove` in the item), the kit median (the check `reference` or the word `median`) or a timed path (the word `path` or `paths`), and gives the row's line. Words are compared whole, so an item such as `improved_grid` or `datapaths` is allowed. A gate that misses leaves out the part it judges, and that part's row carries the gate's figure. `pifan check-pending` also fails when a miss of this run has no row, and `make test` runs it on the misses of the CI sample at every corner. No release is cut while the list holds a row.
 

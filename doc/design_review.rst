@@ -944,3 +944,98 @@ The release run found one more cost of P17 that the review did not: with four AO
 one pin, ngspice finds no operating point for one pin capacitance deck at reltol 1e-5 or
 1e-4, so ``pifan prove power`` stops at 0.70 V before it judges that library. The solver
 runs the same deck. It stands in ``signoff/pending`` as ``plan:release:power_check/tt_0p70v``.
+
+Review of the balanced pin capacitance
+--------------------------------------
+
+The balance of the driver's arrival against the delay through driver and cell (row V5) and
+the rule that leaves out a library whose timed path misses were reviewed by one reviewer who
+had no part in them and read only the plan, its review and a description of the change. The
+reviewer ran ngspice on the kit's R inverters alone and composed OpenSTA's sum from ngspice
+runs of each stage into ideal capacitors, with no table or solver error. OpenSTA, the
+project's gate paths and every other cell were not run. The reviewer's decks were not kept in
+the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 7 28 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - What was done
+     - Covered by
+   * - X1
+     - A five-stage path of INVx1_R alone whose side INVx1 drive one input each reads -11.2%
+       and -11.5% at tt and -12.1% and -12.5% at ss at the written value. The least worst
+       error over that path, the same path at four inputs and the end net from the FO4 ramp
+       lies 0.8 to 1.0 of the way to the composition's root.
+     - high
+     - Open, not built as a gate. Nearer the composition's root ``end_nand2_b_20ps`` of R
+       at tt lies past +10% (+18.12% at the root itself, run
+       prove-paths-20261221T130116Z-1f90fa7a), so by these runs no value would meet both.
+       The path was not timed in OpenSTA.
+     - None.
+   * - X2
+     - At ss the 10 ps end net and the light path of INVx1 alone both lie within 10% only
+       for a value 0.63 to 0.64 of the way to the composition's root, before any table or
+       solver error.
+     - high
+     - Agrees with the measured ss and ff misses. A single NLDM capacitance a pin does not
+       carry the receiver's Miller tail. No other model is built.
+     - ``pifan prove paths`` at ss and ff; the pending rows of R at ss and ff.
+   * - X3
+     - The through delay depends on what the other receivers on the net drive: at tt rise a
+       single stage reads -9.1% with open side gates and -1.9% at four inputs.
+     - medium
+     - Open. ``fanout_4_light`` and the probes time the light end.
+     - ``fanout_4_light``, ``fanout_4_open``, ``end_nand2_b_open``.
+   * - X4
+     - Leaving out both corner libraries leaves ``signoff/pifan_ci_corners.toml`` with no
+       library, so no arc, kit median or pin check runs at ss and ff in CI.
+     - high
+     - Open. signoff refuses a configuration with no library, and a library that is left
+       out must not stand in a ``lib`` list. ``pifan prove power`` still runs at ss and ff
+       in CI.
+     - ``plan:signoff:ci_corners`` in ``signoff/pending``.
+   * - X5
+     - The ff miss is not explained on INVx1 alone, where ff is the least sensitive corner.
+     - medium
+     - Open. ``paths.ff.txt`` gives each stage of the missing path against ngspice.
+     - ``paths.ff.txt``.
+   * - X6
+     - The plan's Characterisation, Proof, Corners and CI budget passages describe earlier
+       definitions and configurations.
+     - medium
+     - The README gives what is written and run. The plan is not edited by the project.
+     - None.
+   * - X7
+     - The definition does not say which side state of a multi-input pin it takes.
+     - medium
+     - Already so. Every side state is solved and the largest is written, as the README
+       says. The spread is in the cell report.
+     - ``build/reports/LIBRARY/CELL.json``.
+   * - X8
+     - A root is unique on INVx1_R at every corner, but nothing requires one sign change.
+     - low
+     - The search brackets a sign change and fails naming the pin where it finds none; a
+       second root is not looked for.
+     - ``test_characterize`` bracket cases.
+   * - X9
+     - INVx13_R is written at a 273 ps pin slew, and its arrival root is 5.9% above the one
+       with an INVx4 driver.
+     - low
+     - Open, as W1.
+     - ``small_to_large``.
+   * - X10
+     - End-net slews are 25% to 31% under ngspice's (INVx1 into twelve INVx1 at tt, 55.1
+       against 79.4 ps).
+     - low
+     - Open. No slew at a pin is compared.
+     - None.
+   * - X11
+     - No release can be cut while R misses at ss and ff, and L and SL have no corner
+       result.
+     - low
+     - Already so. The release fails its ``timed paths met`` step while a library misses.
+     - ``tests/scripts/test_release.sh``.

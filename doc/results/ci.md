@@ -80,3 +80,21 @@ The run below is `.ci/run` on a clean clone of main at commit d0000cf, with an e
 Every step passed, and both sign-offs ended in `SIGNOFF PASS` (`pifan_ci`: 6 passed, `pifan_ci_corners`: 5 passed). The run took 73 minutes, past both the plan's 45 and the limit of 60. Three steps carry the excess. The first-order step holds the corner models of R at ss and ff and the chain into 1024 inputs. The sign-off step took 1425 s because both planted-fault builds in signoff's copies of the project compiled every source at one job with no compiler cache hit, although the copies held the run's cache. The cause of those misses was not found. In the sign-off of commit 085fae3 in a work tree, the fault builds took 58 s, and the CI run of an earlier commit on record took 69 s for them.
 
 A second clean clone, of commit 4d928af, ran `.ci/run` with an empty `HOME` on all eight cores of the machine after the release had ended, to check the commits after d0000cf. Every step passed and both sign-offs ended in `SIGNOFF PASS`, in 3011 s. The planted-fault builds took 1379 s of it, again with no compiler cache hit. This is not a two-core figure.
+
+## Clean clone with the balanced pin capacitance
+
+Two clean clones ran `.ci/run` with an empty `HOME` on all eight cores, while a review's ngspice runs and the multiple-input switching runs of the release cells used some of them. Both passed, and `signoff run signoff/pifan_ci.toml` ended in `SIGNOFF PASS pifan_ci: 6 passed` (arcs 259 of 259, kit median 2.24% at tt). `signoff/pifan_ci_corners.toml` is no longer run, because both of its libraries miss a timed path and are left out.
+
+| Step | Budget on 2 cores (min) | Commit b69ac35 (s) | Commit b5103b0 (s) |
+|---|---|---|---|
+| Install and build | 8 | 208 | 285 |
+| Device sweeps | 9 | 341 | 345 |
+| Unit tests | 1 | 58 | 58 |
+| Characterisation | 8 | 57 | 54 |
+| Logical effort and multiple-input switching | 3 | 64 | 80 |
+| First-order model, chain model and sizer | 8 | 778 | 941 |
+| Prove devices, power and paths | 3 | 292 | 310 |
+| Readers, pending list and signoff | 5 | 1890 | 1456 |
+| Total | 45 | 3688 | 3529 |
+
+The two planted-fault builds of the sign-off took 1441 s of the second run. These are not two-core figures.

@@ -99,7 +99,7 @@ The solver writes the flattened netlist in charge-oriented modified nodal form a
 
 The supply charge is integrated by the integrator's own rule, so it balances the charge that the discrete circuit stores. A transient runs until the output lies within 0.1% of its rail and both supply currents are back within 1% of leakage.
 
-A pin's capacitance is what a timer charges the pin's driver with. OpenSTA uses it twice: for the driver's delay to the pin's net, and for the driver's output slew, from which it takes the cell's delay. A cell draws most of its Miller charge after its input has crossed 50%, so the driver's real output has a long tail that no ideal capacitor reproduces. The capacitance that gives the driver its simulated arrival at the net is therefore smaller than the one that gives the simulated delay through driver and cell: for INVx1_R pin A rising at 0.70 V, 0.451 fF against 0.553 fF. A path that goes on through the cell needs the larger value, and a path that ends on the pin's net, as at a flop's D pin, needs the smaller one. The written value lies between them, where the two relative errors are equal and opposite, so that the larger of the two is as small as one value allows.
+A pin's capacitance is what a timer charges the pin's driver with. OpenSTA uses it twice: for the driver's delay to the pin's net, and for the driver's output slew, from which it takes the cell's delay. A cell draws most of its Miller charge after its input has crossed 50%, so the driver's real output has a long tail that no ideal capacitor reproduces. The capacitance that gives the driver its simulated arrival at the net is therefore smaller than the one that gives the simulated delay through driver and cell: for INVx1_R pin A rising at 0.70 V, 0.451 fF against 0.553 fF (characterize run characterize-20261221T132547Z-1db465ef). A path that goes on through the cell needs the larger value, and a path that ends on the pin's net, as at a flop's D pin, needs the smaller one. The written value lies between them, where the two relative errors are equal and opposite, so that the larger of the two is as small as one value allows.
 
 For each input pin, input edge and side state, INVx1 of the same flavour (unscaled) drives the pin from an ideal ramp with INVx1's FO4 slew of the driver's own input edge, so a rising pin comes from a falling driver input. The cell's output drives the pin's FO4 load. Three side copies of the cell share the pin, tied like the cell, and each copy's output drives half of that load (two of its own inputs by full charge). `decks/pin_capacitance.sp` holds the kit netlists with the side inputs tied, and the solver reads the rendered deck that ngspice runs unchanged. It gives the driver's arrival A_true (the driver's input at 50% to the pin at 50%) and T_true (the driver's input at 50% to the cell's output at 50%). The composition is
 
@@ -307,7 +307,7 @@ A side load is a cell on a stage's output beside the next stage. Its output driv
 
 A written pin capacitance is the value at which OpenSTA's composition of an INVx1 driver and the cell gives the simulated two-stage delay at the cell's FO4 point. OpenSTA sees a side gate's input pin alone, so its delay of a stage does not depend on what the side gates drive, while ngspice's grows as their loads shrink. `fanout_4` times the point at which the pin capacitances are written, and `fanout_4_light` the light end, where each side gate drives one gate, as is common in a mapped netlist. Both are gates.
 
-`fanout_4_open` and `end_nand2_b_open` are probes. They are timed and reported in every library and marked `"gate": false` in `paths.CORNER.json`, but they decide nothing. Their edges never change the step's exit status, never reach `path_misses.CORNER.txt` and write no file of their own, and no row of `signoff/pending` stands for them. They show that a gate whose output is open draws its whole Miller charge before its driver's 50% point, which a single pin capacitance does not stand for: SL's NAND2xp33 into five open INVx1 reads -14.30%, and into five that each drive four inputs +1.46%.
+`fanout_4_open` and `end_nand2_b_open` are probes. They are timed and reported in every library and marked `"gate": false` in `paths.CORNER.json`, but they decide nothing. Their edges never change the step's exit status, never reach `path_misses.CORNER.txt` and write no file of their own, and no row of `signoff/pending` stands for them. They show that a gate whose output is open draws its whole Miller charge before its driver's 50% point, which a single pin capacitance does not stand for: SL's NAND2xp33 into five open INVx1 reads -14.30%, and into five that each drive four inputs +1.46% (both from a 10 ps rising input, prove paths run prove-paths-20261221T132807Z-50a63f75).
 
 In the CI sample every gate path of the tt libraries lies within the bound (prove paths run prove-paths-20261221T132807Z-50a63f75), from -8.60% (`fanout_4_light` of L, falling input) to +9.12% (`end_nand2_b_20ps` of R, rising input). The ss and ff libraries of R miss on `fanout_4_light`, by -12.98% and -10.12% at ss (prove-paths-20261221T133033Z-8483f915) and -12.03% at ff (prove-paths-20261221T133056Z-bc0f56d0) with a rising input first, and are left out; every other gate path of theirs lies within -2.3% and +8.7%. At ss and ff no single capacitance a pin serves both ends: a larger one brings the light stages back and puts the `end_` paths of R past +10%, as the composition's root alone did (`end_nand2_b_20ps` of R at ss +19.49%, prove paths run prove-paths-20261221T130215Z-9c0b0e2b).
 

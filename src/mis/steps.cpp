@@ -39,6 +39,7 @@ struct CellPlan {
     std::unique_ptr<characterize::CellBench> bench;
     DeckSetup deck;
     std::string grid_file;
+    std::vector<double> grid_slews, grid_loads;          // seconds, farads
 };
 
 // One set and edge of one cell, with the fit's slews and loads
@@ -90,6 +91,8 @@ struct World {
                 plan.grid_file = characterize::grid_path(request.paths.grids, config.corner, config.vdd, name);
                 auto grid = characterize::read_grid(plan.grid_file);
                 if (!grid) throw Error("mis: " + name + " has no committed grid " + plan.grid_file);
+                for (double slew : grid->slews_ps) plan.grid_slews.push_back(slew * 1e-12);
+                for (double load : grid->loads_ff) plan.grid_loads.push_back(load * 1e-15);
                 std::vector<double> slews, loads;
                 for (double slew : fit_points(grid->slews_ps)) slews.push_back(slew * 1e-12);
                 for (double load : fit_points(grid->loads_ff)) loads.push_back(load * 1e-15);
@@ -121,6 +124,14 @@ struct PointArcs {
 };
 
 double largest_delay(const EndArcs& arcs) { return std::max(arcs.minus_delay, arcs.plus_delay); }
+
+// One end arc of a set at the point's slew and load, on the solver
+void run_end_arc(const World& world, const SetPlan& plan, PointArcs& point, bool plus) {
+    const auto& arc = plus ? plan.set.plus_arc : plan.set.minus_arc;
+    auto edge = world.cell_of(plan).bench->edge(arc, plan.set.input_edge, point.slew, point.load, true);
+    (plus ? point.arcs.plus_delay : point.arcs.minus_delay) = edge.delay;
+    (plus ? point.arcs.plus_transition : point.arcs.minus_transition) = edge.transition;
+}
 
 // The deck at one skew, rendered with a window that covers the later arc twice and ten
 // transitions after the last ramp, then run on the solver and, when asked, in ngspice
@@ -213,23 +224,13 @@ bool sweep_and_fit(const MisRequest& request) {
     for (size_t s = 0; s < world.sets.size(); ++s) {
         auto& plan = world.sets[s];
         const auto& cell = world.cell_of(plan);
-        auto grid = characterize::read_grid(cell.grid_file);
-        if (!grid) throw Error("mis: " + cell.info.name + " has no committed grid " + cell.grid_file);
-        std::vector<double> grid_slews, grid_loads;
-        for (double slew : grid->slews_ps) grid_slews.push_back(slew * 1e-12);
-        for (double load : grid->loads_ff) grid_loads.push_back(load * 1e-15);
         int batch = 0;
         auto zero_skew = [&](const std::vector<std::pair<double, double>>& wanted) {
             std::vector<ZeroSkew> results(wanted.size());
             run_pool(static_cast<int>(wanted.size()), worker_count(request.jobs),
                      "mis axes " + plan.set.cell + " " + plan.set.key(), [&](int j, int) {
                          PointArcs point{wanted[j].first, wanted[j].second, {}};
-                         for (bool plus : {false, true}) {
-                             const auto& arc = plus ? plan.set.plus_arc : plan.set.minus_arc;
-                             auto edge = cell.bench->edge(arc, plan.set.input_edge, point.slew, point.load, true);
-                             (plus ? point.arcs.plus_delay : point.arcs.minus_delay) = edge.delay;
-                             (plus ? point.arcs.plus_transition : point.arcs.minus_transition) = edge.transition;
-                         }
+                         for (bool plus : {false, true}) run_end_arc(world, plan, point, plus);
                          std::string path = world.folder_of(plan) + "/axes" + std::to_string(batch) + "_" +
                                             std::to_string(j) + "/zero.sp";
                          results[j] = {run_deck(world, plan, point, 0, path, false).solver.delay,
@@ -238,7 +239,8 @@ bool sweep_and_fit(const MisRequest& request) {
             ++batch;
             return results;
         };
-        fit_axes[s] = refine_axes(plan.slews, plan.loads, grid_slews, grid_loads, avoid_slews, avoid_loads, zero_skew);
+        fit_axes[s] = refine_axes(plan.slews, plan.loads, cell.grid_slews, cell.grid_loads, avoid_slews, avoid_loads,
+                                  zero_skew);
         plan.slews = fit_axes[s].slews;
         plan.loads = fit_axes[s].loads;
         std::printf("mis: %s %s fits %zu slews and %zu loads after %d round(s) that added points\n",
@@ -262,12 +264,7 @@ bool sweep_and_fit(const MisRequest& request) {
     }
     run_pool(static_cast<int>(arc_jobs.size()), worker_count(request.jobs), "mis arcs", [&](int j, int) {
         const auto& job = arc_jobs[j];
-        const auto& plan = world.sets[job.set];
-        auto& point = points[job.set][job.point];
-        const auto& arc = job.plus ? plan.set.plus_arc : plan.set.minus_arc;
-        auto edge = world.cell_of(plan).bench->edge(arc, plan.set.input_edge, point.slew, point.load, true);
-        (job.plus ? point.arcs.plus_delay : point.arcs.minus_delay) = edge.delay;
-        (job.plus ? point.arcs.plus_transition : point.arcs.minus_transition) = edge.transition;
+        run_end_arc(world, world.sets[job.set], points[job.set][job.point], job.plus);
     });
 
     // The library must hold the same arcs at the fitted points

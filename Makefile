@@ -164,10 +164,10 @@ script-tests: build
 test: unit script-tests integration liberty prove first-order effort mis sta pending
 	@echo "make test: every test and proof passed"
 
-# The CI sample's sign-off at tt. The sample's ss and ff libraries miss a timed path and are
-# left out, so signoff/pifan_ci_corners.toml names no library and is not run
+# The CI sample's sign-off at tt, then at ss and ff
 signoff: liberty
 	signoff run signoff/pifan_ci.toml
+	signoff run signoff/pifan_ci_corners.toml
 
 # The whole release: every cell and flavour of configs/release.toml and of the ss and ff
 # release configurations, signed off, with the run's error histograms in

@@ -768,6 +768,10 @@ Changes to the plan while building issues 14 to 16
        the solver by 1.5% or 0.5 ps.
      - NAND2xp33_R, A and B falling, missed by -6.54% at 250 ps and 9 fF, between the
        fitted 40 and 320 ps.
+   * - P19
+     - Each side copy of the pin capacitance deck drives one of its own inputs.
+     - At half the FO4 load ``chain_light_10ps`` of R at tt read -12.80%. Now L, SL and R
+       at ff pass; R at tt and ss stay out.
 
 Review of the changes made while building issues 14 to 16
 ----------------------------------------------------------
@@ -971,11 +975,8 @@ the project.
        error over that path, the same path at four inputs and the end net from the FO4 ramp
        lies 0.8 to 1.0 of the way to the composition's root.
      - high
-     - Open, not built as a gate. Nearer the composition's root ``end_nand2_b_20ps`` of R
-       at tt lies past +10% (+18.12% at the root itself, run
-       prove-paths-20261221T130116Z-1f90fa7a), so by these runs no value would meet both.
-       The path was not timed in OpenSTA.
-     - None.
+     - Built as the gate ``chain_light`` (P19). R at tt and ss miss it and are left out.
+     - ``chain_light_10ps`` and ``chain_light_20ps`` of ``pifan prove paths``.
    * - X2
      - At ss the 10 ps end net and the light path of INVx1 alone both lie within 10% only
        for a value 0.63 to 0.64 of the way to the composition's root, before any table or
@@ -994,10 +995,9 @@ the project.
      - Leaving out both corner libraries leaves ``signoff/pifan_ci_corners.toml`` with no
        library, so no arc, kit median or pin check runs at ss and ff in CI.
      - high
-     - Open. signoff refuses a configuration with no library, and a library that is left
-       out must not stand in a ``lib`` list. ``pifan prove power`` still runs at ss and ff
-       in CI.
-     - ``plan:signoff:ci_corners`` in ``signoff/pending``.
+     - The ff library passes since P19 and CI signs it off. ss names no library.
+     - ``signoff run signoff/pifan_ci_corners.toml`` in ``.ci/run``;
+       ``pifan_ci_corners:liberty:ss/present``.
    * - X5
      - The ff miss is not explained on INVx1 alone, where ff is the least sensitive corner.
      - medium

@@ -101,10 +101,12 @@ double use_balance(const PinTruth& truth, double driver_delay, double composed_d
 constexpr double kBalanceTolerance = 1e-4;
 
 // The written value's point: the cell at its FO4 load and three side copies that each drive
-// half of it, two of their own inputs by full charge. The driver then sees a stage of fanout
-// 4 whose side gates lie midway between the timed paths' lightest and heaviest side loads.
+// a quarter of it, one of their own inputs by full charge, as the lightly loaded side gates
+// of a mapped netlist do. A side copy that drives more switches later and draws less of its
+// Miller charge before the driver's 50% point, so the timed paths whose receivers drive
+// four inputs read slow by about as much as those whose receivers drive one read fast.
 constexpr int kSideCopies = 3;
-constexpr double kSideLoadShare = 0.5;
+constexpr double kSideLoadShare = 0.25;
 PinDeckPoint fo4_pin_point(const CellInfo& cell, const Arc& arc, measure::Edge input_edge, double driver_slew,
                            double load);
 

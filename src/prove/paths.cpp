@@ -37,6 +37,11 @@ constexpr double kSettle = 3e-9;
 
 std::string net(size_t stage) { return "n" + std::to_string(stage); }
 std::string side_net(size_t stage, size_t load) { return "s" + std::to_string(stage) + "_" + std::to_string(load); }
+
+// Output net of the gate-th copy in a row behind a side load; gate 0 is the side load's own
+std::string behind_net(size_t stage, size_t load, int gate) {
+    return gate == 0 ? side_net(stage, load) : side_net(stage, load) + "_" + std::to_string(gate);
+}
 std::string instance(size_t stage, int copy) {
     return "u" + std::to_string(stage) + (copy == 0 ? "" : "_" + std::to_string(copy));
 }
@@ -69,6 +74,11 @@ void check_stage(const PathStage& stage) {
         if (load.info.outputs.size() != 1) throw Error("side load " + load.info.name + " of a path must have one output");
         if (!(load.load >= 0) || !std::isfinite(load.load))
             throw Error("side load " + load.info.name + " of a path has a load of " + format_number(load.load) + " F");
+        if (load.gates_behind < 0)
+            throw Error("side load " + load.info.name + " of a path has " + std::to_string(load.gates_behind) +
+                        " gates behind it");
+        if (load.gates_behind > 0 && load.load > 0)
+            throw Error("side load " + load.info.name + " of a path drives both a capacitor and gates");
         check_arc(load.info, load.arc, "side load");
     }
 }
@@ -204,6 +214,18 @@ Path branch_path(const Path& path, const std::vector<characterize::CellInfo>& ce
     return branched;
 }
 
+Path gate_side_loads(const Path& path, const std::string& name, int behind) {
+    if (behind < 1) throw Error(name + ": a side load that drives a gate needs at least one gate behind it");
+    Path driving = path;
+    driving.name = name;
+    for (auto& stage : driving.stages)
+        for (auto& load : stage.side_loads) {
+            load.load = 0;
+            load.gates_behind = behind;
+        }
+    return driving;
+}
+
 Path working_side_loads(const Path& path, const kit::LibGroup& library, const std::string& name, double fanout) {
     Path working = path;
     working.name = name;
@@ -334,21 +356,27 @@ std::string path_verilog(const Path& path) {
     out << "module path (input in, output out);\n";
     for (size_t k = 1; k < path.stages.size(); ++k) out << "  wire " << net(k) << ";\n";
     for (size_t k = 0; k < path.stages.size(); ++k)
-        for (size_t j = 0; j < path.stages[k].side_loads.size(); ++j) out << "  wire " << side_net(k, j) << ";\n";
+        for (size_t j = 0; j < path.stages[k].side_loads.size(); ++j) {
+            out << "  wire " << side_net(k, j) << ";\n";
+            for (int gate = 1; gate <= path.stages[k].side_loads[j].gates_behind; ++gate)
+                out << "  wire " << behind_net(k, j, gate) << ";\n";
+        }
+    auto place = [&](const std::string& cell, const std::string& name, const characterize::Arc& arc,
+                     const std::string& from, const std::string& to) {
+        out << "  " << cell << " " << name << " (." << arc.input << "(" << from << "), ";
+        for (auto& [pin, level] : arc.side) out << "." << pin << "(" << tie_level(level) << "), ";
+        out << "." << arc.output << "(" << to << "));\n";
+    };
     for (size_t k = 0; k < path.stages.size(); ++k) {
         const auto& stage = path.stages[k];
         std::string from = stage_net(path, k);
         std::string to = stage_net(path, k + 1);
-        for (int copy = 0; copy < stage.copies; ++copy) {
-            out << "  " << stage.info.name << " " << instance(k, copy) << " (." << stage.arc.input << "(" << from << "), ";
-            for (auto& [pin, level] : stage.arc.side) out << "." << pin << "(" << tie_level(level) << "), ";
-            out << "." << stage.arc.output << "(" << to << "));\n";
-        }
+        for (int copy = 0; copy < stage.copies; ++copy) place(stage.info.name, instance(k, copy), stage.arc, from, to);
         for (size_t j = 0; j < stage.side_loads.size(); ++j) {
             const auto& load = stage.side_loads[j];
-            out << "  " << load.info.name << " " << side_net(k, j) << "_cell (." << load.arc.input << "(" << to << "), ";
-            for (auto& [pin, level] : load.arc.side) out << "." << pin << "(" << tie_level(level) << "), ";
-            out << "." << load.arc.output << "(" << side_net(k, j) << "));\n";
+            for (int gate = 0; gate <= load.gates_behind; ++gate)
+                place(load.info.name, behind_net(k, j, gate) + "_cell", load.arc,
+                      gate == 0 ? to : behind_net(k, j, gate - 1), behind_net(k, j, gate));
         }
     }
     out << "endmodule\n";
@@ -431,14 +459,16 @@ std::string side_load_text(const PathStage& stage) {
     struct Group {
         std::string name;
         double load;
+        int behind;
         int count;
     };
     std::vector<Group> groups;
     for (auto& load : stage.side_loads) {
-        auto found = std::find_if(groups.begin(), groups.end(),
-                                  [&](auto& group) { return group.name == load.info.name && group.load == load.load; });
+        auto found = std::find_if(groups.begin(), groups.end(), [&](auto& group) {
+            return group.name == load.info.name && group.load == load.load && group.behind == load.gates_behind;
+        });
         if (found == groups.end())
-            groups.push_back({load.info.name, load.load, 1});
+            groups.push_back({load.info.name, load.load, load.gates_behind, 1});
         else
             ++found->count;
     }
@@ -446,8 +476,10 @@ std::string side_load_text(const PathStage& stage) {
     char load[32];
     for (auto& group : groups) {
         std::snprintf(load, sizeof load, " (%.2f fF each)", group.load * 1e15);
-        text += (text.empty() ? "" : ", ") + std::to_string(group.count) + " x " + group.name +
-                (group.load > 0 ? load : " (open)");
+        std::string what = group.behind > 0 ? " (" + std::to_string(group.behind) + " gates behind)"
+                           : group.load > 0 ? std::string(load)
+                                            : std::string(" (open)");
+        text += (text.empty() ? "" : ", ") + std::to_string(group.count) + " x " + group.name + what;
     }
     return text.empty() ? "none" : text;
 }
@@ -519,7 +551,9 @@ PathInstances path_instances(const netlist::Library& netlist, const Path& path, 
         std::string to = stage_net(path, k + 1);
         for (size_t j = 0; j < stage.side_loads.size(); ++j) {
             const auto& load = stage.side_loads[j];
-            place(side_net(k, j), load.info, load.arc, to, side_net(k, j));
+            for (int gate = 0; gate <= load.gates_behind; ++gate)
+                place(behind_net(k, j, gate), load.info, load.arc, gate == 0 ? to : behind_net(k, j, gate - 1),
+                      behind_net(k, j, gate));
             if (load.load > 0)
                 text.instances += "c" + side_net(k, j) + " " + side_net(k, j) + " 0 " + significant(load.load, 12) + "\n";
         }
@@ -702,14 +736,38 @@ std::string path_miss_line(const std::string& signoff, const kit::Corner& corner
 PathVerdict judge_paths(const std::string& signoff, const kit::Corner& corner, const std::vector<LibraryEdges>& libraries,
                         const std::string& run_id) {
     PathVerdict verdict;
+
+    // Each library's line, kept by signoff corner in the order the corners first appear
+    std::vector<std::string> order;
+    std::map<std::string, std::vector<std::string>> lines;
+    std::map<std::string, size_t> judged;
     for (auto& library : libraries) {
         if (library.edges.empty()) continue;
         for (auto& edge : library.edges) {
             if (edge.ratio <= 1.0) continue;
             (edge.gate ? verdict.missed : verdict.probe_missed) += 1;
         }
-        verdict.misses += path_miss_line(signoff, corner, library.vdd, library.flavour, library.library, library.edges,
-                                         run_id);
+        std::string name = liberty::signoff_corner_name(corner, library.vdd);
+        if (!judged.count(name)) order.push_back(name);
+        ++judged[name];
+        auto line = path_miss_line(signoff, corner, library.vdd, library.flavour, library.library, library.edges, run_id);
+        if (!line.empty()) lines[name].push_back(line);
+    }
+
+    // A corner whose every library misses is left with none, which signoff keys by the corner alone
+    for (auto& name : order) {
+        auto& missed = lines[name];
+        if (missed.empty()) continue;
+        if (missed.size() < judged[name]) {
+            for (auto& line : missed) verdict.misses += line;
+            continue;
+        }
+        std::string reasons;
+        for (auto& line : missed) {
+            std::string reason = line.substr(line.find("  ") + 2);
+            reasons += (reasons.empty() ? "" : "; ") + reason.substr(0, reason.size() - 1);
+        }
+        verdict.misses += signoff + ":liberty:" + name + "/present  the corner names no library: " + reasons + "\n";
     }
     verdict.passed = verdict.missed == 0;
     return verdict;

@@ -28,12 +28,18 @@ struct SideLoad {
     characterize::CellInfo info;
     characterize::Arc arc;
     double load = 0;             // farads on its output, 0 when the output is left open
+    int gates_behind = 0;        // copies of its cell in a row behind its output, in place of `load`
 };
 
 // Fanout of a working side load, in its own written input capacitances, on fanout_4 and
 // branch and on fanout_4_light
 constexpr double kSideLoadFanout = 4;
 constexpr double kLightSideLoadFanout = 1;
+
+// Copies of its own cell in a row behind a side load that drives one gate: the first
+// drives the second, whose output is open, so that the gate the side load drives
+// switches as it does in a design
+constexpr int kGatesBehind = 2;
 
 // A side load on the cell's first arc, its output left open
 SideLoad side_load(const characterize::CellInfo& info);
@@ -81,6 +87,9 @@ Path branch_path(const Path& path, const std::vector<characterize::CellInfo>& ce
 // The path with every side load driving `fanout` times its own written input capacitance
 Path working_side_loads(const Path& path, const kit::LibGroup& library, const std::string& name,
                         double fanout = kSideLoadFanout);
+
+// The path with every side load driving one copy of its own cell, which drives one more
+Path gate_side_loads(const Path& path, const std::string& name, int behind = kGatesBehind);
 
 // Written input capacitance on the output of stage k, in farads: the next stage's copies and
 // the side loads beside it, or the path's load after the last stage
@@ -131,8 +140,8 @@ std::string path_verilog(const Path& path);
 // fails.
 PathDelay parse_sta_log(const std::string& text, const Path& path, const std::string& source);
 
-// Side loads of a stage by cell and load, as "3 x INVx2_ASAP7_75t_R (2.46 fF each)" or
-// "3 x INVx2_ASAP7_75t_R (open)", or "none"
+// Side loads of a stage by cell and load, as "3 x INVx2_ASAP7_75t_R (2.46 fF each)",
+// "3 x INVx2_ASAP7_75t_R (open)" or "3 x INVx1_ASAP7_75t_R (2 gates behind)", or "none"
 std::string side_load_text(const PathStage& stage);
 
 // The side load nets of the path with their loads for sta/time_path.tcl, a line each as
@@ -195,7 +204,9 @@ struct LibraryEdges {
 };
 
 // The step's verdict: the lines of build/reports/path_misses.CORNER.txt, and whether every gate
-// edge lies within the bound. Edges that are no gate are counted and nothing more.
+// edge lies within the bound. Edges that are no gate are counted and nothing more. Where every
+// library of a signoff corner misses, the corner is left with no library, and its one line is
+// keyed by the corner alone (pifan_ci_corners:liberty:ss/present) with each library's figures.
 struct PathVerdict {
     std::string misses;
     int missed = 0, probe_missed = 0;   // edges past the bound, gates and not

@@ -224,7 +224,7 @@ bool prove_library_paths(const characterize::FlowConfig& config, const Paths& pa
     std::vector<Job> planned;
     std::vector<Unbuilt> unbuilt;
 
-    // Twelve paths in every library, each built from the written cells
+    // Sixteen paths in every library, each built from the written cells
     for (auto& flavour_name : config.flavours) {
         contexts.push_back(std::make_unique<FlavourContext>(config.kit, config.corner, paths, flavour_name));
         auto& context = *contexts.back();
@@ -264,10 +264,10 @@ bool prove_library_paths(const characterize::FlowConfig& config, const Paths& pa
                 {"fanout_4_open", false, open},
             };
 
-            // Paths that end on a net of input pins alone, from a 10 ps and a 20 ps ramp: INVx1
-            // into four INVx1, and the largest inverter into NAND2xp33 pin B into five INVx1,
-            // each receiver driving four of its own inputs. With the five receivers' outputs
-            // open the second is timed as a probe.
+            // Paths from a 10 ps and a 20 ps ramp. Those that end on a net of input pins alone are
+            // INVx1 into four INVx1 and the largest inverter into NAND2xp33 pin B into five INVx1,
+            // each receiver driving four of its own inputs, timed with the five receivers' outputs
+            // open as a probe too, and NAND2xp33 pin A into eight INVx1 that drive one gate each.
             auto cell_named = [&](const std::string& base) -> const characterize::CellInfo& {
                 std::string wanted = kit::cell_name(base, context.flavour);
                 for (auto& info : cells)
@@ -281,6 +281,21 @@ bool prove_library_paths(const characterize::FlowConfig& config, const Paths& pa
             };
             for (double slew : {10e-12, 20e-12}) {
                 std::string at = "_" + format_number(slew * 1e12) + "ps";
+
+                // Five INVx1 and NAND2xp33 pin A, whose side gates and receivers drive one gate each
+                shapes.push_back({"chain_light" + at, true, [&, slew, at] {
+                                      auto path = fanout_path(make_path(name, {cell_named("INVx1")}, 5), name);
+                                      path.slew = slew;
+                                      return gate_side_loads(path, name + " chain_light" + at);
+                                  }});
+                shapes.push_back({"end_nand2_a_light" + at, true, [&, slew, at] {
+                                      Path path;
+                                      path.name = name;
+                                      path.stages.push_back(stage_on(cell_named("NAND2xp33"), "A"));
+                                      return gate_side_loads(end_net_path(path, written, cell_named("INVx1"), 8, 0,
+                                                                          slew, name),
+                                                             name + " end_nand2_a_light" + at);
+                                  }});
                 shapes.push_back({"end_fanout_4" + at, true, [&, slew, at] {
                                       auto& inverter = cell_named("INVx1");
                                       return end_net_path(make_path(name, {inverter}, 1), written, inverter, 4,
@@ -330,16 +345,16 @@ bool prove_library_paths(const characterize::FlowConfig& config, const Paths& pa
     });
 
     // Every path and edge with each stage's share
-    std::string text = "Twelve paths in each library, timed by OpenSTA on the written Liberty against ngspice on the\n"
-                       "kit netlists (bound 10%), with the solver on the same deck beside them. The input ramp has a\n"
-                       "20 ps slew and the output drives 2.88 fF, except on the end_ paths: their input ramp has the\n"
-                       "slew in their name and their output port carries no load, so the end net holds input pins\n"
-                       "alone. Each side load drives four times its own written input capacitance, on fanout_4_light\n"
-                       "once its own input capacitance, and on the probes fanout_4_open and end_nand2_b_open nothing.\n"
-                       "The probes decide nothing, and show that a gate whose output is open draws its whole Miller\n"
-                       "charge before its driver's 50% point, which a single pin capacitance does not stand for. Each\n"
-                       "stage's delay runs from 50% at its input to 50% at its output, and its error is OpenSTA's\n"
-                       "against ngspice.\n";
+    std::string text = "Sixteen paths in each library, timed by OpenSTA on the written Liberty against ngspice on\n"
+                       "the kit netlists (bound 10%), with the solver on the same deck beside them. The input ramp has\n"
+                       "the slew in the path's name, else 20 ps, and the output drives 2.88 fF, except on the end_\n"
+                       "paths: their output port carries no load, so the end net holds input pins alone. Each side\n"
+                       "load drives four times its own written input capacitance, on fanout_4_light once its own\n"
+                       "input capacitance, on chain_light and end_nand2_a_light one copy of its own cell that drives\n"
+                       "one more, and on the probes fanout_4_open and end_nand2_b_open nothing. The probes decide\n"
+                       "nothing, and show that a gate whose output is open draws its whole Miller charge before its\n"
+                       "driver's 50% point, which a single pin capacitance does not stand for. Each stage's delay\n"
+                       "runs from 50% at its input to 50% at its output, and its error is OpenSTA's against ngspice.\n";
     char line[512];
     nlohmann::json rows = nlohmann::json::array();
     nlohmann::json not_built = nlohmann::json::array();
@@ -386,7 +401,8 @@ bool prove_library_paths(const characterize::FlowConfig& config, const Paths& pa
                     text += line;
                     nlohmann::json loads = nlohmann::json::array();
                     for (auto& load : stage.side_loads)
-                        loads.push_back({{"cell", load.info.name}, {"load_ff", load.load * 1e15}});
+                        loads.push_back({{"cell", load.info.name}, {"load_ff", load.load * 1e15},
+                                         {"gates_behind", load.gates_behind}});
                     stages.push_back({{"stage", k + 1}, {"cell", stage.info.name}, {"input", stage.arc.input},
                                       {"when", stage.arc.when()}, {"side_loads", loads},
                                       {"opensta_ps", sta_stages[k] * 1e12}, {"ngspice_ps", spice_stages[k] * 1e12},

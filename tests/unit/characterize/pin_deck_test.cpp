@@ -19,7 +19,7 @@ using Catch::Approx;
 using Catch::Matchers::ContainsSubstring;
 using measure::Edge;
 
-TEST_CASE("The pin deck puts three side copies on the pin, each on half the FO4 load, and the composition "
+TEST_CASE("The pin deck puts three side copies on the pin, each on a quarter of the FO4 load, and the composition "
           "loads the driver with every receiver",
           "[characterize][capacitance][kit][tables]") {
     Paths paths;
@@ -46,7 +46,7 @@ TEST_CASE("The pin deck puts three side copies on the pin, each on half the FO4 
     double load = 2.88e-15;
     auto point = fo4_pin_point(cell_info, *arc, Edge::rise, 20e-12, load);
     CHECK(point.receivers() == 4);
-    CHECK(point.side_load == Approx(1.44e-15));
+    CHECK(point.side_load == Approx(0.72e-15));
 
     // Three copies tied as the cell, each output on its own capacitor
     auto deck_path = render_pin_deck(setup, point, 400e-12, 0.5e-12, (folder / "copies").string());
@@ -54,7 +54,7 @@ TEST_CASE("The pin deck puts three side copies on the pin, each on half the FO4 
     for (int copy = 1; copy <= 3; ++copy) {
         std::string suffix = std::to_string(copy);
         CHECK_THAT(deck, ContainsSubstring("\nxside" + suffix + " "));
-        CHECK_THAT(deck, ContainsSubstring("\ncside" + suffix + " side" + suffix + " 0 1.44e-15\n"));
+        CHECK_THAT(deck, ContainsSubstring("\ncside" + suffix + " side" + suffix + " 0 7.2e-16\n"));
     }
     CHECK_THAT(deck, !ContainsSubstring("xside4"));
     CHECK_THAT(deck, ContainsSubstring("\ncload out 0 2.88e-15\n"));

@@ -414,6 +414,61 @@ TEST_CASE("the light path loads each side load with one of its own written input
     CHECK_THROWS_AS(working_side_loads(open, library, "lib", std::nan("")), Error);
 }
 
+TEST_CASE("side loads that drive a gate carry a row of their own cell in both netlists", "[prove][paths]") {
+    auto inverter = cell("INV", {"A"}, "!A");
+    auto nand = cell("NAND2", {"A", "B"}, "!(A * B)");
+    auto library = written_library();
+
+    // Two INV stages at a fanout of four, each side INV driving one INV that drives one more
+    auto chain = fanout_path(make_path("lib", {inverter}, 2), "lib");
+    chain.slew = 10e-12;
+    auto light = gate_side_loads(chain, "lib chain_light_10ps");
+    CHECK(light.name == "lib chain_light_10ps");
+    CHECK(light.slew == 10e-12);
+    CHECK(light.load == Catch::Approx(2.88e-15));
+    for (auto& stage : light.stages) {
+        REQUIRE(stage.side_loads.size() == 3);
+        for (auto& load : stage.side_loads) {
+            CHECK(load.gates_behind == kGatesBehind);
+            CHECK(load.load == 0);
+        }
+    }
+    CHECK(side_load_text(light.stages[0]) == "3 x INV (2 gates behind)");
+    CHECK(side_load_file(light).empty());
+    std::string verilog = path_verilog(light);
+    CHECK_THAT(verilog, ContainsSubstring("INV s0_2_cell (.A(n1), .Y(s0_2));"));
+    CHECK_THAT(verilog, ContainsSubstring("INV s0_2_1_cell (.A(s0_2), .Y(s0_2_1));"));
+    CHECK_THAT(verilog, ContainsSubstring("INV s1_0_2_cell (.A(s1_0_1), .Y(s1_0_2));"));
+    CHECK_THAT(verilog, !ContainsSubstring("s1_0_3"));
+    auto text = path_instances(small_netlist(), light, 0.7);
+    CHECK_THAT(text.instances, ContainsSubstring("xs1_0 vss vdd out s1_0 inv\nxs1_0_1 vss vdd s1_0 s1_0_1 inv\n"
+                                                 "xs1_0_2 vss vdd s1_0_1 s1_0_2 inv\n"));
+    CHECK_THAT(text.instances, !ContainsSubstring("cs1_0"));
+
+    // NAND2 pin A into eight INV, each with its row, and a tied side input on every copy
+    Path into_nand;
+    into_nand.name = "lib";
+    into_nand.stages.push_back(stage_on(nand, "A"));
+    auto ended = gate_side_loads(end_net_path(into_nand, library, inverter, 8, 0, 20e-12, "lib"),
+                                 "lib end_nand2_a_light_20ps");
+    REQUIRE(ended.stages[0].side_loads.size() == 8);
+    CHECK(ended.load == 0);
+    CHECK(side_load_text(ended.stages[0]) == "8 x INV (2 gates behind)");
+    CHECK_THAT(path_verilog(ended), ContainsSubstring("INV s0_7_2_cell (.A(s0_7_1), .Y(s0_7_2));"));
+    auto tied = gate_side_loads(fanout_path(make_path("lib", {nand}, 1), "lib"), "lib tied");
+    auto tied_text = path_instances(small_netlist(), tied, 0.7);
+    CHECK_THAT(tied_text.ties, ContainsSubstring("vties0_0_2b s0_0_2_b 0 0.7\n"));
+
+    // No gate behind, a negative count, or a capacitor beside the gates stops it
+    CHECK_THROWS_WITH(gate_side_loads(chain, "lib", 0), ContainsSubstring("at least one gate"));
+    auto negative = light;
+    negative.stages[0].side_loads[0].gates_behind = -1;
+    CHECK_THROWS_WITH(path_verilog(negative), ContainsSubstring("-1 gates behind"));
+    auto both = light;
+    both.stages[0].side_loads[0].load = 1e-15;
+    CHECK_THROWS_WITH(path_instances(small_netlist(), both, 0.7), ContainsSubstring("both a capacitor and gates"));
+}
+
 TEST_CASE("mirrored side loads carry their next stage's load over its copies", "[prove][paths]") {
     auto inverter = cell("INV", {"A"}, "!A");
     auto nand = cell("NAND2", {"A", "B"}, "!(A * B)");
@@ -499,6 +554,7 @@ TEST_CASE("a light path miss fails and an open probe miss alone decides nothing"
     std::vector<PathEdge> inside{edge("every_cell", "rise", 95e-12, true), edge("fanout_4", "fall", 90.01e-12, true),
                                  edge("fanout_4_light", "rise", 109.99e-12, true),
                                  edge("fanout_4_light", "fall", 90.01e-12, true)};
+    LibraryEdges passing{"pifan_tt_0p70v_25c_L", 0.7, kit::flavour("L"), inside};
 
     // Every gate just inside the bound and the open probe far past it passes with an empty list
     auto open = inside;
@@ -530,7 +586,7 @@ TEST_CASE("a light path miss fails and an open probe miss alone decides nothing"
     for (double opensta : {110.01e-12, 89.99e-12}) {
         auto light = open;
         light[2] = edge("fanout_4_light", "rise", opensta, true);
-        verdict = judge_paths("pifan_ci", corner, {library(light)}, "run-1");
+        verdict = judge_paths("pifan_ci", corner, {library(light), passing}, "run-1");
         CHECK_FALSE(verdict.passed);
         CHECK(verdict.missed == 1);
         CHECK(starts_with(verdict.misses, "pifan_ci:liberty:*_ASAP7_75t_R/tt/present  pifan_tt_0p70v_25c_R misses "
@@ -543,13 +599,39 @@ TEST_CASE("a light path miss fails and an open probe miss alone decides nothing"
     gate[3] = edge("fanout_4_light", "fall", 89.0e-12, true);
     gate.push_back(edge("fanout_4_open", "fall", 70.0e-12, false));
     for (int order = 0; order < 2; ++order) {
-        verdict = judge_paths("pifan_ci", corner, {library(gate)}, "run-1");
+        verdict = judge_paths("pifan_ci", corner, {passing, library(gate)}, "run-1");
         CHECK_THAT(verdict.misses, ContainsSubstring("worst fanout_4_light with the input falling, OpenSTA 89.00 ps"));
         CHECK(std::count(verdict.misses.begin(), verdict.misses.end(), '\n') == 1);
         std::reverse(gate.begin(), gate.end());
     }
     write_path_misses(verdict, folder.string(), "tt");
     CHECK(read_file((folder / "path_misses.tt.txt").string()) == verdict.misses);
+
+    // Where every library of the corner misses, one line keyed by the corner names each, in either order
+    auto other = passing;
+    other.edges[0] = edge("every_cell", "rise", 111e-12, true);
+    for (int order = 0; order < 2; ++order) {
+        std::vector<LibraryEdges> both{library(gate), other};
+        if (order) std::reverse(both.begin(), both.end());
+        verdict = judge_paths("pifan_ci", corner, both, "run-1");
+        CHECK_FALSE(verdict.passed);
+        CHECK(verdict.missed == 2);
+        CHECK(starts_with(verdict.misses, "pifan_ci:liberty:tt/present  the corner names no library: "));
+        CHECK_THAT(verdict.misses, ContainsSubstring("pifan_tt_0p70v_25c_R misses the path bound on 1 of 4 path edges"));
+        CHECK_THAT(verdict.misses, ContainsSubstring("); pifan_tt_0p70v_25c_"));
+        CHECK(std::count(verdict.misses.begin(), verdict.misses.end(), '\n') == 1);
+    }
+    verdict = judge_paths("pifan_ci", corner, {library(gate)}, "run-1");
+    CHECK(starts_with(verdict.misses, "pifan_ci:liberty:tt/present  the corner names no library: pifan_tt_0p70v_25c_R "
+                                      "misses"));
+
+    // A supply of its own is a corner of its own, so its miss leaves the kit supply's libraries alone
+    LibraryEdges high{"pifan_tt_0p80v_25c_L", 0.8, kit::flavour("L"), other.edges};
+    verdict = judge_paths("pifan", corner, {passing, high}, "run-1");
+    CHECK(starts_with(verdict.misses, "pifan:liberty:tt_0p80v/present  the corner names no library: "
+                                      "pifan_tt_0p80v_25c_L misses"));
+    verdict = judge_paths("pifan", corner, {high, library(inside), passing}, "run-1");
+    CHECK(starts_with(verdict.misses, "pifan:liberty:tt_0p80v/present  "));
     std::filesystem::remove_all(folder);
 }
 

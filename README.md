@@ -15,7 +15,7 @@ The sign-off of a build is a separate tool that the project needs, `signoff`. Yo
 
     signoff run signoff/pifan_ci.toml
 
-Its last line is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what failed is on the pending list, and `SIGNOFF FAIL` means that something failed that is not. The ss and ff sample has a configuration of its own, `signoff/pifan_ci_corners.toml`, which is not run: both of its libraries miss a timed path and are left out, so it names no library, and signoff judges no configuration without one (`plan:signoff:ci_corners` in `signoff/pending`). CI (`.ci/run`) runs the steps of `make test` one at a time and then the command, prints `signoff/pending`, and ends with one line a step that gives its time, so that each step can be held to its line of the CI budget. It passes `make -o` the steps that have already run, so that no step runs twice.
+Its last line is the verdict. Only `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that what failed is on the pending list, and `SIGNOFF FAIL` means that something failed that is not. The ss and ff sample has a configuration of its own, `signoff/pifan_ci_corners.toml`, which `make signoff` runs after it. A library whose timed path misses is left out of its configuration and listed in `signoff/pending` (R at tt and at ss in the CI sample), so both configurations end `SIGNOFF OPEN` while those rows stand. CI (`.ci/run`) runs the steps of `make test` one at a time and then both commands, prints `signoff/pending`, and ends with one line a step that gives its time, so that each step can be held to its line of the CI budget. It passes `make -o` the steps that have already run, so that no step runs twice.
 
 ## Outputs
 
@@ -62,7 +62,7 @@ A step that runs once a flow configuration names its reports by the configuratio
 | Logical effort | `pifan effort`, `pifan prove effort`, `pifan report effort` (`make effort`) | tables, `configs/logical_effort.toml`, `decks/cell_edge.sp` | `build/fit/`, `build/reports/` |
 | Multiple-input switching | `pifan mis`, `pifan prove mis`, `pifan report mis` (`make mis`) | tables, Liberty, `configs/mis.toml`, `configs/grids/`, `decks/mis.sp` | `build/liberty/*.mis.json`, `build/reports/` |
 | Read | `sta/check_readers.sh` (`make sta`) | Liberty | OpenSTA and Yosys logs |
-| Sign off | `signoff run signoff/pifan_ci.toml` (`make signoff`) | Liberty, kit netlist | `build/signoff/pifan_ci/report.json` and the verdict |
+| Sign off | `signoff run signoff/pifan_ci.toml` and `signoff run signoff/pifan_ci_corners.toml` (`make signoff`) | Liberty, kit netlist | `build/signoff/pifan_ci/report.json`, `build/signoff/pifan_ci_corners/report.json` and the verdicts |
 
 Every `pifan` command takes `--config` (default `configs/ci.toml`), `--build` (default `build`) and `--jobs` (default: the number of cores). A configuration names the kit, the corner, the flavours, the supplies and the base cell names:
 
@@ -99,9 +99,9 @@ The solver writes the flattened netlist in charge-oriented modified nodal form a
 
 The supply charge is integrated by the integrator's own rule, so it balances the charge that the discrete circuit stores. A transient runs until the output lies within 0.1% of its rail and both supply currents are back within 1% of leakage.
 
-A pin's capacitance is what a timer charges the pin's driver with. OpenSTA uses it twice: for the driver's delay to the pin's net, and for the driver's output slew, from which it takes the cell's delay. A cell draws most of its Miller charge after its input has crossed 50%, so the driver's real output has a long tail that no ideal capacitor reproduces. The capacitance that gives the driver its simulated arrival at the net is therefore smaller than the one that gives the simulated delay through driver and cell: for INVx1_R pin A rising at 0.70 V, 0.451 fF against 0.553 fF (characterize run characterize-20261221T132547Z-1db465ef). A path that goes on through the cell needs the larger value, and a path that ends on the pin's net, as at a flop's D pin, needs the smaller one. The written value lies between them, where the two relative errors are equal and opposite, so that the larger of the two is as small as one value allows.
+A pin's capacitance is what a timer charges the pin's driver with. OpenSTA uses it twice: for the driver's delay to the pin's net, and for the driver's output slew, from which it takes the cell's delay. A cell draws most of its Miller charge after its input has crossed 50%, so the driver's real output has a long tail that no ideal capacitor reproduces. The capacitance that gives the driver its simulated arrival at the net is therefore smaller than the one that gives the simulated delay through driver and cell: for INVx1_R pin A rising at 0.70 V, 0.449 fF against 0.589 fF (characterize run characterize-20261221T195537Z-e702e070). A path that goes on through the cell needs the larger value, and a path that ends on the pin's net, as at a flop's D pin, needs the smaller one. The written value lies between them, where the two relative errors are equal and opposite, so that the larger of the two is as small as one value allows.
 
-For each input pin, input edge and side state, INVx1 of the same flavour (unscaled) drives the pin from an ideal ramp with INVx1's FO4 slew of the driver's own input edge, so a rising pin comes from a falling driver input. The cell's output drives the pin's FO4 load. Three side copies of the cell share the pin, tied like the cell, and each copy's output drives half of that load (two of its own inputs by full charge). `decks/pin_capacitance.sp` holds the kit netlists with the side inputs tied, and the solver reads the rendered deck that ngspice runs unchanged. It gives the driver's arrival A_true (the driver's input at 50% to the pin at 50%) and T_true (the driver's input at 50% to the cell's output at 50%). The composition is
+For each input pin, input edge and side state, INVx1 of the same flavour (unscaled) drives the pin from an ideal ramp with INVx1's FO4 slew of the driver's own input edge, so a rising pin comes from a falling driver input. The cell's output drives the pin's FO4 load. Three side copies of the cell share the pin, tied like the cell, and each copy's output drives a quarter of that load (one of its own inputs by full charge). `decks/pin_capacitance.sp` holds the kit netlists with the side inputs tied, and the solver reads the rendered deck that ngspice runs unchanged. It gives the driver's arrival A_true (the driver's input at 50% to the pin at 50%) and T_true (the driver's input at 50% to the cell's output at 50%). The composition is
 
     T(C) = d1(4C) + d2(s1(4C))
 
@@ -111,28 +111,28 @@ where d1 and s1 are INVx1's delay and output slew (the transition rule above) in
 
 The cell's report gives beside it the C at which d1(4C) = A_true (`arrival_ff`) and the C at which T(C) = T_true (`through_ff`).
 
-OpenSTA sees a side gate's pin alone, while in a simulation a side gate that drives little switches early and draws more of its Miller charge before the driver's 50% point. The side copies put the value between the timed paths' lightest and heaviest side loads.
+OpenSTA sees a side gate's pin alone, while in a simulation a side gate that drives little switches early and draws more of its Miller charge before the driver's 50% point. Each side copy drives one input, as the lightly loaded side gates of a mapped netlist do, so that a path whose side gates drive one gate each reads fast by about as much as a path whose receivers drive four inputs reads slow.
 
 The search starts from the bracket between C50 and the full charge over swing of the same FO4 point. C50 is the charge that the input source has delivered by the input's 50% crossing, divided by half the swing. An end that holds no root moves out by a factor of 1.5, at most three times in all. Illinois steps then run until the sum of the two errors lies within 1e-4 of zero (for `arrival_ff` and `through_ff`, until the delay lies within 0.01 ps of its aim) or the bracket within 0.1% of C, at most 30 steps. A pin whose root is not bracketed, or not found within the steps, stops the run with the cell, pin, edge and side state named. No default value stands in for it.
 
 The FO4 point of a pin sets the load of both runs and the bracket. C50 and the full charge are taken with the input slew of INVx1 of the same flavour at FO4 at the library's supply, and the load is four times the pin's own full charge over swing in the same run. INVx1's FO4 slews are a fixed point in which each input edge drives four times INVx1's own full charge over swing, a rising input takes INVx1's rising output slew and a falling input its falling one. The slews and loads start from 20 ps and no load and are iterated together, and each pin's load starts from no load, until every figure moves by 1% or less. A point that has not settled after 20 rounds stops the run. INVx1's point is computed for every flavour and supply, whether or not INVx1 is among the cells of the run.
 
-On R at 0.70 V (characterize run characterize-20261221T132547Z-1db465ef) the written value lies 0.41 to 0.43 of the way from `arrival_ff` to `through_ff` on the inverters, and `arrival_ff` lies within 5% of C50 on every pin of the table.
+On R at 0.70 V (characterize run characterize-20261221T195537Z-e702e070) the written value lies 0.40 to 0.43 of the way from `arrival_ff` to `through_ff` on the inverters, and `arrival_ff` lies within 6% of C50 on every pin of the table.
 
 | Pin of R at 0.70 V | Edge | Written (fF) | `arrival_ff` | `through_ff` | C50 (fF) | Full charge (fF) | A_true (ps) | T_true (ps) |
 |---|---|---|---|---|---|---|---|---|
-| INVx1 A | rise | 0.4944 | 0.4512 | 0.553 | 0.4563 | 0.6151 | 16.18 | 35.53 |
-| INVx1 A | fall | 0.4853 | 0.4535 | 0.531 | 0.4571 | 0.6151 | 16.05 | 35.38 |
-| INVx2 A | rise | 0.9415 | 0.8692 | 1.037 | 0.8692 | 1.174 | 23.06 | 47.63 |
-| INVx2 A | fall | 0.9376 | 0.8705 | 1.024 | 0.8705 | 1.174 | 21.84 | 45.35 |
-| INVx5 A | rise | 2.318 | 2.149 | 2.55 | 2.097 | 2.862 | 43.95 | 83.36 |
-| INVx5 A | fall | 2.284 | 2.143 | 2.47 | 2.098 | 2.862 | 39.30 | 75.62 |
-| INVx8 A | rise | 3.734 | 3.455 | 4.124 | 3.298 | 4.539 | 65.16 | 117.16 |
-| INVx8 A | fall | 3.653 | 3.429 | 3.956 | 3.292 | 4.539 | 56.86 | 104.02 |
-| NAND2xp33 A (B high) | rise | 0.2508 | 0.2363 | 0.2805 | 0.2423 | 0.3324 | 12.56 | 32.76 |
-| NAND2xp33 A (B high) | fall | 0.2836 | 0.2801 | 0.2912 | 0.282 | 0.3326 | 13.31 | 39.32 |
-| NAND2xp33 B (A high) | rise | 0.252 | 0.2335 | 0.2887 | 0.2378 | 0.3545 | 12.51 | 34.10 |
-| NAND2xp33 B (A high) | fall | 0.2752 | 0.2655 | 0.2979 | 0.2704 | 0.3545 | 13.05 | 39.80 |
+| INVx1 A | rise | 0.5073 | 0.4492 | 0.5886 | 0.4563 | 0.6151 | 16.14 | 36.49 |
+| INVx1 A | fall | 0.4969 | 0.4523 | 0.5621 | 0.4571 | 0.6151 | 16.03 | 36.06 |
+| INVx2 A | rise | 0.9739 | 0.8692 | 1.118 | 0.8692 | 1.174 | 23.08 | 49.68 |
+| INVx2 A | fall | 0.9655 | 0.8705 | 1.092 | 0.8705 | 1.174 | 21.84 | 46.84 |
+| INVx5 A | rise | 2.415 | 2.165 | 2.779 | 2.097 | 2.862 | 44.21 | 88.44 |
+| INVx5 A | fall | 2.366 | 2.153 | 2.663 | 2.098 | 2.862 | 39.43 | 79.45 |
+| INVx8 A | rise | 3.899 | 3.492 | 4.503 | 3.298 | 4.539 | 65.77 | 125.03 |
+| INVx8 A | fall | 3.795 | 3.45 | 4.29 | 3.292 | 4.539 | 57.15 | 110.14 |
+| NAND2xp33 A (B high) | rise | 0.2516 | 0.2358 | 0.2845 | 0.2423 | 0.3324 | 12.55 | 32.84 |
+| NAND2xp33 A (B high) | fall | 0.285 | 0.2796 | 0.2973 | 0.282 | 0.3326 | 13.30 | 39.47 |
+| NAND2xp33 B (A high) | rise | 0.2573 | 0.231 | 0.3114 | 0.2378 | 0.3545 | 12.46 | 34.68 |
+| NAND2xp33 B (A high) | fall | 0.2775 | 0.2633 | 0.3114 | 0.2704 | 0.3545 | 13.00 | 40.12 |
 
 ## First-order model
 
@@ -272,14 +272,14 @@ In the CI run of `doc/results/ci.md` the models of R gave the figures below at e
 
 The reports committed in `doc/results/` take tt from that CI run, and ss and ff from runs of the same model commands on `configs/release_ss.toml` and `configs/release_ff.toml`, which hold every flavour and which `make release` uses. Each report names its runs. There every fit, logical-effort edge and chain of L and SL passes too, with the worst chain at -7.68% (L, swing_5_24 at 0.45 V, ff). One sized design misses, the least-delay design of SL at ss, whose model energy lies 10.30% under the simulated energy. It is left out at ss and listed as `plan:sizer:design/ss/SL/sized_least_delay`. `make release` itself has not been run since the models joined it.
 
-In the CI sample the corners' R libraries come from characterize runs characterize-20261221T132610Z-90a6b4d0 (ss) and characterize-20261221T132613Z-34a0386d (ff). Both miss a timed path and are left out, so `signoff run signoff/pifan_ci_corners.toml` has not judged them, and no kit median or arc figure stands for them. The release figures at ss and ff, of libraries written before the present pin capacitance, are in `doc/results/release.md`.
+In the CI sample the corners' R libraries come from characterize runs characterize-20261221T195715Z-5a4f0089 (ss) and characterize-20261221T195800Z-81edc80b (ff). The ss library misses a timed path and is left out, so no kit median or arc figure stands for it. `signoff run signoff/pifan_ci_corners.toml` judged the ff library of that run. The release figures at ss and ff, of libraries written before the present pin capacitance, are in `doc/results/release.md`.
 
 | Figure | ss, R | ff, R | Bound |
 |---|---|---|---|
 | `pifan prove devices`, worst error over bound (nmos_rvt and pmos_rvt) | 0.68, nmos_rvt qb (prove-devices-20261221T010630Z-1d5bb341) | 0.26, nmos_rvt qb (prove-devices-20261221T010632Z-dd0baa92) | 1 |
-| Kit median error, worst arc against ngspice | not run: the libraries are left out | not run: the libraries are left out | 25%; 5% or 2 ps |
-| Gate paths, OpenSTA against ngspice | -12.98% to +8.66%, `fanout_4_light` missing (prove-paths-20261221T133033Z-8483f915) | -12.03% to +7.79%, `fanout_4_light` missing (prove-paths-20261221T133056Z-bc0f56d0) | 10% |
-| `pifan prove power`, worst error over bound | 0.072, NAND2xp33 full charge of A falling (prove-power-20261221T132705Z-7583d337) | 0.64, NAND2xp33 leakage at A and B high (prove-power-20261221T132712Z-ee776f7a) | 1 |
+| Kit median error, worst arc against ngspice | not run: the library is left out | 2.35%; -1.65%, NAND2xp33 fall_transition from B between grid points (0.33 of its bound) | 25%; 5% or 2 ps |
+| Gate paths, OpenSTA against ngspice | -12.47% to +10.79%, `chain_light` and `end_nand2_b_20ps` missing (prove-paths-20261221T200617Z-0c7b7f33) | -9.86% to +9.45% (prove-paths-20261221T200704Z-6cf530b7) | 10% |
+| `pifan prove power`, worst error over bound | 0.072, NAND2xp33 full charge of A falling (prove-power-20261221T200022Z-63cab815) | 0.64, NAND2xp33 leakage at A and B high (prove-power-20261221T200028Z-59f71d05) | 1 |
 
 Note that a transient ends only when both supply currents are back within 1% of leakage, and leakage at 0 C is small. The window of NAND2xp33_R with A falling at ff therefore runs to 253 ns, and that one ngspice run of `pifan prove power` takes about 28 s.
 
@@ -289,7 +289,7 @@ Note that a transient ends only when both supply currents are back within 1% of 
 
 ## Timed paths
 
-`pifan prove paths` times twelve paths in every library of the configuration, once for a rising and once for a falling input. OpenSTA times each path on the written Liberty with `sta/time_path.tcl`, and ngspice runs the same stages on the kit netlists from `decks/path.sp`, with the solver on the same deck beside it. The input ramp has a 20 ps slew and the output drives 2.88 fF, except on the `end_` paths, whose input ramp has the slew in their name and whose output port carries no load, so that their end net holds input pins of the library alone, as a flop's D pin does. Each stage runs on the first arc of its cell, with the other inputs tied to that arc's side state, except that `end_nand2_b` runs NAND2xp33 from B with A high. OpenSTA must lie within 10% of ngspice on every edge of the nine gate paths.
+`pifan prove paths` times sixteen paths in every library of the configuration, once for a rising and once for a falling input. OpenSTA times each path on the written Liberty with `sta/time_path.tcl`, and ngspice runs the same stages on the kit netlists from `decks/path.sp`, with the solver on the same deck beside it. The input ramp has the slew in the path's name, else 20 ps, and the output drives 2.88 fF, except on the `end_` paths, whose output port carries no load, so that their end net holds input pins of the library alone, as a flop's D pin does. Each stage runs on the first arc of its cell, with the other inputs tied to that arc's side state, except that `end_nand2_b` runs NAND2xp33 from B with A high. OpenSTA must lie within 10% of ngspice on every edge of the thirteen gate paths.
 
 | Path | Gate | Stages |
 |---|---|---|
@@ -299,30 +299,32 @@ Note that a transient ends only when both supply currents are back within 1% of 
 | `branch` | yes | The stages of `every_cell`, where the stage nearest the middle also drives a side load that drives four times its own input capacitance. The side load is the first cell of the library whose function differs from the next stage's. |
 | `small_to_large` | yes | INVx1 driving each larger inverter of the library in turn (INVx1, INVx2, INVx1, INVx5 and so on), in order of the input capacitance in the written Liberty, repeated to at least four stages |
 | `fanout_4_open` | no | `fanout_4` with the outputs of its side loads left open, timed as a probe |
+| `chain_light_10ps`, `chain_light_20ps` | yes | Five INVx1 from a 10 ps or 20 ps ramp, each stage's output carrying three side INVx1 that drive one gate each, the last stage's beside the output load |
 | `end_fanout_4_10ps`, `end_fanout_4_20ps` | yes | INVx1 into four INVx1, each driving four times its own input capacitance, from a 10 ps or 20 ps ramp |
 | `end_nand2_b_10ps`, `end_nand2_b_20ps` | yes | The library's largest inverter into NAND2xp33 pin B, into five INVx1, each driving four times its own input capacitance |
 | `end_nand2_b_open_10ps`, `end_nand2_b_open_20ps` | no | `end_nand2_b` with the five INVx1's outputs left open, timed as a probe |
+| `end_nand2_a_light_10ps`, `end_nand2_a_light_20ps` | yes | NAND2xp33 pin A, with B high, into eight INVx1 that drive one gate each |
 
-A side load is a cell on a stage's output beside the next stage. Its output drives an ideal capacitor of a whole number of its own input capacitances in the written library (the `capacitance` of its first arc's input), four on `fanout_4` and `branch` and one on `fanout_4_light`. The capacitor is placed in the ngspice deck, which the solver runs too, and OpenSTA gets it as a `set_load` on the side load's output net. The nets and their loads reach `sta/time_path.tcl` in a file named by `PIFAN_SIDE_LOADS`, a line each with the net and its load in fF (`s0_0 3.48`). A missing file, a line that does not parse, a load that is not positive, a net named twice and a net that is not in the path all stop OpenSTA. A side load whose cell has no written input capacitance stops the path from being built. A side load may have several inputs, and its other inputs are tied as the side state of its first arc, both in the Verilog for OpenSTA and in the ngspice deck. `pifan prove snapped` passes its side loads to OpenSTA and ngspice in the same way.
+A side load is a cell on a stage's output beside the next stage. Its output drives an ideal capacitor of a whole number of its own input capacitances in the written library (the `capacitance` of its first arc's input), four on `fanout_4` and `branch` and one on `fanout_4_light`. The capacitor is placed in the ngspice deck, which the solver runs too, and OpenSTA gets it as a `set_load` on the side load's output net. On `chain_light` and `end_nand2_a_light` a side load drives one gate instead: a copy of its own cell on the same arc, which drives one more copy whose output is open, so that the gate it drives switches as in a design. These copies are in the Verilog for OpenSTA and in the ngspice deck alike. The nets and their loads reach `sta/time_path.tcl` in a file named by `PIFAN_SIDE_LOADS`, a line each with the net and its load in fF (`s0_0 3.48`). A missing file, a line that does not parse, a load that is not positive, a net named twice and a net that is not in the path all stop OpenSTA. A side load whose cell has no written input capacitance stops the path from being built. A side load may have several inputs, and its other inputs are tied as the side state of its first arc, both in the Verilog for OpenSTA and in the ngspice deck. `pifan prove snapped` passes its side loads to OpenSTA and ngspice in the same way.
 
-A written pin capacitance is the value at which OpenSTA's composition of an INVx1 driver and the cell gives the simulated two-stage delay at the cell's FO4 point. OpenSTA sees a side gate's input pin alone, so its delay of a stage does not depend on what the side gates drive, while ngspice's grows as their loads shrink. `fanout_4` times the point at which the pin capacitances are written, and `fanout_4_light` the light end, where each side gate drives one gate, as is common in a mapped netlist. Both are gates.
+A written pin capacitance is the value at which OpenSTA's composition of an INVx1 driver and the cell gives the simulated two-stage delay at the cell's FO4 point. OpenSTA sees a side gate's input pin alone, so its delay of a stage does not depend on what the side gates drive, while ngspice's grows as their loads shrink. `fanout_4` and the `end_fanout_4` and `end_nand2_b` paths time receivers that drive four inputs, and `fanout_4_light`, `chain_light` and `end_nand2_a_light` the light end, where each side gate drives one gate, as is common in a mapped netlist. All of them are gates.
 
-`fanout_4_open` and `end_nand2_b_open` are probes. They are timed and reported in every library and marked `"gate": false` in `paths.CORNER.json`, but they decide nothing. Their edges never change the step's exit status, never reach `path_misses.CORNER.txt` and write no file of their own, and no row of `signoff/pending` stands for them. They show that a gate whose output is open draws its whole Miller charge before its driver's 50% point, which a single pin capacitance does not stand for: SL's NAND2xp33 into five open INVx1 reads -14.30%, and into five that each drive four inputs +1.46% (both from a 10 ps rising input, prove paths run prove-paths-20261221T132807Z-50a63f75).
+`fanout_4_open` and `end_nand2_b_open` are probes. They are timed and reported in every library and marked `"gate": false` in `paths.CORNER.json`, but they decide nothing. Their edges never change the step's exit status, never reach `path_misses.CORNER.txt` and write no file of their own, and no row of `signoff/pending` stands for them. They show that a gate whose output is open draws its whole Miller charge before its driver's 50% point, which a single pin capacitance does not stand for: SL's NAND2xp33 into five open INVx1 reads -12.08%, and into five that each drive four inputs +4.24% (both from a 10 ps rising input, prove paths run prove-paths-20261221T200506Z-03a836bc).
 
-In the CI sample every gate path of the tt libraries lies within the bound (prove paths run prove-paths-20261221T132807Z-50a63f75), from -8.60% (`fanout_4_light` of L, falling input) to +9.12% (`end_nand2_b_20ps` of R, rising input). The ss and ff libraries of R miss on `fanout_4_light`, by -12.98% and -10.12% at ss (prove-paths-20261221T133033Z-8483f915) and -12.03% at ff (prove-paths-20261221T133056Z-bc0f56d0) with a rising input first, and are left out; every other gate path of theirs lies within -2.3% and +8.7%. At ss and ff no single capacitance a pin serves both ends: a larger one brings the light stages back and puts the `end_` paths of R past +10%, as the composition's root alone did (`end_nand2_b_20ps` of R at ss +19.49%, prove paths run prove-paths-20261221T130215Z-9c0b0e2b).
+In the CI sample every gate path of L and SL at tt, the tt libraries that signoff judges, lies within the bound (prove paths run prove-paths-20261221T200506Z-03a836bc), from -9.94% (`chain_light_10ps` of L, rising input) to +8.15% (`end_nand2_b_20ps` of L, rising input). So does every gate path of R at ff, from -9.86% to +9.45% (prove-paths-20261221T200704Z-6cf530b7). R misses at tt, by -11.33% on `chain_light_10ps` and +11.10% on `end_nand2_b_20ps`, and at ss, by -12.47% and +10.79% on the same paths (prove-paths-20261221T200617Z-0c7b7f33), so both libraries are left out and listed. For R at tt and ss no single capacitance a pin serves both ends: a value that brings `chain_light` within 10% puts `end_nand2_b` past +10%. On `end_nand2_b` the stage of R's INVx8 reads +15.41% to +31.44% by itself at tt, because OpenSTA extrapolates its tables from the kit grid's least load, 5.76 fF, down to one NAND2xp33 pin.
 
-| Library | Input | `fanout_4` | `fanout_4_light` | `end_fanout_4_10ps` | `end_nand2_b_20ps` | `small_to_large` |
-|---|---|---|---|---|---|---|
-| tt R | rise | 125.35 / 129.99 ps, -3.57% | 125.35 / 135.94 ps, -7.79% | 11.81 / 11.36 ps, +3.97% | 43.72 / 40.07 ps, +9.12% | 62.76 / 61.84 ps, +1.48% |
-| tt R | fall | 139.77 / 146.13 ps, -4.35% | 139.77 / 152.01 ps, -8.05% | 13.53 / 12.83 ps, +5.48% | 34.95 / 32.12 ps, +8.82% | 69.27 / 68.06 ps, +1.78% |
-| tt L | rise | 84.04 / 86.16 ps, -2.47% | 84.04 / 90.70 ps, -7.35% | 9.92 / 9.65 ps, +2.77% | 35.94 / 33.94 ps, +5.88% | 33.39 / 32.64 ps, +2.31% |
-| tt L | fall | 97.08 / 99.33 ps, -2.27% | 97.08 / 106.21 ps, -8.60% | 11.40 / 10.93 ps, +4.35% | 28.06 / 26.42 ps, +6.21% | 35.91 / 34.90 ps, +2.91% |
-| tt SL | rise | 87.79 / 88.75 ps, -1.08% | 87.79 / 91.38 ps, -3.93% | 8.79 / 8.58 ps, +2.43% | 31.78 / 30.90 ps, +2.86% | 28.99 / 28.21 ps, +2.77% |
-| tt SL | fall | 77.72 / 76.64 ps, +1.41% | 77.72 / 79.73 ps, -2.52% | 10.08 / 9.72 ps, +3.70% | 24.58 / 23.49 ps, +4.60% | 30.91 / 29.84 ps, +3.58% |
-| ss R | rise | 256.66 / 262.06 ps, -2.06% | 256.66 / 294.94 ps, -12.98% | 15.79 / 15.08 ps, +4.70% | 64.98 / 59.80 ps, +8.66% | 56.71 / 56.99 ps, -0.49% |
-| ss R | fall | 195.07 / 196.96 ps, -0.96% | 195.07 / 217.04 ps, -10.12% | 19.20 / 17.94 ps, +7.03% | 48.87 / 45.89 ps, +6.50% | 65.29 / 65.14 ps, +0.23% |
-| ff R | rise | 117.70 / 120.40 ps, -2.25% | 117.70 / 133.79 ps, -12.03% | 9.48 / 9.21 ps, +2.93% | 31.76 / 29.55 ps, +7.50% | 31.39 / 30.54 ps, +2.80% |
-| ff R | fall | 100.57 / 101.36 ps, -0.79% | 100.57 / 110.47 ps, -8.97% | 10.40 / 9.98 ps, +4.15% | 26.61 / 24.69 ps, +7.79% | 32.87 / 32.06 ps, +2.53% |
+| Library | Input | `fanout_4` | `fanout_4_light` | `chain_light_10ps` | `end_fanout_4_10ps` | `end_nand2_b_20ps` | `end_nand2_a_light_10ps` | `small_to_large` |
+|---|---|---|---|---|---|---|---|---|
+| tt R | rise | 127.94 / 129.76 ps, -1.40% | 127.94 / 135.84 ps, -5.82% | 82.56 / 93.12 ps, -11.33% | 11.97 / 11.36 ps, +5.36% | 44.52 / 40.07 ps, +11.10% | 42.27 / 40.30 ps, +4.90% | 64.10 / 61.84 ps, +3.66% |
+| tt R | fall | 142.42 / 145.91 ps, -2.40% | 142.42 / 151.90 ps, -6.24% | 86.05 / 95.96 ps, -10.33% | 13.74 / 12.83 ps, +7.13% | 35.48 / 32.12 ps, +10.46% | 58.10 / 55.14 ps, +5.37% | 70.96 / 68.06 ps, +4.27% |
+| tt L | rise | 85.67 / 86.05 ps, -0.45% | 85.67 / 90.58 ps, -5.43% | 67.23 / 74.65 ps, -9.94% | 10.05 / 9.65 ps, +4.11% | 36.69 / 33.92 ps, +8.15% | 34.34 / 34.02 ps, +0.96% | 33.99 / 32.64 ps, +4.14% |
+| tt L | fall | 99.52 / 99.15 ps, +0.37% | 99.52 / 106.04 ps, -6.15% | 70.16 / 77.09 ps, -8.99% | 11.60 / 10.93 ps, +6.19% | 28.47 / 26.41 ps, +7.79% | 49.37 / 50.89 ps, -3.00% | 36.78 / 34.90 ps, +5.39% |
+| tt SL | rise | 88.75 / 88.70 ps, +0.06% | 88.75 / 91.30 ps, -2.79% | 58.45 / 63.72 ps, -8.28% | 8.92 / 8.58 ps, +3.87% | 32.58 / 30.86 ps, +5.60% | 30.22 / 30.70 ps, -1.56% | 29.52 / 28.21 ps, +4.63% |
+| tt SL | fall | 79.15 / 76.57 ps, +3.37% | 79.15 / 79.62 ps, -0.59% | 60.84 / 65.87 ps, -7.63% | 10.29 / 9.72 ps, +5.92% | 24.96 / 23.48 ps, +6.28% | 44.79 / 49.18 ps, -8.93% | 31.68 / 29.84 ps, +6.16% |
+| ss R | rise | 264.07 / 261.47 ps, +0.99% | 264.07 / 294.02 ps, -10.19% | 123.17 / 140.72 ps, -12.47% | 16.02 / 15.08 ps, +6.22% | 66.25 / 59.79 ps, +10.79% | 61.17 / 58.41 ps, +4.71% | 57.74 / 56.99 ps, +1.32% |
+| ss R | fall | 199.87 / 196.62 ps, +1.66% | 199.87 / 216.41 ps, -7.64% | 130.54 / 146.63 ps, -10.97% | 19.54 / 17.94 ps, +8.91% | 49.67 / 45.89 ps, +8.24% | 87.86 / 81.97 ps, +7.18% | 66.76 / 65.14 ps, +2.49% |
+| ff R | rise | 121.14 / 120.17 ps, +0.81% | 121.14 / 133.37 ps, -9.17% | 60.70 / 67.34 ps, -9.86% | 9.60 / 9.21 ps, +4.26% | 32.33 / 29.54 ps, +9.45% | 32.28 / 31.38 ps, +2.89% | 31.93 / 30.54 ps, +4.55% |
+| ff R | fall | 102.98 / 101.21 ps, +1.75% | 102.98 / 110.16 ps, -6.52% | 62.43 / 68.70 ps, -9.13% | 10.55 / 9.98 ps, +5.67% | 27.01 / 24.69 ps, +9.42% | 42.73 / 42.00 ps, +1.74% | 33.54 / 32.06 ps, +4.62% |
 
 Each entry gives OpenSTA / ngspice and OpenSTA's error. OpenSTA gives the same delays for `fanout_4`, `fanout_4_light` and `fanout_4_open`, and for `end_nand2_b` and `end_nand2_b_open`.
 
@@ -330,7 +332,7 @@ A library with no inverter larger than INVx1 uses for `small_to_large` its cells
 
 Each stage's delay runs from 50% at its input to 50% at its output, so you can see which stage carries the error. OpenSTA's stage delays come from its JSON path (`report_checks -format json`), which gives each arrival to four significant digits. The path delay that is judged comes from the full report, to 0.1 fs, and must agree with the JSON path to 0.1%. ngspice measures the 50% crossing of every stage net with a `.meas`, and the solver reads the same crossings from its own trace. A report section, pin or figure that is missing or does not parse fails the step. ngspice runs each deck at reltol 1e-5. A deck whose operating point does not converge there (`fanout_4`, `fanout_4_light` and `fanout_4_open` of R in the CI sample) runs again at 1e-4, and the report names it. In an earlier run (prove-paths-20261220T220228Z-2f2a55cd), the nine other paths of the CI sample, whose side loads were open then, were run again at 1e-4 outside the flow, and those runs were not kept. Their path delays lie within 3e-6 of those at 1e-5, and their stage delays within 0.1 fs.
 
-`build/reports/prove_paths/paths.CORNER.txt` and `paths.CORNER.json` hold every path, edge and stage with the run id. `paths.CORNER.txt` names each stage's side loads with the capacitor on each one's output, or `(open)`. Each row of `paths.CORNER.json` is marked `"gate": true` or `false`, and gives its stage count under `stages` and each stage's delays and side loads (cell and `load_ff`) under `stage_delays`. Any path that could not be built is listed under `not_built`. `build/reports/path_misses.CORNER.txt` holds one line for each library whose gate path misses, keyed as `pifan_ci:liberty:*_ASAP7_75t_R/tt/present` with the worst gate path and edge, the OpenSTA and ngspice delays, the error and the run. The step times every library and path after a miss. A library whose gate path misses must be left out of the signoff configuration that the flow configuration's `signoff` key names (dropped from every corner's `lib` list), and its line must stand in `signoff/pending`, which `make pending` checks. The step exits non-zero at the end if a library that misses is still in a `lib` list, or if a path could not be built. `pifan report histograms` bins the gate rows of each corner's `paths.CORNER.json` and lists the rows marked `"gate": false` below the histogram, so a miss of a probe is not counted in its overflow.
+`build/reports/prove_paths/paths.CORNER.txt` and `paths.CORNER.json` hold every path, edge and stage with the run id. `paths.CORNER.txt` names each stage's side loads with the capacitor on each one's output, or `(open)`. Each row of `paths.CORNER.json` is marked `"gate": true` or `false`, and gives its stage count under `stages` and each stage's delays and side loads (cell, `load_ff` and `gates_behind`) under `stage_delays`. Any path that could not be built is listed under `not_built`. `build/reports/path_misses.CORNER.txt` holds one line for each library whose gate path misses, keyed as `pifan_ci:liberty:*_ASAP7_75t_R/tt/present` with the worst gate path and edge, the OpenSTA and ngspice delays, the error and the run. Where every library of a signoff corner misses, the corner is left with no library, and one line keyed by the corner alone (`pifan_ci_corners:liberty:ss/present`) gives each library's figures. The step times every library and path after a miss. A library whose gate path misses must be left out of the signoff configuration that the flow configuration's `signoff` key names (dropped from every corner's `lib` list), and its line must stand in `signoff/pending`, which `make pending` checks. The step exits non-zero at the end if a library that misses is still in a `lib` list, or if a path could not be built. `pifan report histograms` bins the gate rows of each corner's `paths.CORNER.json` and lists the rows marked `"gate": false` below the histogram, so a miss of a probe is not counted in its overflow.
 
 ## Grids
 
@@ -338,7 +340,7 @@ The grid of each cell starts from the kit Liberty table of the same cell. `make 
 
 ## Pending list
 
-`signoff/pending` holds a row for every cell, library or fit that is left out with its error, and for every part of the plan that is not built yet, each with its reason. A row is a key, two spaces and the reason. A key such as `pifan_ci:liberty:CELL/tt/present` is signoff's. It starts with the flow configuration's `signoff` key, which names the signoff configuration, and a supply other than the kit's is a corner of its own (`tt_0p80v`). A library whose timed path misses is dropped from its corner's `lib` list in that signoff configuration, and its cells are listed as `pifan_ci_corners:liberty:*_ASAP7_75t_FLAVOUR/CORNER/present` (for the release `pifan:...`) with the path's error. A corner that is left with no library stands as `pifan_ci_corners:liberty:CORNER/present` as well. A key that starts with `plan:` is the project's own and names work not yet built.
+`signoff/pending` holds a row for every cell, library or fit that is left out with its error, and for every part of the plan that is not built yet, each with its reason. A row is a key, two spaces and the reason. A key such as `pifan_ci:liberty:CELL/tt/present` is signoff's. It starts with the flow configuration's `signoff` key, which names the signoff configuration, and a supply other than the kit's is a corner of its own (`tt_0p80v`). A library whose timed path misses is dropped from its corner's `lib` list in that signoff configuration, and its cells are listed as `pifan_ci_corners:liberty:*_ASAP7_75t_FLAVOUR/CORNER/present` (for the release `pifan:...`) with the path's error. A corner that is left with no library stands as `pifan_ci_corners:liberty:CORNER/present` instead, with the error of each of its libraries. A key that starts with `plan:` is the project's own and names work not yet built.
 
 A gate is never pending. `pifan check-pending` fails on a row whose key names a prove step (the check `prove` or the word `prove` in the item), the kit median (the check `reference` or the word `median`) or a timed path (the word `path` or `paths`), and gives the row's line. Words are compared whole, so an item such as `improved_grid` or `datapaths` is allowed. A gate that misses leaves out the part it judges, and that part's row carries the gate's figure. `pifan check-pending` also fails when a miss of this run has no row, and `make test` runs it on the misses of the CI sample at every corner. No release is cut while the list holds a row.
 

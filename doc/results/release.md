@@ -1,6 +1,6 @@
 # The release libraries
 
-Every cell of `configs/release.toml` (the inverter family INVxp33 to INVx13, NAND2xp33, NOR3xp33, AOI22xp5, XOR2xp5, MAJx2 and BUFx8) was characterised in the R, L and SL flavours at tt and 25 C at 0.50, 0.60, 0.70 and 0.80 V, and at the kit supplies of ss (0.63 V, 100 C) and ff (0.77 V, 0 C), on the committed grids. No cell was left out of any of the 18 libraries, XOR2xp5_R at 0.50 V included (worst midpoint error 0.496 ps against its bound of 0.608 ps, fall_transition B to Y when A at 60 ps and 1.08 fF). Each input pin of these libraries carries the capacitance of the composition's root alone, with three side copies of the cell on the pin (change P17 of `doc/design_review.rst`). The flow now writes the value that balances the driver's arrival at the pin against the delay through driver and cell (the README's Characterisation section); the release libraries have not been characterised again with it, so every figure below is of the earlier value and none was made again (`plan:release:balanced_pin_capacitance` in `signoff/pending`).
+Every cell of `configs/release.toml` (the inverter family INVxp33 to INVx13, NAND2xp33, NOR3xp33, AOI22xp5, XOR2xp5, MAJx2 and BUFx8) was characterised in the R, L and SL flavours at tt and 25 C at 0.50, 0.60, 0.70 and 0.80 V, and at the kit supplies of ss (0.63 V, 100 C) and ff (0.77 V, 0 C), on the committed grids. No cell was left out of any of the 18 libraries, XOR2xp5_R at 0.50 V included (worst midpoint error 0.496 ps against its bound of 0.608 ps, fall_transition B to Y when A at 60 ps and 1.08 fF). Each input pin of these libraries carries the capacitance of the composition's root alone, with three side copies of the cell on the pin (change P17 of `doc/design_review.rst`). The flow now writes the value that balances the driver's arrival at the pin against the delay through driver and cell, with each side copy driving one of its own inputs (the README's Characterisation section); the release libraries have not been characterised again with it, so every figure below is of the earlier value, except the second table of Timed paths, which names its own runs (`plan:release:balanced_pin_capacitance` in `signoff/pending`).
 
 The libraries come from `make release JOBS=4` at commit 7d0c0fd. That run was stopped in `pifan prove power`, which would have taken hours at four jobs, and the steps after characterisation were run again one at a time from commit d0000cf, whose characterisation code is the same, with the commands of `scripts/release.sh` and `--jobs 6`. The model steps of the release (fits, proofs and reports of the first-order model, the chain model and the logical effort at every corner) were not run again here. Their reports in this folder name the runs that made them.
 
@@ -37,7 +37,7 @@ The libraries come from `make release JOBS=4` at commit 7d0c0fd. That run was st
 
 ## Timed paths
 
-`pifan prove paths` timed every path of every library, for a rising and a falling input, with OpenSTA on the written Liberty against ngspice on the kit netlists. The `end_` paths, whose end net holds input pins alone, did not exist then and were not run on these libraries. Every gate path of that run lies within the bound of 10%, so no library was dropped (runs prove-paths-20261221T041745Z-16341e14 at tt, prove-paths-20261221T051003Z-b7670cc2 at ss and prove-paths-20261221T052335Z-ce79eed5 at ff). Each entry gives OpenSTA's error for a rising and a falling input. `fanout_4_open` is the probe, which decides nothing.
+`pifan prove paths` timed every path of every library, for a rising and a falling input, with OpenSTA on the written Liberty against ngspice on the kit netlists. The `end_` paths, whose end net holds input pins alone, and `chain_light` did not exist then and were not run on these libraries. Every gate path of that run lies within the bound of 10%, so no library was dropped (runs prove-paths-20261221T041745Z-16341e14 at tt, prove-paths-20261221T051003Z-b7670cc2 at ss and prove-paths-20261221T052335Z-ce79eed5 at ff). Each entry gives OpenSTA's error for a rising and a falling input. `fanout_4_open` is the probe, which decides nothing.
 
 | Library | `every_cell` | `fanout_4` | `fanout_4_light` | `branch` | `small_to_large` | `fanout_4_open` |
 |---|---|---|---|---|---|---|
@@ -59,6 +59,14 @@ The libraries come from `make release JOBS=4` at commit 7d0c0fd. That run was st
 | pifan_ff_0p77v_0c_R | +2.28%, +2.93% | +2.06%, +2.44% | -3.02%, -2.76% | +2.27%, +2.93% | +8.66%, +9.01% | -5.68%, -5.40% |
 | pifan_ff_0p77v_0c_L | +3.08%, +3.69% | +2.59%, +3.20% | -2.53%, -2.05% | +3.07%, +3.68% | +7.13%, +7.95% | -5.47%, -4.99% |
 | pifan_ff_0p77v_0c_SL | +3.65%, +4.34% | +2.96%, +3.74% | -2.15%, -1.47% | +3.65%, +4.33% | +5.74%, +6.67% | -5.06%, -4.48% |
+
+With the present pin capacitance, the three 0.70 V libraries of `configs/release.toml` were characterised again on their own, into a build folder outside the release (characterize runs characterize-20261221T200903Z-4b6e5bb3 for R, characterize-20261221T200936Z-3e13fcc6 for L and characterize-20261221T201009Z-89e50526 for SL), and timed on all sixteen paths (prove paths run prove-paths-20261221T201038Z-497d86ac). L and SL meet every gate path, from -9.94% to +8.83% and from -8.93% to +7.54%. R misses on 5 of its 26 gate path edges, by -11.33% on `chain_light_10ps` and +11.58% on `end_nand2_b_20ps`, as the CI sample's R does. These libraries were not signed off and are not the release's. Each entry gives OpenSTA's error for a rising and a falling input.
+
+| Library | `every_cell` | `fanout_4` | `fanout_4_light` | `chain_light_10ps` | `end_fanout_4_10ps` | `end_nand2_b_20ps` | `end_nand2_a_light_10ps` | `small_to_large` |
+|---|---|---|---|---|---|---|---|---|
+| pifan_tt_0p70v_25c_R | -1.23%, -0.46% | -3.53%, -2.88% | -8.14%, -7.58% | -11.33%, -10.33% | +5.36%, +7.13% | +11.58%, +11.12% | +4.90%, +5.37% | +5.45%, +5.21% |
+| pifan_tt_0p70v_25c_L | +0.90%, +1.61% | -1.21%, -0.40% | -6.16%, -5.46% | -9.94%, -8.99% | +4.11%, +6.19% | +8.83%, +8.53% | +0.96%, -3.00% | +4.85%, +6.37% |
+| pifan_tt_0p70v_25c_SL | +2.32%, +3.02% | +0.69%, +1.65% | -4.48%, -3.61% | -8.28%, -7.63% | +3.87%, +5.92% | +6.24%, +6.42% | -1.56%, -8.93% | +4.00%, +7.54% |
 
 `small_to_large` carries the largest errors, up to +9.45% in pifan_tt_0p70v_25c_R with a falling input. The side copies load INVx1 with four pins of the larger inverter when its value is written, which puts INVx1's output slew far above the one it gives into a single large pin (finding W1 of the design review).
 

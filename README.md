@@ -307,7 +307,7 @@ Note that a transient ends only when both supply currents are back within 1% of 
 
 A side load is a cell on a stage's output beside the next stage. Its output drives an ideal capacitor of a whole number of its own input capacitances in the written library (the `capacitance` of its first arc's input), four on `fanout_4` and `branch` and one on `fanout_4_light`. The capacitor is placed in the ngspice deck, which the solver runs too, and OpenSTA gets it as a `set_load` on the side load's output net. On `chain_light` and `end_nand2_a_light` a side load drives one gate instead: a copy of its own cell on the same arc, which drives one more copy whose output is open, so that the gate it drives switches as in a design. These copies are in the Verilog for OpenSTA and in the ngspice deck alike. The nets and their loads reach `sta/time_path.tcl` in a file named by `PIFAN_SIDE_LOADS`, a line each with the net and its load in fF (`s0_0 3.48`). A missing file, a line that does not parse, a load that is not positive, a net named twice and a net that is not in the path all stop OpenSTA. A side load whose cell has no written input capacitance stops the path from being built. A side load may have several inputs, and its other inputs are tied as the side state of its first arc, both in the Verilog for OpenSTA and in the ngspice deck. `pifan prove snapped` passes its side loads to OpenSTA and ngspice in the same way.
 
-A written pin capacitance is the value at which OpenSTA's composition of an INVx1 driver and the cell gives the simulated two-stage delay at the cell's FO4 point. OpenSTA sees a side gate's input pin alone, so its delay of a stage does not depend on what the side gates drive, while ngspice's grows as their loads shrink. `fanout_4` and the `end_fanout_4` and `end_nand2_b` paths time receivers that drive four inputs, and `fanout_4_light`, `chain_light` and `end_nand2_a_light` the light end, where each side gate drives one gate, as is common in a mapped netlist. All of them are gates.
+A written pin capacitance balances INVx1's arrival at the pin against the delay through INVx1 and the cell, at the cell's FO4 point (Solver and measurements). OpenSTA sees a side gate's input pin alone, so its delay of a stage does not depend on what the side gates drive, while ngspice's grows as their loads shrink. `fanout_4` and the `end_fanout_4` and `end_nand2_b` paths time receivers that drive four inputs, and `fanout_4_light`, `chain_light` and `end_nand2_a_light` the light end, where each side gate drives one gate, as is common in a mapped netlist. All of them are gates.
 
 `fanout_4_open` and `end_nand2_b_open` are probes. They are timed and reported in every library and marked `"gate": false` in `paths.CORNER.json`, but they decide nothing. Their edges never change the step's exit status, never reach `path_misses.CORNER.txt` and write no file of their own, and no row of `signoff/pending` stands for them. They show that a gate whose output is open draws its whole Miller charge before its driver's 50% point, which a single pin capacitance does not stand for: SL's NAND2xp33 into five open INVx1 reads -12.08%, and into five that each drive four inputs +4.24% (both from a 10 ps rising input, prove paths run prove-paths-20261221T200506Z-03a836bc).
 

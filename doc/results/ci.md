@@ -98,3 +98,21 @@ Two clean clones ran `.ci/run` with an empty `HOME` on all eight cores, while a 
 | Total | 45 | 3688 | 3529 |
 
 The two planted-fault builds of the sign-off took 1441 s of the second run. These are not two-core figures.
+
+## Clean clone with light receivers on the timed paths
+
+A clean clone of commit 570870f ran `.ci/run` with an empty `HOME` on all eight cores of an otherwise idle machine and passed in 1651 s. `pifan check-pending` found 36 rows, every miss listed and no gate row. R at tt and ss misses a timed path and is left out, so both sign-offs ended in `SIGNOFF OPEN`, with only the rows of the left-out library open. `pifan_ci` passed arcs (191 of 191, kit median 2.09% at tt), logic, reference, rebuilt and both planted faults. `pifan_ci_corners` passed arcs (44 of 44, kit median 2.35% at ff), logic, reference and rebuilt.
+
+| Step | Budget on 2 cores (min) | Commit 570870f (s) |
+|---|---|---|
+| Install and build | 8 | 91 |
+| Device sweeps | 9 | 193 |
+| Unit tests | 1 | 36 |
+| Characterisation | 8 | 23 |
+| Logical effort and multiple-input switching | 3 | 30 |
+| First-order model, chain model and sizer | 8 | 387 |
+| Prove devices, power and paths | 3 | 198 |
+| Readers, pending list and signoff | 5 | 693 |
+| Total | 45 | 1651 |
+
+The two planted-fault builds of the sign-off took 684 s. These are not two-core figures.

@@ -734,31 +734,30 @@ std::string path_miss_line(const std::string& signoff, const kit::Corner& corner
 }
 
 PathVerdict judge_paths(const std::string& signoff, const kit::Corner& corner, const std::vector<LibraryEdges>& libraries,
-                        const std::string& run_id) {
+                        const std::string& run_id, size_t written) {
+    if (written < 1) throw Error("judging paths needs the number of libraries written at each corner");
     PathVerdict verdict;
 
-    // Each library's line, kept by signoff corner in the order the corners first appear
+    // Each missing library's line, kept by signoff corner in the order the corners first appear
     std::vector<std::string> order;
     std::map<std::string, std::vector<std::string>> lines;
-    std::map<std::string, size_t> judged;
     for (auto& library : libraries) {
         if (library.edges.empty()) continue;
         for (auto& edge : library.edges) {
             if (edge.ratio <= 1.0) continue;
             (edge.gate ? verdict.missed : verdict.probe_missed) += 1;
         }
-        std::string name = liberty::signoff_corner_name(corner, library.vdd);
-        if (!judged.count(name)) order.push_back(name);
-        ++judged[name];
         auto line = path_miss_line(signoff, corner, library.vdd, library.flavour, library.library, library.edges, run_id);
-        if (!line.empty()) lines[name].push_back(line);
+        if (line.empty()) continue;
+        std::string name = liberty::signoff_corner_name(corner, library.vdd);
+        if (!lines.count(name)) order.push_back(name);
+        lines[name].push_back(line);
     }
 
     // A corner whose every library misses is left with none, which signoff keys by the corner alone
     for (auto& name : order) {
-        auto& missed = lines[name];
-        if (missed.empty()) continue;
-        if (missed.size() < judged[name]) {
+        const auto& missed = lines[name];
+        if (missed.size() < written) {
             for (auto& line : missed) verdict.misses += line;
             continue;
         }

@@ -204,16 +204,18 @@ struct LibraryEdges {
 };
 
 // The step's verdict: the lines of build/reports/path_misses.CORNER.txt, and whether every gate
-// edge lies within the bound. Edges that are no gate are counted and nothing more. Where every
-// library of a signoff corner misses, the corner is left with no library, and its one line is
-// keyed by the corner alone (pifan_ci_corners:liberty:ss/present) with each library's figures.
+// edge lies within the bound. Edges that are no gate are counted and nothing more. `written` is
+// the number of libraries that the flow configuration writes at each signoff corner, one a
+// flavour, whichever of them this run times. Where that many miss at one corner, the corner
+// is left with no library, and its one line is keyed by the corner alone
+// (pifan_ci_corners:liberty:ss/present) with each library's figures.
 struct PathVerdict {
     std::string misses;
     int missed = 0, probe_missed = 0;   // edges past the bound, gates and not
     bool passed = true;
 };
 PathVerdict judge_paths(const std::string& signoff, const kit::Corner& corner, const std::vector<LibraryEdges>& libraries,
-                        const std::string& run_id);
+                        const std::string& run_id, size_t written);
 
 // Library files that a signoff configuration judges: the names of the files in every
 // corner's `lib` list. A missing or garbled file, a corner that is not a table or a `lib`

@@ -423,7 +423,9 @@ bool prove_library_paths(const characterize::FlowConfig& config, const Paths& pa
         judged.push_back({library.name, library.vdd, library.context->flavour, edges});
     }
     if (planned.empty() && unbuilt.empty()) throw Error("prove paths: no path was timed");
-    auto verdict = judge_paths(config.signoff, corner, judged, record.run_id());
+    // The configuration's own flavours, since --flavours may time some of them alone
+    size_t written = characterize::read_config(config.path).flavours.size();
+    auto verdict = judge_paths(config.signoff, corner, judged, record.run_id(), written);
 
     // A library whose gate path misses must be left out of the signoff configuration
     std::string signoff_config = "signoff/" + config.signoff + ".toml";

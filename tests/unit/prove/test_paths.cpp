@@ -560,7 +560,7 @@ TEST_CASE("a light path miss fails and an open probe miss alone decides nothing"
     auto open = inside;
     open.push_back(edge("fanout_4_open", "rise", 89.99e-12, false));
     open.push_back(edge("fanout_4_open", "fall", 85.0e-12, false));
-    auto verdict = judge_paths("pifan_ci", corner, {library(open)}, "run-1");
+    auto verdict = judge_paths("pifan_ci", corner, {library(open)}, "run-1", 3);
     CHECK(verdict.passed);
     CHECK(verdict.misses.empty());
     CHECK(verdict.missed == 0);
@@ -577,7 +577,7 @@ TEST_CASE("a light path miss fails and an open probe miss alone decides nothing"
     // An open edge with no ngspice delay decides nothing either
     auto broken = inside;
     broken.push_back({"fanout_4_open", "rise", 95e-12, 0.0, path_ratio(95e-12, 0.0), false});
-    verdict = judge_paths("pifan_ci", corner, {library(broken)}, "run-1");
+    verdict = judge_paths("pifan_ci", corner, {library(broken)}, "run-1", 3);
     CHECK(verdict.passed);
     CHECK(verdict.probe_missed == 1);
     CHECK(verdict.misses.empty());
@@ -586,7 +586,7 @@ TEST_CASE("a light path miss fails and an open probe miss alone decides nothing"
     for (double opensta : {110.01e-12, 89.99e-12}) {
         auto light = open;
         light[2] = edge("fanout_4_light", "rise", opensta, true);
-        verdict = judge_paths("pifan_ci", corner, {library(light), passing}, "run-1");
+        verdict = judge_paths("pifan_ci", corner, {library(light), passing}, "run-1", 2);
         CHECK_FALSE(verdict.passed);
         CHECK(verdict.missed == 1);
         CHECK(starts_with(verdict.misses, "pifan_ci:liberty:*_ASAP7_75t_R/tt/present  pifan_tt_0p70v_25c_R misses "
@@ -599,7 +599,7 @@ TEST_CASE("a light path miss fails and an open probe miss alone decides nothing"
     gate[3] = edge("fanout_4_light", "fall", 89.0e-12, true);
     gate.push_back(edge("fanout_4_open", "fall", 70.0e-12, false));
     for (int order = 0; order < 2; ++order) {
-        verdict = judge_paths("pifan_ci", corner, {passing, library(gate)}, "run-1");
+        verdict = judge_paths("pifan_ci", corner, {passing, library(gate)}, "run-1", 2);
         CHECK_THAT(verdict.misses, ContainsSubstring("worst fanout_4_light with the input falling, OpenSTA 89.00 ps"));
         CHECK(std::count(verdict.misses.begin(), verdict.misses.end(), '\n') == 1);
         std::reverse(gate.begin(), gate.end());
@@ -613,7 +613,7 @@ TEST_CASE("a light path miss fails and an open probe miss alone decides nothing"
     for (int order = 0; order < 2; ++order) {
         std::vector<LibraryEdges> both{library(gate), other};
         if (order) std::reverse(both.begin(), both.end());
-        verdict = judge_paths("pifan_ci", corner, both, "run-1");
+        verdict = judge_paths("pifan_ci", corner, both, "run-1", 2);
         CHECK_FALSE(verdict.passed);
         CHECK(verdict.missed == 2);
         CHECK(starts_with(verdict.misses, "pifan_ci:liberty:tt/present  the corner names no library: "));
@@ -621,17 +621,22 @@ TEST_CASE("a light path miss fails and an open probe miss alone decides nothing"
         CHECK_THAT(verdict.misses, ContainsSubstring("); pifan_tt_0p70v_25c_"));
         CHECK(std::count(verdict.misses.begin(), verdict.misses.end(), '\n') == 1);
     }
-    verdict = judge_paths("pifan_ci", corner, {library(gate)}, "run-1");
+    verdict = judge_paths("pifan_ci", corner, {library(gate)}, "run-1", 1);
     CHECK(starts_with(verdict.misses, "pifan_ci:liberty:tt/present  the corner names no library: pifan_tt_0p70v_25c_R "
                                       "misses"));
 
+    // A run of one flavour of a configuration that writes three leaves the other two named
+    verdict = judge_paths("pifan_ci", corner, {library(gate)}, "run-1", 3);
+    CHECK(starts_with(verdict.misses, "pifan_ci:liberty:*_ASAP7_75t_R/tt/present  pifan_tt_0p70v_25c_R misses"));
+    CHECK_THROWS_AS(judge_paths("pifan_ci", corner, {library(gate)}, "run-1", 0), Error);
+
     // A supply of its own is a corner of its own, so its miss leaves the kit supply's libraries alone
     LibraryEdges high{"pifan_tt_0p80v_25c_L", 0.8, kit::flavour("L"), other.edges};
-    verdict = judge_paths("pifan", corner, {passing, high}, "run-1");
+    verdict = judge_paths("pifan", corner, {passing, high}, "run-1", 1);
     CHECK(starts_with(verdict.misses, "pifan:liberty:tt_0p80v/present  the corner names no library: "
                                       "pifan_tt_0p80v_25c_L misses"));
-    verdict = judge_paths("pifan", corner, {high, library(inside), passing}, "run-1");
-    CHECK(starts_with(verdict.misses, "pifan:liberty:tt_0p80v/present  "));
+    verdict = judge_paths("pifan", corner, {high, library(inside), passing}, "run-1", 2);
+    CHECK(starts_with(verdict.misses, "pifan:liberty:*_ASAP7_75t_L/tt_0p80v/present  "));
     std::filesystem::remove_all(folder);
 }
 

@@ -224,7 +224,7 @@ bool prove_library_paths(const characterize::FlowConfig& config, const Paths& pa
     std::vector<Job> planned;
     std::vector<Unbuilt> unbuilt;
 
-    // Sixteen paths in every library, each built from the written cells
+    // Eighteen paths in every library, each built from the written cells
     for (auto& flavour_name : config.flavours) {
         contexts.push_back(std::make_unique<FlavourContext>(config.kit, config.corner, paths, flavour_name));
         auto& context = *contexts.back();
@@ -282,12 +282,16 @@ bool prove_library_paths(const characterize::FlowConfig& config, const Paths& pa
             for (double slew : {10e-12, 20e-12}) {
                 std::string at = "_" + format_number(slew * 1e12) + "ps";
 
-                // Five INVx1 and NAND2xp33 pin A, whose side gates and receivers drive one gate each
-                shapes.push_back({"chain_light" + at, true, [&, slew, at] {
-                                      auto path = fanout_path(make_path(name, {cell_named("INVx1")}, 5), name);
-                                      path.slew = slew;
-                                      return gate_side_loads(path, name + " chain_light" + at);
-                                  }});
+                // Five and ten INVx1 and NAND2xp33 pin A, whose side gates and receivers drive one gate each
+                for (auto [chain, stages] : {std::pair<const char*, size_t>{"chain_light", 5},
+                                             std::pair<const char*, size_t>{"chain_light_long", 10}}) {
+                    std::string shape = chain + at;
+                    shapes.push_back({shape, true, [&, slew, shape, stages] {
+                                          auto path = fanout_path(make_path(name, {cell_named("INVx1")}, stages), name);
+                                          path.slew = slew;
+                                          return gate_side_loads(path, name + " " + shape);
+                                      }});
+                }
                 shapes.push_back({"end_nand2_a_light" + at, true, [&, slew, at] {
                                       Path path;
                                       path.name = name;
@@ -345,14 +349,14 @@ bool prove_library_paths(const characterize::FlowConfig& config, const Paths& pa
     });
 
     // Every path and edge with each stage's share
-    std::string text = "Sixteen paths in each library, timed by OpenSTA on the written Liberty against ngspice on\n"
+    std::string text = "Eighteen paths in each library, timed by OpenSTA on the written Liberty against ngspice on\n"
                        "the kit netlists (bound 10%), with the solver on the same deck beside them. The input ramp has\n"
                        "the slew in the path's name, else 20 ps, and the output drives 2.88 fF, except on the end_\n"
                        "paths: their output port carries no load, so the end net holds input pins alone. Each side\n"
                        "load drives four times its own written input capacitance, on fanout_4_light once its own\n"
-                       "input capacitance, on chain_light and end_nand2_a_light one copy of its own cell that drives\n"
-                       "one more, and on the probes fanout_4_open and end_nand2_b_open nothing. The probes decide\n"
-                       "nothing, and show that a gate whose output is open draws its whole Miller charge before its\n"
+                       "input capacitance, on chain_light (five stages), chain_light_long (ten) and\n"
+                       "end_nand2_a_light one copy of its own cell that drives one more, and on the probes\n"
+                       "fanout_4_open and end_nand2_b_open nothing. The probes decide nothing, and show that a gate whose output is open draws its whole Miller charge before its\n"
                        "driver's 50% point, which a single pin capacitance does not stand for. Each stage's delay\n"
                        "runs from 50% at its input to 50% at its output, and its error is OpenSTA's against ngspice.\n";
     char line[512];

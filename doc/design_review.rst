@@ -772,6 +772,10 @@ Changes to the plan while building issues 14 to 16
      - Each side copy of the pin capacitance deck drives one of its own inputs.
      - At half the FO4 load ``chain_light_10ps`` of R at tt read -12.80%. Now L, SL and R
        at ff pass; R at tt and ss stay out.
+   * - P20
+     - Slews are taken from 5% to 95% of the swing, derated by 1.125.
+     - ``chain_light_long_10ps`` read -10.69% in L at tt and -10.86% in R at ff. Both now
+       pass; SL misses by -11.27% and is left out.
 
 Review of the changes made while building issues 14 to 16
 ----------------------------------------------------------
@@ -975,8 +979,10 @@ the project.
        error over that path, the same path at four inputs and the end net from the FO4 ramp
        lies 0.8 to 1.0 of the way to the composition's root.
      - high
-     - Built as the gate ``chain_light`` (P19). R at tt and ss miss it and are left out.
-     - ``chain_light_10ps`` and ``chain_light_20ps`` of ``pifan prove paths``.
+     - Built as the gates ``chain_light`` (P19) and ``chain_light_long``. R at tt and ss
+       miss the ten-stage form and are left out.
+     - ``chain_light_10ps``, ``chain_light_20ps``, ``chain_light_long_10ps`` and
+       ``chain_light_long_20ps`` of ``pifan prove paths``.
    * - X2
      - At ss the 10 ps end net and the light path of INVx1 alone both lie within 10% only
        for a value 0.63 to 0.64 of the way to the composition's root, before any table or

@@ -29,7 +29,7 @@ std::string state_text(const State& state) {
 
 }  // namespace
 
-Thresholds read_thresholds(const kit::LibGroup& library) {
+Thresholds kit_thresholds(const kit::LibGroup& library) {
     Thresholds t;
     t.input_rise = percent(library, "input_threshold_pct_rise");
     t.input_fall = percent(library, "input_threshold_pct_fall");
@@ -44,7 +44,26 @@ Thresholds read_thresholds(const kit::LibGroup& library) {
         if (!number || !(*number > 0)) throw Error("kit Liberty header: slew_derate_from_library is not a number");
         t.slew_derate = *number;
     }
+    if (!(t.slew_upper_rise > t.slew_lower_rise) || !(t.slew_upper_fall > t.slew_lower_fall))
+        throw Error("kit Liberty header: a slew upper threshold is not above its lower one");
     return t;
+}
+
+Thresholds read_thresholds(const kit::LibGroup& library) {
+    Thresholds t = kit_thresholds(library);
+    double rise_ramp = t.ramp(1, true), fall_ramp = t.ramp(1, false);
+    if (std::abs(rise_ramp - fall_ramp) > 1e-9 * rise_ramp)
+        throw Error("kit Liberty header: a rising and a falling slew stand for ramps of different length");
+    t.slew_lower_rise = t.slew_lower_fall = kSlewLowerPct / 100;
+    t.slew_upper_rise = t.slew_upper_fall = kSlewUpperPct / 100;
+    t.slew_derate = rise_ramp * (t.slew_upper_rise - t.slew_lower_rise);
+    return t;
+}
+
+double Thresholds::ramp(double slew, bool rising) const {
+    double span = rising ? slew_upper_rise - slew_lower_rise : slew_upper_fall - slew_lower_fall;
+    if (!(span > 0) || !(slew_derate > 0)) throw Error("the slew thresholds give no span");
+    return slew * slew_derate / span;
 }
 
 CellBench::CellBench(const netlist::Library& kit_netlist, CellInfo info, solver::Models models, double vdd,
@@ -126,9 +145,7 @@ EdgeResult CellBench::edge(const Arc& arc, measure::Edge input_edge, double slew
     Edge output_edge = arc.output_edge(input_edge);
     bool output_rising = output_edge == Edge::rise;
 
-    double lower_fraction = rising ? thresholds_.slew_lower_rise : thresholds_.slew_lower_fall;
-    double upper_fraction = rising ? thresholds_.slew_upper_rise : thresholds_.slew_upper_fall;
-    double ramp = slew / (upper_fraction - lower_fraction);
+    double ramp = thresholds_.ramp(slew, rising);
     double v0 = rising ? 0.0 : vdd_, v1 = rising ? vdd_ : 0.0;
 
     // Cell with its load and sources
@@ -209,7 +226,7 @@ EdgeResult CellBench::edge(const Arc& arc, measure::Edge input_edge, double slew
 
     EdgeResult result;
     result.delay = *output_cross - *input_cross;
-    result.transition = *transition * thresholds_.slew_derate;
+    result.transition = thresholds_.table_slew(*transition);
     result.output_start = output.front();
     result.output_end = output.back();
     result.end_time = trace.time.back();

@@ -11,15 +11,32 @@
 
 namespace pifan::characterize {
 
-// Measurement thresholds, as fractions of the supply, from the kit Liberty header
+// Slew trip points of the written libraries, in percent of the swing. A net of receivers adds a
+// slow tail to an edge that an ideal capacitor does not, and the next gate's delay follows that
+// tail, so the slew is measured over most of the swing.
+constexpr double kSlewLowerPct = 5;
+constexpr double kSlewUpperPct = 95;
+
+// Measurement thresholds, as fractions of the supply: the kit Liberty header's delay thresholds,
+// and the slew trip points above with the derate that keeps the kit's slew of a straight ramp
 struct Thresholds {
     double input_rise = 0.5, input_fall = 0.5;
     double output_rise = 0.5, output_fall = 0.5;
     double slew_lower_rise = 0.1, slew_upper_rise = 0.9;
     double slew_lower_fall = 0.1, slew_upper_fall = 0.9;
     double slew_derate = 1.0;
+
+    // Length, 0 to 100% of the swing, of the straight ramp whose slew in Liberty's tables is
+    // `slew`: Liberty's slew times slew_derate_from_library is the time between the trip points
+    double ramp(double slew, bool rising) const;
+    // Liberty's slew of a transition measured between the trip points
+    double table_slew(double measured) const { return measured / slew_derate; }
 };
+// The kit Liberty header's thresholds with Pifan's slew trip points. The kit's slew must mean the
+// same straight ramp on a rising and a falling edge.
 Thresholds read_thresholds(const kit::LibGroup& library);
+// The kit Liberty header's thresholds as they stand
+Thresholds kit_thresholds(const kit::LibGroup& library);
 
 struct StateResult {
     State inputs;

@@ -101,7 +101,7 @@ struct LibraryModel {
     std::string name;                            // pifan_tt_0p70v_25c_R
     std::string corner;
     double vdd = 0, temperature = 25;
-    const kit::LibGroup* kit_header = nullptr;   // units and thresholds come from here
+    const kit::LibGroup* kit_header = nullptr;   // units and delay thresholds come from here
     std::string generator;                       // command line that made it
     std::string run_id;
     std::vector<CellModel> cells;

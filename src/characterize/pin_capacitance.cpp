@@ -23,10 +23,6 @@ namespace {
 std::string ps(double seconds) { return significant(seconds * 1e12, 6) + " ps"; }
 std::string ff(double farads) { return significant(farads * 1e15, 6) + " fF"; }
 
-double slew_span(const Thresholds& t, Edge edge) {
-    return edge == Edge::rise ? t.slew_upper_rise - t.slew_lower_rise : t.slew_upper_fall - t.slew_lower_fall;
-}
-
 double input_level(const Thresholds& t, Edge edge, double vdd) {
     return (edge == Edge::rise ? t.input_rise : t.input_fall) * vdd;
 }
@@ -172,7 +168,7 @@ std::string render_pin_deck(const PinDeckSetup& setup, const PinDeckPoint& point
     Edge output_edge = point.arc.output_edge(point.input_edge);
     bool rising = driver_edge == Edge::rise;
     const auto& t = setup.thresholds;
-    double ramp = point.driver_slew / slew_span(t, driver_edge);
+    double ramp = t.ramp(point.driver_slew, driver_edge == Edge::rise);
 
     // Nodes: the driver's input, the pin between the two cells and the cell's output
     std::map<std::string, std::string> driver_nodes{{"vdd", "vdd"}, {"vss", "vss"}};
@@ -254,7 +250,7 @@ std::string render_pin_deck(const PinDeckSetup& setup, const PinDeckPoint& point
 DeckWindow pin_deck_window(const PinDeckSetup& setup, const PinDeckPoint& point, const EdgeResult& driver,
                            const EdgeResult& cell) {
     Edge driver_edge = driver_input_edge(setup.driver, point.input_edge);
-    double ramp = point.driver_slew / slew_span(setup.thresholds, driver_edge);
+    double ramp = setup.thresholds.ramp(point.driver_slew, driver_edge == Edge::rise);
     return {driver.end_time + cell.end_time, std::min({ramp, driver.transition, cell.transition}) / 20};
 }
 

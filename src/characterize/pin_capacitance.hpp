@@ -63,7 +63,7 @@ struct PinDeckSetup {
     kit::Corner corner;
     const netlist::Library* netlist = nullptr;
     CellInfo driver;                         // INVx1 of the cell's flavour
-    Thresholds thresholds;                   // the kit Liberty header's, which driver and cell share
+    Thresholds thresholds;                   // read_thresholds of the kit header, which driver and cell share
     double vdd = 0.7;
     std::string decks = "decks";
     std::string options = "reltol=1e-5";

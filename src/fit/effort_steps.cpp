@@ -616,7 +616,7 @@ bool prove_solver_cells(const EffortRequest& request) {
         if (!transition) throw Error(deck + ": the solver's output misses a slew threshold");
         auto spice = prove::spice_edge(plan.spice, arc, job.edge, slew, load, window,
                                        std::min(slew / 0.8, first.transition) / 20, folder);
-        results[j] = {*out_cross - *in_cross, *transition * t.slew_derate, spice.delay, spice.transition, deck};
+        results[j] = {*out_cross - *in_cross, t.table_slew(*transition), spice.delay, spice.transition, deck};
     });
 
     std::string text = "The solver against ngspice on the same cell deck, one unseen point a cell and flavour\n"

@@ -148,8 +148,8 @@ FanoutDelay solve_fanout(const FanoutSetup& setup, const std::string& deck_path,
     FanoutDelay delay;
     delay.tphl = *y_down - *a_up;
     delay.tplh = *y_up - *a_down;
-    delay.fall_transition = *fall_transition * t.slew_derate;
-    delay.rise_transition = *rise_transition * t.slew_derate;
+    delay.fall_transition = t.table_slew(*fall_transition);
+    delay.rise_transition = t.table_slew(*rise_transition);
     delay.stop = trace.time.back();
     delay.steps = trace.steps;
     return delay;

@@ -52,9 +52,7 @@ std::string write_cell_netlist(const DeckSetup& setup, const std::string& folder
 }
 
 double ramp_of(const characterize::Thresholds& t, Edge edge, double slew) {
-    double span = edge == Edge::rise ? t.slew_upper_rise - t.slew_lower_rise : t.slew_upper_fall - t.slew_lower_fall;
-    if (!(span > 0)) throw Error("the kit's slew thresholds give no span");
-    return slew / span;
+    return t.ramp(slew, edge == Edge::rise);
 }
 
 void render_mis_deck(const DeckSetup& setup, const SwitchSet& set, const DeckPoint& point, double stop,
@@ -135,7 +133,7 @@ DeckResult deck_result(const SwitchSet& set, const characterize::Thresholds& thr
         throw Error(set.cell + " " + set.label() + ": the output's slew crossings (" + format_number(near) + " s, " +
                     format_number(far) + " s) do not enclose its delay crossing at " + format_number(output_crossing) +
                     " s");
-    result.transition = (far - near) * thresholds.slew_derate;
+    result.transition = thresholds.table_slew(far - near);
     return result;
 }
 

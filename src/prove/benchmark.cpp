@@ -40,7 +40,7 @@ Timed time_edge(const characterize::CellBench& bench, const SpiceSetup& setup, c
 
     const auto& t = setup.thresholds;
     bool rising = edge == measure::Edge::rise;
-    double ramp = slew / (rising ? t.slew_upper_rise - t.slew_lower_rise : t.slew_upper_fall - t.slew_lower_fall);
+    double ramp = t.ramp(slew, rising);
     start = clock::now();
     auto spice = spice_edge(setup, arc, edge, slew, load, solver.end_time, std::min(ramp, solver.transition) / 20,
                             folder);

@@ -46,9 +46,7 @@ std::string render_cell_edge(const SpiceSetup& setup, const characterize::Arc& a
     bool rising = input_edge == measure::Edge::rise;
     bool output_rising = arc.output_edge(input_edge) == measure::Edge::rise;
     const auto& t = setup.thresholds;
-    double lower_fraction = rising ? t.slew_lower_rise : t.slew_lower_fall;
-    double upper_fraction = rising ? t.slew_upper_rise : t.slew_upper_fall;
-    double ramp = slew / (upper_fraction - lower_fraction);
+    double ramp = t.ramp(slew, rising);
     double input_cross_time = ramp * (rising ? t.input_rise : 1 - t.input_fall);
 
     std::string sides;
@@ -112,7 +110,7 @@ SpiceEdge spice_edge(const SpiceSetup& setup, const characterize::Arc& arc, meas
 
     // The threshold charge is integrated to the ramp's own crossing, which t_in must confirm
     bool rising = input_edge == measure::Edge::rise;
-    double ramp = slew / (rising ? t.slew_upper_rise - t.slew_lower_rise : t.slew_upper_fall - t.slew_lower_fall);
+    double ramp = t.ramp(slew, rising);
     double crossing = ramp * (rising ? t.input_rise : 1 - t.input_fall);
     if (std::abs(printed["t_in"] - crossing) > 1e-4 * ramp)
         throw Error(path + ": the input crosses its threshold at " + format_number(printed["t_in"]) + " s, not at " +
@@ -137,7 +135,7 @@ SpiceEdge spice_edge(const SpiceSetup& setup, const characterize::Arc& arc, meas
 
     SpiceEdge edge;
     edge.delay = printed["t_out"] - printed["t_in"];
-    edge.transition = *transition * t.slew_derate;
+    edge.transition = t.table_slew(*transition);
     edge.supply_charge = -printed["q_vdd"];
     edge.input_charge = -printed["q_in"];
     edge.threshold_charge = -printed["q_in_threshold"];

@@ -48,8 +48,7 @@ double report_number(const nlohmann::json& object, const std::string& key, const
 
 double ramp_of(const characterize::Thresholds& thresholds, measure::Edge edge, double slew) {
     bool rising = edge == measure::Edge::rise;
-    return slew / (rising ? thresholds.slew_upper_rise - thresholds.slew_lower_rise
-                          : thresholds.slew_upper_fall - thresholds.slew_lower_fall);
+    return thresholds.ramp(slew, rising);
 }
 
 }  // namespace
@@ -122,9 +121,7 @@ PowerReport compare_power(const characterize::CellInfo& info, const characterize
             characterize::State before = arc.side, after = arc.side;
             before[arc.input] = !rising;
             after[arc.input] = rising;
-            double lower = rising ? thresholds.slew_lower_rise : thresholds.slew_lower_fall;
-            double upper = rising ? thresholds.slew_upper_rise : thresholds.slew_upper_fall;
-            double ramp = slew_ps * 1e-12 / (upper - lower);
+            double ramp = thresholds.ramp(slew_ps * 1e-12, rising);
             double threshold = rising ? thresholds.input_rise : 1 - thresholds.input_fall;
             double crossing = ramp * threshold;
             auto state_before = measured.states.find(characterize::when_text(before));
@@ -389,9 +386,7 @@ PowerReport prove_power(const SpiceSetup& setup, const characterize::CellBench& 
         for (auto input_edge : {measure::Edge::rise, measure::Edge::fall}) {
             bool rising = input_edge == measure::Edge::rise;
             auto solver = bench.edge(arc, input_edge, slew, load);
-            double lower = rising ? setup.thresholds.slew_lower_rise : setup.thresholds.slew_lower_fall;
-            double upper = rising ? setup.thresholds.slew_upper_rise : setup.thresholds.slew_upper_fall;
-            double max_step = std::min(slew / (upper - lower), solver.transition) / 20;
+            double max_step = std::min(setup.thresholds.ramp(slew, rising), solver.transition) / 20;
             edges[rising ? 0 : 1] = spice_edge(setup, arc, input_edge, slew, load, solver.end_time, max_step,
                                                folder + "/edge" + std::to_string(run++));
         }

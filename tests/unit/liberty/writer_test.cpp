@@ -107,6 +107,12 @@ TEST_CASE("Written library reads back with its arcs, whens and tables", "[libert
     CHECK(read.attribute("time_unit") == std::optional<std::string>("1ps"));
     CHECK(read.attribute("nom_voltage") == std::optional<std::string>("0.7"));
     CHECK(read.children("normalized_driver_waveform").empty());
+    // The kit's delay thresholds and Pifan's slew trip points, derated to the kit's ramp
+    CHECK(read.attribute("input_threshold_pct_rise") == std::optional<std::string>("50"));
+    CHECK(read.attribute("output_threshold_pct_fall") == std::optional<std::string>("50"));
+    CHECK(read.attribute("slew_lower_threshold_pct_rise") == std::optional<std::string>("5"));
+    CHECK(read.attribute("slew_upper_threshold_pct_fall") == std::optional<std::string>("95"));
+    CHECK(read.attribute("slew_derate_from_library") == std::optional<std::string>("1.125"));
 
     auto* cell = read.child("cell", "XORTEST");
     REQUIRE(cell);

@@ -1,0 +1,94 @@
+// Slew trip points: the kit's thresholds read, Pifan's trip points set, and Liberty's derate
+#include "characterize/bench.hpp"
+#include "common/error.hpp"
+#include "kit/liberty_reader.hpp"
+
+#include <catch2/catch_approx.hpp>
+#include <catch2/catch_test_macros.hpp>
+
+#include <string>
+
+using namespace pifan;
+using namespace pifan::characterize;
+using Catch::Approx;
+
+namespace {
+
+kit::LibGroup kit_header(const std::string& rise_lower, const std::string& rise_upper, const std::string& fall_lower,
+                         const std::string& fall_upper, const std::string& derate) {
+    std::string text = "library (kitlike) {\n"
+                       "  input_threshold_pct_fall : 50;\n  input_threshold_pct_rise : 50;\n"
+                       "  output_threshold_pct_fall : 50;\n  output_threshold_pct_rise : 50;\n"
+                       "  slew_lower_threshold_pct_rise : " + rise_lower + ";\n"
+                       "  slew_upper_threshold_pct_rise : " + rise_upper + ";\n"
+                       "  slew_lower_threshold_pct_fall : " + fall_lower + ";\n"
+                       "  slew_upper_threshold_pct_fall : " + fall_upper + ";\n";
+    if (!derate.empty()) text += "  slew_derate_from_library : " + derate + ";\n";
+    return kit::read_liberty_text(text + "}\n", "kitlike.lib");
+}
+
+}  // namespace
+
+TEST_CASE("A Liberty slew is the time between the trip points divided by the derate", "[characterize][thresholds]") {
+    // Hand calculation: a ramp of 12.5 ps from 0 to 100% spends 10 ps between 10% and 90%,
+    // 11.25 ps between 5% and 95% and 5 ps between 30% and 70%
+    Thresholds kit;
+    CHECK(kit.ramp(10e-12, true) == Approx(12.5e-12));
+    CHECK(kit.table_slew(10e-12) == Approx(10e-12));
+
+    Thresholds wide;
+    wide.slew_lower_rise = wide.slew_lower_fall = 0.05;
+    wide.slew_upper_rise = wide.slew_upper_fall = 0.95;
+    wide.slew_derate = 1.125;
+    CHECK(wide.ramp(10e-12, true) == Approx(12.5e-12));
+    CHECK(wide.ramp(10e-12, false) == Approx(12.5e-12));
+    CHECK(wide.table_slew(11.25e-12) == Approx(10e-12));
+
+    // Liberty's own example: 30% to 70% with a derate of 0.5 holds the 10% to 90% time
+    Thresholds inner;
+    inner.slew_lower_rise = inner.slew_lower_fall = 0.3;
+    inner.slew_upper_rise = inner.slew_upper_fall = 0.7;
+    inner.slew_derate = 0.5;
+    CHECK(inner.table_slew(5e-12) == Approx(10e-12));
+    CHECK(inner.ramp(10e-12, true) == Approx(12.5e-12));
+
+    // A span that is not positive is refused
+    Thresholds flat = kit;
+    flat.slew_upper_rise = flat.slew_lower_rise;
+    CHECK_THROWS_AS(flat.ramp(10e-12, true), Error);
+    CHECK(flat.ramp(10e-12, false) == Approx(12.5e-12));
+}
+
+TEST_CASE("The written trip points keep the kit's ramp for every slew", "[characterize][thresholds]") {
+    // The kit's 10% to 90% with no derate, and a kit of 20% to 80% derated by 0.75, mean the same ramp
+    for (auto* derate : {"1", ""}) {
+        auto t = read_thresholds(kit_header("10", "90", "10", "90", derate));
+        CHECK(t.slew_lower_rise == Approx(kSlewLowerPct / 100));
+        CHECK(t.slew_upper_fall == Approx(kSlewUpperPct / 100));
+        CHECK(t.slew_derate == Approx(1.125));
+        CHECK(t.ramp(20e-12, true) == Approx(25e-12));
+        CHECK(t.input_rise == Approx(0.5));
+    }
+    auto derated = read_thresholds(kit_header("20", "80", "20", "80", "0.75"));
+    CHECK(derated.slew_derate == Approx(1.125));
+    CHECK(derated.ramp(20e-12, false) == Approx(25e-12));
+
+    // The kit's own thresholds stay readable as they are
+    auto kit = kit_thresholds(kit_header("10", "90", "10", "90", "1"));
+    CHECK(kit.slew_lower_rise == Approx(0.1));
+    CHECK(kit.slew_derate == Approx(1));
+}
+
+TEST_CASE("Kit thresholds that give no single ramp, or that are missing or garbled, fail", "[characterize][thresholds]") {
+    // Rising slews between 10% and 90%, falling ones between 20% and 80% with no derate: unequal ramps
+    // in either order
+    CHECK_THROWS_AS(read_thresholds(kit_header("10", "90", "20", "80", "1")), Error);
+    CHECK_THROWS_AS(read_thresholds(kit_header("20", "80", "10", "90", "1")), Error);
+    // Just past a match: 10% to 90.1% against 10% to 90%
+    CHECK_THROWS_AS(read_thresholds(kit_header("10", "90.1", "10", "90", "1")), Error);
+    // An upper threshold under its lower one, a word for a number, a derate that is not positive
+    CHECK_THROWS_AS(read_thresholds(kit_header("90", "10", "90", "10", "1")), Error);
+    CHECK_THROWS_AS(read_thresholds(kit_header("ten", "90", "10", "90", "1")), Error);
+    CHECK_THROWS_AS(read_thresholds(kit_header("10", "90", "10", "90", "0")), Error);
+    CHECK_THROWS_AS(read_thresholds(kit::read_liberty_text("library (bare) {\n}\n", "bare.lib")), Error);
+}

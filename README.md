@@ -91,7 +91,7 @@ The solver writes the flattened netlist in charge-oriented modified nodal form a
 | Figure | Measurement |
 |---|---|
 | Delay | kit Liberty input and output thresholds (50%) |
-| Transition | kit Liberty slew thresholds (10% and 90%) on the output's final edge, from the last crossing of the starting threshold before the output's delay crossing to the first crossing of the far threshold after it |
+| Transition | Pifan's slew trip points (5% and 95%) on the output's final edge, divided by `slew_derate_from_library` (1.125), so that a straight ramp's slew is its 10% to 90% time as in the kit Liberty, from the last crossing of the starting threshold before the output's delay crossing to the first crossing of the far threshold after it |
 | Energy (`rise_power`, `fall_power`) | VDD's delivered charge times VDD, less leakage, less C_L VDD (v_end - v_start) on an edge that charges the load |
 | Pin capacitance (`rise_capacitance`, `fall_capacitance`) | the capacitance at which INVx1's delay into it lies as far over (or under) INVx1's simulated arrival at the pin, relatively, as INVx1's delay and output slew into it, followed by the cell's delay at that slew, lie under (or over) the delay of INVx1 and the cell together, at the cell's FO4 point and the largest side state of each pin |
 | Pin capacitance (`capacitance`) | the larger of the two edges |
@@ -99,7 +99,9 @@ The solver writes the flattened netlist in charge-oriented modified nodal form a
 
 The supply charge is integrated by the integrator's own rule, so it balances the charge that the discrete circuit stores. A transient runs until the output lies within 0.1% of its rail and both supply currents are back within 1% of leakage.
 
-A pin's capacitance is what a timer charges the pin's driver with. OpenSTA uses it twice: for the driver's delay to the pin's net, and for the driver's output slew, from which it takes the cell's delay. A cell draws most of its Miller charge after its input has crossed 50%, so the driver's real output has a long tail that no ideal capacitor reproduces. The capacitance that gives the driver its simulated arrival at the net is therefore smaller than the one that gives the simulated delay through driver and cell: for INVx1_R pin A rising at 0.70 V, 0.449 fF against 0.589 fF (characterize run characterize-20261221T195537Z-e702e070). A path that goes on through the cell needs the larger value, and a path that ends on the pin's net, as at a flop's D pin, needs the smaller one. The written value lies between them, where the two relative errors are equal and opposite, so that the larger of the two is as small as one value allows.
+Liberty's slew of an edge is the time between its slew trip points divided by `slew_derate_from_library`. The written libraries take it between 5% and 95% of the swing and divide by 1.125, so that a straight ramp's slew is still its 10% to 90% time, the meaning of the kit grid's slew axis: every table is simulated from the same ramps as with the kit's 10% and 90%, and only the output transitions differ. An edge into an ideal capacitor drives the next gate as a ramp of its own 10% to 90% time does. An edge on a net of gates reaches its rail later: the gates draw Miller charge as their outputs swing, after the driver's 50% point, and the next gate's delay follows that tail. On `chain_light_long` of L at tt, a middle stage's falling net took 23.4 ps from 90% to 10% in ngspice and drove the next INVx1 as a ramp of 23.2 ps did (ngspice runs outside the flow, not kept), while OpenSTA's slew there was 15.7 ps with trip points at 10% and 90% (prove paths run prove-paths-20261221T231918Z-f8505dfe) and is 18.3 ps with 5% and 95% (prove-paths-20261222T004907Z-90ccc483). With 10% and 90% every stage after the first read 8.4% to 14.6% fast and the ten-stage chain -10.69%; with 5% and 95% the chain reads -8.33%. The wider trip points take in an ideal capacitor's own tail as well, so a net whose receivers draw little Miller charge early, as a large inverter's or one that drives four inputs, now reads slower than before, and `small_to_large` of SL reads +8.29% against +6.16%.
+
+A pin's capacitance is what a timer charges the pin's driver with. OpenSTA uses it twice: for the driver's delay to the pin's net, and for the driver's output slew, from which it takes the cell's delay. A cell draws most of its Miller charge after its input has crossed 50%, so the driver's real output has a long tail that no ideal capacitor reproduces. The capacitance that gives the driver its simulated arrival at the net is therefore smaller than the one that gives the simulated delay through driver and cell: for INVx1_R pin A rising at 0.70 V, 0.450 fF against 0.540 fF (characterize run characterize-20261222T004424Z-d34624fe). A path that goes on through the cell needs the larger value, and a path that ends on the pin's net, as at a flop's D pin, needs the smaller one. The written value lies between them, where the two relative errors are equal and opposite, so that the larger of the two is as small as one value allows.
 
 For each input pin, input edge and side state, INVx1 of the same flavour (unscaled) drives the pin from an ideal ramp with INVx1's FO4 slew of the driver's own input edge, so a rising pin comes from a falling driver input. The cell's output drives the pin's FO4 load. Three side copies of the cell share the pin, tied like the cell, and each copy's output drives a quarter of that load (one of its own inputs by full charge). `decks/pin_capacitance.sp` holds the kit netlists with the side inputs tied, and the solver reads the rendered deck that ngspice runs unchanged. It gives the driver's arrival A_true (the driver's input at 50% to the pin at 50%) and T_true (the driver's input at 50% to the cell's output at 50%). The composition is
 
@@ -117,22 +119,22 @@ The search starts from the bracket between C50 and the full charge over swing of
 
 The FO4 point of a pin sets the load of both runs and the bracket. C50 and the full charge are taken with the input slew of INVx1 of the same flavour at FO4 at the library's supply, and the load is four times the pin's own full charge over swing in the same run. INVx1's FO4 slews are a fixed point in which each input edge drives four times INVx1's own full charge over swing, a rising input takes INVx1's rising output slew and a falling input its falling one. The slews and loads start from 20 ps and no load and are iterated together, and each pin's load starts from no load, until every figure moves by 1% or less. A point that has not settled after 20 rounds stops the run. INVx1's point is computed for every flavour and supply, whether or not INVx1 is among the cells of the run.
 
-On R at 0.70 V (characterize run characterize-20261221T195537Z-e702e070) the written value lies 0.40 to 0.43 of the way from `arrival_ff` to `through_ff` on the inverters, and `arrival_ff` lies within 6% of C50 on every pin of the table.
+On R at 0.70 V (characterize run characterize-20261222T004424Z-d34624fe) the written value lies 0.41 to 0.45 of the way from `arrival_ff` to `through_ff` on the inverters, and `arrival_ff` lies within 6% of C50 on every pin of the table.
 
 | Pin of R at 0.70 V | Edge | Written (fF) | `arrival_ff` | `through_ff` | C50 (fF) | Full charge (fF) | A_true (ps) | T_true (ps) |
 |---|---|---|---|---|---|---|---|---|
-| INVx1 A | rise | 0.5073 | 0.4492 | 0.5886 | 0.4563 | 0.6151 | 16.14 | 36.49 |
-| INVx1 A | fall | 0.4969 | 0.4523 | 0.5621 | 0.4571 | 0.6151 | 16.03 | 36.06 |
-| INVx2 A | rise | 0.9739 | 0.8692 | 1.118 | 0.8692 | 1.174 | 23.08 | 49.68 |
-| INVx2 A | fall | 0.9655 | 0.8705 | 1.092 | 0.8705 | 1.174 | 21.84 | 46.84 |
-| INVx5 A | rise | 2.415 | 2.165 | 2.779 | 2.097 | 2.862 | 44.21 | 88.44 |
-| INVx5 A | fall | 2.366 | 2.153 | 2.663 | 2.098 | 2.862 | 39.43 | 79.45 |
-| INVx8 A | rise | 3.899 | 3.492 | 4.503 | 3.298 | 4.539 | 65.77 | 125.03 |
-| INVx8 A | fall | 3.795 | 3.45 | 4.29 | 3.292 | 4.539 | 57.15 | 110.14 |
-| NAND2xp33 A (B high) | rise | 0.2516 | 0.2358 | 0.2845 | 0.2423 | 0.3324 | 12.55 | 32.84 |
-| NAND2xp33 A (B high) | fall | 0.285 | 0.2796 | 0.2973 | 0.282 | 0.3326 | 13.30 | 39.47 |
-| NAND2xp33 B (A high) | rise | 0.2573 | 0.231 | 0.3114 | 0.2378 | 0.3545 | 12.46 | 34.68 |
-| NAND2xp33 B (A high) | fall | 0.2775 | 0.2633 | 0.3114 | 0.2704 | 0.3545 | 13.00 | 40.12 |
+| INVx1 A | rise | 0.4891 | 0.4498 | 0.5396 | 0.4573 | 0.6151 | 17.40 | 37.73 |
+| INVx1 A | fall | 0.4763 | 0.4531 | 0.5093 | 0.4581 | 0.6151 | 17.35 | 37.42 |
+| INVx2 A | rise | 0.95 | 0.8699 | 1.056 | 0.8714 | 1.174 | 24.33 | 50.93 |
+| INVx2 A | fall | 0.9363 | 0.8708 | 1.018 | 0.8727 | 1.174 | 23.24 | 48.23 |
+| INVx5 A | rise | 2.382 | 2.165 | 2.69 | 2.104 | 2.862 | 45.48 | 89.70 |
+| INVx5 A | fall | 2.327 | 2.153 | 2.562 | 2.106 | 2.862 | 40.84 | 80.85 |
+| INVx8 A | rise | 3.858 | 3.492 | 4.39 | 3.314 | 4.539 | 67.04 | 126.29 |
+| INVx8 A | fall | 3.749 | 3.45 | 4.167 | 3.31 | 4.539 | 58.56 | 111.55 |
+| NAND2xp33 A (B high) | rise | 0.2442 | 0.236 | 0.2591 | 0.2442 | 0.3324 | 13.64 | 34.07 |
+| NAND2xp33 A (B high) | fall | 0.2767 | 0.2799 | 0.2707 | 0.2824 | 0.3326 | 14.37 | 40.73 |
+| NAND2xp33 B (A high) | rise | 0.2477 | 0.2312 | 0.2779 | 0.2383 | 0.3545 | 13.54 | 35.89 |
+| NAND2xp33 B (A high) | fall | 0.27 | 0.2637 | 0.2833 | 0.2712 | 0.3545 | 14.06 | 41.35 |
 
 ## First-order model
 
@@ -289,7 +291,7 @@ Note that a transient ends only when both supply currents are back within 1% of 
 
 ## Timed paths
 
-`pifan prove paths` times sixteen paths in every library of the configuration, once for a rising and once for a falling input. OpenSTA times each path on the written Liberty with `sta/time_path.tcl`, and ngspice runs the same stages on the kit netlists from `decks/path.sp`, with the solver on the same deck beside it. The input ramp has the slew in the path's name, else 20 ps, and the output drives 2.88 fF, except on the `end_` paths, whose output port carries no load, so that their end net holds input pins of the library alone, as a flop's D pin does. Each stage runs on the first arc of its cell, with the other inputs tied to that arc's side state, except that `end_nand2_b` runs NAND2xp33 from B with A high. OpenSTA must lie within 10% of ngspice on every edge of the thirteen gate paths.
+`pifan prove paths` times eighteen paths in every library of the configuration, once for a rising and once for a falling input. OpenSTA times each path on the written Liberty with `sta/time_path.tcl`, and ngspice runs the same stages on the kit netlists from `decks/path.sp`, with the solver on the same deck beside it. The input ramp has the slew in the path's name, else 20 ps, and the output drives 2.88 fF, except on the `end_` paths, whose output port carries no load, so that their end net holds input pins of the library alone, as a flop's D pin does. Each stage runs on the first arc of its cell, with the other inputs tied to that arc's side state, except that `end_nand2_b` runs NAND2xp33 from B with A high. OpenSTA must lie within 10% of ngspice on every edge of the fifteen gate paths.
 
 | Path | Gate | Stages |
 |---|---|---|
@@ -300,31 +302,32 @@ Note that a transient ends only when both supply currents are back within 1% of 
 | `small_to_large` | yes | INVx1 driving each larger inverter of the library in turn (INVx1, INVx2, INVx1, INVx5 and so on), in order of the input capacitance in the written Liberty, repeated to at least four stages |
 | `fanout_4_open` | no | `fanout_4` with the outputs of its side loads left open, timed as a probe |
 | `chain_light_10ps`, `chain_light_20ps` | yes | Five INVx1 from a 10 ps or 20 ps ramp, each stage's output carrying three side INVx1 that drive one gate each, the last stage's beside the output load |
+| `chain_light_long_10ps`, `chain_light_long_20ps` | yes | `chain_light` at ten stages |
 | `end_fanout_4_10ps`, `end_fanout_4_20ps` | yes | INVx1 into four INVx1, each driving four times its own input capacitance, from a 10 ps or 20 ps ramp |
 | `end_nand2_b_10ps`, `end_nand2_b_20ps` | yes | The library's largest inverter into NAND2xp33 pin B, into five INVx1, each driving four times its own input capacitance |
 | `end_nand2_b_open_10ps`, `end_nand2_b_open_20ps` | no | `end_nand2_b` with the five INVx1's outputs left open, timed as a probe |
 | `end_nand2_a_light_10ps`, `end_nand2_a_light_20ps` | yes | NAND2xp33 pin A, with B high, into eight INVx1 that drive one gate each |
 
-A side load is a cell on a stage's output beside the next stage. Its output drives an ideal capacitor of a whole number of its own input capacitances in the written library (the `capacitance` of its first arc's input), four on `fanout_4` and `branch` and one on `fanout_4_light`. The capacitor is placed in the ngspice deck, which the solver runs too, and OpenSTA gets it as a `set_load` on the side load's output net. On `chain_light` and `end_nand2_a_light` a side load drives one gate instead: a copy of its own cell on the same arc, which drives one more copy whose output is open, so that the gate it drives switches as in a design. These copies are in the Verilog for OpenSTA and in the ngspice deck alike. The nets and their loads reach `sta/time_path.tcl` in a file named by `PIFAN_SIDE_LOADS`, a line each with the net and its load in fF (`s0_0 3.48`). A missing file, a line that does not parse, a load that is not positive, a net named twice and a net that is not in the path all stop OpenSTA. A side load whose cell has no written input capacitance stops the path from being built. A side load may have several inputs, and its other inputs are tied as the side state of its first arc, both in the Verilog for OpenSTA and in the ngspice deck. `pifan prove snapped` passes its side loads to OpenSTA and ngspice in the same way.
+A side load is a cell on a stage's output beside the next stage. Its output drives an ideal capacitor of a whole number of its own input capacitances in the written library (the `capacitance` of its first arc's input), four on `fanout_4` and `branch` and one on `fanout_4_light`. The capacitor is placed in the ngspice deck, which the solver runs too, and OpenSTA gets it as a `set_load` on the side load's output net. On `chain_light`, `chain_light_long` and `end_nand2_a_light` a side load drives one gate instead: a copy of its own cell on the same arc, which drives one more copy whose output is open, so that the gate it drives switches as in a design. These copies are in the Verilog for OpenSTA and in the ngspice deck alike. The nets and their loads reach `sta/time_path.tcl` in a file named by `PIFAN_SIDE_LOADS`, a line each with the net and its load in fF (`s0_0 3.48`). A missing file, a line that does not parse, a load that is not positive, a net named twice and a net that is not in the path all stop OpenSTA. A side load whose cell has no written input capacitance stops the path from being built. A side load may have several inputs, and its other inputs are tied as the side state of its first arc, both in the Verilog for OpenSTA and in the ngspice deck. `pifan prove snapped` passes its side loads to OpenSTA and ngspice in the same way.
 
-A written pin capacitance balances INVx1's arrival at the pin against the delay through INVx1 and the cell, at the cell's FO4 point (Solver and measurements). OpenSTA sees a side gate's input pin alone, so its delay of a stage does not depend on what the side gates drive, while ngspice's grows as their loads shrink. `fanout_4` and the `end_fanout_4` and `end_nand2_b` paths time receivers that drive four inputs, and `fanout_4_light`, `chain_light` and `end_nand2_a_light` the light end, where each side gate drives one gate, as is common in a mapped netlist. All of them are gates.
+A written pin capacitance balances INVx1's arrival at the pin against the delay through INVx1 and the cell, at the cell's FO4 point (Solver and measurements). OpenSTA sees a side gate's input pin alone, so its delay of a stage does not depend on what the side gates drive, while ngspice's grows as their loads shrink. `fanout_4` and the `end_fanout_4` and `end_nand2_b` paths time receivers that drive four inputs, and `fanout_4_light`, `chain_light`, `chain_light_long` and `end_nand2_a_light` the light end, where each side gate drives one gate, as is common in a mapped netlist. All of them are gates.
 
-`fanout_4_open` and `end_nand2_b_open` are probes. They are timed and reported in every library and marked `"gate": false` in `paths.CORNER.json`, but they decide nothing. Their edges never change the step's exit status, never reach `path_misses.CORNER.txt` and write no file of their own, and no row of `signoff/pending` stands for them. They show that a gate whose output is open draws its whole Miller charge before its driver's 50% point, which a single pin capacitance does not stand for: SL's NAND2xp33 into five open INVx1 reads -12.08%, and into five that each drive four inputs +4.24% (both from a 10 ps rising input, prove paths run prove-paths-20261221T200506Z-03a836bc).
+`fanout_4_open` and `end_nand2_b_open` are probes. They are timed and reported in every library and marked `"gate": false` in `paths.CORNER.json`, but they decide nothing. Their edges never change the step's exit status, never reach `path_misses.CORNER.txt` and write no file of their own, and no row of `signoff/pending` stands for them. They show that a gate whose output is open draws its whole Miller charge before its driver's 50% point, which a single pin capacitance does not stand for: SL's NAND2xp33 into five open INVx1 reads -13.86%, and into five that each drive four inputs +2.00% (both from a 10 ps rising input, prove paths run prove-paths-20261222T004907Z-90ccc483).
 
-In the CI sample every gate path of L and SL at tt, the tt libraries that signoff judges, lies within the bound (prove paths run prove-paths-20261221T200506Z-03a836bc), from -9.94% (`chain_light_10ps` of L, rising input) to +8.15% (`end_nand2_b_20ps` of L, rising input). So does every gate path of R at ff, from -9.86% to +9.45% (prove-paths-20261221T200704Z-6cf530b7). R misses at tt, by -11.33% on `chain_light_10ps` and +11.10% on `end_nand2_b_20ps`, and at ss, by -12.47% and +10.79% on the same paths (prove-paths-20261221T200617Z-0c7b7f33), so both libraries are left out and listed. For R at tt and ss no single capacitance a pin serves both ends: a value that brings `chain_light` within 10% puts `end_nand2_b` past +10%. On `end_nand2_b` the stage of R's INVx8 reads +15.41% to +31.44% by itself at tt, because OpenSTA extrapolates its tables from the kit grid's least load, 5.76 fF, down to one NAND2xp33 pin.
+In the CI sample every gate path of L at tt, the tt library that signoff judges, lies within the bound (prove paths run prove-paths-20261222T004907Z-90ccc483), from -8.33% (`chain_light_long_10ps`, falling input) to +7.33% (`small_to_large`, falling input). So does every gate path of R at ff, from -8.57% (`fanout_4_light`, rising input) to +7.62% (`end_nand2_b_20ps`, rising input; prove-paths-20261222T005414Z-a999f18e). R misses at tt, by -10.40% on `chain_light_long_10ps`, and at ss, by -11.30% on the same path (prove-paths-20261222T005623Z-7dc595c2), and SL misses at tt, by -11.27% on `end_nand2_a_light_10ps` with a falling input, so these three libraries are left out and listed. With trip points at 10% and 90%, SL met every gate path, from -8.93% to +6.28%, while L at tt missed `chain_light_long` by -10.69% and R at ff by -10.86% (prove-paths-20261221T231918Z-f8505dfe and prove-paths-20261221T235335Z-d021637b). The wider trip points lower the balanced pin capacitances by 2% to 4%, because the composition through driver and cell now reads nearer its simulated delay, and a NAND2xp33 output that carries eight light INVx1 alone reads faster by about as much. No single capacitance a pin serves both ends of SL: a lower one puts `end_nand2_a_light` further past -10%, and a higher one `small_to_large` past +10% (side copies of the pin capacitance deck that drive half an input each gave SL -9.25% to +10.06%, prove-paths-20261222T003103Z-e9e8f81d). On `end_nand2_b` the largest inverter's stage into one NAND2xp33 pin reads up to +38.72% by itself (SL at tt), because OpenSTA extrapolates its tables below the kit grid's least load.
 
-| Library | Input | `fanout_4` | `fanout_4_light` | `chain_light_10ps` | `end_fanout_4_10ps` | `end_nand2_b_20ps` | `end_nand2_a_light_10ps` | `small_to_large` |
-|---|---|---|---|---|---|---|---|---|
-| tt R | rise | 127.94 / 129.76 ps, -1.40% | 127.94 / 135.84 ps, -5.82% | 82.56 / 93.12 ps, -11.33% | 11.97 / 11.36 ps, +5.36% | 44.52 / 40.07 ps, +11.10% | 42.27 / 40.30 ps, +4.90% | 64.10 / 61.84 ps, +3.66% |
-| tt R | fall | 142.42 / 145.91 ps, -2.40% | 142.42 / 151.90 ps, -6.24% | 86.05 / 95.96 ps, -10.33% | 13.74 / 12.83 ps, +7.13% | 35.48 / 32.12 ps, +10.46% | 58.10 / 55.14 ps, +5.37% | 70.96 / 68.06 ps, +4.27% |
-| tt L | rise | 85.67 / 86.05 ps, -0.45% | 85.67 / 90.58 ps, -5.43% | 67.23 / 74.65 ps, -9.94% | 10.05 / 9.65 ps, +4.11% | 36.69 / 33.92 ps, +8.15% | 34.34 / 34.02 ps, +0.96% | 33.99 / 32.64 ps, +4.14% |
-| tt L | fall | 99.52 / 99.15 ps, +0.37% | 99.52 / 106.04 ps, -6.15% | 70.16 / 77.09 ps, -8.99% | 11.60 / 10.93 ps, +6.19% | 28.47 / 26.41 ps, +7.79% | 49.37 / 50.89 ps, -3.00% | 36.78 / 34.90 ps, +5.39% |
-| tt SL | rise | 88.75 / 88.70 ps, +0.06% | 88.75 / 91.30 ps, -2.79% | 58.45 / 63.72 ps, -8.28% | 8.92 / 8.58 ps, +3.87% | 32.58 / 30.86 ps, +5.60% | 30.22 / 30.70 ps, -1.56% | 29.52 / 28.21 ps, +4.63% |
-| tt SL | fall | 79.15 / 76.57 ps, +3.37% | 79.15 / 79.62 ps, -0.59% | 60.84 / 65.87 ps, -7.63% | 10.29 / 9.72 ps, +5.92% | 24.96 / 23.48 ps, +6.28% | 44.79 / 49.18 ps, -8.93% | 31.68 / 29.84 ps, +6.16% |
-| ss R | rise | 264.07 / 261.47 ps, +0.99% | 264.07 / 294.02 ps, -10.19% | 123.17 / 140.72 ps, -12.47% | 16.02 / 15.08 ps, +6.22% | 66.25 / 59.79 ps, +10.79% | 61.17 / 58.41 ps, +4.71% | 57.74 / 56.99 ps, +1.32% |
-| ss R | fall | 199.87 / 196.62 ps, +1.66% | 199.87 / 216.41 ps, -7.64% | 130.54 / 146.63 ps, -10.97% | 19.54 / 17.94 ps, +8.91% | 49.67 / 45.89 ps, +8.24% | 87.86 / 81.97 ps, +7.18% | 66.76 / 65.14 ps, +2.49% |
-| ff R | rise | 121.14 / 120.17 ps, +0.81% | 121.14 / 133.37 ps, -9.17% | 60.70 / 67.34 ps, -9.86% | 9.60 / 9.21 ps, +4.26% | 32.33 / 29.54 ps, +9.45% | 32.28 / 31.38 ps, +2.89% | 31.93 / 30.54 ps, +4.55% |
-| ff R | fall | 102.98 / 101.21 ps, +1.75% | 102.98 / 110.16 ps, -6.52% | 62.43 / 68.70 ps, -9.13% | 10.55 / 9.98 ps, +5.67% | 27.01 / 24.69 ps, +9.42% | 42.73 / 42.00 ps, +1.74% | 33.54 / 32.06 ps, +4.62% |
+| Library | Input | `fanout_4` | `fanout_4_light` | `chain_light_10ps` | `chain_light_long_10ps` | `end_fanout_4_10ps` | `end_nand2_b_20ps` | `end_nand2_a_light_10ps` | `small_to_large` |
+|---|---|---|---|---|---|---|---|---|---|
+| tt R | rise | 131.13 / 129.85 ps, +0.98% | 131.13 / 135.88 ps, -3.50% | 83.99 / 93.12 ps, -9.81% | 166.65 / 185.20 ps, -10.02% | 11.68 / 11.36 ps, +2.86% | 43.52 / 40.07 ps, +8.60% | 40.79 / 40.30 ps, +1.22% | 65.51 / 61.84 ps, +5.93% |
+| tt R | fall | 145.97 / 146.02 ps, -0.03% | 145.97 / 151.94 ps, -3.93% | 87.51 / 95.96 ps, -8.81% | 166.81 / 186.16 ps, -10.40% | 13.44 / 12.83 ps, +4.81% | 34.71 / 32.12 ps, +8.07% | 56.33 / 55.14 ps, +2.16% | 72.35 / 68.06 ps, +6.31% |
+| tt L | rise | 86.84 / 86.15 ps, +0.80% | 86.84 / 90.64 ps, -4.19% | 68.57 / 74.65 ps, -8.14% | 135.70 / 147.62 ps, -8.08% | 9.86 / 9.65 ps, +2.16% | 35.95 / 33.95 ps, +5.90% | 33.40 / 34.02 ps, -1.80% | 34.70 / 32.64 ps, +6.32% |
+| tt L | fall | 100.59 / 99.31 ps, +1.29% | 100.59 / 106.12 ps, -5.21% | 71.46 / 77.09 ps, -7.30% | 135.62 / 147.95 ps, -8.33% | 11.35 / 10.93 ps, +3.88% | 28.02 / 26.42 ps, +6.04% | 47.88 / 50.89 ps, -5.92% | 37.46 / 34.90 ps, +7.33% |
+| tt SL | rise | 76.22 / 75.10 ps, +1.49% | 76.22 / 79.24 ps, -3.81% | 59.75 / 63.72 ps, -6.24% | 117.99 / 125.46 ps, -5.96% | 8.76 / 8.58 ps, +2.06% | 32.11 / 30.89 ps, +3.95% | 29.47 / 30.70 ps, -4.01% | 30.18 / 28.21 ps, +6.99% |
+| tt SL | fall | 87.52 / 85.86 ps, +1.93% | 87.52 / 91.65 ps, -4.51% | 62.10 / 65.87 ps, -5.72% | 117.82 / 125.49 ps, -6.11% | 10.10 / 9.72 ps, +3.91% | 24.66 / 23.49 ps, +4.96% | 43.64 / 49.18 ps, -11.27% | 32.32 / 29.84 ps, +8.29% |
+| ss R | rise | 267.93 / 261.78 ps, +2.35% | 267.93 / 294.46 ps, -9.01% | 125.32 / 140.72 ps, -10.95% | 251.86 / 282.02 ps, -10.70% | 15.59 / 15.08 ps, +3.40% | 64.60 / 59.80 ps, +8.03% | 58.87 / 58.41 ps, +0.77% | 58.98 / 56.99 ps, +3.48% |
+| ss R | fall | 202.27 / 196.82 ps, +2.77% | 202.27 / 216.71 ps, -6.67% | 132.74 / 146.63 ps, -9.47% | 252.45 / 284.61 ps, -11.30% | 19.05 / 17.94 ps, +6.22% | 48.47 / 45.89 ps, +5.62% | 84.97 / 81.97 ps, +3.65% | 68.46 / 65.14 ps, +5.10% |
+| ff R | rise | 122.11 / 120.28 ps, +1.52% | 122.11 / 133.54 ps, -8.57% | 61.92 / 67.34 ps, -8.04% | 121.96 / 132.80 ps, -8.16% | 9.40 / 9.21 ps, +2.06% | 31.80 / 29.55 ps, +7.62% | 31.25 / 31.38 ps, -0.42% | 32.56 / 30.54 ps, +6.61% |
+| ff R | fall | 104.14 / 101.29 ps, +2.82% | 104.14 / 110.30 ps, -5.58% | 63.67 / 68.70 ps, -7.33% | 122.09 / 133.32 ps, -8.42% | 10.33 / 9.98 ps, +3.47% | 26.46 / 24.69 ps, +7.18% | 41.43 / 42.00 ps, -1.36% | 34.37 / 32.06 ps, +7.21% |
 
 Each entry gives OpenSTA / ngspice and OpenSTA's error. OpenSTA gives the same delays for `fanout_4`, `fanout_4_light` and `fanout_4_open`, and for `end_nand2_b` and `end_nand2_b_open`.
 

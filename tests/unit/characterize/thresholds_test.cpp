@@ -27,6 +27,14 @@ kit::LibGroup kit_header(const std::string& rise_lower, const std::string& rise_
     return kit::read_liberty_text(text + "}\n", "kitlike.lib");
 }
 
+Thresholds trip_points(double lower, double upper, double derate) {
+    Thresholds t;
+    t.slew_lower_rise = t.slew_lower_fall = lower;
+    t.slew_upper_rise = t.slew_upper_fall = upper;
+    t.slew_derate = derate;
+    return t;
+}
+
 }  // namespace
 
 TEST_CASE("A Liberty slew is the time between the trip points divided by the derate", "[characterize][thresholds]") {
@@ -36,19 +44,13 @@ TEST_CASE("A Liberty slew is the time between the trip points divided by the der
     CHECK(kit.ramp(10e-12, true) == Approx(12.5e-12));
     CHECK(kit.table_slew(10e-12) == Approx(10e-12));
 
-    Thresholds wide;
-    wide.slew_lower_rise = wide.slew_lower_fall = 0.05;
-    wide.slew_upper_rise = wide.slew_upper_fall = 0.95;
-    wide.slew_derate = 1.125;
+    auto wide = trip_points(0.05, 0.95, 1.125);
     CHECK(wide.ramp(10e-12, true) == Approx(12.5e-12));
     CHECK(wide.ramp(10e-12, false) == Approx(12.5e-12));
     CHECK(wide.table_slew(11.25e-12) == Approx(10e-12));
 
     // Liberty's own example: 30% to 70% with a derate of 0.5 holds the 10% to 90% time
-    Thresholds inner;
-    inner.slew_lower_rise = inner.slew_lower_fall = 0.3;
-    inner.slew_upper_rise = inner.slew_upper_fall = 0.7;
-    inner.slew_derate = 0.5;
+    auto inner = trip_points(0.3, 0.7, 0.5);
     CHECK(inner.table_slew(5e-12) == Approx(10e-12));
     CHECK(inner.ramp(10e-12, true) == Approx(12.5e-12));
 

@@ -252,7 +252,7 @@ The chains are sized at tt alone. At ss and ff, `pifan prove chain` times those 
 
 At ff some decks find no operating point in ngspice at reltol 1e-5 (FO4 at 0.625 V, two chains at 0.70 V, and the cell edges of MAJx2 in `pifan prove effort`), so a fanout, chain or cell deck that fails so runs again at 1e-4, as the timed paths do. The prove reports mark each such run.
 
-In the CI run of `doc/results/ci.md` the models of R gave the figures below at each corner. The error columns give each step's worst error and its share of the bound. `doc/results/first_order_model.md`, `chain_sizer.md` and `logical_effort.md` give every flavour at every corner.
+In the runs that the table's last row names, a CI run of 21 December, the models of R gave the figures below at each corner. The error columns give each step's worst error and its share of the bound. `doc/results/first_order_model.md`, `chain_sizer.md` and `logical_effort.md` give every flavour at every corner.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -274,14 +274,14 @@ In the CI run of `doc/results/ci.md` the models of R gave the figures below at e
 
 The reports committed in `doc/results/` take tt from that CI run, and ss and ff from runs of the same model commands on `configs/release_ss.toml` and `configs/release_ff.toml`, which hold every flavour and which `make release` uses. Each report names its runs. There every fit, logical-effort edge and chain of L and SL passes too, with the worst chain at -7.68% (L, swing_5_24 at 0.45 V, ff). One sized design misses, the least-delay design of SL at ss, whose model energy lies 10.30% under the simulated energy. It is left out at ss and listed as `plan:sizer:design/ss/SL/sized_least_delay`. `make release` itself has not been run since the models joined it.
 
-In the CI sample the corners' R libraries come from characterize runs characterize-20261221T195715Z-5a4f0089 (ss) and characterize-20261221T195800Z-81edc80b (ff). The ss library misses a timed path and is left out, so no kit median or arc figure stands for it. `signoff run signoff/pifan_ci_corners.toml` judged the ff library of that run. The release figures at ss and ff, of libraries written before the present pin capacitance, are in `doc/results/release.md`.
+In the CI run of commit 4bb3cc0 (doc/results/ci.md) the corners' R libraries come from characterize runs characterize-20261222T012500Z-3a37c7b8 (ss) and characterize-20261222T012504Z-0f2f38c0 (ff). The ss library misses a timed path and is left out, so no kit median or arc figure stands for it. `signoff run signoff/pifan_ci_corners.toml` judged the ff library of that run. Its kit median error, 8.57%, was 2.35% before slews were taken between 5% and 95%: the written slews lie above the kit's, which are taken between 10% and 90%, while the delays moved little. At tt the kit median of L, the one library judged there, is 10.46% in the same run. The release figures at ss and ff, of libraries written before the present pin capacitance, are in `doc/results/release.md`.
 
 | Figure | ss, R | ff, R | Bound |
 |---|---|---|---|
 | `pifan prove devices`, worst error over bound (nmos_rvt and pmos_rvt) | 0.68, nmos_rvt qb (prove-devices-20261221T010630Z-1d5bb341) | 0.26, nmos_rvt qb (prove-devices-20261221T010632Z-dd0baa92) | 1 |
-| Kit median error, worst arc against ngspice | not run: the library is left out | 2.35%; -1.65%, NAND2xp33 fall_transition from B between grid points (0.33 of its bound) | 25%; 5% or 2 ps |
-| Gate paths, OpenSTA against ngspice | -12.47% to +10.79%, `chain_light` and `end_nand2_b_20ps` missing (prove-paths-20261221T200617Z-0c7b7f33) | -9.86% to +9.45% (prove-paths-20261221T200704Z-6cf530b7) | 10% |
-| `pifan prove power`, worst error over bound | 0.072, NAND2xp33 full charge of A falling (prove-power-20261221T200022Z-63cab815) | 0.64, NAND2xp33 leakage at A and B high (prove-power-20261221T200028Z-59f71d05) | 1 |
+| Kit median error, worst arc against ngspice | not run: the library is left out | 8.57%; -1.51%, NAND2xp33 fall_transition from B between grid points (0.30 of its bound) | 25%; 5% or 2 ps |
+| Gate paths, OpenSTA against ngspice | -11.30% to +8.03%, `chain_light` and `chain_light_long` missing (prove-paths-20261222T014036Z-35c6948d) | -8.57% to +7.62% (prove-paths-20261222T014217Z-4d46678f) | 10% |
+| `pifan prove power`, worst error over bound | 0.12, INVx1 FO4 slew of a rising input (prove-power-20261222T013630Z-46507a01) | 0.64, NAND2xp33 leakage at A and B high (prove-power-20261222T013637Z-7cb8ad3e) | 1 |
 
 Note that a transient ends only when both supply currents are back within 1% of leakage, and leakage at 0 C is small. The window of NAND2xp33_R with A falling at ff therefore runs to 253 ns, and that one ngspice run of `pifan prove power` takes about 28 s.
 

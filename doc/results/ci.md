@@ -116,3 +116,21 @@ A clean clone of commit 570870f ran `.ci/run` with an empty `HOME` on all eight 
 | Total | 45 | 1651 |
 
 The two planted-fault builds of the sign-off took 684 s. These are not two-core figures.
+
+## Clean clone with slews taken between 5% and 95%
+
+A clean clone of commit 4bb3cc0 ran `.ci/run` with an empty `HOME` on eight cores and passed in 3256 s. For its first 18 minutes the machine also ran `pifan prove paths` on the release cells at 0.70 V with eight workers, so the early steps' times are not those of an idle machine. `pifan check-pending` found 38 rows, every miss listed and no gate row. R and SL at tt and R at ss miss a timed path and are left out, so both sign-offs ended in `SIGNOFF OPEN`, with only the rows of the left-out libraries open. `pifan_ci` passed arcs (45 of 45, kit median 10.46% at tt, L alone), logic, reference, rebuilt and both planted faults; the drain-current fault build wrote L's INVx1, whose arcs failed. `pifan_ci_corners` passed arcs (44 of 44, kit median 8.57% at ff), logic, reference and rebuilt.
+
+| Step | Budget on 2 cores (min) | Commit 4bb3cc0 (s) |
+|---|---|---|
+| Install and build | 8 | 363 |
+| Device sweeps | 9 | 346 |
+| Unit tests | 1 | 52 |
+| Characterisation | 8 | 42 |
+| Logical effort and multiple-input switching | 3 | 56 |
+| First-order model, chain model and sizer | 8 | 576 |
+| Prove devices, power and paths | 3 | 488 |
+| Readers, pending list and signoff | 5 | 1333 |
+| Total | 45 | 3256 |
+
+The two planted-fault builds of the sign-off took 1324 s. These are not two-core figures.

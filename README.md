@@ -99,7 +99,7 @@ The solver writes the flattened netlist in charge-oriented modified nodal form a
 
 The supply charge is integrated by the integrator's own rule, so it balances the charge that the discrete circuit stores. A transient runs until the output lies within 0.1% of its rail and both supply currents are back within 1% of leakage.
 
-Liberty's slew of an edge is the time between its slew trip points divided by `slew_derate_from_library`. The written libraries take it between 5% and 95% of the swing and divide by 1.125, so that a straight ramp's slew is still its 10% to 90% time, the meaning of the kit grid's slew axis: every table is simulated from the same ramps as with the kit's 10% and 90%, and only the output transitions differ. An edge into an ideal capacitor drives the next gate as a ramp of its own 10% to 90% time does. An edge on a net of gates reaches its rail later: the gates draw Miller charge as their outputs swing, after the driver's 50% point, and the next gate's delay follows that tail. On `chain_light_long` of L at tt, a middle stage's falling net took 23.4 ps from 90% to 10% in ngspice and drove the next INVx1 as a ramp of 23.2 ps did (ngspice runs outside the flow, not kept), while OpenSTA's slew there was 15.7 ps with trip points at 10% and 90% (prove paths run prove-paths-20261221T231918Z-f8505dfe) and is 18.3 ps with 5% and 95% (prove-paths-20261222T004907Z-90ccc483). With 10% and 90% every stage after the first read 8.4% to 14.6% fast and the ten-stage chain -10.69%; with 5% and 95% the chain reads -8.33%. The wider trip points take in an ideal capacitor's own tail as well, so a net whose receivers draw little Miller charge early, as a large inverter's or one that drives four inputs, now reads slower than before, and `small_to_large` of SL reads +8.29% against +6.16%.
+Liberty's slew of an edge is the time between its slew trip points divided by `slew_derate_from_library`. The written libraries take it between 5% and 95% of the swing and divide by 1.125, so that a straight ramp's slew is still its 10% to 90% time, the meaning of the kit grid's slew axis: every table is simulated from the same ramps as with the kit's 10% and 90%, and only the output transitions differ. An edge into an ideal capacitor drives the next gate about as a ramp of its own 10% to 90% time does (within 1% for INVx1 into its FO4 load from a 20 ps ramp). An edge on a net of gates reaches its rail later: the gates draw Miller charge as their outputs swing, after the driver's 50% point, and the next gate's delay follows that tail. On `chain_light_long` of L at tt, a middle stage's falling net took 23.4 ps from 90% to 10% in ngspice and drove the next INVx1 as a ramp of 23.2 ps did (ngspice runs outside the flow, not kept), while OpenSTA's slew there was 15.7 ps with trip points at 10% and 90% (prove paths run prove-paths-20261221T231918Z-f8505dfe) and is 18.3 ps with 5% and 95% (prove-paths-20261222T004907Z-90ccc483). With 10% and 90% every stage after the first read 8.4% to 14.6% fast and the ten-stage chain -10.69%; with 5% and 95% the chain reads -8.33%. The wider trip points take in an ideal capacitor's own tail as well, so a net whose receivers draw little Miller charge early, as a large inverter's or one that drives four inputs, now reads slower than before, and `small_to_large` of SL reads +8.29% against +6.16%.
 
 A pin's capacitance is what a timer charges the pin's driver with. OpenSTA uses it twice: for the driver's delay to the pin's net, and for the driver's output slew, from which it takes the cell's delay. A cell draws most of its Miller charge after its input has crossed 50%, so the driver's real output has a long tail that no ideal capacitor reproduces. The capacitance that gives the driver its simulated arrival at the net is therefore smaller than the one that gives the simulated delay through driver and cell: for INVx1_R pin A rising at 0.70 V, 0.450 fF against 0.540 fF (characterize run characterize-20261222T004424Z-d34624fe). A path that goes on through the cell needs the larger value, and a path that ends on the pin's net, as at a flop's D pin, needs the smaller one. The written value lies between them, where the two relative errors are equal and opposite, so that the larger of the two is as small as one value allows.
 
@@ -274,7 +274,7 @@ In the runs that the table's last row names, a CI run of 21 December, the models
 
 The reports committed in `doc/results/` take tt from that CI run, and ss and ff from runs of the same model commands on `configs/release_ss.toml` and `configs/release_ff.toml`, which hold every flavour and which `make release` uses. Each report names its runs. There every fit, logical-effort edge and chain of L and SL passes too, with the worst chain at -7.68% (L, swing_5_24 at 0.45 V, ff). One sized design misses, the least-delay design of SL at ss, whose model energy lies 10.30% under the simulated energy. It is left out at ss and listed as `plan:sizer:design/ss/SL/sized_least_delay`. `make release` itself has not been run since the models joined it.
 
-In the CI run of commit 4bb3cc0 (doc/results/ci.md) the corners' R libraries come from characterize runs characterize-20261222T012500Z-3a37c7b8 (ss) and characterize-20261222T012504Z-0f2f38c0 (ff). The ss library misses a timed path and is left out, so no kit median or arc figure stands for it. `signoff run signoff/pifan_ci_corners.toml` judged the ff library of that run. Its kit median error, 8.57%, was 2.35% before slews were taken between 5% and 95%: the written slews lie above the kit's, which are taken between 10% and 90%, while the delays moved little. At tt the kit median of L, the one library judged there, is 10.46% in the same run. The release figures at ss and ff, of libraries written before the present pin capacitance, are in `doc/results/release.md`.
+In the CI run of commit 4bb3cc0 (doc/results/ci.md) the corners' R libraries come from characterize runs characterize-20261222T012500Z-3a37c7b8 (ss) and characterize-20261222T012504Z-0f2f38c0 (ff). The ss library misses a timed path and is left out, so no kit median or arc figure stands for it. `signoff run signoff/pifan_ci_corners.toml` judged the ff library of that run. Its kit median error, 8.57%, was 2.35% before slews were taken between 5% and 95%: the written slews lie above the kit's, which are taken between 10% and 90%, by a median of 13.87%, while the median error of the delays is 2.56% (signoff's `reference.ff.csv` of that run). At tt the kit median of L, the one library judged there, is 10.46% in the same run, with the slews 14.64% above the kit's and the delays at 2.35%. The release figures at ss and ff, of libraries written before the present pin capacitance, are in `doc/results/release.md`.
 
 | Figure | ss, R | ff, R | Bound |
 |---|---|---|---|

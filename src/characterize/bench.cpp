@@ -51,7 +51,7 @@ Thresholds kit_thresholds(const kit::LibGroup& library) {
 
 Thresholds read_thresholds(const kit::LibGroup& library) {
     Thresholds t = kit_thresholds(library);
-    double rise_ramp = t.ramp(1, true), fall_ramp = t.ramp(1, false);
+    double rise_ramp = t.ramp(1, measure::Edge::rise), fall_ramp = t.ramp(1, measure::Edge::fall);
     if (std::abs(rise_ramp - fall_ramp) > 1e-9 * rise_ramp)
         throw Error("kit Liberty header: a rising and a falling slew stand for ramps of different length");
     t.slew_lower_rise = t.slew_lower_fall = kSlewLowerPct / 100;
@@ -60,8 +60,8 @@ Thresholds read_thresholds(const kit::LibGroup& library) {
     return t;
 }
 
-double Thresholds::ramp(double slew, bool rising) const {
-    double span = rising ? slew_upper_rise - slew_lower_rise : slew_upper_fall - slew_lower_fall;
+double Thresholds::ramp(double slew, measure::Edge edge) const {
+    double span = edge == measure::Edge::rise ? slew_upper_rise - slew_lower_rise : slew_upper_fall - slew_lower_fall;
     if (!(span > 0) || !(slew_derate > 0)) throw Error("the slew thresholds give no span");
     return slew * slew_derate / span;
 }
@@ -145,7 +145,7 @@ EdgeResult CellBench::edge(const Arc& arc, measure::Edge input_edge, double slew
     Edge output_edge = arc.output_edge(input_edge);
     bool output_rising = output_edge == Edge::rise;
 
-    double ramp = thresholds_.ramp(slew, rising);
+    double ramp = thresholds_.ramp(slew, input_edge);
     double v0 = rising ? 0.0 : vdd_, v1 = rising ? vdd_ : 0.0;
 
     // Cell with its load and sources

@@ -28,7 +28,7 @@ struct Thresholds {
 
     // Length, 0 to 100% of the swing, of the straight ramp whose slew in Liberty's tables is
     // `slew`: Liberty's slew times slew_derate_from_library is the time between the trip points
-    double ramp(double slew, bool rising) const;
+    double ramp(double slew, measure::Edge edge) const;
     // Liberty's slew of a transition measured between the trip points
     double table_slew(double measured) const { return measured / slew_derate; }
 };

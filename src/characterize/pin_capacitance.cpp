@@ -168,7 +168,7 @@ std::string render_pin_deck(const PinDeckSetup& setup, const PinDeckPoint& point
     Edge output_edge = point.arc.output_edge(point.input_edge);
     bool rising = driver_edge == Edge::rise;
     const auto& t = setup.thresholds;
-    double ramp = t.ramp(point.driver_slew, driver_edge == Edge::rise);
+    double ramp = t.ramp(point.driver_slew, driver_edge);
 
     // Nodes: the driver's input, the pin between the two cells and the cell's output
     std::map<std::string, std::string> driver_nodes{{"vdd", "vdd"}, {"vss", "vss"}};
@@ -250,7 +250,7 @@ std::string render_pin_deck(const PinDeckSetup& setup, const PinDeckPoint& point
 DeckWindow pin_deck_window(const PinDeckSetup& setup, const PinDeckPoint& point, const EdgeResult& driver,
                            const EdgeResult& cell) {
     Edge driver_edge = driver_input_edge(setup.driver, point.input_edge);
-    double ramp = setup.thresholds.ramp(point.driver_slew, driver_edge == Edge::rise);
+    double ramp = setup.thresholds.ramp(point.driver_slew, driver_edge);
     return {driver.end_time + cell.end_time, std::min({ramp, driver.transition, cell.transition}) / 20};
 }
 

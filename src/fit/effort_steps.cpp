@@ -413,7 +413,7 @@ int prove_effort(const EffortRequest& request) {
         double load = config.held_out_efforts[job.effort] * cell_json["pins"][job.pin]["c_in_ff"].get<double>() * 1e-15;
         double slew = world.slew(plan.flavour, job.input_edge);
         auto solver = plan.bench->edge(arc, job.input_edge, slew, load, true);
-        double ramp = slew / 0.8;
+        double ramp = plan.spice.thresholds.ramp(slew, job.input_edge);
         double window = ramp + solver.delay + 10 * solver.transition;
         std::string folder = run_folder(request, worker, "prove_effort") + "/" + plan.cell +
                              "_" + job.pin + "_" + edge_key(job.output_edge) + "_h" +
@@ -509,11 +509,12 @@ int prove_effort(const EffortRequest& request) {
         double load = config.efforts[check.effort] * cell_json["pins"][check.pin]["c_in_ff"].get<double>() * 1e-15;
         double slew = world.slew(plan.flavour, check.input_edge);
         auto solver = plan.bench->edge(arc, check.input_edge, slew, load, true);
-        double window = slew / 0.8 + solver.delay + 10 * solver.transition;
+        double ramp = plan.spice.thresholds.ramp(slew, check.input_edge);
+        double window = ramp + solver.delay + 10 * solver.transition;
         std::string folder = run_folder(request, worker, "g_check") + "/" + plan.cell + "_" +
                              edge_key(check.output_edge) + "_h" + format_number(config.efforts[check.effort]);
         check_delay[j] = prove::spice_edge(plan.spice, arc, check.input_edge, slew, load, window,
-                                           std::min(slew / 0.8, solver.transition) / 20, folder)
+                                           std::min(ramp, solver.transition) / 20, folder)
                              .delay;
     });
     if (!retried_decks.empty()) {
@@ -583,11 +584,12 @@ bool prove_solver_cells(const EffortRequest& request) {
         const auto& plan = world.plans[job.plan];
         const auto& arc = plan.info.arcs.at(0);
         auto first = plan.bench->edge(arc, job.edge, slew, load, true);
-        double window = slew / 0.8 + first.delay + 10 * first.transition;
+        double ramp = plan.spice.thresholds.ramp(slew, job.edge);
+        double window = ramp + first.delay + 10 * first.transition;
         std::string folder = run_folder(request, worker, "prove_solver") + "/" + plan.cell +
                              "_" + edge_key(job.edge);
         std::string deck = prove::render_cell_edge(plan.spice, arc, job.edge, slew, load, window,
-                                                   std::min(slew / 0.8, first.transition) / 20, folder);
+                                                   std::min(ramp, first.transition) / 20, folder);
 
         // The deck on the solver: its sources held, run until the output settles
         auto circuit = characterize::read_deck(deck);
@@ -596,7 +598,7 @@ bool prove_solver_cells(const EffortRequest& request) {
         bool output_rises = arc.output_edge(job.edge) == Edge::rise;
         double rail = output_rises ? config.vdd : 0.0;
         auto trace = simulator.transient(simulator.dc(0.0), [&](const solver::StepView& view) {
-            return view.time > slew / 0.8 && std::abs(view.voltage(output) - rail) <= 1e-3 * config.vdd;
+            return view.time > ramp && std::abs(view.voltage(output) - rail) <= 1e-3 * config.vdd;
         });
         std::vector<double> vin, vout;
         for (size_t step = 0; step < trace.points(); ++step) {
@@ -615,7 +617,7 @@ bool prove_solver_cells(const EffortRequest& request) {
                                               *out_cross);
         if (!transition) throw Error(deck + ": the solver's output misses a slew threshold");
         auto spice = prove::spice_edge(plan.spice, arc, job.edge, slew, load, window,
-                                       std::min(slew / 0.8, first.transition) / 20, folder);
+                                       std::min(ramp, first.transition) / 20, folder);
         results[j] = {*out_cross - *in_cross, t.table_slew(*transition), spice.delay, spice.transition, deck};
     });
 

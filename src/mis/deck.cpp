@@ -51,16 +51,12 @@ std::string write_cell_netlist(const DeckSetup& setup, const std::string& folder
     return path;
 }
 
-double ramp_of(const characterize::Thresholds& t, Edge edge, double slew) {
-    return t.ramp(slew, edge == Edge::rise);
-}
-
 void render_mis_deck(const DeckSetup& setup, const SwitchSet& set, const DeckPoint& point, double stop,
                      double max_step, const std::string& path) {
     if (setup.cell_netlist.empty()) throw Error(set.cell + ": the deck has no cell netlist to include");
     const auto& t = setup.thresholds;
     bool rising = set.input_edge == Edge::rise;
-    double ramp = ramp_of(t, set.input_edge, point.slew);
+    double ramp = t.ramp(point.slew, set.input_edge);
     double v0 = rising ? 0.0 : setup.vdd, v1 = rising ? setup.vdd : 0.0;
     auto starts = ramp_starts(set, point.skew);
 

@@ -21,9 +21,6 @@ struct DeckSetup : prove::SpiceSetup {
 // Writes the cell from the kit netlist for the decks to include; returns its absolute path
 std::string write_cell_netlist(const DeckSetup& setup, const std::string& folder);
 
-// Full ramp time of an input edge for a Liberty slew, by the slew trip points and derate
-double ramp_of(const characterize::Thresholds& thresholds, measure::Edge edge, double slew);
-
 struct DeckPoint {
     double slew = 0, load = 0, skew = 0;     // seconds, farads, seconds
 };

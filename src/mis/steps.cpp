@@ -142,7 +142,7 @@ struct DeckRuns {
 DeckRuns run_deck(const World& world, const SetPlan& plan, const PointArcs& point, double skew, const std::string& path,
                   bool spice) {
     const auto& cell = world.cell_of(plan);
-    double ramp = ramp_of(cell.deck.thresholds, plan.set.input_edge, point.slew);
+    double ramp = cell.deck.thresholds.ramp(point.slew, plan.set.input_edge);
     double last_ramp_end = ramp + static_cast<double>(plan.set.inputs.size() - 1) * std::abs(skew);
     double transition = std::max(point.arcs.minus_transition, point.arcs.plus_transition);
     double stop = last_ramp_end + 2 * largest_delay(point.arcs) + 10 * transition;
@@ -305,8 +305,7 @@ bool sweep_and_fit(const MisRequest& request) {
                          size_t p = static_cast<size_t>(j) / 2;
                          bool plus = j % 2 == 1;
                          const auto& point = points[s][p];
-                         double range = factor * base_range(ramp_of(world.cell_of(plan).deck.thresholds,
-                                                                    plan.set.input_edge, point.slew),
+                         double range = factor * base_range(world.cell_of(plan).deck.thresholds.ramp(point.slew, plan.set.input_edge),
                                                             point.arcs.minus_delay, point.arcs.minus_transition,
                                                             point.arcs.plus_delay, point.arcs.plus_transition);
                          std::string path = world.folder_of(plan) + "/point" + std::to_string(p) + "/end" +
@@ -358,7 +357,7 @@ bool sweep_and_fit(const MisRequest& request) {
         for (size_t p = 0; p < points[s].size(); ++p) {
             const auto& point = points[s][p];
             ranges[s].push_back(widenings[s].factor *
-                                base_range(ramp_of(world.cell_of(plan).deck.thresholds, plan.set.input_edge, point.slew),
+                                base_range(world.cell_of(plan).deck.thresholds.ramp(point.slew, plan.set.input_edge),
                                            point.arcs.minus_delay, point.arcs.minus_transition, point.arcs.plus_delay,
                                            point.arcs.plus_transition));
             results[s][p].front() = end_runs[s][p].first;
@@ -432,7 +431,7 @@ bool sweep_and_fit(const MisRequest& request) {
                 continue;
             }
             const auto& thresholds = world.cell_of(plan).deck.thresholds;
-            SetModel model = model_of(plan.set, ramp_of(thresholds, plan.set.input_edge, 1.0));
+            SetModel model = model_of(plan.set, thresholds.ramp(1.0, plan.set.input_edge));
             model.widening = widenings[s].factor;
             model.widenings = widenings[s].widenings;
             model.change.slews = plan.slews;

@@ -38,9 +38,7 @@ Timed time_edge(const characterize::CellBench& bench, const SpiceSetup& setup, c
     auto solver = bench.edge(arc, edge, slew, load, true);
     timed.solver_ms = elapsed_ms(start);
 
-    const auto& t = setup.thresholds;
-    bool rising = edge == measure::Edge::rise;
-    double ramp = t.ramp(slew, rising);
+    double ramp = setup.thresholds.ramp(slew, edge);
     start = clock::now();
     auto spice = spice_edge(setup, arc, edge, slew, load, solver.end_time, std::min(ramp, solver.transition) / 20,
                             folder);

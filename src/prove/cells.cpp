@@ -46,7 +46,7 @@ std::string render_cell_edge(const SpiceSetup& setup, const characterize::Arc& a
     bool rising = input_edge == measure::Edge::rise;
     bool output_rising = arc.output_edge(input_edge) == measure::Edge::rise;
     const auto& t = setup.thresholds;
-    double ramp = t.ramp(slew, rising);
+    double ramp = t.ramp(slew, input_edge);
     double input_cross_time = ramp * (rising ? t.input_rise : 1 - t.input_fall);
 
     std::string sides;
@@ -110,7 +110,7 @@ SpiceEdge spice_edge(const SpiceSetup& setup, const characterize::Arc& arc, meas
 
     // The threshold charge is integrated to the ramp's own crossing, which t_in must confirm
     bool rising = input_edge == measure::Edge::rise;
-    double ramp = t.ramp(slew, rising);
+    double ramp = t.ramp(slew, input_edge);
     double crossing = ramp * (rising ? t.input_rise : 1 - t.input_fall);
     if (std::abs(printed["t_in"] - crossing) > 1e-4 * ramp)
         throw Error(path + ": the input crosses its threshold at " + format_number(printed["t_in"]) + " s, not at " +

@@ -578,7 +578,7 @@ std::string render_path(const PathDeckSetup& setup, const Path& path, const std:
 
     if (!(path.load >= 0) || !std::isfinite(path.load))
         throw Error(path.name + ": the output load must not be negative");
-    double ramp = setup.thresholds.ramp(path.slew, true);
+    double ramp = setup.thresholds.ramp(path.slew, measure::Edge::rise);
     double fall = kStart + ramp + kSettle;
     std::string wave = "0 0 " + format_number(kStart) + " 0 " + format_number(kStart + ramp) + " " +
                        format_number(setup.vdd) + " " + format_number(fall) + " " + format_number(setup.vdd) + " " +

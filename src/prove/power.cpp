@@ -46,11 +46,6 @@ double report_number(const nlohmann::json& object, const std::string& key, const
     return value;
 }
 
-double ramp_of(const characterize::Thresholds& thresholds, measure::Edge edge, double slew) {
-    bool rising = edge == measure::Edge::rise;
-    return thresholds.ramp(slew, rising);
-}
-
 }  // namespace
 
 double energy_bound(double ngspice_fj) { return std::max(kEnergyPercent / 100 * std::abs(ngspice_fj), kEnergyFloorFj); }
@@ -121,7 +116,7 @@ PowerReport compare_power(const characterize::CellInfo& info, const characterize
             characterize::State before = arc.side, after = arc.side;
             before[arc.input] = !rising;
             after[arc.input] = rising;
-            double ramp = thresholds.ramp(slew_ps * 1e-12, rising);
+            double ramp = thresholds.ramp(slew_ps * 1e-12, input_edge);
             double threshold = rising ? thresholds.input_rise : 1 - thresholds.input_fall;
             double crossing = ramp * threshold;
             auto state_before = measured.states.find(characterize::when_text(before));
@@ -333,11 +328,11 @@ CompositionRuns run_composition(const SpiceSetup& setup, const characterize::Cel
     auto composed = [&](double capacitance_ff, const std::string& name, double& driver_delay) {
         double capacitance = point.receivers() * capacitance_ff * 1e-15;
         driver_window = driver.bench->edge(driver_arc, driver_edge, driver_slew, capacitance, true);
-        double step = std::min(ramp_of(driver.spice.thresholds, driver_edge, driver_slew), driver_window.transition) / 20;
+        double step = std::min(driver.spice.thresholds.ramp(driver_slew, driver_edge), driver_window.transition) / 20;
         auto first = spice_edge(driver.spice, driver_arc, driver_edge, driver_slew, capacitance, driver_window.end_time,
                                 step, folder + "/driver_" + name);
         cell_window = bench.edge(arc, input_edge, first.transition, load, true);
-        step = std::min(ramp_of(setup.thresholds, input_edge, first.transition), cell_window.transition) / 20;
+        step = std::min(setup.thresholds.ramp(first.transition, input_edge), cell_window.transition) / 20;
         auto second = spice_edge(setup, arc, input_edge, first.transition, load, cell_window.end_time, step,
                                  folder + "/cell_" + name);
         driver_delay = first.delay;
@@ -386,7 +381,7 @@ PowerReport prove_power(const SpiceSetup& setup, const characterize::CellBench& 
         for (auto input_edge : {measure::Edge::rise, measure::Edge::fall}) {
             bool rising = input_edge == measure::Edge::rise;
             auto solver = bench.edge(arc, input_edge, slew, load);
-            double max_step = std::min(setup.thresholds.ramp(slew, rising), solver.transition) / 20;
+            double max_step = std::min(setup.thresholds.ramp(slew, input_edge), solver.transition) / 20;
             edges[rising ? 0 : 1] = spice_edge(setup, arc, input_edge, slew, load, solver.end_time, max_step,
                                                folder + "/edge" + std::to_string(run++));
         }
@@ -401,7 +396,7 @@ PowerReport prove_power(const SpiceSetup& setup, const characterize::CellBench& 
             auto& point = measured.capacitance[a][slot(input_edge)];
             double fo4_slew = point.slew_ps * 1e-12, fo4_load = point.load_ff * 1e-15;
             auto solver = bench.edge(arc, input_edge, fo4_slew, fo4_load);
-            double max_step = std::min(ramp_of(setup.thresholds, input_edge, fo4_slew), solver.transition) / 20;
+            double max_step = std::min(setup.thresholds.ramp(fo4_slew, input_edge), solver.transition) / 20;
             point.spice = spice_edge(setup, arc, input_edge, fo4_slew, fo4_load, solver.end_time, max_step,
                                      folder + "/fo4_edge" + std::to_string(run++));
             if (point.largest)
@@ -425,7 +420,7 @@ PowerReport prove_fo4_slew(const SpiceSetup& setup, const characterize::CellBenc
     for (auto input_edge : {measure::Edge::rise, measure::Edge::fall}) {
         double slew = claimed.slew(input_edge), load = claimed.load(input_edge);
         auto solver = reference.edge(arc, input_edge, slew, load);
-        double max_step = std::min(ramp_of(setup.thresholds, input_edge, slew), solver.transition) / 20;
+        double max_step = std::min(setup.thresholds.ramp(slew, input_edge), solver.transition) / 20;
         measured[slot(input_edge)] = spice_edge(setup, arc, input_edge, slew, load, solver.end_time, max_step,
                                                 folder + "/fo4_slew" + std::to_string(run++));
     }

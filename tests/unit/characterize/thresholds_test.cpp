@@ -41,24 +41,24 @@ TEST_CASE("A Liberty slew is the time between the trip points divided by the der
     // Hand calculation: a ramp of 12.5 ps from 0 to 100% spends 10 ps between 10% and 90%,
     // 11.25 ps between 5% and 95% and 5 ps between 30% and 70%
     Thresholds kit;
-    CHECK(kit.ramp(10e-12, true) == Approx(12.5e-12));
+    CHECK(kit.ramp(10e-12, measure::Edge::rise) == Approx(12.5e-12));
     CHECK(kit.table_slew(10e-12) == Approx(10e-12));
 
     auto wide = trip_points(0.05, 0.95, 1.125);
-    CHECK(wide.ramp(10e-12, true) == Approx(12.5e-12));
-    CHECK(wide.ramp(10e-12, false) == Approx(12.5e-12));
+    CHECK(wide.ramp(10e-12, measure::Edge::rise) == Approx(12.5e-12));
+    CHECK(wide.ramp(10e-12, measure::Edge::fall) == Approx(12.5e-12));
     CHECK(wide.table_slew(11.25e-12) == Approx(10e-12));
 
     // Liberty's own example: 30% to 70% with a derate of 0.5 holds the 10% to 90% time
     auto inner = trip_points(0.3, 0.7, 0.5);
     CHECK(inner.table_slew(5e-12) == Approx(10e-12));
-    CHECK(inner.ramp(10e-12, true) == Approx(12.5e-12));
+    CHECK(inner.ramp(10e-12, measure::Edge::rise) == Approx(12.5e-12));
 
     // A span that is not positive is refused
     Thresholds flat = kit;
     flat.slew_upper_rise = flat.slew_lower_rise;
-    CHECK_THROWS_AS(flat.ramp(10e-12, true), Error);
-    CHECK(flat.ramp(10e-12, false) == Approx(12.5e-12));
+    CHECK_THROWS_AS(flat.ramp(10e-12, measure::Edge::rise), Error);
+    CHECK(flat.ramp(10e-12, measure::Edge::fall) == Approx(12.5e-12));
 }
 
 TEST_CASE("The written trip points keep the kit's ramp for every slew", "[characterize][thresholds]") {
@@ -68,12 +68,12 @@ TEST_CASE("The written trip points keep the kit's ramp for every slew", "[charac
         CHECK(t.slew_lower_rise == Approx(kSlewLowerPct / 100));
         CHECK(t.slew_upper_fall == Approx(kSlewUpperPct / 100));
         CHECK(t.slew_derate == Approx(1.125));
-        CHECK(t.ramp(20e-12, true) == Approx(25e-12));
+        CHECK(t.ramp(20e-12, measure::Edge::rise) == Approx(25e-12));
         CHECK(t.input_rise == Approx(0.5));
     }
     auto derated = read_thresholds(kit_header("20", "80", "20", "80", "0.75"));
     CHECK(derated.slew_derate == Approx(1.125));
-    CHECK(derated.ramp(20e-12, false) == Approx(25e-12));
+    CHECK(derated.ramp(20e-12, measure::Edge::fall) == Approx(25e-12));
 
     // The kit's own thresholds stay readable as they are
     auto kit = kit_thresholds(kit_header("10", "90", "10", "90", "1"));

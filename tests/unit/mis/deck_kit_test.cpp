@@ -39,7 +39,7 @@ TEST_CASE("NAND2xp33_R with A and B falling 60 ps apart, on the solver and in ng
     auto arc = bench.edge(set.plus_arc, Edge::fall, slew, load, true);
 
     std::string deck = (folder / "mis.sp").string();
-    render_mis_deck(setup, set, {slew, load, skew}, 2.5e-9, ramp_of(thresholds, Edge::fall, slew) / 20, deck);
+    render_mis_deck(setup, set, {slew, load, skew}, 2.5e-9, thresholds.ramp(slew, Edge::fall) / 20, deck);
     auto solver = solve_mis_deck(setup, set, context.models(), deck);
     auto spice = spice_mis_deck(setup, set, deck);
     std::printf("mis deck: arc %.2f ps, solver %.2f ps, ngspice %.2f ps, design review (ngspice) 175.3 ps\n",

@@ -774,8 +774,8 @@ Changes to the plan while building issues 14 to 16
        at ff pass; R at tt and ss stay out.
    * - P20
      - Slews are taken from 5% to 95% of the swing, derated by 1.125.
-     - ``chain_light_long_10ps`` read -10.69% in L at tt and -10.86% in R at ff. Both now
-       pass; SL misses by -11.27% and is left out.
+     - ``chain_light_long_10ps`` missed in L at tt and R at ff (figures and runs in the
+       README's Timed paths). Both now pass; SL misses and is left out.
 
 Review of the changes made while building issues 14 to 16
 ----------------------------------------------------------

@@ -99,7 +99,7 @@ The solver writes the flattened netlist in charge-oriented modified nodal form a
 
 The supply charge is integrated by the integrator's own rule, so it balances the charge that the discrete circuit stores. A transient runs until the output lies within 0.1% of its rail and both supply currents are back within 1% of leakage.
 
-Liberty's slew of an edge is the time between its slew trip points divided by `slew_derate_from_library`. The written libraries take it between 5% and 95% of the swing and divide by 1.125, so that a straight ramp's slew is still its 10% to 90% time, the meaning of the kit grid's slew axis: every table is simulated from the same ramps as with the kit's 10% and 90%, and only the output transitions differ. An edge into an ideal capacitor drives the next gate about as a ramp of its own 10% to 90% time does (within 1% for INVx1 into its FO4 load from a 20 ps ramp). An edge on a net of gates reaches its rail later: the gates draw Miller charge as their outputs swing, after the driver's 50% point, and the next gate's delay follows that tail. On `chain_light_long` of L at tt, a middle stage's falling net took 23.4 ps from 90% to 10% in ngspice and drove the next INVx1 as a ramp of 23.2 ps did (ngspice runs outside the flow, not kept), while OpenSTA's slew there was 15.7 ps with trip points at 10% and 90% (prove paths run prove-paths-20261221T231918Z-f8505dfe) and is 18.3 ps with 5% and 95% (prove-paths-20261222T004907Z-90ccc483). With 10% and 90% every stage after the first read 8.4% to 14.6% fast and the ten-stage chain -10.69%; with 5% and 95% the chain reads -8.33%. The wider trip points take in an ideal capacitor's own tail as well, so a net whose receivers draw little Miller charge early, as a large inverter's or one that drives four inputs, now reads slower than before, and `small_to_large` of SL reads +8.29% against +6.16%.
+Liberty's slew of an edge is the time between its slew trip points divided by `slew_derate_from_library`. The written libraries take it between 5% and 95% of the swing and divide by 1.125, so that a straight ramp's slew is still its 10% to 90% time, the meaning of the kit grid's slew axis: every table is simulated from the same ramps as with the kit's 10% and 90%, and only the output transitions differ. An edge into an ideal capacitor drives the next gate about as a ramp of its own 10% to 90% time does: within 1% for INVx1 into its FO4 load from a 20 ps ramp, and as a ramp 9% to 14% longer from a 10 ps ramp (ngspice runs outside the flow, not kept). An edge on a net of gates reaches its rail later: the gates draw Miller charge as their outputs swing, after the driver's 50% point, and the next gate's delay follows that tail. On `chain_light_long` of L at tt, a middle stage's falling net took 23.4 ps from 90% to 10% in ngspice and drove the next INVx1 as a ramp of 23.2 ps did (runs of the same kind), while OpenSTA's slew there was 15.7 ps with trip points at 10% and 90% (prove paths run prove-paths-20261221T231918Z-f8505dfe) and is 18.3 ps with 5% and 95% (prove-paths-20261222T004907Z-90ccc483). With 10% and 90% every stage after the first read 8.4% to 14.6% fast and the ten-stage chain -10.69%; with 5% and 95% the chain reads -8.33%. The wider trip points take in an ideal capacitor's own tail as well, so a net whose receivers draw little Miller charge early, as a large inverter's or one that drives four inputs, now reads slower than before, and `small_to_large` of SL reads +8.29% against +6.16% (prove-paths-20261222T004907Z-90ccc483 against prove-paths-20261221T231918Z-f8505dfe).
 
 A pin's capacitance is what a timer charges the pin's driver with. OpenSTA uses it twice: for the driver's delay to the pin's net, and for the driver's output slew, from which it takes the cell's delay. A cell draws most of its Miller charge after its input has crossed 50%, so the driver's real output has a long tail that no ideal capacitor reproduces. The capacitance that gives the driver its simulated arrival at the net is therefore smaller than the one that gives the simulated delay through driver and cell: for INVx1_R pin A rising at 0.70 V, 0.450 fF against 0.540 fF (characterize run characterize-20261222T004424Z-d34624fe). A path that goes on through the cell needs the larger value, and a path that ends on the pin's net, as at a flop's D pin, needs the smaller one. The written value lies between them, where the two relative errors are equal and opposite, so that the larger of the two is as small as one value allows.
 
@@ -314,7 +314,7 @@ A written pin capacitance balances INVx1's arrival at the pin against the delay 
 
 `fanout_4_open` and `end_nand2_b_open` are probes. They are timed and reported in every library and marked `"gate": false` in `paths.CORNER.json`, but they decide nothing. Their edges never change the step's exit status, never reach `path_misses.CORNER.txt` and write no file of their own, and no row of `signoff/pending` stands for them. They show that a gate whose output is open draws its whole Miller charge before its driver's 50% point, which a single pin capacitance does not stand for: SL's NAND2xp33 into five open INVx1 reads -13.86%, and into five that each drive four inputs +2.00% (both from a 10 ps rising input, prove paths run prove-paths-20261222T004907Z-90ccc483).
 
-In the CI sample every gate path of L at tt, the tt library that signoff judges, lies within the bound (prove paths run prove-paths-20261222T004907Z-90ccc483), from -8.33% (`chain_light_long_10ps`, falling input) to +7.33% (`small_to_large`, falling input). So does every gate path of R at ff, from -8.57% (`fanout_4_light`, rising input) to +7.62% (`end_nand2_b_20ps`, rising input; prove-paths-20261222T005414Z-a999f18e). R misses at tt, by -10.40% on `chain_light_long_10ps`, and at ss, by -11.30% on the same path (prove-paths-20261222T005623Z-7dc595c2), and SL misses at tt, by -11.27% on `end_nand2_a_light_10ps` with a falling input, so these three libraries are left out and listed. With trip points at 10% and 90%, SL met every gate path, from -8.93% to +6.28%, while L at tt missed `chain_light_long` by -10.69% and R at ff by -10.86% (prove-paths-20261221T231918Z-f8505dfe and prove-paths-20261221T235335Z-d021637b). The wider trip points lower the balanced pin capacitances by 2% to 4%, because the composition through driver and cell now reads nearer its simulated delay, and a NAND2xp33 output that carries eight light INVx1 alone reads faster by about as much. No single capacitance a pin serves both ends of SL: a lower one puts `end_nand2_a_light` further past -10%, and a higher one `small_to_large` past +10% (side copies of the pin capacitance deck that drive half an input each gave SL -9.25% to +10.06%, prove-paths-20261222T003103Z-e9e8f81d). On `end_nand2_b` the largest inverter's stage into one NAND2xp33 pin reads up to +38.72% by itself (SL at tt), because OpenSTA extrapolates its tables below the kit grid's least load.
+In the CI sample every gate path of L at tt, the tt library that signoff judges, lies within the bound (prove paths run prove-paths-20261222T004907Z-90ccc483), from -8.33% (`chain_light_long_10ps`, falling input) to +7.33% (`small_to_large`, falling input). So does every gate path of R at ff, from -8.57% (`fanout_4_light`, rising input) to +7.62% (`end_nand2_b_20ps`, rising input; prove-paths-20261222T005414Z-a999f18e). R misses at tt, by -10.40% on `chain_light_long_10ps`, and at ss, by -11.30% on the same path (prove-paths-20261222T005623Z-7dc595c2), and SL misses at tt, by -11.27% on `end_nand2_a_light_10ps` with a falling input, so these three libraries are left out and listed. With trip points at 10% and 90%, SL met every gate path, from -8.93% to +6.28%, while L at tt missed `chain_light_long` by -10.69% and R at ff by -10.86% (prove-paths-20261221T231918Z-f8505dfe and prove-paths-20261221T235335Z-d021637b). The wider trip points lower the balanced pin capacitances by 2% to 4% (R at 0.70 V in characterize runs characterize-20261221T195537Z-e702e070 and characterize-20261222T004424Z-d34624fe), because the composition through driver and cell now reads nearer its simulated delay, and a NAND2xp33 output that carries eight light INVx1 alone reads faster by about as much. No single capacitance a pin serves both ends of SL: a lower one puts `end_nand2_a_light` further past -10%, and a higher one `small_to_large` past +10% (side copies of the pin capacitance deck that drive half an input each gave SL -9.25% to +10.06%, prove-paths-20261222T003103Z-e9e8f81d). On `end_nand2_b` the largest inverter's stage into one NAND2xp33 pin reads up to +38.72% by itself (SL at tt, prove-paths-20261222T004907Z-90ccc483), because OpenSTA extrapolates its tables below the kit grid's least load.
 
 | Library | Input | `fanout_4` | `fanout_4_light` | `chain_light_10ps` | `chain_light_long_10ps` | `end_fanout_4_10ps` | `end_nand2_b_20ps` | `end_nand2_a_light_10ps` | `small_to_large` |
 |---|---|---|---|---|---|---|---|---|---|

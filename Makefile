@@ -130,8 +130,10 @@ mis: liberty
 	$(PIFAN) report mis $(MIS_OPTIONS) || status=$$?; \
 	exit $$status
 
-# OpenSTA and Yosys read every Liberty; Yosys maps a small design
+# Every written Liberty keeps the kit header's thresholds and derate; OpenSTA and Yosys read
+# it, and Yosys maps a small design
 sta: liberty
+	$(PIFAN) check-thresholds --build $(BUILD)
 	bash sta/check_readers.sh $(BUILD)
 
 # Tests without the kit, then with the kit, then on the device tables
@@ -183,7 +185,7 @@ release:
 
 # Planted-fault builds: recompile, then INVx1 alone on its committed grid, in the flavour that
 # signoff/pifan_ci.toml judges at tt
-FAULT_FLAVOURS ?= L
+FAULT_FLAVOURS ?= SL
 fault-lib: pifan
 	$(PIFAN) characterize --config $(CONFIG) --cells INVx1 --flavours $(FAULT_FLAVOURS) --jobs $(JOBS)
 

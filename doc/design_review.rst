@@ -773,9 +773,10 @@ Changes to the plan while building issues 14 to 16
      - At half the FO4 load ``chain_light_10ps`` of R at tt read -12.80%. Now L, SL and R
        at ff pass; R at tt and ss stay out.
    * - P20
-     - Slews are taken from 5% to 95% of the swing, derated by 1.125.
-     - ``chain_light_long_10ps`` missed in L at tt and R at ff (figures and runs in the
-       README's Timed paths). Both now pass; SL misses and is left out.
+     - Slews are taken at the kit's 10% and 90% with a derate of 1, and ``pifan
+       check-thresholds`` compares every written header with the kit's.
+     - Trip points of 5% and 95% (derate 1.125) made the written transitions 11% to 45%
+       longer than their 10% to 90% time.
 
 Review of the changes made while building issues 14 to 16
 ----------------------------------------------------------

@@ -29,7 +29,7 @@ std::string state_text(const State& state) {
 
 }  // namespace
 
-Thresholds kit_thresholds(const kit::LibGroup& library) {
+Thresholds read_thresholds(const kit::LibGroup& library) {
     Thresholds t;
     t.input_rise = percent(library, "input_threshold_pct_rise");
     t.input_fall = percent(library, "input_threshold_pct_fall");
@@ -46,17 +46,6 @@ Thresholds kit_thresholds(const kit::LibGroup& library) {
     }
     if (!(t.slew_upper_rise > t.slew_lower_rise) || !(t.slew_upper_fall > t.slew_lower_fall))
         throw Error("kit Liberty header: a slew upper threshold is not above its lower one");
-    return t;
-}
-
-Thresholds read_thresholds(const kit::LibGroup& library) {
-    Thresholds t = kit_thresholds(library);
-    double rise_ramp = t.ramp(1, measure::Edge::rise), fall_ramp = t.ramp(1, measure::Edge::fall);
-    if (std::abs(rise_ramp - fall_ramp) > 1e-9 * rise_ramp)
-        throw Error("kit Liberty header: a rising and a falling slew stand for ramps of different length");
-    t.slew_lower_rise = t.slew_lower_fall = kSlewLowerPct / 100;
-    t.slew_upper_rise = t.slew_upper_fall = kSlewUpperPct / 100;
-    t.slew_derate = rise_ramp * (t.slew_upper_rise - t.slew_lower_rise);
     return t;
 }
 

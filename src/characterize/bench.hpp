@@ -11,14 +11,7 @@
 
 namespace pifan::characterize {
 
-// Slew trip points of the written libraries, in percent of the swing. A net of receivers adds a
-// slow tail to an edge that an ideal capacitor does not, and the next gate's delay follows that
-// tail, so the slew is measured over most of the swing.
-constexpr double kSlewLowerPct = 5;
-constexpr double kSlewUpperPct = 95;
-
-// Measurement thresholds, as fractions of the supply: the kit Liberty header's delay thresholds,
-// and the slew trip points above with the derate that keeps the kit's slew of a straight ramp
+// Measurement thresholds of the kit Liberty header, as fractions of the supply
 struct Thresholds {
     double input_rise = 0.5, input_fall = 0.5;
     double output_rise = 0.5, output_fall = 0.5;
@@ -32,11 +25,8 @@ struct Thresholds {
     // Liberty's slew of a transition measured between the trip points
     double table_slew(double measured) const { return measured / slew_derate; }
 };
-// The kit Liberty header's thresholds with Pifan's slew trip points. The kit's slew must mean the
-// same straight ramp on a rising and a falling edge.
+// The kit Liberty header's thresholds, by which every table is measured and written
 Thresholds read_thresholds(const kit::LibGroup& library);
-// The kit Liberty header's thresholds as they stand
-Thresholds kit_thresholds(const kit::LibGroup& library);
 
 struct StateResult {
     State inputs;

@@ -7,6 +7,7 @@
 #include "prove/snapped.hpp"
 #include "example/report.hpp"
 #include "liberty/compare.hpp"
+#include "liberty/thresholds.hpp"
 #include "liberty/writer.hpp"
 #include "report/prove_errors.hpp"
 #include "common/error.hpp"
@@ -152,6 +153,13 @@ int main(int argc, char** argv) {
     compare->add_option("after", compare_after, "the same libraries after a change")->required();
     compare->add_option("--limit", compare_limit, "largest change of a point, in percent")->capture_default_str();
 
+    // Written thresholds
+    auto* thresholds = app.add_subcommand("check-thresholds",
+                                          "every written library's thresholds and slew derate against the kit's header");
+    common(thresholds);
+    std::string liberty_folder;
+    thresholds->add_option("--liberty", liberty_folder, "folder of the written libraries (default: BUILD/liberty)");
+
     // Pending list
     auto* pending = app.add_subcommand("check-pending", "every cell left out must stand in the pending list, and no gate");
     std::vector<std::string> misses_paths{"build/reports/misses.tt.txt"};
@@ -224,6 +232,10 @@ int main(int argc, char** argv) {
             auto comparison = liberty::compare_libraries(compare_before, compare_after, compare_limit / 100);
             std::fputs(liberty::comparison_text(comparison).c_str(), stdout);
             return comparison.passed() ? 0 : 1;
+        }
+        if (thresholds->parsed()) {
+            auto flow = characterize::read_config(config_path);
+            return liberty::check_written_thresholds(flow.kit, liberty_folder.empty() ? paths.liberty() : liberty_folder) == 0 ? 0 : 1;
         }
         if (pending->parsed()) {
             std::vector<prove::PendingRow> misses;

@@ -1,7 +1,6 @@
 // NLDM Liberty writer
 #include "liberty/writer.hpp"
 
-#include "characterize/bench.hpp"
 #include "common/error.hpp"
 #include "common/text.hpp"
 
@@ -27,11 +26,13 @@ std::string list(const std::vector<double>& values) {
     return text;
 }
 
-// Header attributes taken from the kit library as they are; the thresholds are written apart
-const char* kit_header_keys[] = {"delay_model",     "capacitive_load_unit", "current_unit",
-                                 "leakage_power_unit", "pulling_resistance_unit", "time_unit",
-                                 "voltage_unit",    "default_max_transition", "default_fanout_load",
-                                 "in_place_swap_mode"};
+// Header attributes taken from the kit library as they are
+const char* kit_header_keys[] = {
+    "delay_model", "capacitive_load_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit",
+    "time_unit", "voltage_unit", "input_threshold_pct_fall", "input_threshold_pct_rise",
+    "output_threshold_pct_fall", "output_threshold_pct_rise", "slew_derate_from_library",
+    "slew_lower_threshold_pct_fall", "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+    "slew_upper_threshold_pct_rise", "default_max_transition", "default_fanout_load", "in_place_swap_mode"};
 
 struct Templates {
     std::map<std::string, std::string> delay, power;   // key "n1xn2:values" -> template name
@@ -113,18 +114,6 @@ std::string write_library(const characterize::LibraryModel& library) {
             throw Error("kit Liberty header has no " + std::string(name));
         }
     }
-    // The kit's delay thresholds and Pifan's slew trip points, by which every table was measured
-    auto t = characterize::read_thresholds(kit);
-    auto pct = [](double fraction) { return number(fraction * 100); };
-    out << "  input_threshold_pct_fall : " << pct(t.input_fall) << ";\n";
-    out << "  input_threshold_pct_rise : " << pct(t.input_rise) << ";\n";
-    out << "  output_threshold_pct_fall : " << pct(t.output_fall) << ";\n";
-    out << "  output_threshold_pct_rise : " << pct(t.output_rise) << ";\n";
-    out << "  slew_derate_from_library : " << number(t.slew_derate) << ";\n";
-    out << "  slew_lower_threshold_pct_fall : " << pct(t.slew_lower_fall) << ";\n";
-    out << "  slew_lower_threshold_pct_rise : " << pct(t.slew_lower_rise) << ";\n";
-    out << "  slew_upper_threshold_pct_fall : " << pct(t.slew_upper_fall) << ";\n";
-    out << "  slew_upper_threshold_pct_rise : " << pct(t.slew_upper_rise) << ";\n";
     std::string condition = "PVT_" + upper(supply_tag(library.vdd)) + "_" + format_number(library.temperature) + "C";
     out << "  voltage_map (VDD, " << number(library.vdd) << ");\n";
     out << "  voltage_map (VSS, 0);\n";

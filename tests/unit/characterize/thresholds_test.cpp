@@ -1,4 +1,4 @@
-// Slew trip points: the kit's thresholds read, Pifan's trip points set, and Liberty's derate
+// Slew thresholds: the kit's header read, and Liberty's derate
 #include "characterize/bench.hpp"
 #include "common/error.hpp"
 #include "kit/liberty_reader.hpp"
@@ -61,33 +61,35 @@ TEST_CASE("A Liberty slew is the time between the trip points divided by the der
     CHECK(flat.ramp(10e-12, measure::Edge::fall) == Approx(12.5e-12));
 }
 
-TEST_CASE("The written trip points keep the kit's ramp for every slew", "[characterize][thresholds]") {
-    // The kit's 10% to 90% with no derate, and a kit of 20% to 80% derated by 0.75, mean the same ramp
+TEST_CASE("The kit's thresholds are read as they stand", "[characterize][thresholds]") {
+    // The kit's 10% to 90% with a derate of 1 or none, and a kit of 20% to 80% derated by 0.75,
+    // mean the same ramp
     for (auto* derate : {"1", ""}) {
         auto t = read_thresholds(kit_header("10", "90", "10", "90", derate));
-        CHECK(t.slew_lower_rise == Approx(kSlewLowerPct / 100));
-        CHECK(t.slew_upper_fall == Approx(kSlewUpperPct / 100));
-        CHECK(t.slew_derate == Approx(1.125));
+        CHECK(t.slew_lower_rise == Approx(0.1));
+        CHECK(t.slew_upper_fall == Approx(0.9));
+        CHECK(t.slew_derate == Approx(1));
         CHECK(t.ramp(20e-12, measure::Edge::rise) == Approx(25e-12));
         CHECK(t.input_rise == Approx(0.5));
     }
     auto derated = read_thresholds(kit_header("20", "80", "20", "80", "0.75"));
-    CHECK(derated.slew_derate == Approx(1.125));
+    CHECK(derated.slew_lower_fall == Approx(0.2));
+    CHECK(derated.slew_derate == Approx(0.75));
     CHECK(derated.ramp(20e-12, measure::Edge::fall) == Approx(25e-12));
+    CHECK(derated.table_slew(15e-12) == Approx(20e-12));
 
-    // The kit's own thresholds stay readable as they are
-    auto kit = kit_thresholds(kit_header("10", "90", "10", "90", "1"));
-    CHECK(kit.slew_lower_rise == Approx(0.1));
-    CHECK(kit.slew_derate == Approx(1));
+    // Unequal edges in both orders keep each edge's own ramp
+    auto unequal = read_thresholds(kit_header("10", "90", "20", "80", "1"));
+    CHECK(unequal.ramp(20e-12, measure::Edge::rise) == Approx(25e-12));
+    CHECK(unequal.ramp(20e-12, measure::Edge::fall) == Approx(20e-12 / 0.6));
+    auto swapped = read_thresholds(kit_header("20", "80", "10", "90", "1"));
+    CHECK(swapped.ramp(20e-12, measure::Edge::rise) == Approx(20e-12 / 0.6));
+    CHECK(swapped.ramp(20e-12, measure::Edge::fall) == Approx(25e-12));
 }
 
-TEST_CASE("Kit thresholds that give no single ramp, or that are missing or garbled, fail", "[characterize][thresholds]") {
-    // Rising slews between 10% and 90%, falling ones between 20% and 80% with no derate: unequal ramps
-    // in either order
-    CHECK_THROWS_AS(read_thresholds(kit_header("10", "90", "20", "80", "1")), Error);
-    CHECK_THROWS_AS(read_thresholds(kit_header("20", "80", "10", "90", "1")), Error);
-    // Just past a match: 10% to 90.1% against 10% to 90%
-    CHECK_THROWS_AS(read_thresholds(kit_header("10", "90.1", "10", "90", "1")), Error);
+TEST_CASE("Kit thresholds that are missing, garbled or give no span fail", "[characterize][thresholds]") {
+    // Just past no span: an upper threshold equal to its lower one
+    CHECK_THROWS_AS(read_thresholds(kit_header("10", "10", "10", "90", "1")), Error);
     // An upper threshold under its lower one, a word for a number, a derate that is not positive
     CHECK_THROWS_AS(read_thresholds(kit_header("90", "10", "90", "10", "1")), Error);
     CHECK_THROWS_AS(read_thresholds(kit_header("ten", "90", "10", "90", "1")), Error);

@@ -1,5 +1,6 @@
 // Liberty writer read back by the Liberty reader
 #include "kit/liberty_reader.hpp"
+#include "liberty/thresholds.hpp"
 #include "liberty/writer.hpp"
 
 #include <catch2/catch_approx.hpp>
@@ -107,12 +108,30 @@ TEST_CASE("Written library reads back with its arcs, whens and tables", "[libert
     CHECK(read.attribute("time_unit") == std::optional<std::string>("1ps"));
     CHECK(read.attribute("nom_voltage") == std::optional<std::string>("0.7"));
     CHECK(read.children("normalized_driver_waveform").empty());
-    // The kit's delay thresholds and Pifan's slew trip points, derated to the kit's ramp
-    CHECK(read.attribute("input_threshold_pct_rise") == std::optional<std::string>("50"));
-    CHECK(read.attribute("output_threshold_pct_fall") == std::optional<std::string>("50"));
-    CHECK(read.attribute("slew_lower_threshold_pct_rise") == std::optional<std::string>("5"));
-    CHECK(read.attribute("slew_upper_threshold_pct_fall") == std::optional<std::string>("95"));
-    CHECK(read.attribute("slew_derate_from_library") == std::optional<std::string>("1.125"));
+    // The kit header's thresholds and derate as they are, also where they aren't 10%, 90% and 1
+    CHECK(liberty::threshold_differences(read, kit).empty());
+    CHECK(read.attribute("slew_lower_threshold_pct_rise") == std::optional<std::string>("10"));
+    auto derated_kit = kit::read_liberty_text(R"(library (derated) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,ff);
+  current_unit : "1mA";
+  leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
+  time_unit : "1ps";
+  voltage_unit : "1V";
+  input_threshold_pct_fall : 50;
+  input_threshold_pct_rise : 50;
+  output_threshold_pct_fall : 50;
+  output_threshold_pct_rise : 50;
+  slew_derate_from_library : 0.75;
+  slew_lower_threshold_pct_fall : 20;
+  slew_lower_threshold_pct_rise : 20;
+  slew_upper_threshold_pct_fall : 80;
+  slew_upper_threshold_pct_rise : 80;
+})", "derated.lib");
+    auto derated = kit::read_liberty_text(liberty::write_library(library_of(derated_kit, xor_cell())), "derated_written.lib");
+    CHECK(liberty::threshold_differences(derated, derated_kit).empty());
+    CHECK(liberty::threshold_differences(derated, kit).size() == 5);
 
     auto* cell = read.child("cell", "XORTEST");
     REQUIRE(cell);

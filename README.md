@@ -91,15 +91,13 @@ The solver writes the flattened netlist in charge-oriented modified nodal form a
 | Figure | Measurement |
 |---|---|
 | Delay | kit Liberty input and output thresholds (50%) |
-| Transition | Pifan's slew trip points (5% and 95%) on the output's final edge, divided by `slew_derate_from_library` (1.125), so that a straight ramp's slew is its 10% to 90% time as in the kit Liberty, from the last crossing of the starting threshold before the output's delay crossing to the first crossing of the far threshold after it |
+| Transition | kit Liberty slew thresholds (10% and 90%, `slew_derate_from_library` 1) on the output's final edge, from the last crossing of the starting threshold before the output's delay crossing to the first crossing of the far threshold after it |
 | Energy (`rise_power`, `fall_power`) | VDD's delivered charge times VDD, less leakage, less C_L VDD (v_end - v_start) on an edge that charges the load |
 | Pin capacitance (`rise_capacitance`, `fall_capacitance`) | the capacitance at which INVx1's delay into it lies as far over (or under) INVx1's simulated arrival at the pin, relatively, as INVx1's delay and output slew into it, followed by the cell's delay at that slew, lie under (or over) the delay of INVx1 and the cell together, at the cell's FO4 point and the largest side state of each pin |
 | Pin capacitance (`capacitance`) | the larger of the two edges |
 | Leakage | VDD times its current at each input state, and the mean |
 
 The supply charge is integrated by the integrator's own rule, so it balances the charge that the discrete circuit stores. A transient runs until the output lies within 0.1% of its rail and both supply currents are back within 1% of leakage.
-
-Liberty's slew of an edge is the time between its slew trip points divided by `slew_derate_from_library`. The written libraries take it between 5% and 95% of the swing and divide by 1.125, so that a straight ramp's slew is still its 10% to 90% time, the meaning of the kit grid's slew axis: every table is simulated from the same ramps as with the kit's 10% and 90%, and only the output transitions differ. An edge into an ideal capacitor drives the next gate about as a ramp of its own 10% to 90% time does: within 1% for INVx1 into its FO4 load from a 20 ps ramp, and as a ramp 9% to 14% longer from a 10 ps ramp (ngspice runs outside the flow, not kept). An edge on a net of gates reaches its rail later: the gates draw Miller charge as their outputs swing, after the driver's 50% point, and the next gate's delay follows that tail. On `chain_light_long` of L at tt, a middle stage's falling net took 23.4 ps from 90% to 10% in ngspice and drove the next INVx1 as a ramp of 23.2 ps did (runs of the same kind), while OpenSTA's slew there was 15.7 ps with trip points at 10% and 90% (prove paths run prove-paths-20261221T231918Z-f8505dfe) and is 18.3 ps with 5% and 95% (prove-paths-20261222T004907Z-90ccc483). With 10% and 90% every stage after the first read 8.4% to 14.6% fast and the ten-stage chain -10.69%; with 5% and 95% the chain reads -8.33%. The wider trip points take in an ideal capacitor's own tail as well, so a net whose receivers draw little Miller charge early, as a large inverter's or one that drives four inputs, now reads slower than before, and `small_to_large` of SL reads +8.29% against +6.16% (prove-paths-20261222T004907Z-90ccc483 against prove-paths-20261221T231918Z-f8505dfe).
 
 A pin's capacitance is what a timer charges the pin's driver with. OpenSTA uses it twice: for the driver's delay to the pin's net, and for the driver's output slew, from which it takes the cell's delay. A cell draws most of its Miller charge after its input has crossed 50%, so the driver's real output has a long tail that no ideal capacitor reproduces. The capacitance that gives the driver its simulated arrival at the net is therefore smaller than the one that gives the simulated delay through driver and cell: for INVx1_R pin A rising at 0.70 V, 0.450 fF against 0.540 fF (characterize run characterize-20261222T004424Z-d34624fe). A path that goes on through the cell needs the larger value, and a path that ends on the pin's net, as at a flop's D pin, needs the smaller one. The written value lies between them, where the two relative errors are equal and opposite, so that the larger of the two is as small as one value allows.
 
@@ -274,20 +272,20 @@ In the runs that the table's last row names, a CI run of 21 December, the models
 
 The reports committed in `doc/results/` take tt from that CI run, and ss and ff from runs of the same model commands on `configs/release_ss.toml` and `configs/release_ff.toml`, which hold every flavour and which `make release` uses. Each report names its runs. There every fit, logical-effort edge and chain of L and SL passes too, with the worst chain at -7.68% (L, swing_5_24 at 0.45 V, ff). One sized design misses, the least-delay design of SL at ss, whose model energy lies 10.30% under the simulated energy. It is left out at ss and listed as `plan:sizer:design/ss/SL/sized_least_delay`. `make release` itself has not been run since the models joined it.
 
-In the CI run of commit 4bb3cc0 (doc/results/ci.md) the corners' R libraries come from characterize runs characterize-20261222T012500Z-3a37c7b8 (ss) and characterize-20261222T012504Z-0f2f38c0 (ff). The ss library misses a timed path and is left out, so no kit median or arc figure stands for it. `signoff run signoff/pifan_ci_corners.toml` judged the ff library of that run. Its kit median error, 8.57%, was 2.35% before slews were taken between 5% and 95%: the written slews lie above the kit's, which are taken between 10% and 90%, by a median of 13.87%, while the median error of the delays is 2.56% (signoff's `reference.ff.csv` of that run). At tt the kit median of L, the one library judged there, is 10.46% in the same run, with the slews 14.64% above the kit's and the delays at 2.35%. The release figures at ss and ff, of libraries written before the present pin capacitance, are in `doc/results/release.md`.
+The corners' R libraries of the CI sample come from characterize runs characterize-20261223T151406Z-3dd86c07 (ss) and characterize-20261223T151408Z-2e689f30 (ff). Both miss a timed path and are left out, so no kit median or arc figure stands for them, and the kit median's limit is 10%, that of netlists with their layout parasitics, which Pifan characterises. The release figures at ss and ff, of libraries written before the present pin capacitance, are in `doc/results/release.md`.
 
 | Figure | ss, R | ff, R | Bound |
 |---|---|---|---|
 | `pifan prove devices`, worst error over bound (nmos_rvt and pmos_rvt) | 0.68, nmos_rvt qb (prove-devices-20261221T010630Z-1d5bb341) | 0.26, nmos_rvt qb (prove-devices-20261221T010632Z-dd0baa92) | 1 |
-| Kit median error, worst arc against ngspice | not run: the library is left out | 8.57%; -1.51%, NAND2xp33 fall_transition from B between grid points (0.30 of its bound) | 25%; 5% or 2 ps |
-| Gate paths, OpenSTA against ngspice | -11.30% to +8.03%, `chain_light` and `chain_light_long` missing (prove-paths-20261222T014036Z-35c6948d) | -8.57% to +7.62% (prove-paths-20261222T014217Z-4d46678f) | 10% |
+| Kit median error, worst arc against ngspice | not run: the library is left out | not run: the library is left out | 10%; 5% or 2 ps |
+| Gate paths, OpenSTA against ngspice | -13.58% to +10.79%, `chain_light` and `chain_light_long` missing (prove-paths-20261223T151805Z-7d212198) | -10.86% to +9.45%, `chain_light_long` missing (prove-paths-20261223T151709Z-767d5d72) | 10% |
 | `pifan prove power`, worst error over bound | 0.12, INVx1 FO4 slew of a rising input (prove-power-20261222T013630Z-46507a01) | 0.64, NAND2xp33 leakage at A and B high (prove-power-20261222T013637Z-7cb8ad3e) | 1 |
 
 Note that a transient ends only when both supply currents are back within 1% of leakage, and leakage at 0 C is small. The window of NAND2xp33_R with A falling at ff therefore runs to 253 ns, and that one ngspice run of `pifan prove power` takes about 28 s.
 
 ## Readers
 
-`make sta` runs `sta/check_readers.sh`, which has OpenSTA and Yosys read every library in `build/liberty/` with no warning and map a small design. It also checks that OpenSTA reads each input pin's capacitance as written. `sta/check_pin_capacitance.tcl` writes a netlist in which a port of its own drives each input pin of each cell, and runs `report_net` on every one of those nets. OpenSTA prints the net's pin capacitance as one figure when its least and greatest values are equal and as `LOW-HIGH` when they differ (`0.332394-0.332627`). LOW is the smaller of the rise and fall figures and HIGH the larger. A `rise_capacitance_range` or `fall_capacitance_range` takes the place of its edge's figure, and `capacitance` is not used when both edges are given. Both reported figures must equal the least and the greatest of the values written in `capacitance`, `rise_capacitance` and `fall_capacitance` of that pin, to six significant digits, which is what OpenSTA's 32-bit float holds. A written range or a second value therefore fails the check, and so does a net that is not found, a report line that does not parse or a missing figure.
+`make sta` first runs `pifan check-thresholds`, which compares the delay and slew thresholds and `slew_derate_from_library` of every library in `build/liberty/` with the header of each kit Liberty file of its flavour and corner that holds one of its cells, and fails on any difference, a missing key or a value that does not parse. It then runs `sta/check_readers.sh`, which has OpenSTA and Yosys read every library in `build/liberty/` with no warning and map a small design. It also checks that OpenSTA reads each input pin's capacitance as written. `sta/check_pin_capacitance.tcl` writes a netlist in which a port of its own drives each input pin of each cell, and runs `report_net` on every one of those nets. OpenSTA prints the net's pin capacitance as one figure when its least and greatest values are equal and as `LOW-HIGH` when they differ (`0.332394-0.332627`). LOW is the smaller of the rise and fall figures and HIGH the larger. A `rise_capacitance_range` or `fall_capacitance_range` takes the place of its edge's figure, and `capacitance` is not used when both edges are given. Both reported figures must equal the least and the greatest of the values written in `capacitance`, `rise_capacitance` and `fall_capacitance` of that pin, to six significant digits, which is what OpenSTA's 32-bit float holds. A written range or a second value therefore fails the check, and so does a net that is not found, a report line that does not parse or a missing figure.
 
 ## Timed paths
 
@@ -312,22 +310,22 @@ A side load is a cell on a stage's output beside the next stage. Its output driv
 
 A written pin capacitance balances INVx1's arrival at the pin against the delay through INVx1 and the cell, at the cell's FO4 point (Solver and measurements). OpenSTA sees a side gate's input pin alone, so its delay of a stage does not depend on what the side gates drive, while ngspice's grows as their loads shrink. `fanout_4` and the `end_fanout_4` and `end_nand2_b` paths time receivers that drive four inputs, and `fanout_4_light`, `chain_light`, `chain_light_long` and `end_nand2_a_light` the light end, where each side gate drives one gate, as is common in a mapped netlist. All of them are gates.
 
-`fanout_4_open` and `end_nand2_b_open` are probes. They are timed and reported in every library and marked `"gate": false` in `paths.CORNER.json`, but they decide nothing. Their edges never change the step's exit status, never reach `path_misses.CORNER.txt` and write no file of their own, and no row of `signoff/pending` stands for them. They show that a gate whose output is open draws its whole Miller charge before its driver's 50% point, which a single pin capacitance does not stand for: SL's NAND2xp33 into five open INVx1 reads -13.86%, and into five that each drive four inputs +2.00% (both from a 10 ps rising input, prove paths run prove-paths-20261222T004907Z-90ccc483).
+`fanout_4_open` and `end_nand2_b_open` are probes. They are timed and reported in every library and marked `"gate": false` in `paths.CORNER.json`, but they decide nothing. Their edges never change the step's exit status, never reach `path_misses.CORNER.txt` and write no file of their own, and no row of `signoff/pending` stands for them. They show that a gate whose output is open draws its whole Miller charge before its driver's 50% point, which a single pin capacitance does not stand for: SL's NAND2xp33 into five open INVx1 reads -12.08%, and into five that each drive four inputs +4.24% (both from a 10 ps rising input, prove paths run prove-paths-20261223T151535Z-7fc7566c).
 
-In the CI sample every gate path of L at tt, the tt library that signoff judges, lies within the bound (prove paths run prove-paths-20261222T004907Z-90ccc483), from -8.33% (`chain_light_long_10ps`, falling input) to +7.33% (`small_to_large`, falling input). So does every gate path of R at ff, from -8.57% (`fanout_4_light`, rising input) to +7.62% (`end_nand2_b_20ps`, rising input; prove-paths-20261222T005414Z-a999f18e). R misses at tt, by -10.40% on `chain_light_long_10ps`, and at ss, by -11.30% on the same path (prove-paths-20261222T005623Z-7dc595c2), and SL misses at tt, by -11.27% on `end_nand2_a_light_10ps` with a falling input, so these three libraries are left out and listed. With trip points at 10% and 90%, SL met every gate path, from -8.93% to +6.28%, while L at tt missed `chain_light_long` by -10.69% and R at ff by -10.86% (prove-paths-20261221T231918Z-f8505dfe and prove-paths-20261221T235335Z-d021637b). The wider trip points lower the balanced pin capacitances by 2% to 4% (R at 0.70 V in characterize runs characterize-20261221T195537Z-e702e070 and characterize-20261222T004424Z-d34624fe), because the composition through driver and cell now reads nearer its simulated delay, and a NAND2xp33 output that carries eight light INVx1 alone reads faster by about as much. No single capacitance a pin serves both ends of SL: a lower one puts `end_nand2_a_light` further past -10%, and a higher one `small_to_large` past +10% (side copies of the pin capacitance deck that drive half an input each gave SL -9.25% to +10.06%, prove-paths-20261222T003103Z-e9e8f81d). On `end_nand2_b` the largest inverter's stage into one NAND2xp33 pin reads up to +38.72% by itself (SL at tt, prove-paths-20261222T004907Z-90ccc483), because OpenSTA extrapolates its tables below the kit grid's least load.
+In the CI sample every gate path of SL at tt lies within the bound (prove paths run prove-paths-20261223T151535Z-7fc7566c), from -8.93% (`end_nand2_a_light_10ps`, falling input) to +6.28% (`end_nand2_b_20ps`, falling input), and SL is the tt library that signoff judges. L misses at tt by -10.69% on `chain_light_long_10ps` with a falling input, and R by -12.54% on the same path and +11.10% on `end_nand2_b_20ps` with a rising input. At ff R misses by -10.86% and at ss by -13.58%, both on `chain_light_long_10ps` with a falling input (prove-paths-20261223T151709Z-767d5d72 and prove-paths-20261223T151805Z-7d212198). These four libraries are left out and listed. On the light chains every stage after the first reads 8% to 14% fast, while the first, from an ideal ramp, reads slow, so the error grows with the chain's length. On `end_nand2_b` the largest inverter's stage into one NAND2xp33 pin reads up to +38.96% by itself (SL at tt), because OpenSTA extrapolates its tables below the kit grid's least load.
 
 | Library | Input | `fanout_4` | `fanout_4_light` | `chain_light_10ps` | `chain_light_long_10ps` | `end_fanout_4_10ps` | `end_nand2_b_20ps` | `end_nand2_a_light_10ps` | `small_to_large` |
 |---|---|---|---|---|---|---|---|---|---|
-| tt R | rise | 131.13 / 129.85 ps, +0.98% | 131.13 / 135.88 ps, -3.50% | 83.99 / 93.12 ps, -9.81% | 166.65 / 185.20 ps, -10.02% | 11.68 / 11.36 ps, +2.86% | 43.52 / 40.07 ps, +8.60% | 40.79 / 40.30 ps, +1.22% | 65.51 / 61.84 ps, +5.93% |
-| tt R | fall | 145.97 / 146.02 ps, -0.03% | 145.97 / 151.94 ps, -3.93% | 87.51 / 95.96 ps, -8.81% | 166.81 / 186.16 ps, -10.40% | 13.44 / 12.83 ps, +4.81% | 34.71 / 32.12 ps, +8.07% | 56.33 / 55.14 ps, +2.16% | 72.35 / 68.06 ps, +6.31% |
-| tt L | rise | 86.84 / 86.15 ps, +0.80% | 86.84 / 90.64 ps, -4.19% | 68.57 / 74.65 ps, -8.14% | 135.70 / 147.62 ps, -8.08% | 9.86 / 9.65 ps, +2.16% | 35.95 / 33.95 ps, +5.90% | 33.40 / 34.02 ps, -1.80% | 34.70 / 32.64 ps, +6.32% |
-| tt L | fall | 100.59 / 99.31 ps, +1.29% | 100.59 / 106.12 ps, -5.21% | 71.46 / 77.09 ps, -7.30% | 135.62 / 147.95 ps, -8.33% | 11.35 / 10.93 ps, +3.88% | 28.02 / 26.42 ps, +6.04% | 47.88 / 50.89 ps, -5.92% | 37.46 / 34.90 ps, +7.33% |
-| tt SL | rise | 76.22 / 75.10 ps, +1.49% | 76.22 / 79.24 ps, -3.81% | 59.75 / 63.72 ps, -6.24% | 117.99 / 125.46 ps, -5.96% | 8.76 / 8.58 ps, +2.06% | 32.11 / 30.89 ps, +3.95% | 29.47 / 30.70 ps, -4.01% | 30.18 / 28.21 ps, +6.99% |
-| tt SL | fall | 87.52 / 85.86 ps, +1.93% | 87.52 / 91.65 ps, -4.51% | 62.10 / 65.87 ps, -5.72% | 117.82 / 125.49 ps, -6.11% | 10.10 / 9.72 ps, +3.91% | 24.66 / 23.49 ps, +4.96% | 43.64 / 49.18 ps, -11.27% | 32.32 / 29.84 ps, +8.29% |
-| ss R | rise | 267.93 / 261.78 ps, +2.35% | 267.93 / 294.46 ps, -9.01% | 125.32 / 140.72 ps, -10.95% | 251.86 / 282.02 ps, -10.70% | 15.59 / 15.08 ps, +3.40% | 64.60 / 59.80 ps, +8.03% | 58.87 / 58.41 ps, +0.77% | 58.98 / 56.99 ps, +3.48% |
-| ss R | fall | 202.27 / 196.82 ps, +2.77% | 202.27 / 216.71 ps, -6.67% | 132.74 / 146.63 ps, -9.47% | 252.45 / 284.61 ps, -11.30% | 19.05 / 17.94 ps, +6.22% | 48.47 / 45.89 ps, +5.62% | 84.97 / 81.97 ps, +3.65% | 68.46 / 65.14 ps, +5.10% |
-| ff R | rise | 122.11 / 120.28 ps, +1.52% | 122.11 / 133.54 ps, -8.57% | 61.92 / 67.34 ps, -8.04% | 121.96 / 132.80 ps, -8.16% | 9.40 / 9.21 ps, +2.06% | 31.80 / 29.55 ps, +7.62% | 31.25 / 31.38 ps, -0.42% | 32.56 / 30.54 ps, +6.61% |
-| ff R | fall | 104.14 / 101.29 ps, +2.82% | 104.14 / 110.30 ps, -5.58% | 63.67 / 68.70 ps, -7.33% | 122.09 / 133.32 ps, -8.42% | 10.33 / 9.98 ps, +3.47% | 26.46 / 24.69 ps, +7.18% | 41.43 / 42.00 ps, -1.36% | 34.37 / 32.06 ps, +7.21% |
+| tt R | rise | 127.94 / 129.76 ps, -1.40% | 127.94 / 135.84 ps, -5.82% | 82.56 / 93.12 ps, -11.33% | 162.87 / 185.20 ps, -12.05% | 11.97 / 11.36 ps, +5.36% | 44.52 / 40.07 ps, +11.10% | 42.27 / 40.30 ps, +4.90% | 64.10 / 61.84 ps, +3.66% |
+| tt R | fall | 142.42 / 145.91 ps, -2.40% | 142.42 / 151.90 ps, -6.24% | 86.05 / 95.96 ps, -10.33% | 162.81 / 186.16 ps, -12.54% | 13.74 / 12.83 ps, +7.13% | 35.48 / 32.12 ps, +10.46% | 58.10 / 55.14 ps, +5.37% | 70.96 / 68.06 ps, +4.27% |
+| tt L | rise | 85.67 / 86.05 ps, -0.45% | 85.67 / 90.58 ps, -5.43% | 67.23 / 74.65 ps, -9.94% | 132.37 / 147.62 ps, -10.33% | 10.05 / 9.65 ps, +4.11% | 36.69 / 33.92 ps, +8.15% | 34.34 / 34.02 ps, +0.96% | 33.99 / 32.64 ps, +4.14% |
+| tt L | fall | 99.52 / 99.15 ps, +0.37% | 99.52 / 106.04 ps, -6.15% | 70.16 / 77.09 ps, -8.99% | 132.14 / 147.95 ps, -10.69% | 11.60 / 10.93 ps, +6.19% | 28.47 / 26.41 ps, +7.79% | 49.37 / 50.89 ps, -3.00% | 36.78 / 34.90 ps, +5.39% |
+| tt SL | rise | 88.75 / 88.70 ps, +0.06% | 88.75 / 91.30 ps, -2.79% | 58.45 / 63.72 ps, -8.28% | 114.73 / 125.46 ps, -8.55% | 8.92 / 8.58 ps, +3.87% | 32.58 / 30.86 ps, +5.60% | 30.22 / 30.70 ps, -1.56% | 29.52 / 28.21 ps, +4.63% |
+| tt SL | fall | 79.15 / 76.57 ps, +3.37% | 79.15 / 79.62 ps, -0.59% | 60.84 / 65.87 ps, -7.63% | 114.46 / 125.49 ps, -8.79% | 10.29 / 9.72 ps, +5.92% | 24.96 / 23.48 ps, +6.28% | 44.79 / 49.18 ps, -8.93% | 31.68 / 29.84 ps, +6.16% |
+| ss R | rise | 264.07 / 261.47 ps, +0.99% | 264.07 / 294.02 ps, -10.19% | 123.17 / 140.72 ps, -12.47% | 245.85 / 282.02 ps, -12.83% | 16.02 / 15.08 ps, +6.22% | 66.25 / 59.79 ps, +10.79% | 61.17 / 58.41 ps, +4.71% | 57.74 / 56.99 ps, +1.32% |
+| ss R | fall | 199.87 / 196.62 ps, +1.66% | 199.87 / 216.41 ps, -7.64% | 130.54 / 146.63 ps, -10.97% | 245.97 / 284.61 ps, -13.58% | 19.54 / 17.94 ps, +8.91% | 49.67 / 45.89 ps, +8.24% | 87.86 / 81.97 ps, +7.18% | 66.76 / 65.14 ps, +2.49% |
+| ff R | rise | 121.14 / 120.17 ps, +0.81% | 121.14 / 133.37 ps, -9.17% | 60.70 / 67.34 ps, -9.86% | 118.78 / 132.80 ps, -10.56% | 9.60 / 9.21 ps, +4.26% | 32.33 / 29.54 ps, +9.45% | 32.28 / 31.38 ps, +2.89% | 31.93 / 30.54 ps, +4.55% |
+| ff R | fall | 102.98 / 101.21 ps, +1.75% | 102.98 / 110.16 ps, -6.52% | 62.43 / 68.70 ps, -9.13% | 118.83 / 133.32 ps, -10.86% | 10.55 / 9.98 ps, +5.67% | 27.01 / 24.69 ps, +9.42% | 42.73 / 42.00 ps, +1.74% | 33.54 / 32.06 ps, +4.62% |
 
 Each entry gives OpenSTA / ngspice and OpenSTA's error. OpenSTA gives the same delays for `fanout_4`, `fanout_4_light` and `fanout_4_open`, and for `end_nand2_b` and `end_nand2_b_open`.
 

@@ -60,14 +60,6 @@ The libraries come from `make release JOBS=4` at commit 7d0c0fd. That run was st
 | pifan_ff_0p77v_0c_L | +3.08%, +3.69% | +2.59%, +3.20% | -2.53%, -2.05% | +3.07%, +3.68% | +7.13%, +7.95% | -5.47%, -4.99% |
 | pifan_ff_0p77v_0c_SL | +3.65%, +4.34% | +2.96%, +3.74% | -2.15%, -1.47% | +3.65%, +4.33% | +5.74%, +6.67% | -5.06%, -4.48% |
 
-With the present pin capacitance and slews, the three 0.70 V libraries of `configs/release.toml` were characterised again on their own, into a build folder outside the release (characterize runs characterize-20261222T005923Z-385180b6 for R, characterize-20261222T010009Z-c9ce79b8 for L and characterize-20261222T010057Z-c792a537 for SL), and timed on all eighteen paths (prove paths run prove-paths-20261222T010215Z-6771c66b). Four cells miss the midpoint bound there and were left out, each on a rising output at 0.54 fF: NOR3xp33_R by 1.21 ps at 100 ps, AOI22xp5_R by 0.586 ps at 70 ps, NOR3xp33_SL by 0.666 ps at 70 ps and AOI22xp5_SL by 0.546 ps at 50 ps, because the committed grids were refined for slews taken between 10% and 90%. L meets every gate path, from -8.33% to +8.65%. R misses on 2 of its 30 gate path edges, by -10.40% on `chain_light_long_10ps`, and SL on 3, by -11.27% on `end_nand2_a_light_10ps` and +10.03% on `small_to_large`, as the CI sample's R and SL do. That run printed `Result: pass` although R and SL miss, because `signoff/pifan.toml` names its libraries by a pattern, which the step does not match against the library's file name. These libraries were not signed off and are not the release's. Each entry gives OpenSTA's error for a rising and a falling input.
-
-| Library | `every_cell` | `fanout_4` | `fanout_4_light` | `chain_light_10ps` | `chain_light_long_10ps` | `end_fanout_4_10ps` | `end_nand2_b_20ps` | `end_nand2_a_light_10ps` | `small_to_large` |
-|---|---|---|---|---|---|---|---|---|---|
-| pifan_tt_0p70v_25c_R | +0.96%, +2.53% | -0.66%, +1.28% | -4.76%, -3.45% | -9.81%, -8.81% | -10.02%, -10.40% | +2.86%, +4.81% | +9.18%, +8.87% | +1.22%, +2.16% | +8.18%, +7.63% |
-| pifan_tt_0p70v_25c_L | +3.77%, +4.47% | +1.88%, +3.12% | -3.18%, -2.08% | -8.14%, -7.30% | -8.08%, -8.33% | +2.16%, +3.88% | +6.47%, +6.99% | -1.80%, -5.92% | +7.31%, +8.65% |
-| pifan_tt_0p70v_25c_SL | +5.05%, +6.92% | +3.84%, +6.67% | -0.86%, +1.32% | -6.24%, -5.72% | -5.96%, -6.11% | +2.06%, +3.91% | +4.31%, +5.19% | -4.01%, -11.27% | +6.90%, +10.03% |
-
 `small_to_large` carries the largest errors, up to +9.45% in pifan_tt_0p70v_25c_R with a falling input. The side copies load INVx1 with four pins of the larger inverter when its value is written, which puts INVx1's output slew far above the one it gives into a single large pin (finding W1 of the design review).
 
 Before this change every pin carried its full charge over swing, and the one timed path, through every written cell, read OpenSTA slow by up to 10.15%. The table gives that path's error in the earlier release beside this one's `every_cell`, rising and falling input.

@@ -183,9 +183,9 @@ release:
 	PIFAN=$(PIFAN) BUILD=$(BUILD) JOBS=$(JOBS) SUPPLIES="$(SUPPLIES)" TABLES_CONFIG=$(TABLES_CONFIG) \
 	    CONFIG=configs/release.toml CORNER_CONFIGS="$(RELEASE_CORNER_CONFIGS)" bash scripts/release.sh
 
-# Planted-fault builds: recompile, then INVx1 alone on its committed grid, in the flavour that
+# Planted-fault builds: recompile, then INVx1 alone on its committed grid, in the flavours that
 # signoff/pifan_ci.toml judges at tt
-FAULT_FLAVOURS ?= SL
+FAULT_FLAVOURS ?= L SL
 fault-lib: pifan
 	$(PIFAN) characterize --config $(CONFIG) --cells INVx1 --flavours $(FAULT_FLAVOURS) --jobs $(JOBS)
 

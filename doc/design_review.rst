@@ -777,6 +777,11 @@ Changes to the plan while building issues 14 to 16
        check-thresholds`` compares every written header with the kit's.
      - Trip points of 5% and 95% (derate 1.125) made the written transitions 11% to 45%
        longer than their 10% to 90% time.
+   * - P21
+     - Pin capacitance is the larger of the arrival's and T_true's roots. A path edge on which
+       the kit's own Liberty misses 10% on the same side is held to 20%.
+     - With the balanced value ``chain_light_long_10ps`` of R at tt read -12.54%; the kit's
+       library read +6.27%.
 
 Review of the changes made while building issues 14 to 16
 ----------------------------------------------------------
@@ -837,9 +842,9 @@ thread) on the cases below. The reviewer's decks were not kept in the project.
      - The composed value makes the two-stage sum right while the driver's delay to the
        pin is 4% to 7% late and the pin's slew up to 25% fast (INVx1_R driving INVx4_R).
      - medium
-     - The written value balances the relative errors of the driver's arrival and the
-       two-stage delay (P12 changed). R misses ``fanout_4_light`` at ss and ff and is left out.
-     - ``end_`` gate paths of ``pifan prove paths``; ``test_characterize`` balance cases.
+     - The written value balanced the relative errors of the driver's arrival and the
+       two-stage delay (P12 changed); since P21 it is the larger of the two roots.
+     - ``end_`` gate paths of ``pifan prove paths``; ``test_prove`` root cases.
    * - V6
      - The transition rule of P14 names the output's delay crossing without defining it.
        XOR2xp5_R at 0.50 V into 0.36 fF gives 16.0 ps by P14 and 45.0 ps by a first

@@ -1,8 +1,10 @@
 # OpenSTA: time one path of Pifan cells, input to output, for both input edges
-# Environment: PIFAN_LIB, PIFAN_NETLIST, PIFAN_TOP, PIFAN_SLEW (ps), PIFAN_LOAD (fF),
+# Environment: PIFAN_LIB (Liberty files, separated by spaces), PIFAN_NETLIST, PIFAN_TOP, PIFAN_SLEW (ps), PIFAN_LOAD (fF),
 # PIFAN_SIDE_LOADS (a file of side load nets, a line each as "s0_0 2.46" in fF)
 
-read_liberty $::env(PIFAN_LIB)
+foreach library [regexp -all -inline {\S+} $::env(PIFAN_LIB)] {
+  read_liberty $library
+}
 read_verilog $::env(PIFAN_NETLIST)
 link_design $::env(PIFAN_TOP)
 set_input_transition $::env(PIFAN_SLEW) [get_ports in]

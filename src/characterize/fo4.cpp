@@ -140,7 +140,7 @@ void measure_fo4_capacitance(const CellBench& bench, const Fo4Point& fo4, const 
         state.driver_delay_ps = root.driver_delay * 1e12;
         state.driver_slew_ps = root.driver_slew * 1e12;
         state.cell_delay_ps = root.cell_delay * 1e12;
-        state.evaluations = solution.root.evaluations + solution.through.evaluations + solution.arrival.evaluations;
+        state.evaluations = solution.through.evaluations + solution.arrival.evaluations;
         std::printf("pin capacitance: %s %s %s [%s]: %s fF between %s and %s fF, T_true %s ps, %d evaluations\n",
                     info.name.c_str(), arc.input.c_str(), measure::edge_name(edge), arc.when().c_str(),
                     significant(state.capacitance_ff, 5).c_str(), significant(state.c50_ff, 5).c_str(),

@@ -45,7 +45,7 @@ struct Span {
 struct StateCapacitance {
     std::string when;
     double load_ff = 0;                          // four times its own full charge over swing
-    double capacitance_ff = 0;                   // the balance of the uses, written
+    double capacitance_ff = 0;                   // written: the larger of through_ff and arrival_ff
     double through_ff = 0;                       // where the composition alone meets T_true
     double arrival_ff = 0;                       // where the driver's delay alone meets its arrival
     double c50_ff = 0;                           // charge by the input threshold over that share of the swing

@@ -136,18 +136,6 @@ CapacitanceRoot solve_capacitance(const std::function<Composition(double)>& comp
     return find_capacitance(compose, aim, low, high, where, widenings, steps);
 }
 
-std::array<double, 2> use_errors(const PinTruth& truth, double driver_delay, double composed_delay) {
-    for (double time : {truth.arrival, truth.through})
-        if (!(time > 0) || !std::isfinite(time))
-            throw Error("a use of the pin capacitance has a simulated delay of " + ps(time));
-    return {driver_delay / truth.arrival - 1, composed_delay / truth.through - 1};
-}
-
-double use_balance(const PinTruth& truth, double driver_delay, double composed_delay) {
-    auto errors = use_errors(truth, driver_delay, composed_delay);
-    return errors[0] + errors[1];
-}
-
 PinDeckPoint fo4_pin_point(const CellInfo& cell, const Arc& arc, Edge input_edge, double driver_slew, double load) {
     PinDeckPoint point{&cell, arc, input_edge, driver_slew, load};
     point.side_copies = kSideCopies;
@@ -341,7 +329,7 @@ PinSolution solve_pin(const DriverSetup& setup, const CellBench& cell, const Pin
     auto truth = solve_pin_deck(setup.deck, point, setup.models, solution.deck);
     solution.truth = {truth.driver, truth.total};
 
-    // The written value balances the uses' errors; each use alone has a root of its own
+    // Each use alone has a root of its own, and the written value is the larger
     auto composed = [&](double capacitance) {
         auto found = known.find(capacitance);
         if (found != known.end()) return found->second;
@@ -349,18 +337,13 @@ PinSolution solve_pin(const DriverSetup& setup, const CellBench& cell, const Pin
     };
     const auto& uses = solution.truth;
     auto where = where_of(point);
-    RootAim balance{
-        [&](const Composition& c) { return use_balance(uses, c.driver_delay, c.delay()); }, kBalanceTolerance,
-        "the balance of the driver's arrival (" + ps(uses.arrival) + ") and T_true (" + ps(uses.through) + ")",
-        [&](const Composition& c) {
-            return "the balance " + significant(use_balance(uses, c.driver_delay, c.delay()), 4);
-        }};
-    solution.root = find_capacitance(composed, balance, c50, full, where);
     solution.through = solve_capacitance(composed, uses.through, c50, full, where);
     RootAim arrival{[&](const Composition& c) { return c.driver_delay - uses.arrival; }, kRootDelay,
                     "the driver's arrival of " + ps(uses.arrival),
                     [](const Composition& c) { return "the driver's delay " + ps(c.driver_delay); }};
     solution.arrival = find_capacitance(composed, arrival, c50, full, where);
+    solution.root = solution.through.root.capacitance >= solution.arrival.root.capacitance ? solution.through
+                                                                                            : solution.arrival;
     return solution;
 }
 

@@ -88,17 +88,6 @@ struct PinTruth {
     double arrival = 0, through = 0;         // seconds
 };
 
-// Relative error of each use at one capacitance, from the driver's delay into four of it and
-// the composed delay through both cells, in the order of PinTruth
-std::array<double, 2> use_errors(const PinTruth& truth, double driver_delay, double composed_delay);
-
-// The two errors added: zero where the written value lies as far over one use as under the
-// other, which is where the larger error is least. It grows with C. A truth that is not a
-// positive number fails.
-double use_balance(const PinTruth& truth, double driver_delay, double composed_delay);
-
-// Share of the composed delay within which the balance counts as zero
-constexpr double kBalanceTolerance = 1e-4;
 
 // The written value's point: the cell at its FO4 load and three side copies that each drive
 // a quarter of it, one of their own inputs by full charge, as the lightly loaded side gates
@@ -152,12 +141,12 @@ struct PinSolution {
     double c50 = 0, full = 0;                // farads, the bracket's start
     PinTruth truth;                          // the two-cell deck on the solver
     std::string deck;
-    CapacitanceRoot root;                    // the written value, where the uses' errors balance
+    CapacitanceRoot root;                    // the written value, the larger of the two below
     CapacitanceRoot through, arrival;        // where each use alone is met
 };
 
-// The uses on the two-cell deck, then the written C between c50 and full, and the root of
-// each use alone
+// The uses on the two-cell deck, then the root of each use alone, searched from c50 and full.
+// The written C is the larger root, so that neither use reads fast at the cell's FO4 point.
 PinSolution solve_pin(const DriverSetup& setup, const CellBench& cell, const PinDeckPoint& point, double c50,
                       double full, const std::string& folder);
 

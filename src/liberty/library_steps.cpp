@@ -175,10 +175,12 @@ int characterize_libraries(const CharacterizeRequest& request) {
                    << " ps for a falling one, where " << reference << " drives four times its own full charge over swing ("
                    << significant(fo4.rise_load * 1e15, 4) << " fF and " << significant(fo4.fall_load * 1e15, 4)
                    << " fF, settled in " << fo4.rounds << " rounds). " << reference
-                   << " drives each pin from a ramp of its FO4 slew, and the written value is the capacitance at which "
-                      "its delay and output slew into that capacitance, added to the cell's delay at that slew, give "
-                      "the delay of the two cells together (T_true). It is solved between C50, the charge by the "
-                      "input's 50% crossing over half the swing, and the full charge over swing.\n\n"
+                   << " drives each pin from a ramp of its FO4 slew. The written value is the larger of two "
+                      "capacitances: the one at which its delay into that capacitance gives its simulated arrival at "
+                      "the pin, and the one at which its delay and output slew, added to the cell's delay at that "
+                      "slew, give the delay of the two cells together (T_true). Each is solved from the bracket "
+                      "between C50, the charge by the input's 50% crossing over half the swing, and the full charge "
+                      "over swing.\n\n"
                    << "| Cell | Arcs | Grid | Transients | Midpoints | Worst midpoint error | Bound | Result |\n"
                    << "|---|---|---|---|---|---|---|---|\n";
             pin_table << "\n| Cell | Pin | Edge | Written (fF) | C50 (fF) | Full charge (fF) | From C50 to full | "

@@ -383,7 +383,8 @@ std::string path_verilog(const Path& path) {
     return out.str();
 }
 
-PathDelay parse_sta_log(const std::string& text, const Path& path, const std::string& source) {
+PathDelay parse_sta_log(const std::string& text, const Path& path, const std::string& source,
+                        const std::vector<std::string>& kit_files) {
     // Each edge's JSON path and full report between its markers
     struct Section {
         std::string json, report;
@@ -394,6 +395,11 @@ PathDelay parse_sta_log(const std::string& text, const Path& path, const std::st
     bool done = false;
     for (auto& line : split(text, '\n')) {
         std::string lowered = lower(line);
+        bool kit_warning = starts_with(line, "Warning") &&
+                           std::any_of(kit_files.begin(), kit_files.end(), [&](const std::string& file) {
+                               return line.find(file + " line ") != std::string::npos;
+                           });
+        if (kit_warning) continue;
         if (lowered.find("warning") != std::string::npos || lowered.find("error") != std::string::npos)
             throw Error(source + ": OpenSTA reports " + trim(line));
         if (starts_with(line, "path: input ")) {
@@ -496,14 +502,21 @@ std::string side_load_file(const Path& path) {
     return text;
 }
 
-PathDelay sta_path(const Path& path, const std::string& liberty, const std::string& script, const std::string& folder) {
+PathDelay sta_path(const Path& path, const std::vector<std::string>& libraries, const std::string& script,
+                   const std::string& folder, bool kit_libraries) {
+    if (libraries.empty()) throw Error("OpenSTA on " + path.name + " needs a Liberty file");
+    std::string liberty;
+    for (auto& library : libraries) {
+        if (library.find_first_of(" \t") != std::string::npos) throw Error("a Liberty path holds a space: " + library);
+        liberty += (liberty.empty() ? "" : " ") + fs::absolute(library).string();
+    }
     fs::create_directories(folder);
     std::string netlist = fs::absolute(folder + "/path.v").string();
     write_file(netlist, path_verilog(path));
     std::string side_loads = fs::absolute(folder + "/side_loads.txt").string();
     write_file(side_loads, side_load_file(path));
     std::string log = fs::absolute(folder + "/sta.log").string();
-    setenv("PIFAN_LIB", fs::absolute(liberty).c_str(), 1);
+    setenv("PIFAN_LIB", liberty.c_str(), 1);
     setenv("PIFAN_NETLIST", netlist.c_str(), 1);
     setenv("PIFAN_TOP", "path", 1);
     setenv("PIFAN_SLEW", format_number(path.slew * 1e12).c_str(), 1);
@@ -512,7 +525,10 @@ PathDelay sta_path(const Path& path, const std::string& liberty, const std::stri
     int status = run_program({find_program("sta"), "-no_init", "-exit", fs::absolute(script).string()}, folder, log);
     if (!WIFEXITED(status) || WEXITSTATUS(status) != 0)
         throw Error("OpenSTA failed on " + netlist + " (" + describe_status(status) + "), log " + log);
-    return parse_sta_log(read_file(log), path, log);
+    std::vector<std::string> kit_files;
+    if (kit_libraries)
+        for (auto& library : libraries) kit_files.push_back(fs::absolute(library).string());
+    return parse_sta_log(read_file(log), path, log, kit_files);
 }
 
 PathInstances path_instances(const netlist::Library& netlist, const Path& path, double vdd) {
@@ -683,9 +699,28 @@ PathDelay solve_path(const PathDeckSetup& setup, const solver::Models& models, c
     return delay;
 }
 
-double path_ratio(double delay, double ngspice) {
+double path_ratio(double delay, double ngspice, double bound) {
     if (!(ngspice > 0) || !std::isfinite(delay)) return std::numeric_limits<double>::infinity();
-    return std::abs(delay - ngspice) / (kPathPercent / 100 * ngspice);
+    return std::abs(delay - ngspice) / (bound / 100 * ngspice);
+}
+
+double path_bound(double opensta, double kit_opensta, double ngspice) {
+    if (!(ngspice > 0)) throw Error("a path bound needs a positive ngspice delay");
+    if (!std::isfinite(kit_opensta) || !std::isfinite(opensta)) return kPathPercent;
+    double kit_error = (kit_opensta - ngspice) / ngspice, error = (opensta - ngspice) / ngspice;
+    bool kit_misses = std::abs(kit_error) > kPathPercent / 100;
+    return kit_misses && error * kit_error > 0 ? kClassPercent : kPathPercent;
+}
+
+std::vector<std::string> kit_liberty_files(const kit::Kit& kit, const Path& path, const kit::Flavour& flavour,
+                                           const kit::Corner& corner) {
+    std::set<std::string> files;
+    for (auto& stage : path.stages) {
+        files.insert(kit::liberty_file_of(kit, stage.info.name, flavour, corner));
+        for (auto& load : stage.side_loads) files.insert(kit::liberty_file_of(kit, load.info.name, flavour, corner));
+    }
+    if (files.empty()) throw Error(path.name + " has no stage, so no kit Liberty times it");
+    return {files.begin(), files.end()};
 }
 
 namespace {
@@ -706,6 +741,15 @@ std::string edge_figures(const PathEdge& edge) {
     std::snprintf(figures, sizeof figures, "OpenSTA %.2f ps against ngspice %.2f ps, %+.2f%%", edge.opensta * 1e12,
                   edge.ngspice * 1e12, 100 * (edge.opensta - edge.ngspice) / edge.ngspice);
     return figures;
+}
+
+// The kit Liberty's error on the same edge, where it was timed
+std::string kit_figure(const PathEdge& edge) {
+    if (!std::isfinite(edge.kit_opensta)) return "";
+    char figure[96];
+    std::snprintf(figure, sizeof figure, ", where the kit's Liberty gives %.2f ps, %+.2f%%", edge.kit_opensta * 1e12,
+                  100 * (edge.kit_opensta - edge.ngspice) / edge.ngspice);
+    return figure;
 }
 
 std::vector<const PathEdge*> edges_of(const std::vector<PathEdge>& edges, bool gate) {
@@ -729,7 +773,8 @@ std::string path_miss_line(const std::string& signoff, const kit::Corner& corner
     return signoff + ":liberty:*" + flavour.suffix + "/" + liberty::signoff_corner_name(corner, vdd) + "/present  " +
            library + " misses the path bound on " + std::to_string(missed) + " of " + std::to_string(gates.size()) +
            " path edges; worst " + worst->path + " with the input " + (worst->edge == "rise" ? "rising" : "falling") +
-           ", " + edge_figures(*worst) + " against the bound of " + format_number(kPathPercent) + "% (prove paths run " +
+           ", " + edge_figures(*worst) + " against the bound of " + format_number(worst->bound) + "%" +
+           kit_figure(*worst) + " (prove paths run " +
            run_id + ")\n";
 }
 

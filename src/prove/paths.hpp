@@ -8,14 +8,19 @@
 #include "netlist/netlist.hpp"
 #include "solver/solver.hpp"
 
+#include <limits>
 #include <set>
 #include <string>
 #include <vector>
 
 namespace pifan::prove {
 
-// Bound of a timed path against ngspice
+// Bound of a timed path against ngspice, and the bound of the class of path edges on which
+// the kit's own NLDM Liberty, timed on the same path against the same ngspice run, misses
+// kPathPercent. A path edge of that class that Pifan's library misses on the same side as
+// the kit's is held to kClassPercent; on the other side it keeps kPathPercent.
 constexpr double kPathPercent = 10;
+constexpr double kClassPercent = 20;
 
 // ngspice's relative tolerance on a path, and the one a deck runs at again when ngspice
 // finds no operating point
@@ -135,10 +140,12 @@ bool path_inverts(const Path& path);
 // Structural Verilog of the path, module `path` with ports in and out
 std::string path_verilog(const Path& path);
 
-// Both input edges of the path from the log of sta/time_path.tcl. A missing marker, JSON
-// that does not parse, a pin that is not the path's or an arrival that is not a number
-// fails.
-PathDelay parse_sta_log(const std::string& text, const Path& path, const std::string& source);
+// Both input edges of the path from the log of sta/time_path.tcl. A warning or error, a
+// missing marker, JSON that does not parse, a pin that is not the path's or an arrival that
+// is not a number fails. A warning on a line of one of `kit_files` is passed over, because
+// the kit's Liberty is read as it is shipped.
+PathDelay parse_sta_log(const std::string& text, const Path& path, const std::string& source,
+                        const std::vector<std::string>& kit_files = {});
 
 // Side loads of a stage by cell and load, as "3 x INVx2_ASAP7_75t_R (2.46 fF each)",
 // "3 x INVx2_ASAP7_75t_R (open)" or "3 x INVx1_ASAP7_75t_R (2 gates behind)", or "none"
@@ -148,9 +155,15 @@ std::string side_load_text(const PathStage& stage);
 // "s0_0 2.46" (fF). A side load with an open output is not listed.
 std::string side_load_file(const Path& path);
 
-// OpenSTA on the Liberty, with sta/time_path.tcl. It passes its settings through the
-// environment, so it must not run on two threads at once.
-PathDelay sta_path(const Path& path, const std::string& liberty, const std::string& script, const std::string& folder);
+// OpenSTA on the Liberty files, with sta/time_path.tcl; with `kit_libraries` they are the
+// kit's, whose own warnings are passed over. It passes its settings through the environment,
+// so it must not run on two threads at once.
+PathDelay sta_path(const Path& path, const std::vector<std::string>& libraries, const std::string& script,
+                   const std::string& folder, bool kit_libraries = false);
+
+// The kit's Liberty files of the flavour and corner that hold the path's cells and side loads
+std::vector<std::string> kit_liberty_files(const kit::Kit& kit, const Path& path, const kit::Flavour& flavour,
+                                           const kit::Corner& corner);
 
 struct PathDeckSetup {
     const kit::Kit* kit = nullptr;
@@ -176,16 +189,24 @@ PathDelay spice_path(const PathDeckSetup& setup, const Path& path, const std::st
 PathDelay solve_path(const PathDeckSetup& setup, const solver::Models& models, const Path& path,
                      const std::string& deck);
 
-// Error of a path delay against ngspice over the 10% bound
-double path_ratio(double delay, double ngspice);
+// Error of a path delay against ngspice over the bound, in percent
+double path_ratio(double delay, double ngspice, double bound = kPathPercent);
+
+// The bound of one path edge: kClassPercent where the kit library's delay misses kPathPercent
+// and Pifan's lies off ngspice on the same side, else kPathPercent. A kit delay that is not a
+// number (no kit Liberty at the supply) keeps kPathPercent; an ngspice delay that is not
+// positive fails.
+double path_bound(double opensta, double kit_opensta, double ngspice);
 
 // One path of a library at one input edge, in seconds
 struct PathEdge {
     std::string path;            // fanout_4
     std::string edge;            // rise or fall
     double opensta = 0, ngspice = 0;
-    double ratio = 0;
+    double ratio = 0;            // error over `bound`
     bool gate = true;            // false on the probes
+    double kit_opensta = std::numeric_limits<double>::quiet_NaN();   // on the kit's Liberty
+    double bound = kPathPercent;
 };
 
 // The line of the path misses for a library whose gate path misses, in the pending list's

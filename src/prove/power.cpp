@@ -190,10 +190,12 @@ CapacitancePoints read_capacitance_points(const characterize::CellInfo& info, co
 }
 
 double CompositionRuns::root_ff() const {
-    characterize::PinTruth truth{true_driver_delay, true_delay};
-    double low = characterize::use_balance(truth, low_driver_delay, low_delay);
-    double high = characterize::use_balance(truth, high_driver_delay, high_delay);
-    return low_ff + (0 - low) * (high_ff - low_ff) / (high - low);
+    for (double time : {true_delay, true_driver_delay})
+        if (!(time > 0) || !std::isfinite(time)) throw Error("a use of the pin capacitance has no simulated delay");
+    auto zero = [&](double low, double high) { return low_ff + (0 - low) * (high_ff - low_ff) / (high - low); };
+    double through = zero(low_delay - true_delay, high_delay - true_delay);
+    double arrival = zero(low_driver_delay - true_driver_delay, high_driver_delay - true_driver_delay);
+    return std::max(through, arrival);
 }
 
 double written_edge_capacitance(const kit::LibGroup& written, const std::string& cell, const std::string& pin,

@@ -65,7 +65,7 @@ struct CompositionRuns {
     double low_driver_delay = 0, high_driver_delay = 0;   // d1 at low_ff and high_ff
     double true_driver_delay = 0;                      // driver input to the pin in the two-cell run
     double true_reltol = 0;                            // ngspice's on the two-cell run
-    double root_ff() const;                            // C where the uses' errors balance, linear between the runs
+    double root_ff() const;                            // the larger root of the two uses, each linear between the runs
 };
 using PinCompositions = std::map<std::string, std::array<CompositionRuns, 2>>;   // by pin, rising input first
 

@@ -261,7 +261,7 @@ bool prove_snapped_design(const SnappedRequest& request) {
 
     // OpenSTA, ngspice and the solver on the same path
     std::string run = request.paths.runs() + "/prove_snapped/" + path.name;
-    auto sta = sta_path(path, lib_path, "sta/time_path.tcl", run);
+    auto sta = sta_path(path, {lib_path}, "sta/time_path.tcl", run);
     auto thresholds = characterize::read_thresholds(context.liberty_of(reference_info.name));
     PathDeckSetup setup{&context.kit, context.corner, &context.netlist, vdd, thresholds, request.paths.decks};
     std::string deck = render_path(setup, path, run);

@@ -125,39 +125,9 @@ TEST_CASE("C50 above the full charge brackets the same root as below it", "[char
     CHECK(equal.root.capacitance * 1e15 == Approx(0.49).epsilon(3e-3));
 }
 
-TEST_CASE("The balance adds the arrival's and the through delay's errors, in either order", "[characterize][capacitance]") {
-    PinTruth truth{10e-12, 25e-12};
-    // The arrival 10% over and the through delay 4% under, then the other way round
-    CHECK(use_balance(truth, 11e-12, 24e-12) == Approx(0.10 - 0.04).margin(1e-12));
-    CHECK(use_balance(truth, 9.6e-12, 27.5e-12) == Approx(-0.04 + 0.10).margin(1e-12));
-    auto errors = use_errors(truth, 11e-12, 24e-12);
-    CHECK(errors[0] == Approx(0.10).margin(1e-12));
-    CHECK(errors[1] == Approx(-0.04).margin(1e-12));
-
-    // A truth that is not a positive number fails
-    CHECK_THROWS_AS(use_balance({0, 25e-12}, 11e-12, 24e-12), Error);
-    CHECK_THROWS_AS(use_balance({10e-12, std::nan("")}, 11e-12, 24e-12), Error);
-}
-
-TEST_CASE("The written root lies between the arrival's root and T_true's, where their errors balance",
-          "[characterize][capacitance]") {
-    // The made-up driver's arrival is met at 0.47 fF and T_true at 0.53 fF
-    PinTruth truth{made_up(0.47e-15).driver_delay, made_up(0.53e-15).delay()};
-    RootAim balance{[&](const Composition& c) { return use_balance(truth, c.driver_delay, c.delay()); },
-                    kBalanceTolerance, "the balance", [](const Composition&) { return std::string("a balance"); }};
-    auto root = find_capacitance(made_up, balance, 0.456e-15, 0.615e-15, kWhere);
-    auto errors = use_errors(truth, root.root.driver_delay, root.root.delay());
-    std::printf("pin capacitance: balance root %.6g fF, arrival %+.4f%%, through %+.4f%%\n",
-                root.root.capacitance * 1e15, 100 * errors[0], 100 * errors[1]);
-    CHECK(root.root.capacitance > 0.47e-15);
-    CHECK(root.root.capacitance < 0.53e-15);
-    CHECK(errors[0] > 0);
-    CHECK(errors[1] < 0);
-    CHECK(std::abs(errors[0] + errors[1]) <= kBalanceTolerance);
-
-    // An aim with no root in reach fails naming the pin and the aim
-    RootAim never{[](const Composition&) { return 1.0; }, kBalanceTolerance, "the balance",
-                  [](const Composition&) { return std::string("a balance of 1"); }};
+TEST_CASE("An aim with no root in reach fails naming the pin and the aim", "[characterize][capacitance]") {
+    RootAim never{[](const Composition&) { return 1.0; }, kRootDelay, "the arrival",
+                  [](const Composition&) { return std::string("an arrival 1 s late"); }};
     CHECK_THROWS_WITH(find_capacitance(made_up, never, 0.456e-15, 0.615e-15, kWhere),
-                      ContainsSubstring(kWhere) && ContainsSubstring("the balance is not bracketed"));
+                      ContainsSubstring(kWhere) && ContainsSubstring("the arrival is not bracketed"));
 }

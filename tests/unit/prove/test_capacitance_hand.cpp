@@ -19,7 +19,7 @@ using namespace pifan;
 using Catch::Approx;
 using measure::Edge;
 
-TEST_CASE("INVx1_R pin A: the solver's capacitance against a balance interpolated by hand from ngspice",
+TEST_CASE("INVx1_R pin A: the solver's capacitance against the larger root interpolated by hand from ngspice",
           "[prove][power][capacitance][kit][tables]") {
     Paths paths;
     const char* tables = std::getenv("PIFAN_TABLES");
@@ -87,20 +87,21 @@ TEST_CASE("INVx1_R pin A: the solver's capacitance against a balance interpolate
         double low_driver = 0, high_driver = 0;
         double low_delay = composed(low_ff, "low", low_driver), high_delay = composed(high_ff, "high", high_driver);
 
-        // By hand: the straight line through the two runs of the arrival's relative error plus the
-        // through delay's meets zero
-        double low_sum = (low_driver / true_arrival - 1) + (low_delay / true_delay - 1);
-        double high_sum = (high_driver / true_arrival - 1) + (high_delay / true_delay - 1);
-        double hand_ff = low_ff - low_sum * (high_ff - low_ff) / (high_sum - low_sum);
+        // By hand: the straight line through the two runs of each use meets its simulated delay,
+        // and the larger of the two capacitances is written
+        double through_ff = low_ff + (true_delay - low_delay) * (high_ff - low_ff) / (high_delay - low_delay);
+        double arrival_ff = low_ff + (true_arrival - low_driver) * (high_ff - low_ff) / (high_driver - low_driver);
+        double hand_ff = std::max(through_ff, arrival_ff);
         std::printf("capacitance: %s A %s: arrival %.4f ps, T_true %.4f ps; d1 and T(C) at %.4f fF %.4f and %.4f ps, "
-                    "at %.4f fF %.4f and %.4f ps; by hand %.4f fF, solver %.4f fF (T_true %.4f ps), C50 %.4f fF, "
-                    "full %.4f fF\n",
+                    "at %.4f fF %.4f and %.4f ps; by hand %.4f fF (through %.4f, arrival %.4f), solver %.4f fF "
+                    "(T_true %.4f ps), C50 %.4f fF, full %.4f fF\n",
                     cell.c_str(), measure::edge_name(edge), true_arrival * 1e12, true_delay * 1e12, low_ff,
                     low_driver * 1e12, low_delay * 1e12, high_ff, high_driver * 1e12, high_delay * 1e12, hand_ff,
-                    written_ff, solution.truth.through * 1e12, state.c50_ff, state.full_ff);
+                    through_ff, arrival_ff, written_ff, solution.truth.through * 1e12, state.c50_ff, state.full_ff);
 
         CHECK(high_delay > low_delay);
-        CHECK(high_sum > low_sum);
+        CHECK(high_driver > low_driver);
+        CHECK(through_ff > arrival_ff);
         CHECK(written_ff == Approx(hand_ff).epsilon(0.02));
         CHECK(written_ff > state.c50_ff);
         CHECK(written_ff < state.full_ff);

@@ -15,6 +15,7 @@
 using namespace pifan;
 using namespace pifan::prove;
 using Catch::Matchers::ContainsSubstring;
+using Catch::Approx;
 
 namespace {
 
@@ -247,6 +248,15 @@ TEST_CASE("OpenSTA's report of a real path gives each stage's share", "[prove][p
     CHECK_THROWS_WITH(parse_sta_log(fixture("sta_branch_R_garbled.log"), path, "garbled"), ContainsSubstring("JSON"));
     CHECK_THROWS_AS(parse_sta_log(fixture("sta_branch_R_truncated.log"), path, "truncated"), Error);
     CHECK_THROWS_AS(parse_sta_log("", path, "empty"), Error);
+
+    // A warning on a kit file's line is passed over where that file is the kit's, and fails
+    // where it is not, or where the warning names another file
+    std::string kit_file = "/kit/asap7sc7p5t_SIMPLE_RVT_TT.lib.gz";
+    auto warned = "Warning 1212: " + kit_file + " line 13178, timing group from output port.\n" + text;
+    CHECK(parse_sta_log(warned, path, "warned", {kit_file}).rise == Catch::Approx(69.1699e-12).epsilon(1e-9));
+    CHECK_THROWS_WITH(parse_sta_log(warned, path, "warned"), ContainsSubstring("Warning 1212"));
+    CHECK_THROWS_AS(parse_sta_log(warned, path, "warned", {"/kit/asap7sc7p5t_AO_RVT_TT.lib.gz"}), Error);
+    CHECK_THROWS_AS(parse_sta_log("Error: " + kit_file + " line 3, no cell.\n" + text, path, "erred", {kit_file}), Error);
 
     // A path whose stages are not the report's fails
     auto shorter = make_path("lib", {kInverter, kInverter2, kInverter5, kInverter8}, 4);
@@ -509,6 +519,36 @@ TEST_CASE("the path bound is 10%, just past it both ways", "[prove][paths]") {
     CHECK(path_ratio(1e-12, 0.0) > 1.0);
 }
 
+TEST_CASE("the class bound holds where the kit's library misses 10% on the same side", "[prove][paths]") {
+    const double nan = std::numeric_limits<double>::quiet_NaN();
+    // The kit just past 10% slow and just inside it, Pifan slow
+    CHECK(path_bound(115e-12, 110.01e-12, 100e-12) == kClassPercent);
+    CHECK(path_bound(115e-12, 109.99e-12, 100e-12) == kPathPercent);
+    // Both fast, and the two on opposite sides in both orders
+    CHECK(path_bound(85e-12, 89.99e-12, 100e-12) == kClassPercent);
+    CHECK(path_bound(85e-12, 115e-12, 100e-12) == kPathPercent);
+    CHECK(path_bound(115e-12, 85e-12, 100e-12) == kPathPercent);
+    // No kit Liberty at the supply, and no ngspice delay
+    CHECK(path_bound(115e-12, nan, 100e-12) == kPathPercent);
+    CHECK_THROWS_AS(path_bound(115e-12, 115e-12, 0.0), Error);
+    // The bound scales the ratio: 19.99% and 20.01% against 20%
+    CHECK(path_ratio(119.99e-12, 100e-12, kClassPercent) < 1.0);
+    CHECK(path_ratio(120.01e-12, 100e-12, kClassPercent) > 1.0);
+    CHECK(path_ratio(115e-12, 100e-12, kClassPercent) == Approx(0.75));
+}
+
+TEST_CASE("a miss under the class bound names that bound", "[prove][paths]") {
+    const auto& corner = kit::corner("tt");
+    const auto& flavour = kit::flavour("R");
+    PathEdge wide{"end_fanout_4_10ps", "fall", 121e-12, 100e-12, path_ratio(121e-12, 100e-12, kClassPercent), true,
+                  125e-12, kClassPercent};
+    auto line = path_miss_line("pifan_ci", corner, 0.7, flavour, "pifan_tt_0p70v_25c_R", {wide}, "run-1");
+    CHECK_THAT(line, ContainsSubstring("+21.00% against the bound of 20%, where the kit's Liberty gives 125.00 ps, +25.00%"));
+    wide.opensta = 119e-12;
+    wide.ratio = path_ratio(119e-12, 100e-12, kClassPercent);
+    CHECK(path_miss_line("pifan_ci", corner, 0.7, flavour, "pifan_tt_0p70v_25c_R", {wide}, "run-1").empty());
+}
+
 TEST_CASE("a library whose path misses gets one line of the worst path edge", "[prove][paths]") {
     const auto& corner = kit::corner("tt");
     const auto& flavour = kit::flavour("SL");
@@ -657,14 +697,14 @@ TEST_CASE("OpenSTA loads each side load's net from the load file, and a bad file
         write_file(file, before + "source " + script + "\n" + after);
         return file;
     };
-    auto loaded = sta_path(path, liberty, wrapper("report.tcl", "", "report_net s0_0\n"), (folder / "loaded").string());
+    auto loaded = sta_path(path, {liberty}, wrapper("report.tcl", "", "report_net s0_0\n"), (folder / "loaded").string());
     auto log = read_file((folder / "loaded" / "sta.log").string());
     std::printf("side loads: %s", read_file((folder / "loaded" / "side_loads.txt").string()).c_str());
     CHECK_THAT(log, ContainsSubstring("Wire capacitance: 1.82"));
     CHECK(read_file((folder / "loaded" / "side_loads.txt").string()) == "s0_0 1.82\n");
 
     // NLDM sees the side load's input alone, so the open path times the same
-    auto unloaded = sta_path(open, liberty, wrapper("open.tcl", "", "report_net s0_0\n"), (folder / "open").string());
+    auto unloaded = sta_path(open, {liberty}, wrapper("open.tcl", "", "report_net s0_0\n"), (folder / "open").string());
     CHECK_THAT(read_file((folder / "open" / "sta.log").string()), ContainsSubstring("Wire capacitance: 0.00"));
     CHECK(loaded.rise > 0);
     CHECK(loaded.rise == unloaded.rise);
@@ -685,7 +725,7 @@ TEST_CASE("OpenSTA loads each side load's net from the load file, and a bad file
         INFO(name);
         std::string message;
         try {
-            sta_path(path, liberty, wrapper(name + ".tcl", before, ""), (folder / name).string());
+            sta_path(path, {liberty}, wrapper(name + ".tcl", before, ""), (folder / name).string());
         } catch (const Error& error) {
             message = error.what();
         }
@@ -695,10 +735,40 @@ TEST_CASE("OpenSTA loads each side load's net from the load file, and a bad file
     std::filesystem::remove_all(folder);
 }
 
+TEST_CASE("OpenSTA times a path on the kit's Liberty files that hold its cells", "[prove][paths][kit]") {
+    auto folder = std::filesystem::temp_directory_path() / ("pifan-test-kit-paths-" + std::to_string(getpid()));
+    auto kit = kit::Kit::open("asap7");
+    const auto& flavour = kit::flavour("R");
+    const auto& corner = kit::corner("tt");
+    auto inverter = cell("INVx1_ASAP7_75t_R", {"A"}, "!A");
+    auto nand = cell("NAND2xp33_ASAP7_75t_R", {"A", "B"}, "!(A * B)");
+    auto path = make_path("kit", {inverter, nand}, 2);
+    auto files = kit_liberty_files(kit, path, flavour, corner);
+    REQUIRE(files.size() == 2);
+    CHECK_THAT(files[0], ContainsSubstring("INVBUF_RVT_TT"));
+    CHECK_THAT(files[1], ContainsSubstring("SIMPLE_RVT_TT"));
+
+    // The kit's own warnings stop the run unless the files are named as the kit's
+    CHECK_THROWS_WITH(sta_path(path, files, std::string(PIFAN_SOURCE_DIR) + "/sta/time_path.tcl", folder.string()),
+                      ContainsSubstring("Warning"));
+
+    // Two files read, both edges timed, and each a positive delay
+    auto delay = sta_path(path, files, std::string(PIFAN_SOURCE_DIR) + "/sta/time_path.tcl", folder.string(), true);
+    CHECK(delay.rise > 1e-12);
+    CHECK(delay.fall > 1e-12);
+    CHECK(delay.rise_stages.size() == 2);
+    // With one of the two files the second cell is missing, which stops OpenSTA
+    CHECK_THROWS_AS(
+        sta_path(path, {files[0]}, std::string(PIFAN_SOURCE_DIR) + "/sta/time_path.tcl", folder.string(), true), Error);
+    CHECK_THROWS_AS(sta_path(path, {}, std::string(PIFAN_SOURCE_DIR) + "/sta/time_path.tcl", folder.string(), true),
+                    Error);
+    std::filesystem::remove_all(folder);
+}
+
 TEST_CASE("OpenSTA on a missing Liberty stops the path", "[prove][paths][kit]") {
     auto folder = std::filesystem::temp_directory_path() / ("pifan-test-paths-" + std::to_string(getpid()));
     auto path = make_path("p", {kInverter}, 2);
-    CHECK_THROWS_AS(sta_path(path, folder.string() + "/none.lib", std::string(PIFAN_SOURCE_DIR) + "/sta/time_path.tcl",
+    CHECK_THROWS_AS(sta_path(path, {folder.string() + "/none.lib"}, std::string(PIFAN_SOURCE_DIR) + "/sta/time_path.tcl",
                              folder.string()),
                     Error);
     std::filesystem::remove_all(folder);

@@ -87,7 +87,8 @@ CapacitancePoint fo4_point(measure::Edge edge, double full_ff, double load_ff = 
 }
 
 // ngspice's composition at 0.98 and 1.02 of a written value, with a made-up d1 and T(C) that
-// are linear in C, 2 and 6 ps a fF, and reach the arrival (11 ps) and T_true (25 ps) at `root_ff`
+// are linear in C, 2 and 6 ps a fF, and reach the arrival (11 ps) 0.05 fF below `root_ff` and
+// T_true (25 ps) at it
 CompositionRuns linear_runs(double written_ff, double root_ff, const std::string& when = "") {
     CompositionRuns runs;
     runs.when = when;
@@ -98,8 +99,8 @@ CompositionRuns linear_runs(double written_ff, double root_ff, const std::string
     runs.true_driver_delay = 11e-12;
     runs.low_delay = 25e-12 + 6e-12 * (runs.low_ff - root_ff);
     runs.high_delay = 25e-12 + 6e-12 * (runs.high_ff - root_ff);
-    runs.low_driver_delay = 11e-12 + 2e-12 * (runs.low_ff - root_ff);
-    runs.high_driver_delay = 11e-12 + 2e-12 * (runs.high_ff - root_ff);
+    runs.low_driver_delay = 11e-12 + 2e-12 * (runs.low_ff - root_ff + 0.05);
+    runs.high_driver_delay = 11e-12 + 2e-12 * (runs.high_ff - root_ff + 0.05);
     return runs;
 }
 
@@ -224,11 +225,9 @@ kit::LibGroup written_inverter(const std::string& rise, const std::string& fall,
 
 }  // namespace
 
-TEST_CASE("ngspice's root lies where the arrival is as far over as the delay through both is under",
-          "[prove][power][capacitance]") {
-    // By hand: d1 = 11 + 20 (C - 0.40) ps and T = 25 + 30 (C - 0.50) ps with C in fF. The
-    // arrival alone is met at 0.40 fF and T_true alone at 0.50 fF. The errors
-    // 20 (C - 0.40) / 11 and 30 (C - 0.50) / 25 add to zero at C = (0.8 / 1.1 + 0.6) / (20 / 11 + 1.2)
+TEST_CASE("ngspice's root is the larger of the arrival's root and T_true's", "[prove][power][capacitance]") {
+    // By hand: d1 = 11 + 20 (C - 0.40) ps and T = 25 + 30 (C - 0.50) ps with C in fF, so the
+    // arrival alone is met at 0.40 fF and T_true alone at 0.50 fF, and the root is 0.50 fF
     CompositionRuns runs;
     runs.low_ff = 0.44;
     runs.high_ff = 0.46;
@@ -239,21 +238,17 @@ TEST_CASE("ngspice's root lies where the arrival is as far over as the delay thr
         *d1 = (11 + 20 * (ff - 0.40)) * 1e-12;
         *t = (25 + 30 * (ff - 0.50)) * 1e-12;
     }
-    double hand = (0.8 / 1.1 + 0.6) / (20.0 / 11 + 1.2);
-    std::printf("prove power: balance root %.6f fF, by hand %.6f fF\n", runs.root_ff(), hand);
-    CHECK(runs.root_ff() == Approx(hand).epsilon(1e-9));
-    CHECK(hand > 0.40);
-    CHECK(hand < 0.50);
+    std::printf("prove power: root %.6f fF, by hand 0.5 fF\n", runs.root_ff());
+    CHECK(runs.root_ff() == Approx(0.50).epsilon(1e-9));
 
-    // The arrival and T_true swapped in their roles move the root to the other side of the middle
+    // The arrival and T_true swapped in their roles: the arrival's root of 0.52 fF is the larger
     CompositionRuns swapped = runs;
     for (auto [ff, d1, t] : {std::tuple{0.44, &swapped.low_driver_delay, &swapped.low_delay},
                              std::tuple{0.46, &swapped.high_driver_delay, &swapped.high_delay}}) {
-        *d1 = (11 + 20 * (ff - 0.50)) * 1e-12;
+        *d1 = (11 + 20 * (ff - 0.52)) * 1e-12;
         *t = (25 + 30 * (ff - 0.40)) * 1e-12;
     }
-    CHECK(swapped.root_ff() == Approx((1.0 / 1.1 + 0.48) / (20.0 / 11 + 1.2)).epsilon(1e-9));
-    CHECK(swapped.root_ff() != Approx(runs.root_ff()).epsilon(1e-3));
+    CHECK(swapped.root_ff() == Approx(0.52).epsilon(1e-9));
 
     // A run with no arrival fails
     swapped.true_driver_delay = 0;

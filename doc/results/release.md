@@ -1,6 +1,6 @@
 # The release libraries
 
-Every cell of `configs/release.toml` (the inverter family INVxp33 to INVx13, NAND2xp33, NOR3xp33, AOI22xp5, XOR2xp5, MAJx2 and BUFx8) was characterised in the R, L and SL flavours at tt and 25 C at 0.50, 0.60, 0.70 and 0.80 V, and at the kit supplies of ss (0.63 V, 100 C) and ff (0.77 V, 0 C), on the committed grids. No cell was left out of any of the 18 libraries, XOR2xp5_R at 0.50 V included (worst midpoint error 0.496 ps against its bound of 0.608 ps, fall_transition B to Y when A at 60 ps and 1.08 fF). Each input pin of these libraries carries the capacitance of the composition's root alone, with three side copies of the cell on the pin (change P17 of `doc/design_review.rst`). The flow now writes the value that balances the driver's arrival at the pin against the delay through driver and cell, with each side copy driving one of its own inputs, and takes every slew between 5% and 95% of the swing, divided by 1.125 (the README's Solver and measurements section). The release libraries have not been characterised again with either, so every figure below is of the earlier value and of slews taken between 10% and 90%, except the second table of Timed paths, which names its own runs (`plan:release:balanced_pin_capacitance` in `signoff/pending`). With this value the CI sample's R library missed the `end_` gate paths (`end_nand2_b_20ps` +18.12% at tt, +19.49% at ss, prove paths runs prove-paths-20261221T130116Z-1f90fa7a and prove-paths-20261221T130215Z-9c0b0e2b), so these libraries fail the 10% path bound on paths that end on input pins.
+Every cell of `configs/release.toml` (the inverter family INVxp33 to INVx13, NAND2xp33, NOR3xp33, AOI22xp5, XOR2xp5, MAJx2 and BUFx8) was characterised in the R, L and SL flavours at tt and 25 C at 0.50, 0.60, 0.70 and 0.80 V, and at the kit supplies of ss (0.63 V, 100 C) and ff (0.77 V, 0 C), on the committed grids. No cell was left out of any of the 18 libraries, XOR2xp5_R at 0.50 V included (worst midpoint error 0.496 ps against its bound of 0.608 ps, fall_transition B to Y when A at 60 ps and 1.08 fF). Each input pin of these libraries carries the capacitance of the composition's root alone, with three side copies of the cell on the pin (change P17 of `doc/design_review.rst`). The flow now writes the larger of the capacitances that the driver's arrival at the pin and the delay through driver and cell need, with each side copy driving one of its own inputs (the README's Solver and measurements section). The release libraries have not been characterised again with it, so every figure below is of the earlier value (`plan:release:pin_capacitance` in `signoff/pending`). With this value the CI sample's R library missed the `end_` gate paths (`end_nand2_b_20ps` +18.12% at tt, +19.49% at ss, prove paths runs prove-paths-20261221T130116Z-1f90fa7a and prove-paths-20261221T130215Z-9c0b0e2b), so these libraries fail the 10% path bound on paths that end on input pins.
 
 The libraries come from `make release JOBS=4` at commit 7d0c0fd. That run was stopped in `pifan prove power`, which would have taken hours at four jobs, and the steps after characterisation were run again one at a time from commit d0000cf, whose characterisation code is the same, with the commands of `scripts/release.sh` and `--jobs 6`. The model steps of the release (fits, proofs and reports of the first-order model, the chain model and the logical effort at every corner) were not run again here. Their reports in this folder name the runs that made them.
 

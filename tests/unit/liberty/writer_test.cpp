@@ -15,8 +15,9 @@ using Catch::Approx;
 
 namespace {
 
-kit::LibGroup header() {
-    return kit::read_liberty_text(R"(library (kitlike) {
+// A kit header with the slew thresholds and derate given
+kit::LibGroup header(const std::string& lower = "10", const std::string& upper = "90", const std::string& derate = "1") {
+    std::string text = R"(library (kitlike) {
   delay_model : table_lookup;
   capacitive_load_unit (1,ff);
   current_unit : "1mA";
@@ -28,12 +29,13 @@ kit::LibGroup header() {
   input_threshold_pct_rise : 50;
   output_threshold_pct_fall : 50;
   output_threshold_pct_rise : 50;
-  slew_derate_from_library : 1;
-  slew_lower_threshold_pct_fall : 10;
-  slew_lower_threshold_pct_rise : 10;
-  slew_upper_threshold_pct_fall : 90;
-  slew_upper_threshold_pct_rise : 90;
-})", "kitlike.lib");
+)";
+    text += "  slew_derate_from_library : " + derate + ";\n";
+    for (auto* edge : {"fall", "rise"}) {
+        text += std::string("  slew_lower_threshold_pct_") + edge + " : " + lower + ";\n";
+        text += std::string("  slew_upper_threshold_pct_") + edge + " : " + upper + ";\n";
+    }
+    return kit::read_liberty_text(text + "}\n", "kitlike.lib");
 }
 
 CellModel cell_model(const std::string& name, const std::vector<std::string>& inputs, const std::string& function) {
@@ -111,24 +113,7 @@ TEST_CASE("Written library reads back with its arcs, whens and tables", "[libert
     // The kit header's thresholds and derate as they are, also where they aren't 10%, 90% and 1
     CHECK(liberty::threshold_differences(read, kit).empty());
     CHECK(read.attribute("slew_lower_threshold_pct_rise") == std::optional<std::string>("10"));
-    auto derated_kit = kit::read_liberty_text(R"(library (derated) {
-  delay_model : table_lookup;
-  capacitive_load_unit (1,ff);
-  current_unit : "1mA";
-  leakage_power_unit : "1pW";
-  pulling_resistance_unit : "1kohm";
-  time_unit : "1ps";
-  voltage_unit : "1V";
-  input_threshold_pct_fall : 50;
-  input_threshold_pct_rise : 50;
-  output_threshold_pct_fall : 50;
-  output_threshold_pct_rise : 50;
-  slew_derate_from_library : 0.75;
-  slew_lower_threshold_pct_fall : 20;
-  slew_lower_threshold_pct_rise : 20;
-  slew_upper_threshold_pct_fall : 80;
-  slew_upper_threshold_pct_rise : 80;
-})", "derated.lib");
+    auto derated_kit = header("20", "80", "0.75");
     auto derated = kit::read_liberty_text(liberty::write_library(library_of(derated_kit, xor_cell())), "derated_written.lib");
     CHECK(liberty::threshold_differences(derated, derated_kit).empty());
     CHECK(liberty::threshold_differences(derated, kit).size() == 5);

@@ -134,3 +134,21 @@ A clean clone of commit 4bb3cc0 ran `.ci/run` with an empty `HOME` on eight core
 | Total | 45 | 3256 |
 
 The two planted-fault builds of the sign-off took 1324 s. These are not two-core figures.
+
+## Clean clone with the kit's slew thresholds and the kit's library on the timed paths
+
+A clean clone of commit 53af91f ran `.ci/run` with an empty `HOME` on eight otherwise idle cores and passed in 1595 s. `pifan check-thresholds` found the thresholds and derate of all five libraries equal to the kit's headers, and `pifan check-pending` found 37 rows, every miss listed and no gate row. R at tt and at ss miss the 20% bound of the kit's class on `end_nand2_b_20ps` and are left out, so both sign-offs ended in `SIGNOFF OPEN`, with only their rows open. `pifan_ci` passed arcs (191 of 191, L and SL), logic, reference (kit median 2.09% at tt against 10%), rebuilt and both planted faults, whose builds took 658 s. `pifan_ci_corners` passed arcs (44 of 44, R at ff), logic, reference (kit median 2.35% at ff) and rebuilt.
+
+| Step | Budget on 2 cores (min) | Commit 53af91f (s) |
+|---|---|---|
+| Install and build | 8 | 72 |
+| Device sweeps | 9 | 153 |
+| Unit tests | 1 | 32 |
+| Characterisation | 8 | 22 |
+| Logical effort and multiple-input switching | 3 | 29 |
+| First-order model, chain model and sizer | 8 | 351 |
+| Prove devices, power and paths | 3 | 266 |
+| Readers, pending list and signoff | 5 | 670 |
+| Total | 45 | 1595 |
+
+These are not two-core figures.

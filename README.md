@@ -105,7 +105,7 @@ For each input pin, input edge and side state, INVx1 of the same flavour (unscal
 
     T(C) = d1(4C) + d2(s1(4C))
 
-where d1 and s1 are INVx1's delay and output slew (the transition rule above) into an ideal capacitor of the four receivers, and d2 is the cell's delay from an ideal ramp of slew s1 into its FO4 load. This is what an NLDM timer adds up, without table interpolation. The cell's report gives the C at which d1(4C) = A_true (`arrival_ff`) and the C at which T(C) = T_true (`through_ff`), and the written value is the larger of the two.
+where d1 and s1 are INVx1's delay and output slew (the transition rule above) into an ideal capacitor of the four receivers, and d2 is the cell's delay from an ideal ramp of slew s1 into its FO4 load. This is what an NLDM timer adds up, without table interpolation. The cell's report gives the two capacitances above, the C at which d1(4C) = A_true (`arrival_ff`) and the C at which T(C) = T_true (`through_ff`).
 
 Each search starts from the bracket between C50 and the full charge over swing of the same FO4 point. C50 is the charge that the input source has delivered by the input's 50% crossing, divided by half the swing. An end that holds no root moves out by a factor of 1.5, at most three times in all. Illinois steps then run until the delay lies within 0.01 ps of its aim or the bracket within 0.1% of C, at most 30 steps. A pin whose root is not bracketed, or not found within the steps, stops the run with the cell, pin, edge and side state named. No default value stands in for it.
 
